@@ -1,0 +1,158 @@
+"""Shared plumbing for BOODLE's command benches.
+
+A bench is started by signoff (``signoff sim`` or ``signoff run``) in the project's root with the
+corner in the environment (SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_TEMP, SIGNOFF_<PARAM>), the
+corner's header ($SIGNOFF_HEADER: models, .temp, .param lines) and the netlists of the cells the
+bench lists ($SIGNOFF_NETLIST).  It writes its decks and logs in $SIGNOFF_DIR, runs ngspice there,
+one thread a run, and prints figures as ``name = number``.  Any simulation that fails, any log
+line that shows an error, and any figure that cannot be measured makes the bench exit non-zero:
+a check that cannot run is never a pass.
+"""
+import os
+import re
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+OSDI = os.path.join(PDK_ROOT, "asap7", "models", "osdi", "bsimcmg.osdi")
+
+# Log lines that void a run.  ngspice aborts a transient with exit code 0 ("timestep too small"),
+# so the log is read, not the exit code.
+FATAL = re.compile(
+    r"(timestep too small|doAnalyses|simulation\(s\) aborted|^error|\berror:|"
+    r"fatal|cannot|could not|not found|no such|unknown (model|subckt|device|parameter)|"
+    r"singular matrix|gmin stepping failed|source stepping failed|iteration limit reached)",
+    re.IGNORECASE | re.MULTILINE,
+)
+
+
+class BenchError(RuntimeError):
+    """A simulation or a measurement failed: the bench must exit non-zero."""
+
+
+def fail(msg):
+    print(f"bench error: {msg}", file=sys.stderr)
+    sys.exit(1)
+
+
+class Corner:
+    """The conditions signoff gives a command bench."""
+
+    def __init__(self):
+        env = os.environ
+        missing = [k for k in ("SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
+                   if not env.get(k)]
+        if missing:
+            fail("run this bench through signoff (signoff sim signoff/boodle.toml BENCH "
+                 f"--corner tt); missing {', '.join(missing)}")
+        self.name = env["SIGNOFF_CORNER"]
+        self.process = env.get("SIGNOFF_PROCESS", self.name)
+        self.vdd = float(env["SIGNOFF_VDD"])
+        self.temp = float(env.get("SIGNOFF_TEMP", "25"))
+        self.header = env["SIGNOFF_HEADER"]
+        self.netlist = env.get("SIGNOFF_NETLIST", "")
+        self.dir = env["SIGNOFF_DIR"]
+        self.seed = env.get("SIGNOFF_SEED", "")
+        self.c_spread = self.param("c_spread", 1.0)
+        self.r_spread = self.param("r_spread", 1.0)
+        self.wire_ff = self.param("wire_ff", 0.15)
+        self.vt_sigma_mv = self.param("vt_sigma_mv", 15.0)
+        os.makedirs(self.dir, exist_ok=True)
+
+    def param(self, name, default=None):
+        """A corner parameter or an `at` value, SIGNOFF_<NAME>; fails when absent without default."""
+        v = os.environ.get("SIGNOFF_" + name.upper(), "")
+        if v == "":
+            if default is None:
+                fail(f"SIGNOFF_{name.upper()} is not set")
+            return default
+        return float(v)
+
+    def includes(self, *project_files):
+        """The .include lines every deck starts with: header, the listed cells, hand-written levels."""
+        lines = [f".include {self.header}"]
+        if self.netlist:
+            lines.append(f".include {self.netlist}")
+        for f in project_files:
+            lines.append(f".include {os.path.join(ROOT, f)}")
+        return "\n".join(lines)
+
+
+def write_spiceinit(folder):
+    """One thread a run, the kit's BSIM-CMG model, no model-check chatter."""
+    with open(os.path.join(folder, ".spiceinit"), "w") as fh:
+        fh.write("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
+                 f"osdi {OSDI}\n")
+
+
+def run_ngspice(corner, name, deck, allowed=()):
+    """Write DECK as NAME.sp in the run folder, run ngspice in batch mode, return the log text.
+
+    Raises BenchError when ngspice exits non-zero or the log holds a fatal line, unless the line
+    matches one of the regular expressions in ALLOWED (measures a search expects to fail).
+    Returns (log, seconds)."""
+    folder = corner.dir
+    write_spiceinit(folder)
+    sp = os.path.join(folder, name + ".sp")
+    log = os.path.join(folder, name + ".log")
+    with open(sp, "w") as fh:
+        fh.write(deck)
+    t0 = time.time()
+    proc = subprocess.run(["ngspice", "-b", "-o", log, sp], cwd=folder,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    secs = time.time() - t0
+    text = open(log, errors="replace").read() if os.path.exists(log) else ""
+    text += proc.stdout or ""
+    if proc.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited {proc.returncode}; see {log}")
+    for m in FATAL.finditer(text):
+        line = text[text.rfind("\n", 0, m.start()) + 1:text.find("\n", m.start())]
+        if any(re.search(a, line) for a in allowed):
+            continue
+        raise BenchError(f"{name}: {line.strip()} (see {log})")
+    return text, secs
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice `wrdata` file: returns {name: (t, v)} for the vectors in order."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * len(names):
+        raise BenchError(f"{path}: {data.shape[1]} columns, expected {2 * len(names)}")
+    return {n: (data[:, 2 * i], data[:, 2 * i + 1]) for i, n in enumerate(names)}
+
+
+def crossings(t, v, level, edge="rise"):
+    """Times at which V crosses LEVEL, linearly interpolated; edge is 'rise', 'fall' or 'both'."""
+    above = v > level
+    idx = np.nonzero(above[1:] != above[:-1])[0]
+    out = []
+    for i in idx:
+        rising = above[i + 1]
+        if edge == "rise" and not rising or edge == "fall" and rising:
+            continue
+        dv = v[i + 1] - v[i]
+        frac = (level - v[i]) / dv if dv != 0 else 0.0
+        out.append(t[i] + frac * (t[i + 1] - t[i]))
+    return np.array(out)
+
+
+def figure(name, value, unit=""):
+    """Print one figure the way signoff reads it."""
+    if value is None or not np.isfinite(value):
+        raise BenchError(f"figure {name} could not be measured")
+    print(f"{name} = {value:.6g}" + (f" {unit}" if unit else ""))
+
+
+def main(body):
+    """Run BODY(corner); a BenchError or a crash exits non-zero with its reason."""
+    t0 = time.time()
+    try:
+        corner = Corner()
+        body(corner)
+    except BenchError as e:
+        fail(str(e))
+    print(f"# wall time {time.time() - t0:.1f} s")
