@@ -34,5 +34,11 @@ build/rtl/boodle_ctrl.vvp: $(RTL)
 sim: netlists rtl
 	signoff sim $(CONFIG) loop --corner tt --at fin_ghz=1.0
 
+# Every bench at every corner, judged by signoff: SIGNOFF OPEN (exit 0) when all that fails is on
+# signoff/pending, SIGNOFF FAIL (exit 1) otherwise. Only SIGNOFF PASS is signed off.
+test: netlists rtl
+	signoff validate $(CONFIG)
+	signoff run $(CONFIG)
+
 clean:
 	rm -rf build

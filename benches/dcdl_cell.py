@@ -1,0 +1,91 @@
+"""dcdl_cell bench: the line cell's pass and entry delays in each band (design review R6, R7).
+
+A chain of nine cells as in the line (cell 8 the entry, cells 7..0 passing, one more cell as the
+load of cell 0), clk_edge from the bench's clock driver carrying the gate load of the 23 cells that
+are not in the chain; each transient starts with the supply ramping up (uic).  One pulse; each
+cell's dout crossings (vdd/2) give the pass delay din -> dout of cells 6..2 (inside the chain, so
+the input slews are the line's own), for the rising and the falling edge, and the entry delay
+clk_edge -> dout of cell 8.  The four bands run in one
+ngspice session (alter of the band sources).
+
+Figures: d_pass_b<n>_ps (mean of rise and fall), d_entry_b<n>_ps (mean), lsb0_ps (band-0 step:
+the band-0 pass delay), line_b3_c24_ps (entry + 24 passes in band 3, from the cell figures),
+ratio_b<n>_b0 (band n's pass delay over band 0's), unit_ps (the band step u), and per edge
+d_pass_b<n>_rise_ps / _fall_ps for the rise/fall balance.
+"""
+import os
+
+import numpy as np
+
+from common import BenchError, figure, main, read_wrdata, run_ngspice
+from linelib import (CLOCK_DRIVER, T_SETTLE, TMAX_LINE_ONLY, band_alter, band_sources,
+                     first_cross, level)
+
+NCHAIN = 9             # cells 8 (entry) .. 0 (pass), plus one load cell
+MEASURE = range(2, 7)  # cells whose pass delay is taken (away from both ends)
+C_OTHER_CELLS = 23 * 0.25e-15   # clk_edge gate load of the 23 cells not in the chain
+
+
+def deck(c):
+    vdd = c.vdd
+    L = [f"* dcdl_cell bench, corner {c.name}", c.includes(), CLOCK_DRIVER,
+         level("dd", "vdd", vdd), "Vss vss 0 0", level("hi", "hi", vdd)] + band_sources(vdd) + [
+         # the bench's clock: 1 ns high, edges of 15 ps before the driver
+         f"Vck ck 0 pulse(0 {vdd} {T_SETTLE:.4g} 15p 15p 1n 4n)",
+         "Xdrv ck clk_edge vdd vss bench_ckdrv",
+         f"Cck clk_edge vss {C_OTHER_CELLS:.4g}"]
+    top = NCHAIN - 1
+    L.append(f"X{top} clk_edge vss hi vss vss b0 b1 d{top} vdd vss dcdl_cell")
+    for i in range(top - 1, -1, -1):
+        L.append(f"X{i} clk_edge d{i+1} vss hi vss b0 b1 d{i} vdd vss dcdl_cell")
+    L.append("Xload clk_edge d0 vss hi vss b0 b1 dload vdd vss dcdl_cell")
+    vecs = "v(clk_edge) " + " ".join(f"v(d{i})" for i in range(top, -1, -1))
+    L += [".option method=trap", ".control"]
+    for b in range(4):
+        L += band_alter(b, vdd) + [f"tran 0.5p 2.6n 0 {TMAX_LINE_ONLY} uic",
+                                   f"wrdata band{b}.dat {vecs}", "destroy all"]
+    L += [".endc", ".end", ""]
+    return "\n".join(L)
+
+
+def body(c):
+    log, secs = run_ngspice(c, "dcdl_cell", deck(c))
+    half = c.vdd / 2
+    names = ["clk_edge"] + [f"d{i}" for i in range(NCHAIN - 1, -1, -1)]
+    res = {}
+    for b in range(4):
+        path = os.path.join(c.dir, f"band{b}.dat")
+        if not os.path.exists(path):
+            raise BenchError(f"band {b}: no waveform written")
+        w = read_wrdata(path, names)
+        out = {}
+        for edge in ("rise", "fall"):
+            t0 = first_cross(*w["clk_edge"], half, edge, after=T_SETTLE / 2, name="clk_edge")
+            tc = {i: first_cross(*w[f"d{i}"], half, edge, after=t0, name=f"band {b} d{i}")
+                  for i in range(NCHAIN)}
+            out["entry_" + edge] = tc[NCHAIN - 1] - t0
+            out["pass_" + edge] = float(np.mean([tc[i] - tc[i + 1] for i in MEASURE]))
+        res[b] = out
+    ps = 1e12
+    for b in range(4):
+        r = res[b]
+        figure(f"d_pass_b{b}_ps", (r["pass_rise"] + r["pass_fall"]) / 2 * ps)
+        figure(f"d_entry_b{b}_ps", (r["entry_rise"] + r["entry_fall"]) / 2 * ps)
+    for b in range(4):
+        r = res[b]
+        figure(f"d_pass_b{b}_rise_ps", r["pass_rise"] * ps)
+        figure(f"d_pass_b{b}_fall_ps", r["pass_fall"] * ps)
+        figure(f"d_entry_b{b}_rise_ps", r["entry_rise"] * ps)
+        figure(f"d_entry_b{b}_fall_ps", r["entry_fall"] * ps)
+    dp = {b: (res[b]["pass_rise"] + res[b]["pass_fall"]) / 2 for b in range(4)}
+    de = {b: (res[b]["entry_rise"] + res[b]["entry_fall"]) / 2 for b in range(4)}
+    figure("lsb0_ps", dp[0] * ps)
+    figure("unit_ps", (dp[3] - dp[0]) / 3 * ps)
+    figure("line_b3_c24_ps", (de[3] + 24 * dp[3]) * ps)
+    for b in (1, 2, 3):
+        figure(f"ratio_b{b}_b0", dp[b] / dp[0])
+    print(f"# one ngspice session, four bands: {secs:.1f} s")
+
+
+if __name__ == "__main__":
+    main(body)

@@ -1,0 +1,312 @@
+"""line bench: the 32-cell line with LDRV and the replica, every band (architecture, "Benches").
+
+Three ngspice sessions at the corner signoff gives; every transient starts with the supply
+ramping up (uic, linelib) and launches its first edge at T_SETTLE.
+
+A. Pass delays, with LDRV and the replica: code 31 (scode[31] high, the rest low; LDRV forms
+   scode_bar and rcode), one clk_edge pulse from the bench's clock driver, every cell's dout
+   crossing (vdd/2) gives every cell's pass delay, for both edges; dl_out -> fb of the replica
+   gives the replica delay.  Four bands, one transient each.
+B. Entry delays, the line's ports driven directly: every scode high, scode_bar and rcode low,
+   so every cell enters at once; clk_edge -> each cell's dout is that cell's entry delay.  Four
+   bands, one short transient each.
+C. Reset: band 3, code 31, one 1 GHz launch (clk_edge high for T/2); rst_dcdl high over the next
+   cycle as in C2, while the edges are in the line.  rst_clears = 1 when every cell's dout is low
+   within the cycle and dl_out stays low after the release; LDRV's settling after rst_dcdl and
+   after one scode bit (scode[15] up, then down) is measured too.
+
+The table: delay(k, b) = entry(k, b) + pass(k-1, b) + ... + pass(0, b), from rising edges (the edge
+that the loop aligns); falling-edge figures are printed beside.  The specification's figures
+(`cover_margin_pct`, `band_overlap_pct`) come from linelib's band search and SAR on this table,
+with the target T - t_replica of each band.  The run folder keeps line_table.csv (per cell) and
+line_codes.csv (per code) for the tuning plot.
+
+Until the replica's netlist is in $SIGNOFF_NETLIST, the plan's replica delays (95, 125, 170 ps at
+ff, tt, ss) stand in and `replica_measured = 0` is printed.
+"""
+import os
+
+import numpy as np
+
+from common import BenchError, figure, main, read_wrdata, run_ngspice
+from linelib import (CLOCK_DRIVER, LOCK_HI, LOCK_LO, NCELL, T_SETTLE, TMAX, LineTable, band_alter,
+                     band_sources, cover, dcdl_ports, first_cross, ldrv_ports, level, line_nodes,
+                     overlap)
+
+PLAN_REPLICA = {"ff": 95e-12, "tt": 125e-12, "ss": 170e-12}
+W_PASS = 0.6e-9                          # clk_edge pulse width for the pass transient
+# per band: the slow corner's line at code 31 with 25 % to spare
+TSTOP_PASS = [1.8e-9, 2.6e-9, 3.4e-9, 4.2e-9]
+WIRE = "{wire_ff*1e-15*c_spread}"
+
+
+def header(c, has_replica, title):
+    L = [f"* line bench, {title}, corner {c.name}", c.includes("spice/dcdl.spice"), CLOCK_DRIVER,
+         level("dd", "vdd", c.vdd), "Vss vss 0 0",
+         # the line's supply under a name that is no parameter (spice/dcdl.spice, its header)
+         "Vdl vdd_line vdd 0"] + band_sources(c.vdd)
+    if has_replica:
+        L += ["Vtrim1 trim1 0 0", "Vtrim0 trim0 0 0",
+              "Xrep dl_out trim1 trim0 fb vdd vss replica"]
+    return L
+
+
+def scode_sources(c, code, extra=None):
+    """scode[i] = 1 for i >= code (bench sources stand for the logic's flops), with wire loads."""
+    L = []
+    for i in range(NCELL):
+        if extra and i in extra:
+            L.append(f"Vsc{i} sc{i} 0 {extra[i]}")
+        else:
+            L.append(level(f"sc{i}", f"sc{i}", c.vdd if i >= code else 0.0))
+        L.append(f"Cwsc{i} sc{i} vss {WIRE}")
+    return L
+
+
+def band_block(c, b, tran, files):
+    return band_alter(b, c.vdd) + [tran] + files + ["destroy all"]
+
+
+def deck_pass(c, has_replica):
+    L = header(c, has_replica, "A: pass delays")
+    L += scode_sources(c, NCELL - 1)
+    L += ["Vrst rst 0 0", f"Cwrst rst vss {WIRE}",
+          f"Vck ck 0 pulse(0 {c.vdd} {T_SETTLE:.4g} 15p 15p {W_PASS:.4g} 10n)",
+          "Xdrv ck clk_edge vdd vss bench_ckdrv",
+          f"Xldrv {ldrv_ports()} vdd vss ldrv",
+          f"Xl clk_edge {dcdl_ports('sc', 'sb', 'rc')} b0 b1 dl_out vdd_line vss dcdl"]
+    vecs = "v(clk_edge) " + " ".join(f"v({n})" for n in line_nodes("xl"))
+    if has_replica:
+        vecs += " v(fb)"
+    L += [".option method=trap", ".control"]
+    for b in range(4):
+        L += band_block(c, b, f"tran 0.5p {TSTOP_PASS[b]:.4g} 0 {TMAX} uic",
+                        [f"wrdata pass{b}.dat {vecs}"])
+    L += [".endc", ".end", ""]
+    return "\n".join(L)
+
+
+def deck_entry(c, has_replica):
+    L = header(c, has_replica, "B: entry delays")
+    L += [level("hi", "hi", c.vdd),
+          f"Vck ck 0 pulse(0 {c.vdd} {T_SETTLE:.4g} 15p 15p 300p 10n)",
+          "Xdrv ck clk_edge vdd vss bench_ckdrv",
+          f"Xl clk_edge {' '.join(['hi'] * NCELL)} {' '.join(['vss'] * NCELL)} "
+          f"{' '.join(['vss'] * NCELL)} b0 b1 dl_out vdd_line vss dcdl"]
+    vecs = "v(clk_edge) " + " ".join(f"v({n})" for n in line_nodes("xl"))
+    L += [".option method=trap", ".control"]
+    for b in range(4):
+        L += band_block(c, b, f"tran 0.5p 850p 0 {TMAX} uic", [f"wrdata entry{b}.dat {vecs}"])
+    L += [".endc", ".end", ""]
+    return "\n".join(L)
+
+
+# Reset transient timing (1 GHz acquisition step): launch at T_SETTLE for T/2, rst over one cycle.
+T_RST = 1.0e-9
+T_LAUNCH = T_SETTLE
+T_RST_ON = T_LAUNCH + T_RST
+T_RST_OFF = T_RST_ON + T_RST
+T_SC_UP = T_RST_OFF + T_RST + 0.2e-9
+T_SC_DN = T_SC_UP + 0.3e-9
+T_END_RST = T_SC_DN + 0.3e-9
+EDGE = 20e-12
+
+
+def deck_reset(c, has_replica):
+    v = c.vdd
+    L = header(c, has_replica, "C: reset")
+    L += scode_sources(c, NCELL - 1, extra={
+        15: f"pwl(0 0 {T_SC_UP:.5g} 0 {T_SC_UP + EDGE:.5g} {v} {T_SC_DN:.5g} {v} "
+            f"{T_SC_DN + EDGE:.5g} 0)"})
+    L += [f"Vrst rst 0 pwl(0 0 {T_RST_ON:.5g} 0 {T_RST_ON + EDGE:.5g} {v} {T_RST_OFF:.5g} {v} "
+          f"{T_RST_OFF + EDGE:.5g} 0)", f"Cwrst rst vss {WIRE}",
+          f"Vck ck 0 pulse(0 {v} {T_LAUNCH:.4g} 15p 15p {T_RST / 2:.4g} 10n)",
+          "Xdrv ck clk_edge vdd vss bench_ckdrv",
+          f"Xldrv {ldrv_ports()} vdd vss ldrv",
+          f"Xl clk_edge {dcdl_ports('sc', 'sb', 'rc')} b0 b1 dl_out vdd_line vss dcdl"]
+    vecs = ("v(clk_edge) v(rst) v(sc15) " + " ".join(f"v({n})" for n in line_nodes("xl")) + " "
+            + " ".join(f"v(sb{i})" for i in range(NCELL)) + " "
+            + " ".join(f"v(rc{i})" for i in range(NCELL)))
+    L += [".option method=trap", ".control"]
+    L += band_block(c, 3, f"tran 0.5p {T_END_RST:.5g} 0 {TMAX} uic", [f"wrdata reset.dat {vecs}"])
+    L += [".endc", ".end", ""]
+    return "\n".join(L)
+
+
+def node_times(w, names, half, edge, t0, what):
+    return np.array([first_cross(*w[n], half, edge, after=t0, name=f"{what} {n}") for n in names])
+
+
+def measure_pass(c, has_replica):
+    """Pass delays [band][cell] for both edges, cell 31's entry in this set-up, replica delays."""
+    names = ["clk_edge"] + line_nodes("xl") + (["fb"] if has_replica else [])
+    half = c.vdd / 2
+    out = {"rise": {}, "fall": {}, "replica": {}}
+    for b in range(4):
+        w = read_wrdata(os.path.join(c.dir, f"pass{b}.dat"), names)
+        for edge in ("rise", "fall"):
+            t0 = first_cross(*w["clk_edge"], half, edge, after=T_SETTLE / 2, name="clk_edge")
+            t = node_times(w, line_nodes("xl"), half, edge, t0, f"pass band {b}")  # cell 31 .. 0
+            # cell i's pass delay: dout(i) - dout(i+1), i = 30 .. 0; cell 31 has no pass here
+            p = np.zeros(NCELL)
+            for j in range(1, NCELL):
+                i = NCELL - 1 - j
+                p[i] = t[j] - t[j - 1]
+            p[NCELL - 1] = np.nan
+            out[edge][b] = p
+            if edge == "rise" and has_replica:
+                tfb = first_cross(*w["fb"], half, "rise", after=t[-1], name=f"band {b} fb")
+                out["replica"][b] = tfb - t[-1]
+    return out
+
+
+def measure_entry(c):
+    names = ["clk_edge"] + line_nodes("xl")
+    half = c.vdd / 2
+    out = {"rise": {}, "fall": {}}
+    for b in range(4):
+        w = read_wrdata(os.path.join(c.dir, f"entry{b}.dat"), names)
+        for edge in ("rise", "fall"):
+            t0 = first_cross(*w["clk_edge"], half, edge, after=T_SETTLE / 2, name="clk_edge")
+            t = node_times(w, line_nodes("xl"), half, edge, t0, f"entry band {b}")
+            out[edge][b] = (t - t0)[::-1]        # index = cell number
+    return out
+
+
+def measure_reset(c):
+    """rst_clears, the clearing time, LDRV settling after rst_dcdl and after scode[15]."""
+    lnodes = line_nodes("xl")
+    names = (["clk_edge", "rst", "sc15"] + lnodes + [f"sb{i}" for i in range(NCELL)]
+             + [f"rc{i}" for i in range(NCELL)])
+    w = read_wrdata(os.path.join(c.dir, "reset.dat"), names)
+    v = c.vdd
+    half, lo, hi = v / 2, 0.1 * v, 0.9 * v
+    t_rst_up = first_cross(*w["rst"], half, "rise", name="rst_dcdl")
+    t_rst_dn = first_cross(*w["rst"], half, "fall", after=t_rst_up, name="rst_dcdl")
+    t_launch = first_cross(*w["clk_edge"], half, "rise", after=T_SETTLE / 2, name="clk_edge")
+    # the line must carry the edge when rst_dcdl rises: dl_out has not risen yet
+    t, vo = w["dl_out"]
+    if np.any(vo[(t > t_launch) & (t < t_rst_up)] > half):
+        raise BenchError("reset test: the launched edge left the line before rst_dcdl rose; "
+                         "the test needs an edge in flight")
+    carried = 0
+    for n in lnodes:
+        t, vn = w[n]
+        if np.any(vn[(t > t_launch) & (t < t_rst_up)] > half):
+            carried += 1
+    if carried == 0:
+        raise BenchError("reset test: no cell carried the edge before rst_dcdl")
+    # clearing: every dout below 10 % of vdd, and the last time any is above it
+    t_clear = t_rst_up
+    for n in lnodes:
+        t, vn = w[n]
+        sel = (t > t_rst_up) & (t < t_rst_dn)
+        above = t[sel][vn[sel] > lo]
+        if len(above):
+            t_clear = max(t_clear, float(above[-1]))
+    cleared = t_clear < t_rst_up + T_RST
+    # after the release, until the scode step, nothing may come out
+    t, vo = w["dl_out"]
+    quiet = not np.any(vo[(t > t_rst_up) & (t < T_SC_UP)] > half)
+    stayed_low = all(not np.any(w[n][1][(w[n][0] > t_clear) & (w[n][0] < T_SC_UP)] > half)
+                     for n in lnodes)
+
+    def settle(sig, level, edge, t_from):
+        return first_cross(*w[sig], level, edge, after=t_from, name=sig) - t_from
+
+    # rst_dcdl up: scode_bar[0..30] fall, rcode[0..31] rise; down: the reverse (code 31)
+    up = max([settle(f"sb{i}", lo, "fall", t_rst_up) for i in range(NCELL - 1)]
+             + [settle(f"rc{i}", hi, "rise", t_rst_up) for i in range(NCELL)])
+    dn = max([settle(f"sb{i}", hi, "rise", t_rst_dn) for i in range(NCELL - 1)]
+             + [settle(f"rc{i}", lo, "fall", t_rst_dn) for i in range(NCELL)])
+    t_sc_up = first_cross(*w["sc15"], half, "rise", name="scode[15]")
+    t_sc_dn = first_cross(*w["sc15"], half, "fall", after=t_sc_up, name="scode[15]")
+    sc = max(settle("sb15", lo, "fall", t_sc_up), settle("rc16", hi, "rise", t_sc_up),
+             settle("sb15", hi, "rise", t_sc_dn), settle("rc16", lo, "fall", t_sc_dn))
+    return {"clears": 1 if (cleared and quiet and stayed_low) else 0,
+            "clear_s": t_clear - t_rst_up, "carried": carried,
+            "ldrv_rst_s": max(up, dn), "ldrv_scode_s": sc}
+
+
+def write_tables(c, tab_r, tab_f, pas, ent, rep):
+    with open(os.path.join(c.dir, "line_table.csv"), "w") as fh:
+        fh.write(f"# line bench, corner {c.name}: per-cell delays in ps (pass: din -> dout; "
+                 "entry: clk_edge -> dout)\n"
+                 "band,cell,pass_rise,pass_fall,entry_rise,entry_fall\n")
+        for b in range(4):
+            for i in range(NCELL):
+                fh.write(f"{b},{i},{pas['rise'][b][i]*1e12:.3f},{pas['fall'][b][i]*1e12:.3f},"
+                         f"{ent['rise'][b][i]*1e12:.3f},{ent['fall'][b][i]*1e12:.3f}\n")
+    with open(os.path.join(c.dir, "line_codes.csv"), "w") as fh:
+        fh.write(f"# line bench, corner {c.name}: delay(code, band) = entry(code) + "
+                 "pass(code-1 .. 0), ps; replica delay per band\n"
+                 "corner,band,code,delay_rise,delay_fall,replica\n")
+        for b in range(4):
+            for k in range(NCELL):
+                fh.write(f"{c.name},{b},{k},{tab_r.delay(k, b)*1e12:.3f},"
+                         f"{tab_f.delay(k, b)*1e12:.3f},{rep[b]*1e12:.3f}\n")
+
+
+def body(c):
+    has_replica = bool(c.netlist) and os.path.exists(c.netlist) and \
+        ".subckt replica " in open(c.netlist).read().lower()
+    secs = {}
+    _, secs["A"] = run_ngspice(c, "line_pass", deck_pass(c, has_replica))
+    _, secs["B"] = run_ngspice(c, "line_entry", deck_entry(c, has_replica))
+    _, secs["C"] = run_ngspice(c, "line_reset", deck_reset(c, has_replica))
+    pas = measure_pass(c, has_replica)
+    ent = measure_entry(c)
+    rst = measure_reset(c)
+    if has_replica:
+        rep = pas["replica"]
+    else:
+        if c.name not in PLAN_REPLICA:
+            raise BenchError(f"no replica netlist and no plan replica delay for corner {c.name}")
+        rep = {b: PLAN_REPLICA[c.name] for b in range(4)}
+    # cell 31 never passes (din = 0): its pass entry only pads the table
+    for e in ("rise", "fall"):
+        for b in range(4):
+            pas[e][b][NCELL - 1] = 0.0
+    tab_r = LineTable(pas["rise"], ent["rise"])
+    tab_f = LineTable(pas["fall"], ent["fall"])
+    write_tables(c, tab_r, tab_f, pas, ent, rep)
+
+    margin, rows, out = cover(tab_r, rep)
+    ps = 1e12
+    figure("cover_margin_pct", margin)
+    figure("band_overlap_pct", overlap(tab_r))
+    figure("b3_c24_ps", tab_r.delay(24, 3) * ps)
+    span = LOCK_HI - LOCK_LO
+    figure("lsb0_ps", (tab_r.delay(LOCK_HI, 0) - tab_r.delay(LOCK_LO, 0)) / span * ps)
+    figure("rst_clears", rst["clears"])
+    figure("replica_measured", 1 if has_replica else 0)
+    for b in range(4):
+        figure(f"replica_b{b}_ps", rep[b] * ps)
+    figure("cover_final_out", out)
+    worst = min(rows, key=lambda r: r[4])
+    figure("cover_worst_ghz", worst[0] / 1e9)
+    for f_ghz in (1.0, 2.0):
+        r = min(rows, key=lambda r: abs(r[0] - f_ghz * 1e9))
+        figure(f"band_{f_ghz:.0f}g", r[2])
+        figure(f"code_{f_ghz:.0f}g", r[3])
+    for b in range(4):
+        figure(f"d_b{b}_c{LOCK_LO}_ps", tab_r.delay(LOCK_LO, b) * ps)
+        figure(f"d_b{b}_c{LOCK_HI}_ps", tab_r.delay(LOCK_HI, b) * ps)
+        st = tab_r.steps(b)
+        figure(f"step_b{b}_min_ps", float(np.min(st)) * ps)
+        figure(f"step_b{b}_max_ps", float(np.max(st)) * ps)
+    figure("b3_c24_fall_ps", tab_f.delay(24, 3) * ps)
+    figure("lsb0_fall_ps", (tab_f.delay(LOCK_HI, 0) - tab_f.delay(LOCK_LO, 0)) / span * ps)
+    figure("rst_clear_ps", rst["clear_s"] * ps)
+    figure("rst_cells_carrying", rst["carried"])
+    figure("ldrv_settle_rst_ps", rst["ldrv_rst_s"] * ps)
+    figure("ldrv_settle_scode_ps", rst["ldrv_scode_s"] * ps)
+    print("# time per session: " + ", ".join(f"{k} {v:.1f} s" for k, v in secs.items())
+          + " (A: 4 pass transients, B: 4 entry transients, C: 1 reset transient)")
+    if not has_replica:
+        print("# replica: no netlist in this run; the plan's delay stands in "
+              "(replica_measured = 0)")
+
+
+if __name__ == "__main__":
+    main(body)

@@ -1,0 +1,164 @@
+"""line_mm bench: the line's steps under threshold mismatch (architecture, "Benches").
+
+Each sample is the 32-cell line with its own threshold offsets: the bench writes 32 copies of the
+dcdl_cell subcircuit from $SIGNOFF_NETLIST, each N device line with `delvtrand` drawn from a
+seeded normal of sigma vt_sigma_mv (numpy's default generator, seed = SIGNOFF_SEED or 1, plus the
+sample number), and a line (spice/dcdl.spice with cell i on copy i).  Per band two transients, as
+in the line bench but with the line's ports driven directly (LDRV only holds static levels here
+and carries no delay): code 31 with each cell's dout crossing giving every cell's pass delay, and
+every scode high with rcode low giving every cell's entry delay.  Rising edges (the edge the loop
+aligns).  delay(k, b) = entry(k) + pass(k-1) + ... + pass(0); a step is delay(k+1) - delay(k),
+k = 0 .. 30; a band's LSB is its mean step (delay(31) - delay(0)) / 31.
+
+Sample 0 has no mismatch: it sets each transient's length (1.3 times its line delay) and prints
+the nominal steps.  Figures: max_step_lsb and min_step_lsb (worst over every band, step and
+sample), samples (mismatch samples run; 30 unless SIGNOFF_MM_SAMPLES says more), the worst
+sample and band, the steps' spread, and the time per transient.
+"""
+import os
+import re
+import time
+
+import numpy as np
+
+from common import ROOT, BenchError, figure, main, read_wrdata, run_ngspice
+from linelib import (CLOCK_DRIVER, NCELL, T_SETTLE, TMAX_LINE_ONLY, LineTable, band_alter,
+                     band_sources, first_cross, level, line_nodes)
+
+WIRE = "{wire_ff*1e-15*c_spread}"
+
+
+def cell_subckt(netlist_text):
+    m = re.search(r"^\.subckt dcdl_cell .*?^\.ends\b.*?$", netlist_text, re.M | re.S | re.I)
+    if not m:
+        raise BenchError("no .subckt dcdl_cell in $SIGNOFF_NETLIST")
+    return m.group(0)
+
+
+def mismatched_line(cell, rng, sigma_v):
+    """32 cell copies with delvtrand on every N device, and the line dcdl_mm built from them."""
+    out = []
+    nodev = 0
+    for i in range(NCELL):
+        lines = []
+        for ln in cell.splitlines():
+            if ln.lower().startswith(".subckt dcdl_cell"):
+                ln = re.sub(r"(?i)^\.subckt dcdl_cell", f".subckt dcdl_cell_m{i}", ln)
+            elif ln[:1] in "Nn" and sigma_v > 0:
+                ln = f"{ln} delvtrand={rng.normal(0.0, sigma_v):.6g}"
+                nodev += 1
+            elif ln[:1] in "Nn":
+                nodev += 1
+            lines.append(ln)
+        out.append("\n".join(lines))
+    src = open(os.path.join(ROOT, "spice", "dcdl.spice")).read()
+    src = re.sub(r"^\.subckt dcdl\b", ".subckt dcdl_mm", src, flags=re.M)
+    src = re.sub(r"^(X(\d+) .*) dcdl_cell\s*$", lambda m: f"{m.group(1)} dcdl_cell_m{m.group(2)}",
+                 src, flags=re.M)
+    if src.count("dcdl_cell_m") != NCELL:
+        raise BenchError("spice/dcdl.spice: could not put the 32 mismatched cells in the line")
+    out.append(src)
+    return "\n".join(out), nodev
+
+
+def deck(c, body, kind, tstops, sample):
+    v = c.vdd
+    L = [f"* line_mm bench, sample {sample}, {kind} delays, corner {c.name}", c.includes(),
+         CLOCK_DRIVER, body, level("dd", "vdd", v), "Vss vss 0 0",
+         "Vdl vdd_line vdd 0"] + band_sources(v) + [level("hi", "hi", v)]
+    if kind == "pass":
+        sc = ["hi"] + ["vss"] * (NCELL - 1)            # code 31: cell 31 enters, the rest pass
+        sb = ["vss"] + ["hi"] * (NCELL - 1)
+    else:
+        sc = ["hi"] * NCELL                            # every cell enters at once
+        sb = ["vss"] * NCELL
+    rc = ["vss"] * NCELL
+    L += [f"Vck ck 0 pulse(0 {v} {T_SETTLE:.4g} 15p 15p 5n 10n)",
+          "Xdrv ck clk_edge vdd vss bench_ckdrv",
+          f"Xl clk_edge {' '.join(sc)} {' '.join(sb)} {' '.join(rc)} "
+          "b0 b1 dl_out vdd_line vss dcdl_mm"]
+    vecs = "v(clk_edge) " + " ".join(f"v({n})" for n in line_nodes("xl"))
+    L += [".option method=trap", ".control"]
+    for b in range(4):
+        L += band_alter(b, v) + [f"tran 0.5p {tstops[b]:.4g} 0 {TMAX_LINE_ONLY} uic",
+                                 f"wrdata {kind}{b}.dat {vecs}", "destroy all"]
+    L += [".endc", ".end", ""]
+    return "\n".join(L)
+
+
+def measure(c, kind):
+    names = ["clk_edge"] + line_nodes("xl")
+    half = c.vdd / 2
+    out = {}
+    for b in range(4):
+        w = read_wrdata(os.path.join(c.dir, f"{kind}{b}.dat"), names)
+        t0 = first_cross(*w["clk_edge"], half, "rise", after=T_SETTLE / 2, name="clk_edge")
+        t = np.array([first_cross(*w[n], half, "rise", after=t0, name=f"{kind} band {b} {n}")
+                      for n in line_nodes("xl")])          # cell 31 .. 0
+        if kind == "pass":
+            p = np.zeros(NCELL)
+            for j in range(1, NCELL):
+                p[NCELL - 1 - j] = t[j] - t[j - 1]
+            out[b] = p
+        else:
+            out[b] = (t - t0)[::-1]
+    return out
+
+
+def body(c):
+    n_samples = int(c.param("mm_samples", 30))
+    seed0 = int(c.seed) if c.seed else 1
+    sigma_v = c.vt_sigma_mv * 1e-3
+    cell = cell_subckt(open(c.netlist).read())
+    tstop_pass = [T_SETTLE + 4.2e-9 - 0.3e-9] * 4       # sample 0: the line bench's lengths
+    tstop_entry = [T_SETTLE + 0.35e-9] * 4
+    worst = (-np.inf, None)
+    least = (np.inf, None)
+    all_ratios = []
+    t_tran = []
+    for s in range(n_samples + 1):
+        rng = np.random.default_rng(seed0 * 1000 + s)
+        body_text, nodev = mismatched_line(cell, rng, sigma_v if s else 0.0)
+        t0 = time.time()
+        run_ngspice(c, f"mm{s}_pass", deck(c, body_text, "pass", tstop_pass, s))
+        run_ngspice(c, f"mm{s}_entry", deck(c, body_text, "entry", tstop_entry, s))
+        t_tran.append((time.time() - t0) / 8)
+        tab = LineTable(measure(c, "pass"), measure(c, "entry"))
+        if s == 0:
+            d31 = [tab.delay(NCELL - 1, b) for b in range(4)]
+            tstop_pass = [T_SETTLE + 1.3 * d + 50e-12 for d in d31]
+            emax = max(float(np.max(tab.entry[b])) for b in range(4))
+            tstop_entry = [T_SETTLE + 1.5 * emax + 50e-12] * 4
+        for b in range(4):
+            st = tab.steps(b)
+            lsb = (tab.delay(NCELL - 1, b) - tab.delay(0, b)) / (NCELL - 1)
+            r = st / lsb
+            if s == 0:
+                figure(f"nominal_b{b}_max_step_lsb", float(np.max(r)))
+                figure(f"nominal_b{b}_min_step_lsb", float(np.min(r)))
+                continue
+            all_ratios.append(r)
+            k = int(np.argmax(r))
+            if r[k] > worst[0]:
+                worst = (float(r[k]), (s, b, k))
+            k = int(np.argmin(r))
+            if r[k] < least[0]:
+                least = (float(r[k]), (s, b, k))
+    if not all_ratios:
+        raise BenchError("no mismatch sample ran")
+    ratios = np.concatenate(all_ratios)
+    figure("max_step_lsb", worst[0])
+    figure("min_step_lsb", least[0])
+    figure("samples", n_samples)
+    figure("worst_sample", worst[1][0])
+    figure("worst_band", worst[1][1])
+    figure("worst_code", worst[1][2])
+    figure("step_sigma_lsb", float(np.std(ratios)))
+    figure("devices_with_delvtrand", nodev)
+    figure("time_per_transient_s", float(np.mean(t_tran)))
+    print(f"# {n_samples} samples + the nominal line, 8 transients each (4 bands x pass, entry); "
+          f"sigma {c.vt_sigma_mv:g} mV on every N device of the line ({nodev})")
+
+
+if __name__ == "__main__":
+    main(body)

@@ -1,0 +1,548 @@
+"""The loop deck of BOODLE and its measurements, shared by the benches loop_behav and loop.
+
+build_deck() writes the whole loop for a corner and an input frequency: the IP (spice/boodle_core.spice)
+with each analog block either behavioural (spice/behav/NAME.spice) or transistors (the leaf cells in
+$SIGNOFF_NETLIST, the line in spice/dcdl.spice), the logic co-simulated by ngspice's d_cosim (Icarus,
+build/rtl/boodle_ctrl.vvp), the pad source through Rs and Cpad, the spine stand-in at clk_out with
+20 fF, and a separate supply for the bench's parts so that the IP's power is measured alone.
+
+Stimulus (input cycles k counted from the first source edge, t0 = T/4):
+  - rstn rises at the source's falling edge 1.5 cycles in: TCTRL's two-flop sequencer samples it at
+    the rising ck of cycles 2 and 3, and C1 of step 1 starts at cycle 4 (release to C1: 2.5 cycles);
+  - acquisition, 8 steps (2 band, 5 SAR, verify); lock at step 8's clk_sar;
+  - 11 tracking steps (steps 9 to 19: the first one opens OBUF's retimed gate, the other 10 are the
+    window of the phase error, the loop delay and the power);
+  - the source's rising and falling edges from cycle 62 on (C2 of step 20) move 10 % of T later:
+    step 20's decision edge (sample_range's fall, made from ck at the start of C2) moves with them
+    while the edge launched in its C1 does not. The loop compares its own delay with one input
+    period, so a phase step elsewhere in a step (between a decision and the next launch) would not
+    reach it at all: this placement is the one the loop can see;
+  - 8 more tracking steps (20 to 27): 85 cycles in all.
+  A retune run instead writes CTRL.RETUNE over APB (pclk 97.3 MHz, asynchronous) during tracking
+  and runs on until the loop has relocked and tracked five more steps.
+
+Measurements (from `wrdata` waveforms, common.crossings):
+  lock_cycles      rstn's rise to lock's rise, in input cycles
+  lock_periods     each launch edge at clk_edge to the fb edge that it causes (the n-th clk_edge rise
+                   after lock and the n-th fb rise after it: the line is empty when tracking starts,
+                   since rst_dcdl cleared it in the verify step's C2), mean over the 10 window steps,
+                   in periods
+  phase_error_pct  magnitude of the mean, over the 30 source rising edges of the window, of the time
+                   from the ideal source's rising crossing to the spine output's rising crossing one
+                   period later, in % of T
+  power_uw         the IP's supply power averaged over the window
+  track_failures   tracking decisions before the phase step equal to the one before them (the verify
+                   step's decision, which moves the code from F to R, is not counted)
+  decisions        each step: early as the logic took it at clk_sar, and the margin, decision edge
+                   (sample_range's fall) less the fb edge that SMP judged, in ps
+  sim_iterations   ngspice's transient iterations (rusage); device_evals_m = iterations x devices / 1e6
+"""
+import os
+import re
+import subprocess
+import time
+
+import numpy as np
+
+from common import ROOT, BenchError, crossings, read_wrdata, run_ngspice
+
+BLOCKS = ("rx", "tctrl", "smp", "ldrv", "dcdl", "obuf", "replica", "spine")
+# the leaf cells (xschem) behind each block chosen as transistors
+LEAVES = {"rx": ["rx"], "tctrl": ["tctrl"], "smp": ["smp"], "ldrv": ["ldrv"],
+          "dcdl": ["dcdl_cell"], "obuf": ["obuf"], "replica": ["replica"], "spine": ["spine"]}
+# the behavioural blocks' delays scale by corner as the architecture's inverter-chain probe
+# (2.7, 3.7 and 4.7 ps a stage at ff, tt and ss)
+BEHAV_SCALE = {"tt": 1.0, "ss": 4.7 / 3.7, "ff": 2.7 / 3.7}
+
+RTL_VVP = os.path.join(ROOT, "build", "rtl", "boodle_ctrl.vvp")
+
+STEP1_K = 4            # C1 of step 1, in source cycles
+ACQ_STEPS = 8          # 2 band, 5 SAR, verify
+TRACK_BEFORE = 11      # tracking steps before the phase step (step 9 opens OBUF's gate)
+WINDOW_STEPS = 10      # the window: the last 10 of them
+TRACK_AFTER = 8
+PHASE_STEP = 0.10      # of T
+LOGIC_DELAY = 150e-12  # the logic's outputs after clk_sar's rise (architecture's budget)
+LOGIC_EDGE = 15e-12    # the logic's output edges, 0 to vdd
+SRC_EDGE = 15e-12      # the ideal source's and rstn's edges
+PCLK_MHZ = 97.3        # APB clock in the retune run, asynchronous to the input
+
+VECTORS = [  # name, ngspice vector
+    ("src", "v(src)"), ("ck", "v(xcore.ck)"), ("clk_edge", "v(xcore.clk_edge)"),
+    ("sample_range", "v(xcore.sample_range)"), ("fb", "v(fb)"), ("dl_out", "v(dl_out)"),
+    ("early", "v(early)"), ("clk_sar", "v(clk_sar)"), ("restart", "v(restart)"),
+    ("lock", "v(lock)"), ("range_err", "v(range_err)"), ("retune", "v(retune)"),
+    ("track", "v(track)"), ("oe", "v(oe)"), ("clk_out", "v(clk_out)"),
+    ("spine_out", "v(spine_out)"), ("rstn", "v(rstn)"), ("code", "v(code)"), ("band", "v(band)"),
+    ("i_ip", "vip#branch"),
+]
+
+
+def ensure_rtl():
+    """build/rtl/boodle_ctrl.vvp, rebuilt by `make rtl` when missing or older than rtl/*.sv."""
+    srcs = [os.path.join(ROOT, "rtl", f) for f in os.listdir(os.path.join(ROOT, "rtl"))
+            if f.endswith(".sv")]
+    if not srcs:
+        raise BenchError("rtl/*.sv missing")
+    if not os.path.exists(RTL_VVP) or \
+            os.path.getmtime(RTL_VVP) < max(os.path.getmtime(s) for s in srcs):
+        proc = subprocess.run(["make", "-C", ROOT, "rtl"], stdout=subprocess.PIPE,
+                              stderr=subprocess.STDOUT, text=True)
+        if proc.returncode != 0 or not os.path.exists(RTL_VVP):
+            raise BenchError("make rtl failed:\n" + proc.stdout)
+    return RTL_VVP
+
+
+class Stimulus:
+    """Times of the stimulus: source edges, release, phase step, APB write, end."""
+
+    def __init__(self, fin_ghz, vdd, retune=False):
+        self.fin_ghz = fin_ghz
+        self.T = T = 1e-9 / fin_ghz
+        self.vdd = vdd
+        self.retune = retune
+        self.t0 = 0.25 * T
+        self.t_release = self.t0 + 1.5 * T        # at a falling source edge
+        self.n_steps = ACQ_STEPS + TRACK_BEFORE + TRACK_AFTER
+        if retune:
+            self.k_step = None
+            # CTRL.RETUNE: retune rises at a pclk edge near C1 of step 12
+            self.tp = 1e-6 / PCLK_MHZ
+            t_want = self.t0 + (STEP1_K + 3 * (ACQ_STEPS + 3)) * T
+            self.n_write = int(np.ceil(t_want / self.tp))   # pclk rise that takes the write
+            self.t_write = (self.n_write + 0.5) * self.tp     # pclk rises at (n + 0.5) tp
+            self.t_end = self.t_write + LOGIC_DELAY + (2 + 2 + 1 + 3 * ACQ_STEPS + 15) * T
+            self.k_max = int(np.ceil((self.t_end - self.t0) / T)) + 2
+        else:
+            self.k_c1 = STEP1_K + 3 * (ACQ_STEPS + TRACK_BEFORE)     # C1 of step 20
+            self.k_step = self.k_c1 + 1                               # C2 of step 20
+            self.k_max = STEP1_K + 3 * self.n_steps + 1
+            self.t_end = self.t0 + (STEP1_K + 3 * self.n_steps - 0.5 + PHASE_STEP) * T + 0.3e-9
+
+    def rise(self, k):
+        """The ideal source's rising 50 % crossing of cycle k."""
+        shift = PHASE_STEP * self.T if self.k_step is not None and k >= self.k_step else 0.0
+        return self.t0 + k * self.T + shift
+
+    def t_phase(self):
+        """Launches before this time belong to steps before the phase step."""
+        return self.rise(self.k_c1) - self.T / 4 if self.k_step is not None else None
+
+    def source_pwl(self):
+        v, e, pts = self.vdd, SRC_EDGE / 2, ["0 0"]
+        for k in range(self.k_max):
+            tr = self.rise(k)
+            tf = tr + self.T / 2
+            pts += [f"{tr - e:.6e} 0", f"{tr + e:.6e} {v}", f"{tf - e:.6e} {v}", f"{tf + e:.6e} 0"]
+        return pwl_lines(pts)
+
+    def rstn_pwl(self, power_on_pulse=False):
+        v, e = self.vdd, SRC_EDGE / 2
+        if power_on_pulse:
+            # high for 20 ps at power-on: an event-driven simulator (the co-simulated logic) sees
+            # its asynchronous reset only on the falling edge
+            pts = [f"0 {v}", f"20e-12 {v}", f"{20e-12 + 2 * e:.6e} 0"]
+        else:
+            pts = ["0 0"]
+        pts += [f"{self.t_release - e:.6e} 0", f"{self.t_release + e:.6e} {v}"]
+        return pwl_lines(pts)
+
+    def apb_pwl(self):
+        """psel, penable, pwrite, pwdata[0] for one write of 1 to CTRL (address 0)."""
+        v, e, tp, n = self.vdd, 20e-12, self.tp, self.n_write
+
+        def pulse(t_on, t_off):
+            return pwl_lines(["0 0", f"{t_on - e:.6e} 0", f"{t_on + e:.6e} {v}",
+                              f"{t_off - e:.6e} {v}", f"{t_off + e:.6e} 0"])
+        fall = lambda m: (m + 1.0) * tp   # pclk falls between its rises at (m + 0.5) tp
+        setup = pulse(fall(n - 2), fall(n))    # setup phase from before rise n - 1 to after rise n
+        enable = pulse(fall(n - 1), fall(n))   # access phase: penable high at rise n
+        return {"psel": setup, "penable": enable, "pwrite": setup, "pwdata0": setup}
+
+
+def pwl_lines(pts):
+    out, line = [], "+ PWL("
+    for p in pts:
+        if len(line) + len(p) > 95:
+            out.append(line)
+            line = "+ "
+        line += p + " "
+    out.append(line.rstrip() + ")")
+    return "\n".join(out)
+
+
+def bus(prefix, n=32):
+    return " ".join(f"{prefix}{i}" for i in range(n - 1, -1, -1))
+
+
+def build_deck(corner, fin_ghz, choice, name, netlist=None, tmax_ps=2.0, retune=False, trtol=None,
+               options="", uic=False):
+    """Write the deck text. CHOICE maps each block to 'behav' or 'tx'. NETLIST holds the leaf
+    cells of the 'tx' blocks ($SIGNOFF_NETLIST). TRTOL, when given, restores the transient's
+    truncation-error tolerance that XSPICE otherwise forces to 1 in any deck with 'A' devices
+    (ngspice's xtrtol). OPTIONS are added to the `.option` line (method=trap always). UIC starts
+    the transient from zero node voltages (the supplies and sources at their t = 0 values) instead
+    of an operating point.
+    Returns (deck, stimulus, included files)."""
+    for b in BLOCKS:
+        if choice.get(b) not in ("behav", "tx"):
+            raise BenchError(f"block {b}: choice {choice.get(b)!r} is neither behav nor tx")
+    vvp = ensure_rtl()
+    stim = Stimulus(fin_ghz, corner.vdd, retune=retune)
+    files = [corner.header]
+    if any(choice[b] == "tx" for b in BLOCKS):
+        if not netlist or not os.path.exists(netlist):
+            raise BenchError("transistor blocks chosen but no cell netlist given")
+        text = open(netlist).read().lower()
+        missing = [leaf for b in BLOCKS if choice[b] == "tx" for leaf in LEAVES[b]
+                   if not re.search(r"^\s*\.subckt\s+" + leaf + r"\s", text, re.MULTILINE)]
+        if missing:
+            raise BenchError(f"transistor netlist of {', '.join(missing)} missing in {netlist}")
+        files.append(netlist)
+    for b in BLOCKS:
+        if choice[b] == "behav":
+            files.append(os.path.join(ROOT, "spice", "behav", b + ".spice"))
+        elif b == "dcdl":
+            files.append(os.path.join(ROOT, "spice", "dcdl.spice"))
+    files.append(os.path.join(ROOT, "spice", "boodle_core.spice"))
+    for f in files:
+        if not os.path.exists(f):
+            raise BenchError(f"{f} missing")
+    scale = BEHAV_SCALE.get(corner.name, 1.0)
+    wire = "{wire_ff*1e-15*c_spread}"
+    T = stim.T
+    adc = "adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)"
+    # the logic's outputs: their 50 % crossing LOGIC_DELAY after clk_sar's 50 % crossing
+    # (input bridge 1 ps + d_cosim delay + half the output edge)
+    cosim_delay = LOGIC_DELAY - 1e-12 - LOGIC_EDGE / 2
+    lines = [
+        f"* BOODLE loop: corner {corner.name}, {fin_ghz} GHz, "
+        + ", ".join(f"{b} {choice[b]}" for b in BLOCKS) + (", retune run" if retune else ""),
+        *[f".include {f}" for f in files],
+        f".param behav_scale={scale:.6g}",
+        "",
+        "* supplies: the IP alone on vip; the bench's parts (spine stand-in) on vb",
+        "Vip vdd_ip 0 {vdd}",
+        "Vb vdd_b 0 {vdd}",
+        "",
+        "* the input clock: ideal source, Rs and Cpad (project conventions, \"Simulation\")",
+        "Vsrc src 0", stim.source_pwl(),
+        "Rs src pad {50*r_spread}",
+        "Cpad pad 0 {30e-15*c_spread}",
+        f"Cw_src src 0 {wire}",
+        f"Cw_pad pad 0 {wire}",
+        "* the sequencer's release (TCTRL's rstn) and the logic's presetn (the same release)",
+        "Vrstn rstn 0", stim.rstn_pwl(),
+        "Vprst presetn 0", stim.rstn_pwl(power_on_pulse=True),
+        f"Cw_rstn rstn 0 {wire}",
+        "",
+        "* the IP",
+        "Xcore pad clk_out rstn clk_sar restart early",
+        f"+ {bus('s')}",
+        "+ b1 b0 track oe oe_clr retune fb dl_out vdd_ip 0 boodle_core",
+        "* the spine stand-in: 20 fF at clk_out, three repeaters, the last into 5 fF (inside spine)",
+        "Cload clk_out 0 {20e-15*c_spread}",
+        "Xspine clk_out spine_out vdd_b 0 spine",
+        "",
+        "* the logic, co-simulated (Icarus); APB: pclk still and tied off, except the retune run",
+    ]
+    if retune:
+        tp = stim.tp
+        lines += [f"Vpclk pclk 0 PULSE(0 {{vdd}} {tp / 2:.6e} 20e-12 20e-12 {tp / 2 - 20e-12:.6e} "
+                  f"{tp:.6e})"]
+        for n, pwl in stim.apb_pwl().items():
+            lines += [f"V{n} {n} 0", pwl]
+    else:
+        lines += ["Vpclk pclk 0 0", "Vpsel psel 0 0", "Vpenable penable 0 0", "Vpwrite pwrite 0 0",
+                  "Vpwdata0 pwdata0 0 0"]
+    lines += [f"Cw_{n} {n} 0 {wire}" for n in ("pclk", "psel", "penable", "pwrite", "pwdata0")]
+    lines += [
+        "Alg_in [clk_sar restart early pclk presetn psel penable pwrite 0 0 0 0",
+        "+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pwdata0]",
+        "+ [d_clk_sar d_restart d_early d_pclk d_presetn d_psel d_penable d_pwrite d_a3 d_a2 d_a1 d_a0",
+        "+ d_w15 d_w14 d_w13 d_w12 d_w11 d_w10 d_w9 d_w8 d_w7 d_w6 d_w5 d_w4 d_w3 d_w2 d_w1 d_w0]",
+        "+ lg_in",
+        f".model lg_in {adc}",
+        "Alogic [d_clk_sar d_restart d_early d_pclk d_presetn d_psel d_penable d_pwrite d_a3 d_a2",
+        "+ d_a1 d_a0 d_w15 d_w14 d_w13 d_w12 d_w11 d_w10 d_w9 d_w8 d_w7 d_w6 d_w5 d_w4 d_w3 d_w2 d_w1",
+        "+ d_w0]",
+        f"+ [{bus('d_prdata', 16)}",
+        f"+ {bus('d_s')}",
+        "+ d_b1 d_b0 d_track d_oe d_oe_clr d_retune d_lock d_range_err] boodle_ctrl",
+        f".model boodle_ctrl d_cosim(simulation=\"ivlng\" sim_args=[\"{vvp}\"] "
+        f"delay={cosim_delay:.4e})",
+        f"Alg_out [{bus('d_s')}",
+        "+ d_b1 d_b0 d_track d_oe d_oe_clr d_retune d_lock d_range_err]",
+        f"+ [{bus('s')}",
+        "+ b1 b0 track oe oe_clr retune lock range_err] lg_out",
+        f".model lg_out dac_bridge(out_low=0 out_high={{vdd}} t_rise={LOGIC_EDGE:.3e} "
+        f"t_fall={LOGIC_EDGE:.3e})",
+    ]
+    lines += [f"Cw_s{i} s{i} 0 {wire}" for i in range(31, -1, -1)]
+    lines += [f"Cw_{n} {n} 0 {wire}" for n in ("b1", "b0", "track", "oe", "oe_clr", "retune",
+                                                 "lock", "range_err")]
+    # read-outs (bench only, no load): the code (32 less the ones of scode) and the band
+    ssum = " + ".join(f"v(s{i})" for i in range(32))
+    lines += [
+        "",
+        "* read-outs: code = 32 - ones(scode), band = 2 b1 + b0 (linear in the bits' voltages)",
+        "Bcode code 0 V = 32 - (" + ssum[:60],
+    ]
+    rest = ssum[60:]
+    while rest:
+        lines.append("+ " + rest[:90])
+        rest = rest[90:]
+    lines[-1] += ") / {vdd}"
+    lines += [
+        "Bband band 0 V = (2 * v(b1) + v(b0)) / {vdd}",
+        "",
+        f".option method=trap {options}".rstrip(),
+        f".tran 1e-12 {stim.t_end:.6e} 0 {tmax_ps * 1e-12:.3e}" + (" uic" if uic else ""),
+        ".control",
+        *([f"set xtrtol={trtol}"] if trtol else []),
+        "run",
+        "rusage all",
+        f"wrdata {name}.dat " + " ".join(v for _, v in VECTORS),
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines), stim, files
+
+
+def count_devices(files, top=("boodle_core", "spine")):
+    """N devices (the kit's BSIM-CMG instances) in the flattened instances of TOP."""
+    subckts, cur = {}, None
+    for f in files:
+        text = open(f).read().lower().replace("\n+", " ")
+        for line in text.splitlines():
+            tok = line.split()
+            if not tok or tok[0].startswith("*"):
+                continue
+            if tok[0] == ".subckt":
+                cur = tok[1]
+                subckts.setdefault(cur, {"n": 0, "x": []})
+            elif tok[0].startswith(".ends"):
+                cur = None
+            elif cur is not None and tok[0][0] == "n":
+                subckts[cur]["n"] += 1
+            elif cur is not None and tok[0][0] == "x":
+                names = [t for t in tok[1:] if "=" not in t]
+                subckts[cur]["x"].append(names[-1])
+    memo = {}
+
+    def total(s):
+        if s not in memo:
+            if s not in subckts:
+                raise BenchError(f"subcircuit {s} not found while counting devices")
+            memo[s] = subckts[s]["n"] + sum(total(x) for x in subckts[s]["x"])
+        return memo[s]
+    return sum(total(s) for s in top)
+
+
+# The kit's BSIM-CMG instances have internal nodes (thermal node #t; #di, #si on a MOS capacitor
+# whose drain, source and bulk are one net) that are singular at the operating point; ngspice warns
+# and finds the point by gmin stepping or, when that fails, by source stepping. Such warnings are
+# accepted only before the transient starts and only when the operating point's last stepping
+# note is a completion; a failed source stepping stays fatal (common.FATAL).
+OP_NOTES = (r"singular matrix:\s+check node \S+#\w+\s*$", r"(Dynamic|True) gmin stepping failed")
+
+
+def check_op_warnings(log, name):
+    start = log.find("Initial Transient Solution")
+    for m in re.finditer(r"singular matrix|gmin stepping failed", log):
+        line = log[log.rfind("\n", 0, m.start()) + 1:log.find("\n", m.start())].strip()
+        if start < 0 or m.start() > start:
+            raise BenchError(f"{name}: {line} (after the operating point)")
+    if start >= 0:
+        notes = re.findall(r"stepping (completed|failed)", log[:start])
+        if notes and notes[-1] != "completed":
+            raise BenchError(f"{name}: the operating point's stepping did not complete")
+
+
+def simulate(corner, fin_ghz, choice, name, netlist=None, tmax_ps=2.0, retune=False, trtol=None,
+             options="", uic=False):
+    """Build, run and read the loop. Returns (waves, stim, info)."""
+    deck, stim, files = build_deck(corner, fin_ghz, choice, name, netlist, tmax_ps, retune, trtol,
+                                   options, uic)
+    log, secs = run_ngspice(corner, name, deck, allowed=OP_NOTES)
+    check_op_warnings(log, name)
+    m = re.search(r"Transient iterations\s*=\s*(\d+)", log)
+    if not m:
+        raise BenchError(f"{name}: no transient iteration count in the log")
+    iters = int(m.group(1))
+    m = re.search(r"Transient timepoints\s*=\s*(\d+)", log)
+    points = int(m.group(1)) if m else 0
+    waves = read_wrdata(os.path.join(corner.dir, name + ".dat"), [n for n, _ in VECTORS])
+    info = {"wall_s": secs, "iterations": iters, "timepoints": points,
+            "devices": count_devices(files)}
+    return waves, stim, info
+
+
+def _at(w, t):
+    return float(np.interp(t, w[0], w[1]))
+
+
+def measure(waves, stim, vdd):
+    """Every loop figure from the waveforms. Raises BenchError when the loop never locks or a
+    figure cannot be measured; returns a dict of results and a list of decisions."""
+    T, half = stim.T, vdd / 2
+    cr = lambda n, e="rise": crossings(waves[n][0], waves[n][1], half, e)
+    cs_r, sr_f, ce_r, fb_r = cr("clk_sar"), cr("sample_range", "fall"), cr("clk_edge"), cr("fb")
+    t_rel = cr("rstn")
+    if len(t_rel) != 1:
+        raise BenchError(f"rstn: {len(t_rel)} rising crossings, expected 1")
+    t_rel = t_rel[0]
+    # the steps: one clk_sar rise each; a step's decision is sample_range's last fall before it
+    steps, prev = [], -1.0
+    for i, tc in enumerate(cs_r):
+        falls = sr_f[(sr_f > prev) & (sr_f <= tc)]
+        prev = tc
+        st = {"n": i + 1, "t_cs": tc, "code": int(round(_at(waves["code"], tc))),
+              "band": int(round(_at(waves["band"], tc))),
+              "early": _at(waves["early"], tc) > half, "t_dec": None, "margin_ps": None,
+              "track": False, "launch": None, "restart": _at(waves["restart"], tc) > half}
+        if len(falls) and not st["restart"]:
+            td = falls[-1]
+            st["t_dec"] = td
+            near = ce_r[np.abs(ce_r - (td - T)) < T / 4]
+            if len(near):
+                tl = near[0]
+                st["launch"] = tl
+                st["track"] = _at(waves["track"], tl) > half
+                lo, hi = (tl + T / 2, tl + 1.5 * T) if st["track"] else (tl, tl + 2.5 * T)
+                judged = fb_r[(fb_r > lo) & (fb_r < hi)]
+                if len(judged):
+                    st["margin_ps"] = (td - judged[0]) * 1e12
+        steps.append(st)
+    res = {"decisions": steps}
+    lock_r = cr("lock")
+    err_r = cr("range_err")
+    res["range_err"] = len(err_r) > 0
+    if len(lock_r) == 0:
+        res["locked"] = False
+        return res
+    res["locked"] = True
+    t_lock = lock_r[0]
+    res["t_lock"] = t_lock
+    res["lock_cycles"] = (t_lock - t_rel) / T
+    ver = [s for s in steps if s["t_cs"] < t_lock]
+    if not ver:
+        raise BenchError("lock rose before any clk_sar edge")
+    res["verify_step"] = ver[-1]["n"]
+    res["lock_code"] = int(round(_at(waves["code"], t_lock + 0.1e-9)))
+    res["lock_band"] = int(round(_at(waves["band"], t_lock + 0.1e-9)))
+    if stim.retune:
+        rt = cr("retune")
+        rt = rt[rt > t_lock]
+        if len(rt) == 0:
+            raise BenchError("retune never rose after lock")
+        res["t_retune"] = rt[0]
+        relock = lock_r[lock_r > rt[0]]
+        res["relock_cycles"] = (relock[0] - rt[0]) / T if len(relock) else None
+        after = [s for s in steps if len(relock) and s["t_cs"] > relock[0]
+                 and s["t_dec"] is not None]
+        res["relock_track_failures"] = sum(after[i]["early"] == after[i - 1]["early"]
+                                           for i in range(1, len(after)))
+        res["relock_decisions_checked"] = max(len(after) - 1, 0)
+        return res
+    # tracking steps: after the verify, with a decision, launched before the phase step
+    t_ph = stim.t_phase()
+    track = [s for s in steps if s["n"] > res["verify_step"] and s["t_dec"] is not None]
+    before = [s for s in track if s["launch"] is not None and s["launch"] < t_ph]
+    res["track_steps_before"] = len(before)
+    res["track_failures"] = sum(before[i]["early"] == before[i - 1]["early"]
+                                for i in range(1, len(before)))
+    res["track_checked"] = max(len(before) - 1, 0)
+    if len(before) < WINDOW_STEPS:
+        raise BenchError(f"only {len(before)} tracking steps before the phase step "
+                         f"(lock at step {res['verify_step']}): the window needs {WINDOW_STEPS}")
+    win = before[-WINDOW_STEPS:]
+    la, lb = win[0]["launch"], win[-1]["launch"]
+    w0, w1 = la - T / 2, lb + 3 * T - T / 2
+    res["window"] = (w0, w1, win[0]["n"], win[-1]["n"])
+    # phase error: source rise to the spine output's rise one period later
+    src_r, sp_r = cr("src"), cr("spine_out")
+    errs = []
+    for ts in src_r[(src_r >= w0) & (src_r < w1)]:
+        near = sp_r[np.abs(sp_r - (ts + T)) < T / 2]
+        if len(near) != 1:
+            raise BenchError(f"spine output: {len(near)} rising edges one period after the "
+                             f"source edge at {ts * 1e9:.3f} ns")
+        errs.append(near[0] - (ts + T))
+    if len(errs) != 3 * WINDOW_STEPS:
+        raise BenchError(f"{len(errs)} source edges in the window, expected {3 * WINDOW_STEPS}")
+    errs = np.array(errs)
+    res["phase_error_pct"] = abs(errs.mean()) / T * 100
+    res["phase_error_mean_ps"] = errs.mean() * 1e12
+    res["phase_error_pp_ps"] = (errs.max() - errs.min()) * 1e12
+    # loop delay: the n-th clk_edge rise after lock against the n-th fb rise after it
+    ce = ce_r[ce_r > t_lock]
+    fb = fb_r[fb_r > ce[0]] if len(ce) else np.array([])
+    n = min(len(ce), len(fb))
+    sel = [i for i in range(n) if w0 <= ce[i] < w1]
+    if len(sel) != 3 * WINDOW_STEPS:
+        raise BenchError(f"{len(sel)} launch edges matched in the window, expected "
+                         f"{3 * WINDOW_STEPS}")
+    loop = np.array([fb[i] - ce[i] for i in sel]) / T
+    if loop.max() - loop.min() > 0.5:
+        raise BenchError(f"launch-to-fb delays spread over {loop.min():.2f} to {loop.max():.2f} "
+                         "periods: edges were lost or added in the line")
+    res["lock_periods"] = float(loop.mean())
+    # power of the IP over the window
+    t, i = waves["i_ip"]
+    m = (t >= w0) & (t <= w1)
+    if m.sum() < 10:
+        raise BenchError("too few points in the power window")
+    res["power_uw"] = float(-vdd * np.trapezoid(i[m], t[m]) / (t[m][-1] - t[m][0]) * 1e6) + 0.0
+    res["after_step"] = [s for s in track if s["launch"] is not None and s["launch"] >= t_ph]
+    return res
+
+
+def print_decisions(res, out=print):
+    for s in res["decisions"]:
+        if s["restart"]:
+            out(f"# decision {s['n']}: none (restart high: TCTRL's flush, the logic restarts)")
+            continue
+        if s["t_dec"] is None:
+            out(f"# decision {s['n']}: none (no decision edge before this clk_sar)")
+            continue
+        m = "none" if s["margin_ps"] is None else f"{s['margin_ps']:.1f}"
+        mode = "track" if s["track"] else "acq"
+        flag = ""
+        if s["margin_ps"] is not None and (s["margin_ps"] > 0) != s["early"]:
+            flag = "  (decision against the margin's sign)"
+        out(f"# decision {s['n']}: early={int(s['early'])} margin={m} ps  code={s['code']} "
+            f"band={s['band']} {mode}{flag}")
+
+
+def report(res, info, stim, suffix=""):
+    """Print a run's figures (name = number) and its decisions; raise when it never locked."""
+    from common import figure
+    print_decisions(res)
+    if res.get("range_err"):
+        print(f"# range_err rose in this run{suffix}")
+    if not res["locked"]:
+        raise BenchError(f"the loop never locked (run{suffix or ' ' + str(stim.fin_ghz)})")
+    print(f"# lock at step {res['verify_step']}: code {res['lock_code']}, band {res['lock_band']}")
+    figure("lock_cycles" + suffix, res["lock_cycles"], "cycles")
+    if stim.retune:
+        if res["relock_cycles"] is None:
+            raise BenchError(f"no relock after the retune (run{suffix})")
+        figure("relock_cycles" + suffix, res["relock_cycles"], "cycles")
+        figure("relock_track_failures" + suffix, res["relock_track_failures"], "decisions")
+    else:
+        w0, w1, n0, n1 = res["window"]
+        print(f"# window: steps {n0} to {n1}, {w0 * 1e9:.3f} to {w1 * 1e9:.3f} ns")
+        figure("lock_periods" + suffix, res["lock_periods"], "periods")
+        figure("phase_error_pct" + suffix, res["phase_error_pct"], "%")
+        print(f"# phase error: mean {res['phase_error_mean_ps']:.2f} ps, "
+              f"peak-to-peak {res['phase_error_pp_ps']:.2f} ps over the window")
+        figure("power_uw" + suffix, res["power_uw"], "uW")
+        figure("track_failures" + suffix, res["track_failures"], "decisions")
+        print(f"# {res['track_checked']} tracking decisions compared before the phase step")
+    figure("wall_s" + suffix, info["wall_s"], "s")
+    figure("sim_iterations" + suffix, info["iterations"], "iterations")
+    figure("devices" + suffix, info["devices"], "devices")
+    figure("device_evals_m" + suffix, info["iterations"] * info["devices"] / 1e6, "M")
+    print(f"# {info['timepoints']} timepoints")

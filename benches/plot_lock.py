@@ -1,0 +1,117 @@
+"""plot_lock: BOODLE's lock transient (code and band against input cycles, lock, track and oe, and
+each decision's margin) from a loop run folder, as docs/plots/lock_tt_1g.png.
+
+    python3 benches/plot_lock.py RUN_FOLDER [--name loop] [--fin 1.0] [--vdd 0.7]
+                                 [--what "loop bench, tt, 1.0 GHz"] [--out docs/plots/lock_tt_1g.png]
+
+RUN_FOLDER is the folder a loop run left (`signoff sim signoff/boodle.toml loop --corner tt --at
+fin_ghz=1.0` leaves build/signoff/boodle.sim.loop/spec/loop/tt_fin_ghz_1.0); it must hold NAME.dat,
+the run's `wrdata` waveforms. The caption names the run. The measurements are loopdeck's.
+"""
+import argparse
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import numpy as np  # noqa: E402
+
+import loopdeck  # noqa: E402
+from common import ROOT, BenchError, read_wrdata  # noqa: E402
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("run")
+    ap.add_argument("--name", default="loop")
+    ap.add_argument("--fin", type=float, default=1.0)
+    ap.add_argument("--vdd", type=float, default=0.7)
+    ap.add_argument("--what", default="loop bench, tt, 1.0 GHz, every block transistors")
+    ap.add_argument("--out", default=os.path.join(ROOT, "docs", "plots", "lock_tt_1g.png"))
+    a = ap.parse_args()
+    dat = os.path.join(a.run, a.name + ".dat")
+    if not os.path.exists(dat):
+        sys.exit(f"plot_lock: {dat} missing: run the loop bench first")
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    waves = read_wrdata(dat, [n for n, _ in loopdeck.VECTORS])
+    stim = loopdeck.Stimulus(a.fin, a.vdd)
+    try:
+        res = loopdeck.measure(waves, stim, a.vdd)
+    except BenchError as e:
+        sys.exit(f"plot_lock: {e}")
+    T = stim.T
+    t_rel = stim.t_release
+    cyc = lambda t: (np.asarray(t) - t_rel) / T
+
+    fig, ax = plt.subplots(3, 1, figsize=(9, 7.2), sharex=True,
+                           gridspec_kw={"height_ratios": [2.2, 1.2, 1.8]})
+    t, code = waves["code"]
+    _, band = waves["band"]
+    ax[0].plot(cyc(t), code, color="C0", lw=1.2, label="code (scode)")
+    ax[0].set_ylabel("code")
+    ax[0].set_ylim(-1, 33)
+    ax[0].set_yticks([0, 2, 8, 16, 24, 29, 31])
+    ax[0].grid(alpha=0.3)
+    ax0b = ax[0].twinx()
+    ax0b.plot(cyc(t), band, color="C3", lw=1.2, ls="--", label="band")
+    ax0b.set_ylim(-0.2, 3.4)
+    ax0b.set_yticks([0, 1, 2, 3])
+    ax0b.set_ylabel("band", color="C3")
+    h0, l0 = ax[0].get_legend_handles_labels()
+    h1, l1 = ax0b.get_legend_handles_labels()
+    ax[0].legend(h0 + h1, l0 + l1, loc="lower right", fontsize=8)
+
+    for i, (n, lab) in enumerate((("lock", "lock"), ("track", "track"), ("oe", "oe"),
+                                  ("range_err", "range_err"))):
+        tt, v = waves[n]
+        ax[1].plot(cyc(tt), v / a.vdd * 0.8 + 1.1 * (3 - i), lw=1.1, label=lab)
+        ax[1].text(0.5, 1.1 * (3 - i) + 0.25, lab, fontsize=8)
+    ax[1].set_yticks([])
+    ax[1].set_ylabel("logic outputs")
+
+    steps = [s for s in res["decisions"] if s["margin_ps"] is not None]
+    xs = [cyc(s["t_dec"]) for s in steps]
+    ms = [s["margin_ps"] for s in steps]
+    cols = ["C2" if s["early"] else "C1" for s in steps]
+    ax[2].bar(xs, ms, width=1.2, color=cols)
+    for s in res["decisions"]:
+        if s["t_dec"] is not None and s["margin_ps"] is None:
+            ax[2].plot(cyc(s["t_dec"]), 0, "x", color="C1")
+    ax[2].axhline(0, color="k", lw=0.6)
+    ax[2].set_ylabel("decision margin (ps)\nearly green, late orange")
+    lim = max(60.0, min(250.0, max(abs(m) for m in ms) * 1.1)) if ms else 60.0
+    ax[2].set_ylim(-lim, lim)
+    ax[2].grid(alpha=0.3)
+    ax[2].set_xlabel("input cycles from rstn's release")
+    ax[2].set_xlim(-1.5, cyc(stim.t_end) + 0.5)
+    for k in range(3):
+        if res.get("locked"):
+            ax[k].axvline(cyc(res["t_lock"]), color="k", ls=":", lw=0.8)
+        if stim.k_step is not None:
+            ax[k].axvline(cyc(stim.rise(stim.k_step)), color="C4", ls=":", lw=0.8)
+    if res.get("locked"):
+        ax[0].annotate(f"lock {res['lock_cycles']:.1f} cycles", (cyc(res["t_lock"]), 30),
+                       fontsize=8, xytext=(4, 0), textcoords="offset points")
+    ax[0].annotate("input phase +10 % T", (cyc(stim.rise(stim.k_step)), 30), fontsize=8,
+                   xytext=(4, -12), textcoords="offset points", color="C4")
+    summary = ""
+    if res.get("locked") and "phase_error_pct" in res:
+        summary = (f"lock_cycles {res['lock_cycles']:.2f}, lock_periods {res['lock_periods']:.3f}, "
+                   f"phase error {res['phase_error_pct']:.2f} % of T, "
+                   f"track_failures {res['track_failures']}")
+    fig.suptitle(f"BOODLE lock transient: {a.what}\n{summary}", fontsize=10)
+    rel = os.path.relpath(a.run, ROOT) if a.run.startswith(ROOT) else a.run
+    fig.text(0.01, 0.005, f"run: {rel}/{a.name}.dat", fontsize=7, color="0.3")
+    fig.tight_layout(rect=(0, 0.015, 1, 1))
+    os.makedirs(os.path.dirname(a.out), exist_ok=True)
+    fig.savefig(a.out, dpi=90)
+    kb = os.path.getsize(a.out) / 1024
+    print(f"{a.out}: {kb:.0f} kB")
+    if kb > 150:
+        sys.exit("plot_lock: the plot is over 150 kB")
+
+
+if __name__ == "__main__":
+    main()

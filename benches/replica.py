@@ -1,0 +1,209 @@
+"""Bench `replica`: the replica's delay against the main path it stands for, in one deck.
+
+The loop locks where the line plus the replica make one period from `clk_edge` to the decision
+edge (`sample_range` falling, d_sr after ck's rising edge), so the spine's output lines up with the
+ideal source when
+
+    replica delay = t_rx + t_obuf + t_spine + d_sr
+
+(TCTRL's clk_edge delay cancels). The main path is measured on the real blocks here:
+  t_rx     ideal pad source (15 ps edges) through Rs and Cpad to RX's ck, 50 % to 50 % rising;
+           ck carries TCTRL itself;
+  d_sr     ck rising to sample_range falling, TCTRL running with rstn released and track high
+           (every decision edge of the run, mean; TCTRL's outputs carry stand-ins of their loads);
+  t_obuf   `in` rising to `out` rising, OBUF open, 20 fF at out, `in` from the line stand-in of
+           the obuf bench, which also carries the replica (both hang on dl_out);
+  t_spine  out rising to the spine stand-in's output rising.
+The replica at trim 00 (the reset value) hangs on the same `in`; fb carries a stand-in of SMP's
+fb input. Three more replicas at trim 01, 10 and 11 (each with its own line stand-in and an OBUF
+on it, so their `in` is the same) give the trim steps.
+
+If the cell list holds no `tctrl` (TCTRL not netlisted yet), d_sr comes from a stand-in NAND2
+(4/6 fins, from ck, loaded like sample_range) and the bench says so on a '#' line.
+
+Figures (fin_ghz, 2.0 if unset; the error is in % of T at 2 GHz, 500 ps, whatever the fin):
+  replica_delay_ps, main_path_ps, replica_error_pct (magnitude), t_rx_ps, d_sr_ps, t_obuf_ps,
+  t_spine_ps, replica_power_uw (its own supply), replica_trim_p1_ps, replica_trim_m1_ps,
+  replica_trim_m2_ps (delay change at trim 01, 11, 10 against 00)
+"""
+import os
+
+import numpy as np
+
+from common import BenchError, crossings, figure, main, read_wrdata, run_ngspice
+from obuf import WIRE, Line, has_subckt, in_source, line_out, pwl
+from rx import pad_network, pad_source
+
+T_REF = 0.5e-9                   # the error is quoted in % of the 2 GHz period
+SR_LOAD_FINS = 4                 # SMP's sample_range input (stand-in inverter, P + N fins)
+FB_LOAD_FINS = 4                 # SMP's fb input (stand-in inverter)
+CLK_EDGE_LOAD_FINS = 128         # the line's 32 entry gates (2 + 2 fins each)
+TRIMS = {"00": (0, 0), "01": (0, 1), "10": (1, 0), "11": (1, 1)}    # (trim[1], trim[0])
+
+
+def inv_load(node, fins, tag):
+    half = max(fins // 2, 1)
+    return (f"Nlp{tag} l{tag} {node} vb vb pmos_lvt l=20n nfin={half}\n"
+            f"Nln{tag} l{tag} {node} 0 0 nmos_lvt l=20n nfin={half}\n"
+            f"Cl{tag} l{tag} 0 {WIRE}")
+
+
+def tctrl_part(corner, T, real):
+    """TCTRL (or the stand-in gate) on ck; sample_range is the node measured."""
+    if real:
+        rel = 2.2 * T
+        return f"""{pwl("Vrstn", "rstn", [(0, 0), (rel, 1)])}
+Vretune retune 0 0
+{pwl("Vtrack", "track", [(0, 0), (rel + 4.0 * T, 1)])}
+Crstn rstn 0 {WIRE}
+Cretune retune 0 {WIRE}
+Ctrack track 0 {WIRE}
+Vcks ck ckt_in 0
+Xtctrl ckt_in rstn retune track clk_edge sample_range smp_en rst_dcdl rst_dff clk_sar restart vmain 0 tctrl
+{inv_load("clk_edge", CLK_EDGE_LOAD_FINS, "ce")}
+{inv_load("sample_range", SR_LOAD_FINS, "sr")}
+Crdc rst_dcdl 0 {{7.5e-15*c_spread}}
+Csen smp_en 0 {{0.3e-15*c_spread}}
+Crdf rst_dff 0 {{0.3e-15*c_spread}}
+Ccs clk_sar 0 {{0.3e-15*c_spread}}
+Crs restart 0 {{0.3e-15*c_spread}}"""
+    return f"""* stand-in of TCTRL's sample_range gate: NAND2 (4/6 fins) from ck, window input open
+Nsa sample_range ck vmain vmain pmos_lvt l=20n nfin=4
+Nsb sample_range vmain vmain vmain pmos_lvt l=20n nfin=4
+Nsc sample_range ck sx 0 nmos_lvt l=20n nfin=6
+Nsd sx vmain 0 0 nmos_lvt l=20n nfin=6
+Csx sx 0 {WIRE}
+Csr sample_range 0 {WIRE}
+{inv_load("sample_range", SR_LOAD_FINS, "sr")}
+* the rest of TCTRL's ck load
+{inv_load("ck", 30, "ck")}"""
+
+
+def first_after(a, b):
+    out = []
+    for x in a:
+        later = b[b > x]
+        if not len(later):
+            raise BenchError("an edge has no edge after it")
+        out.append(later[0] - x)
+    return np.array(out)
+
+
+def last_before(a, b):
+    """For each time in A, the time since the last B before it."""
+    out = []
+    for x in a:
+        earlier = b[b < x]
+        if not len(earlier):
+            raise BenchError("a sample_range edge has no ck edge before it")
+        out.append(x - earlier[-1])
+    return np.array(out)
+
+
+def bench(corner):
+    print(f"# in driven by {Line.setup(corner)}")
+    fin = corner.param("fin_ghz", 2.0)
+    T = 1e-9 / fin
+    vdd = corner.vdd
+    real = has_subckt(corner, "tctrl")
+    ncyc = 17 if real else 8
+    tstop = ncyc * T
+    t0 = 3.0 * T
+    data = os.path.join(corner.dir, "replica.dat")
+    reps = []
+    for code, (b1, b0) in TRIMS.items():
+        tag = f"t{code}"
+        if code == "00":
+            node = "din"            # shares dl_out with the main OBUF
+        else:
+            node = f"din{tag}"
+            reps.append(f"""{line_out("lsrc", node, "vb", tag)}
+Xob{tag} {node} vmain clr out{tag} vb 0 obuf
+Cout{tag} out{tag} 0 {{20e-15*c_spread}}""")
+        sup = "vrep" if code == "00" else "vb"
+        reps.append(f"""Vtr1{tag} tr1{tag} 0 {{{b1}*vdd}}
+Vtr0{tag} tr0{tag} 0 {{{b0}*vdd}}
+Xrep{tag} {node} tr1{tag} tr0{tag} fb{tag} {sup} 0 replica
+{inv_load(f"fb{tag}", FB_LOAD_FINS, "f" + tag)}""")
+    deck = f"""* replica bench, {fin} GHz
+{corner.includes()}
+Vmain vmain 0 {{vdd}}
+Vrep vrep 0 {{vdd}}
+Vb vb 0 {{vdd}}
+{pad_source("Vsrc", "src", T, delay=0.25 * T)}
+{pad_network("src", "pad")}
+Xrx pad ck vmain 0 rx
+{tctrl_part(corner, T, real)}
+{in_source("Vlsrc", "lsrc", T, delay=0.1 * T)}
+{line_out("lsrc", "din", "vb")}
+{pwl("Vclr", "clr", [(0, 1), (1.3 * T, 0)])}
+Cclr clr 0 {WIRE}
+Xobuf din vmain clr out vmain 0 obuf
+Cload out 0 {{20e-15*c_spread}}
+Xspine out sout vb 0 spine
+{chr(10).join(reps)}
+.option method=trap rshunt=1e9 gminsteps=0
+.tran 1p {tstop:.6g}
+.control
+run
+wrdata {data} v(src) v(ck) v(sample_range) v(din) v(out) v(sout) v(fbt00) i(vrep) v(dint01) v(fbt01) v(dint10) v(fbt10) v(dint11) v(fbt11) {'i(vcks)' if real else 'i(vrep)'}
+.endc
+.end
+"""
+    run_ngspice(corner, "replica", deck)
+    names = ["src", "ck", "sr", "din", "out", "sout", "fb", "irep",
+             "din01", "fb01", "din10", "fb10", "din11", "fb11", "ick"]
+    w = read_wrdata(data, names)
+    t = w["src"][0]
+    h = vdd / 2
+
+    def X(n, e):
+        x = crossings(t, w[n][1], h, e)
+        return x[(x > t0) & (x < tstop - T)]
+
+    def X_all(n, e):
+        return crossings(t, w[n][1], h, e)
+
+    t_rx = first_after(X("src", "rise"), X_all("ck", "rise"))
+    sr_f = X("sr", "fall")
+    if not len(sr_f):
+        raise BenchError("sample_range never falls in the run")
+    d_sr = last_before(sr_f, X_all("ck", "rise"))
+    t_ob = first_after(X("din", "rise"), X_all("out", "rise"))
+    t_sp = first_after(X("out", "rise"), X_all("sout", "rise"))
+    t_rep = first_after(X("din", "rise"), X_all("fb", "rise"))
+    main_path = np.mean(t_rx) + np.mean(d_sr) + np.mean(t_ob) + np.mean(t_sp)
+    rep = np.mean(t_rep)
+    steps = {}
+    for code in ("01", "10", "11"):
+        steps[code] = np.mean(first_after(X("din" + code, "rise"), X_all("fb" + code, "rise"))) - rep
+    ta = X("din", "rise")[0]
+    tb = ta + 3 * T
+    m = (t >= ta) & (t <= tb)
+    p_rep = -np.trapezoid(w["irep"][1][m], t[m]) / (tb - ta) * vdd
+
+    if not real:
+        print("# d_sr from a stand-in NAND2 (4/6 fins) from ck: no tctrl in the cell list")
+    else:
+        # TCTRL's ck input: the charge into it over a rising ck edge, over vdd
+        c_r = X("ck", "rise")[0]
+        m = (t >= c_r - 0.1 * T) & (t <= c_r + 0.4 * T)
+        q = np.trapezoid(w["ick"][1][m], t[m])
+        figure("tctrl_ck_load_ff", q / vdd * 1e15)
+    print("# d_sr at each decision edge (ps): " + " ".join(f"{x * 1e12:.2f}" for x in d_sr))
+    figure("replica_delay_ps", rep * 1e12)
+    figure("main_path_ps", main_path * 1e12)
+    figure("replica_error_pct", abs(rep - main_path) / T_REF * 100)
+    figure("t_rx_ps", np.mean(t_rx) * 1e12)
+    figure("d_sr_ps", np.mean(d_sr) * 1e12)
+    figure("t_obuf_ps", np.mean(t_ob) * 1e12)
+    figure("t_spine_ps", np.mean(t_sp) * 1e12)
+    figure("replica_power_uw", p_rep * 1e6)
+    figure("replica_trim_p1_ps", steps["01"] * 1e12)
+    figure("replica_trim_m1_ps", steps["11"] * 1e12)
+    figure("replica_trim_m2_ps", steps["10"] * 1e12)
+    print(f"# replica minus main path: {(rep - main_path) * 1e12:+.2f} ps at {fin} GHz")
+
+
+if __name__ == "__main__":
+    main(bench)

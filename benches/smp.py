@@ -1,0 +1,202 @@
+"""smp bench: the sampler alone, at the corner given (ideal sources, 15 ps edges, every
+bench-driven net with its wire load; early drives a 1-fin logic input).
+
+1. Aperture offset: sample_range falls at t0 (the decision edge), fb rises at t0 + s. The skew s
+   at which the stored decision flips from early to late is found by bisection (nine samplers a
+   run, each with its own fb and sample_range sources): aperture_ps. 0 means the sampler judges
+   fb against the decision edge exactly; budget |aperture| <= 3 ps at ss.
+2. Resolution: fb at the flip point less d (d = 20 ps down to 1 fs, the early side): early's rise
+   from the decision edge. early_valid_ps is taken at d = 1 ps (budget 100 ps at ss),
+   early_valid_20ps_ps at d = 20 ps; tau_ps is the slope of that delay against -ln d from 1 fs to
+   100 fs (the flop's regeneration time constant). meta_window_fs: the skew span around the flip
+   point, both sides, in which early is not within 10 % of its final rail 100 ps after the
+   decision edge (found by bisection in log d on each side).
+3. One step at fin_ghz (default 2.0), t = 0 at the rising ck of C1, the table's windows: rst_dff
+   [-T/2, 0] and [5T/2, 3T], smp_en [0, 5T/2] (acquisition) or [T/2, 3T/2] (tracking),
+   sample_range [0, T] or [T/2, T]; fb 20 ps before or after the decision edge T, and in tracking
+   a fb pulse every cycle (the windows must reject the others). early must take the true value
+   within 100 ps of the decision edge and hold it, with no other crossing, until the next C1
+   (rst_dff's fall at 3T): early_errors counts the cases where it does not. early_hold_ps: from
+   clk_sar's rise (the falling ck of C3, 5T/2) to early leaving its value; it must reach the next
+   C1, T/2 later. power_uw: the sampler's supply power over the tracking step that reads early
+   (fb every cycle, as in the locked loop).
+"""
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import common as cm  # noqa: E402
+
+EDGE = 15e-12
+T0 = 200e-12          # the decision edge in the aperture runs
+T_RST = 80e-12        # rst_dff falls here in the aperture runs (the flop starts reset)
+VALID = 100e-12       # early's budget after the decision edge
+
+
+def deck_head(corner, title):
+    return [f"* smp bench: {title}", corner.includes(),
+            f"Vdd vdd 0 {corner.vdd}", "Vss vss 0 0",
+            ".subckt smp_load a vdd vss", "Nn y a vss vss nmos_lvt l=20n nfin=1",
+            "Np y a vdd vdd pmos_lvt l=20n nfin=1", ".ends"]
+
+
+def aperture_run(corner, skews, tag, t_end=450e-12):
+    """Early (final value) and early's rise time after T0, for fb at T0 + s, s in skews."""
+    vdd, e, wire = corner.vdd, EDGE / 2, "{wire_ff*1e-15*c_spread}"
+    L = deck_head(corner, f"aperture {tag}")
+    L += [f"Ven en 0 {vdd}", f"Vrst rst 0 pwl(0 {vdd} {T_RST - e:.6e} {vdd} {T_RST + e:.6e} 0)",
+          f"Cw_en en 0 {wire}", f"Cw_rst rst 0 {wire}"]
+    for i, s in enumerate(skews):
+        tf = T0 + s
+        L += [f"Vfb{i} fb{i} 0 pwl(0 0 {tf - e:.9e} 0 {tf + e:.9e} {vdd})",
+              f"Vsr{i} sr{i} 0 pwl(0 {vdd} {T0 - e:.9e} {vdd} {T0 + e:.9e} 0)",
+              f"Cw_fb{i} fb{i} 0 {wire}", f"Cw_sr{i} sr{i} 0 {wire}",
+              f"X{i} fb{i} en sr{i} rst e{i} vdd vss smp", f"Xl{i} e{i} vdd vss smp_load"]
+    dat = os.path.join(corner.dir, f"{tag}.dat")
+    L += [".option method=trap rshunt=1e9", f".tran 0.1p {t_end:.6e} 0 0.5p", ".control", "run",
+          f"wrdata {dat} " + " ".join(f"v(e{i})" for i in range(len(skews))), ".endc", ".end"]
+    cm.run_ngspice(corner, tag, "\n".join(L) + "\n")
+    w = cm.read_wrdata(dat, [f"e{i}" for i in range(len(skews))])
+    out = []
+    for i in range(len(skews)):
+        t, v = w[f"e{i}"]
+        # settled value at the decision edge + VALID: within 10 % of a rail
+        v100 = np.interp(T0 + VALID, t, v)
+        final = v[-1] > vdd / 2
+        r = cm.crossings(t, v, vdd / 2, "rise")
+        r = r[r > T0 - 50e-12]
+        late_cross = len(cm.crossings(t[t > T0 + VALID], v[t > T0 + VALID], vdd / 2, "both")) > 0
+        settled = (v100 > 0.9 * vdd) if final else (v100 < 0.1 * vdd and not late_cross)
+        out.append({"early": final, "t": (r[-1] - T0) if len(r) and final else np.nan,
+                    "settled": settled})
+    return out
+
+
+def find_flip(corner):
+    lo, hi = -40e-12, 40e-12
+    for it in range(5):
+        s = np.linspace(lo, hi, 9)
+        r = aperture_run(corner, s, f"aperture{it}")
+        e = [x["early"] for x in r]
+        if not e[0] or e[-1]:
+            raise cm.BenchError(f"no flip between {lo * 1e12:.3f} and {hi * 1e12:.3f} ps: {e}")
+        k = max(i for i in range(9) if e[i])
+        if any(e[k + 1:]) or not all(e[:k + 1]):
+            raise cm.BenchError(f"decision not monotonic in the skew: {e}")
+        lo, hi = s[k], s[k + 1]
+    return lo, hi
+
+
+def window_side(corner, flip, sign, tag):
+    """Smallest d (log-bisection) with the sampler settled at +VALID, fb at flip + sign d."""
+    lo, hi = np.log10(1e-17), np.log10(10e-12)          # d in s
+    for it in range(2):
+        ds = np.logspace(lo, hi, 9)
+        r = aperture_run(corner, flip + sign * ds, f"{tag}{it}", t_end=T0 + 400e-12)
+        ok = [x["settled"] and x["early"] == (sign < 0) for x in r]
+        if not ok[-1]:
+            raise cm.BenchError(f"not settled {VALID * 1e12:.0f} ps after the decision edge even "
+                                f"{ds[-1] * 1e12:.1f} ps from the flip point")
+        if ok[0]:
+            return ds[0]
+        k = min(i for i in range(9) if ok[i])
+        lo, hi = np.log10(ds[k - 1]), np.log10(ds[k])
+    return 10 ** hi
+
+
+def step_run(corner, T):
+    """Four steps (acquisition and tracking, early and late): early against the truth."""
+    vdd, e, wire = corner.vdd, EDGE / 2, "{wire_ff*1e-15*c_spread}"
+    ts = T                        # t = 0 of the step sits at T (a cycle of settling first)
+
+    def pwl(pts):
+        out = []
+        for a, x0, x1 in pts:
+            out += [f"{a - e:.9e} {x0}", f"{a + e:.9e} {x1}"]
+        return "pwl(" + " ".join(out) + ")"
+    L = deck_head(corner, f"one step at {1e-9 / T:.3g} GHz")
+    # rst_dff: high until the step starts (low half of the previous C3), then [5T/2, 3T]
+    L += [f"Vrst rst 0 pwl(0 {vdd} {ts - e:.9e} {vdd} {ts + e:.9e} 0 "
+          f"{ts + 2.5 * T - e:.9e} 0 {ts + 2.5 * T + e:.9e} {vdd} {ts + 3 * T - e:.9e} {vdd} "
+          f"{ts + 3 * T + e:.9e} 0)", f"Cw_rst rst 0 {wire}"]
+    cases = []
+    for mode in ("acq", "trk"):
+        for truth, skew in ((1, -20e-12), (0, 20e-12)):
+            i = len(cases)
+            cases.append((mode, truth))
+            if mode == "acq":
+                en = pwl([(ts, 0, vdd), (ts + 2.5 * T, vdd, 0)])
+                sr = pwl([(ts, 0, vdd), (ts + T, vdd, 0)])
+                fbs = [ts + T + skew]
+            else:
+                en = pwl([(ts + 0.5 * T, 0, vdd), (ts + 1.5 * T, vdd, 0)])
+                sr = pwl([(ts + 0.5 * T, 0, vdd), (ts + T, vdd, 0)])
+                fbs = [ts + k * T + skew for k in range(-1, 4)]
+            fb = pwl([x for f in fbs for x in ((f, 0, vdd), (f + T / 2, vdd, 0))])
+            L += [f"Ven{i} en{i} 0 {en}", f"Vsr{i} sr{i} 0 {sr}", f"Vfb{i} fb{i} 0 {fb}",
+                  f"Cw_en{i} en{i} 0 {wire}", f"Cw_sr{i} sr{i} 0 {wire}", f"Cw_fb{i} fb{i} 0 {wire}",
+                  f"Vdd{i} vdd{i} 0 {vdd}",
+                  f"X{i} fb{i} en{i} sr{i} rst e{i} vdd{i} vss smp", f"Xl{i} e{i} vdd vss smp_load"]
+    dat = os.path.join(corner.dir, "step.dat")
+    t_end = ts + 3.6 * T
+    L += [".option method=trap rshunt=1e9", f".tran 0.5p {t_end:.6e} 0 1p", ".control", "run",
+          f"wrdata {dat} " + " ".join(f"v(e{i})" for i in range(len(cases)))
+          + " " + " ".join(f"i(Vdd{i})" for i in range(len(cases))), ".endc", ".end"]
+    cm.run_ngspice(corner, "step", "\n".join(L) + "\n")
+    w = cm.read_wrdata(dat, [f"e{i}" for i in range(len(cases))] + [f"i{i}" for i in range(len(cases))])
+    # power: the tracking step that reads early (fb every cycle), over the step's three cycles
+    ti, ii = w[f"i{cases.index(('trk', 1))}"]
+    sel = (ti >= ts) & (ti <= ts + 3 * T)
+    power = -np.trapezoid(ii[sel], ti[sel]) / (ti[sel][-1] - ti[sel][0]) * vdd * 1e6
+    errors, holds = 0, []
+    t_dec, t_sar, t_c1 = ts + T, ts + 2.5 * T, ts + 3 * T
+    for i, (mode, truth) in enumerate(cases):
+        t, v = w[f"e{i}"]
+        seg = (t >= t_dec + VALID) & (t <= t_c1)
+        good = (v[seg] > 0.9 * vdd).all() if truth else (v[seg] < 0.1 * vdd).all()
+        before = cm.crossings(t[(t > ts) & (t < t_c1)], v[(t > ts) & (t < t_c1)], vdd / 2, "both")
+        n_expect = 1 if truth else 0
+        if not good or len(before) != n_expect:
+            errors += 1
+            print(f"# step {mode} truth {truth}: early wrong or glitching "
+                  f"({len(before)} crossings before the next C1)")
+        if truth:
+            f = cm.crossings(t[t > t_sar], v[t > t_sar], vdd / 2, "fall")
+            if not len(f):
+                raise cm.BenchError(f"step {mode}: early never leaves its value after clk_sar")
+            holds.append(f[0] - t_sar)
+    return errors, min(holds), power
+
+
+def body(corner):
+    fin = corner.param("fin_ghz", 2.0)
+    T = 1e-9 / fin
+    lo, hi = find_flip(corner)
+    flip = (lo + hi) / 2
+    print(f"# flip point between {lo * 1e12:.4f} and {hi * 1e12:.4f} ps")
+    ds = np.array([20e-12, 1e-12, 1e-13, 1e-14, 1e-15])
+    r = aperture_run(corner, flip - ds, "resolution", t_end=T0 + 500e-12)
+    if not all(x["early"] for x in r) or any(np.isnan(x["t"]) for x in r):
+        raise cm.BenchError("resolution runs: early did not rise on the early side")
+    t = np.array([x["t"] for x in r])
+    for d, x in zip(ds, t):
+        print(f"# fb {d * 1e12:g} ps before the flip point: early {x * 1e12:.1f} ps after the decision edge")
+    tau = np.polyfit(-np.log(ds[2:]), t[2:], 1)[0]
+    d_e = window_side(corner, flip, -1, "win_early")
+    d_l = window_side(corner, flip, +1, "win_late")
+    errors, hold, power = step_run(corner, T)
+    cm.figure("aperture_ps", flip * 1e12)
+    cm.figure("early_valid_ps", t[1] * 1e12)
+    cm.figure("early_valid_20ps_ps", t[0] * 1e12)
+    cm.figure("tau_ps", tau * 1e12)
+    cm.figure("meta_window_fs", (d_e + d_l) * 1e15)
+    cm.figure("early_hold_ps", hold * 1e12)
+    cm.figure("early_hold_margin_ps", (hold - T / 2) * 1e12)
+    cm.figure("early_errors", errors)
+    cm.figure("power_uw", power)
+
+
+if __name__ == "__main__":
+    cm.main(body)

@@ -1,0 +1,14 @@
+* spine (behavioural): the stand-in for the clock spine, three repeaters of OBUF's driver.
+* Ports as the transistor stand-in: in out vdd vss.
+* Delay in 50 % to out 50 %: 65 ps at tt, so that replica = rx + tctrl + obuf + spine
+* (125 = 20 + 15 + 25 + 65 ps, the architecture's delay plan), scaled by behav_scale.
+.subckt spine in out vdd vss
+Ain [in] [d_in] sp_in
+Adly d_in d_out sp_dly
+Aout [d_out] [out] sp_out
+Cw_out out vss {wire_ff*1e-15*c_spread}
+Cload out vss {5e-15*c_spread}
+.model sp_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
+.model sp_dly d_buffer(rise_delay={65e-12*behav_scale-3.5e-12} fall_delay={65e-12*behav_scale-3.5e-12})
+.model sp_out dac_bridge(out_low=0 out_high={vdd} t_rise=5e-12 t_fall=5e-12)
+.ends spine

@@ -1,0 +1,173 @@
+# BOODLE datasheet: the receiver, the output buffer, the replica and the spine stand-in
+
+Four leaf cells (xschem schematics in `cells/`, netlisted by `make netlists`) and four benches
+(`benches/rx.py`, `obuf.py`, `oe_runt.py`, `replica.py`). Every figure below names the bench and the
+corner of the run that made it (`signoff sim signoff/boodle.toml BENCH --corner C`, at `fin_ghz`
+2.0 unless named). Every net carries `{wire_ff*1e-15*c_spread}`; every ideal R and C its spread.
+
+Conditions common to the benches:
+
+- **The pad source** is ideal: 0 to vdd, 15 ps linear edges (0-100 %), 50 % duty, through
+  `{50*r_spread}` ohm with `{30e-15*c_spread}` F at the pad (the loop bench uses the same edge).
+- **dl_out** (OBUF's and the replica's `in`) is driven the way the line drives it: from an ideal
+  source through the line's last two cells when a bench's cells hold `dcdl_cell`, else (the cell
+  lists of signoff/boodle.toml today) through a transistor stand-in of the cell's pass path at
+  band 0, with dcdl_cell's sizes at this writing (AOI22 pass devices 4/4, output NOR2 PMOS 8 + 8 in
+  a stack and NMOS 4, the band switches' drains of 16 and 32 fins on dout). Each bench says which
+  on a `#` line.
+- **Loads**: `ck` carries TCTRL (replica bench) or a stand-in inverter of 40 gate fins (rx bench;
+  TCTRL measured 2.4 fF at tt, replica bench: `tctrl_ck_load_ff`, 40 fins are 2.3 fF);
+  `sample_range` and `fb` carry stand-ins of SMP's inputs (4-fin inverters); `out` carries
+  `{20e-15*c_spread}` and the spine stand-in.
+- **Start-up**: `.option method=trap rshunt=1e9 gminsteps=0` in every deck (see the failure note
+  on the operating point); 1 ps time steps (T/500 in oe_runt).
+- Each block has its own supply in its bench, so its power is measured alone; the charge into the
+  nets it drives (the 20 fF included for OBUF) is its power.
+
+## rx: pad clock receiver (4 devices; ports `pad ck vdd vss`)
+
+Two inverters: input 4/4 fins (0.47 fF on the pad, 1.5 % of the 30 fF: the pad's RC grows by
+0.02 ps), output 12/12 fins into TCTRL's ck (2.4 fF, a fan-out near 4). Equal P and N fins put
+both switching thresholds near vdd/2 and make rise and fall delays equal, which keeps ck's duty
+cycle at 50 % (the step timing uses ck's falling edge).
+
+| figure (bench rx) | tt | ss | ff | budget |
+|---|---|---|---|---|
+| rx_delay_ps, source 50 % to ck 50 %, rising | 12.1 | 14.9 | 10.1 | ≤ 25 (ss) |
+| rx_delay_fall_ps | 12.8 | 16.1 | 10.6 | |
+| rx_slew_ps, 20-80 % at ck, slower edge | 5.3 | 7.3 | 4.1 | ≤ 20 |
+| rx_power_uw, 2.0 GHz | 4.7 | 4.0 | 5.9 | ≤ 60 (tt) |
+| rx_power_uw, 1.0 GHz | 2.3 | 2.0 | 2.9 | |
+| rx_duty_pct, 2.0 GHz / 1.0 GHz | 50.13 / 50.07 | 50.22 / 50.11 | 50.10 / 50.05 | near 50 |
+| rx_pad_load_ff | 0.47 | 0.41 | 0.54 | |
+
+Delays and slews are the same at 1.0 GHz (rx runs with `--at fin_ghz=1.0`).
+
+## obuf: output buffer with retimed enable (52 devices; ports `in oe oe_clr out vdd vss`)
+
+- **Retiming**: two static master-slave flops (transmission-gate latches with clocked-inverter
+  keepers) clocked on the falling edge of `in`: the masters are open while `in` is high, the slaves
+  while it is low. Their clock is `in` through two 2/2 inverters (0.25 fF on dl_out). `oe` goes to
+  flop 1, flop 1 to flop 2, flop 2 gives `en`. A metastable flop 1 has a full period to settle
+  before flop 2 takes it; `en` moves only just after a falling edge of `in`, while `in` is low.
+- **Clear**: `oe_clr` forces both slaves' output NORs low and both masters' NANDs to "stored 0"
+  at once, asynchronously. Flop 2's output NOR has 4-fin pull-downs: it drives the gate's 20 fins.
+- **Gate and driver**: `out = in AND en` as NAND2 + inverter. The NAND is skewed (PMOS 4 fins,
+  NMOS 16 fins a device in its stack, `in` next to the output) so it switches early on dl_out's
+  slow rising edge, the edge aligned to the input; the driver is 32/32 fins into 20 fF and the
+  spine (fan-out about 6). All other devices are minimum.
+
+| figure (bench obuf) | tt | ss | ff | budget |
+|---|---|---|---|---|
+| obuf_delay_ps, in 50 % to out 50 %, rising | 16.5 | 24.1 | 11.7 | ≤ 30 (ss) |
+| obuf_delay_fall_ps | 24.8 | 35.2 | 18.2 | |
+| obuf_power_uw, 2.0 GHz, 20 fF included | 27.9 | 27.7 | 28.6 | ≤ 60 (tt) |
+| obuf_power_uw, 1.0 GHz | 14.0 | 14.0 | 14.3 | |
+| obuf_gate_ok | 1 | 1 | 1 | 1 |
+| obuf_clr_ps, oe_clr 50 % to out 50 % falling | 33.3 | 45.4 | 25.5 | ≤ 60 (the bench's "at once") |
+| out_duty_pct, 2.0 GHz | 52.1 | 52.7 | 51.8 | |
+| spine_delay_ps (the stand-in) | 26.7 | 36.0 | 20.6 | |
+
+`obuf_gate_ok` runs oe through opening in `in`'s high phase, closing, opening in the low phase and
+an `oe_clr` in the middle of a pulse, and checks that out carries exactly the expected pulses
+(from the second falling edge after `oe` moves), each whole (≥ 0.45 T wide at vdd/2, peak ≥ 0.9
+vdd), and that oe_clr takes out low within 60 ps and keeps it low. With dl_out from the real last
+two line cells in band 3 (the slowest dl_out edge; a scratch run of this bench with dcdl_cell in
+its cells, ss): obuf_delay_ps 29.0, obuf_gate_ok 1. The rising edge is the one the loop aligns;
+the skew costs out about 2.7 % of duty at ss (2.0 GHz).
+
+### Runt pulses when oe races dl_out (design review R2; bench oe_runt)
+
+OBUF and the spine stand-in, `oe` moved -20 to +20 ps in 2 ps steps around `in`'s falling edge
+(the edge the retiming flops sample) and around its rising edge, opening and closing, at T = 0.5 ns
+and 1 ns (168 cases), plus, for each period and direction, the metastable case: a bisection (19
+halvings, to below 1e-16 s) finds the `oe` time at which flop 1's decision flips, and that case
+runs too (4 cases). Every pulse at the spine's output must be ≥ 0.45 T wide and reach 0.9 vdd.
+
+| figure (bench oe_runt) | tt | ss | ff | limit |
+|---|---|---|---|---|
+| min_pulse_pct (narrowest pulse, % of T) | 53.0 | 54.3 | 52.3 | ≥ 45 |
+| min_high_pct (lowest peak, % of vdd) | 102.2 | 101.8 | 102.5 | ≥ 90 |
+| oe_runt_cases / oe_runt_bad | 172 / 0 | 172 / 0 | 172 / 0 | bad = 0 |
+
+The flip points at ss: oe -5.45 ps (opening) and +2.16 ps (closing) from in's falling crossing at
+T = 0.5 ns; -5.43 and +2.10 ps at 1 ns (ff: -3.38 and +1.31 ps at 0.5 ns, -3.36 and +1.22 ps
+at 1 ns). The narrowest pulses are 52 to 54 % of T, not 50 %: OBUF's skewed gate and the
+spine stand-in widen the high phase; peaks above 100 % are the edges' overshoot. A run takes
+about 13 minutes (two ngspice processes). The checker was tried on an OBUF without retiming (en
+tied to oe, a scratch run at tt): `oe` rising 16 to 20 ps before in's falling edge then leaves
+pulses of 7.6 to 9.2 % of T at the spine output, which the bench reports as runts.
+
+## spine: the clock-spine stand-in (12 devices; ports `in out vdd vss`; bench part only)
+
+Three repeaters of OBUF's driver: each a pre-driver inverter with OBUF's gate drive (4 P fins; the
+16-fin NMOS 2-stack as 8 fins) and a copy of the 32/32 driver; the last drives 5 fF
+(`{5e-15*c_spread}`, inside the cell). The 20 fF at clk_out is the bench's, at OBUF's out (the
+spine's `in`). Delay in the obuf bench: 26.7 / 36.0 / 20.6 ps (tt / ss / ff).
+
+## replica (40 devices; ports `in trim[1] trim[0] fb vdd vss`)
+
+The loop locks where `clk_edge` plus the line plus the replica reach the decision edge,
+`sample_range` falling d_sr after ck rises, one period later. With t_rx from the ideal source to
+ck, the spine's output lines up with the source when
+
+    replica delay = t_rx + t_obuf + t_spine + d_sr
+
+(TCTRL's `clk_edge` delay appears on both sides and cancels). The replica chains copies of those
+stages, each fed the edge its original sees in the main path:
+
+1. OBUF's gate and driver at 1/4 (NAND 1/4 fins with the enable device tied on, driver 8/8) on
+   dl_out, as OBUF is: both see the line's slow edge.
+2. The spine at 1/4 (pre-drivers 1/2, drivers 8/8) on the OBUF copy's output.
+3. The pad's R and C scaled by 40 (2 kohm x r_spread, 0.75 fF x c_spread) on the spine copy's
+   output: a sharp edge, as RX has from the ideal source.
+4. RX at 1/2 (2/2, 6/6), with a dummy 5/5 inverter for the rest of TCTRL's ck load (halved).
+5. TCTRL's path from ck to sample_range's falling edge, copied from cells/tctrl.sch at full size:
+   ckc = INV(ck) 3/3, z = NOR2(ckc, hs) (NMOS 2, PMOS stack 6), sample_range = NOR2(z, c1bs)
+   (NMOS 4, PMOS stack 6), with hs and c1bs held low.
+6. An output inverter (4/4): fb rises when the copy of sample_range falls (SMP samples on fb's
+   rising edge). The main path has no such stage; it and the extra wire load of the 1/4 copies are
+   paid for by a lighter OBUF-copy load (0.5 fF against 20 fF / 4 = 5 fF) and the spine copy's own
+   last load (0.35 fF besides the pad copy): gate delay against gate delay, so the balance holds
+   at every corner.
+
+**Trim.** `trim[1:0]` is a two's-complement step count: 00 (reset, used by every bench) 0, 01 +1,
+11 -1, 10 -2. Two NMOS switches (4 fins) to ideal capacitors on fb: 0.45 fF closed by trim[0]
+(+1), 1.4 fF closed while trim[1] is 0 (-2, through a 1/1 inverter), each plate held by
+1 Gohm x r_spread.
+
+| figure (bench replica) | tt | ss | ff | limit |
+|---|---|---|---|---|
+| replica_delay_ps (in to fb, trim 00) | 67.2 | 91.9 | 51.2 | |
+| main_path_ps | 67.5 | 91.8 | 51.8 | |
+| t_rx_ps / d_sr_ps / t_obuf_ps / t_spine_ps | 12.2 / 11.9 / 16.7 / 26.7 | 15.2 / 16.2 / 24.4 / 36.0 | 10.1 / 9.1 / 11.9 / 20.7 | |
+| replica minus main, ps | -0.33 | +0.11 | -0.58 | |
+| replica_error_pct (% of 500 ps) | 0.07 | 0.02 | 0.12 | ≤ 2 |
+| replica_error_pct at 1.0 GHz | 0.06 | 0.02 | 0.12 | ≤ 2 |
+| replica_power_uw, 2.0 GHz / 1.0 GHz | 17.0 / 8.5 | 16.2 / 8.3 | 19.5 / 9.8 | ≤ 60 (tt, 2 GHz) |
+| replica_trim_p1_ps (01) | +2.15 | +3.41 | +1.43 | |
+| replica_trim_m1_ps (11) | -1.18 | -2.08 | -0.64 | |
+| replica_trim_m2_ps (10) | -2.72 | -4.46 | -1.72 | |
+| tctrl_ck_load_ff | 2.39 | 2.18 | 2.75 | |
+
+With dl_out from the real last two line cells in band 3 (slowest dl_out edge; scratch run of the
+replica bench with dcdl_cell in its cells, ss): replica 97.8 ps, main 96.5 ps, error +1.35 ps
+(0.27 %): the OBUF copy on dl_out follows OBUF's slowdown.
+
+## Decisions where the conventions are silent
+
+- The pad source's edge (15 ps, 0-100 %), as the loop bench has it.
+- OBUF's delay is quoted on the rising edge (the aligned one); the falling edge is printed beside.
+- oe_runt also sweeps `oe` around `in`'s rising edge (the edge an un-retimed gate would race), and
+  adds the bisected metastable case.
+- The replica's trim code is two's complement with 00 as the nominal (so a later trim can move
+  both ways); every bench and the loop tie it to 00.
+- The replica error is quoted in % of the 2 GHz period (500 ps) at every `fin_ghz`.
+
+## Not done here
+
+- No jitter or supply-ripple figure for these blocks (the `jitter` and `ripple` benches are not
+  built yet); no mismatch run of the replica (15 mV a device; its 40 devices against the 60 of the
+  path it copies).
+- The cell lists of obuf, oe_runt and replica in signoff/boodle.toml hold no dcdl_cell, so signoff
+  runs use the pass-path stand-in; with `dcdl_cell` added to them, the benches use the real cells.

@@ -1,0 +1,166 @@
+# TCTRL and SMP: timing controller and sampler
+
+Both blocks are xschem leaf schematics (`cells/tctrl.sch`, `cells/smp.sch`, with symbols in the
+architecture's port order), ASAP7 low-threshold FinFETs at l = 20 nm, every net with its wire load
+`{wire_ff*1e-15*c_spread}`. Their benches are `benches/tctrl.py`, `benches/smp.py` and
+`benches/startup.py`; every figure below names the run (`signoff sim signoff/boodle.toml BENCH
+--corner C`, 2 GHz unless an `--at` is named).
+
+## TCTRL
+
+Ports: `ck rstn retune track clk_edge sample_range smp_en rst_dcdl rst_dff clk_sar restart vdd vss`.
+218 transistors, 98 wire-load capacitors.
+
+### Structure
+
+- **Clocks.** `cn = !ck` and `cp = !cn` (3 fins) clock every flop and latch. The two outputs that
+  must match come from a phase splitter fed by `ck` itself: `ckt`, ck through an always-on pass
+  gate (12/12 fins), and `ckc = !ck`, an inverter (6/6).
+- **Flops on the rising ck.** `rs1 rs2`: the `rstn` synchroniser (`run = rs2`); `rt1 rt2`: the
+  `retune` synchroniser and its edge memory, `ST = rt1 & !rt2`. All four are static master-slave
+  transmission-gate flops (regenerative in both halves). The state `R a b` uses the same flop with
+  a dynamic master (it holds only over a high half, at most 500 ps; the kit's leakage at ss, 125 C
+  moves such a node by about 10 mV) and a static slave. A clock stopped low keeps the state; one
+  stopped high for more than about 10 ns lets a master drift and the open slave follow, and the
+  logic's no_clock path then restarts acquisition (the next-state logic leads every code,
+  011 and 111 included, to C1 or H1 within a cycle). Its master (M, the next state) moves only
+  while ck is low, its slave (S, the state) only while ck is high; the output gates use M where
+  they must be steady across a rising ck and S where they must be steady across a falling ck.
+- **State.** C1 000, C2 001, C3 010 (the ÷3 counter), H1 100, H2 101 (the two hold cycles of a
+  retune), F 110 (the flush; also the state held while rstn is low). 011 and 111 are never held.
+
+      R_D = !run + ST + R !a        a_D = !run + !ST !a b        b_D = run !ST !a !b
+
+  `R = 1` exactly in H1, H2, F, so `restart = run & R` is a single flop output gated by run and
+  cannot glitch; the ÷3 counter's two-bit step (C2 -> C3) never reaches an output that is not
+  masked by the clock phase at that moment.
+- **Outputs.**
+
+  | output | gate | equation |
+  |---|---|---|
+  | clk_edge | NAND2 (ckt next to the output, 20/12) + driver 16/32 | `ckt & (clk_sar + track !(R_M a_M))` |
+  | sample_range | NOR2 (8/12) of z and not-C1 | `C1_S & (ckc + acq clk_sar)`, z = `!(ckc + acq clk_sar)` (4/12) |
+  | smp_en | one complex gate (2/3) | `!(rst_dff + track (a_M + !b_M))` |
+  | rst_dcdl | complex gate (3/3) + driver 8/12 | `acq !R_M b_S (ckc + b_M) + a_S R_M a_M` |
+  | rst_dff | one complex gate (2/2) | `R_M + !ck a_S` |
+  | clk_sar | latch transparent while ck is low (1 fin) + driver 2/2 | `run a_S !b_S` (C3 or F) |
+  | restart | NOR2 | `run R_S` |
+
+  `track` is taken by a latch transparent while ck is low (so at every rising ck; the logic moves
+  it only after clk_sar, in C3's low half), `acq = !track`. The clk_edge gate's enable moves only
+  while ck is low (latch-based clock gate: clk_sar is the C1 enable, the masters the tracking one);
+  sample_range's low-half term is the mirror gate on `ckc`, whose enable (C1 of the slave) moves
+  only while ck is high.
+- **Decision-edge matching.** The launch (clk_edge rising) goes through the pass gate, an N stack
+  and a single P; the decision edge (sample_range falling) through the inverter `ckc`, a P stack
+  and a single N. Every node of both paths is sized so that device capacitance outweighs the
+  0.15 fF wire (failure note "tctrl: clk_edge over budget at ss, and a decision edge that did not
+  track it"): the two edges then move together over
+  corners and wire load.
+
+### Timing (project conventions, "Timing of a step")
+
+The tctrl bench checks every output edge against the table, the start-up paragraph and the retune
+paragraph over 68 cycles (release, 8 acquisition steps, 5 tracking steps, a retune in tracking, a
+retune in acquisition after a C2 and one after a C3), with the IP's loads: 32 line entries on
+clk_edge (128 fins), LDRV on rst_dcdl (196 fins), SMP's inputs, a 2-fin clock input on clk_sar.
+Where the conventions leave a choice, TCTRL does this:
+
+- **Reset.** rstn is synchronised (rs1, rs2); while run is low the state is held at F. The outputs
+  take their reset values (clk_edge, sample_range, smp_en, clk_sar, restart low; rst_dcdl, rst_dff
+  high) by the third rising ck after rstn falls (rst_dff already from the falling ck before it),
+  not asynchronously. A release needs rstn low across one rising ck: rs1 then reads 0, run stays
+  low for a cycle and the state reaches F before run rises. The loop bench's rstn, low for 1.75
+  cycles from power-up, is enough (startup runs below start the same way).
+- **Release flush.** The cycle in which run rises is a flush like a retune's F: rst_dcdl over its
+  first half, rst_dff, restart high, and one clk_sar edge at its falling ck, at which the logic
+  starts band search (the logic's rule for restart). C1 of step 1 follows at the next rising ck,
+  two cycles after the release, as the conventions count.
+- **Retune.** `rt1` is taken at the first rising ck after retune rises; the next rising ck starts
+  H1 (restart rises). From the falling ck before H1, rst_dff is high and smp_en low; rst_dcdl is
+  low in H1 and H2, so in tracking the line keeps running (clk_edge = ck in H1 and H2) while the
+  logic's oe shuts OBUF; the high half of H1 follows what the cycle before set (after a C3 its
+  clk_sar launches it, as in acquisition's C1). F: clk_edge low, rst_dcdl high over the first half
+  only, so that LDRV has released the line half a period before step 1's launch (rst_dcdl falling
+  at C1's rising ck would delay the launch by LDRV's 40 ps), rst_dff high, one clk_sar edge at its
+  falling ck. restart falls at the end of F.
+- **sample_range's rise** in acquisition follows the state flops (71 ps after ck at ss, 84 ps with
+  doubled wire loads);
+  only its fall, the decision edge, is matched to clk_edge. The earliest fb edge comes at least
+  120 ps after the launch (line at code 0 plus replica, ff).
+
+| figure (tctrl bench) | tt | ss | ff | ss, 1 GHz | ff, 1 GHz | ss, wire x2 | budget |
+|---|---|---|---|---|---|---|---|
+| clk_edge_delay_ps | 10.91 | 13.48 | 9.11 | 13.48 | 9.11 | 14.00 | <= 20 at ss |
+| sr_match_ps (signed) | +0.25 | +0.74 | -0.15 | +0.74 | -0.15 | +1.80 | within 3 |
+| clk_sar_after_ck_fall_ps | 31.2 | 39.7 | 25.4 | 39.5 | 25.3 | 47.6 | |
+| power_uw (tracking) | 23.1 | 20.2 | 28.4 | 10.4 | 14.3 | 22.8 | <= 80 at tt, 2 GHz |
+| protocol_errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| retune_to_step1_cycles | 4.45 | 4.45 | 4.45 | 4.45 | 4.45 | 4.45 | |
+
+retune_to_step1_cycles: the bench's retune rises 0.45 T before the rising ck that first takes it,
+so the figure is 4 + 0.45; over all phases it lies between 4 and 5 cycles (two for the
+synchroniser, two hold cycles, one flush), which is the conventions' 2 + 2 + 1.
+
+Per-edge delays after their ck edge at ss, 2 GHz (tctrl bench log): clk_edge rise 13.5 ps, fall
+17.4 ps; sample_range fall 14.2 ps, rise 18 to 71 ps; smp_en 21 to 71 ps; rst_dcdl 63 to 98 ps;
+rst_dff 13 to 38 ps; clk_sar 36 to 40 ps; restart 42 to 52 ps. With doubled wire loads the
+slowest, rst_dcdl's rise, is 115 ps.
+
+The plot tctrl_timing.png (docs/plots) shows the outputs of the tt run: release and acquisition, tracking
+into a retune, and a retune after a C3.
+
+## SMP
+
+Ports: `fb smp_en sample_range rst_dff early vdd vss`. 52 transistors, 22 wire-load capacitors.
+
+- **Clock gate.** A static latch transparent while fb is low stores smp_en; `gclkb = NAND(fb,
+  latch)` (fb next to the output, 2 fins) and `gclk = !gclkb`. smp_en may move while fb is high.
+- **Sampling flop.** Master open while gclk is low: sample_range drives its pass gate directly (N
+  2 fins, P 1), and the N device, which passes the falling decision edge, closes one NAND after fb:
+  data and clock paths are both about one gate, so the aperture offset is a fraction of a
+  picosecond at every corner (failure note "smp: aperture offset of +16.8 ps with a buffered
+  data input"). The regenerative loop and the
+  slave are 2 fins so that device capacitance, not wire, sets the time constant.
+- **Reset.** rst_dff through three inverters reaches the keeper NANDs of master and slave (q = 0,
+  late). The first of those inverters also closes the output latch (transparent while rst_dff is
+  low), so the latch holds early before the flop resets, at every corner: early holds the decision
+  from its resolution, past clk_sar and the logic's clock tree, until rst_dff falls at the next C1.
+
+| figure (smp bench) | tt | ss | ff | ss, wire x2 | budget |
+|---|---|---|---|---|---|
+| aperture_ps | -0.26 | -0.73 | -0.06 | -0.56 | within 3 at ss |
+| early_valid_ps (fb 1 ps before the flip) | 34.2 | 47.3 | 25.8 | 64.3 | <= 100 at ss |
+| early_valid_20ps_ps | 14.5 | 26.5 | 6.4 | 42.1 | |
+| tau_ps | 3.3 | 6.6 | 3.1 | 6.6 | |
+| meta_window_fs (not settled 100 ps after the decision edge) | 0.76 | 0.94 | 1.16 | 13.3 | |
+| early_hold_ps (from clk_sar's rise) | 268.6 | 274.4 | 264.6 | 282.3 | >= 250 (T/2) |
+| early_errors | 0 | 0 | 0 | 0 | 0 |
+| power_uw (tracking step) | 2.36 | 2.28 | 2.65 | 3.31 | 10 at tt, 2 GHz (plan) |
+
+The aperture is the skew of fb after the decision edge (both 15 ps edges, at vdd/2) at which the
+stored decision flips; negative means fb must lead by that much. The metastable window is the span
+of skews, both sides, in which early has not reached within 10 % of its rail 100 ps after the
+decision edge (bisection in the log of the distance to the flip point).
+
+## Start-up (design review R14)
+
+startup bench, TCTRL and SMP from power-up with rstn low (uic: every node at 0 V with the supply
+on, SMP's storage forced to 0 or 1), fb an ideal copy of clk_edge 0.7 T (early) or 1.3 T (late)
+later, four cases: startup_wrong = 0 of 4 at tt, ss and ff. In every case the release
+flush's clk_sar comes with restart high and step 1's decision is the true one.
+
+## Benches and their limits
+
+- All decks carry `.option rshunt=1e9` (failure note "tctrl: no operating point at ff with
+  dynamic storage nodes"): without it the operating
+  point at ff does not solve. A deck of the whole IP that holds TCTRL and SMP needs the same.
+- The loads are the IP's as built when these runs were made (dcdl_cell: 2 + 2 fins of clk_edge per
+  cell; ldrv: 4-fin P and 2-fin N per bit on rst_dcdl, plus its 4 + 4-fin pass gate).
+- Mismatch (15 mV 1-sigma `delvtrand` on every device, seeded) was run only as scratch decks at
+  ss, 2 GHz, outside the signoff benches: the decision edge minus clk_edge over 12 TCTRL samples
+  in tracking, mean +0.82 ps, sigma 0.68 ps, worst +1.97 ps (mean + 3 sigma = 2.9 ps against the
+  3 ps match and the 0.6 % of T in the static phase-error budget); SMP's aperture over 16
+  samples, mean -1.02 ps, sigma 0.52 ps, worst -1.92 ps (1 % of T = 5 ps in that budget). Neither
+  bench loops over seeds yet.
+- Not measured: the noise of TCTRL's clock path for the jitter bench.
