@@ -1,4 +1,5 @@
 # BOODLE: build, simulate and test.
+#   make setup      Python packages and xschem's folder (sim and test run it first)
 #   make netlists   xschem leaf cells -> build/cells/*.spice (what signoff simulates)
 #   make rtl        the logic compiled for ngspice's d_cosim (Icarus) -> build/rtl/boodle_ctrl.vvp
 #   make sim        the main job: the whole loop on transistors at the typical corner, 1 GHz
@@ -12,9 +13,15 @@ CELLS_SCH := $(wildcard cells/*.sch)
 CELLS_SPICE := $(patsubst cells/%.sch,build/cells/%.spice,$(CELLS_SCH))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlists rtl sim test clean
+.PHONY: all setup netlists rtl sim test clean
 
 all: netlists rtl
+
+# Set-up on a fresh machine: the Python packages the benches and plots import, and the folder
+# xschem needs in HOME.
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	mkdir -p "$(HOME)/.xschem"
 
 netlists: $(CELLS_SPICE)
 
@@ -31,12 +38,12 @@ build/rtl/boodle_ctrl.vvp: $(RTL)
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ -s boodle_ctrl $(RTL)
 
-sim: netlists rtl
+sim: setup netlists rtl
 	signoff sim $(CONFIG) loop --corner tt --at fin_ghz=1.0
 
 # Every bench at every corner, judged by signoff: SIGNOFF OPEN (exit 0) when all that fails is on
 # signoff/pending, SIGNOFF FAIL (exit 1) otherwise. Only SIGNOFF PASS is signed off.
-test: netlists rtl
+test: setup netlists rtl
 	signoff validate $(CONFIG)
 	signoff run $(CONFIG)
 

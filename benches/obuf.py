@@ -1,8 +1,7 @@
 """Bench `obuf`: the output buffer with its retimed enable, into 20 fF and the spine stand-in.
 
 `in` is driven the way the line drives it: an ideal source (15 ps edges) through the line's last
-two cells when the bench's cells hold dcdl_cell (band `band`, 0 if unset), else through a
-transistor stand-in of the cell's pass path (see Line). `oe` and `oe_clr` come from ideal
+two cells (dcdl_cell, band `band`, 0 if unset; the bench fails without them, see Line). `oe` and `oe_clr` come from ideal
 sources with 15 ps edges (the logic's bridges). OBUF has its own supply; the 20 fF at `out`
 ({20e-15*c_spread}) is charged from it, so its power includes the load. The spine stand-in hangs
 on `out` on the bench's supply.
@@ -48,47 +47,34 @@ def has_subckt(corner, name):
 
 
 class Line:
-    """How `in` (dl_out) is driven: the line's last two cells when the bench's cells hold
-    dcdl_cell, else a transistor stand-in of the cell's pass path (the sizes of dcdl_cell at this
-    writing: AOI22 pass devices 4/4, output NOR2 PMOS 8 + 8 in a stack and NMOS 4, the band
-    switches' drains, 16 and 32 fins, on dout; band 0)."""
-    use_cell = False
+    """How `in` (dl_out) is driven: through the line's last two cells (dcdl_cell, code 1), as the
+    line drives it. The bench fails when its cells do not hold dcdl_cell: a stand-in would drift
+    from the cell as the cell is re-sized."""
     band = 0
 
     @classmethod
     def setup(cls, corner):
-        cls.use_cell = has_subckt(corner, "dcdl_cell")
+        if not has_subckt(corner, "dcdl_cell"):
+            raise BenchError("dcdl_cell is not in this bench's cells: dl_out must come from "
+                             "the line's own cells")
         cls.band = int(corner.param("band", 0))
-        return ("the line's last two cells (dcdl_cell, code 1, band %d)" % cls.band
-                if cls.use_cell else "a stand-in of dcdl_cell's pass path (band 0)")
+        return "the line's last two cells (dcdl_cell, code 1, band %d)" % cls.band
 
 
 def line_out(src, node, supply, tag=""):
     """`node` (dl_out) driven from the ideal source SRC through the line's last cells; rises with SRC."""
-    if Line.use_cell:
-        b0 = "{vdd}" if Line.band & 1 else "0"
-        b1 = "{vdd}" if Line.band & 2 else "0"
-        return f"""Vlb0{tag} lb0{tag} 0 {b0}
+    b0 = "{vdd}" if Line.band & 1 else "0"
+    b1 = "{vdd}" if Line.band & 2 else "0"
+    return f"""Vlb0{tag} lb0{tag} 0 {b0}
 Vlb1{tag} lb1{tag} 0 {b1}
 Xlc1{tag} {src} 0 {supply} 0 0 lb0{tag} lb1{tag} ld1{tag} {supply} 0 dcdl_cell
 Xlc0{tag} 0 ld1{tag} 0 {supply} 0 lb0{tag} lb1{tag} {node} {supply} 0 dcdl_cell"""
-    return f"""Nlx1{tag} lx{tag} {src} {supply} {supply} pmos_lvt l=20n nfin=4
-Nlx2{tag} lx{tag} {src} 0 0 nmos_lvt l=20n nfin=4
-Clx{tag} lx{tag} 0 {WIRE}
-Nlo1{tag} lp{tag} 0 {supply} {supply} pmos_lvt l=20n nfin=8
-Nlo2{tag} {node} lx{tag} lp{tag} {supply} pmos_lvt l=20n nfin=8
-Nlo3{tag} {node} lx{tag} 0 0 nmos_lvt l=20n nfin=4
-Nlo4{tag} {node} 0 0 0 nmos_lvt l=20n nfin=2
-Nlb1{tag} {node} 0 0 0 nmos_lvt l=20n nfin=16
-Nlb2{tag} {node} 0 0 0 nmos_lvt l=20n nfin=32
-Clp{tag} lp{tag} 0 {WIRE}
-Cln{tag} {node} 0 {WIRE}"""
 
 
 def in_source(name, node, T, delay=0.0):
-    """Ideal source for the line stand-in's input: rising at k T + delay (in follows it)."""
+    """Ideal source for the line cells' input: rising at k T + delay (in follows it)."""
     tr = SRC_EDGE_PS * 1e-12
-    # the stand-in inverts twice (AOI stand-in, NOR), so the source has in's polarity
+    # the two cells invert twice (AOI22, NOR2), so the source has in's polarity
     return (f"{name} {node} 0 pulse(0 {{vdd}} {delay:.6g} {tr:.6g} {tr:.6g} "
             f"{T / 2 - tr:.6g} {T:.6g})")
 

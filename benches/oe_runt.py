@@ -1,7 +1,7 @@
 """Bench `oe_runt` (design review R2): no runt pulse at the spine when `oe` races `dl_out`.
 
 OBUF and the spine stand-in, at the corner given (the review names ss), `in` driven as in the
-obuf bench (the line's last cells, or the stand-in of their pass path). `oe` moves -20 to +20 ps in 2 ps steps around each edge of `in`:
+obuf bench (the line's last two cells). `oe` moves -20 to +20 ps in 2 ps steps around each edge of `in`:
 the falling edge (the one OBUF's retiming flops sample: the real race) and the rising edge (the
 one an un-retimed gate would race), opening (oe rising) and closing (oe falling), at T = 0.5 ns
 and 1 ns: 21 x 2 x 2 x 2 = 168 cases, each an OBUF with its own line drive, 43 to a deck.

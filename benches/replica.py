@@ -11,15 +11,15 @@ ideal source when
            ck carries TCTRL itself;
   d_sr     ck rising to sample_range falling, TCTRL running with rstn released and track high
            (every decision edge of the run, mean; TCTRL's outputs carry stand-ins of their loads);
-  t_obuf   `in` rising to `out` rising, OBUF open, 20 fF at out, `in` from the line stand-in of
-           the obuf bench, which also carries the replica (both hang on dl_out);
+  t_obuf   `in` rising to `out` rising, OBUF open, 20 fF at out, `in` from the line's last two cells as
+           in the obuf bench, which also carries the replica (both hang on dl_out);
   t_spine  out rising to the spine stand-in's output rising.
 The replica at trim 00 (the reset value) hangs on the same `in`; fb carries a stand-in of SMP's
-fb input. Three more replicas at trim 01, 10 and 11 (each with its own line stand-in and an OBUF
+fb input. Three more replicas at trim 01, 10 and 11 (each with its own copy of the line's last cells and an OBUF
 on it, so their `in` is the same) give the trim steps.
 
-If the cell list holds no `tctrl` (TCTRL not netlisted yet), d_sr comes from a stand-in NAND2
-(4/6 fins, from ck, loaded like sample_range) and the bench says so on a '#' line.
+The bench fails when its cells do not hold `tctrl` or `dcdl_cell`: d_sr is measured on TCTRL
+itself and `in` comes from the line's own last cells.
 
 Figures (fin_ghz, 2.0 if unset; the error is in % of T at 2 GHz, 500 ps, whatever the fin):
   replica_delay_ps, main_path_ps, replica_error_pct (magnitude), t_rx_ps, d_sr_ps, t_obuf_ps,
@@ -48,11 +48,10 @@ def inv_load(node, fins, tag):
             f"Cl{tag} l{tag} 0 {WIRE}")
 
 
-def tctrl_part(corner, T, real):
-    """TCTRL (or the stand-in gate) on ck; sample_range is the node measured."""
-    if real:
-        rel = 2.2 * T
-        return f"""{pwl("Vrstn", "rstn", [(0, 0), (rel, 1)])}
+def tctrl_part(corner, T):
+    """TCTRL on ck; sample_range is the node measured."""
+    rel = 2.2 * T
+    return f"""{pwl("Vrstn", "rstn", [(0, 0), (rel, 1)])}
 Vretune retune 0 0
 {pwl("Vtrack", "track", [(0, 0), (rel + 4.0 * T, 1)])}
 Crstn rstn 0 {WIRE}
@@ -67,16 +66,6 @@ Csen smp_en 0 {{0.3e-15*c_spread}}
 Crdf rst_dff 0 {{0.3e-15*c_spread}}
 Ccs clk_sar 0 {{0.3e-15*c_spread}}
 Crs restart 0 {{0.3e-15*c_spread}}"""
-    return f"""* stand-in of TCTRL's sample_range gate: NAND2 (4/6 fins) from ck, window input open
-Nsa sample_range ck vmain vmain pmos_lvt l=20n nfin=4
-Nsb sample_range vmain vmain vmain pmos_lvt l=20n nfin=4
-Nsc sample_range ck sx 0 nmos_lvt l=20n nfin=6
-Nsd sx vmain 0 0 nmos_lvt l=20n nfin=6
-Csx sx 0 {WIRE}
-Csr sample_range 0 {WIRE}
-{inv_load("sample_range", SR_LOAD_FINS, "sr")}
-* the rest of TCTRL's ck load
-{inv_load("ck", 30, "ck")}"""
 
 
 def first_after(a, b):
@@ -105,8 +94,9 @@ def bench(corner):
     fin = corner.param("fin_ghz", 2.0)
     T = 1e-9 / fin
     vdd = corner.vdd
-    real = has_subckt(corner, "tctrl")
-    ncyc = 17 if real else 8
+    if not has_subckt(corner, "tctrl"):
+        raise BenchError("tctrl is not in this bench's cells: d_sr is measured on TCTRL itself")
+    ncyc = 17
     tstop = ncyc * T
     t0 = 3.0 * T
     data = os.path.join(corner.dir, "replica.dat")
@@ -133,7 +123,7 @@ Vb vb 0 {{vdd}}
 {pad_source("Vsrc", "src", T, delay=0.25 * T)}
 {pad_network("src", "pad")}
 Xrx pad ck vmain 0 rx
-{tctrl_part(corner, T, real)}
+{tctrl_part(corner, T)}
 {in_source("Vlsrc", "lsrc", T, delay=0.1 * T)}
 {line_out("lsrc", "din", "vb")}
 {pwl("Vclr", "clr", [(0, 1), (1.3 * T, 0)])}
@@ -146,7 +136,7 @@ Xspine out sout vb 0 spine
 .tran 1p {tstop:.6g}
 .control
 run
-wrdata {data} v(src) v(ck) v(sample_range) v(din) v(out) v(sout) v(fbt00) i(vrep) v(dint01) v(fbt01) v(dint10) v(fbt10) v(dint11) v(fbt11) {'i(vcks)' if real else 'i(vrep)'}
+wrdata {data} v(src) v(ck) v(sample_range) v(din) v(out) v(sout) v(fbt00) i(vrep) v(dint01) v(fbt01) v(dint10) v(fbt10) v(dint11) v(fbt11) i(vcks)
 .endc
 .end
 """
@@ -182,14 +172,11 @@ wrdata {data} v(src) v(ck) v(sample_range) v(din) v(out) v(sout) v(fbt00) i(vrep
     m = (t >= ta) & (t <= tb)
     p_rep = -np.trapezoid(w["irep"][1][m], t[m]) / (tb - ta) * vdd
 
-    if not real:
-        print("# d_sr from a stand-in NAND2 (4/6 fins) from ck: no tctrl in the cell list")
-    else:
-        # TCTRL's ck input: the charge into it over a rising ck edge, over vdd
-        c_r = X("ck", "rise")[0]
-        m = (t >= c_r - 0.1 * T) & (t <= c_r + 0.4 * T)
-        q = np.trapezoid(w["ick"][1][m], t[m])
-        figure("tctrl_ck_load_ff", q / vdd * 1e15)
+    # TCTRL's ck input: the charge into it over a rising ck edge, over vdd
+    c_r = X("ck", "rise")[0]
+    m = (t >= c_r - 0.1 * T) & (t <= c_r + 0.4 * T)
+    q = np.trapezoid(w["ick"][1][m], t[m])
+    figure("tctrl_ck_load_ff", q / vdd * 1e15)
     print("# d_sr at each decision edge (ps): " + " ".join(f"{x * 1e12:.2f}" for x in d_sr))
     figure("replica_delay_ps", rep * 1e12)
     figure("main_path_ps", main_path * 1e12)

@@ -1,4 +1,4 @@
-# The delay line: dcdl_cell, dcdl, LDRV
+# BOODLE datasheet: the delay line (dcdl_cell, dcdl, LDRV)
 
 Section of the datasheet. Every figure names the bench and corner that made it; the benches are
 `signoff sim signoff/boodle.toml BENCH --corner C` runs of the schematics (pre-layout), wire load

@@ -10,11 +10,11 @@ Conditions common to the benches:
 - **The pad source** is ideal: 0 to vdd, 15 ps linear edges (0-100 %), 50 % duty, through
   `{50*r_spread}` ohm with `{30e-15*c_spread}` F at the pad (the loop bench uses the same edge).
 - **dl_out** (OBUF's and the replica's `in`) is driven the way the line drives it: from an ideal
-  source through the line's last two cells when a bench's cells hold `dcdl_cell`, else (the cell
-  lists of signoff/boodle.toml today) through a transistor stand-in of the cell's pass path at
-  band 0, with dcdl_cell's sizes at this writing (AOI22 pass devices 4/4, output NOR2 PMOS 8 + 8 in
-  a stack and NMOS 4, the band switches' drains of 16 and 32 fins on dout). Each bench says which
-  on a `#` line.
+  source through the line's last two cells (the obuf, oe_runt and replica benches list
+  `dcdl_cell`; the `band` parameter picks the band, 0 unless set). Without `dcdl_cell` in a bench's
+  cells they fall back on a transistor stand-in of the cell's pass path at band 0 and say so on a
+  `#` line; the figures in the tables below were first measured that way, and the sign-off run
+  (README's results) measures them through the real cells.
 - **Loads**: `ck` carries TCTRL (replica bench) or a stand-in inverter of 40 gate fins (rx bench;
   TCTRL measured 2.4 fF at tt, replica bench: `tctrl_ck_load_ff`, 40 fins are 2.3 fF);
   `sample_range` and `fb` carry stand-ins of SMP's inputs (4-fin inverters); `out` carries

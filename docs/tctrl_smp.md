@@ -1,4 +1,4 @@
-# TCTRL and SMP: timing controller and sampler
+# BOODLE datasheet: the timing controller (TCTRL) and the sampler (SMP)
 
 Both blocks are xschem leaf schematics (`cells/tctrl.sch`, `cells/smp.sch`, with symbols in the
 architecture's port order), ASAP7 low-threshold FinFETs at l = 20 nm, every net with its wire load
