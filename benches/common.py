@@ -89,12 +89,29 @@ def write_spiceinit(folder):
                  f"osdi {OSDI}\n")
 
 
+# Notes of the operating point's homotopy (gmin and source stepping): the kit's BSIM-CMG devices
+# that carry no current at DC (a MOS capacitor's internal drain and thermal nodes) make the matrix
+# singular until gmin stepping adds its conductances. They are harmless when the stepping that
+# follows completes and they come before the transient starts; anywhere else they void the run.
+OP_NOTE = re.compile(r"singular matrix|gmin stepping failed", re.IGNORECASE)
+TRAN_START = "Initial Transient Solution"
+
+
+def op_notes_harmless(text):
+    """True when the log's operating point ended with a completed stepping (or needed none)."""
+    start = text.find(TRAN_START)
+    if start < 0:
+        return False
+    steps = re.findall(r"stepping (completed|failed)", text[:start], re.IGNORECASE)
+    return not steps or steps[-1].lower() == "completed"
+
+
 def run_ngspice(corner, name, deck, allowed=()):
     """Write DECK as NAME.sp in the run folder, run ngspice in batch mode, return the log text.
 
     Raises BenchError when ngspice exits non-zero or the log holds a fatal line, unless the line
-    matches one of the regular expressions in ALLOWED (measures a search expects to fail).
-    Returns (log, seconds)."""
+    matches one of the regular expressions in ALLOWED (measures a search expects to fail) or is an
+    operating-point note that op_notes_harmless() clears. Returns (log, seconds)."""
     folder = corner.dir
     write_spiceinit(folder)
     sp = os.path.join(folder, name + ".sp")
@@ -109,9 +126,13 @@ def run_ngspice(corner, name, deck, allowed=()):
     text += proc.stdout or ""
     if proc.returncode != 0:
         raise BenchError(f"{name}: ngspice exited {proc.returncode}; see {log}")
+    start = text.find(TRAN_START)
+    op_ok = op_notes_harmless(text)
     for m in FATAL.finditer(text):
         line = text[text.rfind("\n", 0, m.start()) + 1:text.find("\n", m.start())]
         if any(re.search(a, line) for a in allowed):
+            continue
+        if op_ok and m.start() < start and OP_NOTE.search(line):
             continue
         raise BenchError(f"{name}: {line.strip()} (see {log})")
     return text, secs

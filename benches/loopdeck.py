@@ -345,28 +345,12 @@ def count_devices(files, top=("boodle_core", "spine")):
 # and finds the point by gmin stepping or, when that fails, by source stepping. Such warnings are
 # accepted only before the transient starts and only when the operating point's last stepping
 # note is a completion; a failed source stepping stays fatal (common.FATAL).
-OP_NOTES = (r"singular matrix:\s+check node \S+#\w+\s*$", r"(Dynamic|True) gmin stepping failed")
-
-
-def check_op_warnings(log, name):
-    start = log.find("Initial Transient Solution")
-    for m in re.finditer(r"singular matrix|gmin stepping failed", log):
-        line = log[log.rfind("\n", 0, m.start()) + 1:log.find("\n", m.start())].strip()
-        if start < 0 or m.start() > start:
-            raise BenchError(f"{name}: {line} (after the operating point)")
-    if start >= 0:
-        notes = re.findall(r"stepping (completed|failed)", log[:start])
-        if notes and notes[-1] != "completed":
-            raise BenchError(f"{name}: the operating point's stepping did not complete")
-
-
 def simulate(corner, fin_ghz, choice, name, netlist=None, tmax_ps=2.0, retune=False, trtol=None,
              options="", uic=False):
     """Build, run and read the loop. Returns (waves, stim, info)."""
     deck, stim, files = build_deck(corner, fin_ghz, choice, name, netlist, tmax_ps, retune, trtol,
                                    options, uic)
-    log, secs = run_ngspice(corner, name, deck, allowed=OP_NOTES)
-    check_op_warnings(log, name)
+    log, secs = run_ngspice(corner, name, deck)
     m = re.search(r"Transient iterations\s*=\s*(\d+)", log)
     if not m:
         raise BenchError(f"{name}: no transient iteration count in the log")
