@@ -157,8 +157,10 @@ Run: `signoff sim signoff/boodle.toml loop_behav --corner tt` (28 s for four run
 
 ### loop results (every block transistors, the logic co-simulated)
 
-Settings of benches/loop.py: transient maximum step 3 ps, `method=trap`, default tolerances, no
-other option. "signoff" is `signoff sim signoff/boodle.toml loop --corner C --at fin_ghz=F`;
+Settings of benches/loop.py now: transient maximum step 3 ps (retried at 2 and 1.5 ps after a
+"timestep too small" abort, the iterations of every attempt counted), `method=trap` with
+`xmu=0.45`, `rshunt=1e9` (docs/failures/loop_op_ff.md, loop_ff_newton.md). Older rows ran with
+the options in their column. "signoff" is `signoff sim signoff/boodle.toml loop --corner C --at fin_ghz=F`;
 "scratch" is the same deck (loopdeck.build_deck, every block "tx", the corner's header as signoff
 writes it) started by a scratch driver, so that a second corner could run beside a signoff run
 (signoff empties the bench's folder at each run). The cells are those netlisted from the
@@ -172,6 +174,10 @@ the afternoon); 1082 devices.
 | tt, 2.0 GHz | signoff, 16:55 | 3 ps | 26.39 | | 0.988 | 1.29 | 178.2 | 0 | 61.9 k | 678 s |
 | ss, 2.0 GHz | scratch, 17:08 | 3 ps | 26.41 | band 0, code 20 (LSB 19 ps) | 0.990 | 1.27 | 125.8 | 0 | 59.4 k | 620 s |
 | ss, 1.0 GHz | scratch, 17:26 | 3 ps | 26.20 | band 1, code 22 | 1.007 | 0.51 | 106.2 | 0 | 105.8 k | 1145 s |
+| tt, 1.0 GHz | sign-off run f16032f | 3 ps, rshunt, xmu 0.45 | 26.19 | | 0.983 | 1.88 | 153.6 | 0 | 121.4 M evals | 1548 s |
+| tt, 2.0 GHz | sign-off run f16032f | 3 ps, rshunt, xmu 0.45 | 26.39 | | 1.010 | 0.75 | 191.1 | 0 | 67.6 M evals | 863 s |
+| ss, 2.0 GHz | signoff sim, d3b5906 | 3 ps, rshunt, xmu 0.45 | 26.41 | | 0.983 | 2.07 | 130.1 | 0 | 59.4 k | 699 s |
+| ss, 1.0 GHz | signoff sim, d3b5906 | 3 ps, rshunt, xmu 0.45 | 26.20 | | 1.003 | 0.04 | 108.7 | 0 | 108.3 k | 1247 s |
 | ff, 1.0 GHz | scratch, 18:49 | 3 ps | no operating point (docs/failures/loop_op_ff.md) | | | | | | | |
 | tt, 1.0 GHz | scratch, 17:39 | 2.5 ps | 26.19 | band 2, code 20 | 0.986 | 1.45 | 150.8 | 0 | 124.3 k | 1265 s |
 | tt, 1.0 GHz | signoff, 17:08 | 3 ps | aborted at 81.4 ns ("timestep too small") | | | | | | 209 k | |
@@ -179,15 +185,14 @@ the afternoon); 1082 devices.
 | ff, 1.0 GHz | scratch, 18:00-18:40 | 3 ps / 2.5 ps, rshunt | aborted at 4.85 / 17.2 ns (docs/failures/loop_ff_newton.md) | | | | | | | |
 
 Limits: lock_cycles ≤ 30 and lock_periods 0.5 to 1.5 (every corner, 1.0 and 2.0 GHz), phase error
-≤ 6 % (ss), power ≤ 1000 µW (tt, 2.0 GHz): met in every run that finished. Not run: ff at
-2.0 GHz, tt/ss/ff with `wire_ff = 0.3`, and the loop's model comparison (model_error_pct: the
+≤ 6 % (ss), power ≤ 1000 µW (tt, 2.0 GHz): met in every run that finished. Not finished: ff (the deck aborts, see
+docs/failures/loop_ff_newton.md). Not run: tt/ss/ff with `wire_ff = 0.3`, and the loop's model comparison (model_error_pct: the
 model does not exist in this checkout).
 
-Run time (design review R13): a 1.0 GHz run costs 108 k Newton iterations × 1082 devices = 117 M
-device evaluations: 1080 to 1229 s here (18 to 20.5 minutes) at 10 to 10.5 µs an evaluation while
-five to eight ngspice runs shared the machine; at the kit's 6 µs it is 12 minutes. The 20-minute
-target holds by count (117 M against 200 M) and by the clock in the signoff runs of 18:21 and
-18:49 (18.0 and 18.7 minutes), not in every scratch run on the shared machine.
+Run time (design review R13): a 1.0 GHz run costs about 108 k Newton iterations × 1082 devices =
+117 M device evaluations (ss, signoff sim d3b5906: 117.1 M); the row `r13_loop_cost` holds it at
+125 M, 20 minutes at the 9.6 µs an evaluation measured here. By the clock: 1080 to 1248 s in single
+runs, 1548 s in the sign-off run f16032f, where every bench shared the 8 cores.
 
 docs/plots/lock_tt_1g.png: the lock transient of the signoff run of 18:49 (tt, 1.0 GHz, every block
 transistors): code and band against input cycles, lock, track, oe, range_err, and each decision's

@@ -1,0 +1,47 @@
+# BOODLE datasheet
+
+A deskew delay-locked loop for an SoC clock root: 1.0 to 2.0 GHz input, ASAP7 low-threshold
+FinFETs, 0.7 V ±5 %, -40 to 125 °C, pre-layout. First cut: every analog block is transistors, the
+controller is SystemVerilog co-simulated in the transistor deck.
+
+## Chapters
+
+| chapter | blocks | benches |
+|---|---|---|
+| The delay line (`line.md`) | `dcdl_cell`, `dcdl`, `ldrv` | `dcdl_cell`, `line`, `line_mm`, `glitch` |
+| The timing controller and the sampler (`tctrl_smp.md`) | `tctrl`, `smp` | `tctrl`, `smp`, `startup` |
+| The receiver, the output buffer, the replica and the spine stand-in (`rx_obuf.md`) | `rx`, `obuf`, `replica`, `spine` | `rx`, `obuf`, `oe_runt`, `replica` |
+| The logic, the behavioural blocks, the IP's netlist and the loop benches (`logic_loop.md`) | `boodle_ctrl`, `boodle_core` | `logic_tb`, `loop_behav`, `loop` |
+| Design conventions (`conventions.md`) | loads, spreads, the step's timing, the logic's sequence | |
+| The design review table (`review.md`) | R1 to R14, second-review cases S1 to S5 | |
+
+## Pins (spice/boodle_core.spice, the analog part of the IP)
+
+`pad` (input clock through the package: 50 Ω and 30 fF in the benches), `clk_out` (to the spine,
+20 fF), `rstn` (the sequencer's release), the logic's side (`clk_sar restart early` out to the
+logic; `scode[31:0] band[1:0] track oe oe_clr retune` in from it), `fb` and `dl_out` (probes), and
+`vdd_ip vss_ip`. The logic, `boodle_ctrl`, adds the APB port of the registers (`pclk presetn psel
+penable pwrite paddr[3:0] pwdata[15:0] prdata[15:0]`) and the status `lock`, `range_err`. Each
+block's ports are in the architecture's order and listed in its chapter.
+
+## Operation in brief
+
+After `presetn` and the sequencer's release, each step takes three input cycles (C1 launch and
+decide, C2 clear the line, C3 settle the code while the sampler resets). Two band steps at code 24,
+five SAR steps and a verify step at the SAR result less one give lock at the eighth `clk_sar` edge:
+26.2 cycles at 1.0 GHz and 26.4 at 2.0 GHz (tt, sign-off run f16032f). The loop then tracks ±1
+code a step; `lock` falls after 8 equal decisions in a row or at a code end, and the logic restarts
+through the `retune` sequence, which shuts the output gate on the falling edges of the line output
+before the code moves.
+
+## Figures
+
+The table of results, each figure with the run that made it, is in the README; each chapter holds
+its block's figures by corner. Plots: `plots/tuning.png` (delay against code, four bands, three
+corners; `line` runs), `plots/lock_tt_1g.png` (the lock transient at tt, 1.0 GHz, every block
+transistors), `plots/tctrl_timing.png` (TCTRL's outputs over a step).
+
+## Not in this datasheet yet
+
+The model, the phase-noise and jitter figures by source, the supply-ripple figure, the table of how
+each margin moves when every wire load doubles, the layout: none is built (`signoff/pending`).
