@@ -10,17 +10,20 @@ measurement are loopdeck's (release, acquisition, 11 tracking steps, a phase ste
 Prints lock_cycles (only when the loop locks; the bench fails when it never does), lock_periods,
 phase_error_pct, power_uw, track_failures, each decision's margin, wall_s, sim_iterations,
 devices and device_evals_m (iterations x devices / 1e6: the run's cost as a count).
-The transient's largest step is the first of TMAX_PS that runs through: 4 ps aborted ("timestep
-too small"); 3 ps took 112 k Newton iterations where 2 ps took 151 k (3.5 and 3.3 a timepoint, on
-32 k and 46 k timepoints; scratch runs at tt, 1.0 GHz) and keeps more than 150 steps a cycle at
-2 GHz. At ff the 3 ps transient aborted ("timestep too small ... cause unrecorded") at a point
-that moved with every option tried (docs/failures/loop_ff_newton.md), while 2 ps ran through: an
-abort is therefore rerun at the next, finer step, and the bench prints `tmax_ps` (the step that
-ran) and counts the iterations of every attempt in `sim_iterations` and `device_evals_m`.
-OPTIONS: rshunt=1e9 gives every node a 1 GOhm path to ground, without which the ff operating
-point has no solution (docs/failures/loop_op_ff.md; a 0.5 fF node's time constant through it is
-0.5 us, a thousand periods); xmu=0.45 damps the trapezoidal rule slightly (docs/failures/
-loop_ff_newton.md).
+The transient runs with a 3 ps largest step: 4 ps aborted ("timestep too small"); 3 ps took
+112 k Newton iterations where 2 ps took 151 k (scratch runs at tt, 1.0 GHz) and keeps more than
+150 steps a cycle at 2 GHz. OPTIONS: rshunt=1e9 gives every node a 1 GOhm path to ground, without
+which the ff operating point has no solution (docs/failures/loop_op_ff.md; a 0.5 fF node's time
+constant through it is 0.5 us, a thousand periods); xmu=0.45 damps the trapezoidal rule slightly.
+
+ATTEMPTS: at ff the first attempt aborts ("timestep too small ... cause unrecorded",
+docs/failures/loop_ff_newton.md). ngspice's truncation-error test floors each device's charge at
+chgtol, 1e-14 C by default, above the 0.1-3 fC that a node of this kit holds, so the test never
+shortens a step; at ff one 3 ps step moves a node by up to 0.6 V and the Newton iterate lands where
+BSIM-CMG returns NaN. chgtol=1e-17 makes the test act (about 2.5 times the timepoints). The bench
+runs the cheap attempt first and, after an abort only, the next; it prints `attempt`, `tmax_ps`
+and `chgtol_c` of the run that finished, and counts the iterations of every attempt in
+`sim_iterations` and `device_evals_m`.
 """
 import os
 import re
@@ -30,8 +33,9 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from common import BenchError, main  # noqa: E402
 import loopdeck  # noqa: E402
 
-TMAX_PS = (3.0, 2.0, 1.5)
-OPTIONS = "rshunt=1e9 xmu=0.45"
+BASE = "rshunt=1e9 xmu=0.45"
+# (largest step in ps, chgtol in C; None is ngspice's default of 1e-14)
+ATTEMPTS = ((3.0, None), (3.0, 1e-17), (2.0, 1e-17))
 ABORT = "timestep too small"
 
 
@@ -50,22 +54,25 @@ def body(corner):
         raise BenchError("no cell netlist ($SIGNOFF_NETLIST): the loop bench runs on transistors")
     choice = {b: "tx" for b in loopdeck.BLOCKS}
     spent = 0
-    for tmax in TMAX_PS:
+    for n, (tmax, chgtol) in enumerate(ATTEMPTS, 1):
+        options = BASE + (f" chgtol={chgtol:g}" if chgtol else "")
         try:
             waves, stim, info = loopdeck.simulate(corner, fin, choice, "loop",
                                                   netlist=corner.netlist, tmax_ps=tmax,
-                                                  options=OPTIONS)
+                                                  options=options)
             break
         except BenchError as e:
             if ABORT not in str(e).lower():
                 raise
             spent += iterations_in_log(corner, "loop")
-            print(f"# the transient aborted at a {tmax} ps maximum step: {e}")
+            print(f"# attempt {n} ({tmax} ps, {options}) aborted: {e}")
     else:
-        raise BenchError(f"the transient aborted at every maximum step {TMAX_PS} ps")
+        raise BenchError(f"the transient aborted in every attempt {ATTEMPTS}")
     info["iterations"] += spent
     res = loopdeck.measure(waves, stim, corner.vdd)
+    print(f"attempt = {n}")
     print(f"tmax_ps = {tmax}")
+    print(f"chgtol_c = {chgtol or 1e-14:g}")
     loopdeck.report(res, info, stim)
 
 
