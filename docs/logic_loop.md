@@ -157,9 +157,9 @@ Run: `signoff sim signoff/boodle.toml loop_behav --corner tt` (28 s for four run
 
 ### loop results (every block transistors, the logic co-simulated)
 
-Settings of benches/loop.py now: transient maximum step 3 ps (retried at 2 and 1.5 ps after a
-"timestep too small" abort, the iterations of every attempt counted), `method=trap` with
-`xmu=0.45`, `rshunt=1e9` (docs/failures/loop_op_ff.md, loop_ff_newton.md). Older rows ran with
+Settings of benches/loop.py now: transient maximum step 3 ps, `method=trap` with `xmu=0.45`,
+`rshunt=1e9`; after a "timestep too small" abort a second attempt with `chgtol=1e-17` (the
+iterations of every attempt counted; docs/failures/loop_op_ff.md, loop_ff_newton.md). Older rows ran with
 the options in their column. "signoff" is `signoff sim signoff/boodle.toml loop --corner C --at fin_ghz=F`;
 "scratch" is the same deck (loopdeck.build_deck, every block "tx", the corner's header as signoff
 writes it) started by a scratch driver, so that a second corner could run beside a signoff run

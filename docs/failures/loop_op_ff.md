@@ -10,7 +10,7 @@ band MOS capacitor, whose drain, source and bulk are one net) and gmin stepping.
 nodes, nodes between stacked off devices); cold, they leak too little for the Newton iteration.
 
 **Fix.** `rshunt=1e9` in the loop bench, now that the transient's abort has its own fix
-(loop_ff_newton: xmu=0.45). A 1 GOhm path to ground moves a 0.5 fF dynamic node by under 1 mV
+(loop_ff_newton: chgtol=1e-17 after a first abort). A 1 GOhm path to ground moves a 0.5 fF dynamic node by under 1 mV
 in 500 ps, so it changes no circuit behaviour; a DC path inside each floating cell remains the
 better fix and is left open for the cells' owners.
 
