@@ -20,8 +20,10 @@ ATTEMPTS: at ff the first attempt aborts ("timestep too small ... cause unrecord
 docs/failures/loop_ff_newton.md). ngspice's truncation-error test floors each device's charge at
 chgtol, 1e-14 C by default, above the 0.1-3 fC that a node of this kit holds, so the test never
 shortens a step; at ff one 3 ps step moves a node by up to 0.6 V and the Newton iterate lands where
-BSIM-CMG returns NaN. chgtol=1e-17 makes the test act (about 2.5 times the timepoints). The bench
-runs the cheap attempt first and, after an abort only, the next; it prints `attempt`, `tmax_ps`
+BSIM-CMG returns NaN. chgtol=1e-16 makes the test act (scratch decks at ff, 22 ns: 385 s
+against about 300 s for 20 ns with the default); 1e-17, the fallback, took 2.6 times the default's
+time there and 3.4 times its device evaluations in a full run at ss, 2.0 GHz. The bench runs the
+cheap attempt first and, after an abort only, the next; it prints `attempt`, `tmax_ps`
 and `chgtol_c` of the run that finished, and counts the iterations of every attempt in
 `sim_iterations` and `device_evals_m`.
 """
@@ -35,7 +37,7 @@ import loopdeck  # noqa: E402
 
 BASE = "rshunt=1e9 xmu=0.45"
 # (largest step in ps, chgtol in C; None is ngspice's default of 1e-14)
-ATTEMPTS = ((3.0, None), (3.0, 1e-17), (2.0, 1e-17))
+ATTEMPTS = ((3.0, None), (3.0, 1e-16), (3.0, 1e-17))
 ABORT = "timestep too small"
 
 

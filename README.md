@@ -7,8 +7,9 @@ transistor level on ASAP7 low-threshold FinFETs at 0.7 V ±5 % (pre-layout, pred
 controller is synthesisable SystemVerilog, co-simulated in the transistor deck through ngspice's
 d_cosim.
 
-Status: first cut. The whole loop is transistors and locks at the typical and slow corners; the
-fast corner's loop deck does not finish in ngspice yet; the model, cocotb, bring-up code, flow,
+Status: first cut. The whole loop is transistors and locks at every corner at 1.0 and 2.0 GHz
+(at the fast corner only after a rerun with a tighter charge tolerance, over the loop's cost
+budget); the model, cocotb, bring-up code, flow,
 ripple and jitter benches are not built. Everything unmet or not built stands in `signoff/pending`.
 
 ## Block diagram
@@ -51,7 +52,8 @@ quotes them. The verdict of record is the one CI prints.
 | lock, tt (transistors) | ≤ 30 cycles | 26.19 (1.0 GHz), 26.39 (2.0 GHz) | sign-off run f16032f |
 | loop delay at lock, tt | 0.5 to 1.5 periods | 0.983 (1.0 GHz), 1.010 (2.0 GHz) | sign-off run f16032f |
 | lock, ss (transistors) | ≤ 30 cycles | 26.20 (1.0 GHz), 26.41 (2.0 GHz); 1.003 and 0.983 periods | signoff sim d3b5906, loop, ss |
-| lock, ff (transistors) | ≤ 30 cycles | no value: the deck aborts in ngspice (pending) | failure note `loop_ff_newton` |
+| lock, ff (transistors) | ≤ 30 cycles | 26.18 (1.0 GHz), 26.37 (2.0 GHz); 1.006 and 0.987 periods | signoff sim with the bench's chgtol ladder, loop, ff (datasheet, loop results) |
+| loop cost at ff (R13) | ≤ 125 M device evaluations | 335 M (1.0 GHz), 263 M (2.0 GHz): pending | the same runs; failure note `loop_ff_newton` |
 | static phase error, ss | ≤ 6 % | 0.04 % (1.0 GHz), 2.07 % (2.0 GHz) | signoff sim d3b5906, loop, ss |
 | power, tt 2 GHz | ≤ 1000 µW | 191.1 µW | sign-off run f16032f |
 | range cover margin, worst corner | ≥ 0 | 17.6 % (ss) | sign-off run f16032f, `line` |

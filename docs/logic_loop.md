@@ -160,7 +160,10 @@ Run: `signoff sim signoff/boodle.toml loop_behav --corner tt` (28 s for four run
 Settings of benches/loop.py now: transient maximum step 3 ps, `method=trap` with `xmu=0.45`,
 `rshunt=1e9`; after a "timestep too small" abort a second attempt with `chgtol=1e-17` (the
 iterations of every attempt counted; docs/failures/loop_op_ff.md, loop_ff_newton.md). Older rows ran with
-the options in their column. "signoff" is `signoff sim signoff/boodle.toml loop --corner C --at fin_ghz=F`;
+the options in their column. "signoff sim, ladder 1e-16" is a clean clone of commit 69f3c0f with
+the ATTEMPTS of the commit that follows it (3 ps default, then chgtol 1e-16, then 1e-17); "ladder
+1e-17" is 69f3c0f as it stands (default, then 1e-17); "chgtol 1e-17 from the start" a scratch edit
+of ATTEMPTS; all 2026-12-20, up to six runs sharing the 8 cores. "signoff" is `signoff sim signoff/boodle.toml loop --corner C --at fin_ghz=F`;
 "scratch" is the same deck (loopdeck.build_deck, every block "tx", the corner's header as signoff
 writes it) started by a scratch driver, so that a second corner could run beside a signoff run
 (signoff empties the bench's folder at each run). The cells are those netlisted from the
@@ -178,6 +181,11 @@ the afternoon); 1082 devices.
 | tt, 2.0 GHz | sign-off run f16032f | 3 ps, rshunt, xmu 0.45 | 26.39 | | 1.010 | 0.75 | 191.1 | 0 | 67.6 M evals | 863 s |
 | ss, 2.0 GHz | signoff sim, d3b5906 | 3 ps, rshunt, xmu 0.45 | 26.41 | | 0.983 | 2.07 | 130.1 | 0 | 59.4 k | 699 s |
 | ss, 1.0 GHz | signoff sim, d3b5906 | 3 ps, rshunt, xmu 0.45 | 26.20 | | 1.003 | 0.04 | 108.7 | 0 | 108.3 k | 1247 s |
+| ff, 1.0 GHz | signoff sim, ladder 1e-16 | attempt 2: 3 ps, chgtol 1e-16 | 26.18 | | 1.006 | 0.55 | 237.0 | 0 | 335.2 M evals | 2254 s |
+| ff, 2.0 GHz | signoff sim, ladder 1e-16 | attempt 2: 3 ps, chgtol 1e-16 | 26.37 | | 0.987 | 1.24 | 255.0 | 0 | 263.5 M evals | 1812 s |
+| ff, 2.0 GHz | signoff sim, ladder 1e-17 | attempt 2: 3 ps, chgtol 1e-17 | 26.37 | | 0.988 | 1.15 | 254.8 | 0 | 452.8 M evals | 3316 s |
+| tt, 1.0 GHz | signoff sim, chgtol 1e-17 from the start | 3 ps, chgtol 1e-17 | 26.19 | | 0.983 | 1.79 | 153.3 | 0 | 414.9 M evals | 3534 s |
+| ss, 2.0 GHz | signoff sim, chgtol 1e-17 from the start | 3 ps, chgtol 1e-17 | 26.41 | | 0.981 | 2.30 | 129.4 | 0 | 216.9 M evals | 1887 s |
 | ff, 1.0 GHz | scratch, 18:49 | 3 ps | no operating point (docs/failures/loop_op_ff.md) | | | | | | | |
 | tt, 1.0 GHz | scratch, 17:39 | 2.5 ps | 26.19 | band 2, code 20 | 0.986 | 1.45 | 150.8 | 0 | 124.3 k | 1265 s |
 | tt, 1.0 GHz | signoff, 17:08 | 3 ps | aborted at 81.4 ns ("timestep too small") | | | | | | 209 k | |
@@ -185,8 +193,7 @@ the afternoon); 1082 devices.
 | ff, 1.0 GHz | scratch, 18:00-18:40 | 3 ps / 2.5 ps, rshunt | aborted at 4.85 / 17.2 ns (docs/failures/loop_ff_newton.md) | | | | | | | |
 
 Limits: lock_cycles ≤ 30 and lock_periods 0.5 to 1.5 (every corner, 1.0 and 2.0 GHz), phase error
-≤ 6 % (ss), power ≤ 1000 µW (tt, 2.0 GHz): met in every run that finished. Not finished: ff (the deck aborts, see
-docs/failures/loop_ff_newton.md). Not run: tt/ss/ff with `wire_ff = 0.3`, and the loop's model comparison (model_error_pct: the
+≤ 6 % (ss), power ≤ 1000 µW (tt, 2.0 GHz): met in every run that finished, at every corner and both frequencies. Not run: tt/ss/ff with `wire_ff = 0.3`, and the loop's model comparison (model_error_pct: the
 model does not exist in this checkout).
 
 Run time (design review R13): a 1.0 GHz run costs about 108 k Newton iterations × 1082 devices =

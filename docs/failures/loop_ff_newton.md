@@ -22,19 +22,29 @@ step overshoots to where BSIM-CMG (OSDI, with no voltage limiting) returns NaN. 
 converges, no node is blamed ("cause unrecorded"), and every retry at a smaller step starts from the
 failed attempt's NaN, down to the least step.
 
-**Fix.** `chgtol=1e-17` makes the truncation-error test act on these charges: on the failing deck
-(ff, 1.0 GHz, 22 ns) the steps held at the maximum fell from 91 % to 23 %, the largest swing a step
-on the logged nets from 0.56 to 0.16 V, and the deck ran through; the loop's codes and bands were
-unchanged and the dl_out edges moved by about 1 ps. It costs 2.3 to 2.6 times the run time, so the
-loop bench runs the cheap attempt first and reruns with chgtol=1e-17 only after an abort
-(benches/loop.py, ATTEMPTS), counting both attempts' iterations in its cost (design review R13).
-Open: at tt and ss the first attempt keeps the inert truncation-error test; its edge error
-(about 1 ps on dl_out at ff) is within the static phase error's budget but is not yet measured at
-those corners.
+**Fix.** Make the truncation-error test act on these charges with a smaller chgtol. On the
+failing deck (ff, 1.0 GHz, 22 ns) chgtol=1e-17 cut the steps held at the maximum from 91 % to 23 %
+and the largest swing a step on the logged nets from 0.56 to 0.16 V (1e-16: 40 %, 0.27 V); both
+ran through, 1e-16 in 385 s and 1e-17 in 788 s, where the default reached 20.4 ns in about 300 s.
+The loop's codes and bands were unchanged and the dl_out edges moved by about 1 ps. The loop bench
+runs the cheap attempt first and reruns after an abort only, first with chgtol=1e-16, then with
+1e-17 (benches/loop.py, ATTEMPTS), counting every attempt's iterations in its cost. The whole ff
+loop then locks: 26.18 cycles, 1.006 periods, 0.55 % phase error at 1.0 GHz (2254 s); 26.37
+cycles, 0.987 periods, 1.24 % at 2.0 GHz (1812 s), the second attempt in both. Its cost, 335 M and
+263 M device evaluations, is over the 125 M of design review R13's row, which stays on the pending
+list at ff.
+
+**What the default costs in accuracy at tt and ss.** The first attempt, kept at tt and ss for its
+cost, has the inert test. Full runs with chgtol=1e-17 from the start moved the figures by little:
+tt 1.0 GHz lock 26.191 cycles against 26.19, phase error 1.79 % against 1.88 %, at 415 M
+evaluations and 3534 s; ss 2.0 GHz lock 26.408 against 26.407, phase error 2.30 % against 2.07 %,
+at 217 M evaluations against 64 M.
 
 **Runs.** Scratch decks of the loop bench at ff, 1.0 GHz, 22 ns, one thread each:
 /tmp/boodle-ffh r01-r03 (aborts at 5.39 and 20.4 ns; every BSIM-CMG instance NaN after the
 abort), r04 and r05 (chgtol=1e-17: 22 ns, 769 and 788 s; the base deck reached 20.4 ns in about
-300 s). Earlier attempts: /tmp/boodle-ff (A, B, D, X45, X40) and /tmp/boodle-ff2. The full ff loop
-with the fix: `signoff sim signoff/boodle.toml loop --corner ff --at fin_ghz=F` (datasheet, loop
-results).
+300 s). Earlier attempts: /tmp/boodle-ff (A, B, D, X45, X40) and /tmp/boodle-ff2. r07 and r08: chgtol=1e-16 at 1.0 GHz (3 ps, 385 s) and
+2.0 GHz (2 ps, 785 s). The full loops: `signoff sim signoff/boodle.toml loop --corner C --at
+fin_ghz=F` on clean clones with the bench's ladder (ff, both frequencies) and with chgtol=1e-17 from
+the start (tt 1.0 GHz, ss 2.0 GHz, scratch edits of ATTEMPTS), 2026-12-20; the datasheet's loop
+results list them.
