@@ -20,8 +20,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 OSDI = os.path.join(PDK_ROOT, "asap7", "models", "osdi", "bsimcmg.osdi")
 
-# Log lines that void a run.  ngspice aborts a transient with exit code 0 ("timestep too small"),
-# so the log is read, not the exit code.
+# Log lines that void a run.  ngspice aborts a transient ("timestep too small") with exit code 0
+# in a plain batch deck and 1 in a deck with a .control block, so the log is read as well as the
+# exit code, and an error names the log's first such line either way.
 FATAL = re.compile(
     r"(timestep too small|doAnalyses|simulation\(s\) aborted|^error|\berror:|"
     r"fatal|cannot|could not|not found|no such|unknown (model|subckt|device|parameter)|"
@@ -106,6 +107,20 @@ def op_notes_harmless(text):
     return not steps or steps[-1].lower() == "completed"
 
 
+def first_fatal(text, allowed=()):
+    """The log's first fatal line that neither ALLOWED nor op_notes_harmless() clears, or None."""
+    start = text.find(TRAN_START)
+    op_ok = op_notes_harmless(text)
+    for m in FATAL.finditer(text):
+        line = text[text.rfind("\n", 0, m.start()) + 1:text.find("\n", m.start())]
+        if any(re.search(a, line) for a in allowed):
+            continue
+        if op_ok and m.start() < start and OP_NOTE.search(line):
+            continue
+        return line.strip()
+    return None
+
+
 def run_ngspice(corner, name, deck, allowed=()):
     """Write DECK as NAME.sp in the run folder, run ngspice in batch mode, return the log text.
 
@@ -124,17 +139,12 @@ def run_ngspice(corner, name, deck, allowed=()):
     secs = time.time() - t0
     text = open(log, errors="replace").read() if os.path.exists(log) else ""
     text += proc.stdout or ""
+    fatal = first_fatal(text, allowed)
     if proc.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited {proc.returncode}; see {log}")
-    start = text.find(TRAN_START)
-    op_ok = op_notes_harmless(text)
-    for m in FATAL.finditer(text):
-        line = text[text.rfind("\n", 0, m.start()) + 1:text.find("\n", m.start())]
-        if any(re.search(a, line) for a in allowed):
-            continue
-        if op_ok and m.start() < start and OP_NOTE.search(line):
-            continue
-        raise BenchError(f"{name}: {line.strip()} (see {log})")
+        raise BenchError(f"{name}: ngspice exited {proc.returncode}: "
+                         f"{fatal or 'no fatal line in the log'}; see {log}")
+    if fatal:
+        raise BenchError(f"{name}: {fatal} (see {log})")
     return text, secs
 
 

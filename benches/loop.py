@@ -41,14 +41,10 @@ ATTEMPTS = ((3.0, None), (3.0, 1e-16), (3.0, 1e-17))
 ABORT = "timestep too small"
 
 
-def log_text(corner, name):
-    return open(os.path.join(corner.dir, name + ".log"), errors="replace").read()
-
-
 def iterations_in_log(corner, name):
     """Transient iterations an aborted run spent, from its log (ngspice prints them on abort)."""
     path = os.path.join(corner.dir, name + ".log")
-    m = re.search(r"Transient iterations\s*=\s*(\d+)", log_text(corner, name))
+    m = re.search(r"Transient iterations\s*=\s*(\d+)", open(path, errors="replace").read())
     if not m:
         raise BenchError(f"{path}: an aborted run without its iteration count")
     return int(m.group(1))
@@ -68,8 +64,7 @@ def body(corner):
                                                   options=options)
             break
         except BenchError as e:
-            # ngspice exits 1 on the abort; the reason is in its log, not in the error's text
-            if ABORT not in str(e).lower() and ABORT not in log_text(corner, "loop").lower():
+            if ABORT not in str(e).lower():
                 raise
             spent += iterations_in_log(corner, "loop")
             print(f"# attempt {n} ({tmax} ps, {options}) aborted: {e}")

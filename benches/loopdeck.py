@@ -340,11 +340,8 @@ def count_devices(files, top=("boodle_core", "spine")):
     return sum(total(s) for s in top)
 
 
-# The kit's BSIM-CMG instances have internal nodes (thermal node #t; #di, #si on a MOS capacitor
-# whose drain, source and bulk are one net) that are singular at the operating point; ngspice warns
-# and finds the point by gmin stepping or, when that fails, by source stepping. Such warnings are
-# accepted only before the transient starts and only when the operating point's last stepping
-# note is a completion; a failed source stepping stays fatal (common.FATAL).
+# The operating point's singular-matrix and gmin-stepping notes are judged by common.run_ngspice
+# (op_notes_harmless), as for every bench.
 def simulate(corner, fin_ghz, choice, name, netlist=None, tmax_ps=2.0, retune=False, trtol=None,
              options="", uic=False):
     """Build, run and read the loop. Returns (waves, stim, info)."""
