@@ -12,6 +12,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import time
 
 import numpy as np
@@ -84,10 +85,17 @@ class Corner:
 
 
 def write_spiceinit(folder):
-    """One thread a run, the kit's BSIM-CMG model, no model-check chatter."""
-    with open(os.path.join(folder, ".spiceinit"), "w") as fh:
-        fh.write("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
-                 f"osdi {OSDI}\n")
+    """One thread a run, the kit's BSIM-CMG model, no model-check chatter.
+
+    Benches that run two ngspice at once in one folder (oe_runt, loop_behav) call this from both
+    threads; the file is written under another name and renamed into place, so an ngspice that
+    starts meanwhile reads the whole file, never a truncated one (docs/failures/spiceinit_race.md)."""
+    text = f"set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nosdi {OSDI}\n"
+    path = os.path.join(folder, ".spiceinit")
+    tmp = f"{path}.{os.getpid()}.{threading.get_ident()}"
+    with open(tmp, "w") as fh:
+        fh.write(text)
+    os.replace(tmp, path)
 
 
 # Notes of the operating point's homotopy (gmin and source stepping): the kit's BSIM-CMG devices
