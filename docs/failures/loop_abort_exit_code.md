@@ -15,3 +15,6 @@ so every bench reports why ngspice stopped and the loop bench reads the abort fr
 
 **Runs.** /tmp/v-loopff1 and /tmp/v-loopff2 (first attempt only, 2026-12-20); after the fix the
 ff loop at both frequencies reran and locked (datasheet, loop results; final CI of 60ce961).
+
+**Later.** Naming the abort in the error made signoff see it in the bench's output, which voids
+the run; the rerun itself went (failure note loop_rerun_void).
