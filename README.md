@@ -8,8 +8,8 @@ controller is synthesisable SystemVerilog, co-simulated in the transistor deck t
 d_cosim.
 
 Status: first cut. The whole loop is transistors and locks at every corner at 1.0 and 2.0 GHz
-(at the fast corner only after a rerun with a tighter charge tolerance, over the loop's cost
-budget); the model, cocotb, bring-up code, flow,
+(every run with a charge tolerance of 1e-16 C, below the kit's femtocoulomb node charges; the
+loop bench's cost is over its budget in 5 of its 6 runs); the model, cocotb, bring-up code, flow,
 ripple and jitter benches are not built. Everything unmet or not built stands in `signoff/pending`.
 
 ## Block diagram
@@ -42,20 +42,22 @@ ripple and jitter benches are not built. Everything unmet or not built stands in
 
 ## Results
 
-"Sign-off run f16032f" is `signoff run signoff/boodle.toml` on a clean clone of commit f16032f
+"Sign-off run c137e6d" is `.ci/run` on a clean clone of commit c137e6d with an empty HOME
+(`make test`: `signoff run signoff/boodle.toml`, 2711 s of spec on 8 cores, 2026-12-21, SIGNOFF
+OPEN); "sign-off run f16032f" is `signoff run signoff/boodle.toml` on a clean clone of commit f16032f
 (2605 s on 8 cores, 2026-12-20); "signoff sim d3b5906" is `signoff sim signoff/boodle.toml BENCH
 --corner C` on a clean clone of commit d3b5906; other runs are named in the datasheet chapter that
 quotes them. The verdict of record is the one CI prints.
 
 | figure | limit | result | run |
 |---|---|---|---|
-| lock, tt (transistors) | ≤ 30 cycles | 26.19 (1.0 GHz), 26.39 (2.0 GHz) | sign-off run f16032f |
-| loop delay at lock, tt | 0.5 to 1.5 periods | 0.983 (1.0 GHz), 1.010 (2.0 GHz) | sign-off run f16032f |
-| lock, ss (transistors) | ≤ 30 cycles | 26.20 (1.0 GHz), 26.41 (2.0 GHz); 1.003 and 0.983 periods | signoff sim d3b5906, loop, ss |
-| lock, ff (transistors) | ≤ 30 cycles | 26.18 (1.0 GHz), 26.37 (2.0 GHz); 1.006 and 0.987 periods | signoff sim with the bench's chgtol ladder, loop, ff (datasheet, loop results) |
-| loop cost at ff (R13) | ≤ 125 M device evaluations | 335 M (1.0 GHz), 263 M (2.0 GHz): pending | the same runs; failure note `loop_ff_newton` |
-| static phase error, ss | ≤ 6 % | 0.04 % (1.0 GHz), 2.07 % (2.0 GHz) | signoff sim d3b5906, loop, ss |
-| power, tt 2 GHz | ≤ 1000 µW | 191.1 µW | sign-off run f16032f |
+| lock, tt (transistors) | ≤ 30 cycles | 26.19 (1.0 GHz), 26.38 (2.0 GHz) | sign-off run c137e6d, `loop` |
+| loop delay at lock, tt | 0.5 to 1.5 periods | 0.982 (1.0 GHz), 1.008 (2.0 GHz) | sign-off run c137e6d, `loop` |
+| lock, ss (transistors) | ≤ 30 cycles | 26.21 (1.0 GHz), 26.41 (2.0 GHz); 1.002 and 0.981 periods | sign-off run c137e6d, `loop` |
+| lock, ff (transistors) | ≤ 30 cycles | 26.18 (1.0 GHz), 26.37 (2.0 GHz); 1.005 and 0.987 periods | sign-off run c137e6d, `loop` |
+| loop cost (R13) | ≤ 125 M device evaluations a run | tt 241 / 162 M, ss 178 / 124.9 M, ff 286 / 230 M (1.0 / 2.0 GHz): pending | sign-off run c137e6d, `loop`; failure notes `loop_ff_newton`, `loop_rerun_void` |
+| static phase error, ss | ≤ 6 % | 0.01 % (1.0 GHz), 2.26 % (2.0 GHz) | sign-off run c137e6d, `loop` |
+| power, tt 2 GHz | ≤ 1000 µW | 190.5 µW | sign-off run c137e6d, `loop` |
 | range cover margin, worst corner | ≥ 0 | 17.6 % (ss) | sign-off run f16032f, `line` |
 | band overlap | ≥ 10 % | 88.0 % (ff) | sign-off run f16032f, `line` |
 | largest line step under mismatch, 30 seeds a corner | ≤ 1.5 LSB | 1.21 LSB (tt) | sign-off run f16032f, `line_mm` |

@@ -29,7 +29,7 @@ block's ports are in the architecture's order and listed in its chapter.
 After `presetn` and the sequencer's release, each step takes three input cycles (C1 launch and
 decide, C2 clear the line, C3 settle the code while the sampler resets). Two band steps at code 24,
 five SAR steps and a verify step at the SAR result less one give lock at the eighth `clk_sar` edge:
-26.2 cycles at 1.0 GHz and 26.4 at 2.0 GHz (tt, sign-off run f16032f). The loop then tracks ±1
+26.2 cycles at 1.0 GHz and 26.4 at 2.0 GHz (tt, sign-off run c137e6d). The loop then tracks ±1
 code a step; `lock` falls after 8 equal decisions in a row or at a code end, and the logic restarts
 through the `retune` sequence, which shuts the output gate on the falling edges of the line output
 before the code moves.

@@ -158,8 +158,9 @@ Run: `signoff sim signoff/boodle.toml loop_behav --corner tt` (28 s for four run
 ### loop results (every block transistors, the logic co-simulated)
 
 Settings of benches/loop.py now: transient maximum step 3 ps, `method=trap` with `xmu=0.45`,
-`rshunt=1e9`; after a "timestep too small" abort a second attempt with `chgtol=1e-17` (the
-iterations of every attempt counted; docs/failures/loop_op_ff.md, loop_ff_newton.md). Older rows ran with
+`rshunt=1e9`, `chgtol=1e-16`, one run at every corner (docs/failures/loop_op_ff.md,
+loop_ff_newton.md, loop_rerun_void.md). "sign-off run c137e6d" is `.ci/run` on a clean clone of
+commit c137e6d (2026-12-21, six loop runs among the other benches on the 8 cores). Older rows ran with
 the options in their column. "signoff sim, ladder 1e-16" is a clean clone of commit 69f3c0f with
 the ATTEMPTS of the commit that follows it (3 ps default, then chgtol 1e-16, then 1e-17); "ladder
 1e-17" is 69f3c0f as it stands (default, then 1e-17); "chgtol 1e-17 from the start" a scratch edit
@@ -181,6 +182,12 @@ the afternoon); 1082 devices.
 | tt, 2.0 GHz | sign-off run f16032f | 3 ps, rshunt, xmu 0.45 | 26.39 | | 1.010 | 0.75 | 191.1 | 0 | 67.6 M evals | 863 s |
 | ss, 2.0 GHz | signoff sim, d3b5906 | 3 ps, rshunt, xmu 0.45 | 26.41 | | 0.983 | 2.07 | 130.1 | 0 | 59.4 k | 699 s |
 | ss, 1.0 GHz | signoff sim, d3b5906 | 3 ps, rshunt, xmu 0.45 | 26.20 | | 1.003 | 0.04 | 108.7 | 0 | 108.3 k | 1247 s |
+| tt, 1.0 GHz | sign-off run c137e6d | 3 ps, chgtol 1e-16 | 26.19 | | 0.982 | 1.90 | 153.4 | 0 | 241.2 M evals | 2155 s |
+| tt, 2.0 GHz | sign-off run c137e6d | 3 ps, chgtol 1e-16 | 26.38 | | 1.008 | 0.69 | 190.5 | 0 | 161.9 M evals | 1405 s |
+| ss, 1.0 GHz | sign-off run c137e6d | 3 ps, chgtol 1e-16 | 26.21 | | 1.002 | 0.01 | 108.5 | 0 | 177.5 M evals | 1596 s |
+| ss, 2.0 GHz | sign-off run c137e6d | 3 ps, chgtol 1e-16 | 26.41 | | 0.981 | 2.26 | 129.6 | 0 | 124.9 M evals | 1104 s |
+| ff, 1.0 GHz | sign-off run c137e6d | 3 ps, chgtol 1e-16 | 26.18 | | 1.005 | 0.55 | 237.0 | 0 | 285.8 M evals | 2405 s |
+| ff, 2.0 GHz | sign-off run c137e6d | 3 ps, chgtol 1e-16 | 26.37 | | 0.987 | 1.24 | 255.0 | 0 | 230.1 M evals | 1889 s |
 | ff, 1.0 GHz | signoff sim, ladder 1e-16 | attempt 2: 3 ps, chgtol 1e-16 | 26.18 | | 1.006 | 0.55 | 237.0 | 0 | 335.2 M evals | 2254 s |
 | ff, 2.0 GHz | signoff sim, ladder 1e-16 | attempt 2: 3 ps, chgtol 1e-16 | 26.37 | | 0.987 | 1.24 | 255.0 | 0 | 263.5 M evals | 1812 s |
 | ff, 2.0 GHz | signoff sim, ladder 1e-17 | attempt 2: 3 ps, chgtol 1e-17 | 26.37 | | 0.988 | 1.15 | 254.8 | 0 | 452.8 M evals | 3316 s |
@@ -196,10 +203,13 @@ Limits: lock_cycles ≤ 30 and lock_periods 0.5 to 1.5 (every corner, 1.0 and 2.
 ≤ 6 % (ss), power ≤ 1000 µW (tt, 2.0 GHz): met in every run that finished, at every corner and both frequencies. Not run: tt/ss/ff with `wire_ff = 0.3`, and the loop's model comparison (model_error_pct: the
 model does not exist in this checkout).
 
-Run time (design review R13): a 1.0 GHz run costs about 108 k Newton iterations × 1082 devices =
-117 M device evaluations (ss, signoff sim d3b5906: 117.1 M); the row `r13_loop_cost` holds it at
-125 M, 20 minutes at the 9.6 µs an evaluation measured here. By the clock: 1080 to 1248 s in single
-runs, 1548 s in the sign-off run f16032f, where every bench shared the 8 cores.
+Run time (design review R13): the row `r13_loop_cost` holds a run at 125 M device evaluations
+(Newton iterations × 1082 devices), 20 minutes at the 9.6 µs an evaluation measured here. With
+ngspice's default chgtol a 1.0 GHz run cost about 108 k iterations, 117 M (ss, signoff sim d3b5906:
+117.1 M), but the ff runs aborted. With chgtol=1e-16 at every corner the truncation-error test acts
+and the iterations double: 241.2 M at tt and 177.5 M at ss for 1.0 GHz, 285.8 M at ff; of the six
+runs only ss 2.0 GHz (124.9 M) is within the row (sign-off run c137e6d). The row stands on the
+pending list. By the clock: 1104 to 2405 s in that run, where every bench shared the 8 cores.
 
 docs/plots/lock_tt_1g.png: the lock transient of the signoff run of 18:49 (tt, 1.0 GHz, every block
 transistors): code and band against input cycles, lock, track, oe, range_err, and each decision's

@@ -48,3 +48,7 @@ abort), r04 and r05 (chgtol=1e-17: 22 ns, 769 and 788 s; the base deck reached 2
 fin_ghz=F` on clean clones with the bench's ladder (ff, both frequencies) and with chgtol=1e-17 from
 the start (tt 1.0 GHz, ss 2.0 GHz, scratch edits of ATTEMPTS), 2026-12-20; the datasheet's loop
 results list them.
+
+**Later.** The rerun after an abort left ngspice's abort in the bench's output, which voids the
+run; the loop bench now runs chgtol=1e-16 from the start at every corner (failure note
+loop_rerun_void; sign-off run c137e6d: ff 26.18 / 26.37 cycles at 285.8 / 230.1 M evaluations).

@@ -18,5 +18,7 @@ should have been from the start: a run that contains an aborted simulation is no
 which the truncation-error test acts on this kit's femtocoulomb node charges (benches/loop.py,
 CHGTOL). An abort is now an error of the bench, as in every other bench. This also ends the
 ff attempt that was simulated twice. Cost: the tt and ss runs, which had met design review R13's
-row of 125 M device evaluations with the default chgtol, now pay for the acting test; the figures
-are in the datasheet's loop results and the row's pending entry.
+row of 125 M device evaluations with the default chgtol, now pay for the acting test: tt 241.2 /
+161.9 M, ss 177.5 / 124.9 M, ff 285.8 / 230.1 M at 1.0 / 2.0 GHz, with lock, loop delay, phase
+error and power within their limits at every corner (sign-off run c137e6d: `.ci/run` on a clean
+clone, SIGNOFF OPEN). The row stays on the pending list.
