@@ -58,15 +58,27 @@ from `ck` (≤ 20 ps at ss); `clk_edge` and the falling edge of `sample_range` h
 - Start-up: while `rstn` is low, TCTRL holds `clk_edge`, `sample_range`, `smp_en`, `clk_sar` and `restart`
   low and `rst_dcdl`, `rst_dff` high. `rstn` is synchronised by two `ck` flops (the sequencer, 2 cycles);
   C1 of step 1 starts at the next rising `ck`. The logic is reset by the same release (`presetn`).
-- `retune` (a level) is synchronised by two `ck` flops. On its rising edge TCTRL raises `restart` (a
-  level) and holds the ÷3 counter: the line keeps running for two cycles while the logic's `oe` output
-  (`oe` register and not `restart`) shuts OBUF's gate through its two falling-edge retiming flops.
-  Then one flush cycle: `rst_dcdl` and `rst_dff` high, `clk_edge` low, and one `clk_sar` rising edge at
-  its falling `ck`, at which the logic sees `restart` and starts band search (band 1, code 24,
-  `track`, `oe`, `lock` low). `restart` falls at the end of the flush; C1 of step 1 follows. Lock after
-  `retune`: 2 + 2 + 1 + 23.5 = 28.5 cycles. `oe_clr` clears OBUF's flops at once only for reset and
-  `no_clock`. Restarts that the logic starts itself (loss of lock, monitor) go through its `retune`
-  output and this same sequence.
+- `retune` (a level) is synchronised by two `ck` flops. On its synchronised rising edge TCTRL raises
+  `restart` (a level) and holds the ÷3 counter: the line keeps running for two cycles (H1, H2) while
+  the logic's `oe` output (`oe` register and not `restart`) shuts OBUF's gate through its two
+  falling-edge retiming flops. Then the flush (F): `rst_dcdl` and `rst_dff` high, `clk_edge` low, and
+  a `clk_sar` rising edge at the first flush cycle's falling `ck`, at which the logic sees `restart`
+  and returns to band search's start (band 1, code 24; `track`, `oe`, `lock` low). **The flush is
+  held while the synchronised `retune` is high** (design review T3): the loop stays flushed, the gate
+  shut, for as long as the DVFS controller or software holds `retune`, and `clk_sar` may stay high
+  through a held flush (one rising edge). After the synchronised fall, one last flush cycle; `restart`
+  falls at its end and C1 of step 1 follows. Relock counted from `retune`'s fall: synchroniser 2 +
+  last flush 1 + 23.5 = 26.5 cycles, plus up to one cycle of phase (the architecture's figure).
+- **Restart sources** (the logic's `retune` output, design review T3). `retune = retune_pin | CTRL.RETUNE
+  | oneshot`. The pin and the register bit are levels: raise, change the frequency, drop; acquisition
+  starts at the fall. The one-shot sources (a CTRL.RESTART write, loss of lock, the frequency
+  monitor, the clock's return after `no_clock`) each drive `oneshot` high from one rising `clk_sar`
+  to the next (three input cycles in a running step; when TCTRL's hold has begun, up to the flush's
+  `clk_sar` edge, at which the logic also sees `restart`), which TCTRL's synchroniser always
+  catches; so no source can hold `retune` high for another, and a level held high only delays the
+  start to its own fall.
+- `oe_clr` clears OBUF's flops at once, for reset and `no_clock` only. While `retune` is high the
+  monitors judge nothing (an announced change may stop or move the clock).
 
 ## The logic's sequence (at each rising `clk_sar`)
 
