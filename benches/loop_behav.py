@@ -5,8 +5,9 @@ Runs (each one ngspice transient, about 85 input cycles):
   1.0 and 2.0 GHz: release, acquisition, 11 tracking steps, a phase step of 10 % of T, 8 more steps;
      prints lock_cycles, lock_periods, phase_error_pct, power_uw (0: behavioural blocks draw no
      supply current), track_failures and every decision's margin, suffixed _1g and _2g;
-  1.0 and 2.0 GHz retune runs: CTRL.RETUNE written over APB while tracking; relock_cycles (the
-     logic's retune rise to lock's rise) suffixed _1g and _2g.
+  1.0 and 2.0 GHz retune runs: CTRL.RETUNE written 1 over APB while tracking and 0 about 200 ns
+     later; relock_cycles, counted from the fall of the logic's retune output to lock's rise,
+     suffixed _retune_1g and _retune_2g.
 The behavioural delays are the architecture's plan at tt (no transistor corner bears on this bench).
 Fails when a run never locks or a figure cannot be measured.
 """
@@ -33,12 +34,12 @@ def body(corner):
     c = TT(corner)
     runs = [(1.0, "_1g", False), (2.0, "_2g", False), (1.0, "_retune_1g", True),
             (2.0, "_retune_2g", True)]
-    # two ngspice runs at a time (the machine's share), one thread each
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    # one ngspice run at a time (the logic's share of the machine), one thread each
+    with ThreadPoolExecutor(max_workers=1) as pool:
         futures = [pool.submit(loopdeck.simulate, c, fin, BEHAV, "loop" + sfx, tmax_ps=2.0,
                                retune=rt) for fin, sfx, rt in runs]
         for (fin, sfx, rt), fut in zip(runs, futures):
-            what = "retune by the APB register while tracking" if rt else \
+            what = "CTRL.RETUNE held high over APB while tracking" if rt else \
                 "acquisition, tracking, phase step"
             print(f"# ---- {fin} GHz: {what}")
             waves, stim, info = fut.result()

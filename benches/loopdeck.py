@@ -18,11 +18,18 @@ Stimulus (input cycles k counted from the first source edge, t0 = T/4):
     period, so a phase step elsewhere in a step (between a decision and the next launch) would not
     reach it at all: this placement is the one the loop can see;
   - 8 more tracking steps (20 to 27): 85 cycles in all.
-  A retune run instead writes CTRL.RETUNE over APB (pclk 97.3 MHz, asynchronous) during tracking
-  and runs on until the loop has relocked and tracked five more steps.
+  A retune run instead announces a frequency change by the register, as the project conventions'
+  restart sources say: over APB (pclk 97.3 MHz, asynchronous) it writes CTRL.RETUNE = 1 during
+  tracking and CTRL.RETUNE = 0 about 200 ns later (both writes keep CTRL's other fields at their
+  reset values), and runs on until the loop has relocked and tracked five more steps. The logic's
+  retune_pin is tied low in every run; its pslverr output is left on a digital node of its own.
 
 Measurements (from `wrdata` waveforms, common.crossings):
   lock_cycles      rstn's rise to lock's rise, in input cycles
+  relock_cycles    (retune runs) the fall of the logic's `retune` output to lock's next rise, in
+                   input cycles: the loop is held flushed while retune is high and acquires from
+                   its fall (TCTRL's synchroniser 2 + last flush 1 + 23.5 cycles, plus up to one
+                   cycle of phase)
   lock_periods     each launch edge at clk_edge to the fb edge that it causes (the n-th clk_edge rise
                    after lock and the n-th fb rise after it: the line is empty when tracking starts,
                    since rst_dcdl cleared it in the verify step's C2), mean over the 10 window steps,
@@ -66,6 +73,11 @@ LOGIC_DELAY = 150e-12  # the logic's outputs after clk_sar's rise (architecture'
 LOGIC_EDGE = 15e-12    # the logic's output edges, 0 to vdd
 SRC_EDGE = 15e-12      # the ideal source's and rstn's edges
 PCLK_MHZ = 97.3        # APB clock in the retune run, asynchronous to the input
+RETUNE_HOLD = 200e-9   # CTRL.RETUNE held high this long in the retune run (pclk rises)
+# CTRL (docs/registers.md) with MODE 0, N 2, MAN_BAND 0, MAN_CODE 24 (the reset values) and
+# RETUNE (bit 1) set, then cleared
+CTRL_KEEP = (2 << 4) | (24 << 9)
+CTRL_WRITES = (CTRL_KEEP | 0x2, CTRL_KEEP)
 
 VECTORS = [  # name, ngspice vector
     ("src", "v(src)"), ("ck", "v(xcore.ck)"), ("clk_edge", "v(xcore.clk_edge)"),
@@ -106,12 +118,17 @@ class Stimulus:
         self.n_steps = ACQ_STEPS + TRACK_BEFORE + TRACK_AFTER
         if retune:
             self.k_step = None
-            # CTRL.RETUNE: retune rises at a pclk edge near C1 of step 12
+            # CTRL.RETUNE = 1: retune rises at a pclk edge near C1 of step 12; = 0 RETUNE_HOLD
+            # later
             self.tp = 1e-6 / PCLK_MHZ
             t_want = self.t0 + (STEP1_K + 3 * (ACQ_STEPS + 3)) * T
-            self.n_write = int(np.ceil(t_want / self.tp))   # pclk rise that takes the write
-            self.t_write = (self.n_write + 0.5) * self.tp     # pclk rises at (n + 0.5) tp
-            self.t_end = self.t_write + LOGIC_DELAY + (2 + 2 + 1 + 3 * ACQ_STEPS + 15) * T
+            n1 = int(np.ceil(t_want / self.tp))               # pclk rise that takes the write
+            n2 = n1 + int(np.ceil(RETUNE_HOLD / self.tp))
+            self.writes = [(n1, 0x0, CTRL_WRITES[0]), (n2, 0x0, CTRL_WRITES[1])]
+            self.t_write = (n1 + 0.5) * self.tp               # pclk rises at (n + 0.5) tp
+            self.t_clear = (n2 + 0.5) * self.tp
+            # synchroniser 2, last flush 1, acquisition, 15 cycles of tracking
+            self.t_end = self.t_clear + LOGIC_DELAY + (2 + 1 + 3 * ACQ_STEPS + 15) * T
             self.k_max = int(np.ceil((self.t_end - self.t0) / T)) + 2
         else:
             self.k_c1 = STEP1_K + 3 * (ACQ_STEPS + TRACK_BEFORE)     # C1 of step 20
@@ -148,16 +165,29 @@ class Stimulus:
         return pwl_lines(pts)
 
     def apb_pwl(self):
-        """psel, penable, pwrite, pwdata[0] for one write of 1 to CTRL (address 0)."""
-        v, e, tp, n = self.vdd, 20e-12, self.tp, self.n_write
+        """PWL sources of psel, penable, pwrite and the pwdata bits that some write sets, for the
+        writes (n, address, data): each one's access phase is at pclk rise n, its setup phase
+        at rise n - 1 (pclk rises at (m + 0.5) tp, falls at (m + 1) tp; the signals move at the
+        falling edges). Returns {net: pwl} and the set of pwdata bits driven."""
+        v, e, tp = self.vdd, 20e-12, self.tp
+        fall = lambda m: (m + 1.0) * tp
 
-        def pulse(t_on, t_off):
-            return pwl_lines(["0 0", f"{t_on - e:.6e} 0", f"{t_on + e:.6e} {v}",
-                              f"{t_off - e:.6e} {v}", f"{t_off + e:.6e} 0"])
-        fall = lambda m: (m + 1.0) * tp   # pclk falls between its rises at (m + 0.5) tp
-        setup = pulse(fall(n - 2), fall(n))    # setup phase from before rise n - 1 to after rise n
-        enable = pulse(fall(n - 1), fall(n))   # access phase: penable high at rise n
-        return {"psel": setup, "penable": enable, "pwrite": setup, "pwdata0": setup}
+        def pulses(spans):
+            pts = ["0 0"]
+            for t_on, t_off in spans:
+                pts += [f"{t_on - e:.6e} 0", f"{t_on + e:.6e} {v}", f"{t_off - e:.6e} {v}",
+                        f"{t_off + e:.6e} 0"]
+            return pwl_lines(pts)
+        if any(a != 0 for _, a, _ in self.writes):
+            raise BenchError("the deck ties paddr to 0: only CTRL writes are driven")
+        setup = [(fall(n - 2), fall(n)) for n, _, _ in self.writes]
+        enable = [(fall(n - 1), fall(n)) for n, _, _ in self.writes]
+        out = {"psel": pulses(setup), "penable": pulses(enable), "pwrite": pulses(setup)}
+        bits = sorted({b for _, _, d in self.writes for b in range(16) if d >> b & 1})
+        for b in bits:
+            out[f"pwdata{b}"] = pulses([sp for sp, (_, _, d) in zip(setup, self.writes)
+                                        if d >> b & 1])
+        return out, set(bits)
 
 
 def pwl_lines(pts):
@@ -244,31 +274,39 @@ def build_deck(corner, fin_ghz, choice, name, netlist=None, tmax_ps=2.0, retune=
         "Cload clk_out 0 {20e-15*c_spread}",
         "Xspine clk_out spine_out vdd_b 0 spine",
         "",
-        "* the logic, co-simulated (Icarus); APB: pclk still and tied off, except the retune run",
+        "* the logic, co-simulated (Icarus); APB: pclk still and tied off, except the retune run;",
+        "* prdata and pslverr stay on digital nodes of their own (read by no one)",
     ]
+    wbits = set()
     if retune:
         tp = stim.tp
         lines += [f"Vpclk pclk 0 PULSE(0 {{vdd}} {tp / 2:.6e} 20e-12 20e-12 {tp / 2 - 20e-12:.6e} "
                   f"{tp:.6e})"]
-        for n, pwl in stim.apb_pwl().items():
+        apb, wbits = stim.apb_pwl()
+        for n, pwl in apb.items():
             lines += [f"V{n} {n} 0", pwl]
     else:
-        lines += ["Vpclk pclk 0 0", "Vpsel psel 0 0", "Vpenable penable 0 0", "Vpwrite pwrite 0 0",
-                  "Vpwdata0 pwdata0 0 0"]
-    lines += [f"Cw_{n} {n} 0 {wire}" for n in ("pclk", "psel", "penable", "pwrite", "pwdata0")]
+        lines += ["Vpclk pclk 0 0", "Vpsel psel 0 0", "Vpenable penable 0 0", "Vpwrite pwrite 0 0"]
+    apb_nets = ["pclk", "psel", "penable", "pwrite"] + [f"pwdata{b}" for b in sorted(wbits)]
+    lines += [f"Cw_{n} {n} 0 {wire}" for n in apb_nets]
+    # the logic's inputs in declaration order: clk_sar restart early pclk presetn psel penable
+    # pwrite paddr[3:0] pwdata[15:0] retune_pin; paddr, the undriven pwdata bits and retune_pin
+    # tied low
+    wd = [f"pwdata{b}" if b in wbits else "0" for b in range(15, -1, -1)]
     lines += [
         "Alg_in [clk_sar restart early pclk presetn psel penable pwrite 0 0 0 0",
-        "+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pwdata0]",
+        "+ " + " ".join(wd) + " 0]",
         "+ [d_clk_sar d_restart d_early d_pclk d_presetn d_psel d_penable d_pwrite d_a3 d_a2 d_a1 d_a0",
-        "+ d_w15 d_w14 d_w13 d_w12 d_w11 d_w10 d_w9 d_w8 d_w7 d_w6 d_w5 d_w4 d_w3 d_w2 d_w1 d_w0]",
+        "+ d_w15 d_w14 d_w13 d_w12 d_w11 d_w10 d_w9 d_w8 d_w7 d_w6 d_w5 d_w4 d_w3 d_w2 d_w1 d_w0",
+        "+ d_retune_pin]",
         "+ lg_in",
         f".model lg_in {adc}",
         "Alogic [d_clk_sar d_restart d_early d_pclk d_presetn d_psel d_penable d_pwrite d_a3 d_a2",
         "+ d_a1 d_a0 d_w15 d_w14 d_w13 d_w12 d_w11 d_w10 d_w9 d_w8 d_w7 d_w6 d_w5 d_w4 d_w3 d_w2 d_w1",
-        "+ d_w0]",
+        "+ d_w0 d_retune_pin]",
         f"+ [{bus('d_prdata', 16)}",
         f"+ {bus('d_s')}",
-        "+ d_b1 d_b0 d_track d_oe d_oe_clr d_retune d_lock d_range_err] boodle_ctrl",
+        "+ d_b1 d_b0 d_track d_oe d_oe_clr d_retune d_lock d_range_err d_pslverr] boodle_ctrl",
         f".model boodle_ctrl d_cosim(simulation=\"ivlng\" sim_args=[\"{vvp}\"] "
         f"delay={cosim_delay:.4e})",
         f"Alg_out [{bus('d_s')}",
@@ -418,9 +456,19 @@ def measure(waves, stim, vdd):
         rt = rt[rt > t_lock]
         if len(rt) == 0:
             raise BenchError("retune never rose after lock")
+        rt_f = cr("retune", "fall")
+        rt_f = rt_f[rt_f > rt[0]]
+        if len(rt_f) == 0:
+            raise BenchError("retune never fell after its rise")
         res["t_retune"] = rt[0]
-        relock = lock_r[lock_r > rt[0]]
-        res["relock_cycles"] = (relock[0] - rt[0]) / T if len(relock) else None
+        res["t_retune_fall"] = rt_f[0]
+        lost = cr("lock", "fall")
+        lost = lost[(lost > t_lock) & (lost < rt_f[0])]
+        if len(lost) == 0:
+            raise BenchError("lock did not fall while retune was high")
+        # relock: counted from retune's fall (the loop is held flushed while it is high)
+        relock = lock_r[lock_r > rt_f[0]]
+        res["relock_cycles"] = (relock[0] - rt_f[0]) / T if len(relock) else None
         after = [s for s in steps if len(relock) and s["t_cs"] > relock[0]
                  and s["t_dec"] is not None]
         res["relock_track_failures"] = sum(after[i]["early"] == after[i - 1]["early"]
@@ -510,6 +558,8 @@ def report(res, info, stim, suffix=""):
     if stim.retune:
         if res["relock_cycles"] is None:
             raise BenchError(f"no relock after the retune (run{suffix})")
+        print(f"# retune high from {res['t_retune'] * 1e9:.3f} to "
+              f"{res['t_retune_fall'] * 1e9:.3f} ns; relock counted from its fall")
         figure("relock_cycles" + suffix, res["relock_cycles"], "cycles")
         figure("relock_track_failures" + suffix, res["relock_track_failures"], "decisions")
     else:

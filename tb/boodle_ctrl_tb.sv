@@ -16,7 +16,9 @@ module boodle_ctrl_tb;
   logic        psel = 0, penable = 0, pwrite = 0;
   logic [3:0]  paddr = 0;
   logic [15:0] pwdata = 0;
+  logic        retune_pin = 0;
   wire  [15:0] prdata;
+  wire         pslverr;
   wire  [31:0] scode;
   wire  [1:0]  band;
   wire         track, oe, oe_clr, retune, lock, range_err;
@@ -177,11 +179,12 @@ module boodle_ctrl_tb;
     // status register
     repeat (3) @(posedge pclk);
     apb_read(4'h4, st);
-    check(st[0] == 1 && st[1] == 0, "STATUS: lock 1, range_err 0");
-    check(st[5:4] == b, "STATUS: band");
-    check(st[10:6] == code_of(scode) || st[10:6] == code_of(scode) + 1 ||
-          st[10:6] == code_of(scode) - 1, "STATUS: code within one step");
-    check(st[11] == 1, "STATUS: track");
+    check(st[0] == 1 && st[2] == 0, "STATUS: lock 1, range_err 0");
+    check(st[12] == 1, "STATUS: track");
+    apb_read(4'h8, st);
+    check(st[6:5] == b, "CODE: band");
+    check(st[4:0] == code_of(scode) || st[4:0] == code_of(scode) + 1 ||
+          st[4:0] == code_of(scode) - 1, "CODE: code within one step");
   endtask
 
   initial begin
@@ -196,26 +199,26 @@ module boodle_ctrl_tb;
     reset_dut();
     acquire(n);
     check(range_err && !lock && band == 3, "0.5 GHz: range_err in band 3");
-    check(dut.kind_q == 2'd1, "0.5 GHz: kind too slow");
+    check(dut.bfail_q, "0.5 GHz: kind band search failed");
     check(n == 7, $sformatf("range_err at the 7th clk_sar (got %0d)", n));
     apb_read(4'h4, rd);
     repeat (3) @(posedge pclk);
     apb_read(4'h4, rd);
-    check(rd[1] == 1 && rd[3:2] == 2'd1 && rd[0] == 0, "STATUS: range_err, kind too slow");
+    check(rd[2] == 1 && rd[5] == 1 && rd[0] == 0, "STATUS: range_err, kind band search failed");
     repeat (6) @(posedge clk_sar);
     check(range_err && !lock && !track && !oe, "halts in the error state");
 
     period_ps = 1000.0 / 7.0;   // too fast: band 0, F below 2
     reset_dut();
     acquire(n);
-    check(range_err && !lock && band == 0 && dut.kind_q == 2'd2, "7 GHz: range_err, too fast");
+    check(range_err && !lock && band == 0 && dut.bfail_q, "7 GHz: range_err, too fast");
 
     // 3. verify fails once: acquisition restarts and locks; twice: range_err kind verify
     period_ps = 1000.0;
     reset_dut();
     force_verify_late = 1;
     acquire(n);
-    check(range_err && dut.kind_q == 2'd3, "two failed verifies: range_err kind 3");
+    check(range_err && dut.vfail2_q, "two failed verifies: range_err, VERIFY_FAIL");
     check(n == 16, $sformatf("second verify at the 16th clk_sar (got %0d)", n));
     reset_dut();
     force_verify_late = 1;
@@ -291,13 +294,11 @@ module boodle_ctrl_tb;
     check(lock && oe, "lock at 1.5 GHz");
     repeat (2) @(posedge pclk);
     r0 = restarts;
-    apb_write(4'h0, 16'h0001);
-    #0.1 check(retune, "CTRL write: retune rises");
+    apb_write(4'h0, 16'h3021);
     apb_read(4'h0, rd);
-    check(rd[0] == 1, "CTRL reads the pending retune");
+    check(rd == 16'h3020, "CTRL: RESTART reads 0");
     wait (restarts == r0 + 1);
-    repeat (9) @(posedge pclk);
-    #0.1 check(!retune, "the retune pulse ends");
+    #0.1 check(!retune, "the restart one-shot has ended");
     acquire(n);
     #0.2 check(lock && lock_at == 8, $sformatf(
           "relock at the 8th clk_sar after a register retune's restart (%0d)", lock_at));

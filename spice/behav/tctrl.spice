@@ -7,16 +7,19 @@
 *   s1, s2      rstn synchroniser (the sequencer): s1 <= 1, s2 <= s1
 *   r1, r2      retune synchroniser; r3 <= r2 finds its rising edge: rise = r2 & ~r3, high for
 *               the first hold cycle
-*   h2, fl      the restart sequence: h2 <= rise (second hold cycle), fl <= h2 (the flush);
-*               the line keeps running over both hold cycles
+*   h2, fl      the restart sequence: h2 <= rise (second hold cycle), fl <= h2 | fl & r2 (the
+*               flush, held while the synchronised retune r2 is high, design review T3, and one
+*               last cycle after its fall); the line keeps running over both hold cycles
 *   started     first C1 seen: started <= started | s2
 *   p1, p2, p3  the step's cycles C1, C2, C3: p1 <= go1, p2 <= p1 & ~rise, p3 <= p2 & ~rise,
-*               go1 = s2 & ~rise & ~h2 & (p3 | fl | ~started)
+*               go1 = s2 & ~rise & ~h2 & (p3 | fl & ~r2 | ~started): C1 follows the last flush
+*               cycle
 *   trk         track, taken at the rising ck of C1; cleared entering the second hold cycle:
 *               trk <= go1 ? track : trk & ~rise
 * Flops on the falling ck: q1n <= p1 ([T/2, 3T/2]), q3n <= p3 & ~rise | fl (no clk_sar edge in
-* the hold cycles, one in the flush), cen <= p3 & ~rise | fl | s2 & ~started (clk_edge's gate for
-* C1: as q3n, and also before the first C1, where no clk_sar edge may come), trkn <= trk.
+* the hold cycles, one in the flush: clk_sar stays high through a held flush), cen <= p3 & ~rise |
+* fl & ~r2 | s2 & ~started (clk_edge's gate for C1: after a C3 or the last flush cycle, and also
+* before the first C1, where no clk_sar edge may come; low through a held flush), trkn <= trk.
 * Outputs (t = 0 at the rising ck of C1):
 *   clk_edge     = ck & (cen | trkn)          acquisition [0, T/2], tracking every high phase
 *   sample_range = p1 & (~trk | q1n)          [0, T] / [T/2, T]; falls at T (the decision edge)
@@ -25,7 +28,7 @@
 *   rst_dff      = ~started | fl | p3 & q3n                    [5T/2, 3T], the flush
 *   clk_sar      = q3n                                         rises 5T/2, falls 7T/2
 *   restart      = rise | h2 | fl             from the synchronised retune's rise to the
-*                                             end of the flush
+*                                             end of the last flush cycle
 * Every output's 50 % crossing follows its ck edge by 15 ps at tt (architecture: rx 20, tctrl
 * 15 ps), scaled by behav_scale; the output buffers balance the gate depths (1 ps a gate or flop,
 * bridge 1 ps, half edge 2.5 ps) so that clk_edge's rise and sample_range's fall match exactly.
@@ -41,10 +44,13 @@ Ar2 d_r1 d_ck null d_rst d_r2 null tc_ff
 Ar3 d_r2 d_ck null d_rst d_r3 d_r3n tc_ff
 Arise [d_r2 d_r3n] d_rise tc_and
 Ah2 d_rise d_ck null d_rst d_h2 null tc_ff
-Afl d_h2 d_ck null d_rst d_fl null tc_ff
+Aflh [d_fl d_r2] d_flh tc_and
+Afld [d_h2 d_flh] d_fld tc_or
+Afl d_fld d_ck null d_rst d_fl null tc_ff
+Afll [d_fl ~d_r2] d_fll tc_and
 Astn [d_started d_s2] d_started_d tc_or
 Ast d_started_d d_ck null d_rst d_started d_startedn tc_ff
-Ago_a [d_p3 d_fl d_startedn] d_go_a tc_or
+Ago_a [d_p3 d_fll d_startedn] d_go_a tc_or
 Ago [d_s2 ~d_rise ~d_h2 d_go_a] d_go1 tc_and
 Ap1 d_go1 d_ck null d_rst d_p1 null tc_ff
 Ap2d [d_p1 ~d_rise] d_p2d tc_and
@@ -61,7 +67,7 @@ Aq3a [d_p3 ~d_rise] d_q3a tc_and
 Aq3d [d_q3a d_fl] d_q3d tc_or
 Aq3n d_q3d d_ckn null d_rst d_q3n d_q3nb tc_ff
 Acea [d_s2 d_startedn] d_cea tc_and
-Aced [d_q3d d_cea] d_ced tc_or
+Aced [d_q3a d_fll d_cea] d_ced tc_or
 Acen d_ced d_ckn null d_rst d_cen null tc_ff
 Atkn d_trk d_ckn null d_rst d_trkn null tc_ff
 * outputs
