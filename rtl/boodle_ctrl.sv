@@ -7,12 +7,12 @@
 //            At each rising clk_sar the logic takes `early` (1: line plus replica under one period,
 //            the code must grow) and `restart` (TCTRL's flush cycle: band search starts anew).
 //   pclk     the APB registers (CTRL, STATUS, CODE, FREQ) and the two monitors.
-// presetn resets both domains asynchronously; clk_sar is held low by TCTRL while rstn is low, so its
-// release is quiet in the clk_sar domain. Crossings: status and code into pclk by two flops (the
-// code and band in Gray code); the configuration (MODE, N, MAN_BAND, MAN_CODE) into clk_sar by two
-// flops and a third that it must equal (a CTRL write lands whole); restart requests from pclk by a
-// four-phase handshake (requests that meet a busy handshake are merged, never lost); loss-of-lock
-// events into pclk by a toggle; clk_sar's edge count into pclk as a Gray counter.
+// presetn resets both domains asynchronously; clk_sar is held low by TCTRL while rstn is low, so
+// its release is quiet in the clk_sar domain. Crossings: status and code into pclk by two flops
+// (the code and band in Gray code); the configuration (MODE, N, MAN_BAND, MAN_CODE) into clk_sar by
+// two flops and a third that it must equal (a CTRL write lands whole); restart requests from pclk
+// by a four-phase handshake (requests that meet a busy handshake are merged, never lost); NO_CLOCK
+// and loss-of-lock events by toggles; clk_sar's edge count into pclk as a Gray counter.
 //
 // The sequence at each rising clk_sar (project conventions, "The logic's sequence"):
 //   step 1      band 1 at code 24 (set under reset): early -> band 2, else band 0
@@ -39,9 +39,9 @@
 // Restart sources (conventions, "Restart sources"; design review T3):
 //   retune = retune_pin | CTRL.RETUNE | oneshot. The pin and the register bit are levels. `oneshot`
 //   is a clk_sar flop, high from the rising clk_sar at which a one-shot source is taken to the
-//   next one: loss of lock, leaving manual mode unlocked, and the pclk sources (a CTRL.RESTART
-//   write, the frequency monitor, the clock's return). A source met at an edge with `restart` high
-//   is served by that restart and raises nothing.
+//   next one: loss of lock, leaving manual mode unlocked, the clock's return after NO_CLOCK, and
+//   the pclk sources (a CTRL.RESTART write, the frequency monitor). A source met at an edge with
+//   `restart` high is served by that restart and raises nothing.
 //
 // Monitors (pclk domain; they judge nothing while a restart source is active):
 //   frequency   FREQ = clk_sar edges in the last window of 256 pclk cycles. While locked, a window
@@ -50,8 +50,9 @@
 //               TOO_FAST: range_err of that kind and lock low while it lasts; a count back inside
 //               restarts acquisition.
 //   activity    no clk_sar edge for 16 pclk cycles: NO_CLOCK, lock low, range_err and oe_clr high
-//               at once; when edges return a one-shot restarts acquisition (R5), and NO_CLOCK clears
-//               once the clk_sar domain has taken it (lock and oe are low by then).
+//               at once; the second clk_sar edge after the clock returns takes a one-shot restart
+//               (R5), which drops lock and oe: from that edge NO_CLOCK leaves the pins, and the
+//               STATUS bit clears once pclk sees it.
 `timescale 1ns / 1ps
 
 module boodle_ctrl #(
@@ -157,6 +158,27 @@ module boodle_ctrl #(
   end
   assign take = rq_s2 & ~rq_s3;
 
+  // ---------------------------------------------------------------- the clock's return
+  // pclk toggles nc_tgl_q as NO_CLOCK rises; the first clk_sar edges after it (two flops) see the
+  // toggle and take a one-shot restart (R5); nc_ack_q returns the toggle to pclk, which then
+  // clears NO_CLOCK.
+  logic nc_tgl_q;                  // pclk
+  logic nc_s1, nc_s2, nc_ack_q;    // clk_sar
+  logic ret_take;
+
+  always_ff @(posedge clk_sar or negedge presetn) begin
+    if (!presetn) begin
+      nc_s1    <= 1'b0;
+      nc_s2    <= 1'b0;
+      nc_ack_q <= 1'b0;
+    end else begin
+      nc_s1    <= nc_tgl_q;
+      nc_s2    <= nc_s1;
+      nc_ack_q <= nc_s2;
+    end
+  end
+  assign ret_take = nc_s2 ^ nc_ack_q;
+
   // ---------------------------------------------------------------- the sequencer
   logic [3:0]  step_q, step_d;
   logic [4:0]  code_q, code_d;       // binary copy of the thermometer code
@@ -254,8 +276,9 @@ module boodle_ctrl #(
       vfail2_d = 1'b0;
       vfail_d  = 1'b0;
       run_d    = 3'd0;
-    end else if (take) begin
-      // a pclk one-shot (CTRL.RESTART, a monitor): lock and gate drop, the code freezes
+    end else if (take || ret_take) begin
+      // a pclk one-shot (CTRL.RESTART, the frequency monitor) or the clock's return: lock and
+      // gate drop, the code freezes
       oneshot_d = 1'b1;
       lock_d    = 1'b0;
       oe_d      = 1'b0;
@@ -415,7 +438,7 @@ module boodle_ctrl #(
     end
   end
 
-  // ---------------------------------------------------------------- the frequency monitor's counter
+  // ---------------------------------------------------------------- the frequency counter
   logic [15:0] fbin_q, fgray_q;  // clk_sar edges since reset, and their Gray code
   always_ff @(posedge clk_sar or negedge presetn) begin
     if (!presetn) begin
@@ -431,6 +454,7 @@ module boodle_ctrl #(
   // ---------------------------------------------------------------- synchronisers
   logic        lock_s1, lock_s2, trk_s1, trk_s2, acq_s1, acq_s2;
   logic        bf_s1, bf_s2, vf_s1, vf_s2, lolt_s1, lolt_s2, lolt_s3, ack_s1, ack_s2;
+  logic        nca_s1, nca_s2;
   logic        pin_s1, pin_s2;
   logic [6:0]  cg_s1, cg_s2;     // Gray {band, code}
   logic [15:0] fg_s1, fg_s2, fg_s3;
@@ -442,6 +466,7 @@ module boodle_ctrl #(
     if (!presetn) begin
       {lock_s1, lock_s2, trk_s1, trk_s2, acq_s1, acq_s2} <= '0;
       {bf_s1, bf_s2, vf_s1, vf_s2, lolt_s1, lolt_s2, lolt_s3, ack_s1, ack_s2} <= '0;
+      {nca_s1, nca_s2} <= '0;
       {pin_s1, pin_s2} <= '0;
       cg_s1 <= {2'd1, CODE_BAND ^ (CODE_BAND >> 1)};
       cg_s2 <= {2'd1, CODE_BAND ^ (CODE_BAND >> 1)};
@@ -456,6 +481,7 @@ module boodle_ctrl #(
       vf_s1   <= vfail2_q;  vf_s2   <= vf_s1;
       lolt_s1 <= lol_tgl_q; lolt_s2 <= lolt_s1; lolt_s3 <= lolt_s2;
       ack_s1  <= rq_s2;     ack_s2  <= ack_s1;
+      nca_s1  <= nc_ack_q;  nca_s2  <= nca_s1;
       pin_s1  <= retune_pin; pin_s2 <= pin_s1;
       cg_s1   <= gray_q;    cg_s2   <= cg_s1;
       fg_s1   <= fgray_q;   fg_s2   <= fg_s1;   fg_s3 <= fg_s2;
@@ -527,12 +553,11 @@ module boodle_ctrl #(
   logic        lock_was_q;     // lock_s2 one pclk cycle ago
   logic        slow_q, fast_q; // TOO_SLOW, TOO_FAST
   logic        nocl_q;         // NO_CLOCK
-  logic        nc_ret_q;       // edges came back after NO_CLOCK: waiting for the restart's take
   logic [4:0]  idle_q;         // pclk cycles with no clk_sar edge (saturates at 16)
   logic        rq_busy;        // the handshake is busy (request out or acknowledge not yet low)
   logic        pend_q;         // a request waits for the handshake
   logic        req_new;        // a pclk one-shot source fires this cycle
-  logic        req_step, req_win, req_ret;
+  logic        req_step, req_win;
   logic [15:0] cnt;            // this window's count (valid at win_end)
   logic [15:0] dev;            // |cnt - ref|
   logic        in_win;
@@ -546,14 +571,14 @@ module boodle_ctrl #(
   // the judgements of a clean window, taken while nothing else is active
   logic judge;
   assign judge = win_end && clean_q && !quiet && !nocl_q;
-  // 3 %: 100 |cnt - ref| > 3 ref, while locked and holding a reference
-  assign req_step = judge && lock_s2 && ref_ok_q &&
-                    ({7'd0, dev} * 23'd100 > {7'd0, ref_q} * 23'd3);
+  // 3 %: 100 |cnt - ref| > 3 ref (100 = 64 + 32 + 4), while locked and holding a reference
+  logic [22:0] dev100, ref3;
+  assign dev100   = ({7'd0, dev} << 6) + ({7'd0, dev} << 5) + ({7'd0, dev} << 2);
+  assign ref3     = ({7'd0, ref_q} << 1) + {7'd0, ref_q};
+  assign req_step = judge && lock_s2 && ref_ok_q && (dev100 > ref3);
   // a count back inside the window after a window outside it
   assign req_win  = judge && (slow_q || fast_q) && in_win;
-  // the clock came back after NO_CLOCK
-  assign req_ret  = nocl_q && !nc_ret_q && edge_seen;
-  assign req_new  = wr_restart | req_step | req_win | req_ret;
+  assign req_new  = wr_restart | req_step | req_win;
   assign rq_busy  = rq_q | ack_s2;
 
   always_ff @(posedge pclk or negedge presetn) begin
@@ -570,7 +595,7 @@ module boodle_ctrl #(
       slow_q     <= 1'b0;
       fast_q     <= 1'b0;
       nocl_q     <= 1'b0;
-      nc_ret_q   <= 1'b0;
+      nc_tgl_q   <= 1'b0;
       idle_q     <= 5'd0;
       rq_q       <= 1'b0;
       pend_q     <= 1'b0;
@@ -607,13 +632,12 @@ module boodle_ctrl #(
       // activity
       if (edge_seen || ctl_rtn_q || pin_s2) idle_q <= 5'd0;
       else if (idle_q != 5'd16) idle_q <= idle_q + 5'd1;
-      if (idle_q == 5'd15 && !edge_seen && !ctl_rtn_q && !pin_s2) nocl_q <= 1'b1;
-      if (req_ret) nc_ret_q <= 1'b1;
-      if (nc_ret_q && rq_q && ack_s2) begin
-        // the clk_sar domain took a request after the clock came back: lock and oe are low
-        nocl_q   <= 1'b0;
-        nc_ret_q <= 1'b0;
+      if (!nocl_q && idle_q == 5'd15 && !edge_seen && !ctl_rtn_q && !pin_s2) begin
+        nocl_q   <= 1'b1;
+        nc_tgl_q <= ~nc_tgl_q;
       end
+      // the clk_sar domain took the return (lock and oe are low): NO_CLOCK clears
+      if (nocl_q && nca_s2 == nc_tgl_q) nocl_q <= 1'b0;
       // restart requests: four-phase handshake; new requests wait while it is busy
       if (rq_q && ack_s2) rq_q <= 1'b0;
       else if (!rq_busy && (pend_q || req_new)) rq_q <= 1'b1;
@@ -642,17 +666,24 @@ module boodle_ctrl #(
   end
 
   // ---------------------------------------------------------------- outputs
-  logic        mon_err;
+  logic        mon_err;       // the monitors' errors as the pins see them
+  logic        nocl_live;     // NO_CLOCK not yet taken back by the clk_sar domain
   logic [6:0]  cb_p;
   logic [15:0] ctrl_word, status_word, code_word;
-  assign mon_err = nocl_q | slow_q | fast_q;
+  // NO_CLOCK acts on the pins until the clk_sar domain takes the clock's return (nc_ack_q
+  // follows nc_tgl_q): at that edge lock and oe drop and the one-shot restarts, so the relock
+  // needs no wait for pclk. Both flops change rarely and in turn: the comparison does not glitch
+  // while lock is high.
+  assign nocl_live = nocl_q & (nc_ack_q ^ nc_tgl_q);
+  assign mon_err   = nocl_live | slow_q | fast_q;
   // Gray to binary for {band, code}
   assign cb_p = {cg_s2[6], cg_s2[6] ^ cg_s2[5],
                  cg_s2[4], cg_s2[4] ^ cg_s2[3], ^cg_s2[4:2], ^cg_s2[4:1], ^cg_s2[4:0]};
 
   assign ctrl_word   = {2'd0, ctl_mcode_q, ctl_mband_q, ctl_n_q, ctl_mode_q, ctl_rtn_q, 1'b0};
   assign status_word = {3'd0, trk_s2, lolc_q, nocl_q, vf_s2, bf_s2, fast_q, slow_q,
-                        (bf_s2 | vf_s2 | mon_err), acq_s2, lock_s2 & ~mon_err};
+                        (bf_s2 | vf_s2 | nocl_q | slow_q | fast_q), acq_s2,
+                        lock_s2 & ~(nocl_q | slow_q | fast_q)};
   assign code_word   = {9'd0, cb_p};
 
   always_comb begin
@@ -676,7 +707,7 @@ module boodle_ctrl #(
   // The gate shuts as soon as TCTRL raises restart (OBUF retimes it on dl_out's falling edges).
   assign oe        = oe_q & ~restart;
   // OBUF's retiming flops are cleared at once by reset and by NO_CLOCK.
-  assign oe_clr    = ~presetn | nocl_q;
+  assign oe_clr    = ~presetn | nocl_live;
   // The restart sources (T3): two levels and the one-shot.
   assign retune    = retune_pin | ctl_rtn_q | oneshot_q;
 

@@ -14,8 +14,18 @@ range_err pslverr`.
 - `retune_pin`: the SoC's DVFS controller raises it, changes the frequency, and drops it; the loop
   stays flushed with the output gate shut while it is high and acquires from its fall (project
   conventions, "Timing of a step").
-- `pslverr`: high in the access phase of an access to an unmapped address or a write to a
-  read-only register (CODE, FREQ); such an access changes nothing and reads 0.
+- `retune` = `retune_pin | CTRL.RETUNE | oneshot` (conventions, "Restart sources"): two levels and
+  the one-shot (a `clk_sar` flop, high from one rising `clk_sar` to the next), which carries a
+  CTRL.RESTART write, a loss of lock, the frequency monitor's restarts, the clock's return after
+  NO_CLOCK, and leaving manual mode without a verified lock.
+- `lock`: the sequencer's lock and no monitor error (TOO_SLOW, TOO_FAST, NO_CLOCK).
+- `range_err`: BAND_FAIL, VERIFY_FAIL, TOO_SLOW, TOO_FAST or NO_CLOCK. `lock` and `range_err`
+  never hold together.
+- `oe` = the `oe` register and not `restart`; `oe_clr` = reset or NO_CLOCK (until the `clk_sar`
+  edge that takes the clock's return, at which `oe` and `lock` drop).
+- `pslverr`: high in the access phase (`psel` and `penable`) of an access to an unmapped address or
+  a write to a read-only register (CODE, FREQ); such an access changes nothing and reads 0.
+  `prdata` is 0 outside read accesses.
 
 ## Registers
 
@@ -43,16 +53,52 @@ range_err pslverr`.
 A write to STATUS clears LOL_COUNT and changes nothing else. A read of an unmapped address returns 0
 with `pslverr`; a write to CODE, FREQ or an unmapped address changes nothing, with `pslverr`.
 
+Details of the fields (the RTL's choices where the table is short; the logic chapter,
+docs/logic_loop.md, gives the reasons):
+
+- A CTRL write writes every field at once: software keeps the fields it does not mean to change
+  (read, modify, write). RESTART may share a write with new MODE and MAN_* values (bring-up: MODE 3
+  with RESTART gives acquisition's restart, then the manual code).
+- The fields MODE, N, MAN_BAND and MAN_CODE reach the `clk_sar` domain through two flops and a
+  third that must agree with the second, so a write lands whole, 3 to 4 `clk_sar` edges after it.
+  RETUNE goes to the `retune` pin at once; RESTART reaches the `clk_sar` domain through a
+  handshake (2 to 3 `clk_sar` edges); requests that meet a busy handshake are merged, never lost.
+- MODE 1: decisions are summed (early +1, late −1) over a window of 2^N; at its end the code moves
+  by one in the sum's direction, and a zero sum holds it. MODE 2: the code stays where it is (at
+  lock: the lock code R); MODE 2 chosen while tracking freezes the current code, with no jump.
+  MODE 3 while tracking: MAN_BAND loads at once, the code walks to MAN_CODE one step a `clk_sar`
+  edge (one `scode` bit a step) and holds; `lock`, `track`, `oe` stay; back to MODE 0 or 1,
+  tracking goes on from there (push runs). MODE 3 outside tracking (acquiring or halted on a range
+  error): at the next `clk_sar` the manual band and code load at once (the line is idle), `track`
+  and `oe` rise, `lock` stays low; leaving MODE 3 from there restarts acquisition. A mode change
+  while tracking starts a new window and a new run of equal updates.
+- Loss of lock (modes 0 and 1 only): 8 equal code updates in a row (the verify's move counts as the
+  first), or an update up at code 31 or down at code 0. In MODE 1 an update is a window's move; a
+  zero sum starts the run again. No loss of lock in modes 2 and 3 (design review T4).
+- ACQ is high from reset or restart to lock or a range error (also after a failed verify).
+- LOL_COUNT counts the sequencer's losses of lock, the frequency monitor's restarts while locked
+  (an unannounced step), and NO_CLOCK while locked.
+- CODE's band is Gray-coded too (band 1 → 2 changes one bit); band and code move together only in
+  acquisition and manual loads, where a read may mix old and new.
+
 ## Monitors (pclk domain)
 
-- **Frequency monitor.** `clk_sar` drives a Gray-coded counter; `pclk` samples it through two flops
-  and, every 256 `pclk` cycles, takes the difference as FREQ. At 100 MHz, 1.0 GHz reads 853.3 and
-  2.0 GHz 1706.7 on average, ±2 counts from quantisation and synchronisation. While locked, a window
-  whose count differs from the one latched at lock by more than 3 % restarts acquisition (a
-  one-shot, design review R1, S3). A count below the 0.995 GHz point (849) is TOO_SLOW, above the
-  2.005 GHz point (1711) TOO_FAST: `range_err` with that kind, `lock` low.
-- **Activity monitor.** No `clk_sar` edge for 16 `pclk` cycles: `lock` falls, NO_CLOCK and
-  `range_err` rise, `oe_clr` shuts OBUF's gate at once; when edges return, NO_CLOCK clears and a
-  one-shot restarts acquisition (design review R5).
-- While `retune` is high (an announced change) the monitors judge nothing, and the lock count is
-  latched anew at each lock.
+- **Frequency monitor.** `clk_sar` drives a 16-bit Gray-coded counter; `pclk` samples it through
+  two flops and, every 256 `pclk` cycles, takes the difference as FREQ. At 100 MHz, 1.0 GHz reads
+  853.3 and 2.0 GHz 1706.7 on average, ±2 counts from quantisation and synchronisation. FREQ is
+  written at every window's end; the monitor judges only a **clean** window: one that is not the
+  first after reset and during which no restart source was seen (`retune_pin` through two `pclk`
+  flops, CTRL.RETUNE, a one-shot request of its own, a loss of lock) and NO_CLOCK was low.
+- While locked, a clean window whose count differs from the reference by more than 3 %
+  (100 · |count − ref| > 3 · ref) restarts acquisition (a one-shot, design review R1, S3). The
+  reference, taken as `lock` rises: the last clean window, when one ended since the last restart
+  source (so a step during acquisition is caught), else the first clean window to end after the
+  rise (so an announced change is never judged against the old frequency).
+- A clean window's count below the 0.995 GHz point (849) is TOO_SLOW, above the 2.005 GHz point
+  (1711) TOO_FAST: `range_err` with that kind and `lock` low while it lasts (the sequencer may
+  still track). A clean window back inside after one outside restarts acquisition (a one-shot).
+- **Activity monitor.** No `clk_sar` edge for 16 `pclk` cycles (the counter is held while
+  `retune_pin` or CTRL.RETUNE is high: a held flush stops `clk_sar`): `lock` falls, NO_CLOCK and
+  `range_err` rise, `oe_clr` shuts OBUF's gate at once. When edges return, the second `clk_sar`
+  edge takes a one-shot restart (design review R5), dropping `lock` and `oe`; from that edge
+  NO_CLOCK leaves the pins, and the STATUS bit clears two to three `pclk` cycles later.
