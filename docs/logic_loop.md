@@ -2,15 +2,24 @@
 
 ## The logic: boodle_ctrl (rtl/boodle_ctrl.sv)
 
-Synthesisable SystemVerilog, `timescale 1ns/1ps` (for ngspice's d_cosim through Icarus). Ports in the
-architecture's order: `clk_sar restart early pclk presetn psel penable pwrite paddr[3:0]
-pwdata[15:0]` in, `prdata[15:0] scode[31:0] band[1:0] track oe oe_clr retune lock range_err` out.
+Synthesisable SystemVerilog, `timescale 1ns/1ps` (for ngspice's d_cosim through Icarus), one
+parameter `PCLK_KHZ` (100000). Ports (docs/registers.md, "Pins of boodle_ctrl"): `clk_sar restart
+early pclk presetn psel penable pwrite paddr[3:0] pwdata[15:0] retune_pin` in, `prdata[15:0]
+scode[31:0] band[1:0] track oe oe_clr retune lock range_err pslverr` out. The register map and the
+monitors' contract are docs/registers.md; this chapter gives the sequence, the reasons for the
+choices the project conventions leave open, and the arithmetic.
 
 Two clock domains, both reset asynchronously by `presetn`:
 
 - **clk_sar** (one rising edge a step, three input cycles): the sequencer. At each rising edge it
   takes `early` and `restart`.
-- **pclk**: the APB registers.
+- **pclk**: the APB registers, the frequency monitor and the activity monitor.
+
+Crossings: status bits into `pclk` by two flops each, the code and band in Gray code; the
+configuration (MODE, N, MAN_BAND, MAN_CODE) into `clk_sar` by two flops and a third that must
+agree with the second (a CTRL write lands whole, 3 to 4 `clk_sar` edges after it); restart
+requests from `pclk` by a four-phase handshake whose requests merge while it is busy; NO_CLOCK
+and loss-of-lock events by toggles; `clk_sar`'s edge count as a 16-bit Gray counter.
 
 ### Sequence (at each rising clk_sar)
 
@@ -20,74 +29,163 @@ Two clock domains, both reset asynchronously by `presetn`:
 | 1 | band 1, code 24 | early: band 2, else band 0 |
 | 2 | band 2 or 0, code 24 | early: band + 1; SAR trial code 16 |
 | 3 to 7 | SAR trial codes, bit 4 to bit 0 | keep the trial bit when early, set the next |
-| after 7 | | R = SAR result, F = R - 1. F above 29: `range_err`, kind 1 (too slow); F below 2 (R = 0 or 1 included): `range_err`, kind 2 (too fast); the logic halts |
-| 8 (verify) | one edge at F | early: `lock`, `track`, `oe` rise, code F + 1 = R. Late: back to step 1; a second failed verify: `range_err`, kind 3 |
-| tracking | ±1 a step | early: code + 1, late: code - 1 (the thermometer register shifts one bit) |
-| loss of lock | | 8 equal decisions in a row, or early at code 31, or late at code 0: `lock` falls, the code freezes, `retune` rises until `restart` is seen |
-| restart | (TCTRL's flush cycle) | band 1, code 24, step 1; `lock`, `track`, `oe`, `range_err` low |
+| after 7 | | R = SAR result, F = R − 1. F outside 2 to 29 (R = 0 or 1 included): `range_err`, kind BAND_FAIL; the logic halts |
+| 8 (verify) | one edge at F | early: `lock`, `track`, `oe` rise, code F + 1 = R. Late: back to step 1; a second failed verify: `range_err`, kind VERIFY_FAIL |
+| tracking | by MODE | 0: ±1 each decision; 1: ±1 once every 2^N decisions by the sign of their sum; 2: frozen; 3: manual (below) |
+| loss of lock | | modes 0 and 1: 8 equal code updates in a row, or an update up at code 31 or down at code 0: `lock` and `oe` fall, the code freezes, the one-shot rises |
+| one-shot from pclk | | a CTRL.RESTART write or a monitor's restart, taken at this edge: `lock` and `oe` fall, the code freezes, the one-shot rises |
+| restart | (TCTRL's flush cycle) | band 1, code 24, step 1; `lock`, `track`, `oe`, `range_err` (its sequencer kinds) low |
 
-Lock comes at the eighth `clk_sar` after release (or after the restart edge): 2.5 cycles of
+Lock comes at the eighth `clk_sar` after release or after the restart edge: 2.5 cycles of
 sequencer (rstn released at a falling ck edge, the benches' choice) + 7 × 3 + 2.5 cycles + the
-logic's 150 ps: 26.2 cycles at 1.0 GHz, 26.4 at 2.0 GHz (loop_behav, below).
+logic's 150 ps: 26.19 cycles at 1.0 GHz, 26.38 at 2.0 GHz (loop_behav, below).
 
-Decisions taken where the project conventions ("The logic's sequence") are silent:
+### Restart sources (conventions, "Restart sources"; design review T3)
+
+`retune = retune_pin | CTRL.RETUNE | oneshot`. The pin and the register bit are levels: TCTRL
+holds the flush while its synchronised `retune` is high and starts band search one cycle after
+its fall. `oneshot` is a `clk_sar` flop, high from the rising edge at which a source is taken to
+the next rising edge. Sources: a loss of lock; leaving MODE 3 without a verified lock; the clock's
+return after NO_CLOCK; the `pclk` requests (a CTRL.RESTART write, the frequency monitor's 3 %
+rule, a count back inside the window). A one-shot that rises in a running step is followed by no
+ordinary `clk_sar` edge: TCTRL's synchroniser takes it before C2 ends and suppresses C3, so its next
+edge is the flush's, at which the logic sees `restart` and the one-shot falls (4 input cycles;
+longer only while a level holds the flush). A source met at an edge with `restart` high is
+served by that restart and raises nothing: otherwise a one-shot raised at the only `clk_sar` edge
+of a held flush would stay high after the levels fall and hold the loop flushed for ever (the
+planted fault `oneshot_at_restart`). So no source held high masks another, and a level held high
+only delays acquisition to its own fall.
+
+Relock from a level's fall (measured at the `retune` node): the first rising `ck` after the fall
+(a phase φ of 0 to 1 cycle) clears the synchroniser's first flop, the next its second; the last
+flush cycle follows, then C1 of step 1, and lock at step 8's `clk_sar` 23.5 cycles later, plus the
+logic's 150 ps: 25.5 cycles + φ + 150 ps, 25.65 to 26.65 cycles at 1.0 GHz, 25.8 to 26.8 at 2.0 GHz
+(the conventions' "2 + 1 + 23.5 = 26.5, plus up to one cycle of phase" is the upper end).
+
+### Tracking modes (CTRL.MODE) and loss of lock (design review T4)
+
+- **0, continuous**: each decision moves the code ±1 (one `scode` bit).
+- **1, every 2^N decisions** (N from 1 to 7; a written 0 is stored as 1): the decisions of a
+  window are summed (early +1, late −1); at its end the code moves one step in the sum's direction,
+  and a zero sum holds it. Locked on the dither R / R + 1 the code moves every 2^N decisions.
+- **2, frozen**: no move. Chosen before lock, the code stays at the lock code R; chosen while
+  tracking, it stays where it is (no jump back, so one `scode` bit at most ever moves a step).
+- **3, manual**: while tracking, MAN_BAND loads at once and the code walks to MAN_CODE one step
+  a `clk_sar` edge, then holds; `lock`, `track` and `oe` stay. Released to mode 0 or 1, tracking
+  goes on from that code: the push runs of design review S5 start tracking 3 codes high or low this
+  way. Outside tracking (acquiring, or halted on a range error: bring-up) the next `clk_sar` loads
+  MAN_BAND and MAN_CODE at once (the line is idle in acquisition), raises `track` and `oe` and
+  leaves `lock` low; leaving mode 3 from there restarts acquisition through the one-shot (the line
+  carries the clock: switching `track` off without TCTRL's flush could judge an old edge).
+- **Loss of lock counts code updates**: a decision in mode 0, a window's move in mode 1 (a zero sum
+  starts the run again), none in modes 2 and 3. Eight equal updates in a row (the verify's move
+  counts as the first), or an update up at 31 or down at 0, lose lock. A mode change while tracking
+  starts a new window and a new run. In modes 2 and 3 every decision can be equal for ever (frozen
+  at R: always early); counted as decisions, they would restart the loop every 8 steps, which is
+  the failing case of T4 (planted fault `lol_per_decision`).
+
+### Monitors: the arithmetic
+
+- **Window**: 256 `pclk` cycles, 2.56 µs at 100 MHz. The count of `clk_sar` edges (f_in / 3) in
+  it: N = f_in · 256 / (3 · f_pclk); 1.0 GHz gives 853.3, 1.5 GHz 1280, 2.0 GHz 1706.7. `clk_sar`
+  runs a 16-bit Gray counter; `pclk` samples it through two flops (a sample is always one of two
+  neighbouring values) and subtracts the value at the last window end: ±1 count of quantisation at
+  each end, ±2 in all. 16 bits hold 65535 edges a window, 76 GHz at 100 MHz.
+- **Range**: TOO_SLOW below LO = floor(0.995e6 · 256 / (3 · PCLK_KHZ)) = 849, TOO_FAST above
+  HI = ceil(2.005e6 · 256 / (3 · PCLK_KHZ)) = 1711: the 0.5 % guard (4.3 and 8.5 counts) holds the
+  ±2 counts, so 1.0 and 2.0 GHz themselves never read out of range.
+- **3 % rule**: 100 · |N − N_ref| > 3 · N_ref, with 100 = 64 + 32 + 4 (shifts and adds). At
+  1.0 GHz 3 % is 25.6 counts, against ±2 of quantisation: a 2 % change (17 counts) never restarts,
+  a 4 % one (34) always does. Detection takes up to two windows after the step (5.1 µs); design
+  review T2 keeps this out of the announced relock row.
+- **Clean windows**: only windows during which no restart source was seen and NO_CLOCK was low
+  are judged (the first after reset neither); the reference at lock is the last clean window when
+  one ended since the last restart source, else the first clean window after lock. An announced
+  change (its level sources make the windows around it unclean) is so never judged against the old
+  frequency, and a step during acquisition (no restart source) is.
+- **Activity**: 16 `pclk` cycles (160 ns) without a change of the synchronised counter; the flags
+  rise at the 16th to 19th `pclk` cycle after the last `clk_sar` edge (two flops of synchroniser).
+  The count is held while `retune_pin` (two flops) or CTRL.RETUNE is high: a held flush stops
+  `clk_sar`. When the clock returns, the second `clk_sar` edge takes NO_CLOCK's toggle (two flops)
+  and a one-shot restart; relock at the eighth `clk_sar` after the restart edge.
+
+### Decisions taken where the project conventions are silent
 
 - **The verify step's early decision is the first tracking move** (code F → F + 1 = R). R is the
   largest early code and R + 1 is late, so the dither R / R + 1 starts at once and the decisions
-  alternate from the first tracking step (left at F, the first two tracking decisions would both be
-  early by design). The verify decision itself is not counted as a tracking decision.
-- **Range errors are checked in every band**, not only in band 3 (too slow) and band 0 (too fast);
-  with a monotonic line a band search reaches F > 29 only in band 3 and F < 2 only in band 0.
+  alternate from the first tracking step. It counts as the first update of a run.
+- **BAND_FAIL in every band**: the SAR's end outside codes 2 to 29 is BAND_FAIL whatever band the
+  search picked; with a monotonic line it happens only in band 3 (too slow) or band 0 (too fast),
+  and which one the monitor's TOO_SLOW / TOO_FAST tells (a 0.9 GHz input at ff: "too slow, band
+  search failed", design review R4).
 - **After a range error the logic halts** (track, oe, lock low, the code kept) until a restart
-  (a CTRL.RETUNE write) or reset. `lock` and `range_err` never hold together; one of them is set
-  by the eighth (the seventh for a range error) `clk_sar`, 26.4 cycles at most.
+  (CTRL.RESTART, a level, the monitor's count back in the window) or reset, or MODE 3.
 - **After a failed verify, acquisition restarts directly** at step 1 (the line is in acquisition
   mode already, no flush is needed); the count of failed verifies clears at a restart or reset.
-- **`oe = oe_q & ~restart`** (combinational on the `restart` input, as the conventions say) and
-  **`oe_clr = ~presetn`** (reset only; `no_clock` does not exist yet).
-- `scode` and `band` come straight from flops; `scode` is a 32-bit thermometer register
-  (`scode[i] = 1` for i ≥ code): one bit changes a tracking step. A binary copy of the code drives
-  the sequencing and a Gray copy the status register.
-
-### Registers (APB, pclk; 16 data bits; paddr a byte address of 32-bit slots)
-
-| address | name | bits |
-|---|---|---|
-| 0x0 | CTRL (RW) | 0 RETUNE: write 1 to restart acquisition; reads 1 while the request is out |
-| 0x4 | STATUS (RO) | 0 lock, 1 range_err, 3:2 error kind (0 none, 1 too slow, 2 too fast, 3 verify failed twice), 5:4 band, 10:6 code, 11 track |
-
-RETUNE is a pulse of 8 pclk cycles on `retune` (long enough for TCTRL's two-flop synchroniser at any
-input rate of 1 GHz or more while pclk ≤ 4 GHz), ORed with the logic's own loss-of-lock request.
-Status bits cross into pclk by two flops each; the code crosses in Gray code, which changes one bit
-a tracking step, so a read while tracking returns a valid code (within one step).
-
-### Minimal or missing
-
-- No pclk-domain frequency monitor (design review R1: a 3 % change of the `clk_sar` count restarts
-  acquisition; the monitor's out-of-window error kind) and no activity monitor (R5: `no_clock`
-  after 16 pclk cycles without an edge, which also drives `oe_clr` and arms acquisition). Without
-  them an unannounced frequency step can stay locked at two periods, and a stopped clock freezes
-  the status.
-- The error kinds are the three above; "monitor count outside 1.0 to 2.0 GHz" and `no_clock` are
-  missing.
-- No DVFS `retune` pin: the logic's port list has none; a pin would be ORed into `retune`.
-- No register for the replica's trim (tied to 00 in the core), no interrupt, no lock counter.
+- **Every one-shot drops `lock` and `oe` at the edge where it rises** (the restart follows; the
+  gate is shut before the code moves); the levels act through `oe = oe_q & ~restart`.
+- **TOO_SLOW / TOO_FAST are live**: set and cleared by each clean window; they hold `lock` low
+  while set (the sequencer may track on) and a clean window back in range restarts acquisition,
+  so a part halted at an out-of-range frequency relocks when the input comes back without software.
+- **NO_CLOCK leaves the pins at the `clk_sar` edge that takes the clock's return** (not when `pclk`
+  sees it, three `pclk` cycles later): lock then comes at the eighth `clk_sar` after the restart
+  edge (docs/failures/logic_noclock_lock_mask.md).
+- **LOL_COUNT** counts the sequencer's losses of lock, the 3 % rule's restarts while locked and
+  NO_CLOCK while locked; an announced change (levels) and CTRL.RESTART are not losses.
+- **`scode` and `band` come straight from flops**; `scode` is a 32-bit thermometer register
+  (`scode[i] = 1` for i ≥ code): one bit changes a tracking step, and manual walks one bit a step.
+  A binary copy of the code drives the sequencing and a Gray copy of band and code the CODE
+  register.
 
 ### Checks
 
-- Testbench tb/boodle_ctrl_tb.sv (Icarus, self-checking: a step-level line model with the plan's
-  tt per-cell delays, TCTRL's restart emulated):
-  `iverilog -g2012 -o build/rtl/boodle_ctrl_tb.vvp -s boodle_ctrl_tb rtl/boodle_ctrl.sv tb/boodle_ctrl_tb.sv && vvp -n build/rtl/boodle_ctrl_tb.vvp`
-  Lock at the eighth `clk_sar` with the expected band and code R for every 0.05 GHz from 1.0 to
-  2.0 GHz, the dither R / R + 1 alternating over 12 steps, one `scode` bit a tracking step and
-  `scode` always a thermometer code, STATUS read back; range errors too slow (0.5 GHz) and too fast
-  (7 GHz) with their kinds; one failed verify reacquires, two set kind 3; loss of lock by 8 equal
-  decisions and by the code pushed past 31 and past 0, each followed by restart and relock at the
-  eighth `clk_sar`; `oe` falls with `restart`; a CTRL.RETUNE write gives the `retune` pulse and a
-  relock. Result: 5182 checks passed, 0 failed. Four planted faults (F = R instead of R - 1, 7
-  instead of 8 equal decisions, no code move at lock, `oe` ignoring `restart`) each fail it.
-- `yosys -p "read_slang rtl/boodle_ctrl.sv; synth -top boodle_ctrl"`: no error, no warning; 524
-  cells, of which 86 flops.
+- Testbench tb/boodle_ctrl_tb.sv (Icarus, self-checking), bench `logic_tb`. Around the logic: an
+  input clock of chosen period that can stop, TCTRL as the behavioural block's equations (the held
+  flush included), so `clk_sar` runs at f/3 and `restart` comes as TCTRL makes it; a step-level
+  line model with the plan's tt per-cell delays (early = (code + 1) · d_band · drift + 125 ps < T,
+  judged at the decision edge); `pclk` at 100 MHz, asynchronous; an APB master. Parts: lock over
+  1.0 to 2.0 GHz every 0.05 GHz (band, R, the dither, STATUS, CODE); range errors at 0.5 and 7 GHz
+  (BAND_FAIL with TOO_SLOW / TOO_FAST, restart when the count comes back); verify once and twice;
+  loss of lock by 8 equal decisions and by the code pushed past 31 and 0, LOL_COUNT; CTRL.RESTART
+  and CTRL.RETUNE (oe with restart, no `clk_sar` edge while held, relock from the fall); registers
+  (reset values, fields, N = 0, reserved bits, all 16 addresses read and the read-only and unmapped
+  ones written: `pslverr`, reads 0, nothing changes; LOL_COUNT saturating at 15 and cleared by a
+  write); modes (MODE 1 moves every 4, 2 and 128 decisions for N = 2, 0, 7, and loses lock after
+  8 equal updates, 25 to 36 decisions; MODE 2 holds over 60 steps of a drifting line; MODE 3 push
+  runs 3 codes high and low, released, back to R and alternating; MAN_BAND; bring-up from a halt
+  and from MODE 3 with RESTART); monitors (FREQ at 1.0, 1.5, 2.0 GHz within ±2; locked at 0.9 and
+  2.1 GHz with `lock` low on TOO_SLOW / TOO_FAST; a 4 % and a 5 % unannounced step restart once,
+  2 % does not; the clock stopped 2 µs: NO_CLOCK within 16 to 64 `pclk` cycles, back at 1.8 GHz
+  relock at the eighth `clk_sar` after the restart; bring-up with no clock); `retune_pin` held
+  200 ns across 2.0 → 1.2 and 1.2 → 2.0 GHz (relock from the fall, no monitor restart after);
+  T3 (levels inside levels, a CTRL.RESTART taken at the held flush's edge, the pin held 2 µs);
+  T4 (MODE 1 with N = 2 and 7, MODE 2, MODE 3 at R ± 3, each held 10 µs: no restart,
+  LOL_COUNT 0).
+  Result (`signoff sim signoff/boodle.toml logic_tb --corner tt`, branch logic commit bafc5bc):
+  checks = 221977, failures = 0. Relock from a level's fall in the testbench: 25.56 cycles
+  (CTRL.RETUNE, 1.8 GHz), 25.74 (pin, 1.2 GHz), 25.90 (pin, 2.0 GHz), 26.48 (pin held 2 µs,
+  1.5 GHz); from the clock's first edge after a 2 µs stop to lock at 1.8 GHz: 37.3 cycles (two
+  `clk_sar` edges to take the return, the one-shot's restart, 26 cycles of acquisition).
+- Planted faults (tests/faults/, each a `[[fault]]` failing `spec:logic_tb_failures`): the four
+  of the first cut (`final_code_r`, `lol_seven`, `verify_no_move`, `oe_ignores_restart`) and
+  `ro_write_no_err` (registers), `every_2n_plus_1` (modes), `idle_in_retune` and
+  `freq_step_32pct` (monitors), `pin_ignored` (pin retune), `oneshot_at_restart` (T3),
+  `lol_per_decision` (T4). Each was applied to a copy of rtl/ and tb/ and the testbench run
+  (branch logic, commit bafc5bc): every one fails it (1 to 168 failed checks); signoff's own
+  `faults` check was not run here.
+- `yosys -p "read_slang rtl/boodle_ctrl.sv; synth -top boodle_ctrl; stat"` (commit bafc5bc): no
+  error, no warning from the reader; ABC prints its usual note "The network is combinational";
+  1978 cells, of which 349 flops (the first cut: 524 cells, 86 flops; the monitors' counters,
+  synchronisers and comparators are most of the growth). `verilator --lint-only -Wall`: two notes
+  (pwdata[15:14] unused, the constant M_FROZEN unused).
+
+### Not built here
+
+- The OpenROAD flow and its SDC (pending `flow`): no timing of the `clk_sar` domain, of the
+  configuration's crossing, or of the monitors' `pclk` paths.
+- cocotb against the model (pending `cocotb`, `R3`): the testbench's line model is a step-level
+  stand-in at tt; the 110 grid pairs of R3 and the ff table of R4 are not run.
+- No register for the replica's trim (tied to 00 in the core), no interrupt.
 
 ## Behavioural blocks (spice/behav/)
 
@@ -100,7 +198,7 @@ scaled by `behav_scale` (1 at tt, 4.7/3.7 at ss, 2.7/3.7 at ff, the inverter-cha
 | block | model | delay at tt |
 |---|---|---|
 | rx | buffer | 20 ps |
-| tctrl | the conventions' step table: rstn and retune synchronisers, ÷3 ring, falling-edge gates | 15 ps from ck, `clk_edge` rise and `sample_range` fall matched exactly |
+| tctrl | the conventions' step table: rstn and retune synchronisers, ÷3 ring, falling-edge gates; two hold cycles, the flush held while the synchronised retune is high and one last flush cycle after its fall (design review T3) | 15 ps from ck, `clk_edge` rise and `sample_range` fall matched exactly |
 | smp | latch clock gate on fb, flop with a 20 ps reset-path delay, output latch closed by rst_dff | early 30 ps after fb |
 | ldrv | the rcode and scode_bar equations | 20 ps |
 | dcdl | 32 cells by the cell equations (entry at k, k + 1 cells, reset by rcode), band delay d_b = 15.1 + 12.33 b ps | d_b a cell, entry and pass alike |
@@ -130,8 +228,15 @@ stand-in) on another; the source through `50*r_spread` Ω with `30e-15*c_spread`
 (`build/rtl/boodle_ctrl.vvp`, rebuilt by `make rtl` when stale): inputs through `adc_bridge`s
 (1 ps), outputs after a d_cosim delay such that their 50 % crossings come 150 ps after clk_sar's
 (the architecture's budget), with 15 ps edges at vdd; every logic output and bench-driven net its
-wire load; APB tied off (pclk still) except in the retune runs (pclk 97.3 MHz). `presetn` gets a
-20 ps power-on pulse (docs/failures/cosim_reset_edge.md).
+wire load; APB tied off (pclk still) except in the retune runs (pclk 97.3 MHz); `retune_pin` tied
+low; `prdata` and `pslverr` left on digital nodes of their own. `presetn` gets a 20 ps power-on
+pulse (docs/failures/cosim_reset_edge.md).
+
+The retune run announces a change by the register as software does: CTRL.RETUNE = 1 written near C1
+of step 12, CTRL.RETUNE = 0 written 20 `pclk` cycles later (`retune` high 205.5 ns; both writes
+keep CTRL's other fields at their reset values); the run ends 15 tracking cycles after the relock. `relock_cycles`
+counts from the fall of the logic's `retune` output to `lock`'s next rise (the loop is held
+flushed while `retune` is high); the bench fails when `lock` did not fall while `retune` was high.
 
 Stimulus: rstn released at the source's falling edge 1.5 cycles in; acquisition (steps 1-8);
 11 tracking steps (9-19; step 9 opens OBUF's gate, 10-19 are the window); the source edges move
@@ -142,7 +247,8 @@ fb edge SMP judged).
 
 ### loop_behav results (every block behavioural, tt plan delays)
 
-Run: `signoff sim signoff/boodle.toml loop_behav --corner tt` (28 s for four runs, two at a time).
+Run: `signoff sim signoff/boodle.toml loop_behav --corner tt`, branch logic commit bafc5bc (one
+ngspice run at a time: 15, 9, 49 and 47 s).
 
 | figure | 1.0 GHz | 2.0 GHz |
 |---|---|---|
@@ -152,8 +258,15 @@ Run: `signoff sim signoff/boodle.toml loop_behav --corner tt` (28 s for four run
 | phase_error_pct | 1.19 % (-11.9 ps: dither 20 / 21 at +35.4 / -2.8 ps) | 0.72 % |
 | track_failures | 0 of 10 | 0 of 10 |
 | after the phase step | early +97 ps, one code over, dither back in 2 steps | early +42.5 ps, the same |
-| relock_cycles (CTRL.RETUNE while tracking) | 28.53 | 28.42 |
-| sim_iterations, wall | 100 k, 12 s | 58 k, 9 s |
+| relock_cycles (CTRL.RETUNE held 205.5 ns while tracking, counted from retune's fall) | 25.98 | 26.32 |
+| relock_track_failures | 0 | 0 |
+| sim_iterations, wall | 100 k, 15 s | 58 k, 9 s |
+| sim_iterations, wall (retune runs) | 318 k, 49 s | 288 k, 47 s |
+
+The relock rows before this branch (28.53 and 28.42 cycles) counted from `retune`'s rise of a
+one-shot register write, through TCTRL's two hold cycles and its flush; they are not comparable.
+Counted from the fall, the arithmetic of "Restart sources" above gives 25.65 to 26.65 cycles at
+1.0 GHz and 25.8 to 26.8 at 2.0 GHz.
 
 ### loop results (every block transistors, the logic co-simulated)
 
