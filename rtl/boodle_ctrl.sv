@@ -623,12 +623,13 @@ module boodle_ctrl #(
         prev_ok_q <= 1'b0;
       end
       // the reference: at lock, the last clean window when one ended since the last restart
-      // source, else the next clean window
+      // source, else the next clean window. A restart source voids it (at 2 GHz a loss of lock
+      // and the relock can pass within two pclk cycles, unseen by lock_s2).
       if (lock_s2 && !lock_was_q) begin
         ref_q    <= prev_q;
         ref_ok_q <= prev_ok_q;
       end
-      if (!lock_s2 || req_step) ref_ok_q <= 1'b0;
+      if (!lock_s2 || req_step || quiet || nocl_q) ref_ok_q <= 1'b0;
       // activity
       if (edge_seen || ctl_rtn_q || pin_s2) idle_q <= 5'd0;
       else if (idle_q != 5'd16) idle_q <= idle_q + 5'd1;
