@@ -655,6 +655,8 @@ module boodle_ctrl_tb;
     check(!lock && n >= 25 && n <= 36, $sformatf(
           "MODE 1, N 2: loss of lock after 8 equal updates (%0d decisions, code %0d -> %0d)", n,
           c0, code_of(scode)));
+    $display("# MODE 1, N 2, all early: loss of lock after %0d decisions, code %0d -> %0d", n, c0,
+             code_of(scode));
     expect_relock("MODE 1 loss of lock");
     wr(A_CTRL, CTRL_RESET);
 
@@ -801,6 +803,7 @@ module boodle_ctrl_tb;
     #0.1;
     check(n_pclk - k >= 16 && n_pclk - k <= 64, $sformatf(
           "NO_CLOCK %0d pclk cycles after the clock stopped (16 to 64)", n_pclk - k));
+    $display("# NO_CLOCK %0d pclk cycles after the clock stopped", n_pclk - k);
     check(!lock && range_err && oe_clr, "NO_CLOCK: lock low, range_err and oe_clr high at once");
     rd(A_STATUS, v);
     check(v[7] && v[2] && !v[0] && v[11:8] == 1, $sformatf(
