@@ -17,7 +17,7 @@ Two clock domains, both reset asynchronously by `presetn`:
 
 Crossings: status bits into `pclk` by two flops each, the code and band in Gray code; the
 configuration (MODE, N, MAN_BAND, MAN_CODE) into `clk_sar` by two flops and a third that must
-agree with the second (a CTRL write lands whole, 3 to 4 `clk_sar` edges after it); restart
+agree with the second (a CTRL write lands whole and acts from the fifth `clk_sar` edge); restart
 requests from `pclk` by a four-phase handshake whose requests merge while it is busy; NO_CLOCK
 and loss-of-lock events by toggles; `clk_sar`'s edge count as a 16-bit Gray counter.
 
@@ -104,7 +104,8 @@ logic's 150 ps: 25.5 cycles + φ + 150 ps, 25.65 to 26.65 cycles at 1.0 GHz, 25.
   change (its level sources make the windows around it unclean) is so never judged against the old
   frequency, and a step during acquisition (no restart source) is.
 - **Activity**: 16 `pclk` cycles (160 ns) without a change of the synchronised counter; the flags
-  rise at the 16th to 19th `pclk` cycle after the last `clk_sar` edge (two flops of synchroniser).
+  rise 20 `pclk` cycles after the last `clk_sar` edge (16 of count, two synchroniser flops, the
+  compare with the last sample, the flag's flop; 20 in the testbench).
   The count is held while `retune_pin` (two flops) or CTRL.RETUNE is high: a held flush stops
   `clk_sar`. When the clock returns, the second `clk_sar` edge takes NO_CLOCK's toggle (two flops)
   and a one-shot restart; relock at the eighth `clk_sar` after the restart edge.
@@ -141,27 +142,27 @@ logic's 150 ps: 25.5 cycles + φ + 150 ps, 25.65 to 26.65 cycles at 1.0 GHz, 25.
 
 - Testbench tb/boodle_ctrl_tb.sv (Icarus, self-checking), bench `logic_tb`. Around the logic: an
   input clock of chosen period that can stop, TCTRL as the behavioural block's equations (the held
-  flush included), so `clk_sar` runs at f/3 and `restart` comes as TCTRL makes it; a step-level
-  line model with the plan's tt per-cell delays (early = (code + 1) · d_band · drift + 125 ps < T,
-  judged at the decision edge); `pclk` at 100 MHz, asynchronous; an APB master. Parts: lock over
-  1.0 to 2.0 GHz every 0.05 GHz (band, R, the dither, STATUS, CODE); range errors at 0.5 and 7 GHz
-  (BAND_FAIL with TOO_SLOW / TOO_FAST, restart when the count comes back); verify once and twice;
-  loss of lock by 8 equal decisions and by the code pushed past 31 and 0, LOL_COUNT; CTRL.RESTART
-  and CTRL.RETUNE (oe with restart, no `clk_sar` edge while held, relock from the fall); registers
-  (reset values, fields, N = 0, reserved bits, all 16 addresses read and the read-only and unmapped
-  ones written: `pslverr`, reads 0, nothing changes; LOL_COUNT saturating at 15 and cleared by a
-  write); modes (MODE 1 moves every 4, 2 and 128 decisions for N = 2, 0, 7, and loses lock after
-  8 equal updates, 25 to 36 decisions; MODE 2 holds over 60 steps of a drifting line; MODE 3 push
-  runs 3 codes high and low, released, back to R and alternating; MAN_BAND; bring-up from a halt
-  and from MODE 3 with RESTART); monitors (FREQ at 1.0, 1.5, 2.0 GHz within ±2; locked at 0.9 and
-  2.1 GHz with `lock` low on TOO_SLOW / TOO_FAST; a 4 % and a 5 % unannounced step restart once,
-  2 % does not; the clock stopped 2 µs: NO_CLOCK within 16 to 64 `pclk` cycles, back at 1.8 GHz
-  relock at the eighth `clk_sar` after the restart; bring-up with no clock); `retune_pin` held
-  200 ns across 2.0 → 1.2 and 1.2 → 2.0 GHz (relock from the fall, no monitor restart after);
-  T3 (levels inside levels, a CTRL.RESTART taken at the held flush's edge, the pin held 2 µs);
-  T4 (MODE 1 with N = 2 and 7, MODE 2, MODE 3 at R ± 3, each held 10 µs: no restart,
+  flush included), so `clk_sar` runs at f/3 and `restart` comes as TCTRL makes it; a step-level line
+  model with the plan's tt per-cell delays (early = (code + 1) · d_band · drift + 125 ps < T, judged
+  at the decision edge); `pclk` at 100 MHz, asynchronous; an APB master. Parts: lock over 1.0 to 2.0
+  GHz every 0.05 GHz (band, R, the dither, STATUS, CODE); range errors at 0.5 and 7 GHz (BAND_FAIL
+  with TOO_SLOW / TOO_FAST, restart when the count comes back); verify once and twice; loss of lock
+  by 8 equal decisions and by the code pushed past 31 and 0, LOL_COUNT; CTRL.RESTART and CTRL.RETUNE
+  (oe with restart, no `clk_sar` edge while held, relock from the fall); registers (reset values,
+  fields, N = 0, reserved bits, all 16 addresses read and the read-only and unmapped ones written:
+  `pslverr`, reads 0, nothing changes; LOL_COUNT saturating at 15 and cleared by a write); modes
+  (MODE 1 moves every 4, 2 and 128 decisions for N = 2, 0, 7, and loses lock after 8 equal updates:
+  29 decisions, code 21 → 28, from the middle of a window; MODE 2 holds over 60 steps of a drifting
+  line; MODE 3 push runs 3 codes high and low, released, back to R and alternating; MAN_BAND;
+  bring-up from a halt and from MODE 3 with RESTART); monitors (FREQ at 1.0, 1.5, 2.0 GHz within ±2;
+  locked at 0.9 and 2.1 GHz with `lock` low on TOO_SLOW / TOO_FAST; a 4 % and a 5 % unannounced step
+  restart once, 2 % does not; the clock stopped 2 µs: NO_CLOCK 20 `pclk` cycles after (checked: 16
+  to 64), back at 1.8 GHz relock at the eighth `clk_sar` after the restart; bring-up with no clock);
+  `retune_pin` held 200 ns across 2.0 → 1.2 and 1.2 → 2.0 GHz (relock from the fall, no monitor
+  restart after); T3 (levels inside levels, a CTRL.RESTART taken at the held flush's edge, the pin
+  held 2 µs); T4 (MODE 1 with N = 2 and 7, MODE 2, MODE 3 at R ± 3, each held 10 µs: no restart,
   LOL_COUNT 0).
-  Result (`signoff sim signoff/boodle.toml logic_tb --corner tt`, branch logic commit bafc5bc):
+  Result (`signoff sim signoff/boodle.toml logic_tb --corner tt`, branch logic commit 57993f5):
   checks = 221977, failures = 0. Relock from a level's fall in the testbench: 25.56 cycles
   (CTRL.RETUNE, 1.8 GHz), 25.74 (pin, 1.2 GHz), 25.90 (pin, 2.0 GHz), 26.48 (pin held 2 µs,
   1.5 GHz); from the clock's first edge after a 2 µs stop to lock at 1.8 GHz: 37.3 cycles (two
@@ -171,11 +172,13 @@ logic's 150 ps: 25.5 cycles + φ + 150 ps, 25.65 to 26.65 cycles at 1.0 GHz, 25.
   `ro_write_no_err` (registers), `every_2n_plus_1` (modes), `idle_in_retune` and
   `freq_step_32pct` (monitors), `pin_ignored` (pin retune), `oneshot_at_restart` (T3),
   `lol_per_decision` (T4). Each was applied to a copy of rtl/ and tb/ and the testbench run
-  (branch logic, commit bafc5bc): every one fails it (1 to 168 failed checks); signoff's own
-  `faults` check was not run here.
-- `yosys -p "read_slang rtl/boodle_ctrl.sv; synth -top boodle_ctrl; stat"` (commit bafc5bc): no
-  error, no warning from the reader; ABC prints its usual note "The network is combinational";
-  1978 cells, of which 349 flops (the first cut: 524 cells, 86 flops; the monitors' counters,
+  (branch logic, commit 57993f5): every one fails it (`lol_seven` 1 failed check,
+  `ro_write_no_err` 2, `oneshot_at_restart` 3, `freq_step_32pct` 4, `oe_ignores_restart` 7,
+  `idle_in_retune` 17, `pin_ignored` 19, `final_code_r` 21, `verify_no_move` 42,
+  `every_2n_plus_1` 85, `lol_per_decision` 168); signoff's own `faults` check was not run here.
+- `yosys -p "read_slang rtl/boodle_ctrl.sv; synth -top boodle_ctrl; stat"` (commit 57993f5): no
+  error, no warning from the reader; ABC prints its usual note "The network is combinational" (the
+  first cut printed it too); 1967 cells, of which 349 flops (the first cut: 524 cells, 86 flops; the monitors' counters,
   synchronisers and comparators are most of the growth). `verilator --lint-only -Wall`: two notes
   (pwdata[15:14] unused, the constant M_FROZEN unused).
 
@@ -247,8 +250,8 @@ fb edge SMP judged).
 
 ### loop_behav results (every block behavioural, tt plan delays)
 
-Run: `signoff sim signoff/boodle.toml loop_behav --corner tt`, branch logic commit bafc5bc (one
-ngspice run at a time: 15, 9, 49 and 47 s).
+Run: `signoff sim signoff/boodle.toml loop_behav --corner tt`, branch logic commit 57993f5 (one
+ngspice run at a time: 14, 11, 59 and 54 s).
 
 | figure | 1.0 GHz | 2.0 GHz |
 |---|---|---|
@@ -260,8 +263,8 @@ ngspice run at a time: 15, 9, 49 and 47 s).
 | after the phase step | early +97 ps, one code over, dither back in 2 steps | early +42.5 ps, the same |
 | relock_cycles (CTRL.RETUNE held 205.5 ns while tracking, counted from retune's fall) | 25.98 | 26.32 |
 | relock_track_failures | 0 | 0 |
-| sim_iterations, wall | 100 k, 15 s | 58 k, 9 s |
-| sim_iterations, wall (retune runs) | 318 k, 49 s | 288 k, 47 s |
+| sim_iterations, wall | 100 k, 14 s | 58 k, 11 s |
+| sim_iterations, wall (retune runs) | 318 k, 59 s | 288 k, 54 s |
 
 The relock rows before this branch (28.53 and 28.42 cycles) counted from `retune`'s rise of a
 one-shot register write, through TCTRL's two hold cycles and its flush; they are not comparable.

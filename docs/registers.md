@@ -60,9 +60,10 @@ docs/logic_loop.md, gives the reasons):
   (read, modify, write). RESTART may share a write with new MODE and MAN_* values (bring-up: MODE 3
   with RESTART gives acquisition's restart, then the manual code).
 - The fields MODE, N, MAN_BAND and MAN_CODE reach the `clk_sar` domain through two flops and a
-  third that must agree with the second, so a write lands whole, 3 to 4 `clk_sar` edges after it.
-  RETUNE goes to the `retune` pin at once; RESTART reaches the `clk_sar` domain through a
-  handshake (2 to 3 `clk_sar` edges); requests that meet a busy handshake are merged, never lost.
+  third that must agree with the second, so a write lands whole; it acts from the fifth `clk_sar`
+  edge after the write. RETUNE goes to the `retune` pin at once; RESTART reaches the `clk_sar`
+  domain through a four-phase handshake and raises the one-shot at the third `clk_sar` edge after
+  the write; requests that meet a busy handshake are merged, never lost.
 - MODE 1: decisions are summed (early +1, late −1) over a window of 2^N; at its end the code moves
   by one in the sum's direction, and a zero sum holds it. MODE 2: the code stays where it is (at
   lock: the lock code R); MODE 2 chosen while tracking freezes the current code, with no jump.
@@ -99,6 +100,7 @@ docs/logic_loop.md, gives the reasons):
   still track). A clean window back inside after one outside restarts acquisition (a one-shot).
 - **Activity monitor.** No `clk_sar` edge for 16 `pclk` cycles (the counter is held while
   `retune_pin` or CTRL.RETUNE is high: a held flush stops `clk_sar`): `lock` falls, NO_CLOCK and
-  `range_err` rise, `oe_clr` shuts OBUF's gate at once. When edges return, the second `clk_sar`
+  `range_err` rise, `oe_clr` shuts OBUF's gate at once; with the synchroniser, 20 `pclk` cycles
+  after the last edge. When edges return, the second `clk_sar`
   edge takes a one-shot restart (design review R5), dropping `lock` and `oe`; from that edge
   NO_CLOCK leaves the pins, and the STATUS bit clears two to three `pclk` cycles later.
