@@ -28,8 +28,8 @@ Measurements (from `wrdata` waveforms, common.crossings):
   lock_cycles      rstn's rise to lock's rise, in input cycles
   relock_cycles    (retune runs) the fall of the logic's `retune` output to lock's next rise, in
                    input cycles: the loop is held flushed while retune is high and acquires from
-                   its fall (TCTRL's synchroniser 2 + last flush 1 + 23.5 cycles, plus up to one
-                   cycle of phase)
+                   its fall (the phase to TCTRL's next ck edge, 0 to 1 cycle, + its second
+                   synchroniser flop 1 + the last flush cycle 1 + 23.5 cycles + the logic's delay)
   lock_periods     each launch edge at clk_edge to the fb edge that it causes (the n-th clk_edge rise
                    after lock and the n-th fb rise after it: the line is empty when tracking starts,
                    since rst_dcdl cleared it in the verify step's C2), mean over the 10 window steps,
