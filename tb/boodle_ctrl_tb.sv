@@ -161,10 +161,12 @@ module boodle_ctrl_tb;
   int n_restarts = 0;    // restart rises
   int n_oneshots = 0;    // one-shot restarts
   int since_restart = 0; // clk_sar edges since the last one with restart high
+  int n_take_rs = 0;     // pclk requests that met a restart edge
   int lock_at = 0;
   always @(posedge clk_sar) begin
     n_cs++;
     if (restart) n_rs_edges++;
+    if (restart && dut.take) n_take_rs++;
     since_restart <= restart ? 0 : since_restart + 1;
   end
   always @(posedge restart) n_restarts++;
@@ -874,6 +876,7 @@ module boodle_ctrl_tb;
     // a one-shot source that meets the held flush's clk_sar edge is served by that restart
     lock_at_f(1.5, "T3 one-shot");
     rs0 = n_restarts;
+    c0 = n_take_rs;
     wr(A_CTRL, ctrl(0, 2, 0, 24, 0, 1));
     // the pin rises just after the clk_sar edge at which the request's second synchroniser
     // flop rises: the next clk_sar edge, the flush's, takes it with restart high
@@ -881,7 +884,7 @@ module boodle_ctrl_tb;
     while (!dut.rq_s2 && k < 1000) begin #0.05; k++; end
     #0.05 retune_pin = 1;
     wait_ns(200.0);
-    check(n_rs_edges > 0 && !lock, "T3: the held flush");
+    check(n_take_rs == c0 + 1 && !lock, "T3: the request met the held flush's clk_sar edge");
     retune_pin = 0;
     t0 = $realtime;
     #0.1 check(!retune, "T3: retune falls with the pin (no one-shot left high)");
