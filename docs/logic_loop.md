@@ -162,7 +162,7 @@ logic's 150 ps: 25.5 cycles + φ + 150 ps, 25.65 to 26.65 cycles at 1.0 GHz, 25.
   restart after); T3 (levels inside levels, a CTRL.RESTART taken at the held flush's edge, the pin
   held 2 µs); T4 (MODE 1 with N = 2 and 7, MODE 2, MODE 3 at R ± 3, each held 10 µs: no restart,
   LOL_COUNT 0).
-  Result (`signoff sim signoff/boodle.toml logic_tb --corner tt`, branch logic commit 57993f5):
+  Result (`signoff sim signoff/boodle.toml logic_tb --corner tt`, branch logic commit ff0ae15):
   checks = 221977, failures = 0. Relock from a level's fall in the testbench: 25.56 cycles
   (CTRL.RETUNE, 1.8 GHz), 25.74 (pin, 1.2 GHz), 25.90 (pin, 2.0 GHz), 26.48 (pin held 2 µs,
   1.5 GHz); from the clock's first edge after a 2 µs stop to lock at 1.8 GHz: 37.3 cycles (two
@@ -172,15 +172,16 @@ logic's 150 ps: 25.5 cycles + φ + 150 ps, 25.65 to 26.65 cycles at 1.0 GHz, 25.
   `ro_write_no_err` (registers), `every_2n_plus_1` (modes), `idle_in_retune` and
   `freq_step_32pct` (monitors), `pin_ignored` (pin retune), `oneshot_at_restart` (T3),
   `lol_per_decision` (T4). Each was applied to a copy of rtl/ and tb/ and the testbench run
-  (branch logic, commit 57993f5): every one fails it (`lol_seven` 1 failed check,
+  (branch logic, commit ff0ae15): every one fails it (`lol_seven` 1 failed check,
   `ro_write_no_err` 2, `oneshot_at_restart` 3, `freq_step_32pct` 4, `oe_ignores_restart` 7,
   `idle_in_retune` 17, `pin_ignored` 19, `final_code_r` 21, `verify_no_move` 42,
   `every_2n_plus_1` 85, `lol_per_decision` 168); signoff's own `faults` check was not run here.
-- `yosys -p "read_slang rtl/boodle_ctrl.sv; synth -top boodle_ctrl; stat"` (commit 57993f5): no
-  error, no warning from the reader; ABC prints its usual note "The network is combinational" (the
-  first cut printed it too); 1967 cells, of which 349 flops (the first cut: 524 cells, 86 flops; the monitors' counters,
-  synchronisers and comparators are most of the growth). `verilator --lint-only -Wall`: two notes
-  (pwdata[15:14] unused, the constant M_FROZEN unused).
+- `yosys -p "read_slang rtl/boodle_ctrl.sv; synth -top boodle_ctrl; stat"` (commit 57993f5, whose
+  RTL is that of ff0ae15): no error, no warning from the reader; ABC prints its usual note "The
+  network is combinational" (the first cut printed it too); 1967 cells, of which 349 flops (the
+  first cut: 524 cells, 86 flops; the monitors' counters, synchronisers and comparators are most of
+  the growth). `verilator --lint-only -Wall`: two notes (pwdata[15:14] unused, the constant M_FROZEN
+  unused).
 
 ### Not built here
 
@@ -250,8 +251,8 @@ fb edge SMP judged).
 
 ### loop_behav results (every block behavioural, tt plan delays)
 
-Run: `signoff sim signoff/boodle.toml loop_behav --corner tt`, branch logic commit 57993f5 (one
-ngspice run at a time: 14, 11, 59 and 54 s).
+Run: `signoff sim signoff/boodle.toml loop_behav --corner tt`, branch logic commit 57993f5 (the
+RTL, TCTRL and deck of ff0ae15; one ngspice run at a time: 14, 11, 59 and 54 s).
 
 | figure | 1.0 GHz | 2.0 GHz |
 |---|---|---|
