@@ -5,29 +5,48 @@ Stimulus (ideal sources, 15 ps edges, every bench-driven net with its wire load)
   ck      rail-to-rail clock at fin_ghz (default 2.0), RX-like edges, starting low
   rstn    low for 5.5 cycles, released at a falling ck edge (as the loop bench releases it)
   track   low over 8 acquisition steps; raised as the logic does, after the clk_sar of step 8
-          (falling ck of C3 + 0.35 T); lowered after the flush's clk_sar of a restart
-  retune  a level pulse in tracking (rises inside C3 of a step: the restart's last normal cycle is
-          the next C1), a second one in acquisition (rises inside C1: the last normal cycle is a C2
-          with rst_dcdl high) and a third in acquisition (rises inside C2: the last normal cycle is
-          a C3, whose clk_sar edge still launches the first hold cycle's high phase)
+          (falling ck of C3 + 0.35 T); lowered after the flush's clk_sar of a restart; raised
+          again by the bench after two acquisition steps for the held retune in tracking
+  retune  six levels (plan()): three short ones, 3 cycles, as before: in tracking (rises inside
+          C3 of a step: the last normal cycle is the next C1), in acquisition rising inside C1
+          (the last normal cycle is a C2 with rst_dcdl high) and inside C2 (the last normal cycle
+          is a C3, whose clk_sar edge launches the first hold cycle's high phase); the logic's
+          one-shot, from a C3's clk_sar + 0.35 T to the flush's clk_sar + 0.35 T; and two held
+          20 cycles, one in tracking (rises inside C3) and one in acquisition (rises inside C2)
 Loads, as the IP connects the outputs: clk_edge 32 line entries (dcdl_cell: 2 + 2 fins each),
 rst_dcdl LDRV's 32 NOR inputs and its pass gate (64 N + 128 P fins + 4 + 4), sample_range, smp_en
 and rst_dff SMP's inputs, clk_sar and restart a bridge or clock-tree input (1-2 fins).
 
-Reference: a per-cycle model of the table. Cycle kinds: RST (rstn held low), RF (the release
-cycle: a flush with one clk_sar edge and restart high, so the logic starts band search), C1 C2 C3
-of a step (acquisition or tracking, track as taken at the step's rising ck of C1), H1 H2 (the two
-hold cycles after the synchronised retune), F (the flush). Each output has a value for the high
-and the low half of every cycle; each change must show as one crossing of vdd/2 within a window
-after the ck edge that causes it. A crossing with no expected change, a missing crossing, a
-crossing outside its window or a runt (crossings of 25 % and 75 % of vdd that do not pair with
-those of 50 %) is a protocol error.
+Reference: a per-cycle model of the conventions. Cycle kinds: RST (rstn held low), RF (the
+release cycle: a flush with one clk_sar edge and restart high, so the logic starts band search),
+C1 C2 C3 of a step (acquisition or tracking, track as taken at the step's rising ck of C1), H1 H2
+(the two hold cycles after the synchronised retune), F (the flush). retune is synchronised by
+two ck flops: the rising ck that first reads it high makes that cycle the last normal one, H1 H2
+follow, and F lasts while the second flop reads it high: the last F is the cycle that starts at
+the second rising ck reading it low (at least one F). A held F keeps rst_dcdl high over both
+halves; the last F releases it at its falling ck. Each output has a value for the high and the
+low half of every cycle; each change must show as one crossing of vdd/2 within a window after the
+ck edge that causes it. A crossing with no expected change, a missing crossing, a crossing
+outside its window or a runt (crossings of 25 % and 75 % of vdd that do not pair with those of
+50 %) is a protocol error.
 
 Figures: clk_edge_delay_ps (worst launch), sr_match_ps (decision-edge delay of sample_range minus
 the clk_edge delay of the launch it judges, worst magnitude), sr_match_signed_ps (that worst,
-signed), clk_sar_after_ck_fall_ps (worst), power_uw (supply power over tracking steps),
-protocol_errors, retune_to_step1_cycles (retune's rise to the rising ck of C1 of step 1 after it;
-this bench's retune rises 0.45 T before the ck edge that first takes it).
+signed), clk_sar_after_ck_fall_ps (worst), power_uw (supply power over the first tracking steps),
+protocol_errors (over the whole run), and per retune:
+  retune_to_flush_cycles: retune's rise to the rising ck of the first flush cycle (the first
+    rst_dcdl rise after restart's), worst; synchroniser 2 + hold 2, so 3 to 4 over all phases
+    (this bench's retunes rise 0.45 T or 0.15 T before the rising ck that first reads them)
+  retune_fall_to_step1_cycles, retune_fall_to_step1_min_cycles: retune's fall to the rising ck
+    of step 1's launch (the first clk_edge rise after the fall), largest and smallest;
+    synchroniser and last flush, 2 to 3 over all phases
+  held_flush_errors: per retune, flush cycles seen (first F to restart's fall) other than the
+    plan's, clk_sar rises in the flush other than one; in each held flush, every output off its
+    level (above 10 % or below 90 % of vdd) at 0.45 T into each half cycle of every F, and the
+    protocol errors that fall between its first F and step 1's launch
+  retune_to_step1_cycles: the first (short, tracking) retune's rise to step 1's launch; a 3-cycle
+    level now holds the flush one more cycle, so it reads 5.45 where a pulse shorter than 2 cycles
+    reads 4.45 (no row: the conventions count relock from retune's fall)
 """
 import os
 import sys
@@ -50,58 +69,80 @@ K_RELEASE = 5          # rstn rises at the falling ck of cycle 5
 N_ACQ = 8              # acquisition steps before tracking
 N_TRK = 5              # tracking steps
 LOGIC = 0.35           # the logic's outputs follow the falling ck of C3 by 0.35 T
+HELD = 20              # cycles a held retune stays high
 
 
 def plan(T):
-    """Cycle kinds, step modes and stimulus times. Cycle k starts at the rising ck t(k) = T/2 + kT."""
+    """Cycle kinds, step modes and stimulus times. Cycle k starts at the rising ck t(k) = T/2 + kT.
+
+    A retune is a level from `on` to `off`. rt1 takes it at the first rising ck after `on` (the last
+    normal cycle); H1 and H2 follow; F (the flush) starts the cycle after H2 and lasts while rt2 is
+    high: rt2 reads retune two rising ck edges late, so the last flush is the cycle that starts
+    at the second rising ck after `off` (at least the one F of the rise). C1 of step 1 follows."""
     t = lambda k: T / 2 + k * T
     kinds, mode = {}, {}
+    ev = {"retunes": [], "track": []}
     for k in range(0, K_RELEASE + 2):
         kinds[k] = "RST"
     kinds[K_RELEASE + 2] = "RF"            # rs1 takes rstn at K+1, rs2 at K+2: the release flush
     k = K_RELEASE + 3                     # C1 of step 1
-    ev = {}
 
     def step(k, m):
         for j, c in enumerate(("C1", "C2", "C3")):
             kinds[k + j], mode[k + j] = c, m
         return k + 3
+
+    def retune(k, m, j, length, phase, name):
+        """A step in mode m from cycle k; retune rises `phase` T into its cycle k + j and stays
+        high `length` cycles. Returns the cycle of C1 of step 1 after the restart."""
+        on = t(k + j) + phase * T
+        off = on + length * T
+        take = k + j + 1                      # first rising ck after on
+        for i in range(k, take + 1):          # normal cycles up to the last one
+            kinds[i], mode[i] = ("C1", "C2", "C3")[(i - k) % 3], m
+        kinds[take + 1], mode[take + 1] = "H1", m
+        kinds[take + 2], mode[take + 2] = "H2", m
+        m_off = take + 1
+        while t(m_off) < off:                 # first rising ck that reads retune low (rt1)
+            m_off += 1
+        last = max(take + 3, m_off + 1)       # rt2 low from m_off + 1: that cycle is the last F
+        for i in range(take + 3, last + 1):
+            kinds[i], mode[i] = "F", m
+        ev["retunes"].append({"name": name, "on": on, "off": off, "h1": take + 1,
+                              "f0": take + 3, "f1": last, "step1": last + 1, "mode": m})
+        return last + 1
+
+    # release, 8 acquisition steps, tracking
     for _ in range(N_ACQ):
         k = step(k, "acq")
-    ev["track_on"] = t(k - 1) + T / 2 + LOGIC * T          # after the clk_sar of step 8
-    for i in range(N_TRK):
-        if i == N_TRK - 1:
-            break
+    trk_on = t(k - 1) + T / 2 + LOGIC * T             # after the clk_sar of step 8
+    k0 = k
+    for _ in range(N_TRK):
         k = step(k, "trk")
-    # last tracking step: retune rises inside its C3, 0.45 T before the next rising ck
+    ev["trk_steps"] = (k0, k)                          # cycles of the tracking steps (power)
+    # retune 1: tracking, rises inside C3 of a step, 3 cycles (the last normal cycle is a C1)
+    k = retune(k - 3, "trk", 2, 3, 0.55, "short, tracking, in C3")
+    ev["track"].append((trk_on, t(ev["retunes"][-1]["f0"]) + T / 2 + LOGIC * T))
+    # retune 2: acquisition, rises inside C1, taken at C2 (a C2 with rst_dcdl high is the last)
+    k = retune(k, "acq", 0, 3, 0.55, "short, acquisition, in C1")
+    # retune 3: acquisition, rises inside C2, taken at C3 (whose clk_sar launches H1)
+    k = retune(k, "acq", 1, 3, 0.55, "short, acquisition, in C2")
+    # retune 4: the logic's one-shot, from the clk_sar of a C3 (+ its delay) to the flush's
+    k = step(k, "acq")
+    k = retune(k, "acq", 2, 4, 0.5 + LOGIC, "one-shot, acquisition, from C3's clk_sar")
+    # two acquisition steps, tracking again (the bench raises track), two tracking steps
+    k = step(k, "acq")
+    k = step(k, "acq")
+    trk_on = t(k - 1) + T / 2 + LOGIC * T
     k = step(k, "trk")
-    ev["trk_steps"] = (K_RELEASE + 3 + 3 * N_ACQ, k)        # cycles of the tracking steps
-    ev["retune1_on"] = t(k - 1) + 0.55 * T
-    ev["retune1_off"] = ev["retune1_on"] + 3 * T
-    # rt1 takes it at k: that cycle is a C1 (the last normal one), then H1 H2 F
-    k = step(k, "trk") - 2                                  # C1 only
-    for c in ("H1", "H2", "F"):
-        kinds[k], mode[k] = c, "trk"
-        k += 1
-    ev["track_off"] = t(k - 1) + T / 2 + LOGIC * T           # after the flush's clk_sar
-    ev["step1_after_retune"] = k
+    k = step(k, "trk")
+    # retune 5: tracking, held HELD cycles, rises inside C3 of a step
+    k = retune(k, "trk", 2, HELD, 0.55, f"held {HELD}, tracking, in C3")
+    ev["track"].append((trk_on, t(ev["retunes"][-1]["f0"]) + T / 2 + LOGIC * T))
+    # retune 6: acquisition, held HELD cycles, rises inside C2 (C3's clk_sar launches H1)
     k = step(k, "acq")
-    # second retune, in acquisition: rises inside C1, taken at C2 (the last normal cycle)
-    ev["retune2_on"] = t(k) + 0.55 * T
-    ev["retune2_off"] = ev["retune2_on"] + 3 * T
-    kinds[k], mode[k] = "C1", "acq"
-    kinds[k + 1], mode[k + 1] = "C2", "acq"
-    k += 2
-    for c in ("H1", "H2", "F"):
-        kinds[k], mode[k] = c, "acq"
-        k += 1
-    # third retune, in acquisition: rises inside C2, taken at C3 (whose clk_sar has launched H1)
-    ev["retune3_on"] = t(k + 1) + 0.55 * T
-    ev["retune3_off"] = ev["retune3_on"] + 3 * T
+    k = retune(k, "acq", 1, HELD, 0.55, f"held {HELD}, acquisition, in C2")
     k = step(k, "acq")
-    for c in ("H1", "H2", "F"):
-        kinds[k], mode[k] = c, "acq"
-        k += 1
     k = step(k, "acq")
     kinds[k] = "END"
     ev["n_cycles"] = k
@@ -113,7 +154,7 @@ def expected(kinds, mode, ev, T):
     t = lambda k: T / 2 + k * T
 
     def track_at(time):
-        return ev["track_on"] < time < ev["track_off"]
+        return any(on < time < off for on, off in ev["track"])
     n = ev["n_cycles"]
     exp = {o: [] for o in OUTS}
     for k in range(n):
@@ -138,6 +179,8 @@ def expected(kinds, mode, ev, T):
         v["smp_en"] = se
         if c == "C2" and acq:
             rd = (1, 0 if pre_h1 else 1)
+        elif c == "F" and nxt == "F":          # a held flush: the next cycle is a flush too
+            rd = (1, 1)
         elif c in ("F", "RF"):
             rd = (1, 0)
         elif c == "RST":
@@ -160,7 +203,8 @@ def expected(kinds, mode, ev, T):
 
 
 def check(waves, exp, T, vdd, t_from):
-    """Protocol errors and the matched edges: {out: [(t_cross, t_cause, polarity)]}."""
+    """Protocol errors, their notes [(time, text)] and the matched edges:
+    {out: [(t_cross, t_cause, polarity)]}."""
     t = lambda k: T / 2 + k * T
     errors, notes, matched = 0, [], {}
     for o in OUTS:
@@ -188,8 +232,8 @@ def check(waves, exp, T, vdd, t_from):
                     and tc + lo * 1e-12 <= x <= tc + hi * 1e-12]
             if len(hits) != 1:
                 errors += 1
-                notes.append(f"{o}: {pol} at {(tc) * 1e9:.4f} ns + [{lo}, {hi}] ps: "
-                             f"{len(hits)} crossings")
+                notes.append((tc, f"{o}: {pol} at {(tc) * 1e9:.4f} ns + [{lo}, {hi}] ps: "
+                              f"{len(hits)} crossings"))
                 for i in hits:
                     used[i] = True
                 continue
@@ -199,7 +243,7 @@ def check(waves, exp, T, vdd, t_from):
         for i, (x, p) in enumerate(got):
             if not used[i] and x < t_end:
                 errors += 1
-                notes.append(f"{o}: unexpected {p} at {x * 1e9:.4f} ns")
+                notes.append((x, f"{o}: unexpected {p} at {x * 1e9:.4f} ns"))
         # runts: crossings at 25 % and 75 % must pair with those at 50 %
         sel = tv >= t_from
         n50 = len(cm.crossings(tv[sel], v[sel], vdd / 2, "both"))
@@ -207,7 +251,7 @@ def check(waves, exp, T, vdd, t_from):
             nf = len(cm.crossings(tv[sel], v[sel], f * vdd, "both"))
             if nf != n50:
                 errors += 1
-                notes.append(f"{o}: {nf} crossings of {f:.0%} vdd against {n50} of 50 % (runt)")
+                notes.append((None, f"{o}: {nf} crossings of {f:.0%} vdd against {n50} of 50 % (runt)"))
     return errors, notes, matched
 
 
@@ -222,17 +266,14 @@ def body(corner):
     e = EDGE / 2
     wire = "{wire_ff*1e-15*c_spread}"
 
-    def pwl_level(on, off):
+    def pwl_levels(spans):
+        """A level high over each (on, off), 15 ps edges."""
         pts = ["0 0"]
-        if on is not None:
-            pts += [f"{on - e:.6e} 0", f"{on + e:.6e} {vdd}"]
-        if off is not None:
-            pts += [f"{off - e:.6e} {vdd}", f"{off + e:.6e} 0"]
+        for on, off in spans:
+            pts += [f"{on - e:.6e} 0", f"{on + e:.6e} {vdd}",
+                    f"{off - e:.6e} {vdd}", f"{off + e:.6e} 0"]
         return "pwl(" + " ".join(pts) + ")"
-    ret = ("pwl(0 0 " + " ".join(f"{a - e:.6e} {x0} {a + e:.6e} {x1}" for a, x0, x1 in (
-        (ev["retune1_on"], 0, vdd), (ev["retune1_off"], vdd, 0),
-        (ev["retune2_on"], 0, vdd), (ev["retune2_off"], vdd, 0),
-        (ev["retune3_on"], 0, vdd), (ev["retune3_off"], vdd, 0))) + ")")
+    ret = pwl_levels([(r["on"], r["off"]) for r in ev["retunes"]])
     deck = f"""* tctrl bench: {corner.name}, {fin} GHz
 {corner.includes()}
 * load: an input of the given fins (gate only), output unloaded
@@ -246,7 +287,7 @@ Vss vss 0 0
 Vck ck 0 pulse(0 {vdd} {T / 2 - e:.6e} {EDGE} {EDGE} {T / 2 - EDGE:.6e} {T:.6e})
 Vrstn rstn 0 pwl(0 0 {t_rel - e:.6e} 0 {t_rel + e:.6e} {vdd})
 Vret retune 0 {ret}
-Vtrk track 0 {pwl_level(ev["track_on"], ev["track_off"])}
+Vtrk track 0 {pwl_levels(ev["track"])}
 Cw_ck ck 0 {wire}
 Cw_rstn rstn 0 {wire}
 Cw_retune retune 0 {wire}
@@ -275,7 +316,7 @@ wrdata {os.path.join(corner.dir, 'tctrl.dat')} v(ck) {' '.join('v(' + o + ')' fo
     exp = expected(kinds, mode, ev, T)
     t_from = tck(3)                      # power-up state settled: rs1, rs2, state flops
     errors, notes, matched = check(w, exp, T, vdd, t_from)
-    for x in notes[:40]:
+    for _, x in notes[:40]:
         print("# protocol: " + x)
 
     # clk_edge launches and decision edges, measured from the simulated ck crossings
@@ -315,12 +356,53 @@ wrdata {os.path.join(corner.dir, 'tctrl.dat')} v(ck) {' '.join('v(' + o + ')' fo
         raise cm.BenchError("too few points for the power average")
     p_uw = -np.trapezoid(idd[sel], ti[sel]) / (ti[sel][-1] - ti[sel][0]) * vdd * 1e6
 
-    # retune to step 1: the first launch after the restart's flush, back to its ck edge
-    k1s = ev["step1_after_retune"]
-    launch = [x for x, _ in ce if tck(k1s) - 0.2 * T < x < tck(k1s) + 0.5 * T]
-    if len(launch) != 1:
-        raise cm.BenchError("no launch of step 1 after the retune")
-    r2s = (ck_before(launch[0], ckr) - ev["retune1_on"]) / T
+    # each retune: its rise to the first flush cycle (the first rst_dcdl rise after restart's),
+    # its fall to step 1 (the first clk_edge launch after it), the flush cycles seen (first F to
+    # restart's fall) and the one clk_sar rise of its flush
+    restart_r = cm.crossings(*w["restart"], vdd / 2, "rise")
+    restart_f = cm.crossings(*w["restart"], vdd / 2, "fall")
+    rd_r = cm.crossings(*w["rst_dcdl"], vdd / 2, "rise")
+    ce_r = cm.crossings(*w["clk_edge"], vdd / 2, "rise")
+    cs_r = cm.crossings(*w["clk_sar"], vdd / 2, "rise")
+
+    def first_after(edges, x):
+        e_ = edges[edges > x]
+        if not len(e_):
+            raise cm.BenchError(f"no edge after {x * 1e9:.3f} ns")
+        return e_[0]
+    r2f, f2s, held_err = [], [], 0
+    for r in ev["retunes"]:
+        x_rs = first_after(restart_r, r["on"])
+        f0 = ck_before(first_after(rd_r, x_rs), ckr)
+        f_end = ck_before(first_after(restart_f, x_rs), ckr)
+        s1 = ck_before(first_after(ce_r, r["off"]), ckr)
+        n_f = int(round((f_end - f0) / T))
+        n_cs = int(np.sum((cs_r > f0) & (cs_r < f_end)))
+        r2f.append((f0 - r["on"]) / T)
+        f2s.append((s1 - r["off"]) / T)
+        print(f"# retune {r['name']}: rise to the first flush {r2f[-1]:.2f} cycles, fall to step 1 "
+              f"{f2s[-1]:.2f} cycles, rise to step 1 {(s1 - r['on']) / T:.2f} cycles, "
+              f"{n_f} flush cycles (plan {r['f1'] - r['f0'] + 1}), {n_cs} clk_sar rise in the flush")
+        if n_f != r["f1"] - r["f0"] + 1 or n_cs != 1:
+            held_err += 1
+        if r["f1"] == r["f0"]:
+            continue
+        # a held flush: every output at its level at the end of each half cycle, first F to last
+        for k in range(r["f0"], r["f1"] + 1):
+            for half in (0, 1):
+                ts = tck(k) + (0.45 + 0.5 * half) * T
+                for o in OUTS:
+                    tv, v = w[o]
+                    x = np.interp(ts, tv, v)
+                    want = exp[o][k][half]
+                    if (want and x < 0.9 * vdd) or (not want and x > 0.1 * vdd):
+                        held_err += 1
+                        print(f"# held flush: {o} = {x:.3f} V at {ts * 1e9:.4f} ns "
+                              f"(cycle {k}, want {'high' if want else 'low'})")
+        lo, hi = tck(r["f0"]), tck(r["step1"]) + T / 2
+        held_err += sum(1 for x, _ in notes if x is not None and lo <= x <= hi)
+    r1 = ev["retunes"][0]
+    r2s = (ck_before(first_after(ce_r, r1["off"]), ckr) - r1["on"]) / T
 
     for o in OUTS:
         for pol in ("rise", "fall"):
@@ -340,6 +422,10 @@ wrdata {os.path.join(corner.dir, 'tctrl.dat')} v(ck) {' '.join('v(' + o + ')' fo
     cm.figure("power_uw", p_uw)
     cm.figure("protocol_errors", errors)
     cm.figure("retune_to_step1_cycles", r2s)
+    cm.figure("retune_to_flush_cycles", max(r2f))
+    cm.figure("retune_fall_to_step1_cycles", max(f2s))
+    cm.figure("retune_fall_to_step1_min_cycles", min(f2s))
+    cm.figure("held_flush_errors", held_err)
 
 
 if __name__ == "__main__":
