@@ -9,7 +9,7 @@ architecture's port order), ASAP7 low-threshold FinFETs at l = 20 nm, every net 
 ## TCTRL
 
 Ports: `ck rstn retune track clk_edge sample_range smp_en rst_dcdl rst_dff clk_sar restart vdd vss`.
-218 transistors, 98 wire-load capacitors.
+226 transistors, 102 wire-load capacitors.
 
 ### Structure
 
@@ -17,19 +17,32 @@ Ports: `ck rstn retune track clk_edge sample_range smp_en rst_dcdl rst_dff clk_s
   must match come from a phase splitter fed by `ck` itself: `ckt`, ck through an always-on pass
   gate (12/12 fins), and `ckc = !ck`, an inverter (6/6).
 - **Flops on the rising ck.** `rs1 rs2`: the `rstn` synchroniser (`run = rs2`); `rt1 rt2`: the
-  `retune` synchroniser and its edge memory, `ST = rt1 & !rt2`. All four are static master-slave
+  `retune` synchroniser; `ST = rt1 & !rt2` is its rising edge, `rt2` the level read through
+  both flops. All four are static master-slave
   transmission-gate flops (regenerative in both halves). The state `R a b` uses the same flop with
   a dynamic master (it holds only over a high half, at most 500 ps; the kit's leakage at ss, 125 C
   moves such a node by about 10 mV) and a static slave. A clock stopped low keeps the state; one
   stopped high for more than about 10 ns lets a master drift and the open slave follow, and the
   logic's no_clock path then restarts acquisition (the next-state logic leads every code,
-  011 and 111 included, to C1 or H1 within a cycle). Its master (M, the next state) moves only
+  011 and 111 included, within a cycle to C1 or H1, or 111 to the held F while rt2 is high). Its master (M, the next state) moves only
   while ck is low, its slave (S, the state) only while ck is high; the output gates use M where
   they must be steady across a rising ck and S where they must be steady across a falling ck.
 - **State.** C1 000, C2 001, C3 010 (the ÷3 counter), H1 100, H2 101 (the two hold cycles of a
-  retune), F 110 (the flush; also the state held while rstn is low). 011 and 111 are never held.
+  retune), F 110 (the flush; also the state held while rstn is low, and while the synchronised
+  retune is high). 011 and 111 are never held.
 
-      R_D = !run + ST + R !a        a_D = !run + !ST !a b        b_D = run !ST !a !b
+      R_D = !run + ST + R (!a + rt2)        a_D = !run + !ST !a b + R a rt2        b_D = run !ST !a !b
+
+  The flush hold (design review T3) is the term `R a rt2` of a_D and `R rt2` of R_D (in H1 and
+  H2, `R !a` already keeps R): F stays F while `rt2` is high, and the cycle in which `rt2` reads
+  low is the last flush. The level is taken from `rt2`, not `rt1`: the architecture's two-cycle
+  synchroniser ("Errors and restarts") then stands before the level reaches the state, a
+  metastable `rt1` has a whole cycle to resolve in `rt2`'s master, and the release comes
+  synchroniser 2 + last flush 1 after retune's fall, as the conventions count (2 to 3 cycles
+  with the phase). `rt2` is high from H1 on, so the hold never acts before F; `ST` and `rt2` are
+  never high together, so a new rising edge after a fall (`ST` in a held F) starts H1 again.
+  Cost: 8 transistors (1 fin each: the next-state gates have half a period to settle) and four
+  wire loads. `ST` itself still reads `rt1`, one flop after the pin, as before this change.
 
   `R = 1` exactly in H1, H2, F, so `restart = run & R` is a single flop output gated by run and
   cannot glitch; the ÷3 counter's two-bit step (C2 -> C3) never reaches an output that is not
@@ -38,7 +51,7 @@ Ports: `ck rstn retune track clk_edge sample_range smp_en rst_dcdl rst_dff clk_s
 
   | output | gate | equation |
   |---|---|---|
-  | clk_edge | NAND2 (ckt next to the output, 20/12) + driver 16/32 | `ckt & (clk_sar + track !(R_M a_M))` |
+  | clk_edge | NAND2 (ckt next to the output, 20/12) + driver 16/32 | `ckt & !(R_M a_M) (clk_sar + track)` |
   | sample_range | NOR2 (8/12) of z and not-C1 | `C1_S & (ckc + acq clk_sar)`, z = `!(ckc + acq clk_sar)` (4/12) |
   | smp_en | one complex gate (2/3) | `!(rst_dff + track (a_M + !b_M))` |
   | rst_dcdl | complex gate (3/3) + driver 8/12 | `acq !R_M b_S (ckc + b_M) + a_S R_M a_M` |
@@ -48,7 +61,9 @@ Ports: `ck rstn retune track clk_edge sample_range smp_en rst_dcdl rst_dff clk_s
 
   `track` is taken by a latch transparent while ck is low (so at every rising ck; the logic moves
   it only after clk_sar, in C3's low half), `acq = !track`. The clk_edge gate's enable moves only
-  while ck is low (latch-based clock gate: clk_sar is the C1 enable, the masters the tracking one);
+  while ck is low (latch-based clock gate: clk_sar is the C1 enable, the masters the tracking one;
+  `!(R_M a_M)`, the flush, masks both, because clk_sar stays high through a held flush and would
+  otherwise launch in every F after the first: a rewiring of the enable gate, no new device);
   sample_range's low-half term is the mirror gate on `ckc`, whose enable (C1 of the slave) moves
   only while ck is high.
 - **Decision-edge matching.** The launch (clk_edge rising) goes through the pass gate, an N stack
@@ -61,8 +76,10 @@ Ports: `ck rstn retune track clk_edge sample_range smp_en rst_dcdl rst_dff clk_s
 ### Timing (project conventions, "Timing of a step")
 
 The tctrl bench checks every output edge against the table, the start-up paragraph and the retune
-paragraph over 68 cycles (release, 8 acquisition steps, 5 tracking steps, a retune in tracking, a
-retune in acquisition after a C2 and one after a C3), with the IP's loads: 32 line entries on
+paragraph over 147 cycles (release, 8 acquisition steps, 5 tracking steps and six retunes: three
+3-cycle levels, in tracking and in acquisition after a C2 and after a C3; the logic's one-shot,
+from a C3's clk_sar to the flush's; one held 20 cycles in tracking and one in acquisition), with
+the IP's loads: 32 line entries on
 clk_edge (128 fins), LDRV on rst_dcdl (196 fins), SMP's inputs, a 2-fin clock input on clk_sar.
 Where the conventions leave a choice, TCTRL does this:
 
@@ -84,6 +101,15 @@ Where the conventions leave a choice, TCTRL does this:
   only, so that LDRV has released the line half a period before step 1's launch (rst_dcdl falling
   at C1's rising ck would delay the launch by LDRV's 40 ps), rst_dff high, one clk_sar edge at its
   falling ck. restart falls at the end of F.
+- **Held flush.** F lasts while `rt2` is high: the second rising ck that reads retune low starts
+  the last flush, and C1 of step 1 follows, 2 to 3 cycles after retune's fall. In every held F
+  clk_edge is low, rst_dcdl, rst_dff and restart high, smp_en and sample_range low, and clk_sar
+  high from the first F's falling ck (its one rising edge, where the logic sees restart) until
+  C1's falling ck; the last F releases rst_dcdl at its falling ck, as a single F does. A level
+  longer than two cycles therefore flushes more than once: a 3-cycle level gives two F, the
+  logic's one-shot (which lasts to the flush's clk_sar once the hold has begun) three, and a
+  level of two cycles or less the one F of the rise. Each gives one restart sequence: one
+  restart pulse and one clk_sar rise.
 - **sample_range's rise** in acquisition follows the state flops (71 ps after ck at ss, 84 ps with
   doubled wire loads);
   only its fall, the decision edge, is matched to clk_edge. The earliest fb edge comes at least
