@@ -110,31 +110,53 @@ Where the conventions leave a choice, TCTRL does this:
   logic's one-shot (which lasts to the flush's clk_sar once the hold has begun) three, and a
   level of two cycles or less the one F of the rise. Each gives one restart sequence: one
   restart pulse and one clk_sar rise.
-- **sample_range's rise** in acquisition follows the state flops (71 ps after ck at ss, 84 ps with
+- **sample_range's rise** in acquisition follows the state flops (72 ps after ck at ss, 85 ps with
   doubled wire loads);
   only its fall, the decision edge, is matched to clk_edge. The earliest fb edge comes at least
   120 ps after the launch (line at code 0 plus replica, ff).
 
-| figure (tctrl bench) | tt | ss | ff | ss, 1 GHz | ff, 1 GHz | ss, wire x2 | budget |
-|---|---|---|---|---|---|---|---|
-| clk_edge_delay_ps | 10.91 | 13.48 | 9.11 | 13.48 | 9.11 | 14.00 | <= 20 at ss |
-| sr_match_ps (signed) | +0.25 | +0.74 | -0.15 | +0.74 | -0.15 | +1.80 | within 3 |
-| clk_sar_after_ck_fall_ps | 31.2 | 39.7 | 25.4 | 39.5 | 25.3 | 47.6 | |
-| power_uw (tracking) | 23.1 | 20.2 | 28.4 | 10.4 | 14.3 | 22.8 | <= 80 at tt, 2 GHz |
-| protocol_errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| retune_to_step1_cycles | 4.45 | 4.45 | 4.45 | 4.45 | 4.45 | 4.45 | |
+Runs: `signoff sim signoff/boodle.toml tctrl --corner C --at fin_ghz=F` (wire x2: also
+`--at wire_ff=0.3`), the schematic and bench of branch tctrl, commit c2ab903, 2026-12-21.
 
-retune_to_step1_cycles: the bench's retune rises 0.45 T before the rising ck that first takes it,
-so the figure is 4 + 0.45; over all phases it lies between 4 and 5 cycles (two for the
-synchroniser, two hold cycles, one flush), which is the conventions' 2 + 2 + 1.
+| figure (tctrl bench) | tt | tt, 1 GHz | ss | ss, 1 GHz | ff | ff, 1 GHz | ss, wire x2 | budget |
+|---|---|---|---|---|---|---|---|---|
+| clk_edge_delay_ps | 10.91 | 10.91 | 13.50 | 13.48 | 9.11 | 9.11 | 14.08 | <= 20 at ss |
+| sr_match_ps (signed) | +0.25 | +0.25 | +0.75 | +0.75 | -0.15 | -0.14 | +1.80 | within 3 |
+| clk_sar_after_ck_fall_ps | 30.9 | 30.9 | 39.4 | 39.1 | 25.1 | 25.1 | 47.3 | |
+| power_uw (tracking) | 23.1 | 11.6 | 20.2 | 10.4 | 28.5 | 14.3 | 22.8 | <= 80 at tt, 2 GHz |
+| protocol_errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| held_flush_errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| retune_to_flush_cycles | 3.45 | 3.45 | 3.45 | 3.45 | 3.45 | 3.45 | 3.45 | <= 4 |
+| retune_fall_to_step1_cycles (latest) | 2.45 | 2.45 | 2.45 | 2.45 | 2.45 | 2.45 | 2.45 | <= 3 |
+| retune_fall_to_step1_min_cycles | 2.15 | 2.15 | 2.15 | 2.15 | 2.15 | 2.15 | 2.15 | >= 2 |
+| retune_to_step1_cycles (3-cycle level) | 5.45 | 5.45 | 5.45 | 5.45 | 5.45 | 5.45 | 5.45 | |
+
+The retune figures in cycles, per retune (every run alike): the bench's retunes rise 0.45 T
+before the rising ck that first reads them (the logic's one-shot 0.15 T), and fall as far before
+one. Rise to the first flush 3.45 (one-shot 3.15): over all phases 3 to 4 cycles, two for the
+synchroniser and the two hold cycles. Fall to step 1 2.45 (one-shot 2.15): over all phases 2 to 3,
+the second flop reading the level low, then the last flush, as the conventions count. Flush cycles
+seen: 2 for each 3-cycle level, 3 for the one-shot, 19 for each 20-cycle level, as planned, with
+one clk_sar rise in each flush. retune_to_step1_cycles is the first 3-cycle level's rise to step 1:
+4.45 before the hold (one flush), 5.45 now (failure note "tctrl: the retune row missed once the
+flush was held").
 
 Per-edge delays after their ck edge at ss, 2 GHz (tctrl bench log): clk_edge rise 13.5 ps, fall
-17.4 ps; sample_range fall 14.2 ps, rise 18 to 71 ps; smp_en 21 to 71 ps; rst_dcdl 63 to 98 ps;
-rst_dff 13 to 38 ps; clk_sar 36 to 40 ps; restart 42 to 52 ps. With doubled wire loads the
+17.4 ps; sample_range fall 14.2 ps, rise 18 to 72 ps; smp_en 21 to 71 ps; rst_dcdl 62 to 98 ps;
+rst_dff 13 to 38 ps; clk_sar 36 to 39 ps; restart 42 to 52 ps. With doubled wire loads the
 slowest, rst_dcdl's rise, is 115 ps.
 
-The plot tctrl_timing.png (docs/plots) shows the outputs of the tt run: release and acquisition, tracking
-into a retune, and a retune after a C3.
+Start-up: `signoff sim signoff/boodle.toml startup --corner ss` with this TCTRL (commit c2ab903):
+startup_wrong = 0 of 4 cases.
+
+The whole loop on transistors with this TCTRL, `signoff sim signoff/boodle.toml loop --corner tt
+--at fin_ghz=2.0` (commit c2ab903; no retune in that stimulus): lock_cycles 26.38, lock_periods
+1.008, phase_error_pct 0.69, power_uw 190.5, track_failures 0; device_evals_m 162.8 (R13's row,
+125, is on the pending list), wall 2143 s.
+
+The plot tctrl_timing.png (docs/plots, `python3 benches/plot_tctrl.py`) shows the outputs of the
+tt, 2 GHz run: release and acquisition, tracking into a 3-cycle retune, and the retunes held 20
+cycles in tracking and in acquisition.
 
 ## SMP
 
@@ -173,8 +195,9 @@ decision edge (bisection in the log of the distance to the flip point).
 
 startup bench, TCTRL and SMP from power-up with rstn low (uic: every node at 0 V with the supply
 on, SMP's storage forced to 0 or 1), fb an ideal copy of clk_edge 0.7 T (early) or 1.3 T (late)
-later, four cases: startup_wrong = 0 of 4 at tt, ss and ff. In every case the release
-flush's clk_sar comes with restart high and step 1's decision is the true one.
+later, four cases: startup_wrong = 0 of 4 at tt, ss and ff with the TCTRL before the held
+flush, and 0 of 4 at ss with the held flush (commit c2ab903; tt and ff not rerun). In every case
+the release flush's clk_sar comes with restart high and step 1's decision is the true one.
 
 ## Benches and their limits
 
@@ -189,4 +212,9 @@ flush's clk_sar comes with restart high and step 1's decision is the true one.
   3 ps match and the 0.6 % of T in the static phase-error budget); SMP's aperture over 16
   samples, mean -1.02 ps, sigma 0.52 ps, worst -1.92 ps (1 % of T = 5 ps in that budget). Neither
   bench loops over seeds yet.
-- Not measured: the noise of TCTRL's clock path for the jitter bench.
+- Not measured: the noise of TCTRL's clock path for the jitter bench. Not in the tctrl bench: a
+  retune of two cycles or less (one flush), a retune held across rstn's release (the reset's F
+  then stays held until the level falls), a retune that falls and rises again within a held
+  flush (ST starts H1 again), and a metastable sample in rt1 or rt2. The mismatch figures above
+  were run on the TCTRL before the held flush; the change rewired the clk_edge enable, which is
+  steady across every launch, and did not touch the launch or decision-edge paths.
