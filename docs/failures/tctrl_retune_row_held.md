@@ -20,5 +20,5 @@ retune_to_step1_cycles (5.45), with no row. A lead who wants the one-shot's rest
 before would need the logic's one-shot shortened to two input cycles or less, or the hold to
 read a one-shot apart from a level; neither is TCTRL's to decide.
 
-**Run.** tctrl at tt, ss and ff after the change: every tctrl row met (datasheet "TCTRL", figure
-table).
+**Run.** tctrl at tt (rerun with the new rows), ss and ff, 1 and 2 GHz, commit c2ab903: every
+tctrl row met (datasheet "TCTRL", figure table).
