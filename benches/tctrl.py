@@ -45,7 +45,7 @@ protocol_errors (over the whole run), and per retune:
     level (above 10 % or below 90 % of vdd) at 0.45 T into each half cycle of every F, and the
     protocol errors that fall between its first F and step 1's launch
   retune_to_step1_cycles: the first (short, tracking) retune's rise to step 1's launch; a 3-cycle
-    level now holds the flush one more cycle, so it reads 5.45 where a pulse shorter than 2 cycles
+    level now holds the flush one more cycle, so it reads 5.45 where a level of 2 cycles or less
     reads 4.45 (no row: the conventions count relock from retune's fall)
 """
 import os
