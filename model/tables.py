@@ -1,0 +1,451 @@
+"""model.tables: the delay tables of BOODLE's blocks, measured with ngspice at one corner.
+
+`measure(corner, vdd=None)` runs three kinds of transient through the corner's $SIGNOFF_HEADER
+and $SIGNOFF_NETLIST (benches/common.run_ngspice, in corner.dir) and returns a plain dict of
+delays in ps. Nothing is cached: every bench that needs a table measures it.
+
+1. The line, one run a band (`line_b<b>`): the 32-cell line (spice/dcdl.spice) with the clock
+   running at a period T_b of that band's lock range, driven by linelib's clock driver; the code
+   held by sources on scode, scode_bar and rcode at the levels LDRV makes from them (LDRV is static
+   while the code holds); on dl_out the loop's own loads, OBUF (open, 20 fF, the spine stand-in
+   behind it) and the replica (trim 00) with a stand-in of SMP's fb input.
+     Phase A, code 31: every cell passes, cell 31 enters with din = 0 as any entry cell does (the
+     cell above it sits in reset). The second launch is measured (the first one after the clock
+     has run a cycle): every node's rising crossing gives cell 31's entry delay and each cell's
+     pass delay; dl_out -> fb gives the replica delay.
+     Phase B, code 0 (all scode high, cells 1 to 31 in reset), switched while clk_edge is low:
+     the next launch gives cell 0's entry delay (it drives dl_out's load), and dl_out -> OBUF's
+     out -> the spine's output give OBUF's and the spine's delays in this band.
+   The table, rising edges (the edge the loop aligns):
+     line(b, 0) = entry0(b)
+     line(b, k) = entry(b) + pass(b, k-1) + ... + pass(b, 0),   k = 1 .. 31
+   (every entry cell but cell 0 sees the same din, neighbours and load as cell 31).
+2. The input path (`path`): the pad source through Rs and Cpad, RX, and TCTRL running from reset
+   through acquisition into tracking at 2 GHz (benches/replica.py's TCTRL set-up and loads):
+     rx      source rising crossing -> ck rising crossing
+     launch  ck rising -> clk_edge rising (every launch, mean)
+     decide  ck rising -> sample_range falling (every decision edge, mean)
+     clk_sar ck falling -> clk_sar rising (mean)
+3. SMP's aperture (`aperture<n>`): benches/smp.py's aperture runs, three rounds of nine skews,
+   the flip point of fb against the decision edge (fb earlier than decision + aperture: early).
+
+Derived: offset = decide - launch + aperture (the decision edge less the launch edge, both from
+ck, plus the aperture), so that SMP reads early when line + replica < T + offset.
+
+Cost: every run's transient iterations (ngspice `rusage`) times the devices in its deck;
+tab["device_evals"] is the sum, tab["runs"] the list (name, iterations, devices, seconds).
+"""
+import copy
+import os
+import re
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BENCHES = os.path.join(ROOT, "benches")
+if BENCHES not in sys.path:
+    sys.path.insert(0, BENCHES)
+
+import common  # noqa: E402
+from common import BenchError, crossings, read_wrdata  # noqa: E402
+import linelib  # noqa: E402
+from linelib import CLOCK_DRIVER, NCELL, RAMP, T_SETTLE, band_levels, first_cross  # noqa: E402
+
+NBAND = 4
+# The clock period of each band's line run: inside the band's lock range at the typical corner
+# (architecture, "The DCDL cell": band 0 near 2 GHz, band 3 near 1 GHz).
+T_BAND = [0.5e-9, 0.7e-9, 0.85e-9, 1.0e-9]
+# Code 31's delay, upper bound at the slow corner (line bench: ss band 3 reaches 2.37 ns at code
+# 29, 79 ps a cell); scaled by corner below. A launch that has not left the line by the code
+# switch fails the run (no crossing), never a silent value.
+D31_MAX = [0.8e-9, 1.6e-9, 2.3e-9, 3.0e-9]
+D31_SCALE = {"ss": 1.0, "tt": 0.8, "ff": 0.65}
+TMAX = "2p"          # largest step (1 ps and 2 ps compared in docs/model.md)
+EDGE = 20e-12        # code sources' edges
+FB_LOAD_FINS = 4     # SMP's fb input stand-in (benches/replica.py)
+PATH_GHZ = 2.0       # TCTRL's run (its delays agree at 1 and 2 GHz: docs/tctrl_smp.md)
+PATH_CYCLES = 12
+APERTURE_ROUNDS = 3  # 80 ps / 8^3: the flip point within 0.16 ps
+WIRE = "{wire_ff*1e-15*c_spread}"
+
+
+# ---------------------------------------------------------------- running and counting
+
+def count_devices(deck, netlists):
+    """Kit devices (N lines) in the flattened top level of DECK, subcircuits from NETLISTS."""
+    subckts, top = {}, {"n": 0, "x": []}
+
+    def scan(text):
+        cur = None
+        for line in text.lower().replace("\n+", " ").splitlines():
+            tok = line.split()
+            if not tok or tok[0].startswith("*"):
+                continue
+            if tok[0] == ".subckt":
+                cur = subckts.setdefault(tok[1], {"n": 0, "x": []})
+                continue
+            if tok[0].startswith(".ends"):
+                cur = None
+                continue
+            if tok[0] == ".control":
+                break
+            tgt = cur if cur is not None else top
+            if tok[0][0] == "n":
+                tgt["n"] += 1
+            elif tok[0][0] == "x":
+                names = [t for t in tok[1:] if "=" not in t]
+                tgt["x"].append(names[-1])
+    for f in netlists:
+        scan(open(f).read())
+    scan(deck)
+    memo = {}
+
+    def total(s):
+        if s not in memo:
+            if s not in subckts:
+                raise BenchError(f"subcircuit {s} not found while counting devices")
+            memo[s] = subckts[s]["n"] + sum(total(x) for x in subckts[s]["x"])
+        return memo[s]
+    return top["n"] + sum(total(x) for x in top["x"])
+
+
+_RUN = common.run_ngspice     # the plain runner; `counted` wraps it
+
+
+class Ledger:
+    """Runs of one measurement: (name, iterations, devices, seconds)."""
+
+    def __init__(self, corner):
+        self.corner = corner
+        self.runs = []
+
+    def run(self, corner, name, deck, allowed=()):
+        """common.run_ngspice with `rusage all` after every analysis; records the cost."""
+        lines = deck.splitlines()
+        out = []
+        for ln in lines:
+            out.append(ln)
+            s = ln.strip().lower()
+            if s == "run" or s.startswith("tran "):
+                out.append("rusage all")
+        deck2 = "\n".join(out) + "\n"
+        files = [corner.netlist] if corner.netlist else []
+        files += re.findall(r"^\.include\s+(\S+)", deck2, re.MULTILINE)[1:]
+        files = [f for f in dict.fromkeys(files) if os.path.exists(f)]
+        devices = count_devices(deck2, files)
+        log, secs = _RUN(corner, name, deck2, allowed)
+        its = [int(x) for x in re.findall(r"Transient iterations\s*=\s*(\d+)", log)]
+        if not its:
+            raise BenchError(f"{name}: no transient iteration count in the log")
+        self.runs.append((name, sum(its), devices, secs))
+        return log, secs
+
+    def evals(self):
+        return sum(i * d for _, i, d, _ in self.runs)
+
+
+def at_supply(corner, vdd):
+    """A copy of CORNER whose decks run at VDD (the header's .param vdd overridden)."""
+    if vdd is None or abs(vdd - corner.vdd) < 1e-9:
+        return corner
+    c = copy.copy(corner)
+    c.vdd = float(vdd)
+    base = corner.includes
+
+    def includes(*files):
+        return base(*files) + f"\n.param vdd={c.vdd:.6g}"
+    c.includes = includes
+    return c
+
+
+def has_subckt(corner, name):
+    if not corner.netlist or not os.path.exists(corner.netlist):
+        return False
+    with open(corner.netlist) as fh:
+        return any(ln.lower().startswith(f".subckt {name} ") for ln in fh)
+
+
+# ---------------------------------------------------------------- 1. the line
+
+def pwl_step(name, node, v0, v1, t, vdd):
+    """A level ramping up with the supply to V0, then stepping to V1 at T (edge EDGE)."""
+    a = v0 * vdd
+    b = v1 * vdd
+    if v0 == v1:
+        return f"V{name} {node} 0 pwl(0 0 {RAMP:.4g} {a:.6g})"
+    return (f"V{name} {node} 0 pwl(0 0 {RAMP:.4g} {a:.6g} {t:.6e} {a:.6g} "
+            f"{t + EDGE:.6e} {b:.6g})")
+
+
+def line_plan(corner, b):
+    """Times of band B's line run: period, code switch, measured launches, end."""
+    T = T_BAND[b]
+    d31 = D31_MAX[b] * D31_SCALE.get(corner.process, 1.0)
+    t_l1 = T_SETTLE + T                          # the measured launch of phase A
+    m = int(np.ceil((t_l1 + d31 + 60e-12 - T_SETTLE - 0.6 * T) / T))
+    t_sw = T_SETTLE + m * T + 0.6 * T            # clk_edge low (0.5 T .. T after a launch)
+    t_lb = T_SETTLE + (m + 1) * T                # the measured launch of phase B
+    t_end = t_lb + 0.5 * T
+    return T, t_l1, t_sw, t_lb, t_end
+
+
+def line_deck(corner, b):
+    vdd = corner.vdd
+    T, t_l1, t_sw, t_lb, t_end = line_plan(corner, b)
+    v0, v1 = band_levels(b, vdd)
+    L = [f"* model tables: the line, band {b}, clock running at {1e-9 / T:.3g} GHz, "
+         f"corner {corner.name}, vdd {vdd:.4g}",
+         corner.includes("spice/dcdl.spice"), CLOCK_DRIVER,
+         linelib.level("dd", "vdd", vdd), "Vss vss 0 0", "Vdl vdd_line vdd 0",
+         f"Vb0 b0 0 pwl(0 0 {RAMP:.4g} {v0:.6g})", f"Vb1 b1 0 pwl(0 0 {RAMP:.4g} {v1:.6g})",
+         f"Cwb0 b0 vss {WIRE}", f"Cwb1 b1 vss {WIRE}",
+         f"Vck ck 0 pulse(0 {vdd:.6g} {T_SETTLE:.4g} 15p 15p {T / 2 - 15e-12:.4g} {T:.4g})",
+         "Xdrv ck clk_edge vdd vss bench_ckdrv"]
+    # code 31 in phase A, code 0 from t_sw: scode, and the levels LDRV makes of it
+    # (scode_bar = !scode, rcode[i] = scode[i-1], rcode[0] = rst_dcdl = 0)
+    for i in range(NCELL):
+        sc_a, sc_b = (1 if i == NCELL - 1 else 0), 1
+        rc_a, rc_b = (0, 0) if i == 0 else ((1 if i - 1 == NCELL - 1 else 0), 1)
+        L += [pwl_step(f"sc{i}", f"sc{i}", sc_a, sc_b, t_sw, vdd),
+              pwl_step(f"sb{i}", f"sb{i}", 1 - sc_a, 1 - sc_b, t_sw, vdd),
+              pwl_step(f"rc{i}", f"rc{i}", rc_a, rc_b, t_sw, vdd),
+              f"Cwsc{i} sc{i} vss {WIRE}", f"Cwsb{i} sb{i} vss {WIRE}", f"Cwrc{i} rc{i} vss {WIRE}"]
+    L += [f"Xl clk_edge {linelib.dcdl_ports('sc', 'sb', 'rc')} b0 b1 dl_out vdd_line vss dcdl",
+          # OBUF open (oe high; oe_clr clears its retiming flops until the first launch)
+          f"Voe oe 0 pwl(0 0 {RAMP:.4g} {vdd:.6g})",
+          f"Vclr clr 0 pwl(0 0 {RAMP:.4g} {vdd:.6g} {T_SETTLE - 0.1e-9:.4g} {vdd:.6g} "
+          f"{T_SETTLE - 0.08e-9:.4g} 0)",
+          f"Cwoe oe vss {WIRE}", f"Cwclr clr vss {WIRE}",
+          "Xob dl_out oe clr out vdd vss obuf", "Cload out vss {20e-15*c_spread}",
+          "Xsp out sout vdd vss spine",
+          "Vtr1 trim1 0 0", "Vtr0 trim0 0 0", "Xrep dl_out trim1 trim0 fb vdd vss replica",
+          f"Nfbp fbl fb vdd vdd pmos_lvt l=20n nfin={FB_LOAD_FINS // 2}",
+          f"Nfbn fbl fb vss vss nmos_lvt l=20n nfin={FB_LOAD_FINS // 2}",
+          f"Cfbl fbl vss {WIRE}"]
+    vecs = ("v(clk_edge) " + " ".join(f"v({n})" for n in linelib.line_nodes("xl"))
+            + " v(fb) v(out) v(sout)")
+    L += [".option method=trap rshunt=1e9", ".control",
+          f"tran 0.5p {t_end:.6e} 0 {TMAX} uic",
+          f"wrdata {os.path.join(corner.dir, f'mline{b}.dat')} {vecs}",
+          ".endc", ".end", ""]
+    return "\n".join(L)
+
+
+def line_read(corner, b):
+    """Band B's run: pass[32] (cell 31's entry in its place), entry0, replica, obuf, spine,
+    and the first launch's code-31 delay for comparison (s)."""
+    T, t_l1, t_sw, t_lb, t_end = line_plan(corner, b)
+    nodes = linelib.line_nodes("xl")                     # cell 31 .. 1, dl_out
+    names = ["clk_edge"] + nodes + ["fb", "out", "sout"]
+    w = read_wrdata(os.path.join(corner.dir, f"mline{b}.dat"), names)
+    h = corner.vdd / 2
+
+    def chain(t_launch):
+        t, out = t_launch, []
+        for n in nodes:
+            t = first_cross(*w[n], h, "rise", after=t, name=f"band {b} {n}")
+            out.append(t)
+        return np.array(out)
+    ce = crossings(*w["clk_edge"], h, "rise")
+    ce0 = ce[ce > T_SETTLE - 0.1 * T]
+    if len(ce0) < 2:
+        raise BenchError(f"band {b}: fewer than two launches at clk_edge")
+    t0, t1 = ce0[0], ce0[1]
+    if t1 > t_l1 + 0.3 * T:
+        raise BenchError(f"band {b}: the second launch is not where the plan puts it")
+    x1 = chain(t1)
+    if x1[-1] > t_sw - 20e-12:
+        raise BenchError(f"band {b}: the measured launch left the line after the code switch")
+    x0 = chain(t0)
+    p = np.zeros(NCELL)                                  # index = cell
+    p[NCELL - 1] = x1[0] - t1                            # cell 31: entry
+    for j in range(1, NCELL):
+        p[NCELL - 1 - j] = x1[j] - x1[j - 1]
+    t_fb = first_cross(*w["fb"], h, "rise", after=x1[-1], name=f"band {b} fb")
+    # phase B: code 0
+    tb = first_cross(*w["clk_edge"], h, "rise", after=t_sw + EDGE, name=f"band {b} clk_edge")
+    if abs(tb - t_lb) > 0.3 * T:
+        raise BenchError(f"band {b}: the code-0 launch is not where the plan puts it")
+    td = first_cross(*w["dl_out"], h, "rise", after=tb, name=f"band {b} dl_out (code 0)")
+    to = first_cross(*w["out"], h, "rise", after=td, name=f"band {b} OBUF out (code 0)")
+    ts = first_cross(*w["sout"], h, "rise", after=to, name=f"band {b} spine out (code 0)")
+    tfb0 = first_cross(*w["fb"], h, "rise", after=td, name=f"band {b} fb (code 0)")
+    return {"pass": p, "entry0": td - tb, "replica": t_fb - x1[-1], "replica_c0": tfb0 - td,
+            "obuf": to - td, "spine": ts - to, "first31": x0[-1] - t0, "second31": x1[-1] - t1}
+
+
+# ---------------------------------------------------------------- 2. the input path
+
+def path_deck(corner):
+    from replica import tctrl_part
+    from rx import pad_network, pad_source
+    T = 1e-9 / PATH_GHZ
+    return f"""* model tables: pad, RX and TCTRL at {PATH_GHZ} GHz, corner {corner.name}, vdd {corner.vdd:.4g}
+{corner.includes()}
+Vmain vmain 0 {corner.vdd:.6g}
+Vb vb 0 {corner.vdd:.6g}
+{pad_source("Vsrc", "src", T, vdd=f"{corner.vdd:.6g}", delay=0.25 * T)}
+{pad_network("src", "pad")}
+Xrx pad ck vmain 0 rx
+{tctrl_part(corner, T)}
+.option method=trap rshunt=1e9 gminsteps=0
+.control
+tran 1p {PATH_CYCLES * T:.6g}
+wrdata {os.path.join(corner.dir, 'mpath.dat')} v(src) v(ck) v(clk_edge) v(sample_range) v(clk_sar)
+.endc
+.end
+"""
+
+
+def path_read(corner):
+    T = 1e-9 / PATH_GHZ
+    w = read_wrdata(os.path.join(corner.dir, "mpath.dat"), ["src", "ck", "ce", "sr", "cs"])
+    h = corner.vdd / 2
+    t0, t1 = 3 * T, (PATH_CYCLES - 0.5) * T
+
+    def X(n, e):
+        return crossings(*w[n], h, e)
+    src, ckr = X("src", "rise"), X("ck", "rise")
+    src = src[(src > t0) & (src < t1)]
+    rx = [ckr[ckr > s][0] - s for s in src if np.any(ckr > s)]
+
+    def after_ck(edges):
+        edges = edges[(edges > t0) & (edges < t1)]
+        return [e - ckr[ckr < e][-1] for e in edges if np.any(ckr < e)]
+    launch = after_ck(X("ce", "rise"))
+    decide = after_ck(X("sr", "fall"))
+    ckf = X("ck", "fall")
+    cs = X("cs", "rise")
+    cs = [e - ckf[ckf < e][-1] for e in cs[(cs > t0) & (cs < t1)] if np.any(ckf < e)]
+    if len(rx) < 3 or len(launch) < 3 or len(decide) < 2 or len(cs) < 1:
+        raise BenchError(f"path run: too few edges (rx {len(rx)}, launches {len(launch)}, "
+                         f"decision edges {len(decide)})")
+    return {"rx": float(np.mean(rx)), "launch": float(np.mean(launch)),
+            "launch_range": (min(launch), max(launch)),
+            "decide": float(np.mean(decide)), "decide_range": (min(decide), max(decide)),
+            "clk_sar": float(np.mean(cs))}
+
+
+# ---------------------------------------------------------------- 3. SMP's aperture
+
+def aperture(corner):
+    """Flip point (s): benches/smp.py's aperture_run, APERTURE_ROUNDS rounds of nine skews."""
+    import smp
+    lo, hi = -40e-12, 40e-12
+    for it in range(APERTURE_ROUNDS):
+        s = np.linspace(lo, hi, 9)
+        r = smp.aperture_run(corner, s, f"maperture{it}")
+        e = [x["early"] for x in r]
+        if not e[0] or e[-1]:
+            raise BenchError(f"SMP: no flip between {lo * 1e12:.3f} and {hi * 1e12:.3f} ps: {e}")
+        k = max(i for i in range(9) if e[i])
+        if any(e[k + 1:]) or not all(e[:k + 1]):
+            raise BenchError(f"SMP: decision not monotonic in the skew: {e}")
+        lo, hi = s[k], s[k + 1]
+    return 0.5 * (lo + hi)
+
+
+# ---------------------------------------------------------------- the table
+
+def measure(corner, vdd=None):
+    """Measure every table at CORNER (benches.common.Corner), at its supply or at VDD.
+
+    Returns a dict of numpy arrays and floats, delays in ps:
+      corner, vdd, temp
+      line_ps[4][32]   clk_edge rising -> dl_out rising at band b, code k (clock running)
+      pass_ps[4][32], entry_ps[4] (cells 1-31), entry0_ps[4] (cell 0)
+      replica_ps[4]    dl_out -> fb, rising, behind band b
+      obuf_ps[4], spine_ps[4]   dl_out -> OBUF out -> spine output, rising, band b
+      rx_ps            pad source -> ck;  launch_ps: ck -> clk_edge;  decide_ps: ck -> decision edge
+      aperture_ps      SMP: early when fb < decision edge + aperture
+      offset_ps        decide - launch + aperture
+      first_launch_ps[4]  code 31's delay for the run's first launch (the clock not yet running)
+      device_evals, runs
+    """
+    c = at_supply(corner, vdd)
+    for cell in ("dcdl_cell", "obuf", "spine", "replica", "rx", "tctrl", "smp"):
+        if not has_subckt(c, cell):
+            raise BenchError(f"{cell} is not in this bench's cells ($SIGNOFF_NETLIST): the model's "
+                             "tables are measured on every block")
+    led = Ledger(c)
+    saved = common.run_ngspice
+    common.run_ngspice = led.run          # smp.aperture_run calls common.run_ngspice
+    try:
+        lines = []
+        for b in range(NBAND):
+            led.run(c, f"mline{b}", line_deck(c, b))
+            lines.append(line_read(c, b))
+        led.run(c, "mpath", path_deck(c))
+        path = path_read(c)
+        ap = aperture(c)
+    finally:
+        common.run_ngspice = saved
+    ps = 1e12
+    pass_ = np.array([ln["pass"] for ln in lines]) * ps
+    entry = pass_[:, NCELL - 1].copy()
+    entry0 = np.array([ln["entry0"] for ln in lines]) * ps
+    pass_[:, NCELL - 1] = 0.0                # cell 31 never passes (din = 0)
+    line = np.zeros((NBAND, NCELL))
+    for b in range(NBAND):
+        line[b, 0] = entry0[b]
+        for k in range(1, NCELL):
+            line[b, k] = entry[b] + pass_[b, :k].sum()
+    tab = {
+        "corner": c.name, "vdd": c.vdd, "temp": c.temp,
+        "line_ps": line, "pass_ps": pass_, "entry_ps": entry, "entry0_ps": entry0,
+        "replica_ps": np.array([ln["replica"] for ln in lines]) * ps,
+        "replica_c0_ps": np.array([ln["replica_c0"] for ln in lines]) * ps,
+        "obuf_ps": np.array([ln["obuf"] for ln in lines]) * ps,
+        "spine_ps": np.array([ln["spine"] for ln in lines]) * ps,
+        "first_launch_ps": np.array([ln["first31"] for ln in lines]) * ps,
+        "second_launch_ps": np.array([ln["second31"] for ln in lines]) * ps,
+        "rx_ps": path["rx"] * ps, "launch_ps": path["launch"] * ps,
+        "decide_ps": path["decide"] * ps, "clk_sar_ps": path["clk_sar"] * ps,
+        "launch_range_ps": tuple(x * ps for x in path["launch_range"]),
+        "decide_range_ps": tuple(x * ps for x in path["decide_range"]),
+        "aperture_ps": ap * ps,
+        "t_band_ps": np.array(T_BAND) * ps,
+        "device_evals": led.evals(), "runs": list(led.runs),
+    }
+    tab["offset_ps"] = tab["decide_ps"] - tab["launch_ps"] + tab["aperture_ps"]
+    return tab
+
+
+def scaled(tab, factor):
+    """The table with the line and the replica slower by FACTOR (R8's drift: 0.85 .. 1.15)."""
+    t = dict(tab)
+    t["line_ps"] = tab["line_ps"] * factor
+    t["replica_ps"] = tab["replica_ps"] * factor
+    return t
+
+
+def mix(tab_a, tab_b, x):
+    """Linear interpolation between two tables (R8's supply ramp): x = 0 gives A, 1 gives B."""
+    t = dict(tab_a)
+    for k in ("line_ps", "replica_ps", "obuf_ps", "spine_ps", "rx_ps", "launch_ps",
+              "decide_ps", "aperture_ps", "offset_ps"):
+        t[k] = (1 - x) * np.asarray(tab_a[k]) + x * np.asarray(tab_b[k])
+    t["vdd"] = (1 - x) * tab_a["vdd"] + x * tab_b["vdd"]
+    return t
+
+
+def summary(tab):
+    """Lines describing the table, for a bench's log."""
+    f = lambda a: " ".join(f"{x:.1f}" for x in a)
+    out = [f"corner {tab['corner']}, vdd {tab['vdd']:.4g} V, temp {tab['temp']:g} C",
+           f"entry (cells 1-31) by band: {f(tab['entry_ps'])} ps; cell 0: {f(tab['entry0_ps'])}",
+           "pass (cells 1-30 mean) by band: "
+           + f(tab["pass_ps"][:, 1:NCELL - 1].mean(axis=1)) + "; cell 0: " + f(tab["pass_ps"][:, 0]),
+           "line at codes 2, 24, 29 by band: " + "; ".join(
+               f"{tab['line_ps'][b, 2]:.1f}, {tab['line_ps'][b, 24]:.1f}, {tab['line_ps'][b, 29]:.1f}"
+               for b in range(NBAND)),
+           f"replica by band: {f(tab['replica_ps'])} ps (code 0: {f(tab['replica_c0_ps'])})",
+           f"obuf by band: {f(tab['obuf_ps'])}; spine: {f(tab['spine_ps'])}",
+           f"rx {tab['rx_ps']:.2f}, launch {tab['launch_ps']:.2f}, decision edge "
+           f"{tab['decide_ps']:.2f}, aperture {tab['aperture_ps']:.2f}, offset {tab['offset_ps']:.2f} ps",
+           "code 31, first launch less the running one: " + f(
+               tab["first_launch_ps"] - tab["second_launch_ps"]) + " ps",
+           f"device evaluations {tab['device_evals'] / 1e6:.2f} M: " + ", ".join(
+               f"{n} {i} it x {d} dev" for n, i, d, _ in tab["runs"])]
+    return out
