@@ -23,9 +23,9 @@ delays in ps. Nothing is cached: every bench that needs a table measures it.
 2. The input path (`path`): the pad source through Rs and Cpad, RX, and TCTRL running from reset
    through acquisition into tracking at 2 GHz (benches/replica.py's TCTRL set-up and loads):
      rx      source rising crossing -> ck rising crossing
-     launch  ck rising -> clk_edge rising (every launch, mean)
-     decide  ck rising -> sample_range falling (every decision edge, mean)
-     clk_sar ck falling -> clk_sar rising (mean)
+     launch  ck rising -> clk_edge rising (every launch, median)
+     decide  ck rising -> sample_range falling (every decision edge, median)
+     clk_sar ck falling -> clk_sar rising (median)
 3. SMP's aperture (`aperture<n>`): benches/smp.py's aperture runs, three rounds of nine skews,
    the flip point of fb against the decision edge (fb earlier than decision + aperture: early).
 
@@ -41,11 +41,12 @@ import re
 import sys
 
 import numpy as np
+from scipy.interpolate import interp1d
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCHES = os.path.join(ROOT, "benches")
 if BENCHES not in sys.path:
-    sys.path.insert(0, BENCHES)
+    sys.path.append(BENCHES)      # after the project's root: benches/model.py is not this package
 
 import common  # noqa: E402
 from common import BenchError, crossings, read_wrdata  # noqa: E402
@@ -65,7 +66,7 @@ TMAX = "2p"          # largest step (1 ps and 2 ps compared in docs/model.md)
 EDGE = 20e-12        # code sources' edges
 FB_LOAD_FINS = 4     # SMP's fb input stand-in (benches/replica.py)
 PATH_GHZ = 2.0       # TCTRL's run (its delays agree at 1 and 2 GHz: docs/tctrl_smp.md)
-PATH_CYCLES = 12
+PATH_CYCLES = 10
 APERTURE_ROUNDS = 3  # 80 ps / 8^3: the flip point within 0.16 ps
 WIRE = "{wire_ff*1e-15*c_spread}"
 
@@ -321,10 +322,12 @@ def path_read(corner):
     if len(rx) < 3 or len(launch) < 3 or len(decide) < 2 or len(cs) < 1:
         raise BenchError(f"path run: too few edges (rx {len(rx)}, launches {len(launch)}, "
                          f"decision edges {len(decide)})")
-    return {"rx": float(np.mean(rx)), "launch": float(np.mean(launch)),
+    # medians: the run's one launch in the cycle where its `track` source rises (mid-cycle, a
+    # stimulus artefact of benches/replica.py's set-up) comes 9 ps late at tt
+    return {"rx": float(np.median(rx)), "launch": float(np.median(launch)),
             "launch_range": (min(launch), max(launch)),
-            "decide": float(np.mean(decide)), "decide_range": (min(decide), max(decide)),
-            "clk_sar": float(np.mean(cs))}
+            "decide": float(np.median(decide)), "decide_range": (min(decide), max(decide)),
+            "clk_sar": float(np.median(cs))}
 
 
 # ---------------------------------------------------------------- 3. SMP's aperture
@@ -348,8 +351,13 @@ def aperture(corner):
 
 # ---------------------------------------------------------------- the table
 
-def measure(corner, vdd=None):
+def measure(corner, vdd=None, bands=None, aperture_from=None):
     """Measure every table at CORNER (benches.common.Corner), at its supply or at VDD.
+
+    BANDS (default all four) limits the line runs to those bands; the others' entries are NaN
+    (R8's second supply needs only the band that the loop tracks in). APERTURE_FROM, a table,
+    lends its SMP aperture instead of measuring it again (R8's second supply: the aperture is an
+    offset under 1 ps at every corner, docs/model.md).
 
     Returns a dict of numpy arrays and floats, delays in ps:
       corner, vdd, temp
@@ -358,6 +366,7 @@ def measure(corner, vdd=None):
       replica_ps[4]    dl_out -> fb, rising, behind band b
       obuf_ps[4], spine_ps[4]   dl_out -> OBUF out -> spine output, rising, band b
       rx_ps            pad source -> ck;  launch_ps: ck -> clk_edge;  decide_ps: ck -> decision edge
+      clk_sar_ps       falling ck -> clk_sar rising
       aperture_ps      SMP: early when fb < decision edge + aperture
       offset_ps        decide - launch + aperture
       first_launch_ps[4]  code 31's delay for the run's first launch (the clock not yet running)
@@ -372,16 +381,24 @@ def measure(corner, vdd=None):
     saved = common.run_ngspice
     common.run_ngspice = led.run          # smp.aperture_run calls common.run_ngspice
     try:
+        bands = list(range(NBAND)) if bands is None else sorted(set(bands))
         lines = []
         for b in range(NBAND):
-            led.run(c, f"mline{b}", line_deck(c, b))
-            lines.append(line_read(c, b))
+            if b in bands:
+                led.run(c, f"mline{b}", line_deck(c, b))
+                lines.append(line_read(c, b))
+            else:
+                lines.append(None)
         led.run(c, "mpath", path_deck(c))
         path = path_read(c)
-        ap = aperture(c)
+        ap = aperture(c) if aperture_from is None else aperture_from["aperture_ps"] / 1e12
     finally:
         common.run_ngspice = saved
     ps = 1e12
+    nan = {"pass": np.full(NCELL, np.nan), "entry0": np.nan, "replica": np.nan,
+           "replica_c0": np.nan, "obuf": np.nan, "spine": np.nan, "first31": np.nan,
+           "second31": np.nan}
+    lines = [ln if ln is not None else nan for ln in lines]
     pass_ = np.array([ln["pass"] for ln in lines]) * ps
     entry = pass_[:, NCELL - 1].copy()
     entry0 = np.array([ln["entry0"] for ln in lines]) * ps
@@ -392,7 +409,7 @@ def measure(corner, vdd=None):
         for k in range(1, NCELL):
             line[b, k] = entry[b] + pass_[b, :k].sum()
     tab = {
-        "corner": c.name, "vdd": c.vdd, "temp": c.temp,
+        "corner": c.name, "vdd": c.vdd, "temp": c.temp, "bands": bands,
         "line_ps": line, "pass_ps": pass_, "entry_ps": entry, "entry0_ps": entry0,
         "replica_ps": np.array([ln["replica"] for ln in lines]) * ps,
         "replica_c0_ps": np.array([ln["replica_c0"] for ln in lines]) * ps,
@@ -404,7 +421,7 @@ def measure(corner, vdd=None):
         "decide_ps": path["decide"] * ps, "clk_sar_ps": path["clk_sar"] * ps,
         "launch_range_ps": tuple(x * ps for x in path["launch_range"]),
         "decide_range_ps": tuple(x * ps for x in path["decide_range"]),
-        "aperture_ps": ap * ps,
+        "aperture_ps": ap * ps, "aperture_measured": aperture_from is None,
         "t_band_ps": np.array(T_BAND) * ps,
         "device_evals": led.evals(), "runs": list(led.runs),
     }
@@ -420,14 +437,34 @@ def scaled(tab, factor):
     return t
 
 
-def mix(tab_a, tab_b, x):
-    """Linear interpolation between two tables (R8's supply ramp): x = 0 gives A, 1 gives B."""
-    t = dict(tab_a)
-    for k in ("line_ps", "replica_ps", "obuf_ps", "spine_ps", "rx_ps", "launch_ps",
-              "decide_ps", "aperture_ps", "offset_ps"):
-        t[k] = (1 - x) * np.asarray(tab_a[k]) + x * np.asarray(tab_b[k])
-    t["vdd"] = (1 - x) * tab_a["vdd"] + x * tab_b["vdd"]
-    return t
+INTERPOLATED = ("line_ps", "replica_ps", "obuf_ps", "spine_ps", "rx_ps", "launch_ps",
+                "decide_ps", "aperture_ps", "offset_ps", "clk_sar_ps")
+
+
+def supply_interpolator(tabs):
+    """Tables measured at one corner and several supplies (R8: 0.665 and 0.735 V at ss) as a
+    function of vdd: every delay linear in vdd between the measured supplies,
+
+        d(v) = d(v_i) + (v - v_i) (d(v_i+1) - d(v_i)) / (v_i+1 - v_i),
+
+    held at the end values outside them. Returns f(vdd) -> table."""
+    tabs = sorted(tabs, key=lambda t: t["vdd"])
+    v = np.array([t["vdd"] for t in tabs])
+    if len(v) < 2 or np.any(np.diff(v) <= 0):
+        raise ValueError("supply_interpolator needs tables at two or more distinct supplies")
+    fits = {k: interp1d(v, np.stack([np.asarray(t[k], float) for t in tabs]), axis=0,
+                        bounds_error=False, fill_value=(np.asarray(tabs[0][k], float),
+                                                        np.asarray(tabs[-1][k], float)))
+            for k in INTERPOLATED}
+
+    def at(vdd):
+        t = dict(tabs[0])
+        for k, f in fits.items():
+            x = f(vdd)
+            t[k] = x if np.ndim(x) else float(x)
+        t["vdd"] = float(vdd)
+        return t
+    return at
 
 
 def summary(tab):

@@ -1,0 +1,222 @@
+"""Bench `model`: BOODLE's blocks measured at the corner, then the edge-by-edge model over
+frequency steps (specification, `model.relock_cycles`; design review R1, R3, R4, R6, R8, T2).
+
+1. model.tables.measure(): the line (every band, the clock running), the replica, OBUF and the
+   spine behind it, RX, TCTRL's launch and decision edges and SMP's aperture, through
+   $SIGNOFF_HEADER and $SIGNOFF_NETLIST at this corner (docs/model.md, "Tables").
+2. model.loop.simulate() on that table:
+   relock_cycles        announced step (R3, T2): for every ordered pair of the 0.1 GHz grid from
+                        1.0 to 2.0 GHz (110 pairs) and RELOCK_PHASES seeded write phases (pclk
+                        100 MHz, asynchronous: its phase drawn per run), locked and tracking at f1,
+                        CTRL.RETUNE written 1, the source moved to f2 while it is high, RETUNE
+                        written 0: input cycles of f2 from retune's fall to lock; the worst.
+                        relock_failures: runs with no lock, a lock outside 0.5-1.5 periods, or a
+                        loss of lock after it.
+   relock_unannounced_cycles   R1: the same 110 pairs, the source stepped with no retune at a
+                        seeded point of a monitor window, after the monitor latched its reference;
+                        cycles of f2 from the step to the last lock (the monitor's restart, or
+                        loss of lock, and reacquisition); the worst.
+                        relock_unannounced_wrong_locks: lock rises at a wrong period after the
+                        step, runs whose tracking held lock at a wrong period, runs that end so;
+                        relock_unannounced_failures: runs that do not end locked at one period.
+                        r1_wrong_lock_cycles: the longest time lock stayed high at a wrong period
+                        (until the monitor restarts), in f2 cycles.
+   r4_wrong_kind, r4_false_errors, r4_bad_lock   R4: 0.85-0.99 GHz and 2.01-2.2 GHz in 5 MHz
+                        steps, from release, 3.3 monitor windows: an input that does not end in
+                        range_err with its kind (modellib.r4_judge); inputs from 1.0 to 2.0 GHz in
+                        5 MHz steps that raise any range_err; lock rises at a wrong period in
+                        either sweep.
+   r6_phase_error_pct, r6_target_margin_pct   R6: 1.95 to 2.0 GHz in 1 MHz steps: the static
+                        phase error, mean over 12 tracking steps after lock (blocks.phase_error_ps),
+                        the worst magnitude; how far the target lies inside the lockable codes of
+                        the chosen band (blocks.target_margin_pct), the worst.
+   r8_drift_losses      R8: at every grid frequency, locked, the line and replica drifting
+                        1 -> 1.15 -> 0.85 -> 1 (modellib.drift_factor): losses of lock.
+   r8_ramp_losses       R8, at ss only: the line (the band locked at 1.39 GHz) and TCTRL measured
+                        again at 0.735 V (SMP's aperture kept from 0.665 V); locked at 1.39 GHz,
+                        the supply ramped 0.665 -> 0.735 V over 2 us, held 0.5 us and ramped back,
+                        the tables interpolated in vdd: losses of lock.
+   device_evals_m       the corner's ngspice cost (iterations x devices, every run of the tables).
+"""
+import os
+import sys
+import time
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from common import BenchError, figure, main  # noqa: E402
+import modellib as M  # noqa: E402
+from model import blocks as B  # noqa: E402
+from model import tables  # noqa: E402
+
+SEED = 20261221
+RELOCK_PHASES = 8
+R4_SLOW = [round(0.85 + 0.005 * i, 3) for i in range(29)]       # 0.85 .. 0.99
+R4_FAST = [round(2.01 + 0.005 * i, 3) for i in range(39)]       # 2.01 .. 2.20
+R4_IN = [round(1.0 + 0.005 * i, 3) for i in range(201)]         # 1.00 .. 2.00
+R6_SWEEP = [round(1.95 + 0.001 * i, 3) for i in range(51)]      # 1.950 .. 2.000
+R8_RAMP_GHZ = 1.39
+R8_VDD = (0.665, 0.735)
+
+
+def seed_for(corner, *keys):
+    """A fixed seed per corner and case (numpy's default generator)."""
+    base = int(corner.seed) if str(corner.seed).isdigit() else 1
+    return np.random.default_rng([SEED, base, sum(ord(ch) for ch in corner.name)]
+                                 + [int(round(k * 1000)) for k in keys])
+
+
+def announced(corner, tab):
+    worst, worst_pair, fails, notes, vals = -1.0, None, 0, [], []
+    for f1 in M.GRID:
+        for f2 in M.GRID:
+            if f1 == f2:
+                continue
+            rng = seed_for(corner, 3, f1, f2)
+            for _ in range(RELOCK_PHASES):
+                c, per, ok, note = M.relock_announced(tab, f1, f2, rng)
+                if not ok:
+                    fails += 1
+                    notes.append(f"{f1}->{f2}: {note}, periods {per:.3f}, cycles {c:.2f}")
+                if np.isfinite(c):
+                    vals.append(c)
+                    if c > worst:
+                        worst, worst_pair = c, (f1, f2, note)
+    if not vals:
+        raise BenchError("announced steps: no run relocked")
+    for x in notes[:10]:
+        print("# relock failure: " + x)
+    print(f"# relock_cycles worst pair: {worst_pair[0]} -> {worst_pair[1]} GHz ({worst_pair[2]}): "
+          f"{worst:.2f} cycles; {len(vals)} runs, median {np.median(vals):.2f}")
+    figure("relock_cycles", worst, "cycles")
+    figure("relock_failures", fails, "runs")
+    figure("relock_runs", len(vals) + sum(1 for x in notes if "no lock" in x), "runs")
+
+
+def unannounced(corner, tab):
+    worst, pair, wrong, fails, wrong_cyc, restarts, vals = -1.0, None, 0, 0, 0.0, 0, []
+    held, held_pairs = 0, []
+    for f1 in M.GRID:
+        for f2 in M.GRID:
+            if f1 == f2:
+                continue
+            res = M.relock_unannounced(tab, f1, f2, seed_for(corner, 1, f1, f2))
+            if not res["ref"]:
+                raise BenchError(f"unannounced {f1}->{f2}: the monitor latched no reference "
+                                 "before the step")
+            wrong += res["wrong"]
+            restarts += res["restarts"]
+            if not res["ok"]:
+                fails += 1
+                print(f"# unannounced {f1}->{f2}: does not end locked at one period")
+            wrong_cyc = max(wrong_cyc, res["wrong_cycles"] * 1.0)
+            if res["wrong_cycles"] > 0:
+                held += 1
+                held_pairs.append(f"{f1}->{f2}")
+            if np.isfinite(res["cycles"]):
+                vals.append(res["cycles"])
+                if res["cycles"] > worst:
+                    worst, pair = res["cycles"], (f1, f2)
+    if not vals:
+        raise BenchError("unannounced steps: no run relocked")
+    print(f"# relock_unannounced_cycles worst pair: {pair[0]} -> {pair[1]} GHz: {worst:.1f} "
+          f"cycles; median {np.median(vals):.1f}; monitor restarts {restarts}")
+    figure("relock_unannounced_cycles", worst, "cycles")
+    figure("relock_unannounced_wrong_locks", wrong, "runs")
+    figure("relock_unannounced_failures", fails, "runs")
+    print("# lock held at a wrong period after the step, until the monitor's restart: "
+          + (", ".join(held_pairs) or "none"))
+    figure("r1_wrong_lock_cycles", wrong_cyc, "cycles")
+    figure("r1_wrong_lock_runs", held, "runs")
+
+
+def range_checks(corner, tab):
+    wrong, bad, false_err = 0, 0, 0
+    for f in R4_SLOW + R4_FAST:
+        kinds, bf, locked, b, errs = M.range_run(tab, f, seed_for(corner, 4, f))
+        w = M.r4_judge(f, kinds, bf, locked, b)
+        if w:
+            print(f"# r4 {f} GHz: kinds {sorted(kinds)}, BAND_FAIL codes {bf}, locked {locked}")
+        wrong += w
+        bad += b
+    for f in R4_IN:
+        kinds, bf, locked, b, errs = M.range_run(tab, f, seed_for(corner, 5, f))
+        if errs or not locked:
+            false_err += 1
+            print(f"# r4 in range {f} GHz: errors {errs}, locked {locked}")
+        bad += b
+    figure("r4_wrong_kind", wrong, "inputs")
+    figure("r4_false_errors", false_err, "inputs")
+    figure("r4_bad_lock", bad, "locks")
+    figure("r4_inputs", len(R4_SLOW) + len(R4_FAST) + len(R4_IN), "inputs")
+
+
+def static_phase(corner, tab):
+    worst_e, worst_m, at_e, at_m = 0.0, np.inf, None, None
+    for f in R6_SWEEP:
+        e, band, r, m = M.static_phase(tab, f)
+        if not np.isfinite(e):
+            raise BenchError(f"R6 sweep: no lock with 10 tracking steps at {f} GHz")
+        if abs(e) > abs(worst_e):
+            worst_e, at_e = e, (f, band, r)
+        if m < worst_m:
+            worst_m, at_m = m, (f, band, r)
+    print(f"# r6: worst phase error {worst_e:+.2f} % at {at_e[0]} GHz (band {at_e[1]}, R {at_e[2]}); "
+          f"worst target margin {worst_m:.2f} % at {at_m[0]} GHz (band {at_m[1]}, R {at_m[2]})")
+    figure("r6_phase_error_pct", abs(worst_e), "%")
+    figure("r6_target_margin_pct", worst_m, "%")
+
+
+def drift(corner, tab):
+    losses, spans = 0, []
+    for f in M.GRID:
+        n, (lo, hi), band = M.drift_run(tab, f)
+        losses += n
+        spans.append(f"{f}: band {band} codes {lo}-{hi}" + (f" LOST x{n}" if n else ""))
+    print("# r8 drift +-15 %: " + "; ".join(spans))
+    figure("r8_drift_losses", losses, "losses")
+
+
+def ramp(corner, tab):
+    lo = tab
+    band = B.acquire(lo, 1000.0 / R8_RAMP_GHZ)[0]
+    hi = tables.measure(corner, vdd=R8_VDD[1], bands=[band], aperture_from=lo)
+    for ln in tables.summary(hi):
+        print("# table at 0.735 V: " + ln)
+    at_vdd = tables.supply_interpolator([lo, hi])
+    n, span, b = M.ramp_run(at_vdd, R8_VDD[0], R8_VDD[1], R8_RAMP_GHZ)
+    if b != band:
+        raise BenchError(f"R8 ramp: the loop locked in band {b}, the tables at 0.735 V hold band {band}")
+    print(f"# r8 ramp at {R8_RAMP_GHZ} GHz, band {b}: 0.665 -> 0.735 V over 2 us, held 0.5 us, "
+          f"back over 2 us: codes {span[0]} to {span[1]}")
+    figure("r8_ramp_losses", n, "losses")
+    return hi["device_evals"]
+
+
+def body(corner):
+    t0 = time.time()
+    tab = tables.measure(corner)
+    for ln in tables.summary(tab):
+        print("# table: " + ln)
+    evals = tab["device_evals"]
+    t1 = time.time()
+    print(f"# tables measured in {t1 - t0:.0f} s")
+    for f in (1.0, 2.0):
+        band, r, F, dec = B.acquire(tab, 1000.0 / f)
+        print(f"# {f} GHz: band {band}, R {r}, F {F}; verify margin "
+              f"{B.margin_ps(tab, 1000.0 / f, band, F):+.1f} ps")
+    announced(corner, tab)
+    unannounced(corner, tab)
+    range_checks(corner, tab)
+    static_phase(corner, tab)
+    drift(corner, tab)
+    if corner.name == "ss":
+        evals += ramp(corner, tab)
+    print(f"# model runs took {time.time() - t1:.0f} s")
+    figure("device_evals_m", evals / 1e6, "M")
+
+
+if __name__ == "__main__":
+    main(body)
