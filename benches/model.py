@@ -186,7 +186,7 @@ def ramp(corner, tab):
     for ln in tables.summary(hi):
         print("# table at 0.735 V: " + ln)
     at_vdd = tables.supply_interpolator([lo, hi])
-    n, span, b = M.ramp_run(at_vdd, R8_VDD[0], R8_VDD[1], R8_RAMP_GHZ)
+    n, span, b = M.ramp_run(lo, at_vdd, R8_VDD[0], R8_VDD[1], R8_RAMP_GHZ)
     if b != band:
         raise BenchError(f"R8 ramp: the loop locked in band {b}, the tables at 0.735 V hold band {band}")
     print(f"# r8 ramp at {R8_RAMP_GHZ} GHz, band {b}: 0.665 -> 0.735 V over 2 us, held 0.5 us, "
@@ -200,6 +200,7 @@ def body(corner):
     tab = tables.measure(corner)
     for ln in tables.summary(tab):
         print("# table: " + ln)
+    tables.save(tab, os.path.join(corner.dir, "model_table.json"))
     evals = tab["device_evals"]
     t1 = time.time()
     print(f"# tables measured in {t1 - t0:.0f} s")

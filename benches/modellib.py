@@ -192,11 +192,11 @@ def drift_run(tab, f):
     return losses, (min(codes), max(codes)), locks[0][1][0]
 
 
-def ramp_run(at_vdd, v0, v1, f, ramp_ps=2e6, hold_ps=0.5e6):
-    """Lock at F at supply V0, then the supply ramped linearly to V1 over RAMP_PS, held HOLD_PS
-    and ramped back to V0 (the table at_vdd(vdd), tables.supply_interpolator; the band stays the
-    one locked at V0, so the tables at V1 need only that band). Returns (losses of lock after the
-    first lock, code range over the ramps, band)."""
+def ramp_run(tab0, at_vdd, v0, v1, f, ramp_ps=2e6, hold_ps=0.5e6):
+    """Lock at F on TAB0 (every band, at supply V0), then from 40 cycles on the supply ramped
+    linearly to V1 over RAMP_PS, held HOLD_PS and ramped back to V0 (the table at_vdd(vdd),
+    tables.supply_interpolator; the band stays the one locked at V0, so the table at V1 needs only
+    that band). Returns (losses of lock after the first lock, code range over the ramps, band)."""
     T = 1000.0 / f
     t0 = 40 * T
     pts_t = [0.0, ramp_ps, ramp_ps + hold_ps, 2 * ramp_ps + hold_ps]
@@ -204,6 +204,8 @@ def ramp_run(at_vdd, v0, v1, f, ramp_ps=2e6, hold_ps=0.5e6):
     cache = {}
 
     def tabf(t):
+        if t < t0:
+            return tab0
         v = round(float(np.interp(t - t0, pts_t, pts_v)), 5)
         if v not in cache:
             cache[v] = at_vdd(v)

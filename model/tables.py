@@ -486,3 +486,31 @@ def summary(tab):
            f"device evaluations {tab['device_evals'] / 1e6:.2f} M: " + ", ".join(
                f"{n} {i} it x {d} dev" for n, i, d, _ in tab["runs"])]
     return out
+
+
+def save(tab, path):
+    """Write TAB as JSON (a run's record for its plots; benches never read one back)."""
+    import json
+
+    def conv(x):
+        if isinstance(x, np.ndarray):
+            return x.tolist()
+        if isinstance(x, (np.floating, np.integer)):
+            return x.item()
+        if isinstance(x, (list, tuple)):
+            return [conv(y) for y in x]
+        return x
+    with open(path, "w") as fh:
+        json.dump({k: conv(v) for k, v in tab.items()}, fh, indent=1)
+
+
+def load(path):
+    """A table written by save(), arrays as numpy arrays."""
+    import json
+    with open(path) as fh:
+        tab = json.load(fh)
+    for k in ("line_ps", "pass_ps", "entry_ps", "entry0_ps", "replica_ps", "replica_c0_ps",
+              "obuf_ps", "spine_ps", "first_launch_ps", "second_launch_ps", "t_band_ps"):
+        if k in tab:
+            tab[k] = np.array(tab[k], float)
+    return tab
