@@ -1,0 +1,270 @@
+# BOODLE datasheet: the edge-by-edge model (model/) and its bench `model`
+
+The model is Python (numpy, scipy) in `model/`: `tables.py` measures the blocks' delays with ngspice
+at the corner a bench is given, `blocks.py` holds one function a block (the equation in its
+docstring), `loop.py` runs the loop edge by edge on a table: TCTRL's cycles, SMP's window, the
+logic's sequence and the pclk-domain monitors. The bench `model` (`benches/model.py`, scenarios in
+`benches/modellib.py`) measures the tables and runs the model over frequency steps; the cocotb bench
+runs the logic against the same functions. Nothing is cached between benches: each bench calls
+`tables.measure` at its own corner.
+
+## Interface
+
+```python
+from model import tables, blocks, loop
+tab = tables.measure(corner, vdd=None, bands=None, aperture_from=None)
+blocks.loop_delay_ps(tab, band, code)            # launch to fb, ps
+blocks.margin_ps(tab, period_ps, band, code)     # decision edge (+ aperture) less fb edge, ps (> 0: early)
+blocks.early(tab, period_ps, band, code, noise_ps=0.0, rng=None)
+loop.simulate(tab, schedule, t_end, retune=(), pclk_mhz=100.0, pclk_phase=0.0, ...)
+```
+
+`corner` is `benches.common.Corner` (signoff's environment); `vdd` overrides the supply (the
+header's `.param vdd` is overridden after it); `bands` limits the line runs to some bands (the
+others are NaN); `aperture_from` lends another table's SMP aperture. The table is a plain dict
+(ps):
+
+| key | what | measured as |
+|---|---|---|
+| `line_ps[4][32]` | clk_edge rising to dl_out rising at band b, code k | the line with the clock running (below) |
+| `pass_ps[4][32]`, `entry_ps[4]`, `entry0_ps[4]` | each cell's pass delay; the entry delay of cells 1-31 and of cell 0 | the same runs |
+| `replica_ps[4]` | dl_out rising to fb rising, behind band b's last cell | the same runs |
+| `obuf_ps[4]`, `spine_ps[4]` | dl_out to OBUF's out (20 fF) to the spine stand-in's output | the same runs, at code 0 |
+| `rx_ps` | pad source (through Rs, Cpad) to ck | TCTRL's run |
+| `launch_ps`, `decide_ps` | ck rising to clk_edge rising; ck rising to sample_range falling (the decision edge) | TCTRL's run, medians |
+| `clk_sar_ps` | ck falling to clk_sar rising | TCTRL's run |
+| `aperture_ps` | SMP flips to late when fb comes later than the decision edge plus this | benches/smp.py's aperture runs |
+| `offset_ps` | decide - launch + aperture | derived |
+| `device_evals`, `runs` | the cost: Newton iterations x devices of every run | ngspice `rusage` |
+
+`tables.scaled(tab, x)` slows the line and the replica by x (R8's drift); `tables.supply_interpolator
+([tab_a, tab_b])` gives a table at any vdd, every delay linear in vdd between the measured supplies
+(scipy `interp1d`; R8's ramp); `tables.save`/`load` write and read a run's table as JSON (for plots).
+
+## The blocks' equations (model/blocks.py)
+
+t = 0 at the rising `ck` of C1; T the period of that cycle (ck rising of C1 to ck rising of C2).
+
+| function | equation |
+|---|---|
+| `rx_delay` | t_ck = t_src + d_rx |
+| `launch` | t_launch = t_ck + d_launch |
+| `decision_edge` | t_dec = t_ck(C2) + d_decide |
+| `line_delay` | d_line(b, k) = entry(b, k) + pass(b, k-1) + ... + pass(b, 0) (the measured table) |
+| `replica_delay` | d_rep(b) |
+| `loop_delay_ps` | d_loop(b, k) = d_line(b, k) + d_rep(b) |
+| `fb_edge` | t_fb = t_launch + d_loop(b, k) |
+| `margin_ps` | m = T + offset - d_loop(b, k), offset = d_decide - d_launch + a |
+| `sample` | early = (t_open <= t_fb < t_dec + a), at each fb edge that the gated clock passes |
+| `early` | early = m + n > 0, n ~ N(0, noise_ps) from a seeded Generator |
+| `out_delay`, `phase_error_ps` | d_out = d_rx + d_launch + d_line + d_obuf + d_spine; e = d_out - T |
+| `band_step1`, `band_step2` | band = 2 if early else 0; band = band + 1 if early else band |
+| `sar_step` | kept = code if early else code - 2^bit; next trial kept + 2^(bit-1) |
+| `final_code`, `band_fail` | F = R - 1; BAND_FAIL when F < 2 or F > 29 |
+| `track_step`, `therm` | code ± 1; scode[i] = 1 for i >= code |
+| `target_margin_pct` | min(target - d_line(b, 2), d_line(b, 29) - target) / T, target = T + offset - d_rep(b) |
+
+## The sequence (model/loop.py)
+
+Each input cycle n: ck[n] = src[n] + d_rx, ck's falling edge at ck[n] + T[n]/2. TCTRL's state
+S[n] (conventions, "Timing of a step", retune paragraph as revised for T3):
+
+    rt1[n] = retune(ck[n]),  rt2[n] = rt1[n-1]
+    S[n] = H1   if S[n-1] in {C1, C2, C3} and rt1[n-1] and not rt2[n-1]
+    C1 -> C2 -> C3 -> C1,   H1 -> H2 -> F
+    S[n] = F    if S[n-1] = F and (rt2[n-1] or rt2[n-2])      (held, then one last flush)
+    S[n] = C1   if S[n-1] = F otherwise
+
+A retune level falling between ck[m-1] and ck[m] gives C1 at m + 3 (synchroniser 2, last flush 1)
+and lock at step 8's clk_sar, 23.5 cycles later: 26.5 cycles from ck[m], plus the phase of the fall
+(0 to 1 cycle) and clk_sar's and the logic's delays. The run starts in the release flush, S[0] = F.
+
+- **Launches.** clk_edge rises at ck + d_launch in C1, in every cycle of a tracking step, in H1 and
+  H2 while tracking, and in an H1 after an acquisition C3. The line takes the logic's new code at
+  clk_sar + 150 ps (the logic's budget) + 40 ps (LDRV's budget), if that is before the launch; an
+  edge in flight keeps the code it was launched with.
+- **rst_dcdl** (all of an acquisition C2, the flush) clears every edge still in the line at ck +
+  d_launch.
+- **SMP.** Acquisition: smp_en over [ck(C1), falling ck of C3], sample_range from the launch to the
+  decision edge. Tracking: smp_en from the falling ck of C1 to the falling ck of C2, sample_range
+  from the falling ck of C1 (+ d_launch) to the decision edge. Every fb edge (of any launch) while
+  smp_en is high clocks the flop (`blocks.sample`); early is the last such sample, 0 when none came.
+  So a loop delay near two periods reads the previous cycle's launch, as the transistors would.
+- **The logic at each rising clk_sar** (falling ck of C3 and of the first flush cycle, + d_clk_sar),
+  conventions, "The logic's sequence": restart (S in H1, H2, F) returns to band 1, code 24; band
+  search, SAR, F = R - 1, BAND_FAIL when F is outside 2-29 (the logic halts until a restart), the
+  verify at F (early: lock, track, the code to R; late: acquisition again, the second failure is
+  VERIFY_FAIL), tracking ± 1, loss of lock on 8 equal decisions or the code pushed past 0 or 31.
+- **Restart sources.** retune = pin | CTRL.RETUNE | one-shot; the one-shot (loss of lock, the
+  monitor) is high from one rising clk_sar to the next (the flush's, once TCTRL's hold has begun).
+- **Monitors** (docs/registers.md, pclk 100 MHz at a seeded phase): FREQ = clk_sar rising edges in
+  each window of 256 pclk cycles, judged 2 pclk cycles after the window; a window that overlaps
+  retune high is not judged. FREQ < 849: TOO_SLOW, > 1711: TOO_FAST (range_err, lock low, the logic
+  halts). While locked, FREQ more than 3 % from the reference requests a restart, which two clk_sar
+  flops catch before the one-shot. Activity: no clk_sar edge for 16 pclk cycles: NO_CLOCK.
+
+Choices where the documents are silent (the logic should match them, or the model follows the
+logic): the monitor's **reference is the first whole window that starts after lock rose** (the
+register map says the count is "latched anew at each lock"; the window just before lock holds the
+old frequency's edges or a held flush, and would restart a loop that just relocked); the monitor's
+request crosses into the clk_sar domain through two flops; BAND_FAIL is checked in every band.
+
+## Tables: how they are measured
+
+Three kinds of ngspice run, in the bench's folder through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`,
+`benches/common.run_ngspice`, every net with its wire load, `method=trap`, `rshunt=1e9`:
+
+1. **The line, one run a band** (`mline<b>`): `spice/dcdl.spice` (32 cells), clk_edge from linelib's
+   clock driver running at T_b = 0.5, 0.7, 0.85, 1.0 ns in bands 0 to 3 (inside each band's lock
+   range), on dl_out the loop's own loads: OBUF (open, 20 fF, the spine stand-in behind it) and the
+   replica (trim 00) with a stand-in of SMP's fb input. The code is held by sources at the levels
+   LDRV makes of it (scode_bar = !scode, rcode[i] = scode[i-1]); LDRV carries no delay while the
+   code holds, so it is not simulated (its settling is the architecture's 40 ps in the sequence).
+   Phase A, code 31: the second launch (the clock has run a cycle) gives cell 31's entry delay (din
+   = 0, as any entry cell sees from the cell above it in reset) and every cell's pass delay; dl_out
+   -> fb gives the replica delay. Phase B, code 0 (switched while clk_edge is low): cell 0's entry
+   delay, and dl_out -> OBUF -> spine. Supply ramp from 0 over 100 ps (`uic`, linelib), largest
+   step 2 ps.
+2. **The input path** (`mpath`): the pad source through Rs and Cpad, RX, TCTRL (benches/replica.py's
+   set-up and loads) from reset into tracking at 2 GHz, 10 cycles, 1 ps step: d_rx, d_launch,
+   d_decide, d_clk_sar (medians; docs/failures/model_launch_mean.md). TCTRL's delays agree at 1 and
+   2 GHz (TCTRL section of the datasheet).
+3. **SMP's aperture** (`maperture0-2`): benches/smp.py's `aperture_run`, three rounds of nine skews
+   from ±40 ps: the flip point within 0.16 ps (ideal 15 ps fb edges).
+
+Checks made on the way (scratch runs of `tables.measure` at tt, 07:33):
+- the first launch (line idle since power-up) and the running one differ by 0.3 ps or less at code
+  31 in every band (tt, ss): the line's delay does not depend on the clock running once the entry
+  stack's order was fixed (failure note `line_clock_dependent_pass`); the table uses the running one;
+- a 2 ps largest step against 1 ps (band 0, tt): code 31 at 431.3 against 429.1 ps, the replica
+  67.7 against 67.3 ps; the 2 ps step halves the cost (3916 against 7001 iterations);
+- against the line bench (tt): band 0 codes 2 / 29 at 48.7 / 404.8 ps (line bench 46 / 401; it
+  takes entry delays with every cell entering at once), band 3 code 24 at 1427.9 ps (1427);
+  replica 67.7-73.4 ps (66-72).
+- The model against the transistor loop at tt, 1.0 GHz: lock in band 2 with F = 19 verified at
+  +78.3 ps (transistors: +77 ps, `loop`, tt, 18:49 run in docs/logic_loop.md), the dither 20 / 21
+  at +34.7 / -7.6 ps (transistors: -7.6 ps at code 21).
+
+Cost (device evaluations: iterations x devices, from each run's `rusage`):
+
+| corner | line, 4 bands (622 devices) | path (226) | aperture, 3 runs (486) | total | R8's 0.735 V tables | bench total | tables' wall |
+|---|---|---|---|---|---|---|---|
+| tt | 3916 + 6631 + 7471 + 8273 it: 16.46 M | 12614 it: 2.85 M | 6762 it: 3.29 M | 22.49 M | | 22.49 M | 258 s |
+| ss | 4983 + 6048 + 8437 + 9472 it: 17.61 M | 12617 it: 2.85 M | 6891 it: 3.35 M | 23.80 M | band 1 6146 it + path 12518 it: 6.65 M | 30.85 M | 287 s + R8 |
+| ff | 3909 + 5196 + 7889 + 8791 it: 16.12 M | 12342 it: 2.79 M | 6714 it: 3.26 M | 22.09 M | | 22.09 M | 228 s |
+
+(Same runs as the figures below; the row `model_cost` holds it under 32 M. The model's own runs
+take 77-134 s a corner in Python.)
+
+## The bench's scenarios (benches/model.py, benches/modellib.py)
+
+Each run starts at the release flush; pclk is 100 MHz with its phase drawn per run from numpy's
+default generator seeded by the corner and the case (fixed seeds). A lock is at one period when the
+loop delay at the lock code over the period lies in 0.5-1.5.
+
+- **Announced step** (`relock_cycles`, R3, T2): for each of the 110 ordered pairs of the 0.1 GHz grid
+  and 8 write phases: lock at f1, 12 tracking steps, CTRL.RETUNE written 1 at a pclk edge (0-3 pclk
+  cycles drawn), held 2-8 pclk cycles (drawn), the source moving to f2 at a drawn point while it is
+  high; input cycles of f2 from retune's fall to lock; 70 cycles of f2 after the fall.
+- **Unannounced step** (R1): lock at f1; the monitor latches its reference from the first whole
+  window after lock; the source steps to f2 at a drawn point of the third window, with no retune;
+  3.2 windows more. Cycles of f2 from the step to the last lock, which must hold to the end at one
+  period.
+- **Range** (R4): 0.85-0.99 and 2.01-2.2 GHz (5 MHz steps) and 1.0-2.0 GHz (5 MHz steps), each for
+  3.3 monitor windows from release.
+- **R6**: 1.950-2.000 GHz in 1 MHz steps, lock and 12 tracking steps; the static phase error is the
+  mean of `blocks.phase_error_ps` over the tracking steps' codes (each step launches three edges at
+  one code).
+- **R8 drift**: lock at each grid frequency, then the line and replica slower by 1 -> 1.15 (2 us),
+  held 0.5 us, -> 0.85 (4 us), held 0.5 us, -> 1.0 (2 us) (`tables.scaled`); the monitors run.
+- **R8 ramp** (ss): lock at 1.39 GHz on the 0.665 V table, then the supply 0.665 -> 0.735 V over
+  2 us, held 0.5 us, back over 2 us; the table at each instant from `tables.supply_interpolator`
+  over the 0.665 V table and one measured at 0.735 V for the locked band and TCTRL (SMP's aperture
+  lent from 0.665 V: -0.70 ps at ss, under 1 ps at every corner).
+
+## Figures
+
+Runs: `signoff sim signoff/boodle.toml model --corner C` at branch `model`, commit fea373b
+(2026-12-21, 08:04-08:17; ss and ff with `--out build/signoff/model_ss`, `model_ff`, so that two
+corners could run side by side; the machine shared with four other helpers).
+
+| figure | tt | ss | ff | row |
+|---|---|---|---|---|
+| relock_cycles (announced, worst of 110 pairs x 8 write phases) | 27.85 (1.1 -> 2.0 GHz) | 27.88 (1.7 -> 2.0) | 27.84 (1.7 -> 2.0) | locked `relock_cycles` <= 30 |
+| relock, median of 880 runs | 27.30 | 27.31 | 27.25 | |
+| relock_failures (no lock, a wrong period, a loss after lock) | 0 | 0 | 0 | `r3_relock_failures` 0 |
+| relock_unannounced_cycles (worst of 110 pairs) | 7094 (1.9 -> 1.8) | 7280 (2.0 -> 1.9) | 6237 (2.0 -> 1.9) | `r1_relock_unannounced` <= 10322 |
+| unannounced, median | 2146 | 1996 | 2209 | |
+| restarts by the monitor (the others by loss of lock) | 79 of 110 | 79 | 75 | |
+| relock_unannounced_wrong_locks | 0 | 0 | 0 | `r1_wrong_locks` 0 |
+| relock_unannounced_failures | 0 | 0 | 0 | `r1_relock_failures` 0 |
+| r1_wrong_lock_cycles (lock held at a wrong period until the monitor) | 5022 | 5028 | 3624 | `r1_wrong_lock_hold` <= 10322 |
+| r1_wrong_lock_runs | 15 | 14 | 14 | |
+| r4_wrong_kind (68 inputs out of range) | 0 | 0 | 0 | `r4_wrong_kind` 0 |
+| r4_false_errors (201 inputs in range) | 0 | 0 | 0 | `r4_false_errors` 0 |
+| r4_bad_lock | 0 | 0 | 0 | `r4_bad_lock` 0 |
+| r6_phase_error_pct (1.950-2.000 GHz, 1 MHz) | 1.51 (1.950 GHz, band 1, R 14) | 2.04 (1.995, band 0, R 20) | 2.19 (1.973, band 1, R 19) | `r6_phase_error` <= 6 at ss |
+| r6_target_margin_pct | 67.9 | 25.9 (1.950 GHz, band 0) | 36.3 | `r6_target_margin` >= 0 at ss |
+| r8_drift_losses (11 grid frequencies) | 0 | 0 | 0 | `r8_drift_losses` 0 |
+| codes reached while drifting | 11-27 | 8-28 | 13-29 | |
+| r8_ramp_losses (1.39 GHz, band 1, codes 15-17) | | 0 | | `r8_ramp_losses` 0 at ss |
+| device_evals_m | 22.49 | 30.85 | 22.09 | `model_cost` <= 32 |
+| 1.0 GHz: band, R, verify margin | 2, 20, +78.3 ps | 1, 22, +52.0 ps | 3, 20, +56.9 ps | |
+| 2.0 GHz: band, R, verify margin | 1, 14, +35.2 ps | 0, 20, +34.7 ps | 1, 19, +35.6 ps | |
+
+The tables of those runs (ps):
+
+| corner | entry b0-b3 (cells 1-31) | pass b0-b3 (cells 1-30) | line b0 codes 2 / 29 | line b3 codes 2 / 29 | replica b0-b3 | OBUF b0-b3 | spine | rx | launch | decision | aperture | offset |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 20.2 32.0 43.9 56.4 | 13.2 27.7 42.3 57.0 | 48.7 / 404.8 | 172.8 / 1712.8 | 67.7 70.9 72.4 73.4 | 17.6-21.8 | 27.0 | 13.23 | 10.72 | 10.67 | -0.23 | -0.29 |
+| ss | 27.5 44.0 60.2 77.3 | 18.0 38.3 58.3 78.7 | 66.5 / 552.6 | 237.4 / 2363.8 | 92.5 96.0 97.7 98.0 | 25.5-29.1 | 36.2 | 16.44 | 14.11 | 14.40 | -0.70 | -0.41 |
+| ff | 15.4 24.6 34.0 43.9 | 10.0 21.3 32.8 44.2 | 37.1 / 308.2 | 133.9 / 1328.1 | 52.1 54.5 55.9 56.6 | 12.6-16.2 | 21.0 | 10.89 | 8.63 | 8.32 | -0.08 | -0.40 |
+| ss, 0.735 V (band 1 only) | b1 40.2 | b1 35.0 | b1 112.9 / 1057.5 | | b1 86.9 | b1 24.6 | 32.9 | 15.42 | 12.62 | 12.89 | -0.70 (0.665 V's) | -0.43 |
+
+Reading the figures:
+- **Relock after `retune` (R3, T2).** 26.5 cycles from the first ck after retune's fall, plus the
+  fall's phase (0-1 cycle), clk_sar's delay and the logic's 150 ps: 27.25-27.88 cycles, worst at
+  2.0 GHz where 190 ps is 0.4 cycle. Every one of the 880 runs a corner relocks at one period and
+  keeps lock over the tracking steps after it. The cocotb bench runs the logic itself against this
+  model; the model's figure assumes the logic does what the conventions say.
+- **Unannounced steps (R1).** Steps upward by about 1.5 times or more (1.0 -> 1.5-2.0, 1.1 ->
+  1.7-2.0, ...) leave the loop tracking at the second harmonic with lock high, as R1 found; the
+  monitor's window ends it (r1_wrong_lock_cycles, at most 5028 cycles = 2.5 us) and the loop
+  relocks at one period; no lock ever rises at a wrong period. Smaller steps end in loss of lock
+  (8 equal decisions) and a quick relock, or in tracking at one period that the monitor restarts
+  all the same (a 3 % change). The worst relock, 1.5 windows after a 5 % step, is set by the
+  window, as the row's bound says.
+- **Range (R4).** Every input from 0.85 to 0.99 GHz ends in TOO_SLOW, every one from 2.01 to
+  2.2 GHz in TOO_FAST, with lock low; none in BAND_FAIL. The line reaches all of them: a scratch
+  run of `modellib.range_run` on the ss and ff tables of these runs (0.85, 0.95, 0.98, 0.99, 2.01,
+  2.05, 2.2 GHz) shows each one locking at one period in 24.9-29.0 cycles (ff 0.85 GHz: band 3,
+  F = 23; ss 2.2 GHz: band 0, F = 17), then the monitor's first window raising the error and
+  dropping lock at 2.585 us. So "lock or error by cycle 30" holds by the lock, the error comes
+  with the window, and a failed band search (R4's case at 0.91 GHz, ff) no longer arises in this
+  range: a bring-up test at 0.9 GHz will see TOO_SLOW after the window, not BAND_FAIL. No input
+  from 1.0 to 2.0 GHz raises an error (the count at 1.0 GHz is 853.3, at 2.0 GHz 1706.7, against
+  849 and 1711).
+- **R6.** The static phase error at ss from 1.95 to 2.0 GHz is at most 2.04 % of T (band 0, R 20
+  at 1.995 GHz), against the 6 % row; the target lies at least 26 % of T inside codes 2-29. The
+  transistor loop at ss, 2.0 GHz gave 1.27-2.26 % over its runs (docs/logic_loop.md).
+- **R8.** Drifting ±15 %, the codes stay inside 8-29 at every grid frequency and corner; the supply
+  ramp at 1.39 GHz ss moves the code by 2. No loss of lock.
+
+![relock on the model, ss table](plots/relock_ss.png)
+
+`docs/plots/relock_ss.png`: `python3 docs/plots/plot_relock.py
+build/signoff/model_ss/spec/model/ss/model_table.json` from the ss run above; left, an announced
+1.0 -> 2.0 GHz step; right, the unannounced 1.0 -> 2.0 GHz step held at two periods until the
+monitor restarts.
+
+## Not done, and what the model leaves out
+
+- `loop.model_error_pct` (the model started from the transistor state at the loop bench's phase
+  step) is not wired into `benches/loop.py`; `model.loop.simulate` starts from release only.
+- No metastability in SMP (the flop reads an fb edge at the aperture as late) and no noise in the
+  bench's figures (`blocks.early` takes `noise_ps` for the cocotb bench and later runs).
+- An edge in flight keeps the code it was launched with; the glitch bench measured what a
+  one-bit step does to a pulse in flight (datasheet, line section).
+- The logic's and LDRV's delays are the architecture's budgets (150 ps, 40 ps), not measured.
+- TCTRL's rst_dcdl clears the line at ck + d_launch; its real delay (63-98 ps at ss) moves no
+  decision (an edge that leaves the line after the decision edge reads late either way).
