@@ -29,15 +29,15 @@ def decision_edge(tab, t_ck):
     return t_ck + float(tab["decide_ps"])
 
 
-def line_delay(tab, band, code):
-    """The line: d_line(b, k) = entry(b, k) + pass(b, k-1) + ... + pass(b, 0)   (measured table,
-    clk_edge rising to dl_out rising, the clock running)."""
-    return float(tab["line_ps"][band][code])
+def line_delay(tab, band, code, edge="rise"):
+    """The line: d_line(b, k, e) = entry(b, k, e) + pass(b, k-1, e) + ... + pass(b, 0, e)
+    (measured table, clk_edge to dl_out, edge e rising or falling, the clock running)."""
+    return float(tab["line_ps" if edge == "rise" else "line_fall_ps"][band][code])
 
 
-def replica_delay(tab, band):
-    """The replica: d_rep(b) = dl_out rising to fb rising, behind band b's last cell."""
-    return float(tab["replica_ps"][band])
+def replica_delay(tab, band, edge="rise"):
+    """The replica: d_rep(b, e) = dl_out to fb, edge e, behind band b's last cell."""
+    return float(tab["replica_ps" if edge == "rise" else "replica_fall_ps"][band])
 
 
 def loop_delay_ps(tab, band, code):

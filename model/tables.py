@@ -16,7 +16,9 @@ delays in ps. Nothing is cached: every bench that needs a table measures it.
      Phase B, code 0 (all scode high, cells 1 to 31 in reset), switched while clk_edge is low:
      the next launch gives cell 0's entry delay (it drives dl_out's load), and dl_out -> OBUF's
      out -> the spine's output give OBUF's and the spine's delays in this band.
-   The table, rising edges (the edge the loop aligns):
+   The table, rising edges (the edge the loop aligns), and the same for falling edges from the
+   first pulse's fall in phase A (code 0's falling delay is not measured: NaN; the run ends
+   before the code-0 pulse falls, see line_plan):
      line(b, 0) = entry0(b)
      line(b, k) = entry(b) + pass(b, k-1) + ... + pass(b, 0),   k = 1 .. 31
    (every entry cell but cell 0 sees the same din, neighbours and load as cell 31).
@@ -32,7 +34,8 @@ delays in ps. Nothing is cached: every bench that needs a table measures it.
 Derived: offset = decide - launch + aperture (the decision edge less the launch edge, both from
 ck, plus the aperture), so that SMP reads early when line + replica < T + offset.
 
-Cost: every run's transient iterations (ngspice `rusage`) times the devices in its deck;
+Cost: every run's iterations (ngspice `rusage`: "Total iterations", the operating point's included)
+times the devices in its deck;
 tab["device_evals"] is the sum, tab["runs"] the list (name, iterations, devices, seconds).
 """
 import copy
@@ -136,7 +139,7 @@ class Ledger:
         files = [f for f in dict.fromkeys(files) if os.path.exists(f)]
         devices = count_devices(deck2, files)
         log, secs = _RUN(corner, name, deck2, allowed)
-        its = [int(x) for x in re.findall(r"Transient iterations\s*=\s*(\d+)", log)]
+        its = [int(x) for x in re.findall(r"Total iterations\s*=\s*(\d+)", log)]
         if not its:
             raise BenchError(f"{name}: no transient iteration count in the log")
         self.runs.append((name, sum(its), devices, secs))
@@ -187,6 +190,9 @@ def line_plan(corner, b):
     m = int(np.ceil((t_l1 + d31 + 60e-12 - T_SETTLE - 0.6 * T) / T))
     t_sw = T_SETTLE + m * T + 0.6 * T            # clk_edge low (0.5 T .. T after a launch)
     t_lb = T_SETTLE + (m + 1) * T                # the measured launch of phase B
+    # ends half a period after the code-0 launch: runs of this deck ended at t_lb + 0.85 T and
+    # t_lb + T aborted at their last time point at tt, band 3 ("timestep too small"; a run to
+    # t_lb + 1.5 T did not), while t_lb + 0.5 T ran at every corner and band
     t_end = t_lb + 0.5 * T
     return T, t_l1, t_sw, t_lb, t_end
 
@@ -242,10 +248,10 @@ def line_read(corner, b):
     w = read_wrdata(os.path.join(corner.dir, f"mline{b}.dat"), names)
     h = corner.vdd / 2
 
-    def chain(t_launch):
+    def chain(t_launch, edge="rise"):
         t, out = t_launch, []
         for n in nodes:
-            t = first_cross(*w[n], h, "rise", after=t, name=f"band {b} {n}")
+            t = first_cross(*w[n], h, edge, after=t, name=f"band {b} {n} ({edge})")
             out.append(t)
         return np.array(out)
     ce = crossings(*w["clk_edge"], h, "rise")
@@ -264,6 +270,16 @@ def line_read(corner, b):
     for j in range(1, NCELL):
         p[NCELL - 1 - j] = x1[j] - x1[j - 1]
     t_fb = first_cross(*w["fb"], h, "rise", after=x1[-1], name=f"band {b} fb")
+    # falling edges: the first pulse's fall (it leaves the line before the second launch does)
+    t0f = first_cross(*w["clk_edge"], h, "fall", after=t0, name=f"band {b} clk_edge fall")
+    x0f = chain(t0f, "fall")
+    if x0f[-1] > t_sw - 20e-12:
+        raise BenchError(f"band {b}: the first pulse's fall left the line after the code switch")
+    pf = np.zeros(NCELL)
+    pf[NCELL - 1] = x0f[0] - t0f
+    for j in range(1, NCELL):
+        pf[NCELL - 1 - j] = x0f[j] - x0f[j - 1]
+    t_fbf = first_cross(*w["fb"], h, "fall", after=x0f[-1], name=f"band {b} fb fall")
     # phase B: code 0
     tb = first_cross(*w["clk_edge"], h, "rise", after=t_sw + EDGE, name=f"band {b} clk_edge")
     if abs(tb - t_lb) > 0.3 * T:
@@ -273,7 +289,8 @@ def line_read(corner, b):
     ts = first_cross(*w["sout"], h, "rise", after=to, name=f"band {b} spine out (code 0)")
     tfb0 = first_cross(*w["fb"], h, "rise", after=td, name=f"band {b} fb (code 0)")
     return {"pass": p, "entry0": td - tb, "replica": t_fb - x1[-1], "replica_c0": tfb0 - td,
-            "obuf": to - td, "spine": ts - to, "first31": x0[-1] - t0, "second31": x1[-1] - t1}
+            "obuf": to - td, "spine": ts - to, "first31": x0[-1] - t0, "second31": x1[-1] - t1,
+            "pass_fall": pf, "entry0_fall": np.nan, "replica_fall": t_fbf - x0f[-1]}
 
 
 # ---------------------------------------------------------------- 2. the input path
@@ -363,7 +380,9 @@ def measure(corner, vdd=None, bands=None, aperture_from=None):
       corner, vdd, temp
       line_ps[4][32]   clk_edge rising -> dl_out rising at band b, code k (clock running)
       pass_ps[4][32], entry_ps[4] (cells 1-31), entry0_ps[4] (cell 0)
-      replica_ps[4]    dl_out -> fb, rising, behind band b
+      line_fall_ps[4][32], pass_fall_ps, entry_fall_ps   the same for falling edges (the
+                       first pulse's fall), codes 1-31; line_fall_ps[b][0] is NaN
+      replica_ps[4]    dl_out -> fb, rising, behind band b;  replica_fall_ps[4]: falling
       obuf_ps[4], spine_ps[4]   dl_out -> OBUF out -> spine output, rising, band b
       rx_ps            pad source -> ck;  launch_ps: ck -> clk_edge;  decide_ps: ck -> decision edge
       clk_sar_ps       falling ck -> clk_sar rising
@@ -397,7 +416,8 @@ def measure(corner, vdd=None, bands=None, aperture_from=None):
     ps = 1e12
     nan = {"pass": np.full(NCELL, np.nan), "entry0": np.nan, "replica": np.nan,
            "replica_c0": np.nan, "obuf": np.nan, "spine": np.nan, "first31": np.nan,
-           "second31": np.nan}
+           "second31": np.nan, "pass_fall": np.full(NCELL, np.nan), "entry0_fall": np.nan,
+           "replica_fall": np.nan}
     lines = [ln if ln is not None else nan for ln in lines]
     pass_ = np.array([ln["pass"] for ln in lines]) * ps
     entry = pass_[:, NCELL - 1].copy()
@@ -408,9 +428,21 @@ def measure(corner, vdd=None, bands=None, aperture_from=None):
         line[b, 0] = entry0[b]
         for k in range(1, NCELL):
             line[b, k] = entry[b] + pass_[b, :k].sum()
+    pass_f = np.array([ln["pass_fall"] for ln in lines]) * ps
+    entry_f = pass_f[:, NCELL - 1].copy()
+    entry0_f = np.array([ln["entry0_fall"] for ln in lines]) * ps
+    pass_f[:, NCELL - 1] = 0.0
+    line_f = np.zeros((NBAND, NCELL))
+    for b in range(NBAND):
+        line_f[b, 0] = entry0_f[b]
+        for k in range(1, NCELL):
+            line_f[b, k] = entry_f[b] + pass_f[b, :k].sum()
     tab = {
         "corner": c.name, "vdd": c.vdd, "temp": c.temp, "bands": bands,
         "line_ps": line, "pass_ps": pass_, "entry_ps": entry, "entry0_ps": entry0,
+        "line_fall_ps": line_f, "pass_fall_ps": pass_f, "entry_fall_ps": entry_f,
+        "entry0_fall_ps": entry0_f,
+        "replica_fall_ps": np.array([ln["replica_fall"] for ln in lines]) * ps,
         "replica_ps": np.array([ln["replica"] for ln in lines]) * ps,
         "replica_c0_ps": np.array([ln["replica_c0"] for ln in lines]) * ps,
         "obuf_ps": np.array([ln["obuf"] for ln in lines]) * ps,
@@ -437,7 +469,7 @@ def scaled(tab, factor):
     return t
 
 
-INTERPOLATED = ("line_ps", "replica_ps", "obuf_ps", "spine_ps", "rx_ps", "launch_ps",
+INTERPOLATED = ("line_ps", "line_fall_ps", "replica_ps", "replica_fall_ps", "obuf_ps", "spine_ps", "rx_ps", "launch_ps",
                 "decide_ps", "aperture_ps", "offset_ps", "clk_sar_ps")
 
 
@@ -477,7 +509,11 @@ def summary(tab):
            "line at codes 2, 24, 29 by band: " + "; ".join(
                f"{tab['line_ps'][b, 2]:.1f}, {tab['line_ps'][b, 24]:.1f}, {tab['line_ps'][b, 29]:.1f}"
                for b in range(NBAND)),
-           f"replica by band: {f(tab['replica_ps'])} ps (code 0: {f(tab['replica_c0_ps'])})",
+           f"replica by band: {f(tab['replica_ps'])} ps (code 0: {f(tab['replica_c0_ps'])}); "
+           f"falling: {f(tab['replica_fall_ps'])}",
+           "falling edges, line at codes 2, 24, 29 by band: " + "; ".join(
+               f"{tab['line_fall_ps'][b, 2]:.1f}, {tab['line_fall_ps'][b, 24]:.1f}, "
+               f"{tab['line_fall_ps'][b, 29]:.1f}" for b in range(NBAND)),
            f"obuf by band: {f(tab['obuf_ps'])}; spine: {f(tab['spine_ps'])}",
            f"rx {tab['rx_ps']:.2f}, launch {tab['launch_ps']:.2f}, decision edge "
            f"{tab['decide_ps']:.2f}, aperture {tab['aperture_ps']:.2f}, offset {tab['offset_ps']:.2f} ps",
@@ -510,6 +546,7 @@ def load(path):
     with open(path) as fh:
         tab = json.load(fh)
     for k in ("line_ps", "pass_ps", "entry_ps", "entry0_ps", "replica_ps", "replica_c0_ps",
+              "line_fall_ps", "pass_fall_ps", "entry_fall_ps", "entry0_fall_ps", "replica_fall_ps",
               "obuf_ps", "spine_ps", "first_launch_ps", "second_launch_ps", "t_band_ps"):
         if k in tab:
             tab[k] = np.array(tab[k], float)

@@ -50,8 +50,8 @@ t = 0 at the rising `ck` of C1; T the period of that cycle (ck rising of C1 to c
 | `rx_delay` | t_ck = t_src + d_rx |
 | `launch` | t_launch = t_ck + d_launch |
 | `decision_edge` | t_dec = t_ck(C2) + d_decide |
-| `line_delay` | d_line(b, k) = entry(b, k) + pass(b, k-1) + ... + pass(b, 0) (the measured table) |
-| `replica_delay` | d_rep(b) |
+| `line_delay` | d_line(b, k, e) = entry(b, k, e) + pass(b, k-1, e) + ... + pass(b, 0, e), e rising (default) or falling (the measured table) |
+| `replica_delay` | d_rep(b, e) |
 | `loop_delay_ps` | d_loop(b, k) = d_line(b, k) + d_rep(b) |
 | `fb_edge` | t_fb = t_launch + d_loop(b, k) |
 | `margin_ps` | m = T + offset - d_loop(b, k), offset = d_decide - d_launch + a |
