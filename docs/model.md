@@ -28,7 +28,8 @@ others are NaN); `aperture_from` lends another table's SMP aperture. The table i
 |---|---|---|
 | `line_ps[4][32]` | clk_edge rising to dl_out rising at band b, code k | the line with the clock running (below) |
 | `pass_ps[4][32]`, `entry_ps[4]`, `entry0_ps[4]` | each cell's pass delay; the entry delay of cells 1-31 and of cell 0 | the same runs |
-| `replica_ps[4]` | dl_out rising to fb rising, behind band b's last cell | the same runs |
+| `line_fall_ps[4][32]`, `pass_fall_ps`, `entry_fall_ps` | the same for falling edges, codes 1-31 (code 0: NaN) | the same runs, the first pulse's fall |
+| `replica_ps[4]`, `replica_fall_ps[4]` | dl_out to fb behind band b's last cell, rising and falling | the same runs |
 | `obuf_ps[4]`, `spine_ps[4]` | dl_out to OBUF's out (20 fF) to the spine stand-in's output | the same runs, at code 0 |
 | `rx_ps` | pad source (through Rs, Cpad) to ck | TCTRL's run |
 | `launch_ps`, `decide_ps` | ck rising to clk_edge rising; ck rising to sample_range falling (the decision edge) | TCTRL's run, medians |
@@ -122,9 +123,11 @@ Three kinds of ngspice run, in the bench's folder through `$SIGNOFF_HEADER` and 
    code holds, so it is not simulated (its settling is the architecture's 40 ps in the sequence).
    Phase A, code 31: the second launch (the clock has run a cycle) gives cell 31's entry delay (din
    = 0, as any entry cell sees from the cell above it in reset) and every cell's pass delay; dl_out
-   -> fb gives the replica delay. Phase B, code 0 (switched while clk_edge is low): cell 0's entry
-   delay, and dl_out -> OBUF -> spine. Supply ramp from 0 over 100 ps (`uic`, linelib), largest
-   step 2 ps.
+   -> fb gives the replica delay; the first pulse's fall gives the falling delays. Phase B, code 0
+   (switched while clk_edge is low): cell 0's entry delay, and dl_out -> OBUF -> spine; the run
+   ends half a period after that launch (a longer run aborted at its last point: failure note
+   `model_line_run_end`), so code 0's falling delay is not measured. Supply ramp from 0 over
+   100 ps (`uic`, linelib), largest step 2 ps.
 2. **The input path** (`mpath`): the pad source through Rs and Cpad, RX, TCTRL (benches/replica.py's
    set-up and loads) from reset into tracking at 2 GHz, 10 cycles, 1 ps step: d_rx, d_launch,
    d_decide, d_clk_sar (medians; docs/failures/model_launch_mean.md). TCTRL's delays agree at 1 and
@@ -145,16 +148,17 @@ Checks made on the way (scratch runs of `tables.measure` at tt, 07:33):
   +78.3 ps (transistors: +77 ps, `loop`, tt, 18:49 run in docs/logic_loop.md), the dither 20 / 21
   at +34.7 / -7.6 ps (transistors: -7.6 ps at code 21).
 
-Cost (device evaluations: iterations x devices, from each run's `rusage`):
+Cost (device evaluations: ngspice's total iterations, the operating point's included, x devices,
+from each run's `rusage`):
 
-| corner | line, 4 bands (622 devices) | path (226) | aperture, 3 runs (486) | total | R8's 0.735 V tables | bench total | tables' wall |
+| corner | line, 4 bands (622 devices) | path (226) | aperture, 3 runs (486) | tables | R8's 0.735 V tables | bench total | tables' wall |
 |---|---|---|---|---|---|---|---|
-| tt | 3916 + 6631 + 7471 + 8273 it: 16.46 M | 12614 it: 2.85 M | 6762 it: 3.29 M | 22.49 M | | 22.49 M | 258 s |
-| ss | 4983 + 6048 + 8437 + 9472 it: 17.61 M | 12617 it: 2.85 M | 6891 it: 3.35 M | 23.80 M | band 1 6146 it + path 12518 it: 6.65 M | 30.85 M | 287 s + R8 |
-| ff | 3909 + 5196 + 7889 + 8791 it: 16.12 M | 12342 it: 2.79 M | 6714 it: 3.26 M | 22.09 M | | 22.09 M | 228 s |
+| tt | 3916 + 6631 + 7471 + 8273 it: 16.46 M | 12907 it: 2.92 M | 7875 it: 3.83 M | 23.10 M | | 23.10 M | 232 s |
+| ss | 4983 + 6048 + 8437 + 9472 it: 17.61 M | 12902 it: 2.92 M | 8331 it: 4.05 M | 24.97 M | band 1 6146 it + path 12688 it: 6.69 M | 31.66 M | 252 s + R8's |
+| ff | 3909 + 5196 + 7889 + 8791 it: 16.12 M | 12762 it: 2.88 M | 8160 it: 3.97 M | 22.89 M | | 22.89 M | 238 s |
 
 (Same runs as the figures below; the row `model_cost` holds it under 32 M. The model's own runs
-take 77-134 s a corner in Python.)
+take 72-112 s a corner in Python.)
 
 ## The bench's scenarios (benches/model.py, benches/modellib.py)
 
@@ -184,8 +188,8 @@ loop delay at the lock code over the period lies in 0.5-1.5.
 
 ## Figures
 
-Runs: `signoff sim signoff/boodle.toml model --corner C` at branch `model`, commit fea373b
-(2026-12-21, 08:04-08:17; ss and ff with `--out build/signoff/model_ss`, `model_ff`, so that two
+Runs: `signoff sim signoff/boodle.toml model --corner C` at branch `model`, commit b651192
+(2026-12-21, 08:22-08:35; ss and ff with `--out build/signoff/model_ss`, `model_ff`, so that two
 corners could run side by side; the machine shared with four other helpers).
 
 | figure | tt | ss | ff | row |
@@ -208,7 +212,7 @@ corners could run side by side; the machine shared with four other helpers).
 | r8_drift_losses (11 grid frequencies) | 0 | 0 | 0 | `r8_drift_losses` 0 |
 | codes reached while drifting | 11-27 | 8-28 | 13-29 | |
 | r8_ramp_losses (1.39 GHz, band 1, codes 15-17) | | 0 | | `r8_ramp_losses` 0 at ss |
-| device_evals_m | 22.49 | 30.85 | 22.09 | `model_cost` <= 32 |
+| device_evals_m | 23.10 | 31.66 | 22.89 | `model_cost` <= 32 |
 | 1.0 GHz: band, R, verify margin | 2, 20, +78.3 ps | 1, 22, +52.0 ps | 3, 20, +56.9 ps | |
 | 2.0 GHz: band, R, verify margin | 1, 14, +35.2 ps | 0, 20, +34.7 ps | 1, 19, +35.6 ps | |
 
@@ -220,6 +224,12 @@ The tables of those runs (ps):
 | ss | 27.5 44.0 60.2 77.3 | 18.0 38.3 58.3 78.7 | 66.5 / 552.6 | 237.4 / 2363.8 | 92.5 96.0 97.7 98.0 | 25.5-29.1 | 36.2 | 16.44 | 14.11 | 14.40 | -0.70 | -0.41 |
 | ff | 15.4 24.6 34.0 43.9 | 10.0 21.3 32.8 44.2 | 37.1 / 308.2 | 133.9 / 1328.1 | 52.1 54.5 55.9 56.6 | 12.6-16.2 | 21.0 | 10.89 | 8.63 | 8.32 | -0.08 | -0.40 |
 | ss, 0.735 V (band 1 only) | b1 40.2 | b1 35.0 | b1 112.9 / 1057.5 | | b1 86.9 | b1 24.6 | 32.9 | 15.42 | 12.62 | 12.89 | -0.70 (0.665 V's) | -0.43 |
+
+Falling edges (the same runs): line at codes 2 / 24 / 29 in band 0 50.3 / 349.1 / 415.3 ps (tt),
+67.5 / 476.2 / 566.2 (ss), 38.1 / 264.1 / 314.9 (ff); in band 3 164.2 / 1387.3 / 1663.1 (tt), 215.9 /
+1833.1 / 2203.5 (ss), 130.6 / 1128.5 / 1352.5 (ff); the replica's falling delay 100.1-121.5 ps (tt),
+139.8-167.0 (ss), 75.1-93.1 (ff), bands 0 to 3. The loop aligns rising edges; the falling ones are
+in the table for OBUF's retiming and the duty cycle.
 
 Reading the figures:
 - **Relock after `retune` (R3, T2).** 26.5 cycles from the first ck after retune's fall, plus the
@@ -253,7 +263,7 @@ Reading the figures:
 ![relock on the model, ss table](plots/relock_ss.png)
 
 `docs/plots/relock_ss.png`: `python3 docs/plots/plot_relock.py
-build/signoff/model_ss/spec/model/ss/model_table.json` from the ss run above; left, an announced
+build/signoff/model_ss/spec/model/ss/model_table.json --what ...` from the ss run above; left, an announced
 1.0 -> 2.0 GHz step; right, the unannounced 1.0 -> 2.0 GHz step held at two periods until the
 monitor restarts.
 
