@@ -80,6 +80,13 @@ def source_edges(schedule, t_end):
     return np.array(out)
 
 
+def phase_step_schedule(f_ghz, t_edge, frac):
+    """A source at F_GHZ whose period that starts at the edge T_EDGE (ps, an edge of the
+    unstepped source) is longer by FRAC: every later edge moves FRAC T later (the loop bench's
+    phase step of 10 % of T; it must lengthen a C1, docs/failures/phase_step_invisible.md)."""
+    return [(0.0, f_ghz), (t_edge - 1.0, f_ghz / (1.0 + frac)), (t_edge + 1.0, f_ghz)]
+
+
 def intervals_at(intervals, t):
     """True when T lies in one of the half-open intervals [a, b)."""
     for a, b in intervals:
@@ -89,8 +96,11 @@ def intervals_at(intervals, t):
 
 
 def simulate(tab, schedule, t_end, retune=(), pclk_mhz=100.0, pclk_phase=0.0, noise_ps=0.0,
-             rng=None, monitors=True, stop=None):
-    """Run the loop from the release flush to T_END (ps).
+             rng=None, monitors=True, stop=None, start=None):
+    """Run the loop from the release flush to T_END (ps), or, with START = (band, code), from a
+    lock: tracking at that code from C1 of the first cycle, lock and track high (a transistor
+    run's state at a phase step, for `loop.model_error_pct`; the monitor then takes its reference
+    from the first whole window).
 
     tab: a table (dict), or a function of time returning one (R8's drift and supply ramp).
     schedule: the source's frequency schedule (source_edges). retune: the pin's and CTRL.RETUNE's
@@ -111,15 +121,20 @@ def simulate(tab, schedule, t_end, retune=(), pclk_mhz=100.0, pclk_phase=0.0, no
     pend = None                  # (t_effective, band, code): the logic's new code on its way
     line_band, line_code = 1, B.BAND_CODE
     track_out = [(-1e18, False)]  # the logic's track output: (t, value)
+    if start is not None:
+        line_band, line_code = int(start[0]), int(start[1])
+        lg.update(step=TRACK, band=line_band, code=line_code, lock=True, track=True)
+        track_out = [(-1e18, True)]
     oneshots = []                 # [(rise, fall)] of the logic's one-shot on retune
     oneshot_from = None           # rise of a pending one-shot (falls at the next clk_sar)
     mon_req = []                  # clk_sar-domain synchroniser of the monitor's restart request
     lock_intervals = []
-    lock_since = None
+    lock_since = 0.0 if start is not None else None
 
     # ---- monitors
     clk_sar_edges = []
-    mon = {"next_w": 1, "ref": None, "lock_t": None, "last_edge": 0.0}
+    mon = {"next_w": 1, "ref": None, "lock_t": 0.0 if start is not None else None,
+           "last_edge": 0.0}
 
     def retune_at(t):
         return intervals_at(retune, t) or intervals_at(oneshots, t) or (
@@ -194,7 +209,7 @@ def simulate(tab, schedule, t_end, retune=(), pclk_mhz=100.0, pclk_phase=0.0, no
                     range_error(t_judge, "NO_CLOCK")
 
     # ---- TCTRL
-    S = [F]
+    S = [F] if start is None else [C1]
     rt1 = [False]
     rt2 = [False, False]
     fbs = []                 # pending fb edges: [t_exit_line, t_fb]
