@@ -277,10 +277,10 @@ def simulate(tab, schedule, t_end, retune=(), pclk_mhz=100.0, pclk_phase=0.0, no
                 t_open = ck1 + float(tb["launch_ps"])
             sampled = [e[1] for e in fbs if en0 <= e[1] < en1]
             if sampled:
-                is_early = B.sample(tb, sampled[-1], t_open, t_dec)
+                is_early = bool(B.sample(tb, sampled[-1], t_open, t_dec))
                 margin = t_dec + float(tb["aperture_ps"]) - sampled[-1]
             if noise_ps and sampled:
-                is_early = (margin + noise_ps * rng.standard_normal()) > 0
+                is_early = bool(margin + noise_ps * rng.standard_normal() > 0)
         if t_cs is not None:
             clk_sar_edges.append(t_cs)
             restart = st in (H1, H2, F)

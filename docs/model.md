@@ -19,7 +19,9 @@ blocks.early(tab, period_ps, band, code, noise_ps=0.0, rng=None)
 loop.simulate(tab, schedule, t_end, retune=(), pclk_mhz=100.0, pclk_phase=0.0, ...)
 ```
 
-`corner` is `benches.common.Corner` (signoff's environment); `vdd` overrides the supply (the
+`corner` is `benches.common.Corner` (signoff's environment). `$SIGNOFF_NETLIST` must hold
+dcdl_cell, obuf, spine, replica, rx, tctrl and smp (the bench's `cell` list; `measure` fails
+otherwise); LDRV is not simulated, see "Tables". `vdd` overrides the supply (the
 header's `.param vdd` is overridden after it); `bands` limits the line runs to some bands (the
 others are NaN); `aperture_from` lends another table's SMP aperture. The table is a plain dict
 (ps):
@@ -135,18 +137,20 @@ Three kinds of ngspice run, in the bench's folder through `$SIGNOFF_HEADER` and 
 3. **SMP's aperture** (`maperture0-2`): benches/smp.py's `aperture_run`, three rounds of nine skews
    from ±40 ps: the flip point within 0.16 ps (ideal 15 ps fb edges).
 
-Checks made on the way (scratch runs of `tables.measure` at tt, 07:33):
+Checks made on the way (scratch runs of `tables.measure` at tt and ss, 07:27-07:40, and the bench's
+runs below):
 - the first launch (line idle since power-up) and the running one differ by 0.3 ps or less at code
   31 in every band (tt, ss): the line's delay does not depend on the clock running once the entry
   stack's order was fixed (failure note `line_clock_dependent_pass`); the table uses the running one;
 - a 2 ps largest step against 1 ps (band 0, tt): code 31 at 431.3 against 429.1 ps, the replica
   67.7 against 67.3 ps; the 2 ps step halves the cost (3916 against 7001 iterations);
-- against the line bench (tt): band 0 codes 2 / 29 at 48.7 / 404.8 ps (line bench 46 / 401; it
-  takes entry delays with every cell entering at once), band 3 code 24 at 1427.9 ps (1427);
-  replica 67.7-73.4 ps (66-72).
-- The model against the transistor loop at tt, 1.0 GHz: lock in band 2 with F = 19 verified at
-  +78.3 ps (transistors: +77 ps, `loop`, tt, 18:49 run in docs/logic_loop.md), the dither 20 / 21
-  at +34.7 / -7.6 ps (transistors: -7.6 ps at code 21).
+- against the line bench (tt; the line section of the datasheet): band 0 codes 2 / 29 at 48.7 /
+  404.8 ps (line bench 46 / 401; it takes entry delays with every cell entering at once), band 3
+  code 24 at 1427.9 ps (1427); replica 67.7-73.4 ps (66-72).
+- the model against the transistor loop at tt, 1.0 GHz (the bench's tt table): lock in band 2 with
+  F = 19 verified at +78.3 ps (transistors: +77 ps, `loop`, tt, the 18:49 run in
+  docs/logic_loop.md), the dither 20 / 21 at +36.0 / -6.3 ps (transistors: -7.6 ps at code 21);
+  at ff, 1.0 GHz band 3 with F = 19, as the transistor loop at ff.
 
 Cost (device evaluations: ngspice's total iterations, the operating point's included, x devices,
 from each run's `rusage`):
