@@ -194,7 +194,9 @@ loop delay at the lock code over the period lies in 0.5-1.5.
 
 Runs: `signoff sim signoff/boodle.toml model --corner C` at branch `model`, commit b651192
 (2026-12-21, 08:22-08:35; ss and ff with `--out build/signoff/model_ss`, `model_ff`, so that two
-corners could run side by side; the machine shared with four other helpers).
+corners could run side by side; the machine shared with four other helpers). The tt run repeated
+at commit ca61601 (the loop's start option added, nothing else in the bench's path) printed the
+same figures.
 
 | figure | tt | ss | ff | row |
 |---|---|---|---|---|
