@@ -22,3 +22,9 @@ read a one-shot apart from a level; neither is TCTRL's to decide.
 
 **Run.** tctrl at tt (rerun with the new rows), ss and ff, 1 and 2 GHz, commit c2ab903: every
 tctrl row met (datasheet "TCTRL", figure table).
+
+**Later (the lead's merge of issue 6).** A row is not replaced because the design stopped meeting
+it: `tctrl_retune` is back as it was (retune_to_step1_cycles at most 5), beside the new rows
+(`tctrl_retune_to_flush`, `tctrl_retune_release`, `tctrl_retune_release_min`, `tctrl_held_flush`),
+and it stands in `signoff/pending` at 5.45 cycles until the hold tells a short level from a held one
+or the logic's one-shot is shortened (attempt 1: the held flush on `rt2`, this note).
