@@ -1,0 +1,144 @@
+"""logic: the logic (rtl/) under cocotb and Icarus against the model, at this corner's table.
+
+1. model.tables.measure(corner) measures this corner's delay table with ngspice on the leaf cells
+   that signoff gives the bench ($SIGNOFF_NETLIST); benches share no results, so the table is
+   measured here, and left in $SIGNOFF_DIR/table.pkl for the tests.
+2. cocotb (cocotb_tools.runner, Icarus) builds rtl/*.sv in $SIGNOFF_DIR/cocotb_build and runs
+   tb/test_logic.py: one cocotb test a case group of tests/cases/, TCTRL and SMP emulated in
+   Python (tb/loopenv.py), each decision the model's on the table. Each case writes one JSON line
+   to $SIGNOFF_DIR/logic_results.jsonl; the simulator's log is $SIGNOFF_DIR/cocotb.log.
+3. Prints `tests` (cases that ran), `failures` (cases that missed, plus cases of tests/cases/ that
+   never reported), a `# MISS name: reason` line for each, and the figures of the lock, retune,
+   R1, R3, R5 and S4 cases.
+Exits non-zero when the table cannot be measured, when the logic does not build, or when no case
+ran. Seeds are fixed (SIGNOFF_SEED when signoff gives one, else 1).
+"""
+import glob
+import json
+import os
+import pickle
+import sys
+import time
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from common import ROOT, BenchError, figure, main  # noqa: E402
+
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "tb"))
+import cases  # noqa: E402
+
+
+def measure_table(corner):
+    from model import tables
+    t0 = time.time()
+    tab = tables.measure(corner)
+    path = os.path.join(corner.dir, "table.pkl")
+    with open(path, "wb") as fh:
+        pickle.dump(tab, fh)
+    print(f"# table: corner {tab.get('corner')}, vdd {tab.get('vdd')}, measured in "
+          f"{time.time() - t0:.1f} s")
+    return path
+
+
+def run_cocotb(corner, table, results):
+    from cocotb_tools.runner import get_results, get_runner
+    seed = int(corner.seed) if str(corner.seed).isdigit() else 1
+    build = os.path.join(corner.dir, "cocotb_build")
+    runner = get_runner("icarus")
+    log = os.path.join(corner.dir, "cocotb.log")
+    srcs = sorted(glob.glob(os.path.join(ROOT, "rtl", "*.sv")))
+    if not srcs:
+        raise BenchError("no rtl/*.sv")
+    try:
+        runner.build(sources=srcs, hdl_toplevel="boodle_ctrl", build_dir=build, always=True,
+                     log_file=os.path.join(corner.dir, "cocotb_build.log"))
+    except Exception as e:
+        raise BenchError(f"the logic did not build under Icarus: {e} "
+                         f"(see {corner.dir}/cocotb_build.log)")
+    t0 = time.time()
+    xml = runner.test(test_module="test_logic", hdl_toplevel="boodle_ctrl", build_dir=build,
+                      test_dir=corner.dir, seed=seed, log_file=log,
+                      extra_env={"BOODLE_LOGIC_TABLE": table, "BOODLE_LOGIC_RESULTS": results,
+                                 "BOODLE_LOGIC_SEED": str(seed)})
+    n_tests, n_failed = get_results(xml)
+    print(f"# cocotb: {n_tests} tests (case groups), {n_failed} failed, "
+          f"{time.time() - t0:.1f} s; log {log}")
+    return n_failed
+
+
+def worst(rows, key, fn=max):
+    vals = [r["figures"][key] for r in rows if key in r["figures"]]
+    return fn(vals) if vals else None
+
+
+def body(corner):
+    table = measure_table(corner)
+    results = os.path.join(corner.dir, "logic_results.jsonl")
+    if os.path.exists(results):
+        os.remove(results)
+    expected = cases.all_cases()
+    try:
+        failed_groups = run_cocotb(corner, table, results)
+    except BenchError:
+        raise
+    except Exception as e:
+        # the simulator crashed: what reported stands, the rest counts as not run
+        print(f"# cocotb run ended with {type(e).__name__}: {e}")
+        failed_groups = None
+    rows = []
+    if os.path.exists(results):
+        with open(results) as fh:
+            rows = [json.loads(ln) for ln in fh if ln.strip()]
+    seen = {(r["group"], r["name"]) for r in rows}
+    missing = [(g, n) for g, names in expected.items() for n in names if (g, n) not in seen]
+    for r in rows:
+        if not r["ok"]:
+            print(f"# MISS {r['group']}/{r['name']}: {'; '.join(r['why'])}")
+    for g, n in missing:
+        print(f"# MISS {g}/{n}: did not run")
+    if not rows:
+        raise BenchError("no test ran")
+    by = {}
+    for r in rows:
+        by.setdefault(r["group"], []).append(r)
+    failures = sum(1 for r in rows if not r["ok"]) + len(missing)
+    if failed_groups and failures == 0:
+        failures = failed_groups     # a group failed outside its cases
+    print(f"# {len(rows)} cases ran of {sum(len(v) for v in expected.values())} listed")
+    figure("tests", len(rows))
+    figure("failures", failures)
+    figs = [
+        ("lock_cycles_worst", by.get("lock", []), "lock_cycles", max),
+        ("lock_periods_min", by.get("lock", []), "lock_periods", min),
+        ("lock_periods_max", by.get("lock", []), "lock_periods", max),
+        ("retune_relock_worst_cycles",
+         [r for r in by.get("retune", []) if r["name"].startswith(("pin", "reg", "t3"))],
+         "relock_cycles", max),
+        ("t3_relock_cycles", [r for r in by.get("retune", []) if r["name"] == "t3_pin_200ns"],
+         "relock_cycles", max),
+        ("r1_detect_worst_us", by.get("unannounced", []), "detect_us", max),
+        ("r1_relock_worst_cycles", by.get("unannounced", []), "relock_cycles", max),
+        ("r5_error_worst_pclk", by.get("clock_stop", []), "error_pclk", max),
+        ("r5_relock_worst_cycles", by.get("clock_stop", []), "relock_cycles", max),
+        ("lol_relock_worst_cycles", by.get("loss_of_lock", []), "relock_cycles", max),
+        ("r3_relock_worst_cycles", by.get("r3", []), "r3_relock_worst_cycles", max),
+        ("r3_relock_mean_cycles", by.get("r3", []), "r3_relock_mean_cycles", max),
+        ("r3_pairs", by.get("r3", []), "r3_pairs", min),
+        ("s4_acquisitions", by.get("s4", []), "s4_acquisitions", min),
+        ("s4_late_locks", by.get("s4", []), "s4_late_locks", max),
+        ("s4_false_errors", by.get("s4", []), "s4_false_errors", max),
+        ("s4_worst_lock_cycles", by.get("s4", []), "s4_worst_lock_cycles", max),
+    ]
+    for name, rr, key, fn in figs:
+        v = worst(rr, key, fn)
+        if v is None:
+            print(f"# figure {name}: not measured (its cases did not run or missed before it)")
+        else:
+            figure(name, v)
+    for r in by.get("r3", []):
+        if "r3_worst_pair" in r["figures"]:
+            print(f"# R3 worst pair {r['figures']['r3_worst_pair']} GHz")
+
+
+if __name__ == "__main__":
+    main(body)
