@@ -32,7 +32,7 @@ import math
 import cocotb
 from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
-from cocotb.triggers import Event, First, Timer
+from cocotb.triggers import Event, First, ReadOnly, Timer
 
 C1, C2, C3, H1, H2, F = range(6)
 STATE_NAMES = ("C1", "C2", "C3", "H1", "H2", "F")
@@ -259,11 +259,14 @@ class Watch:
             v = sig.value
             val = as_int(v)
             self.log[name].append((now_ps(), val))
-            if name in ("lock", "range_err") and self.value("lock") == 1 \
-                    and self.value("range_err") == 1:
-                self.excl.append(now_ps())
             self.events[name].set()
             self.events[name].clear()
+            if name in ("lock", "range_err"):
+                # judged once the time step has settled: both fall or rise in one step from
+                # one flop (NO_CLOCK), and a check between their updates would see a race
+                await ReadOnly()
+                if self.value("lock") == 1 and self.value("range_err") == 1:
+                    self.excl.append(now_ps())
 
     def clear(self):
         for n in self.log:

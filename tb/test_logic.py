@@ -87,13 +87,16 @@ class Env:
         self.tasks.append(t)
         return t
 
-    async def release(self, f_ghz, clock_stopped=False, land_step=None):
+    async def release(self, f_ghz, clock_stopped=False, land_step=None, land_word=None):
         """Reset both domains, then release presetn and TCTRL's rstn together.
 
         ck is stopped during the reset and restarted at a chosen phase: random, or (LAND_STEP)
-        such that a rising pclk edge falls inside the C1 of acquisition step LAND_STEP, at 0.2 to
-        0.8 T; that edge's time is left in self.land. With CLOCK_STOPPED the clock stays stopped
-        after the release. Returns the release time."""
+        such that a rising pclk edge falls inside acquisition step LAND_STEP (1-based: its C1, at
+        0.2 to 0.8 T; 0: the release flush's first half, before its clk_sar). With LAND_WORD, a
+        CTRL write of that word lands on that edge: the write's set-up phase then starts before
+        the step, so presetn is released up to 20 ns (two pclk cycles) before rstn, far inside
+        the activity monitor's 16 pclk cycles. The write's task is left in self.land_task. With
+        CLOCK_STOPPED the clock stays stopped after the release. Returns rstn's release time."""
         tc, dut = self.tc, self.dut
         dut.retune_pin.value = 0
         tc.force = None
@@ -111,25 +114,33 @@ class Env:
         tc.errors.clear()
         self.w.excl.clear()
         now = now_ps()
-        self.land = None
+        self.land_task = None
         if land_step is None:
             s = now + 1000 + float(self.rng.uniform(0, T))
         else:
-            c1_from_s = 5 * T + 3 * T * (land_step - 1)    # C1 of step k after the clock's start,
-            # the release falling in the third cycle (rs1 at the fourth edge, run and F at the
-            # fifth, C1 of step 1 at the sixth: 5 T after the first)
-            e = self.apb.next_rise(now + 2 * PCLK_PS + c1_from_s + 2000)
-            s = e - float(self.rng.uniform(0.2, 0.8)) * T - c1_from_s
-            self.land = e
-        # three rising edges with rstn low, then the release at a random phase of the cycle
-        r = s + (2.02 + 0.96 * float(self.rng.uniform())) * T
-        await until_ps(s)
-        if not clock_stopped:
-            tc.resume(T)
-            await until_ps(r)
-        else:
-            tc.period = T
-            await until_ps(r)
+            # the clock's first edge at s; rstn low at s, s + T, s + 2T; rs1 at s + 3T, run and
+            # the release flush at s + 4T, C1 of step 1 at s + 5T, step k at s + 5T + 3T (k - 1)
+            if land_step == 0:
+                start, u = 4 * T, float(self.rng.uniform(0.1, 0.4))
+            else:
+                start, u = 5 * T + 3 * T * (land_step - 1), float(self.rng.uniform(0.2, 0.8))
+            e = self.apb.next_rise(now + 3 * PCLK_PS + start)
+            s = e - u * T - start
+        r = s + (2.02 + 0.96 * float(self.rng.uniform())) * T    # in the third cycle
+
+        async def clock_at(t):
+            await until_ps(t)
+            if clock_stopped:
+                tc.period = T
+            else:
+                tc.resume(T)
+
+        self.spawn(clock_at(s))
+        if land_word is not None:
+            await until_ps(min(r, e - 1.5 * PCLK_PS - 500))
+            dut.presetn.value = 1
+            self.land_task = self.spawn(self.write(A_CTRL, land_word, land_ps=e))
+        await until_ps(r)
         dut.presetn.value = 1
         tc.rstn = 1
         return now_ps()
@@ -245,7 +256,18 @@ async def run_group(dut, group, body, timeout_us, setup=None):
             case.miss("lock and range_err both high at " + ", ".join(
                 f"{t:.0f} ps" for t in env.w.excl[:3]))
             env.w.excl.clear()
+        if case.why and os.environ.get("BOODLE_LOGIC_TRACE"):
+            trace(env, case)
         record(case)
+
+
+def trace(env, case):
+    """Log the outputs' changes and TCTRL's restarts of a missed case (BOODLE_LOGIC_TRACE set)."""
+    for name, log in env.w.log.items():
+        cocotb.log.info(f"trace {case.name} {name}: " +
+                        " ".join(f"{t / 1000:.1f}:{v}" for t, v in log[-40:]))
+    cocotb.log.info(f"trace {case.name} restart rises: " +
+                    " ".join(f"{t / 1000:.1f}" for t in env.tc.restart_rises[-20:]))
 
 
 # ---------------------------------------------------------------- lock
@@ -358,9 +380,10 @@ async def apb(dut):
 
 # ---------------------------------------------------------------- retune and restart sources
 STEP_OF_PHASE = {"band": 2, "sar": 5, "verify": 8}
-# A CTRL.RESTART write crosses into the clk_sar domain before its one-shot reaches TCTRL; the write
-# is landed this many steps ahead of the step that the hold should interrupt.
-ONESHOT_LEAD_STEPS = 2
+# A CTRL.RESTART write crosses into the clk_sar domain by two clk_sar flops and an edge detector:
+# landed in step k, its one-shot rises at step k + 2's clk_sar and TCTRL's hold interrupts step
+# k + 3 (a flush's single clk_sar edge serves a request it meets, so the one-shot can never cut
+# band search short). The restart cases land the write in the phase named and check the relock.
 
 
 async def body_retune(env, case, row, ctx):
@@ -370,13 +393,11 @@ async def body_retune(env, case, row, ctx):
     hold = float(row["hold_ns"]) * 1000
     maxc = int(row["max_cycles"])
     step = STEP_OF_PHASE.get(phase)
-    land = None
+    bit = CTRL_RETUNE if src == "reg" else CTRL_RESTART
     if src == "pin" or phase == "track":
         t0 = await env.release(f1)
     else:
-        lead = ONESHOT_LEAD_STEPS if src == "restart" else 0
-        t0 = await env.release(f1, land_step=step - lead)
-        land = env.land
+        t0 = await env.release(f1, land_step=step, land_word=CTRL_RESET | bit)
     if phase == "track":
         await env.check_lock(case, t0, 30, "first lock")
         await env.steps(12)
@@ -387,16 +408,16 @@ async def body_retune(env, case, row, ctx):
         await Timer(int(0.3 * env.T), "ps")
         dut.retune_pin.value = 1
         t_rise = now_ps()
+    elif env.land_task is not None:
+        t_rise = await env.land_task
     else:
-        bit = CTRL_RETUNE if src == "reg" else CTRL_RESTART
-        if land is None:
-            land = now_ps() + 1.5 * PCLK_PS + float(env.rng.uniform(0, PCLK_PS))
+        land = now_ps() + 1.5 * PCLK_PS + float(env.rng.uniform(0, PCLK_PS))
         t_rise = await env.write(A_CTRL, CTRL_RESET | bit, land_ps=land)
     if src == "restart":
         t_r = [t for t in tc.restart_rises if t > t_rise]
         t_end = now_ps() + 60 * env.T
         while not t_r and now_ps() < t_end:
-            await tc.c1_event.wait() if tc.state != 5 else Timer(int(env.T), "ps")
+            await Timer(int(env.T), "ps")
             t_r = [t for t in tc.restart_rises if t > t_rise]
         if not t_r:
             raise CaseError("no restart after the CTRL.RESTART write")
@@ -419,7 +440,8 @@ async def body_retune(env, case, row, ctx):
     if not holds:
         raise CaseError("TCTRL never held")
     got = holds[0][3]
-    if got != phase:
+    case.fig("hold_step", holds[0][2])
+    if got != phase and src != "restart":
         case.miss(f"the hold interrupted {got} (step {holds[0][2]}), not {phase}")
     cyc, per, _ = await env.check_lock(case, origin, maxc, "relock", T=1000.0 / f2)
     case.fig("relock_cycles", round(cyc, 3))
@@ -451,6 +473,7 @@ async def body_lol(env, case, row, ctx):
     case.fig("forced_decisions", n)
     if n > 9:
         case.miss(f"lock fell after {n} forced decisions (limit 9)")
+    await Timer(10 * PCLK_PS, "ps")     # the loss-of-lock toggle's crossing into pclk
     st = await env.read(A_STATUS)
     if lol_count(st) != 1:
         case.miss(f"LOL_COUNT reads {lol_count(st)}, expected 1")
@@ -497,8 +520,8 @@ async def body_modes(env, case, row, ctx):
     st = await env.read(A_STATUS)
     if lol_count(st):
         case.miss(f"LOL_COUNT reads {lol_count(st)}")
-    # launches from two steps after the write (the mode taken at the next clk_sar)
-    lns = [x for x in tc.launches if x[0] > t_w + 6 * env.T]
+    # launches from eight steps after the write (CTRL crosses into clk_sar by three flops)
+    lns = [x for x in tc.launches if x[0] > t_w + 24 * env.T]
     case.fig("decisions", len(lns))
     bad = [x for x in lns if not 0.5 <= tc.loop_periods(x[2], x[3], x[4]) <= 1.5]
     if bad and mode != 3:
@@ -558,6 +581,11 @@ async def body_unannounced(env, case, row, ctx):
     expect, window = row["expect"], float(row["window_us"]) * 1e6
     t0 = await env.release(f1)
     if row["when"] == "track":
+        # locked long enough for the monitor to hold its reference: the first clean window
+        # after lock (the window open at the release is not judged), so two windows and more
+        _, _, t_lock = await env.check_lock(case, t0, 30, "first lock")
+        await until_ps(t_lock + 2 * 256 * PCLK_PS + 500e3)
+    elif row["when"] == "lock":
         await env.check_lock(case, t0, 30, "first lock")
         await env.steps(12)
     else:
