@@ -120,6 +120,8 @@ def body(corner):
         ("r1_relock_worst_cycles", by.get("unannounced", []), "relock_cycles", max),
         ("r5_error_worst_pclk", by.get("clock_stop", []), "error_pclk", max),
         ("r5_relock_worst_cycles", by.get("clock_stop", []), "relock_cycles", max),
+        ("r5_return_to_lock_worst_cycles", by.get("clock_stop", []), "return_to_lock_cycles",
+         max),
         ("lol_relock_worst_cycles", by.get("loss_of_lock", []), "relock_cycles", max),
         ("r3_relock_worst_cycles", by.get("r3", []), "r3_relock_worst_cycles", max),
         ("r3_relock_mean_cycles", by.get("r3", []), "r3_relock_mean_cycles", max),

@@ -677,8 +677,10 @@ async def body_clock_stop(env, case, row, ctx):
             origin = r[0] if r else None
     if origin is None:
         raise CaseError("no restart after the clock's return")
-    cyc, per, _ = await env.check_lock(case, origin, maxc, "relock after the return")
+    cyc, per, t_lock = await env.check_lock(case, origin, maxc, "relock after the return")
     case.fig("relock_cycles", round(cyc, 3))
+    case.fig("return_to_lock_cycles", round((t_lock - t_ret) / (1000.0 / f2), 3))
+    case.fig("restarts_after_return", len([t for t in tc.restart_rises if t_ret < t < t_lock]))
     await env.steps(3)
     st = await env.read(A_STATUS)
     if st & (1 << KIND_BITS["no_clock"]) or st & ST_RANGE or env.w.value("oe_clr"):
