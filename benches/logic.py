@@ -140,6 +140,31 @@ def body(corner):
     for r in by.get("r3", []):
         if "r3_worst_pair" in r["figures"]:
             print(f"# R3 worst pair {r['figures']['r3_worst_pair']} GHz")
+    r3 = worst(by.get("r3", []), "r3_relock_worst_cycles", max)
+    if r3 is not None:
+        m = model_r3(table)
+        figure("r3_model_relock_worst_cycles", m)
+        figure("r3_model_diff_cycles", abs(r3 - m))
+
+
+def model_r3(table):
+    """The model's worst relock after CTRL.RETUNE over the same 110 grid pairs on this table
+    (benches/modellib.relock_announced: its own TCTRL, pclk phases and write times, seeded)."""
+    import numpy as np
+    import modellib
+    with open(table, "rb") as fh:
+        tab = pickle.load(fh)
+    rng = np.random.default_rng(9731)
+    vals = []
+    for a in modellib.GRID:
+        for b in modellib.GRID:
+            if a != b:
+                c, _, _, note = modellib.relock_announced(tab, a, b, rng)
+                if not np.isfinite(c):
+                    raise BenchError(f"the model's relock {a} -> {b} GHz: {note}")
+                vals.append(c)
+    print(f"# R3 model: {len(vals)} pairs, mean {np.mean(vals):.3f} cycles")
+    return max(vals)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,100 @@
+# BOODLE datasheet: the cocotb bench of the logic against the model
+
+The bench `logic` (benches/logic.py) runs the logic (rtl/boodle_ctrl.sv) under Icarus through
+cocotb 2.1 (cocotb_tools.runner), with TCTRL and SMP emulated in Python and every decision answered
+by the model (model.blocks.early) on the delay table that the bench measures at its own corner
+(model.tables.measure). It judges the logic's sequence, its registers, its restart sources and its
+monitors against the contracts of the project conventions ("Timing of a step", "Restart sources",
+"The logic's sequence") and docs/registers.md.
+
+## The bench
+
+1. `model.tables.measure(corner)` runs ngspice on the leaf cells that signoff gives the bench
+   (`cell` = rx, tctrl, smp, ldrv, dcdl_cell, obuf, replica, spine) in $SIGNOFF_DIR; the table
+   is pickled to $SIGNOFF_DIR/table.pkl for the tests (benches share no results: each corner's run
+   measures its own table). Its cost is printed by the model (`device_evals`).
+2. cocotb builds rtl/*.sv in $SIGNOFF_DIR/cocotb_build and runs tb/test_logic.py: one cocotb test
+   a case group, each case one row of a file in tests/cases/. Each case appends one JSON line to
+   $SIGNOFF_DIR/logic_results.jsonl; the simulator's log is $SIGNOFF_DIR/cocotb.log.
+3. The bench prints `tests` (cases that ran), `failures` (cases that missed, plus every case of
+   tests/cases/ that never reported: a group that crashes fails all its unreported cases), one
+   `# MISS group/name: reason` line a failed case, and the figures below. It exits non-zero when
+   the table cannot be measured, the logic does not build, or no case ran. Seeds are fixed
+   (SIGNOFF_SEED when signoff gives one, else 1; each group draws from its own seeded stream).
+
+Rows (signoff/boodle.toml): the locked row `logic` (logic.failures = 0 at tt); `logic_ss`,
+`logic_ff` (the same at ss and ff, so that every corner's table counts); `logic_tests` (at least
+the 151 cases listed ran); `s4_late_locks`, `s4_false_errors` (0); `r3_cocotb_relock` (≤ 30
+cycles); `r5_error_pclk` (≤ 64 pclk cycles); `r5_relock` (≤ 30 cycles).
+
+## The loop around the logic (tb/loopenv.py)
+
+**TCTRL**, cycle by cycle of the input clock `ck` (period T, changed at a rising edge, stopped
+low when a case stops the clock), as the TCTRL datasheet (docs/tctrl_smp.md) and the conventions
+describe it:
+
+- flops on the rising ck: `rs1 rs2` synchronise rstn (`run = rs2`); `rt1 rt2` synchronise the
+  logic's `retune` output;
+- states C1 C2 C3 (the ÷3 counter), H1 H2 (hold), F (flush, and the state while run is low);
+  from C1..C3 the synchronised rising edge (`rt1 & !rt2` before the edge) goes to H1; H1 → H2 →
+  F; F stays while `rt2` was high in the cycle before the edge, else C1. A retune rise is acted on
+  1 to 2 cycles later; from a fall, step 1's C1 comes 2 to 3 cycles later (the synchroniser, then
+  one flush cycle with `rt2` low), as the transistor TCTRL of branch `tctrl` (c2ab903) does:
+  "the last flush is the cycle that starts at the second rising ck after `off`";
+- `restart = run & state in {H1, H2, F}` from the rising ck; `clk_sar` is a latch open while ck
+  is low of `run & state in {C3, F}`: it rises at C3's and the first flush cycle's falling ck and
+  stays high through a held flush (one rising edge);
+- release: ck is stopped while presetn and rstn are low, restarted at a chosen phase, and rstn and
+  presetn rise together at a random point of the third cycle; rs1 takes rstn at the next edge,
+  the cycle in which run rises is the release flush (one clk_sar with restart high), C1 of step
+  1 follows.
+
+**SMP**: `early` is 0 from the rising ck of C1 (rst_dff falls, the sampler's reset shows); the
+decision on the edge launched in that C1, for the band and code that the logic drives at the
+launch and the period at the launch, is put on `early` at the next rising ck if the state goes on
+to C2 (a hold from C1 resets the sampler before its decision). The logic takes it at clk_sar, 1.5
+cycles later. The decision is `model.blocks.early(table, T, band, code, noise_ps, rng)`; a case
+may force every decision to 1 or 0 (loss of lock).
+
+**pclk**: 100 MHz (cocotb Clock, 10 ns) from a random phase of the group, asynchronous to ck
+(its edges fall on ps steps of their own; at 1.0 and 2.0 GHz the two periods are commensurate
+and the phase between them is set by each case's release). **APB**: set-up and access phases
+driven at falling pclk edges, no wait states, `prdata` and `pslverr` read 200 ps before the
+rising edge that ends the access phase; a write can be aimed at a given rising pclk edge.
+
+**Watchers**: every change of lock, range_err, retune, oe, oe_clr, track with its time. Checked in
+every case: scode a thermometer code at every launch, no unknown output at a launch, lock and
+range_err never both high (judged once a time step has settled), oe low whenever restart is high.
+
+## The cases (tests/cases/, 151)
+
+| group | cases | what is run | expected |
+|---|---|---|---|
+| lock | 22 | release at 1.0 to 2.0 GHz by 0.1 and 11 off-grid frequencies | lock within 30 cycles of the release, the model's loop delay at the verified code 0.5 to 1.5 periods |
+| registers | 7 | reset values (clock held after the release), CTRL fields written and read back, STATUS and CODE while locked, FREQ at 1.0, 1.5, 2.0 GHz | docs/registers.md; FREQ within 3 counts of f_in · 2.56 µs / 3 |
+| apb | 18 | writes to CODE, FREQ and unmapped addresses, reads of unmapped addresses, while locked at 1.4 GHz | pslverr in the access phase, read data 0, CTRL and STATUS unchanged, no restart |
+| retune | 14 | retune_pin and CTRL.RETUNE (levels) interrupting band search, SAR, verify and tracking, the frequency changed while held; CTRL.RESTART (one-shot) written in each phase; T3: the pin and the register held 200 ns across 2.0 → 1.2 GHz | the hold interrupts the named phase; lock and oe low while held; lock within 30 cycles of the fall (the one-shot: of TCTRL's restart) at one period |
+| loss_of_lock | 4 | every decision forced early (or late) from 12 steps after lock | lock falls within 9 forced decisions; LOL_COUNT 1; relock within 30 cycles of the restart; a STATUS write clears LOL_COUNT only |
+| modes | 6 | T4: MODE 0, MODE 1 with N = 0, 2, 7, MODE 2, MODE 3 at the lock code, each held 10 µs | no restart, no loss of lock, lock high, every launch at one period; MODE 1 moves at most once every 2^max(N,1) decisions, MODE 2 never, MODE 3 holds the manual code |
+| manual | 3 | MODE 3 with a band and code, then another code | the logic drives them within 40 steps, CODE reads them, no restart for 4 µs |
+| unannounced | 9 | R1: steps of 1.0 → 1.9, 1.0 → 2.0, 2.0 → 1.0, 1.5 → 1.4 GHz 5.6 µs after lock (the monitor holds its reference), 1.5 → 1.52 (inside 3 %), steps during the SAR and right after lock | a restart and a lock within 30 cycles of it (or, inside 3 %, no restart and lock kept); every lock after the step at one period; locked at one period 8 µs after the step |
+| clock_stop | 4 | R5: ck stopped 2 µs while tracking (then at another frequency), 0.5 µs during the SAR, and absent at the release for 2 µs | range_err, NO_CLOCK, oe_clr, lock low within 64 pclk cycles; after the return a restart and a lock within 30 cycles of it at one period, NO_CLOCK and oe_clr cleared |
+| range | 62 | R4: 0.850 to 0.995 and 2.005 to 2.150 GHz by 5 MHz, 0.5 and 3.0 GHz | lock or range_err by cycle 30, never both; within 8 µs range_err with TOO_SLOW or TOO_FAST (and BAND_FAIL at 0.5 GHz), lock low; 0.995 and 2.005 GHz (within the monitor's 2 counts of its limits) may lock at one period instead |
+| r3 | 1 | R3: all 110 ordered pairs of the 1.0 to 2.0 GHz grid by 0.1 in one chain (a seeded Euler walk), CTRL.RETUNE written 1 and 0 at random pclk phases, the frequency changed between | relock from the pclk edge that writes RETUNE = 0 within 30 cycles of the new frequency, at one period |
+| s4 | 1 | S4: 1,000 acquisitions at seeded uniform frequencies from 1.0 to 2.0 GHz, each started by retune_pin held three cycles across the change, 1 ps rms Gaussian noise on every decision's margin | no late lock (over 30 cycles from the pin's fall), no range error |
+
+Where the contracts leave a choice, the bench does this:
+
+- A CTRL.RESTART write crosses into clk_sar by two clk_sar flops and an edge detector: landed in
+  step k, its one-shot rises at step k + 2's clk_sar and the hold interrupts step k + 3. A flush's
+  single clk_sar edge serves a request it meets, so no one-shot can cut band search short; the
+  restart cases land the write in the phase named and print the step the hold interrupted.
+- Relock is counted from the fall of the level for the pin and CTRL.RETUNE (the pclk edge that
+  writes the 0), and from TCTRL's restart for the one-shots (CTRL.RESTART, loss of lock, the
+  monitors), in input cycles of the new frequency.
+- The R5 relock is counted from TCTRL's first restart after the first rise of `retune` after the
+  clock's return; the bench also prints the cycles from the return itself to lock.
+
+## Figures by corner
+
+(filled from the runs below)
