@@ -20,11 +20,14 @@ import pickle
 import sys
 import time
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+BENCHES = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, BENCHES)
 from common import ROOT, BenchError, figure, main  # noqa: E402
 
-sys.path.insert(0, ROOT)
-sys.path.insert(0, os.path.join(ROOT, "tb"))
+# The project's root and tb/ ahead of benches/, which goes last: `model` is the package model/,
+# not benches/model.py (the model's bench). The simulator's Python gets this same path.
+sys.path[:] = [os.path.join(ROOT, "tb"), ROOT] + [
+    p for p in sys.path if os.path.abspath(p or ".") != BENCHES] + [BENCHES]
 import cases  # noqa: E402
 
 

@@ -11,15 +11,19 @@ import json
 import math
 import os
 import pickle
+import sys
 import zlib
 
 import cocotb
 import numpy as np
 from cocotb.triggers import First, SimTimeoutError, Timer, with_timeout
 
-import cases
-from loopenv import (PCLK_PS, Apb, CaseError, Tctrl, Watch, now_ps, start_pclk, until_ps)
-from model import blocks
+# the project's root first: `model` is the package model/, never benches/model.py (the model's bench)
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+import cases  # noqa: E402
+from loopenv import (PCLK_PS, Apb, CaseError, Tctrl, Watch, now_ps, start_pclk,  # noqa: E402
+                     until_ps)
+from model import blocks  # noqa: E402
 
 TABLE = os.environ.get("BOODLE_LOGIC_TABLE", "")
 RESULTS = os.environ.get("BOODLE_LOGIC_RESULTS", "")
