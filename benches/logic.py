@@ -40,6 +40,8 @@ def measure_table(corner):
         pickle.dump(tab, fh)
     print(f"# table: corner {tab.get('corner')}, vdd {tab.get('vdd')}, measured in "
           f"{time.time() - t0:.1f} s")
+    if "device_evals" in tab:
+        figure("table_device_evals_m", tab["device_evals"] / 1e6)
     return path
 
 
@@ -66,7 +68,18 @@ def run_cocotb(corner, table, results):
     n_tests, n_failed = get_results(xml)
     print(f"# cocotb: {n_tests} tests (case groups), {n_failed} failed, "
           f"{time.time() - t0:.1f} s; log {log}")
+    figure("cocotb_s", time.time() - t0)
     return n_failed
+
+
+def crash_lines(log, n=12):
+    """The last N lines of the simulator's log from its last traceback (or its end)."""
+    if not os.path.exists(log):
+        return ["(no log)"]
+    lines = open(log, errors="replace").read().splitlines()
+    tb = [i for i, ln in enumerate(lines) if ln.startswith("Traceback")]
+    lines = lines[tb[-1]:] if tb else lines
+    return [ln.rstrip() for ln in lines[-n:]]
 
 
 def worst(rows, key, fn=max):
@@ -87,6 +100,8 @@ def body(corner):
     except Exception as e:
         # the simulator crashed: what reported stands, the rest counts as not run
         print(f"# cocotb run ended with {type(e).__name__}: {e}")
+        for line in crash_lines(os.path.join(corner.dir, "cocotb.log")):
+            print("# cocotb.log: " + line)
         failed_groups = None
     rows = []
     if os.path.exists(results):
