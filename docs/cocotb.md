@@ -24,8 +24,10 @@ monitors against the contracts of the project conventions ("Timing of a step", "
 
 Rows (signoff/boodle.toml): the locked row `logic` (logic.failures = 0 at tt); `logic_ss`,
 `logic_ff` (the same at ss and ff, so that every corner's table counts); `logic_tests` (at least
-the 151 cases listed ran); `s4_late_locks`, `s4_false_errors` (0); `r3_cocotb_relock` (≤ 30
-cycles); `r5_error_pclk` (≤ 64 pclk cycles); `r5_relock` (≤ 30 cycles).
+the 153 cases listed ran); `s4_late_locks`, `s4_false_errors` (0); `r3_cocotb_relock` (≤ 30
+cycles); `r3_model_agreement` (the cocotb and model worsts over the 110 pairs within 1 cycle,
+design review R3); `r5_error_pclk` (≤ 64 pclk cycles); `r5_relock` (≤ 30 cycles). The bench
+also prints the table's cost (`table_device_evals_m`) and cocotb's run time (`cocotb_s`).
 
 ## The loop around the logic (tb/loopenv.py)
 
@@ -66,7 +68,7 @@ rising edge that ends the access phase; a write can be aimed at a given rising p
 every case: scode a thermometer code at every launch, no unknown output at a launch, lock and
 range_err never both high (judged once a time step has settled), oe low whenever restart is high.
 
-## The cases (tests/cases/, 151)
+## The cases (tests/cases/, 153)
 
 | group | cases | what is run | expected |
 |---|---|---|---|
@@ -79,7 +81,7 @@ range_err never both high (judged once a time step has settled), oe low whenever
 | manual | 3 | MODE 3 with a band and code, then another code | the logic drives them within 40 steps, CODE reads them, no restart for 4 µs |
 | unannounced | 9 | R1: steps of 1.0 → 1.9, 1.0 → 2.0, 2.0 → 1.0, 1.5 → 1.4 GHz 5.6 µs after lock (the monitor holds its reference), 1.5 → 1.52 (inside 3 %), steps during the SAR and right after lock | a restart and a lock within 30 cycles of it (or, inside 3 %, no restart and lock kept); every lock after the step at one period; locked at one period 8 µs after the step |
 | clock_stop | 4 | R5: ck stopped 2 µs while tracking (then at another frequency), 0.5 µs during the SAR, and absent at the release for 2 µs | range_err, NO_CLOCK, oe_clr, lock low within 64 pclk cycles; after the return a restart and a lock within 30 cycles of it at one period, NO_CLOCK and oe_clr cleared |
-| range | 62 | R4: 0.850 to 0.995 and 2.005 to 2.150 GHz by 5 MHz, 0.5 and 3.0 GHz | lock or range_err by cycle 30, never both; within 8 µs range_err with TOO_SLOW or TOO_FAST (and BAND_FAIL at 0.5 GHz), lock low; 0.995 and 2.005 GHz (within the monitor's 2 counts of its limits) may lock at one period instead |
+| range | 64 | R4: 0.850 to 0.995 and 2.005 to 2.150 GHz by 5 MHz; 0.5, 3.0, 0.3 and 20 GHz | lock or range_err by cycle 30, never both; within 8 µs range_err with TOO_SLOW or TOO_FAST (and BAND_FAIL at 0.3 and 20 GHz, beyond every corner's line), lock low; 0.995 and 2.005 GHz (within the monitor's 2 counts of its limits) may lock at one period instead |
 | r3 | 1 | R3: all 110 ordered pairs of the 1.0 to 2.0 GHz grid by 0.1 in one chain (a seeded Euler walk), CTRL.RETUNE written 1 and 0 at random pclk phases, the frequency changed between | relock from the pclk edge that writes RETUNE = 0 within 30 cycles of the new frequency, at one period |
 | s4 | 1 | S4: 1,000 acquisitions at seeded uniform frequencies from 1.0 to 2.0 GHz, each started by retune_pin held three cycles across the change, 1 ps rms Gaussian noise on every decision's margin | no late lock (over 30 cycles from the pin's fall), no range error |
 
@@ -97,4 +99,69 @@ Where the contracts leave a choice, the bench does this:
 
 ## Figures by corner
 
-(filled from the runs below)
+Runs: `signoff sim signoff/boodle.toml logic --corner tt` (and ss, ff), branch cocotb commit
+ccf2e06 (the logic of branch `logic` a9f478d, the model of branch `model` 7dc57ab), one run a
+corner, seeds fixed. Each run measured its own table with the model (22.5 M device evaluations at
+tt, about 190 to 280 s of ngspice a corner) and ran cocotb for about 91 s.
+
+| figure (bench `logic`) | tt | ss | ff | row |
+|---|---|---|---|---|
+| tests (cases that ran) | 153 | 153 | 153 | `logic_tests` ≥ 153 |
+| failures | 1 | 0 | 1 | `logic` (tt), `logic_ss`, `logic_ff`: 0 |
+| lock after release, cycles (22 frequencies; worst) | 26.40 | 26.40 | 26.40 | |
+| loop delay at the verified code, periods (min to max) | 0.903 to 0.960 | 0.867 to 0.962 | 0.907 to 0.952 | |
+| relock after the fall of retune_pin or CTRL.RETUNE, cycles (worst of 10) | 26.24 | 26.24 | 26.24 | |
+| T3: pin held 200 ns across 2.0 → 1.2 GHz, relock from the fall, cycles | 25.92 | 25.92 | 25.92 | |
+| relock after a one-shot (CTRL.RESTART, loss of lock, the monitor), from TCTRL's restart, cycles | 28.50 | 28.50 | 28.50 | |
+| R1: unannounced 1.5 → 1.4 GHz, the monitor's restart after the step, µs | 2.05 | 2.05 | 2.05 | |
+| R3: relock after CTRL.RETUNE, 110 pairs, worst / mean, cycles | 26.48 / 25.95 | 26.48 / 25.95 | 26.48 / 25.95 | `r3_cocotb_relock` ≤ 30 |
+| R3: the model's worst over the same pairs (its own phases), cycles | 27.80 | 27.83 | 27.78 | |
+| R3: difference of the worsts, cycles | 1.32 | 1.35 | 1.30 | `r3_model_agreement` ≤ 1: **missed** |
+| R5: range_err after the clock stops, pclk cycles (worst of 4) | 18.19 | 18.19 | 18.19 | `r5_error_pclk` ≤ 64 |
+| R5: lock after the return's restart, cycles | 28.50 | 28.50 | 28.50 | `r5_relock` ≤ 30 |
+| R5: lock after the clock's return itself, cycles | 37.5 | 37.5 | 37.5 | |
+| S4: acquisitions / late locks / false range errors | 1000 / 0 / 0 | 1000 / 0 / 0 | 1000 / 0 / 0 | `s4_late_locks`, `s4_false_errors` = 0 |
+| S4: slowest lock from the pin's fall, cycles | 26.50 | 26.50 | 26.50 | |
+| FREQ at 1.0 / 1.5 / 2.0 GHz (853.3 / 1280 / 1706.7 expected) | 854 / 1280 / 1707 | the same | the same | |
+
+Most figures are the same at every corner because they are counts of the logic's steps, which no
+table moves while each decision keeps its sign; the tables show in the loop delay at lock (in
+periods) and in the R1 case below.
+
+### Known misses (cases that stay in)
+
+- `unannounced/r1_sar_2p0_to_1p0` (tt, ff): the input steps from 2.0 to 1.0 GHz with no retune
+  at step 5 of the first acquisition. The SAR's upper bits were decided at 2.0 GHz, the verify at
+  the final code reads early at 1.0 GHz, and lock rises with the loop at 0.49 periods (tt; 0.46
+  at ff); loss of lock restarts acquisition 8 steps later and the loop then locks at one period.
+  The frequency monitor cannot help: it holds no reference count until a clean window after lock.
+  On the ss table the SAR ends elsewhere and this case passes. The verify step checks only that
+  the final code is early, not that the next ones are late, so a lock at under half a period
+  passes it (design review R1's "a step during the SAR locks 0.6 T off" remains for a step within
+  the SAR). For the logic; the case stays in.
+- `r3_model_agreement` (every corner): the model's TCTRL (model/loop.py) ends a held flush one
+  cycle later than the transistor TCTRL of branch `tctrl` (c2ab903) and than this bench's: the
+  model takes step 1's C1 at cycle m + 3 after a fall between ck[m-1] and ck[m], the transistor
+  cell at m + 2 ("the last flush is the cycle that starts at the second rising ck after `off`";
+  its `retune_fall_to_step1_cycles`, 2 to 3). The project conventions' count ("synchroniser 2 +
+  last flush 1 + 23.5 = 26.5 cycles, plus up to one cycle of phase") matches the model, not the
+  cell. One of the two needs to move; the relock limit (30) holds either way.
+
+### Found on the way
+
+- On the logic of branch `logic` 7c1ebd1 the three R5 cases that stop the clock in tracking or
+  the SAR missed (signoff sim, `logic`, tt, ss and ff, commit 9a2ee37 and d7f76dd): 86, 44.5 and
+  34.5 cycles from the first restart after the clock's return to lock. Loss of lock restarted
+  acquisition first; the activity monitor's return request reached the clk_sar domain some
+  20 ns later and restarted it again, and lock stayed low until NO_CLOCK cleared at the
+  handshake's acknowledge. The logic's bafc5bc (failure note in a9f478d) releases NO_CLOCK's
+  hold on the pins at the clk_sar edge that takes the return; the runs above show one restart
+  after the return and 28.5 cycles.
+
+### Not run
+
+- No transistor run: every decision is the model's on a measured table; what the logic sees at
+  its pins (early, restart, clk_sar) comes from the Python TCTRL and SMP above, not from the
+  cells.
+- Mismatch, supply drift (R8) and the model's noise beyond S4's 1 ps are not applied here.
+- pclk is 100 MHz only (the logic's PCLK_KHZ default); other pclk rates are not run.
