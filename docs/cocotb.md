@@ -101,8 +101,9 @@ Where the contracts leave a choice, the bench does this:
 
 Runs: `signoff sim signoff/boodle.toml logic --corner tt` (and ss, ff), branch cocotb commit
 ccf2e06 (the logic of branch `logic` a9f478d, the model of branch `model` 7dc57ab), one run a
-corner, seeds fixed. Each run measured its own table with the model (22.5 M device evaluations at
-tt, about 190 to 280 s of ngspice a corner) and ran cocotb for about 91 s.
+corner, seeds fixed. Each run measured its own table with the model (22.5, 24.2 and 22.1 M device
+evaluations at tt, ss and ff: `table_device_evals_m`) and ran cocotb for 117, 101 and 97 s
+(`cocotb_s`).
 
 | figure (bench `logic`) | tt | ss | ff | row |
 |---|---|---|---|---|
