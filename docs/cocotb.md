@@ -103,8 +103,8 @@ Runs: `signoff sim signoff/boodle.toml logic --corner tt` (and ss, ff), branch c
 0c2f05b (the logic of branch `logic` 3585fdc, the model of branch `model` 96b396f), one run a
 corner, seeds fixed. Each run measured its own table with the model (23.1, 25.0 and 22.9 M device
 evaluations at tt, ss and ff: `table_device_evals_m`) and ran cocotb for 105, 91 and 91 s
-(`cocotb_s`); the bench's wall times were 355, 360 and 296 s. The same figures came out of the runs at
-ccf2e06 (logic a9f478d, model 7dc57ab).
+(`cocotb_s`); the bench's wall times were 355, 360 and 296 s. The same figures came out of the
+runs at ccf2e06 (logic a9f478d, model 7dc57ab).
 
 | figure (bench `logic`) | tt | ss | ff | row |
 |---|---|---|---|---|
