@@ -10,12 +10,13 @@ datasheet, docs/tctrl_smp.md):
     rt1[n] = retune(ck[n]),  rt2[n] = rt1[n-1]  the two-flop synchroniser
     S[n] = H1          when S[n-1] is C1, C2 or C3 and rt1[n-1] & !rt2[n-1]
     H1 -> H2 -> F                               hold (the line keeps running), then the flush
-    S[n] = F           when S[n-1] = F and (rt2[n-1] or rt2[n-2])
-                       (held while the synchronised retune is high, then one last flush)
+    S[n] = F           when S[n-1] = F and rt2[n-1]
+                       (held while the synchronised retune is high; the cycle in which rt2
+                       falls is the last flush, as TCTRL's R_D = ... + R (!a + rt2) gives)
     S[n] = C1          when S[n-1] = F otherwise
 
-so a retune level that falls between ck[m-1] and ck[m] gives C1 at cycle m + 3 (synchroniser 2,
-last flush 1). The run starts in the release flush (S[0] = F).
+so a retune level that falls between ck[m-1] and ck[m] gives C1 at cycle m + 2 (rt1 low at ck[m],
+rt2 low at ck[m+1], which ends the last flush cycle). The run starts in the release flush (S[0] = F).
 
 Per cycle:
   - launches: clk_edge rises at ck[n] + d_launch in C1; in every cycle of a tracking step and in
@@ -224,7 +225,7 @@ def simulate(tab, schedule, t_end, retune=(), pclk_mhz=100.0, pclk_phase=0.0, no
         tb = tabf(ck)
         if n > 0:
             prev = S[-1]
-            a1, a2, a2p = rt1[-1], rt2[-1], rt2[-2]
+            a1, a2 = rt1[-1], rt2[-1]
             if prev in (C1, C2, C3):
                 st = H1 if (a1 and not a2) else {C1: C2, C2: C3, C3: C1}[prev]
             elif prev == H1:
@@ -232,7 +233,7 @@ def simulate(tab, schedule, t_end, retune=(), pclk_mhz=100.0, pclk_phase=0.0, no
             elif prev == H2:
                 st = F
             else:
-                st = F if (a2 or a2p) else C1
+                st = F if a2 else C1
             S.append(st)
             r_now = retune_at(ck)
             rt2.append(rt1[-1])

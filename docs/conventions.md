@@ -66,9 +66,12 @@ from `ck` (≤ 20 ps at ss); `clk_edge` and the falling edge of `sample_range` h
   and returns to band search's start (band 1, code 24; `track`, `oe`, `lock` low). **The flush is
   held while the synchronised `retune` is high** (design review T3): the loop stays flushed, the gate
   shut, for as long as the DVFS controller or software holds `retune`, and `clk_sar` may stay high
-  through a held flush (one rising edge). After the synchronised fall, one last flush cycle; `restart`
-  falls at its end and C1 of step 1 follows. Relock counted from `retune`'s fall: synchroniser 2 +
-  last flush 1 + 23.5 = 26.5 cycles, plus up to one cycle of phase (the architecture's figure).
+  through a held flush (one rising edge). The first synchroniser flop reads the fall at the next
+  rising `ck`; the cycle that follows, in which the second flop still reads it high, is the last
+  flush cycle; `restart` falls at its end and C1 of step 1 follows: 2 cycles plus the fall's phase
+  (0 to 1 cycle) from `retune`'s fall to step 1 (TCTRL's `retune_fall_to_step1_cycles`). Relock
+  counted from `retune`'s fall: 2 + 23.5 = 25.5 cycles plus the phase, within the architecture's
+  26.5 (its synchroniser 2 and flush 1 overlap by one cycle here).
 - **Restart sources** (the logic's `retune` output, design review T3). `retune = retune_pin | CTRL.RETUNE
   | oneshot`. The pin and the register bit are levels: raise, change the frequency, drop; acquisition
   starts at the fall. The one-shot sources (a CTRL.RESTART write, loss of lock, the frequency

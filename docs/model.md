@@ -75,12 +75,15 @@ S[n] (conventions, "Timing of a step", retune paragraph as revised for T3):
     rt1[n] = retune(ck[n]),  rt2[n] = rt1[n-1]
     S[n] = H1   if S[n-1] in {C1, C2, C3} and rt1[n-1] and not rt2[n-1]
     C1 -> C2 -> C3 -> C1,   H1 -> H2 -> F
-    S[n] = F    if S[n-1] = F and (rt2[n-1] or rt2[n-2])      (held, then one last flush)
+    S[n] = F    if S[n-1] = F and rt2[n-1]      (held; the cycle in which rt2 falls is the last flush)
     S[n] = C1   if S[n-1] = F otherwise
 
-A retune level falling between ck[m-1] and ck[m] gives C1 at m + 3 (synchroniser 2, last flush 1)
-and lock at step 8's clk_sar, 23.5 cycles later: 26.5 cycles from ck[m], plus the phase of the fall
-(0 to 1 cycle) and clk_sar's and the logic's delays. The run starts in the release flush, S[0] = F.
+A retune level falling between ck[m-1] and ck[m] gives C1 at m + 2 (rt1 low at ck[m], rt2 low at
+ck[m+1], which ends the last flush: TCTRL's R_D = ... + R (!a + rt2)) and lock at step 8's clk_sar,
+23.5 cycles later: 25.5 cycles from ck[m], plus the phase of the fall (0 to 1 cycle) and clk_sar's
+and the logic's delays. (Until the lead's merge of issue 6 the model held one more flush cycle,
+`rt2[n-1] or rt2[n-2]`, after the conventions' first wording; the transistor TCTRL and the cocotb
+bench's TCTRL end the flush one cycle sooner, and the model now follows them.) The run starts in the release flush, S[0] = F.
 
 - **Launches.** clk_edge rises at ck + d_launch in C1, in every cycle of a tracking step, in H1 and
   H2 while tracking, and in an H1 after an acquisition C3. The line takes the logic's new code at
