@@ -2,7 +2,8 @@
 
 Each finding of the plan's design review (R1 to R14, "BOODLE design review of the plan") and of the
 second review of the plan (cases S1 to S5, filed as an issue, "Cases from a second review of the
-plan"), the run that shows it, and its status. A run is a bench of `signoff/boodle.toml` (`signoff run`
+plan"), and of the second reading of the plan of the later work (T1 to T5, "BOODLE design review of
+the plan", its second reading), the run that shows it, and its status. A run is a bench of `signoff/boodle.toml` (`signoff run`
 runs it; `signoff sim signoff/boodle.toml BENCH --corner C` runs one corner) and the rows that judge
 its figures. A finding whose run does not exist yet stands in `signoff/pending` under its id (a key
 with no colon), with its reason. Figures quoted here name the run that made them; the sign-off run
@@ -10,14 +11,14 @@ of record is the one CI makes.
 
 | id | finding (short) | run that shows it | rows | status |
 |---|---|---|---|---|
-| R1 | an unannounced frequency step locks at two periods | model and cocotb: lock on the ss and ff tables, step to 1.9 and 2.0 GHz unannounced; one ss transistor case | none yet | **open, not built**: no pclk frequency monitor in the logic, no model, no cocotb bench (pending `R1`) |
+| R1 | an unannounced frequency step locks at two periods | model: every ordered pair of the 0.1 GHz grid stepped unannounced while tracking; cocotb: 9 unannounced cases (steps up, down, during the SAR, inside 3 %); one ss transistor case | `r1_relock_unannounced` (≤ 10322 cycles, from the monitor's window), `r1_wrong_locks`, `r1_relock_failures`, `r1_wrong_lock_hold`; `logic` | frequency monitor built (256-pclk window, 3 % rule, docs/registers.md). Model at tt: worst unannounced relock 7093 cycles (1.9 → 1.8 GHz), no run ending at a wrong period; tracking follows an upward step onto two periods until the monitor restarts, at most 5022 cycles (signoff sim de63c3d, `model`, tt). cocotb: 8 of 9 cases met; **miss** `unannounced/r1_sar_2p0_to_1p0` at tt and ff: a 2.0 → 1.0 GHz step during the SAR locks at 0.49 periods (the single-edge verify sees only an early code; loss of lock restarts 8 steps later) (signoff sim de63c3d, `logic`, tt; pending `boodle:spec:logic`). The ss transistor case is **not built** (pending `R1`) |
 | R2 | output enable gives the spine a runt pulse | `oe_runt`: OBUF and the spine stand-in, `oe` swept ±20 ps in 2 ps steps around both `dl_out` edges, opening and closing, 0.5 and 1 ns | `r2_min_pulse` (≥ 45 % of T), `r2_min_high` (≥ 90 % of vdd), `r2_runt_cases` (0), at ss | fixed in OBUF (two falling-edge retiming flops); `oe_runt` at ss: narrowest pulse 54.4 % of T, lowest peak 101.9 % of vdd, 0 of 172 cases bad (signoff sim d3b5906, `oe_runt`, ss) |
-| R3 | relock after an announced `retune` takes 30-36 cycles | cocotb with the model, pclk asynchronous, all 110 grid pairs | `behav_relock_1g`, `behav_relock_2g` stand in for the sequence | sequence built (TCTRL's synchroniser, hold and flush; the logic's restart): `loop_behav` relock 28.53 cycles at 1.0 GHz, 28.42 at 2.0 GHz; the R3 run itself (cocotb, model, 110 pairs) **not built** (pending `R3`) |
-| R4 | out-of-range input hangs with no error | cocotb on the ff table, 0.85 to 1.0 GHz and above 2.0 GHz; bring-up test at 0.9 GHz | `logic_tb_failures` covers the logic's side | `range_err` with kinds built; the logic's testbench runs too slow (0.5 GHz) and too fast (7 GHz) cases; the R4 run on the ff table and the bring-up test **not built** (pending `R4`) |
-| R5 | a stopped input clock freezes the status | cocotb: stop the input 2 µs while tracking; bring-up test with no clock | none yet | **open, not built**: no activity monitor, no `no_clock` (pending `R5`) |
-| R6 | band-0 step planned at the inverter limit | `dcdl_cell` in band 0 at ff, tt, ss; model sweep of 1.95-2.0 GHz at ss; `loop` at ss | `r6_cell_lsb0` (≤ 20 ps), `line_lsb0`; `lock_cycles`, `static_phase_error` at ss | the discrete cell missed (25.8-29.2 ps at ss, failure note `line_cell_discrete`); AOI22 + NOR2 cell: 18.0 ps at ss (`dcdl_cell`, ss). The model sweep is **not built** (pending `R6`) |
+| R3 | relock after an announced `retune` takes 30-36 cycles | model: all 110 ordered grid pairs × 8 seeded pclk write phases; cocotb: the 110 pairs in one seeded chain, CTRL.RETUNE written at random pclk phases | locked `relock_cycles` (≤ 30); `r3_relock_failures`, `r3_cocotb_relock`, `r3_model_agreement` (≤ 1 cycle); `behav_relock_*` | met: model 26.85 cycles worst (1.1 → 2.0 GHz, tt), counted from `retune`'s fall; cocotb 26.48, the model within 0.32 cycle of it (signoff sim de63c3d, `model` and `logic`, tt); ss and ff in the datasheet's model chapter. Until the merge the model held one flush cycle more than the transistor TCTRL (27.85 against 26.48: docs/model.md) |
+| R4 | out-of-range input hangs with no error | model: 0.85-0.99 and 2.01-2.2 GHz (68 inputs) and 201 inputs in range; cocotb: 0.850-0.995 and 2.005-2.150 GHz by 5 MHz and four far inputs; bring-up test at 0.9 GHz | `r4_wrong_kind`, `r4_false_errors`, `r4_bad_lock` (0); `logic` | met in the model and cocotb: right kind for every out-of-range input, no error in range, no lock at zero or two periods (signoff sim de63c3d, `model` and `logic`, tt). The line reaches 0.85 to 2.2 GHz at one period, so out-of-range inputs are reported by the frequency monitor (TOO_SLOW, TOO_FAST) after its window, not as BAND_FAIL (which cocotb reaches at 0.3 and 20 GHz). The bring-up test is **not built** (pending `R4`, issue 8) |
+| R5 | a stopped input clock freezes the status | cocotb: the input stopped 2 µs while tracking (then back at another frequency), 0.5 µs in the SAR, absent at release; bring-up test with no clock | `r5_error_pclk` (≤ 64), `r5_relock` (≤ 30); `logic` | activity monitor built (NO_CLOCK after 16 pclk cycles without a `clk_sar` edge, `oe_clr`, restart on the return): error 18.19 pclk cycles after the stop, lock 28.5 cycles after the return's restart (37.5 from the return) (signoff sim de63c3d, `logic`, tt). The bring-up test is **not built** (issue 8); TCTRL's clock-stop run is pending `tctrl_clock_stop` |
+| R6 | band-0 step planned at the inverter limit | `dcdl_cell` in band 0 at ff, tt, ss; model sweep of 1.95-2.0 GHz at ss (1 MHz); `loop` at ss | `r6_cell_lsb0` (≤ 20 ps), `line_lsb0`; `r6_phase_error` (≤ 6 %), `r6_target_margin` (≥ 0) at ss; `lock_cycles`, `static_phase_error` at ss | met: AOI22 + NOR2 cell 18.0 ps at ss (`dcdl_cell`, ss); the model sweep at ss gives 2.04 % worst phase error (1.995 GHz, band 0) and 25.9 % target margin (branch `model` b651192, `model`, ss; the merge's run is in the model chapter) |
 | R7 | binary cap weights give equal steps, not bands | `line` at ff: band 3 at code 24 reaches 905 ps; `cover_margin_pct` at ff; `loop` at 1.0 GHz ff | `r7_cell_b3_c24`, `r7_line_b3_c24` (≥ 905 ps), `range_cover`, `lock_cycles` at ff | bands `d_0 + b·u`: `line` at ff gives 1106 ps at code 24 in band 3, cover margin 19.4 % (helper runs of `signoff sim ... line`); the `loop` at ff, 1.0 GHz locks in band 3 at code 20 (F = 19 verified), 26.18 cycles (signoff sim with the bench's chgtol ladder; the same in sign-off run c137e6d with chgtol=1e-16; failure note `loop_ff_newton`) |
-| R8 | band search at code 28 leaves 3 codes of headroom | model drift ±15 %; transistors: lock at 1.39 GHz ss, ramp vdd 0.665 → 0.735 V over 2 µs | none yet | band search at code 24 built (logic); the runs are **not built** (pending `R8`) |
+| R8 | band search at code 28 leaves 3 codes of headroom | model: lock at every grid frequency, line and replica drifted ±15 % while tracking; supply ramp 0.665 → 0.735 V over 2 µs at 1.39 GHz ss on tables at both supplies; transistors: the same ramp | `r8_drift_losses`, `r8_ramp_losses` (0) | model met: no loss of lock while drifting (codes reached 8 to 29 over the corners) or ramping (branch `model` b651192, `model`, tt, ss, ff). The transistor ramp is **not built** (pending `R8`) |
 | R9 | a decoded code glitches the clock in tracking | `glitch`: line with LDRV at 2 GHz ss, clock running, one-bit 15/16 steps swept over the cycle | `r9_extra_edges`, `r9_missing_edges` (0, at ss) | fixed in the logic (`scode` a thermometer register from flops): 0 extra, 0 missing edges (`glitch`, ss) |
 | R10 | half a period counted twice | static timing of `early` → code at the slow corner; `loop` at 2 GHz ss | `lock_cycles`, `static_phase_error` at ss, 2.0 GHz | `clk_sar` at the falling `ck` of C3 (TCTRL); the `loop` at ss 2.0 GHz locks in 26.41 cycles with 2.07 % static phase error (signoff sim d3b5906); the static timing (flow) is **not built** (pending `R10`) |
 | R11 | jitter allocation to the line is too small | `jitter` at ss 1 GHz by block and by cell; a 10-stage chain probe | `jitter` | **open, not built** (pending `R11`); the line's pass devices are 1.5 times the logic minimum, not 2 (datasheet, line section) |
@@ -26,6 +27,11 @@ of record is the one CI makes.
 | R14 | SMP not reset before the first step | `startup`: TCTRL and SMP from power-up, SMP's storage forced to 0 and 1, `fb` early and late | `r14_startup_wrong` (0) | fixed: `rst_dff` high while `rstn` is low and in the release flush; 0 wrong of 4 at tt, ss, ff (`startup`) |
 | S1 | the sampler is reset on the edge at which the logic captures `early` | `smp`: `early_hold_ps` from `clk_sar`'s rise | `s1_early_hold` (margin to the next C1 ≥ 0) | fixed in SMP: an output latch closed by `rst_dff` before the flop's delayed reset; `early` still holds the decision at the next C1 with 14.6 ps to spare at the worst corner (ff; 24.4 ps at the best; sign-off run f16032f, `smp`). The flow's SDC (the true minimum change time) is **not built** (pending `S1`) |
 | S2 | every announced `retune` cuts a clock pulse short | the retune sequence: TCTRL holds two cycles while `oe = oe_q & ~restart` shuts OBUF through its falling-edge flops, then flushes | `behav_relock_*`; `tctrl`'s `protocol_errors`; planted fault `oe_ignores_restart` | fixed (TCTRL, logic); relock 28.5 cycles (`loop_behav`). A transistor run of a retune measuring the spine's pulse widths is **not built** (pending `S2`) |
-| S3 | logic-started restarts leave the gate open during trials | loss of lock goes out on `retune` through the same sequence | `logic_tb_failures` | fixed for loss of lock (logic, testbench); the monitor's restarts wait for the monitor (pending `S3`) |
-| S4 | the verify step has no margin | final code F = R − 1, verified there; tracking starts with the verify's early decision | `logic_tb_failures`; planted fault `final_code_r` | fixed in the logic; `loop` prints the verify's margin (tt 1.0 GHz: +77 ps, F = 19 in band 2). A noise run that counts late locks is **not built** (pending `S4`) |
+| S3 | logic-started restarts leave the gate open during trials | loss of lock, the frequency monitor and the clock's return go out as one-shots on `retune` through TCTRL's sequence | `logic_tb_failures`, `logic`; planted faults `oneshot_at_restart`, `freq_step_32pct` | fixed: every restart source goes through the retune sequence (conventions, "Restart sources"); `oe` low while `restart` is high is checked in every cocotb case (signoff sim de63c3d, `logic`) |
+| S4 | the verify step has no margin | final code F = R − 1, verified there; cocotb noise run: 1 ps rms on every decision, 1,000 seeded acquisitions | `s4_late_locks`, `s4_false_errors` (0); planted fault `final_code_r` | met: 0 late locks, 0 false range errors in 1,000 acquisitions, slowest 26.5 cycles from the pin's fall (signoff sim de63c3d, `logic`, tt); `loop` prints the verify's margin |
 | S5 | the phase-step test gives the loop nothing to recover from | runs that start tracking three codes too high and too low, model against transistors over 8 decisions | `model_agreement` and its new runs | the phase step now lands inside a step, where one decision sees it (failure note `phase_step_invisible`); the model and the ±3-code runs are **not built** (pending `S5`) |
+| T1 | cost caps that cannot add up | each bench's device evaluations, listed in the datasheet | `r13_loop_cost`; each bench's `device_evals_m` | see R13 |
+| T2 | `relock_cycles` judged on the unannounced step | `model`: the announced step (`retune`) for the locked row; the unannounced relock printed under its own name | `relock_cycles`; `r1_relock_unannounced` | fixed: the row reads the announced relock (26.85 cycles worst at tt); the unannounced one is `relock_unannounced_cycles` with its own row from the monitor's window (signoff sim de63c3d, `model`, tt) |
+| T3 | a `retune` level held through a frequency change leaves the loop stuck | TCTRL (transistors) holds the flush while the synchronised `retune` is high; the logic's sources as levels and one-shots; cocotb: pin and register held 200 ns across 2.0 → 1.2 GHz | `tctrl_held_flush`, `tctrl_retune_release(_min)`; `logic`; planted faults `pin_ignored`, `idle_in_retune`, `oneshot_at_restart` | fixed: `tctrl` at tt, ss, ff: 0 held-flush errors, fall to step 1 in 2.15 to 2.45 cycles (branch `tctrl` c2ab903); cocotb relock from the pin's fall 25.92 cycles (signoff sim de63c3d, `logic`, tt). The former row `tctrl_retune` (a 3-cycle retune to step 1 ≤ 5 cycles) now reads 5.45: pending `boodle:spec:tctrl_retune` |
+| T4 | tracking modes trip loss of lock | cocotb: each mode (continuous, every 2^N with N = 0, 2, 7, frozen, manual) held 10 µs | `logic`; planted faults `lol_per_decision`, `every_2n_plus_1` | fixed: loss of lock counts once per code update and is off in frozen and manual modes; every mode case met, no restart (signoff sim de63c3d, `logic`, tt) |
+| T5 | jitter integrated only to f/2 drops the white noise | `jitter` at ss 1 GHz | `jitter` | **not built** (pending `jitter`, R11; issue 8) |
