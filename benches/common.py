@@ -129,16 +129,169 @@ def first_fatal(text, allowed=()):
     return None
 
 
+# ---- the cost of a run, as a count (design review R13) ----
+# A device evaluation is one Newton iteration of one BSIM-CMG instance (the kit's N devices).
+# ngspice counts its Newton iterations from the start of a session and clears the count at
+# `reset` (and only there: further `tran` commands, `alter` and `destroy all` keep adding to it),
+# so run_ngspice writes `rusage totiter` before each `reset` and before `.endc`, each followed by a
+# mark, and a run's iterations are the sum of the readings before the reset marks plus the last
+# reading before the end mark. Every Newton iteration evaluates every device once (ngspice
+# loads the whole matrix each iteration), so evaluations = iterations x N instances of the
+# flattened deck (count_n_devices). A run whose log has no reading is a bench error, never 0.
+COST_MARK = "boodle_cost_mark"
+_TOTITER = re.compile(r"^\s*Total iterations\s*=\s*(\d+)", re.MULTILINE)
+_MARK = re.compile(r"^\s*" + COST_MARK + r" (reset|end)\s*$", re.MULTILINE)
+
+
+class Ledger:
+    """Device evaluations and ngspice runs of a bench, summed over threads."""
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.evals = 0
+        self.runs = 0
+        self.seconds = 0.0
+
+    def add(self, evals, secs):
+        with self.lock:
+            self.evals += evals
+            self.runs += 1
+            self.seconds += secs
+
+
+LEDGER = Ledger()
+
+
+def _logical_lines(text):
+    """The deck's lines with '+' continuations joined, comments and blank lines dropped."""
+    out = []
+    for raw in text.splitlines():
+        ln = raw.strip()
+        if not ln or ln[0] == "*":
+            continue
+        if ln[0] == "+" and out:
+            out[-1] += " " + ln[1:]
+        else:
+            out.append(ln)
+    return out
+
+
+def count_n_devices(deck, folder):
+    """N instances (the kit's BSIM-CMG devices) of DECK once every subcircuit is flattened.
+
+    Follows .include/.inc files (relative to FOLDER when not absolute); skips .control blocks.
+    Raises BenchError for an instance of a subcircuit that is not defined."""
+    subckts, top = {}, {"n": 0, "x": []}
+    seen = set()
+
+    def read(text):
+        stack, in_ctrl = [], False
+        for ln in _logical_lines(text):
+            low = ln.lower()
+            tok = low.split()
+            if tok[0] == ".control":
+                in_ctrl = True
+                continue
+            if tok[0] == ".endc":
+                in_ctrl = False
+                continue
+            if in_ctrl:
+                continue
+            if tok[0] in (".include", ".inc") and len(tok) > 1:
+                path = ln.split(None, 1)[1].strip().strip("'\"")
+                path = path if os.path.isabs(path) else os.path.join(folder, path)
+                if path not in seen:
+                    seen.add(path)
+                    if not os.path.exists(path):
+                        raise BenchError(f"counting devices: {path} not found")
+                    read(open(path, errors="replace").read())
+                continue
+            if tok[0] == ".subckt":
+                stack.append(tok[1])
+                subckts[tok[1]] = {"n": 0, "x": []}
+                continue
+            if tok[0].startswith(".ends"):
+                if stack:
+                    stack.pop()
+                continue
+            cur = subckts[stack[-1]] if stack else top
+            if tok[0][0] == "n":
+                cur["n"] += 1
+            elif tok[0][0] == "x":
+                names = [t for t in tok[1:] if "=" not in t]
+                if names:
+                    cur["x"].append(names[-1])
+
+    read(deck)
+    memo = {}
+
+    def total(node, path=()):
+        n = node["n"]
+        for s in node["x"]:
+            if s not in subckts:
+                raise BenchError(f"counting devices: subcircuit {s} not defined")
+            if s in path:
+                raise BenchError(f"counting devices: subcircuit {s} instantiates itself")
+            if s not in memo:
+                memo[s] = total(subckts[s], path + (s,))
+            n += memo[s]
+        return n
+    return total(top)
+
+
+def _with_cost_readings(deck):
+    """DECK with `rusage totiter` and a mark before each `reset` and before `.endc`."""
+    out, in_ctrl, marks = [], False, 0
+    for ln in deck.splitlines():
+        low = ln.strip().lower()
+        if low == ".control":
+            in_ctrl = True
+        elif in_ctrl and low == "reset":
+            out += ["rusage totiter", f"echo {COST_MARK} reset"]
+        elif in_ctrl and low == ".endc":
+            out += ["rusage totiter", f"echo {COST_MARK} end"]
+            in_ctrl = False
+            marks += 1
+        out.append(ln)
+    if not marks:
+        raise BenchError("deck without a .control block: its iterations cannot be counted")
+    return "\n".join(out) + ("\n" if deck.endswith("\n") else "")
+
+
+def iterations_from_log(text):
+    """The run's Newton iterations from the readings run_ngspice put in its deck, or None."""
+    events = sorted([(m.start(), "it", int(m.group(1))) for m in _TOTITER.finditer(text)]
+                    + [(m.start(), m.group(1), 0) for m in _MARK.finditer(text)])
+    total, last, ended = 0, None, False
+    for _, kind, value in events:
+        if kind == "it":
+            last = value
+        elif kind == "reset":
+            if last is None:
+                return None
+            total += last
+            last = None
+        else:
+            ended = True
+            final = last
+    if not ended or final is None:
+        return None
+    return total + final
+
+
 def run_ngspice(corner, name, deck, allowed=()):
     """Write DECK as NAME.sp in the run folder, run ngspice in batch mode, return the log text.
 
     Raises BenchError when ngspice exits non-zero or the log holds a fatal line, unless the line
     matches one of the regular expressions in ALLOWED (measures a search expects to fail) or is an
-    operating-point note that op_notes_harmless() clears. Returns (log, seconds)."""
+    operating-point note that op_notes_harmless() clears, and when the log holds no iteration count.
+    The run's device evaluations go to LEDGER, which common.main prints. Returns (log, seconds)."""
     folder = corner.dir
     write_spiceinit(folder)
     sp = os.path.join(folder, name + ".sp")
     log = os.path.join(folder, name + ".log")
+    devices = count_n_devices(deck, folder)
+    deck = _with_cost_readings(deck)
     with open(sp, "w") as fh:
         fh.write(deck)
     t0 = time.time()
@@ -153,6 +306,12 @@ def run_ngspice(corner, name, deck, allowed=()):
                          f"{fatal or 'no fatal line in the log'}; see {log}")
     if fatal:
         raise BenchError(f"{name}: {fatal} (see {log})")
+    iters = iterations_from_log(text)
+    if iters is None:
+        raise BenchError(f"{name}: no iteration count (rusage totiter) in the log; see {log}")
+    LEDGER.add(iters * devices, secs)
+    with open(os.path.join(folder, name + ".cost"), "w") as fh:
+        fh.write(f"iterations = {iters}\ndevices = {devices}\nseconds = {secs:.1f}\n")
     return text, secs
 
 
@@ -194,4 +353,9 @@ def main(body):
         body(corner)
     except BenchError as e:
         fail(str(e))
-    print(f"# wall time {time.time() - t0:.1f} s")
+    # the bench's cost: every ngspice run it made (device evaluations; 0 runs for a bench that
+    # runs no ngspice, such as logic_tb)
+    print(f"device_evals_m = {LEDGER.evals / 1e6:.6g}")
+    print(f"ngspice_runs = {LEDGER.runs}")
+    print(f"# ngspice seconds {LEDGER.seconds:.1f} over {LEDGER.runs} runs; "
+          f"wall time {time.time() - t0:.1f} s")

@@ -35,7 +35,9 @@ Measurements (from `wrdata` waveforms, common.crossings):
                    step's decision, which moves the code from F to R, is not counted)
   decisions        each step: early as the logic took it at clk_sar, and the margin, decision edge
                    (sample_range's fall) less the fb edge that SMP judged, in ps
-  sim_iterations   ngspice's transient iterations (rusage); device_evals_m = iterations x devices / 1e6
+  sim_iterations   ngspice's transient iterations (rusage); the run's device evaluations (all its
+                   Newton iterations x devices) are counted by common.run_ngspice and printed once
+                   by common.main as the bench's device_evals_m
 """
 import os
 import re
@@ -525,5 +527,4 @@ def report(res, info, stim, suffix=""):
     figure("wall_s" + suffix, info["wall_s"], "s")
     figure("sim_iterations" + suffix, info["iterations"], "iterations")
     figure("devices" + suffix, info["devices"], "devices")
-    figure("device_evals_m" + suffix, info["iterations"] * info["devices"] / 1e6, "M")
     print(f"# {info['timepoints']} timepoints")
