@@ -10,7 +10,7 @@ every scode high with rcode low giving every cell's entry delay.  Rising edges (
 aligns).  delay(k, b) = entry(k) + pass(k-1) + ... + pass(0); a step is delay(k+1) - delay(k),
 k = 0 .. 30; a band's LSB is its mean step (delay(31) - delay(0)) / 31.
 
-Sample 0 has no mismatch: it sets each transient's length (1.3 times its line delay) and prints
+Sample 0 has no mismatch: it sets each transient's length (1.15 times its line delay) and prints
 the nominal steps.  Figures: max_step_lsb and min_step_lsb (worst over every band, step and
 sample), samples (mismatch samples run; 30 unless SIGNOFF_MM_SAMPLES says more), the worst
 sample and band, the steps' spread, and the time per transient.
@@ -22,10 +22,21 @@ import time
 import numpy as np
 
 from common import ROOT, BenchError, figure, main, read_wrdata, run_ngspice
-from linelib import (CLOCK_DRIVER, NCELL, T_SETTLE, TMAX_LINE_ONLY, LineTable, band_alter,
-                     band_sources, first_cross, level, line_nodes)
+from linelib import (CLOCK_DRIVER, NCELL, T_SETTLE, LineTable, band_alter, band_sources,
+                     first_cross, level, line_nodes)
 
 WIRE = "{wire_ff*1e-15*c_spread}"
+# The transient's settings (design review R13: the bench's cost; docs/cost.md, line_mm).
+# chgtol below the cells' femtocoulomb node charges makes ngspice's truncation-error test act
+# (docs/failures/loop_ff_newton.md), so the steps follow the edge as it runs down the line and grow
+# to TMAX where nothing moves; at the default chgtol the test is inert and every step is the
+# largest one, which then has to be 2 ps (4 ps aborted at ff at a clock edge:
+# docs/failures/line_mm_ramp.md). With the test acting, the supply's ramp from 0 needs breakpoints
+# every 10 ps (RAMP_SEGMENTS), or the first steps grow until Newton fails at 0.25 V.
+OPTIONS = "chgtol=1e-16"
+TMAX = "20p"
+RAMP_SEGMENTS = 10
+TAIL = 1.15        # a pass transient runs to 1.15 times the first sample's delay at code 31
 
 
 def cell_subckt(netlist_text):
@@ -63,9 +74,10 @@ def mismatched_line(cell, rng, sigma_v):
 
 def deck(c, body, kind, tstops, sample):
     v = c.vdd
+    n = RAMP_SEGMENTS
     L = [f"* line_mm bench, sample {sample}, {kind} delays, corner {c.name}", c.includes(),
-         CLOCK_DRIVER, body, level("dd", "vdd", v), "Vss vss 0 0",
-         "Vdl vdd_line vdd 0"] + band_sources(v) + [level("hi", "hi", v)]
+         CLOCK_DRIVER, body, level("dd", "vdd", v, n), "Vss vss 0 0",
+         "Vdl vdd_line vdd 0"] + band_sources(v, segments=n) + [level("hi", "hi", v, n)]
     if kind == "pass":
         sc = ["hi"] + ["vss"] * (NCELL - 1)            # code 31: cell 31 enters, the rest pass
         sb = ["vss"] + ["hi"] * (NCELL - 1)
@@ -78,9 +90,9 @@ def deck(c, body, kind, tstops, sample):
           f"Xl clk_edge {' '.join(sc)} {' '.join(sb)} {' '.join(rc)} "
           "b0 b1 dl_out vdd_line vss dcdl_mm"]
     vecs = "v(clk_edge) " + " ".join(f"v({n})" for n in line_nodes("xl"))
-    L += [".option method=trap", ".control"]
+    L += [f".option method=trap {OPTIONS}", ".control"]
     for b in range(4):
-        L += band_alter(b, v) + [f"tran 0.5p {tstops[b]:.4g} 0 {TMAX_LINE_ONLY} uic",
+        L += band_alter(b, v, n) + [f"tran 0.5p {tstops[b]:.4g} 0 {TMAX} uic",
                                  f"wrdata {kind}{b}.dat {vecs}", "destroy all"]
     L += [".endc", ".end", ""]
     return "\n".join(L)
@@ -110,7 +122,9 @@ def body(c):
     seed0 = int(c.seed) if c.seed else 1
     sigma_v = c.vt_sigma_mv * 1e-3
     cell = cell_subckt(open(c.netlist).read())
-    tstop_pass = [T_SETTLE + 4.2e-9 - 0.3e-9] * 4       # sample 0: the line bench's lengths
+    # sample 0: a band's pass transient over 2.4 times (band 0) to 1.8 times its delay at code 31
+    # at ss (1.5 times ff's, 326 to 1413 ps), which it measures for the samples after it
+    tstop_pass = [T_SETTLE + t for t in (1.2e-9, 2.0e-9, 2.8e-9, 3.9e-9)]
     tstop_entry = [T_SETTLE + 0.35e-9] * 4
     worst = (-np.inf, None)
     least = (np.inf, None)
@@ -126,7 +140,7 @@ def body(c):
         tab = LineTable(measure(c, "pass"), measure(c, "entry"))
         if s == 0:
             d31 = [tab.delay(NCELL - 1, b) for b in range(4)]
-            tstop_pass = [T_SETTLE + 1.3 * d + 50e-12 for d in d31]
+            tstop_pass = [T_SETTLE + TAIL * d + 50e-12 for d in d31]
             emax = max(float(np.max(tab.entry[b])) for b in range(4))
             tstop_entry = [T_SETTLE + 1.5 * emax + 50e-12] * 4
         for b in range(4):

@@ -37,25 +37,35 @@ TMAX = "1p"           # largest time step (with the replica in the deck, 2 ps ab
 TMAX_LINE_ONLY = "2p" # for decks of line cells alone: 1 ps and 2 ps agree within 0.03 ps a cell
 
 
-def level(name, node, v):
+def ramp_points(v, segments=1):
+    """The PWL points of a level ramping from 0 to V over RAMP, in SEGMENTS straight pieces.
+
+    Each corner of a PWL is a breakpoint at which ngspice restarts with a small step; a deck whose
+    truncation-error test acts (chgtol below the nodes' charges, line_mm) needs them to keep its
+    steps short while the supply comes up (docs/failures/line_mm_ramp.md)."""
+    return " ".join(f"{RAMP * i / segments:.4g} {v * i / segments:.6g}" for i in range(segments + 1))
+
+
+def level(name, node, v, segments=1):
     """A static level that ramps with the supply (a plain 0 V source when V is 0)."""
     if v == 0:
         return f"V{name} {node} 0 0"
-    return f"V{name} {node} 0 pwl(0 0 {RAMP:.4g} {v:.6g})"
+    return f"V{name} {node} 0 pwl({ramp_points(v, segments)})"
 
 
-def band_sources(vdd, band=0):
+def band_sources(vdd, band=0, segments=1):
     """b0, b1 (ramped PWL sources, so that `band_alter` can reset them) with their wire loads."""
     v0, v1 = band_levels(band, vdd)
-    return [f"Vb0 b0 0 pwl(0 0 {RAMP:.4g} {v0:.6g})", f"Vb1 b1 0 pwl(0 0 {RAMP:.4g} {v1:.6g})",
+    return [f"Vb0 b0 0 pwl({ramp_points(v0, segments)})",
+            f"Vb1 b1 0 pwl({ramp_points(v1, segments)})",
             "Cwb0 b0 vss {wire_ff*1e-15*c_spread}", "Cwb1 b1 vss {wire_ff*1e-15*c_spread}"]
 
 
-def band_alter(band, vdd):
+def band_alter(band, vdd, segments=1):
     """.control lines that set the band sources for the next transient."""
     v0, v1 = band_levels(band, vdd)
-    return [f"alter @vb0[pwl] = [ 0 0 {RAMP:.4g} {v0:.6g} ]",
-            f"alter @vb1[pwl] = [ 0 0 {RAMP:.4g} {v1:.6g} ]"]
+    return [f"alter @vb0[pwl] = [ {ramp_points(v0, segments)} ]",
+            f"alter @vb1[pwl] = [ {ramp_points(v1, segments)} ]"]
 
 
 def dcdl_ports(sc, sb, rc):

@@ -5,26 +5,34 @@ Every analog block is transistors: the leaf cells in $SIGNOFF_NETLIST (rx, tctrl
 dcdl_cell, obuf, replica, spine) and the 32-cell line in spice/dcdl.spice, wired by
 spice/boodle_core.spice; the bench fails when any of them is missing. The stimulus and every
 measurement are loopdeck's (release, acquisition, 11 tracking steps, a phase step of 10 % of T,
-8 more steps: 85 input cycles at fin_ghz, default 1.0).
+8 more steps: 85 input cycles at fin_ghz, default 1.0), the least the specification's
+measurements need.
 
 Prints lock_cycles (only when the loop locks; the bench fails when it never does), lock_periods,
-phase_error_pct, power_uw, track_failures, each decision's margin, wall_s, sim_iterations,
-devices and device_evals_m (iterations x devices / 1e6: the run's cost as a count).
-The transient runs with a 3 ps largest step: 4 ps aborted ("timestep too small"); 3 ps took
-112 k Newton iterations where 2 ps took 151 k (scratch runs at tt, 1.0 GHz) and keeps more than
-150 steps a cycle at 2 GHz. OPTIONS: rshunt=1e9 gives every node a 1 GOhm path to ground, without
-which the ff operating point has no solution (docs/failures/loop_op_ff.md; a 0.5 fF node's time
-constant through it is 0.5 us, a thousand periods); xmu=0.45 damps the trapezoidal rule slightly.
+phase_error_pct, power_uw, track_failures, each decision's margin, wall_s, sim_iterations
+(transient), devices, the settings below, and, through common.main, device_evals_m (all the run's
+Newton iterations x the deck's 1082 BSIM-CMG instances / 1e6: design review R13's count, row
+r13_loop_cost) and ngspice_runs.
 
-CHGTOL: ngspice's truncation-error test floors each device's charge at chgtol, 1e-14 C by
-default, above the 0.1-3 fC that a node of this kit holds, so with the default the test never
-shortens a step; at ff one 3 ps step then moves a node by up to 0.6 V, the Newton iterate lands
-where BSIM-CMG returns NaN and the run aborts ("timestep too small", docs/failures/loop_ff_newton.md).
-chgtol=1e-16, below the nodes' charges, makes the test act; the ff loop then runs through at both
-frequencies (attempt 2 of the former rerun ladder in the CI of 60ce961). The bench runs every
-corner with it: a rerun after an abort left an ngspice error in the bench's output, which voids the
-run (docs/failures/loop_rerun_void.md). 1e-17 took 3.4 times the default's device evaluations in a
-full run at ss, 2.0 GHz. The bench prints `tmax_ps` and `chgtol_c`.
+OPTIONS: rshunt=1e9 gives every node a 1 GOhm path to ground, without which the ff operating
+point has no solution (docs/failures/loop_op_ff.md; a 0.5 fF node's time constant through it is
+0.5 us, a thousand periods); xmu=0.45 damps the trapezoidal rule slightly.
+
+COST (docs/logic_loop.md, "The loop's simulation settings"; docs/cost.md). The run's cost is
+its Newton iterations, and those follow ngspice's truncation-error test:
+  - chgtol=1e-16. The test floors each device's charge at chgtol, 1e-14 C by default, above the
+    0.1-3 fC that a node of this kit holds, so with the default the test never shortens a step;
+    at ff a 3 ps step then moves a node by up to 0.6 V, the Newton iterate lands where BSIM-CMG
+    returns NaN and the run aborts (docs/failures/loop_ff_newton.md). 1e-16 makes the test act.
+  - trtol 4 (set xtrtol=4). XSPICE forces trtol to 1 in any deck with A devices, the tightest test,
+    which doubled the iterations (sign-off run c137e6d: 285.8 M at ff, 1.0 GHz). 4 is the loosest
+    that the ff loop runs through: 7 (ngspice's default) and trtol x reltol = 6e-3 by other splits
+    aborted in its first 9 ns (docs/failures/loop_cost_trtol.md).
+  - a largest step of 30 ps: the test sets the steps; the cap only bounds the quiet stretches.
+  - start-up breakpoints (START): every 5 ps over the first 300 ps, without which tt, whose
+    operating point ends in source stepping, aborted 80 ps in with trtol 3 or 4.
+A rerun after an abort is not allowed: it leaves an ngspice error in the bench's output, which
+voids the run (docs/failures/loop_rerun_void.md); an abort is an error of the bench.
 """
 import os
 import sys
@@ -33,10 +41,22 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from common import BenchError, main  # noqa: E402
 import loopdeck  # noqa: E402
 
-# largest step 3 ps; chgtol 1e-16 C below this kit's node charges (see CHGTOL above)
-TMAX_PS = 3.0
-CHGTOL = 1e-16
+# The transient's cost levers (see COST above; docs/logic_loop.md, "The loop's simulation settings")
+TMAX_PS = 30.0     # largest step: the truncation-error test sets the steps, this only caps them
+CHGTOL = 1e-16     # C, below this kit's 0.1-3 fC node charges, so that the test acts (CHGTOL above)
+# trtol, which XSPICE forces to 1 in a deck with A devices, restored to 4 by ngspice's xtrtol: the
+# loosest test under which the ff loop runs through; 7 (ngspice's default) aborted at ff in the
+# first 5 ns and at tt 0.13 ns in (docs/failures/loop_cost_trtol.md)
+XTRTOL = 4
 OPTIONS = f"rshunt=1e9 xmu=0.45 chgtol={CHGTOL:g}"
+# Start-up breakpoints: a source on its own node whose PWL corners, every 5 ps over the first
+# 300 ps, are breakpoints, at each of which ngspice restarts with a short step of order 1. At tt the
+# operating point ends in source stepping, and with trtol 3 or 4 the first 70-80 ps aborted
+# without them (docs/failures/loop_cost_trtol.md).
+START_STEP_PS, START_PS = 5, 300
+START = ("Vstart start 0", loopdeck.pwl_lines([f"{i * START_STEP_PS}p {(i % 2) * 1e-3:g}"
+                                                for i in range(START_PS // START_STEP_PS + 1)]),
+         "Rstart start 0 1k")
 
 
 def body(corner):
@@ -45,10 +65,12 @@ def body(corner):
         raise BenchError("no cell netlist ($SIGNOFF_NETLIST): the loop bench runs on transistors")
     choice = {b: "tx" for b in loopdeck.BLOCKS}
     waves, stim, info = loopdeck.simulate(corner, fin, choice, "loop", netlist=corner.netlist,
-                                          tmax_ps=TMAX_PS, options=OPTIONS)
+                                          tmax_ps=TMAX_PS, trtol=XTRTOL, options=OPTIONS,
+                                          extra=START)
     res = loopdeck.measure(waves, stim, corner.vdd)
-    print(f"tmax_ps = {TMAX_PS}")
+    print(f"tmax_ps = {TMAX_PS:g}")
     print(f"chgtol_c = {CHGTOL:g}")
+    print(f"xtrtol = {XTRTOL:g}")
     loopdeck.report(res, info, stim)
 
 

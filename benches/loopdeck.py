@@ -178,13 +178,14 @@ def bus(prefix, n=32):
 
 
 def build_deck(corner, fin_ghz, choice, name, netlist=None, tmax_ps=2.0, retune=False, trtol=None,
-               options="", uic=False):
+               options="", uic=False, extra=()):
     """Write the deck text. CHOICE maps each block to 'behav' or 'tx'. NETLIST holds the leaf
     cells of the 'tx' blocks ($SIGNOFF_NETLIST). TRTOL, when given, restores the transient's
     truncation-error tolerance that XSPICE otherwise forces to 1 in any deck with 'A' devices
     (ngspice's xtrtol). OPTIONS are added to the `.option` line (method=trap always). UIC starts
     the transient from zero node voltages (the supplies and sources at their t = 0 values) instead
-    of an operating point.
+    of an operating point. EXTRA lines (the bench's own, e.g. a breakpoint source) go before
+    `.option`.
     Returns (deck, stimulus, included files)."""
     for b in BLOCKS:
         if choice.get(b) not in ("behav", "tx"):
@@ -297,6 +298,7 @@ def build_deck(corner, fin_ghz, choice, name, netlist=None, tmax_ps=2.0, retune=
     lines[-1] += ") / {vdd}"
     lines += [
         "Bband band 0 V = (2 * v(b1) + v(b0)) / {vdd}",
+        *extra,
         "",
         f".option method=trap {options}".rstrip(),
         f".tran 1e-12 {stim.t_end:.6e} 0 {tmax_ps * 1e-12:.3e}" + (" uic" if uic else ""),
@@ -345,10 +347,10 @@ def count_devices(files, top=("boodle_core", "spine")):
 # The operating point's singular-matrix and gmin-stepping notes are judged by common.run_ngspice
 # (op_notes_harmless), as for every bench.
 def simulate(corner, fin_ghz, choice, name, netlist=None, tmax_ps=2.0, retune=False, trtol=None,
-             options="", uic=False):
+             options="", uic=False, extra=()):
     """Build, run and read the loop. Returns (waves, stim, info)."""
     deck, stim, files = build_deck(corner, fin_ghz, choice, name, netlist, tmax_ps, retune, trtol,
-                                   options, uic)
+                                   options, uic, extra)
     log, secs = run_ngspice(corner, name, deck)
     m = re.search(r"Transient iterations\s*=\s*(\d+)", log)
     if not m:

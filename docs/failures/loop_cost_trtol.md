@@ -1,0 +1,41 @@
+# The loop at ff aborts again when the truncation-error test is loosened past 4e-3
+
+**What failed.** Cutting the loop bench's cost (design review R13, row `r13_loop_cost`) by
+loosening the truncation-error test that chgtol=1e-16 had made act (failure note loop_ff_newton):
+at ff, 1.0 GHz, the deck aborted with "Timestep too small ... cause unrecorded", as with ngspice's
+default chgtol, whenever the test's tolerance went past about 4e-3 of a node's charge:
+
+| scratch run (ff, 1.0 GHz, deck cut at 22 ns) | trtol (xtrtol) | reltol | xmu | largest step | result |
+|---|---|---|---|---|---|
+| p1 | 7 | 1e-3 | 0.45 | 3 ps | aborted at 4.85 ns |
+| p2 | 7 | 1e-3 | 0.45 | 8 ps | aborted at 4.85 ns |
+| p9 | 2 | 3e-3 | 0.45 | 30 ps | aborted at 5.39 ns |
+| p10 | 3 | 2e-3 | 0.30 | 30 ps | aborted at 8.07 ns |
+| p5, p8 | 4 / 2 | 1e-3 / 2e-3 | 0.45 | 10 / 30 ps | ran through 22 ns |
+
+**Cause.** The test's tolerance on a device charge is trtol x reltol x max(|q|, chgtol) (ngspice's
+CKTterr), and the step it allows grows as its square root under the trapezoidal rule. XSPICE forces
+trtol to 1 in any deck with A devices (the co-simulated logic's bridges), so the loop ran at
+1 x 1e-3: the tightest test ngspice offers, at twice the device evaluations of the default. With
+trtol x reltol at 6e-3 or more the steps across the fast ff edges grow back to what the inert test
+gave, and the Newton iterate of the replica receiver's node again lands where BSIM-CMG returns NaN
+(the mechanism of loop_ff_newton). Damping the trapezoidal rule more (xmu 0.3) only moved the abort
+later.
+
+**Fix.** The loop bench restores trtol through `set xtrtol`: 4 at ff (trtol x reltol = 4e-3), which
+ran the full ff 1.0 GHz loop through (scratch f1: 154.7 k Newton iterations, 167.4 M device
+evaluations, against 285.8 M at trtol 1 in sign-off run c137e6d; lock 26.18 cycles, 1.003 periods,
+0.30 % phase error, 237.3 uW, no tracking failure), and 7 (ngspice's own default) at tt and ss,
+where even the inert test of the default chgtol ran through (docs/logic_loop.md). The largest step
+is 30 ps: with the test acting it only caps the quiet stretches (3 ps to 10 ps cut 10 %, 10 to 30 ps
+another 5 %, scratch p0, p3, p4, p7). trtol 3 at ff cost 13 % more than 4 (scratch f2: 173.4 k
+transient iterations, the same lock, 0.33 % phase error).
+
+**What is left.** At ff the loop stays over the row's 125 M (benches/loop.py; docs/cost.md): the
+steps that keep the ff Newton iterates out of NaN cost what they cost. The row stays on the pending
+list at ff.
+
+**Runs.** Scratch decks (loopdeck.build_deck, every block transistors, the ff header as signoff
+writes it, the cells netlisted from branch `cost`), one thread each, 2026-12-21, in
+build/scratch/p0-p10 (22 ns) and f1, f2 (the full 85 cycles); p0 is the bench as it was (trtol 1,
+3 ps): 46.3 k iterations in 22 ns, against 26.2 k for p5 and 24.0 k for p8.
