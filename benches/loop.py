@@ -44,10 +44,11 @@ import loopdeck  # noqa: E402
 # The transient's cost levers (see COST above; docs/logic_loop.md, "The loop's simulation settings")
 TMAX_PS = 30.0     # largest step: the truncation-error test sets the steps, this only caps them
 CHGTOL = 1e-16     # C, below this kit's 0.1-3 fC node charges, so that the test acts (CHGTOL above)
-# trtol, which XSPICE forces to 1 in a deck with A devices, restored to 4 by ngspice's xtrtol: the
-# loosest test under which the ff loop runs through; 7 (ngspice's default) aborted at ff in the
-# first 5 ns and at tt 0.13 ns in (docs/failures/loop_cost_trtol.md)
-XTRTOL = 4
+# trtol, which XSPICE forces to 1 in a deck with A devices, restored by ngspice's xtrtol. 4 at tt
+# and ff: the loosest that the ff loop runs through (7, ngspice's default, aborted at ff in the
+# first 5 ns and at tt 0.13 ns in). 2 at ss, where the specification judges the static phase error:
+# with 4 it read 1.91 % at 2.0 GHz against 2.26 % at trtol 1 (docs/failures/loop_cost_trtol.md).
+XTRTOL = {"tt": 4, "ss": 2, "ff": 4}
 OPTIONS = f"rshunt=1e9 xmu=0.45 chgtol={CHGTOL:g}"
 # Start-up breakpoints: a source on its own node whose PWL corners, every 5 ps over the first
 # 300 ps, are breakpoints, at each of which ngspice restarts with a short step of order 1. At tt the
@@ -64,13 +65,16 @@ def body(corner):
     if not corner.netlist:
         raise BenchError("no cell netlist ($SIGNOFF_NETLIST): the loop bench runs on transistors")
     choice = {b: "tx" for b in loopdeck.BLOCKS}
+    if corner.process not in XTRTOL:
+        raise BenchError(f"no trtol set for process {corner.process} (benches/loop.py, XTRTOL)")
+    trtol = XTRTOL[corner.process]
     waves, stim, info = loopdeck.simulate(corner, fin, choice, "loop", netlist=corner.netlist,
-                                          tmax_ps=TMAX_PS, trtol=XTRTOL, options=OPTIONS,
+                                          tmax_ps=TMAX_PS, trtol=trtol, options=OPTIONS,
                                           extra=START)
     res = loopdeck.measure(waves, stim, corner.vdd)
     print(f"tmax_ps = {TMAX_PS:g}")
     print(f"chgtol_c = {CHGTOL:g}")
-    print(f"xtrtol = {XTRTOL:g}")
+    print(f"xtrtol = {trtol:g}")
     loopdeck.report(res, info, stim)
 
 

@@ -33,7 +33,7 @@ STEP_PER_T = 500           # the transient's print step, T/500 (1 ps at 0.5 ns, 
 # edges, where the run used to take T/500 steps throughout.
 OPTIONS = "rshunt=1e9 gminsteps=0 chgtol=1e-16"
 TMAX_PS = 20
-PARALLEL = 2               # ngspice runs at once (the machine share allows two)
+PARALLEL = 1               # ngspice runs at once (signoff runs benches side by side)
 
 
 def instance(tag, oe_points, T):

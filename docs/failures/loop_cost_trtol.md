@@ -31,6 +31,16 @@ is 30 ps: with the test acting it only caps the quiet stretches (3 ps to 10 ps c
 another 5 %, scratch p0, p3, p4, p7). trtol 3 at ff cost 13 % more than 4 (scratch f2: 173.4 k
 transient iterations, the same lock, 0.33 % phase error).
 
+**Then tt aborted at its start.** With trtol 7 and then 4, `signoff sim ... loop --corner tt`
+aborted 133 ps and 78 ps into the transient at both frequencies, after 23 accepted points, the last
+one 1317 Newton iterations long (build/signoff/sim_loop_tt_fin_ghz1.0, 2026-12-21 08:28 and 08:32).
+The tt operating point ends in source stepping (gmin stepping fails on a band capacitor's internal
+node) and the loop leaves it fast in the first 100 ps. Scratch runs of the first 0.6 ns at tt,
+1.0 GHz: trtol 3 aborted at 69 ps, trtol 2 ran (551 iterations), reltol 2e-3 with trtol 2 ran (402),
+and trtol 4 ran (887) with a source on its own node whose PWL corners, every 5 ps over the first
+300 ps, are breakpoints at which ngspice restarts with a short step of order 1. The bench carries
+that source (benches/loop.py, START).
+
 **What is left.** At ff the loop stays over the row's 125 M (benches/loop.py; docs/cost.md): the
 steps that keep the ff Newton iterates out of NaN cost what they cost. The row stays on the pending
 list at ff.
