@@ -24,13 +24,15 @@ its Newton iterations, and those follow ngspice's truncation-error test:
     0.1-3 fC that a node of this kit holds, so with the default the test never shortens a step;
     at ff a 3 ps step then moves a node by up to 0.6 V, the Newton iterate lands where BSIM-CMG
     returns NaN and the run aborts (docs/failures/loop_ff_newton.md). 1e-16 makes the test act.
-  - trtol 4 (set xtrtol=4). XSPICE forces trtol to 1 in any deck with A devices, the tightest test,
-    which doubled the iterations (sign-off run c137e6d: 285.8 M at ff, 1.0 GHz). 4 is the loosest
-    that the ff loop runs through: 7 (ngspice's default) and trtol x reltol = 6e-3 by other splits
-    aborted in its first 9 ns (docs/failures/loop_cost_trtol.md).
+  - trtol 2 (set xtrtol=2). XSPICE forces trtol to 1 in any deck with A devices, the tightest test,
+    which doubled the iterations (sign-off run c137e6d: 285.8 M at ff, 1.0 GHz). Looser tests cost
+    less but moved the figures (trtol 4: ss 2.0 GHz phase error 1.91 % against 2.26 %; tt 1.0 GHz
+    four tracking failures at a code within 1 ps of the period), and 7 (ngspice's default) aborted
+    at ff in its first 5 ns (docs/failures/loop_cost_trtol.md).
   - a largest step of 30 ps: the test sets the steps; the cap only bounds the quiet stretches.
   - start-up breakpoints (START): every 5 ps over the first 300 ps, without which tt, whose
-    operating point ends in source stepping, aborted 80 ps in with trtol 3 or 4.
+    operating point ends in source stepping, aborted 80 ps in with trtol 3 or 4 (2 ran through
+    its start without them; they stay as margin).
 A rerun after an abort is not allowed: it leaves an ngspice error in the bench's output, which
 voids the run (docs/failures/loop_rerun_void.md); an abort is an error of the bench.
 """
@@ -44,11 +46,12 @@ import loopdeck  # noqa: E402
 # The transient's cost levers (see COST above; docs/logic_loop.md, "The loop's simulation settings")
 TMAX_PS = 30.0     # largest step: the truncation-error test sets the steps, this only caps them
 CHGTOL = 1e-16     # C, below this kit's 0.1-3 fC node charges, so that the test acts (CHGTOL above)
-# trtol, which XSPICE forces to 1 in a deck with A devices, restored by ngspice's xtrtol. 4 at tt
-# and ff: the loosest that the ff loop runs through (7, ngspice's default, aborted at ff in the
-# first 5 ns and at tt 0.13 ns in). 2 at ss, where the specification judges the static phase error:
-# with 4 it read 1.91 % at 2.0 GHz against 2.26 % at trtol 1 (docs/failures/loop_cost_trtol.md).
-XTRTOL = {"tt": 4, "ss": 2, "ff": 4}
+# trtol, which XSPICE forces to 1 in a deck with A devices, restored to 2 by ngspice's xtrtol.
+# Looser tests cost less but move the figures: with 4, ss at 2.0 GHz read 1.91 % phase error
+# against 2.26 % at trtol 1, and tt at 1.0 GHz locked a code higher, at a code whose margin
+# (about 1 ps) SMP judged against its sign four times (docs/failures/loop_cost_trtol.md); 7,
+# ngspice's default, aborted at ff in the first 5 ns and at tt 0.13 ns in.
+XTRTOL = {"tt": 2, "ss": 2, "ff": 2}
 OPTIONS = f"rshunt=1e9 xmu=0.45 chgtol={CHGTOL:g}"
 # Start-up breakpoints: a source on its own node whose PWL corners, every 5 ps over the first
 # 300 ps, are breakpoints, at each of which ngspice restarts with a short step of order 1. At tt the

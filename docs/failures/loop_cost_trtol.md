@@ -41,6 +41,20 @@ and trtol 4 ran (887) with a source on its own node whose PWL corners, every 5 p
 300 ps, are breakpoints at which ngspice restarts with a short step of order 1. The bench carries
 that source (benches/loop.py, START).
 
+**Then the ss phase error moved.** With trtol 4 (and no start-up breakpoints yet) the ss loop at
+2.0 GHz locked as before (26.409 cycles against 26.41, 0.985 periods, 130.2 uW, no tracking failure)
+at 79.1 M evaluations against 124.9 M, but its static phase error read 1.91 % against 2.26 % in
+sign-off run c137e6d (trtol 1) and 2.30 % with chgtol 1e-17: 0.35 % of T, more than the 0.3 % the
+cost work may move it (`signoff sim signoff/boodle.toml loop --corner ss --at fin_ghz=2.0`,
+the working tree of branch `cost` between 89bd4bb and f301518: trtol 4 at every corner, no start-up breakpoints; 2026-12-21 08:32). The mean edge error of a looser
+test shifts the mean the figure takes. And tt at 1.0 GHz with trtol 4 and the start-up breakpoints
+(`signoff sim ... loop --corner tt --at fin_ghz=1.0`, 2026-12-21 08:40, 139.7 M evaluations)
+locked at band 2, code 21 instead of code 20, with lock_cycles 26.19 and 0.995 periods, but in
+tracking code 21 sat within 0.6 to 3 ps of the decision edge and SMP judged it against the margin's
+sign in six decisions: `track_failures` 4, which fails the row `loop_tracks` (0 in sign-off run
+c137e6d). A looser test moves the line's delay by a few ps at 1 GHz, and a code that lies that close
+to the period flips. The loop bench runs trtol 2 at every corner (benches/loop.py, XTRTOL).
+
 **What is left.** At ff the loop stays over the row's 125 M (benches/loop.py; docs/cost.md): the
 steps that keep the ff Newton iterates out of NaN cost what they cost. The row stays on the pending
 list at ff.
