@@ -26,14 +26,8 @@ from obuf import WIRE, Line, in_edges, in_source, line_out, pulses, pwl
 OFFSETS_PS = list(range(-20, 21, 2))
 PERIODS_NS = [0.5, 1.0]
 BISECT_STEPS = 19          # 40 ps / 2^19 < 1e-16 s
-STEP_PER_T = 500           # the transient's print step, T/500 (1 ps at 0.5 ns, 2 ps at 1 ns)
-# The transient's settings (design review R13: the bench's cost; docs/cost.md, oe_runt). chgtol
-# below the cells' femtocoulomb node charges makes ngspice's truncation-error test act
-# (docs/failures/loop_ff_newton.md): the steps follow each edge and grow to TMAX_PS between the
-# edges, where the run used to take T/500 steps throughout.
-OPTIONS = "rshunt=1e9 gminsteps=0 chgtol=1e-16"
-TMAX_PS = 20
-PARALLEL = 1               # ngspice runs at once (signoff runs benches side by side)
+STEP_PER_T = 500           # time steps a period at most (1 ps at 0.5 ns, 2 ps at 1 ns)
+PARALLEL = 2               # ngspice runs at once (the machine share allows two)
 
 
 def instance(tag, oe_points, T):
@@ -53,8 +47,8 @@ Vb vb 0 {{vdd}}
 {pwl("Vclr", "clr", [(0, 1), (1.3 * T, 0)])}
 Cclr clr 0 {WIRE}
 {chr(10).join(insts)}
-.option method=trap {OPTIONS}
-.tran {T / STEP_PER_T:.6g} {tstop:.6g} 0 {TMAX_PS * 1e-12:.3g}
+.option method=trap rshunt=1e9 gminsteps=0
+.tran {T / STEP_PER_T:.6g} {tstop:.6g}
 .control
 run
 wrdata {data} {" ".join(probes)}
