@@ -42,7 +42,9 @@ Measurements (from `wrdata` waveforms, common.crossings):
                    step's decision, which moves the code from F to R, is not counted)
   decisions        each step: early as the logic took it at clk_sar, and the margin, decision edge
                    (sample_range's fall) less the fb edge that SMP judged, in ps
-  sim_iterations   ngspice's transient iterations (rusage); device_evals_m = iterations x devices / 1e6
+  sim_iterations   ngspice's transient iterations (rusage); the run's device evaluations (all its
+                   Newton iterations x devices) are counted by common.run_ngspice and printed once
+                   by common.main as the bench's device_evals_m
 """
 import os
 import re
@@ -206,13 +208,14 @@ def bus(prefix, n=32):
 
 
 def build_deck(corner, fin_ghz, choice, name, netlist=None, tmax_ps=2.0, retune=False, trtol=None,
-               options="", uic=False):
+               options="", uic=False, extra=()):
     """Write the deck text. CHOICE maps each block to 'behav' or 'tx'. NETLIST holds the leaf
     cells of the 'tx' blocks ($SIGNOFF_NETLIST). TRTOL, when given, restores the transient's
     truncation-error tolerance that XSPICE otherwise forces to 1 in any deck with 'A' devices
     (ngspice's xtrtol). OPTIONS are added to the `.option` line (method=trap always). UIC starts
     the transient from zero node voltages (the supplies and sources at their t = 0 values) instead
-    of an operating point.
+    of an operating point. EXTRA lines (the bench's own, e.g. a breakpoint source) go before
+    `.option`.
     Returns (deck, stimulus, included files)."""
     for b in BLOCKS:
         if choice.get(b) not in ("behav", "tx"):
@@ -333,6 +336,7 @@ def build_deck(corner, fin_ghz, choice, name, netlist=None, tmax_ps=2.0, retune=
     lines[-1] += ") / {vdd}"
     lines += [
         "Bband band 0 V = (2 * v(b1) + v(b0)) / {vdd}",
+        *extra,
         "",
         f".option method=trap {options}".rstrip(),
         f".tran 1e-12 {stim.t_end:.6e} 0 {tmax_ps * 1e-12:.3e}" + (" uic" if uic else ""),
@@ -381,10 +385,10 @@ def count_devices(files, top=("boodle_core", "spine")):
 # The operating point's singular-matrix and gmin-stepping notes are judged by common.run_ngspice
 # (op_notes_harmless), as for every bench.
 def simulate(corner, fin_ghz, choice, name, netlist=None, tmax_ps=2.0, retune=False, trtol=None,
-             options="", uic=False):
+             options="", uic=False, extra=()):
     """Build, run and read the loop. Returns (waves, stim, info)."""
     deck, stim, files = build_deck(corner, fin_ghz, choice, name, netlist, tmax_ps, retune, trtol,
-                                   options, uic)
+                                   options, uic, extra)
     log, secs = run_ngspice(corner, name, deck)
     m = re.search(r"Transient iterations\s*=\s*(\d+)", log)
     if not m:
@@ -575,5 +579,4 @@ def report(res, info, stim, suffix=""):
     figure("wall_s" + suffix, info["wall_s"], "s")
     figure("sim_iterations" + suffix, info["iterations"], "iterations")
     figure("devices" + suffix, info["devices"], "devices")
-    figure("device_evals_m" + suffix, info["iterations"] * info["devices"] / 1e6, "M")
     print(f"# {info['timepoints']} timepoints")
