@@ -36,7 +36,8 @@ frequency steps (specification, `model.relock_cycles`; design review R1, R3, R4,
                         again at 0.735 V (SMP's aperture kept from 0.665 V); locked at 1.39 GHz,
                         the supply ramped 0.665 -> 0.735 V over 2 us, held 0.5 us and ramped back,
                         the tables interpolated in vdd: losses of lock.
-   device_evals_m       the corner's ngspice cost (iterations x devices, every run of the tables).
+   device_evals_m       the corner's ngspice cost (iterations x devices, every run of the tables),
+                        printed by common.main (benches/common.py).
 """
 import os
 import sys
@@ -216,7 +217,9 @@ def body(corner):
     if corner.name == "ss":
         evals += ramp(corner, tab)
     print(f"# model runs took {time.time() - t1:.0f} s")
-    figure("device_evals_m", evals / 1e6, "M")
+    # the bench's cost, device_evals_m, is printed once by common.main from every ngspice run
+    # (benches/common.py, LEDGER); the tables' own count is kept here as a comment to compare
+    print(f"# tables' own count of device evaluations: {evals / 1e6:.2f} M")
 
 
 if __name__ == "__main__":
