@@ -1,8 +1,9 @@
 # BOODLE datasheet
 
 A deskew delay-locked loop for an SoC clock root: 1.0 to 2.0 GHz input, ASAP7 low-threshold
-FinFETs, 0.7 V ±5 %, -40 to 125 °C, pre-layout. First cut: every analog block is transistors, the
-controller is SystemVerilog co-simulated in the transistor deck.
+FinFETs, 0.7 V ±5 %, -40 to 125 °C, pre-layout. Every analog block is transistors; the controller is
+SystemVerilog, co-simulated in the transistor deck and run by cocotb against an edge-by-edge model
+of the loop.
 
 ## Chapters
 
@@ -12,8 +13,12 @@ controller is SystemVerilog co-simulated in the transistor deck.
 | The timing controller and the sampler (`tctrl_smp.md`) | `tctrl`, `smp` | `tctrl`, `smp`, `startup` |
 | The receiver, the output buffer, the replica and the spine stand-in (`rx_obuf.md`) | `rx`, `obuf`, `replica`, `spine` | `rx`, `obuf`, `oe_runt`, `replica` |
 | The logic, the behavioural blocks, the IP's netlist and the loop benches (`logic_loop.md`) | `boodle_ctrl`, `boodle_core` | `logic_tb`, `loop_behav`, `loop` |
+| The register map and the logic's pins (`registers.md`) | `boodle_ctrl` (APB, monitors) | `logic_tb`, `logic` |
+| The edge-by-edge model (`model.md`) | `model/` | `model` |
+| The logic against the model, cocotb (`cocotb.md`) | `tb/`, `tests/cases/` | `logic` |
+| The cost of the benches (`cost.md`) | every bench | every bench's `device_evals_m` |
 | Design conventions (`conventions.md`) | loads, spreads, the step's timing, the logic's sequence | |
-| The design review table (`review.md`) | R1 to R14, second-review cases S1 to S5 | |
+| The design review table (`review.md`) | R1 to R14, second-review cases S1 to S5, T1 to T5 | |
 
 ## Pins (spice/boodle_core.spice, the analog part of the IP)
 
@@ -21,7 +26,8 @@ controller is SystemVerilog co-simulated in the transistor deck.
 20 fF), `rstn` (the sequencer's release), the logic's side (`clk_sar restart early` out to the
 logic; `scode[31:0] band[1:0] track oe oe_clr retune` in from it), `fb` and `dl_out` (probes), and
 `vdd_ip vss_ip`. The logic, `boodle_ctrl`, adds the APB port of the registers (`pclk presetn psel
-penable pwrite paddr[3:0] pwdata[15:0] prdata[15:0]`) and the status `lock`, `range_err`. Each
+penable pwrite paddr[3:0] pwdata[15:0] prdata[15:0] pslverr`), the DVFS controller's `retune_pin`
+and the status `lock`, `range_err` (the register map: `registers.md`). Each
 block's ports are in the architecture's order and listed in its chapter.
 
 ## Operation in brief
@@ -41,7 +47,15 @@ its block's figures by corner. Plots: `plots/tuning.png` (delay against code, fo
 corners; `line` runs), `plots/lock_tt_1g.png` (the lock transient at tt, 1.0 GHz, every block
 transistors), `plots/tctrl_timing.png` (TCTRL's outputs over a step).
 
+Run-time frequency changes: the SoC's DVFS controller raises `retune_pin` (or software sets
+CTRL.RETUNE), changes the frequency and drops it; the loop stays flushed with the output gate shut
+while it is high and relocks from its fall (worst 26.85 cycles over every pair of the 0.1 GHz grid
+in the model, tt; 26.48 in cocotb: `model.md`, `cocotb.md`). A frequency monitor restarts the loop
+on an unannounced change of more than 3 % and reports inputs outside 1.0 to 2.0 GHz; an activity
+monitor reports a stopped clock and shuts the output (`registers.md`).
+
 ## Not in this datasheet yet
 
-The model, the phase-noise and jitter figures by source, the supply-ripple figure, the table of how
-each margin moves when every wire load doubles, the layout: none is built (`signoff/pending`).
+The model against the transistor loop (`model_agreement`), the phase-noise and jitter figures by
+source, the supply-ripple figure, the table of how each margin moves when every wire load doubles,
+the logic's flow, the bring-up code, the layout: none is built (`signoff/pending`).
