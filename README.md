@@ -7,10 +7,12 @@ transistor level on ASAP7 low-threshold FinFETs at 0.7 V ±5 % (pre-layout, pred
 controller is synthesisable SystemVerilog, co-simulated in the transistor deck through ngspice's
 d_cosim.
 
-Status: first cut. The whole loop is transistors and locks at every corner at 1.0 and 2.0 GHz
-(every run with a charge tolerance of 1e-16 C, below the kit's femtocoulomb node charges; the
-loop bench's cost is over its budget in 5 of its 6 runs); the model, cocotb, bring-up code, flow,
-ripple and jitter benches are not built. Everything unmet or not built stands in `signoff/pending`.
+Status: the whole loop is transistors and locks at every corner at 1.0 and 2.0 GHz; the logic has
+its register block, frequency and activity monitors and the DVFS `retune` pin; an edge-by-edge
+model of the loop (numpy, scipy) gives the relock after a frequency step, and cocotb runs the logic
+against it at each corner. The loop bench's cost is over its row at 1.0 GHz; the model against the
+transistor loop, the bring-up code, the flow, ripple and jitter benches are not built. Everything
+unmet or not built stands in `signoff/pending`.
 
 ## Block diagram
 
@@ -36,7 +38,9 @@ ripple and jitter benches are not built. Everything unmet or not built stands in
 |---|---|---|
 | rx, tctrl, smp, ldrv, dcdl_cell, obuf, replica, spine (bench stand-in) | `cells/*.sch` | xschem leaf schematics, netlisted by `make netlists` |
 | dcdl (32 cells), boodle_core (the IP's top) | `spice/` | hand-written SPICE |
-| boodle_ctrl | `rtl/boodle_ctrl.sv` | SystemVerilog (Icarus for d_cosim; yosys maps it to 524 cells) |
+| boodle_ctrl | `rtl/boodle_ctrl.sv` | SystemVerilog (Icarus for d_cosim; yosys maps it to 1967 cells, 349 of them flops) |
+| the edge-by-edge model | `model/` | Python (numpy, scipy): one function a block, tables measured by ngspice at the bench's corner |
+| the logic's cocotb bench | `tb/`, cases in `tests/cases/` | cocotb under Icarus, the model answering `early` |
 | behavioural blocks (the logic's fast timing bench) | `spice/behav/` | SPICE behavioural subcircuits |
 | benches | `benches/` | ngspice decks written by Python scripts, run by `signoff` |
 
@@ -87,11 +91,13 @@ Both do all set-up on a fresh machine (Python packages from `requirements.txt`, 
   against the specification's limits. Its last line is the verdict: only **SIGNOFF PASS** is signed
   off; SIGNOFF OPEN means every failing item stands in `signoff/pending`.
 - ngspice with the ASAP7 BSIM-CMG OSDI model under `$PDK_ROOT`, xschem, Icarus Verilog, yosys,
-  Python 3 with numpy and matplotlib, make.
+  Python 3 with numpy, scipy, matplotlib and cocotb (installed from `requirements.txt`), make.
 
 ## Layout
 
 `cells/` leaf schematics; `spice/` the levels above and the behavioural blocks; `rtl/` the logic;
+`model/` the edge-by-edge model; `tb/` the logic's testbenches (SystemVerilog and cocotb);
 `benches/` bench scripts; `signoff/` the configuration, the locked limits' copy and the pending
 list; `docs/` the datasheet, the review table, plots and design-failure notes (`docs/failures/`);
-`tests/faults/` planted faults (patches applied to a copy by `signoff`).
+`tests/cases/` the cocotb bench's inputs; `tests/faults/` planted faults (patches applied to a copy
+by `signoff`).
