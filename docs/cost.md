@@ -28,20 +28,116 @@ once: `loopdeck.report` no longer prints its own. logic_tb runs no ngspice and p
 Each run's ngspice seconds (the time from start to exit of the ngspice process, which
 `common.main` prints as "# ngspice seconds") over its evaluations, on this machine: 8 cores shared
 by five helpers, one thread a run, three of this work's runs at once and other helpers' beside
-them. SEC_EVAL_TEXT
+them. Over the 20 runs of more than 1 M evaluations in the table below:
+7.8 to 11.9 us an evaluation, median 10.0 us, 10.6 us pooled (their seconds over their
+evaluations); the heavier the load, the more (a scratch loop run with eight ngspice on the machine
+took 12.7 us). The project's 9.6 us (signoff sim f16032f, tt, 1.0 GHz: 116.7 M in 1124 s) lies
+within that range.
 
-The CI estimate below takes EST_US us an evaluation, the most measured on a run over 10 M, and
+The CI estimate below takes 12 us an evaluation, the most measured on a run over 10 M (11.9 us) rounded up, and
 one core a bench (signoff runs benches side by side on the two cores; no bench runs two ngspice
 at once: `oe_runt` now runs one at a time, `loop_behav` runs two, but costs no BSIM-CMG evaluation).
 A bench's `minutes` is at least three times that estimate, rounded up, and never under 5.
 
 ## Bench by bench
 
-TABLE
+"signoff sim" is `signoff sim signoff/boodle.toml BENCH --corner C [--at k=v] -j 1 --out
+build/signoff/sim_TAG` on branch `cost`, 2026-12-21, at the time given; the benches this work did
+not change ran as in 89bd4bb (their own code; common.py's count added), the loop, line_mm and
+oe_runt at the commit named. The points are the ones `signoff run` makes: each row's corners and
+`at` values (signoff's checks/spec.py, `points`). "est." marks a count not measured here, with how
+it was estimated. CI wall = count x 12 us on one core; `minutes` (signoff/boodle.toml) is at least
+three times the bench's largest.
+
+| bench | point | M evaluations | ngspice runs | CI wall | minutes | run |
+|---|---|---|---|---|---|---|
+| dcdl_cell | tt / ss / ff | 2.16 / 2.23 / 2.12 | 1 each | 27 s | 5 | signoff sim 08:35 / 08:36 / 08:36 |
+| line | tt | 37.6 | 3 | 7.5 min | LINEMIN | signoff sim 09:48 |
+| line | ss / ff | LINESSFF | 3 each | | | LINESSFFRUN |
+| line_mm | ss | 75.9 | 62 | 15.2 min | 46 | signoff sim 09:12 (f8ae80a) |
+| line_mm | tt / ff | LMTTFF | 62 each | | | LMTTFFRUN |
+| glitch | ss | 40.6 | 1 | 8.1 min | 25 | signoff sim 09:39 |
+| glitch | tt, band 1 | GLTT | 1 | | | GLTTRUN |
+| rx | tt / ss / ff, 2.0 GHz | 0.055 / 0.056 / 0.055 | 1 each | 1 s | 5 | signoff sim 08:36 |
+| tctrl | tt / ss / ff, 1.0 and 2.0 GHz | TCTRL | 1 each | | TCTRLMIN | TCTRLRUN |
+| smp | tt / ss / ff | 13.6 / 14.4 / 14.0 | 10 each | 2.9 min | 9 | signoff sim 08:36 / 08:39 / 08:42 |
+| startup | tt / ss / ff | 18.8 / 19.2 / 18.8 | 1 each | 3.8 min | 12 | signoff sim 08:44 / 08:48 / 09:37 |
+| obuf | tt / ss / ff, 2.0 GHz | 3.95 / 4.07 / 3.93 | 2 each | 49 s | 5 | signoff sim 09:25 / 09:25 / 09:26 |
+| oe_runt | ss | est. 200 | 90 | 40 min | 120 | not run here (its attempt aborted, docs/failures/oe_runt_trtol.md): the decks' sizes, 4128 devices in each of 4 sweep decks (43 cases), 96 in each of 84 bisection runs, 84 in 2 edge runs, times T/500 steps at 2.45 iterations a step (the edge runs' measured rate: 3916 iterations for 1600 steps): 140 + 59 + 0.7 M. signoff sim d3b5906 took 13 minutes with two ngspice at a time |
+| replica | tt / ss / ff, 2.0 GHz | 19.3 / 20.3 / 19.8 | 1 each | 4.1 min | 13 | signoff sim 09:26 / 09:30 / 09:33 |
+| loop_behav | (no corner) | 0 | 4 | 30 s (docs/logic_loop.md: 28 s) | 5 | LBRUN |
+| logic_tb | (no corner) | 0 | 0 | 1 s | 5 | signoff sim 09:56 |
+| loop | tt, 1.0 GHz | 194.9 | 1 | 39 min | 139 | signoff sim 09:09 (f8ae80a) |
+| loop | tt, 2.0 GHz | LTT2 | 1 | | | LTT2RUN |
+| loop | ss, 1.0 GHz | est. 144 | 1 | | | not run with these settings: 0.81 x c137e6d's 177.5 M, the ratio at tt 1.0 and ss 2.0 GHz |
+| loop | ss, 2.0 GHz | 101.6 | 1 | 20 min | | signoff sim 08:52 (ea25705; at ss the deck of f8ae80a) |
+| loop | ff, 1.0 GHz | 226.4 | 1 | 45 min | | signoff sim 09:10 (f8ae80a) |
+| loop | ff, 2.0 GHz | est. 182 | 1 | | | not run with these settings: 0.79 x c137e6d's 230.1 M, the ratio at ff 1.0 GHz |
+
+### The total
+
+TOTAL
 
 ## What changed, and what the figures did
 
-CHANGES
+### loop (benches/loop.py)
+
+The window (85 input cycles) is the least the specification's measurements need, so the cost was
+taken out of the steps. Sign-off run c137e6d ran the truncation-error test at trtol 1 (what XSPICE
+forces in a deck with A devices) with chgtol=1e-16 and a 3 ps largest step. Now: trtol 2
+(`set xtrtol=2`), a 30 ps largest step, and start-up breakpoints every 5 ps over the first 300 ps.
+Looser tests cost less and were tried first; each moved a figure or aborted
+(docs/failures/loop_cost_trtol.md):
+
+| setting | point | M evaluations | lock_cycles | lock_periods | phase_error_pct | power_uw | track_failures | run |
+|---|---|---|---|---|---|---|---|---|
+| trtol 1, 3 ps (before) | ss, 2.0 GHz | 124.9 | 26.41 | 0.981 | 2.26 | 129.6 | 0 | sign-off run c137e6d |
+| trtol 4, 30 ps | ss, 2.0 GHz | 79.1 | 26.409 | 0.985 | 1.91 | 130.2 | 0 | signoff sim, branch cost between 89bd4bb and f301518, 08:32 |
+| **trtol 2, 30 ps, start-up breakpoints** | ss, 2.0 GHz | **101.6** | **26.410** | **0.982** | **2.15** | **129.8** | **0** | signoff sim, branch cost at ea25705 (loop.py as in f8ae80a at ss), 08:52 |
+| trtol 1, 3 ps (before) | tt, 1.0 GHz | 241.2 | 26.19 | 0.982 | 1.90 | 153.4 | 0 | sign-off run c137e6d |
+| trtol 4, 30 ps, breakpoints | tt, 1.0 GHz | 139.7 | 26.194 | 0.995 | 0.66 | 155.4 | **4** | signoff sim, branch cost at f301518, 08:40 |
+| **trtol 2, 30 ps, breakpoints** | tt, 1.0 GHz | **194.9** | **26.193** | **0.980** | **2.10** | **153.5** | **0** | signoff sim, branch cost at f8ae80a, 09:09 |
+| trtol 1, 3 ps (before) | ff, 1.0 GHz | 285.8 | 26.18 | 1.005 | 0.55 | 237.0 | 0 | sign-off run c137e6d |
+| trtol 4, 30 ps | ff, 1.0 GHz | 167.4 | 26.183 | 1.003 | 0.30 | 237.3 | 0 | scratch f1 (the bench's deck, own folder), 07:48 |
+| trtol 3, 30 ps | ff, 1.0 GHz | 189.2 | 26.184 | 1.003 | 0.33 | 237.3 | 0 | scratch f2, 07:48 |
+| **trtol 2, 30 ps, breakpoints** | ff, 1.0 GHz | **226.4** | **26.185** | **1.004** | **0.44** | **237.1** | **0** | signoff sim, branch cost at f8ae80a, 09:10 |
+LOOPROWS
+
+At ss, 2.0 GHz (the point the specification's static phase error is judged at, with the smallest
+margin in c137e6d) the chosen setting keeps lock within 0.001 cycle (26.410 against 26.41) and the
+phase error within 0.11 % of T (2.15 % against 2.26 %; the bound set for this work was 0.1 cycle
+and 0.3 %), with the same lock code (band 0, code 20) and no tracking failure. trtol 4 moved the
+phase error by 0.35 % of T, and at tt, 1.0 GHz it locked a code higher, at a code that lay within
+1 ps of the period, which SMP then judged against its sign: four tracking failures.
+
+### line_mm (benches/line_mm.py, linelib.ramp_points)
+
+Kept: 30 seeded samples a corner and the nominal line, two transients a band and sample, all four
+bands, the same measurements. Changed: the truncation-error test acts (chgtol=1e-16) with a 20 ps
+largest step, where every step was 2 ps; the supply and the static levels ramp in ten pieces (a
+breakpoint every 10 ps), without which the first steps of an acting test failed at 0.24 V
+(docs/failures/line_mm_ramp.md); the nominal line's transients are sized by band (1.2 to 3.9 ns
+after the first edge, where each was 3.9 ns), and the samples' pass transients run to 1.15 times
+the nominal delay at code 31 (1.3 before).
+
+Same seeds, before and after, ff (scratch runs of the bench's decks, build/scratch/lm_base and
+lm_new2, 2026-12-21): 6.05 and 6.10 M evaluations a sample before, 3.02 and 3.01 M after (seeds 1
+and 2; the nominal line 12.29 M before, 3.42 M after). Every step of every band moved by at most
+0.028 LSB (rms 0.004 to 0.013 LSB a band); the samples' largest steps 1.1076 / 1.1279 LSB before,
+1.1282 / 1.1271 after; smallest 0.8339 / 0.8856 before, 0.8297 / 0.8874 after.
+
+Whole bench, ss (`signoff sim signoff/boodle.toml line_mm --corner ss`, branch cost at f8ae80a,
+09:12): max_step_lsb 1.219, min_step_lsb 0.790, step_sigma_lsb 0.0573, worst sample 26, band 1,
+code 10, 30 samples, 75.9 M evaluations in 700 s; before (docs/line.md, "Mismatch", the same cell,
+a scratch stand-in of the bench): 1.21, 0.77, 0.057, worst sample 30, band 0, code 21, 37 minutes.
+LINEMMROWS
+
+### oe_runt (unchanged)
+
+An acting test (chgtol=1e-16, 20 ps largest step) aborted the first bisection run at ss, at trtol 7
+and at trtol 2 (docs/failures/oe_runt_trtol.md). The bench stays as it was: T/500 steps, 172
+cases, two ngspice at a time. Its figures are those of signoff sim d3b5906 (docs/rx_obuf.md:
+54.3 % of T, 101.8 % of vdd, 0 of 172 cases bad).
 
 ## Not done
 

@@ -211,6 +211,17 @@ and the iterations double: 241.2 M at tt and 177.5 M at ss for 1.0 GHz, 285.8 M 
 runs only ss 2.0 GHz (124.9 M) is within the row (sign-off run c137e6d). The row stands on the
 pending list. By the clock: 1104 to 2405 s in that run, where every bench shared the 8 cores.
 
+### The loop's simulation settings (design review R13)
+
+benches/loop.py now runs the transient with ngspice's truncation-error test acting (chgtol=1e-16)
+at trtol 2 (`set xtrtol=2`: XSPICE forces trtol to 1 in a deck with A devices), a largest step of
+30 ps in place of 3 ps, and start-up breakpoints every 5 ps over the first 300 ps (a source on its
+own node). The window is unchanged: 85 input cycles, the least that lock, ten tracking steps for
+the phase error, the 10 % phase step and eight steps after it need. Attempts and why each setting
+is where it is: docs/failures/loop_cost_trtol.md; cost of every bench: docs/cost.md.
+
+LOOPSETTINGS
+
 docs/plots/lock_tt_1g.png: the lock transient of the signoff run of 18:49 (tt, 1.0 GHz, every block
 transistors): code and band against input cycles, lock, track, oe, range_err, and each decision's
 margin (early green, late orange, x: no fb edge inside SMP's window).

@@ -9,7 +9,7 @@ TRAN: Timestep too small; time = 1.85802e-09 ... trouble with node xlc1b.pm" (th
 of the first of the two line cells that drive `in`). The same deck closing ran through in 2280
 Newton iterations.
 
-**Cause.** These decks hold no XSPICE device, so trtol is ngspice's default, 7: with chgtol at
+**First reading (not borne out).** These decks hold no XSPICE device, so trtol is ngspice's default, 7: with chgtol at
 1e-16 that lets the steps grow across the line cell's fast edge as far as the loop's decks did at
 trtol 7 (failure note loop_cost_trtol), where the Newton iterate reached a bias at which BSIM-CMG
 returns NaN; trtol 2 did not hold either (below).
