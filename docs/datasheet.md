@@ -12,6 +12,7 @@ controller is SystemVerilog co-simulated in the transistor deck.
 | The timing controller and the sampler (`tctrl_smp.md`) | `tctrl`, `smp` | `tctrl`, `smp`, `startup` |
 | The receiver, the output buffer, the replica and the spine stand-in (`rx_obuf.md`) | `rx`, `obuf`, `replica`, `spine` | `rx`, `obuf`, `oe_runt`, `replica` |
 | The logic, the behavioural blocks, the IP's netlist and the loop benches (`logic_loop.md`) | `boodle_ctrl`, `boodle_core` | `logic_tb`, `loop_behav`, `loop` |
+| The cost of the benches, design review R13 (`cost.md`) | every bench's count of device evaluations by corner, CI time, `minutes` | all |
 | Design conventions (`conventions.md`) | loads, spreads, the step's timing, the logic's sequence | |
 | The design review table (`review.md`) | R1 to R14, second-review cases S1 to S5 | |
 

@@ -204,12 +204,9 @@ Limits: lock_cycles ≤ 30 and lock_periods 0.5 to 1.5 (every corner, 1.0 and 2.
 model does not exist in this checkout).
 
 Run time (design review R13): the row `r13_loop_cost` holds a run at 125 M device evaluations
-(Newton iterations × 1082 devices), 20 minutes at the 9.6 µs an evaluation measured here. With
-ngspice's default chgtol a 1.0 GHz run cost about 108 k iterations, 117 M (ss, signoff sim d3b5906:
-117.1 M), but the ff runs aborted. With chgtol=1e-16 at every corner the truncation-error test acts
-and the iterations double: 241.2 M at tt and 177.5 M at ss for 1.0 GHz, 285.8 M at ff; of the six
-runs only ss 2.0 GHz (124.9 M) is within the row (sign-off run c137e6d). The row stands on the
-pending list. By the clock: 1104 to 2405 s in that run, where every bench shared the 8 cores.
+(Newton iterations × 1082 devices; every bench now counts its own, docs/cost.md). In sign-off run
+c137e6d (chgtol=1e-16, trtol 1, 3 ps) the loop took 241.2 / 161.9 M at tt, 177.5 / 124.9 M at ss
+and 285.8 / 230.1 M at ff (1.0 / 2.0 GHz). The settings below cut about a fifth; see there.
 
 ### The loop's simulation settings (design review R13)
 
@@ -220,7 +217,22 @@ own node). The window is unchanged: 85 input cycles, the least that lock, ten tr
 the phase error, the 10 % phase step and eight steps after it need. Attempts and why each setting
 is where it is: docs/failures/loop_cost_trtol.md; cost of every bench: docs/cost.md.
 
-LOOPSETTINGS
+| corner, fin | run | lock_cycles | lock at | lock_periods | phase_error_pct | power_uw | track_failures | M evaluations | wall |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.0 GHz | signoff sim, branch cost at f8ae80a, 09:09 | 26.19 | band 2, code 20 | 0.980 | 2.10 | 153.5 | 0 | 194.9 | 2079 s |
+| ss, 2.0 GHz | signoff sim, branch cost at ea25705 (at ss the deck of f8ae80a), 08:52 | 26.41 | band 0, code 20 | 0.982 | 2.15 | 129.8 | 0 | 101.6 | 1200 s |
+| ff, 1.0 GHz | signoff sim, branch cost at f8ae80a, 09:10 | 26.18 | band 3, code 20 | 1.004 | 0.44 | 237.1 | 0 | 226.4 | 2428 s |
+LOOPTT2
+
+Against sign-off run c137e6d (trtol 1, 3 ps): lock within 0.005 cycle at each point run, the loop
+delay within 0.003 period, power within 0.3 uW, no tracking failure; ss 2.0 GHz phase error 2.15 %
+against 2.26 % (0.11 % of T). tt 1.0 GHz reads 2.10 % against 1.90 % (not a judged point; the
+phase error row is at ss): there code 21 lies within about 1 ps of the period (decision 8's
+margin +0.2 ps, judged late; decisions at code 21 in tracking -1.2 to -1.3 ps), so the dither and
+the mean phase error at that point follow ps-level differences; with trtol 4 that code came out
+early by 1 ps and SMP judged it both ways (four tracking failures). Cost against c137e6d: 0.81 at
+tt 1.0 GHz and ss 2.0 GHz, 0.79 at ff 1.0 GHz; the row r13_loop_cost (125 M) is met at ss 2.0 GHz
+only. Not run with these settings: ss 1.0 GHz and ff 2.0 GHz (estimated 144 M and 182 M).
 
 docs/plots/lock_tt_1g.png: the lock transient of the signoff run of 18:49 (tt, 1.0 GHz, every block
 transistors): code and band against input cycles, lock, track, oe, range_err, and each decision's
