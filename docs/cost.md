@@ -56,8 +56,8 @@ three times the bench's largest.
 | line | ss / ff | est. 37.6 each | 3 each | | | not run here: tt's |
 | line_mm | ss / ff | 75.9 / 93.4 | 62 each | 18.7 min | 57 | signoff sim 09:12 / 09:50 (f8ae80a) |
 | line_mm | tt | est. 85 | 62 | | | not run here: between ss and ff |
-| glitch | ss | 40.6 | 1 | 8.1 min | 25 | signoff sim 09:39 |
-| glitch | tt, band 1 | est. 40.6 | 1 | | | not run here (started, not finished by this chapter's deadline): ss's |
+| glitch | ss | 40.6 | 1 | 8.1 min | 27 | signoff sim 09:39 |
+| glitch | tt, band 1 | 43.3 | 1 | 8.7 min | | signoff sim 10:03 |
 | rx | tt / ss / ff, 2.0 GHz | 0.055 / 0.056 / 0.055 | 1 each | 1 s | 5 | signoff sim 08:36 |
 | tctrl | tt, 1.0 / 2.0 GHz | 35.7 / 19.9 | 1 each | 7.1 min | 22 | signoff sim 09:54 / 10:00 |
 | tctrl | ss, ff, 1.0 / 2.0 GHz | est. 35.7 / 19.9 each | 1 each | | | not run here: tt's (the other benches moved by under 6 % between corners) |
@@ -69,7 +69,7 @@ three times the bench's largest.
 | loop_behav | (no corner) | 0 (behavioural blocks: no N device) | 4 | 30 s (docs/logic_loop.md: 28 s) | 5 | not run here (it runs two ngspice at once, over this work's share); its decks hold no N device, so its count is 0 by construction |
 | logic_tb | (no corner) | 0 | 0 | 1 s | 5 | signoff sim 09:56 |
 | loop | tt, 1.0 GHz | 194.9 | 1 | 39 min | 139 | signoff sim 09:09 (f8ae80a) |
-| loop | tt, 2.0 GHz | LTT2 | 1 | | | LTT2RUN |
+| loop | tt, 2.0 GHz | 132.5 | 1 | 26 min | | signoff sim 09:44 (f8ae80a) |
 | loop | ss, 1.0 GHz | est. 144 | 1 | | | not run with these settings: 0.81 x c137e6d's 177.5 M, the ratio at tt 1.0 and ss 2.0 GHz |
 | loop | ss, 2.0 GHz | 101.6 | 1 | 20 min | | signoff sim 08:52 (ea25705; at ss the deck of f8ae80a) |
 | loop | ff, 1.0 GHz | 226.4 | 1 | 45 min | | signoff sim 09:10 (f8ae80a) |
@@ -79,21 +79,21 @@ three times the bench's largest.
 
 | part | M evaluations | of which measured here |
 |---|---|---|
-| loop, six runs (tt, ss, ff at 1.0 and 2.0 GHz) | LOOPTOTAL | LOOPMEAS |
+| loop, six runs (tt, ss, ff at 1.0 and 2.0 GHz) | 981 | 655 (four runs) |
 | line_mm, three corners | 254 | 169 (ss, ff) |
 | oe_runt, ss | 200 | 0 (estimate) |
 | tctrl, six runs | 167 | 56 (tt) |
 | line, three corners | 113 | 38 (tt) |
-| glitch, two runs | 81 | 41 (ss) |
+| glitch, two runs | 84 | 84 |
 | replica, startup, smp, obuf, dcdl_cell, rx, three corners each | 177 | 177 |
 | loop_behav, logic_tb | 0 | 0 |
-| **benches that exist now** | **OTHERTOTAL** | |
+| **benches that exist now** | **1,976** | |
 | budget: `model` at 3 corners, 30 M each | 90 | |
 | budget: `logic` at 3 corners, 30 M each (cocotb against the Python model: no ngspice is expected, the budget is kept as asked) | 90 | |
-| **whole run** | **GRAND** | limit 1,000 |
+| **whole run** | **2,156** | limit 1,000 |
 
-**The whole run does not fit 1,000 M.** At 12 us an evaluation it is about WALLH hours of one core,
-WALL2 hours of two. The loop alone (LOOPTOTAL M) is about the budget; at the loop's earlier
+**The whole run does not fit 1,000 M.** At 12 us an evaluation it is about 7.2 hours of one core,
+3.6 hours of two. The loop alone (981 M) is about the budget; at the loop's earlier
 settings it was 1,221 M (sign-off run c137e6d). What each lever gave here: the loop about a fifth
 (figures held), line_mm about half (figures held), oe_runt nothing (its attempt aborted). Levers
 not taken, each a decision for the project: a looser test in the loop (trtol 4: 0.59 of
@@ -120,6 +120,8 @@ Looser tests cost less and were tried first; each moved a figure or aborted
 | trtol 1, 3 ps (before) | tt, 1.0 GHz | 241.2 | 26.19 | 0.982 | 1.90 | 153.4 | 0 | sign-off run c137e6d |
 | trtol 4, 30 ps, breakpoints | tt, 1.0 GHz | 139.7 | 26.194 | 0.995 | 0.66 | 155.4 | **4** | signoff sim, branch cost at f301518, 08:40 |
 | **trtol 2, 30 ps, breakpoints** | tt, 1.0 GHz | **194.9** | **26.193** | **0.980** | **2.10** | **153.5** | **0** | signoff sim, branch cost at f8ae80a, 09:09 |
+| trtol 1, 3 ps (before) | tt, 2.0 GHz | 161.9 | 26.38 | 1.008 | 0.69 | 190.5 | 0 | sign-off run c137e6d |
+| **trtol 2, 30 ps, breakpoints** | tt, 2.0 GHz | **132.5** | **26.385** | **1.008** | **0.64** | **190.6** | **0** | signoff sim, branch cost at f8ae80a, 09:44 |
 | trtol 1, 3 ps (before) | ff, 1.0 GHz | 285.8 | 26.18 | 1.005 | 0.55 | 237.0 | 0 | sign-off run c137e6d |
 | trtol 4, 30 ps | ff, 1.0 GHz | 167.4 | 26.183 | 1.003 | 0.30 | 237.3 | 0 | scratch f1 (the bench's deck, own folder), 07:48 |
 | trtol 3, 30 ps | ff, 1.0 GHz | 189.3 | 26.184 | 1.003 | 0.33 | 237.3 | 0 | scratch f2, 07:48 |

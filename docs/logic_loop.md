@@ -222,7 +222,7 @@ is where it is: docs/failures/loop_cost_trtol.md; cost of every bench: docs/cost
 | tt, 1.0 GHz | signoff sim, branch cost at f8ae80a, 09:09 | 26.19 | band 2, code 20 | 0.980 | 2.10 | 153.5 | 0 | 194.9 | 2079 s |
 | ss, 2.0 GHz | signoff sim, branch cost at ea25705 (at ss the deck of f8ae80a), 08:52 | 26.41 | band 0, code 20 | 0.982 | 2.15 | 129.8 | 0 | 101.6 | 1200 s |
 | ff, 1.0 GHz | signoff sim, branch cost at f8ae80a, 09:10 | 26.18 | band 3, code 20 | 1.004 | 0.44 | 237.1 | 0 | 226.4 | 2428 s |
-LOOPTT2
+| tt, 2.0 GHz | signoff sim, branch cost at f8ae80a, 09:44 | 26.38 | band 1, code 14 | 1.008 | 0.64 | 190.6 | 0 | 132.5 | 1530 s |
 
 Against sign-off run c137e6d (trtol 1, 3 ps): lock within 0.005 cycle at each point run, the loop
 delay within 0.003 period, power within 0.3 uW, no tracking failure; ss 2.0 GHz phase error 2.15 %
@@ -231,7 +231,7 @@ phase error row is at ss): there code 21 lies within about 1 ps of the period (d
 margin +0.2 ps, judged late; decisions at code 21 in tracking -1.2 to -1.3 ps), so the dither and
 the mean phase error at that point follow ps-level differences; with trtol 4 that code came out
 early by 1 ps and SMP judged it both ways (four tracking failures). Cost against c137e6d: 0.81 at
-tt 1.0 GHz and ss 2.0 GHz, 0.79 at ff 1.0 GHz; the row r13_loop_cost (125 M) is met at ss 2.0 GHz
+tt 1.0 GHz and ss 2.0 GHz, 0.82 at tt 2.0 GHz, 0.79 at ff 1.0 GHz; the row r13_loop_cost (125 M) is met at ss 2.0 GHz
 only. Not run with these settings: ss 1.0 GHz and ff 2.0 GHz (estimated 144 M and 182 M).
 
 docs/plots/lock_tt_1g.png: the lock transient of the signoff run of 18:49 (tt, 1.0 GHz, every block
