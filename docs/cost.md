@@ -28,15 +28,16 @@ once: `loopdeck.report` no longer prints its own. logic_tb runs no ngspice and p
 Each run's ngspice seconds (the time from start to exit of the ngspice process, which
 `common.main` prints as "# ngspice seconds") over its evaluations, on this machine: 8 cores shared
 by five helpers, one thread a run, three of this work's runs at once and other helpers' beside
-them. Over the 20 runs of more than 1 M evaluations in the table below:
-7.8 to 11.9 us an evaluation, median 10.0 us, 10.6 us pooled (their seconds over their
+them. Over the 26 runs of more than 1 M evaluations in the table below:
+7.8 to 11.9 us an evaluation, median 10.2 us, 10.6 us pooled (their seconds over their
 evaluations); the heavier the load, the more (a scratch loop run with eight ngspice on the machine
 took 12.7 us). The project's 9.6 us (signoff sim f16032f, tt, 1.0 GHz: 116.7 M in 1124 s) lies
 within that range.
 
 The CI estimate below takes 12 us an evaluation, the most measured on a run over 10 M (11.9 us) rounded up, and
-one core a bench (signoff runs benches side by side on the two cores; no bench runs two ngspice
-at once: `oe_runt` now runs one at a time, `loop_behav` runs two, but costs no BSIM-CMG evaluation).
+one core a bench (signoff runs benches side by side on the two cores). `oe_runt` and `loop_behav`
+run two ngspice at a time; `oe_runt`'s 40 minutes are for one core, and `loop_behav` costs no
+BSIM-CMG evaluation.
 A bench's `minutes` is at least three times that estimate, rounded up, and never under 5.
 
 ## Bench by bench
@@ -170,10 +171,10 @@ cases, two ngspice at a time. Its figures are those of signoff sim d3b5906 (docs
 ## Not done
 
 - Counts not measured here (estimated in the table, with how): loop at ss 1.0 GHz and ff 2.0 GHz
-  with the new settings, line_mm at tt, line at ss and ff, tctrl at ss and ff, glitch at tt,
-  oe_runt, loop_behav. The machine's share (three ngspice at once) and the deadline left no room.
+  with the new settings, line_mm at tt, line at ss and ff, tctrl at ss and ff, oe_runt,
+  loop_behav. The machine's share (three ngspice at once) and the deadline left no room.
 - No `signoff run` of the whole: the lead runs CI.
-- oe_runt is not cut (docs/failures/oe_runt_trtol.md); tctrl (167 M), line (113 M), glitch (81 M)
+- oe_runt is not cut (docs/failures/oe_runt_trtol.md); tctrl (167 M), line (113 M), glitch (84 M)
   and replica (59 M) were not looked at for cuts; their `minutes` follow their counts.
 - `minutes` for a bench run here at one corner only take that corner's count; a corner that costs
   more than 3 times as much would time out (none seen: corners differ by under 6 %).
