@@ -67,7 +67,7 @@ three times the bench's largest.
 | obuf | tt / ss / ff, 2.0 GHz | 3.95 / 4.07 / 3.93 | 2 each | 49 s | 5 | signoff sim 09:25 / 09:25 / 09:26 |
 | oe_runt | ss | est. 200 | 90 | 40 min | 120 | not run here (its attempt aborted, docs/failures/oe_runt_trtol.md): the decks' sizes, 4128 devices in each of 4 sweep decks (43 cases), 96 in each of 84 bisection runs, 84 in 2 edge runs, times T/500 steps at 2.45 iterations a step (the edge runs' measured rate: 3916 iterations for 1600 steps): 140 + 59 + 0.7 M. signoff sim d3b5906 took 13 minutes with two ngspice at a time |
 | replica | tt / ss / ff, 2.0 GHz | 19.3 / 20.3 / 19.8 | 1 each | 4.1 min | 13 | signoff sim 09:26 / 09:30 / 09:33 |
-| loop_behav | (no corner) | 0 (behavioural blocks: no N device) | 4 | 30 s (docs/logic_loop.md: 28 s) | 5 | not run here (it runs two ngspice at once, over this work's share); its decks hold no N device, so its count is 0 by construction |
+| loop_behav | (no corner) | 0 (behavioural blocks: no N device) | 4 | 22 s (two ngspice at a time) | 5 | signoff sim 10:11 |
 | logic_tb | (no corner) | 0 | 0 | 1 s | 5 | signoff sim 09:56 |
 | loop | tt, 1.0 GHz | 194.9 | 1 | 39 min | 139 | signoff sim 09:09 (f8ae80a) |
 | loop | tt, 2.0 GHz | 132.5 | 1 | 26 min | | signoff sim 09:44 (f8ae80a) |
@@ -171,8 +171,7 @@ cases, two ngspice at a time. Its figures are those of signoff sim d3b5906 (docs
 ## Not done
 
 - Counts not measured here (estimated in the table, with how): loop at ss 1.0 GHz and ff 2.0 GHz
-  with the new settings, line_mm at tt, line at ss and ff, tctrl at ss and ff, oe_runt,
-  loop_behav. The machine's share (three ngspice at once) and the deadline left no room.
+  with the new settings, line_mm at tt, line at ss and ff, tctrl at ss and ff, oe_runt. The machine's share (three ngspice at once) and the deadline left no room.
 - No `signoff run` of the whole: the lead runs CI.
 - oe_runt is not cut (docs/failures/oe_runt_trtol.md); tctrl (167 M), line (113 M), glitch (84 M)
   and replica (59 M) were not looked at for cuts; their `minutes` follow their counts.
