@@ -53,15 +53,15 @@ three times the bench's largest.
 | bench | point | M evaluations | ngspice runs | CI wall | minutes | run |
 |---|---|---|---|---|---|---|
 | dcdl_cell | tt / ss / ff | 2.16 / 2.23 / 2.12 | 1 each | 27 s | 5 | signoff sim 08:35 / 08:36 / 08:36 |
-| line | tt | 37.6 | 3 | 7.5 min | 23 | signoff sim 09:48 |
-| line | ss / ff | est. 37.6 each | 3 each | | | not run here: tt's |
+| line | tt / ss / ff | 37.6 / 38.9 / 37.1 | 3 each | 7.8 min | 24 | signoff sim 09:48 / 10:12 / 10:12 |
 | line_mm | ss / ff | 75.9 / 93.4 | 62 each | 18.7 min | 57 | signoff sim 09:12 / 09:50 (f8ae80a) |
 | line_mm | tt | est. 85 | 62 | | | not run here: between ss and ff |
 | glitch | ss | 40.6 | 1 | 8.1 min | 27 | signoff sim 09:39 |
 | glitch | tt, band 1 | 43.3 | 1 | 8.7 min | | signoff sim 10:03 |
 | rx | tt / ss / ff, 2.0 GHz | 0.055 / 0.056 / 0.055 | 1 each | 1 s | 5 | signoff sim 08:36 |
 | tctrl | tt, 1.0 / 2.0 GHz | 35.7 / 19.9 | 1 each | 7.1 min | 22 | signoff sim 09:54 / 10:00 |
-| tctrl | ss, ff, 1.0 / 2.0 GHz | est. 35.7 / 19.9 each | 1 each | | | not run here: tt's (the other benches moved by under 6 % between corners) |
+| tctrl | ss, 1.0 GHz | 36.4 | 1 | 7.3 min | | signoff sim 10:12 |
+| tctrl | ss 2.0 GHz, ff 1.0 / 2.0 GHz | est. 19.9, 35.7 / 19.9 | 1 each | | | not run here: tt's (the other benches moved by under 6 % between corners) |
 | smp | tt / ss / ff | 13.6 / 14.4 / 14.0 | 10 each | 2.9 min | 9 | signoff sim 08:36 / 08:39 / 08:42 |
 | startup | tt / ss / ff | 18.8 / 19.2 / 18.8 | 1 each | 3.8 min | 12 | signoff sim 08:44 / 08:48 / 09:37 |
 | obuf | tt / ss / ff, 2.0 GHz | 3.95 / 4.07 / 3.93 | 2 each | 49 s | 5 | signoff sim 09:25 / 09:25 / 09:26 |
@@ -83,15 +83,15 @@ three times the bench's largest.
 | loop, six runs (tt, ss, ff at 1.0 and 2.0 GHz) | 981 | 655 (four runs) |
 | line_mm, three corners | 254 | 169 (ss, ff) |
 | oe_runt, ss | 200 | 0 (estimate) |
-| tctrl, six runs | 167 | 56 (tt) |
-| line, three corners | 113 | 38 (tt) |
+| tctrl, six runs | 168 | 92 (tt, ss 1.0 GHz) |
+| line, three corners | 114 | 114 |
 | glitch, two runs | 84 | 84 |
 | replica, startup, smp, obuf, dcdl_cell, rx, three corners each | 177 | 177 |
 | loop_behav, logic_tb | 0 | 0 |
-| **benches that exist now** | **1,976** | |
+| **benches that exist now** | **1,978** | |
 | budget: `model` at 3 corners, 30 M each | 90 | |
 | budget: `logic` at 3 corners, 30 M each (cocotb against the Python model: no ngspice is expected, the budget is kept as asked) | 90 | |
-| **whole run** | **2,156** | limit 1,000 |
+| **whole run** | **2,158** | limit 1,000 |
 
 **The whole run does not fit 1,000 M.** At 12 us an evaluation it is about 7.2 hours of one core,
 3.6 hours of two. The loop alone (981 M) is about the budget; at the loop's earlier
@@ -171,9 +171,9 @@ cases, two ngspice at a time. Its figures are those of signoff sim d3b5906 (docs
 ## Not done
 
 - Counts not measured here (estimated in the table, with how): loop at ss 1.0 GHz and ff 2.0 GHz
-  with the new settings, line_mm at tt, line at ss and ff, tctrl at ss and ff, oe_runt. The machine's share (three ngspice at once) and the deadline left no room.
+  with the new settings, line_mm at tt, tctrl at ss 2.0 GHz and ff, oe_runt. The machine's share (three ngspice at once) and the deadline left no room.
 - No `signoff run` of the whole: the lead runs CI.
-- oe_runt is not cut (docs/failures/oe_runt_trtol.md); tctrl (167 M), line (113 M), glitch (84 M)
+- oe_runt is not cut (docs/failures/oe_runt_trtol.md); tctrl (168 M), line (114 M), glitch (84 M)
   and replica (59 M) were not looked at for cuts; their `minutes` follow their counts.
 - `minutes` for a bench run here at one corner only take that corner's count; a corner that costs
   more than 3 times as much would time out (none seen: corners differ by under 6 %).
