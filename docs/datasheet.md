@@ -16,7 +16,7 @@ of the loop.
 | The register map and the logic's pins (`registers.md`) | `boodle_ctrl` (APB, monitors) | `logic_tb`, `logic` |
 | The edge-by-edge model (`model.md`) | `model/` | `model` |
 | The logic against the model, cocotb (`cocotb.md`) | `tb/`, `tests/cases/` | `logic` |
-| The cost of the benches (`cost.md`) | every bench | every bench's `device_evals_m` |
+| The cost of the benches, design review R13 (`cost.md`) | every bench's count of device evaluations by corner, CI time, `minutes` | all |
 | Design conventions (`conventions.md`) | loads, spreads, the step's timing, the logic's sequence | |
 | The design review table (`review.md`) | R1 to R14, second-review cases S1 to S5, T1 to T5 | |
 
