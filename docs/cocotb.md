@@ -119,6 +119,7 @@ runs at ccf2e06 (logic a9f478d, model 7dc57ab).
 | R3: relock after CTRL.RETUNE, 110 pairs, worst / mean, cycles | 26.48 / 25.95 | 26.48 / 25.95 | 26.48 / 25.95 | `r3_cocotb_relock` ≤ 30 |
 | R3: the model's worst over the same pairs (its own phases), cycles | 27.80 | 27.83 | 27.78 | |
 | R3: difference of the worsts, cycles | 1.32 | 1.35 | 1.30 | `r3_model_agreement` ≤ 1: **missed** |
+| after the merge (signoff sim de63c3d): R3 model's worst / difference, cycles | 26.80 / 0.32 | 26.83 / 0.35 | 26.78 / 0.30 | `r3_model_agreement` ≤ 1: met |
 | R5: range_err after the clock stops, pclk cycles (worst of 4) | 18.19 | 18.19 | 18.19 | `r5_error_pclk` ≤ 64 |
 | R5: lock after the return's restart, cycles | 28.50 | 28.50 | 28.50 | `r5_relock` ≤ 30 |
 | R5: lock after the clock's return itself, cycles | 37.5 | 37.5 | 37.5 | |
@@ -147,7 +148,9 @@ periods) and in the R1 case below.
   cell at m + 2 ("the last flush is the cycle that starts at the second rising ck after `off`";
   its `retune_fall_to_step1_cycles`, 2 to 3). The project conventions' count ("synchroniser 2 +
   last flush 1 + 23.5 = 26.5 cycles, plus up to one cycle of phase") matches the model, not the
-  cell. One of the two needs to move; the relock limit (30) holds either way.
+  cell. One of the two needs to move; the relock limit (30) holds either way. **Resolved at the
+  merge of issue 6** (de63c3d): the model now ends the flush as the cell does, and the difference
+  is 0.32, 0.35 and 0.30 cycles at tt, ss and ff (signoff sim de63c3d, `logic`).
 
 ### Found on the way
 

@@ -225,6 +225,14 @@ same figures.
 | 1.0 GHz: band, R, verify margin | 2, 20, +78.3 ps | 1, 22, +52.0 ps | 3, 20, +56.9 ps | |
 | 2.0 GHz: band, R, verify margin | 1, 14, +35.2 ps | 0, 20, +34.7 ps | 1, 19, +35.6 ps | |
 
+**After the merge of issue 6** (commit de63c3d): the model's TCTRL ends a held flush in the cycle in
+which the synchroniser's second flop falls, as the transistor cell does (until then it held one
+more cycle, `rt2[n-1] or rt2[n-2]`). `signoff sim signoff/boodle.toml model --corner C` at de63c3d:
+relock_cycles 26.85 (tt, 1.1 -> 2.0 GHz), 26.88 (ss, 1.7 -> 2.0), 26.84 (ff, 1.7 -> 2.0), medians
+26.30, 26.31, 26.25, no failure; relock_unannounced_cycles 7093, 7279, 6236; r6_phase_error_pct
+1.51, 2.04, 2.19; R4 and R8 figures unchanged (0). The table above is the branch's run, one flush
+cycle longer.
+
 The tables of those runs (ps):
 
 | corner | entry b0-b3 (cells 1-31) | pass b0-b3 (cells 1-30) | line b0 codes 2 / 29 | line b3 codes 2 / 29 | replica b0-b3 | OBUF b0-b3 | spine | rx | launch | decision | aperture | offset |
@@ -241,9 +249,10 @@ Falling edges (the same runs): line at codes 2 / 24 / 29 in band 0 50.3 / 349.1 
 in the table for OBUF's retiming and the duty cycle.
 
 Reading the figures:
-- **Relock after `retune` (R3, T2).** 26.5 cycles from the first ck after retune's fall, plus the
-  fall's phase (0-1 cycle), clk_sar's delay and the logic's 150 ps: 27.25-27.88 cycles, worst at
-  2.0 GHz where 190 ps is 0.4 cycle. Every one of the 880 runs a corner relocks at one period and
+- **Relock after `retune` (R3, T2).** 25.5 cycles from the first ck after retune's fall, plus the
+  fall's phase (0-1 cycle), clk_sar's delay and the logic's 150 ps: 26.25-26.88 cycles after the
+  merge (27.25-27.88 in the branch's table, one flush cycle longer), worst at 2.0 GHz where 190 ps
+  is 0.4 cycle. Every one of the 880 runs a corner relocks at one period and
   keeps lock over the tracking steps after it. The cocotb bench runs the logic itself against this
   model; the model's figure assumes the logic does what the conventions say.
 - **Unannounced steps (R1).** Steps upward by about 1.5 times or more (1.0 -> 1.5-2.0, 1.1 ->
