@@ -46,32 +46,37 @@ unmet or not built stands in `signoff/pending`.
 
 ## Results
 
-"Sign-off run c137e6d" is `.ci/run` on a clean clone of commit c137e6d with an empty HOME
-(`make test`: `signoff run signoff/boodle.toml`, 2711 s of spec on 8 cores, 2026-12-21, SIGNOFF
-OPEN); "sign-off run f16032f" is `signoff run signoff/boodle.toml` on a clean clone of commit f16032f
-(2605 s on 8 cores, 2026-12-20); "signoff sim d3b5906" is `signoff sim signoff/boodle.toml BENCH
---corner C` on a clean clone of commit d3b5906; other runs are named in the datasheet chapter that
-quotes them. The verdict of record is the one CI prints.
+Runs named below: "sign-off run c137e6d" is `.ci/run` on a clean clone of commit c137e6d with an
+empty HOME (SIGNOFF OPEN, 2026-12-21); "sign-off run f16032f" is `signoff run signoff/boodle.toml`
+on a clean clone of f16032f; "signoff sim X" is `signoff sim signoff/boodle.toml BENCH --corner C`
+at commit X (the loop's settings and the counts of every bench: docs/cost.md, which names its
+runs). Since c137e6d the loop runs with a cheaper step control (trtol 2, chgtol 1e-16, 30 ps
+largest step); the datasheet's cost chapter shows its figures before and after. The verdict of
+record is the one CI prints.
 
 | figure | limit | result | run |
 |---|---|---|---|
-| lock, tt (transistors) | ≤ 30 cycles | 26.19 (1.0 GHz), 26.38 (2.0 GHz) | sign-off run c137e6d, `loop` |
-| loop delay at lock, tt | 0.5 to 1.5 periods | 0.982 (1.0 GHz), 1.008 (2.0 GHz) | sign-off run c137e6d, `loop` |
-| lock, ss (transistors) | ≤ 30 cycles | 26.21 (1.0 GHz), 26.41 (2.0 GHz); 1.002 and 0.981 periods | sign-off run c137e6d, `loop` |
-| lock, ff (transistors) | ≤ 30 cycles | 26.18 (1.0 GHz), 26.37 (2.0 GHz); 1.005 and 0.987 periods | sign-off run c137e6d, `loop` |
-| loop cost (R13) | ≤ 125 M device evaluations a run | tt 241 / 162 M, ss 178 / 124.9 M, ff 286 / 230 M (1.0 / 2.0 GHz): pending | sign-off run c137e6d, `loop`; failure notes `loop_ff_newton`, `loop_rerun_void` |
-| static phase error, ss | ≤ 6 % | 0.01 % (1.0 GHz), 2.26 % (2.0 GHz) | sign-off run c137e6d, `loop` |
-| power, tt 2 GHz | ≤ 1000 µW | 190.5 µW | sign-off run c137e6d, `loop` |
+| lock, tt (transistors) | ≤ 30 cycles | 26.19 (1.0 GHz), 26.38 (2.0 GHz); 0.980 and 1.008 periods | signoff sim f8ae80a (branch cost), `loop` |
+| lock, ss (transistors) | ≤ 30 cycles | 26.41 cycles, 0.982 periods (2.0 GHz) | signoff sim 65f33cd, `loop` |
+| lock, ff (transistors) | ≤ 30 cycles | 26.18 cycles, 1.004 periods (1.0 GHz) | signoff sim f8ae80a, `loop` |
+| static phase error, ss | ≤ 6 % | 2.15 % (2.0 GHz); 0.01 % (1.0 GHz, former step control) | signoff sim 65f33cd; sign-off run c137e6d, `loop` |
+| power, tt 2 GHz | ≤ 1000 µW | 190.6 µW | signoff sim f8ae80a, `loop` |
+| loop cost (R13) | ≤ 125 M device evaluations a run | tt 194.9 / 132.5 M, ff 226.4 M at 1.0 GHz, ss 100.9 M at 2.0 GHz: **pending** | docs/cost.md; signoff sim 65f33cd |
+| whole run's cost (T1) | ≤ 1,000 M | about 2,158 M: **pending** | docs/cost.md |
+| relock after an announced frequency step (model), worst of 110 grid pairs | ≤ 30 cycles | 26.85 (tt), 26.88 (ss), 26.84 (ff) | signoff sim de63c3d, `model` |
+| logic against the model (cocotb), 153 cases a corner | 0 failures | 1 at tt and ff (an unannounced step during the SAR locks at 0.49 periods): **pending**; 0 at ss | signoff sim de63c3d, `logic` |
+| cocotb relock, 110 pairs; model within 1 cycle (R3) | ≤ 30; ≤ 1 | 26.48; 0.30 to 0.35 | signoff sim de63c3d, `logic` |
+| noise run, 1,000 acquisitions at 1 ps rms (S4) | 0 late, 0 false errors | 0, 0 | signoff sim de63c3d, `logic` |
 | range cover margin, worst corner | ≥ 0 | 17.6 % (ss) | sign-off run f16032f, `line` |
 | band overlap | ≥ 10 % | 88.0 % (ff) | sign-off run f16032f, `line` |
-| largest line step under mismatch, 30 seeds a corner | ≤ 1.5 LSB | 1.21 LSB (tt) | sign-off run f16032f, `line_mm` |
-| smallest line step (monotonic) | ≥ 0 | 0.77 LSB (ss) | sign-off run f16032f, `line_mm` |
+| largest line step under mismatch, 30 seeds a corner | ≤ 1.5 LSB | 1.219 LSB (ss) | signoff sim f8ae80a, `line_mm` |
+| smallest line step (monotonic) | ≥ 0 | 0.790 LSB (ss) | signoff sim f8ae80a, `line_mm` |
 | band-0 cell step, ss (R6) | ≤ 20 ps | 18.0 ps | sign-off run f16032f, `dcdl_cell` |
 | band 3 at code 24, ff (R7) | ≥ 905 ps | 1106 ps (line), 1137 ps (cell) | sign-off run f16032f, `line`, `dcdl_cell` |
 | tracking glitches, 2 GHz ss (R9) | 0 | 0 extra, 0 missing edges | sign-off run f16032f, `glitch` |
-| relock after retune (behavioural blocks) | ≤ 30 cycles | 28.53 (1.0 GHz), 28.42 (2.0 GHz) | sign-off run f16032f, `loop_behav` |
-| logic testbench | 0 failures | 0 of 5182 checks | sign-off run f16032f, `logic_tb` |
-| relock (model), model agreement, ripple, jitter, cocotb, bring-up, flow | | not built | `signoff/pending` |
+| TCTRL: retune's fall to step 1 (T3) | 2 to 3 cycles | 2.15 to 2.45 at tt, ss, ff | branch tctrl c2ab903, `tctrl` |
+| logic testbench | 0 failures | 0 of 221977 checks | signoff sim 65f33cd, `logic_tb` |
+| model agreement, ripple, jitter, bring-up, flow | | not built | `signoff/pending` |
 
 Block budgets, corner by corner, are in the datasheet (`docs/datasheet.md`), with the design
 review's findings and their runs in `docs/review.md`.
@@ -80,7 +85,7 @@ review's findings and their runs in `docs/review.md`.
 
 Both do all set-up on a fresh machine (Python packages from `requirements.txt`, xschem's folder):
 
-    make sim     # the main job: the whole transistor loop at the typical corner, 1.0 GHz (about 20 min)
+    make sim     # the main job: the whole transistor loop at the typical corner, 1.0 GHz (about 35 min)
     make test    # what CI runs (.ci/run calls it): every bench at every corner, judged by signoff
 
 `.ci/run` installs what it uses, runs `make test`, and prints `signoff/pending`.
