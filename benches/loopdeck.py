@@ -53,7 +53,7 @@ import time
 
 import numpy as np
 
-from common import ROOT, BenchError, crossings, read_wrdata, run_ngspice
+from common import ROOT, BenchError, count_n_devices, crossings, read_wrdata, run_ngspice
 
 BLOCKS = ("rx", "tctrl", "smp", "ldrv", "dcdl", "obuf", "replica", "spine")
 # the leaf cells (xschem) behind each block chosen as transistors
@@ -352,36 +352,6 @@ def build_deck(corner, fin_ghz, choice, name, netlist=None, tmax_ps=2.0, retune=
     return "\n".join(lines), stim, files
 
 
-def count_devices(files, top=("boodle_core", "spine")):
-    """N devices (the kit's BSIM-CMG instances) in the flattened instances of TOP."""
-    subckts, cur = {}, None
-    for f in files:
-        text = open(f).read().lower().replace("\n+", " ")
-        for line in text.splitlines():
-            tok = line.split()
-            if not tok or tok[0].startswith("*"):
-                continue
-            if tok[0] == ".subckt":
-                cur = tok[1]
-                subckts.setdefault(cur, {"n": 0, "x": []})
-            elif tok[0].startswith(".ends"):
-                cur = None
-            elif cur is not None and tok[0][0] == "n":
-                subckts[cur]["n"] += 1
-            elif cur is not None and tok[0][0] == "x":
-                names = [t for t in tok[1:] if "=" not in t]
-                subckts[cur]["x"].append(names[-1])
-    memo = {}
-
-    def total(s):
-        if s not in memo:
-            if s not in subckts:
-                raise BenchError(f"subcircuit {s} not found while counting devices")
-            memo[s] = subckts[s]["n"] + sum(total(x) for x in subckts[s]["x"])
-        return memo[s]
-    return sum(total(s) for s in top)
-
-
 # The operating point's singular-matrix and gmin-stepping notes are judged by common.run_ngspice
 # (op_notes_harmless), as for every bench.
 def simulate(corner, fin_ghz, choice, name, netlist=None, tmax_ps=2.0, retune=False, trtol=None,
@@ -398,7 +368,7 @@ def simulate(corner, fin_ghz, choice, name, netlist=None, tmax_ps=2.0, retune=Fa
     points = int(m.group(1)) if m else 0
     waves = read_wrdata(os.path.join(corner.dir, name + ".dat"), [n for n, _ in VECTORS])
     info = {"wall_s": secs, "iterations": iters, "timepoints": points,
-            "devices": count_devices(files)}
+            "devices": count_n_devices(deck, corner.dir)}
     return waves, stim, info
 
 

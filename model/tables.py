@@ -34,8 +34,8 @@ delays in ps. Nothing is cached: every bench that needs a table measures it.
 Derived: offset = decide - launch + aperture (the decision edge less the launch edge, both from
 ck, plus the aperture), so that SMP reads early when line + replica < T + offset.
 
-Cost: every run's iterations (ngspice `rusage`: "Total iterations", the operating point's included)
-times the devices in its deck;
+Cost: every run's device evaluations as benches/common.run_ngspice counts them (its NAME.cost:
+iterations, the operating point's included, times the flattened N devices of the deck);
 tab["device_evals"] is the sum, tab["runs"] the list (name, iterations, devices, seconds).
 """
 import copy
@@ -76,44 +76,6 @@ WIRE = "{wire_ff*1e-15*c_spread}"
 
 # ---------------------------------------------------------------- running and counting
 
-def count_devices(deck, netlists):
-    """Kit devices (N lines) in the flattened top level of DECK, subcircuits from NETLISTS."""
-    subckts, top = {}, {"n": 0, "x": []}
-
-    def scan(text):
-        cur = None
-        for line in text.lower().replace("\n+", " ").splitlines():
-            tok = line.split()
-            if not tok or tok[0].startswith("*"):
-                continue
-            if tok[0] == ".subckt":
-                cur = subckts.setdefault(tok[1], {"n": 0, "x": []})
-                continue
-            if tok[0].startswith(".ends"):
-                cur = None
-                continue
-            if tok[0] == ".control":
-                break
-            tgt = cur if cur is not None else top
-            if tok[0][0] == "n":
-                tgt["n"] += 1
-            elif tok[0][0] == "x":
-                names = [t for t in tok[1:] if "=" not in t]
-                tgt["x"].append(names[-1])
-    for f in netlists:
-        scan(open(f).read())
-    scan(deck)
-    memo = {}
-
-    def total(s):
-        if s not in memo:
-            if s not in subckts:
-                raise BenchError(f"subcircuit {s} not found while counting devices")
-            memo[s] = subckts[s]["n"] + sum(total(x) for x in subckts[s]["x"])
-        return memo[s]
-    return top["n"] + sum(total(x) for x in top["x"])
-
-
 _RUN = common.run_ngspice     # the plain runner; `counted` wraps it
 
 
@@ -125,24 +87,12 @@ class Ledger:
         self.runs = []
 
     def run(self, corner, name, deck, allowed=()):
-        """common.run_ngspice with `rusage all` after every analysis; records the cost."""
-        lines = deck.splitlines()
-        out = []
-        for ln in lines:
-            out.append(ln)
-            s = ln.strip().lower()
-            if s == "run" or s.startswith("tran "):
-                out.append("rusage all")
-        deck2 = "\n".join(out) + "\n"
-        files = [corner.netlist] if corner.netlist else []
-        files += re.findall(r"^\.include\s+(\S+)", deck2, re.MULTILINE)[1:]
-        files = [f for f in dict.fromkeys(files) if os.path.exists(f)]
-        devices = count_devices(deck2, files)
-        log, secs = _RUN(corner, name, deck2, allowed)
-        its = [int(x) for x in re.findall(r"Total iterations\s*=\s*(\d+)", log)]
-        if not its:
-            raise BenchError(f"{name}: no transient iteration count in the log")
-        self.runs.append((name, sum(its), devices, secs))
+        """common.run_ngspice, which counts the run's device evaluations (benches/common.py) and
+        writes them to NAME.cost in the run folder; the ledger keeps that count by name."""
+        log, secs = _RUN(corner, name, deck, allowed)
+        cost = dict(re.findall(r"^(\w+) = (\S+)$",
+                               open(os.path.join(corner.dir, name + ".cost")).read(), re.M))
+        self.runs.append((name, int(cost["iterations"]), int(cost["devices"]), secs))
         return log, secs
 
     def evals(self):
