@@ -67,3 +67,10 @@ out, not the half the row needs. Held figures and the ff abort bound the test fr
 writes it, the cells netlisted from branch `cost`), one thread each, 2026-12-21, in
 build/scratch/p0-p10 (22 ns) and f1, f2 (the full 85 cycles); p0 is the bench as it was (trtol 1,
 3 ps): 46.3 k iterations in 22 ns, against 26.2 k for p5 and 24.0 k for p8.
+
+**Later (the lead's scratch runs at the merge of issue 6).** Two more settings at tt 1.0 GHz, the
+bench's deck of branch cost f8ae80a with options added (`signoff sim ... loop --corner tt --at
+fin_ghz=1.0`, one run each, 2026-12-21): Newton's tolerances loosened (vntol 1e-5, abstol 1e-10)
+gave 189.4 M against 194.9 M, lock 26.19 cycles, 0.980 periods, 2.11 % phase error, no tracking
+failure: 3 % less, not enough; with reltol 2e-3 added (the truncation-error test loosened with
+it), 133.8 M, but three tracking failures, as trtol 4 gave. Neither was kept.
