@@ -133,7 +133,7 @@ Cload out 0 {{20e-15*c_spread}}
 Xspine out sout vb 0 spine
 {chr(10).join(reps)}
 .option method=trap rshunt=1e9 gminsteps=0
-.tran 1p {tstop:.6g}
+.tran 1p {tstop:.6g} uic
 .control
 run
 wrdata {data} v(src) v(ck) v(sample_range) v(din) v(out) v(sout) v(fbt00) i(vrep) v(dint01) v(fbt01) v(dint10) v(fbt10) v(dint11) v(fbt11) i(vcks)

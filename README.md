@@ -58,10 +58,10 @@ record is the one CI prints.
 |---|---|---|---|
 | lock, tt (transistors) | ≤ 30 cycles | 26.19 (1.0 GHz), 26.38 (2.0 GHz); 0.980 and 1.008 periods | signoff sim f8ae80a (branch cost), `loop` |
 | lock, ss (transistors) | ≤ 30 cycles | 26.20 (1.0 GHz), 26.41 (2.0 GHz); 1.001 and 0.982 periods | signoff sim 73adc50 and 65f33cd, `loop` |
-| lock, ff (transistors) | ≤ 30 cycles | 26.18 cycles, 1.004 periods (1.0 GHz) | signoff sim f8ae80a, `loop` |
+| lock, ff (transistors) | ≤ 30 cycles | 26.18 (1.0 GHz), 26.37 (2.0 GHz); 1.004 and 0.987 periods | signoff sim f8ae80a and 73adc50, `loop` |
 | static phase error, ss | ≤ 6 % | 0.12 % (1.0 GHz), 2.15 % (2.0 GHz) | signoff sim 73adc50 and 65f33cd, `loop` |
 | power, tt 2 GHz | ≤ 1000 µW | 190.6 µW | signoff sim f8ae80a, `loop` |
-| loop cost (R13) | ≤ 125 M device evaluations a run | tt 194.9 / 132.5 M, ss 148.7 / 100.9 M at 1.0 / 2.0 GHz, ff 226.4 M at 1.0 GHz: **pending** | docs/cost.md; signoff sim 73adc50 and 65f33cd |
+| loop cost (R13) | ≤ 125 M device evaluations a run | tt 194.9 / 132.5 M, ss 148.7 / 100.9 M, ff 226.4 / 176.6 M at 1.0 / 2.0 GHz: **pending** | docs/cost.md; signoff sim 73adc50 and 65f33cd |
 | whole run's cost (T1) | ≤ 1,000 M | about 2,158 M: **pending** | docs/cost.md |
 | relock after an announced frequency step (model), worst of 110 grid pairs | ≤ 30 cycles | 26.85 (tt), 26.88 (ss), 26.84 (ff) | signoff sim de63c3d, `model` |
 | logic against the model (cocotb), 153 cases a corner | 0 failures | 1 at tt and ff (an unannounced step during the SAR locks at 0.49 periods): **pending**; 0 at ss | signoff sim de63c3d, `logic` |

@@ -71,16 +71,16 @@ three times the bench's largest.
 | logic_tb | (no corner) | 0 | 0 | 1 s | 5 | signoff sim 09:56 |
 | loop | tt, 1.0 GHz | 194.9 | 1 | 39 min | 139 | signoff sim 09:09 (f8ae80a) |
 | loop | tt, 2.0 GHz | 132.5 | 1 | 26 min | | signoff sim 09:44 (f8ae80a) |
-| loop | ss, 1.0 GHz | est. 144 | 1 | | | not run with these settings: 0.81 x c137e6d's 177.5 M, the ratio at tt 1.0 and ss 2.0 GHz |
+| loop | ss, 1.0 GHz | 148.7 | 1 | 30 min | | signoff sim 73adc50 (the merged design; lead's run) |
 | loop | ss, 2.0 GHz | 101.6 | 1 | 20 min | | signoff sim 08:52 (ea25705; at ss the deck of f8ae80a) |
 | loop | ff, 1.0 GHz | 226.4 | 1 | 45 min | | signoff sim 09:10 (f8ae80a) |
-| loop | ff, 2.0 GHz | est. 182 | 1 | | | not run with these settings: 0.79 x c137e6d's 230.1 M, the ratio at ff 1.0 GHz |
+| loop | ff, 2.0 GHz | 176.6 | 1 | 35 min | | signoff sim 73adc50 (the merged design; lead's run) |
 
 ### The total
 
 | part | M evaluations | of which measured here |
 |---|---|---|
-| loop, six runs (tt, ss, ff at 1.0 and 2.0 GHz) | 981 | 655 (four runs) |
+| loop, six runs (tt, ss, ff at 1.0 and 2.0 GHz) | 980 | 980 (six runs; ss 1.0 and ff 2.0 GHz in signoff sim 73adc50) |
 | line_mm, three corners | 254 | 169 (ss, ff) |
 | oe_runt, ss | 200 | 0 (estimate) |
 | tctrl, six runs | 168 | 92 (tt, ss 1.0 GHz) |
