@@ -183,6 +183,12 @@ def drift_run(tab, f):
             cache[x] = tables.scaled(tab, x)
         return cache[x]
     r = L.simulate(tabf, [(0.0, f)], t0 + DRIFT_LEN, monitors=True)
+    return losses_after_lock(r, t0)
+
+
+def losses_after_lock(r, t0):
+    """Of a model run R: (losses of lock after the first lock, the code range while tracking
+    after T0, the band locked), or (1, (None, None), None) when it never locked."""
     locks = lock_events(r)
     if not locks:
         return 1, (None, None), None
@@ -211,10 +217,4 @@ def ramp_run(tab0, at_vdd, v0, v1, f, ramp_ps=2e6, hold_ps=0.5e6):
             cache[v] = at_vdd(v)
         return cache[v]
     r = L.simulate(tabf, [(0.0, f)], t0 + pts_t[-1] + 0.5e6, monitors=True)
-    locks = lock_events(r)
-    if not locks:
-        return 1, (None, None), None
-    t_lock = locks[0][0]
-    losses = sum(1 for t, k, d in r["events"] if k in ("unlock", "range_err") and t > t_lock)
-    codes = [k for t, s, b, k, e, m, T1, lk in r["decisions"] if t > t0 and s == L.TRACK]
-    return losses, (min(codes), max(codes)), locks[0][1][0]
+    return losses_after_lock(r, t0)
