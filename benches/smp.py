@@ -2,15 +2,15 @@
 bench-driven net with its wire load; early drives a 1-fin logic input).
 
 1. Aperture offset: sample_range falls at t0 (the decision edge), fb rises at t0 + s. The skew s
-   at which the stored decision flips from early to late is found by bisection (nine samplers a
-   run, each with its own fb and sample_range sources): aperture_ps. 0 means the sampler judges
-   fb against the decision edge exactly; budget |aperture| <= 3 ps at ss.
+   at which the stored decision flips from early to late is found by bisection: one run with two
+   samplers at s = -40 and +40 ps (early and late, or the bench fails), then 15 halvings of one
+   sampler a run (each sampler has its own fb and sample_range sources), to an interval of
+   80 ps / 2^15 = 2.4 fs: aperture_ps, its middle. 0 means the sampler judges fb against the
+   decision edge exactly; budget |aperture| <= 3 ps at ss.
 2. Resolution: fb at the flip point less d (d = 20 ps down to 1 fs, the early side): early's rise
    from the decision edge. early_valid_ps is taken at d = 1 ps (budget 100 ps at ss),
    early_valid_20ps_ps at d = 20 ps; tau_ps is the slope of that delay against -ln d from 1 fs to
-   100 fs (the flop's regeneration time constant). meta_window_fs: the skew span around the flip
-   point, both sides, in which early is not within 10 % of its final rail 100 ps after the
-   decision edge (found by bisection in log d on each side).
+   100 fs (the flop's regeneration time constant).
 3. One step at fin_ghz (default 2.0), t = 0 at the rising ck of C1, the table's windows: rst_dff
    [-T/2, 0] and [5T/2, 3T], smp_en [0, 5T/2] (acquisition) or [T/2, 3T/2] (tracking),
    sample_range [0, T] or [T/2, T]; fb 20 ps before or after the decision edge T, and in tracking
@@ -20,6 +20,19 @@ bench-driven net with its wire load; early drives a 1-fin logic input).
    clk_sar's rise (the falling ck of C3, 5T/2) to early leaving its value; it must reach the next
    C1, T/2 later. power_uw: the sampler's supply power over the tracking step that reads early
    (fb every cycle, as in the locked loop).
+
+Cost (design review R13, docs/cost.md). The aperture and resolution runs keep their fine steps
+(0.5 ps cap at the default chgtol): at the femtosecond distances from the flip point that tau_ps
+reads, an acting truncation-error test moved the flip point by 24 fs and tau_ps from 6.6 to 4.9 ps
+at ss. Cost is cut instead by running one sampler a run in the bisection (each run halves the
+interval: 17 sampler-runs where five runs of nine took 45, to the same 2.4 fs), by ending each
+aperture run 150 ps after the decision edge (450 ps before; the slowest decision, 1 fs from the
+flip point at ss, settles 87 ps after it) and the resolution run 200 ps after it (500 before), and
+by an acting test in the one-step run (STEP_OPTIONS). The metastable window (meta_window_fs, the
+skew span about the flip point in which early has not settled 100 ps after the decision edge) is
+no longer measured: no row judges it, it is not in the specification, at 0.9 fs it lay within the
+2.4 fs interval that locates the flip point itself, and its runs (three of nine samplers at ss,
+5.1 M of the 14.4 M evaluations) were a third of the bench's cost.
 """
 import os
 import sys
@@ -33,6 +46,13 @@ EDGE = 15e-12
 T0 = 200e-12          # the decision edge in the aperture runs
 T_RST = 80e-12        # rst_dff falls here in the aperture runs (the flop starts reset)
 VALID = 100e-12       # early's budget after the decision edge
+HALVINGS = 15         # 80 ps / 2^15 = 2.4 fs, the final interval of the flip point
+# The step run's step control: chgtol below the kit's 0.1-3 fC node charges makes ngspice's
+# truncation-error test act (at the default, 1e-14 C, it does not, and the 1 ps cap set every step);
+# trtol 1 and a 2 ps cap. trtol 2 cost 8 % less and moved power_uw by 0.25 % at tt; trtol 7 (the
+# default) with a 5 ps cap 36 % less and moved early_hold_ps by 0.38 ps at ss (docs/cost.md).
+STEP_OPTIONS = "chgtol=1e-16 trtol=1"
+STEP_TMAX = "2p"
 
 
 def deck_head(corner, title):
@@ -42,7 +62,7 @@ def deck_head(corner, title):
             "Np y a vdd vdd pmos_lvt l=20n nfin=1", ".ends"]
 
 
-def aperture_run(corner, skews, tag, t_end=450e-12):
+def aperture_run(corner, skews, tag, t_end=T0 + 150e-12):
     """Early (final value) and early's rise time after T0, for fb at T0 + s, s in skews."""
     vdd, e, wire = corner.vdd, EDGE / 2, "{wire_ff*1e-15*c_spread}"
     L = deck_head(corner, f"aperture {tag}")
@@ -62,48 +82,30 @@ def aperture_run(corner, skews, tag, t_end=450e-12):
     out = []
     for i in range(len(skews)):
         t, v = w[f"e{i}"]
-        # settled value at the decision edge + VALID: within 10 % of a rail
-        v100 = np.interp(T0 + VALID, t, v)
+        if 0.1 * vdd < v[-1] < 0.9 * vdd:
+            raise cm.BenchError(f"{tag}: early unresolved ({v[-1]:.3f} V) at the run's end, "
+                                f"{(t_end - T0) * 1e12:.0f} ps after the decision edge")
         final = v[-1] > vdd / 2
         r = cm.crossings(t, v, vdd / 2, "rise")
         r = r[r > T0 - 50e-12]
-        late_cross = len(cm.crossings(t[t > T0 + VALID], v[t > T0 + VALID], vdd / 2, "both")) > 0
-        settled = (v100 > 0.9 * vdd) if final else (v100 < 0.1 * vdd and not late_cross)
-        out.append({"early": final, "t": (r[-1] - T0) if len(r) and final else np.nan,
-                    "settled": settled})
+        out.append({"early": final, "t": (r[-1] - T0) if len(r) and final else np.nan})
     return out
 
 
 def find_flip(corner):
+    """The skew at which the decision flips: bracket run, then one sampler a run, halving."""
     lo, hi = -40e-12, 40e-12
-    for it in range(5):
-        s = np.linspace(lo, hi, 9)
-        r = aperture_run(corner, s, f"aperture{it}")
-        e = [x["early"] for x in r]
-        if not e[0] or e[-1]:
-            raise cm.BenchError(f"no flip between {lo * 1e12:.3f} and {hi * 1e12:.3f} ps: {e}")
-        k = max(i for i in range(9) if e[i])
-        if any(e[k + 1:]) or not all(e[:k + 1]):
-            raise cm.BenchError(f"decision not monotonic in the skew: {e}")
-        lo, hi = s[k], s[k + 1]
+    r = aperture_run(corner, [lo, hi], "aperture_ends")
+    if not r[0]["early"] or r[1]["early"]:
+        raise cm.BenchError(f"no flip between {lo * 1e12:.3f} and {hi * 1e12:.3f} ps: "
+                            f"{[x['early'] for x in r]}")
+    for it in range(HALVINGS):
+        mid = (lo + hi) / 2
+        if aperture_run(corner, [mid], f"aperture{it}")[0]["early"]:
+            lo = mid
+        else:
+            hi = mid
     return lo, hi
-
-
-def window_side(corner, flip, sign, tag):
-    """Smallest d (log-bisection) with the sampler settled at +VALID, fb at flip + sign d."""
-    lo, hi = np.log10(1e-17), np.log10(10e-12)          # d in s
-    for it in range(2):
-        ds = np.logspace(lo, hi, 9)
-        r = aperture_run(corner, flip + sign * ds, f"{tag}{it}", t_end=T0 + 400e-12)
-        ok = [x["settled"] and x["early"] == (sign < 0) for x in r]
-        if not ok[-1]:
-            raise cm.BenchError(f"not settled {VALID * 1e12:.0f} ps after the decision edge even "
-                                f"{ds[-1] * 1e12:.1f} ps from the flip point")
-        if ok[0]:
-            return ds[0]
-        k = min(i for i in range(9) if ok[i])
-        lo, hi = np.log10(ds[k - 1]), np.log10(ds[k])
-    return 10 ** hi
 
 
 def step_run(corner, T):
@@ -141,7 +143,8 @@ def step_run(corner, T):
                   f"X{i} fb{i} en{i} sr{i} rst e{i} vdd{i} vss smp", f"Xl{i} e{i} vdd vss smp_load"]
     dat = os.path.join(corner.dir, "step.dat")
     t_end = ts + 3.6 * T
-    L += [".option method=trap rshunt=1e9", f".tran 0.5p {t_end:.6e} 0 1p", ".control", "run",
+    L += [f".option method=trap rshunt=1e9 {STEP_OPTIONS}", f".tran 0.5p {t_end:.6e} 0 {STEP_TMAX}",
+          ".control", "run",
           f"wrdata {dat} " + " ".join(f"v(e{i})" for i in range(len(cases)))
           + " " + " ".join(f"i(Vdd{i})" for i in range(len(cases))), ".endc", ".end"]
     cm.run_ngspice(corner, "step", "\n".join(L) + "\n")
@@ -177,21 +180,18 @@ def body(corner):
     flip = (lo + hi) / 2
     print(f"# flip point between {lo * 1e12:.4f} and {hi * 1e12:.4f} ps")
     ds = np.array([20e-12, 1e-12, 1e-13, 1e-14, 1e-15])
-    r = aperture_run(corner, flip - ds, "resolution", t_end=T0 + 500e-12)
+    r = aperture_run(corner, flip - ds, "resolution", t_end=T0 + 200e-12)
     if not all(x["early"] for x in r) or any(np.isnan(x["t"]) for x in r):
         raise cm.BenchError("resolution runs: early did not rise on the early side")
     t = np.array([x["t"] for x in r])
     for d, x in zip(ds, t):
         print(f"# fb {d * 1e12:g} ps before the flip point: early {x * 1e12:.1f} ps after the decision edge")
     tau = np.polyfit(-np.log(ds[2:]), t[2:], 1)[0]
-    d_e = window_side(corner, flip, -1, "win_early")
-    d_l = window_side(corner, flip, +1, "win_late")
     errors, hold, power = step_run(corner, T)
     cm.figure("aperture_ps", flip * 1e12)
     cm.figure("early_valid_ps", t[1] * 1e12)
     cm.figure("early_valid_20ps_ps", t[0] * 1e12)
     cm.figure("tau_ps", tau * 1e12)
-    cm.figure("meta_window_fs", (d_e + d_l) * 1e15)
     cm.figure("early_hold_ps", hold * 1e12)
     cm.figure("early_hold_margin_ps", (hold - T / 2) * 1e12)
     cm.figure("early_errors", errors)

@@ -16,6 +16,18 @@ band search and ignores early), then step 1. The first decision read is early at
 clk_sar edge with restart low; it must be the true one in every case.
 Figures: startup_cases (cases run), startup_wrong (cases whose first decision is wrong, or with a
 clk_sar edge before step 1 that the logic would read as a decision).
+
+Cost (design review R13, docs/cost.md). The transient ends 0.5 T after step 1's decision edge
+(the falling ck of its C3) plus the logic's clock tree: the first decision counts only within
+0.3 T of that edge and is read TREE after it, so nothing later can change startup_wrong (a
+decision later than that, or none, is wrong either way). The step control is the loop bench's
+(benches/loop.py, which simulates the same TCTRL and SMP): chgtol=1e-16 so that ngspice's
+truncation-error test acts (at the default, 1e-14 C, it does not, and the 1 ps cap set the
+steps); trtol 2 at tt and ss through `set xtrtol` (XSPICE forces 1 in a deck with A devices),
+1 at ff, where 2 aborted; a 30 ps largest step; breakpoints every 5 ps over the first 300 ps of
+the power-up. The four cases keep a TCTRL each, so that every SMP loads and kicks back on its own
+TCTRL's nets as in the IP (SMP's power-up state moves rst_dff's first edge by 1.5 ps; one TCTRL
+for the four cases would cost 40 % of this deck, and was not taken for that reason).
 """
 import os
 import sys
@@ -31,6 +43,15 @@ TREE = 40e-12
 # Without an operating point (uic), ngspice may still warn of the kit's BSIM-CMG internal nodes
 # (thermal #t, drain #di) at the first step; any failure of a solution stays fatal (common.FATAL).
 OP_DEVICE_NODE = r"singular matrix:\s+check nodes? n\.\S+#(t|di)\b"
+# The transient's step control (see Cost above)
+CHGTOL = 1e-16     # C, below the kit's 0.1-3 fC node charges, so that the truncation-error test acts
+# trtol, which XSPICE forces to 1 in a deck with A devices, restored to 2 by ngspice's xtrtol at tt
+# and ss; at ff the transient aborted with 2 ("Timestep too small" 0.78 ns after the release, with
+# a 30 or 10 ps largest step and with xmu=0.45), so ff keeps 1 (docs/failures/startup_ff_trtol.md).
+XTRTOL = {"tt": 2, "ss": 2, "ff": 1}
+TMAX_PS = 30.0     # largest step: the test sets the steps, this only caps the quiet stretches
+START = ("Vstart start 0 pwl(" + " ".join(f"{i * 5}p {(i % 2) * 1e-3:g}" for i in range(61)) + ")",
+         "Rstart start 0 1k")     # breakpoints every 5 ps over the first 300 ps of the power-up
 # SMP's storage nodes and their values for a stored decision of 1 (complements for 0)
 SMP_STATE1 = {"gl1": 1, "gl2": 0, "glf": 1, "m1": 1, "m2": 0, "mf": 1, "s1": 0, "q": 1, "sf": 0,
               "o1": 1, "o2": 0, "olf": 1, "early": 1}
@@ -38,11 +59,16 @@ SMP_STATE1 = {"gl1": 1, "gl2": 0, "glf": 1, "m1": 1, "m2": 0, "mf": 1, "s1": 0, 
 
 def body(corner):
     fin = corner.param("fin_ghz", 2.0)
+    if corner.process not in XTRTOL:
+        raise cm.BenchError(f"no trtol set for process {corner.process} (benches/startup.py, XTRTOL)")
+    trtol = XTRTOL[corner.process]
     T = 1e-9 / fin
     vdd, e, wire = corner.vdd, EDGE / 2, "{wire_ff*1e-15*c_spread}"
     t = lambda k: T / 2 + k * T
     t_rel = t(K_RELEASE) + T / 2
-    n_cyc = K_RELEASE + 3 + 3 + 2             # release flush, step 1, two more cycles
+    k_step1 = K_RELEASE + 3                   # release flush (3 cycles), then step 1
+    t_dec = t(k_step1 + 2) + T / 2            # step 1's decision read: the falling ck of its C3
+    t_end = t_dec + 0.5 * T + TREE            # past the last edge that can count (0.3 T) and its read
     cases = [(truth, st) for truth in (1, 0) for st in (0, 1)]
     L = [f"* startup bench: {corner.name}, {fin} GHz", corner.includes(),
          ".subckt st_load a vdd vss nf=2 pf=2", "Nn y a vss vss nmos_lvt l=20n nfin={nf}",
@@ -82,13 +108,13 @@ def body(corner):
     vec = []
     for i in range(len(cases)):
         vec += [f"v(cs{i})", f"v(rs{i})", f"v(early{i})", f"v(rf{i})"]
-    L += [".option method=trap rshunt=1e9", f".tran 0.5p {t(n_cyc):.6e} 0 1p uic", ".control", "run",
+    L += [*START, f".option method=trap rshunt=1e9 chgtol={CHGTOL:g}",
+          f".tran 0.5p {t_end:.6e} 0 {TMAX_PS:g}p uic", ".control", f"set xtrtol={trtol}", "run",
           f"wrdata {dat} v(ck) " + " ".join(vec), ".endc", ".end"]
     log, secs = cm.run_ngspice(corner, "startup", "\n".join(L) + "\n", allowed=(OP_DEVICE_NODE,))
     names = ["ck"] + [f"{s}{i}" for i in range(len(cases)) for s in ("cs", "rs", "early", "rf")]
     w = cm.read_wrdata(dat, names)
     wrong = 0
-    k_step1 = K_RELEASE + 3
     for i, (truth, st) in enumerate(cases):
         tt, cs = w[f"cs{i}"]
         ups = cm.crossings(tt, cs, vdd / 2, "rise")
@@ -111,7 +137,7 @@ def body(corner):
         else:
             u, ea = first[0]
             # the first decision must be step 1's, at the falling ck of its C3
-            if abs(u - (t(k_step1 + 2) + T / 2)) > 0.3 * T:
+            if abs(u - t_dec) > 0.3 * T:
                 ok = False
                 why = f"first clk_sar with restart low at {u * 1e9:.3f} ns, not step 1's C3"
             elif int(ea) != truth:
