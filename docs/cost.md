@@ -62,8 +62,8 @@ three times the bench's largest.
 | tctrl | tt, 1.0 / 2.0 GHz | 35.7 / 19.9 | 1 each | 7.1 min | 22 | signoff sim 09:54 / 10:00 |
 | tctrl | ss, 1.0 GHz | 36.4 | 1 | 7.3 min | | signoff sim 10:12 |
 | tctrl | ss 2.0 GHz, ff 1.0 / 2.0 GHz | est. 19.9, 35.7 / 19.9 | 1 each | | | not run here: tt's (the other benches moved by under 6 % between corners) |
-| smp | tt / ss / ff | 13.6 / 14.4 / 14.0 | 10 each | 2.9 min | 9 | signoff sim 08:36 / 08:39 / 08:42 |
-| startup | tt / ss / ff | 18.8 / 19.2 / 18.8 | 1 each | 3.8 min | 12 | signoff sim 08:44 / 08:48 / 09:37 |
+| smp | tt / ss / ff | 3.49 / 3.71 / 3.60 | 18 each | 45 s | 5 | signoff sim df1b7f4 (branch cost-small), 13:38-13:39 |
+| startup | tt / ss / ff | 6.94 / 6.10 / 9.54 | 1 each | 1.9 min | 6 | signoff sim df1b7f4 (branch cost-small), 13:36-13:38 |
 | obuf | tt / ss / ff, 2.0 GHz | 3.95 / 4.07 / 3.93 | 2 each | 49 s | 5 | signoff sim 09:25 / 09:25 / 09:26 |
 | oe_runt | ss | est. 200 | 90 | 40 min | 120 | not run here (its attempt aborted, docs/failures/oe_runt_trtol.md): the decks' sizes, 4128 devices in each of 4 sweep decks (43 cases), 96 in each of 84 bisection runs, 84 in 2 edge runs, times T/500 steps at 2.45 iterations a step (the edge runs' measured rate: 3916 iterations for 1600 steps): 140 + 59 + 0.7 M. signoff sim d3b5906 took 13 minutes with two ngspice at a time |
 | replica | tt / ss / ff, 2.0 GHz | 19.3 / 20.3 / 19.8 | 1 each | 4.1 min | 13 | signoff sim 09:26 / 09:30 / 09:33 |
@@ -168,11 +168,93 @@ and at trtol 2 (docs/failures/oe_runt_trtol.md). The bench stays as it was: T/50
 cases, two ngspice at a time. Its figures are those of signoff sim d3b5906 (docs/rx_obuf.md:
 54.3 % of T, 101.8 % of vdd, 0 of 172 cases bad).
 
+### smp (benches/smp.py)
+
+Kept: every figure that a row judges (aperture_ps, early_valid_ps, early_hold_margin_ps,
+early_errors, power_uw), early_valid_20ps_ps and tau_ps, and the fine fixed steps (0.5 ps cap,
+the default chgtol) of the aperture and resolution runs: an acting truncation-error test there
+moved the flip point by 24 fs and tau_ps by a quarter, or failed the bench
+(docs/failures/smp_bench_step_control.md). Changed:
+
+- the aperture bisection runs one sampler a run: a run at -40 and +40 ps (the flip must lie
+  between), then 15 halvings, to the same 2.4 fs interval that five runs of nine samplers gave
+  (17 sampler-runs against 45);
+- each aperture run ends 150 ps after the decision edge (450 ps before: the slowest decision,
+  1 fs from the flip point at ss, settles 87 ps after it; a sampler still between 10 % and 90 %
+  of vdd at the end is now an error of the bench), the resolution run 200 ps after it (500);
+- the one-step run has an acting test (chgtol=1e-16, trtol 1, 2 ps cap; before: the default
+  chgtol and a 1 ps cap). At tt trtol 2 cost 8 % less and read power_uw 2.3689 (0.25 % over
+  before), trtol 7 with a 5 ps cap 36 % less and moved early_hold_ps by 0.38 ps at ss (scratch
+  runs build/sim_smp_ss_s7, build/scratch/step_p1);
+- the metastable window (meta_window_fs) is no longer measured: no row judges it, it is not in
+  the specification, at 0.8 to 1.2 fs it lay within the 2.4 fs interval that locates the flip
+  point itself, and its runs (three of nine samplers at ss, 5.1 M of 14.4 M) were a third of the
+  bench.
+
+Before: `signoff sim signoff/boodle.toml smp --corner C -j 1` at 51245c2 (this branch's base,
+2026-12-21 13:10 ss, 13:23 tt, 13:29 ff). After: the same at df1b7f4 (13:38 to 13:39). No seed
+bears on the bench (no mismatch).
+
+| figure | corner | before | after |
+|---|---|---|---|
+| aperture_ps | ss / tt / ff | -0.72632 / -0.26001 / -0.057373 | -0.72632 / -0.26001 / -0.057373 |
+| early_valid_ps | ss / tt / ff | 47.274 / 34.174 / 25.769 | 47.274 / 34.174 / 25.769 |
+| early_valid_20ps_ps | ss / tt / ff | 26.53 / 14.531 / 6.4466 | 26.53 / 14.531 / 6.4466 |
+| tau_ps | ss / tt / ff | 6.5662 / 3.308 / 3.1117 | 6.5662 / 3.308 / 3.1117 |
+| early_hold_ps | ss / tt / ff | 274.40 / 268.57 / 264.59 | 274.47 / 268.56 / 264.59 |
+| early_hold_margin_ps | ss / tt / ff | 24.402 / 18.571 / 14.592 | 24.466 / 18.564 / 14.587 |
+| early_errors | ss / tt / ff | 0 / 0 / 0 | 0 / 0 / 0 |
+| power_uw (row at tt) | ss / tt / ff | 2.2794 / 2.3631 / 2.6454 | 2.2802 / 2.3661 / 2.6526 |
+| meta_window_fs | ss / tt / ff | 0.94 / 0.76 / 1.16 | not measured |
+| device_evals_m | ss / tt / ff | 14.384 / 13.617 / 13.950 | 3.710 / 3.491 / 3.598 |
+| ngspice_runs | each | 10 | 18 |
+| ngspice seconds | ss / tt / ff | 100 / 78 / 75 | 19 / 18 / 18 |
+
+The aperture, resolution and tau figures are the same to every printed digit (the flip point
+lies in the same 2.4 fs interval); early_hold_ps moves by at most 0.07 ps and power_uw by 0.13 %
+at tt (the row's corner, limit 10 uW), 0.27 % at ff.
+
+### startup (benches/startup.py)
+
+Kept: the four cases (early and late, SMP's storage at 0 and 1 at power-up), a TCTRL for each
+case (each SMP loads and kicks back on its own TCTRL's nets: SMP's power-up state moves
+rst_dff's first edge by 1.5 ps, and the decision it holds moves rst_dff's edge after step 1 by
+0.8 ps), the stimulus and the reads.
+Changed: the transient ends 0.5 T after step 1's decision edge plus the 40 ps clock tree
+(5.79 ns at 2 GHz, 6.75 ns before): the first decision counts only within 0.3 T of that edge, so
+no later edge can change startup_wrong. The step control is the loop bench's: chgtol=1e-16,
+trtol 2 (`set xtrtol`), a 30 ps largest step, breakpoints every 5 ps over the first 300 ps
+(before: the default chgtol, trtol 1, a 1 ps cap); at ff trtol 2 aborted 0.78 ns after the
+release and ff keeps trtol 1 (docs/failures/startup_ff_trtol.md). One TCTRL driving the four SMPs
+through copies of its outputs (2.43 M at ss) moved rst_dff's edges in the copied cases by up to
+1.5 ps and was not taken.
+
+Before: `signoff sim signoff/boodle.toml startup --corner C -j 1` at 51245c2 (ss 13:13, tt
+13:27, ff 13:41). After: the same at df1b7f4 (13:36 to 13:38). No seed bears on the bench.
+"Edges" are every crossing of vdd/2 by clk_sar, restart, early and rst_dff in every case up to
+5.79 ns, before against after (build/scratch/st_cmp.py on the two runs' startup.dat).
+
+| figure | corner | before | after |
+|---|---|---|---|
+| startup_cases | ss / tt / ff | 4 / 4 / 4 | 4 / 4 / 4 |
+| startup_wrong | ss / tt / ff | 0 / 0 / 0 | 0 / 0 / 0 |
+| first decision read (clk_sar, ns; early) | ss / tt / ff | 5.539; 1 1 0 0 / 5.531; 1 1 0 0 / 5.525; 1 1 0 0 | 5.539; 1 1 0 0 / 5.531; 1 1 0 0 / 5.525; 1 1 0 0 |
+| largest edge move | ss / tt / ff | | 0.56 ps / 0.82 ps (early's rise in the release flush) / 0.93 ps (the same edge) |
+| device_evals_m | ss / tt / ff | 19.812 / 19.562 / 19.308 | 6.103 / 6.936 / 9.536 |
+| ngspice seconds | ss / tt / ff | 164 / 128 / 145 | 41 / 45 / 61 |
+
+### rx (unchanged)
+
+0.056 M evaluations a corner (`signoff sim signoff/boodle.toml rx --corner ss`, branch
+cost-small before df1b7f4, 13:28: 0.0557 M): left as it is.
+
 ## Not done
 
 - Counts not measured here (estimated in the table, with how): loop at ss 1.0 GHz and ff 2.0 GHz
   with the new settings, line_mm at tt, tctrl at ss 2.0 GHz and ff, oe_runt. The machine's share (three ngspice at once) and the deadline left no room.
 - No `signoff run` of the whole: the lead runs CI.
+- The total above still counts smp and startup at their earlier figures (42 M and 57 M); after
+  the cut (branch cost-small) they are 10.8 M and 22.6 M, rx 0.17 M: 33.6 M for the three.
 - oe_runt is not cut (docs/failures/oe_runt_trtol.md); tctrl (168 M), line (114 M), glitch (84 M)
   and replica (59 M) were not looked at for cuts; their `minutes` follow their counts.
 - `minutes` for a bench run here at one corner only take that corner's count; a corner that costs

@@ -181,7 +181,7 @@ Ports: `fb smp_en sample_range rst_dff early vdd vss`. 52 transistors, 22 wire-l
 | early_valid_ps (fb 1 ps before the flip) | 34.2 | 47.3 | 25.8 | 64.3 | <= 100 at ss |
 | early_valid_20ps_ps | 14.5 | 26.5 | 6.4 | 42.1 | |
 | tau_ps | 3.3 | 6.6 | 3.1 | 6.6 | |
-| meta_window_fs (not settled 100 ps after the decision edge) | 0.76 | 0.94 | 1.16 | 13.3 | |
+| meta_window_fs (not settled 100 ps after the decision edge; no longer measured, see below) | 0.76 | 0.94 | 1.16 | 13.3 | |
 | early_hold_ps (from clk_sar's rise) | 268.6 | 274.4 | 264.6 | 282.3 | >= 250 (T/2) |
 | early_errors | 0 | 0 | 0 | 0 | 0 |
 | power_uw (tracking step) | 2.36 | 2.28 | 2.65 | 3.31 | 10 at tt, 2 GHz (plan) |
@@ -191,6 +191,14 @@ stored decision flips; negative means fb must lead by that much. The metastable 
 of skews, both sides, in which early has not reached within 10 % of its rail 100 ps after the
 decision edge (bisection in the log of the distance to the flip point).
 
+Since df1b7f4 (design review R13, docs/cost.md "smp") the bench finds the flip point with one
+sampler a run (15 halvings, the same 2.4 fs interval), ends its aperture and resolution runs
+sooner, and no longer measures the metastable window, which no row judges and which lay within
+that interval; the other figures of the table are unchanged to every printed digit at tt, ss and
+ff, except early_hold_ps (within 0.07 ps) and power_uw (within 0.3 %)
+(`signoff sim signoff/boodle.toml smp --corner C` at 51245c2 and df1b7f4: tt -0.26001 ps,
+34.174 ps, 268.56 ps, 2.3661 uW; ss -0.72632 ps, 47.274 ps, 274.47 ps, 2.2802 uW).
+
 ## Start-up (design review R14)
 
 startup bench, TCTRL and SMP from power-up with rstn low (uic: every node at 0 V with the supply
@@ -198,6 +206,10 @@ on, SMP's storage forced to 0 or 1), fb an ideal copy of clk_edge 0.7 T (early) 
 later, four cases: startup_wrong = 0 of 4 at tt, ss and ff with the TCTRL before the held
 flush, and 0 of 4 at ss with the held flush (commit c2ab903; tt and ff not rerun). In every case
 the release flush's clk_sar comes with restart high and step 1's decision is the true one.
+Since df1b7f4 (docs/cost.md, "startup") the transient ends just past step 1's decision read and
+takes the loop bench's step control (trtol 1 at ff, where 2 aborted): startup_wrong = 0 of 4 at
+tt, ss and ff (`signoff sim signoff/boodle.toml startup --corner C` at df1b7f4), every clk_sar,
+restart, early and rst_dff edge within 0.93 ps of 51245c2's.
 
 ## Benches and their limits
 
