@@ -187,8 +187,6 @@ module boodle_ctrl #(
   logic        bfail_q, bfail_d;     // range error: the SAR ended outside 2..29 (BAND_FAIL)
   logic        vfail2_q, vfail2_d;   // range error: verify failed twice (VERIFY_FAIL)
   logic        vfail_q, vfail_d;     // one verify failed since the last restart
-  logic        lowe_q, lowe_d;       // attempt 2: SAR bits 2..0 all kept (early) so far; a first
-                                     // verify after them restarts acquisition (not locked)
   logic        oneshot_q, oneshot_d; // the one-shot restart source
   logic        lol_tgl_q, lol_tgl_d; // toggles at each loss of lock (counted in pclk)
   logic        last_q, last_d;       // direction of the last code update (1: up)
@@ -257,7 +255,6 @@ module boodle_ctrl #(
     bfail_d    = bfail_q;
     vfail2_d   = vfail2_q;
     vfail_d    = vfail_q;
-    lowe_d     = lowe_q;
     oneshot_d  = 1'b0;
     lol_tgl_d  = lol_tgl_q;
     last_d     = last_q;
@@ -303,7 +300,6 @@ module boodle_ctrl #(
                 step_d = S_SAR4;
               end
               S_SAR0: begin
-                lowe_d = lowe_q & early;
                 code_d = f_code;
                 if (f_out) begin
                   bfail_d = 1'b1;
@@ -313,7 +309,7 @@ module boodle_ctrl #(
                 end
               end
               S_VERIFY: begin
-                if (early && !(lowe_q && !vfail_q)) begin
+                if (early) begin
                   lock_d   = 1'b1;
                   track_d  = 1'b1;
                   oe_d     = 1'b1;
@@ -334,8 +330,6 @@ module boodle_ctrl #(
               end
               S_HALT: ;  // range error: hold until restart
               default: begin  // S_SAR4 .. S_SAR1
-                if (step_q == S_SAR2) lowe_d = early;
-                if (step_q == S_SAR1) lowe_d = lowe_q & early;
                 code_d = kept | (trial_bit(step_q) >> 1);
                 step_d = step_q + 4'd1;
               end
@@ -409,7 +403,6 @@ module boodle_ctrl #(
       bfail_q     <= 1'b0;
       vfail2_q    <= 1'b0;
       vfail_q     <= 1'b0;
-      lowe_q      <= 1'b0;
       oneshot_q   <= 1'b0;
       lol_tgl_q   <= 1'b0;
       last_q      <= 1'b0;
@@ -429,7 +422,6 @@ module boodle_ctrl #(
       bfail_q     <= bfail_d;
       vfail2_q    <= vfail2_d;
       vfail_q     <= vfail_d;
-      lowe_q      <= lowe_d;
       oneshot_q   <= oneshot_d;
       lol_tgl_q   <= lol_tgl_d;
       last_q      <= last_d;
