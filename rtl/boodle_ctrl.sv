@@ -438,14 +438,6 @@ module boodle_ctrl #(
     end
   end
 
-  // attempt 3: a toggle at each clk_sar edge that sees TCTRL's restart (an announced change may
-  // have moved the clock: the coarse check's windows across it are not judged)
-  logic rs_tgl_q;
-  always_ff @(posedge clk_sar or negedge presetn) begin
-    if (!presetn) rs_tgl_q <= 1'b0;
-    else if (restart) rs_tgl_q <= ~rs_tgl_q;
-  end
-
   // ---------------------------------------------------------------- the frequency counter
   logic [15:0] fbin_q, fgray_q;  // clk_sar edges since reset, and their Gray code
   always_ff @(posedge clk_sar or negedge presetn) begin
@@ -576,25 +568,6 @@ module boodle_ctrl #(
   assign dev     = (cnt > ref_q) ? cnt - ref_q : ref_q - cnt;
   assign in_win  = (cnt >= CNT_LO) && (cnt <= CNT_HI);
 
-  // Coarse check (attempt 3): clk_sar edges in short windows of 4 pclk cycles, each window
-  // judged one cycle after its end when every cycle of it and that cycle saw an edge and no
-  // restart source or NO_CLOCK touched it; a window more than 25 % from the last judged one
-  // restarts acquisition. Armed from the first full window after reset, locked or not.
-  logic [1:0]  swc_q;          // pclk cycles in the short window
-  logic [15:0] sbase_q;        // fcnt_now at its start
-  logic [15:0] scnt_q;         // the count of the window that just ended
-  logic        sclean_q;       // this window: every cycle saw an edge, nothing active
-  logic        scand_q;        // scnt_q waits for its judgement (one cycle after the end)
-  logic        sref_ok_q;      // sref_q holds a judged window's count
-  logic [15:0] sref_q;
-  logic [15:0] sdev;
-  logic        req_coarse, sjudge;
-  logic        rst_s1, rst_s2, rst_s3, squiet;
-  assign squiet     = quiet || nocl_q || (rst_s2 ^ rst_s3);
-  assign sjudge     = scand_q && edge_seen && !squiet;
-  assign sdev       = (scnt_q > sref_q) ? scnt_q - sref_q : sref_q - scnt_q;
-  assign req_coarse = sjudge && sref_ok_q && ({sdev, 2'b00} > {2'b00, sref_q});
-
   // the judgements of a clean window, taken while nothing else is active
   logic judge;
   assign judge = win_end && clean_q && !quiet && !nocl_q;
@@ -605,7 +578,7 @@ module boodle_ctrl #(
   assign req_step = judge && lock_s2 && ref_ok_q && (dev100 > ref3);
   // a count back inside the window after a window outside it
   assign req_win  = judge && (slow_q || fast_q) && in_win;
-  assign req_new  = wr_restart | req_step | req_win | req_coarse;
+  assign req_new  = wr_restart | req_step | req_win;
   assign rq_busy  = rq_q | ack_s2;
 
   always_ff @(posedge pclk or negedge presetn) begin
@@ -626,32 +599,7 @@ module boodle_ctrl #(
       idle_q     <= 5'd0;
       rq_q       <= 1'b0;
       pend_q     <= 1'b0;
-      swc_q      <= 2'd0;
-      sbase_q    <= 16'd0;
-      scnt_q     <= 16'd0;
-      sclean_q   <= 1'b0;
-      scand_q    <= 1'b0;
-      sref_ok_q  <= 1'b0;
-      sref_q     <= 16'd0;
-      {rst_s1, rst_s2, rst_s3} <= 3'b000;
     end else begin
-      rst_s1 <= rs_tgl_q; rst_s2 <= rst_s1; rst_s3 <= rst_s2;
-      // coarse check's short window
-      swc_q   <= swc_q + 2'd1;
-      scand_q <= 1'b0;
-      if (swc_q == 2'd3) begin
-        sbase_q  <= fcnt_now;
-        scnt_q   <= fcnt_now - sbase_q;
-        scand_q  <= sclean_q && edge_seen && !squiet;
-        sclean_q <= 1'b1;
-      end else if (!edge_seen || squiet) begin
-        sclean_q <= 1'b0;
-      end
-      if (sjudge) begin
-        sref_q    <= scnt_q;
-        sref_ok_q <= !req_coarse;
-      end
-      if (squiet || (scand_q && !sjudge)) sref_ok_q <= 1'b0;
       // window
       wcnt_q     <= wcnt_q + 8'd1;
       lock_was_q <= lock_s2;
