@@ -141,7 +141,13 @@ periods) and in the R1 case below.
   On the ss table the SAR ends elsewhere and this case passes. The verify step checks only that
   the final code is early, not that the next ones are late, so a lock at under half a period
   passes it (design review R1's "a step during the SAR locks 0.6 T off" remains for a step within
-  the SAR). For the logic; the case stays in.
+  the SAR). The case stays in. Three attempts in the logic, none taken (docs/failures/
+  logic_r1_sar_step.md): the 3 % monitor's reference from the last clean window (no window at
+  2.0 GHz exists), a first verify after SAR bits 2..0 all early restarting acquisition (the case
+  passes, 19 of 153 cases miss, S4 187 late locks; signoff sim 0f27243, tt), and a 4-`pclk`-cycle
+  25 % frequency check (it never fires in this case: the miss stays, logic_tb 2 failures; signoff
+  sim 2313ed5, tt). The same eight decisions come out at any constant frequency from 1.826 to
+  1.922 GHz on the tt table, so no rule on the decisions alone can reject this lock.
 - `r3_model_agreement` (every corner): the model's TCTRL (model/loop.py) ends a held flush one
   cycle later than the transistor TCTRL of branch `tctrl` (c2ab903) and than this bench's: the
   model takes step 1's C1 at cycle m + 3 after a fall between ck[m-1] and ck[m], the transistor
