@@ -187,7 +187,6 @@ module boodle_ctrl #(
   logic        bfail_q, bfail_d;     // range error: the SAR ended outside 2..29 (BAND_FAIL)
   logic        vfail2_q, vfail2_d;   // range error: verify failed twice (VERIFY_FAIL)
   logic        vfail_q, vfail_d;     // one verify failed since the last restart
-  logic        vhi_q, vhi_d;         // trial 4: bit 0 kept, the verify runs at R + 1 and expects late
   logic        oneshot_q, oneshot_d; // the one-shot restart source
   logic        lol_tgl_q, lol_tgl_d; // toggles at each loss of lock (counted in pclk)
   logic        last_q, last_d;       // direction of the last code update (1: up)
@@ -256,7 +255,6 @@ module boodle_ctrl #(
     bfail_d    = bfail_q;
     vfail2_d   = vfail2_q;
     vfail_d    = vfail_q;
-    vhi_d      = vhi_q;
     oneshot_d  = 1'b0;
     lol_tgl_d  = lol_tgl_q;
     last_d     = last_q;
@@ -303,8 +301,6 @@ module boodle_ctrl #(
               end
               S_SAR0: begin
                 code_d = f_code;
-                vhi_d  = early && !f_out;
-                if (early && !f_out) code_d = code_q + 5'd1;
                 if (f_out) begin
                   bfail_d = 1'b1;
                   step_d  = S_HALT;
@@ -313,16 +309,7 @@ module boodle_ctrl #(
                 end
               end
               S_VERIFY: begin
-                if (vhi_q && !early) begin
-                  lock_d   = 1'b1;
-                  track_d  = 1'b1;
-                  oe_d     = 1'b1;
-                  vfail_d  = 1'b0;
-                  shift_down = 1'b1;  // the late decision at R + 1 is the first move: code R
-                  last_d   = 1'b0;
-                  run_d    = 3'd1;
-                  step_d   = S_TRACK;
-                end else if (!vhi_q && early) begin
+                if (early) begin
                   lock_d   = 1'b1;
                   track_d  = 1'b1;
                   oe_d     = 1'b1;
@@ -416,7 +403,6 @@ module boodle_ctrl #(
       bfail_q     <= 1'b0;
       vfail2_q    <= 1'b0;
       vfail_q     <= 1'b0;
-      vhi_q       <= 1'b0;
       oneshot_q   <= 1'b0;
       lol_tgl_q   <= 1'b0;
       last_q      <= 1'b0;
@@ -436,7 +422,6 @@ module boodle_ctrl #(
       bfail_q     <= bfail_d;
       vfail2_q    <= vfail2_d;
       vfail_q     <= vfail_d;
-      vhi_q       <= vhi_d;
       oneshot_q   <= oneshot_d;
       lol_tgl_q   <= lol_tgl_d;
       last_q      <= last_d;
