@@ -146,7 +146,9 @@ periods) and in the R1 case below.
   2.0 GHz exists), a first verify after SAR bits 2..0 all early restarting acquisition (the case
   passes, 19 of 153 cases miss, S4 187 late locks; signoff sim 0f27243, tt), and a 4-`pclk`-cycle
   25 % frequency check (it never fires in this case: the miss stays, logic_tb 2 failures; signoff
-  sim 2313ed5, tt). The same eight decisions come out at any constant frequency from 1.826 to
+  sim 2313ed5, tt). A fourth trial outside the specification (the single verify edge at R + 1,
+  expecting late, when SAR bit 0 was kept) passes the case and misses S4 (7 late locks, 1 false
+  range error of 1,000; signoff sim 8915a1c, tt). The same eight decisions come out at any constant frequency from 1.826 to
   1.922 GHz on the tt table, so no rule on the decisions alone can reject this lock.
 - `r3_model_agreement` (every corner): the model's TCTRL (model/loop.py) ends a held flush one
   cycle later than the transistor TCTRL of branch `tctrl` (c2ab903) and than this bench's: the

@@ -56,6 +56,17 @@ TOO_FAST still masks `lock`; `lock` rises only when the 256-cycle window clears 
 `clk_sar` edges after that restart, and the window's own "count back inside" restart then takes
 the locked loop back to acquisition. Not taken.
 
+**Trial 4, outside the specification** (commit 8915a1c, reverted in f451be0): when SAR bit 0 was
+kept (R itself judged early), the single verify edge runs at R + 1 and expects late; its late
+decision is the first tracking move (code R, as now). Same eight steps, same code after lock, but
+the verify no longer runs at the final code (specification, `loop.lock_cycles`: "a single-edge
+verify step at the final code"), and R + 1 carries no noise margin where F has one LSB (second
+review, case 4). Run: as attempt 2, at 8915a1c. The R1 case passes; S4 misses: 7 late locks
+(worst 50.43 cycles) and 1 false range error of 1,000 acquisitions with 1 ps of decision noise;
+the 152 other cases pass; the loop delay at the verify's code reads 1.04 periods at most (the
+code R + 1). logic_tb: 6 failures, 5 of them its forced-late verify (now a pass) and one a loss
+of lock a decision later (the verify's move now counts down). Not taken.
+
 **Not run, analysis only.** Sampling `pclk` in the `clk_sar` domain (two flops) as a ruler:
 at the verify edge the samples at `clk_sar` edges up to the sixth step's are known. Over `pclk`
 phases in 1 ps steps, the samples of this case differ from every constant `clk_sar` period of
@@ -63,13 +74,17 @@ phases in 1 ps steps, the samples of this case differ from every constant `clk_s
 duty and no metastability assumed: an ideal detector of that kind would still let 85 % of phases
 lock at half a period.
 
-**Best figure.** Attempt 2's: the case passes, at 18 other cases and S4's 187 late locks. The
+**Best figure.** Trial 4's: 152 of 153 cases pass at tt, the R1 case among them; S4 misses (7
+late locks, 1 false range error), and the verify is moved off the final code. Within the specification,
+attempt 2's: the case passes, at 18 other cases and S4's 187 late locks. The
 product keeps the logic of 51245c2: 1 of 153 cases missed at tt (lock at 0.492 periods), ff
 0.46 periods, ss passes.
 
-**What a fix needs** (for the lead; none is the logic's alone). (1) A second verify edge at R + 1
-(expect late): 3 more input cycles on every acquisition (release 26.40 → 29.40 worst, S4
-26.50 → 29.50, R3 26.48 → 29.48, the model's relock 26.85 → 29.85 cycles), but the relock
+**What a fix needs** (for the lead; none is the logic's alone; trial 4 above is a fourth, a
+change of the specification's verify that S4's noise row does not allow as built). (1) A second
+verify edge at R + 1 (expect late): 3 more input cycles on every acquisition, added by hand, not
+run (signoff sim 51245c2's release 26.40 → 29.40 worst, S4 26.50 → 29.50, R3 26.48 → 29.48;
+the model bench's relock at tt 26.85 → 29.85 cycles), but the relock
 after a one-shot (loss of lock, the monitor, CTRL.RESTART, R5) 28.50 → 31.50, over 30; and the
 specification says lock rises after a single-edge verify. (2) A time base finer than a `clk_sar`
 period in the logic (a ring oscillator or a faster reference clock): an architecture change.
