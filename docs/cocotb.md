@@ -144,7 +144,8 @@ periods) and in the R1 case below.
   the SAR). The case stays in. Three attempts in the logic, none taken (docs/failures/
   logic_r1_sar_step.md): the 3 % monitor's reference from the last clean window (no window at
   2.0 GHz exists), a first verify after SAR bits 2..0 all early restarting acquisition (the case
-  passes, 19 of 153 cases miss, S4 187 late locks; signoff sim 0f27243, tt), and a 4-`pclk`-cycle
+  passes at tt, not on the ff table; 19 of 153 cases miss, S4 187 late locks; signoff sim
+  0f27243, tt), and a 4-`pclk`-cycle
   25 % frequency check (it never fires in this case: the miss stays, logic_tb 2 failures; signoff
   sim 2313ed5, tt). A fourth trial outside the specification (the single verify edge at R + 1,
   expecting late, when SAR bit 0 was kept) passes the case and misses S4 (7 late locks, 1 false

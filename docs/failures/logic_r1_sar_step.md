@@ -3,24 +3,27 @@
 **Failure.** Cocotb bench `logic`, case `unannounced/r1_sar_2p0_to_1p0` (tt and ff; it passes at ss,
 signoff sim de63c3d): the input steps from 2.0 to 1.0 GHz with no retune at the C1 of step 5 of the
 first acquisition after the release. `lock` rises 11.0 ns after the step with the loop at 0.492
-periods (tt; 0.46 at ff). Loss of lock (eight equal code updates) drops it 21 ns later, TCTRL's
-restart follows at 33.5 ns and the loop locks at one period at 62 ns (signoff sim 51245c2, `logic`,
-tt: 153 cases, 1 failure; logic_tb 0 failures of 221,977 checks; the times after the step from a
-development run of the same case on that run's table with a debug print, not committed).
+periods (tt; 0.464 at ff, signoff sim 51245c2, `logic`, ff, 1 failure). Loss of lock (eight equal
+code updates) drops it 21 ns later, TCTRL's restart follows at 33.5 ns and the loop locks at one
+period at 62 ns (signoff sim 51245c2, `logic`, tt: 153 cases, 1 failure; logic_tb 0 failures of
+221,977 checks; the times after the step from a development run of the same case on that run's table
+with a debug print, not committed).
 
 **Cause.** The eight decisions of the acquisition are the same as at a constant frequency. On the tt
 table the step case decides: band 1 at 24 late, band 0 at 24 early (band 1), SAR 16 late and 8 early
 (at 2.0 GHz), 12 early (launched in step 5's C1, still at 2.0 GHz), 14 and 15 early (at 1.0 GHz), R
 = 15, verify at F = 14 early (1.0 GHz). Every constant frequency from 1.826 to 1.922 GHz gives the
 same eight decisions (band 1, F = 14) and locks there at 0.90 to 0.95 periods (the model's `early`
-on the table of that run, 1 MHz steps, a script not committed). So no rule on the decisions can
+on the table of that run, 1 MHz steps, a script not committed). On the ff table the SAR ends at R =
+19 (20 judged late at 2.0 GHz in step 5, 18 and 19 early at 1.0 GHz), F = 18 at 0.464 periods, and
+1.973 GHz up to the scan's end at 2.000 GHz give the same decisions. So no rule on the decisions can
 reject this lock without rejecting those frequencies. The codes decided after the step all lie below
-R + 1 = 16, the lowest code judged late before it; only a decision at R + 1 after the step (a second
-verify edge) would read early and show the step. Time is the other witness, and the logic has none
-fine enough: the step comes 6.25 ns after the release flush's `clk_sar` edge and `lock` rises 11.0
-ns after it, while the `pclk` domain (100 MHz) starts its first window at `presetn`'s rise, about 7
-ns before the step, and holds no count at 2.0 GHz at all; the 3 % monitor's reference comes only
-after lock.
+R + 1 (16 at tt, 20 at ff), the lowest code judged late before it; only a decision at R + 1 after
+the step (a second verify edge) would read early and show the step. Time is the other witness, and
+the logic has none fine enough: the step comes 6.25 ns after the release flush's `clk_sar` edge and
+`lock` rises 11.0 ns after it, while the `pclk` domain (100 MHz) starts its first window at
+`presetn`'s rise, about 7 ns before the step, and holds no count at 2.0 GHz at all; the 3 %
+monitor's reference comes only after lock.
 
 **Attempt 1** (before this note; signoff/pending `boodle:spec:logic`): the 3 % monitor takes its
 reference at lock from the last clean window. No window at the old frequency exists here; the case
@@ -35,7 +38,8 @@ retune, R5 relock 52.5 cycles; R3 50.48 cycles worst, 20 of its 110 pairs; S4 18
 1000; 7 range cases from 0.885 to 0.915 GHz with neither lock nor `range_err` by cycle 30). R3's
 model agreement 23.68 cycles. logic_tb: 9 failures of 222,098 checks (lock at the 16th `clk_sar`
 instead of the 8th at 1.25, 1.70, 1.75, 2.00 GHz, and 5 more in the FREQ, 0.9 GHz, pin and
-retune_pin parts). Not taken.
+retune_pin parts). On the ff table (development run, cocotb only, on the table of signoff sim
+51245c2 at ff) the case still misses with attempt 2: bit 2 was late there. Not taken.
 
 **Attempt 3** (commit 2313ed5, reverted in a665d4f): a coarse frequency check in the `pclk` domain:
 `clk_sar` edges in windows of 4 `pclk` cycles (13.3 at 1.0 GHz, 26.7 at 2.0 GHz), each judged one
@@ -64,7 +68,8 @@ review, case 4). Run: as attempt 2, at 8915a1c. The R1 case passes; S4 misses: 7
 50.43 cycles) and 1 false range error of 1,000 acquisitions with 1 ps of decision noise; the 152
 other cases pass; the loop delay at the verify's code reads 1.04 periods at most (the code R + 1).
 logic_tb: 6 failures, 5 of them its forced-late verify (now a pass) and one a loss of lock a
-decision later (the verify's move now counts down). Not taken.
+decision later (the verify's move now counts down). On the ff table (development run as for attempt
+2) the case passes too. Not taken.
 
 **Not run, analysis only.** Sampling `pclk` in the `clk_sar` domain (two flops) as a ruler: at the
 verify edge the samples at `clk_sar` edges up to the sixth step's are known. Over `pclk` phases in 1
