@@ -19,7 +19,9 @@
 //   step 2      early -> band + 1 (2 -> 3, 0 -> 1), else band stays; SAR trial code 16
 //   steps 3-7   SAR bits 4..0, MSB first: keep the trial bit when early, set the next one
 //   after 7     R = SAR result (largest early code), final code F = R - 1; F outside 2..29 is
-//               range_err of kind BAND_FAIL and the logic halts
+//               range_err of kind BAND_FAIL and the logic halts, except F = 30 in band 0, 1 or 2:
+//               band search judged code 24 late in that band, so the input slowed during
+//               acquisition; band search starts again, as after a failed verify
 //   step 8      verify: a single edge at F. Early: lock, track, oe rise, and the code takes this
 //               early decision as its first tracking move (F + 1 = R). Late: acquisition restarts
 //               at step 1; a second failed verify is range_err of kind VERIFY_FAIL (halt).
@@ -224,6 +226,11 @@ module boodle_ctrl #(
   assign f_out   = final_f[5] || (final_f[4:0] < CODE_MIN) || (final_f[4:0] > CODE_MAX);
   assign f_code  = final_f[5] ? 5'd0 : final_f[4:0];
 
+  // F above the lockable codes in band 0, 1 or 2: band search judged code 24 late in that band,
+  // so at one frequency R < 24; R = 31 means the input slowed during acquisition
+  logic       f_hi_step;
+  assign f_hi_step = !final_f[5] && (final_f[4:0] > CODE_MAX) && (band_q != 2'd3);
+
   // MODE 1: the window of 2^N decisions (N = 0 is stored as 1) and its sum with this decision
   logic [6:0]        win_last;
   logic signed [8:0] dsum_now;
@@ -301,7 +308,15 @@ module boodle_ctrl #(
               end
               S_SAR0: begin
                 code_d = f_code;
-                if (f_out) begin
+                if (f_hi_step && !vfail_q) begin
+                  // R = 31 in a band whose code 24 band search judged late: no one frequency
+                  // gives both, the input moved during acquisition. Band search starts again, as
+                  // after a failed verify (a second failure halts).
+                  vfail_d = 1'b1;
+                  code_d  = CODE_BAND;
+                  band_d  = 2'd1;
+                  step_d  = S_BAND1;
+                end else if (f_out) begin
                   bfail_d = 1'b1;
                   step_d  = S_HALT;
                 end else begin

@@ -13,7 +13,8 @@
 //                               dither R / R + 1, one scode bit a step, STATUS and CODE
 //   2 range errors              BAND_FAIL at 0.5 and 7 GHz (halt), with TOO_SLOW / TOO_FAST from
 //                               the monitor; a count back inside the window restarts
-//   3 verify                    one failed verify reacquires, two are VERIFY_FAIL
+//   3 verify                    one failed verify reacquires, two are VERIFY_FAIL; a step from 2.0
+//                               to 1.0 GHz after band search (R = 31 in band 0) reacquires
 //   4 loss of lock              8 equal decisions, the code pushed past 31 and 0; LOL_COUNT
 //   5 restart sources           CTRL.RESTART one-shot, CTRL.RETUNE level: oe with restart, the
 //                               held flush
@@ -494,6 +495,23 @@ module boodle_ctrl_tb;
     force_verify_late = 0;
     acquire(n);
     check(lock && n == 8, "locks after one failed verify");
+
+    // a step during acquisition (R1): band search at 2.0 GHz ends in band 0 (code 24 late there),
+    // the SAR at 1.0 GHz finds every code early (R = 31); no one frequency gives both, so band
+    // search starts again instead of a BAND_FAIL halt, and the loop locks at 1.0 GHz
+    reset_dut(2.0);
+    for (k = 0; k < 6 && dut.step_q != 4'd3; k++) wait_cs(1);
+    check(dut.step_q == 4'd3 && band == 0, $sformatf(
+          "2.0 GHz: band search done in band 0 (step %0d, band %0d)", dut.step_q, band));
+    period_ps = 1000.0;
+    acquire(n);
+    expected(b0, c0);
+    check(lock && !range_err && !dut.bfail_q, $sformatf(
+          "2.0 -> 1.0 GHz after band search: lock, no BAND_FAIL (lock %b, range_err %b)", lock,
+          range_err));
+    check(n == 13 && band == b0 && code_of(scode) == c0, $sformatf(
+          "2.0 -> 1.0 GHz: lock at the 13th clk_sar after band search (%0d), band %0d code %0d %s",
+          n, b0, c0, $sformatf("(%0d, %0d)", band, code_of(scode))));
 
     // ================================================================ 4. loss of lock
     lock_at_f(1.0, "loss of lock");

@@ -592,6 +592,10 @@ async def body_unannounced(env, case, row, ctx):
     elif row["when"] == "lock":
         await env.check_lock(case, t0, 30, "first lock")
         await env.steps(12)
+    elif row["when"] == "band":
+        await tc.wait_step(2)
+    elif row["when"] == "sar3":
+        await tc.wait_step(3)
     else:
         await tc.wait_step(5)
     t_s = now_ps()
