@@ -24,7 +24,7 @@ monitors against the contracts of the project conventions ("Timing of a step", "
 
 Rows (signoff/boodle.toml): the locked row `logic` (logic.failures = 0 at tt); `logic_ss`,
 `logic_ff` (the same at ss and ff, so that every corner's table counts); `logic_tests` (at least
-the 153 cases listed ran); `s4_late_locks`, `s4_false_errors` (0); `r3_cocotb_relock` (≤ 30
+153 cases ran; 155 are listed); `s4_late_locks`, `s4_false_errors` (0); `r3_cocotb_relock` (≤ 30
 cycles); `r3_model_agreement` (the cocotb and model worsts over the 110 pairs within 1 cycle,
 design review R3); `r5_error_pclk` (≤ 64 pclk cycles); `r5_relock` (≤ 30 cycles). The bench
 also prints the table's cost (`table_device_evals_m`) and cocotb's run time (`cocotb_s`).
@@ -68,7 +68,7 @@ rising edge that ends the access phase; a write can be aimed at a given rising p
 every case: scode a thermometer code at every launch, no unknown output at a launch, lock and
 range_err never both high (judged once a time step has settled), oe low whenever restart is high.
 
-## The cases (tests/cases/, 153)
+## The cases (tests/cases/, 155)
 
 | group | cases | what is run | expected |
 |---|---|---|---|
@@ -79,7 +79,7 @@ range_err never both high (judged once a time step has settled), oe low whenever
 | loss_of_lock | 4 | every decision forced early (or late) from 12 steps after lock | lock falls within 9 forced decisions; LOL_COUNT 1; relock within 30 cycles of the restart; a STATUS write clears LOL_COUNT only |
 | modes | 6 | T4: MODE 0, MODE 1 with N = 0, 2, 7, MODE 2, MODE 3 at the lock code, each held 10 µs | no restart, no loss of lock, lock high, every launch at one period; MODE 1 moves at most once every 2^max(N,1) decisions, MODE 2 never, MODE 3 holds the manual code |
 | manual | 3 | MODE 3 with a band and code, then another code | the logic drives them within 40 steps, CODE reads them, no restart for 4 µs |
-| unannounced | 9 | R1: steps of 1.0 → 1.9, 1.0 → 2.0, 2.0 → 1.0, 1.5 → 1.4 GHz 5.6 µs after lock (the monitor holds its reference), 1.5 → 1.52 (inside 3 %), steps during the SAR and right after lock | a restart and a lock within 30 cycles of it (or, inside 3 %, no restart and lock kept); every lock after the step at one period; locked at one period 8 µs after the step |
+| unannounced | 11 | R1: steps of 1.0 → 1.9, 1.0 → 2.0, 2.0 → 1.0, 1.5 → 1.4 GHz 5.6 µs after lock (the monitor holds its reference), 1.5 → 1.52 (inside 3 %), steps during the SAR (after its first launch and after step 5's) and band search (after its second launch), and right after lock | a restart and a lock within 30 cycles of it (or, inside 3 %, no restart and lock kept); every lock after the step at one period; locked at one period 8 µs after the step |
 | clock_stop | 4 | R5: ck stopped 2 µs while tracking (then at another frequency), 0.5 µs during the SAR, and absent at the release for 2 µs | range_err, NO_CLOCK, oe_clr, lock low within 64 pclk cycles; after the return a restart and a lock within 30 cycles of it at one period, NO_CLOCK and oe_clr cleared |
 | range | 64 | R4: 0.850 to 0.995 and 2.005 to 2.150 GHz by 5 MHz; 0.5, 3.0, 0.3 and 20 GHz | lock or range_err by cycle 30, never both; within 8 µs range_err with TOO_SLOW or TOO_FAST (and BAND_FAIL at 0.3 and 20 GHz, beyond every corner's line), lock low; 0.995 and 2.005 GHz (within the monitor's 2 counts of its limits) may lock at one period instead |
 | r3 | 1 | R3: all 110 ordered pairs of the 1.0 to 2.0 GHz grid by 0.1 in one chain (a seeded Euler walk), CTRL.RETUNE written 1 and 0 at random pclk phases, the frequency changed between | relock from the pclk edge that writes RETUNE = 0 within 30 cycles of the new frequency, at one period |
@@ -131,26 +131,39 @@ Most figures are the same at every corner because they are counts of the logic's
 table moves while each decision keeps its sign; the tables show in the loop delay at lock (in
 periods) and in the R1 case below.
 
+### Runs at 68bfb94 (branch logic-miss)
+
+`signoff sim signoff/boodle.toml logic --corner tt` (and ss, ff) at 68bfb94: the logic of 51245c2
+plus the retry of docs/failures/logic_band_fail_step.md (F = 30 in band 0, 1 or 2 reacquires
+instead of a BAND_FAIL halt) and the two cases that it adds (`unannounced/r1_band_2p0_to_1p0`,
+`r1_sar3_1p5_to_1p0`). 155 cases ran at each corner; failures 1, 0, 1 at tt, ss, ff (the known
+miss below at tt and ff); every other figure of the bench the same as at 51245c2 (tt and ff;
+signoff sim 51245c2) and as the table above at ss: lock after release 26.40 cycles worst, relock
+after a one-shot 28.50, R3 26.48 / 25.95, R5 18.19 pclk cycles and 28.50 cycles, S4 0 late locks
+and 0 false errors, R3's model agreement 0.32 / 0.35 / 0.30 cycles at tt, ss and ff. Tables
+23.2, 25.1 and 23.0 M device evaluations; cocotb 71, 68 and 74 s. `logic_tb` at 68bfb94: 0
+failures of 221,999 checks.
+
 ### Known misses (cases that stay in)
 
-- `unannounced/r1_sar_2p0_to_1p0` (tt, ff): the input steps from 2.0 to 1.0 GHz with no retune
-  at step 5 of the first acquisition. The SAR's upper bits were decided at 2.0 GHz, the verify at
-  the final code reads early at 1.0 GHz, and lock rises with the loop at 0.49 periods (tt; 0.46
-  at ff); loss of lock restarts acquisition 8 steps later and the loop then locks at one period.
-  The frequency monitor cannot help: it holds no reference count until a clean window after lock.
-  On the ss table the SAR ends elsewhere and this case passes. The verify step checks only that
-  the final code is early, not that the next ones are late, so a lock at under half a period
-  passes it (design review R1's "a step during the SAR locks 0.6 T off" remains for a step within
-  the SAR). The case stays in. Three attempts in the logic, none taken (docs/failures/
-  logic_r1_sar_step.md): the 3 % monitor's reference from the last clean window (no window at
-  2.0 GHz exists), a first verify after SAR bits 2..0 all early restarting acquisition (the case
-  passes at tt, not on the ff table; 19 of 153 cases miss, S4 187 late locks; signoff sim
-  0f27243, tt), and a 4-`pclk`-cycle
-  25 % frequency check (it never fires in this case: the miss stays, logic_tb 2 failures; signoff
-  sim 2313ed5, tt). A fourth trial outside the specification (the single verify edge at R + 1,
-  expecting late, when SAR bit 0 was kept) passes the case and misses S4 (7 late locks, 1 false
-  range error of 1,000; signoff sim 8915a1c, tt). The same eight decisions come out at any constant frequency from 1.826 to
-  1.922 GHz on the tt table, so no rule on the decisions alone can reject this lock.
+- `unannounced/r1_sar_2p0_to_1p0` (tt, ff): the input steps from 2.0 to 1.0 GHz with no retune at
+  step 5 of the first acquisition. The SAR's upper bits were decided at 2.0 GHz, the verify at the
+  final code reads early at 1.0 GHz, and lock rises with the loop at 0.49 periods (tt; 0.46 at ff);
+  loss of lock restarts acquisition 8 steps later and the loop then locks at one period. The
+  frequency monitor cannot help: it holds no reference count until a clean window after lock. On the
+  ss table the model's decisions lock it at 0.52 periods, inside the case's 0.5, and it passes. The
+  verify step checks only that the final code is early, not that the next ones are late, so a lock
+  at under half a period passes it (design review R1's "a step during the SAR locks 0.6 T off"
+  remains for a step within the SAR). The case stays in. Three attempts in the logic, none taken
+  (docs/failures/ logic_r1_sar_step.md): the 3 % monitor's reference from the last clean window (no
+  window at 2.0 GHz exists), a first verify after SAR bits 2..0 all early restarting acquisition
+  (the case passes at tt, not on the ff table; 19 of 153 cases miss, S4 187 late locks; signoff sim
+  0f27243, tt), and a 4-`pclk`-cycle 25 % frequency check (it never fires in this case: the miss
+  stays, logic_tb 2 failures; signoff sim 2313ed5, tt). A fourth trial outside the specification
+  (the single verify edge at R + 1, expecting late, when SAR bit 0 was kept) passes the case and
+  misses S4 (7 late locks, 1 false range error of 1,000; signoff sim 8915a1c, tt). The same eight
+  decisions come out at any constant frequency from 1.826 to 1.922 GHz on the tt table, so no rule
+  on the decisions alone can reject this lock. Still missed at 68bfb94 (tt 0.492, ff 0.464 periods).
 - `r3_model_agreement` (every corner): the model's TCTRL (model/loop.py) ends a held flush one
   cycle later than the transistor TCTRL of branch `tctrl` (c2ab903) and than this bench's: the
   model takes step 1's C1 at cycle m + 3 after a fall between ck[m-1] and ck[m], the transistor

@@ -91,7 +91,12 @@ from `ck` (≤ 20 ps at ss); `clk_edge` and the falling edge of `sample_range` h
 8. Final code F = R − 1 (R the SAR result, the largest early code: F is early by at least one LSB;
    second review, case 4). F outside codes 2 to 29 in band 3 (too slow) or band 0 (too fast) is
    `range_err`. The verify step runs at F; early: `lock`, `track` and `oe` rise; late: acquisition
-   restarts, and a second failed verify is `range_err`.
+   restarts, and a second failed verify is `range_err`. F = 30 in band 0, 1 or 2 is no range
+   error: band search judged code 24 late in that band, so no one input frequency gives R = 31
+   there, and the input slowed during acquisition (an unannounced step, design review R1); the
+   SAR's end counts as a failed verify (acquisition restarts at step 1; after one failed verify
+   it is BAND_FAIL). No constant frequency takes this path: at one frequency the sequence of
+   steps and codes is unchanged.
 9. Tracking: early: code + 1, late: code − 1; `scode` is a 32-bit thermometer register
    (`scode[i] = 1` for i ≥ code) shifted by one bit a step. Code k enters at cell k and passes k + 1
    cells.

@@ -41,7 +41,7 @@ range_err pslverr`.
 | 0x4 | STATUS | 0 | RO | 0 | LOCK |
 | | | 1 | RO | 0 | ACQ: acquiring (band search, SAR or verify) |
 | | | 2 | RO | 0 | RANGE_ERR |
-| | | 7:3 | RO | 0 | error kinds, one bit each: 3 TOO_SLOW (monitor count below 1.0 GHz), 4 TOO_FAST (above 2.0 GHz), 5 BAND_FAIL (the SAR ended outside codes 2 to 29 of the band that the band search picked), 6 VERIFY_FAIL (verify failed twice), 7 NO_CLOCK |
+| | | 7:3 | RO | 0 | error kinds, one bit each: 3 TOO_SLOW (monitor count below 1.0 GHz), 4 TOO_FAST (above 2.0 GHz), 5 BAND_FAIL (the SAR ended outside codes 2 to 29 of the band that the band search picked; F = 30 in band 0, 1 or 2 reacquires once first, as a failed verify), 6 VERIFY_FAIL (verify failed twice), 7 NO_CLOCK |
 | | | 11:8 | RO, cleared by a write | 0 | LOL_COUNT: losses of lock since the last write to STATUS, saturating at 15 |
 | | | 12 | RO | 0 | TRACK |
 | | | 15:13 | RO | 0 | reserved, read 0 |
@@ -76,7 +76,8 @@ docs/logic_loop.md, gives the reasons):
 - Loss of lock (modes 0 and 1 only): 8 equal code updates in a row (the verify's move counts as the
   first), or an update up at code 31 or down at code 0. In MODE 1 an update is a window's move; a
   zero sum starts the run again. No loss of lock in modes 2 and 3 (design review T4).
-- ACQ is high from reset or restart to lock or a range error (also after a failed verify).
+- ACQ is high from reset or restart to lock or a range error (also after a failed verify, and
+  after F = 30 in band 0, 1 or 2, which reacquires as a failed verify does).
 - LOL_COUNT counts the sequencer's losses of lock, the frequency monitor's restarts while locked
   (an unannounced step), and NO_CLOCK while locked.
 - CODE's band is Gray-coded too (band 1 → 2 changes one bit); band and code move together only in

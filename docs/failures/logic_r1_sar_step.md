@@ -1,13 +1,14 @@
 # cocotb R1: a 2.0 → 1.0 GHz step during the SAR locks at half a period
 
 **Failure.** Cocotb bench `logic`, case `unannounced/r1_sar_2p0_to_1p0` (tt and ff; it passes at ss,
-signoff sim de63c3d): the input steps from 2.0 to 1.0 GHz with no retune at the C1 of step 5 of the
-first acquisition after the release. `lock` rises 11.0 ns after the step with the loop at 0.492
-periods (tt; 0.464 at ff, signoff sim 51245c2, `logic`, ff, 1 failure). Loss of lock (eight equal
-code updates) drops it 21 ns later, TCTRL's restart follows at 33.5 ns and the loop locks at one
-period at 62 ns (signoff sim 51245c2, `logic`, tt: 153 cases, 1 failure; logic_tb 0 failures of
-221,977 checks; the times after the step from a development run of the same case on that run's table
-with a debug print, not committed).
+signoff sim de63c3d and 68bfb94, where the model's decisions on the ss table lock it at 0.52
+periods, just inside the case's 0.5): the input steps from 2.0 to 1.0 GHz with no retune at the C1
+of step 5 of the first acquisition after the release. `lock` rises 11.0 ns after the step with the
+loop at 0.492 periods (tt; 0.464 at ff, signoff sim 51245c2, `logic`, ff, 1 failure). Loss of lock
+(eight equal code updates) drops it 21 ns later, TCTRL's restart follows at 33.5 ns and the loop
+locks at one period at 62 ns (signoff sim 51245c2, `logic`, tt: 153 cases, 1 failure; logic_tb 0
+failures of 221,977 checks; the times after the step from a development run of the same case on that
+run's table with a debug print, not committed).
 
 **Cause.** The eight decisions of the acquisition are the same as at a constant frequency. On the tt
 table the step case decides: band 1 at 24 late, band 0 at 24 early (band 1), SAR 16 late and 8 early
@@ -80,8 +81,9 @@ period.
 
 **Best figure.** Trial 4's: 152 of 153 cases pass at tt, the R1 case among them; S4 misses (7 late
 locks, 1 false range error), and the verify is moved off the final code. Within the specification,
-attempt 2's: the case passes, at 18 other cases and S4's 187 late locks. The product keeps the logic
-of 51245c2: 1 of 153 cases missed at tt (lock at 0.492 periods), ff 0.46 periods, ss passes.
+attempt 2's: the case passes, at 18 other cases and S4's 187 late locks. The product keeps the
+verify of 51245c2: at 68bfb94 (which adds the retry of logic_band_fail_step.md) 1 of 155 cases
+missed at tt (lock at 0.492 periods) and ff (0.464), 0 at ss.
 
 **What a fix needs** (for the lead; none is the logic's alone; trial 4 above is a fourth, a change
 of the specification's verify that S4's noise row does not allow as built). (1) A second verify edge
