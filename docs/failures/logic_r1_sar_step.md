@@ -26,6 +26,14 @@ the logic has none fine enough: the step comes 6.25 ns after the release flush's
 `presetn`'s rise, about 7 ns before the step, and holds no count at 2.0 GHz at all; the 3 %
 monitor's reference comes only after lock.
 
+**How often.** The model's decisions on the three tables (the 110 ordered pairs of the 1.0 to 2.0
+GHz grid, the step after launch 1 to 7, 770 cases a corner; a script, not committed) give a first
+lock under half a period in 10 cases at tt, 3 at ss and 4 at ff, all steps from 1.8, 1.9 or 2.0 GHz
+to 1.0 GHz: at ss the case passes only because its step comes after launch 5 (after launch 6 or 7
+the first lock is at 0.48 or 0.46 periods there too). Under half a period every tracking decision
+reads early, so loss of lock (eight equal updates) ends such a lock as it does in the case (run for
+the case only).
+
 **Attempt 1** (before this note; signoff/pending `boodle:spec:logic`): the 3 % monitor takes its
 reference at lock from the last clean window. No window at the old frequency exists here; the case
 still misses (signoff sim de63c3d, `logic`, tt and ff).
