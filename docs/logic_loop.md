@@ -29,7 +29,7 @@ and loss-of-lock events by toggles; `clk_sar`'s edge count as a 16-bit Gray coun
 | 1 | band 1, code 24 | early: band 2, else band 0 |
 | 2 | band 2 or 0, code 24 | early: band + 1; SAR trial code 16 |
 | 3 to 7 | SAR trial codes, bit 4 to bit 0 | keep the trial bit when early, set the next |
-| after 7 | | R = SAR result, F = R − 1. F outside 2 to 29 (R = 0 or 1 included): `range_err`, kind BAND_FAIL; the logic halts |
+| after 7 | | R = SAR result, F = R − 1. F above 29 in band 0, 1 or 2 (the input slowed during acquisition): back to step 1 once, as a failed verify; otherwise F outside 2 to 29 (R = 0 or 1 included), or a second such end: `range_err`, kind BAND_FAIL; the logic halts (docs/conventions.md, step 8; docs/failures/logic_band_fail_step.md) |
 | 8 (verify) | one edge at F | early: `lock`, `track`, `oe` rise, code F + 1 = R. Late: back to step 1; a second failed verify: `range_err`, kind VERIFY_FAIL |
 | tracking | by MODE | 0: ±1 each decision; 1: ±1 once every 2^N decisions by the sign of their sum; 2: frozen; 3: manual (below) |
 | loss of lock | | modes 0 and 1: 8 equal code updates in a row, or an update up at code 31 or down at code 0: `lock` and `oe` fall, the code freezes, the one-shot rises |
@@ -116,7 +116,7 @@ logic's 150 ps: 25.5 cycles + φ + 150 ps, 25.65 to 26.65 cycles at 1.0 GHz, 25.
   largest early code and R + 1 is late, so the dither R / R + 1 starts at once and the decisions
   alternate from the first tracking step. It counts as the first update of a run.
 - **BAND_FAIL in every band**: the SAR's end outside codes 2 to 29 is BAND_FAIL whatever band the
-  search picked; with a monotonic line it happens only in band 3 (too slow) or band 0 (too fast),
+  search picked (F above 29 in bands 0 to 2 first restarts acquisition once: docs/failures/logic_band_fail_step.md); with a monotonic line it happens only in band 3 (too slow) or band 0 (too fast),
   and which one the monitor's TOO_SLOW / TOO_FAST tells (a 0.9 GHz input at ff: "too slow, band
   search failed", design review R4).
 - **After a range error the logic halts** (track, oe, lock low, the code kept) until a restart
