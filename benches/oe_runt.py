@@ -1,18 +1,44 @@
 """Bench `oe_runt` (design review R2): no runt pulse at the spine when `oe` races `dl_out`.
 
 OBUF and the spine stand-in, at the corner given (the review names ss), `in` driven as in the
-obuf bench (the line's last two cells). `oe` moves -20 to +20 ps in 2 ps steps around each edge of `in`:
-the falling edge (the one OBUF's retiming flops sample: the real race) and the rising edge (the
-one an un-retimed gate would race), opening (oe rising) and closing (oe falling), at T = 0.5 ns
-and 1 ns: 21 x 2 x 2 x 2 = 168 cases, each an OBUF with its own line drive, 43 to a deck.
-A bisection then finds, for each period and direction, the `oe` time at which the first flop's
-decision flips (to 1e-16 s), and that metastable case joins its deck.
+obuf bench (the line's last two cells), each case an OBUF with its own line drive. `oe` moves
+within -20 to +20 ps of each edge of `in`: the falling edge (the one OBUF's retiming flops sample:
+the real race) and the rising edge (the one an un-retimed gate would race), opening (oe rising)
+and closing (oe falling), at T = 0.5 ns and 1 ns. The race is at cycle K_RACE = 2 (oe_clr
+releases the flops at 0.3 T, so they hold oe = 1 a whole period before a closing race, as in
+steady operation; in's edges are measured in cycle 1 by a short run).
+
+Which cases the rows need. A runt could only come from the first flop: far from its decision
+point it takes `oe` cleanly one way or the other, `en` then moves a whole period later, just
+after a falling edge of `in`, and the case is a plain open or close whose pulses are those of
+every other such case (the same `in`, the same `en` edge, one cycle earlier or later). The
+narrowest pulse and the lowest peak can only differ near the flip point, where the first flop is
+slow to resolve. So, for each period and direction:
+  - coarse cases: `oe` every 4 ps from -20 to +20 ps around in's falling edge (11 cases) and at
+    -20, 0 and +20 ps around its rising edge (3 cases: 230 ps or more from any sampling edge,
+    plain cases that show the retimed gate ignores the race an un-retimed one would lose); the
+    falling cases also bracket the flip point to 4 ps (exactly one change from "taken at the race
+    edge" to "taken a cycle later" along the offsets, else the bench fails);
+  - a bisection in that bracket, 16 halvings (4 ps / 2^16 = 6.1e-17 s), each step a whole case:
+    a sweep that closes in on the flip point, whose last case lies within 6.1e-17 s of it (the
+    metastable case).
+That is 30 cases a period and direction, 120 in all (the earlier sweep: 43 a deck, 2 ps apart,
+and a bisection whose runs were not cases: 172, about 226 M evaluations at ss).
+
+Each case is an OBUF with its own line drive in a deck of its own, so that the bracket, the
+bisection and the metastable case are all found in the same deck and steps (with the step
+control below a flip point moves by a few 0.1 ps from deck to deck; in one 16-case deck a coarse
+case at +4 ps read late where the single-case deck still read early, and the bisection then found
+no flip). Steps: the truncation-error test acts (chgtol=1e-16, trtol 2) with a 10 ps largest
+step; with trtol 7 and 5 ps the sampled peak of a pulse fell up to 0.4 % of vdd short of the
+1-2 ps runs' (its top fell between steps), with trtol 2 it stays within 0.1 %. (A 20 ps largest
+step aborted a run: docs/failures/oe_runt_trtol.md.)
 
 Every pulse at the spine's output in a case is checked: width at vdd/2 >= 0.45 T and peak >=
 0.9 vdd. Each case must also really open (pulses after) or close (none at the end). Figures:
   min_pulse_pct   narrowest pulse at the spine output, in % of T (>= 45 wanted)
   min_high_pct    lowest pulse peak, in % of vdd (>= 90 wanted)
-  oe_runt_cases   cases run (168 + 4 metastable)
+  oe_runt_cases   cases run (120)
   oe_runt_bad     cases with a runt or a gate that did not open or close (0 wanted)
 """
 import os
@@ -20,14 +46,17 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from common import BenchError, crossings, figure, main, read_wrdata, run_ngspice
+from common import BenchError, figure, main, read_wrdata, run_ngspice
 from obuf import WIRE, Line, in_edges, in_source, line_out, pulses, pwl
 
-OFFSETS_PS = list(range(-20, 21, 2))
+FALL_OFFSETS_PS = list(range(-20, 21, 4))   # coarse, around in's falling edge (brackets the flip)
+RISE_OFFSETS_PS = [-20, 0, 20]              # around in's rising edge: 230 ps or more from a sample
 PERIODS_NS = [0.5, 1.0]
-BISECT_STEPS = 19          # 40 ps / 2^19 < 1e-16 s
-STEP_PER_T = 500           # time steps a period at most (1 ps at 0.5 ns, 2 ps at 1 ns)
+BISECT_STEPS = 16          # 4 ps / 2^16 = 6.1e-17 s
+TMAX = 10e-12              # largest step; the truncation-error test acts (chgtol=1e-16, trtol 2)
 PARALLEL = 2               # ngspice runs at once (the machine share allows two)
+K_RACE = 2                 # the race is at cycle 2 (rise 2 T, fall 2.5 T)
+CLR_FALL = 0.3             # oe_clr falls at 0.3 T: the flops take oe from in's first falling edge
 
 
 def instance(tag, oe_points, T):
@@ -44,11 +73,11 @@ def deck(corner, T, insts, tstop, data, probes):
 {corner.includes()}
 Vb vb 0 {{vdd}}
 {in_source("Vsrc", "src", T)}
-{pwl("Vclr", "clr", [(0, 1), (1.3 * T, 0)])}
+{pwl("Vclr", "clr", [(0, 1), (CLR_FALL * T, 0)])}
 Cclr clr 0 {WIRE}
 {chr(10).join(insts)}
-.option method=trap rshunt=1e9 gminsteps=0
-.tran {T / STEP_PER_T:.6g} {tstop:.6g}
+.option method=trap rshunt=1e9 gminsteps=0 chgtol=1e-16 trtol=2
+.tran {T / 500:.6g} {tstop:.6g} 0 {TMAX:.6g}
 .control
 run
 wrdata {data} {" ".join(probes)}
@@ -57,53 +86,97 @@ wrdata {data} {" ".join(probes)}
 """
 
 
-def oe_wave(direction, t_race, T):
+def oe_wave(direction, t_race):
     if direction == "open":
         return [(0, 0), (t_race, 1)]
     return [(0, 1), (t_race, 0)]
 
 
-K_RACE = 3                 # the race is at cycle 3 (rise 3 T, fall 3.5 T); the gate opens at 2.5 T
+def race_time(edge, off, T, d_r, d_f):
+    """oe's edge time: OFF from in's rising (K T) or falling (K T + T/2) crossing."""
+    return K_RACE * T + (d_r if edge == "rise" else T / 2 + d_f) + off
 
 
-def race_time(direction, edge, off, T, d_r, d_f):
-    """oe's edge time: OFF from in's rising (3 T) or falling (3.5 T) crossing."""
-    base = K_RACE * T + (d_r if edge == "rise" else T / 2 + d_f)
-    return base + off
+def t_stop(T, d_r):
+    """Past the whole pulse of cycle K + 3 (a late opening's first, a late closing's absent one)."""
+    return (K_RACE + 3.8) * T + d_r
 
 
-def bisect(corner, T, direction, d_r, d_f):
-    """The oe time at which the first flop's capture at the falling edge flips."""
+def early(direction, t, v, vdd, T, d_r):
+    """True when the first flop took the new oe at the race edge (the gate moves a cycle early)."""
     k = K_RACE
-    lo = race_time(direction, "fall", -20e-12, T, d_r, d_f)
-    hi = race_time(direction, "fall", 20e-12, T, d_r, d_f)
-    name = f"bisect_{int(T * 1e12)}_{direction}"
+    ps = pulses(t, v, vdd, t_from=(k + 1.6) * T + d_r, t_to=(k + 2.4) * T + d_r)
+    has = any(p[2] > vdd / 2 for p in ps)
+    # open: a pulse at cycle k+2 means oe was taken at the race edge; close: no pulse then
+    return has if direction == "open" else not has
+
+
+def check(direction, t, v, vdd, T, d_r):
+    """The case's pulses at the spine output as (width % of T, peak % of vdd), and its faults."""
+    ps = pulses(t, v, vdd, t_from=1.5 * T)
+    seen, fault = [], []
+    for start, width, peak in ps:
+        seen.append((width / T * 100, peak / vdd * 100))
+        if width < 0.45 * T or peak < 0.9 * vdd:
+            fault.append(f"pulse at {start * 1e12:.1f} ps: {width / T * 100:.1f} % "
+                         f"of T, peak {peak / vdd * 100:.1f} % of vdd")
+    late = [p for p in ps if p[0] > (K_RACE + 2.5) * T + d_r]
+    if direction == "open" and not late:
+        fault.append("the gate never opened")
+    if direction == "close" and late:
+        fault.append("the gate never closed")
+    if direction == "close" and not ps:
+        fault.append("no pulse before closing")
+    return seen, fault
+
+
+def run_case(corner, T, direction, t_oe, name, d_r):
+    """One case in its own deck: the spine output's (t, v)."""
     data = os.path.join(corner.dir, name + ".dat")
-    tstop = (k + 2.8) * T + d_r
+    d = deck(corner, T, [instance("b", oe_wave(direction, t_oe), T)], t_stop(T, d_r), data,
+             ["v(sob)"])
+    run_ngspice(corner, name, d)
+    return read_wrdata(data, ["so"])["so"]
 
-    def early(t_oe):
-        """True when the flop took the new oe at the race edge (the gate moves a cycle early)."""
-        d = deck(corner, T, [instance("b", oe_wave(direction, t_oe, T), T)], tstop, data,
-                 ["v(outb)"])
-        run_ngspice(corner, name, d)
-        w = read_wrdata(data, ["out"])
-        t, v = w["out"]
-        ps = pulses(t, v, corner.vdd, t_from=(k + 1.6) * T + d_r, t_to=(k + 2.4) * T + d_r)
-        has = any(p[2] > corner.vdd / 2 for p in ps)
-        # open: a pulse at cycle k+2 means oe was taken at the race edge; close: no pulse then
-        return has if direction == "open" else not has
 
-    e_lo, e_hi = early(lo), early(hi)
-    if e_lo == e_hi or not e_lo:
-        raise BenchError(f"bisection ({direction}, T {T * 1e9} ns): no flip between -20 and "
-                         f"+20 ps (early at -20 ps: {e_lo}, at +20 ps: {e_hi})")
-    for _ in range(BISECT_STEPS):
+def coarse(corner, T, direction, d_r, d_f):
+    """The coarse cases: (cases, the flip bracket (lo, hi) in oe time)."""
+    name = f"coarse_{int(T * 1e12)}_{direction}"
+    cases, falls = [], []
+    for edge, offsets in (("fall", FALL_OFFSETS_PS), ("rise", RISE_OFFSETS_PS)):
+        for off in offsets:
+            t, v = run_case(corner, T, direction, race_time(edge, off * 1e-12, T, d_r, d_f),
+                            name, d_r)
+            cases.append((f"{edge} {off:+d} ps",) + check(direction, t, v, corner.vdd, T, d_r))
+            if edge == "fall":
+                falls.append((off, early(direction, t, v, corner.vdd, T, d_r)))
+    flags = [e for _, e in falls]
+    flips = [i for i in range(len(flags) - 1) if flags[i] != flags[i + 1]]
+    if len(flips) != 1 or not flags[0]:
+        raise BenchError(f"T {T * 1e9} ns {direction}: the coarse cases do not bracket one flip "
+                         "of the first flop (taken at the race edge, by offset: "
+                         + ", ".join(f"{o:+d} ps {int(e)}" for o, e in falls) + ")")
+    i = flips[0]
+    return cases, (race_time("fall", falls[i][0] * 1e-12, T, d_r, d_f),
+                   race_time("fall", falls[i + 1][0] * 1e-12, T, d_r, d_f))
+
+
+def bisect(corner, T, direction, d_r, d_f, lo, hi):
+    """Halve the bracket; every step a whole case. Returns (cases, flip time)."""
+    name = f"bisect_{int(T * 1e12)}_{direction}"
+    t0 = race_time("fall", 0.0, T, d_r, d_f)
+    cases = []
+    for step in range(BISECT_STEPS):
         mid = 0.5 * (lo + hi)
-        if early(mid):
+        t, v = run_case(corner, T, direction, mid, name, d_r)
+        label = ("metastable" if step == BISECT_STEPS - 1 else f"bisection {step + 1}")
+        cases.append((f"{label}, {(mid - t0) * 1e12:+.5f} ps",)
+                     + check(direction, t, v, corner.vdd, T, d_r))
+        if early(direction, t, v, corner.vdd, T, d_r):
             lo = mid
         else:
             hi = mid
-    return 0.5 * (lo + hi)
+    return cases, 0.5 * (lo + hi)
 
 
 def bench(corner):
@@ -111,60 +184,33 @@ def bench(corner):
     vdd = corner.vdd
     combos = [(Tns * 1e-9, direction) for Tns in PERIODS_NS for direction in ("open", "close")]
     edges = {T: in_edges(corner, T) for T in sorted({c[0] for c in combos})}
-    with ThreadPoolExecutor(PARALLEL) as pool:
-        metas = list(pool.map(lambda c: bisect(corner, c[0], c[1], *edges[c[0]]), combos))
-    jobs = []
-    for (T, direction), t_meta in zip(combos, metas):
+
+    def one(c):
+        T, direction = c
         d_r, d_f = edges[T]
-        meta_off = t_meta - race_time(direction, "fall", 0.0, T, d_r, d_f)
-        print(f"# T {T * 1e9:.1f} ns {direction}: the first flop flips with oe "
-              f"{meta_off * 1e12:+.4f} ps from in's falling edge")
-        specs = [(e, off * 1e-12) for e in ("fall", "rise") for off in OFFSETS_PS]
-        specs.append(("meta", meta_off))
-        insts, probes, names = [], [], []
-        for i, (edge, off) in enumerate(specs):
-            t_oe = t_meta if edge == "meta" else race_time(direction, edge, off, T, d_r, d_f)
-            insts.append(instance(f"c{i}", oe_wave(direction, t_oe, T), T))
-            probes.append(f"v(soc{i})")
-            names.append(f"c{i}")
-        tstop = (K_RACE + 3.8) * T + d_r
-        tag = f"runt_{int(T * 1e12)}_{direction}"
-        data = os.path.join(corner.dir, tag + ".dat")
-        jobs.append((T, direction, specs, names, tag, data,
-                     deck(corner, T, insts, tstop, data, probes)))
+        cases, (lo, hi) = coarse(corner, T, direction, d_r, d_f)
+        more, t_flip = bisect(corner, T, direction, d_r, d_f, lo, hi)
+        return cases + more, t_flip - race_time("fall", 0.0, T, d_r, d_f)
     with ThreadPoolExecutor(PARALLEL) as pool:
-        list(pool.map(lambda j: run_ngspice(corner, j[4], j[6]), jobs))
+        results = list(pool.map(one, combos))
     worst_w, worst_h = np.inf, np.inf
-    cases = bad = 0
-    for T, direction, specs, names, tag, data, _ in jobs:
-        w = read_wrdata(data, names)
-        for i, (edge, off) in enumerate(specs):
-            t, v = w[names[i]]
-            ps = pulses(t, v, vdd, t_from=1.5 * T)
-            cases += 1
-            fault = []
-            for start, width, peak in ps:
-                worst_w = min(worst_w, width / T * 100)
-                worst_h = min(worst_h, peak / vdd * 100)
-                if width < 0.45 * T or peak < 0.9 * vdd:
-                    fault.append(f"pulse at {start * 1e12:.1f} ps: {width / T * 100:.1f} % "
-                                 f"of T, peak {peak / vdd * 100:.1f} % of vdd")
-            late = [p for p in ps if p[0] > (K_RACE + 2.5) * T + edges[T][0]]
-            if direction == "open" and not late:
-                fault.append("the gate never opened")
-            if direction == "close" and late:
-                fault.append("the gate never closed")
-            if direction == "close" and not ps:
-                fault.append("no pulse before closing")
+    n = bad = 0
+    for (T, direction), (cases, flip) in zip(combos, results):
+        print(f"# T {T * 1e9:.1f} ns {direction}: the first flop flips with oe "
+              f"{flip * 1e12:+.4f} ps from in's falling edge")
+        for label, seen, fault in cases:
+            n += 1
+            for width, peak in seen:
+                worst_w = min(worst_w, width)
+                worst_h = min(worst_h, peak)
             if fault:
                 bad += 1
-                label = "metastable" if edge == "meta" else f"{edge} {off * 1e12:+.0f} ps"
                 print(f"# runt: T {T * 1e9:.1f} ns {direction} {label}: " + "; ".join(fault))
     if not np.isfinite(worst_w):
         raise BenchError("no pulse at the spine output in any case")
     figure("min_pulse_pct", worst_w)
     figure("min_high_pct", worst_h)
-    figure("oe_runt_cases", cases)
+    figure("oe_runt_cases", n)
     figure("oe_runt_bad", bad)
 
 
