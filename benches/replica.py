@@ -1,4 +1,4 @@
-"""Bench `replica`: the replica's delay against the main path it stands for, in one deck.
+"""Bench `replica`: the replica's delay against the main path it stands for.
 
 The loop locks where the line plus the replica make one period from `clk_edge` to the decision
 edge (`sample_range` falling, d_sr after ck's rising edge), so the spine's output lines up with the
@@ -15,8 +15,20 @@ ideal source when
            in the obuf bench, which also carries the replica (both hang on dl_out);
   t_spine  out rising to the spine stand-in's output rising.
 The replica at trim 00 (the reset value) hangs on the same `in`; fb carries a stand-in of SMP's
-fb input. Three more replicas at trim 01, 10 and 11 (each with its own copy of the line's last cells and an OBUF
-on it, so their `in` is the same) give the trim steps.
+fb input. The trim steps come from a second, short deck: replicas at trim 01, 10 and 11, each
+with its own copy of the line's last cells and an OBUF on it (so their `in` is the one the trim-00
+replica sees), against the trim-00 delay of the first deck. The two decks share only ideal
+sources, so neither can change what the other measures.
+
+Runs and windows (R13, docs/cost.md). The first deck runs 9.4 periods (from 0 V, uic: failure
+note replica_op_ff): TCTRL is released at 2.2 T and its decision edges fall at 5.33 T and 8.33 T
+(the first in acquisition, the second in tracking); every edge in 3 T to 8.4 T is measured (after
+the OBUF's gate has opened at 2.5 T: in's edge is 1 ps slower before). The trim deck releases
+its OBUFs at 0.3 T, so they open at 1.5 T, and measures in's rising edge at 2.21 T, 2.7 periods in
+all. Cycle to cycle the delays repeat to 0.005 ps once the gate is open, so one edge a copy
+gives the step. Before (17 periods, the trims in the one deck, every edge from 3 T to 16 T):
+20.3 M evaluations at ss; d_sr was then the mean of four decision edges (one in acquisition,
+three in tracking, 0.25 ps apart at ss), now of two.
 
 The bench fails when its cells do not hold `tctrl` or `dcdl_cell`: d_sr is measured on TCTRL
 itself and `in` comes from the line's own last cells.
@@ -39,6 +51,10 @@ SR_LOAD_FINS = 4                 # SMP's sample_range input (stand-in inverter, 
 FB_LOAD_FINS = 4                 # SMP's fb input (stand-in inverter)
 CLK_EDGE_LOAD_FINS = 128         # the line's 32 entry gates (2 + 2 fins each)
 TRIMS = {"00": (0, 0), "01": (0, 1), "10": (1, 0), "11": (1, 1)}    # (trim[1], trim[0])
+# Runs and windows, in periods (edges are measured when their first crossing lies in the window)
+NCYC, WINDOW = 9.4, (3.0, 8.4)          # main deck: decision edges at 5.33 T and 8.33 T
+NCYC_TRIM, WINDOW_TRIM = 2.7, (2.0, 2.5)  # trim deck: in's rising edge at 2.21 T, fb's by 2.45 T
+CLR_TRIM = 0.3                   # trim deck: oe_clr falls at 0.3 T, the OBUF copies open at 1.5 T
 
 
 def inv_load(node, fins, tag):
@@ -89,6 +105,24 @@ def last_before(a, b):
     return np.array(out)
 
 
+def trim_copy(code):
+    """Replica at trim CODE on its own copy of the line's last cells, with an OBUF on that `in` as
+    on dl_out; fb carries the stand-in of SMP's fb input."""
+    b1, b0 = TRIMS[code]
+    tag = f"t{code}"
+    return f"""{line_out("lsrc", "din" + tag, "vb", tag)}
+Xob{tag} din{tag} vb clr out{tag} vb 0 obuf
+Cout{tag} out{tag} 0 {{20e-15*c_spread}}
+Vtr1{tag} tr1{tag} 0 {{{b1}*vdd}}
+Vtr0{tag} tr0{tag} 0 {{{b0}*vdd}}
+Xrep{tag} din{tag} tr1{tag} tr0{tag} fb{tag} vb 0 replica
+{inv_load(f"fb{tag}", FB_LOAD_FINS, "f" + tag)}"""
+
+
+def tran(tstop):
+    return f".option method=trap rshunt=1e9 gminsteps=0\n.tran 1p {tstop:.6g} uic"
+
+
 def bench(corner):
     print(f"# in driven by {Line.setup(corner)}")
     fin = corner.param("fin_ghz", 2.0)
@@ -96,26 +130,9 @@ def bench(corner):
     vdd = corner.vdd
     if not has_subckt(corner, "tctrl"):
         raise BenchError("tctrl is not in this bench's cells: d_sr is measured on TCTRL itself")
-    ncyc = 17
-    tstop = ncyc * T
-    t0 = 3.0 * T
+    tstop = NCYC * T
     data = os.path.join(corner.dir, "replica.dat")
-    reps = []
-    for code, (b1, b0) in TRIMS.items():
-        tag = f"t{code}"
-        if code == "00":
-            node = "din"            # shares dl_out with the main OBUF
-        else:
-            node = f"din{tag}"
-            reps.append(f"""{line_out("lsrc", node, "vb", tag)}
-Xob{tag} {node} vmain clr out{tag} vb 0 obuf
-Cout{tag} out{tag} 0 {{20e-15*c_spread}}""")
-        sup = "vrep" if code == "00" else "vb"
-        reps.append(f"""Vtr1{tag} tr1{tag} 0 {{{b1}*vdd}}
-Vtr0{tag} tr0{tag} 0 {{{b0}*vdd}}
-Xrep{tag} {node} tr1{tag} tr0{tag} fb{tag} {sup} 0 replica
-{inv_load(f"fb{tag}", FB_LOAD_FINS, "f" + tag)}""")
-    deck = f"""* replica bench, {fin} GHz
+    deck = f"""* replica bench, {fin} GHz: the main path and the replica at trim 00
 {corner.includes()}
 Vmain vmain 0 {{vdd}}
 Vrep vrep 0 {{vdd}}
@@ -131,28 +148,51 @@ Cclr clr 0 {WIRE}
 Xobuf din vmain clr out vmain 0 obuf
 Cload out 0 {{20e-15*c_spread}}
 Xspine out sout vb 0 spine
-{chr(10).join(reps)}
-.option method=trap rshunt=1e9 gminsteps=0
-.tran 1p {tstop:.6g} uic
+Vtr1t00 tr1t00 0 0
+Vtr0t00 tr0t00 0 0
+Xrept00 din tr1t00 tr0t00 fbt00 vrep 0 replica
+{inv_load("fbt00", FB_LOAD_FINS, "ft00")}
+{tran(tstop)}
 .control
 run
-wrdata {data} v(src) v(ck) v(sample_range) v(din) v(out) v(sout) v(fbt00) i(vrep) v(dint01) v(fbt01) v(dint10) v(fbt10) v(dint11) v(fbt11) i(vcks)
+wrdata {data} v(src) v(ck) v(sample_range) v(din) v(out) v(sout) v(fbt00) i(vrep) i(vcks)
 .endc
 .end
 """
     run_ngspice(corner, "replica", deck)
-    names = ["src", "ck", "sr", "din", "out", "sout", "fb", "irep",
-             "din01", "fb01", "din10", "fb10", "din11", "fb11", "ick"]
+    names = ["src", "ck", "sr", "din", "out", "sout", "fb", "irep", "ick"]
     w = read_wrdata(data, names)
     t = w["src"][0]
     h = vdd / 2
 
-    def X(n, e):
+    def X(n, e, w=w, t=t, window=WINDOW):
         x = crossings(t, w[n][1], h, e)
-        return x[(x > t0) & (x < tstop - T)]
+        return x[(x > window[0] * T) & (x < window[1] * T)]
 
-    def X_all(n, e):
+    def X_all(n, e, w=w, t=t):
         return crossings(t, w[n][1], h, e)
+
+    # the trim steps: the three other codes in a deck of their own (same source, same window)
+    tstop_t = NCYC_TRIM * T
+    data_t = os.path.join(corner.dir, "replica_trim.dat")
+    deck_t = f"""* replica bench, {fin} GHz: the replica at trim 01, 10 and 11
+{corner.includes()}
+Vb vb 0 {{vdd}}
+{in_source("Vlsrc", "lsrc", T, delay=0.1 * T)}
+{pwl("Vclr", "clr", [(0, 1), (CLR_TRIM * T, 0)])}
+Cclr clr 0 {WIRE}
+{chr(10).join(trim_copy(code) for code in ("01", "10", "11"))}
+{tran(tstop_t)}
+.control
+run
+wrdata {data_t} v(dint01) v(fbt01) v(dint10) v(fbt10) v(dint11) v(fbt11)
+.endc
+.end
+"""
+    run_ngspice(corner, "replica_trim", deck_t)
+    names_t = ["din01", "fb01", "din10", "fb10", "din11", "fb11"]
+    w_t = read_wrdata(data_t, names_t)
+    t_t = w_t["din01"][0]
 
     t_rx = first_after(X("src", "rise"), X_all("ck", "rise"))
     sr_f = X("sr", "fall")
@@ -166,7 +206,10 @@ wrdata {data} v(src) v(ck) v(sample_range) v(din) v(out) v(sout) v(fbt00) i(vrep
     rep = np.mean(t_rep)
     steps = {}
     for code in ("01", "10", "11"):
-        steps[code] = np.mean(first_after(X("din" + code, "rise"), X_all("fb" + code, "rise"))) - rep
+        a = X("din" + code, "rise", w_t, t_t, WINDOW_TRIM)
+        if not len(a):
+            raise BenchError(f"no rising edge at the trim {code} copy's in in the window")
+        steps[code] = np.mean(first_after(a, X_all("fb" + code, "rise", w_t, t_t))) - rep
     ta = X("din", "rise")[0]
     tb = ta + 3 * T
     m = (t >= ta) & (t <= tb)
