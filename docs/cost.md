@@ -36,7 +36,7 @@ within that range.
 
 The CI estimate below takes 12 us an evaluation, the most measured on a run over 10 M (11.9 us) rounded up, and
 one core a bench (signoff runs benches side by side on the two cores). `oe_runt` and `loop_behav`
-run two ngspice at a time; `oe_runt`'s 40 minutes are for one core, and `loop_behav` costs no
+run two ngspice at a time; `oe_runt`'s 8.2 minutes are for one core, and `loop_behav` costs no
 BSIM-CMG evaluation.
 A bench's `minutes` is at least three times that estimate, rounded up, and never under 5.
 
@@ -65,8 +65,8 @@ three times the bench's largest.
 | smp | tt / ss / ff | 13.6 / 14.4 / 14.0 | 10 each | 2.9 min | 9 | signoff sim 08:36 / 08:39 / 08:42 |
 | startup | tt / ss / ff | 18.8 / 19.2 / 18.8 | 1 each | 3.8 min | 12 | signoff sim 08:44 / 08:48 / 09:37 |
 | obuf | tt / ss / ff, 2.0 GHz | 3.95 / 4.07 / 3.93 | 2 each | 49 s | 5 | signoff sim 09:25 / 09:25 / 09:26 |
-| oe_runt | ss | est. 200 | 90 | 40 min | 120 | not run here (its attempt aborted, docs/failures/oe_runt_trtol.md): the decks' sizes, 4128 devices in each of 4 sweep decks (43 cases), 96 in each of 84 bisection runs, 84 in 2 edge runs, times T/500 steps at 2.45 iterations a step (the edge runs' measured rate: 3916 iterations for 1600 steps): 140 + 59 + 0.7 M. signoff sim d3b5906 took 13 minutes with two ngspice at a time |
-| replica | tt / ss / ff, 2.0 GHz | 19.3 / 20.3 / 19.8 | 1 each | 4.1 min | 13 | signoff sim 09:26 / 09:30 / 09:33 |
+| oe_runt | ss | 40.75 | 122 | 8.2 min | 25 | signoff sim, branch cost-oe, the bench of 9b84caa, 13:42 (120 s wall, two ngspice at a time); before, at 51245c2: 225.55 M in 90 runs (13:08) |
+| replica | tt / ss / ff, 2.0 GHz | 6.93 / 7.15 / 6.89 | 2 each | 1.4 min | 5 | signoff sim, branch cost-oe, the bench of 26c2de2, 14:05 / 14:05 / 14:07; before, at 51245c2: 19.48 / 20.33 / 19.69 M in 1 run each |
 | loop_behav | (no corner) | 0 (behavioural blocks: no N device) | 4 | 22 s (two ngspice at a time) | 5 | signoff sim 10:11 |
 | logic_tb | (no corner) | 0 | 0 | 1 s | 5 | signoff sim 09:56 |
 | loop | tt, 1.0 GHz | 194.9 | 1 | 39 min | 139 | signoff sim 09:09 (f8ae80a) |
@@ -82,25 +82,26 @@ three times the bench's largest.
 |---|---|---|
 | loop, six runs (tt, ss, ff at 1.0 and 2.0 GHz) | 980 | 980 (six runs; ss 1.0 and ff 2.0 GHz in signoff sim 73adc50) |
 | line_mm, three corners | 254 | 169 (ss, ff) |
-| oe_runt, ss | 200 | 0 (estimate) |
+| oe_runt, ss | 41 | 41 |
 | tctrl, six runs | 168 | 92 (tt, ss 1.0 GHz) |
 | line, three corners | 114 | 114 |
 | glitch, two runs | 84 | 84 |
-| replica, startup, smp, obuf, dcdl_cell, rx, three corners each | 177 | 177 |
+| replica, startup, smp, obuf, dcdl_cell, rx, three corners each | 139 | 139 (replica 21.0, was 59.4) |
 | loop_behav, logic_tb | 0 | 0 |
-| **benches that exist now** | **1,978** | |
+| **benches that exist now** | **1,780** | |
 | budget: `model` at 3 corners, 30 M each | 90 | |
 | budget: `logic` at 3 corners, 30 M each (cocotb against the Python model: no ngspice is expected, the budget is kept as asked) | 90 | |
-| **whole run** | **2,158** | limit 1,000 |
+| **whole run** | **1,960** | limit 1,000 |
 
-**The whole run does not fit 1,000 M.** At 12 us an evaluation it is about 7.2 hours of one core,
-3.6 hours of two. The loop alone (981 M) is about the budget; at the loop's earlier
+**The whole run does not fit 1,000 M.** At 12 us an evaluation it is about 6.5 hours of one core,
+3.3 hours of two. The loop alone (981 M) is about the budget; at the loop's earlier
 settings it was 1,221 M (sign-off run c137e6d). What each lever gave here: the loop about a fifth
-(figures held), line_mm about half (figures held), oe_runt nothing (its attempt aborted). Levers
+(figures held), line_mm about half (figures held), oe_runt to a fifth and replica to about a
+third (figures held; sections below). Levers
 not taken, each a decision for the project: a looser test in the loop (trtol 4: 0.59 of
 c137e6d, about 720 M for six runs, but ss's phase error moved 0.35 % of T and tt 1.0 GHz failed
 `loop_tracks`), fewer loop points than six (the rows ask for tt, ss and ff at both frequencies),
-fewer `oe_runt` cases than R2's ±20 ps in 2 ps steps, or a CI machine with more cores.
+or a CI machine with more cores.
 
 ## What changed, and what the figures did
 
@@ -161,19 +162,99 @@ from the same seeds' scratch runs: about 194 M (12.3 M for the nominal line and 
 each of 30 samples). At both corners the figures stay where they were (largest step within 0.01
 LSB, smallest within 0.02 LSB); the count fell to about half.
 
-### oe_runt (unchanged)
+### oe_runt (benches/oe_runt.py)
 
-An acting test (chgtol=1e-16, 20 ps largest step) aborted the first bisection run at ss, at trtol 7
-and at trtol 2 (docs/failures/oe_runt_trtol.md). The bench stays as it was: T/500 steps, 172
-cases, two ngspice at a time. Its figures are those of signoff sim d3b5906 (docs/rx_obuf.md:
-54.3 % of T, 101.8 % of vdd, 0 of 172 cases bad).
+Measured first at the base (51245c2, ss): 225.55 M evaluations in 90 runs, not the 200 M
+estimated, 1130 s of wall with two ngspice at a time. Most of it was the 4 sweep decks (43 cases,
+4128 devices, T/500 steps: 40 to 43 M each) and the 84 bisection runs (0.7 M each), which were not
+cases themselves.
+
+Which cases the rows need (argued in the bench's docstring): far from the first flop's decision
+point a case is a plain open or close with the pulses of every other such case, so only the
+neighbourhood of the flip point can give a narrower or lower pulse. Kept: both periods, both
+directions, `oe` within ±20 ps of both edges of `in`, the metastable case. Changed:
+
+- cases: every 4 ps from -20 to +20 ps around in's falling edge (11), -20, 0 and +20 ps around its
+  rising edge (3), and a bisection in the 4 ps bracket the falling cases give, whose 16 steps are
+  whole cases (to 6.1e-17 s; the last is the metastable case): 30 a period and direction, 120 in
+  all (was 172);
+- each case in its own deck (96 devices), so that bracket, bisection and metastable case share a
+  deck and its steps;
+- the race at cycle 2 (was 3), with oe_clr released at 0.3 T (was 1.3 T), so that the second flop
+  holds 1 a whole period before a closing race, as at cycle 3 before: a period less a case;
+- steps: the truncation-error test acts (chgtol=1e-16, trtol 2, 10 ps largest step) where every
+  step was T/500 (1 ps at 0.5 ns, 2 ps at 1 ns).
+
+Two attempts before it moved a figure or lost the flip (trtol 7 with 5 ps steps: a pulse's peak
+read 0.4 % of vdd low; 16 cases to a deck: the bisection found no flip), docs/failures/
+oe_runt_peak_steps.md.
+
+| point | figure | before | after |
+|---|---|---|---|
+| ss | min_pulse_pct | 54.373 | 54.379 |
+| ss | min_high_pct | 101.871 | 101.813 |
+| ss | oe_runt_bad / oe_runt_cases | 0 / 172 | 0 / 120 |
+| ss | flip points, 0.5 ns open / close, 1 ns open / close (ps, printed) | -4.709 / +3.841, -4.669 / +3.801 | -4.579 / +4.171, -4.499 / +4.011 |
+| ss | M evaluations / ngspice runs / wall | 225.55 / 90 / 1130 s | 40.75 / 122 / 120 s |
+| tt | min_pulse_pct | 53.046 | 53.060 |
+| tt | min_high_pct | 102.257 | 102.188 |
+| tt | oe_runt_bad / oe_runt_cases | 0 / 172 | 0 / 120 |
+| tt | flip points, as above (ps) | -3.439 / +3.131, -3.440 / +3.090 | -3.299 / +3.171, -3.390 / +3.030 |
+| tt | M evaluations / ngspice runs / wall | 218.86 / 90 / 887 s | 44.85 / 122 / 123 s |
+
+Runs: before, `signoff sim signoff/boodle.toml oe_runt --corner C -j 1` at 51245c2 (ss 13:08 in
+this worktree, tt 13:48 in a copy of 51245c2); after, the same command with the bench of 9b84caa
+(ss 13:42, tt 14:03). The narrowest pulse stays within 0.02 % of T and the lowest peak within 0.07
+% of vdd, with no bad case; ss is the row's only corner (tt costs more, 44.85 M, but no row runs
+it). The flip points moved by up to 0.33 ps: the printed point is that of the bench's own deck and
+steps, and the metastable case runs in that deck.
+
+### replica (benches/replica.py)
+
+Kept: the main path and the trim-00 replica on the real blocks in one deck, fixed 1 ps steps, uic
+(an acting test moved the replica's delay by up to 0.66 ps: docs/failures/replica_step_control.md).
+Changed (argued in the bench's docstring):
+
+- the replicas at trim 01, 10 and 11, each with its own copy of the line's last cells and an OBUF,
+  went to a deck of their own, 2.7 periods long (their OBUFs released at 0.3 T, in's rising edge
+  at 2.21 T measured); the two decks share only ideal sources. The main deck holds 372 devices,
+  the trim deck 378 (were 750 in one deck);
+- the main deck runs 9.4 periods (was 17): its window is 3 T to 8.4 T, with TCTRL's decision
+  edges at 5.33 T (acquisition) and 8.33 T (tracking); before, 3 T to 16 T with two more tracking
+  edges. d_sr is the mean of the decision edges, so it moves by the weight of the acquisition edge
+  (0.25 ps below the tracking ones at ss): 0.06 ps at ss, 0.04 ps at tt and ff.
+
+| point | figure | before | after |
+|---|---|---|---|
+| ss | replica_error_pct | 0.1423 | 0.1559 |
+| ss | replica_power_uw | 16.249 | 16.249 |
+| ss | replica_delay_ps / main_path_ps | 93.052 / 92.340 | 93.053 / 92.273 |
+| ss | t_rx / d_sr / t_obuf / t_spine (ps) | 16.461 / 14.466 / 25.383 / 36.030 | 16.456 / 14.403 / 25.384 / 36.031 |
+| ss | trim steps 01 / 11 / 10 (ps) | 3.404 / -2.086 / -4.481 | 3.407 / -2.083 / -4.479 |
+| ss | M evaluations / ngspice runs | 20.33 / 1 | 7.15 / 2 |
+| tt | replica_error_pct | 0.0150 | 0.0097 |
+| tt | replica_power_uw | 17.014 | 17.014 |
+| tt | replica_delay_ps / main_path_ps | 68.068 / 68.143 | 68.066 / 68.115 |
+| tt | t_rx / d_sr / t_obuf / t_spine (ps) | 13.221 / 10.707 / 17.489 / 26.726 | 13.231 / 10.667 / 17.488 / 26.729 |
+| tt | trim steps 01 / 11 / 10 (ps) | 2.154 / -1.178 / -2.720 | 2.153 / -1.179 / -2.722 |
+| tt | M evaluations / ngspice runs | 19.48 / 1 | 6.93 / 2 |
+| ff | replica_error_pct | 0.0951 | 0.0902 |
+| ff | replica_power_uw | 19.515 | 19.515 |
+| ff | replica_delay_ps / main_path_ps | 51.890 / 52.365 | 51.886 / 52.337 |
+| ff | t_rx / d_sr / t_obuf / t_spine (ps) | 10.887 / 8.352 / 12.495 / 20.631 | 10.892 / 8.315 / 12.494 / 20.636 |
+| ff | trim steps 01 / 11 / 10 (ps) | 1.414 / -0.658 / -1.738 | 1.420 / -0.651 / -1.732 |
+| ff | M evaluations / ngspice runs | 19.69 / 1 | 6.89 / 2 |
+
+Runs: `signoff sim signoff/boodle.toml replica --corner C --at fin_ghz=2.0 -j 1`, before at
+51245c2 (ss and tt 13:30, ff 14:07 in a copy of 51245c2), after with the bench of 26c2de2 (ss and
+tt 14:05, ff 14:07). The error stays within 0.014 % of T (0.07 ps) and the power to the digit.
 
 ## Not done
 
 - Counts not measured here (estimated in the table, with how): loop at ss 1.0 GHz and ff 2.0 GHz
-  with the new settings, line_mm at tt, tctrl at ss 2.0 GHz and ff, oe_runt. The machine's share (three ngspice at once) and the deadline left no room.
+  with the new settings, line_mm at tt, tctrl at ss 2.0 GHz and ff. The machine's share (three ngspice at once) and the deadline left no room.
 - No `signoff run` of the whole: the lead runs CI.
-- oe_runt is not cut (docs/failures/oe_runt_trtol.md); tctrl (168 M), line (114 M), glitch (84 M)
-  and replica (59 M) were not looked at for cuts; their `minutes` follow their counts.
+- tctrl (168 M), line (114 M) and glitch (84 M) were not looked at for cuts in this work; their
+  `minutes` follow their counts. obuf (about 4 M a corner) is unchanged.
 - `minutes` for a bench run here at one corner only take that corner's count; a corner that costs
   more than 3 times as much would time out (none seen: corners differ by under 6 %).

@@ -20,7 +20,8 @@ Conditions common to the benches:
   `sample_range` and `fb` carry stand-ins of SMP's inputs (4-fin inverters); `out` carries
   `{20e-15*c_spread}` and the spine stand-in.
 - **Start-up**: `.option method=trap rshunt=1e9 gminsteps=0` in every deck (see the failure note
-  on the operating point); 1 ps time steps (T/500 in oe_runt).
+  on the operating point); 1 ps time steps (oe_runt: the truncation-error test acting, trtol 2,
+  10 ps largest step).
 - Each block has its own supply in its bench, so its power is measured alone; the charge into the
   nets it drives (the 20 fF included for OBUF) is its power.
 
@@ -78,25 +79,34 @@ the skew costs out about 2.7 % of duty at ss (2.0 GHz).
 
 ### Runt pulses when oe races dl_out (design review R2; bench oe_runt)
 
-OBUF and the spine stand-in, `oe` moved -20 to +20 ps in 2 ps steps around `in`'s falling edge
-(the edge the retiming flops sample) and around its rising edge, opening and closing, at T = 0.5 ns
-and 1 ns (168 cases), plus, for each period and direction, the metastable case: a bisection (19
-halvings, to below 1e-16 s) finds the `oe` time at which flop 1's decision flips, and that case
-runs too (4 cases). Every pulse at the spine's output must be ≥ 0.45 T wide and reach 0.9 vdd.
+OBUF and the spine stand-in, each case an OBUF with its own line drive in a deck of its own, at
+T = 0.5 ns and 1 ns, opening and closing, the race at cycle 2 (oe_clr released at 0.3 T). `oe`
+is moved within ±20 ps of `in`'s falling edge (the edge the retiming flops sample) and of its
+rising edge: every 4 ps from -20 to +20 ps around the falling edge (11 cases), at -20, 0 and +20
+ps around the rising edge (3), and, in the 4 ps bracket in which flop 1's decision flips, a
+bisection of 16 halvings whose every step is a case, the last within 6.1e-17 s of the flip (the
+metastable case): 30 cases a period and direction, 120 in all. Far from the flip point a case is
+a plain open or close with the pulses of every other one, so the sweep is fine only where the
+first flop is slow to resolve (the bench's docstring; docs/cost.md, "oe_runt"). Every pulse at
+the spine's output must be ≥ 0.45 T wide and reach 0.9 vdd, and every case must open or close.
 
 | figure (bench oe_runt) | tt | ss | ff | limit |
 |---|---|---|---|---|
-| min_pulse_pct (narrowest pulse, % of T) | 53.0 | 54.3 | 52.3 | ≥ 45 |
-| min_high_pct (lowest peak, % of vdd) | 102.2 | 101.8 | 102.5 | ≥ 90 |
-| oe_runt_cases / oe_runt_bad | 172 / 0 | 172 / 0 | 172 / 0 | bad = 0 |
+| min_pulse_pct (narrowest pulse, % of T) | 53.06 | 54.38 | 52.3 | ≥ 45 |
+| min_high_pct (lowest peak, % of vdd) | 102.19 | 101.81 | 102.5 | ≥ 90 |
+| oe_runt_cases / oe_runt_bad | 120 / 0 | 120 / 0 | 172 / 0 | bad = 0 |
 
-The flip points at ss: oe -5.45 ps (opening) and +2.16 ps (closing) from in's falling crossing at
-T = 0.5 ns; -5.43 and +2.10 ps at 1 ns (ff: -3.38 and +1.31 ps at 0.5 ns, -3.36 and +1.22 ps
-at 1 ns). The narrowest pulses are 52 to 54 % of T, not 50 %: OBUF's skewed gate and the
-spine stand-in widen the high phase; peaks above 100 % are the edges' overshoot. A run takes
-about 13 minutes (two ngspice processes). The checker was tried on an OBUF without retiming (en
-tied to oe, a scratch run at tt): `oe` rising 16 to 20 ps before in's falling edge then leaves
-pulses of 7.6 to 9.2 % of T at the spine output, which the bench reports as runts.
+ss and tt: `signoff sim signoff/boodle.toml oe_runt --corner C -j 1`, the bench of 9b84caa
+(branch cost-oe, 2026-12-21); the 172-case bench before it gave 54.37 / 101.87 (ss) and 53.05 /
+102.26 (tt) at 51245c2. ff: the earlier 172-case bench (signoff sim d3b5906), not rerun; the
+review's rows name ss only. The flip points at ss: oe -4.58 ps (opening) and +4.17 ps (closing)
+from in's falling crossing at T = 0.5 ns; -4.50 and +4.01 ps at 1 ns (tt: -3.30 and +3.17 ps,
+-3.39 and +3.03 ps). The narrowest pulses are 52 to 54 % of T, not 50 %: OBUF's skewed gate and
+the spine stand-in widen the high phase; peaks above 100 % are the edges' overshoot. A run takes
+about 2 minutes (two ngspice processes, 40.75 M device evaluations at ss). The checker was tried
+on an OBUF without retiming (en tied to oe, a scratch run at tt, the earlier bench): `oe` rising
+16 to 20 ps before in's falling edge then leaves pulses of 7.6 to 9.2 % of T at the spine
+output, which the bench reports as runts.
 
 ## spine: the clock-spine stand-in (12 devices; ports `in out vdd vss`; bench part only)
 
@@ -138,17 +148,24 @@ stages, each fed the edge its original sees in the main path:
 
 | figure (bench replica) | tt | ss | ff | limit |
 |---|---|---|---|---|
-| replica_delay_ps (in to fb, trim 00) | 67.2 | 91.9 | 51.2 | |
-| main_path_ps | 67.5 | 91.8 | 51.8 | |
-| t_rx_ps / d_sr_ps / t_obuf_ps / t_spine_ps | 12.2 / 11.9 / 16.7 / 26.7 | 15.2 / 16.2 / 24.4 / 36.0 | 10.1 / 9.1 / 11.9 / 20.7 | |
-| replica minus main, ps | -0.33 | +0.11 | -0.58 | |
-| replica_error_pct (% of 500 ps) | 0.07 | 0.02 | 0.12 | ≤ 2 |
-| replica_error_pct at 1.0 GHz | 0.06 | 0.02 | 0.12 | ≤ 2 |
-| replica_power_uw, 2.0 GHz / 1.0 GHz | 17.0 / 8.5 | 16.2 / 8.3 | 19.5 / 9.8 | ≤ 60 (tt, 2 GHz) |
-| replica_trim_p1_ps (01) | +2.15 | +3.41 | +1.43 | |
-| replica_trim_m1_ps (11) | -1.18 | -2.08 | -0.64 | |
-| replica_trim_m2_ps (10) | -2.72 | -4.46 | -1.72 | |
-| tctrl_ck_load_ff | 2.39 | 2.18 | 2.75 | |
+| replica_delay_ps (in to fb, trim 00) | 68.07 | 93.05 | 51.89 | |
+| main_path_ps | 68.12 | 92.27 | 52.34 | |
+| t_rx_ps / d_sr_ps / t_obuf_ps / t_spine_ps | 13.23 / 10.67 / 17.49 / 26.73 | 16.46 / 14.40 / 25.38 / 36.03 | 10.89 / 8.32 / 12.49 / 20.64 | |
+| replica minus main, ps | -0.05 | +0.78 | -0.45 | |
+| replica_error_pct (% of 500 ps) | 0.010 | 0.156 | 0.090 | ≤ 2 |
+| replica_error_pct at 1.0 GHz (earlier run) | 0.06 | 0.02 | 0.12 | ≤ 2 |
+| replica_power_uw, 2.0 GHz / 1.0 GHz (1.0 GHz: earlier run) | 17.01 / 8.5 | 16.25 / 8.3 | 19.52 / 9.8 | ≤ 60 (tt, 2 GHz) |
+| replica_trim_p1_ps (01) | +2.15 | +3.41 | +1.42 | |
+| replica_trim_m1_ps (11) | -1.18 | -2.08 | -0.65 | |
+| replica_trim_m2_ps (10) | -2.72 | -4.48 | -1.73 | |
+| tctrl_ck_load_ff | 3.45 | 3.12 | 3.98 | |
+
+2.0 GHz: `signoff sim signoff/boodle.toml replica --corner C --at fin_ghz=2.0 -j 1`, the bench of
+26c2de2 (branch cost-oe, 2026-12-21): the main path and the trim-00 replica in a deck of 9.4
+periods, the trim replicas in a deck of their own (docs/cost.md, "replica"); the bench before it
+(51245c2) gave errors of 0.0150 / 0.1423 / 0.0951 % and the same powers. The 1.0 GHz figures are
+from earlier runs of the bench on the design of that time, not rerun here (no row asks for
+them); those runs gave tctrl_ck_load_ff 2.39 / 2.18 / 2.75 fF.
 
 With dl_out from the real last two line cells in band 3 (slowest dl_out edge; scratch run of the
 replica bench with dcdl_cell in its cells, ss): replica 97.8 ps, main 96.5 ps, error +1.35 ps
