@@ -202,12 +202,14 @@ oe_runt_peak_steps.md.
 | tt | flip points, as above (ps) | -3.439 / +3.131, -3.440 / +3.090 | -3.299 / +3.171, -3.390 / +3.030 |
 | tt | M evaluations / ngspice runs / wall | 218.86 / 90 / 887 s | 44.85 / 122 / 123 s |
 
-Runs: before, `signoff sim signoff/boodle.toml oe_runt --corner C -j 1` at 51245c2 (ss 13:08 in
-this worktree, tt 13:48 in a copy of 51245c2); after, the same command with the bench of 9b84caa
-(ss 13:42, tt 14:03). The narrowest pulse stays within 0.02 % of T and the lowest peak within 0.07
-% of vdd, with no bad case; ss is the row's only corner (tt costs more, 44.85 M, but no row runs
-it). The flip points moved by up to 0.33 ps: the printed point is that of the bench's own deck and
-steps, and the metastable case runs in that deck.
+Runs: before, `signoff sim signoff/boodle.toml oe_runt --corner C -j 1` at 51245c2 (ss 13:08 in this
+worktree, tt 13:48 in a copy of 51245c2); after, the same command with the bench of 9b84caa (ss
+13:42, tt 14:03; ss again at 2f936b0, 14:10, to the same digits). The narrowest pulse stays within
+0.02 % of T and the lowest peak within 0.07 % of vdd, with no bad case; ss is the rows' only corner
+(tt and ff cost more, 44.85 M and 50.98 M, signoff sim at 2f936b0 for ff, 14:13, but no row runs
+them; ff: 52.271 % of T, 102.38 % of vdd, 0 of 120 bad, no run at the base). The flip points moved
+by up to 0.33 ps: the printed point is that of the bench's own deck and steps, and the metastable
+case runs in that deck.
 
 ### replica (benches/replica.py)
 

@@ -92,20 +92,20 @@ the spine's output must be ≥ 0.45 T wide and reach 0.9 vdd, and every case mus
 
 | figure (bench oe_runt) | tt | ss | ff | limit |
 |---|---|---|---|---|
-| min_pulse_pct (narrowest pulse, % of T) | 53.06 | 54.38 | 52.3 | ≥ 45 |
-| min_high_pct (lowest peak, % of vdd) | 102.19 | 101.81 | 102.5 | ≥ 90 |
-| oe_runt_cases / oe_runt_bad | 120 / 0 | 120 / 0 | 172 / 0 | bad = 0 |
+| min_pulse_pct (narrowest pulse, % of T) | 53.06 | 54.38 | 52.27 | ≥ 45 |
+| min_high_pct (lowest peak, % of vdd) | 102.19 | 101.81 | 102.38 | ≥ 90 |
+| oe_runt_cases / oe_runt_bad | 120 / 0 | 120 / 0 | 120 / 0 | bad = 0 |
 
-ss and tt: `signoff sim signoff/boodle.toml oe_runt --corner C -j 1`, the bench of 9b84caa
-(branch cost-oe, 2026-12-21); the 172-case bench before it gave 54.37 / 101.87 (ss) and 53.05 /
-102.26 (tt) at 51245c2. ff: the earlier 172-case bench (signoff sim d3b5906), not rerun; the
-review's rows name ss only. The flip points at ss: oe -4.58 ps (opening) and +4.17 ps (closing)
-from in's falling crossing at T = 0.5 ns; -4.50 and +4.01 ps at 1 ns (tt: -3.30 and +3.17 ps,
--3.39 and +3.03 ps). The narrowest pulses are 52 to 54 % of T, not 50 %: OBUF's skewed gate and
-the spine stand-in widen the high phase; peaks above 100 % are the edges' overshoot. A run takes
-about 2 minutes (two ngspice processes, 40.75 M device evaluations at ss). The checker was tried
-on an OBUF without retiming (en tied to oe, a scratch run at tt, the earlier bench): `oe` rising
-16 to 20 ps before in's falling edge then leaves pulses of 7.6 to 9.2 % of T at the spine
+`signoff sim signoff/boodle.toml oe_runt --corner C -j 1`, the bench of 9b84caa (branch cost-oe,
+2026-12-21; the review's rows name ss only); the 172-case bench before it gave 54.37 / 101.87 (ss)
+and 53.05 / 102.26 (tt) at 51245c2 (ff not rerun at 51245c2; at d3b5906, on the design of that time,
+52.3 / 102.5). The flip points at ss: oe -4.58 ps (opening) and +4.17 ps (closing) from in's falling
+crossing at T = 0.5 ns; -4.50 and +4.01 ps at 1 ns (tt: -3.30 and +3.17 ps, -3.39 and +3.03 ps; ff:
+-2.95 and +2.52 ps, -3.15 and +2.31 ps). The narrowest pulses are 52 to 54 % of T, not 50 %: OBUF's
+skewed gate and the spine stand-in widen the high phase; peaks above 100 % are the edges' overshoot.
+A run takes about 2 minutes (two ngspice processes, 40.75 M device evaluations at ss). The checker
+was tried on an OBUF without retiming (en tied to oe, a scratch run at tt, the earlier bench): `oe`
+rising 16 to 20 ps before in's falling edge then leaves pulses of 7.6 to 9.2 % of T at the spine
 output, which the bench reports as runts.
 
 ## spine: the clock-spine stand-in (12 devices; ports `in out vdd vss`; bench part only)
