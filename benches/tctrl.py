@@ -4,9 +4,10 @@ timing of the project conventions ("Timing of a step", start-up and retune parag
 Stimulus (ideal sources, 15 ps edges, every bench-driven net with its wire load):
   ck      rail-to-rail clock at fin_ghz (default 2.0), RX-like edges, starting low
   rstn    low for 5.5 cycles, released at a falling ck edge (as the loop bench releases it)
-  track   low over 8 acquisition steps; raised as the logic does, after the clk_sar of step 8
+  track   low over 2 acquisition steps; raised as the logic does, after the clk_sar of step 2
           (falling ck of C3 + 0.35 T); lowered after the flush's clk_sar of a restart; raised
-          again by the bench after two acquisition steps for the held retune in tracking
+          again by the bench after the acquisition step 1 that follows the one-shot, for the held
+          retune in tracking
   retune  six levels (plan()): three short ones, 3 cycles, as before: in tracking (rises inside
           C3 of a step: the last normal cycle is the next C1), in acquisition rising inside C1
           (the last normal cycle is a C2 with rst_dcdl high) and inside C2 (the last normal cycle
@@ -66,10 +67,17 @@ WINDOW = {"clk_edge": (0, 25), "sample_range": (0, 100), "smp_en": (0, 100), "rs
           "rst_dff": (0, 60), "clk_sar": (0, 60), "restart": (0, 100)}
 WINDOW_DECISION = (0, 25)
 K_RELEASE = 5          # rstn rises at the falling ck of cycle 5
-N_ACQ = 8              # acquisition steps before tracking
+N_ACQ = 2              # acquisition steps before tracking (COST: step 2 is every later one)
 N_TRK = 5              # tracking steps
 LOGIC = 0.35           # the logic's outputs follow the falling ck of C3 by 0.35 T
 HELD = 20              # cycles a held retune stays high
+# Step control (COST in the docstring; docs/failures/tctrl_cost_steps.md): the truncation-error
+# test acts (chgtol below this kit's 0.1-3 fC node charges) at its tightest (trtol 1), and no step
+# is longer than 5 ps; looser tests or longer steps aborted (Newton's iterate lands where BSIM-CMG
+# returns NaN, "timestep too small").
+TMAX_PS = 5.0
+CHGTOL = 1e-16
+TRTOL = 1
 
 
 def plan(T):
@@ -112,10 +120,10 @@ def plan(T):
                               "f0": take + 3, "f1": last, "step1": last + 1, "mode": m})
         return last + 1
 
-    # release, 8 acquisition steps, tracking
+    # release, N_ACQ acquisition steps, tracking
     for _ in range(N_ACQ):
         k = step(k, "acq")
-    trk_on = t(k - 1) + T / 2 + LOGIC * T             # after the clk_sar of step 8
+    trk_on = t(k - 1) + T / 2 + LOGIC * T             # after the clk_sar of the last step
     k0 = k
     for _ in range(N_TRK):
         k = step(k, "trk")
@@ -127,22 +135,19 @@ def plan(T):
     k = retune(k, "acq", 0, 3, 0.55, "short, acquisition, in C1")
     # retune 3: acquisition, rises inside C2, taken at C3 (whose clk_sar launches H1)
     k = retune(k, "acq", 1, 3, 0.55, "short, acquisition, in C2")
-    # retune 4: the logic's one-shot, from the clk_sar of a C3 (+ its delay) to the flush's
-    k = step(k, "acq")
+    # retune 4: the logic's one-shot, from the clk_sar of a C3 (+ its delay) to the flush's;
+    # it rises in C3 of the step 1 that follows retune 3
     k = retune(k, "acq", 2, 4, 0.5 + LOGIC, "one-shot, acquisition, from C3's clk_sar")
-    # two acquisition steps, tracking again (the bench raises track), two tracking steps
-    k = step(k, "acq")
+    # step 1 in acquisition, then tracking again (the bench raises track after its clk_sar)
     k = step(k, "acq")
     trk_on = t(k - 1) + T / 2 + LOGIC * T
-    k = step(k, "trk")
-    k = step(k, "trk")
-    # retune 5: tracking, held HELD cycles, rises inside C3 of a step
+    # retune 5: tracking, held HELD cycles, rises inside C3 of the first tracking step
     k = retune(k, "trk", 2, HELD, 0.55, f"held {HELD}, tracking, in C3")
     ev["track"].append((trk_on, t(ev["retunes"][-1]["f0"]) + T / 2 + LOGIC * T))
-    # retune 6: acquisition, held HELD cycles, rises inside C2 (C3's clk_sar launches H1)
-    k = step(k, "acq")
+    # retune 6: acquisition, held HELD cycles, rises inside C2 of retune 5's step 1 (C3's clk_sar
+    # launches H1)
     k = retune(k, "acq", 1, HELD, 0.55, f"held {HELD}, acquisition, in C2")
-    k = step(k, "acq")
+    # step 1 after retune 6, whose three cycles are checked
     k = step(k, "acq")
     kinds[k] = "END"
     ev["n_cycles"] = k
@@ -276,10 +281,13 @@ def body(corner):
     ret = pwl_levels([(r["on"], r["off"]) for r in ev["retunes"]])
     deck = f"""* tctrl bench: {corner.name}, {fin} GHz
 {corner.includes()}
-* load: an input of the given fins (gate only), output unloaded
+* load: an input of the given fins, its output on a wire's load as every other net of the deck
+* (an open output of a 1-fin load turns within a picosecond: the step in which it does failed
+* Newton at ff, docs/failures/tctrl_cost_steps.md)
 .subckt tc_load a vdd vss nf=2 pf=2
 Nn y a vss vss nmos_lvt l=20n nfin={{nf}}
 Np y a vdd vdd pmos_lvt l=20n nfin={{pf}}
+Cw_y y vss {wire}
 .ends
 Vdd vdd 0 {vdd}
 Vdl vdl 0 {vdd}
@@ -301,8 +309,8 @@ Xl_se smp_en vdl vss tc_load nf=1 pf=1
 Xl_rf rst_dff vdl vss tc_load nf=3 pf=3
 Xl_cs clk_sar vdl vss tc_load nf=2 pf=2
 Xl_rs restart vdl vss tc_load nf=1 pf=1
-.option method=trap rshunt=1e9
-.tran 0.5p {t_end:.6e} 0 1p
+.option method=trap rshunt=1e9 chgtol={CHGTOL:g} trtol={TRTOL:g}
+.tran 1p {t_end:.6e} 0 {TMAX_PS:g}p
 .control
 run
 wrdata {os.path.join(corner.dir, 'tctrl.dat')} v(ck) {' '.join('v(' + o + ')' for o in OUTS)} i(Vdd)
