@@ -48,6 +48,31 @@ protocol_errors (over the whole run), and per retune:
   retune_to_step1_cycles: the first (short, tracking) retune's rise to step 1's launch; a 3-cycle
     level now holds the flush one more cycle, so it reads 5.45 where a level of 2 cycles or less
     reads 4.45 (no row: the conventions count relock from retune's fall)
+
+Sequence (plan(), 111 cycles): reset 5.5 cycles and the release flush, 2 acquisition steps, 5
+tracking steps, then the six retunes back to back: the 3-cycle one in tracking; the one rising in
+C1 from its step 1; the one rising in C2 from that one's step 1; the one-shot rising in C3 of that
+one's step 1; one acquisition step 1 (track raised after its clk_sar); the held one in tracking,
+rising in C3 of the next step; the held one in acquisition, rising in C2 of that one's step 1; and
+step 1 after it.
+
+COST (docs/cost.md, "tctrl"; design review R13). A run costs its Newton iterations times the
+deck's 240 BSIM-CMG instances. Two levers, every judged figure held (before and after in
+docs/cost.md):
+  - the steps: the truncation-error test acts (chgtol=1e-16, below the 0.1-3 fC of this kit's
+    nodes; with ngspice's default 1e-14 it never acts) at trtol 1, its tightest, and no step is
+    longer than 5 ps. The former bench took every step at 1 ps (1000 points a cycle at 1 GHz).
+    Looser tests (trtol 1.5 to 7, chgtol 3e-16 and 1e-15) and longer caps (20 to 100 ps) aborted:
+    the first step into a fast transition, grown in a quiet stretch, takes Newton where BSIM-CMG
+    returns NaN (docs/failures/tctrl_cost_steps.md). For the same reason each load inverter's
+    output carries a wire's load, as it does in the IP, where it was left open.
+  - the sequence: 111 cycles where there were 147. Every case a row judges is kept: the release,
+    acquisition's step 1 after the release flush and a step after a C3 (steps 3 to 8 repeated step
+    2: TCTRL keeps no count of steps), the 5 tracking steps over which power_uw is averaged, the
+    six retunes with their phases and lengths (two held 20 cycles), and step 1 after each. What went
+    is the steps between cases (one before the one-shot, one in acquisition and two in tracking
+    before the held retune in tracking, one between the held retunes, the last one), since each
+    retune's step 1 now serves as the next retune's step.
 """
 import os
 import sys
