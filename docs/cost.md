@@ -59,9 +59,9 @@ three times the bench's largest.
 | glitch | ss | 40.6 | 1 | 8.1 min | 27 | signoff sim 09:39 |
 | glitch | tt, band 1 | 43.3 | 1 | 8.7 min | | signoff sim 10:03 |
 | rx | tt / ss / ff, 2.0 GHz | 0.055 / 0.056 / 0.055 | 1 each | 1 s | 5 | signoff sim 08:36 |
-| tctrl | tt, 1.0 / 2.0 GHz | 35.7 / 19.9 | 1 each | 7.1 min | 22 | signoff sim 09:54 / 10:00 |
-| tctrl | ss, 1.0 GHz | 36.4 | 1 | 7.3 min | | signoff sim 10:12 |
-| tctrl | ss 2.0 GHz, ff 1.0 / 2.0 GHz | est. 19.9, 35.7 / 19.9 | 1 each | | | not run here: tt's (the other benches moved by under 6 % between corners) |
+| tctrl | tt, 1.0 / 2.0 GHz | 22.8 / 17.4 | 1 each | 4.6 / 3.5 min | 15 | signoff sim, branch cost-tctrl at 274d0a7 / d54c308, 13:48 / 13:44 |
+| tctrl | ss, 1.0 / 2.0 GHz | 20.4 / 15.0 | 1 each | 4.1 / 3.0 min | | signoff sim, cost-tctrl at d54c308 / 274d0a7, 13:42 / 13:50 |
+| tctrl | ff, 1.0 / 2.0 GHz | 24.6 / 19.2 | 1 each | 4.9 / 3.8 min | | signoff sim, cost-tctrl at 274d0a7, 13:53 / 13:55 |
 | smp | tt / ss / ff | 13.6 / 14.4 / 14.0 | 10 each | 2.9 min | 9 | signoff sim 08:36 / 08:39 / 08:42 |
 | startup | tt / ss / ff | 18.8 / 19.2 / 18.8 | 1 each | 3.8 min | 12 | signoff sim 08:44 / 08:48 / 09:37 |
 | obuf | tt / ss / ff, 2.0 GHz | 3.95 / 4.07 / 3.93 | 2 each | 49 s | 5 | signoff sim 09:25 / 09:25 / 09:26 |
@@ -83,7 +83,7 @@ three times the bench's largest.
 | loop, six runs (tt, ss, ff at 1.0 and 2.0 GHz) | 980 | 980 (six runs; ss 1.0 and ff 2.0 GHz in signoff sim 73adc50) |
 | line_mm, three corners | 254 | 169 (ss, ff) |
 | oe_runt, ss | 200 | 0 (estimate) |
-| tctrl, six runs | 168 | 92 (tt, ss 1.0 GHz) |
+| tctrl, six runs | 119 | 119 (six runs, branch cost-tctrl; 370 before, section "tctrl") |
 | line, three corners | 114 | 114 |
 | glitch, two runs | 84 | 84 |
 | replica, startup, smp, obuf, dcdl_cell, rx, three corners each | 177 | 177 |
@@ -161,6 +161,67 @@ from the same seeds' scratch runs: about 194 M (12.3 M for the nominal line and 
 each of 30 samples). At both corners the figures stay where they were (largest step within 0.01
 LSB, smallest within 0.02 LSB); the count fell to about half.
 
+### tctrl (benches/tctrl.py)
+
+**Before.** The bench at this branch's base (51245c2: 147 cycles, every step 1 ps with ngspice's
+default chgtol, under which the truncation-error test never acts) cost 79.8 / 44.3 M at ss and
+79.0 / 43.5 M at tt (1.0 / 2.0 GHz), about 370 M for the six runs with ff taken as tt (not run).
+The table's former 168 M (tt 35.7 / 19.9, ss 36.4 M) was measured on the bench before the held
+flush (three retunes, fewer cycles; docs/failures/tctrl_retune_row_held.md) and no longer held.
+
+**What changed** (the bench's docstring, COST; plan()):
+- The steps: chgtol=1e-16 (below the 0.1-3 fC of this kit's nodes, so the test acts), trtol 1
+  (the tightest test), at most 5 ps a step. Every looser setting tried aborted somewhere (trtol 2
+  and 7, trtol 1.5 in scratch only, chgtol 3e-16 and 1e-15, caps of 20 to 100 ps; with trtol 1
+  and 100 ps: ss 1.0 GHz ran at 12.5 M, ff 2.0 GHz aborted at 10.5 ns), so the margin is small
+  (docs/failures/tctrl_cost_steps.md).
+- The loads' stand-ins: each load inverter's output, which was open, carries a wire's load
+  (`{wire_ff*1e-15*c_spread}`), as the output of every such gate does in the IP. The open output
+  of smp_en's 1-fin load fell 0.46 V within the 1.9 ps step before one of the aborts. What the
+  block sees, the loads' gates, is unchanged.
+- The sequence: 111 cycles where there were 147. Kept: reset and release, acquisition's step 1
+  after the release flush and one step after a C3 (steps 3 to 8 repeated step 2: TCTRL keeps no
+  count of steps), the 5 tracking steps over which power_uw is averaged, the six retunes with
+  their phases and lengths (three 3-cycle levels, the one-shot, two held 20 cycles), and step 1
+  after each. Dropped: the steps between cases (one before the one-shot, one acquisition and two
+  tracking steps before the held retune in tracking, one between the held retunes, the last
+  step); each retune's step 1 now also carries the next retune's rise.
+
+**Figures, before and after.** Before: signoff sim at the base commit 51245c2 (a copy of the tree,
+build/sim_base_*), 13:19 (ss 1.0), 13:27 (ss 2.0), 13:32 (tt 2.0), 13:42 (tt 1.0). After: signoff
+sim on branch cost-tctrl as in the table above. Same corners and `at` values, no random input.
+
+| point | run | M evaluations | clk_edge_delay_ps | sr_match_signed_ps | clk_sar_after_ck_fall_ps | power_uw | protocol_errors | held_flush_errors |
+|---|---|---|---|---|---|---|---|---|
+| ss, 1.0 GHz | before (51245c2) | 79.78 | 13.478 | +0.746 | 39.122 | 10.435 | 0 | 0 |
+| ss, 1.0 GHz | after (d54c308) | **20.44** | 13.416 | +0.792 | 38.927 | 10.448 | 0 | 0 |
+| ss, 2.0 GHz | before (51245c2) | 44.35 | 13.505 | +0.746 | 39.394 | 20.247 | 0 | 0 |
+| ss, 2.0 GHz | after (274d0a7) | **15.03** | 13.442 | +0.798 | 39.188 | 20.270 | 0 | 0 |
+| tt, 1.0 GHz | before (51245c2) | 79.01 | 10.906 | +0.247 | 30.862 | 11.642 | 0 | 0 |
+| tt, 1.0 GHz | after (274d0a7) | **22.77** | 10.871 | +0.234 | 30.731 | 11.652 | 0 | 0 |
+| tt, 2.0 GHz | before (51245c2) | 43.50 | 10.906 | +0.247 | 30.895 | 23.109 | 0 | 0 |
+| tt, 2.0 GHz | after (d54c308) | **17.38** | 10.872 | +0.238 | 30.765 | 23.134 | 0 | 0 |
+| ff, 1.0 GHz | before (docs/tctrl_smp.md, c2ab903) | not counted | 9.11 | -0.14 | 25.1 | 14.3 | 0 | 0 |
+| ff, 1.0 GHz | after (274d0a7) | **24.61** | 9.056 | -0.137 | 24.998 | 14.317 | 0 | 0 |
+| ff, 2.0 GHz | before (docs/tctrl_smp.md, c2ab903) | not counted | 9.11 | -0.15 | 25.1 | 28.5 | 0 | 0 |
+| ff, 2.0 GHz | after (274d0a7) | **19.15** | 9.056 | -0.141 | 25.012 | 28.468 | 0 | 0 |
+
+The retune figures read the same at every point before and after: retune_to_flush_cycles 3.45,
+retune_fall_to_step1_cycles 2.45, retune_fall_to_step1_min_cycles 2.15, retune_to_step1_cycles
+5.45 (each retune rises and falls at the same phase of its cycle as before). Delays moved by at
+most 0.21 ps (clk_sar, earlier at every point), clk_edge by 0.03 to 0.06 ps, the signed decision
+edge match by 0.05 ps at most, power by 0.13 % at most: each within its simulation noise (1 ps
+for delays). Every row's judgement is as before, tctrl_retune (5.45 against 5, on the pending list)
+included.
+
+**Count.** 119 M for the six runs (20.4 + 15.0 + 22.8 + 17.4 + 24.6 + 19.2) against about 370 M,
+the largest 24.6 M (ff, 1.0 GHz: 4.9 minutes of one core at 12 us): `minutes` 15. This is above
+the 50 M asked. Of the points, 65 % (ss 1.0 GHz) and 40 % (tt 2.0 GHz) are quiet steps at the
+5 ps cap; the rest follow the transitions after each ck edge at the tightest test. Longer caps
+and looser tests are what would take it further, and each aborted a run (the failure note); the
+sequence keeps every case a row judges, the two retunes held 20 cycles (42 of its 111 cycles)
+included.
+
 ### oe_runt (unchanged)
 
 An acting test (chgtol=1e-16, 20 ps largest step) aborted the first bisection run at ss, at trtol 7
@@ -171,9 +232,9 @@ cases, two ngspice at a time. Its figures are those of signoff sim d3b5906 (docs
 ## Not done
 
 - Counts not measured here (estimated in the table, with how): loop at ss 1.0 GHz and ff 2.0 GHz
-  with the new settings, line_mm at tt, tctrl at ss 2.0 GHz and ff, oe_runt. The machine's share (three ngspice at once) and the deadline left no room.
+  with the new settings, line_mm at tt, oe_runt. The machine's share (three ngspice at once) and the deadline left no room.
 - No `signoff run` of the whole: the lead runs CI.
-- oe_runt is not cut (docs/failures/oe_runt_trtol.md); tctrl (168 M), line (114 M), glitch (84 M)
+- oe_runt is not cut (docs/failures/oe_runt_trtol.md); line (114 M), glitch (84 M)
   and replica (59 M) were not looked at for cuts; their `minutes` follow their counts.
 - `minutes` for a bench run here at one corner only take that corner's count; a corner that costs
   more than 3 times as much would time out (none seen: corners differ by under 6 %).

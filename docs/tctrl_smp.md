@@ -76,11 +76,13 @@ Ports: `ck rstn retune track clk_edge sample_range smp_en rst_dcdl rst_dff clk_s
 ### Timing (project conventions, "Timing of a step")
 
 The tctrl bench checks every output edge against the table, the start-up paragraph and the retune
-paragraph over 147 cycles (release, 8 acquisition steps, 5 tracking steps and six retunes: three
-3-cycle levels, in tracking and in acquisition after a C2 and after a C3; the logic's one-shot,
-from a C3's clk_sar to the flush's; one held 20 cycles in tracking and one in acquisition), with
-the IP's loads: 32 line entries on
-clk_edge (128 fins), LDRV on rst_dcdl (196 fins), SMP's inputs, a 2-fin clock input on clk_sar.
+paragraph over 111 cycles (release, 2 acquisition steps, 5 tracking steps and six retunes back to
+back: three 3-cycle levels, in tracking and in acquisition after a C2 and after a C3; the logic's
+one-shot, from a C3's clk_sar to the flush's; one held 20 cycles in tracking and one in
+acquisition; 147 cycles up to commit 51245c2, with 8 acquisition steps and steps between the
+retunes: docs/cost.md, "tctrl"), with the IP's loads: 32 line entries on
+clk_edge (128 fins), LDRV on rst_dcdl (196 fins), SMP's inputs, a 2-fin clock input on clk_sar
+(each load's own output on a wire's load).
 Where the conventions leave a choice, TCTRL does this:
 
 - **Reset.** rstn is synchronised (rs1, rs2); while run is low the state is held at F. The outputs
@@ -116,7 +118,10 @@ Where the conventions leave a choice, TCTRL does this:
   120 ps after the launch (line at code 0 plus replica, ff).
 
 Runs: `signoff sim signoff/boodle.toml tctrl --corner C --at fin_ghz=F` (wire x2: also
-`--at wire_ff=0.3`), the schematic and bench of branch tctrl, commit c2ab903, 2026-12-21.
+`--at wire_ff=0.3`), the schematic and bench of branch tctrl, commit c2ab903, 2026-12-21. The
+bench of branch cost-tctrl (111 cycles, the step control of docs/cost.md, "tctrl") reads the same
+figures within 0.21 ps and 0.13 % of power at every corner and both frequencies, at a third of
+the count (docs/cost.md, "tctrl", the before and after table).
 
 | figure (tctrl bench) | tt | tt, 1 GHz | ss | ss, 1 GHz | ff | ff, 1 GHz | ss, wire x2 | budget |
 |---|---|---|---|---|---|---|---|---|
@@ -154,9 +159,10 @@ The whole loop on transistors with this TCTRL, `signoff sim signoff/boodle.toml 
 1.008, phase_error_pct 0.69, power_uw 190.5, track_failures 0; device_evals_m 162.8 (R13's row,
 125, is on the pending list), wall 2143 s.
 
-The plot tctrl_timing.png (docs/plots, `python3 benches/plot_tctrl.py`) shows the outputs of the
-tt, 2 GHz run: release and acquisition, tracking into a 3-cycle retune, and the retunes held 20
-cycles in tracking and in acquisition.
+The plot tctrl_timing.png (docs/plots, `python3 benches/plot_tctrl.py RUN_FOLDER`) shows the
+outputs of the tt, 2 GHz run (signoff sim, branch cost-tctrl at d54c308, 2026-12-21 13:44):
+release and acquisition, tracking into a 3-cycle retune (and the next retune's rise in its step
+1), and the retunes held 20 cycles in tracking and in acquisition.
 
 ## SMP
 
