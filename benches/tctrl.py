@@ -61,8 +61,8 @@ deck's 240 BSIM-CMG instances. Two levers, every judged figure held (before and 
 docs/cost.md):
   - the steps: the truncation-error test acts (chgtol=1e-16, below the 0.1-3 fC of this kit's
     nodes; with ngspice's default 1e-14 it never acts) at trtol 1, its tightest, and no step is
-    longer than 5 ps. The former bench took every step at 1 ps (1000 points a cycle at 1 GHz).
-    Looser tests (trtol 1.5 to 7, chgtol 3e-16 and 1e-15) and longer caps (20 to 100 ps) aborted:
+    longer than 10 ps. The former bench took every step at 1 ps (1000 points a cycle at 1 GHz).
+    Looser tests (trtol 1.5 to 7, chgtol 3e-16 and 1e-15) and longer caps (100 ps) aborted:
     the first step into a fast transition, grown in a quiet stretch, takes Newton where BSIM-CMG
     returns NaN (docs/failures/tctrl_cost_steps.md). For the same reason each load inverter's
     output carries a wire's load, as it does in the IP, where it was left open.
@@ -98,9 +98,9 @@ LOGIC = 0.35           # the logic's outputs follow the falling ck of C3 by 0.35
 HELD = 20              # cycles a held retune stays high
 # Step control (COST in the docstring; docs/failures/tctrl_cost_steps.md): the truncation-error
 # test acts (chgtol below this kit's 0.1-3 fC node charges) at its tightest (trtol 1), and no step
-# is longer than 5 ps; looser tests or longer steps aborted (Newton's iterate lands where BSIM-CMG
-# returns NaN, "timestep too small").
-TMAX_PS = 5.0
+# is longer than 10 ps; looser tests or longer steps (100 ps) aborted (Newton's iterate lands
+# where BSIM-CMG returns NaN, "timestep too small").
+TMAX_PS = 10.0
 CHGTOL = 1e-16
 TRTOL = 1
 
