@@ -59,9 +59,9 @@ three times the bench's largest.
 | glitch | ss | 40.6 | 1 | 8.1 min | 27 | signoff sim 09:39 |
 | glitch | tt, band 1 | 43.3 | 1 | 8.7 min | | signoff sim 10:03 |
 | rx | tt / ss / ff, 2.0 GHz | 0.055 / 0.056 / 0.055 | 1 each | 1 s | 5 | signoff sim 08:36 |
-| tctrl | tt, 1.0 / 2.0 GHz | 22.8 / 17.4 | 1 each | 4.6 / 3.5 min | 15 | signoff sim, branch cost-tctrl at 274d0a7 / d54c308, 13:48 / 13:44 |
-| tctrl | ss, 1.0 / 2.0 GHz | 20.4 / 15.0 | 1 each | 4.1 / 3.0 min | | signoff sim, cost-tctrl at d54c308 / 274d0a7, 13:42 / 13:50 |
-| tctrl | ff, 1.0 / 2.0 GHz | 24.6 / 19.2 | 1 each | 4.9 / 3.8 min | | signoff sim, cost-tctrl at 274d0a7, 13:53 / 13:55 |
+| tctrl | tt, 1.0 / 2.0 GHz | 18.3 / 15.5 | 1 each | 3.7 / 3.1 min | 13 | signoff sim, branch cost-tctrl at 3b59a8e, 14:08 / 14:10 |
+| tctrl | ss, 1.0 / 2.0 GHz | 16.2 / 13.5 | 1 each | 3.2 / 2.7 min | | signoff sim, cost-tctrl at 3b59a8e, 14:06 / 14:09 |
+| tctrl | ff, 1.0 / 2.0 GHz | 20.1 / 17.3 | 1 each | 4.0 / 3.5 min | | signoff sim, cost-tctrl, the deck of 3b59a8e, 14:04 / 14:01 |
 | smp | tt / ss / ff | 13.6 / 14.4 / 14.0 | 10 each | 2.9 min | 9 | signoff sim 08:36 / 08:39 / 08:42 |
 | startup | tt / ss / ff | 18.8 / 19.2 / 18.8 | 1 each | 3.8 min | 12 | signoff sim 08:44 / 08:48 / 09:37 |
 | obuf | tt / ss / ff, 2.0 GHz | 3.95 / 4.07 / 3.93 | 2 each | 49 s | 5 | signoff sim 09:25 / 09:25 / 09:26 |
@@ -83,7 +83,7 @@ three times the bench's largest.
 | loop, six runs (tt, ss, ff at 1.0 and 2.0 GHz) | 980 | 980 (six runs; ss 1.0 and ff 2.0 GHz in signoff sim 73adc50) |
 | line_mm, three corners | 254 | 169 (ss, ff) |
 | oe_runt, ss | 200 | 0 (estimate) |
-| tctrl, six runs | 119 | 119 (six runs, branch cost-tctrl; 370 before, section "tctrl") |
+| tctrl, six runs | 101 | 101 (six runs, branch cost-tctrl; about 370 before, section "tctrl") |
 | line, three corners | 114 | 114 |
 | glitch, two runs | 84 | 84 |
 | replica, startup, smp, obuf, dcdl_cell, rx, three corners each | 177 | 177 |
@@ -171,10 +171,10 @@ flush (three retunes, fewer cycles; docs/failures/tctrl_retune_row_held.md) and 
 
 **What changed** (the bench's docstring, COST; plan()):
 - The steps: chgtol=1e-16 (below the 0.1-3 fC of this kit's nodes, so the test acts), trtol 1
-  (the tightest test), at most 5 ps a step. Every looser setting tried aborted somewhere (trtol 2
-  and 7, trtol 1.5 in scratch only, chgtol 3e-16 and 1e-15, caps of 20 to 100 ps; with trtol 1
-  and 100 ps: ss 1.0 GHz ran at 12.5 M, ff 2.0 GHz aborted at 10.5 ns), so the margin is small
-  (docs/failures/tctrl_cost_steps.md).
+  (the tightest test), at most 10 ps a step. Looser tests aborted (trtol 2 and 7, chgtol 3e-16
+  and 1e-15), and so did a 100 ps cap at trtol 1 (ss 1.0 GHz ran at 12.5 M, ff 2.0 GHz aborted at
+  10.5 ns), so the margin is small (docs/failures/tctrl_cost_steps.md). A 5 ps cap (d54c308,
+  274d0a7) ran at every point too, at 119 M for the six runs.
 - The loads' stand-ins: each load inverter's output, which was open, carries a wire's load
   (`{wire_ff*1e-15*c_spread}`), as the output of every such gate does in the IP. The open output
   of smp_en's 1-fin load fell 0.46 V within the 1.9 ps step before one of the aborts. What the
@@ -194,33 +194,38 @@ sim on branch cost-tctrl as in the table above. Same corners and `at` values, no
 | point | run | M evaluations | clk_edge_delay_ps | sr_match_signed_ps | clk_sar_after_ck_fall_ps | power_uw | protocol_errors | held_flush_errors |
 |---|---|---|---|---|---|---|---|---|
 | ss, 1.0 GHz | before (51245c2) | 79.78 | 13.478 | +0.746 | 39.122 | 10.435 | 0 | 0 |
-| ss, 1.0 GHz | after (d54c308) | **20.44** | 13.416 | +0.792 | 38.927 | 10.448 | 0 | 0 |
+| ss, 1.0 GHz | after (3b59a8e) | **16.16** | 13.418 | +0.813 | 38.922 | 10.445 | 0 | 0 |
 | ss, 2.0 GHz | before (51245c2) | 44.35 | 13.505 | +0.746 | 39.394 | 20.247 | 0 | 0 |
-| ss, 2.0 GHz | after (274d0a7) | **15.03** | 13.442 | +0.798 | 39.188 | 20.270 | 0 | 0 |
+| ss, 2.0 GHz | after (3b59a8e) | **13.46** | 13.443 | +0.799 | 39.191 | 20.280 | 0 | 0 |
 | tt, 1.0 GHz | before (51245c2) | 79.01 | 10.906 | +0.247 | 30.862 | 11.642 | 0 | 0 |
-| tt, 1.0 GHz | after (274d0a7) | **22.77** | 10.871 | +0.234 | 30.731 | 11.652 | 0 | 0 |
+| tt, 1.0 GHz | after (3b59a8e) | **18.31** | 10.872 | +0.239 | 30.737 | 11.657 | 0 | 0 |
 | tt, 2.0 GHz | before (51245c2) | 43.50 | 10.906 | +0.247 | 30.895 | 23.109 | 0 | 0 |
-| tt, 2.0 GHz | after (d54c308) | **17.38** | 10.872 | +0.238 | 30.765 | 23.134 | 0 | 0 |
+| tt, 2.0 GHz | after (3b59a8e) | **15.53** | 10.873 | +0.239 | 30.770 | 23.142 | 0 | 0 |
 | ff, 1.0 GHz | before (docs/tctrl_smp.md, c2ab903) | not counted | 9.11 | -0.14 | 25.1 | 14.3 | 0 | 0 |
-| ff, 1.0 GHz | after (274d0a7) | **24.61** | 9.056 | -0.137 | 24.998 | 14.317 | 0 | 0 |
+| ff, 1.0 GHz | after (3b59a8e's deck) | **20.08** | 9.055 | -0.141 | 25.003 | 14.313 | 0 | 0 |
 | ff, 2.0 GHz | before (docs/tctrl_smp.md, c2ab903) | not counted | 9.11 | -0.15 | 25.1 | 28.5 | 0 | 0 |
-| ff, 2.0 GHz | after (274d0a7) | **19.15** | 9.056 | -0.141 | 25.012 | 28.468 | 0 | 0 |
+| ff, 2.0 GHz | after (3b59a8e's deck) | **17.31** | 9.053 | -0.138 | 25.021 | 28.472 | 0 | 0 |
 
 The retune figures read the same at every point before and after: retune_to_flush_cycles 3.45,
 retune_fall_to_step1_cycles 2.45, retune_fall_to_step1_min_cycles 2.15, retune_to_step1_cycles
 5.45 (each retune rises and falls at the same phase of its cycle as before). Delays moved by at
 most 0.21 ps (clk_sar, earlier at every point), clk_edge by 0.03 to 0.06 ps, the signed decision
-edge match by 0.05 ps at most, power by 0.13 % at most: each within its simulation noise (1 ps
-for delays). Every row's judgement is as before, tctrl_retune (5.45 against 5, on the pending list)
-included.
+edge match by 0.07 ps at most, power by 0.16 % at most: each within its simulation noise (1 ps
+for delays). The 5 ps cap read within 0.03 ps and 0.1 % of these. Every row's judgement is as before, tctrl_retune (5.45 against 5, on the pending list)
+included. The doubled wire loads (ss, 2.0 GHz, `--at wire_ff=0.3`, no row's point; signoff sim at
+3b59a8e, 14:11) ran too, at 13.8 M: clk_edge_delay_ps 14.031, sr_match_signed_ps +1.818,
+clk_sar_after_ck_fall_ps 47.05, power_uw 22.85, no protocol or held-flush error, against 14.08,
++1.80, 47.3 and 22.8 in docs/tctrl_smp.md (c2ab903).
 
-**Count.** 119 M for the six runs (20.4 + 15.0 + 22.8 + 17.4 + 24.6 + 19.2) against about 370 M,
-the largest 24.6 M (ff, 1.0 GHz: 4.9 minutes of one core at 12 us): `minutes` 15. This is above
-the 50 M asked. Of the points, 65 % (ss 1.0 GHz) and 40 % (tt 2.0 GHz) are quiet steps at the
-5 ps cap; the rest follow the transitions after each ck edge at the tightest test. Longer caps
-and looser tests are what would take it further, and each aborted a run (the failure note); the
-sequence keeps every case a row judges, the two retunes held 20 cycles (42 of its 111 cycles)
-included.
+**Count.** 101 M for the six runs (16.2 + 13.5 + 18.3 + 15.5 + 20.1 + 17.3) against about 370 M,
+the largest 20.1 M (ff, 1.0 GHz: 4.0 minutes of one core at 12 us): `minutes` 13. This is twice
+the 50 M asked. With the 5 ps cap, 65 % (ss 1.0 GHz) and 40 % (tt 2.0 GHz) of the points were
+quiet steps at the cap; the rest follow the transitions after each ck edge at the tightest test.
+Longer caps and looser tests are what would take it further, and each aborted a run (the failure
+note); the sequence keeps every case a row judges, the two retunes held 20 cycles (42 of its 111
+cycles) included. Not taken: fewer tracking steps (power over 2 or 3 of them would read 0.3 to
+0.4 % above the 5 steps' average, estimated from the per-step averages of the tt runs at 5 ps),
+an earlier release (2 cycles).
 
 ### oe_runt (unchanged)
 

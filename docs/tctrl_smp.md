@@ -120,8 +120,8 @@ Where the conventions leave a choice, TCTRL does this:
 Runs: `signoff sim signoff/boodle.toml tctrl --corner C --at fin_ghz=F` (wire x2: also
 `--at wire_ff=0.3`), the schematic and bench of branch tctrl, commit c2ab903, 2026-12-21. The
 bench of branch cost-tctrl (111 cycles, the step control of docs/cost.md, "tctrl") reads the same
-figures within 0.21 ps and 0.13 % of power at every corner and both frequencies, at a third of
-the count (docs/cost.md, "tctrl", the before and after table).
+figures within 0.21 ps and 0.16 % of power at every corner and both frequencies, at about a
+quarter of the count (docs/cost.md, "tctrl", the before and after table).
 
 | figure (tctrl bench) | tt | tt, 1 GHz | ss | ss, 1 GHz | ff | ff, 1 GHz | ss, wire x2 | budget |
 |---|---|---|---|---|---|---|---|---|

@@ -22,7 +22,8 @@ almost every setting looser than the one taken:
 | signoff sim B (147 cycles) | 1e-16 | 1 | trap, xmu 0.45 | 30 ps | ss 1.0 GHz: ran, 18.6 M |
 | signoff sim P1 (111 cycles) | 1e-16 | 1 | trap | 100 ps | ss 1.0 GHz: ran, 12.5 M; **ff 2.0 GHz: aborted at 10.54 ns** |
 | signoff sim Q1 (P1 + wire on the loads' outputs) | 1e-16 | 1 | trap | 100 ps | ff 2.0 GHz: aborted at 31.24 ns |
-| **signoff sim R (Q1 with 5 ps)** | 1e-16 | 1 | trap | 5 ps | **ran at every point (docs/cost.md, "tctrl")** |
+| signoff sim R (Q1 with 5 ps) | 1e-16 | 1 | trap | 5 ps | ran at every point, 119 M for six |
+| **signoff sim S10 (Q1 with 10 ps)** | 1e-16 | 1 | trap | 10 ps | **ran at every point, 101 M for six (docs/cost.md, "tctrl")** |
 
 **Cause.** The step is cut by eight down to 1e-22 s and never recovers, naming the first node of
 the matrix (cn, the ck inverter's output, the DUT's first device): the Newton iterate has left
@@ -32,22 +33,25 @@ shorter step starts from it. The aborts came 7 to 70 ps after a ck edge, where a
 output of smp_en's 1-fin load (nothing but its own drains on the node) fell 0.46 V in the last
 1.9 ps step before the abort, as smp_en rose; with the loads' outputs on a wire (scratch f2, the
 same deck at trtol 7), sample_range and TCTRL's node bd rose 0.25 to 0.4 V in the last 4.4 ps
-step. The test judges a step
-after it is taken, so a looser test or a longer cap lets the first step into such a transition
-grow past what Newton survives. The 1 ps cap of the former bench never let it.
+step. The test judges a step after it is taken, so a looser test or a longer cap lets the first
+step into such a transition grow past what Newton survives. The 1 ps cap of the former bench
+never let it.
 
-**Fix.** The tightest test (trtol 1) with chgtol 1e-16, steps of at most 5 ps, and every load
+**Fix.** The tightest test (trtol 1) with chgtol 1e-16, steps of at most 10 ps, and every load
 inverter's output on a wire's load (`{wire_ff*1e-15*c_spread}`, as every bench-driven net of the
 deck): in the IP each of those inputs drives a gate and a wire, never an open node. It ran at
 tt, ss and ff at 1.0 and 2.0 GHz with every figure where it was (docs/cost.md, "tctrl").
 
-**What is left.** The margin is not large: 100 ps aborted at ff, and 3e-16 at ss. A deck that
-changes (a faster corner, the doubled wire loads) may need a shorter cap; an abort is an error of
-the bench, never a pass.
+**What is left.** The margin is not large: 100 ps aborted at ff, and 3e-16 at ss. The doubled
+wire loads ran through (ss, 2.0 GHz, `--at wire_ff=0.3`: 15.2 M at 5 ps, 13.8 M at 10 ps, figures
+as in docs/tctrl_smp.md's wire x2 column), but a deck that changes may need a shorter cap; an
+abort is an error of the bench, never a pass. Newton's iteration limit (itl4 4 and 6) changed nothing in the ff 2.0 GHz abort of
+P1 (scratch ff2/i4, i6: the same abort at 10.54 ns), so the failing step goes wrong within its
+first iterations.
 
 **Runs.** Scratch: the bench's ss 1.0 GHz deck of base 51245c2 (147 cycles) cut at 20 ns, options
 and `.tran` changed, one thread, build/scratch/*.sp, 2026-12-21 13:10 to 13:35; f2 is the ff
-2.0 GHz deck of P1 with the loads' wire and trtol 7. signoff sim: `signoff sim signoff/boodle.toml
+2.0 GHz deck of P1 with the loads' wire and trtol 7, i4 and i6 that of P1 with itl4 (14:00). signoff sim: `signoff sim signoff/boodle.toml
 tctrl --corner C --at fin_ghz=F -j 1`, branch cost-tctrl's working tree before d54c308 with the
 settings of the table (build/sim_B_ss1, sim_P1_ss1, sim_P1_ff2, sim_P2_ss1, sim_Q1_ff2,
-sim_R1_ff2), 2026-12-21 13:13 to 13:33.
+sim_R1_ff2), 2026-12-21 13:10 to 13:40; R and S10 at the points of docs/cost.md, 13:42 to 14:11.
