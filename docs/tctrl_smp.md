@@ -160,7 +160,7 @@ The whole loop on transistors with this TCTRL, `signoff sim signoff/boodle.toml 
 125, is on the pending list), wall 2143 s.
 
 The plot tctrl_timing.png (docs/plots, `python3 benches/plot_tctrl.py RUN_FOLDER`) shows the
-outputs of the tt, 2 GHz run (signoff sim, branch cost-tctrl at d54c308, 2026-12-21 13:44):
+outputs of the tt, 2 GHz run (signoff sim, branch cost-tctrl at 3b59a8e, 2026-12-21 14:10):
 release and acquisition, tracking into a 3-cycle retune (and the next retune's rise in its step
 1), and the retunes held 20 cycles in tracking and in acquisition.
 

@@ -24,6 +24,7 @@ almost every setting looser than the one taken:
 | signoff sim Q1 (P1 + wire on the loads' outputs) | 1e-16 | 1 | trap | 100 ps | ff 2.0 GHz: aborted at 31.24 ns |
 | signoff sim R (Q1 with 5 ps) | 1e-16 | 1 | trap | 5 ps | ran at every point, 119 M for six |
 | **signoff sim S10 (Q1 with 10 ps)** | 1e-16 | 1 | trap | 10 ps | **ran at every point, 101 M for six (docs/cost.md, "tctrl")** |
+| signoff sim S20 (Q1 with 20 ps) | 1e-16 | 1 | trap | 20 ps | ff 2.0 GHz: ran, 16.3 M against 17.3 M at 10 ps; not taken (6 % at that point, nearer the 100 ps that aborted; the other points not run) |
 
 **Cause.** The step is cut by eight down to 1e-22 s and never recovers, naming the first node of
 the matrix (cn, the ck inverter's output, the DUT's first device): the Newton iterate has left
@@ -54,4 +55,5 @@ and `.tran` changed, one thread, build/scratch/*.sp, 2026-12-21 13:10 to 13:35; 
 2.0 GHz deck of P1 with the loads' wire and trtol 7, i4 and i6 that of P1 with itl4 (14:00). signoff sim: `signoff sim signoff/boodle.toml
 tctrl --corner C --at fin_ghz=F -j 1`, branch cost-tctrl's working tree before d54c308 with the
 settings of the table (build/sim_B_ss1, sim_P1_ss1, sim_P1_ff2, sim_P2_ss1, sim_Q1_ff2,
-sim_R1_ff2), 2026-12-21 13:10 to 13:40; R and S10 at the points of docs/cost.md, 13:42 to 14:11.
+sim_R1_ff2), 2026-12-21 13:10 to 13:40; R and S10 at the points of docs/cost.md, 13:42 to 14:11;
+S20 in a copy of 3b59a8e's tree with the cap at 20 ps, 14:16.
