@@ -178,7 +178,7 @@ flush (three retunes, fewer cycles; docs/failures/tctrl_retune_row_held.md) and 
 - The loads' stand-ins: each load inverter's output, which was open, carries a wire's load
   (`{wire_ff*1e-15*c_spread}`), as the output of every such gate does in the IP. The open output
   of smp_en's 1-fin load fell 0.46 V within the 1.9 ps step before one of the aborts. What the
-  block sees, the loads' gates, is unchanged.
+  block drives, the loads' gates, is unchanged; their outputs now turn as a loaded gate's do.
 - The sequence: 111 cycles where there were 147. Kept: reset and release, acquisition's step 1
   after the release flush and one step after a C3 (steps 3 to 8 repeated step 2: TCTRL keeps no
   count of steps), the 5 tracking steps over which power_uw is averaged, the six retunes with
