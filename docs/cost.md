@@ -228,8 +228,6 @@ cycles) included. Not taken: fewer tracking steps (power over 2 or 3 of them wou
 0.4 % above the 5 steps' average, estimated from the per-step averages of the tt runs at 5 ps),
 an earlier release (2 cycles).
 
-### oe_runt (unchanged)
-
 ### oe_runt (benches/oe_runt.py)
 
 Measured first at the base (51245c2, ss): 225.55 M evaluations in 90 runs, not the 200 M
