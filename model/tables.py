@@ -69,8 +69,17 @@ TMAX = "2p"          # largest step (1 ps and 2 ps compared in docs/model.md)
 EDGE = 20e-12        # code sources' edges
 FB_LOAD_FINS = 4     # SMP's fb input stand-in (benches/replica.py)
 PATH_GHZ = 2.0       # TCTRL's run (its delays agree at 1 and 2 GHz: docs/tctrl_smp.md)
-PATH_CYCLES = 10
-APERTURE_ROUNDS = 3  # 80 ps / 8^3: the flip point within 0.16 ps
+# The path run's window: from the cycle after reset's release (3 T) to the tracking step's second
+# launch and decision edge (8.33 T at ss, the latest corner); the run ends 0.15 T after the window
+# (ten cycles before: the same edges but the last launch and clk_sar, docs/model.md)
+PATH_WINDOW = (3.0, 8.45)
+PATH_END = 8.6
+PATH_STEP = "2p"     # the run's step (1 ps before: 0.17 ps or less on every delay, docs/model.md)
+# Newton's tolerances of the line and path runs (ngspice's defaults: reltol 1e-3, abstol 1e-12 A,
+# vntol 1e-6 V): 12 % fewer iterations, every delay within 0.04 ps of the defaults' (docs/model.md)
+NEWTON = "reltol=2e-3 abstol=1e-9 vntol=1e-5"
+APERTURE_SPAN = 40e-12      # SMP's flip point is searched in +-40 ps of the decision edge
+APERTURE_HALVINGS = 9       # 80 ps / 2^9: the flip point within an interval of 0.156 ps
 WIRE = "{wire_ff*1e-15*c_spread}"
 
 
@@ -182,7 +191,7 @@ def line_deck(corner, b):
           f"Cfbl fbl vss {WIRE}"]
     vecs = ("v(clk_edge) " + " ".join(f"v({n})" for n in linelib.line_nodes("xl"))
             + " v(fb) v(out) v(sout)")
-    L += [".option method=trap rshunt=1e9", ".control",
+    L += [f".option method=trap rshunt=1e9 {NEWTON}", ".control",
           f"tran 0.5p {t_end:.6e} 0 {TMAX} uic",
           f"wrdata {os.path.join(corner.dir, f'mline{b}.dat')} {vecs}",
           ".endc", ".end", ""]
@@ -249,7 +258,7 @@ def path_deck(corner):
     from replica import tctrl_part
     from rx import pad_network, pad_source
     T = 1e-9 / PATH_GHZ
-    return f"""* model tables: pad, RX and TCTRL at {PATH_GHZ} GHz, corner {corner.name}, vdd {corner.vdd:.4g}
+    return f"""* model tables: pad, RX and TCTRL at {PATH_GHZ} GHz, {PATH_END} cycles, corner {corner.name}, vdd {corner.vdd:.4g}
 {corner.includes()}
 Vmain vmain 0 {corner.vdd:.6g}
 Vb vb 0 {corner.vdd:.6g}
@@ -257,9 +266,9 @@ Vb vb 0 {corner.vdd:.6g}
 {pad_network("src", "pad")}
 Xrx pad ck vmain 0 rx
 {tctrl_part(corner, T)}
-.option method=trap rshunt=1e9 gminsteps=0
+.option method=trap rshunt=1e9 gminsteps=0 {NEWTON}
 .control
-tran 1p {PATH_CYCLES * T:.6g}
+tran {PATH_STEP} {PATH_END * T:.6g}
 wrdata {os.path.join(corner.dir, 'mpath.dat')} v(src) v(ck) v(clk_edge) v(sample_range) v(clk_sar)
 .endc
 .end
@@ -270,7 +279,7 @@ def path_read(corner):
     T = 1e-9 / PATH_GHZ
     w = read_wrdata(os.path.join(corner.dir, "mpath.dat"), ["src", "ck", "ce", "sr", "cs"])
     h = corner.vdd / 2
-    t0, t1 = 3 * T, (PATH_CYCLES - 0.5) * T
+    t0, t1 = PATH_WINDOW[0] * T, PATH_WINDOW[1] * T
 
     def X(n, e):
         return crossings(*w[n], h, e)
@@ -300,19 +309,25 @@ def path_read(corner):
 # ---------------------------------------------------------------- 3. SMP's aperture
 
 def aperture(corner):
-    """Flip point (s): benches/smp.py's aperture_run, APERTURE_ROUNDS rounds of nine skews."""
+    """Flip point (s) of SMP: bisection of the skew span +-APERTURE_SPAN in APERTURE_HALVINGS
+    halvings, each a run of benches/smp.py's aperture_run with one sampler at the middle of the
+    interval left (early: the flip lies above it).
+
+    The skews are the dyadic points that the three nine-skew rounds used before (80 ps / 8^3 =
+    80 ps / 2^9), so the interval found is the same one, 0.156 ps wide, and its middle is the
+    aperture (within 0.08 ps of the flip). A sampler's decision does not depend on the others in
+    its deck (each has its own fb and sample_range sources; en and rst are ideal), so one sampler
+    a run decides as it did among nine. A flip outside the span leaves the interval at an end of
+    the span: that fails, as the rounds' check of the span's ends did."""
     import smp
-    lo, hi = -40e-12, 40e-12
-    for it in range(APERTURE_ROUNDS):
-        s = np.linspace(lo, hi, 9)
-        r = smp.aperture_run(corner, s, f"maperture{it}")
-        e = [x["early"] for x in r]
-        if not e[0] or e[-1]:
-            raise BenchError(f"SMP: no flip between {lo * 1e12:.3f} and {hi * 1e12:.3f} ps: {e}")
-        k = max(i for i in range(9) if e[i])
-        if any(e[k + 1:]) or not all(e[:k + 1]):
-            raise BenchError(f"SMP: decision not monotonic in the skew: {e}")
-        lo, hi = s[k], s[k + 1]
+    lo, hi = -APERTURE_SPAN, APERTURE_SPAN
+    for it in range(APERTURE_HALVINGS):
+        mid = 0.5 * (lo + hi)
+        early = smp.aperture_run(corner, [mid], f"maperture{it}")[0]["early"]
+        lo, hi = (mid, hi) if early else (lo, mid)
+    if lo == -APERTURE_SPAN or hi == APERTURE_SPAN:
+        raise BenchError(f"SMP: no flip between {-APERTURE_SPAN * 1e12:.1f} and "
+                         f"{APERTURE_SPAN * 1e12:.1f} ps (the bisection ended at the span's end)")
     return 0.5 * (lo + hi)
 
 
