@@ -4,32 +4,38 @@
 and $SIGNOFF_NETLIST (benches/common.run_ngspice, in corner.dir) and returns a plain dict of
 delays in ps. Nothing is cached: every bench that needs a table measures it.
 
-1. The line, one run a band (`line_b<b>`): the 32-cell line (spice/dcdl.spice) with the clock
+1. The line, one run a band (`mline<b>`): the 32-cell line (spice/dcdl.spice) with the clock
    running at a period T_b of that band's lock range, driven by linelib's clock driver; the code
    held by sources on scode, scode_bar and rcode at the levels LDRV makes from them (LDRV is static
    while the code holds); on dl_out the loop's own loads, OBUF (open, 20 fF, the spine stand-in
    behind it) and the replica (trim 00) with a stand-in of SMP's fb input.
-     Phase A, code 31: every cell passes, cell 31 enters with din = 0 as any entry cell does (the
-     cell above it sits in reset). The second launch is measured (the first one after the clock
-     has run a cycle): every node's rising crossing gives cell 31's entry delay and each cell's
-     pass delay; dl_out -> fb gives the replica delay.
-     Phase B, code 0 (all scode high, cells 1 to 31 in reset), switched while clk_edge is low:
-     the next launch gives cell 0's entry delay (it drives dl_out's load), and dl_out -> OBUF's
-     out -> the spine's output give OBUF's and the spine's delays in this band.
+     Code 31: every cell passes, cell 31 enters with din = 0 as any entry cell does (the cell above
+     it sits in reset). The second launch is measured (the first one after the clock has run a
+     cycle): every node's rising crossing gives cell 31's entry delay and each cell's pass delay;
+     dl_out -> fb gives the replica delay. The run stops once that launch's fb has risen
+     (line_control: ngspice's stop and resume).
+   Code 0 (`mcode0`), one run for the bands measured: the same deck with all scode high (cells 1
+   to 31 in reset), two short warm-up launches (OBUF's retimed enable passes the third pulse),
+   then one launch a band, the band levels moved while clk_edge is low: cell 0's entry delay (it
+   drives dl_out's load), dl_out -> OBUF's out -> the spine's output, and dl_out -> fb.
    The table, rising edges (the edge the loop aligns), and the same for falling edges from the
-   first pulse's fall in phase A (code 0's falling delay is not measured: NaN; the run ends
-   before the code-0 pulse falls, see line_plan):
+   first pulse's fall at code 31 (code 0's falling delay is not measured: NaN):
      line(b, 0) = entry0(b)
      line(b, k) = entry(b) + pass(b, k-1) + ... + pass(b, 0),   k = 1 .. 31
    (every entry cell but cell 0 sees the same din, neighbours and load as cell 31).
-2. The input path (`path`): the pad source through Rs and Cpad, RX, and TCTRL running from reset
-   through acquisition into tracking at 2 GHz (benches/replica.py's TCTRL set-up and loads):
+2. The input path (`mpath`): the pad source through Rs and Cpad, RX, and TCTRL running from reset
+   through acquisition into tracking at 2 GHz (benches/replica.py's TCTRL set-up and loads), 8.6
+   cycles at a 2 ps step, the edges from 3 T to 8.45 T:
      rx      source rising crossing -> ck rising crossing
      launch  ck rising -> clk_edge rising (every launch, median)
      decide  ck rising -> sample_range falling (every decision edge, median)
      clk_sar ck falling -> clk_sar rising (median)
-3. SMP's aperture (`aperture<n>`): benches/smp.py's aperture runs, three rounds of nine skews,
-   the flip point of fb against the decision edge (fb earlier than decision + aperture: early).
+3. SMP's aperture (`maperture<n>`): benches/smp.py's aperture runs, one sampler a run, nine
+   halvings of +-40 ps: the flip point of fb against the decision edge (fb earlier than decision
+   + aperture: early).
+
+The line and path runs take Newton's tolerances NEWTON (looser than ngspice's defaults; the
+largest step, which sets the line's delays, is unchanged: docs/model.md, "Cost").
 
 Derived: offset = decide - launch + aperture (the decision edge less the launch edge, both from
 ck, plus the aperture), so that SMP reads early when line + replica < T + offset.
@@ -142,40 +148,60 @@ def pwl_step(name, node, v0, v1, t, vdd):
 
 
 def line_plan(corner, b):
-    """Times of band B's line run: period, code switch, measured launches, end."""
+    """Times of band B's line run: period, the measured launch, the latest end.
+
+    The run stops itself once the measured launch's fb has risen (line_control); T_MAX, the
+    transient's own end, lies past the slowest corner's code-31 delay (D31_MAX) and the replica,
+    so that a run that did not stop still holds every crossing, or ends without one (an error)."""
     T = T_BAND[b]
     d31 = D31_MAX[b] * D31_SCALE.get(corner.process, 1.0)
-    t_l1 = T_SETTLE + T                          # the measured launch of phase A
-    m = int(np.ceil((t_l1 + d31 + 60e-12 - T_SETTLE - 0.6 * T) / T))
-    t_sw = T_SETTLE + m * T + 0.6 * T            # clk_edge low (0.5 T .. T after a launch)
-    t_lb = T_SETTLE + (m + 1) * T                # the measured launch of phase B
-    # ends half a period after the code-0 launch: runs of this deck ended at t_lb + 0.85 T and
-    # t_lb + T aborted at their last time point at tt, band 3 ("timestep too small"; a run to
-    # t_lb + 1.5 T did not), while t_lb + 0.5 T ran at every corner and band
-    t_end = t_lb + 0.5 * T
-    return T, t_l1, t_sw, t_lb, t_end
+    t_l1 = T_SETTLE + T                          # the measured launch
+    t_max = t_l1 + d31 + 0.2e-9
+    return T, t_l1, t_max
 
 
-def line_deck(corner, b):
+PAUSED = (r"doAnalyses: pause requested",)   # a run that line_control stops ends on this note
+
+
+def line_control(corner, T, t_max, dat, vecs):
+    """.control lines of a line run that stops once the measured launch's fb has risen.
+
+    ngspice's `stop when` pauses the transient at the first time point where its conditions hold
+    and `resume` goes on from it with the same steps. Three pauses: fb above 90 % of vdd after
+    the supply's start-up (the first launch's replica output; fb pulses once at power-up, before
+    T_SETTLE), 0.8 T later (fb has fallen again: its pulse lasts T/2 plus the falling delays' excess,
+    under 0.65 T in every band and corner), and fb above 90 % again (the measured launch, one period
+    after the first). The data then hold every crossing that line_read takes; the clock runs
+    until the last of them, as before."""
+    hi = 0.9 * corner.vdd
+    return [f"stop when time > {T_SETTLE:.6e} when v(fb) > {hi:.6g}",
+            f"tran 0.5p {t_max:.6e} 0 {TMAX} uic",
+            "delete all",
+            f"let tx = time[length(time)-1] + {0.8 * T:.6e}",
+            "stop when time > $&tx",
+            "resume",
+            "delete all",
+            f"stop when v(fb) > {hi:.6g}",
+            "resume",
+            f"wrdata {dat} {vecs}"]
+
+
+def _line_netlist(corner, title, ck, band_src, code):
+    """The deck's lines up to .control: the line, its clock driver and its loads on dl_out (OBUF
+    open with 20 fF and the spine behind it, the replica with SMP's fb stand-in), the code CODE
+    held by sources at LDRV's levels (scode_bar = !scode, rcode[i] = scode[i-1], rcode[0] =
+    rst_dcdl = 0)."""
     vdd = corner.vdd
-    T, t_l1, t_sw, t_lb, t_end = line_plan(corner, b)
-    v0, v1 = band_levels(b, vdd)
-    L = [f"* model tables: the line, band {b}, clock running at {1e-9 / T:.3g} GHz, "
-         f"corner {corner.name}, vdd {vdd:.4g}",
-         corner.includes("spice/dcdl.spice"), CLOCK_DRIVER,
-         linelib.level("dd", "vdd", vdd), "Vss vss 0 0", "Vdl vdd_line vdd 0",
-         f"Vb0 b0 0 pwl(0 0 {RAMP:.4g} {v0:.6g})", f"Vb1 b1 0 pwl(0 0 {RAMP:.4g} {v1:.6g})",
-         f"Cwb0 b0 vss {WIRE}", f"Cwb1 b1 vss {WIRE}",
-         f"Vck ck 0 pulse(0 {vdd:.6g} {T_SETTLE:.4g} 15p 15p {T / 2 - 15e-12:.4g} {T:.4g})",
+    L = [title, corner.includes("spice/dcdl.spice"), CLOCK_DRIVER,
+         linelib.level("dd", "vdd", vdd), "Vss vss 0 0", "Vdl vdd_line vdd 0"] + band_src + [
+         f"Cwb0 b0 vss {WIRE}", f"Cwb1 b1 vss {WIRE}", ck,
          "Xdrv ck clk_edge vdd vss bench_ckdrv"]
-    # code 31 in phase A, code 0 from t_sw: scode, and the levels LDRV makes of it
-    # (scode_bar = !scode, rcode[i] = scode[i-1], rcode[0] = rst_dcdl = 0)
     for i in range(NCELL):
-        sc_a, sc_b = (1 if i == NCELL - 1 else 0), 1
-        rc_a, rc_b = (0, 0) if i == 0 else ((1 if i - 1 == NCELL - 1 else 0), 1)
-        L += [pwl_step(f"sc{i}", f"sc{i}", sc_a, sc_b, t_sw, vdd),
-              pwl_step(f"sb{i}", f"sb{i}", 1 - sc_a, 1 - sc_b, t_sw, vdd),
-              pwl_step(f"rc{i}", f"rc{i}", rc_a, rc_b, t_sw, vdd),
+        sc = 1 if i >= code else 0
+        rc = 0 if i == 0 else (1 if i - 1 >= code else 0)
+        L += [pwl_step(f"sc{i}", f"sc{i}", sc, sc, 0, vdd),
+              pwl_step(f"sb{i}", f"sb{i}", 1 - sc, 1 - sc, 0, vdd),
+              pwl_step(f"rc{i}", f"rc{i}", rc, rc, 0, vdd),
               f"Cwsc{i} sc{i} vss {WIRE}", f"Cwsb{i} sb{i} vss {WIRE}", f"Cwrc{i} rc{i} vss {WIRE}"]
     L += [f"Xl clk_edge {linelib.dcdl_ports('sc', 'sb', 'rc')} b0 b1 dl_out vdd_line vss dcdl",
           # OBUF open (oe high; oe_clr clears its retiming flops until the first launch)
@@ -188,22 +214,115 @@ def line_deck(corner, b):
           "Vtr1 trim1 0 0", "Vtr0 trim0 0 0", "Xrep dl_out trim1 trim0 fb vdd vss replica",
           f"Nfbp fbl fb vdd vdd pmos_lvt l=20n nfin={FB_LOAD_FINS // 2}",
           f"Nfbn fbl fb vss vss nmos_lvt l=20n nfin={FB_LOAD_FINS // 2}",
-          f"Cfbl fbl vss {WIRE}"]
-    vecs = ("v(clk_edge) " + " ".join(f"v({n})" for n in linelib.line_nodes("xl"))
-            + " v(fb) v(out) v(sout)")
-    L += [f".option method=trap rshunt=1e9 {NEWTON}", ".control",
-          f"tran 0.5p {t_end:.6e} 0 {TMAX} uic",
-          f"wrdata {os.path.join(corner.dir, f'mline{b}.dat')} {vecs}",
+          f"Cfbl fbl vss {WIRE}",
+          f".option method=trap rshunt=1e9 {NEWTON}"]
+    return L
+
+
+def line_deck(corner, b):
+    """Band B at code 31, the clock running at T_b from T_SETTLE (the measured launch the second)."""
+    vdd = corner.vdd
+    T, t_l1, t_max = line_plan(corner, b)
+    v0, v1 = band_levels(b, vdd)
+    L = _line_netlist(
+        corner, f"* model tables: the line, band {b}, code 31, clock running at {1e-9 / T:.3g} GHz, "
+        f"corner {corner.name}, vdd {vdd:.4g}",
+        f"Vck ck 0 pulse(0 {vdd:.6g} {T_SETTLE:.4g} 15p 15p {T / 2 - 15e-12:.4g} {T:.4g})",
+        [f"Vb0 b0 0 pwl(0 0 {RAMP:.4g} {v0:.6g})", f"Vb1 b1 0 pwl(0 0 {RAMP:.4g} {v1:.6g})"],
+        NCELL - 1)
+    vecs = ("v(clk_edge) " + " ".join(f"v({n})" for n in linelib.line_nodes("xl")) + " v(fb)")
+    L += [".control"] + line_control(corner, T, t_max, os.path.join(corner.dir, f"mline{b}.dat"),
+                                     vecs) + [".endc", ".end", ""]
+    return "\n".join(L)
+
+
+# Code 0 (cell 0's entry, OBUF and the spine behind dl_out): one run for the bands asked, code 0
+# held, the band levels moved between launches while clk_edge is low. Each band's launch comes
+# C0_GAP after its levels move, its clock pulse lasts as long as that band's own runs' (T_b / 2)
+# but at most C0_HIGH (past every crossing measured: fb at 0.18 ns after the launch at ss, band 3),
+# and the next band's levels move C0_TAIL after the pulse's fall (its fall has left the replica).
+C0_GAP = 0.15e-9
+C0_HIGH = 0.25e-9
+C0_TAIL = 0.25e-9
+C0_MEASURE = 0.22e-9      # the run stops this long after the last band's launch
+C0_WARM = 2               # short launches before the first measured one (OBUF's retimed enable)
+C0_WARM_HIGH = 0.1e-9
+C0_WARM_TAIL = 0.25e-9
+
+
+def code0_plan(bands):
+    """[(band, launch time, high time, measured)], and the run's end. Two short launches of the
+    first band come first: OBUF passes its third pulse only (its enable is retimed by two falling
+    edges of dl_out after oe_clr), as in the line runs, where the code-0 launch was the third or
+    a later one."""
+    out, t = [], T_SETTLE
+    for j in range(C0_WARM):
+        out.append((bands[0], t, C0_WARM_HIGH, False))
+        t = t + C0_WARM_HIGH + 15e-12 + C0_WARM_TAIL
+    for b in bands:
+        w = min(T_BAND[b] / 2 - 15e-12, C0_HIGH)
+        out.append((b, t, w, True))
+        t = t + w + 15e-12 + C0_TAIL + C0_GAP
+    return out, out[-1][1] + C0_MEASURE
+
+
+def code0_deck(corner, bands):
+    vdd = corner.vdd
+    plan, t_end = code0_plan(bands)
+    ck = [(0.0, 0.0)]
+    bl = {0: [(0.0, 0.0)], 1: [(0.0, 0.0)]}
+    prev = None
+    for j, (b, t, w, _) in enumerate(plan):
+        ck += [(t, 0.0), (t + 15e-12, vdd), (t + 15e-12 + w, vdd), (t + 30e-12 + w, 0.0)]
+        lv = band_levels(b, vdd)
+        for k in (0, 1):
+            if j == 0:
+                bl[k].append((RAMP, lv[k]))
+            elif b != prev:
+                s = t - C0_GAP
+                bl[k] += [(s, bl[k][-1][1]), (s + EDGE, lv[k])]
+        prev = b
+    pwl = lambda pts: "pwl(" + " ".join(f"{a:.6e} {v:.6g}" for a, v in pts) + ")"
+    L = _line_netlist(
+        corner, f"* model tables: the line at code 0, bands {list(bands)}, corner {corner.name}, "
+        f"vdd {vdd:.4g}", f"Vck ck 0 {pwl(ck)}",
+        [f"Vb0 b0 0 {pwl(bl[0])}", f"Vb1 b1 0 {pwl(bl[1])}"], 0)
+    hi_t = t_end + 60e-12     # the transient's own end, past the stop
+    L += [".control", f"stop when time > {t_end:.6e}",
+          f"tran 0.5p {hi_t:.6e} 0 {TMAX} uic",
+          f"wrdata {os.path.join(corner.dir, 'mcode0.dat')} v(clk_edge) v(dl_out) v(fb) v(out) v(sout)",
           ".endc", ".end", ""]
     return "\n".join(L)
 
 
+def code0_read(corner, bands):
+    """{band: (entry0, replica behind code 0, OBUF, spine)} in s."""
+    plan, t_end = code0_plan(bands)
+    w = read_wrdata(os.path.join(corner.dir, "mcode0.dat"), ["clk_edge", "dl_out", "fb", "out", "sout"])
+    h = corner.vdd / 2
+    out = {}
+    for b, t, wdt, measured in plan:
+        if not measured:
+            continue
+        tb = first_cross(*w["clk_edge"], h, "rise", after=t - 50e-12, name=f"code 0, band {b}: clk_edge")
+        if tb > t + 50e-12:
+            raise BenchError(f"code 0, band {b}: the launch is not where the plan puts it")
+        td = first_cross(*w["dl_out"], h, "rise", after=tb, name=f"code 0, band {b}: dl_out")
+        to = first_cross(*w["out"], h, "rise", after=td, name=f"code 0, band {b}: OBUF out")
+        ts = first_cross(*w["sout"], h, "rise", after=to, name=f"code 0, band {b}: spine out")
+        tf = first_cross(*w["fb"], h, "rise", after=td, name=f"code 0, band {b}: fb")
+        if max(ts, tf) > t + 15e-12 + wdt:
+            raise BenchError(f"code 0, band {b}: a crossing came after the clock's fall")
+        out[b] = (td - tb, tf - td, to - td, ts - to)
+    return out
+
+
 def line_read(corner, b):
-    """Band B's run: pass[32] (cell 31's entry in its place), entry0, replica, obuf, spine,
-    and the first launch's code-31 delay for comparison (s)."""
-    T, t_l1, t_sw, t_lb, t_end = line_plan(corner, b)
+    """Band B's run: pass[32] (cell 31's entry in its place), the replica, the falling edges, and
+    the first launch's code-31 delay for comparison (s)."""
+    T, t_l1, t_max = line_plan(corner, b)
     nodes = linelib.line_nodes("xl")                     # cell 31 .. 1, dl_out
-    names = ["clk_edge"] + nodes + ["fb", "out", "sout"]
+    names = ["clk_edge"] + nodes + ["fb"]
     w = read_wrdata(os.path.join(corner.dir, f"mline{b}.dat"), names)
     h = corner.vdd / 2
 
@@ -221,8 +340,6 @@ def line_read(corner, b):
     if t1 > t_l1 + 0.3 * T:
         raise BenchError(f"band {b}: the second launch is not where the plan puts it")
     x1 = chain(t1)
-    if x1[-1] > t_sw - 20e-12:
-        raise BenchError(f"band {b}: the measured launch left the line after the code switch")
     x0 = chain(t0)
     p = np.zeros(NCELL)                                  # index = cell
     p[NCELL - 1] = x1[0] - t1                            # cell 31: entry
@@ -232,23 +349,14 @@ def line_read(corner, b):
     # falling edges: the first pulse's fall (it leaves the line before the second launch does)
     t0f = first_cross(*w["clk_edge"], h, "fall", after=t0, name=f"band {b} clk_edge fall")
     x0f = chain(t0f, "fall")
-    if x0f[-1] > t_sw - 20e-12:
-        raise BenchError(f"band {b}: the first pulse's fall left the line after the code switch")
     pf = np.zeros(NCELL)
     pf[NCELL - 1] = x0f[0] - t0f
     for j in range(1, NCELL):
         pf[NCELL - 1 - j] = x0f[j] - x0f[j - 1]
     t_fbf = first_cross(*w["fb"], h, "fall", after=x0f[-1], name=f"band {b} fb fall")
-    # phase B: code 0
-    tb = first_cross(*w["clk_edge"], h, "rise", after=t_sw + EDGE, name=f"band {b} clk_edge")
-    if abs(tb - t_lb) > 0.3 * T:
-        raise BenchError(f"band {b}: the code-0 launch is not where the plan puts it")
-    td = first_cross(*w["dl_out"], h, "rise", after=tb, name=f"band {b} dl_out (code 0)")
-    to = first_cross(*w["out"], h, "rise", after=td, name=f"band {b} OBUF out (code 0)")
-    ts = first_cross(*w["sout"], h, "rise", after=to, name=f"band {b} spine out (code 0)")
-    tfb0 = first_cross(*w["fb"], h, "rise", after=td, name=f"band {b} fb (code 0)")
-    return {"pass": p, "entry0": td - tb, "replica": t_fb - x1[-1], "replica_c0": tfb0 - td,
-            "obuf": to - td, "spine": ts - to, "first31": x0[-1] - t0, "second31": x1[-1] - t1,
+    if t_fbf > t_fb:
+        raise BenchError(f"band {b}: the first pulse's fb fall came after the measured launch's fb")
+    return {"pass": p, "replica": t_fb - x1[-1], "first31": x0[-1] - t0, "second31": x1[-1] - t1,
             "pass_fall": pf, "entry0_fall": np.nan, "replica_fall": t_fbf - x0f[-1]}
 
 
@@ -369,10 +477,13 @@ def measure(corner, vdd=None, bands=None, aperture_from=None):
         lines = []
         for b in range(NBAND):
             if b in bands:
-                led.run(c, f"mline{b}", line_deck(c, b))
+                led.run(c, f"mline{b}", line_deck(c, b), PAUSED)
                 lines.append(line_read(c, b))
             else:
                 lines.append(None)
+        led.run(c, "mcode0", code0_deck(c, bands), PAUSED)
+        for b, (e0, rep0, ob, sp) in code0_read(c, bands).items():
+            lines[b].update({"entry0": e0, "replica_c0": rep0, "obuf": ob, "spine": sp})
         led.run(c, "mpath", path_deck(c))
         path = path_read(c)
         ap = aperture(c) if aperture_from is None else aperture_from["aperture_ps"] / 1e12
