@@ -13,7 +13,7 @@ delays in ps. Nothing is cached: every bench that needs a table measures it.
      it sits in reset). The second launch is measured (the first one after the clock has run a
      cycle): every node's rising crossing gives cell 31's entry delay and each cell's pass delay;
      dl_out -> fb gives the replica delay. The run stops once that launch's fb has risen
-     (line_control: ngspice's stop and resume).
+     (line_plan, line_control: ngspice's `stop when`).
    Code 0 (`mcode0`), one run for the bands measured: the same deck with all scode high (cells 1
    to 31 in reset), two short warm-up launches (OBUF's retimed enable passes the third pulse),
    then one launch a band, the band levels moved while clk_edge is low: cell 0's entry delay (it
@@ -25,7 +25,7 @@ delays in ps. Nothing is cached: every bench that needs a table measures it.
    (every entry cell but cell 0 sees the same din, neighbours and load as cell 31).
 2. The input path (`mpath`): the pad source through Rs and Cpad, RX, and TCTRL running from reset
    through acquisition into tracking at 2 GHz (benches/replica.py's TCTRL set-up and loads), 8.6
-   cycles at a 2 ps step, the edges from 3 T to 8.45 T:
+   cycles at a 1 ps step, the edges from 3 T to 8.45 T:
      rx      source rising crossing -> ck rising crossing
      launch  ck rising -> clk_edge rising (every launch, median)
      decide  ck rising -> sample_range falling (every decision edge, median)
@@ -80,7 +80,7 @@ PATH_GHZ = 2.0       # TCTRL's run (its delays agree at 1 and 2 GHz: docs/tctrl_
 # (ten cycles before: the same edges but the last launch and clk_sar, docs/model.md)
 PATH_WINDOW = (3.0, 8.45)
 PATH_END = 8.6
-PATH_STEP = "2p"     # the run's step (1 ps before: 0.17 ps or less on every delay, docs/model.md)
+PATH_STEP = "1p"     # the run's step (2 ps aborted at ff: failure note model_tables_step)
 # Newton's tolerances of the line and path runs (ngspice's defaults: reltol 1e-3, abstol 1e-12 A,
 # vntol 1e-6 V): 12 % fewer iterations, every delay within 0.04 ps of the defaults' (docs/model.md)
 NEWTON = "reltol=2e-3 abstol=1e-9 vntol=1e-5"
@@ -147,42 +147,46 @@ def pwl_step(name, node, v0, v1, t, vdd):
             f"{t + EDGE:.6e} {b:.6g})")
 
 
-def line_plan(corner, b):
-    """Times of band B's line run: period, the measured launch, the latest end.
+# Code 31's delay in band b over band 0's (the tables at ss and tt of 46c1feb: 2.097 / 3.177 /
+# 4.281 and 2.067 / 3.144 / 4.236), for the time after which a run may stop (line_plan)
+R_BAND = [1.0, 2.08, 3.16, 4.26]
 
-    The run stops itself once the measured launch's fb has risen (line_control); T_MAX, the
-    transient's own end, lies past the slowest corner's code-31 delay (D31_MAX) and the replica,
-    so that a run that did not stop still holds every crossing, or ends without one (an error)."""
+
+def line_plan(corner, b, d31_0=None):
+    """Times of band B's line run: period, the measured launch, the time after which the run
+    stops at the measured launch's fb, and the transient's own end.
+
+    The run stops at the first time point after T_STOP at which fb is above 90 % of vdd
+    (line_control). fb pulses once a launch, T apart; the measured (second) launch's pulse is the
+    first to rise after the first launch's pulse has fallen, which it does by T/2 plus the falling
+    delays' excess (under 0.05 T past t_l1 - T/2 + d31, every band and corner). So T_STOP = t_l1 +
+    d31 - 0.15 T lies between the two pulses for any estimate of d31 within -0.3 T .. +0.15 T of
+    the true one; an estimate above that stops the run a period later (at the next launch's fb:
+    the data still hold the measured launch), one below it fails (no crossing). The estimate is
+    band 0's measured code-31 delay D31_0 times R_BAND (within 2 %), or, for band 0 and when band 0
+    was not measured, the bound D31_MAX (at or above the delay). T_MAX, the transient's end if it
+    never stops, lies past the bound and the replica."""
     T = T_BAND[b]
-    d31 = D31_MAX[b] * D31_SCALE.get(corner.process, 1.0)
+    bound = D31_MAX[b] * D31_SCALE.get(corner.process, 1.0)
+    d31 = bound if d31_0 is None or b == 0 else R_BAND[b] * d31_0
     t_l1 = T_SETTLE + T                          # the measured launch
-    t_max = t_l1 + d31 + 0.2e-9
-    return T, t_l1, t_max
+    t_stop = t_l1 + d31 - 0.15 * T
+    t_max = t_l1 + bound + 0.2e-9
+    return T, t_l1, t_stop, t_max
 
 
-PAUSED = (r"doAnalyses: pause requested",)   # a run that line_control stops ends on this note
+PAUSED = (r"doAnalyses: pause requested",)   # a run that stops at its `stop when` ends on this note
 
 
-def line_control(corner, T, t_max, dat, vecs):
-    """.control lines of a line run that stops once the measured launch's fb has risen.
+def line_control(corner, t_stop, t_max, dat, vecs):
+    """.control lines of a line run that ends at the measured launch's fb (line_plan).
 
-    ngspice's `stop when` pauses the transient at the first time point where its conditions hold
-    and `resume` goes on from it with the same steps. Three pauses: fb above 90 % of vdd after
-    the supply's start-up (the first launch's replica output; fb pulses once at power-up, before
-    T_SETTLE), 0.8 T later (fb has fallen again: its pulse lasts T/2 plus the falling delays' excess,
-    under 0.65 T in every band and corner), and fb above 90 % again (the measured launch, one period
-    after the first). The data then hold every crossing that line_read takes; the clock runs
-    until the last of them, as before."""
-    hi = 0.9 * corner.vdd
-    return [f"stop when time > {T_SETTLE:.6e} when v(fb) > {hi:.6g}",
+    ngspice's `stop when` with two conditions (both must hold) interrupts the transient at the
+    first time point where they do; the run is not resumed (a resumed run restarts its step and,
+    at ff, aborted: failure note model_tables_step), so every step before the stop is the one a
+    run to T_MAX takes."""
+    return [f"stop when time > {t_stop:.6e} when v(fb) > {0.9 * corner.vdd:.6g}",
             f"tran 0.5p {t_max:.6e} 0 {TMAX} uic",
-            "delete all",
-            f"let tx = time[length(time)-1] + {0.8 * T:.6e}",
-            "stop when time > $&tx",
-            "resume",
-            "delete all",
-            f"stop when v(fb) > {hi:.6g}",
-            "resume",
             f"wrdata {dat} {vecs}"]
 
 
@@ -219,10 +223,11 @@ def _line_netlist(corner, title, ck, band_src, code):
     return L
 
 
-def line_deck(corner, b):
-    """Band B at code 31, the clock running at T_b from T_SETTLE (the measured launch the second)."""
+def line_deck(corner, b, d31_0=None):
+    """Band B at code 31, the clock running at T_b from T_SETTLE (the measured launch the second);
+    D31_0: band 0's code-31 delay at this corner and supply, when measured (line_plan)."""
     vdd = corner.vdd
-    T, t_l1, t_max = line_plan(corner, b)
+    T, t_l1, t_stop, t_max = line_plan(corner, b, d31_0)
     v0, v1 = band_levels(b, vdd)
     L = _line_netlist(
         corner, f"* model tables: the line, band {b}, code 31, clock running at {1e-9 / T:.3g} GHz, "
@@ -231,8 +236,9 @@ def line_deck(corner, b):
         [f"Vb0 b0 0 pwl(0 0 {RAMP:.4g} {v0:.6g})", f"Vb1 b1 0 pwl(0 0 {RAMP:.4g} {v1:.6g})"],
         NCELL - 1)
     vecs = ("v(clk_edge) " + " ".join(f"v({n})" for n in linelib.line_nodes("xl")) + " v(fb)")
-    L += [".control"] + line_control(corner, T, t_max, os.path.join(corner.dir, f"mline{b}.dat"),
-                                     vecs) + [".endc", ".end", ""]
+    L += [".control"] + line_control(corner, t_stop, t_max,
+                                     os.path.join(corner.dir, f"mline{b}.dat"), vecs) + [
+        ".endc", ".end", ""]
     return "\n".join(L)
 
 
@@ -320,7 +326,7 @@ def code0_read(corner, bands):
 def line_read(corner, b):
     """Band B's run: pass[32] (cell 31's entry in its place), the replica, the falling edges, and
     the first launch's code-31 delay for comparison (s)."""
-    T, t_l1, t_max = line_plan(corner, b)
+    T, t_l1, _, _ = line_plan(corner, b)
     nodes = linelib.line_nodes("xl")                     # cell 31 .. 1, dl_out
     names = ["clk_edge"] + nodes + ["fb"]
     w = read_wrdata(os.path.join(corner.dir, f"mline{b}.dat"), names)
@@ -475,10 +481,13 @@ def measure(corner, vdd=None, bands=None, aperture_from=None):
     try:
         bands = list(range(NBAND)) if bands is None else sorted(set(bands))
         lines = []
+        d31_0 = None
         for b in range(NBAND):
             if b in bands:
-                led.run(c, f"mline{b}", line_deck(c, b), PAUSED)
+                led.run(c, f"mline{b}", line_deck(c, b, d31_0), PAUSED)
                 lines.append(line_read(c, b))
+                if b == 0:
+                    d31_0 = lines[0]["second31"]
             else:
                 lines.append(None)
         led.run(c, "mcode0", code0_deck(c, bands), PAUSED)
