@@ -175,6 +175,7 @@ def line_plan(corner, b, d31_0=None):
     return T, t_l1, t_stop, t_max
 
 
+T_CLOCK = "Bt_now t_now 0 V = time * 1e9"   # the time in ns on a node of its own (line_control)
 PAUSED = (r"doAnalyses: pause requested",)   # a run that stops at its `stop when` ends on this note
 
 
@@ -184,8 +185,10 @@ def line_control(corner, t_stop, t_max, dat, vecs):
     ngspice's `stop when` with two conditions (both must hold) interrupts the transient at the
     first time point where they do; the run is not resumed (a resumed run restarts its step and,
     at ff, aborted: failure note model_tables_step), so every step before the stop is the one a
-    run to T_MAX takes."""
-    return [f"stop when time > {t_stop:.6e} when v(fb) > {0.9 * corner.vdd:.6g}",
+    run to T_MAX takes. The time condition reads node t_now (a B source, v = time in ns, on its
+    own node: T_CLOCK), since `stop when time > x` puts a breakpoint at x, where the step
+    restarts (it moved the replica delay by up to 0.17 ps at tt)."""
+    return [f"stop when v(t_now) > {t_stop * 1e9:.6f} when v(fb) > {0.9 * corner.vdd:.6g}",
             f"tran 0.5p {t_max:.6e} 0 {TMAX} uic",
             f"wrdata {dat} {vecs}"]
 
@@ -218,7 +221,7 @@ def _line_netlist(corner, title, ck, band_src, code):
           "Vtr1 trim1 0 0", "Vtr0 trim0 0 0", "Xrep dl_out trim1 trim0 fb vdd vss replica",
           f"Nfbp fbl fb vdd vdd pmos_lvt l=20n nfin={FB_LOAD_FINS // 2}",
           f"Nfbn fbl fb vss vss nmos_lvt l=20n nfin={FB_LOAD_FINS // 2}",
-          f"Cfbl fbl vss {WIRE}",
+          f"Cfbl fbl vss {WIRE}", T_CLOCK,
           f".option method=trap rshunt=1e9 {NEWTON}"]
     return L
 
