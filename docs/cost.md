@@ -69,6 +69,10 @@ three times the bench's largest.
 | replica | tt / ss / ff, 2.0 GHz | 19.3 / 20.3 / 19.8 | 1 each | 4.1 min | 13 | signoff sim 09:26 / 09:30 / 09:33 |
 | loop_behav | (no corner) | 0 (behavioural blocks: no N device) | 4 | 22 s (two ngspice at a time) | 5 | signoff sim 10:11 |
 | logic_tb | (no corner) | 0 | 0 | 1 s | 5 | signoff sim 09:56 |
+| model | ss (tables at 0.665 V and, for R8, band 1 and the path at 0.735 V) | 24.29 | 18 | 4.9 min (+1.7 min of the model in Python) | 20 | signoff sim 14:09 (b7f4d9f) |
+| model | tt / ff | 16.60 / 15.87 | 15 each | 3.3 / 3.2 min | | signoff sim 14:17 / 14:13 (b7f4d9f) |
+| logic | ss | 18.01 (the tables) | 15 | 3.6 min (+1.5 min of cocotb) | 16 | signoff sim 14:12 (b7f4d9f) |
+| logic | tt / ff | est. 16.60 / 15.87 | 15 each | | | not run here: the same `tables.measure` call as the model bench's tables at that corner |
 | loop | tt, 1.0 GHz | 194.9 | 1 | 39 min | 139 | signoff sim 09:09 (f8ae80a) |
 | loop | tt, 2.0 GHz | 132.5 | 1 | 26 min | | signoff sim 09:44 (f8ae80a) |
 | loop | ss, 1.0 GHz | 148.7 | 1 | 30 min | | signoff sim 73adc50 (the merged design; lead's run) |
@@ -89,12 +93,12 @@ three times the bench's largest.
 | replica, startup, smp, obuf, dcdl_cell, rx, three corners each | 177 | 177 |
 | loop_behav, logic_tb | 0 | 0 |
 | **benches that exist now** | **1,978** | |
-| budget: `model` at 3 corners, 30 M each | 90 | |
-| budget: `logic` at 3 corners, 30 M each (cocotb against the Python model: no ngspice is expected, the budget is kept as asked) | 90 | |
-| **whole run** | **2,158** | limit 1,000 |
+| `model`, three corners (the tables; at ss also R8's at 0.735 V) | 57 | 57 (b7f4d9f; 90 budgeted before) |
+| `logic`, three corners (the tables; cocotb runs no ngspice) | 50 | 18.01 (ss; tt and ff are the model's tables at those corners; 90 budgeted before) |
+| **whole run** | **2,085** | limit 1,000 |
 
-**The whole run does not fit 1,000 M.** At 12 us an evaluation it is about 7.2 hours of one core,
-3.6 hours of two. The loop alone (981 M) is about the budget; at the loop's earlier
+**The whole run does not fit 1,000 M.** At 12 us an evaluation it is about 7.0 hours of one core,
+3.5 hours of two. The loop alone (981 M) is about the budget; at the loop's earlier
 settings it was 1,221 M (sign-off run c137e6d). What each lever gave here: the loop about a fifth
 (figures held), line_mm about half (figures held), oe_runt nothing (its attempt aborted). Levers
 not taken, each a decision for the project: a looser test in the loop (trtol 4: 0.59 of
@@ -167,6 +171,61 @@ An acting test (chgtol=1e-16, 20 ps largest step) aborted the first bisection ru
 and at trtol 2 (docs/failures/oe_runt_trtol.md). The bench stays as it was: T/500 steps, 172
 cases, two ngspice at a time. Its figures are those of signoff sim d3b5906 (docs/rx_obuf.md:
 54.3 % of T, 101.8 % of vdd, 0 of 172 cases bad).
+
+### model and logic: the model's tables (model/tables.py; benches/model.py, benches/logic.py)
+
+Both benches call `tables.measure(corner)` once (the model bench at ss also measures band 1 and the
+path at 0.735 V for R8's ramp); the logic bench's ngspice cost is that call's. The next work puts
+the same call in every `loop` run, so it was cut by how it measures, never by what (the four bands
+at code 31 with the clock running, code 0 behind every band, the path, SMP's aperture):
+
+- **SMP's aperture**: one sampler a run, nine halvings of ±40 ps (9 runs of 54 devices), where three
+  runs of nine samplers (486 devices) made the same search; the dyadic skews are the same, so the
+  interval and the aperture are too (-0.703 ps at ss, -0.234 at tt, both ways). 4.05 to 1.26 M at ss.
+- **The path**: 8.6 cycles where 10 ran (the window keeps the same edges but the tracking step's
+  last launch and clk_sar). 3.03 to 2.50 M at ss. A 2 ps step (1.37 M) aborted at ff.
+- **The line**: each band's code-31 run stops at the measured launch's fb (ngspice's `stop when`
+  on fb and on a node that carries the time, once, never resumed), where it went on to a code
+  switch placed by the slowest corner's delay bound and half a period past a code-0 launch; code 0
+  (cell 0's entry, OBUF, the spine, the replica behind code 0) in one run for the bands measured,
+  after two warm-up launches (OBUF's retimed enable); Newton's tolerances reltol 2e-3, abstol 1e-9,
+  vntol 1e-5 in the line and path runs. At ss, 28940 iterations of 622 devices (18.00 M) to
+  17877 at code 31 and 5023 at code 0 (14.24 M). R8's single band at 0.735 V has no band 0 to
+  estimate its stop from and takes its bound: it stops a period later (4094 iterations against
+  3846 for band 1 at 0.665 V).
+- **Not a lever here**: the largest step. The line's delays move with it (4 ps: +5.7 ps at code
+  31 in band 0; with the truncation-error test acting, 2 ps gains nothing), and a run with the clock
+  running has an edge in the line at every instant (failure note `model_tables_step`). So each
+  band's code-31 traversal at 2 ps, with a period of warm-up before it, is the floor: about
+  11.1 M of the 18.01 M at ss. The target of about 10 M a measurement is not reached: the four
+  traversals alone (about 6.2 ns at ss, about 3.4 Newton iterations a 2 ps step, 622 devices)
+  are about 6.6 M. What would go further changes what is measured, and was not taken: measuring
+  the first launch (no warm-up period; every code-31 delay moves by up to 0.27 ps at ss, band 3,
+  from the base run's own data), or fewer bands a measurement.
+
+Before and after, the same seeds (`signoff sim signoff/boodle.toml BENCH --corner C -j 1`; before at
+the branch's base 51245c2: model ss 13:15, logic ss 13:27, model tt 13:38; after at b7f4d9f: model ss 14:09, logic ss 14:12, model ff 14:13, model tt 14:17;
+2026-12-21). ff's before is docs/model.md's (signoff sim de63c3d for the model's figures,
+b651192 for the table, 0.1 ps):
+
+| figure | before | after | run |
+|---|---|---|---|
+| tables' evaluations, ss (one supply) | 25.08 M | **18.01 M** | model, ss |
+| model device_evals_m, ss (with R8's 0.735 V tables) | 31.88 M | **24.29 M** | model, ss |
+| every table entry the model uses, ss: largest move | | 0.065 ps (line_ps) | model, ss |
+| R8's 0.735 V table, ss (bench log, 0.1 ps) | line b1 codes 2/24/29 112.9/882.7/1057.5, replica 86.9, rx 15.42, launch 12.61, decision 12.89, offset -0.43 | 112.9/882.6/1057.5, 86.9, 15.44, 12.62, 12.89, -0.44 | model, ss |
+| relock_cycles / relock_unannounced_cycles / r1_wrong_lock_cycles, ss | 26.875 / 7278.8 / 5028 | 26.875 / 7278.8 / 5028 | model, ss |
+| r3 / r1 / r4 / r8 failures, wrong locks, losses, ss | all 0 | all 0 | model, ss |
+| r6_phase_error_pct / r6_target_margin_pct, ss | 2.0364 / 25.879 | 2.0358 / 25.873 | model, ss |
+| tables' evaluations, tt | 23.19 M | **16.60 M** | model, tt |
+| every table entry, tt: largest move | | 0.049 ps (line_ps) | model, tt |
+| relock_cycles / relock_unannounced_cycles / r6_phase_error_pct, tt | 26.854 / 7092.9 / 1.5137 | 26.854 / 7092.9 / 1.5139 | model, tt |
+| tables' evaluations, ff | 22.89 M (b651192) | **15.87 M** | model, ff |
+| table, ff (0.1 ps, the bench's log) | as docs/model.md | every entry of docs/model.md's ff row the same to 0.1 ps but line b3 code 29 1328.0 (1328.1), rx 10.90 (10.89), decision 8.31 (8.32); aperture -0.08 | model, ff |
+| relock_cycles / relock_unannounced_cycles / r6_phase_error_pct, ff | 26.84 / 6236 / 2.19 (de63c3d) | 26.836 / 6235.9 / 2.1913 | model, ff |
+| logic, ss: table_device_evals_m | 25.08 | **18.006** | logic, ss |
+| logic, ss: tests, failures, lock, retune, R1, R3, R5, S4 figures | 153, 0; lock 26.4 cycles, 0.8667-0.9616 periods; retune 26.242, T3 25.92; R1 2.047 us, 28.501; R3 26.481 / 25.953; R5 18.19 pclk, 28.5; S4 1000 / 0 / 0 | the same but lock_periods_max 0.9615 | logic, ss |
+| logic, ss: r3_model_relock / r3_model_diff_cycles | 26.83 / 0.34882 | 26.83 / 0.34884 | logic, ss |
 
 ## Not done
 

@@ -118,7 +118,10 @@ request crosses into the clk_sar domain through two flops; BAND_FAIL is checked 
 ## Tables: how they are measured
 
 Three kinds of ngspice run, in the bench's folder through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`,
-`benches/common.run_ngspice`, every net with its wire load, `method=trap`, `rshunt=1e9`:
+`benches/common.run_ngspice`, every net with its wire load, `method=trap`, `rshunt=1e9`; the line
+and path runs with Newton's tolerances `reltol=2e-3 abstol=1e-9 vntol=1e-5` (ngspice's defaults
+1e-3, 1e-12 A, 1e-6 V: 12 % fewer iterations in band 0, 5-10 % in the slower bands, every delay
+within 0.04 ps of the defaults', scratch runs of band 0 at ss; see "Cost" below):
 
 1. **The line, one run a band** (`mline<b>`): `spice/dcdl.spice` (32 cells), clk_edge from linelib's
    clock driver running at T_b = 0.5, 0.7, 0.85, 1.0 ns in bands 0 to 3 (inside each band's lock
@@ -126,19 +129,31 @@ Three kinds of ngspice run, in the bench's folder through `$SIGNOFF_HEADER` and 
    replica (trim 00) with a stand-in of SMP's fb input. The code is held by sources at the levels
    LDRV makes of it (scode_bar = !scode, rcode[i] = scode[i-1]); LDRV carries no delay while the
    code holds, so it is not simulated (its settling is the architecture's 40 ps in the sequence).
-   Phase A, code 31: the second launch (the clock has run a cycle) gives cell 31's entry delay (din
-   = 0, as any entry cell sees from the cell above it in reset) and every cell's pass delay; dl_out
-   -> fb gives the replica delay; the first pulse's fall gives the falling delays. Phase B, code 0
-   (switched while clk_edge is low): cell 0's entry delay, and dl_out -> OBUF -> spine; the run
-   ends half a period after that launch (a longer run aborted at its last point: failure note
-   `model_line_run_end`), so code 0's falling delay is not measured. Supply ramp from 0 over
-   100 ps (`uic`, linelib), largest step 2 ps.
+   Code 31: the second launch (the clock has run a cycle) gives cell 31's entry delay (din = 0,
+   as any entry cell sees from the cell above it in reset) and every cell's pass delay; dl_out ->
+   fb gives the replica delay; the first pulse's fall gives the falling delays. The run stops at
+   the first time point after t_l1 + d31 - 0.15 T where fb is above 90 % of vdd (ngspice's `stop
+   when` with both conditions; d31 estimated from band 0's measured code-31 delay, or its bound for
+   band 0 itself): the measured launch's fb, never the first launch's (`tables.line_plan`).
+   **Code 0** (`mcode0`), one run for the bands measured, code 0 held (all scode high, cells 1 to
+   31 in reset): two warm-up launches of 100 ps (OBUF passes its third pulse only: its enable is
+   retimed by two falling edges of dl_out after oe_clr), then one launch a band, 150 ps after the
+   band levels move and 250 ps after the previous pulse's fall, high for T_b/2 but at most 250 ps:
+   cell 0's entry delay, dl_out -> OBUF -> spine, dl_out -> fb. Code 0's falling delay is not
+   measured (NaN; the loop never locks or tests at code 0). Supply ramp from 0 over 100 ps (`uic`,
+   linelib), largest step 2 ps.
 2. **The input path** (`mpath`): the pad source through Rs and Cpad, RX, TCTRL (benches/replica.py's
-   set-up and loads) from reset into tracking at 2 GHz, 10 cycles, 1 ps step: d_rx, d_launch,
-   d_decide, d_clk_sar (medians; docs/failures/model_launch_mean.md). TCTRL's delays agree at 1 and
-   2 GHz (TCTRL section of the datasheet).
-3. **SMP's aperture** (`maperture0-2`): benches/smp.py's `aperture_run`, three rounds of nine skews
-   from ±40 ps: the flip point within 0.16 ps (ideal 15 ps fb edges).
+   set-up and loads) from reset into tracking at 2 GHz, 8.6 cycles, 1 ps step: d_rx, d_launch,
+   d_decide, d_clk_sar (medians; docs/failures/model_launch_mean.md) over the edges from 3 T to
+   8.45 T: six source edges, four launches (acquisition's C1, the launch in the cycle where the
+   stimulus's `track` rises, and the tracking step's first two), the acquisition's and the tracking
+   step's decision edges, two clk_sar edges. The run ends 0.15 T after the last of them (the
+   tracking step's decision edge, 8.33 T at ss). TCTRL's delays agree at 1 and 2 GHz (TCTRL
+   section of the datasheet).
+3. **SMP's aperture** (`maperture0-8`): benches/smp.py's `aperture_run` with one sampler a run,
+   nine halvings of ±40 ps: the flip point within an interval of 0.156 ps, whose middle is the
+   aperture (ideal 15 ps fb edges). The skews are the same dyadic points as those of the three
+   nine-skew rounds used before, so the interval is the same one (ss: -0.703 ps both ways).
 
 Checks made on the way (scratch runs of `tables.measure` at tt and ss, 07:27-07:40, and the bench's
 runs below):
@@ -156,16 +171,36 @@ runs below):
   at ff, 1.0 GHz band 3 with F = 19, as the transistor loop at ff.
 
 Cost (device evaluations: ngspice's total iterations, the operating point's included, x devices,
-from each run's `rusage`):
+from each run's `rusage`), `signoff sim signoff/boodle.toml model --corner C` at b7f4d9f
+(2026-12-21; "before": the same at 51245c2, where each band's line run went on to a code-0
+launch, the path ran 10 cycles and the aperture three runs of nine samplers; ff's before from
+b651192):
 
-| corner | line, 4 bands (622 devices) | path (226) | aperture, 3 runs (486) | tables | R8's 0.735 V tables | bench total | tables' wall |
-|---|---|---|---|---|---|---|---|
-| tt | 3916 + 6631 + 7471 + 8273 it: 16.46 M | 12907 it: 2.92 M | 7875 it: 3.83 M | 23.10 M | | 23.10 M | 232 s |
-| ss | 4983 + 6048 + 8437 + 9472 it: 17.61 M | 12902 it: 2.92 M | 8331 it: 4.05 M | 24.97 M | band 1 6146 it + path 12688 it: 6.69 M | 31.66 M | 252 s + R8's |
-| ff | 3909 + 5196 + 7889 + 8791 it: 16.12 M | 12762 it: 2.88 M | 8160 it: 3.97 M | 22.89 M | | 22.89 M | 238 s |
+| corner | line, code 31, 4 bands (622 devices) | code 0, 4 bands (622) | path (234) | aperture, 9 runs (54) | tables | before | bench, with R8's 0.735 V tables at ss | before |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2590 + 3549 + 4414 + 5261 it: 9.84 M | 4953 it: 3.08 M | 10690 it: 2.50 M | 21844 it: 1.18 M | **16.60 M** | 23.19 M | 16.60 M | 23.19 M |
+| ss | 2649 + 3846 + 5101 + 6281 it: 11.12 M | 5023 it: 3.12 M | 10705 it: 2.50 M | 23290 it: 1.26 M | **18.01 M** | 25.08 M | 24.29 M (R8: band 1 4094 it + code 0 2048 it + path 10525 it: 6.28 M) | 31.88 M |
+| ff | 2390 + 3321 + 4106 + 4816 it: 9.10 M | 4869 it: 3.03 M | 10774 it: 2.52 M | 22634 it: 1.22 M | **15.87 M** | 22.89 M | 15.87 M | 22.89 M |
 
-(Same runs as the figures below; the row `model_cost` holds it under 32 M. The model's own runs
-take 72-112 s a corner in Python.)
+What changed (the figures before and after: docs/cost.md, "model and logic"):
+- the line's code-31 runs stop at the measured launch's fb: `stop when v(t_now) > x when v(fb) >
+  0.9 vdd`, with x = t_l1 + d31 - 0.15 T between the first launch's fb pulse and the measured
+  one's (d31 from band 0's measured delay times 2.08 / 3.16 / 4.26, or its bound for band 0 and
+  for R8's single band), t_now a B source's node carrying the time (`stop when time > x` puts a
+  breakpoint at x), never resumed (a resumed run restarts its step; failure note
+  `model_tables_step`). They went on to a code switch placed by the slowest corner's bound
+  (`D31_MAX`) and half a period past a code-0 launch;
+- code 0 in one run of its own (`mcode0`), described above; 250 ps after each fall (60 ps moved
+  entry0 by up to 0.72 ps: failure note `model_code0_tail`);
+- Newton's tolerances reltol 2e-3, abstol 1e-9, vntol 1e-5 in the line and path runs: band 0's run
+  at ss 4983 to 4401 iterations, code 31 within 0.03 ps (scratch runs; reltol 2e-3 alone gave 3 %,
+  abstol 1e-9 alone 8 %);
+- the path: 8.6 cycles where 10 ran, 1 ps step as before (2 ps aborted at ff: failure note
+  `model_tables_step`);
+- the aperture: bisection, one sampler a run: the same interval (-0.703 ps at ss, -0.234 at tt).
+
+The line's largest step stays 2 ps: a longer one moves its delays by ps (failure note
+`model_tables_step`). The code-31 traversals are most of what is left (11.1 M of 18.01 M at ss).
 
 ## The bench's scenarios (benches/model.py, benches/modellib.py)
 
@@ -232,6 +267,12 @@ relock_cycles 26.85 (tt, 1.1 -> 2.0 GHz), 26.88 (ss, 1.7 -> 2.0), 26.84 (ff, 1.7
 26.30, 26.31, 26.25, no failure; relock_unannounced_cycles 7093, 7279, 6236; r6_phase_error_pct
 1.51, 2.04, 2.19; R4 and R8 figures unchanged (0). The table above is the branch's run, one flush
 cycle longer.
+
+**After the tables' cost cut** (commit b7f4d9f: docs/cost.md, "model and logic"; `signoff sim
+signoff/boodle.toml model --corner C`, 2026-12-21 14:09-14:17): relock_cycles 26.854 (tt), 26.875
+(ss), 26.836 (ff); relock_unannounced_cycles 7092.9, 7278.8, 6235.9; r6_phase_error_pct 1.514,
+2.036, 2.191; every failure, wrong lock and loss 0; device_evals_m 16.60, 24.29, 15.87. Every table
+entry the model uses lies within 0.07 ps of the base's (51245c2) at tt and ss.
 
 The tables of those runs (ps):
 

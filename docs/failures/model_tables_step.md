@@ -37,3 +37,9 @@ by up to 0.26 ps at tt (band 0: the second pause fell 2 ps before the measured l
 line), and at ff band 3 aborted 180 ps after a resume ("Timestep too small; time = 2.781e-09 ...
 trouble with node xdrv.mid", signoff sim model at ff, 46c1feb). The runs now stop once, at a
 time estimated from band 0's measured delay (model/tables.py, line_plan), and are never resumed.
+A single `stop when time > x when v(fb) > ...` then still moved the replica delay, by up to 0.17 ps
+at tt (band 1: 70.69 against 70.87 ps; signoff sim model at tt, f950620): ngspice puts a
+breakpoint at x, where the step restarts (the data show steps of 0.095, 0.19, 0.38 ps ... after
+x), 0.1 ns before the measured launch left the line. The time is now read from a node of its own
+(`Bt_now t_now 0 V = time * 1e9`, no device, no breakpoint) and the stop is `v(t_now) > x`:
+band 1 at tt gave 70.854 ps, the value of a run that does not stop (scratch run, b7f4d9f).
