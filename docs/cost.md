@@ -100,7 +100,9 @@ three times the bench's largest.
 **The whole run does not fit 1,000 M.** At 12 us an evaluation it is about 7.0 hours of one core,
 3.5 hours of two. The loop alone (981 M) is about the budget; at the loop's earlier
 settings it was 1,221 M (sign-off run c137e6d). What each lever gave here: the loop about a fifth
-(figures held), line_mm about half (figures held), oe_runt nothing (its attempt aborted). Levers
+(figures held), line_mm about half (figures held), oe_runt nothing (its attempt aborted), the
+model's tables about 0.3 (figures held; 16-18 M a measurement, not the 10 M asked for the loop's
+use of them). Levers
 not taken, each a decision for the project: a looser test in the loop (trtol 4: 0.59 of
 c137e6d, about 720 M for six runs, but ss's phase error moved 0.35 % of T and tt 1.0 GHz failed
 `loop_tracks`), fewer loop points than six (the rows ask for tt, ss and ff at both frequencies),
@@ -236,3 +238,8 @@ b651192 for the table, 0.1 ps):
   and replica (59 M) were not looked at for cuts; their `minutes` follow their counts.
 - `minutes` for a bench run here at one corner only take that corner's count; a corner that costs
   more than 3 times as much would time out (none seen: corners differ by under 6 %).
+- The model's tables (model/tables.py): logic at tt and ff not run after the change (their count is
+  the model bench's tables at those corners); R8's 0.735 V line run takes its stop from the bound
+  (a period later than it could; the 0.665 V table's band-1 delay would do); not cut further: the
+  aperture runs' 450 ps (benches/smp.py's default end), the path's first three cycles
+  (benches/replica.py's TCTRL stimulus) and the code-0 run's two warm-up launches.
