@@ -104,7 +104,8 @@ Runs: `signoff sim signoff/boodle.toml logic --corner tt` (and ss, ff), branch c
 corner, seeds fixed. Each run measured its own table with the model (23.1, 25.0 and 22.9 M device
 evaluations at tt, ss and ff: `table_device_evals_m`) and ran cocotb for 105, 91 and 91 s
 (`cocotb_s`); the bench's wall times were 355, 360 and 296 s. The same figures came out of the
-runs at ccf2e06 (logic a9f478d, model 7dc57ab).
+runs at ccf2e06 (logic a9f478d, model 7dc57ab). Since the tables' cut (branch cost-model, b7f4d9f) a table costs 16.6, 18.0
+and 15.9 M at tt, ss and ff (docs/cost.md, model; the logic bench at ss gave the same figures).
 
 | figure (bench `logic`) | tt | ss | ff | row |
 |---|---|---|---|---|
