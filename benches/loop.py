@@ -24,6 +24,12 @@ its Newton iterations, and those follow ngspice's truncation-error test:
     0.1-3 fC that a node of this kit holds, so with the default the test never shortens a step;
     at ff a 3 ps step then moves a node by up to 0.6 V, the Newton iterate lands where BSIM-CMG
     returns NaN and the run aborts (docs/failures/loop_ff_newton.md). 1e-16 makes the test act.
+    At tt and ff 3e-16: the floor then lies inside the range of the nodes' charges, so the test
+    relaxes on the smallest nodes only; every judged figure held there (lock within 0.003 cycle,
+    loop delay within 0.001 period, no tracking failure, tt's power within 0.4 uW) at 0.76 and 0.72
+    of the cost. At ss it moved the static phase error, which the specification judges at ss, by
+    0.42 % of T at 2.0 GHz (1.73 % against 2.15 %), so ss keeps 1e-16. 5e-16 and 1e-15 aborted at
+    tt and ff (docs/failures/loop_cost_trtol.md, "chgtol").
   - trtol 2 (set xtrtol=2). XSPICE forces trtol to 1 in any deck with A devices, the tightest test,
     which doubled the iterations (sign-off run c137e6d: 285.8 M at ff, 1.0 GHz). Looser tests cost
     less but moved the figures (trtol 4: ss 2.0 GHz phase error 1.91 % against 2.26 %; tt 1.0 GHz
@@ -45,14 +51,17 @@ import loopdeck  # noqa: E402
 
 # The transient's cost levers (see COST above; docs/logic_loop.md, "The loop's simulation settings")
 TMAX_PS = 30.0     # largest step: the truncation-error test sets the steps, this only caps them
-CHGTOL = 1e-16     # C, below this kit's 0.1-3 fC node charges, so that the test acts (CHGTOL above)
+# C, the charge floor of the truncation-error test, below or at the bottom of this kit's 0.1-3 fC
+# node charges so that the test acts (COST above): 3e-16 where every judged figure held, 1e-16 at
+# ss, where 3e-16 moved the static phase error by 0.42 % of T
+CHGTOL = {"tt": 3e-16, "ss": 1e-16, "ff": 3e-16}
 # trtol, which XSPICE forces to 1 in a deck with A devices, restored to 2 by ngspice's xtrtol.
 # Looser tests cost less but move the figures: with 4, ss at 2.0 GHz read 1.91 % phase error
 # against 2.26 % at trtol 1, and tt at 1.0 GHz locked a code higher, at a code whose margin
 # (about 1 ps) SMP judged against its sign four times (docs/failures/loop_cost_trtol.md); 7,
 # ngspice's default, aborted at ff in the first 5 ns and at tt 0.13 ns in.
 XTRTOL = {"tt": 2, "ss": 2, "ff": 2}
-OPTIONS = f"rshunt=1e9 xmu=0.45 chgtol={CHGTOL:g}"
+OPTIONS = "rshunt=1e9 xmu=0.45"
 # Start-up breakpoints: a source on its own node whose PWL corners, every 5 ps over the first
 # 300 ps, are breakpoints, at each of which ngspice restarts with a short step of order 1. At tt the
 # operating point ends in source stepping, and with trtol 3 or 4 the first 70-80 ps aborted
@@ -71,12 +80,16 @@ def body(corner):
     if corner.process not in XTRTOL:
         raise BenchError(f"no trtol set for process {corner.process} (benches/loop.py, XTRTOL)")
     trtol = XTRTOL[corner.process]
+    if corner.process not in CHGTOL:
+        raise BenchError(f"no chgtol set for process {corner.process} (benches/loop.py, CHGTOL)")
+    chgtol = CHGTOL[corner.process]
     waves, stim, info = loopdeck.simulate(corner, fin, choice, "loop", netlist=corner.netlist,
-                                          tmax_ps=TMAX_PS, trtol=trtol, options=OPTIONS,
+                                          tmax_ps=TMAX_PS, trtol=trtol,
+                                          options=f"{OPTIONS} chgtol={chgtol:g}",
                                           extra=START)
     res = loopdeck.measure(waves, stim, corner.vdd)
     print(f"tmax_ps = {TMAX_PS:g}")
-    print(f"chgtol_c = {CHGTOL:g}")
+    print(f"chgtol_c = {chgtol:g}")
     print(f"xtrtol = {trtol:g}")
     loopdeck.report(res, info, stim)
 
