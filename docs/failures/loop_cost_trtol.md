@@ -74,3 +74,49 @@ fin_ghz=1.0`, one run each, 2026-12-21): Newton's tolerances loosened (vntol 1e-
 gave 189.4 M against 194.9 M, lock 26.19 cycles, 0.980 periods, 2.11 % phase error, no tracking
 failure: 3 % less, not enough; with reltol 2e-3 added (the truncation-error test loosened with
 it), 133.8 M, but three tracking failures, as trtol 4 gave. Neither was kept.
+
+## chgtol, and why 125 M at 1.0 GHz is out of reach (the lead's runs, 2026-12-21 afternoon)
+
+**The count's anatomy.** `rusage all` of the ss 2.0 GHz loop at trtol 2, chgtol 1e-16 (signoff sim
+51245c2, `loop`, ss, 2.0 GHz, 12:34; 100.94 M): 18,607 accepted and 6,647 rejected time points,
+90,640 transient iterations (3.6 a time point), 1,090 devices. ITL4 at 6 and at 40 gave the same
+iterations to the last digit (scratch decks cut at 15 ns, /work/scratch/itl4, itl4_6): no time
+point fails Newton; the rejections are the truncation-error test's. xmu 0.5 and 0.3 moved the
+count by under 1.5 %; Gear of order 2 cost 35 % more (scratch gear: 31,809 iterations in the first
+15 ns against 23,644). Accepted steps are 1 to 4 ps at every phase of the cycle once the loop
+tracks: in tracking the line carries every input edge, rising and falling, so an edge is always in
+flight. A scratch run of the tt 1.0 GHz deck to 12 ns (acquisition, one launch in three cycles)
+shows 30 ps steps in the stretches between launches and 1.2 k iterations a ns; tracking costs
+2.2 k (tt 1.0 GHz) to 2.4 k (ss 2.0 GHz) iterations a ns, 2.4 to 2.6 M evaluations a ns.
+
+**Attempts on the charge floor** (chgtol: the truncation-error test's floor under a device's
+charge; 1e-16 lies below every node's 0.1-3 fC, the default 1e-14 above them all):
+
+| chgtol | point | result | run |
+|---|---|---|---|
+| 1e-15 | ss 2.0 GHz (to 15 ns) | aborted at about 1 ns, "Timestep too small" | scratch c15; with trtol 3: scratch c15t3, aborted |
+| 5e-16 | ss 2.0 GHz | 64.8 M; lock 26.422 cycles, 0.992 periods, phase error 1.23 % (2.15 % at 1e-16, 2.26 % at trtol 1): moved 0.92 % of T | signoff sim, branch loop-c5 (51245c2 with chgtol 5e-16), 13:12 |
+| 5e-16 | tt 1.0 / ff 1.0 GHz | aborted at 26.5 ns / 8.3 ns, "Timestep too small" | the same branch, 13:12 |
+| 3e-16 | ss 2.0 GHz | 72.9 M; lock 26.413 cycles, 0.987 periods, phase error 1.73 %: moved 0.42 % of T (0.53 % from trtol 1), over the 0.3 % bound | signoff sim, branch loop-c3 (51245c2 with chgtol 3e-16), 13:50 |
+| 3e-16 | tt 1.0 GHz | 149.2 M (196.1 at 1e-16); lock 26.195 (26.192), 0.979 (0.980) periods, phase error 2.16 (2.10) %, 153.7 (153.5) uW, 0 tracking failures; the same decisions, code 21's margin -0.2 to -0.9 ps where it was -1.2 to -1.7 ps | loop-c3, 13:50; before: signoff sim 51245c2, tt 1.0 GHz, 12:57 |
+| 3e-16 | tt 2.0 GHz | 95.5 M (133.0); lock 26.390 (26.385), 1.008 (1.008) periods, 0.641 (0.64) %, 191.0 (190.6) uW, 0 failures | loop-c3, 14:10 |
+| 3e-16 | ff 1.0 GHz | 174.5 M (229.5); lock 26.184 (26.185), 1.004 (1.004) periods, 0.39 (0.44) %, 237.4 (237.1) uW, 0 failures | loop-c3, 13:12 |
+| 3e-16 | ff 2.0 GHz | 125.6 M (176.6); lock 26.369 (26.37 at trtol 1), 0.987 (0.987) periods, 1.33 (1.24) %, 255.6 (255.0) uW, 0 failures | loop-c3, 14:10 |
+| 3e-16 with reltol 2e-3 or trtol 3 | ss 2.0 GHz (to 15 ns) | aborted | scratch c3r2, c3t3 |
+
+Taken: 3e-16 at tt and ff, where every judged figure held; ss keeps 1e-16 (benches/loop.py,
+CHGTOL). The six runs: tt 149.2 / 95.5 M, ss 148.7 / 100.9 M, ff 174.5 / 125.6 M (1.0 / 2.0 GHz),
+794 M where they were 980 M.
+
+**Why 125 M at 1.0 GHz is out of reach with this deck.** The window is 85 input cycles: 28 of
+acquisition (lock at 26.2 to 26.4 and the verify), one step for OBUF's retimed gate, the phase
+error's ten tracking steps, the 10 % phase step and eight decisions after it for
+`model_error_pct`. The phase error's window could share at most about four steps with the eight
+after the phase step (the loop re-settles in about four), leaving about 79 cycles. At 1.0 GHz that
+is about 51 ns of tracking at 2.2 k iterations a ns plus about 28 ns of acquisition at 1.2 k: about
+146 k iterations, 159 M evaluations with 1,090 devices at the settings that hold ss's figures, and
+about 120 k (131 M) at the cheapest setting that held tt's and ff's. Every looser test that would
+take it under 125 M (trtol 4: 0.72 of the cost, chgtol 5e-16: 0.63, reltol 2e-3: 0.69) moved a
+judged figure or aborted. So `r13_loop_cost` stays unmet at 1.0 GHz (and at ff 2.0 GHz by 0.6 M);
+what would meet it is a deck with fewer devices in tracking (no such cut keeps every block on
+transistors) or a simulator with a cheaper step control, both outside this work.
