@@ -112,10 +112,10 @@ CHGTOL). The six runs: tt 149.2 / 95.5 M, ss 148.7 / 100.9 M, ff 174.5 / 125.6 M
 acquisition (lock at 26.2 to 26.4 and the verify), one step for OBUF's retimed gate, the phase
 error's ten tracking steps, the 10 % phase step and eight decisions after it for
 `model_error_pct`. The phase error's window could share at most about four steps with the eight
-after the phase step (the loop re-settles in about four), leaving about 79 cycles. At 1.0 GHz that
-is about 51 ns of tracking at 2.2 k iterations a ns plus about 28 ns of acquisition at 1.2 k: about
-146 k iterations, 159 M evaluations with 1,090 devices at the settings that hold ss's figures, and
-about 120 k (131 M) at the cheapest setting that held tt's and ff's. Every looser test that would
+after the phase step (the loop re-settles in about four), leaving about 79 cycles. The count
+scales with the simulated time at a rate set by the step control: at the settings that hold the
+figures, tt 1.0 GHz costs 149.2 M and ff 1.0 GHz 174.5 M for 85 cycles, so 79 cycles would cost
+about 139 M and 162 M, over 125 M either way. Every looser test that would
 take it under 125 M (trtol 4: 0.72 of the cost, chgtol 5e-16: 0.63, reltol 2e-3: 0.69) moved a
 judged figure or aborted. So `r13_loop_cost` stays unmet at 1.0 GHz (and at ff 2.0 GHz by 0.6 M);
 what would meet it is a deck with fewer devices in tracking (no such cut keeps every block on
