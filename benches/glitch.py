@@ -25,13 +25,24 @@ import os
 import numpy as np
 
 from common import BenchError, crossings, figure, main, read_wrdata, run_ngspice
-from linelib import (CLOCK_DRIVER, NCELL, T_SETTLE, TMAX, band_sources, dcdl_ports, ldrv_ports,
-                     level)
+from linelib import (CLOCK_DRIVER, NCELL, T_SETTLE, band_sources, dcdl_ports, ldrv_ports, level,
+                     ramp_points)
 
 CODE = 15                 # code before the first step; the step moves scode[15]
 NPHASE = 8
 EDGE = 20e-12             # the logic flop's output edge
 WIRE = "{wire_ff*1e-15*c_spread}"
+# The transient's settings (design review R13: the bench's cost; docs/cost.md, glitch). Every step
+# was 1 ps (the truncation-error test inert at the default chgtol); 2 ps aborted at ss at a clock
+# edge. chgtol below the cells' node charges makes the test act, so the steps follow the edges in
+# the line and grow where nothing moves; at 1e-16 (line_mm's) the line's delay came out 10 ps
+# longer than with 1 ps steps, at 1e-17 1.9 ps, with the same edge counts and the power within
+# 0.3 % (docs/failures/glitch_step_control.md). The supply and the static levels ramp in ten
+# pieces (docs/failures/line_mm_ramp.md).
+OPTIONS = "chgtol=1e-17"
+TMAX = "10p"
+RAMP_SEGMENTS = 10
+POWER_CYCLES = 33         # the power's window: from the second reference cycle on
 
 
 def schedule(T):
@@ -43,7 +54,9 @@ def schedule(T):
         ph = (j // 2) % NPHASE
         n = 2 + 2 * j         # input cycle in which the step happens
         ev.append((t_ck0 + n * T + ph * T / NPHASE, up, ph, n))
-    ncyc = 2 + 2 * len(ev) + 2
+    # the last step's second window ends D + T/2 after its clk_edge rise (D the line's delay, under
+    # a cycle at 2 GHz in bands 0 and 1): one cycle after the last step's cycle, and one more
+    ncyc = 2 + 2 * len(ev) + 1
     return ev, ncyc
 
 
@@ -51,7 +64,7 @@ def deck(c, T, ev, ncyc, band):
     v = c.vdd
     # scode[15]: high at code 15 (ramping up with the supply); PWL through the schedule (times at
     # the 50 % point of the edge)
-    pts = ["0", "0", "100p", f"{v}"]
+    pts = ramp_points(v, RAMP_SEGMENTS).split()
     lvl = v
     for t, up, _, _ in ev:
         t0 = t - EDGE / 2
@@ -59,23 +72,23 @@ def deck(c, T, ev, ncyc, band):
         lvl = v if up else 0.0
         pts += [f"{t0 + EDGE:.6g}", f"{lvl}"]
     L = [f"* glitch bench, corner {c.name}", c.includes("spice/dcdl.spice"), CLOCK_DRIVER,
-         level("dd", "vdd", v), "Vss vss 0 0",
+         level("dd", "vdd", v, RAMP_SEGMENTS), "Vss vss 0 0",
          "Vdl vdd_line vdd 0",            # the line's supply (spice/dcdl.spice: no parameter name)
          "Vdr vdd_ldrv vdd 0",            # LDRV's supply, for its power
          "Vrst rst 0 0", f"Cwrst rst vss {WIRE}"]
-    L += band_sources(v, band=band)
+    L += band_sources(v, band=band, segments=RAMP_SEGMENTS)
     for i in range(NCELL):
         if i == CODE:
             L.append(f"Vsc{i} sc{i} 0 pwl({' '.join(pts)})")
         else:
-            L.append(level(f"sc{i}", f"sc{i}", v if i >= CODE else 0.0))
+            L.append(level(f"sc{i}", f"sc{i}", v if i >= CODE else 0.0, RAMP_SEGMENTS))
         L.append(f"Cwsc{i} sc{i} vss {WIRE}")
     tstop = T_SETTLE + ncyc * T
     L += [f"Vck ck 0 pulse(0 {v} {T_SETTLE:.5g} 15p 15p {T / 2 - 15e-12:.5g} {T:.5g})",
           "Xdrv ck clk_edge vdd vss bench_ckdrv",
           f"Xldrv {ldrv_ports()} vdd_ldrv vss ldrv",
           f"Xl clk_edge {dcdl_ports('sc', 'sb', 'rc')} b0 b1 dl_out vdd_line vss dcdl"]
-    L += [".option method=trap", ".control",
+    L += [f".option method=trap {OPTIONS}", ".control",
           f"tran 0.5p {tstop:.6g} 0 {TMAX} uic",
           "wrdata glitch.dat v(clk_edge) v(sc15) v(dl_out) i(vdl) i(vdr)",
           ".endc", ".end", ""]
@@ -127,7 +140,10 @@ def body(c):
         # the cycle whose clk_edge rise precedes the bit's crossing, and its phase there
         k = int(np.searchsorted(t_ck, ts) - 1)
         frac = (ts - t_ck[k]) / T
-        cyc = counts[k:k + 2] if k + 2 <= len(counts) else counts[k:]
+        if k + 2 > len(counts):
+            raise BenchError(f"step at {ts * 1e9:.3f} ns: its two windows are not both in the "
+                             f"transient ({len(counts)} windows counted)")
+        cyc = counts[k:k + 2]
         e = int(np.max(np.maximum(cyc - 1, 0)))
         m = int(np.sum(cyc == 0))
         low = frac >= 0.5          # the bit changes while clk_edge is low
@@ -151,7 +167,9 @@ def body(c):
         raise BenchError("dl_out: too few pulses to measure their widths")
     tt, idl = w["idl"]
     _, idr = w["idr"]
-    sel = (tt >= t_ck[1]) & (tt <= t_ck[1] + (len(t_ck) - 3) * T)
+    if len(t_ck) < POWER_CYCLES + 2:
+        raise BenchError(f"clk_edge: {len(t_ck)} rising edges, the power needs {POWER_CYCLES + 2}")
+    sel = (tt >= t_ck[1]) & (tt <= t_ck[1] + POWER_CYCLES * T)
     def mean(y):
         x, y = tt[sel], y[sel]
         return float(np.sum((y[1:] + y[:-1]) * np.diff(x)) / 2 / (x[-1] - x[0]))
