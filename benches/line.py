@@ -5,8 +5,9 @@ ramping up (uic, linelib) and launches its first edge at T_SETTLE.
 
 A. Pass delays, with LDRV and the replica: code 31 (scode[31] high, the rest low; LDRV forms
    scode_bar and rcode), one clk_edge pulse from the bench's clock driver, every cell's dout
-   crossing (vdd/2) gives every cell's pass delay, for both edges; dl_out -> fb of the replica
-   gives the replica delay.  Four bands, one transient each.
+   crossing (vdd/2) gives every cell's pass delay for the rising edge; dl_out -> fb of the
+   replica gives the replica delay.  Four bands, one transient each, each ending once the rising
+   edge has left the replica (TSTOP_PASS).
 B. Entry delays, the line's ports driven directly: every scode high, scode_bar and rcode low,
    so every cell enters at once; clk_edge -> each cell's dout is that cell's entry delay.  Four
    bands, one short transient each.
@@ -16,7 +17,8 @@ C. Reset: band 3, code 31, one 1 GHz launch (clk_edge high for T/2); rst_dcdl hi
    after one scode bit (scode[15] up, then down) is measured too.
 
 The table: delay(k, b) = entry(k, b) + pass(k-1, b) + ... + pass(0, b), from rising edges (the edge
-that the loop aligns); falling-edge figures are printed beside.  The specification's figures
+that the loop aligns and the only one the rows judge; the falling edge is not measured here: the
+cell bench, dcdl_cell, gives both edges of a cell).  The specification's figures
 (`cover_margin_pct`, `band_overlap_pct`) come from linelib's band search and SAR on this table,
 with the target T - t_replica of each band.  The run folder keeps line_table.csv (per cell) and
 line_codes.csv (per code) for the tuning plot.
@@ -35,36 +37,47 @@ from linelib import (CLOCK_DRIVER, LOCK_HI, LOCK_LO, NCELL, T_SETTLE, TMAX, Line
 
 PLAN_REPLICA = {"ff": 95e-12, "tt": 125e-12, "ss": 170e-12}
 W_PASS = 0.6e-9                          # clk_edge pulse width for the pass transient
-# per band: the slow corner's line at code 31 with 25 % to spare
-TSTOP_PASS = [1.8e-9, 2.6e-9, 3.4e-9, 4.2e-9]
+# Transient lengths (design review R13: the bench's cost; docs/cost.md, line). A and B keep their
+# fixed 1 ps steps (linelib.TMAX), so each step is as before and a transient costs its length: A's
+# transient in band b ends once the slow corner's rising edge at code 31 has left the replica (fb
+# at 1.00, 1.65, 2.29 and 2.94 ns at ss, signoff sim 51245c2) with 5 % and 30 ps to spare; B's once
+# every cell has entered (the last dout at 0.40 ns at ss, band 3).
+TSTOP_PASS = [1.08e-9, 1.76e-9, 2.43e-9, 3.12e-9]
+TSTOP_ENTRY = 0.45e-9
+# C (reset) measures no line delay: its truncation-error test acts (chgtol below the cells' node
+# charges), so its steps follow the edges and grow to TMAX_RESET where nothing moves; its supply
+# and static levels then ramp in ten pieces (docs/failures/line_mm_ramp.md).
+OPTIONS_RESET = "chgtol=1e-17"
+TMAX_RESET = "20p"
+RS_RESET = 10
 WIRE = "{wire_ff*1e-15*c_spread}"
 
 
-def header(c, has_replica, title):
+def header(c, has_replica, title, rs=1):
     L = [f"* line bench, {title}, corner {c.name}", c.includes("spice/dcdl.spice"), CLOCK_DRIVER,
-         level("dd", "vdd", c.vdd), "Vss vss 0 0",
+         level("dd", "vdd", c.vdd, rs), "Vss vss 0 0",
          # the line's supply under a name that is no parameter (spice/dcdl.spice, its header)
-         "Vdl vdd_line vdd 0"] + band_sources(c.vdd)
+         "Vdl vdd_line vdd 0"] + band_sources(c.vdd, segments=rs)
     if has_replica:
         L += ["Vtrim1 trim1 0 0", "Vtrim0 trim0 0 0",
               "Xrep dl_out trim1 trim0 fb vdd vss replica"]
     return L
 
 
-def scode_sources(c, code, extra=None):
+def scode_sources(c, code, extra=None, rs=1):
     """scode[i] = 1 for i >= code (bench sources stand for the logic's flops), with wire loads."""
     L = []
     for i in range(NCELL):
         if extra and i in extra:
             L.append(f"Vsc{i} sc{i} 0 {extra[i]}")
         else:
-            L.append(level(f"sc{i}", f"sc{i}", c.vdd if i >= code else 0.0))
+            L.append(level(f"sc{i}", f"sc{i}", c.vdd if i >= code else 0.0, rs))
         L.append(f"Cwsc{i} sc{i} vss {WIRE}")
     return L
 
 
-def band_block(c, b, tran, files):
-    return band_alter(b, c.vdd) + [tran] + files + ["destroy all"]
+def band_block(c, b, tran, files, rs=1):
+    return band_alter(b, c.vdd, rs) + [tran] + files + ["destroy all"]
 
 
 def deck_pass(c, has_replica):
@@ -96,7 +109,8 @@ def deck_entry(c, has_replica):
     vecs = "v(clk_edge) " + " ".join(f"v({n})" for n in line_nodes("xl"))
     L += [".option method=trap", ".control"]
     for b in range(4):
-        L += band_block(c, b, f"tran 0.5p 850p 0 {TMAX} uic", [f"wrdata entry{b}.dat {vecs}"])
+        L += band_block(c, b, f"tran 0.5p {TSTOP_ENTRY:.4g} 0 {TMAX} uic",
+                        [f"wrdata entry{b}.dat {vecs}"])
     L += [".endc", ".end", ""]
     return "\n".join(L)
 
@@ -114,10 +128,10 @@ EDGE = 20e-12
 
 def deck_reset(c, has_replica):
     v = c.vdd
-    L = header(c, has_replica, "C: reset")
+    L = header(c, has_replica, "C: reset", RS_RESET)
     L += scode_sources(c, NCELL - 1, extra={
         15: f"pwl(0 0 {T_SC_UP:.5g} 0 {T_SC_UP + EDGE:.5g} {v} {T_SC_DN:.5g} {v} "
-            f"{T_SC_DN + EDGE:.5g} 0)"})
+            f"{T_SC_DN + EDGE:.5g} 0)"}, rs=RS_RESET)
     L += [f"Vrst rst 0 pwl(0 0 {T_RST_ON:.5g} 0 {T_RST_ON + EDGE:.5g} {v} {T_RST_OFF:.5g} {v} "
           f"{T_RST_OFF + EDGE:.5g} 0)", f"Cwrst rst vss {WIRE}",
           f"Vck ck 0 pulse(0 {v} {T_LAUNCH:.4g} 15p 15p {T_RST / 2:.4g} 10n)",
@@ -127,8 +141,9 @@ def deck_reset(c, has_replica):
     vecs = ("v(clk_edge) v(rst) v(sc15) " + " ".join(f"v({n})" for n in line_nodes("xl")) + " "
             + " ".join(f"v(sb{i})" for i in range(NCELL)) + " "
             + " ".join(f"v(rc{i})" for i in range(NCELL)))
-    L += [".option method=trap", ".control"]
-    L += band_block(c, 3, f"tran 0.5p {T_END_RST:.5g} 0 {TMAX} uic", [f"wrdata reset.dat {vecs}"])
+    L += [f".option method=trap {OPTIONS_RESET}", ".control"]
+    L += band_block(c, 3, f"tran 0.5p {T_END_RST:.5g} 0 {TMAX_RESET} uic",
+                    [f"wrdata reset.dat {vecs}"], RS_RESET)
     L += [".endc", ".end", ""]
     return "\n".join(L)
 
@@ -138,38 +153,36 @@ def node_times(w, names, half, edge, t0, what):
 
 
 def measure_pass(c, has_replica):
-    """Pass delays [band][cell] for both edges, cell 31's entry in this set-up, replica delays."""
+    """Pass delays [band][cell] of the rising edge, and the replica delays."""
     names = ["clk_edge"] + line_nodes("xl") + (["fb"] if has_replica else [])
     half = c.vdd / 2
-    out = {"rise": {}, "fall": {}, "replica": {}}
+    out = {"rise": {}, "replica": {}}
     for b in range(4):
         w = read_wrdata(os.path.join(c.dir, f"pass{b}.dat"), names)
-        for edge in ("rise", "fall"):
-            t0 = first_cross(*w["clk_edge"], half, edge, after=T_SETTLE / 2, name="clk_edge")
-            t = node_times(w, line_nodes("xl"), half, edge, t0, f"pass band {b}")  # cell 31 .. 0
-            # cell i's pass delay: dout(i) - dout(i+1), i = 30 .. 0; cell 31 has no pass here
-            p = np.zeros(NCELL)
-            for j in range(1, NCELL):
-                i = NCELL - 1 - j
-                p[i] = t[j] - t[j - 1]
-            p[NCELL - 1] = np.nan
-            out[edge][b] = p
-            if edge == "rise" and has_replica:
-                tfb = first_cross(*w["fb"], half, "rise", after=t[-1], name=f"band {b} fb")
-                out["replica"][b] = tfb - t[-1]
+        t0 = first_cross(*w["clk_edge"], half, "rise", after=T_SETTLE / 2, name="clk_edge")
+        t = node_times(w, line_nodes("xl"), half, "rise", t0, f"pass band {b}")  # cell 31 .. 0
+        # cell i's pass delay: dout(i) - dout(i+1), i = 30 .. 0; cell 31 has no pass here
+        p = np.zeros(NCELL)
+        for j in range(1, NCELL):
+            i = NCELL - 1 - j
+            p[i] = t[j] - t[j - 1]
+        p[NCELL - 1] = np.nan
+        out["rise"][b] = p
+        if has_replica:
+            tfb = first_cross(*w["fb"], half, "rise", after=t[-1], name=f"band {b} fb")
+            out["replica"][b] = tfb - t[-1]
     return out
 
 
 def measure_entry(c):
     names = ["clk_edge"] + line_nodes("xl")
     half = c.vdd / 2
-    out = {"rise": {}, "fall": {}}
+    out = {"rise": {}}
     for b in range(4):
         w = read_wrdata(os.path.join(c.dir, f"entry{b}.dat"), names)
-        for edge in ("rise", "fall"):
-            t0 = first_cross(*w["clk_edge"], half, edge, after=T_SETTLE / 2, name="clk_edge")
-            t = node_times(w, line_nodes("xl"), half, edge, t0, f"entry band {b}")
-            out[edge][b] = (t - t0)[::-1]        # index = cell number
+        t0 = first_cross(*w["clk_edge"], half, "rise", after=T_SETTLE / 2, name="clk_edge")
+        t = node_times(w, line_nodes("xl"), half, "rise", t0, f"entry band {b}")
+        out["rise"][b] = (t - t0)[::-1]        # index = cell number
     return out
 
 
@@ -228,23 +241,22 @@ def measure_reset(c):
             "ldrv_rst_s": max(up, dn), "ldrv_scode_s": sc}
 
 
-def write_tables(c, tab_r, tab_f, pas, ent, rep):
+def write_tables(c, tab_r, pas, ent, rep):
     with open(os.path.join(c.dir, "line_table.csv"), "w") as fh:
         fh.write(f"# line bench, corner {c.name}: per-cell delays in ps (pass: din -> dout; "
-                 "entry: clk_edge -> dout)\n"
-                 "band,cell,pass_rise,pass_fall,entry_rise,entry_fall\n")
+                 "entry: clk_edge -> dout), rising edges\n"
+                 "band,cell,pass_rise,entry_rise\n")
         for b in range(4):
             for i in range(NCELL):
-                fh.write(f"{b},{i},{pas['rise'][b][i]*1e12:.3f},{pas['fall'][b][i]*1e12:.3f},"
-                         f"{ent['rise'][b][i]*1e12:.3f},{ent['fall'][b][i]*1e12:.3f}\n")
+                fh.write(f"{b},{i},{pas['rise'][b][i]*1e12:.3f},{ent['rise'][b][i]*1e12:.3f}\n")
     with open(os.path.join(c.dir, "line_codes.csv"), "w") as fh:
         fh.write(f"# line bench, corner {c.name}: delay(code, band) = entry(code) + "
-                 "pass(code-1 .. 0), ps; replica delay per band\n"
-                 "corner,band,code,delay_rise,delay_fall,replica\n")
+                 "pass(code-1 .. 0), ps, rising edges; replica delay per band\n"
+                 "corner,band,code,delay_rise,replica\n")
         for b in range(4):
             for k in range(NCELL):
                 fh.write(f"{c.name},{b},{k},{tab_r.delay(k, b)*1e12:.3f},"
-                         f"{tab_f.delay(k, b)*1e12:.3f},{rep[b]*1e12:.3f}\n")
+                         f"{rep[b]*1e12:.3f}\n")
 
 
 def body(c):
@@ -264,12 +276,10 @@ def body(c):
             raise BenchError(f"no replica netlist and no plan replica delay for corner {c.name}")
         rep = {b: PLAN_REPLICA[c.name] for b in range(4)}
     # cell 31 never passes (din = 0): its pass entry only pads the table
-    for e in ("rise", "fall"):
-        for b in range(4):
-            pas[e][b][NCELL - 1] = 0.0
+    for b in range(4):
+        pas["rise"][b][NCELL - 1] = 0.0
     tab_r = LineTable(pas["rise"], ent["rise"])
-    tab_f = LineTable(pas["fall"], ent["fall"])
-    write_tables(c, tab_r, tab_f, pas, ent, rep)
+    write_tables(c, tab_r, pas, ent, rep)
 
     margin, rows, out = cover(tab_r, rep)
     ps = 1e12
@@ -295,8 +305,6 @@ def body(c):
         st = tab_r.steps(b)
         figure(f"step_b{b}_min_ps", float(np.min(st)) * ps)
         figure(f"step_b{b}_max_ps", float(np.max(st)) * ps)
-    figure("b3_c24_fall_ps", tab_f.delay(24, 3) * ps)
-    figure("lsb0_fall_ps", (tab_f.delay(LOCK_HI, 0) - tab_f.delay(LOCK_LO, 0)) / span * ps)
     figure("rst_clear_ps", rst["clear_s"] * ps)
     figure("rst_cells_carrying", rst["carried"])
     figure("ldrv_settle_rst_ps", rst["ldrv_rst_s"] * ps)
