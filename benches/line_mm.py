@@ -13,7 +13,8 @@ k = 0 .. 30; a band's LSB is its mean step (delay(31) - delay(0)) / 31.
 Sample 0 has no mismatch: it sets each transient's length (1.15 times its line delay) and prints
 the nominal steps.  Figures: max_step_lsb and min_step_lsb (worst over every band, step and
 sample), samples (mismatch samples run; 30 unless SIGNOFF_MM_SAMPLES says more), the worst
-sample and band, the steps' spread, and the time per transient.
+sample and band, the steps' spread, and the time per transient.  The run folder keeps every
+step of every sample and band (line_mm_steps.csv).
 """
 import os
 import re
@@ -22,8 +23,7 @@ import time
 import numpy as np
 
 from common import ROOT, BenchError, figure, main, read_wrdata, run_ngspice
-from linelib import (CLOCK_DRIVER, NCELL, T_SETTLE, LineTable, band_alter, band_sources,
-                     first_cross, level, line_nodes)
+from linelib import CLOCK_DRIVER, NCELL, LineTable, band_levels, first_cross, line_nodes
 
 WIRE = "{wire_ff*1e-15*c_spread}"
 # The transient's settings (design review R13: the bench's cost; docs/cost.md, line_mm).
@@ -31,12 +31,18 @@ WIRE = "{wire_ff*1e-15*c_spread}"
 # (docs/failures/loop_ff_newton.md), so the steps follow the edge as it runs down the line and grow
 # to TMAX where nothing moves; at the default chgtol the test is inert and every step is the
 # largest one, which then has to be 2 ps (4 ps aborted at ff at a clock edge:
-# docs/failures/line_mm_ramp.md). With the test acting, the supply's ramp from 0 needs breakpoints
-# every 10 ps (RAMP_SEGMENTS), or the first steps grow until Newton fails at 0.25 V.
+# docs/failures/line_mm_ramp.md). The steps' error is common to every cell (docs/failures/
+# glitch_step_control.md: 3 % of a delay), so it cancels in the figures, steps over the band's LSB.
 OPTIONS = "chgtol=1e-16"
 TMAX = "20p"
-RAMP_SEGMENTS = 10
 TAIL = 1.15        # a pass transient runs to 1.15 times the first sample's delay at code 31
+# Every transient starts from the line's static state with the clock low (uic with .ic: every
+# cell's x, pm and pr at vdd, every dout low; the supply and the static levels at their values from
+# t = 0) where the other line benches ramp the supply up from 0 (linelib): the supply's ramp in
+# ten pieces that an acting test needs (docs/failures/line_mm_ramp.md) took 222 Newton iterations
+# of a sample's 5860 at ff, eight times; this start settles within 50 ps, and the first edge comes
+# at T_EDGE (docs/cost.md, line_mm).
+T_EDGE = 150e-12
 
 
 def cell_subckt(netlist_text):
@@ -74,10 +80,10 @@ def mismatched_line(cell, rng, sigma_v):
 
 def deck(c, body, kind, tstops, sample):
     v = c.vdd
-    n = RAMP_SEGMENTS
     L = [f"* line_mm bench, sample {sample}, {kind} delays, corner {c.name}", c.includes(),
-         CLOCK_DRIVER, body, level("dd", "vdd", v, n), "Vss vss 0 0",
-         "Vdl vdd_line vdd 0"] + band_sources(v, segments=n) + [level("hi", "hi", v, n)]
+         CLOCK_DRIVER, body, f"Vdd vdd 0 {v}", "Vss vss 0 0",
+         "Vdl vdd_line vdd 0", "Vb0 b0 0 0", "Vb1 b1 0 0",
+         f"Cwb0 b0 vss {WIRE}", f"Cwb1 b1 vss {WIRE}", f"Vhi hi 0 {v}"]
     if kind == "pass":
         sc = ["hi"] + ["vss"] * (NCELL - 1)            # code 31: cell 31 enters, the rest pass
         sb = ["vss"] + ["hi"] * (NCELL - 1)
@@ -85,15 +91,24 @@ def deck(c, body, kind, tstops, sample):
         sc = ["hi"] * NCELL                            # every cell enters at once
         sb = ["vss"] * NCELL
     rc = ["vss"] * NCELL
-    L += [f"Vck ck 0 pulse(0 {v} {T_SETTLE:.4g} 15p 15p 5n 10n)",
+    L += [f"Vck ck 0 pulse(0 {v} {T_EDGE:.4g} 15p 15p 5n 10n)",
           "Xdrv ck clk_edge vdd vss bench_ckdrv",
           f"Xl clk_edge {' '.join(sc)} {' '.join(sb)} {' '.join(rc)} "
           "b0 b1 dl_out vdd_line vss dcdl_mm"]
+    ic = ["v(clk_edge)=0", f"v(xdrv.mid)={v}", "v(dl_out)=0"]
+    for i in range(NCELL):
+        ic += [f"v(xl.x{i}.x)={v}", f"v(xl.x{i}.pm)={v}", f"v(xl.x{i}.pr)={v}"]
+        if i:
+            ic.append(f"v(xl.d{i})=0")
+    for k in range(0, len(ic), 8):
+        L.append(".ic " + " ".join(ic[k:k + 8]))
     vecs = "v(clk_edge) " + " ".join(f"v({n})" for n in line_nodes("xl"))
     L += [f".option method=trap {OPTIONS}", ".control"]
     for b in range(4):
-        L += band_alter(b, v, n) + [f"tran 0.5p {tstops[b]:.4g} 0 {TMAX} uic",
-                                 f"wrdata {kind}{b}.dat {vecs}", "destroy all"]
+        v0, v1 = band_levels(b, v)
+        L += [f"alter @vb0[dc] = {v0}", f"alter @vb1[dc] = {v1}",
+              f"tran 0.5p {tstops[b]:.4g} 0 {TMAX} uic",
+              f"wrdata {kind}{b}.dat {vecs}", "destroy all"]
     L += [".endc", ".end", ""]
     return "\n".join(L)
 
@@ -104,7 +119,7 @@ def measure(c, kind):
     out = {}
     for b in range(4):
         w = read_wrdata(os.path.join(c.dir, f"{kind}{b}.dat"), names)
-        t0 = first_cross(*w["clk_edge"], half, "rise", after=T_SETTLE / 2, name="clk_edge")
+        t0 = first_cross(*w["clk_edge"], half, "rise", after=T_EDGE / 2, name="clk_edge")
         t = np.array([first_cross(*w[n], half, "rise", after=t0, name=f"{kind} band {b} {n}")
                       for n in line_nodes("xl")])          # cell 31 .. 0
         if kind == "pass":
@@ -124,12 +139,13 @@ def body(c):
     cell = cell_subckt(open(c.netlist).read())
     # sample 0: a band's pass transient over 2.4 times (band 0) to 1.8 times its delay at code 31
     # at ss (1.5 times ff's, 326 to 1413 ps), which it measures for the samples after it
-    tstop_pass = [T_SETTLE + t for t in (1.2e-9, 2.0e-9, 2.8e-9, 3.9e-9)]
-    tstop_entry = [T_SETTLE + 0.35e-9] * 4
+    tstop_pass = [T_EDGE + t for t in (1.2e-9, 2.0e-9, 2.8e-9, 3.9e-9)]
+    tstop_entry = [T_EDGE + 0.35e-9] * 4
     worst = (-np.inf, None)
     least = (np.inf, None)
     all_ratios = []
     t_tran = []
+    steps_out = []
     for s in range(n_samples + 1):
         rng = np.random.default_rng(seed0 * 1000 + s)
         body_text, nodev = mismatched_line(cell, rng, sigma_v if s else 0.0)
@@ -140,13 +156,15 @@ def body(c):
         tab = LineTable(measure(c, "pass"), measure(c, "entry"))
         if s == 0:
             d31 = [tab.delay(NCELL - 1, b) for b in range(4)]
-            tstop_pass = [T_SETTLE + TAIL * d + 50e-12 for d in d31]
+            tstop_pass = [T_EDGE + TAIL * d + 50e-12 for d in d31]
             emax = max(float(np.max(tab.entry[b])) for b in range(4))
-            tstop_entry = [T_SETTLE + 1.5 * emax + 50e-12] * 4
+            tstop_entry = [T_EDGE + 1.5 * emax + 50e-12] * 4
+        steps_out.append([])
         for b in range(4):
             st = tab.steps(b)
             lsb = (tab.delay(NCELL - 1, b) - tab.delay(0, b)) / (NCELL - 1)
             r = st / lsb
+            steps_out[-1].append(r)
             if s == 0:
                 figure(f"nominal_b{b}_max_step_lsb", float(np.max(r)))
                 figure(f"nominal_b{b}_min_step_lsb", float(np.min(r)))
@@ -158,6 +176,12 @@ def body(c):
             k = int(np.argmin(r))
             if r[k] < least[0]:
                 least = (float(r[k]), (s, b, k))
+    with open(os.path.join(c.dir, "line_mm_steps.csv"), "w") as fh:
+        fh.write("sample,band,code,step_lsb\n")
+        for s, rs in enumerate(steps_out):
+            for b, r in enumerate(rs):
+                for k, x in enumerate(r):
+                    fh.write(f"{s},{b},{k},{x:.6f}\n")
     if not all_ratios:
         raise BenchError("no mismatch sample ran")
     ratios = np.concatenate(all_ratios)
