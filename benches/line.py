@@ -1,6 +1,7 @@
 """line bench: the 32-cell line with LDRV and the replica, every band (architecture, "Benches").
 
-Three ngspice sessions at the corner signoff gives; every transient starts with the supply
+Three ngspice sessions at the corner signoff gives.  A and B start from the line's static state
+(uic with .ic, the supply at its value) and launch their edge at T_EDGE; C starts with the supply
 ramping up (uic, linelib) and launches its first edge at T_SETTLE.
 
 A. Pass delays, with LDRV and the replica: code 31 (scode[31] high, the rest low; LDRV forms
@@ -32,18 +33,22 @@ import numpy as np
 
 from common import BenchError, figure, main, read_wrdata, run_ngspice
 from linelib import (CLOCK_DRIVER, LOCK_HI, LOCK_LO, NCELL, T_SETTLE, TMAX, LineTable, band_alter,
-                     band_sources, cover, dcdl_ports, first_cross, ldrv_ports, level, line_nodes,
-                     overlap)
+                     band_levels, band_sources, cover, dcdl_ports, first_cross, ldrv_ports, level,
+                     line_nodes, overlap)
 
 PLAN_REPLICA = {"ff": 95e-12, "tt": 125e-12, "ss": 170e-12}
 W_PASS = 0.6e-9                          # clk_edge pulse width for the pass transient
 # Transient lengths (design review R13: the bench's cost; docs/cost.md, line). A and B keep their
-# fixed 1 ps steps (linelib.TMAX), so each step is as before and a transient costs its length: A's
-# transient in band b ends once the slow corner's rising edge at code 31 has left the replica (fb
-# at 1.00, 1.65, 2.29 and 2.94 ns at ss, signoff sim 51245c2) with 5 % and 30 ps to spare; B's once
-# every cell has entered (the last dout at 0.40 ns at ss, band 3).
-TSTOP_PASS = [1.08e-9, 1.76e-9, 2.43e-9, 3.12e-9]
-TSTOP_ENTRY = 0.45e-9
+# fixed 1 ps steps (linelib.TMAX), so a transient costs its length. They start from the line's
+# static state with clk_edge low (uic with .ic, static_ic; the supply and the levels at their
+# values from t = 0) and launch the edge at T_EDGE, where a ramp from 0 over 100 ps and a first
+# edge at 300 ps (linelib.T_SETTLE) took 300 of the 1 ps steps a transient. A's transient in band
+# b ends once the slow corner's rising edge at code 31 has left the replica (fb 0.70, 1.35, 1.99
+# and 2.64 ns after the launch at ss, signoff sim 51245c2) with 5 % and 30 ps to spare; B's once
+# every cell has entered (the last dout 0.10 ns after the launch at ss, band 3).
+T_EDGE = 150e-12
+TSTOP_PASS = [t - T_SETTLE + T_EDGE for t in (1.08e-9, 1.76e-9, 2.43e-9, 3.12e-9)]
+TSTOP_ENTRY = 0.45e-9 - T_SETTLE + T_EDGE
 # C (reset) measures no line delay: its truncation-error test acts (chgtol below the cells' node
 # charges), so its steps follow the edges and grow to TMAX_RESET where nothing moves; its supply
 # and static levels then ramp in ten pieces (docs/failures/line_mm_ramp.md).
@@ -53,64 +58,89 @@ RS_RESET = 10
 WIRE = "{wire_ff*1e-15*c_spread}"
 
 
-def header(c, has_replica, title, rs=1):
+def header(c, has_replica, title, rs=1, static=False):
+    if static:
+        sup = [f"Vdd vdd 0 {c.vdd}", "Vb0 b0 0 0", "Vb1 b1 0 0", f"Cwb0 b0 vss {WIRE}",
+               f"Cwb1 b1 vss {WIRE}"]
+    else:
+        sup = [level("dd", "vdd", c.vdd, rs)] + band_sources(c.vdd, segments=rs)
     L = [f"* line bench, {title}, corner {c.name}", c.includes("spice/dcdl.spice"), CLOCK_DRIVER,
-         level("dd", "vdd", c.vdd, rs), "Vss vss 0 0",
+         "Vss vss 0 0",
          # the line's supply under a name that is no parameter (spice/dcdl.spice, its header)
-         "Vdl vdd_line vdd 0"] + band_sources(c.vdd, segments=rs)
+         "Vdl vdd_line vdd 0"] + sup
     if has_replica:
         L += ["Vtrim1 trim1 0 0", "Vtrim0 trim0 0 0",
               "Xrep dl_out trim1 trim0 fb vdd vss replica"]
     return L
 
 
-def scode_sources(c, code, extra=None, rs=1):
+def scode_sources(c, code, extra=None, rs=1, static=False):
     """scode[i] = 1 for i >= code (bench sources stand for the logic's flops), with wire loads."""
     L = []
     for i in range(NCELL):
         if extra and i in extra:
             L.append(f"Vsc{i} sc{i} 0 {extra[i]}")
         else:
-            L.append(level(f"sc{i}", f"sc{i}", c.vdd if i >= code else 0.0, rs))
+            lv = c.vdd if i >= code else 0.0
+            L.append(f"Vsc{i} sc{i} 0 {lv}" if static else level(f"sc{i}", f"sc{i}", lv, rs))
         L.append(f"Cwsc{i} sc{i} vss {WIRE}")
     return L
 
 
-def band_block(c, b, tran, files, rs=1):
-    return band_alter(b, c.vdd, rs) + [tran] + files + ["destroy all"]
+def band_block(c, b, tran, files, rs=1, static=False):
+    if static:
+        v0, v1 = band_levels(b, c.vdd)
+        alt = [f"alter @vb0[dc] = {v0}", f"alter @vb1[dc] = {v1}"]
+    else:
+        alt = band_alter(b, c.vdd, rs)
+    return alt + [tran] + files + ["destroy all"]
+
+
+def static_ic(c, ldrv):
+    """.ic lines of the line's static state with clk_edge low: every cell's x, pm and pr at vdd,
+    every dout low; with LDRV (code 31) its outputs scode_bar[30:0] high, the rest low."""
+    v = c.vdd
+    ic = ["v(clk_edge)=0", f"v(xdrv.mid)={v}", "v(dl_out)=0"]
+    for i in range(NCELL):
+        ic += [f"v(xl.x{i}.x)={v}", f"v(xl.x{i}.pm)={v}", f"v(xl.x{i}.pr)={v}"]
+        if i:
+            ic.append(f"v(xl.d{i})=0")
+        if ldrv:
+            ic += [f"v(sb{i})={v if i < NCELL - 1 else 0}", f"v(rc{i})=0"]
+    return [".ic " + " ".join(ic[k:k + 8]) for k in range(0, len(ic), 8)]
 
 
 def deck_pass(c, has_replica):
-    L = header(c, has_replica, "A: pass delays")
-    L += scode_sources(c, NCELL - 1)
+    L = header(c, has_replica, "A: pass delays", static=True)
+    L += scode_sources(c, NCELL - 1, static=True)
     L += ["Vrst rst 0 0", f"Cwrst rst vss {WIRE}",
-          f"Vck ck 0 pulse(0 {c.vdd} {T_SETTLE:.4g} 15p 15p {W_PASS:.4g} 10n)",
+          f"Vck ck 0 pulse(0 {c.vdd} {T_EDGE:.4g} 15p 15p {W_PASS:.4g} 10n)",
           "Xdrv ck clk_edge vdd vss bench_ckdrv",
           f"Xldrv {ldrv_ports()} vdd vss ldrv",
           f"Xl clk_edge {dcdl_ports('sc', 'sb', 'rc')} b0 b1 dl_out vdd_line vss dcdl"]
     vecs = "v(clk_edge) " + " ".join(f"v({n})" for n in line_nodes("xl"))
     if has_replica:
         vecs += " v(fb)"
-    L += [".option method=trap", ".control"]
+    L += static_ic(c, True) + [".option method=trap", ".control"]
     for b in range(4):
         L += band_block(c, b, f"tran 0.5p {TSTOP_PASS[b]:.4g} 0 {TMAX} uic",
-                        [f"wrdata pass{b}.dat {vecs}"])
+                        [f"wrdata pass{b}.dat {vecs}"], static=True)
     L += [".endc", ".end", ""]
     return "\n".join(L)
 
 
 def deck_entry(c, has_replica):
-    L = header(c, has_replica, "B: entry delays")
-    L += [level("hi", "hi", c.vdd),
-          f"Vck ck 0 pulse(0 {c.vdd} {T_SETTLE:.4g} 15p 15p 300p 10n)",
+    L = header(c, has_replica, "B: entry delays", static=True)
+    L += [f"Vhi hi 0 {c.vdd}",
+          f"Vck ck 0 pulse(0 {c.vdd} {T_EDGE:.4g} 15p 15p 300p 10n)",
           "Xdrv ck clk_edge vdd vss bench_ckdrv",
           f"Xl clk_edge {' '.join(['hi'] * NCELL)} {' '.join(['vss'] * NCELL)} "
           f"{' '.join(['vss'] * NCELL)} b0 b1 dl_out vdd_line vss dcdl"]
     vecs = "v(clk_edge) " + " ".join(f"v({n})" for n in line_nodes("xl"))
-    L += [".option method=trap", ".control"]
+    L += static_ic(c, False) + [".option method=trap", ".control"]
     for b in range(4):
         L += band_block(c, b, f"tran 0.5p {TSTOP_ENTRY:.4g} 0 {TMAX} uic",
-                        [f"wrdata entry{b}.dat {vecs}"])
+                        [f"wrdata entry{b}.dat {vecs}"], static=True)
     L += [".endc", ".end", ""]
     return "\n".join(L)
 
@@ -159,7 +189,7 @@ def measure_pass(c, has_replica):
     out = {"rise": {}, "replica": {}}
     for b in range(4):
         w = read_wrdata(os.path.join(c.dir, f"pass{b}.dat"), names)
-        t0 = first_cross(*w["clk_edge"], half, "rise", after=T_SETTLE / 2, name="clk_edge")
+        t0 = first_cross(*w["clk_edge"], half, "rise", after=T_EDGE / 2, name="clk_edge")
         t = node_times(w, line_nodes("xl"), half, "rise", t0, f"pass band {b}")  # cell 31 .. 0
         # cell i's pass delay: dout(i) - dout(i+1), i = 30 .. 0; cell 31 has no pass here
         p = np.zeros(NCELL)
@@ -180,7 +210,7 @@ def measure_entry(c):
     out = {"rise": {}}
     for b in range(4):
         w = read_wrdata(os.path.join(c.dir, f"entry{b}.dat"), names)
-        t0 = first_cross(*w["clk_edge"], half, "rise", after=T_SETTLE / 2, name="clk_edge")
+        t0 = first_cross(*w["clk_edge"], half, "rise", after=T_EDGE / 2, name="clk_edge")
         t = node_times(w, line_nodes("xl"), half, "rise", t0, f"entry band {b}")
         out["rise"][b] = (t - t0)[::-1]        # index = cell number
     return out
