@@ -52,12 +52,12 @@ three times the bench's largest.
 
 | bench | point | M evaluations | ngspice runs | CI wall | minutes | run |
 |---|---|---|---|---|---|---|
-| dcdl_cell | tt / ss / ff | 2.16 / 2.23 / 2.12 | 1 each | 27 s | 5 | signoff sim 08:35 / 08:36 / 08:36 |
-| line | tt / ss / ff | 37.6 / 38.9 / 37.1 | 3 each | 7.8 min | 24 | signoff sim 09:48 / 10:12 / 10:12 |
-| line_mm | ss / ff | 75.9 / 93.4 | 62 each | 18.7 min | 57 | signoff sim 09:12 / 09:50 (f8ae80a) |
-| line_mm | tt | est. 85 | 62 | | | not run here: between ss and ff |
-| glitch | ss | 40.6 | 1 | 8.1 min | 27 | signoff sim 09:39 |
-| glitch | tt, band 1 | 43.3 | 1 | 8.7 min | | signoff sim 10:03 |
+| dcdl_cell | tt / ss / ff | 1.70 / 1.76 / 1.65 | 1 each | 21 s | 5 | signoff sim b8c1cca (branch cost-line) |
+| line | tt / ss / ff | 21.83 / 21.54 / 21.83 | 3 each | 4.4 min | 14 | signoff sim ef95836 (branch cost-line) |
+| line_mm | ss / ff | 61.1 / 79.1 | 62 each | 15.8 min | 48 | signoff sim 51c955f (branch cost-line) |
+| line_mm | tt | 70.5 | 62 | | | signoff sim 51c955f (branch cost-line) |
+| glitch | ss | 26.22 | 1 | 5.2 min | 18 | signoff sim 377802f (branch cost-line) |
+| glitch | tt, band 1 | 29.58 | 1 | 5.9 min | | signoff sim 377802f (branch cost-line) |
 | rx | tt / ss / ff, 2.0 GHz | 0.055 / 0.056 / 0.055 | 1 each | 1 s | 5 | signoff sim 08:36 |
 | tctrl | tt, 1.0 / 2.0 GHz | 35.7 / 19.9 | 1 each | 7.1 min | 22 | signoff sim 09:54 / 10:00 |
 | tctrl | ss, 1.0 GHz | 36.4 | 1 | 7.3 min | | signoff sim 10:12 |
@@ -81,20 +81,20 @@ three times the bench's largest.
 | part | M evaluations | of which measured here |
 |---|---|---|
 | loop, six runs (tt, ss, ff at 1.0 and 2.0 GHz) | 980 | 980 (six runs; ss 1.0 and ff 2.0 GHz in signoff sim 73adc50) |
-| line_mm, three corners | 254 | 169 (ss, ff) |
+| line_mm, three corners | 211 | 211 (branch cost-line; 254 before, of which 85 estimated) |
 | oe_runt, ss | 200 | 0 (estimate) |
 | tctrl, six runs | 168 | 92 (tt, ss 1.0 GHz) |
-| line, three corners | 114 | 114 |
-| glitch, two runs | 84 | 84 |
-| replica, startup, smp, obuf, dcdl_cell, rx, three corners each | 177 | 177 |
+| line, three corners | 65 | 65 (branch cost-line; 114 before) |
+| glitch, two runs | 56 | 56 (branch cost-line; 84 before) |
+| replica, startup, smp, obuf, dcdl_cell, rx, three corners each | 176 | 176 (dcdl_cell 5.1, was 6.5: branch cost-line) |
 | loop_behav, logic_tb | 0 | 0 |
-| **benches that exist now** | **1,978** | |
+| **benches that exist now** | **1,856** | |
 | budget: `model` at 3 corners, 30 M each | 90 | |
 | budget: `logic` at 3 corners, 30 M each (cocotb against the Python model: no ngspice is expected, the budget is kept as asked) | 90 | |
-| **whole run** | **2,158** | limit 1,000 |
+| **whole run** | **2,036** | limit 1,000 |
 
-**The whole run does not fit 1,000 M.** At 12 us an evaluation it is about 7.2 hours of one core,
-3.6 hours of two. The loop alone (981 M) is about the budget; at the loop's earlier
+**The whole run does not fit 1,000 M.** At 12 us an evaluation it is about 6.8 hours of one core,
+3.4 hours of two. The loop alone (981 M) is about the budget; at the loop's earlier
 settings it was 1,221 M (sign-off run c137e6d). What each lever gave here: the loop about a fifth
 (figures held), line_mm about half (figures held), oe_runt nothing (its attempt aborted). Levers
 not taken, each a decision for the project: a looser test in the loop (trtol 4: 0.59 of
@@ -161,6 +161,147 @@ from the same seeds' scratch runs: about 194 M (12.3 M for the nominal line and 
 each of 30 samples). At both corners the figures stay where they were (largest step within 0.01
 LSB, smallest within 0.02 LSB); the count fell to about half.
 
+### The line's benches (branch cost-line): line_mm, line, glitch, dcdl_cell
+
+| bench | runs | M before (base 51245c2) | M after | target asked |
+|---|---|---|---|---|
+| line_mm | tt, ss, ff | 254 (tt estimated 85) | 210.7 (70.5, 61.1, 79.1) | 75 |
+| line | tt, ss, ff | 114.2 | 65.2 (21.83, 21.54, 21.83) | 24 |
+| glitch | ss band 0, tt band 1 | 83.9 | 55.8 (26.22, 29.58) | 20 |
+| dcdl_cell | tt, ss, ff | 6.5 | 5.1 | |
+| **group** | | **459** | **337** | **about 120** |
+
+The target is not reached. What bounds each bench, measured here:
+
+- line_mm: three quarters of a sample's Newton iterations are the pass edges themselves, about
+  25 iterations a cell and band for every one of the 516 devices; a looser truncation-error test
+  (chgtol 3e-16) aborted at ff at the clock driver's edge; one transient a sample instead of eight
+  saved nothing (the clears between edges cost what the ramps did; docs/failures/
+  line_mm_one_transient.md). Taken: a static start instead of the supply's ramp (15 %).
+- line: A's and B's delays are judged to 1 ps (b3_c24_ps is 1973 ps at ss) and 0.2 % of T; their
+  fixed 1 ps steps are the accuracy the figures were made with. An acting test at chgtol 1e-16
+  lengthens a line's delay by 3 %, at 1e-17 by 0.7 % (docs/failures/glitch_step_control.md), 2 ps
+  steps by 0.3 %: each would move b3_c24_ps by 5 to 60 ps. Taken: only the measured edge, shorter
+  transients, a static start, and an acting test in the reset transient (44 %).
+- glitch: the clock runs through the whole transient, so an edge is in the line at every instant
+  and an acting test gains little; chgtol 1e-17 (35 %) keeps the powers within 0.3 %; 1e-16 would
+  give 14 M but moved the line's power by 1.1 % and its delay by 10 ps.
+
+### line_mm, second cut (benches/line_mm.py; branch cost-line)
+
+Kept: 30 seeded samples a corner and the nominal line, eight transients a sample (entry and pass
+in each of four bands), the acting test (chgtol 1e-16, 20 ps largest step), the transients'
+lengths. Changed: every transient starts from the line's static state with clk_edge low (uic with
+.ic: every cell's x, pm and pr at vdd, every dout low; the supply and the static levels at their
+values from t = 0) and launches its edge at 150 ps, where the supply ramped from 0 in ten pieces
+and the edge came at 300 ps. Scratch runs at ff (samples 0 to 2): the ramp and its settling took
+222 of a sample's 5857 Newton iterations, eight times; the static start about 100. Sample 1: 4947
+iterations, was 5857. The run folder now keeps every step of every sample and band
+(line_mm_steps.csv). One transient a sample (the ramp once, the line cleared by rcode between
+edges) cost as much as eight and was not taken (docs/failures/line_mm_one_transient.md).
+
+| figure | before, ff | after, ff | before, ss | after, ss |
+|---|---|---|---|---|
+| max_step_lsb | 1.206 | 1.2081 | 1.219 | 1.2144 |
+| min_step_lsb | 0.814 | 0.8267 | 0.790 | 0.8038 |
+| samples | 30 | 30 | 30 | 30 |
+| step_sigma_lsb | 0.0564 | 0.0557 | 0.0573 | 0.0565 |
+| worst (sample, band, code) | 30, 0, 21 | 26, 1, 10 | 26, 1, 10 | 26, 1, 10 |
+| M evaluations | 93.4 | 79.1 | 75.9 | 61.1 |
+
+Runs: before: signoff sim at f8ae80a (branch cost, 09:50 and 09:12; the bench, linelib, common.py
+and the cell as at 51245c2, this branch's base); after: signoff sim at 51c955f, build/sim_new_lmm_ff
+and sim_new_lmm_ss, 2026-12-21; the same seeds (SIGNOFF_SEED as signoff gives it, 1000 x seed +
+sample). Both figures stay within 0.02 LSB (largest step within 0.005, smallest within 0.014).
+Per step, against the same seeds' scratch runs before (ff, samples 0 to 2): rms 0.005 to 0.017
+LSB a band, at most 0.034; the acting test's step choice follows the start, so every step moves
+by about that much, as it did when the test was made to act (0.028 at most).
+At tt (signoff sim 51c955f, build/sim_new_lmm_tt): 1.2216 and 0.7688 LSB, step sigma 0.0552, worst
+sample 26, band 1, code 10, 70.5 M; no run of the bench at tt with the acting test exists from
+before (docs/line.md's tt row, 1.21 and 0.79, came from 2 ps steps and a ramp: not compared).
+
+### line (benches/line.py; branch cost-line)
+
+Kept: the three sessions, all four bands, every rising-edge measurement, and the fixed 1 ps steps
+of A (pass) and B (entry), whose delays the rows judge to 1 ps and 0.2 % of T. Changed:
+
+- A no longer measures the falling edge (no row judges it; the cell bench, dcdl_cell, keeps both
+  edges of a cell), so its transient in band b ends once the rising edge has left the replica at
+  ss, with 5 % and 30 ps to spare (0.70, 1.35, 1.99 and 2.64 ns after the launch at ss): 0.93 to
+  2.97 ns, where they were 1.8 to 4.2 ns for the falling edge. B's transients end 0.15 ns after
+  the launch (the last cell enters 0.10 ns after it at ss), where they ran to 0.85 ns.
+- A and B start from the line's static state with clk_edge low (uic with .ic: every cell's x, pm
+  and pr at vdd, every dout low, LDRV's outputs at code 31; the supply and levels at their values
+  from t = 0) and launch at 150 ps, where the supply ramped from 0 and the edge came at 300 ps.
+- C (reset), which measures no line delay, runs with an acting truncation-error test (chgtol
+  1e-17, 20 ps largest step, the supply ramped in ten pieces), where every step was 1 ps.
+
+The figures `b3_c24_fall_ps` and `lsb0_fall_ps` and the falling columns of line_table.csv and
+line_codes.csv are gone (plot_tuning reads `delay_rise` only). An acting test was not tried for A
+and B: on the glitch bench's line, at line_mm's chgtol, it lengthened the line's delay by 3 %
+(docs/failures/glitch_step_control.md). A and B cost about the same at every corner (fixed steps).
+
+| figure | before, ss | after, ss | before, tt | after, tt |
+|---|---|---|---|---|
+| cover_margin_pct | 17.5596 | 17.548 | 19.1043 | 19.0994 |
+| band_overlap_pct | 88.1328 | 88.1398 | 88.3784 | 88.3792 |
+| b3_c24_ps | 1972.95 | 1972.87 | 1426.99 | 1427.01 |
+| lsb0_ps | 17.9638 | 17.964 | 13.1145 | 13.1145 |
+| cover_final_out | 0 | 0 | 0 | 0 |
+| rst_clears | 1 | 1 | 1 | 1 |
+| ldrv_settle_rst_ps | 24.4331 | 24.6963 | 18.4449 | 18.5853 |
+| ldrv_settle_scode_ps | 22.8375 | 23.1753 | 17.5914 | 17.7206 |
+| rst_clear_ps (not judged) | 91.5 | 91.14 | 70.5 | 68.37 |
+| M evaluations (A + B + C) | 38.92 (26.0 + 5.5 + 7.4) | 21.54 (17.9 + 2.1 + 1.5) | 37.63 | 21.83 |
+
+Runs: before, ss: signoff sim at 51245c2 (the branch's base), build/sim_base_line_ss; before, tt:
+scratch run of 51245c2's line.py (the same SIGNOFF_ variables and cells, build/scratch/lb_tt);
+after: signoff sim at ef95836, build/sim_new2_line_ss and sim_new2_line_tt; 2026-12-21. The
+margins move by at most 0.012 % of T, the delays by at most 0.08 ps, LDRV's settling by at most
+0.34 ps (C's acting test). A first cut with the ramp kept (52731c1: signoff sim ss 23.40 M, tt
+23.72 M) gave A's and B's figures to every printed digit; the static start took another 1.9 M.
+
+### glitch (benches/glitch.py; branch cost-line)
+
+Kept: one transient, sixteen steps at eight phases, the same windows, the power over the same 33
+cycles. Changed: the truncation-error test acts (chgtol 1e-17) with a 10 ps largest step, where
+every step was 1 ps (2 ps aborted at ss at a clock edge; chgtol 1e-16, line_mm's, lengthened the
+line's delay by 10 ps: docs/failures/glitch_step_control.md); the supply and the static levels
+ramp in ten pieces; the transient is 35 input cycles (36 before): the last step's second window
+ends D + T/2 after its clk_edge rise, and the power's window is now named (33 cycles from the
+second reference cycle, what len(t_ck) - 3 gave before); a step whose two windows are not both in
+the transient is an error of the bench.
+
+| figure | before, ss band 0 | after, ss band 0 | before, tt band 1 | after, tt band 1 |
+|---|---|---|---|---|
+| extra_edges | 0 | 0 | 0 | 0 |
+| missing_edges | 0 | 0 | 0 | 0 |
+| extra / missing, low half | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| hazard_phases | 0 | 0 | 0 | 0 |
+| line_power_uw | 51.8662 | 51.9912 | 116.982 | 117.075 |
+| ldrv_power_uw | 1.00445 | 1.00622 | 0.411442 | 0.412748 |
+| line_delay_ps (not judged) | 295.932 | 297.799 | 445.388 | 444.760 |
+| min_high_ps / min_low_ps (not judged) | 225.57 / 219.69 | 225.47 / 219.98 | 192.44 / 234.71 | 192.43 / 234.29 |
+| step_pulse_loss_ps (not judged) | 29.97 | 29.54 | 41.00 | 41.68 |
+| M evaluations | 40.65 | 26.22 | 43.27 | 29.58 |
+
+Runs: before: signoff sim at 51245c2 (`--at band=0`, the point of rows r9 at ss, and `--at
+band=1` at tt), build/sim_base_glitch_ss and sim_base_glitch_tt1; after: signoff sim at 377802f,
+build/sim_new_glitch_ss and sim_new_glitch_tt1; 2026-12-21. The judged figures (edge counts at ss,
+the powers at tt band 1) hold: the line's power within 0.25 %, LDRV's within 0.32 %. The line's
+delay at ss came out 1.9 ps longer (0.6 % of it; no row judges it).
+
+### dcdl_cell (benches/dcdl_cell.py; branch cost-line)
+
+Each band's transient ends once the slow corner's falling edge has left the chain (the last
+crossing at 1.52 to 2.06 ns at ss) with 5 % and 30 ps to spare: 1.61 to 2.18 ns, where each was
+2.6 ns. The steps stay 2 ps, so every figure is the same to the last printed digit: at ss, scratch
+runs of 51245c2's bench and of the new one (build/scratch/dc_ss and dc_ss_new: lsb0_ps 18.0216,
+line_b3_c24_ps 1975.54, unit_ps 20.347 in both), 2.23 M evaluations before, 1.76 M after; at ff, a
+scratch run of 51245c2's bench (build/scratch/dc_ff) and signoff sim at b8c1cca
+(build/sim_new_dcdl_ff: lsb0_ps 10.0936, line_b3_c24_ps 1136.5, unit_ps 11.8263 in both; every
+figure the same), 2.12 M before, 1.65 M after.
+
 ### oe_runt (unchanged)
 
 An acting test (chgtol=1e-16, 20 ps largest step) aborted the first bisection run at ss, at trtol 7
@@ -171,9 +312,12 @@ cases, two ngspice at a time. Its figures are those of signoff sim d3b5906 (docs
 ## Not done
 
 - Counts not measured here (estimated in the table, with how): loop at ss 1.0 GHz and ff 2.0 GHz
-  with the new settings, line_mm at tt, tctrl at ss 2.0 GHz and ff, oe_runt. The machine's share (three ngspice at once) and the deadline left no room.
+  with the new settings, tctrl at ss 2.0 GHz and ff, oe_runt. The machine's share (three ngspice at once) and the deadline left no room.
 - No `signoff run` of the whole: the lead runs CI.
-- oe_runt is not cut (docs/failures/oe_runt_trtol.md); tctrl (168 M), line (114 M), glitch (84 M)
-  and replica (59 M) were not looked at for cuts; their `minutes` follow their counts.
+- oe_runt is not cut (docs/failures/oe_runt_trtol.md); tctrl (168 M) and replica (59 M) were not
+  looked at for cuts; their `minutes` follow their counts. line, glitch and dcdl_cell: see their
+  sections (branch cost-line).
+- The line's benches (branch cost-line) went from 459 M to 337 M over their runs, not to the
+  120 M asked: see "The line's benches" above.
 - `minutes` for a bench run here at one corner only take that corner's count; a corner that costs
   more than 3 times as much would time out (none seen: corners differ by under 6 %).

@@ -80,7 +80,10 @@ Bands step by u = 20.3 ps at ss (20.5, 20.3, 20.2): d_b = d_0 + b u within 1 %.
 
 LDRV, the 32-cell line and the replica (trim 00) at every band; pass delays from one pulse at code
 31, entry delays with every cell entering at once (the line's ports driven directly), rising edges
-(the edge the loop aligns). Run: `signoff sim signoff/boodle.toml line --corner tt,ss,ff`.
+(the edge the loop aligns; the falling edge is no longer measured here, docs/cost.md, line). Run:
+`signoff sim signoff/boodle.toml line --corner tt,ss,ff`. Reruns of the bench as it is now
+(signoff sim ef95836, 2026-12-21) give the figures below within 0.012 % of T and 0.08 ps, LDRV's
+settling within 0.34 ps (docs/cost.md, line).
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
@@ -134,8 +137,10 @@ neighbouring pulse by one step of delay (18 ps at ss band 0, 27 ps at tt band 1)
 a 15 -> 16 step whose bit changes just after clk_edge rose (phase 0.08 T at tt) cuts the running
 high pulse by 41 ps in all (dl_out high for 192 ps, 0.38 T), because cell 15's entry input drops
 before its pass input takes over (see Ordering). The architecture lands the code while ck is low,
-where no step narrows a pulse beyond its one step. The run takes 5-6 minutes (18.3 ns of
-transient: 317 s at ss).
+where no step narrows a pulse beyond its one step. The run takes 3 minutes (17.8 ns of
+transient, 35 input cycles, with an acting truncation-error test: 163 s at ss, 176 s at tt band 1,
+signoff sim 377802f; the figures above came from 1 ps steps over 36 cycles; the edge counts and
+the powers are the same within 0.3 %, the line's delay 1.9 ps longer at ss: docs/cost.md, glitch).
 
 ## Mismatch (line_mm bench)
 
@@ -144,8 +149,11 @@ Each sample is the line with its own threshold offsets: 32 copies of the cell, `
 1000 x SIGNOFF_SEED (1 when unset) + sample); the line's ports driven directly (LDRV holds static
 levels and carries no delay). Two transients a band, as in the line bench, rising edges; a step is
 delay(k+1) - delay(k) for k = 0 .. 30 over the band's mean step. Sample 0 (no mismatch) sets the
-transients' lengths. The bench is not yet in signoff/boodle.toml: these runs went through a
-scratch stand-in that sets the same SIGNOFF_ variables and the same netlists as `signoff sim`.
+transients' lengths. The runs in the table went through a scratch stand-in of the bench (before
+it was in signoff/boodle.toml) that set the same SIGNOFF_ variables and the same netlists as
+`signoff sim`; the bench as it is now (acting truncation-error test, every transient from the
+line's static state) gives at ss 1.214 and 0.804, at ff 1.208 and 0.827, at tt 1.222 and 0.769 (signoff sim
+51c955f, 2026-12-21; docs/cost.md, line_mm).
 
 | corner | max_step_lsb | min_step_lsb | samples | worst (sample, band, code) | step sigma (LSB) | nominal max step | time per transient | wall |
 |---|---|---|---|---|---|---|---|---|
@@ -155,8 +163,8 @@ scratch stand-in that sets the same SIGNOFF_ variables and the same netlists as 
 
 Limits: largest step at most 1.5 LSB, met at every corner (1.21); the line monotonic (smallest
 step above 0), met (0.77). The plan's estimate was a step sigma of 4 % of an LSB and a worst of
-1.2 LSB; measured 5.3-5.7 % and 1.20-1.21. A run is 31 samples x 8 transients: 27-37 minutes a
-corner on one core.
+1.2 LSB; measured 5.3-5.7 % and 1.20-1.21. A run is 31 samples x 8 transients: 6 to 8 minutes a
+corner on one core now (27-37 minutes with 2 ps steps and a ramp from 0 each transient).
 
 ## Loads the line puts on its drivers
 
@@ -171,13 +179,17 @@ corner on one core.
 
 ## Simulating the line
 
-The benches start every transient with the supply ramping from 0 over 100 ps (`uic`) and launch
-the first edge at 300 ps: ngspice's operating point of these circuits needs gmin stepping, during
-which the MOS capacitors (source and drain tied) report singular internal nodes (failure note "The
-open band capacitor's node stopped the operating point"). Largest time step 1 ps with the replica
-in the deck (2 ps aborted at ff in the replica), 2 ps for the line alone. Run times, one core:
-dcdl_cell about 10 s a corner; line 5-6 minutes a corner (pass transients 195-215 s for four
-bands, entry 40-60 s, reset 60-65 s); glitch and line_mm above.
+The benches start a transient without an operating point (`uic`): ngspice's operating point of
+these circuits needs gmin stepping, during which the MOS capacitors (source and drain tied) report
+singular internal nodes (failure note "The open band capacitor's node stopped the operating
+point"). dcdl_cell, glitch and the line bench's reset transient ramp the supply from 0 over 100 ps
+and launch the first edge at 300 ps; line_mm and the line bench's pass and entry transients start
+from the line's static state with the clock low (`.ic` on every cell's x, pm, pr and dout, the
+supply at its value from t = 0) and launch at 150 ps. Largest time step 1 ps with the replica in
+the deck (2 ps aborted at ff in the replica), 2 ps for the line alone; line_mm, glitch and the
+reset transient let ngspice's truncation-error test choose the steps (chgtol 1e-16, 1e-17, 1e-17;
+docs/cost.md). Run times, one core: dcdl_cell about 15 s a corner; line about 2 minutes a corner
+(pass transients 100-110 s for four bands, entry 11-14 s, reset 10 s); glitch and line_mm above.
 
 ## Not done
 
