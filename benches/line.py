@@ -47,6 +47,7 @@ W_PASS = 0.6e-9                          # clk_edge pulse width for the pass tra
 # and 2.64 ns after the launch at ss, signoff sim 51245c2) with 5 % and 30 ps to spare; B's once
 # every cell has entered (the last dout 0.10 ns after the launch at ss, band 3).
 T_EDGE = 150e-12
+STOPPED = (r"^\s*doAnalyses: pause requested\s*$",)   # ngspice's note when a `stop` ends a run
 TSTOP_PASS = [t - T_SETTLE + T_EDGE for t in (1.08e-9, 1.76e-9, 2.43e-9, 3.12e-9)]
 TSTOP_ENTRY = 0.45e-9 - T_SETTLE + T_EDGE
 # C (reset) measures no line delay: its truncation-error test acts (chgtol below the cells' node
@@ -122,7 +123,11 @@ def deck_pass(c, has_replica):
     if has_replica:
         vecs += " v(fb)"
     L += static_ic(c, True) + [".option method=trap", ".control"]
+    # each transient stops at the first step past its last measured crossing (fb's, or dl_out's
+    # without the replica); TSTOP_PASS, the slow corner's length, caps it
+    last = "fb" if has_replica else "dl_out"
     for b in range(4):
+        L += ["delete all", f"stop when v({last}) > {c.vdd / 2:.6g} when time > {T_EDGE:.4g}"]
         L += band_block(c, b, f"tran 0.5p {TSTOP_PASS[b]:.4g} 0 {TMAX} uic",
                         [f"wrdata pass{b}.dat {vecs}"], static=True)
     L += [".endc", ".end", ""]
@@ -293,7 +298,7 @@ def body(c):
     has_replica = bool(c.netlist) and os.path.exists(c.netlist) and \
         ".subckt replica " in open(c.netlist).read().lower()
     secs = {}
-    _, secs["A"] = run_ngspice(c, "line_pass", deck_pass(c, has_replica))
+    _, secs["A"] = run_ngspice(c, "line_pass", deck_pass(c, has_replica), allowed=STOPPED)
     _, secs["B"] = run_ngspice(c, "line_entry", deck_entry(c, has_replica))
     _, secs["C"] = run_ngspice(c, "line_reset", deck_reset(c, has_replica))
     pas = measure_pass(c, has_replica)

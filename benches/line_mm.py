@@ -43,6 +43,7 @@ TAIL = 1.15        # a pass transient runs to 1.15 times the first sample's dela
 # of a sample's 5860 at ff, eight times; this start settles within 50 ps, and the first edge comes
 # at T_EDGE (docs/cost.md, line_mm).
 T_EDGE = 150e-12
+STOPPED = (r"^\s*doAnalyses: pause requested\s*$",)   # ngspice's note when a `stop` ends a run
 
 
 def cell_subckt(netlist_text):
@@ -106,6 +107,10 @@ def deck(c, body, kind, tstops, sample):
     L += [f".option method=trap {OPTIONS}", ".control"]
     for b in range(4):
         v0, v1 = band_levels(b, v)
+        if kind == "pass":
+            # the transient stops at the first step past dl_out's crossing, its last measured one
+            # (tstops, from the nominal line, cap it)
+            L += ["delete all", f"stop when v(dl_out) > {v / 2:.6g} when time > {T_EDGE:.4g}"]
         L += [f"alter @vb0[dc] = {v0}", f"alter @vb1[dc] = {v1}",
               f"tran 0.5p {tstops[b]:.4g} 0 {TMAX} uic",
               f"wrdata {kind}{b}.dat {vecs}", "destroy all"]
@@ -150,7 +155,7 @@ def body(c):
         rng = np.random.default_rng(seed0 * 1000 + s)
         body_text, nodev = mismatched_line(cell, rng, sigma_v if s else 0.0)
         t0 = time.time()
-        run_ngspice(c, f"mm{s}_pass", deck(c, body_text, "pass", tstop_pass, s))
+        run_ngspice(c, f"mm{s}_pass", deck(c, body_text, "pass", tstop_pass, s), allowed=STOPPED)
         run_ngspice(c, f"mm{s}_entry", deck(c, body_text, "entry", tstop_entry, s))
         t_tran.append((time.time() - t0) / 8)
         tab = LineTable(measure(c, "pass"), measure(c, "entry"))
