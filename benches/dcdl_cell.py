@@ -24,11 +24,13 @@ from linelib import (CLOCK_DRIVER, T_SETTLE, TMAX_LINE_ONLY, band_alter, band_so
 NCHAIN = 9             # cells 8 (entry) .. 0 (pass), plus one load cell
 MEASURE = range(2, 7)  # cells whose pass delay is taken (away from both ends)
 C_OTHER_CELLS = 23 * 0.25e-15   # clk_edge gate load of the 23 cells not in the chain
-# Each band's transient ends once the slow corner's falling edge has left the chain (the last
-# crossing at 1.52, 1.70, 1.88 and 2.06 ns at ss, scratch run of 51245c2's bench) with 5 % and
-# 30 ps to spare; it was 2.6 ns in every band (design review R13, docs/cost.md). The steps stay
-# 2 ps, so every figure is as before.
+# Each band's transient stops at the first step past the falling edge's last crossing (d0's;
+# ngspice `stop`), capped at the slow corner's length (the last crossing at 1.52, 1.70, 1.88 and
+# 2.06 ns at ss, scratch run of 51245c2's bench) with 5 % and 30 ps to spare; it was 2.6 ns in
+# every band (design review R13, docs/cost.md). The steps stay 2 ps, so every figure is as before.
 TSTOP = [1.61e-9, 1.80e-9, 1.99e-9, 2.18e-9]
+T_FALL = T_SETTLE + 1e-9 + 15e-12       # the bench clock's falling edge (its pulse below)
+STOPPED = (r"^\s*doAnalyses: pause requested\s*$",)   # ngspice's note when a `stop` ends a run
 
 
 def deck(c):
@@ -47,6 +49,7 @@ def deck(c):
     vecs = "v(clk_edge) " + " ".join(f"v(d{i})" for i in range(top, -1, -1))
     L += [".option method=trap", ".control"]
     for b in range(4):
+        L += ["delete all", f"stop when v(d0) < {vdd / 2:.6g} when time > {T_FALL:.4g}"]
         L += band_alter(b, vdd) + [f"tran 0.5p {TSTOP[b]:.4g} 0 {TMAX_LINE_ONLY} uic",
                                    f"wrdata band{b}.dat {vecs}", "destroy all"]
     L += [".endc", ".end", ""]
@@ -54,7 +57,7 @@ def deck(c):
 
 
 def body(c):
-    log, secs = run_ngspice(c, "dcdl_cell", deck(c))
+    log, secs = run_ngspice(c, "dcdl_cell", deck(c), allowed=STOPPED)
     half = c.vdd / 2
     names = ["clk_edge"] + [f"d{i}" for i in range(NCHAIN - 1, -1, -1)]
     res = {}
