@@ -52,10 +52,10 @@ three times the bench's largest.
 
 | bench | point | M evaluations | ngspice runs | CI wall | minutes | run |
 |---|---|---|---|---|---|---|
-| dcdl_cell | tt / ss / ff | 1.70 / 1.76 / 1.65 | 1 each | 21 s | 5 | signoff sim b8c1cca (branch cost-line) |
-| line | tt / ss / ff | 21.83 / 21.54 / 21.83 | 3 each | 4.4 min | 14 | signoff sim ef95836 (branch cost-line) |
-| line_mm | ss / ff | 61.1 / 79.1 | 62 each | 15.8 min | 48 | signoff sim 51c955f (branch cost-line) |
-| line_mm | tt | 70.5 | 62 | | | signoff sim 51c955f (branch cost-line) |
+| dcdl_cell | tt / ss / ff | 1.52 / 1.66 / 1.43 | 1 each | 20 s | 5 | signoff sim d59e972 (branch cost-line) |
+| line | tt / ss / ff | 16.68 / 20.39 / 14.63 | 3 each | 4.1 min | 13 | signoff sim b4261fb (branch cost-line) |
+| line_mm | ss / ff | 58.19 / 76.25 | 62 each | 15.3 min | 46 | signoff sim b4261fb (branch cost-line) |
+| line_mm | tt | 67.65 | 62 | | | signoff sim b4261fb (branch cost-line) |
 | glitch | ss | 26.22 | 1 | 5.2 min | 18 | signoff sim 377802f (branch cost-line) |
 | glitch | tt, band 1 | 29.58 | 1 | 5.9 min | | signoff sim 377802f (branch cost-line) |
 | rx | tt / ss / ff, 2.0 GHz | 0.055 / 0.056 / 0.055 | 1 each | 1 s | 5 | signoff sim 08:36 |
@@ -81,19 +81,19 @@ three times the bench's largest.
 | part | M evaluations | of which measured here |
 |---|---|---|
 | loop, six runs (tt, ss, ff at 1.0 and 2.0 GHz) | 980 | 980 (six runs; ss 1.0 and ff 2.0 GHz in signoff sim 73adc50) |
-| line_mm, three corners | 211 | 211 (branch cost-line; 254 before, of which 85 estimated) |
+| line_mm, three corners | 202 | 202 (branch cost-line; 254 before, of which 85 estimated) |
 | oe_runt, ss | 200 | 0 (estimate) |
 | tctrl, six runs | 168 | 92 (tt, ss 1.0 GHz) |
-| line, three corners | 65 | 65 (branch cost-line; 114 before) |
+| line, three corners | 52 | 52 (branch cost-line; 114 before) |
 | glitch, two runs | 56 | 56 (branch cost-line; 84 before) |
-| replica, startup, smp, obuf, dcdl_cell, rx, three corners each | 176 | 176 (dcdl_cell 5.1, was 6.5: branch cost-line) |
+| replica, startup, smp, obuf, dcdl_cell, rx, three corners each | 176 | 176 (dcdl_cell 4.6, was 6.5: branch cost-line) |
 | loop_behav, logic_tb | 0 | 0 |
-| **benches that exist now** | **1,856** | |
+| **benches that exist now** | **1,833** | |
 | budget: `model` at 3 corners, 30 M each | 90 | |
 | budget: `logic` at 3 corners, 30 M each (cocotb against the Python model: no ngspice is expected, the budget is kept as asked) | 90 | |
-| **whole run** | **2,036** | limit 1,000 |
+| **whole run** | **2,013** | limit 1,000 |
 
-**The whole run does not fit 1,000 M.** At 12 us an evaluation it is about 6.8 hours of one core,
+**The whole run does not fit 1,000 M.** At 12 us an evaluation it is about 6.7 hours of one core,
 3.4 hours of two. The loop alone (981 M) is about the budget; at the loop's earlier
 settings it was 1,221 M (sign-off run c137e6d). What each lever gave here: the loop about a fifth
 (figures held), line_mm about half (figures held), oe_runt nothing (its attempt aborted). Levers
@@ -165,11 +165,11 @@ LSB, smallest within 0.02 LSB); the count fell to about half.
 
 | bench | runs | M before (base 51245c2) | M after | target asked |
 |---|---|---|---|---|
-| line_mm | tt, ss, ff | 254 (tt estimated 85) | 210.7 (70.5, 61.1, 79.1) | 75 |
-| line | tt, ss, ff | 114.2 | 65.2 (21.83, 21.54, 21.83) | 24 |
+| line_mm | tt, ss, ff | 254 (tt estimated 85) | 202.1 (67.65, 58.19, 76.25) | 75 |
+| line | tt, ss, ff | 114.2 | 51.7 (16.68, 20.39, 14.63) | 24 |
 | glitch | ss band 0, tt band 1 | 83.9 | 55.8 (26.22, 29.58) | 20 |
-| dcdl_cell | tt, ss, ff | 6.5 | 5.1 | |
-| **group** | | **459** | **337** | **about 120** |
+| dcdl_cell | tt, ss, ff | 6.5 | 4.6 (1.52, 1.66, 1.43) | |
+| **group** | | **459** | **314** | **about 120** |
 
 The target is not reached. What bounds each bench, measured here:
 
@@ -177,14 +177,16 @@ The target is not reached. What bounds each bench, measured here:
   25 iterations a cell and band for every one of the 516 devices; a looser truncation-error test
   (chgtol 3e-16) aborted at ff at the clock driver's edge; one transient a sample instead of eight
   saved nothing (the clears between edges cost what the ramps did; docs/failures/
-  line_mm_one_transient.md). Taken: a static start instead of the supply's ramp (15 %).
+  line_mm_one_transient.md). Taken: a static start instead of the supply's ramp (15 %), and pass
+  transients that stop past their last crossing (4 %).
 - line: A's and B's delays are judged to 1 ps (b3_c24_ps is 1973 ps at ss) and 0.2 % of T; their
   fixed 1 ps steps are the accuracy the figures were made with. An acting test at chgtol 1e-16
   lengthens a line's delay by 3 %, at 1e-17 by 0.7 % (docs/failures/glitch_step_control.md), 2 ps
   steps by 0.3 %: each would move b3_c24_ps by 5 to 60 ps. Taken: only the measured edge, shorter
-  transients, a static start, and an acting test in the reset transient (44 %).
+  transients that stop past their last crossing, a static start, and an acting test in the reset
+  transient (55 %).
 - glitch: the clock runs through the whole transient, so an edge is in the line at every instant
-  and an acting test gains little; chgtol 1e-17 (35 %) keeps the powers within 0.3 %; 1e-16 would
+  and an acting test gains little; chgtol 1e-17 (a third) keeps the powers within 0.3 %; 1e-16 would
   give 14 M but moved the line's power by 1.1 % and its delay by 10 ps.
 
 ### line_mm, second cut (benches/line_mm.py; branch cost-line)
@@ -198,7 +200,10 @@ and the edge came at 300 ps. Scratch runs at ff (samples 0 to 2): the ramp and i
 222 of a sample's 5857 Newton iterations, eight times; the static start about 100. Sample 1: 4947
 iterations, was 5857. The run folder now keeps every step of every sample and band
 (line_mm_steps.csv). One transient a sample (the ramp once, the line cleared by rcode between
-edges) cost as much as eight and was not taken (docs/failures/line_mm_one_transient.md).
+edges) cost as much as eight and was not taken (docs/failures/line_mm_one_transient.md). Then
+(b4261fb) each pass transient stops at the first step past dl_out's crossing, its last measured
+one (ngspice `stop`; the length from the nominal line caps it): every step the same to the last
+digit (ff, every figure as at 51c955f), the count 3.6 % lower at ff.
 
 | figure | before, ff | after, ff | before, ss | after, ss |
 |---|---|---|---|---|
@@ -207,17 +212,17 @@ edges) cost as much as eight and was not taken (docs/failures/line_mm_one_transi
 | samples | 30 | 30 | 30 | 30 |
 | step_sigma_lsb | 0.0564 | 0.0557 | 0.0573 | 0.0565 |
 | worst (sample, band, code) | 30, 0, 21 | 26, 1, 10 | 26, 1, 10 | 26, 1, 10 |
-| M evaluations | 93.4 | 79.1 | 75.9 | 61.1 |
+| M evaluations | 93.4 | 76.25 (79.09 before the stop) | 75.9 | 58.19 (61.08 before the stop) |
 
 Runs: before: signoff sim at f8ae80a (branch cost, 09:50 and 09:12; the bench, linelib, common.py
 and the cell as at 51245c2, this branch's base); after: signoff sim at 51c955f, build/sim_new_lmm_ff
-and sim_new_lmm_ss, 2026-12-21; the same seeds (SIGNOFF_SEED as signoff gives it, 1000 x seed +
+and sim_new_lmm_ss, and at b4261fb, build/sim_new3_lmm_ff and sim_new3_lmm_ss, 2026-12-21; the same seeds (SIGNOFF_SEED as signoff gives it, 1000 x seed +
 sample). Both figures stay within 0.02 LSB (largest step within 0.005, smallest within 0.014).
 Per step, against the same seeds' scratch runs before (ff, samples 0 to 2): rms 0.005 to 0.017
 LSB a band, at most 0.034; the acting test's step choice follows the start, so every step moves
 by about that much, as it did when the test was made to act (0.028 at most).
-At tt (signoff sim 51c955f, build/sim_new_lmm_tt): 1.2216 and 0.7688 LSB, step sigma 0.0552, worst
-sample 26, band 1, code 10, 70.5 M; no run of the bench at tt with the acting test exists from
+At tt (signoff sim 51c955f, build/sim_new_lmm_tt, 70.45 M; b4261fb, build/sim_new3_lmm_tt, 67.65 M,
+the same figures): 1.2216 and 0.7688 LSB, step sigma 0.0552, worst sample 26, band 1, code 10; no run of the bench at tt with the acting test exists from
 before (docs/line.md's tt row, 1.21 and 0.79, came from 2 ps steps and a ramp: not compared).
 
 ### line (benches/line.py; branch cost-line)
@@ -226,10 +231,12 @@ Kept: the three sessions, all four bands, every rising-edge measurement, and the
 of A (pass) and B (entry), whose delays the rows judge to 1 ps and 0.2 % of T. Changed:
 
 - A no longer measures the falling edge (no row judges it; the cell bench, dcdl_cell, keeps both
-  edges of a cell), so its transient in band b ends once the rising edge has left the replica at
-  ss, with 5 % and 30 ps to spare (0.70, 1.35, 1.99 and 2.64 ns after the launch at ss): 0.93 to
-  2.97 ns, where they were 1.8 to 4.2 ns for the falling edge. B's transients end 0.15 ns after
-  the launch (the last cell enters 0.10 ns after it at ss), where they ran to 0.85 ns.
+  edges of a cell), so its transient in band b stops at the first step past fb's rising crossing
+  (ngspice `stop when v(fb) > vdd/2 when time > 150 ps`; the log's "doAnalyses: pause requested"
+  is expected there), capped at the slow corner's length with 5 % and 30 ps to spare (fb 0.70,
+  1.35, 1.99 and 2.64 ns after the launch at ss: caps 0.93 to 2.97 ns), where the transients ran
+  1.8 to 4.2 ns for the falling edge. B's transients end 0.15 ns after the launch (the last cell
+  enters 0.10 ns after it at ss), where they ran to 0.85 ns.
 - A and B start from the line's static state with clk_edge low (uic with .ic: every cell's x, pm
   and pr at vdd, every dout low, LDRV's outputs at code 31; the supply and levels at their values
   from t = 0) and launch at 150 ps, where the supply ramped from 0 and the edge came at 300 ps.
@@ -239,7 +246,7 @@ of A (pass) and B (entry), whose delays the rows judge to 1 ps and 0.2 % of T. C
 The figures `b3_c24_fall_ps` and `lsb0_fall_ps` and the falling columns of line_table.csv and
 line_codes.csv are gone (plot_tuning reads `delay_rise` only). An acting test was not tried for A
 and B: on the glitch bench's line, at line_mm's chgtol, it lengthened the line's delay by 3 %
-(docs/failures/glitch_step_control.md). A and B cost about the same at every corner (fixed steps).
+(docs/failures/glitch_step_control.md). A's cost follows the corner's delays (fixed steps).
 
 | figure | before, ss | after, ss | before, tt | after, tt |
 |---|---|---|---|---|
@@ -252,14 +259,17 @@ and B: on the glitch bench's line, at line_mm's chgtol, it lengthened the line's
 | ldrv_settle_rst_ps | 24.4331 | 24.6963 | 18.4449 | 18.5853 |
 | ldrv_settle_scode_ps | 22.8375 | 23.1753 | 17.5914 | 17.7206 |
 | rst_clear_ps (not judged) | 91.5 | 91.14 | 70.5 | 68.37 |
-| M evaluations (A + B + C) | 38.92 (26.0 + 5.5 + 7.4) | 21.54 (17.9 + 2.1 + 1.5) | 37.63 | 21.83 |
+| M evaluations (A + B + C) | 38.92 (26.0 + 5.5 + 7.4) | 20.39 (16.7 + 2.1 + 1.5) | 37.63 | 16.68 |
 
 Runs: before, ss: signoff sim at 51245c2 (the branch's base), build/sim_base_line_ss; before, tt:
 scratch run of 51245c2's line.py (the same SIGNOFF_ variables and cells, build/scratch/lb_tt);
-after: signoff sim at ef95836, build/sim_new2_line_ss and sim_new2_line_tt; 2026-12-21. The
+after: signoff sim at b4261fb, build/sim_new3_line (ss, ff) and build/sim_new3_line_tt (tt); 2026-12-21. The
 margins move by at most 0.012 % of T, the delays by at most 0.08 ps, LDRV's settling by at most
-0.34 ps (C's acting test). A first cut with the ramp kept (52731c1: signoff sim ss 23.40 M, tt
-23.72 M) gave A's and B's figures to every printed digit; the static start took another 1.9 M.
+0.34 ps (C's acting test). The cuts one by one (signoff sim, ss / tt): the falling edge, shorter
+transients and C's acting test, 52731c1: 23.40 / 23.72 M, A's and B's figures the same to every
+printed digit; the static start, ef95836: 21.54 / 21.83 M; the stop, b4261fb: every figure the
+same as at ef95836 (ff: 21.83 M before the stop, 14.63 M after, cover_margin_pct 19.3478,
+band_overlap_pct 88.0178, b3_c24_ps 1105.96, lsb0_ps 9.93881 in both).
 
 ### glitch (benches/glitch.py; branch cost-line)
 
@@ -295,7 +305,9 @@ delay at ss came out 1.9 ps longer (0.6 % of it; no row judges it).
 
 Each band's transient ends once the slow corner's falling edge has left the chain (the last
 crossing at 1.52 to 2.06 ns at ss) with 5 % and 30 ps to spare: 1.61 to 2.18 ns, where each was
-2.6 ns. The steps stay 2 ps, so every figure is the same to the last printed digit: at ss, scratch
+2.6 ns; then (d59e972) it stops at the first step past d0's falling crossing (ngspice `stop`),
+with those lengths as caps: signoff sim tt / ss / ff 1.52 / 1.66 / 1.43 M, every figure the same
+to the last printed digit as at b8c1cca (build/sim_new2_dcdl). The steps stay 2 ps, so every figure is the same to the last printed digit: at ss, scratch
 runs of 51245c2's bench and of the new one (build/scratch/dc_ss and dc_ss_new: lsb0_ps 18.0216,
 line_b3_c24_ps 1975.54, unit_ps 20.347 in both), 2.23 M evaluations before, 1.76 M after; at ff, a
 scratch run of 51245c2's bench (build/scratch/dc_ff) and signoff sim at b8c1cca
@@ -317,7 +329,7 @@ cases, two ngspice at a time. Its figures are those of signoff sim d3b5906 (docs
 - oe_runt is not cut (docs/failures/oe_runt_trtol.md); tctrl (168 M) and replica (59 M) were not
   looked at for cuts; their `minutes` follow their counts. line, glitch and dcdl_cell: see their
   sections (branch cost-line).
-- The line's benches (branch cost-line) went from 459 M to 337 M over their runs, not to the
+- The line's benches (branch cost-line) went from 459 M to 314 M over their runs, not to the
   120 M asked: see "The line's benches" above.
 - `minutes` for a bench run here at one corner only take that corner's count; a corner that costs
   more than 3 times as much would time out (none seen: corners differ by under 6 %).

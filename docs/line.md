@@ -188,8 +188,10 @@ from the line's static state with the clock low (`.ic` on every cell's x, pm, pr
 supply at its value from t = 0) and launch at 150 ps. Largest time step 1 ps with the replica in
 the deck (2 ps aborted at ff in the replica), 2 ps for the line alone; line_mm, glitch and the
 reset transient let ngspice's truncation-error test choose the steps (chgtol 1e-16, 1e-17, 1e-17;
-docs/cost.md). Run times, one core: dcdl_cell about 15 s a corner; line about 2 minutes a corner
-(pass transients 100-110 s for four bands, entry 11-14 s, reset 10 s); glitch and line_mm above.
+docs/cost.md). The pass transients of line and line_mm and the dcdl_cell transients stop at the
+first step past their last measured crossing (ngspice `stop`). Run times, one core: dcdl_cell
+about 15 s a corner; line 1.5 to 2 minutes a corner (pass transients 60-90 s for four bands, entry
+9-11 s, reset 8-12 s); glitch and line_mm above.
 
 ## Not done
 
