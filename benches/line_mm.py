@@ -35,7 +35,7 @@ WIRE = "{wire_ff*1e-15*c_spread}"
 # glitch_step_control.md: 3 % of a delay), so it cancels in the figures, steps over the band's LSB.
 OPTIONS = "chgtol=1e-16"
 TMAX = "20p"
-TAIL = 1.15        # a pass transient runs to 1.15 times the first sample's delay at code 31
+TAIL = 1.15        # a pass transient ends by 1.15 times the first sample's delay at code 31
 # Every transient starts from the line's static state with the clock low (uic with .ic: every
 # cell's x, pm and pr at vdd, every dout low; the supply and the static levels at their values from
 # t = 0) where the other line benches ramp the supply up from 0 (linelib): the supply's ramp in
