@@ -43,21 +43,21 @@ A bench's `minutes` is at least three times that estimate, rounded up, and never
 ## Bench by bench
 
 "signoff sim" is `signoff sim signoff/boodle.toml BENCH --corner C [--at k=v] -j 1 --out
-build/signoff/sim_TAG` on branch `cost`, 2026-12-21, at the time given; the benches this work did
-not change ran as in 89bd4bb (their own code; common.py's count added), the loop, line_mm and
-oe_runt at the commit named. The points are the ones `signoff run` makes: each row's corners and
+build/sim_TAG`, 2026-12-21, on the branch and at the commit or time given (branches cost-line,
+cost-tctrl, cost-oe, cost-small, cost-model and loop-c3 each cut one group of benches from 51245c2;
+their merge is the tree this chapter describes). The points are the ones `signoff run` makes: each row's corners and
 `at` values (signoff's checks/spec.py, `points`). "est." marks a count not measured here, with how
 it was estimated. CI wall = count x 12 us on one core; `minutes` (signoff/boodle.toml) is at least
 three times the bench's largest.
 
 | bench | point | M evaluations | ngspice runs | CI wall | minutes | run |
 |---|---|---|---|---|---|---|
-| dcdl_cell | tt / ss / ff | 2.16 / 2.23 / 2.12 | 1 each | 27 s | 5 | signoff sim 08:35 / 08:36 / 08:36 |
-| line | tt / ss / ff | 37.6 / 38.9 / 37.1 | 3 each | 7.8 min | 24 | signoff sim 09:48 / 10:12 / 10:12 |
-| line_mm | ss / ff | 75.9 / 93.4 | 62 each | 18.7 min | 57 | signoff sim 09:12 / 09:50 (f8ae80a) |
-| line_mm | tt | est. 85 | 62 | | | not run here: between ss and ff |
-| glitch | ss | 40.6 | 1 | 8.1 min | 27 | signoff sim 09:39 |
-| glitch | tt, band 1 | 43.3 | 1 | 8.7 min | | signoff sim 10:03 |
+| dcdl_cell | tt / ss / ff | 1.52 / 1.66 / 1.43 | 1 each | 20 s | 5 | signoff sim d59e972 (branch cost-line) |
+| line | tt / ss / ff | 16.68 / 20.39 / 14.63 | 3 each | 4.1 min | 13 | signoff sim b4261fb (branch cost-line) |
+| line_mm | ss / ff | 58.19 / 76.25 | 62 each | 15.3 min | 46 | signoff sim b4261fb (branch cost-line) |
+| line_mm | tt | 67.65 | 62 | | | signoff sim b4261fb (branch cost-line) |
+| glitch | ss | 26.22 | 1 | 5.2 min | 18 | signoff sim 377802f (branch cost-line) |
+| glitch | tt, band 1 | 29.58 | 1 | 5.9 min | | signoff sim 377802f (branch cost-line) |
 | rx | tt / ss / ff, 2.0 GHz | 0.055 / 0.056 / 0.055 | 1 each | 1 s | 5 | signoff sim 08:36 |
 | tctrl | tt, 1.0 / 2.0 GHz | 18.3 / 15.5 | 1 each | 3.7 / 3.1 min | 13 | signoff sim, branch cost-tctrl at 3b59a8e, 14:08 / 14:10 |
 | tctrl | ss, 1.0 / 2.0 GHz | 16.2 / 13.5 | 1 each | 3.2 / 2.7 min | | signoff sim, cost-tctrl at 3b59a8e, 14:06 / 14:09 |
@@ -72,39 +72,42 @@ three times the bench's largest.
 | model | ss (tables at 0.665 V and, for R8, band 1 and the path at 0.735 V) | 24.29 | 18 | 4.9 min (+1.7 min of the model in Python) | 20 | signoff sim 14:09 (b7f4d9f) |
 | model | tt / ff | 16.60 / 15.87 | 15 each | 3.3 / 3.2 min | | signoff sim 14:17 / 14:13 (b7f4d9f) |
 | logic | ss | 18.01 (the tables) | 15 | 3.6 min (+1.5 min of cocotb) | 16 | signoff sim 14:12 (b7f4d9f) |
-| logic | tt / ff | est. 16.60 / 15.87 | 15 each | | | not run here: the same `tables.measure` call as the model bench's tables at that corner |
-| loop | tt, 1.0 GHz | 194.9 | 1 | 39 min | 139 | signoff sim 09:09 (f8ae80a) |
-| loop | tt, 2.0 GHz | 132.5 | 1 | 26 min | | signoff sim 09:44 (f8ae80a) |
-| loop | ss, 1.0 GHz | 148.7 | 1 | 30 min | | signoff sim 73adc50 (the merged design; lead's run) |
-| loop | ss, 2.0 GHz | 101.6 | 1 | 20 min | | signoff sim 08:52 (ea25705; at ss the deck of f8ae80a) |
-| loop | ff, 1.0 GHz | 226.4 | 1 | 45 min | | signoff sim 09:10 (f8ae80a) |
-| loop | ff, 2.0 GHz | 176.6 | 1 | 35 min | | signoff sim 73adc50 (the merged design; lead's run) |
+| logic | tt | 16.40 (the tables) | 15 | 3.3 min (+1.1 min of cocotb) | | signoff sim, branch integ after the merges (e3b4c3d and the cost branches), 14:31 |
+| logic | ff | est. 15.87 | 15 | | | not run here: the same `tables.measure` call as the model bench's tables at ff |
+| loop | tt, 1.0 GHz | 149.24 | 1 | 30 min | 105 | signoff sim, branch loop-c3 (51245c2 with the loop's chgtol at 3e-16: the deck of tt and ff now), 13:50 |
+| loop | tt, 2.0 GHz | 95.53 | 1 | 19 min | | signoff sim, branch loop-c3, 14:10 |
+| loop | ss, 1.0 GHz | 148.7 | 1 | 30 min | | signoff sim 73adc50 (the merged design; chgtol 1e-16 as now at ss) |
+| loop | ss, 2.0 GHz | 100.94 | 1 | 20 min | | signoff sim 51245c2, 12:34 (chgtol 1e-16 as now at ss) |
+| loop | ff, 1.0 GHz | 174.49 | 1 | 35 min | | signoff sim, branch loop-c3, 13:12 |
+| loop | ff, 2.0 GHz | 125.58 | 1 | 25 min | | signoff sim, branch loop-c3, 14:10 |
 
 ### The total
 
 | part | M evaluations | of which measured here |
 |---|---|---|
-| loop, six runs (tt, ss, ff at 1.0 and 2.0 GHz) | 980 | 980 (six runs; ss 1.0 and ff 2.0 GHz in signoff sim 73adc50) |
-| line_mm, three corners | 254 | 169 (ss, ff) |
+| loop, six runs (tt, ss, ff at 1.0 and 2.0 GHz) | 794 | 794 (the six runs named above) |
+| line_mm, three corners | 202 | 202 |
+| tctrl, six runs | 101 | 101 |
+| line, glitch, dcdl_cell | 112 | 112 |
+| model, three corners | 57 | 57 |
+| logic, three corners (the tables; cocotb runs no ngspice) | 50 | 34 (tt, ss; ff estimated from the model bench's ff tables) |
 | oe_runt, ss | 41 | 41 |
-| tctrl, six runs | 101 | 101 (six runs, branch cost-tctrl; about 370 before, section "tctrl") |
-| line, three corners | 114 | 114 |
-| glitch, two runs | 84 | 84 |
-| replica, startup, smp, obuf, dcdl_cell, rx, three corners each | 139 | 139 (replica 21.0, was 59.4) |
+| startup, replica, obuf, smp, rx, three corners each | 67 | 67 |
 | loop_behav, logic_tb | 0 | 0 |
-| **benches that exist now** | **1,780** | |
-| `model`, three corners (the tables; at ss also R8's at 0.735 V) | 57 | 57 (b7f4d9f; 90 budgeted before) |
-| `logic`, three corners (the tables; cocotb runs no ngspice) | 50 | 18.01 (ss; tt and ff are the model's tables at those corners; 90 budgeted before) |
-| **whole run** | **1,960** | limit 1,000 |
+| **whole run** | **1,424** | limit 1,000 |
 
-**The whole run does not fit 1,000 M.** At 12 us an evaluation it is about 6.5 hours of one core,
-3.3 hours of two. The loop alone (981 M) is about the budget; at the loop's earlier
-settings it was 1,221 M (sign-off run c137e6d). What each lever gave here: the loop about a fifth
-(figures held), line_mm about half (figures held), oe_runt to a fifth and replica to about a
-third (figures held; sections below). Levers
-not taken, each a decision for the project: a looser test in the loop (trtol 4: 0.59 of
-c137e6d, about 720 M for six runs, but ss's phase error moved 0.35 % of T and tt 1.0 GHz failed
-`loop_tracks`), fewer loop points than six (the rows ask for tt, ss and ff at both frequencies),
+**The whole run does not fit 1,000 M.** At 12 us an evaluation it is about 4.7 hours of one core,
+2.4 hours of two: over CI's 120 minutes on a two-core machine. Counted the same way, it was about
+2,360 M at 51245c2 (tctrl about 370 M and oe_runt 225.55 M there, not the 168 M and 200 M the
+earlier table gave). What each cut gave, every judged figure held (sections below): oe_runt and
+tctrl to a fifth and a quarter, replica, smp and startup to a third or less, line to a half,
+glitch, line_mm and the model's tables by a quarter to a third, the loop by a fifth (its charge
+floor at tt and ff). The loop's six runs alone are 794 M: the loop tracks with an edge always in
+the line, at 2.2 to 2.6 M evaluations a simulated ns at the settings that hold its figures, over an
+85-cycle window that the specification's measurements need, so its 1.0 GHz runs cannot come under
+125 M (docs/failures/loop_cost_trtol.md, "chgtol"), and the rest of the run would have to fit in
+about 200 M. Levers not taken, each a decision for the project: fewer loop points than six (the
+rows ask for tt, ss and ff at both frequencies), a looser test in the loop that moves its figures,
 or a CI machine with more cores.
 
 ## What changed, and what the figures did
@@ -139,6 +142,24 @@ and 0.3 %), with the same lock code (band 0, code 20) and no tracking failure. t
 phase error by 0.35 % of T, and at tt, 1.0 GHz it locked a code higher, at a code that lay within
 1 ps of the period, which SMP then judged against its sign: four tracking failures.
 
+**Then the charge floor (chgtol), at tt and ff only.** chgtol 3e-16 in place of 1e-16 relaxes the
+test on the smallest nodes only (docs/failures/loop_cost_trtol.md, "chgtol"). Same decks
+otherwise; before: the runs in the table above and signoff sim 51245c2 (tt 1.0 GHz 12:57, ss
+2.0 GHz 12:34); after: signoff sim on branch loop-c3 (51245c2 with chgtol 3e-16), 2026-12-21.
+
+| point | M evaluations | lock_cycles | lock_periods | phase_error_pct | power_uw | track_failures |
+|---|---|---|---|---|---|---|
+| tt 1.0 GHz, 1e-16 / 3e-16 | 196.1 / **149.2** | 26.192 / 26.195 | 0.980 / 0.979 | 2.10 / 2.16 | 153.5 / 153.7 | 0 / 0 |
+| tt 2.0 GHz, 1e-16 / 3e-16 | 133.0 / **95.5** | 26.385 / 26.390 | 1.008 / 1.008 | 0.64 / 0.64 | 190.6 / 191.0 | 0 / 0 |
+| ff 1.0 GHz, 1e-16 / 3e-16 | 229.5 / **174.5** | 26.185 / 26.184 | 1.004 / 1.004 | 0.44 / 0.39 | 237.1 / 237.4 | 0 / 0 |
+| ff 2.0 GHz, trtol 1 (c137e6d) / 3e-16 | 176.6 (1e-16) / **125.6** | 26.37 / 26.369 | 0.987 / 0.987 | 1.24 / 1.33 | 255.0 / 255.6 | 0 / 0 |
+| ss 2.0 GHz, 1e-16 / 3e-16 (not taken) | 100.9 / 72.9 | 26.412 / 26.413 | 0.982 / 0.987 | 2.15 / **1.73** | 129.9 / 130.3 | 0 / 0 |
+
+At tt 1.0 GHz every decision is the same, and code 21's margin (the code that lies within about
+1 ps of the period) moved from -1.2 to -1.7 ps to 0.0 to -0.9 ps. At ss 2.0 GHz the static phase
+error, which the specification judges at ss, moved 0.42 % of T (0.53 % from trtol 1): over the
+0.3 % this work may move it, so ss keeps 1e-16 (benches/loop.py, CHGTOL).
+
 ### line_mm (benches/line_mm.py, linelib.ramp_points)
 
 Kept: 30 seeded samples a corner and the nominal line, two transients a band and sample, all four
@@ -165,6 +186,161 @@ step_sigma_lsb 0.0564, worst sample 30, band 0, code 21, 93.4 M evaluations in 9
 from the same seeds' scratch runs: about 194 M (12.3 M for the nominal line and 6.05 to 6.10 M for
 each of 30 samples). At both corners the figures stay where they were (largest step within 0.01
 LSB, smallest within 0.02 LSB); the count fell to about half.
+
+### The line's benches (branch cost-line): line_mm, line, glitch, dcdl_cell
+
+| bench | runs | M before (base 51245c2) | M after | target asked |
+|---|---|---|---|---|
+| line_mm | tt, ss, ff | 254 (tt estimated 85) | 202.1 (67.65, 58.19, 76.25) | 75 |
+| line | tt, ss, ff | 114.2 | 51.7 (16.68, 20.39, 14.63) | 24 |
+| glitch | ss band 0, tt band 1 | 83.9 | 55.8 (26.22, 29.58) | 20 |
+| dcdl_cell | tt, ss, ff | 6.5 | 4.6 (1.52, 1.66, 1.43) | |
+| **group** | | **459** | **314** | **about 120** |
+
+The target is not reached. What bounds each bench, measured here:
+
+- line_mm: three quarters of a sample's Newton iterations are the pass edges themselves, about
+  25 iterations a cell and band for every one of the 516 devices; a looser truncation-error test
+  (chgtol 3e-16) aborted at ff at the clock driver's edge; one transient a sample instead of eight
+  saved nothing (the clears between edges cost what the ramps did; docs/failures/
+  line_mm_one_transient.md). Taken: a static start instead of the supply's ramp (15 %), and pass
+  transients that stop past their last crossing (4 %).
+- line: A's and B's delays are judged to 1 ps (b3_c24_ps is 1973 ps at ss) and 0.2 % of T; their
+  fixed 1 ps steps are the accuracy the figures were made with. An acting test at chgtol 1e-16
+  lengthens a line's delay by 3 %, at 1e-17 by 0.7 % (docs/failures/glitch_step_control.md), 2 ps
+  steps by 0.3 %: each would move b3_c24_ps by 5 to 60 ps. Taken: only the measured edge, shorter
+  transients that stop past their last crossing, a static start, and an acting test in the reset
+  transient (55 %).
+- glitch: the clock runs through the whole transient, so an edge is in the line at every instant
+  and an acting test gains little; chgtol 1e-17 (a third) keeps the powers within 0.3 %; 1e-16 would
+  give 14 M but moved the line's power by 1.1 % and its delay by 10 ps.
+
+### line_mm, second cut (benches/line_mm.py; branch cost-line)
+
+Kept: 30 seeded samples a corner and the nominal line, eight transients a sample (entry and pass
+in each of four bands), the acting test (chgtol 1e-16, 20 ps largest step), the transients'
+lengths. Changed: every transient starts from the line's static state with clk_edge low (uic with
+.ic: every cell's x, pm and pr at vdd, every dout low; the supply and the static levels at their
+values from t = 0) and launches its edge at 150 ps, where the supply ramped from 0 in ten pieces
+and the edge came at 300 ps. Scratch runs at ff (samples 0 to 2): the ramp and its settling took
+222 of a sample's 5857 Newton iterations, eight times; the static start about 100. Sample 1: 4947
+iterations, was 5857. The run folder now keeps every step of every sample and band
+(line_mm_steps.csv). One transient a sample (the ramp once, the line cleared by rcode between
+edges) cost as much as eight and was not taken (docs/failures/line_mm_one_transient.md). Then
+(b4261fb) each pass transient stops at the first step past dl_out's crossing, its last measured
+one (ngspice `stop`; the length from the nominal line caps it): every step the same to the last
+digit (ff, every figure as at 51c955f), the count 3.6 % lower at ff.
+
+| figure | before, ff | after, ff | before, ss | after, ss |
+|---|---|---|---|---|
+| max_step_lsb | 1.206 | 1.2081 | 1.219 | 1.2144 |
+| min_step_lsb | 0.814 | 0.8267 | 0.790 | 0.8038 |
+| samples | 30 | 30 | 30 | 30 |
+| step_sigma_lsb | 0.0564 | 0.0557 | 0.0573 | 0.0565 |
+| worst (sample, band, code) | 30, 0, 21 | 26, 1, 10 | 26, 1, 10 | 26, 1, 10 |
+| M evaluations | 93.4 | 76.25 (79.09 before the stop) | 75.9 | 58.19 (61.08 before the stop) |
+
+Runs: before: signoff sim at f8ae80a (branch cost, 09:50 and 09:12; the bench, linelib, common.py
+and the cell as at 51245c2, this branch's base); after: signoff sim at 51c955f, build/sim_new_lmm_ff
+and sim_new_lmm_ss, and at b4261fb, build/sim_new3_lmm_ff and sim_new3_lmm_ss, 2026-12-21; the same seeds (SIGNOFF_SEED as signoff gives it, 1000 x seed +
+sample). Both figures stay within 0.02 LSB (largest step within 0.005, smallest within 0.014).
+Per step, against the same seeds' scratch runs before (ff, samples 0 to 2): rms 0.005 to 0.017
+LSB a band, at most 0.034; the acting test's step choice follows the start, so every step moves
+by about that much, as it did when the test was made to act (0.028 at most).
+At tt (signoff sim 51c955f, build/sim_new_lmm_tt, 70.45 M; b4261fb, build/sim_new3_lmm_tt, 67.65 M,
+the same figures): 1.2216 and 0.7688 LSB, step sigma 0.0552, worst sample 26, band 1, code 10; no run of the bench at tt with the acting test exists from
+before (docs/line.md's tt row, 1.21 and 0.79, came from 2 ps steps and a ramp: not compared).
+
+### line (benches/line.py; branch cost-line)
+
+Kept: the three sessions, all four bands, every rising-edge measurement, and the fixed 1 ps steps
+of A (pass) and B (entry), whose delays the rows judge to 1 ps and 0.2 % of T. Changed:
+
+- A no longer measures the falling edge (no row judges it; the cell bench, dcdl_cell, keeps both
+  edges of a cell), so its transient in band b stops at the first step past fb's rising crossing
+  (ngspice `stop when v(fb) > vdd/2 when time > 150 ps`; the log's "doAnalyses: pause requested"
+  is expected there), capped at the slow corner's length with 5 % and 30 ps to spare (fb 0.70,
+  1.35, 1.99 and 2.64 ns after the launch at ss: caps 0.93 to 2.97 ns), where the transients ran
+  1.8 to 4.2 ns for the falling edge. B's transients end 0.15 ns after the launch (the last cell
+  enters 0.10 ns after it at ss), where they ran to 0.85 ns.
+- A and B start from the line's static state with clk_edge low (uic with .ic: every cell's x, pm
+  and pr at vdd, every dout low, LDRV's outputs at code 31; the supply and levels at their values
+  from t = 0) and launch at 150 ps, where the supply ramped from 0 and the edge came at 300 ps.
+- C (reset), which measures no line delay, runs with an acting truncation-error test (chgtol
+  1e-17, 20 ps largest step, the supply ramped in ten pieces), where every step was 1 ps.
+
+The figures `b3_c24_fall_ps` and `lsb0_fall_ps` and the falling columns of line_table.csv and
+line_codes.csv are gone (plot_tuning reads `delay_rise` only). An acting test was not tried for A
+and B: on the glitch bench's line, at line_mm's chgtol, it lengthened the line's delay by 3 %
+(docs/failures/glitch_step_control.md). A's cost follows the corner's delays (fixed steps).
+
+| figure | before, ss | after, ss | before, tt | after, tt |
+|---|---|---|---|---|
+| cover_margin_pct | 17.5596 | 17.548 | 19.1043 | 19.0994 |
+| band_overlap_pct | 88.1328 | 88.1398 | 88.3784 | 88.3792 |
+| b3_c24_ps | 1972.95 | 1972.87 | 1426.99 | 1427.01 |
+| lsb0_ps | 17.9638 | 17.964 | 13.1145 | 13.1145 |
+| cover_final_out | 0 | 0 | 0 | 0 |
+| rst_clears | 1 | 1 | 1 | 1 |
+| ldrv_settle_rst_ps | 24.4331 | 24.6963 | 18.4449 | 18.5853 |
+| ldrv_settle_scode_ps | 22.8375 | 23.1753 | 17.5914 | 17.7206 |
+| rst_clear_ps (not judged) | 91.5 | 91.14 | 70.5 | 68.37 |
+| M evaluations (A + B + C) | 38.92 (26.0 + 5.5 + 7.4) | 20.39 (16.7 + 2.1 + 1.5) | 37.63 | 16.68 |
+
+Runs: before, ss: signoff sim at 51245c2 (the branch's base), build/sim_base_line_ss; before, tt:
+scratch run of 51245c2's line.py (the same SIGNOFF_ variables and cells, build/scratch/lb_tt);
+after: signoff sim at b4261fb, build/sim_new3_line (ss, ff) and build/sim_new3_line_tt (tt); 2026-12-21. The
+margins move by at most 0.012 % of T, the delays by at most 0.08 ps, LDRV's settling by at most
+0.34 ps (C's acting test). The cuts one by one (signoff sim, ss / tt): the falling edge, shorter
+transients and C's acting test, 52731c1: 23.40 / 23.72 M, A's and B's figures the same to every
+printed digit; the static start, ef95836: 21.54 / 21.83 M; the stop, b4261fb: every figure the
+same as at ef95836 (ff: 21.83 M before the stop, 14.63 M after, cover_margin_pct 19.3478,
+band_overlap_pct 88.0178, b3_c24_ps 1105.96, lsb0_ps 9.93881 in both).
+
+### glitch (benches/glitch.py; branch cost-line)
+
+Kept: one transient, sixteen steps at eight phases, the same windows, the power over the same 33
+cycles. Changed: the truncation-error test acts (chgtol 1e-17) with a 10 ps largest step, where
+every step was 1 ps (2 ps aborted at ss at a clock edge; chgtol 1e-16, line_mm's, lengthened the
+line's delay by 10 ps: docs/failures/glitch_step_control.md); the supply and the static levels
+ramp in ten pieces; the transient is 35 input cycles (36 before): the last step's second window
+ends D + T/2 after its clk_edge rise, and the power's window is now named (33 cycles from the
+second reference cycle, what len(t_ck) - 3 gave before); a step whose two windows are not both in
+the transient is an error of the bench.
+
+| figure | before, ss band 0 | after, ss band 0 | before, tt band 1 | after, tt band 1 |
+|---|---|---|---|---|
+| extra_edges | 0 | 0 | 0 | 0 |
+| missing_edges | 0 | 0 | 0 | 0 |
+| extra / missing, low half | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| hazard_phases | 0 | 0 | 0 | 0 |
+| line_power_uw | 51.8662 | 51.9912 | 116.982 | 117.075 |
+| ldrv_power_uw | 1.00445 | 1.00622 | 0.411442 | 0.412748 |
+| line_delay_ps (not judged) | 295.932 | 297.799 | 445.388 | 444.760 |
+| min_high_ps / min_low_ps (not judged) | 225.57 / 219.69 | 225.47 / 219.98 | 192.44 / 234.71 | 192.43 / 234.29 |
+| step_pulse_loss_ps (not judged) | 29.97 | 29.54 | 41.00 | 41.68 |
+| M evaluations | 40.65 | 26.22 | 43.27 | 29.58 |
+
+Runs: before: signoff sim at 51245c2 (`--at band=0`, the point of rows r9 at ss, and `--at
+band=1` at tt), build/sim_base_glitch_ss and sim_base_glitch_tt1; after: signoff sim at 377802f,
+build/sim_new_glitch_ss and sim_new_glitch_tt1; 2026-12-21. The judged figures (edge counts at ss,
+the powers at tt band 1) hold: the line's power within 0.25 %, LDRV's within 0.32 %. The line's
+delay at ss came out 1.9 ps longer (0.6 % of it; no row judges it).
+
+### dcdl_cell (benches/dcdl_cell.py; branch cost-line)
+
+Each band's transient ends once the slow corner's falling edge has left the chain (the last
+crossing at 1.52 to 2.06 ns at ss) with 5 % and 30 ps to spare: 1.61 to 2.18 ns, where each was
+2.6 ns; then (d59e972) it stops at the first step past d0's falling crossing (ngspice `stop`),
+with those lengths as caps: signoff sim tt / ss / ff 1.52 / 1.66 / 1.43 M, every figure the same
+to the last printed digit as at b8c1cca (build/sim_new2_dcdl). The steps stay 2 ps, so every figure is the same to the last printed digit: at ss, scratch
+runs of 51245c2's bench and of the new one (build/scratch/dc_ss and dc_ss_new: lsb0_ps 18.0216,
+line_b3_c24_ps 1975.54, unit_ps 20.347 in both), 2.23 M evaluations before, 1.76 M after; at ff, a
+scratch run of 51245c2's bench (build/scratch/dc_ff) and signoff sim at b8c1cca
+(build/sim_new_dcdl_ff: lsb0_ps 10.0936, line_b3_c24_ps 1136.5, unit_ps 11.8263 in both; every
+figure the same), 2.12 M before, 1.65 M after.
+
+### oe_runt (unchanged)
 
 ### tctrl (benches/tctrl.py)
 
@@ -458,10 +634,11 @@ b651192 for the table, 0.1 ps):
 
 ## Not done
 
-- Counts not measured here (estimated in the table, with how): loop at ss 1.0 GHz and ff 2.0 GHz
-  with the new settings, line_mm at tt, tctrl at ss 2.0 GHz and ff. The machine's share (three ngspice at once) and the deadline left no room.
-- No `signoff run` of the whole: the lead runs CI.
-- LEAD: totals and this list are rewritten at the merge.
+- Counts not measured here (estimated in the table, with how): the logic bench's tables at ff.
+- No whole `signoff run` with every cut: the first is the CI of the merge (README).
+- The loop's six counts come from four branches' runs of the same deck settings (the table names
+  each); the merged tree changes only the co-simulated logic (a retry after a slowed acquisition,
+  which a constant input never takes) and the benches around it.
 - `minutes` for a bench run here at one corner only take that corner's count; a corner that costs
   more than 3 times as much would time out (none seen: corners differ by under 6 %).
 - The model's tables (model/tables.py): logic at tt and ff not run after the change (their count is
