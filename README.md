@@ -50,27 +50,29 @@ Runs named below: "sign-off run c137e6d" is `.ci/run` on a clean clone of commit
 empty HOME (SIGNOFF OPEN, 2026-12-21); "sign-off run f16032f" is `signoff run signoff/boodle.toml`
 on a clean clone of f16032f; "signoff sim X" is `signoff sim signoff/boodle.toml BENCH --corner C`
 at commit X (the loop's settings and the counts of every bench: docs/cost.md, which names its
-runs). Since c137e6d the loop runs with a cheaper step control (trtol 2, chgtol 1e-16, 30 ps
-largest step); the datasheet's cost chapter shows its figures before and after. The verdict of
+runs). Since c137e6d the loop runs with a cheaper step control (trtol 2, a 30 ps largest step,
+chgtol 1e-16 at ss and 3e-16 at tt and ff); the datasheet's cost chapter shows its figures before
+and after. "signoff sim, branch loop-c3" is 51245c2 with the loop's chgtol at 3e-16, the deck that
+tt and ff run now. The verdict of
 record is the one CI prints.
 
 | figure | limit | result | run |
 |---|---|---|---|
-| lock, tt (transistors) | ≤ 30 cycles | 26.19 (1.0 GHz), 26.38 (2.0 GHz); 0.980 and 1.008 periods | signoff sim f8ae80a (branch cost), `loop` |
+| lock, tt (transistors) | ≤ 30 cycles | 26.20 (1.0 GHz), 26.39 (2.0 GHz); 0.979 and 1.008 periods | signoff sim, branch loop-c3, `loop` |
 | lock, ss (transistors) | ≤ 30 cycles | 26.20 (1.0 GHz), 26.41 (2.0 GHz); 1.001 and 0.982 periods | signoff sim 73adc50 and 65f33cd, `loop` |
-| lock, ff (transistors) | ≤ 30 cycles | 26.18 (1.0 GHz), 26.37 (2.0 GHz); 1.004 and 0.987 periods | signoff sim f8ae80a and 73adc50, `loop` |
+| lock, ff (transistors) | ≤ 30 cycles | 26.18 (1.0 GHz), 26.37 (2.0 GHz); 1.004 and 0.987 periods | signoff sim, branch loop-c3, `loop` |
 | static phase error, ss | ≤ 6 % | 0.12 % (1.0 GHz), 2.15 % (2.0 GHz) | signoff sim 73adc50 and 65f33cd, `loop` |
-| power, tt 2 GHz | ≤ 1000 µW | 190.6 µW | signoff sim f8ae80a, `loop` |
-| loop cost (R13) | ≤ 125 M device evaluations a run | tt 194.9 / 132.5 M, ss 148.7 / 100.9 M, ff 226.4 / 176.6 M at 1.0 / 2.0 GHz: **pending** | docs/cost.md; signoff sim 73adc50 and 65f33cd |
-| whole run's cost (T1) | ≤ 1,000 M | about 2,158 M: **pending** | docs/cost.md |
+| power, tt 2 GHz | ≤ 1000 µW | 191.0 µW | signoff sim, branch loop-c3, `loop` |
+| loop cost (R13) | ≤ 125 M device evaluations a run | tt 149.2 / 95.5 M, ss 148.7 / 100.9 M, ff 174.5 / 125.6 M at 1.0 / 2.0 GHz: **pending** (out of reach at 1.0 GHz: docs/failures/loop_cost_trtol.md) | signoff sim, branch loop-c3 (tt, ff), 73adc50 and 51245c2 (ss); docs/cost.md |
+| whole run's cost (T1) | ≤ 1,000 M | about 1,424 M (about 2,360 M at 51245c2), of which the loop 794 M: **pending** | docs/cost.md, every bench's run named |
 | relock after an announced frequency step (model), worst of 110 grid pairs | ≤ 30 cycles | 26.85 (tt), 26.88 (ss), 26.84 (ff) | signoff sim de63c3d, `model` |
-| logic against the model (cocotb), 153 cases a corner | 0 failures | 1 at tt and ff (an unannounced step during the SAR locks at 0.49 periods): **pending**; 0 at ss | signoff sim de63c3d, `logic` |
+| logic against the model (cocotb), 155 cases a corner | 0 failures | 1 at tt and ff (an unannounced step during the SAR locks at 0.49 periods; three attempts, docs/failures/logic_r1_sar_step.md): **pending**; 0 at ss | signoff sim, branch integ after the merges, `logic`, tt (14:31); branch logic-miss 68bfb94, ss and ff |
 | cocotb relock, 110 pairs; model within 1 cycle (R3) | ≤ 30; ≤ 1 | 26.48; 0.30 to 0.35 | signoff sim de63c3d, `logic` |
 | noise run, 1,000 acquisitions at 1 ps rms (S4) | 0 late, 0 false errors | 0, 0 | signoff sim de63c3d, `logic` |
 | range cover margin, worst corner | ≥ 0 | 17.6 % (ss) | sign-off run f16032f, `line` |
 | band overlap | ≥ 10 % | 88.0 % (ff) | sign-off run f16032f, `line` |
-| largest line step under mismatch, 30 seeds a corner | ≤ 1.5 LSB | 1.219 LSB (ss) | signoff sim f8ae80a, `line_mm` |
-| smallest line step (monotonic) | ≥ 0 | 0.790 LSB (ss) | signoff sim f8ae80a, `line_mm` |
+| largest line step under mismatch, 30 seeds a corner | ≤ 1.5 LSB | 1.2216 LSB (tt) | signoff sim b4261fb (branch cost-line), `line_mm` |
+| smallest line step (monotonic) | ≥ 0 | 0.7688 LSB (tt) | signoff sim b4261fb (branch cost-line), `line_mm` |
 | band-0 cell step, ss (R6) | ≤ 20 ps | 18.0 ps | sign-off run f16032f, `dcdl_cell` |
 | band 3 at code 24, ff (R7) | ≥ 905 ps | 1106 ps (line), 1137 ps (cell) | sign-off run f16032f, `line`, `dcdl_cell` |
 | tracking glitches, 2 GHz ss (R9) | 0 | 0 extra, 0 missing edges | sign-off run f16032f, `glitch` |

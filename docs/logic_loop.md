@@ -327,7 +327,8 @@ and 285.8 / 230.1 M at ff (1.0 / 2.0 GHz). The settings below cut about a fifth;
 
 ### The loop's simulation settings (design review R13)
 
-benches/loop.py now runs the transient with ngspice's truncation-error test acting (chgtol=1e-16)
+benches/loop.py now runs the transient with ngspice's truncation-error test acting (chgtol=1e-16
+at ss, 3e-16 at tt and ff since the second cost cut: docs/cost.md, loop, "Then the charge floor")
 at trtol 2 (`set xtrtol=2`: XSPICE forces trtol to 1 in a deck with A devices), a largest step of
 30 ps in place of 3 ps, and start-up breakpoints every 5 ps over the first 300 ps (a source on its
 own node). The window is unchanged: 85 input cycles, the least that lock, ten tracking steps for

@@ -24,3 +24,9 @@ steps (1 ps at 0.5 ns, 2 ps at 1 ns) run through, as the line benches' 1 ps and 
 (benches/oe_runt.py as before). Its cost stays as it was (docs/cost.md, oe_runt); a cheaper sweep
 would need the cells' own edge rates or fewer cases, which design review R2's rows do not allow
 without a reason.
+
+**Later fix** (branch cost-oe, 9b84caa): each case in a deck of its own with the race at cycle 2,
+the acting test at trtol 2 with a 10 ps largest step, and the cases cut to what R2's rows need (11
+in 4 ps steps around the falling edge, 3 at the rising edge, the bisection's 16 halvings as cases):
+40.75 M at ss against 225.55 M, figures held (docs/failures/oe_runt_peak_steps.md; docs/cost.md,
+oe_runt).
