@@ -53,7 +53,8 @@ at commit X (the loop's settings and the counts of every bench: docs/cost.md, wh
 runs). Since c137e6d the loop runs with a cheaper step control (trtol 2, a 30 ps largest step,
 chgtol 1e-16 at ss and 3e-16 at tt and ff); the datasheet's cost chapter shows its figures before
 and after. "signoff sim, branch loop-c3" is 51245c2 with the loop's chgtol at 3e-16, the deck that
-tt and ff run now. The verdict of
+tt and ff run now. "CI 878e187" is `.ci/run` on a clean clone of 878e187 with an empty HOME (SIGNOFF OPEN, every
+failing row on the pending list, 2026-12-21; 1,077 s of spec on 8 cores). The verdict of
 record is the one CI prints.
 
 | figure | limit | result | run |
@@ -63,8 +64,8 @@ record is the one CI prints.
 | lock, ff (transistors) | ≤ 30 cycles | 26.18 (1.0 GHz), 26.37 (2.0 GHz); 1.004 and 0.987 periods | signoff sim, branch loop-c3, `loop` |
 | static phase error, ss | ≤ 6 % | 0.12 % (1.0 GHz), 2.15 % (2.0 GHz) | signoff sim 73adc50 and 65f33cd, `loop` |
 | power, tt 2 GHz | ≤ 1000 µW | 191.0 µW | signoff sim, branch loop-c3, `loop` |
-| loop cost (R13) | ≤ 125 M device evaluations a run | tt 149.2 / 95.5 M, ss 148.7 / 100.9 M, ff 174.5 / 125.6 M at 1.0 / 2.0 GHz: **pending** (out of reach at 1.0 GHz: docs/failures/loop_cost_trtol.md) | signoff sim, branch loop-c3 (tt, ff), 73adc50 and 51245c2 (ss); docs/cost.md |
-| whole run's cost (T1) | ≤ 1,000 M | about 1,424 M (about 2,360 M at 51245c2), of which the loop 794 M: **pending** | docs/cost.md, every bench's run named |
+| loop cost (R13) | ≤ 125 M device evaluations a run | tt 149.2 / 95.5 M, ss 148.7 / 100.9 M, ff 174.5 / 125.6 M at 1.0 / 2.0 GHz: **pending** (out of reach at 1.0 GHz: docs/failures/loop_cost_trtol.md) | CI 878e187 (the same counts as the branch runs in docs/cost.md) |
+| whole run's cost (T1) | ≤ 1,000 M | 1,422.8 M (about 2,360 M at 51245c2), of which the loop 794 M: **pending** | CI 878e187 (every bench's count summed); docs/cost.md bench by bench |
 | relock after an announced frequency step (model), worst of 110 grid pairs | ≤ 30 cycles | 26.85 (tt), 26.88 (ss), 26.84 (ff) | signoff sim de63c3d, `model` |
 | logic against the model (cocotb), 155 cases a corner | 0 failures | 1 at tt and ff (an unannounced step during the SAR locks at 0.49 periods; three attempts, docs/failures/logic_r1_sar_step.md): **pending**; 0 at ss | signoff sim, branch integ after the merges, `logic`, tt (14:31); branch logic-miss 68bfb94, ss and ff |
 | cocotb relock, 110 pairs; model within 1 cycle (R3) | ≤ 30; ≤ 1 | 26.48; 0.30 to 0.35 | signoff sim de63c3d, `logic` |

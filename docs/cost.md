@@ -73,7 +73,7 @@ three times the bench's largest.
 | model | tt / ff | 16.60 / 15.87 | 15 each | 3.3 / 3.2 min | | signoff sim 14:17 / 14:13 (b7f4d9f) |
 | logic | ss | 18.01 (the tables) | 15 | 3.6 min (+1.5 min of cocotb) | 16 | signoff sim 14:12 (b7f4d9f) |
 | logic | tt | 16.40 (the tables) | 15 | 3.3 min (+1.1 min of cocotb) | | signoff sim, branch integ after the merges (e3b4c3d and the cost branches), 14:31 |
-| logic | ff | est. 15.87 | 15 | | | not run here: the same `tables.measure` call as the model bench's tables at ff |
+| logic | ff | 15.68 (the tables) | 15 | 3.1 min | | CI 878e187 (`.ci/run` on a clean clone of 878e187) |
 | loop | tt, 1.0 GHz | 149.24 | 1 | 30 min | 105 | signoff sim, branch loop-c3 (51245c2 with the loop's chgtol at 3e-16: the deck of tt and ff now), 13:50 |
 | loop | tt, 2.0 GHz | 95.53 | 1 | 19 min | | signoff sim, branch loop-c3, 14:10 |
 | loop | ss, 1.0 GHz | 148.7 | 1 | 30 min | | signoff sim 73adc50 (the merged design; chgtol 1e-16 as now at ss) |
@@ -90,11 +90,11 @@ three times the bench's largest.
 | tctrl, six runs | 101 | 101 |
 | line, glitch, dcdl_cell | 112 | 112 |
 | model, three corners | 57 | 57 |
-| logic, three corners (the tables; cocotb runs no ngspice) | 50 | 34 (tt, ss; ff estimated from the model bench's ff tables) |
+| logic, three corners (the tables; cocotb runs no ngspice) | 50 | 50 (ff in CI 878e187) |
 | oe_runt, ss | 41 | 41 |
 | startup, replica, obuf, smp, rx, three corners each | 67 | 67 |
 | loop_behav, logic_tb | 0 | 0 |
-| **whole run** | **1,424** | limit 1,000 |
+| **whole run** | **1,424** | limit 1,000; CI 878e187 counted 1,422.8 M, every bench's `device_evals_m` summed |
 
 **The whole run does not fit 1,000 M.** At 12 us an evaluation it is about 4.7 hours of one core,
 2.4 hours of two: over CI's 120 minutes on a two-core machine. Counted the same way, it was about
@@ -634,8 +634,9 @@ b651192 for the table, 0.1 ps):
 
 ## Not done
 
-- Counts not measured here (estimated in the table, with how): the logic bench's tables at ff.
-- No whole `signoff run` with every cut: the first is the CI of the merge (README).
+- Every count is measured. CI 878e187 (the merge, clean clone, empty HOME) measured every bench
+  again: the loop's six and the other benches' counts the same, the model's and logic's tables
+  0.8 to 1.2 % lower than the branch runs (model 16.40 / 24.10 / 15.68 M at tt / ss / ff).
 - The loop's six counts come from four branches' runs of the same deck settings (the table names
   each); the merged tree changes only the co-simulated logic (a retry after a slowed acquisition,
   which a constant input never takes) and the benches around it.
