@@ -115,6 +115,11 @@ def op_notes_harmless(text):
     return not steps or steps[-1].lower() == "completed"
 
 
+# ngspice's note when a `stop when` ends a transient: benches that stop a run past its last
+# measured crossing pass this to run_ngspice's ALLOWED
+STOP_NOTE = (r"^\s*doAnalyses: pause requested\s*$",)
+
+
 def first_fatal(text, allowed=()):
     """The log's first fatal line that neither ALLOWED nor op_notes_harmless() clears, or None."""
     start = text.find(TRAN_START)

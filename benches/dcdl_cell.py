@@ -17,7 +17,7 @@ import os
 
 import numpy as np
 
-from common import BenchError, figure, main, read_wrdata, run_ngspice
+from common import STOP_NOTE, BenchError, figure, main, read_wrdata, run_ngspice
 from linelib import (CLOCK_DRIVER, T_SETTLE, TMAX_LINE_ONLY, band_alter, band_sources,
                      first_cross, level)
 
@@ -30,7 +30,6 @@ C_OTHER_CELLS = 23 * 0.25e-15   # clk_edge gate load of the 23 cells not in the 
 # every band (design review R13, docs/cost.md). The steps stay 2 ps, so every figure is as before.
 TSTOP = [1.61e-9, 1.80e-9, 1.99e-9, 2.18e-9]
 T_FALL = T_SETTLE + 1e-9 + 15e-12       # the bench clock's falling edge (its pulse below)
-STOPPED = (r"^\s*doAnalyses: pause requested\s*$",)   # ngspice's note when a `stop` ends a run
 
 
 def deck(c):
@@ -57,7 +56,7 @@ def deck(c):
 
 
 def body(c):
-    log, secs = run_ngspice(c, "dcdl_cell", deck(c), allowed=STOPPED)
+    log, secs = run_ngspice(c, "dcdl_cell", deck(c), allowed=STOP_NOTE)
     half = c.vdd / 2
     names = ["clk_edge"] + [f"d{i}" for i in range(NCHAIN - 1, -1, -1)]
     res = {}

@@ -31,23 +31,22 @@ import os
 
 import numpy as np
 
-from common import BenchError, figure, main, read_wrdata, run_ngspice
+from common import STOP_NOTE, BenchError, figure, main, read_wrdata, run_ngspice
 from linelib import (CLOCK_DRIVER, LOCK_HI, LOCK_LO, NCELL, T_SETTLE, TMAX, LineTable, band_alter,
                      band_levels, band_sources, cover, dcdl_ports, first_cross, ldrv_ports, level,
-                     line_nodes, overlap)
+                     line_nodes, overlap, static_ic)
 
 PLAN_REPLICA = {"ff": 95e-12, "tt": 125e-12, "ss": 170e-12}
 W_PASS = 0.6e-9                          # clk_edge pulse width for the pass transient
 # Transient lengths (design review R13: the bench's cost; docs/cost.md, line). A and B keep their
 # fixed 1 ps steps (linelib.TMAX), so a transient costs its length. They start from the line's
-# static state with clk_edge low (uic with .ic, static_ic; the supply and the levels at their
-# values from t = 0) and launch the edge at T_EDGE, where a ramp from 0 over 100 ps and a first
+# static state with clk_edge low (uic with .ic, linelib.static_ic; the supply and the levels at
+# their values from t = 0) and launch the edge at T_EDGE, where a ramp from 0 over 100 ps and a first
 # edge at 300 ps (linelib.T_SETTLE) took 300 of the 1 ps steps a transient. A's transient in band
 # b ends once the slow corner's rising edge at code 31 has left the replica (fb 0.70, 1.35, 1.99
 # and 2.64 ns after the launch at ss, signoff sim 51245c2) with 5 % and 30 ps to spare; B's once
 # every cell has entered (the last dout 0.10 ns after the launch at ss, band 3).
 T_EDGE = 150e-12
-STOPPED = (r"^\s*doAnalyses: pause requested\s*$",)   # ngspice's note when a `stop` ends a run
 TSTOP_PASS = [t - T_SETTLE + T_EDGE for t in (1.08e-9, 1.76e-9, 2.43e-9, 3.12e-9)]
 TSTOP_ENTRY = 0.45e-9 - T_SETTLE + T_EDGE
 # C (reset) measures no line delay: its truncation-error test acts (chgtol below the cells' node
@@ -97,20 +96,6 @@ def band_block(c, b, tran, files, rs=1, static=False):
     return alt + [tran] + files + ["destroy all"]
 
 
-def static_ic(c, ldrv):
-    """.ic lines of the line's static state with clk_edge low: every cell's x, pm and pr at vdd,
-    every dout low; with LDRV (code 31) its outputs scode_bar[30:0] high, the rest low."""
-    v = c.vdd
-    ic = ["v(clk_edge)=0", f"v(xdrv.mid)={v}", "v(dl_out)=0"]
-    for i in range(NCELL):
-        ic += [f"v(xl.x{i}.x)={v}", f"v(xl.x{i}.pm)={v}", f"v(xl.x{i}.pr)={v}"]
-        if i:
-            ic.append(f"v(xl.d{i})=0")
-        if ldrv:
-            ic += [f"v(sb{i})={v if i < NCELL - 1 else 0}", f"v(rc{i})=0"]
-    return [".ic " + " ".join(ic[k:k + 8]) for k in range(0, len(ic), 8)]
-
-
 def deck_pass(c, has_replica):
     L = header(c, has_replica, "A: pass delays", static=True)
     L += scode_sources(c, NCELL - 1, static=True)
@@ -122,7 +107,7 @@ def deck_pass(c, has_replica):
     vecs = "v(clk_edge) " + " ".join(f"v({n})" for n in line_nodes("xl"))
     if has_replica:
         vecs += " v(fb)"
-    L += static_ic(c, True) + [".option method=trap", ".control"]
+    L += static_ic(c.vdd, True) + [".option method=trap", ".control"]
     # each transient stops at the first step past its last measured crossing (fb's, or dl_out's
     # without the replica); TSTOP_PASS, the slow corner's length, caps it
     last = "fb" if has_replica else "dl_out"
@@ -142,7 +127,7 @@ def deck_entry(c, has_replica):
           f"Xl clk_edge {' '.join(['hi'] * NCELL)} {' '.join(['vss'] * NCELL)} "
           f"{' '.join(['vss'] * NCELL)} b0 b1 dl_out vdd_line vss dcdl"]
     vecs = "v(clk_edge) " + " ".join(f"v({n})" for n in line_nodes("xl"))
-    L += static_ic(c, False) + [".option method=trap", ".control"]
+    L += static_ic(c.vdd, False) + [".option method=trap", ".control"]
     for b in range(4):
         L += band_block(c, b, f"tran 0.5p {TSTOP_ENTRY:.4g} 0 {TMAX} uic",
                         [f"wrdata entry{b}.dat {vecs}"], static=True)
@@ -298,7 +283,7 @@ def body(c):
     has_replica = bool(c.netlist) and os.path.exists(c.netlist) and \
         ".subckt replica " in open(c.netlist).read().lower()
     secs = {}
-    _, secs["A"] = run_ngspice(c, "line_pass", deck_pass(c, has_replica), allowed=STOPPED)
+    _, secs["A"] = run_ngspice(c, "line_pass", deck_pass(c, has_replica), allowed=STOP_NOTE)
     _, secs["B"] = run_ngspice(c, "line_entry", deck_entry(c, has_replica))
     _, secs["C"] = run_ngspice(c, "line_reset", deck_reset(c, has_replica))
     pas = measure_pass(c, has_replica)

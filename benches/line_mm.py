@@ -22,8 +22,9 @@ import time
 
 import numpy as np
 
-from common import ROOT, BenchError, figure, main, read_wrdata, run_ngspice
-from linelib import CLOCK_DRIVER, NCELL, LineTable, band_levels, first_cross, line_nodes
+from common import ROOT, STOP_NOTE, BenchError, figure, main, read_wrdata, run_ngspice
+from linelib import (CLOCK_DRIVER, NCELL, LineTable, band_levels, first_cross, line_nodes,
+                     static_ic)
 
 WIRE = "{wire_ff*1e-15*c_spread}"
 # The transient's settings (design review R13: the bench's cost; docs/cost.md, line_mm).
@@ -43,7 +44,6 @@ TAIL = 1.15        # a pass transient ends by 1.15 times the first sample's dela
 # of a sample's 5860 at ff, eight times; this start settles within 50 ps, and the first edge comes
 # at T_EDGE (docs/cost.md, line_mm).
 T_EDGE = 150e-12
-STOPPED = (r"^\s*doAnalyses: pause requested\s*$",)   # ngspice's note when a `stop` ends a run
 
 
 def cell_subckt(netlist_text):
@@ -96,13 +96,7 @@ def deck(c, body, kind, tstops, sample):
           "Xdrv ck clk_edge vdd vss bench_ckdrv",
           f"Xl clk_edge {' '.join(sc)} {' '.join(sb)} {' '.join(rc)} "
           "b0 b1 dl_out vdd_line vss dcdl_mm"]
-    ic = ["v(clk_edge)=0", f"v(xdrv.mid)={v}", "v(dl_out)=0"]
-    for i in range(NCELL):
-        ic += [f"v(xl.x{i}.x)={v}", f"v(xl.x{i}.pm)={v}", f"v(xl.x{i}.pr)={v}"]
-        if i:
-            ic.append(f"v(xl.d{i})=0")
-    for k in range(0, len(ic), 8):
-        L.append(".ic " + " ".join(ic[k:k + 8]))
+    L += static_ic(v)
     vecs = "v(clk_edge) " + " ".join(f"v({n})" for n in line_nodes("xl"))
     L += [f".option method=trap {OPTIONS}", ".control"]
     for b in range(4):
@@ -155,7 +149,8 @@ def body(c):
         rng = np.random.default_rng(seed0 * 1000 + s)
         body_text, nodev = mismatched_line(cell, rng, sigma_v if s else 0.0)
         t0 = time.time()
-        run_ngspice(c, f"mm{s}_pass", deck(c, body_text, "pass", tstop_pass, s), allowed=STOPPED)
+        run_ngspice(c, f"mm{s}_pass", deck(c, body_text, "pass", tstop_pass, s),
+                    allowed=STOP_NOTE)
         run_ngspice(c, f"mm{s}_entry", deck(c, body_text, "entry", tstop_entry, s))
         t_tran.append((time.time() - t0) / 8)
         tab = LineTable(measure(c, "pass"), measure(c, "entry"))

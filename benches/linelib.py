@@ -90,6 +90,21 @@ def band_levels(band, vdd):
     return (vdd if band & 1 else 0.0), (vdd if band & 2 else 0.0)
 
 
+def static_ic(vdd, ldrv=False):
+    """.ic lines of the line's static state with clk_edge low (instances xdrv, the bench's clock
+    driver, and xl, the line): every cell's x, pm and pr at vdd, every dout low; with LDRV at code
+    31, its outputs scode_bar[30:0] (sb) high and the rest, and every rcode (rc), low. A transient
+    that starts here (uic) needs no supply ramp."""
+    ic = ["v(clk_edge)=0", f"v(xdrv.mid)={vdd}", "v(dl_out)=0"]
+    for i in range(NCELL):
+        ic += [f"v(xl.x{i}.x)={vdd}", f"v(xl.x{i}.pm)={vdd}", f"v(xl.x{i}.pr)={vdd}"]
+        if i:
+            ic.append(f"v(xl.d{i})=0")
+        if ldrv:
+            ic += [f"v(sb{i})={vdd if i < NCELL - 1 else 0}", f"v(rc{i})=0"]
+    return [".ic " + " ".join(ic[k:k + 8]) for k in range(0, len(ic), 8)]
+
+
 def first_cross(t, v, level, edge, after=0.0, name="node"):
     """First crossing of LEVEL after time AFTER; raises when the node never crosses."""
     c = crossings(t, v, level, edge)

@@ -36,7 +36,7 @@ its Newton iterations, and those follow ngspice's truncation-error test:
     four tracking failures at a code within 1 ps of the period), and 7 (ngspice's default) aborted
     at ff in its first 5 ns (docs/failures/loop_cost_trtol.md).
   - a largest step of 30 ps: the test sets the steps; the cap only bounds the quiet stretches.
-  - start-up breakpoints (START): every 5 ps over the first 300 ps, without which tt, whose
+  - start-up breakpoints (loopdeck.START): every 5 ps over the first 300 ps, without which tt, whose
     operating point ends in source stepping, aborted 80 ps in with trtol 3 or 4 (2 ran through
     its start without them; they stay as margin).
 A rerun after an abort is not allowed: it leaves an ngspice error in the bench's output, which
@@ -62,14 +62,6 @@ CHGTOL = {"tt": 3e-16, "ss": 1e-16, "ff": 3e-16}
 # ngspice's default, aborted at ff in the first 5 ns and at tt 0.13 ns in.
 XTRTOL = {"tt": 2, "ss": 2, "ff": 2}
 OPTIONS = "rshunt=1e9 xmu=0.45"
-# Start-up breakpoints: a source on its own node whose PWL corners, every 5 ps over the first
-# 300 ps, are breakpoints, at each of which ngspice restarts with a short step of order 1. At tt the
-# operating point ends in source stepping, and with trtol 3 or 4 the first 70-80 ps aborted
-# without them (docs/failures/loop_cost_trtol.md).
-START_STEP_PS, START_PS = 5, 300
-START = ("Vstart start 0", loopdeck.pwl_lines([f"{i * START_STEP_PS}p {(i % 2) * 1e-3:g}"
-                                                for i in range(START_PS // START_STEP_PS + 1)]),
-         "Rstart start 0 1k")
 
 
 def body(corner):
@@ -86,7 +78,7 @@ def body(corner):
     waves, stim, info = loopdeck.simulate(corner, fin, choice, "loop", netlist=corner.netlist,
                                           tmax_ps=TMAX_PS, trtol=trtol,
                                           options=f"{OPTIONS} chgtol={chgtol:g}",
-                                          extra=START)
+                                          extra=loopdeck.START)
     res = loopdeck.measure(waves, stim, corner.vdd)
     print(f"tmax_ps = {TMAX_PS:g}")
     print(f"chgtol_c = {chgtol:g}")

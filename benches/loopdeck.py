@@ -203,6 +203,16 @@ def pwl_lines(pts):
     return "\n".join(out)
 
 
+# Start-up breakpoints (benches loop and startup): a source on its own node whose PWL corners,
+# every 5 ps over the first 300 ps, are breakpoints, at each of which ngspice restarts with a short
+# step of order 1. At tt the loop's operating point ends in source stepping, and with trtol 3 or 4
+# the first 70-80 ps aborted without them (docs/failures/loop_cost_trtol.md).
+START_STEP_PS, START_PS = 5, 300
+START = ("Vstart start 0", pwl_lines([f"{i * START_STEP_PS}p {(i % 2) * 1e-3:g}"
+                                      for i in range(START_PS // START_STEP_PS + 1)]),
+         "Rstart start 0 1k")
+
+
 def bus(prefix, n=32):
     return " ".join(f"{prefix}{i}" for i in range(n - 1, -1, -1))
 

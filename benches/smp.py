@@ -92,16 +92,18 @@ def aperture_run(corner, skews, tag, t_end=T0 + 150e-12):
     return out
 
 
-def find_flip(corner):
-    """The skew at which the decision flips: bracket run, then one sampler a run, halving."""
-    lo, hi = -40e-12, 40e-12
-    r = aperture_run(corner, [lo, hi], "aperture_ends")
+def find_flip(corner, halvings=HALVINGS, tag="aperture", span=40e-12):
+    """The skew at which the decision flips, as the interval (lo, hi) it lies in: a bracket run
+    at -SPAN and +SPAN (early and late, or the bench fails), then HALVINGS runs of one sampler at
+    the middle of the interval left. model/tables.py takes SMP's aperture with this search too."""
+    lo, hi = -span, span
+    r = aperture_run(corner, [lo, hi], f"{tag}_ends")
     if not r[0]["early"] or r[1]["early"]:
         raise cm.BenchError(f"no flip between {lo * 1e12:.3f} and {hi * 1e12:.3f} ps: "
                             f"{[x['early'] for x in r]}")
-    for it in range(HALVINGS):
+    for it in range(halvings):
         mid = (lo + hi) / 2
-        if aperture_run(corner, [mid], f"aperture{it}")[0]["early"]:
+        if aperture_run(corner, [mid], f"{tag}{it}")[0]["early"]:
             lo = mid
         else:
             hi = mid

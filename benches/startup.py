@@ -36,6 +36,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import common as cm  # noqa: E402
+import loopdeck  # noqa: E402  (its start-up breakpoints, START)
 
 EDGE = 15e-12
 K_RELEASE = 5
@@ -50,8 +51,6 @@ CHGTOL = 1e-16     # C, below the kit's 0.1-3 fC node charges, so that the trunc
 # a 30 or 10 ps largest step and with xmu=0.45), so ff keeps 1 (docs/failures/startup_ff_trtol.md).
 XTRTOL = {"tt": 2, "ss": 2, "ff": 1}
 TMAX_PS = 30.0     # largest step: the test sets the steps, this only caps the quiet stretches
-START = ("Vstart start 0 pwl(" + " ".join(f"{i * 5}p {(i % 2) * 1e-3:g}" for i in range(61)) + ")",
-         "Rstart start 0 1k")     # breakpoints every 5 ps over the first 300 ps of the power-up
 # SMP's storage nodes and their values for a stored decision of 1 (complements for 0)
 SMP_STATE1 = {"gl1": 1, "gl2": 0, "glf": 1, "m1": 1, "m2": 0, "mf": 1, "s1": 0, "q": 1, "sf": 0,
               "o1": 1, "o2": 0, "olf": 1, "early": 1}
@@ -108,7 +107,7 @@ def body(corner):
     vec = []
     for i in range(len(cases)):
         vec += [f"v(cs{i})", f"v(rs{i})", f"v(early{i})", f"v(rf{i})"]
-    L += [*START, f".option method=trap rshunt=1e9 chgtol={CHGTOL:g}",
+    L += [*loopdeck.START, f".option method=trap rshunt=1e9 chgtol={CHGTOL:g}",
           f".tran 0.5p {t_end:.6e} 0 {TMAX_PS:g}p uic", ".control", f"set xtrtol={trtol}", "run",
           f"wrdata {dat} v(ck) " + " ".join(vec), ".endc", ".end"]
     log, secs = cm.run_ngspice(corner, "startup", "\n".join(L) + "\n", allowed=(OP_DEVICE_NODE,))

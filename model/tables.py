@@ -30,9 +30,9 @@ delays in ps. Nothing is cached: every bench that needs a table measures it.
      launch  ck rising -> clk_edge rising (every launch, median)
      decide  ck rising -> sample_range falling (every decision edge, median)
      clk_sar ck falling -> clk_sar rising (median)
-3. SMP's aperture (`maperture<n>`): benches/smp.py's aperture runs, one sampler a run, nine
-   halvings of +-40 ps: the flip point of fb against the decision edge (fb earlier than decision
-   + aperture: early).
+3. SMP's aperture (`maperture_ends`, `maperture<n>`): benches/smp.py's find_flip, a bracket run
+   at +-40 ps and nine halvings, one sampler a run: the flip point of fb against the decision
+   edge (fb earlier than decision + aperture: early).
 
 The line and path runs take Newton's tolerances NEWTON (looser than ngspice's defaults; the
 largest step, which sets the line's delays, is unchanged: docs/model.md, "Cost").
@@ -176,7 +176,6 @@ def line_plan(corner, b, d31_0=None):
 
 
 T_CLOCK = "Bt_now t_now 0 V = time * 1e9"   # the time in ns on a node of its own (line_control)
-PAUSED = (r"doAnalyses: pause requested",)   # a run that stops at its `stop when` ends on this note
 
 
 def line_control(corner, t_stop, t_max, dat, vecs):
@@ -426,25 +425,16 @@ def path_read(corner):
 # ---------------------------------------------------------------- 3. SMP's aperture
 
 def aperture(corner):
-    """Flip point (s) of SMP: bisection of the skew span +-APERTURE_SPAN in APERTURE_HALVINGS
-    halvings, each a run of benches/smp.py's aperture_run with one sampler at the middle of the
-    interval left (early: the flip lies above it).
+    """Flip point (s) of SMP: benches/smp.py's find_flip (its bracket run at +-APERTURE_SPAN, then
+    APERTURE_HALVINGS halvings, one sampler a run), the middle of the interval it leaves.
 
     The skews are the dyadic points that the three nine-skew rounds used before (80 ps / 8^3 =
     80 ps / 2^9), so the interval found is the same one, 0.156 ps wide, and its middle is the
     aperture (within 0.08 ps of the flip). A sampler's decision does not depend on the others in
     its deck (each has its own fb and sample_range sources; en and rst are ideal), so one sampler
-    a run decides as it did among nine. A flip outside the span leaves the interval at an end of
-    the span: that fails, as the rounds' check of the span's ends did."""
+    a run decides as it did among nine."""
     import smp
-    lo, hi = -APERTURE_SPAN, APERTURE_SPAN
-    for it in range(APERTURE_HALVINGS):
-        mid = 0.5 * (lo + hi)
-        early = smp.aperture_run(corner, [mid], f"maperture{it}")[0]["early"]
-        lo, hi = (mid, hi) if early else (lo, mid)
-    if lo == -APERTURE_SPAN or hi == APERTURE_SPAN:
-        raise BenchError(f"SMP: no flip between {-APERTURE_SPAN * 1e12:.1f} and "
-                         f"{APERTURE_SPAN * 1e12:.1f} ps (the bisection ended at the span's end)")
+    lo, hi = smp.find_flip(corner, APERTURE_HALVINGS, tag="maperture", span=APERTURE_SPAN)
     return 0.5 * (lo + hi)
 
 
@@ -487,13 +477,13 @@ def measure(corner, vdd=None, bands=None, aperture_from=None):
         d31_0 = None
         for b in range(NBAND):
             if b in bands:
-                led.run(c, f"mline{b}", line_deck(c, b, d31_0), PAUSED)
+                led.run(c, f"mline{b}", line_deck(c, b, d31_0), common.STOP_NOTE)
                 lines.append(line_read(c, b))
                 if b == 0:
                     d31_0 = lines[0]["second31"]
             else:
                 lines.append(None)
-        led.run(c, "mcode0", code0_deck(c, bands), PAUSED)
+        led.run(c, "mcode0", code0_deck(c, bands), common.STOP_NOTE)
         for b, (e0, rep0, ob, sp) in code0_read(c, bands).items():
             lines[b].update({"entry0": e0, "replica_c0": rep0, "obuf": ob, "spine": sp})
         led.run(c, "mpath", path_deck(c))

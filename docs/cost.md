@@ -637,6 +637,9 @@ b651192 for the table, 0.1 ps):
 - Every count is measured. CI 878e187 (the merge, clean clone, empty HOME) measured every bench
   again: the loop's six and the other benches' counts the same, the model's and logic's tables
   0.8 to 1.2 % lower than the branch runs (model 16.40 / 24.10 / 15.68 M at tt / ss / ff).
+- Since the review mend after CI 878e187, the model's tables take SMP's aperture with the smp bench's own
+  search (benches/smp.py, find_flip), whose bracket run adds one run of two samplers: 0.25 M a table
+  measurement (signoff sim model at ss: 24.34 M against 24.10 M in CI 878e187, every figure the same).
 - The loop's six counts come from four branches' runs of the same deck settings (the table names
   each); the merged tree changes only the co-simulated logic (a retry after a slowed acquisition,
   which a constant input never takes) and the benches around it.

@@ -150,7 +150,8 @@ within 0.04 ps of the defaults', scratch runs of band 0 at ss; see "Cost" below)
    step's decision edges, two clk_sar edges. The run ends 0.15 T after the last of them (the
    tracking step's decision edge, 8.33 T at ss). TCTRL's delays agree at 1 and 2 GHz (TCTRL
    section of the datasheet).
-3. **SMP's aperture** (`maperture0-8`): benches/smp.py's `aperture_run` with one sampler a run,
+3. **SMP's aperture** (`maperture_ends`, `maperture0-8`): benches/smp.py's `find_flip`, the smp
+   bench's own search (a bracket run with samplers at -40 and +40 ps, then one sampler a run),
    nine halvings of ±40 ps: the flip point within an interval of 0.156 ps, whose middle is the
    aperture (ideal 15 ps fb edges). The skews are the same dyadic points as those of the three
    nine-skew rounds used before, so the interval is the same one (ss: -0.703 ps both ways).
