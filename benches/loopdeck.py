@@ -48,6 +48,7 @@ Measurements (from `wrdata` waveforms, common.crossings):
 """
 import os
 import re
+import shutil
 import subprocess
 import time
 
@@ -192,6 +193,24 @@ class Stimulus:
         return out, set(bits)
 
 
+def local_vvp(vvp, folder, name):
+    """A copy of the logic's compiled VVP in the run folder FOLDER (ngspice's working directory),
+    under a lower-case name of this deck's own, NAME_ctrl.vvp; returns that relative name for
+    d_cosim's sim_args. ngspice lower-cases the .model line, its quoted strings included, so an
+    absolute path with a capital letter in it (a checkout under /tmp/ci.AbC, say) named no file:
+    the logic never started and the loop never locked. Each deck gets its own copy, written
+    whole and then renamed, so that decks run side by side in one folder (loop_behav) never read a
+    half-written file."""
+    rel = f"{name}_ctrl.vvp".lower()
+    if not re.fullmatch(r"[a-z0-9_.]+", rel):
+        raise BenchError(f"deck name {name!r}: the logic's file name {rel!r} would not survive "
+                         "ngspice's lower-casing")
+    tmp = os.path.join(folder, rel + ".part")
+    shutil.copyfile(vvp, tmp)
+    os.replace(tmp, os.path.join(folder, rel))
+    return rel
+
+
 def pwl_lines(pts):
     out, line = [], "+ PWL("
     for p in pts:
@@ -230,7 +249,7 @@ def build_deck(corner, fin_ghz, choice, name, netlist=None, tmax_ps=2.0, retune=
     for b in BLOCKS:
         if choice.get(b) not in ("behav", "tx"):
             raise BenchError(f"block {b}: choice {choice.get(b)!r} is neither behav nor tx")
-    vvp = ensure_rtl()
+    vvp = local_vvp(ensure_rtl(), corner.dir, name)
     stim = Stimulus(fin_ghz, corner.vdd, retune=retune)
     files = [corner.header]
     if any(choice[b] == "tx" for b in BLOCKS):
