@@ -19,8 +19,7 @@ directory, under a lower-case name of the deck's own (`loop_ctrl.vvp`, `loop_1g_
 written whole and then renamed, since loop_behav runs decks side by side in one folder), and the
 deck names it relatively; a deck name that lower-casing would change is an error of the bench.
 Check: `signoff sim signoff/boodle.toml loop_behav --corner tt --out build/Mend_UPPER_behav` (a
-run folder with capitals) met all eight rows, lock 26.19 / 26.38 cycles as before; then the
-final CI in a mixed-case temporary folder (README).
+run folder with capitals) met all eight rows, lock 26.19 / 26.38 cycles as before.
 
 **Left.** A d_cosim that cannot open its file hangs ngspice at ss rather than exiting; the
 bench's `minutes` would stop it as a failure, but no check of the log catches the message
