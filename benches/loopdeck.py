@@ -37,6 +37,11 @@ Measurements (from `wrdata` waveforms, common.crossings):
   phase_error_pct  magnitude of the mean, over the 30 source rising edges of the window, of the time
                    from the ideal source's rising crossing to the spine output's rising crossing one
                    period later, in % of T
+  dither_pkpk_ps   the tracking dither: max - min of that skew over the same 30 cycles (tracking,
+  (and _pct)       before the phase step), in ps and in % of T
+  period_jump_ps   the spine output's period P[k] = T + e[k+1] - e[k] over the window (e the skew
+  (and _pct)       per cycle; the source's period is T there): the largest |P[k+1] - P[k]|, in ps
+                   and in % of T
   power_uw         the IP's supply power averaged over the window
   track_failures   tracking decisions before the phase step equal to the one before them (the verify
                    step's decision, which moves the code from F to R, is not counted)
@@ -508,6 +513,15 @@ def measure(waves, stim, vdd):
     res["phase_error_pct"] = abs(errs.mean()) / T * 100
     res["phase_error_mean_ps"] = errs.mean() * 1e12
     res["phase_error_pp_ps"] = (errs.max() - errs.min()) * 1e12
+    # tracking dither: the skew per cycle, pk-pk over the window (the same 30 cycles), and the
+    # spine output's period P[k] = T + e[k+1] - e[k] (the ideal source's period is T before the
+    # step), its largest change from one cycle to the next
+    res["dither_pkpk_ps"] = res["phase_error_pp_ps"]
+    res["dither_pkpk_pct"] = (errs.max() - errs.min()) / T * 100
+    periods = np.diff(errs)
+    res["period_jump_ps"] = float(np.abs(np.diff(periods)).max()) * 1e12
+    res["period_jump_pct"] = res["period_jump_ps"] * 1e-12 / T * 100
+    res["skews_ps"] = errs * 1e12
     # loop delay: the n-th clk_edge rise after lock against the n-th fb rise after it
     ce = ce_r[ce_r > t_lock]
     fb = fb_r[fb_r > ce[0]] if len(ce) else np.array([])
@@ -572,6 +586,12 @@ def report(res, info, stim, suffix=""):
         figure("phase_error_pct" + suffix, res["phase_error_pct"], "%")
         print(f"# phase error: mean {res['phase_error_mean_ps']:.2f} ps, "
               f"peak-to-peak {res['phase_error_pp_ps']:.2f} ps over the window")
+        figure("dither_pkpk_ps" + suffix, res["dither_pkpk_ps"], "ps")
+        figure("dither_pkpk_pct" + suffix, res["dither_pkpk_pct"], "%")
+        figure("period_jump_ps" + suffix, res["period_jump_ps"], "ps")
+        figure("period_jump_pct" + suffix, res["period_jump_pct"], "%")
+        print("# skew to the ideal source per cycle over the window, ps: "
+              + " ".join(f"{x:+.1f}" for x in res["skews_ps"]))
         figure("power_uw" + suffix, res["power_uw"], "uW")
         figure("track_failures" + suffix, res["track_failures"], "decisions")
         print(f"# {res['track_checked']} tracking decisions compared before the phase step")
