@@ -36,6 +36,16 @@ frequency steps (specification, `model.relock_cycles`; design review R1, R3, R4,
                         again at 0.735 V (SMP's aperture kept from 0.665 V); locked at 1.39 GHz,
                         the supply ramped 0.665 -> 0.735 V over 2 us, held 0.5 us and ramped back,
                         the tables interpolated in vdd: losses of lock.
+   dither_pct_MODE_Fg   the tracking modes (CTRL.MODE; issue 7, part 2), at 1.0 and 2.0 GHz, MODE
+   drift_pct_us_MODE_Fg one of m0 (continuous), m1n1, m1n2, m1n3 (a move every 2^N decisions), m2
+                        (frozen), each from the lock that acquisition reaches on this table
+                        (modellib.lock_state): the dither, pk-pk of the output's skew to the source
+                        over 64 steps, % of T (modellib.mode_dither); the fastest drift of the
+                        line's and replica's delay, % of the delay per us, over R8's span (+-15 %,
+                        held 64 steps at each end) with no loss of lock and every 10-step mean of
+                        the phase error within 6 % (modellib.mode_drift_rate; 0 for m2, which
+                        tracks no drift: frozen_span_pct_Fg, the drift it holds within 6 %, the
+                        nearer side). No ngspice: the corner's table only.
    device_evals_m       the corner's ngspice cost (iterations x devices, every run of the tables),
                         printed by common.main (benches/common.py).
 """
@@ -50,6 +60,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from common import BenchError, figure, main  # noqa: E402
 import modellib as M  # noqa: E402
 from model import blocks as B  # noqa: E402
+from model import loop as L  # noqa: E402
 from model import tables  # noqa: E402
 
 SEED = 20261221
@@ -196,6 +207,29 @@ def ramp(corner, tab):
     return hi["device_evals"]
 
 
+def modes(corner, tab):
+    rows = []
+    for f in (1.0, 2.0):
+        g = f"{f:.0f}g"
+        for lab, mode, n in M.MODES:
+            d = M.mode_dither(tab, f, mode, n)
+            rate, runs, w = M.mode_drift_rate(tab, f, mode, n)
+            figure(f"dither_pct_{lab}_{g}", d["dither_pct"], "%")
+            figure(f"drift_pct_us_{lab}_{g}", rate, "%/us")
+            rows.append(f"{f} GHz {lab}: band {d['band']} R {d['R']}, codes {d['codes']}, dither "
+                        f"{d['dither_pct']:.2f} %, mean phase error {d['mean_pct']:+.2f} %, period "
+                        f"jump {d['jump_pct']:.2f} %, {d['moves_per_us']:.0f} moves/us; drift "
+                        f"{rate:.0f} %/us ({runs} runs, worst 10-step phase error there {w:.2f} %)")
+            if mode == L.FROZEN:
+                slow, fast = M.frozen_span_pct(tab, f)
+                figure(f"frozen_span_pct_{g}", min(slow, fast), "%")
+                rows.append(f"{f} GHz {lab}: frozen at R, the phase error stays within "
+                            f"{M.PHASE_LIMIT_PCT:g} % for the line and replica {slow:.1f} % slower "
+                            f"or {fast:.1f} % faster")
+    for r in rows:
+        print("# modes: " + r)
+
+
 def body(corner):
     t0 = time.time()
     tab = tables.measure(corner)
@@ -214,6 +248,9 @@ def body(corner):
     range_checks(corner, tab)
     static_phase(corner, tab)
     drift(corner, tab)
+    t2 = time.time()
+    modes(corner, tab)
+    print(f"# tracking modes took {time.time() - t2:.0f} s")
     if corner.name == "ss":
         evals += ramp(corner, tab)
     print(f"# model runs took {time.time() - t1:.0f} s")

@@ -218,3 +218,151 @@ def ramp_run(tab0, at_vdd, v0, v1, f, ramp_ps=2e6, hold_ps=0.5e6):
         return cache[v]
     r = L.simulate(tabf, [(0.0, f)], t0 + pts_t[-1] + 0.5e6, monitors=True)
     return losses_after_lock(r, t0)
+
+
+# ---------------------------------------------------------------- tracking modes (issue 7, part 2)
+
+# The tracking modes of CTRL.MODE (docs/registers.md) that the model runs: (label, MODE, N)
+MODES = [("m0", L.CONTINUOUS, 2), ("m1n1", L.EVERY, 1), ("m1n2", L.EVERY, 2),
+         ("m1n3", L.EVERY, 3), ("m2", L.FROZEN, 2)]
+SETTLE_STEPS = 10        # tracking steps at the lock code before a drift starts
+DITHER_STEPS = 64        # steps over which the dither is read (8 windows of 2^3)
+PHASE_WINDOW = 10        # steps a phase-error mean (the loop bench's window: 30 cycles)
+PHASE_LIMIT_PCT = 6.0    # specification, static phase error
+DRIFT_SPAN = 0.15        # R8's span: the line and replica 15 % slower, then 15 % faster
+RATE_LO, RATE_HI = 10.0, 1e5     # the drift rates searched, % of the delay per us
+RATE_STEPS = 12          # bisections of log(rate): a factor (1e4)^(1/4096), 0.2 %
+
+
+def lock_state(tab, f):
+    """(band, R): the lock that acquisition reaches at F on TAB (blocks.acquire; the verify's
+    move F -> R)."""
+    band, r, F, _ = B.acquire(tab, 1000.0 / f)
+    if B.band_fail(band, F):
+        raise ValueError(f"no lock at {f} GHz: band {band}, F {F}")
+    return band, r
+
+
+def step_codes(r, t0=-np.inf):
+    """(t, band, code) of each tracking decision after T0 of a model run: the code in the line for
+    that step's three launches."""
+    return [(t, b, k) for t, s, b, k, e, m, T1, lk in r["decisions"] if s == L.TRACK and t > t0]
+
+
+def mode_dither(tab, f, mode, n):
+    """Tracking at F from the lock (band, R) at a constant table in MODE, N: the dither, the pk-pk
+    of the output's skew to the source over DITHER_STEPS steps after SETTLE_STEPS (each step's
+    skew blocks.phase_error_ps at its code, every cycle of a step launched at that code), in % of
+    T; the largest change of the output's period between cycles, in % of T (a code move lengthens
+    or shortens one period by the code's step); and the code moves per microsecond."""
+    T = 1000.0 / f
+    band, r0 = lock_state(tab, f)
+    n_steps = SETTLE_STEPS + DITHER_STEPS
+    r = L.simulate(tab, [(0.0, f)], (3 * n_steps + 2) * T, start=(band, r0), monitors=False,
+                   mode=mode, n=n)
+    sc = step_codes(r)[SETTLE_STEPS:]
+    if len(sc) < DITHER_STEPS or r["state"]["step"] != L.TRACK:
+        raise ValueError(f"mode {mode} N {n} at {f} GHz: not tracking over the dither window")
+    e = np.array([B.phase_error_ps(tab, T, b, k) for t, b, k in sc])
+    # periods: one cycle of each move carries the step of the output's delay
+    jumps = np.abs(np.diff(e))
+    moves = int(np.count_nonzero(np.diff([k for t, b, k in sc])))
+    span_us = (sc[-1][0] - sc[0][0]) * 1e-6
+    return {"dither_pct": float(e.max() - e.min()) / T * 100.0,
+            "jump_pct": float(jumps.max()) / T * 100.0 if len(jumps) else 0.0,
+            "moves_per_us": moves / span_us, "codes": sorted({k for t, b, k in sc}),
+            "mean_pct": float(e.mean()) / T * 100.0, "band": band, "R": r0}
+
+
+def drift_profile(t, t0, rate_pct_us, hold_ps, span=DRIFT_SPAN):
+    """The line's and replica's delay factor at T: 1 until T0, then at RATE_PCT_US (% of the
+    delay per us) up to 1 + SPAN, held HOLD_PS, down to 1 - SPAN, held, back to 1, held (R8's
+    drift_factor at a constant rate; the holds let a fast drift, at worst a step of SPAN or
+    2 SPAN, settle before the next ramp)."""
+    a = span / (rate_pct_us / 100.0 * 1e-6)          # ps to drift by SPAN
+    pts_t = np.cumsum([0.0, a, hold_ps, 2 * a, hold_ps, a, hold_ps])
+    pts_x = [1.0, 1.0 + span, 1.0 + span, 1.0 - span, 1.0 - span, 1.0, 1.0]
+    return float(np.interp(t - t0, pts_t, pts_x))
+
+
+HOLD_STEPS = 64          # steps each hold of drift_profile lasts (8 updates of MODE 1, N = 3)
+
+
+def mode_drift_run(tab, f, mode, n, rate_pct_us, span=DRIFT_SPAN):
+    """Locked at F (band, R) in MODE, N, the line and replica drift (tables.scaled, as R8's drift)
+    along drift_profile() at RATE_PCT_US. Returns (tracks, losses, worst phase error %): tracks when no
+    loss of lock and the phase error, the mean over every PHASE_WINDOW steps of each step's skew
+    (blocks.phase_error_ps on the drifted table at that step), stays within PHASE_LIMIT_PCT."""
+    T = 1000.0 / f
+    band, r0 = lock_state(tab, f)
+    t0 = 3 * SETTLE_STEPS * T
+    hold = 3 * HOLD_STEPS * T
+    t_end = t0 + 4 * span / (rate_pct_us / 100.0 * 1e-6) + 3 * hold
+    cache = {}
+
+    def factor(t):
+        return round(drift_profile(t, t0, rate_pct_us, hold, span), 5)
+
+    def tabf(t):
+        x = factor(t)
+        if x not in cache:
+            cache[x] = tables.scaled(tab, x)
+        return cache[x]
+    r = L.simulate(tabf, [(0.0, f)], t_end, start=(band, r0), monitors=False, mode=mode, n=n)
+    losses = sum(1 for t, k, d in r["events"] if k in ("unlock", "range_err"))
+    sc = step_codes(r)
+    e = np.array([B.phase_error_ps(tabf(t), T, b, k) for t, b, k in sc]) / T * 100.0
+    if len(e) < PHASE_WINDOW:
+        return False, losses, float("inf")
+    means = np.convolve(e, np.ones(PHASE_WINDOW) / PHASE_WINDOW, mode="valid")
+    worst = float(np.abs(means).max())
+    return (losses == 0 and worst <= PHASE_LIMIT_PCT), losses, worst
+
+
+def mode_drift_rate(tab, f, mode, n):
+    """The fastest drift rate (% of the delay per us) in [RATE_LO, RATE_HI] that MODE, N tracks
+    (mode_drift_run), by bisection of log(rate); 0.0 when RATE_LO is not tracked (MODE 2 never
+    tracks a drift: its phase error follows the drift). Returns (rate, runs, the phase error at
+    that rate, %)."""
+    ok, _, w = mode_drift_run(tab, f, mode, n, RATE_LO)
+    if not ok:
+        return 0.0, 1, w
+    lo, hi, runs, w_lo = np.log(RATE_LO), np.log(RATE_HI), 1, w
+    ok, _, w = mode_drift_run(tab, f, mode, n, RATE_HI)
+    runs += 1
+    if ok:
+        return RATE_HI, runs, w
+    for _ in range(RATE_STEPS):
+        mid = 0.5 * (lo + hi)
+        ok, _, w = mode_drift_run(tab, f, mode, n, float(np.exp(mid)))
+        runs += 1
+        if ok:
+            lo, w_lo = mid, w
+        else:
+            hi = mid
+    return float(np.exp(lo)), runs, w_lo
+
+
+def frozen_span_pct(tab, f):
+    """MODE 2 (frozen at R): the drift of the line and replica (tables.scaled), in % of the delay
+    either way, that keeps the phase error at R within PHASE_LIMIT_PCT: (slower, faster), the
+    nearer side first found by bisection of the factor."""
+    T = 1000.0 / f
+    band, r0 = lock_state(tab, f)
+
+    def err(x):
+        return abs(B.phase_error_ps(tables.scaled(tab, x), T, band, r0)) / T * 100.0
+    out = []
+    for far in (2.0, 0.0):
+        lo, hi = 1.0, far
+        if err(lo) > PHASE_LIMIT_PCT:
+            out.append(0.0)
+            continue
+        for _ in range(40):
+            mid = 0.5 * (lo + hi)
+            if err(mid) <= PHASE_LIMIT_PCT:
+                lo = mid
+            else:
+                hi = mid
+        out.append(abs(lo - 1.0) * 100.0)
+    return tuple(out)

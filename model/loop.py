@@ -32,7 +32,17 @@ Per cycle:
   - clk_sar rises at the falling ck of C3 and of the first flush cycle (+ d_clk_sar); at it the
     logic (blocks' sequence functions) takes early and restart (restart = S in H1, H2, F).
 
-The logic's outputs (band, code, lock, track) change t_logic after clk_sar. Its `retune` is
+The logic's outputs (band, code, lock, track) change t_logic after clk_sar.
+
+Tracking by CTRL.MODE (docs/registers.md; rtl/boodle_ctrl.sv), N stored as max(N, 1), with each
+decision d = +1 early, -1 late, and an update u (+1 up, -1 down, 0 none):
+    MODE 0 (continuous)     u = d, at every decision
+    MODE 1 (every 2^N)      s = d[1] + ... + d[2^N] over a window of 2^N decisions; at its last
+                            decision u = sign(s) (a zero sum holds the code), else u = 0
+    MODE 2 (frozen)         u = 0: the code stays at the lock code R
+    code <- code + u; loss of lock (modes 0 and 1): the 8th equal update in a row (the verify's
+    move F -> R is the first), or an update up at code 31 or down at code 0; a zero-sum window
+    starts the run again. MODE 3 (manual) is not modelled. Its `retune` is
 pin | CTRL.RETUNE | oneshot; the one-shot (loss of lock, the frequency monitor) is high from one
 rising clk_sar to the next (conventions, "Restart sources").
 
@@ -59,6 +69,7 @@ RESTART_PCT = 3.0   # the monitor's restart threshold
 SLOW_COUNT, FAST_COUNT = 849, 1711   # 0.995 and 2.005 GHz at 100 MHz (docs/registers.md)
 IDLE_PCLK = 16      # activity monitor
 KINDS = ("TOO_SLOW", "TOO_FAST", "BAND_FAIL", "VERIFY_FAIL", "NO_CLOCK")
+CONTINUOUS, EVERY, FROZEN = 0, 1, 2   # CTRL.MODE while tracking (3, manual, not modelled)
 
 C1, C2, C3, H1, H2, F = "C1", "C2", "C3", "H1", "H2", "F"
 # logic steps
@@ -97,7 +108,7 @@ def intervals_at(intervals, t):
 
 
 def simulate(tab, schedule, t_end, retune=(), pclk_mhz=100.0, pclk_phase=0.0, noise_ps=0.0,
-             rng=None, monitors=True, stop=None, start=None):
+             rng=None, monitors=True, stop=None, start=None, mode=CONTINUOUS, n=2):
     """Run the loop from the release flush to T_END (ps), or, with START = (band, code), from a
     lock: tracking at that code from C1 of the first cycle, lock and track high (a transistor
     run's state at a phase step, for `loop.model_error_pct`; the monitor then takes its reference
@@ -106,7 +117,8 @@ def simulate(tab, schedule, t_end, retune=(), pclk_mhz=100.0, pclk_phase=0.0, no
     tab: a table (dict), or a function of time returning one (R8's drift and supply ramp).
     schedule: the source's frequency schedule (source_edges). retune: the pin's and CTRL.RETUNE's
     high intervals [(rise, fall)] in ps. stop(ev): a function of the event list that ends the run
-    early when true (checked after each clk_sar).
+    early when true (checked after each clk_sar). MODE, N: CTRL.MODE (0, 1 or 2) and N in force
+    throughout (written before the release; N = 0 is stored as 1, as the register does).
 
     Returns a dict: events [(t, kind, data)], decisions [(t, step, band, code, early, margin)],
     lock intervals, and the final state."""
@@ -117,8 +129,13 @@ def simulate(tab, schedule, t_end, retune=(), pclk_mhz=100.0, pclk_phase=0.0, no
     decisions = []
 
     # ---- logic state
+    if mode not in (CONTINUOUS, EVERY, FROZEN):
+        raise ValueError(f"tracking mode {mode}: the model has modes 0, 1 and 2")
+    if not 0 <= n <= 7:
+        raise ValueError(f"N = {n}: CTRL.N has 3 bits")
     lg = {"step": BAND1, "band": 1, "code": B.BAND_CODE, "bit": 4, "lock": False, "track": False,
-          "err": False, "kinds": set(), "vfail": 0, "run": 0, "last": None, "r": 0}
+          "err": False, "kinds": set(), "vfail": 0, "run": 0, "last": None, "r": 0,
+          "mode": mode, "window": 2 ** max(n, 1), "dcnt": 0, "dsum": 0}
     pend = None                  # (t_effective, band, code): the logic's new code on its way
     line_band, line_code = 1, B.BAND_CODE
     track_out = [(-1e18, False)]  # the logic's track output: (t, value)
@@ -364,8 +381,10 @@ def logic_step(lg, is_early, restart, t, ev, set_lock, set_track):
         return lg["band"], lg["code"]
     if s == VERIFY:
         if is_early:
+            # the verify's move F -> R is the first update of a run (in every mode), and a new
+            # MODE 1 window starts
             lg["code"] = B.track_step(lg["code"], True)
-            lg["step"], lg["run"], lg["last"] = TRACK, 0, None
+            lg["step"], lg["run"], lg["last"], lg["dcnt"], lg["dsum"] = TRACK, 1, True, 0, 0
             set_lock(t, True, (lg["band"], lg["code"] - 1))
             set_track(t, True)
             return lg["band"], lg["code"]
@@ -380,17 +399,42 @@ def logic_step(lg, is_early, restart, t, ev, set_lock, set_track):
         lg.update(step=BAND1, band=1, code=B.BAND_CODE, bit=4)
         return lg["band"], lg["code"]
     if s == TRACK:
-        lg["run"] = lg["run"] + 1 if lg["last"] == is_early else 1
-        lg["last"] = is_early
-        push_out = (is_early and lg["code"] == B.NCELL - 1) or (not is_early and lg["code"] == 0)
+        u = track_update(lg, is_early)
+        if u == 0:
+            return None
+        up = u > 0
+        lg["run"] = lg["run"] + 1 if (lg["run"] and lg["last"] == up) else 1
+        lg["last"] = up
+        push_out = (up and lg["code"] == B.NCELL - 1) or (not up and lg["code"] == 0)
         if lg["run"] >= N_EQUAL or push_out:
             set_lock(t, False, "lol: " + ("code at the end" if push_out else "8 equal"))
             lg["step"] = LOST
             lg["_lol"] = True
             return None
-        lg["code"] = B.track_step(lg["code"], is_early)
+        lg["code"] = B.track_step(lg["code"], up)
         return lg["band"], lg["code"]
     return None          # LOST, HALT: wait for a restart
+
+
+def track_update(lg, is_early):
+    """One tracking decision d = +1 (early) or -1 (late) in the logic's MODE: the update u
+    (+1, -1, or 0 for none). MODE 0: u = d. MODE 1: the window's sum s of 2^N decisions, and at
+    its last decision u = sign(s), a zero sum (u = 0) starting the run of equal updates again.
+    MODE 2: u = 0."""
+    d = 1 if is_early else -1
+    if lg["mode"] == CONTINUOUS:
+        return d
+    if lg["mode"] == FROZEN:
+        return 0
+    lg["dsum"] += d
+    lg["dcnt"] += 1
+    if lg["dcnt"] < lg["window"]:
+        return 0
+    s = lg["dsum"]
+    lg["dcnt"], lg["dsum"] = 0, 0
+    if s == 0:
+        lg["run"] = 0
+    return (s > 0) - (s < 0)
 
 
 # ---------------------------------------------------------------- reading a run

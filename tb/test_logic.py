@@ -24,6 +24,7 @@ import cases  # noqa: E402
 from loopenv import (PCLK_PS, Apb, CaseError, Tctrl, Watch, now_ps, start_pclk,  # noqa: E402
                      until_ps)
 from model import blocks  # noqa: E402
+from model import loop as mloop  # noqa: E402
 
 TABLE = os.environ.get("BOODLE_LOGIC_TABLE", "")
 RESULTS = os.environ.get("BOODLE_LOGIC_RESULTS", "")
@@ -542,6 +543,36 @@ async def body_modes(env, case, row, ctx):
         case.fig("moves", len(moves))
         if gaps and min(gaps) < every:
             case.miss(f"mode 1, N = {n}: the code moved after {min(gaps)} decisions")
+    if mode in (mloop.CONTINUOUS, mloop.EVERY, mloop.FROZEN):
+        model_agrees(case, mode, n, lns)
+
+
+def model_agrees(case, mode, n, lns):
+    """The model's tracking (model.loop.track_update) fed the logic's own decisions gives the
+    logic's code at every launch: from the first launch (modes 0 and 2), or, in mode 1, from the
+    first move (the decision on that launch opens a new window)."""
+    codes = [(x[2], x[3]) for x in lns]
+    start = 0
+    if mode == mloop.EVERY:
+        moves = [i for i in range(1, len(codes)) if codes[i] != codes[i - 1]]
+        if not moves:
+            case.miss(f"mode 1, N = {n}: no move to align the model's window to")
+            return
+        start = moves[0]
+    lg = {"mode": mode, "window": 2 ** max(n, 1), "dcnt": 0, "dsum": 0, "run": 0}
+    band, code = codes[start]
+    checked = 0
+    for i in range(start, len(lns) - 1):
+        if lns[i][5] is None:
+            case.miss(f"launch {i}: no decision to feed the model")
+            return
+        code += mloop.track_update(lg, bool(lns[i][5]))
+        checked += 1
+        if (band, code) != codes[i + 1]:
+            case.miss(f"the model's mode {mode} (N = {n}) gives band {band} code {code} at launch "
+                      f"{i + 1} after {checked} decisions; the logic {codes[i + 1]}")
+            return
+    case.fig("model_decisions", checked)
 
 
 @cocotb.test()
