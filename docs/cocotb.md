@@ -77,7 +77,7 @@ range_err never both high (judged once a time step has settled), oe low whenever
 | apb | 18 | writes to CODE, FREQ and unmapped addresses, reads of unmapped addresses, while locked at 1.4 GHz | pslverr in the access phase, read data 0, CTRL and STATUS unchanged, no restart |
 | retune | 14 | retune_pin and CTRL.RETUNE (levels) interrupting band search, SAR, verify and tracking, the frequency changed while held; CTRL.RESTART (one-shot) written in each phase; T3: the pin and the register held 200 ns across 2.0 → 1.2 GHz | the hold interrupts the named phase; lock and oe low while held; lock within 30 cycles of the fall (the one-shot: of TCTRL's restart) at one period |
 | loss_of_lock | 4 | every decision forced early (or late) from 12 steps after lock | lock falls within 9 forced decisions; LOL_COUNT 1; relock within 30 cycles of the restart; a STATUS write clears LOL_COUNT only |
-| modes | 6 | T4: MODE 0, MODE 1 with N = 0, 2, 7, MODE 2, MODE 3 at the lock code, each held 10 µs | no restart, no loss of lock, lock high, every launch at one period; MODE 1 moves at most once every 2^max(N,1) decisions, MODE 2 never, MODE 3 holds the manual code |
+| modes | 6 | T4: MODE 0, MODE 1 with N = 0, 2, 7, MODE 2, MODE 3 at the lock code, each held 10 µs | no restart, no loss of lock, lock high, every launch at one period; MODE 1 moves at most once every 2^max(N,1) decisions, MODE 2 never, MODE 3 holds the manual code; in modes 0, 1 and 2 the model's tracking (`model.loop.track_update`) fed the logic's own decisions gives the logic's band and code at every launch from eight steps after the write (MODE 1 from the first move, which opens a window), figure `model_decisions` |
 | manual | 3 | MODE 3 with a band and code, then another code | the logic drives them within 40 steps, CODE reads them, no restart for 4 µs |
 | unannounced | 11 | R1: steps of 1.0 → 1.9, 1.0 → 2.0, 2.0 → 1.0, 1.5 → 1.4 GHz 5.6 µs after lock (the monitor holds its reference), 1.5 → 1.52 (inside 3 %), steps during the SAR (after its first launch and after step 5's) and band search (after its second launch), and right after lock | a restart and a lock within 30 cycles of it (or, inside 3 %, no restart and lock kept); every lock after the step at one period; locked at one period 8 µs after the step |
 | clock_stop | 4 | R5: ck stopped 2 µs while tracking (then at another frequency), 0.5 µs during the SAR, and absent at the release for 2 µs | range_err, NO_CLOCK, oe_clr, lock low within 64 pclk cycles; after the return a restart and a lock within 30 cycles of it at one period, NO_CLOCK and oe_clr cleared |

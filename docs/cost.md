@@ -632,6 +632,18 @@ b651192 for the table, 0.1 ps):
 | logic, ss: tests, failures, lock, retune, R1, R3, R5, S4 figures | 153, 0; lock 26.4 cycles, 0.8667-0.9616 periods; retune 26.242, T3 25.92; R1 2.047 us, 28.501; R3 26.481 / 25.953; R5 18.19 pclk, 28.5; S4 1000 / 0 / 0 | the same but lock_periods_max 0.9615 | logic, ss |
 | logic, ss: r3_model_relock / r3_model_diff_cycles | 26.83 / 0.34882 | 26.83 / 0.34884 | logic, ss |
 
+### model and loop: the tracking modes and the dither (branch modes, issue 7 part 2)
+
+- **loop**: `loopdeck.measure()` computes the dither and the period jump from the waveforms it
+  already reads (the window's 30 skews); no vector, node or run added, so a loop run's count is
+  unchanged (r13_loop_cost stays as it was).
+- **model**: the tracking-mode figures (`modes()` in benches/model.py) run the model only, on the
+  table the bench measured: no ngspice run, 0 device evaluations added. 5 modes x 2 frequencies,
+  each a 74-step dither run and 14 drift runs (mostly under 1 µs of model time): 13 s of Python a
+  corner (scratch driver on the tables of CI run 2f992f8: 12.9, 13.5 and 13.4 s at tt, ss, ff),
+  against the bench's 84 s of model runs at ss. `signoff sim signoff/boodle.toml model --corner ss` at cb6a5cb: device_evals_m 24.3423
+  (CI 2f992f8: 24.3423), the modes 12 s of the bench's 339.8 s wall.
+
 ## Not done
 
 - Every count is measured. CI 878e187 (the merge, clean clone, empty HOME) measured every bench

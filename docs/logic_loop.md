@@ -359,3 +359,94 @@ margin (early green, late orange, x: no fb edge inside SMP's window).
 The transistor TCTRL gives one `clk_sar` edge with `restart` high before step 1 (printed as
 "decision 1: none"): the logic restarts there into the state it already holds, so lock still comes
 at the eighth edge after it, 26.2 cycles after release.
+
+### Tracking dither (issue 7, part 2)
+
+While tracking in mode 0 the code alternates R / R + 1 at each decision, so the spine output's skew
+to the source steps by one LSB every step (three cycles) and the output's period is one LSB long or
+short in one cycle of each step. `loopdeck.measure()` prints it for every loop run:
+
+- `dither_pkpk_ps`, `dither_pkpk_pct`: max − min of the skew (the ideal source's rising crossing to
+  the spine output's rising crossing one period later, per cycle) over the window's 30 cycles
+  (tracking, before the phase step), in ps and % of T;
+- `period_jump_ps`, `period_jump_pct`: with the skew e[k] per cycle, the output's period
+  P[k] = T + e[k+1] − e[k]; the largest |P[k+1] − P[k]| over the window;
+- a comment line with the 30 skews.
+
+The stretch row `dither_stretch` (signoff/boodle.toml, `stretch = true`) holds `dither_pkpk_pct` to
+2 % of T at every corner, 1.0 and 2.0 GHz. The line's LSB is 3.6 to 5.5 % of T at the lock codes,
+so every point misses it: the gap is what the fine interpolating stage of the specification's later
+work is for.
+
+Figures measured from the stored waveforms of CI run 2f992f8 (the clean-clone sign-off of this
+branch's base: `build/signoff/boodle/spec/loop/C_fin_ghz_F/loop.dat`) by `loopdeck.measure()` of
+commit 4bea686, read with `common.read_wrdata`, the Stimulus rebuilt from fin_ghz and vdd. No new
+loop run. The other figures of `measure()` on those waveforms (lock_cycles, lock_periods,
+phase_error_pct, power_uw, track_failures, lock code and band) are the ones CI printed.
+
+| corner, fin | lock (band, code) | skew at the two codes, ps | dither_pkpk_ps | dither_pkpk_pct | period_jump_ps | period_jump_pct | phase_error_pct | stretch 2 % |
+|---|---|---|---|---|---|---|---|---|
+| tt, 1.0 GHz | 2, 20 | −0.6 / −42.5 | 43.0 | 4.30 | 44.0 | 4.40 | 2.16 | missed |
+| tt, 2.0 GHz | 1, 14 | +17.0 / −10.6 | 27.7 | 5.54 | 27.8 | 5.57 | 0.64 | missed |
+| ss, 1.0 GHz | 1, 22 | +17.8 / −20.3 | 38.5 | 3.85 | 38.6 | 3.86 | 0.12 | missed |
+| ss, 2.0 GHz | 0, 20 | −1.7 / −19.8 | 18.3 | 3.67 | 18.2 | 3.63 | 2.15 | missed |
+| ff, 1.0 GHz | 3, 20 | +26.0 / −18.3 | 45.1 | 4.51 | 45.8 | 4.58 | 0.39 | missed |
+| ff, 2.0 GHz | 1, 19 | +3.9 / −17.2 | 21.4 | 4.28 | 21.4 | 4.28 | 1.33 | missed |
+
+(The skews are the means of each code's cycles; each point's 30 skews sit within ±0.7 ps of
+them.) The period jump equals the dither within 1 ps: the period changes by one LSB at a move and
+back at the next cycle. tt at 2.0 GHz is the worst: band search picks band 1 (LSB 27.7 ps,
+5.5 % of T), because band 0 reaches only about 400 ps at code 29 at tt.
+
+#### By tracking mode (the model)
+
+The model (model/loop.py, docs/model.md) has the tracking modes as the logic does (MODE 0, 1 with
+N, 2; the cocotb group `modes` checks the model's tracking against the logic's code at every launch,
+docs/cocotb.md). The bench `model` prints, for each mode at 1.0 and 2.0 GHz on its corner's table
+(`benches/modellib.py`, `mode_dither`, `mode_drift_rate`, `frozen_span_pct`):
+
+- `dither_pct_MODE_Fg`: pk-pk skew over 64 steps tracking at a constant table from the lock
+  (band, R) that acquisition reaches, % of T;
+- `drift_pct_us_MODE_Fg`: what the mode costs in drift tracking: the fastest drift of the line's
+  and replica's delay (`tables.scaled`, as R8's drift), in % of the delay per µs, along R8's span
+  (1 → 1.15 → 0.85 → 1 at that rate, each end held 64 steps) with no loss of lock and every
+  10-step mean of the phase error (the loop bench's window, each step's skew on the drifted table)
+  within the specification's 6 %; bisection of log(rate) from 10 to 100,000 %/µs, 14 model runs.
+  0 means that 10 %/µs already fails;
+- `frozen_span_pct_Fg` (mode 2): how far the delay may drift, the nearer side, before the phase
+  error at the frozen code passes 6 %.
+
+Run: `benches/model.py`'s `modes()` of commit cb6a5cb on the tables of CI run 2f992f8
+(`build/signoff/boodle/spec/model/C/model_table.json`), a scratch driver, 13 s a corner; at ss
+signoff sim cb6a5cb, model, ss printed the same figures (docs/model.md, "Tracking modes").
+
+| corner, fin | lock | dither, % of T: m0 / m1 (N 1, 2, 3) / m2 | drift tracked, %/µs: m0 | m1 N 1 | m1 N 2 | m1 N 3 | m2 | m2 holds (slower / faster), % |
+|---|---|---|---|---|---|---|---|---|
+| tt, 1.0 GHz | 2, 20 | 4.23 / 4.23 / 0 | 996 | 608 | 285 | 134 | 0 | 10.8 / 2.7 |
+| tt, 2.0 GHz | 1, 14 | 5.53 / 5.53 / 0 | 2008 | 860 | 309 | 0 (< 10) | 0 | 8.9 / 5.3 |
+| ss, 1.0 GHz | 1, 22 | 3.82 / 3.82 / 0 | 1002 | 673 | 241 | 88 | 0 | 8.4 / 5.0 |
+| ss, 2.0 GHz | 0, 20 | 3.60 / 3.60 / 0 | 1898 | 980 | 575 | 178 | 0 | 12.1 / 3.3 |
+| ff, 1.0 GHz | 3, 20 | 4.42 / 4.42 / 0 | 1233 | 675 | 313 | 90 | 0 | 7.8 / 5.1 |
+| ff, 2.0 GHz | 1, 19 | 4.26 / 4.26 / 0 | 2361 | 1072 | 507 | 173 | 0 | 10.2 / 3.7 |
+
+Reading it:
+
+- **Mode 1 does not shrink the dither.** Locked, a window at R sums early and moves up, a window
+  at R + 1 sums late and moves down: the code still alternates R / R + 1, each held 2^N steps, so
+  the pk-pk skew is the same LSB and only the period jumps are rarer (333, 164, 85 and 42 moves per
+  µs at 1.0 GHz for mode 0 and N = 1, 2, 3; twice that at 2.0 GHz). A mode-1 output also sits at
+  one side of the dither for 2^N steps, so a 10-step mean of its phase error is no longer centred:
+  at tt 2.0 GHz (LSB 5.5 % of T) N = 3 passes 6 % at R8's span ends even at 10 %/µs.
+- **Mode 2 removes the dither and tracks nothing**: the skew is constant at R (the largest early
+  code, so its static error is about half an LSB late of the dither's mean: −3.6 % at tt 1.0 GHz
+  against −1.5 %), and the phase error follows any drift; it holds 2.7 to 5.3 % of drift on the
+  near side.
+- **The modes' rates are far above a slow drift.** R8's drift is 7.5 %/µs; mode 0 tracks
+  1,000-2,400 %/µs, each mode-1 step of N roughly halves it. At slow rates what binds is not the
+  rate but the ±15 % span: the output path after the line (OBUF, spine) does not scale with the
+  line and replica, so the static phase error moves by about 2 to 3 % of T at the span's ends in
+  every mode. The model's mode-0 dither agrees with the transistor runs above within 0.1 % of T at
+  every point (3.60 against 3.67 % at ss 2.0 GHz).
+- Not modelled: the mode change itself while tracking (the logic starts a new window and run, its
+  decision at that edge is dropped), MODE 3, noise on the decisions, and any drift shape other than
+  R8's scaling of the line and replica.

@@ -16,7 +16,8 @@ tab = tables.measure(corner, vdd=None, bands=None, aperture_from=None)
 blocks.loop_delay_ps(tab, band, code)            # launch to fb, ps
 blocks.margin_ps(tab, period_ps, band, code)     # decision edge (+ aperture) less fb edge, ps (> 0: early)
 blocks.early(tab, period_ps, band, code, noise_ps=0.0, rng=None)
-loop.simulate(tab, schedule, t_end, retune=(), pclk_mhz=100.0, pclk_phase=0.0, ...)
+loop.simulate(tab, schedule, t_end, retune=(), pclk_mhz=100.0, pclk_phase=0.0, ...,
+              start=None, mode=loop.CONTINUOUS, n=2)   # CTRL.MODE 0, 1 or 2 and N while tracking
 ```
 
 `corner` is `benches.common.Corner` (signoff's environment). `$SIGNOFF_NETLIST` must hold
@@ -100,7 +101,14 @@ bench's TCTRL end the flush one cycle sooner, and the model now follows them.) T
   conventions, "The logic's sequence": restart (S in H1, H2, F) returns to band 1, code 24; band
   search, SAR, F = R - 1, BAND_FAIL when F is outside 2-29 (the logic halts until a restart), the
   verify at F (early: lock, track, the code to R; late: acquisition again, the second failure is
-  VERIFY_FAIL), tracking ± 1, loss of lock on 8 equal decisions or the code pushed past 0 or 31.
+  VERIFY_FAIL), tracking by CTRL.MODE (below), loss of lock on the 8th equal code update in a
+  row (the verify's move F -> R is the first) or an update up at 31 or down at 0.
+- **Tracking modes** (`loop.track_update`, as rtl/boodle_ctrl.sv; docs/registers.md), each
+  decision d = +1 early, -1 late, giving an update u: MODE 0, u = d at every decision; MODE 1,
+  u = sign(d[1] + ... + d[2^N]) at the last decision of each window of 2^N (N stored as max(N, 1)),
+  0 otherwise, a zero sum holding the code and starting the run of equal updates again; MODE 2,
+  u = 0 (frozen at R; no loss of lock). The mode is in force for the whole run (`simulate(...,
+  mode, n)`); a change while tracking and MODE 3 are not modelled.
 - **Restart sources.** retune = pin | CTRL.RETUNE | one-shot; the one-shot (loss of lock, the
   monitor) is high from one rising clk_sar to the next (the flush's, once TCTRL's hold has begun).
 - **Monitors** (docs/registers.md, pclk 100 MHz at a seeded phase): FREQ = clk_sar rising edges in
@@ -224,6 +232,13 @@ loop delay at the lock code over the period lies in 0.5-1.5.
   one code).
 - **R8 drift**: lock at each grid frequency, then the line and replica slower by 1 -> 1.15 (2 us),
   held 0.5 us, -> 0.85 (4 us), held 0.5 us, -> 1.0 (2 us) (`tables.scaled`); the monitors run.
+- **Tracking modes** (issue 7, part 2): MODE 0, 1 with N = 1, 2, 3, and 2, at 1.0 and 2.0 GHz,
+  started locked at the (band, R) that `blocks.acquire` reaches (`simulate(..., start=...)`, no
+  monitors): the dither, pk-pk of `blocks.phase_error_ps` over 64 steps at a constant table; the
+  fastest drift of the line and replica (`tables.scaled`) along 1 -> 1.15 -> 0.85 -> 1 at a
+  constant rate, each end held 64 steps, with no loss of lock and every 10-step mean of the phase
+  error within 6 % (bisection of log(rate), 10 to 100,000 % of the delay per us); for MODE 2 the
+  drift that keeps the phase error at R within 6 %. About 13 s a corner, no ngspice.
 - **R8 ramp** (ss): lock at 1.39 GHz on the 0.665 V table, then the supply 0.665 -> 0.735 V over
   2 us, held 0.5 us, back over 2 us; the table at each instant from `tables.supply_interpolator`
   over the 0.665 V table and one measured at 0.735 V for the locked band and TCTRL (SMP's aperture
@@ -326,6 +341,31 @@ Reading the figures:
 build/signoff/model_ss/spec/model/ss/model_table.json --what ...` from the ss run above; left, an announced
 1.0 -> 2.0 GHz step; right, the unannounced 1.0 -> 2.0 GHz step held at two periods until the
 monitor restarts.
+
+### Tracking modes
+
+`signoff sim signoff/boodle.toml model --corner ss -j 1 --out build/sim_model_ss` at commit
+cb6a5cb (branch `modes`, 2026-12-21 17:12-17:18, 339.8 s wall, the machine shared): every row
+met, every figure of the table above the same as CI run 2f992f8 printed at ss (relock_cycles
+26.875, relock_unannounced_cycles 7278.75, r6_phase_error_pct 2.0358, all failures, wrong locks
+and losses 0, device_evals_m 24.3423), and the tracking modes (% of T; % of the delay per µs):
+
+| ss | m0 | m1, N = 1 | m1, N = 2 | m1, N = 3 | m2 |
+|---|---|---|---|---|---|
+| dither_pct_*_1g | 3.821 | 3.821 | 3.821 | 3.821 | 0 |
+| drift_pct_us_*_1g | 1002.2 | 673.2 | 240.9 | 88.0 | 0 (frozen_span_pct_1g 5.04) |
+| dither_pct_*_2g | 3.598 | 3.598 | 3.598 | 3.598 | 0 |
+| drift_pct_us_*_2g | 1898.1 | 980.0 | 575.1 | 178.2 | 0 (frozen_span_pct_2g 3.26) |
+
+The modes took 12 s of the bench's 154 s of model runs (84 s in CI 2f992f8 without them; the
+machine was shared with other helpers' runs).
+
+The same figures at tt and ff on the tables of CI run 2f992f8 (a scratch driver of the bench's
+`modes()`), with the transistor loop's dither for comparison: docs/logic_loop.md, "Tracking
+dither". The verify's move now counts as the first update of a run, as in the logic (failure note
+`model_lol_verify_run`); the bench's other figures on the three tables of CI run 2f992f8 are the
+ones that run printed (scratch runs of announced, unannounced, range, R6 and R8 drift at commit
+cb6a5cb).
 
 ## Not done, and what the model leaves out
 
