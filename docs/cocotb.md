@@ -145,6 +145,17 @@ and 0 false errors, R3's model agreement 0.32 / 0.35 / 0.30 cycles at tt, ss and
 23.2, 25.1 and 23.0 M device evaluations; cocotb 71, 68 and 74 s. `logic_tb` at 68bfb94: 0
 failures of 221,999 checks.
 
+### Run at cb6a5cb (branch modes)
+
+`signoff sim signoff/boodle.toml logic --corner ss -j 1` at cb6a5cb (the modes group's model check
+added; 2026-12-21 17:19-17:24): 155 cases, 0 failures, every figure the same as CI run 2f992f8
+printed at ss (table 18.06 M, cocotb 105 s). The model check ran over 5004, 4333, 5668, 6551 and
+3667 decisions of `t4_mode0`, `t4_mode1_n0`, `t4_mode1_n2`, `t4_mode1_n7` and `t4_mode2`, with no
+difference. With the planted fault `every_2n_plus_1` applied to a copy of the logic (a scratch
+driver of the modes group alone on the ss table of CI run 2f992f8), it missed at `t4_mode1_n0`
+and `t4_mode1_n2`, where the group's older check (at most one move every 2^N decisions) lets a
+slower logic pass. tt and ff not run.
+
 ### Known misses (cases that stay in)
 
 - `unannounced/r1_sar_2p0_to_1p0` (tt, ff): the input steps from 2.0 to 1.0 GHz with no retune at
