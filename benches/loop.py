@@ -11,8 +11,15 @@ measurements need.
 Prints lock_cycles (only when the loop locks; the bench fails when it never does), lock_periods,
 phase_error_pct, power_uw, track_failures, each decision's margin, wall_s, sim_iterations
 (transient), devices, the settings below, and, through common.main, device_evals_m (all the run's
-Newton iterations x the deck's 1082 BSIM-CMG instances / 1e6: design review R13's count, row
-r13_loop_cost) and ngspice_runs.
+Newton iterations x the deck's 1082 BSIM-CMG instances / 1e6, and the model table's runs: design
+review R13's count, row r13_loop_cost) and ngspice_runs.
+
+Then model_error_pct (specification; design review R12; benches/agreement.py): this corner's
+table measured with the clock running (model/tables.py, the band the loop tracks in), the model
+started from the transistor state at the phase step (band, code, the dither's phase), the same
+stimulus, the rms over the 8 decisions after the step of the margins' difference in % of the
+step; both decision sequences side by side; the step moved within one LSB in the model in 8
+positions, model_error_sweep_worst_pct and model_error_sweep_best_pct; model_table_evals_m.
 
 OPTIONS: rshunt=1e9 gives every node a 1 GOhm path to ground, without which the ff operating
 point has no solution (docs/failures/loop_op_ff.md; a 0.5 fF node's time constant through it is
@@ -46,8 +53,10 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from common import BenchError, main  # noqa: E402
+from common import BenchError, figure, main  # noqa: E402
+import agreement  # noqa: E402
 import loopdeck  # noqa: E402
+from model import tables  # noqa: E402
 
 # The transient's cost levers (see COST above; docs/logic_loop.md, "The loop's simulation settings")
 TMAX_PS = 30.0     # largest step: the truncation-error test sets the steps, this only caps them
@@ -84,6 +93,30 @@ def body(corner):
     print(f"chgtol_c = {chgtol:g}")
     print(f"xtrtol = {trtol:g}")
     loopdeck.report(res, info, stim)
+    model_agreement(corner, waves, stim, res)
+
+
+def model_agreement(corner, waves, stim, res):
+    """`model_error_pct` (benches/agreement.py): the model from the transistor state at the
+    phase step, on this corner's table, against the 8 transistor decisions after it; R12's sweep
+    of the step within one LSB.
+
+    The table is measured here (nothing is cached) for the one band the loop tracks in: tracking
+    moves the code by one within the band and never leaves it, so the other bands' line runs
+    would add evaluations that no decision reads. Its runs count into device_evals_m."""
+    after = res["after_step"]
+    track = [s for s in res["decisions"] if s["n"] > res["verify_step"] and s["t_dec"] is not None]
+    if len(after) < agreement.N_DECISIONS:
+        raise BenchError(f"{len(after)} tracking decisions after the phase step, expected "
+                         f"{agreement.N_DECISIONS}")
+    band = after[0]["band"]
+    tab = tables.measure(corner, bands=[band])
+    figure("model_table_evals_m", tab["device_evals"] / 1e6, "M")
+    last, run = agreement.dither_phase(track, track.index(after[0]))
+    tx = agreement.tx_decisions(after[:agreement.N_DECISIONS], waves, stim, corner.vdd)
+    T = stim.T * 1e12
+    step = loopdeck.PHASE_STEP * T
+    agreement.compare("", tab, T, tx, step, last, run, step_ps=step, sweep=8)
 
 
 if __name__ == "__main__":

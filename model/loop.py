@@ -98,10 +98,12 @@ def intervals_at(intervals, t):
 
 def simulate(tab, schedule, t_end, retune=(), pclk_mhz=100.0, pclk_phase=0.0, noise_ps=0.0,
              rng=None, monitors=True, stop=None, start=None):
-    """Run the loop from the release flush to T_END (ps), or, with START = (band, code), from a
-    lock: tracking at that code from C1 of the first cycle, lock and track high (a transistor
-    run's state at a phase step, for `loop.model_error_pct`; the monitor then takes its reference
-    from the first whole window).
+    """Run the loop from the release flush to T_END (ps), or, with START = (band, code[, last,
+    run]), from a lock: tracking at that code from C1 of the first cycle, lock and track high (a
+    transistor run's state at a phase step, for `loop.model_error_pct`; the monitor then takes its
+    reference from the first whole window). LAST and RUN are the dither's phase: the last tracking
+    decision (True early, False late, None for none since a mode change) and how many equal ones
+    ended with it (the count of loss of lock); without them the run starts a new run of decisions.
 
     tab: a table (dict), or a function of time returning one (R8's drift and supply ramp).
     schedule: the source's frequency schedule (source_edges). retune: the pin's and CTRL.RETUNE's
@@ -124,7 +126,10 @@ def simulate(tab, schedule, t_end, retune=(), pclk_mhz=100.0, pclk_phase=0.0, no
     track_out = [(-1e18, False)]  # the logic's track output: (t, value)
     if start is not None:
         line_band, line_code = int(start[0]), int(start[1])
-        lg.update(step=TRACK, band=line_band, code=line_code, lock=True, track=True)
+        last = start[2] if len(start) > 2 else None
+        run = int(start[3]) if len(start) > 3 else (0 if last is None else 1)
+        lg.update(step=TRACK, band=line_band, code=line_code, lock=True, track=True, last=last,
+                  run=run)
         track_out = [(-1e18, True)]
     oneshots = []                 # [(rise, fall)] of the logic's one-shot on retune
     oneshot_from = None           # rise of a pending one-shot (falls at the next clk_sar)
