@@ -23,11 +23,16 @@ decision's step, and the dither's phase, i.e. the last tracking decision before 
 equal ones ended with it (None and 0 after a manual hold: a mode change starts a new run). The
 model's source starts at that C1's source edge; it runs the same stimulus from there.
 """
+import os
+import sys
+
 import numpy as np
 
 from common import BenchError, crossings, figure
-from model import blocks as B
-from model import loop as L
+# the project's root before benches/: benches/model.py is not the model package (as modellib)
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from model import blocks as B  # noqa: E402
+from model import loop as L  # noqa: E402
 
 N_DECISIONS = 8          # the specification's 8 decisions after the step
 LIMIT_PCT = 20.0         # the locked row model_agreement (for the printed verdict only)
