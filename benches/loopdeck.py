@@ -111,7 +111,7 @@ def ensure_rtl():
 class Stimulus:
     """Times of the stimulus: source edges, release, phase step, APB write, end."""
 
-    def __init__(self, fin_ghz, vdd, retune=False):
+    def __init__(self, fin_ghz, vdd, retune=False, ctrl=None, t_end=None):
         self.fin_ghz = fin_ghz
         self.T = T = 1e-9 / fin_ghz
         self.vdd = vdd
@@ -119,7 +119,24 @@ class Stimulus:
         self.t0 = 0.25 * T
         self.t_release = self.t0 + 1.5 * T        # at a falling source edge
         self.n_steps = ACQ_STEPS + TRACK_BEFORE + TRACK_AFTER
-        if retune:
+        self.writes = []
+        if ctrl:
+            # a run of CTRL writes (the S5 bench): CTRL = data at the first pclk rise at or after
+            # each wanted time (two pclk cycles apart at least: setup and access), no phase step,
+            # the run's end T_END
+            if retune or t_end is None:
+                raise BenchError("a CTRL-write run needs its end and no retune")
+            self.tp = 1e-6 / PCLK_MHZ
+            self.k_step = None
+            n_prev = -2
+            for t_want, data in ctrl:
+                n = max(int(np.ceil(t_want / self.tp - 0.5 - 1e-9)), n_prev + 2)
+                self.writes.append((n, 0x0, data))
+                n_prev = n
+            self.t_writes = [(n + 0.5) * self.tp for n, _, _ in self.writes]
+            self.t_end = t_end
+            self.k_max = int(np.ceil((t_end - self.t0) / T)) + 2
+        elif retune:
             self.k_step = None
             # CTRL.RETUNE = 1: retune rises at a pclk edge near C1 of step 12; = 0 RETUNE_HOLD
             # later
@@ -237,7 +254,7 @@ def bus(prefix, n=32):
 
 
 def build_deck(corner, fin_ghz, choice, name, netlist=None, tmax_ps=2.0, retune=False, trtol=None,
-               options="", uic=False, extra=()):
+               options="", uic=False, extra=(), ctrl=None, t_end=None):
     """Write the deck text. CHOICE maps each block to 'behav' or 'tx'. NETLIST holds the leaf
     cells of the 'tx' blocks ($SIGNOFF_NETLIST). TRTOL, when given, restores the transient's
     truncation-error tolerance that XSPICE otherwise forces to 1 in any deck with 'A' devices
@@ -250,7 +267,7 @@ def build_deck(corner, fin_ghz, choice, name, netlist=None, tmax_ps=2.0, retune=
         if choice.get(b) not in ("behav", "tx"):
             raise BenchError(f"block {b}: choice {choice.get(b)!r} is neither behav nor tx")
     vvp = local_vvp(ensure_rtl(), corner.dir, name)
-    stim = Stimulus(fin_ghz, corner.vdd, retune=retune)
+    stim = Stimulus(fin_ghz, corner.vdd, retune=retune, ctrl=ctrl, t_end=t_end)
     files = [corner.header]
     if any(choice[b] == "tx" for b in BLOCKS):
         if not netlist or not os.path.exists(netlist):
@@ -279,7 +296,8 @@ def build_deck(corner, fin_ghz, choice, name, netlist=None, tmax_ps=2.0, retune=
     cosim_delay = LOGIC_DELAY - 1e-12 - LOGIC_EDGE / 2
     lines = [
         f"* BOODLE loop: corner {corner.name}, {fin_ghz} GHz, "
-        + ", ".join(f"{b} {choice[b]}" for b in BLOCKS) + (", retune run" if retune else ""),
+        + ", ".join(f"{b} {choice[b]}" for b in BLOCKS) + (", retune run" if retune else "")
+        + (", CTRL writes" if ctrl else ""),
         *[f".include {f}" for f in files],
         f".param behav_scale={scale:.6g}",
         "",
@@ -306,11 +324,12 @@ def build_deck(corner, fin_ghz, choice, name, netlist=None, tmax_ps=2.0, retune=
         "Cload clk_out 0 {20e-15*c_spread}",
         "Xspine clk_out spine_out vdd_b 0 spine",
         "",
-        "* the logic, co-simulated (Icarus); APB: pclk still and tied off, except the retune run;",
+        "* the logic, co-simulated (Icarus); APB: pclk still and tied off, except in runs with CTRL",
+        "* writes (retune, S5);",
         "* prdata and pslverr stay on digital nodes of their own (read by no one)",
     ]
     wbits = set()
-    if retune:
+    if stim.writes:
         tp = stim.tp
         lines += [f"Vpclk pclk 0 PULSE(0 {{vdd}} {tp / 2:.6e} 20e-12 20e-12 {tp / 2 - 20e-12:.6e} "
                   f"{tp:.6e})"]
@@ -384,10 +403,11 @@ def build_deck(corner, fin_ghz, choice, name, netlist=None, tmax_ps=2.0, retune=
 # The operating point's singular-matrix and gmin-stepping notes are judged by common.run_ngspice
 # (op_notes_harmless), as for every bench.
 def simulate(corner, fin_ghz, choice, name, netlist=None, tmax_ps=2.0, retune=False, trtol=None,
-             options="", uic=False, extra=()):
-    """Build, run and read the loop. Returns (waves, stim, info)."""
+             options="", uic=False, extra=(), ctrl=None, t_end=None):
+    """Build, run and read the loop (CTRL, T_END: a run of CTRL writes, Stimulus). Returns
+    (waves, stim, info)."""
     deck, stim, files = build_deck(corner, fin_ghz, choice, name, netlist, tmax_ps, retune, trtol,
-                                   options, uic, extra)
+                                   options, uic, extra, ctrl, t_end)
     log, secs = run_ngspice(corner, name, deck)
     m = re.search(r"Transient iterations\s*=\s*(\d+)", log)
     if not m:
@@ -478,6 +498,8 @@ def measure(waves, stim, vdd):
                                            for i in range(1, len(after)))
         res["relock_decisions_checked"] = max(len(after) - 1, 0)
         return res
+    if stim.k_step is None:
+        return res          # a run of CTRL writes (S5): its bench reads the decisions
     # tracking steps: after the verify, with a decision, launched before the phase step
     t_ph = stim.t_phase()
     track = [s for s in steps if s["n"] > res["verify_step"] and s["t_dec"] is not None]

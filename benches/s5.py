@@ -1,0 +1,160 @@
+"""s5: tracking started three codes high and three codes low, the model held to the transistors
+(design review S5; the agreement of benches/agreement.py, as `loop.model_error_pct`).
+
+One transistor run of the whole loop (loopdeck's deck, the loop bench's cost settings: largest
+step, chgtol, trtol, start-up breakpoints, benches/loop.py) at fin_ghz (default 2.0):
+  - release, acquisition and lock at step 9 (loopdeck's stimulus, no phase step);
+  - over APB (pclk 97.3 MHz, asynchronous; loopdeck.Stimulus's CTRL writes, each at the first
+    pclk rise at or after its wanted time, two pclk cycles apart at least), CTRL:
+      1. MODE 3, MAN_BAND = the band, MAN_CODE = R + 3, acting two steps after lock or later (a
+         write acts from the fifth clk_sar edge after it, docs/registers.md: in tracking the code
+         walks to MAN_CODE one step a clk_sar edge and holds; lock, track, oe stay; in
+         acquisition it would load at once and leaving it would restart);
+      2. MODE 0, WALK + 1 steps later at least (after the walk): tracking goes on from R + 3;
+      3. MODE 3 with MAN_CODE = R - 3, 9 steps after write 2 at least (it acts after the 8
+         decisions that follow the release);
+      4. MODE 0, WALK + 1 steps after write 3 at least;
+    and the run ends 14 steps after write 4 (it acts at the fifth edge, then 8 decisions).
+R (the lock code, the SAR's result) must be known before the run: it is found on this bench's
+own table with the model's acquisition (band search at code 24, SAR, blocks.acquire's steps), the
+line measured only in the bands that the band search visits (each visit a tables.measure of that
+band, the aperture lent by the first). The transistor run's lock code is printed beside it; when
+they differ the bench says so, and the model starts from the codes the transistors held.
+
+The releases: the first transistor step after write 2 (write 4) whose code is the held one and
+whose next step's code is not (the first decision taken in MODE 0). From each, the model runs
+from the transistor state (band, code, and no previous decision: a mode change starts a new run
+of equal decisions, docs/registers.md) for the 8 decisions, on this bench's table of the lock
+band; agreement.compare prints both sequences and the figure, in % of the start's size: the
+3-LSB offset, S = |d_line(b, c0) - d_line(b, R)| from the table (c0 the start code, R the
+transistors' lock code), the phase error the start puts into the loop as the 10 % step does in
+the loop bench.
+
+Prints model_error_pct_high, model_error_pct_low, r_model, r_transistors, start_code_high,
+start_code_low, lock_cycles, the decisions, and device_evals_m (the transistor run and the
+table's runs).
+"""
+import math
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from common import BenchError, figure, main  # noqa: E402
+import agreement  # noqa: E402
+import loopdeck  # noqa: E402
+from loop import CHGTOL, OPTIONS, TMAX_PS, XTRTOL  # noqa: E402
+from model import blocks as B  # noqa: E402
+from model import tables  # noqa: E402
+
+OFFSET = 3          # codes above and below R
+LOCK_STEP = 9       # the verify step, at whose clk_sar lock rises (loopdeck: 8 acquisition steps)
+ACT = 5             # a CTRL write acts from the fifth clk_sar edge after it (docs/registers.md)
+WALK = OFFSET + 1   # steps of the walk to R +- 3 from the dither R / R + 1 (at most)
+CTRL_N = 2 << 4     # CTRL's N at its reset value, kept in every write
+
+
+def ctrl(mode, band, code):
+    """CTRL: MODE (3:2), N (6:4), MAN_BAND (8:7), MAN_CODE (13:9); RESTART and RETUNE 0."""
+    return (mode << 2) | CTRL_N | (band << 7) | (code << 9)
+
+
+def table_acquire(corner, period_ps):
+    """The model's acquisition on this bench's table: band search at code 24, SAR, R (blocks'
+    sequence). A band's line is measured when the band search first reads it. Returns (band, R,
+    the table of that band, the tables' device evaluations)."""
+    tabs = {}
+
+    def tab(b):
+        if b not in tabs:
+            first = next(iter(tabs.values()), None)
+            tabs[b] = tables.measure(corner, bands=[b], aperture_from=first)
+        return tabs[b]
+
+    def early(b, k):
+        return B.early(tab(b), period_ps, b, k)
+    band = B.band_step1(early(1, B.BAND_CODE))
+    band = B.band_step2(band, early(band, B.BAND_CODE))
+    code = 16
+    for bit in range(4, -1, -1):
+        code = B.sar_step(code, bit, early(band, code))
+    return band, code, tab(band), sum(t["device_evals"] for t in tabs.values())
+
+
+def body(corner):
+    fin = corner.param("fin_ghz", 2.0)
+    if not corner.netlist:
+        raise BenchError("no cell netlist ($SIGNOFF_NETLIST): the S5 bench runs on transistors")
+    for d, what in ((XTRTOL, "trtol"), (CHGTOL, "chgtol")):
+        if corner.process not in d:
+            raise BenchError(f"no {what} set for process {corner.process} (benches/loop.py)")
+    T = 1e-9 / fin
+    band, r_model, tab, evals = table_acquire(corner, T * 1e12)
+    figure("r_model", r_model, "code")
+    figure("model_table_evals_m", evals / 1e6, "M")
+    if not (B.CODE_LO <= r_model - OFFSET and r_model + OFFSET <= B.NCELL - 1):
+        raise BenchError(f"R = {r_model}: R +- {OFFSET} leaves the line")
+    # the writes, in times from the stimulus's start (step s's clk_sar near C1 + 2.5 T)
+    step = 3 * T
+    t_cs = lambda s: 0.25 * T + (loopdeck.STEP1_K + 3 * (s - 1) + 2.5) * T
+    tp = 1e-6 / loopdeck.PCLK_MHZ
+    t_pclk = lambda t: (max(math.ceil(t / tp - 0.5 - 1e-9), 0) + 0.5) * tp     # next pclk rise
+    # write 1 acts from the fifth clk_sar edge after it: landing after step LOCK_STEP - ACT + 2's
+    # clk_sar, it acts two steps after lock or later, never in acquisition
+    w1 = t_pclk(t_cs(LOCK_STEP - ACT + 2) + T)
+    # (writes 2 and 4 act WALK + 1 edges after 1 and 3 at least, after the walk)
+    w2 = max(t_pclk(w1 + (WALK + 1) * step), w1 + 2 * tp)
+    w3 = max(t_pclk(w2 + (agreement.N_DECISIONS + 1) * step), w2 + 2 * tp)
+    w4 = max(t_pclk(w3 + (WALK + 1) * step), w3 + 2 * tp)
+    t_end = w4 + (ACT + agreement.N_DECISIONS + 1) * step
+    hi, lo = r_model + OFFSET, r_model - OFFSET
+    writes = [(w1, ctrl(3, band, hi)), (w2, ctrl(0, band, hi)), (w3, ctrl(3, band, lo)),
+              (w4, ctrl(0, band, lo))]
+    trtol, chgtol = XTRTOL[corner.process], CHGTOL[corner.process]
+    choice = {b: "tx" for b in loopdeck.BLOCKS}
+    waves, stim, info = loopdeck.simulate(corner, fin, choice, "s5", netlist=corner.netlist,
+                                          tmax_ps=TMAX_PS, trtol=trtol,
+                                          options=f"{OPTIONS} chgtol={chgtol:g}",
+                                          extra=loopdeck.START, ctrl=writes, t_end=t_end)
+    res = loopdeck.measure(waves, stim, corner.vdd)
+    loopdeck.print_decisions(res)
+    for (n, _, d), t in zip(stim.writes, stim.t_writes):
+        print(f"# CTRL write at {t * 1e9:.3f} ns (pclk rise {n}): MODE {d >> 2 & 3}, "
+              f"MAN_BAND {d >> 7 & 3}, MAN_CODE {d >> 9 & 31}")
+    if not res["locked"]:
+        raise BenchError("the loop never locked")
+    figure("lock_cycles", res["lock_cycles"], "cycles")
+    r_tx = res["lock_code"]
+    figure("r_transistors", r_tx, "code")
+    if res["lock_band"] != band:
+        raise BenchError(f"the transistors locked in band {res['lock_band']}, the table's "
+                         f"acquisition in band {band}: MAN_BAND was wrong")
+    if r_tx != r_model:
+        print(f"# R differs: the model's acquisition on the table gave {r_model}, the transistors "
+              f"locked at {r_tx}; the model starts from the codes the transistors held")
+    if res["verify_step"] != LOCK_STEP:
+        print(f"# lock at step {res['verify_step']}, not {LOCK_STEP}")
+    track = [s for s in res["decisions"] if s["n"] > res["verify_step"] and s["t_dec"] is not None]
+    figs = {}
+    for tag, held, t_w in (("_high", hi, stim.t_writes[1]), ("_low", lo, stim.t_writes[3])):
+        i0 = next((i for i in range(len(track) - 1) if track[i]["t_cs"] > t_w
+                   and track[i]["code"] == held and track[i + 1]["code"] != held), None)
+        if i0 is None:
+            raise BenchError(f"no release from code {held} after the MODE 0 write at "
+                             f"{t_w * 1e9:.3f} ns")
+        after = track[i0:i0 + agreement.N_DECISIONS]
+        tx = agreement.tx_decisions(after, waves, stim, corner.vdd)
+        c0 = after[0]["code"]
+        size = abs(B.line_delay(tab, band, c0) - B.line_delay(tab, band, r_tx))
+        figure("start_code" + tag, c0, "code")
+        print(f"# release{tag}: decision {after[0]['n']} at {after[0]['t_cs'] * 1e9:.3f} ns, code "
+              f"{c0}, the start's size |d_line({c0}) - d_line({r_tx})| = {size:.2f} ps")
+        figs[tag] = agreement.compare(tag, tab, T * 1e12, tx, size, None, 0)
+    figure("wall_s", info["wall_s"], "s")
+    figure("sim_iterations", info["iterations"], "iterations")
+    print(f"tmax_ps = {TMAX_PS:g}")
+    print(f"chgtol_c = {chgtol:g}")
+    print(f"xtrtol = {trtol:g}")
+
+
+if __name__ == "__main__":
+    main(body)
