@@ -317,8 +317,8 @@ the afternoon); 1082 devices.
 | ff, 1.0 GHz | scratch, 18:00-18:40 | 3 ps / 2.5 ps, rshunt | aborted at 4.85 / 17.2 ns (docs/failures/loop_ff_newton.md) | | | | | | | |
 
 Limits: lock_cycles ≤ 30 and lock_periods 0.5 to 1.5 (every corner, 1.0 and 2.0 GHz), phase error
-≤ 6 % (ss), power ≤ 1000 µW (tt, 2.0 GHz): met in every run that finished, at every corner and both frequencies. Not run: tt/ss/ff with `wire_ff = 0.3`, and the loop's model comparison (model_error_pct: the
-model does not exist in this checkout).
+≤ 6 % (ss), power ≤ 1000 µW (tt, 2.0 GHz): met in every run that finished, at every corner and both frequencies. Not run: tt/ss/ff with `wire_ff = 0.3`. The loop's model comparison (model_error_pct) came later:
+"The model against the transistors" below.
 
 Run time (design review R13): the row `r13_loop_cost` holds a run at 125 M device evaluations
 (Newton iterations × 1082 devices; every bench now counts its own, docs/cost.md). In sign-off run
@@ -359,3 +359,57 @@ margin (early green, late orange, x: no fb edge inside SMP's window).
 The transistor TCTRL gives one `clk_sar` edge with `restart` high before step 1 (printed as
 "decision 1: none"): the logic restarts there into the state it already holds, so lock still comes
 at the eighth edge after it, 26.2 cycles after release.
+
+### The model against the transistors: `model_error_pct` (design review R12) and S5
+
+`loop.model_error_pct` (locked row `model_agreement`, every corner, 1.0 and 2.0 GHz) is printed by
+benches/loop.py after the loop's own figures; benches/agreement.py holds the comparison, which the
+S5 bench (benches/s5.py) uses as well.
+
+- **Trajectory.** For each decision after the start, the phase error the loop itself judges: the
+  decision's margin, the decision edge (sample_range's fall) less the fb edge SMP judged, in ps.
+  The model's margin is taken against decision + aperture (its flip point), so the aperture is
+  taken out of it and both are the same quantity. The output's phase error (the spine output's
+  edge from the step's C1 launch less the source's C2 edge) is printed beside it, not judged.
+- **Figure.** 100 · rms over the 8 decisions after the start of (m_tx − m_model), over the start's
+  size S: the loop bench's phase step (10 % of T); in S5 the 3-LSB offset
+  |d_line(b, c0) − d_line(b, R)| from the bench's table (c0 the start code, R the transistors' lock
+  code), the phase error that start puts into the loop as the step does in the loop bench.
+- **Table.** Measured in the same bench after the transistor run (model/tables.py, clock
+  running), for the band the loop tracks in only: tracking never leaves it. Its runs count into
+  the bench's `device_evals_m` (`model_table_evals_m` printed apart: 6.75 M at ss, band 0).
+- **Start.** The model (model/loop.py, `simulate(..., start=(band, code, last, run))`) starts at
+  the source edge of the C1 of the first decision's step with the transistors' band and code and
+  the dither's phase (the last tracking decision and how many equal ones ended with it: the count
+  of loss of lock); its source is the same (the C1 period 10 % of T longer for the phase step).
+- **R12's sweep.** The model's step moved within one LSB at the start code, (j/8 − 1/2) LSB,
+  j = 0..7, each run against the same transistor trajectory: `model_error_sweep_worst_pct` and
+  `model_error_sweep_best_pct` (project row `r12_step_sweep`, ss 2.0 GHz, ≤ 20 %). The move enters
+  the first decision's margin directly (at most LSB/2 over √8 in the rms); the sweep shows whether
+  any position within an LSB flips a later decision. In every case below none did: each sequence
+  was early, late, late, then the dither, as the transistors'.
+
+In this loop the phase step gives one decision a margin 10 % of T larger; the code moves one over,
+the next decision is late by about an LSB, and the dither returns to the same two codes two steps
+later (the loop aligns its delay to a period, which the step does not change).
+
+| corner, fin | run | start (band, code) | transistors: margins, ps | model: margins, ps | model_error_pct | sweep worst / best |
+|---|---|---|---|---|---|---|
+| ss, 2.0 GHz | signoff sim 9a5f2e1, loop, ss (fin_ghz 2.0) | 0, 21 | 49.9, −17.6, 0.3, 18.1, 0.1, 18.2, 0.2, 18.1 | 49.4, −18.6, −0.6, 17.4, −0.6, 17.4, −0.6, 17.4 | **1.57 %** | 6.88 / 1.57 % |
+| ss, 1.0 GHz | scratch (below) | 1, 23 | 79.9, −57.6, −19.7, 18.3, −19.7, 18.2, −19.9, 18.2 | 76.2, −62.1, −23.8, 14.4, … | 4.03 % | 8.95 / 3.82 % |
+| tt, 2.0 GHz | scratch | 1, 15 | 31.7, −45.6, −17.7, 9.5, … | 30.1, −47.5, −19.9, 7.8, … | 3.74 % | 11.45 / 3.74 % |
+| tt, 1.0 GHz | scratch | 2, 21 | 99.3, −43.1, −0.9, 40.9, −0.2, 41.0, 0.0, 40.9 | 93.9, −48.2, −6.1, 36.2, … | 5.22 % | 10.53 / 4.87 % |
+| ff, 2.0 GHz | scratch | 1, 20 | 45.4, −25.5, −4.3, 16.5, … | 43.0, −28.3, −7.0, 14.3, … | 5.02 % | 10.33 / 4.74 % |
+| ff, 1.0 GHz | scratch | 3, 21 | 73.2, −71.1, −27.0, 17.3, … | 68.5, −75.7, −31.5, 12.7, … | 4.73 % | 10.45 / 4.44 % |
+
+"scratch": the waveforms of the six loop runs of the clean-clone CI at 2f992f8 (this branch's
+base; the loop's deck unchanged since), read by loopdeck.measure and compared by
+benches/agreement.py on a table measured by a scratch driver with that run's header and cells
+(model/tables.py of 9a5f2e1, the tracked band only). Not a sign-off figure: the bench itself ran
+at ss 2.0 GHz (above) and at tt 1.0 GHz (below); both decision sequences agree at every point,
+decision by decision, and every decision of the model has the transistors' sign. The model's
+margins sit below the transistors' by a near constant at each point (the table's loop delay a
+little long: 0.8 ps in band 0, 1.8 to 4 ps in band 1, about 5 ps in bands 2 and 3, so growing
+with the line's delay; its cause is not looked into here), which is the whole of the figure. At ss 2.0 GHz the dither's
+upper code lies within a ps of its boundary (transistors +0.1 to +0.3 ps, judged late: SMP's
+aperture is −0.70 ps; model −0.6 ps, late): the case R12 names; it held.

@@ -329,13 +329,10 @@ monitor restarts.
 
 ## Not done, and what the model leaves out
 
-- `loop.model_error_pct` is not wired into `benches/loop.py` (not this branch's file). The model
-  has what it needs: `loop.simulate(..., start=(band, code))` starts locked and tracking at the
-  transistor run's code, and `loop.phase_step_schedule(f, t_edge, 0.1)` lengthens the period that
-  starts at a C1 by 10 %. A scratch run on the tt table of the runs above, started at band 2, code
-  20, 1.0 GHz, the step in step 21's C1: that decision early by +93.7 ps at code 21 (normally
-  -6.3 ps), the code one over, the dither back two steps later; the transistor loop at tt, 1.0 GHz
-  read +92 ps (normally -7.6 ps) and the same recovery (failure note `phase_step_invisible`).
+- `loop.model_error_pct` is wired into `benches/loop.py` through benches/agreement.py, which the S5
+  bench uses too (docs/logic_loop.md, "The model against the transistors"). `simulate`'s START
+  takes the dither's phase as well: (band, code, last, run), the last tracking decision and how
+  many equal ones ended with it.
 - No metastability in SMP (the flop reads an fb edge at the aperture as late) and no noise in the
   bench's figures (`blocks.early` takes `noise_ps` for the cocotb bench and later runs).
 - An edge in flight keeps the code it was launched with; the glitch bench measured what a
