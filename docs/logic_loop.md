@@ -413,3 +413,36 @@ little long: 0.8 ps in band 0, 1.8 to 4 ps in band 1, about 5 ps in bands 2 and 
 with the line's delay; its cause is not looked into here), which is the whole of the figure. At ss 2.0 GHz the dither's
 upper code lies within a ps of its boundary (transistors +0.1 to +0.3 ps, judged late: SMP's
 aperture is −0.70 ps; model −0.6 ps, late): the case R12 names; it held.
+
+docs/plots/agreement_ss_2g.png: both margin sequences after the phase step (signoff sim 9a5f2e1,
+loop, ss, 2.0 GHz); docs/plots/agreement_s5_ss_2g.png: the same after the two S5 releases
+(signoff sim e0273fb, s5, ss, 2.0 GHz). Both made by benches/plot_agreement.py from the run's
+printed output.
+
+**S5 (benches/s5.py, ss, 2.0 GHz; rows `s5_start_high`, `s5_start_low`, ≤ 20 %).** One
+transistor run of the whole loop with the loop bench's cost settings: acquisition and lock, then
+four CTRL writes over APB (pclk 97.3 MHz, asynchronous; each at the first pclk rise at or after
+its wanted time, two pclk cycles apart at least): MODE 3 with MAN_BAND = the band and MAN_CODE =
+R + 3, acting two steps after lock or later (a write acts from the fifth `clk_sar` edge after it);
+MODE 0 after the walk; MODE 3 with R − 3 after the 8 decisions that follow the release; MODE 0.
+R is found before the run on the bench's own table with the model's acquisition (band search at
+code 24, SAR), each band's line measured only when the band search reads it (bands 1 and 0 at ss
+2.0 GHz, the aperture measured once). The release is the first step after the MODE 0 write whose
+code is the held one and whose next is not; the model starts there with the transistors' band and
+code and no previous decision (a mode change starts a new run of equal decisions). The start's
+size S is the 3-LSB offset from the table, |d_line(b, R ± 3) − d_line(b, R)|.
+
+| run | R (table / transistors) | start | S, ps | transistors: margins, ps | model: margins, ps | model_error_pct |
+|---|---|---|---|---|---|---|
+| signoff sim e0273fb, s5, ss, 2.0 GHz | 20 / 20 (band 0) | R + 3 = 23, decision 29 | 54.04 | −35.5, −17.4, 0.3, 18.1, 0.2, 18.1, 0.2, 18.2 | −36.7, −18.6, −0.6, 17.4, −0.6, 17.4, −0.6, 17.4 | **1.68 %** |
+| | | R − 3 = 17, decision 57 | 54.02 | 71.6, 53.7, 35.7, 18.0, 0.1, 18.2, 0.1, 18.1 | 71.4, 53.4, 35.4, 17.4, −0.6, 17.4, −0.6, 17.4 | **1.09 %** |
+
+Both decision sequences are the same decision by decision (R + 3: late three times down to 20,
+then the dither 20 / 21; R − 3: early three times up to 20, then the dither). The walk to each
+manual code took two and four steps (from 21 and from 20), the code held in MODE 3 for 13 steps
+(the two pclk cycles between writes), lock, track and oe stayed high throughout. Cost: 261.15 M
+evaluations (248.1 M the transistor run, 225.7 k iterations over 98.1 ns, 196 input cycles; 13.06 M
+the tables of bands 1 and 0), 2868 s on the shared machine. The run cannot be much shorter at
+pclk 100 MHz: four writes two pclk cycles apart take 61.7 ns, the acquisition 15 ns and the last
+release's fifth edge and 8 decisions 20 ns; the manual holds (13 steps where 5 would do) are
+that spacing.
