@@ -642,14 +642,14 @@ at the phase step (`model_error_pct`, docs/logic_loop.md); the S5 bench is new. 
 | bench | point | M evaluations | ngspice runs | CI wall | minutes | run |
 |---|---|---|---|---|---|---|
 | loop | ss, 2.0 GHz | 107.68 (100.94 the loop, unchanged; 6.75 the table, band 0) | 14 | 21.5 min | 105 | signoff sim 9a5f2e1 (1288 s wall on the shared machine) |
-| loop | tt, 1.0 GHz | TT1_EVALS | TT1_RUNS | TT1_WALL | | signoff sim e0273fb |
-| loop | the other four points | est. + 7.3 to 8.4 each (the table of the tracked band: 7.33 / 7.63 / 7.42 / 8.41 M at tt 1.0 (band 2) / ss 1.0 (band 1) / tt 2.0 (band 1) / ff 1.0 GHz (band 3), 8.02 M at ff 2.0 GHz (band 1), scratch driver on the CI headers) | | | | not run with the bench |
+| loop | tt, 1.0 GHz | 157.26 (149.24 the loop, unchanged; 8.02 the table, band 2) | 14 | 31.5 min | | signoff sim e0273fb (1720 s wall) |
+| loop | the other four points | est. + 7.3 to 8.4 each (the table of the tracked band, measured by a scratch driver on the CI run's headers and cells: 7.63 M at ss 1.0 GHz (band 1), 7.42 M at tt 2.0 GHz (band 1), 8.41 M at ff 1.0 GHz (band 3), 7.33 M at ff 2.0 GHz (band 1)) | | | | not run with the bench |
 | s5 | ss, 2.0 GHz (its only point) | 261.15 (248.09 the loop run, 196 cycles; 13.06 the tables, bands 1 and 0) | 17 | 52.2 min | 160 | signoff sim e0273fb (2868 s wall) |
 
 What this adds to the whole run: about 46 M for the loop's six tables and 261 M for S5, about 307
 M over the 1,424 M above (limit 1,000 M, already missed). The loop's row `r13_loop_cost` (125 M) is
 met at ss 2.0 GHz with the table (107.68 M); at the points where it was missed it is missed by the
-table's count more. S5's transistor run is 2.3 loop runs at ss 2.0 GHz: the four CTRL writes need
+table's count more (tt 1.0 GHz: 157.26 M). S5's transistor run is 2.3 loop runs at ss 2.0 GHz: the four CTRL writes need
 two pclk cycles each (20.6 ns, 41 input cycles at 2.0 GHz) where the walk and the 8 decisions need
 5 to 8 steps; the pclk's frequency is the specification's (100 MHz), so the bench keeps it.
 

@@ -398,7 +398,7 @@ later (the loop aligns its delay to a period, which the step does not change).
 | ss, 2.0 GHz | signoff sim 9a5f2e1, loop, ss (fin_ghz 2.0) | 0, 21 | 49.9, −17.6, 0.3, 18.1, 0.1, 18.2, 0.2, 18.1 | 49.4, −18.6, −0.6, 17.4, −0.6, 17.4, −0.6, 17.4 | **1.57 %** | 6.88 / 1.57 % |
 | ss, 1.0 GHz | scratch (below) | 1, 23 | 79.9, −57.6, −19.7, 18.3, −19.7, 18.2, −19.9, 18.2 | 76.2, −62.1, −23.8, 14.4, … | 4.03 % | 8.95 / 3.82 % |
 | tt, 2.0 GHz | scratch | 1, 15 | 31.7, −45.6, −17.7, 9.5, … | 30.1, −47.5, −19.9, 7.8, … | 3.74 % | 11.45 / 3.74 % |
-| tt, 1.0 GHz | scratch | 2, 21 | 99.3, −43.1, −0.9, 40.9, −0.2, 41.0, 0.0, 40.9 | 93.9, −48.2, −6.1, 36.2, … | 5.22 % | 10.53 / 4.87 % |
+| tt, 1.0 GHz | signoff sim e0273fb, loop, tt (fin_ghz 1.0); scratch the same | 2, 21 | 99.3, −43.1, −0.9, 40.9, −0.2, 41.0, 0.0, 40.9 | 93.9, −48.2, −6.1, 36.2, −6.1, 36.2, −6.1, 36.2 | **5.22 %** | 10.53 / 4.87 % |
 | ff, 2.0 GHz | scratch | 1, 20 | 45.4, −25.5, −4.3, 16.5, … | 43.0, −28.3, −7.0, 14.3, … | 5.02 % | 10.33 / 4.74 % |
 | ff, 1.0 GHz | scratch | 3, 21 | 73.2, −71.1, −27.0, 17.3, … | 68.5, −75.7, −31.5, 12.7, … | 4.73 % | 10.45 / 4.44 % |
 
@@ -406,7 +406,9 @@ later (the loop aligns its delay to a period, which the step does not change).
 base; the loop's deck unchanged since), read by loopdeck.measure and compared by
 benches/agreement.py on a table measured by a scratch driver with that run's header and cells
 (model/tables.py of 9a5f2e1, the tracked band only). Not a sign-off figure: the bench itself ran
-at ss 2.0 GHz (above) and at tt 1.0 GHz (below); both decision sequences agree at every point,
+at ss 2.0 GHz and at tt 1.0 GHz (the same transient iterations as CI's runs, 90 640 and 134 168,
+and at tt 1.0 GHz the same figures as the scratch evaluation to the last digit); ss 1.0, tt 2.0,
+ff 1.0 and ff 2.0 GHz were not run with the bench. Both decision sequences agree at every point,
 decision by decision, and every decision of the model has the transistors' sign. The model's
 margins sit below the transistors' by a near constant at each point (the table's loop delay a
 little long: 0.8 ps in band 0, 1.8 to 4 ps in band 1, about 5 ps in bands 2 and 3, so growing
