@@ -35,7 +35,6 @@ from model import blocks as B  # noqa: E402
 from model import loop as L  # noqa: E402
 
 N_DECISIONS = 8          # the specification's 8 decisions after the step
-LIMIT_PCT = 20.0         # the locked row model_agreement (for the printed verdict only)
 
 
 def tx_phase_errors(steps, waves, stim, vdd):

@@ -134,7 +134,6 @@ def body(corner):
     if res["verify_step"] != LOCK_STEP:
         print(f"# lock at step {res['verify_step']}, not {LOCK_STEP}")
     track = [s for s in res["decisions"] if s["n"] > res["verify_step"] and s["t_dec"] is not None]
-    figs = {}
     for tag, held, t_w in (("_high", hi, stim.t_writes[1]), ("_low", lo, stim.t_writes[3])):
         i0 = next((i for i in range(len(track) - 1) if track[i]["t_cs"] > t_w
                    and track[i]["code"] == held and track[i + 1]["code"] != held), None)
@@ -148,7 +147,7 @@ def body(corner):
         figure("start_code" + tag, c0, "code")
         print(f"# release{tag}: decision {after[0]['n']} at {after[0]['t_cs'] * 1e9:.3f} ns, code "
               f"{c0}, the start's size |d_line({c0}) - d_line({r_tx})| = {size:.2f} ps")
-        figs[tag] = agreement.compare(tag, tab, T * 1e12, tx, size, None, 0)
+        agreement.compare(tag, tab, T * 1e12, tx, size, None, 0)
     figure("wall_s", info["wall_s"], "s")
     figure("sim_iterations", info["iterations"], "iterations")
     print(f"tmax_ps = {TMAX_PS:g}")

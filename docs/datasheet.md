@@ -45,7 +45,10 @@ before the code moves.
 The table of results, each figure with the run that made it, is in the README; each chapter holds
 its block's figures by corner. Plots: `plots/tuning.png` (delay against code, four bands, three
 corners; `line` runs), `plots/lock_tt_1g.png` (the lock transient at tt, 1.0 GHz, every block
-transistors), `plots/tctrl_timing.png` (TCTRL's outputs over a step).
+transistors), `plots/tctrl_timing.png` (TCTRL's outputs over a step), `plots/agreement_ss_2g.png`
+and `plots/agreement_s5_ss_2g.png` (the model's and the transistors' decision margins after the
+phase step and after the S5 releases, ss, 2.0 GHz: `logic_loop.md`, "The model against the
+transistors").
 
 Run-time frequency changes: the SoC's DVFS controller raises `retune_pin` (or software sets
 CTRL.RETUNE), changes the frequency and drops it; the loop stays flushed with the output gate shut
@@ -56,6 +59,5 @@ monitor reports a stopped clock and shuts the output (`registers.md`).
 
 ## Not in this datasheet yet
 
-The model against the transistor loop (`model_agreement`), the phase-noise and jitter figures by
-source, the supply-ripple figure, the table of how each margin moves when every wire load doubles,
+The phase-noise and jitter figures by source, the supply-ripple figure, the table of how each margin moves when every wire load doubles,
 the logic's flow, the bring-up code, the layout: none is built (`signoff/pending`).
