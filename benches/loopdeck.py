@@ -21,8 +21,11 @@ Stimulus (input cycles k counted from the first source edge, t0 = T/4):
   A retune run instead announces a frequency change by the register, as the project conventions'
   restart sources say: over APB (pclk 97.3 MHz, asynchronous) it writes CTRL.RETUNE = 1 during
   tracking and CTRL.RETUNE = 0 about 200 ns later (both writes keep CTRL's other fields at their
-  reset values), and runs on until the loop has relocked and tracked five more steps. The logic's
-  retune_pin is tied low in every run; its pslverr output is left on a digital node of its own.
+  reset values), and runs on until the loop has relocked and tracked five more steps. A pin retune
+  run (pin_retune=(k_on, hold, track), bench s2) announces it by the logic's retune_pin instead: the
+  pin rises at t0 + k_on T, stays high `hold` input cycles, and the run goes on until the relock and
+  `track` cycles of tracking; pclk and APB stay still. Otherwise the logic's retune_pin is tied low;
+  its pslverr output is left on a digital node of its own.
 
 Measurements (from `wrdata` waveforms, common.crossings):
   lock_cycles      rstn's rise to lock's rise, in input cycles
@@ -111,15 +114,26 @@ def ensure_rtl():
 class Stimulus:
     """Times of the stimulus: source edges, release, phase step, APB write, end."""
 
-    def __init__(self, fin_ghz, vdd, retune=False):
+    def __init__(self, fin_ghz, vdd, retune=False, pin_retune=None):
         self.fin_ghz = fin_ghz
         self.T = T = 1e-9 / fin_ghz
         self.vdd = vdd
-        self.retune = retune
+        self.retune = retune or pin_retune is not None
+        self.pin = pin_retune is not None
         self.t0 = 0.25 * T
         self.t_release = self.t0 + 1.5 * T        # at a falling source edge
         self.n_steps = ACQ_STEPS + TRACK_BEFORE + TRACK_AFTER
-        if retune:
+        if self.pin:
+            # retune_pin high from t0 + k_on T for `hold` cycles (t_write to t_clear), then the
+            # synchroniser 2, the last flush 1, acquisition, `track` cycles of tracking
+            k_on, hold, track = pin_retune
+            self.k_step = None
+            self.writes = []
+            self.t_write = self.t0 + k_on * T
+            self.t_clear = self.t_write + hold * T
+            self.t_end = self.t_clear + LOGIC_DELAY + (2 + 1 + 3 * ACQ_STEPS + track) * T
+            self.k_max = int(np.ceil((self.t_end - self.t0) / T)) + 2
+        elif retune:
             self.k_step = None
             # CTRL.RETUNE = 1: retune rises at a pclk edge near C1 of step 12; = 0 RETUNE_HOLD
             # later
@@ -166,6 +180,12 @@ class Stimulus:
             pts = ["0 0"]
         pts += [f"{self.t_release - e:.6e} 0", f"{self.t_release + e:.6e} {v}"]
         return pwl_lines(pts)
+
+    def pin_pwl(self):
+        """The retune pin's level (pin retune runs)."""
+        v, e = self.vdd, SRC_EDGE / 2
+        return pwl_lines(["0 0", f"{self.t_write - e:.6e} 0", f"{self.t_write + e:.6e} {v}",
+                          f"{self.t_clear - e:.6e} {v}", f"{self.t_clear + e:.6e} 0"])
 
     def apb_pwl(self):
         """PWL sources of psel, penable, pwrite and the pwdata bits that some write sets, for the
@@ -237,20 +257,20 @@ def bus(prefix, n=32):
 
 
 def build_deck(corner, fin_ghz, choice, name, netlist=None, tmax_ps=2.0, retune=False, trtol=None,
-               options="", uic=False, extra=()):
+               options="", uic=False, extra=(), pin_retune=None):
     """Write the deck text. CHOICE maps each block to 'behav' or 'tx'. NETLIST holds the leaf
     cells of the 'tx' blocks ($SIGNOFF_NETLIST). TRTOL, when given, restores the transient's
     truncation-error tolerance that XSPICE otherwise forces to 1 in any deck with 'A' devices
     (ngspice's xtrtol). OPTIONS are added to the `.option` line (method=trap always). UIC starts
     the transient from zero node voltages (the supplies and sources at their t = 0 values) instead
     of an operating point. EXTRA lines (the bench's own, e.g. a breakpoint source) go before
-    `.option`.
+    `.option`. PIN_RETUNE, (k_on, hold, track) in input cycles, makes a pin retune run (Stimulus).
     Returns (deck, stimulus, included files)."""
     for b in BLOCKS:
         if choice.get(b) not in ("behav", "tx"):
             raise BenchError(f"block {b}: choice {choice.get(b)!r} is neither behav nor tx")
     vvp = local_vvp(ensure_rtl(), corner.dir, name)
-    stim = Stimulus(fin_ghz, corner.vdd, retune=retune)
+    stim = Stimulus(fin_ghz, corner.vdd, retune=retune, pin_retune=pin_retune)
     files = [corner.header]
     if any(choice[b] == "tx" for b in BLOCKS):
         if not netlist or not os.path.exists(netlist):
@@ -279,7 +299,8 @@ def build_deck(corner, fin_ghz, choice, name, netlist=None, tmax_ps=2.0, retune=
     cosim_delay = LOGIC_DELAY - 1e-12 - LOGIC_EDGE / 2
     lines = [
         f"* BOODLE loop: corner {corner.name}, {fin_ghz} GHz, "
-        + ", ".join(f"{b} {choice[b]}" for b in BLOCKS) + (", retune run" if retune else ""),
+        + ", ".join(f"{b} {choice[b]}" for b in BLOCKS)
+        + (", pin retune run" if stim.pin else ", retune run" if retune else ""),
         *[f".include {f}" for f in files],
         f".param behav_scale={scale:.6g}",
         "",
@@ -310,7 +331,7 @@ def build_deck(corner, fin_ghz, choice, name, netlist=None, tmax_ps=2.0, retune=
         "* prdata and pslverr stay on digital nodes of their own (read by no one)",
     ]
     wbits = set()
-    if retune:
+    if retune and not stim.pin:
         tp = stim.tp
         lines += [f"Vpclk pclk 0 PULSE(0 {{vdd}} {tp / 2:.6e} 20e-12 20e-12 {tp / 2 - 20e-12:.6e} "
                   f"{tp:.6e})"]
@@ -320,14 +341,17 @@ def build_deck(corner, fin_ghz, choice, name, netlist=None, tmax_ps=2.0, retune=
     else:
         lines += ["Vpclk pclk 0 0", "Vpsel psel 0 0", "Vpenable penable 0 0", "Vpwrite pwrite 0 0"]
     apb_nets = ["pclk", "psel", "penable", "pwrite"] + [f"pwdata{b}" for b in sorted(wbits)]
+    if stim.pin:
+        lines += ["* the announced retune by the pin", "Vretune_pin retune_pin 0", stim.pin_pwl()]
+        apb_nets.append("retune_pin")
     lines += [f"Cw_{n} {n} 0 {wire}" for n in apb_nets]
     # the logic's inputs in declaration order: clk_sar restart early pclk presetn psel penable
-    # pwrite paddr[3:0] pwdata[15:0] retune_pin; paddr, the undriven pwdata bits and retune_pin
-    # tied low
+    # pwrite paddr[3:0] pwdata[15:0] retune_pin; paddr, the undriven pwdata bits and (but in a
+    # pin retune run) retune_pin tied low
     wd = [f"pwdata{b}" if b in wbits else "0" for b in range(15, -1, -1)]
     lines += [
         "Alg_in [clk_sar restart early pclk presetn psel penable pwrite 0 0 0 0",
-        "+ " + " ".join(wd) + " 0]",
+        "+ " + " ".join(wd) + (" retune_pin]" if stim.pin else " 0]"),
         "+ [d_clk_sar d_restart d_early d_pclk d_presetn d_psel d_penable d_pwrite d_a3 d_a2 d_a1 d_a0",
         "+ d_w15 d_w14 d_w13 d_w12 d_w11 d_w10 d_w9 d_w8 d_w7 d_w6 d_w5 d_w4 d_w3 d_w2 d_w1 d_w0",
         "+ d_retune_pin]",
@@ -384,10 +408,10 @@ def build_deck(corner, fin_ghz, choice, name, netlist=None, tmax_ps=2.0, retune=
 # The operating point's singular-matrix and gmin-stepping notes are judged by common.run_ngspice
 # (op_notes_harmless), as for every bench.
 def simulate(corner, fin_ghz, choice, name, netlist=None, tmax_ps=2.0, retune=False, trtol=None,
-             options="", uic=False, extra=()):
+             options="", uic=False, extra=(), pin_retune=None):
     """Build, run and read the loop. Returns (waves, stim, info)."""
     deck, stim, files = build_deck(corner, fin_ghz, choice, name, netlist, tmax_ps, retune, trtol,
-                                   options, uic, extra)
+                                   options, uic, extra, pin_retune)
     log, secs = run_ngspice(corner, name, deck)
     m = re.search(r"Transient iterations\s*=\s*(\d+)", log)
     if not m:
