@@ -632,6 +632,25 @@ b651192 for the table, 0.1 ps):
 | logic, ss: tests, failures, lock, retune, R1, R3, R5, S4 figures | 153, 0; lock 26.4 cycles, 0.8667-0.9616 periods; retune 26.242, T3 25.92; R1 2.047 us, 28.501; R3 26.481 / 25.953; R5 18.19 pclk, 28.5; S4 1000 / 0 / 0 | the same but lock_periods_max 0.9615 | logic, ss |
 | logic, ss: r3_model_relock / r3_model_diff_cycles | 26.83 / 0.34882 | 26.83 / 0.34884 | logic, ss |
 
+## s2 (benches/s2.py): an announced retune on the transistor loop
+
+One run, ss, 1.0 GHz (rows `s2_min_pulse`, `s2_min_high`; no other point): the loop bench's deck
+and settings (trtol 2, 30 ps largest step, start-up breakpoints, chgtol 1e-16 at ss), 1,090
+BSIM-CMG instances (printed as `devices`; the pin's source adds none), 73.8 ns simulated: release and lock (26.2 cycles), one tracking step, `retune_pin`
+held 6 cycles, the held flush, reacquisition (relock 26.15 cycles from retune's fall) and three
+tracking steps. Against the loop bench's 85 cycles it leaves out the phase step and its window; the
+hold is 6 cycles, not the register run's 200 ns (about 200 cycles, some 200 M more).
+
+| bench | point | M evaluations | ngspice runs | CI wall | minutes | run |
+|---|---|---|---|---|---|---|
+| s2 | ss, 1.0 GHz | 97.05 | 1 | 19.4 min | 60 | signoff sim 92c8b71 (branch s2), 17:05, 1112 s (11.5 us an evaluation, with five other ngspice on the machine) |
+
+87,097 transient iterations, 1.31 M evaluations a simulated ns (the loop bench: 2.2 to 2.6 in
+tracking; the held flush and the acquisitions, with the line mostly empty, cost less). With it the
+whole run is about 1,521 M (1,424 + 97). Not tried: a shorter start (the loop must lock first on
+transistors: 26 of the 74 cycles), fewer tracking steps after the relock (the gate reopens in the
+first, 3.3 ns after the relock; three give seven whole pulses after it).
+
 ## Not done
 
 - Every count is measured. CI 878e187 (the merge, clean clone, empty HOME) measured every bench

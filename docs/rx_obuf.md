@@ -108,6 +108,42 @@ was tried on an OBUF without retiming (en tied to oe, a scratch run at tt, the e
 rising 16 to 20 ps before in's falling edge then leaves pulses of 7.6 to 9.2 % of T at the spine
 output, which the bench reports as runts.
 
+### The spine's pulses through an announced retune (design review S2; bench s2)
+
+The whole loop on transistors (the loop bench's deck, cells and cost settings; benches/s2.py),
+ss, 1.0 GHz: release, acquisition and lock, then `retune_pin` high for 6 input cycles from 0.4 T
+into C1 of step 10 (the second tracking step), relock, and three tracking steps. Six cycles show
+what a 200 ns hold does: TCTRL's synchroniser (2), the two hold cycles in which OBUF's flops shut
+the gate, and held flush cycles with the line reset and the gate shut; a longer level adds only
+held flush cycles (benches/s2.py's docstring). Every whole pulse at `spine_out` from one period
+before the pin's rise to the run's end (and at `clk_out`, printed) is measured: each high and low
+pulse's width at vdd/2 and each high pulse's peak; an excursion past 0.1 vdd (or under 0.9 vdd)
+that misses vdd/2 counts as a runt of width 0.
+
+| figure (bench s2, ss, 1.0 GHz) | value | row |
+|---|---|---|
+| min_pulse_pct, narrowest spine pulse, high or low, % of T | **41.61** (a low pulse in tracking after the relock) | ≥ 45: **missed** |
+| min_high_pct, lowest spine high peak, % of vdd | 101.77 | ≥ 90: met |
+| min_high_width_pct / min_low_width_pct | 54.48 / 41.61 | |
+| pulses (high), pulses_before (to the flush's clk_sar), pulses_after (after the relock), runts | 11, 4, 7, 0 | |
+| gate_shut / gate_reopened | 1 / 1 | |
+| shut_margin_ps, the flush's clk_sar less the last spine pulse's fall | 989.8 | |
+| clk_out_min_pulse_pct / clk_out_min_high_pct | 44.57 / 100.52 | |
+| relock_cycles (from retune's fall) / relock_track_failures | 26.15 / 0 | |
+| lock_cycles | 26.20 | |
+
+`signoff sim signoff/boodle.toml s2 --corner ss --at fin_ghz=1.0 -j 1`, the bench of 92c8b71
+(branch s2), 2026-12-21, 97.05 M device evaluations, 1112 s; plot `docs/plots/s2_retune_ss_1g.png`
+(benches/plot_s2.py from the same run). The retune itself cuts no pulse: the last four before the
+shut are 54.48 to 54.54 % high and 45.44 to 49.29 % low, the gate stays shut from 34.81 ns (the last
+fall) through the flush's clk_sar at 35.80 ns and the whole reacquisition, and reopens 3.3 ns
+after the relock with a 54.51 % high pulse. The miss is the tracking dither: the spine's high phase
+is 54.55 % of T in steady tracking (dl_out 49.25 %, OBUF +2.35 %, the spine stand-in +2.95 %), so a
+steady low pulse is 45.45 %, and a step of the code down, one LSB of about 38 ps, shortens the low
+pulse before the moved edge to 41.61 % (docs/failures/s2_low_pulse_dither.md, with the ways out).
+Not run: tt, ff, 2.0 GHz, a retune by CTRL.RETUNE (the same `retune` output of the logic), and
+other phases of the pin's rise against ck.
+
 ## spine: the clock-spine stand-in (12 devices; ports `in out vdd vss`; bench part only)
 
 Three repeaters of OBUF's driver: each a pre-driver inverter with OBUF's gate drive (4 P fins; the

@@ -1,0 +1,46 @@
+# S2: a low spine pulse of 41.6 % of T in tracking after the relock (ss, 1.0 GHz)
+
+**What failed.** Row `s2_min_pulse` (at least 45 % of T) in the first run of the s2 bench:
+min_pulse_pct 41.61 at ss, 1.0 GHz. Everything else of the run held: min_high_pct 101.77,
+narrowest high pulse 54.48 %, no runt, gate_shut 1 and gate_reopened 1, relock 26.15 cycles from
+retune's fall, no tracking failure after it. The short pulse is a **low** pulse at 70.813 ns, in
+the third tracking step after the relock, 6.9 ns after it; the retune's own pulses are whole (the
+last four before the shut: high 54.48 to 54.54 %, low 45.44 to 49.29 %; the first after the
+reopening: high 54.51 %, low 49.31 %).
+
+**Cause.** The tracking dither on an output whose high phase is 54.5 % of T. In steady tracking
+at code 23 (band 1) the widths are, source to spine (same run, 68.0 to 70.6 ns):
+
+| node | high, % of T | what widens or narrows the high phase |
+|---|---|---|
+| src, ck | 50.0, 50.1 | |
+| dl_out | 49.25 | the line, 32 cells in band 1 |
+| clk_out (OBUF's output) | 51.6 | OBUF: rising 27.9 ps, falling 51.3 ps (the skewed gate, docs/rx_obuf.md) |
+| spine_out | 54.55 | the spine stand-in: rising 35.9 ps, falling 65.5 ps (its pre-drivers copy OBUF's skewed drive) |
+
+So a steady low pulse is 45.45 % of T, 0.45 % above the bar. Each tracking decision moves the code
+by one: a step down (23 to 22) takes one LSB, about 38 ps (3.85 % of T), off the line, so that
+cycle's rising edge comes early and the low pulse before it is 41.61 %; a step up makes it 49.3 %.
+The pulse list against the code, one period earlier (the bench's `#` lines): every low pulse of
+49.29 / 49.31 % follows a step up, the 41.61 % one the step down at clk_sar 69.8 ns, every other
+one is 45.43 to 45.48 %. In tracking mode 0 the code steps down every other decision, so the same
+pulse comes every 6 cycles whether or not a retune happened; the retune run only shows it because
+its window runs three tracking steps past the relock. clk_out's own narrowest low pulse is
+44.57 % (clk_out_min_pulse_pct), under the bar too.
+
+**Attempts.** 1: the run itself, the pulses set against the code's moves (above). 2: the widths
+node by node (above), which split the 4.55 % of widening into the line (-0.75), OBUF (+2.35) and the
+spine stand-in (+2.95). No fix was tried: the bar is not eased, and each way out changes a block or
+the meaning of a row, which is the lead's decision (reported):
+- a spine stand-in with balanced repeaters (the stand-in is a bench part): spine_out as clk_out,
+  low 48.4 % steady, 44.6 % after a step down: still under 45;
+- besides that, OBUF's gate not skewed: near dl_out's 49.25 % high, 50.75 % low steady, about
+  46.9 % after a step down; but the skew is there for OBUF's rising delay at ss (24.1 ps against
+  the 30 ps budget, 29.0 ps on band 3's edge), which a balanced gate would lose;
+- the specification's later work, duty-cycle correction and a fine interpolating stage (an LSB of
+  38 ps is 3.85 % of T at 1.0 GHz);
+- whether S2's 45 % bar, set for the gate's runts (R2's oe_runt judges high pulses only), bears on
+  low pulses in steady tracking: a decision for the design review.
+
+**Run.** `signoff sim signoff/boodle.toml s2 --corner ss --at fin_ghz=1.0 -j 1 --out build/sim_s2a`,
+the bench of 92c8b71 (branch s2), 2026-12-21 17:05, 97.05 M evaluations, 1112 s.
