@@ -11,7 +11,7 @@ of the loop.
 |---|---|---|
 | The delay line (`line.md`) | `dcdl_cell`, `dcdl`, `ldrv` | `dcdl_cell`, `line`, `line_mm`, `glitch` |
 | The timing controller and the sampler (`tctrl_smp.md`) | `tctrl`, `smp` | `tctrl`, `smp`, `startup` |
-| The receiver, the output buffer, the replica and the spine stand-in (`rx_obuf.md`) | `rx`, `obuf`, `replica`, `spine` | `rx`, `obuf`, `oe_runt`, `replica` |
+| The receiver, the output buffer, the replica and the spine stand-in (`rx_obuf.md`) | `rx`, `obuf`, `replica`, `spine` | `rx`, `obuf`, `oe_runt`, `replica`, `s2` |
 | The logic, the behavioural blocks, the IP's netlist and the loop benches (`logic_loop.md`) | `boodle_ctrl`, `boodle_core` | `logic_tb`, `loop_behav`, `loop` |
 | The register map and the logic's pins (`registers.md`) | `boodle_ctrl` (APB, monitors) | `logic_tb`, `logic` |
 | The edge-by-edge model (`model.md`) | `model/` | `model` |
@@ -45,7 +45,8 @@ before the code moves.
 The table of results, each figure with the run that made it, is in the README; each chapter holds
 its block's figures by corner. Plots: `plots/tuning.png` (delay against code, four bands, three
 corners; `line` runs), `plots/lock_tt_1g.png` (the lock transient at tt, 1.0 GHz, every block
-transistors), `plots/tctrl_timing.png` (TCTRL's outputs over a step).
+transistors), `plots/tctrl_timing.png` (TCTRL's outputs over a step), `plots/s2_retune_ss_1g.png`
+(the spine's pulses through an announced retune, ss, 1.0 GHz, every block transistors; `s2`).
 
 Run-time frequency changes: the SoC's DVFS controller raises `retune_pin` (or software sets
 CTRL.RETUNE), changes the frequency and drops it; the loop stays flushed with the output gate shut

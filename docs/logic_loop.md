@@ -232,8 +232,8 @@ stand-in) on another; the source through `50*r_spread` Ω with `30e-15*c_spread`
 (`build/rtl/boodle_ctrl.vvp`, rebuilt by `make rtl` when stale): inputs through `adc_bridge`s
 (1 ps), outputs after a d_cosim delay such that their 50 % crossings come 150 ps after clk_sar's
 (the architecture's budget), with 15 ps edges at vdd; every logic output and bench-driven net its
-wire load; APB tied off (pclk still) except in the retune runs (pclk 97.3 MHz); `retune_pin` tied
-low; `prdata` and `pslverr` left on digital nodes of their own. `presetn` gets a 20 ps power-on
+wire load; APB tied off (pclk still) except in the register retune runs (pclk 97.3 MHz);
+`retune_pin` tied low except in the pin retune run; `prdata` and `pslverr` left on digital nodes of their own. `presetn` gets a 20 ps power-on
 pulse (docs/failures/cosim_reset_edge.md).
 
 The retune run announces a change by the register as software does: CTRL.RETUNE = 1 written near C1
@@ -241,6 +241,9 @@ of step 12, CTRL.RETUNE = 0 written 20 `pclk` cycles later (`retune` high 205.5 
 keep CTRL's other fields at their reset values); the run ends 15 tracking cycles after the relock. `relock_cycles`
 counts from the fall of the logic's `retune` output to `lock`'s next rise (the loop is held
 flushed while `retune` is high); the bench fails when `lock` did not fall while `retune` was high.
+The pin retune run (`pin_retune=(k_on, hold, track)`, bench `s2`, docs/rx_obuf.md) announces it by
+`retune_pin` instead, held `hold` input cycles from t0 + k_on T, pclk still, and ends `track`
+cycles after the relock; the decks of every other run are unchanged by it (compared line for line).
 
 Stimulus: rstn released at the source's falling edge 1.5 cycles in; acquisition (steps 1-8);
 11 tracking steps (9-19; step 9 opens OBUF's gate, 10-19 are the window); the source edges move

@@ -142,7 +142,11 @@ is 54.55 % of T in steady tracking (dl_out 49.25 %, OBUF +2.35 %, the spine stan
 steady low pulse is 45.45 %, and a step of the code down, one LSB of about 38 ps, shortens the low
 pulse before the moved edge to 41.61 % (docs/failures/s2_low_pulse_dither.md, with the ways out).
 Not run: tt, ff, 2.0 GHz, a retune by CTRL.RETUNE (the same `retune` output of the logic), and
-other phases of the pin's rise against ck.
+other phases of the pin's rise against ck. The pulse checker (s2.pulses) was tried on made-up
+waveforms (a scratch script, not kept): a 50 % pulse, a 30 % one, a high runt peaking at 40 % of
+vdd, a pulse peaking at 85 %, a dip to 60 % inside a long high pulse and a 40 % low pulse each came
+out as such (the runts with width 0); on behavioural blocks (a scratch run at ss delays) the bench
+ran through and read 46.4 % as its narrowest pulse, a low one after a code step.
 
 ## spine: the clock-spine stand-in (12 devices; ports `in out vdd vss`; bench part only)
 
