@@ -4,7 +4,7 @@ and spine_out and clk_out where the gate shuts and where it reopens, each whole 
 width in % of T written above (high) or below (low) it, red under 45.
 
     python3 benches/plot_s2.py RUN_FOLDER [--fin 1.0] [--vdd 0.665] [--what "signoff sim ..."]
-                               [--out docs/plots/s2_retune_ss_1g.png]
+                               [--retune-cycle K] [--out docs/plots/s2_retune_ss_1g.png]
 
 RUN_FOLDER is the folder an s2 run left (`signoff sim signoff/boodle.toml s2 --corner ss --at
 fin_ghz=1.0 --out build/sim_TAG` leaves build/sim_TAG/spec/s2/ss_fin_ghz_1.0); it must hold
@@ -29,6 +29,8 @@ def main():
     ap.add_argument("--fin", type=float, default=1.0)
     ap.add_argument("--vdd", type=float, default=0.665)
     ap.add_argument("--what", default="s2 bench, ss, 1.0 GHz, every block transistors")
+    ap.add_argument("--retune-cycle", type=float, default=s2.RETUNE_K,
+                    help="the run's retune_cycle (benches/s2.py)")
     ap.add_argument("--out", default=os.path.join(ROOT, "docs", "plots", "s2_retune_ss_1g.png"))
     a = ap.parse_args()
     dat = os.path.join(a.run, "s2.dat")
@@ -39,7 +41,7 @@ def main():
     import matplotlib.pyplot as plt
 
     waves = read_wrdata(dat, [n for n, _ in loopdeck.VECTORS])
-    stim = loopdeck.Stimulus(a.fin, a.vdd, pin_retune=(s2.RETUNE_K, s2.RETUNE_HOLD,
+    stim = loopdeck.Stimulus(a.fin, a.vdd, pin_retune=(a.retune_cycle, s2.RETUNE_HOLD,
                                                        s2.TRACK_CYCLES))
     try:
         res = loopdeck.measure(waves, stim, a.vdd)

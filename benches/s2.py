@@ -9,7 +9,9 @@ fin_ghz (default 1.0): release, acquisition and lock as in the loop bench, then 
 `retune_pin` rises RETUNE_K input cycles after t0 (0.4 T into C1 of step 10, the second tracking
 step: step 9's first tracking cycles have opened OBUF's gate and the spine carries pulses) and stays
 high RETUNE_HOLD cycles; the run ends TRACK_CYCLES after the latest relock (three tracking steps:
-the first one reopens the gate, two more carry whole pulses).
+the first one reopens the gate, two more carry whole pulses). `--at retune_cycle=K` moves the pin's
+rise to t0 + K T (K = 33.4, 0.4 T into C3 of step 10, lets step 10 decide and move the code before
+TCTRL's hold); the rows take the default.
 
 Why a 6-cycle hold shows what a 200 ns hold does: TCTRL reads `retune` through two ck flops; on the
 synchronised rise it raises `restart` (the logic's `oe` falls with it) and runs two hold cycles
@@ -127,15 +129,17 @@ def body(corner):
             raise BenchError(f"no loop setting for process {corner.process} (benches/loop.py)")
     trtol, chgtol = loop.XTRTOL[corner.process], loop.CHGTOL[corner.process]
     choice = {b: "tx" for b in loopdeck.BLOCKS}
+    k_on = corner.param("retune_cycle", RETUNE_K)
     waves, stim, info = loopdeck.simulate(
         corner, fin, choice, "s2", netlist=corner.netlist, tmax_ps=loop.TMAX_PS, trtol=trtol,
         options=f"{loop.OPTIONS} chgtol={chgtol:g}", extra=loopdeck.START,
-        pin_retune=(RETUNE_K, RETUNE_HOLD, TRACK_CYCLES))
+        pin_retune=(k_on, RETUNE_HOLD, TRACK_CYCLES))
     res = loopdeck.measure(waves, stim, corner.vdd)
     print(f"tmax_ps = {loop.TMAX_PS:g}")
     print(f"chgtol_c = {chgtol:g}")
     print(f"xtrtol = {trtol:g}")
-    print(f"# retune_pin high from {stim.t_write * 1e9:.3f} to {stim.t_clear * 1e9:.3f} ns "
+    print(f"# retune_pin (retune_cycle {k_on:g}) high from {stim.t_write * 1e9:.3f} to "
+          f"{stim.t_clear * 1e9:.3f} ns "
           f"({RETUNE_HOLD} cycles); run ends at {stim.t_end * 1e9:.3f} ns")
     loopdeck.report(res, info, stim)
     T, half = stim.T, corner.vdd / 2
