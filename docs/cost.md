@@ -644,6 +644,7 @@ hold is 6 cycles, not the register run's 200 ns (about 200 cycles, some 200 M mo
 | bench | point | M evaluations | ngspice runs | CI wall | minutes | run |
 |---|---|---|---|---|---|---|
 | s2 | ss, 1.0 GHz | 97.05 | 1 | 19.4 min | 60 | signoff sim 92c8b71 (branch s2), 17:05, 1112 s (11.5 us an evaluation, with five other ngspice on the machine) |
+| s2 (not a sign-off point) | ss, 1.0 GHz, retune_cycle 33.4 | 101.29 | 1 | 20.3 min | | signoff sim 0874d06 (branch s2), 17:32, 1120 s (11.1 us) |
 
 87,097 transient iterations, 1.31 M evaluations a simulated ns (the loop bench: 2.2 to 2.6 in
 tracking; the held flush and the acquisitions, with the line mostly empty, cost less). With it the

@@ -134,7 +134,13 @@ that misses vdd/2 counts as a runt of width 0.
 
 `signoff sim signoff/boodle.toml s2 --corner ss --at fin_ghz=1.0 -j 1`, the bench of 92c8b71
 (branch s2), 2026-12-21, 97.05 M device evaluations, 1112 s; plot `docs/plots/s2_retune_ss_1g.png`
-(benches/plot_s2.py from the same run). The retune itself cuts no pulse: the last four before the
+(benches/plot_s2.py from the same run). A second phase, the pin's rise 0.4 T into C3 of step 10
+(`--at retune_cycle=33.4`, the bench of 0874d06, 101.29 M, 1120 s): step 10 decides late and the
+code steps down just before TCTRL's hold, and the low pulse before the moved edge, 41.61 % of T,
+now lies between the pin's rise and the shut; the rest as above (min_high_pct 101.85, narrowest
+high 54.47 %, 12 pulses, 5 before the flush and 7 after the relock, no runt, gate_shut and
+gate_reopened 1, shut_margin_ps 1028, clk_out 44.57 / 100.52, relock 26.15 cycles, no tracking
+failure). The retune itself cuts no pulse: the last four before the
 shut are 54.48 to 54.54 % high and 45.44 to 49.29 % low, the gate stays shut from 34.81 ns (the last
 fall) through the flush's clk_sar at 35.80 ns and the whole reacquisition, and reopens 3.3 ns
 after the relock with a 54.51 % high pulse. The miss is the tracking dither: the spine's high phase
@@ -142,7 +148,7 @@ is 54.55 % of T in steady tracking (dl_out 49.25 %, OBUF +2.35 %, the spine stan
 steady low pulse is 45.45 %, and a step of the code down, one LSB of about 38 ps, shortens the low
 pulse before the moved edge to 41.61 % (docs/failures/s2_low_pulse_dither.md, with the ways out).
 Not run: tt, ff, 2.0 GHz, a retune by CTRL.RETUNE (the same `retune` output of the logic), and
-other phases of the pin's rise against ck. The pulse checker (s2.pulses) was tried on made-up
+a rise in C2 or a metastable sample in TCTRL's synchroniser. The pulse checker (s2.pulses) was tried on made-up
 waveforms (a scratch script, not kept): a 50 % pulse, a 30 % one, a high runt peaking at 40 % of
 vdd, a pulse peaking at 85 %, a dip to 60 % inside a long high pulse and a 40 % low pulse each came
 out as such (the runts with width 0); on behavioural blocks (a scratch run at ss delays) the bench

@@ -30,7 +30,11 @@ its window runs three tracking steps past the relock. clk_out's own narrowest lo
 
 **Attempts.** 1: the run itself, the pulses set against the code's moves (above). 2: the widths
 node by node (above), which split the 4.55 % of widening into the line (-0.75), OBUF (+2.35) and the
-spine stand-in (+2.95). No fix was tried: the bar is not eased, and each way out changes a block or
+spine stand-in (+2.95). 3: a second run with the pin's rise two cycles later, 0.4 T into C3 of step
+10 (`--at retune_cycle=33.4`, the bench of 0874d06): step 10 then decides late, the code steps down
+just before TCTRL's hold, and the 41.61 % low pulse (34.813 ns) lies between the pin's rise and the
+shut, so the miss is not a matter of where the window ends; the gate's shut and reopening are as
+whole as in the first run. No fix was tried: the bar is not eased, and each way out changes a block or
 the meaning of a row, which is the lead's decision (reported):
 - a spine stand-in with balanced repeaters (the stand-in is a bench part): spine_out as clk_out,
   low 48.4 % steady, 44.6 % after a step down: still under 45;
@@ -42,5 +46,6 @@ the meaning of a row, which is the lead's decision (reported):
 - whether S2's 45 % bar, set for the gate's runts (R2's oe_runt judges high pulses only), bears on
   low pulses in steady tracking: a decision for the design review.
 
-**Run.** `signoff sim signoff/boodle.toml s2 --corner ss --at fin_ghz=1.0 -j 1 --out build/sim_s2a`,
-the bench of 92c8b71 (branch s2), 2026-12-21 17:05, 97.05 M evaluations, 1112 s.
+**Runs.** `signoff sim signoff/boodle.toml s2 --corner ss --at fin_ghz=1.0 -j 1 --out build/sim_s2a`,
+the bench of 92c8b71 (branch s2), 2026-12-21 17:05, 97.05 M evaluations, 1112 s; the same with
+`--at retune_cycle=33.4 --out build/sim_s2b`, the bench of 0874d06, 17:32, 101.29 M, 1120 s.
