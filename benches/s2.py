@@ -31,7 +31,7 @@ Measured on spine_out (the stand-in's output, the rows) and clk_out (OBUF's outp
     that never reaches vdd/2 is a low runt of width 0.
 Prints min_pulse_pct (the narrowest high or low pulse, % of T), min_high_pct (the lowest high
 peak, % of vdd), the narrowest high and low pulses, pulses (high pulses judged), pulses_before
-(high pulses from the pin's rise to the flush's clk_sar edge), pulses_after (after the relock),
+(those judged that rise before the flush's clk_sar edge), pulses_after (after the relock),
 gate_shut (1: no spine pulse rises from the flush's clk_sar edge, where the logic sends the code to
 band search's start, to the relock), gate_reopened (1: at least two whole high pulses after the
 relock), shut_margin_ps (that clk_sar edge less the last spine pulse's fall before it), the same
