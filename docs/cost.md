@@ -665,6 +665,26 @@ table's count more (tt 1.0 GHz: 157.26 M). S5's transistor run is 2.3 loop runs 
 two pclk cycles each (20.6 ns, 41 input cycles at 2.0 GHz) where the walk and the 8 decisions need
 5 to 8 steps; the pclk's frequency is the specification's (100 MHz), so the bench keeps it.
 
+## s2 (benches/s2.py): an announced retune on the transistor loop
+
+One run, ss, 1.0 GHz (rows `s2_min_pulse`, `s2_min_high`; no other point): the loop bench's deck
+and settings (trtol 2, 30 ps largest step, start-up breakpoints, chgtol 1e-16 at ss), 1,090
+BSIM-CMG instances (printed as `devices`; the pin's source adds none), 73.8 ns simulated: release and lock (26.2 cycles), one tracking step, `retune_pin`
+held 6 cycles, the held flush, reacquisition (relock 26.15 cycles from retune's fall) and three
+tracking steps. Against the loop bench's 85 cycles it leaves out the phase step and its window; the
+hold is 6 cycles, not the register run's 200 ns (about 200 cycles, some 200 M more).
+
+| bench | point | M evaluations | ngspice runs | CI wall | minutes | run |
+|---|---|---|---|---|---|---|
+| s2 | ss, 1.0 GHz | 97.05 | 1 | 19.4 min | 60 | signoff sim 92c8b71 (branch s2), 17:05, 1112 s (11.5 us an evaluation, with five other ngspice on the machine) |
+| s2 (not a sign-off point) | ss, 1.0 GHz, retune_cycle 33.4 | 101.29 | 1 | 20.3 min | | signoff sim 0874d06 (branch s2), 17:32, 1120 s (11.1 us) |
+
+87,097 transient iterations, 1.31 M evaluations a simulated ns (the loop bench: 2.2 to 2.6 in
+tracking; the held flush and the acquisitions, with the line mostly empty, cost less). With it the
+whole run is about 1,521 M (1,424 + 97). Not tried: a shorter start (the loop must lock first on
+transistors: 26 of the 74 cycles), fewer tracking steps after the relock (the gate reopens in the
+first, 3.3 ns after the relock; three give seven whole pulses after it).
+
 ## Not done
 
 - Every count is measured. CI 878e187 (the merge, clean clone, empty HOME) measured every bench
