@@ -298,7 +298,7 @@ C {lab_pin.sym} 520 1430 0 0 {name=l_520_1430 lab=vss}
 C {capa.sym} 780 1400 0 0 {name=Cw_gn2 m=1 value=\{wire_ff*1e-15*c_spread\}}
 C {lab_pin.sym} 780 1370 0 0 {name=l_780_1370 lab=gn2}
 C {lab_pin.sym} 780 1430 0 0 {name=l_780_1430 lab=vss}
-C {devices/pfet.sym} 1040 1400 0 0 {name=Nga_in model=pmos_lvt l=20n nfin=4 why="gate NAND(in, en) pull-up (out's falling edge): 4 fins, skewed weak so the gate switches low on a slow rising in"}
+C {devices/pfet.sym} 1040 1400 0 0 {name=Nga_in model=pmos_lvt l=20n nfin=8 why="gate NAND(in, en) pull-up (out's falling edge): 8 fins, half the 16-fin stack's strength, so out's fall delay matches its rise (out duty 50.7 % at ss, 52.9 % with 4 fins) for +0.7 ps on the rise"}
 C {lab_pin.sym} 1060 1430 0 1 {name=l_1060_1430 lab=g}
 C {lab_pin.sym} 1020 1400 0 0 {name=l_1020_1400 lab=in}
 C {lab_pin.sym} 1060 1370 0 1 {name=l_1060_1370 lab=vdd}
