@@ -15,7 +15,7 @@ C {ipin.sym} -350 40 0 0 {name=p2 lab=trim[1:0]}
 C {opin.sym} -350 80 0 0 {name=p3 lab=fb}
 C {iopin.sym} -350 120 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -350 160 0 0 {name=p5 lab=vss}
-C {devices/pfet.sym} 0 0 0 0 {name=Np_g_in model=pmos_lvt l=20n nfin=1 why="OBUF gate copy at 1/4 (4 -> 1 fin): sees dl_out's edge as OBUF does"}
+C {devices/pfet.sym} 0 0 0 0 {name=Np_g_in model=pmos_lvt l=20n nfin=2 why="OBUF gate copy at 1/4 (8 -> 2 fins): sees dl_out's edge as OBUF does"}
 C {lab_pin.sym} 20 30 0 1 {name=l_20_30 lab=g}
 C {lab_pin.sym} -20 0 0 0 {name=l_-20_0 lab=in}
 C {lab_pin.sym} 20 -30 0 1 {name=l_20_-30 lab=vdd}
