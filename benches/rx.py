@@ -79,6 +79,8 @@ def bench(corner):
     t0 = 2 * T                        # settled by then; first source rise at 0.2 T
     tstop = CYCLES * T + 0.2 * T
     data = os.path.join(corner.dir, "rx.dat")
+    # No rshunt: RX and the ck load are static inverters, every node driven in every state, and
+    # the operating point solves at ff (-40 C) by source stepping (docs/failures/cell_dc_paths.md).
     deck = f"""* rx bench, {fin} GHz
 {corner.includes()}
 Vrx vrx 0 {{vdd}}
@@ -88,7 +90,7 @@ Vb vb 0 {{vdd}}
 Vpin pad padin 0
 Xrx padin ck vrx 0 rx
 {ck_load("ck", "vb")}
-.option method=trap rshunt=1e9 gminsteps=0
+.option method=trap gminsteps=0
 .tran 1p {tstop:.6g}
 .control
 run
