@@ -246,7 +246,7 @@ C {lab_pin.sym} 280 1090 0 1 {name=l_280_1090 lab=en}
 C {lab_pin.sym} 240 1120 0 0 {name=l_240_1120 lab=s2}
 C {lab_pin.sym} 280 1150 0 1 {name=l_280_1150 lab=vss}
 C {lab_pin.sym} 280 1120 0 1 {name=l_280_1120 lab=vss}
-C {devices/nfet.sym} 520 1120 0 0 {name=Nqd_2 model=nmos_lvt l=20n nfin=4 why="slave NOR, clear pull-down: oe_clr shuts the gate within 60 ps at ss"}
+C {devices/nfet.sym} 520 1120 0 0 {name=Nqd_2 model=nmos_lvt l=20n nfin=6 why="slave NOR, clear pull-down: oe_clr shuts the gate within 60 ps at ss; 6 fins for en's 32 fins of gate (out 39 ps after oe_clr at ss)"}
 C {lab_pin.sym} 540 1090 0 1 {name=l_540_1090 lab=en}
 C {lab_pin.sym} 500 1120 0 0 {name=l_500_1120 lab=oe_clr}
 C {lab_pin.sym} 540 1150 0 1 {name=l_540_1150 lab=vss}
@@ -303,7 +303,7 @@ C {lab_pin.sym} 1060 1430 0 1 {name=l_1060_1430 lab=g}
 C {lab_pin.sym} 1020 1400 0 0 {name=l_1020_1400 lab=in}
 C {lab_pin.sym} 1060 1370 0 1 {name=l_1060_1370 lab=vdd}
 C {lab_pin.sym} 1060 1400 0 1 {name=l_1060_1400 lab=vdd}
-C {devices/pfet.sym} 1300 1400 0 0 {name=Nga_en model=pmos_lvt l=20n nfin=4 why="gate NAND, en half of the pull-up; holds g high while the gate is shut"}
+C {devices/pfet.sym} 1300 1400 0 0 {name=Nga_en model=pmos_lvt l=20n nfin=6 why="gate NAND, en half of the pull-up; holds g high while the gate is shut, and lifts g at oe_clr against the 28-fin en device as en falls (6 fins: out below 10 % of vdd 60 ps after oe_clr at ss)"}
 C {lab_pin.sym} 1320 1430 0 1 {name=l_1320_1430 lab=g}
 C {lab_pin.sym} 1280 1400 0 0 {name=l_1280_1400 lab=en}
 C {lab_pin.sym} 1320 1370 0 1 {name=l_1320_1370 lab=vdd}
