@@ -632,6 +632,24 @@ b651192 for the table, 0.1 ps):
 | logic, ss: tests, failures, lock, retune, R1, R3, R5, S4 figures | 153, 0; lock 26.4 cycles, 0.8667-0.9616 periods; retune 26.242, T3 25.92; R1 2.047 us, 28.501; R3 26.481 / 25.953; R5 18.19 pclk, 28.5; S4 1000 / 0 / 0 | the same but lock_periods_max 0.9615 | logic, ss |
 | logic, ss: r3_model_relock / r3_model_diff_cycles | 26.83 / 0.34882 | 26.83 / 0.34884 | logic, ss |
 
+### Issue 7, cell_dc_paths and obuf_duty_ss (branch cells)
+
+No device was added or removed: OBUF stays at 52 devices, the replica at 40, the loop deck at 1082
+N instances; OBUF's gate and the replica's copy of it have more fins (docs/rx_obuf.md). The rx
+bench dropped `rshunt` (572d63b). `signoff sim signoff/boodle.toml BENCH --corner C -j 1`, branch
+cells, 2026-12-21:
+
+| bench | point | M evaluations, before | after | run (after) |
+|---|---|---|---|---|
+| obuf | tt / ss / ff, 2.0 GHz | 3.946 / 4.074 / 3.931 (2f992f8) | 3.955 / 4.075 / 3.931 | signoff sim dedcf71 |
+| obuf | ss, 1.0 GHz | | 6.912 | signoff sim dedcf71 |
+| oe_runt | ss | 40.75 (9b84caa's bench) | 41.05 | signoff sim dedcf71 |
+| replica | tt / ss / ff, 2.0 GHz | 6.93 / 7.15 / 6.89 (26c2de2's bench) | 6.926 / 7.178 / 6.901 | signoff sim dedcf71 |
+| rx | tt / ss / ff, 2.0 GHz | 0.055 / 0.056 / 0.055 (ff 0.0549 at 2f992f8) | 0.0554 / 0.0557 / 0.0543 | signoff sim 572d63b |
+| model | ss | 24.29 (b7f4d9f) | 24.31 | signoff sim dedcf71 |
+
+Every `minutes` stays as it is.
+
 ## Not done
 
 - Every count is measured. CI 878e187 (the merge, clean clone, empty HOME) measured every bench
