@@ -318,6 +318,11 @@ C {lab_pin.sym} 280 1510 0 1 {name=l_280_1510 lab=gx}
 C {lab_pin.sym} 240 1540 0 0 {name=l_240_1540 lab=en}
 C {lab_pin.sym} 280 1570 0 1 {name=l_280_1570 lab=vss}
 C {lab_pin.sym} 280 1540 0 1 {name=l_280_1540 lab=vss}
+C {devices/pfet.sym} 1560 1540 0 0 {name=Ntgx model=pmos_lvt l=20n nfin=1 why="tie: holds gx at vdd while en is low (the gate shut), so gx is never left floating between an off en device and in's device passing a high: with gx floating, the model's table run at ff aborted on dl_out's rising edge (docs/failures/obuf_gx_float.md); off while en is high, so the NAND is unchanged; minimum"}
+C {lab_pin.sym} 1580 1570 0 1 {name=l_1580_1570 lab=gx}
+C {lab_pin.sym} 1540 1540 0 0 {name=l_1540_1540 lab=en}
+C {lab_pin.sym} 1580 1510 0 1 {name=l_1580_1510 lab=vdd}
+C {lab_pin.sym} 1580 1540 0 1 {name=l_1580_1540 lab=vdd}
 C {devices/pfet.sym} 520 1540 0 0 {name=Np_drv model=pmos_lvt l=20n nfin=32 why="driver into 20 fF plus the spine: fan-out about 6 from 64 fins; equal P/N for equal edges"}
 C {lab_pin.sym} 540 1570 0 1 {name=l_540_1570 lab=out}
 C {lab_pin.sym} 500 1540 0 0 {name=l_500_1540 lab=g}
