@@ -634,21 +634,11 @@ b651192 for the table, 0.1 ps):
 
 ### Issue 7, cell_dc_paths and obuf_duty_ss (branch cells)
 
-No device was added or removed: OBUF stays at 52 devices, the replica at 40, the loop deck at 1082
-N instances; OBUF's gate and the replica's copy of it have more fins (docs/rx_obuf.md). The rx
-bench dropped `rshunt` (572d63b). `signoff sim signoff/boodle.toml BENCH --corner C -j 1`, branch
-cells, 2026-12-21:
-
-| bench | point | M evaluations, before | after | run (after) |
-|---|---|---|---|---|
-| obuf | tt / ss / ff, 2.0 GHz | 3.946 / 4.074 / 3.931 (2f992f8) | 3.955 / 4.075 / 3.931 | signoff sim dedcf71 |
-| obuf | ss, 1.0 GHz | | 6.912 | signoff sim dedcf71 |
-| oe_runt | ss | 40.75 (9b84caa's bench) | 41.05 | signoff sim dedcf71 |
-| replica | tt / ss / ff, 2.0 GHz | 6.93 / 7.15 / 6.89 (26c2de2's bench) | 6.926 / 7.178 / 6.901 | signoff sim dedcf71 |
-| rx | tt / ss / ff, 2.0 GHz | 0.055 / 0.056 / 0.055 (ff 0.0549 at 2f992f8) | 0.0554 / 0.0557 / 0.0543 | signoff sim 572d63b |
-| model | ss | 24.29 (b7f4d9f) | 24.31 | signoff sim dedcf71 |
-
-Every `minutes` stays as it is.
+No cell changed (OBUF's re-sizing was reverted: docs/failures/obuf_duty_skew.md); the loop deck
+keeps its 1082 N instances. The rx bench dropped `rshunt` (572d63b): `signoff sim
+signoff/boodle.toml rx --corner C -j 1`, 0.0554 / 0.0557 / 0.0543 M at tt / ss / ff (0.055 /
+0.056 / 0.055 before; ff 0.0549 at 2f992f8), `minutes` unchanged. The new row `obuf_duty` reads
+obuf's existing figure and costs no run.
 
 ## Not done
 

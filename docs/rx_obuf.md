@@ -54,43 +54,39 @@ Delays and slews are the same at 1.0 GHz (rx runs with `--at fin_ghz=1.0`).
   before flop 2 takes it; `en` moves only just after a falling edge of `in`, while `in` is low.
 - **Clear**: `oe_clr` forces both slaves' output NORs low and both masters' NANDs to "stored 0"
   at once, asynchronously. Flop 2's output NOR has 4-fin pull-downs: it drives the gate's 20 fins.
-- **Gate and driver**: `out = in AND en` as NAND2 + inverter. The NAND's `in` PMOS has 8 fins, its
-  NMOS stack 20 fins (`in`, next to the output) over 28 (`en`): the low threshold of the strong
-  stack takes dl_out's slow rising edge (the edge aligned to the input) early, and the 8-fin
-  pull-up brings the falling edge's delay near the rising one's, which keeps out's duty near 50 %
-  (docs/failures/obuf_duty_skew.md). The `en` PMOS has 6 fins and flop 2's NOR pulls `en` low
-  on oe_clr through 6 fins, so oe_clr still shuts the gate at once against the larger stack.
-  The driver is 32/32 fins into 20 fF and the spine (fan-out about 6). All other devices are
-  minimum. dl_out carries 28 gate fins of OBUF (20 before).
+- **Gate and driver**: `out = in AND en` as NAND2 + inverter. The NAND is skewed (PMOS 4 fins,
+  NMOS 16 fins a device in its stack, `in` next to the output) so it switches early on dl_out's
+  slow rising edge, the edge aligned to the input; the driver is 32/32 fins into 20 fF and the
+  spine (fan-out about 6). All other devices are minimum.
 
 | figure (bench obuf) | tt | ss | ff | budget |
 |---|---|---|---|---|
-| obuf_delay_ps, in 50 % to out 50 %, rising | 15.90 | 23.45 | 11.17 | ≤ 30 (ss) |
-| obuf_delay_fall_ps | 19.54 | 27.60 | 14.29 | |
-| obuf_power_uw, 2.0 GHz, 20 fF included | 28.10 | 27.94 | 28.76 | ≤ 60 (tt) |
-| obuf_power_uw, 1.0 GHz | | 14.08 | | |
+| obuf_delay_ps, in 50 % to out 50 %, rising | 16.5 | 24.1 | 11.7 | ≤ 30 (ss) |
+| obuf_delay_fall_ps | 24.8 | 35.2 | 18.2 | |
+| obuf_power_uw, 2.0 GHz, 20 fF included | 27.9 | 27.7 | 28.6 | ≤ 60 (tt) |
+| obuf_power_uw, 1.0 GHz | 14.0 | 14.0 | 14.3 | |
 | obuf_gate_ok | 1 | 1 | 1 | 1 |
-| obuf_clr_ps, oe_clr 50 % to out 50 % falling | 28.73 | 38.91 | 22.11 | ≤ 60 (the bench's "at once") |
-| out_duty_pct, 2.0 GHz (row `obuf_duty`) | 51.10 | 51.39 | 50.95 | 48 to 52 |
-| out_duty_pct, 1.0 GHz | | 50.69 | | |
-| spine_delay_ps (the stand-in) | 26.68 | 35.98 | 20.63 | |
-
-`signoff sim signoff/boodle.toml obuf --corner C -j 1` at dedcf71 (branch cells), band 0; the 1.0
-GHz column `--at fin_ghz=1.0` (ss only). Before (2f992f8, the 4/16/16 gate, 4-fin `en` PMOS and
-clear pull-down): obuf_delay_ps 17.23 / 25.07 / 12.30, obuf_delay_fall_ps 25.92 / 36.61 / 19.05,
-obuf_power_uw 27.91 / 27.77 / 28.54, obuf_clr_ps 33.24 / 45.33 / 25.43, out_duty_pct 52.13 /
-52.93 / 51.69 (tt / ss / ff): the duty missed 52 % at tt and ss. Where the duty is measured:
-at OBUF's `out`, which drives 20 fF and the spine stand-in, with `in` (dl_out) from the line's
-last two cells (band 0, code 1) fed by an ideal 15 ps source; the duty of `in` itself is
-50.4 / 50.6 / 50.3 % (tt / ss / ff). In band 3 (the slowest dl_out edge, `--at band=3`, ss):
-obuf_delay_ps 27.06, out_duty_pct 49.50, with `in` at 45.2 % (28.93 ps and 52.21 % before).
+| obuf_clr_ps, oe_clr 50 % to out 50 % falling | 33.3 | 45.4 | 25.5 | ≤ 60 (the bench's "at once") |
+| out_duty_pct, 2.0 GHz (row `obuf_duty`) | 52.1 | 52.7 | 51.8 | 48 to 52: **missed** at tt and ss |
+| spine_delay_ps (the stand-in) | 26.7 | 36.0 | 20.6 | |
 
 `obuf_gate_ok` runs oe through opening in `in`'s high phase, closing, opening in the low phase and
 an `oe_clr` in the middle of a pulse, and checks that out carries exactly the expected pulses
 (from the second falling edge after `oe` moves), each whole (≥ 0.45 T wide at vdd/2, peak ≥ 0.9
-vdd), and that oe_clr takes out low within 60 ps and keeps it low. The rising edge is the one the
-loop aligns; the falling edge sets the duty (row `obuf_duty`, 48 to 52 % as `rx_duty`, every
-corner, 2.0 GHz).
+vdd), and that oe_clr takes out low within 60 ps and keeps it low. With dl_out from the real last
+two line cells in band 3 (the slowest dl_out edge; a scratch run of this bench with dcdl_cell in
+its cells, ss): obuf_delay_ps 29.0, obuf_gate_ok 1. The rising edge is the one the loop aligns;
+the skew costs out about 2.7 % of duty at ss (2.0 GHz).
+
+**Duty (row `obuf_duty`, 48 to 52 %, every corner, 2.0 GHz; open).** Measured at OBUF's `out`,
+which drives 20 fF and the spine stand-in, with `in` (dl_out) from the line's last two cells
+(band 0, code 1) fed by an ideal 15 ps source. `signoff sim signoff/boodle.toml obuf --corner C
+-j 1` at 2f992f8: out_duty_pct 52.13 / 52.93 / 51.69 (tt / ss / ff), with `in` itself at 50.4 /
+50.6 / 50.3 %: OBUF adds the skew (fall delay 25.92 / 36.61 / 19.05 ps against rise 17.23 / 25.07
+/ 12.30 ps). A gate of 8 P / 20 + 28 N fins, the clear path at 6 fins and a 1-fin tie on gx
+(branch cells, 956ffb3, since reverted) gave 51.10 / 51.39 / 50.95 % with every OBUF row met, 27.1
+ps in band 3 at ss (oe_runt at ss, 0 bad of 120, run before the tie, at dedcf71), but the model bench's line runs at ff then aborted;
+the design is back at 2f992f8's gate and the row is a listed miss (docs/failures/obuf_duty_skew.md).
 
 ### Runt pulses when oe races dl_out (design review R2; bench oe_runt)
 
@@ -110,10 +106,6 @@ the spine's output must be ≥ 0.45 T wide and reach 0.9 vdd, and every case mus
 | min_pulse_pct (narrowest pulse, % of T) | 53.06 | 54.38 | 52.27 | ≥ 45 |
 | min_high_pct (lowest peak, % of vdd) | 102.19 | 101.81 | 102.38 | ≥ 90 |
 | oe_runt_cases / oe_runt_bad | 120 / 0 | 120 / 0 | 120 / 0 | bad = 0 |
-
-On OBUF of dedcf71 (the gate 8 / 20 + 28 fins, branch cells; `signoff sim signoff/boodle.toml
-oe_runt --corner ss -j 1`, ss only, not rerun at tt and ff): min_pulse_pct 53.56, min_high_pct
-101.80, 120 cases, 0 bad, 41.05 M evaluations. The table above is the earlier OBUF's.
 
 `signoff sim signoff/boodle.toml oe_runt --corner C -j 1`, the bench of 9b84caa (branch cost-oe,
 2026-12-21; the review's rows name ss only); the 172-case bench before it gave 54.37 / 101.87 (ss)
@@ -145,8 +137,7 @@ ck, the spine's output lines up with the source when
 (TCTRL's `clk_edge` delay appears on both sides and cancels). The replica chains copies of those
 stages, each fed the edge its original sees in the main path:
 
-1. OBUF's gate and driver at 1/4 (NAND: PMOS 2 fins, NMOS stack 5 over 7, with the enable device
-   tied on; driver 8/8) on
+1. OBUF's gate and driver at 1/4 (NAND 1/4 fins with the enable device tied on, driver 8/8) on
    dl_out, as OBUF is: both see the line's slow edge.
 2. The spine at 1/4 (pre-drivers 1/2, drivers 8/8) on the OBUF copy's output.
 3. The pad's R and C scaled by 40 (2 kohm x r_spread, 0.75 fF x c_spread) on the spine copy's
@@ -180,14 +171,6 @@ stages, each fed the edge its original sees in the main path:
 | replica_trim_m2_ps (10) | -2.72 | -4.48 | -1.73 | |
 | tctrl_ck_load_ff | 3.45 | 3.12 | 3.98 | |
 
-On OBUF and the replica of dedcf71 (gate 8 / 20 + 28 fins, the copy 2 / 5 + 7; branch cells,
-`signoff sim signoff/boodle.toml replica --corner C --at fin_ghz=2.0 -j 1`), tt / ss / ff:
-replica_delay_ps 66.83 / 91.48 / 50.84, main_path_ps 66.80 / 90.69 / 51.23, t_obuf_ps 16.21 /
-23.85 / 11.41, t_spine_ps 26.69 / 35.98 / 20.61, replica_error_pct 0.0062 / 0.1579 / 0.0786,
-replica_power_uw 16.95 / 16.13 / 19.45, trims +2.15 / +3.41 / +1.43 (01), -1.19 / -2.08 / -0.64
-(11), -2.73 / -4.46 / -1.72 ps (10); t_rx, d_sr and tctrl_ck_load_ff unchanged. The table above
-is the earlier OBUF's.
-
 2.0 GHz: `signoff sim signoff/boodle.toml replica --corner C --at fin_ghz=2.0 -j 1`, the bench of
 26c2de2 (branch cost-oe, 2026-12-21): the main path and the trim-00 replica in a deck of 9.4
 periods, the trim replicas in a deck of their own (docs/cost.md, "replica"); the bench before it
@@ -197,7 +180,7 @@ them); those runs gave tctrl_ck_load_ff 2.39 / 2.18 / 2.75 fF.
 
 With dl_out from the real last two line cells in band 3 (slowest dl_out edge; scratch run of the
 replica bench with dcdl_cell in its cells, ss): replica 97.8 ps, main 96.5 ps, error +1.35 ps
-(0.27 %): the OBUF copy on dl_out follows OBUF's slowdown. (The earlier OBUF; not rerun in band 3 on dedcf71.)
+(0.27 %): the OBUF copy on dl_out follows OBUF's slowdown.
 
 ## Decisions where the conventions are silent
 

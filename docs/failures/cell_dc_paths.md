@@ -43,7 +43,8 @@ rshunt (scratch, /tmp/cells_op/obuf_ff):
   note with them.
 So the ties change which Newton path succeeds and do not make the point robust; 13 devices in OBUF
 (and in every deck that holds it, the loop's among them) were not worth that, and none was
-committed.
+committed. The tie on gx alone was also tried in a transient (the model's line runs at ff, on
+a re-sized OBUF): it cured one abort and another came elsewhere (docs/failures/obuf_duty_skew.md).
 
 **Tried: smp without rshunt.** At ff the one-step run's operating point failed (dynamic gmin
 stepping failed). At ss the bisection found the flip point (-0.7275 to -0.7251 ps, -0.7263 with
@@ -67,8 +68,14 @@ model/tables.py (all cells): 1 nA at 1 V, 2 mV/ns on a 0.5 fF node. rx drops it 
 as with rshunt at ff (rx_power_uw 5.8819 against 5.8851, rx_pad_load_ff 0.54472 against 0.54492),
 and at tt and ss against docs/rx_obuf.md.
 
-**Not done.** The loop at ff without rshunt (the cells are unchanged for DC paths;
-loop_op_ff.md has that run). Device ties for the band capacitors' gates in place of the 1 GOhm
+**The loop without rshunt.** `signoff sim signoff/boodle.toml loop --corner ff --at fin_ghz=1.0
+-j 1` on the cells of 3998d11 (2f992f8's cells) with loop.py's OPTIONS at "xmu=0.45" (rshunt
+dropped in the worktree for that run only, not committed): no operating point. Dynamic gmin, true
+gmin and source stepping all failed ("singular matrix: check node n.xcore.xdcdl.x0.nc2#t" and
+x30's, then "Timestep too small; initial timepoint"), 6891 Newton iterations (about 7.5 M device
+evaluations) before the abort. The loop keeps rshunt.
+
+**Not done.** Device ties for the band capacitors' gates in place of the 1 GOhm
 bleed resistors (R1, R2 in dcdl_cell; Rt0, Rt1 in the replica): a tie gated by the band bit's
 complement needs an inverter in each of the 32 cells (64 devices, 6 % of the loop deck's 1082)
 or the complements as new ports from LDRV.
@@ -76,4 +83,5 @@ or the complements as new ports from LDRV.
 **Runs.** Scratch decks in /tmp/cells_op (hdr_ff.spice: the ff corner's header): cell/ (TCTRL
 and SMP alone, `.op`), obuf_ff/ (the obuf bench's deck at ff, 2.0 GHz, from `signoff sim` at
 2f992f8 with OBUF's 8-fin pull-up), rx/ (the rx bench's deck); `signoff sim` of rx at tt, ss, ff
-(572d63b) and of smp at ff and ss with the option removed (not committed).
+(572d63b) and of smp at ff and ss with the option removed (not committed); the loop at ff, 1.0 GHz, without
+rshunt on the cells of 3998d11 (below).

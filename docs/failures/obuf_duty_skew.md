@@ -1,33 +1,49 @@
-# OBUF's output duty was 52.9 % at ss, and the first two fixes broke another figure
+# OBUF's output duty misses 52 % at tt and ss; the sizing that met it made the model's ff runs abort
 
 **What failed.** OBUF's out (into 20 fF and the spine stand-in, dl_out from the line's last two
-cells, band 0) had a duty of 52.13 / 52.93 / 51.69 % at tt / ss / ff, 2.0 GHz (`signoff sim
-signoff/boodle.toml obuf --corner C -j 1` at 2f992f8): above the 52 % that rx_duty allows, at tt and
-ss. The new row `obuf_duty` (48 to 52 %, every corner) would have failed.
+cells, band 0) has a duty of 52.13 / 52.93 / 51.69 % at tt / ss / ff, 2.0 GHz (`signoff sim
+signoff/boodle.toml obuf --corner C -j 1` at 2f992f8). The new row `obuf_duty` (48 to 52 %, every
+corner, rx_duty's bar) misses at tt and ss. It stays a listed miss: the design is at 2f992f8's
+OBUF (3998d11): `signoff sim signoff/boodle.toml obuf --corner ss -j 1` there: "row obuf_duty,
+missed on the schematic: 52.9267 %"; `model --corner ff` at 3998d11 runs (relock_cycles 26.836,
+15.92 M).
 
-**Cause.** OBUF, not the line: dl_out's own duty is 50.4 to 50.6 %. The gate NAND was skewed
+**Cause.** OBUF, not the line: dl_out's own duty is 50.4 to 50.6 %. The gate NAND is skewed
 (PMOS 4 fins, NMOS 16 + 16) so that its low threshold takes dl_out's slow rising edge early. The
 same threshold takes the falling edge late, and the 4-fin pull-up then lifts g slowly into the
-driver's 64 fins: out fell 36.6 ps after in against 25.1 ps for the rise at ss, 11.5 ps (2.3 % of
-T) of extra high time.
+driver's 64 fins: out falls 36.6 ps after in against 25.1 ps for the rise at ss, 11.5 ps (2.3 %
+of T) of extra high time.
 
-**First fix, failed.** Pull-up 4 -> 8 fins alone (a299b36): duty 50.59 / 50.74 / 50.53 %, but the
-higher threshold waits longer on the slow edge. With dl_out from band 3 (the slowest edge,
-`--at band=3`, ss) out rose 33.54 ps after in, over the 30 ps budget (28.93 ps before); its duty
-47.78 %, since dl_out's own duty there is 45.2 %.
+**Attempts** (each `signoff sim ... obuf` at tt, ss, ff on branch cells; band 3 with `--at
+band=3`; scratch sweeps of the bench's deck in /tmp/cells_duty):
+1. Pull-up 4 -> 8 fins (a299b36): duty 50.59 / 50.74 / 50.53 %, but the higher threshold waits
+   longer on the slow edge: in band 3 (the slowest dl_out edge, ss) out rose 33.54 ps after in,
+   over the 30 ps budget (28.93 ps at 2f992f8).
+2. NMOS stack 20 + 28 with the 8-fin pull-up (5335cf1): band 3 27.06 ps, duty 51.09 / 51.39 /
+   50.95 %, but obuf_gate_ok 0 at ss: oe_clr shut the gate in 50.3 ps and out was above 10 % of
+   vdd 60 ps after oe_clr (flop 2's NOR pulls en low through 4 fins against 32 gate fins).
+3. The clear path at 6 fins (NOR's clear pull-down, gate's en PMOS; dedcf71): every OBUF row met
+   at tt, ss, ff (obuf_delay 15.90 / 23.45 / 11.17 ps, obuf_clr 28.73 / 38.91 / 22.11 ps, duty
+   51.10 / 51.39 / 50.95 %), oe_runt at ss 53.56 % / 101.80 %, 0 bad of 120; the replica's 1/4 copy
+   (2 / 5 + 7) kept replica_error_pct at 0.0062 / 0.158 / 0.079 %; model at ss and tt: every row
+   met. But `model --corner ff` aborted in its band-1 line run `mline1`: "Timestep too small;
+   time = 1.048e-09 ... trouble with node xrep.g". At that instant OBUF is still shut (en low)
+   and dl_out rises: gx, between the gate's `in` and `en` devices, climbs towards vdd less a
+   threshold through a device going sub-threshold, a node without a DC path.
+4. A 1-fin PMOS tie from gx to vdd gated by en (956ffb3; off while en is high, so the NAND is
+   unchanged): mline1 then ran, in every variant that had aborted without it, but `mcode0` (code 0,
+   bands stepped 0 to 3) aborted at 3.12 ns (trouble with node xl.x0.x, in band 3 as dl_out rises).
 
-**Second fix, failed.** NMOS stack 16 + 16 -> 20 + 28 with the 8-fin pull-up (5335cf1): band 3
-rising 27.06 ps, band 0 duty 51.09 / 51.39 / 50.95 %, but `obuf_gate_ok` 0 at ss: oe_clr shut
-the gate in 50.3 ps (45.5 before) and out was still above 10 % of vdd 60 ps after oe_clr.
-flop 2's NOR pulled en low through its 4-fin clear device against 32 gate fins instead of 20, and
-the 4-fin `en` PMOS lifted g against the larger stack.
+**Why it was reverted.** On scratch copies of those two runs (/tmp/cells_ff_model), whether a run
+aborts depends on the sizes by chance: with the tie, NMOS 20 + 32 passed mcode0 and aborted mline1
+(1.748 ns); 16 + 28 and 20 + 24 aborted mcode0 at 0.378 ns; 2f992f8's OBUF runs both. The named
+node moves (xrep.g, xdrv.mid, xl.x0.x) and the instant too. Both runs pass with a 1 ps largest
+step (8599 and 5678 iterations, about 1.7 times the 2 ps runs), which would take the model bench
+at ss from 24.3 M past its 32 M row (`model_cost`). With the truncation-error test acting
+(chgtol=1e-16 added, 2 ps) mcode0 still aborted for two of the sizes and mline1 ran for the third. A sizing chosen because it happens to pass is
+not a fix, so OBUF and the replica are back at 2f992f8 and `obuf_duty` is open.
 
-**Fix** (dedcf71). The clear path sized for the larger gate: the NOR's clear pull-down 4 -> 6
-fins, the gate's `en` PMOS 4 -> 6 fins. At ss obuf_clr_ps 38.91, obuf_gate_ok 1; obuf_delay_ps
-15.90 / 23.45 / 11.17, out_duty_pct 51.10 / 51.39 / 50.95 (tt / ss / ff); band 3 at ss 27.06 ps and
-49.50 %; oe_runt at ss 53.56 % / 101.80 %, 0 bad of 120. The replica's 1/4 copy of the gate
-follows (PMOS 2, NMOS 5 + 7). dl_out carries 8 more gate fins (28) and the replica's copy 3 more.
-
-**Runs.** Scratch sweeps of the obuf bench's deck (its cells with OBUF's fins changed, tran cut
-to 6.2 ns for the duty, whole for the clear) in /tmp/cells_duty, ss band 0 and band 3, ss3 for
-the clear; then `signoff sim` of obuf at tt, ss, ff at a299b36, 5335cf1 and dedcf71.
+**What is left.** The model's line runs at ff are near an abort at any change of the cells on
+dl_out (model_tables_step.md has the same step history); a robust step control for them at ff,
+or cells without weakly driven nodes on the line's path, must come first. Then attempt 4's
+sizing is the candidate (its figures above).
