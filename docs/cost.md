@@ -685,6 +685,14 @@ whole run is about 1,521 M (1,424 + 97). Not tried: a shorter start (the loop mu
 transistors: 26 of the 74 cycles), fewer tracking steps after the relock (the gate reopens in the
 first, 3.3 ns after the relock; three give seven whole pulses after it).
 
+### Issue 7, cell_dc_paths and obuf_duty_ss (branch cells)
+
+No cell changed (OBUF's re-sizing was reverted: docs/failures/obuf_duty_skew.md); the loop deck
+keeps its 1082 N instances. The rx bench dropped `rshunt` (572d63b): `signoff sim
+signoff/boodle.toml rx --corner C -j 1`, 0.0554 / 0.0557 / 0.0543 M at tt / ss / ff (0.055 /
+0.056 / 0.055 before; ff 0.0549 at 2f992f8), `minutes` unchanged. The new row `obuf_duty` reads
+obuf's existing figure and costs no run.
+
 ## Not done
 
 - Every count is measured. CI 878e187 (the merge, clean clone, empty HOME) measured every bench

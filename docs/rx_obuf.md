@@ -19,8 +19,9 @@ Conditions common to the benches:
   TCTRL measured 2.4 fF at tt, replica bench: `tctrl_ck_load_ff`, 40 fins are 2.3 fF);
   `sample_range` and `fb` carry stand-ins of SMP's inputs (4-fin inverters); `out` carries
   `{20e-15*c_spread}` and the spine stand-in.
-- **Start-up**: `.option method=trap rshunt=1e9 gminsteps=0` in every deck (see the failure note
-  on the operating point); 1 ps time steps (oe_runt: the truncation-error test acting, trtol 2,
+- **Start-up**: `.option method=trap rshunt=1e9 gminsteps=0` in the obuf and oe_runt decks, and
+  `uic` in the replica's (see the failure notes on the operating point); the rx deck has no rshunt
+  (its operating point solves at ff without it: docs/failures/cell_dc_paths.md); 1 ps time steps (oe_runt: the truncation-error test acting, trtol 2,
   10 ps largest step).
 - Each block has its own supply in its bench, so its power is measured alone; the charge into the
   nets it drives (the 20 fF included for OBUF) is its power.
@@ -66,7 +67,7 @@ Delays and slews are the same at 1.0 GHz (rx runs with `--at fin_ghz=1.0`).
 | obuf_power_uw, 1.0 GHz | 14.0 | 14.0 | 14.3 | |
 | obuf_gate_ok | 1 | 1 | 1 | 1 |
 | obuf_clr_ps, oe_clr 50 % to out 50 % falling | 33.3 | 45.4 | 25.5 | ≤ 60 (the bench's "at once") |
-| out_duty_pct, 2.0 GHz | 52.1 | 52.7 | 51.8 | |
+| out_duty_pct, 2.0 GHz (row `obuf_duty`) | 52.1 | 52.7 | 51.8 | 48 to 52: **missed** at tt and ss |
 | spine_delay_ps (the stand-in) | 26.7 | 36.0 | 20.6 | |
 
 `obuf_gate_ok` runs oe through opening in `in`'s high phase, closing, opening in the low phase and
@@ -76,6 +77,16 @@ vdd), and that oe_clr takes out low within 60 ps and keeps it low. With dl_out f
 two line cells in band 3 (the slowest dl_out edge; a scratch run of this bench with dcdl_cell in
 its cells, ss): obuf_delay_ps 29.0, obuf_gate_ok 1. The rising edge is the one the loop aligns;
 the skew costs out about 2.7 % of duty at ss (2.0 GHz).
+
+**Duty (row `obuf_duty`, 48 to 52 %, every corner, 2.0 GHz; open).** Measured at OBUF's `out`,
+which drives 20 fF and the spine stand-in, with `in` (dl_out) from the line's last two cells
+(band 0, code 1) fed by an ideal 15 ps source. `signoff sim signoff/boodle.toml obuf --corner C
+-j 1` at 2f992f8: out_duty_pct 52.13 / 52.93 / 51.69 (tt / ss / ff), with `in` itself at 50.4 /
+50.6 / 50.3 %: OBUF adds the skew (fall delay 25.92 / 36.61 / 19.05 ps against rise 17.23 / 25.07
+/ 12.30 ps). A gate of 8 P / 20 + 28 N fins, the clear path at 6 fins and a 1-fin tie on gx
+(branch cells, 956ffb3, since reverted) gave 51.10 / 51.39 / 50.95 % with every OBUF row met, 27.1
+ps in band 3 at ss (oe_runt at ss, 0 bad of 120, run before the tie, at dedcf71), but the model bench's line runs at ff then aborted;
+the design is back at 2f992f8's gate and the row is a listed miss (docs/failures/obuf_duty_skew.md).
 
 ### Runt pulses when oe races dl_out (design review R2; bench oe_runt)
 
