@@ -491,6 +491,13 @@ def measure(corner, vdd=None, bands=None, aperture_from=None):
         ap = aperture(c) if aperture_from is None else aperture_from["aperture_ps"] / 1e12
     finally:
         common.run_ngspice = saved
+    return assemble(c, bands, lines, path, ap, aperture_from is None, led)
+
+
+def assemble(c, bands, lines, path, ap, aperture_measured, led):
+    """The table (measure's dict) from the runs' readings: LINES[b] line_read's dict with code 0's
+    entries (entry0, replica_c0, obuf, spine), None for a band not measured; PATH path_read's;
+    AP the aperture (s); LED the runs' Ledger."""
     ps = 1e12
     nan = {"pass": np.full(NCELL, np.nan), "entry0": np.nan, "replica": np.nan,
            "replica_c0": np.nan, "obuf": np.nan, "spine": np.nan, "first31": np.nan,
@@ -531,12 +538,62 @@ def measure(corner, vdd=None, bands=None, aperture_from=None):
         "decide_ps": path["decide"] * ps, "clk_sar_ps": path["clk_sar"] * ps,
         "launch_range_ps": tuple(x * ps for x in path["launch_range"]),
         "decide_range_ps": tuple(x * ps for x in path["decide_range"]),
-        "aperture_ps": ap * ps, "aperture_measured": aperture_from is None,
+        "aperture_ps": ap * ps, "aperture_measured": aperture_measured,
         "t_band_ps": np.array(T_BAND) * ps,
         "device_evals": led.evals(), "runs": list(led.runs),
     }
     tab["offset_ps"] = tab["decide_ps"] - tab["launch_ps"] + tab["aperture_ps"]
     return tab
+
+
+def lock_search(corner, period_ps):
+    """The band and code that the loop locks to at PERIOD_PS (ps) on this corner: the model's band
+    search and SAR (model.blocks.acquire) on a table that holds only the bands the search reads.
+
+    The path run (offset: decision edge less launch) and SMP's aperture are measured first; then
+    acquire runs on the table, and the first band its decisions read that has no line run yet is
+    measured (line_deck, line_read: code 31, the clock running) and acquire runs again, until every
+    decision read a measured band (band 1, then band 0 or 2, then at most the band above). No code-0
+    run: the search reads codes 1 to 31 (the SAR's least trial is code 1), and code 0's entries stay
+    NaN. A decision on a NaN entry is a bench error, never a silent late.
+
+    Returns (band, R, F, decisions, tab): decisions as blocks.acquire gives them, (band, code,
+    early), and each one's margin in tab["search_margins_ps"]."""
+    from model import blocks
+    c = corner
+    for cell in ("dcdl_cell", "obuf", "spine", "replica", "rx", "tctrl", "smp"):
+        if not has_subckt(c, cell):
+            raise BenchError(f"{cell} is not in this bench's cells ($SIGNOFF_NETLIST): the lock "
+                             "search measures the line, the replica and the input path")
+    led = Ledger(c)
+    saved = common.run_ngspice
+    common.run_ngspice = led.run          # smp.aperture_run calls common.run_ngspice
+    lines = [None] * NBAND
+    none = {"entry0": np.nan, "replica_c0": np.nan, "obuf": np.nan, "spine": np.nan}
+    try:
+        led.run(c, "mpath", path_deck(c))
+        path = path_read(c)
+        ap = aperture(c)
+        for _ in range(NBAND + 1):
+            measured = [b for b in range(NBAND) if lines[b] is not None]
+            tab = assemble(c, measured, lines, path, ap, True, led)
+            band, r, f, dec = blocks.acquire(tab, period_ps)
+            missing = [b for b, _, _ in dec if lines[b] is None]
+            if not missing:
+                break
+            b = missing[0]
+            d31_0 = lines[0]["second31"] if lines[0] is not None else None
+            led.run(c, f"mline{b}", line_deck(c, b, d31_0), common.STOP_NOTE)
+            lines[b] = dict(line_read(c, b), **none)
+        else:
+            raise BenchError("lock search: the band search did not settle on measured bands")
+    finally:
+        common.run_ngspice = saved
+    margins = [blocks.margin_ps(tab, period_ps, b, k) for b, k, _ in dec]
+    if not np.all(np.isfinite(margins)):
+        raise BenchError(f"lock search: a decision read an entry that was not measured: {dec}")
+    tab["search_margins_ps"] = margins
+    return band, r, f, dec, tab
 
 
 def scaled(tab, factor):
