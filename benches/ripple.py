@@ -60,7 +60,8 @@ WARM = 4                    # launches before the first measured one (OBUF passe
 
 
 def plan(corner, full):
-    """(ripple source's waveform, measured launches [(index, supply deviation in V)], t_end).
+    """(ripple source's waveform, measured launches [(index, supply deviation in V, falling edge
+    measured too)], t_end).
 
     Launch k is the source's rising edge at T_SETTLE + k T (k = 0, 1, ...)."""
     T = 1e-9 / corner.param("fin_ghz")
@@ -70,7 +71,7 @@ def plan(corner, full):
     if full:
         t0 = launch(WARM) - T / 2                     # the sine starts in the low phase before
         n = int(round(1 / (f * T)))                   # launches over one ripple period
-        meas = [(WARM + i, A * np.sin(2 * np.pi * f * (launch(WARM + i) - t0)))
+        meas = [(WARM + i, A * np.sin(2 * np.pi * f * (launch(WARM + i) - t0)), True)
                 for i in range(n) if launch(WARM + i) < t0 + 1 / f]
         wave = f"sin(0 {A:.6g} {f:.6g} {t0:.6e} 0 0)"
         t_end = launch(meas[-1][0]) + 1.2 * T
@@ -81,7 +82,9 @@ def plan(corner, full):
         k0 = WARM + HOLD * j
         ts = launch(k0) - T / 2                       # move in the low phase before launch k0
         pts += [(ts, pts[-1][1]), (ts + STEP_EDGE, v)]
-        meas += [(k0 + i, v) for i in range(HOLD - 1)]
+        # rising edges k0 .. k0 + HOLD - 2 fly on the level while the delay is under 1.5 T;
+        # falling edges half a period later: k0's only (on the level for a delay under 2 T)
+        meas += [(k0 + i, v, i == 0) for i in range(HOLD - 1)]
     wave = "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in pts) + ")"
     t_end = launch(WARM + HOLD * N_PHASE - 1) + 1.2 * T
     return wave, meas, t_end
@@ -139,7 +142,9 @@ def edge_delays(corner, meas, edge, full):
     h = corner.vdd / 2
     src = crossings(*w["ck"], h, edge)
     rows = []
-    for k, dv in meas:
+    for k, dv, fall_ok in meas:
+        if edge == "fall" and not fall_ok:
+            continue
         t_nom = T_SETTLE + k * T + (T / 2 if edge == "fall" else 0.0)
         s = src[np.abs(src - t_nom - SRC_EDGE / 2) < 0.1 * T]
         if len(s) != 1:
@@ -194,9 +199,12 @@ def body(c):
     fall = edge_delays(c, meas, "fall", full)
     mv = rise[:, 0] * 1e3
     print(f"# {len(rise)} rising edges measured ({'sine over one ripple period' if full else f'{N_PHASE} points of the ripple period, {HOLD - 1} edges each'})")
-    print("#   supply mV   delay ps   line ps   OBUF ps   (falling: delay ps)")
-    for (dv, d, dl, do), fr in zip(rise, fall):
-        print(f"#   {dv * 1e3:+8.3f}  {d * ps:9.3f}  {dl * ps:8.3f}  {do * ps:8.3f}   {fr[1] * ps:9.3f}")
+    print("#   supply mV   delay ps   line ps   OBUF ps")
+    for dv, d, dl, do in rise:
+        print(f"#   {dv * 1e3:+8.3f}  {d * ps:9.3f}  {dl * ps:8.3f}  {do * ps:8.3f}")
+    print(f"# {len(fall)} falling edges: supply mV, delay ps")
+    for dv, d, _, _ in fall:
+        print(f"#   {dv * 1e3:+8.3f}  {d * ps:9.3f}")
     pp = (rise[:, 1].max() - rise[:, 1].min())
     figure("delay_change_pct", pp / T * 100, "% of T")
     figure("delay_change_ps", pp * ps, "ps")
