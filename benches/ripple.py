@@ -54,9 +54,10 @@ WIRE = "{wire_ff*1e-15*c_spread}"
 SRC_EDGE = 15e-12
 TMAX = tables.TMAX          # 2 ps, the model's line runs' largest step
 N_PHASE = 8                 # points of the ripple period (sine phases 0, 45, .. 315 degrees)
-HOLD = 3                    # cycles a point is held; its first HOLD - 1 launches are measured
+HOLD = 2                    # cycles a point is held; its first launch is measured
 STEP_EDGE = 50e-12          # the supply's move between points
-WARM = 4                    # launches before the first measured one (OBUF passes the third)
+STEP_LEAD = 0.15            # the move ends this many periods before the point's launch
+WARM = 3                    # launches before the first measured one (OBUF passes the third)
 
 
 def plan(corner, full):
@@ -74,20 +75,21 @@ def plan(corner, full):
         meas = [(WARM + i, A * np.sin(2 * np.pi * f * (launch(WARM + i) - t0)), True)
                 for i in range(n) if launch(WARM + i) < t0 + 1 / f]
         wave = f"sin(0 {A:.6g} {f:.6g} {t0:.6e} 0 0)"
-        t_end = launch(meas[-1][0]) + 1.2 * T
-        return wave, meas, t_end
+        return wave, meas, launch(meas[-1][0]) + 2 * T
     pts, meas = [(0.0, 0.0)], []
     for j in range(N_PHASE):
         v = A * np.sin(2 * np.pi * j / N_PHASE)
         k0 = WARM + HOLD * j
-        ts = launch(k0) - T / 2                       # move in the low phase before launch k0
-        pts += [(ts, pts[-1][1]), (ts + STEP_EDGE, v)]
-        # rising edges k0 .. k0 + HOLD - 2 fly on the level while the delay is under 1.5 T;
-        # falling edges half a period later: k0's only (on the level for a delay under 2 T)
-        meas += [(k0 + i, v, i == 0) for i in range(HOLD - 1)]
+        ts = launch(k0) - STEP_LEAD * T - STEP_EDGE   # the move, in the low phase before k0
+        if j:
+            pts += [(ts, pts[-1][1]), (ts + STEP_EDGE, v)]
+        # launch k0's rising edge flies on the level while its delay is under
+        # (HOLD - STEP_LEAD) T - STEP_EDGE, its falling edge while under (HOLD - 1/2 - STEP_LEAD) T
+        # - STEP_EDGE: 1.85 T and 1.35 T less 50 ps (edge_delays checks the supply over each flight)
+        meas.append((k0, v, True))
     wave = "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in pts) + ")"
-    t_end = launch(WARM + HOLD * N_PHASE - 1) + 1.2 * T
-    return wave, meas, t_end
+    # the run ends past the last launch's falling edge at the spine's output
+    return wave, meas, launch(meas[-1][0]) + 2 * T
 
 
 def deck(corner, band, code, full):
