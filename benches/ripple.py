@@ -23,10 +23,11 @@ The stimulus (docs/line.md, "Supply ripple"): the delay follows the supply's ins
 since an edge crosses the line in under a period (0.5 ns) while a 10 MHz sine moves by at most
 2 pi f A T = 0.3 mV in that time. So the bench holds the supply at N_PHASE points of one ripple
 period, vdd + A sin(2 pi j / N_PHASE), each for HOLD cycles (a 50 ps move between them, in the
-source's low phase), and measures the HOLD - 1 edges whose whole flight lies on the level: 29
-cycles where the sine's period is 200. With `--at ripple_full=1` it runs the sine itself over one
-whole ripple period and measures every edge (the reference run that the stepped stimulus was held
-against at ss: docs/line.md).
+source's low phase, ending 0.15 T before the point's launch), and measures that launch's rising
+and falling edges, whose whole flights lie on the level: 21 cycles of transient (WARM launches,
+then HOLD a point) where the sine's period is 200. With `--at ripple_full=1` the bench runs the
+sine itself over one ripple period and measures every edge: the reference run that the stepped
+stimulus was held against at ss (docs/line.md).
 
 Figures:
   delay_change_pct   peak-to-peak of the rising edges' delay, % of T (the locked row)
@@ -200,7 +201,7 @@ def body(c):
     rise = edge_delays(c, meas, "rise", full)
     fall = edge_delays(c, meas, "fall", full)
     mv = rise[:, 0] * 1e3
-    print(f"# {len(rise)} rising edges measured ({'sine over one ripple period' if full else f'{N_PHASE} points of the ripple period, {HOLD - 1} edges each'})")
+    print(f"# {len(rise)} rising edges measured ({'sine over one ripple period' if full else f'{N_PHASE} points of the ripple period, one launch each'})")
     print("#   supply mV   delay ps   line ps   OBUF ps")
     for dv, d, dl, do in rise:
         print(f"#   {dv * 1e3:+8.3f}  {d * ps:9.3f}  {dl * ps:8.3f}  {do * ps:8.3f}")
