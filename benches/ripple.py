@@ -163,9 +163,10 @@ def edge_delays(corner, meas, edge, full):
         # sine moves in that time (full)
         tv, vv = w["vdd"]
         dev = vv[(tv >= s) & (tv <= ts)] - corner.vdd
-        # (dv is the sine at the launch, t_nom, which precedes the source's crossing)
+        # (dv is the sine at the rising launch, T_SETTLE + k T, the falling edge's too)
         tol = 1e-6 + (2 * np.pi * corner.param("ripple_mhz") * 1e6
-                      * corner.param("ripple_mvpp") * 1e-3 / 2 * (ts - t_nom) if full else 0.0)
+                      * corner.param("ripple_mvpp") * 1e-3 / 2 * (ts - T_SETTLE - k * T)
+                      if full else 0.0)
         if dev.size == 0 or np.max(np.abs(dev - dv)) > tol:
             raise BenchError(f"launch {k} ({edge}): the supply left its level during the edge's "
                              f"flight ({np.max(np.abs(dev - dv)) * 1e3:.4f} mV)")
