@@ -632,6 +632,31 @@ b651192 for the table, 0.1 ps):
 | logic, ss: tests, failures, lock, retune, R1, R3, R5, S4 figures | 153, 0; lock 26.4 cycles, 0.8667-0.9616 periods; retune 26.242, T3 25.92; R1 2.047 us, 28.501; R3 26.481 / 25.953; R5 18.19 pclk, 28.5; S4 1000 / 0 / 0 | the same but lock_periods_max 0.9615 | logic, ss |
 | logic, ss: r3_model_relock / r3_model_diff_cycles | 26.83 / 0.34882 | 26.83 / 0.34884 | logic, ss |
 
+## ripple (benches/ripple.py; issue 7)
+
+Not in the table and total above (which describe the tree before this bench). Counted by
+`common.run_ngspice` as every bench is; signoff run makes one point (ss, 2.0 GHz, 20 mV pp at
+10 MHz: the locked row's).
+
+| part | runs | iterations x devices | M evaluations | run |
+|---|---|---|---|---|
+| lock search: path | 1 | 10705 x 234 | 2.50 | signoff sim ed4bc0b, ripple, ss |
+| lock search: SMP's aperture (bracket and nine halvings) | 10 | 19690 x 54, 2288 x 108 | 1.31 | the same |
+| lock search: line, band 1 then band 0 (code 31, clock running) | 2 | 4065 + 2649 x 622 | 4.18 | the same |
+| ripple run, stepped (8 points, 21 cycles) | 1 | 16376 x 772 | 12.64 | the same |
+| **bench, ss** | 14 | | **20.63** (163 s of ngspice) | the same |
+| bench, ss, wire_ff = 0.3 | 14 | | 20.11 | signoff sim ed4bc0b, ripple, ss, `--at wire_ff=0.3` |
+| reference: the sine over one ripple period (200 cycles), not in signoff run | 14 | 171844 x 772 for the ripple run | 140.65 (132.66 the ripple run; 1311 s) | FULLRUN |
+
+CI wall at 12 us: 4.1 minutes; `minutes = 85` in signoff/boodle.toml is three times the reference
+run's 28 minutes, so that `--at ripple_full=1` runs through signoff too (the bench's own estimate
+alone would give 13). The whole signoff run grows by 20.6 M. The stepped stimulus is a seventh of
+the sine's run and gives the same figure within 0.0093 % of T (docs/line.md, "Supply ripple").
+Levers not taken: four points of the sine in place of eight (0, +A, 0, -A: the extremes only;
+about 5 M less, but no check of the delay's shape against the sine), and the line bench's search
+on a table of its own in place of the model's (no path run and no aperture: 3.9 M less, but the
+lock code without the decision edge's offset, which is not the code the loop holds).
+
 ## Not done
 
 - Every count is measured. CI 878e187 (the merge, clean clone, empty HOME) measured every bench

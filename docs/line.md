@@ -166,6 +166,81 @@ step above 0), met (0.77). The plan's estimate was a step sigma of 4 % of an LSB
 1.2 LSB; measured 5.3-5.7 % and 1.20-1.21. A run is 31 samples x 8 transients: 6 to 8 minutes a
 corner on one core now (27-37 minutes with 2 ps steps and a ramp from 0 each transient).
 
+## Supply ripple (ripple bench)
+
+The specification's `ripple.delay_change_pct` (locked row `supply_ripple`: at most 5 % of T at ss,
+2.0 GHz, 20 mV peak-to-peak at 10 MHz). Bench `benches/ripple.py`:
+
+1. **The lock code at the bench's own corner.** `model/tables.lock_search`: the model's band
+   search and SAR (`model.blocks.acquire`, the loop's decisions with the decision edge's offset
+   and SMP's aperture) on the bench's own measurement: the input path run, SMP's aperture, and the
+   line's code-31 run with the clock running (`tables.line_deck`) in each band the search reads,
+   no other (bands 1 and 0 at 2 GHz, ss). The bench prints every decision and its margin. The line
+   is frozen at F = R - 1, the code the loop holds after acquisition.
+2. **The ripple run.** The line (spice/dcdl.spice) with LDRV, the code held by static levels on
+   scode[31:0] and rst_dcdl low; the bench's clock driver (TCTRL's clk_edge driver stand-in)
+   running the clock at 2 GHz from an ideal source (15 ps edges); OBUF open, 20 fF on its output
+   and the spine stand-in behind it. The IP's supply (line, LDRV, OBUF, the clock driver) is the
+   clean supply plus a ripple source in series; the spine stand-in and every stimulus level stay on
+   the clean supply (an ideal source: no supply impedance, no decoupling). Every net carries
+   `wire_ff` from the header; ripple_mvpp, ripple_mhz and fin_ghz come from the row's `at`.
+   An edge's delay is the source's vdd/2 crossing to the spine output's vdd/2 crossing.
+
+**The stimulus.** One ripple period is 200 input cycles, and the run with the sine over a whole
+period costs 132.7 M evaluations (171844 Newton iterations of 772 devices). An edge crosses the
+path in under a period (451 ps), in which the 10 MHz sine moves by at most 2 pi f A t = 0.28 mV,
+so each edge's delay is that of the supply's value at its launch. The bench therefore holds the
+supply at 8 points of the sine's period, vdd + A sin(2 pi j / 8), two cycles a point (a 50 ps move
+ending 0.15 T before the point's launch), and measures each point's launch, rising and falling
+edge, after three warm-up launches: 21 cycles of transient, 12.6 M evaluations. The bench checks
+the supply over every measured edge's flight (1 uV of its level, or the sine's movement in the
+reference run) and fails when an edge left its level (failure note `ripple_fall_flight`). Both
+were run once at ss (`--at ripple_full=1` runs the sine over one period, 200 edges):
+
+| ss, 2.0 GHz, band 0, code 19 | sine, one period (200 edges) | stepped, 8 points (the bench) |
+|---|---|---|
+| delay_change_pct (% of T) | 3.0270 | 3.0177 |
+| delay_change_ps | 15.135 | 15.089 |
+| largest / least rising delay (ps) | 458.748 / 443.613 (at -9.999 / +9.999 mV) | 458.799 / 443.710 (-10 / +10 mV) |
+| sens_ps_per_mv | -0.7566 | -0.7522 |
+| fall_change_pct | 3.041 | 3.052 |
+| device_evals_m (lock search included) | 140.65 | 20.63 |
+| run | FULLRUN | signoff sim ed4bc0b, ripple, ss |
+
+The two agree within 0.0093 % of T (0.047 ps), inside the 0.1 % the stepped stimulus was held to.
+What the stepped stimulus leaves out is a term in the supply's slope: in the sine run the delay at
+a zero crossing lies up to 0.12 ps below the static fit while the supply rises (0.63 mV/ns) and up
+to 0.12 ps above it while it falls; it vanishes at the sine's extremes, where the peak-to-peak is
+set.
+
+**Figures** (rising edges, source to the spine's output; the line, clk_edge to dl_out; OBUF,
+dl_out to out; the slopes are least-squares fits over the 8 points):
+
+| figure | ss | ss, wire_ff = 0.3 (doubled wire loads) | limit |
+|---|---|---|---|
+| lock search: band, R, F | 0, 20, 19 (code 21 late by 1.31 ps) | 0, 16, 15 (code 17 late by 4.37 ps) | |
+| delay_change_pct | **3.018** | 2.910 | <= 5 (ss) |
+| delay_change_ps | 15.09 | 14.55 | |
+| delay_ps (mean) | 451.2 | 436.2 | |
+| sens_ps_per_mv (source to output) | -0.752 | -0.726 | |
+| line_sens_ps_per_mv / obuf_sens_ps_per_mv | -0.672 / -0.051 | -0.642 / -0.050 | |
+| fall_change_pct (not judged) | 3.052 | 3.009 | |
+| device_evals_m | 20.63 | 20.11 | |
+| run | signoff sim ed4bc0b, ripple, ss | signoff sim ed4bc0b, ripple, ss, `--at wire_ff=0.3` | |
+
+The row is met with 2 % of T to spare. The architecture's budget is not: it takes line + OBUF at
+about 420 ps and 0.9 %/10 mV, 7.6 ps or 1.5 % of T; the path measured is 451 ps at 1.67 %/10 mV
+(0.75 ps/mV), 15.1 ps or 3.0 % of T. The line carries 0.67 ps/mV (1.8 %/10 mV of its 372 ps at code
+19), OBUF 0.05, the clock driver stand-in and the spine's input the remaining 0.03. At doubled wire
+loads the lock moves to code 15 (each cell slower), the path is 15 ps shorter and the change 0.1 %
+of T smaller. The line bench's own search (single-pulse table, target T less the replica, no
+decision-edge offset) gives band 0, code 20 at ss; the model's search on the clock-running table
+gives F = 19, with R = 20 one LSB inside the boundary (code 21 late by 1.31 ps).
+
+Not run: other corners and 1.0 GHz (the row names ss at 2.0 GHz; the bench runs at any corner and
+`fin_ghz`); the ripple on RX, TCTRL's own cells, SMP and the logic (the bench puts it on the blocks
+the specification names, with the clock driver stand-in); a supply with impedance or decoupling.
+
 ## Loads the line puts on its drivers
 
 - clk_edge (TCTRL): 32 x (Nne1 2 fins + Npe1 2 fins) of gate, about 6 fF, plus TCTRL's wire.

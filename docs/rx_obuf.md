@@ -183,8 +183,8 @@ replica bench with dcdl_cell in its cells, ss): replica 97.8 ps, main 96.5 ps, e
 
 ## Not done here
 
-- No jitter or supply-ripple figure for these blocks (the `jitter` and `ripple` benches are not
-  built yet); no mismatch run of the replica (15 mV a device; its 40 devices against the 60 of the
-  path it copies).
+- No jitter figure for these blocks (the `jitter` bench is not built yet); OBUF's share of the
+  supply-ripple figure is in docs/line.md, "Supply ripple" (0.05 ps/mV at ss); no mismatch run
+  of the replica (15 mV a device; its 40 devices against the 60 of the path it copies).
 - The cell lists of obuf, oe_runt and replica in signoff/boodle.toml hold no dcdl_cell, so signoff
   runs use the pass-path stand-in; with `dcdl_cell` added to them, the benches use the real cells.
