@@ -646,7 +646,7 @@ Not in the table and total above (which describe the tree before this bench). Co
 | ripple run, stepped (8 points, 21 cycles) | 1 | 16376 x 772 | 12.64 | the same |
 | **bench, ss** | 14 | | **20.63** (163 s of ngspice) | the same |
 | bench, ss, wire_ff = 0.3 | 14 | | 20.11 | signoff sim ed4bc0b, ripple, ss, `--at wire_ff=0.3` |
-| reference: the sine over one ripple period (200 cycles), not in signoff run | 14 | 171844 x 772 for the ripple run | 140.65 (132.66 the ripple run; 1311 s) | FULLRUN |
+| reference: the sine over one ripple period (200 cycles), not in signoff run | 14 | 171844 x 772 for the ripple run | 140.66 (132.66 the ripple run; 674 s of ngspice, 1311 s in the e8204d8 run of the same deck) | signoff sim f5ed18b, ripple, ss, `--at ripple_full=1` |
 
 CI wall at 12 us: 4.1 minutes; `minutes = 85` in signoff/boodle.toml is three times the reference
 run's 28 minutes, so that `--at ripple_full=1` runs through signoff too (the bench's own estimate

@@ -204,9 +204,12 @@ were run once at ss (`--at ripple_full=1` runs the sine over one period, 200 edg
 | largest / least rising delay (ps) | 458.748 / 443.613 (at -9.999 / +9.999 mV) | 458.799 / 443.710 (-10 / +10 mV) |
 | sens_ps_per_mv | -0.7566 | -0.7522 |
 | fall_change_pct | 3.041 | 3.052 |
-| device_evals_m (lock search included) | 140.65 | 20.63 |
-| run | FULLRUN | signoff sim ed4bc0b, ripple, ss |
+| device_evals_m (lock search included) | 140.66 | 20.63 |
+| run | signoff sim f5ed18b, ripple, ss, `--at ripple_full=1` | signoff sim ed4bc0b, ripple, ss |
 
+![supply ripple](plots/ripple.png)
+
+`docs/plots/ripple.png`: `python3 benches/plot_ripple.py` on the two run folders of the table.
 The two agree within 0.0093 % of T (0.047 ps), inside the 0.1 % the stepped stimulus was held to.
 What the stepped stimulus leaves out is a term in the supply's slope: in the sine run the delay at
 a zero crossing lies up to 0.12 ps below the static fit while the supply rises (0.63 mV/ns) and up
