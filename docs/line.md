@@ -205,7 +205,7 @@ were run once at ss (`--at ripple_full=1` runs the sine over one period, 200 edg
 | sens_ps_per_mv | -0.7566 | -0.7522 |
 | fall_change_pct | 3.041 | 3.052 |
 | device_evals_m (lock search included) | 140.66 | 20.63 |
-| run | signoff sim f5ed18b, ripple, ss, `--at ripple_full=1` | signoff sim ed4bc0b, ripple, ss |
+| run | signoff sim f5ed18b, ripple, ss, `--at ripple_full=1` | signoff sim 384babe, ripple, ss |
 
 ![supply ripple](plots/ripple.png)
 
@@ -229,7 +229,7 @@ dl_out to out; the slopes are least-squares fits over the 8 points):
 | line_sens_ps_per_mv / obuf_sens_ps_per_mv | -0.672 / -0.051 | -0.642 / -0.050 | |
 | fall_change_pct (not judged) | 3.052 | 3.009 | |
 | device_evals_m | 20.63 | 20.11 | |
-| run | signoff sim ed4bc0b, ripple, ss | signoff sim ed4bc0b, ripple, ss, `--at wire_ff=0.3` | |
+| run | signoff sim 384babe, ripple, ss | signoff sim 384babe, ripple, ss, `--at wire_ff=0.3` | |
 
 The row is met with 2 % of T to spare. The architecture's budget is not: it takes line + OBUF at
 about 420 ps and 0.9 %/10 mV, 7.6 ps or 1.5 % of T; the path measured is 451 ps at 1.67 %/10 mV
