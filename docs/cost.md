@@ -653,9 +653,10 @@ run's 28 minutes, so that `--at ripple_full=1` runs through signoff too (the ben
 alone would give 13). The whole signoff run grows by 20.6 M. The stepped stimulus is a seventh of
 the sine's run and gives the same figure within 0.0093 % of T (docs/line.md, "Supply ripple").
 Levers not taken: four points of the sine in place of eight (0, +A, 0, -A: the extremes only;
-about 5 M less, but no check of the delay's shape against the sine), and the line bench's search
-on a table of its own in place of the model's (no path run and no aperture: 3.9 M less, but the
-lock code without the decision edge's offset, which is not the code the loop holds).
+est. 5 M less from the run's 1.29 M a simulated ns over 8 fewer cycles, but no check of the
+delay's shape against the sine), and the line bench's way of finding the code (a table of its own
+without the decision edge's offset; not counted here, and at ss it gives code 20 where the loop's
+search gives F = 19: docs/line.md).
 
 ## Not done
 
