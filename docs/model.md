@@ -13,6 +13,7 @@ runs the logic against the same functions. Nothing is cached between benches: ea
 ```python
 from model import tables, blocks, loop
 tab = tables.measure(corner, vdd=None, bands=None, aperture_from=None)
+band, R, F, decisions, tab = tables.lock_search(corner, period_ps)   # the lock code only
 blocks.loop_delay_ps(tab, band, code)            # launch to fb, ps
 blocks.margin_ps(tab, period_ps, band, code)     # decision edge (+ aperture) less fb edge, ps (> 0: early)
 blocks.early(tab, period_ps, band, code, noise_ps=0.0, rng=None)
@@ -23,8 +24,13 @@ loop.simulate(tab, schedule, t_end, retune=(), pclk_mhz=100.0, pclk_phase=0.0, .
 dcdl_cell, obuf, spine, replica, rx, tctrl and smp (the bench's `cell` list; `measure` fails
 otherwise); LDRV is not simulated, see "Tables". `vdd` overrides the supply (the
 header's `.param vdd` is overridden after it); `bands` limits the line runs to some bands (the
-others are NaN); `aperture_from` lends another table's SMP aperture. The table is a plain dict
-(ps):
+others are NaN); `aperture_from` lends another table's SMP aperture. `lock_search` runs
+`blocks.acquire` at one period on a table of the path, the aperture and only the bands the search
+reads (each band's line run measured when a decision first reads it; no code-0 run, code 0 is
+never read), and fails if a decision read an entry not measured; measure and lock_search build
+their tables with the same `tables.assemble` (the ripple bench's lock code: docs/line.md, "Supply
+ripple"; the model bench at ss after the change gave every figure of docs/cost.md's model row,
+24.34 M: signoff sim 0c74018, model, ss). The table is a plain dict (ps):
 
 | key | what | measured as |
 |---|---|---|
