@@ -24,8 +24,8 @@ since an edge crosses the line in under a period (0.5 ns) while a 10 MHz sine mo
 2 pi f A T = 0.3 mV in that time. So the bench holds the supply at N_PHASE points of one ripple
 period, vdd + A sin(2 pi j / N_PHASE), each for HOLD cycles (a 50 ps move between them, in the
 source's low phase, ending 0.15 T before the point's launch), and measures that launch's rising
-and falling edges, whose whole flights lie on the level: 21 cycles of transient (WARM launches,
-then HOLD a point) where the sine's period is 200. With `--at ripple_full=1` the bench runs the
+and falling edges, whose whole flights lie on the level: 9.8 ns of transient at 2 GHz (WARM
+launches, then HOLD cycles a point) against the sine's 100 ns at 10 MHz. With `--at ripple_full=1` the bench runs the
 sine itself over one ripple period and measures every edge: the reference run that the stepped
 stimulus was held against at ss (docs/line.md).
 

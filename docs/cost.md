@@ -643,7 +643,7 @@ Not in the table and total above (which describe the tree before this bench). Co
 | lock search: path | 1 | 10705 x 234 | 2.50 | signoff sim 384babe, ripple, ss |
 | lock search: SMP's aperture (bracket and nine halvings) | 10 | 19690 x 54, 2288 x 108 | 1.31 | the same |
 | lock search: line, band 1 then band 0 (code 31, clock running) | 2 | 4065 + 2649 x 622 | 4.18 | the same |
-| ripple run, stepped (8 points, 21 cycles) | 1 | 16376 x 772 | 12.64 | the same |
+| ripple run, stepped (8 points, 9.8 ns) | 1 | 16376 x 772 | 12.64 | the same |
 | **bench, ss** | 14 | | **20.63** (95 s of ngspice; 163 s at ed4bc0b on a busier machine) | the same |
 | bench, ss, wire_ff = 0.3 | 14 | | 20.11 | signoff sim 384babe, ripple, ss, `--at wire_ff=0.3` |
 | reference: the sine over one ripple period (200 cycles), not in signoff run | 14 | 171844 x 772 for the ripple run | 140.66 (132.66 the ripple run; 674 s of ngspice, 1311 s in the e8204d8 run of the same deck) | signoff sim f5ed18b, ripple, ss, `--at ripple_full=1` |

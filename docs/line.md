@@ -192,7 +192,7 @@ path in under a period (451 ps), in which the 10 MHz sine moves by at most 2 pi 
 so each edge's delay is that of the supply's value at its launch. The bench therefore holds the
 supply at 8 points of the sine's period, vdd + A sin(2 pi j / 8), two cycles a point (a 50 ps move
 ending 0.15 T before the point's launch), and measures each point's launch, rising and falling
-edge, after three warm-up launches: 21 cycles of transient, 12.6 M evaluations. The bench checks
+edge, after three warm-up launches: 9.8 ns of transient, 12.6 M evaluations. The bench checks
 the supply over every measured edge's flight (1 uV of its level, or the sine's movement in the
 reference run) and fails when an edge left its level (failure note `ripple_fall_flight`). Both
 were run once at ss (`--at ripple_full=1` runs the sine over one period, 200 edges):

@@ -16,7 +16,7 @@ for about one period (the duty moves the falling edge by 50 ps at ss).
 the launch's rising edge stays on its level for a delay up to 1.85 T less the move's 50 ps, its
 falling edge for up to 1.35 T less 50 ps. The bench still checks the supply over every measured
 flight (1 uV on a stepped level) and fails when an edge left its level. The rising edges of the
-first cut (two a point) agreed within 0.02 ps, which is why one a point is enough.
+first cut (two a point) agreed within 0.025 ps, which is why one a point is enough.
 
 **Run.** `signoff sim signoff/boodle.toml ripple --corner ss -j 1 --out build/sim_ripple_try1`
 (a19d4e6, the first cut), 2026-12-21.
