@@ -194,7 +194,8 @@ supply at 8 points of the sine's period, vdd + A sin(2 pi j / 8), two cycles a p
 ending 0.15 T before the point's launch), and measures each point's launch, rising and falling
 edge, after three warm-up launches: 9.8 ns of transient, 12.6 M evaluations. The bench checks
 the supply over every measured edge's flight (1 uV of its level, or the sine's movement in the
-reference run) and fails when an edge left its level (failure note `ripple_fall_flight`). Both
+reference run) and fails when an edge left its level (failure notes `ripple_fall_flight`,
+`ripple_sine_check`). Both
 were run once at ss (`--at ripple_full=1` runs the sine over one period, 200 edges):
 
 | ss, 2.0 GHz, band 0, code 19 | sine, one period (200 edges) | stepped, 8 points (the bench) |
@@ -211,10 +212,10 @@ were run once at ss (`--at ripple_full=1` runs the sine over one period, 200 edg
 
 `docs/plots/ripple.png`: `python3 benches/plot_ripple.py` on the two run folders of the table.
 The two agree within 0.0093 % of T (0.047 ps), inside the 0.1 % the stepped stimulus was held to.
-What the stepped stimulus leaves out is a term in the supply's slope: in the sine run the delay at
-a zero crossing lies up to 0.12 ps below the static fit while the supply rises (0.63 mV/ns) and up
-to 0.12 ps above it while it falls; it vanishes at the sine's extremes, where the peak-to-peak is
-set.
+What the stepped stimulus leaves out is a term in the supply's slope: in the sine run the delay
+near a zero crossing lies about 0.1 ps (at most 0.15) below a quadratic fit of delay against
+supply while the supply rises (0.63 mV/ns) and as much above it while it falls (read from the run's
+edges); it vanishes at the sine's extremes, where the peak-to-peak is set.
 
 **Figures** (rising edges, source to the spine's output; the line, clk_edge to dl_out; OBUF,
 dl_out to out; the slopes are least-squares fits over the 8 points):
@@ -237,7 +238,7 @@ about 420 ps and 0.9 %/10 mV, 7.6 ps or 1.5 % of T; the path measured is 451 ps 
 19), OBUF 0.05, the clock driver stand-in and the spine's input the remaining 0.03. At doubled wire
 loads the lock moves to code 15 (each cell slower), the path is 15 ps shorter and the change 0.1 %
 of T smaller. The line bench's own search (single-pulse table, target T less the replica, no
-decision-edge offset) gives band 0, code 20 at ss; the model's search on the clock-running table
+decision-edge offset) gives band 0, final code 20 at ss (the table above); the model's search on the clock-running table
 gives F = 19, with R = 20 one LSB inside the boundary (code 21 late by 1.31 ps).
 
 Not run: other corners and 1.0 GHz (the row names ss at 2.0 GHz; the bench runs at any corner and
