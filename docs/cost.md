@@ -693,6 +693,32 @@ signoff/boodle.toml rx --corner C -j 1`, 0.0554 / 0.0557 / 0.0543 M at tt / ss /
 0.056 / 0.055 before; ff 0.0549 at 2f992f8), `minutes` unchanged. The new row `obuf_duty` reads
 obuf's existing figure and costs no run.
 
+## ripple (benches/ripple.py; issue 7)
+
+Not in the table and total above (which describe the tree before this bench). Counted by
+`common.run_ngspice` as every bench is; signoff run makes one point (ss, 2.0 GHz, 20 mV pp at
+10 MHz: the locked row's).
+
+| part | runs | iterations x devices | M evaluations | run |
+|---|---|---|---|---|
+| lock search: path | 1 | 10705 x 234 | 2.50 | signoff sim 384babe, ripple, ss |
+| lock search: SMP's aperture (bracket and nine halvings) | 10 | 19690 x 54, 2288 x 108 | 1.31 | the same |
+| lock search: line, band 1 then band 0 (code 31, clock running) | 2 | 4065 + 2649 x 622 | 4.18 | the same |
+| ripple run, stepped (8 points, 9.8 ns) | 1 | 16376 x 772 | 12.64 | the same |
+| **bench, ss** | 14 | | **20.63** (95 s of ngspice; 163 s at ed4bc0b on a busier machine) | the same |
+| bench, ss, wire_ff = 0.3 | 14 | | 20.11 | signoff sim 384babe, ripple, ss, `--at wire_ff=0.3` |
+| reference: the sine over one ripple period (200 cycles), not in signoff run | 14 | 171844 x 772 for the ripple run | 140.66 (132.66 the ripple run; 674 s of ngspice, 1311 s in the e8204d8 run of the same deck) | signoff sim f5ed18b, ripple, ss, `--at ripple_full=1` |
+
+CI wall at 12 us: 4.1 minutes; `minutes = 85` in signoff/boodle.toml is three times the reference
+run's 28 minutes, so that `--at ripple_full=1` runs through signoff too (the bench's own estimate
+alone would give 13). The whole signoff run grows by 20.6 M. The stepped stimulus is a seventh of
+the sine's run and gives the same figure within 0.0093 % of T (docs/line.md, "Supply ripple").
+Levers not taken: four points of the sine in place of eight (0, +A, 0, -A: the extremes only;
+est. 5 M less from the run's 1.29 M a simulated ns over 8 fewer cycles, but no check of the
+delay's shape against the sine), and the line bench's way of finding the code (a table of its own
+without the decision edge's offset; not counted here, and at ss it gives code 20 where the loop's
+search gives F = 19: docs/line.md).
+
 ## Not done
 
 - Every count is measured. CI 878e187 (the merge, clean clone, empty HOME) measured every bench
