@@ -4,6 +4,8 @@
 #   make rtl        the logic compiled for ngspice's d_cosim (Icarus) -> build/rtl/boodle_ctrl.vvp
 #   make sim        the main job: the whole loop on transistors at the typical corner, 1 GHz
 #   make test       everything CI runs
+#   make wire2x     every bench at every corner with every wire load doubled (-D wire=2), then the
+#                   datasheet's table of every margin at 1x and 2x (docs/wire_loads.md); not CI
 SHELL := /bin/bash
 PYTHON ?= python3
 XSCHEM ?= xschem
@@ -13,7 +15,7 @@ CELLS_SCH := $(wildcard cells/*.sch)
 CELLS_SPICE := $(patsubst cells/%.sch,build/cells/%.spice,$(CELLS_SCH))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all setup netlists rtl sim test clean
+.PHONY: all setup netlists rtl sim test wire2x wire-table clean
 
 all: netlists rtl
 
@@ -46,6 +48,32 @@ sim: setup netlists rtl
 test: setup netlists rtl
 	signoff validate $(CONFIG)
 	signoff run $(CONFIG)
+
+# The doubled-wire-load variant: signoff's [vars] wire = "2" includes spice/wire_x2.spice (wire_ff
+# 0.3 fF) after each corner's parameters; the limits are unchanged. Its output goes to its own folder,
+# so the 1x run's (build/signoff/boodle, from `make test`) is kept; WIRE1X_RUN and WIRE2X_RUN name the
+# runs in the table ("signoff run COMMIT, ..."). The 2x verdict is printed, not a gate: a row missed
+# at 2x is the table's to show. The table is written whatever the verdict; the generator fails on a
+# row that could not run at 2x, a missing corner or an unread line.
+WIRE1X_DIR ?= build/signoff/boodle
+WIRE2X_DIR ?= build/signoff/boodle-wire2
+WIRE2X_J ?= 2
+HEAD_COMMIT = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- . ':!docs/wire_loads.md' || echo +changes)
+WIRE1X_RUN ?= signoff run $(HEAD_COMMIT), $(WIRE1X_DIR)
+WIRE2X_RUN ?= signoff run $(HEAD_COMMIT), -D wire=2, $(WIRE2X_DIR)
+
+wire2x: setup netlists rtl
+	@test -s $(WIRE1X_DIR)/report.json || { echo "wire2x: no 1x run in $(WIRE1X_DIR) (make test first)"; exit 1; }
+	signoff validate $(CONFIG)
+	signoff run $(CONFIG) -D wire=2 -j $(WIRE2X_J) --out $(WIRE2X_DIR); rc=$$?; \
+	  echo "wire2x: signoff exit $$rc (the 2x verdict above)"; test $$rc -le 1
+	$(MAKE) wire-table
+
+wire-table:
+	$(PYTHON) benches/wire_table.py --x1 $(WIRE1X_DIR) --x2 $(WIRE2X_DIR) \
+	  --name1 "$(WIRE1X_RUN)" --name2 "$(WIRE2X_RUN)"
+	$(PYTHON) benches/plot_tuning.py --x1 $(WIRE1X_DIR)/spec/line --x2 $(WIRE2X_DIR)/spec/line \
+	  -o docs/plots/tuning_wire2x.png
 
 clean:
 	rm -rf build

@@ -41,6 +41,40 @@ def fail(msg):
     sys.exit(1)
 
 
+# The doubled-wire-load variant (signoff run signoff/boodle.toml -D wire=2): the header includes
+# spice/wire_xN.spice after the corner's parameters, and wire_x2.spice sets wire_ff to 0.3 fF, twice
+# the 0.15 fF that every corner of the specification sets. A corner with another wire_ff would not
+# be doubled by it, so such a run stops here.
+WIRE_BASE_FF = 0.15
+WIRE_INCLUDE = re.compile(r'^\s*\.include\s+"?([^"\s]*wire_x(\d+)\.spice)"?', re.IGNORECASE | re.MULTILINE)
+
+
+def wire_factor(header, corner_wire_ff):
+    """The wire-load factor the header's spice/wire_xN.spice include applies (1 without one)."""
+    try:
+        text = open(header).read()
+    except OSError as e:
+        fail(f"header {header} unreadable: {e}")
+    found = WIRE_INCLUDE.findall(text)
+    if not found:
+        return 1
+    if len(found) > 1:
+        fail(f"header {header} includes {len(found)} wire-load files")
+    path, n = found[0]
+    n = int(n)
+    if n == 1:
+        return 1
+    params = re.findall(r"^\s*\.param\s+wire_ff\s*=\s*([0-9.eE+-]+)", open(path).read(), re.MULTILINE)
+    if not params:
+        fail(f"{path} sets no wire_ff")
+    if abs(corner_wire_ff - WIRE_BASE_FF) > 1e-12:
+        fail(f"{path} doubles wire loads from {WIRE_BASE_FF} fF, but this corner sets "
+             f"wire_ff = {corner_wire_ff} fF")
+    if abs(float(params[-1]) - n * WIRE_BASE_FF) > 1e-12:
+        fail(f"{path} sets wire_ff = {params[-1]}, not {n} x {WIRE_BASE_FF} fF")
+    return n
+
+
 class Corner:
     """The conditions signoff gives a command bench."""
 
@@ -62,6 +96,8 @@ class Corner:
         self.c_spread = self.param("c_spread", 1.0)
         self.r_spread = self.param("r_spread", 1.0)
         self.wire_ff = self.param("wire_ff", 0.15)
+        self.wire_factor = wire_factor(self.header, self.wire_ff)
+        self.wire_ff *= self.wire_factor
         self.vt_sigma_mv = self.param("vt_sigma_mv", 15.0)
         os.makedirs(self.dir, exist_ok=True)
 

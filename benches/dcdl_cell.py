@@ -49,7 +49,9 @@ def deck(c):
     L += [".option method=trap", ".control"]
     for b in range(4):
         L += ["delete all", f"stop when v(d0) < {vdd / 2:.6g} when time > {T_FALL:.4g}"]
-        L += band_alter(b, vdd) + [f"tran 0.5p {TSTOP[b]:.4g} 0 {TMAX_LINE_ONLY} uic",
+        # the cap doubles at doubled wire loads (-D wire=2), whose slower edges it would cut
+        # (docs/failures/wire2x_bench_windows.md); the stop still ends each band at d0's crossing
+        L += band_alter(b, vdd) + [f"tran 0.5p {TSTOP[b] * c.wire_factor:.4g} 0 {TMAX_LINE_ONLY} uic",
                                    f"wrdata band{b}.dat {vecs}", "destroy all"]
     L += [".endc", ".end", ""]
     return "\n".join(L)

@@ -109,11 +109,15 @@ def deck_pass(c, has_replica):
         vecs += " v(fb)"
     L += static_ic(c.vdd, True) + [".option method=trap", ".control"]
     # each transient stops at the first step past its last measured crossing (fb's, or dl_out's
-    # without the replica); TSTOP_PASS, the slow corner's length, caps it
+    # without the replica); TSTOP_PASS, the slow corner's length at 1x wire loads,
+    # caps it; at doubled wire loads (-D wire=2, c.wire_factor 2) the cap doubles, since the slow
+    # corner's edge leaves the replica past it (ss band 0: dl_out at 863 ps, fb after the 930 ps
+    # cap; docs/failures/wire2x_bench_windows.md); the stop still ends each transient at fb
     last = "fb" if has_replica else "dl_out"
     for b in range(4):
+        tstop = TSTOP_PASS[b] * c.wire_factor
         L += ["delete all", f"stop when v({last}) > {c.vdd / 2:.6g} when time > {T_EDGE:.4g}"]
-        L += band_block(c, b, f"tran 0.5p {TSTOP_PASS[b]:.4g} 0 {TMAX} uic",
+        L += band_block(c, b, f"tran 0.5p {tstop:.4g} 0 {TMAX} uic",
                         [f"wrdata pass{b}.dat {vecs}"], static=True)
     L += [".endc", ".end", ""]
     return "\n".join(L)
