@@ -1,0 +1,22 @@
+# Doubled wire loads: obuf_gate read the cleared pulse's falling tail as a rise
+
+**What failed.** `signoff sim signoff/boodle.toml obuf --corner ss -D wire=2` (6ecbbfb, 2026-12-21)
+gave obuf_gate_ok = 0 ("# gate: out rose while oe_clr was high"); every other gate test passed
+(the expected pulses, each whole, nothing between them; out fell through vdd/2 48.1 ps after
+oe_clr's rise, within the 60 ps CLR_PS).
+
+**Cause.** The bench checked "out stays low" as "out under 10 % of vdd at every point from
+CLR_PS (60 ps) after oe_clr's rise until oe_clr falls". At 2x the cut pulse's fall is slower
+(obuf_clr_ps 48.1 against 45.3 at 1x), and its tail was still at 0.086 V (13 % of vdd) 60.4 ps after
+oe_clr, falling: 0.020 V at 70 ps, 0.005 V at 80 ps, 0 from 200 ps (replayed from the run's
+obuf.dat). At 1x the same tail is at 0.060 V (9 %) at 60 ps. Nothing rose: the check measured the
+fall's tail, not a rise.
+
+**Fix.** benches/obuf.py: once out's fall has passed 10 % of vdd, it may not come back above it
+until oe_clr falls; a fall that never reaches 10 % fails. "Shuts at once" stays the vdd/2 crossing
+within CLR_PS, as the bench's docstring says. The bench prints the time to 10 % as a comment. The
+check starts where out first reaches 10 %, so at 1x (57 to 60 ps at ss) it starts earlier than
+before; the pass/fail reading of every other gate test is unchanged.
+
+**Runs.** Before: the 2x run above. After: see docs/wire_loads.md (obuf, ss, 1x and 2x, the commit
+named there).
