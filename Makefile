@@ -50,30 +50,35 @@ test: setup netlists rtl
 	signoff run $(CONFIG)
 
 # The doubled-wire-load variant: signoff's [vars] wire = "2" includes spice/wire_x2.spice (wire_ff
-# 0.3 fF) after each corner's parameters; the limits are unchanged. Its output goes to its own folder,
-# so the 1x run's (build/signoff/boodle, from `make test`) is kept; WIRE1X_RUN and WIRE2X_RUN name the
-# runs in the table ("signoff run COMMIT, ..."). The 2x verdict is printed, not a gate: a row missed
-# at 2x is the table's to show. The table is written whatever the verdict; the generator fails on a
-# row that could not run at 2x, a missing corner or an unread line.
+# 0.3 fF) after each corner's parameters; the limits are unchanged. Its output goes to a folder of
+# its own, so the 1x run's (build/signoff/boodle, from `make test`) is kept. The 2x verdict is
+# printed, not a gate: a row missed at 2x is the table's to show, and the table is written whatever
+# the verdict; the generator fails on a row that could not run at 2x, a missing corner or an unread
+# line. Name the 1x run: make wire2x WIRE1X_RUN="signoff run COMMIT, ..." (the 2x run is named
+# from this checkout's commit, in $(WIRE2X_DIR).run).
 WIRE1X_DIR ?= build/signoff/boodle
 WIRE2X_DIR ?= build/signoff/boodle-wire2
 WIRE2X_J ?= 2
-HEAD_COMMIT = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- . ':!docs/wire_loads.md' || echo +changes)
-WIRE1X_RUN ?= signoff run $(HEAD_COMMIT), $(WIRE1X_DIR)
-WIRE2X_RUN ?= signoff run $(HEAD_COMMIT), -D wire=2, $(WIRE2X_DIR)
+WIRE1X_RUN ?=
+WIRE2X_RUN ?= $(shell cat $(WIRE2X_DIR).run 2>/dev/null)
+HEAD_COMMIT = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- . || echo +changes)
 
 wire2x: setup netlists rtl
+	@test -n "$(WIRE1X_RUN)" || { echo "wire2x: name the 1x run (WIRE1X_RUN=\"signoff run COMMIT, ...\")"; exit 1; }
 	@test -s $(WIRE1X_DIR)/report.json || { echo "wire2x: no 1x run in $(WIRE1X_DIR) (make test first)"; exit 1; }
 	signoff validate $(CONFIG)
+	rm -f $(WIRE2X_DIR).run
 	signoff run $(CONFIG) -D wire=2 -j $(WIRE2X_J) --out $(WIRE2X_DIR); rc=$$?; \
-	  echo "wire2x: signoff exit $$rc (the 2x verdict above)"; test $$rc -le 1
-	$(MAKE) wire-table
+	  echo "wire2x: signoff exit $$rc (the 2x verdict above)"; \
+	  echo "signoff run $(HEAD_COMMIT), -D wire=2" > $(WIRE2X_DIR).run; test $$rc -le 1
+	$(MAKE) wire-table WIRE1X_RUN="$(WIRE1X_RUN)"
 
 wire-table:
+	@test -n "$(WIRE1X_RUN)" -a -n "$(WIRE2X_RUN)" || { echo "wire-table: name both runs (WIRE1X_RUN, WIRE2X_RUN)"; exit 1; }
 	$(PYTHON) benches/wire_table.py --x1 $(WIRE1X_DIR) --x2 $(WIRE2X_DIR) \
 	  --name1 "$(WIRE1X_RUN)" --name2 "$(WIRE2X_RUN)"
 	$(PYTHON) benches/plot_tuning.py --x1 $(WIRE1X_DIR)/spec/line --x2 $(WIRE2X_DIR)/spec/line \
-	  -o docs/plots/tuning_wire2x.png
+	  --caption "1x: $(WIRE1X_RUN); 2x: $(WIRE2X_RUN)" -o docs/plots/tuning_wire2x.png
 
 clean:
 	rm -rf build
