@@ -31,6 +31,7 @@ steps) at the cost of two codes of headroom at the top of each band (R8's drift 
 the logic, the model's tables and cocotb's cases. No fix is made on this branch (cells are on
 branch cells).
 
-**What holds meanwhile.** The locked row static_phase_error (<= 6 % at ss, 2.149 % at 2 GHz at 1x)
-is judged by the loop bench, not by this budget row; its 2x figure is in docs/wire_loads.md where
-it was run.
+**What holds meanwhile.** The locked row static_phase_error (at most 6 % at ss) is judged by the
+loop bench, not by this budget row: at ss, 2.0 GHz it is 4.04 % of T at 2x (signoff sim c72bd84,
+loop, `-D wire=2`; 2.149 % at 1x, CI run 2f992f8), lock at 26.43 cycles, no tracking failure. Most
+of the rise is the replica's (docs/failures/wire2x_replica_tracking.md), not the step's.

@@ -15,8 +15,10 @@ fall's tail, not a rise.
 **Fix.** benches/obuf.py: once out's fall has passed 10 % of vdd, it may not come back above it
 until oe_clr falls; a fall that never reaches 10 % fails. "Shuts at once" stays the vdd/2 crossing
 within CLR_PS, as the bench's docstring says. The bench prints the time to 10 % as a comment. The
-check starts where out first reaches 10 %, so at 1x (57 to 60 ps at ss) it starts earlier than
-before; the pass/fail reading of every other gate test is unchanged.
+check starts where out first reaches 10 %, so where that comes before CLR_PS it starts earlier
+than before.
 
-**Runs.** Before: the 2x run above. After: see docs/wire_loads.md (obuf, ss, 1x and 2x, the commit
-named there).
+**Runs.** Before: the 2x run above. After (signoff sim c72bd84, obuf, 2.0 GHz): ss at 1x,
+obuf_gate_ok 1, out under 10 % of vdd 60.0 ps after oe_clr, every figure as in CI run 2f992f8
+(obuf_delay_ps 25.0725, obuf_clr_ps 45.3265, 4.07393 M evaluations); ss at 2x, obuf_gate_ok 1,
+63.2 ps, obuf_clr_ps 48.06; tt at 2x, obuf_gate_ok 1, 44.0 ps.

@@ -21,12 +21,16 @@ the OBUF copy against 20 fF / 4; docs/rx_obuf.md): gate delay against gate delay
 process corners, wire against fixed load does not hold when the wire moves. Per doubling of the
 wire the replica grows 3 times as much as the path it stands for (+17.9 % against +6.0 %).
 
+The loop shows it: at ss, 2.0 GHz the static phase error is 4.04 % of T at 2x (signoff sim
+c72bd84, loop, `-D wire=2`) against 2.149 % at 1x (CI run 2f992f8): +1.89 % for the replica's
++2.22 %. The locked row (at most 6 %) still holds at 2x, with 1.96 % of T to spare.
+
 **What a fix costs (estimates, not simulated).**
 - Centre the balance between 1x and 2x: a lighter fixed load in the replica (the OBUF copy's
   0.5 fF, the spine copy's 0.35 fF) so that the replica is about 5 ps short at 1x ss: about -1 % of
-  T at 1x and +1.4 % at 2x, both inside 2 %. Costs no power or device; it moves the 1x static
-  phase error by about 1 % of T at 2 GHz (2.149 % at ss at 1x; sign to be taken from the loop run),
-  and needs the replica, model and loop runs again at every corner.
+  T at 1x and +1.4 % at 2x, both inside 2 %. Costs no power or device; by the loop runs above it
+  lowers the static phase error at ss, 2.0 GHz by about 1 % of T at both loads (the replica running
+  long adds to it), and needs the replica, model and loop runs again at every corner.
 - Or cut the replica's wire share: copies at 1/2 instead of 1/4 halve the weight of their wire
   loads against their drive; the replica's power rises from 16 to about 30 uW (60 uW budget at tt)
   and dl_out carries a larger copy (the line's last cell and OBUF's input edge slow, obuf_delay and
