@@ -258,25 +258,27 @@ C0_WARM_HIGH = 0.1e-9
 C0_WARM_TAIL = 0.25e-9
 
 
-def code0_plan(bands):
+def code0_plan(bands, wire=1):
     """[(band, launch time, high time, measured)], and the run's end. Two short launches of the
     first band come first: OBUF passes its third pulse only (its enable is retimed by two falling
     edges of dl_out after oe_clr), as in the line runs, where the code-0 launch was the third or
-    a later one."""
+    a later one. WIRE, the run's wire-load factor (Corner.wire_factor), stretches the measured
+    launches' high time, tail and end: at doubled wire loads fb at ss, band 3 came after C0_MEASURE
+    (docs/failures/wire2x_bench_windows.md); at 1x the plan is as before."""
     out, t = [], T_SETTLE
     for j in range(C0_WARM):
         out.append((bands[0], t, C0_WARM_HIGH, False))
         t = t + C0_WARM_HIGH + 15e-12 + C0_WARM_TAIL
     for b in bands:
-        w = min(T_BAND[b] / 2 - 15e-12, C0_HIGH)
+        w = min(T_BAND[b] / 2 - 15e-12, C0_HIGH * wire)
         out.append((b, t, w, True))
-        t = t + w + 15e-12 + C0_TAIL + C0_GAP
-    return out, out[-1][1] + C0_MEASURE
+        t = t + w + 15e-12 + C0_TAIL * wire + C0_GAP
+    return out, out[-1][1] + C0_MEASURE * wire
 
 
 def code0_deck(corner, bands):
     vdd = corner.vdd
-    plan, t_end = code0_plan(bands)
+    plan, t_end = code0_plan(bands, corner.wire_factor)
     ck = [(0.0, 0.0)]
     bl = {0: [(0.0, 0.0)], 1: [(0.0, 0.0)]}
     prev = None
@@ -305,7 +307,7 @@ def code0_deck(corner, bands):
 
 def code0_read(corner, bands):
     """{band: (entry0, replica behind code 0, OBUF, spine)} in s."""
-    plan, t_end = code0_plan(bands)
+    plan, t_end = code0_plan(bands, corner.wire_factor)
     w = read_wrdata(os.path.join(corner.dir, "mcode0.dat"), ["clk_edge", "dl_out", "fb", "out", "sout"])
     h = corner.vdd / 2
     out = {}
