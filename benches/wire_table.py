@@ -279,7 +279,7 @@ def side(run, row, corner_names, partial):
     note = ""
     if missing:
         note = f"no value at {', '.join(missing)}"
-    return (v, where, m, bar, met), ("met" if met else "missed"), note
+    return (v, where, m, bar, met, vals), ("met" if met else "missed"), note
 
 
 def short(text, n=90):
@@ -290,15 +290,20 @@ def short(text, n=90):
 def cell_pair(res, unit):
     if res is None:
         return ["", "", ""]
-    v, where, m, bar, met = res
+    v, where, m, bar, met, _ = res
     return [num(v), where, num(m) if bar == 0 else f"{num(m)} ({pct(m, bar)})"]
 
 
-def change(a, b):
-    """The margin's move from 1x to 2x, in the figure's unit."""
+def change(row, a, b):
+    """The margin's move from 1x to 2x, in the figure's unit, over the points both ran."""
     if a is None or b is None:
         return ""
-    return f"{b[2] - a[2]:+.4g}"
+    same = {w: v for w, v in a[5].items() if w in b[5]}
+    if not same:
+        return ""
+    m1 = judge(row, same)[2]
+    m2 = judge(row, {w: v for w, v in b[5].items() if w in same})[2]
+    return f"{m2 - m1:+.4g}"
 
 
 # ---------------------------------------------------------------- the document
@@ -325,7 +330,7 @@ def build(rows, corner_names, r1, r2, name1, name2, partial):
         "twice each; every wire load is `wire_ff*1e-15*c_spread`, so the corner's capacitor spread "
         "applies on top. The limits are the sign-off's, unchanged. Margin: distance from the worst "
         "figure to its bar, positive inside, in the figure's unit and in % of the bar (none for a bar "
-        "of 0); margin moved: the 2x margin less the 1x margin, in the figure's unit; a row with "
+        "of 0); margin moved: the 2x margin less the 1x margin over the points both runs made, in the figure's unit; a row with "
         "two bars is judged by the nearer one. Worst: the point (corner, `at` values) of least "
         "margin. Kind: locked (signoff/boodle.limits.toml) or project (signoff/boodle.toml); "
         "stretch rows gate nothing.")
@@ -365,7 +370,7 @@ def build(rows, corner_names, r1, r2, name1, name2, partial):
                   "not run": "not run"}[sb]
         out("| " + " | ".join([f"`{row['name']}`", kind, limit_text(row), unit]
                               + cell_pair(a, unit) + cell_pair(b, unit)
-                              + [change(a, b), status, "; ".join(notes).replace("|", "/")]) + " |")
+                              + [change(row, a, b), status, "; ".join(notes).replace("|", "/")]) + " |")
     out("")
     out(f"At 2x: {counts['met']} rows met, {counts['missed']} missed"
         + (f" ({', '.join(misses)})" if misses else "")

@@ -54,8 +54,49 @@ in the model, tt; 26.48 in cocotb: `model.md`, `cocotb.md`). A frequency monitor
 on an unannounced change of more than 3 % and reports inputs outside 1.0 to 2.0 GHz; an activity
 monitor reports a stopped clock and shuts the output (`registers.md`).
 
+## Doubled wire loads (`wire_loads.md`, `make wire2x`)
+
+Every net carries `wire_ff*1e-15*c_spread` of wire (conventions.md); all three corners of the
+specification set `wire_ff` = 0.15 fF. The variant `signoff run signoff/boodle.toml -D wire=2`
+runs every bench at every corner with every wire load doubled, the limits unchanged:
+signoff/boodle.toml's `[vars] wire = "1"` and `[spice] include = ["spice/wire_x$wire.spice"]` put
+spice/wire_x2.spice (`.param wire_ff=0.3`) into each deck's header after the corner's
+`.param wire_ff=0.15`, and the later `.param` wins. A bench whose corner sets another `wire_ff`
+stops (benches/common.py, `wire_factor`). A 2x rx run at ss gives the same figures as
+`--at wire_ff=0.3` (rx_delay_ps 15.977 both, 14.942 at 1x). The configuration's name is unchanged:
+CI (`make test`) runs the 1x sign-off into build/signoff/boodle as before, and the pending list's
+`boodle:` keys cover the variant.
+
+`make wire2x WIRE1X_RUN="signoff run COMMIT, ..."` runs the variant into its own folder
+(build/signoff/boodle-wire2, beside the 1x run of `make test`), then `benches/wire_table.py`
+writes `wire_loads.md`: every row, locked and project, with its limit, its worst figure, margin and
+point at 1x and at 2x, from the two runs' spec/values.csv and report.json (each run's wire load
+read from its decks' headers), and `benches/plot_tuning.py` draws `plots/tuning_wire2x.png`.
+
+The whole 2x run has not been made; `wire_loads.md` now holds the rows of the benches and corners
+run at 2x with `signoff sim ... -D wire=2` (named there), beside CI run 2f992f8 at 1x. Rows missed
+at 2x so far, each with a failure note (cause, and what a fix costs):
+
+| row | 1x worst | 2x worst | bar | note |
+|---|---|---|---|---|
+| line_lsb0 (project) | 17.96 ps, ss | 21.09 ps, ss | <= 20 | failures/wire2x_line_lsb0.md |
+| r6_cell_lsb0 (project) | 18.02 ps, ss | 21.12 ps, ss | <= 20 | failures/wire2x_line_lsb0.md |
+| replica_tracking (project) | 0.156 %, ss | 2.377 %, ss | <= 2 | failures/wire2x_replica_tracking.md |
+
+The locked static_phase_error holds at 2x at ss, 2.0 GHz: 4.04 % of T against 6 (2.149 % at 1x),
+most of the rise from the replica. obuf_gate read 0 at 2x until the obuf bench's "stays low" check
+stopped reading the cleared pulse's falling tail as a rise (failures/wire2x_obuf_gate.md); the line
+and dcdl_cell benches' transient caps now follow the wire load (failures/wire2x_bench_windows.md).
+
+![tuning curves at 1x and 2x wire loads](plots/tuning_wire2x.png)
+
+`plots/tuning_wire2x.png`: 1x from CI run 2f992f8, 2x from signoff sim 6ecbbfb, line, tt, ss and
+ff, `-D wire=2`. At 2x the bands' reach grows (band 3 at code 24: 1166 ps at ff against 1106), the
+2 GHz lock at ss stays in band 0 (code 16 against 20) and 1 GHz at ff in band 3 (code 18 against
+19); range_cover holds at 17.4 % of T (ss) or more.
+
 ## Not in this datasheet yet
 
 The model against the transistor loop (`model_agreement`), the phase-noise and jitter figures by
-source, the supply-ripple figure, the table of how each margin moves when every wire load doubles,
-the logic's flow, the bring-up code, the layout: none is built (`signoff/pending`).
+source, the supply-ripple figure, the whole doubled-wire-load run (the table holds the benches run
+at 2x so far), the logic's flow, the bring-up code, the layout: none is built (`signoff/pending`).

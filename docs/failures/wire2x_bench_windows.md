@@ -1,4 +1,4 @@
-# Doubled wire loads: the line bench's transient caps cut the slow corner's edge
+# Doubled wire loads: transient caps and ends set at 1x cut the slow corner's edges
 
 **What failed.** The first doubled-wire-load run of the line bench (`signoff sim
 signoff/boodle.toml line --corner ss -D wire=2`, 2026-12-21, the tree of 6ecbbfb before the fix)
@@ -13,10 +13,17 @@ ps) and fb comes after the cap. The dcdl_cell bench has caps of the same kind (T
 crossing at 1x ss with 5 % and 30 ps); its band 3 would leave 120 ps for a 745 ps chain that grows
 by about 17 %.
 
+The model's tables (model/tables.py, benches model and logic) failed the same way
+(signoff sim 8e4bea7, model, ss, `-D wire=2`: "code 0, band 3: fb: no rise crossing of 0.333 V
+after 3127 ps"): the code-0 run ends C0_MEASURE (0.22 ns) after the last band's launch, set from fb
+at 0.18 ns after the launch at ss, band 3, at 1x; its launches' high time (C0_HIGH, "past every
+crossing measured") and tail are of the same kind.
+
 **Fix.** Both caps are multiplied by the run's wire-load factor (`Corner.wire_factor` in
 benches/common.py, read from the header's spice/wire_xN.spice include; 1 in the sign-off): at 2x
 the caps double, and the stop still ends each transient at its last crossing, so the count grows
-only with the longer delays. At 1x the decks are unchanged: the decks the fixed benches write at
+only with the longer delays. The model's code-0 plan multiplies C0_HIGH, C0_TAIL and C0_MEASURE by the same
+factor (4df3dcc). At 1x the factor is 1 and the decks are unchanged: the decks the fixed benches write at
 ss (header and netlist of CI run 2f992f8) equal that run's line_pass.sp and dcdl_cell.sp but for the
 two lines run_ngspice appends.
 

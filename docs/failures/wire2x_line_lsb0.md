@@ -32,6 +32,6 @@ the logic, the model's tables and cocotb's cases. No fix is made on this branch 
 branch cells).
 
 **What holds meanwhile.** The locked row static_phase_error (at most 6 % at ss) is judged by the
-loop bench, not by this budget row: at ss, 2.0 GHz it is 4.04 % of T at 2x (signoff sim c72bd84,
+loop bench, not by this budget row: at ss, 2.0 GHz it is 4.04 % of T at 2x (signoff sim b3dd75e,
 loop, `-D wire=2`; 2.149 % at 1x, CI run 2f992f8), lock at 26.43 cycles, no tracking failure. Most
 of the rise is the replica's (docs/failures/wire2x_replica_tracking.md), not the step's.
