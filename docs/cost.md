@@ -632,6 +632,36 @@ b651192 for the table, 0.1 ps):
 | logic, ss: tests, failures, lock, retune, R1, R3, R5, S4 figures | 153, 0; lock 26.4 cycles, 0.8667-0.9616 periods; retune 26.242, T3 25.92; R1 2.047 us, 28.501; R3 26.481 / 25.953; R5 18.19 pclk, 28.5; S4 1000 / 0 / 0 | the same but lock_periods_max 0.9615 | logic, ss |
 | logic, ss: r3_model_relock / r3_model_diff_cycles | 26.83 / 0.34882 | 26.83 / 0.34884 | logic, ss |
 
+## The doubled-wire-load variant (`make wire2x`; not CI)
+
+`make wire2x` runs the whole sign-off a second time with every wire load doubled (`signoff run
+signoff/boodle.toml -D wire=2`, docs/datasheet.md, "Doubled wire loads"); CI runs only the 1x
+configuration, so none of this is in the 1,000 M budget above. The runs made so far, one bench and
+corner each (`signoff sim signoff/boodle.toml BENCH --corner C -D wire=2 -j 1`, 2026-12-21, the
+commits docs/wire_loads.md names), against the same points of CI run 2f992f8 at 1x:
+
+| bench | point | M evaluations at 2x | at 1x (CI 2f992f8) | 2x / 1x |
+|---|---|---|---|---|
+| dcdl_cell | tt / ss / ff | 1.567 / 1.722 / 1.473 | 1.521 / 1.658 / 1.435 | 1.03 / 1.04 / 1.03 |
+| line | tt / ss / ff | 17.79 / 21.84 / 15.24 | 16.68 / 20.39 / 14.63 | 1.07 / 1.07 / 1.04 |
+| line_mm | ss | 68.75 | 58.19 | 1.18 |
+| glitch | ss | 23.04 | 26.22 | 0.88 |
+| rx | tt / ss / ff, 2.0 GHz | 0.055 / 0.056 / 0.055 | 0.055 / 0.056 / 0.055 | 1.00 |
+| obuf | tt / ss / ff, 2.0 GHz | 3.985 / 4.178 / 3.919 | 3.946 / 4.074 / 3.931 | 1.01 / 1.03 / 1.00 |
+| replica | tt / ss / ff, 2.0 GHz | 7.011 / 7.182 / 6.836 | 6.927 / 7.151 / 6.888 | 1.01 / 1.00 / 0.99 |
+| smp | tt / ss / ff | 3.559 / 3.827 / 3.689 | 3.491 / 3.710 / 3.598 | 1.02 / 1.03 / 1.03 |
+| startup | ss | 6.589 | 6.103 | 1.08 |
+| tctrl | ss, 1.0 / 2.0 GHz | 16.58 / 13.78 | 16.16 / 13.46 | 1.03 / 1.02 |
+| model | ss | 25.79 | 24.34 | 1.06 |
+| loop | ss, 2.0 GHz | 96.73 | 100.94 | 0.96 |
+
+Over these 25 runs: 355.3 M at 2x against 345.6 M at 1x (1.03). The slower edges add time points
+where a step control acts (line_mm's mismatch runs most, 18 %); the loop and glitch decks, whose
+steps the test sets, took fewer. Estimate of the whole 2x run (est.: the 1x total of 1,424 M times
+1.03): about 1,470 M, some 2.5 hours of two cores at 12 us. Its `minutes` are the 1x ones, three times the 1x estimate
+or more: the largest ratio measured (line_mm, 1.18: 18 minutes of its 46 at 12 us) stays inside
+them.
+
 ## Not done
 
 - Every count is measured. CI 878e187 (the merge, clean clone, empty HOME) measured every bench
