@@ -247,10 +247,31 @@ def pct(m, bar):
     return f"{100.0 * m / abs(bar):+.1f} %"
 
 
+def norm_where(where):
+    """A point's key: `sim --at band=1` writes band=1.0 where the row's at = {band = 1} gives
+    band=1; numbers compare as numbers."""
+    parts = where.split()
+    out = [parts[0]]
+    for p in parts[1:]:
+        k, _, v = p.partition("=")
+        try:
+            v = repr(float(v))
+        except ValueError:
+            pass
+        out.append(f"{k}={v}")
+    return " ".join(out)
+
+
 def side(run, row, corner_names, partial):
     """The row's figures in one run: (cells for the table, state, note)."""
     expect = points(row, corner_names)
-    got = run.values.get(row["name"], {})
+    keyed = {norm_where(w): w for w in expect}
+    got = {}
+    for w, val in run.values.get(row["name"], {}).items():
+        w2 = keyed.get(norm_where(w), w)
+        if w2 in got and got[w2][0] != val[0]:
+            raise TableError(f"row {row['name']}: {w2} read twice, {got[w2][0]} and {val[0]}")
+        got[w2] = val
     item = run.items.get(row["name"])
     extra = sorted(set(got) - set(expect))
     if extra and not partial:
