@@ -645,21 +645,24 @@ commits docs/wire_loads.md names), against the same points of CI run 2f992f8 at 
 | dcdl_cell | tt / ss / ff | 1.567 / 1.722 / 1.473 | 1.521 / 1.658 / 1.435 | 1.03 / 1.04 / 1.03 |
 | line | tt / ss / ff | 17.79 / 21.84 / 15.24 | 16.68 / 20.39 / 14.63 | 1.07 / 1.07 / 1.04 |
 | line_mm | ss | 68.75 | 58.19 | 1.18 |
-| glitch | ss | 23.04 | 26.22 | 0.88 |
+| glitch | ss / tt, band 1 | 23.04 / 28.91 | 26.22 / 29.58 | 0.88 / 0.98 |
 | rx | tt / ss / ff, 2.0 GHz | 0.055 / 0.056 / 0.055 | 0.055 / 0.056 / 0.055 | 1.00 |
 | obuf | tt / ss / ff, 2.0 GHz | 3.985 / 4.178 / 3.919 | 3.946 / 4.074 / 3.931 | 1.01 / 1.03 / 1.00 |
 | replica | tt / ss / ff, 2.0 GHz | 7.011 / 7.182 / 6.836 | 6.927 / 7.151 / 6.888 | 1.01 / 1.00 / 0.99 |
 | smp | tt / ss / ff | 3.559 / 3.827 / 3.689 | 3.491 / 3.710 / 3.598 | 1.02 / 1.03 / 1.03 |
-| startup | ss | 6.589 | 6.103 | 1.08 |
+| startup | tt / ss / ff | 7.079 / 6.589 / 9.572 | 6.936 / 6.103 / 9.536 | 1.02 / 1.08 / 1.00 |
+| tctrl | tt, 1.0 / 2.0 GHz | 18.48 / 15.66 | 18.31 / 15.53 | 1.01 / 1.01 |
 | tctrl | ss, 1.0 / 2.0 GHz | 16.58 / 13.78 | 16.16 / 13.46 | 1.03 / 1.02 |
-| model | ss | 25.79 | 24.34 | 1.06 |
-| loop | ss, 2.0 GHz | 96.73 | 100.94 | 0.96 |
+| tctrl | ff, 1.0 / 2.0 GHz | 20.17 / 17.33 | 20.08 / 17.31 | 1.00 / 1.00 |
+| model | tt / ss / ff | 17.58 / 25.79 / 16.81 | 16.63 / 24.34 / 15.92 | 1.06 / 1.06 / 1.06 |
+| loop | ss, 1.0 / 2.0 GHz | 142.50 / 96.73 | 148.65 / 100.94 | 0.96 / 0.96 |
+| loop | tt, 2.0 GHz | 92.47 | 95.53 | 0.97 |
 
-Over these 25 runs: 355.3 M at 2x against 345.6 M at 1x (1.03). The slower edges add time points
+Over these 36 runs: 741.8 M at 2x against 739.6 M at 1x (1.00). The slower edges add time points
 where a step control acts (line_mm's mismatch runs most, 18 %); the loop and glitch decks, whose
-steps the test sets, took fewer. Estimate of the whole 2x run (est.: the 1x total of 1,424 M times
-1.03): about 1,470 M, some 2.5 hours of two cores at 12 us. Its `minutes` are the 1x ones, three times the 1x estimate
-or more: the largest ratio measured (line_mm, 1.18: 18 minutes of its 46 at 12 us) stays inside
+steps the test sets, took fewer (2 to 12 %), and the loop weighs most. Estimate of the whole 2x run (est.: the
+1x total of 1,424 M times 1.00 to 1.03): 1,420 to 1,470 M, some 2.4 hours of two cores at 12 us. Its `minutes`
+are the 1x ones, three times the 1x estimate or more: the largest ratio measured (line_mm, 1.18: 18 minutes of its 46 at 12 us) stays inside
 them.
 
 ## Not done
