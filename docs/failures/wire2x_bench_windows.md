@@ -27,5 +27,8 @@ factor (4df3dcc). At 1x the factor is 1 and the decks are unchanged: the decks t
 ss (header and netlist of CI run 2f992f8) equal that run's line_pass.sp and dcdl_cell.sp but for the
 two lines run_ngspice appends.
 
-**Run.** After the fix: signoff sim 6ecbbfb, line, ss, `-D wire=2`: every row at ss measured,
-21.84 M evaluations (20.39 M at 1x).
+**Runs.** After the fixes, every row of these benches was measured at 2x: signoff sim 6ecbbfb,
+line, tt / ss / ff, `-D wire=2` (21.84 M at ss against 20.39 M at 1x); dcdl_cell at ss (6ecbbfb),
+tt and ff (4df3dcc); model at ss (4df3dcc), tt and ff (066f19f). The other benches run at 2x so far
+needed no change (docs/wire_loads.md lists them); oe_runt, logic and the loop at ff were not run
+at 2x, and may hold windows of the same kind.
