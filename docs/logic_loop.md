@@ -187,8 +187,8 @@ logic's 150 ps: 25.5 cycles + φ + 150 ps, 25.65 to 26.65 cycles at 1.0 GHz, 25.
 
 - The OpenROAD flow and its SDC (pending `flow`): no timing of the `clk_sar` domain, of the
   configuration's crossing, or of the monitors' `pclk` paths.
-- cocotb against the model (pending `cocotb`, `R3`): the testbench's line model is a step-level
-  stand-in at tt; the 110 grid pairs of R3 and the ff table of R4 are not run.
+- (cocotb against the model, built since: docs/cocotb.md; the 110 grid pairs of R3 and the ff
+  table of R4 run in the `logic` and `model` benches.)
 - No register for the replica's trim (tied to 00 in the core), no interrupt.
 
 ## Behavioural blocks (spice/behav/)
