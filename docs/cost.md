@@ -644,7 +644,7 @@ commits docs/wire_loads.md names), against the same points of CI run 2f992f8 at 
 |---|---|---|---|---|
 | dcdl_cell | tt / ss / ff | 1.567 / 1.722 / 1.473 | 1.521 / 1.658 / 1.435 | 1.03 / 1.04 / 1.03 |
 | line | tt / ss / ff | 17.79 / 21.84 / 15.24 | 16.68 / 20.39 / 14.63 | 1.07 / 1.07 / 1.04 |
-| line_mm | ss | 68.75 | 58.19 | 1.18 |
+| line_mm | tt / ss / ff | 76.06 / 68.75 / 81.21 | 67.65 / 58.19 / 76.25 | 1.12 / 1.18 / 1.07 |
 | glitch | ss / tt, band 1 | 23.04 / 28.91 | 26.22 / 29.58 | 0.88 / 0.98 |
 | rx | tt / ss / ff, 2.0 GHz | 0.055 / 0.056 / 0.055 | 0.055 / 0.056 / 0.055 | 1.00 |
 | obuf | tt / ss / ff, 2.0 GHz | 3.985 / 4.178 / 3.919 | 3.946 / 4.074 / 3.931 | 1.01 / 1.03 / 1.00 |
@@ -658,7 +658,7 @@ commits docs/wire_loads.md names), against the same points of CI run 2f992f8 at 
 | loop | ss, 1.0 / 2.0 GHz | 142.50 / 96.73 | 148.65 / 100.94 | 0.96 / 0.96 |
 | loop | tt, 2.0 GHz | 92.47 | 95.53 | 0.97 |
 
-Over these 36 runs: 741.8 M at 2x against 739.6 M at 1x (1.00). The slower edges add time points
+Over these 38 runs: 899.1 M at 2x against 883.5 M at 1x (1.02). The slower edges add time points
 where a step control acts (line_mm's mismatch runs most, 18 %); the loop and glitch decks, whose
 steps the test sets, took fewer (2 to 12 %), and the loop weighs most. Estimate of the whole 2x run (est.: the
 1x total of 1,424 M times 1.00 to 1.03): 1,420 to 1,470 M, some 2.4 hours of two cores at 12 us. Its `minutes`

@@ -86,11 +86,11 @@ at 2x so far, each with a failure note (cause, and what a fix costs):
 The locked rows hold at 2x where they were run: static_phase_error at ss 4.04 % of T at 2.0 GHz
 and 1.42 % at 1.0 GHz (2.149 and 0.125 % at 1x; most of the rise is the replica's), power at tt,
 2.0 GHz 201.2 uW (191.0), lock_cycles 26.21 to 26.43 and lock_periods 0.988 to 1.001 (ss at both
-frequencies, tt at 2.0 GHz), relock_cycles 26.89 (model, ss), line_step 1.19 LSB and
-line_monotonic 0.78 LSB (line_mm, ss), range_cover 17.4 % of T and band_overlap 88.8 % or more
+frequencies, tt at 2.0 GHz), relock_cycles 26.89 or less (model, every corner), line_step 1.21 LSB and
+line_monotonic 0.77 LSB at worst (line_mm, every corner), range_cover 17.4 % of T and band_overlap 88.8 % or more
 (line, every corner). Not run at 2x here (the whole run covers them): oe_runt (R2's rows; the bench
-runs two ngspice at once, over this work's share of the machine), line_mm at tt, the loop at ff and
-at tt, 1.0 GHz, and logic (cocotb on the 2x tables).
+runs two ngspice at once, over this work's share of the machine), the loop at ff and at tt,
+1.0 GHz, and logic (cocotb on the 2x tables).
 
 For the variant to run at all, transient ends set at 1x now follow the wire load (the line and
 dcdl_cell benches' caps, the code-0 run of the model's tables that the model and logic benches
