@@ -9,10 +9,13 @@ d_cosim.
 
 Status: the whole loop is transistors and locks at every corner at 1.0 and 2.0 GHz; the logic has
 its register block, frequency and activity monitors and the DVFS `retune` pin; an edge-by-edge
-model of the loop (numpy, scipy) gives the relock after a frequency step, and cocotb runs the logic
-against it at each corner. The loop bench's cost is over its row at 1.0 GHz; the model against the
-transistor loop, the bring-up code, the flow, ripple and jitter benches are not built. Everything
-unmet or not built stands in `signoff/pending`.
+model of the loop (numpy, scipy) gives the relock after a frequency step, cocotb runs the logic
+against it at each corner, and the loop bench holds the model against the transistors after a
+phase step. The supply-ripple bench, the S2 and S5 transistor runs and the doubled-wire-load
+variant (`make wire2x`, docs/wire_loads.md) are built. The loop bench's cost is over its row at
+1.0 GHz and the whole run over its count; the S2 pulse row and OBUF's duty miss; the bring-up
+code, the flow and the jitter bench are not built. Everything unmet or not built stands in
+`signoff/pending`.
 
 ## Block diagram
 
@@ -46,40 +49,40 @@ unmet or not built stands in `signoff/pending`.
 
 ## Results
 
-Runs named below: "sign-off run c137e6d" is `.ci/run` on a clean clone of commit c137e6d with an
-empty HOME (SIGNOFF OPEN, 2026-12-21); "sign-off run f16032f" is `signoff run signoff/boodle.toml`
-on a clean clone of f16032f; "signoff sim X" is `signoff sim signoff/boodle.toml BENCH --corner C`
-at commit X (the loop's settings and the counts of every bench: docs/cost.md, which names its
-runs). Since c137e6d the loop runs with a cheaper step control (trtol 2, a 30 ps largest step,
-chgtol 1e-16 at ss and 3e-16 at tt and ff); the datasheet's cost chapter shows its figures before
-and after. "signoff sim, branch loop-c3" is 51245c2 with the loop's chgtol at 3e-16, the deck that
-tt and ff run now. "CI 878e187" is `.ci/run` on a clean clone of 878e187 with an empty HOME (SIGNOFF OPEN, every
-failing row on the pending list, 2026-12-21; 1,077 s of spec on 8 cores). The verdict of
-record is the one CI prints.
+Every figure below is from "CI 8e38930": `.ci/run` on a clean clone of commit 8e38930 with an empty
+HOME (2026-12-21): SIGNOFF OPEN, exit 0, every failing row on `signoff/pending`; lock passed, spec 89
+of 100 items in 4,238 s on 8 cores (shared with the doubled-wire-load run), faults 12 of 12. "signoff sim X" is
+`signoff sim signoff/boodle.toml BENCH --corner C` at commit X; docs/cost.md names the run of every
+count, and docs/wire_loads.md gives every row at 1x and at doubled wire loads. The verdict of record
+is the one CI prints.
 
 | figure | limit | result | run |
 |---|---|---|---|
-| lock, tt (transistors) | ≤ 30 cycles | 26.20 (1.0 GHz), 26.39 (2.0 GHz); 0.979 and 1.008 periods | signoff sim, branch loop-c3, `loop` |
-| lock, ss (transistors) | ≤ 30 cycles | 26.20 (1.0 GHz), 26.41 (2.0 GHz); 1.001 and 0.982 periods | signoff sim 73adc50 and 65f33cd, `loop` |
-| lock, ff (transistors) | ≤ 30 cycles | 26.18 (1.0 GHz), 26.37 (2.0 GHz); 1.004 and 0.987 periods | signoff sim, branch loop-c3, `loop` |
-| static phase error, ss | ≤ 6 % | 0.12 % (1.0 GHz), 2.15 % (2.0 GHz) | signoff sim 73adc50 and 65f33cd, `loop` |
-| power, tt 2 GHz | ≤ 1000 µW | 191.0 µW | signoff sim, branch loop-c3, `loop` |
-| loop cost (R13) | ≤ 125 M device evaluations a run | tt 149.2 / 95.5 M, ss 148.7 / 100.9 M, ff 174.5 / 125.6 M at 1.0 / 2.0 GHz: **pending** (out of reach at 1.0 GHz: docs/failures/loop_cost_trtol.md) | CI 878e187 (the same counts as the branch runs in docs/cost.md) |
-| whole run's cost (T1) | ≤ 1,000 M | 1,422.8 M (about 2,360 M at 51245c2), of which the loop 794 M: **pending** | CI 878e187 (every bench's count summed); docs/cost.md bench by bench |
-| relock after an announced frequency step (model), worst of 110 grid pairs | ≤ 30 cycles | 26.85 (tt), 26.88 (ss), 26.84 (ff) | signoff sim de63c3d, `model` |
-| logic against the model (cocotb), 155 cases a corner | 0 failures | 1 at tt and ff (an unannounced step during the SAR locks at 0.49 periods; three attempts, docs/failures/logic_r1_sar_step.md): **pending**; 0 at ss | signoff sim, branch integ after the merges, `logic`, tt (14:31); branch logic-miss 68bfb94, ss and ff |
-| cocotb relock, 110 pairs; model within 1 cycle (R3) | ≤ 30; ≤ 1 | 26.48; 0.30 to 0.35 | signoff sim de63c3d, `logic` |
-| noise run, 1,000 acquisitions at 1 ps rms (S4) | 0 late, 0 false errors | 0, 0 | signoff sim de63c3d, `logic` |
-| range cover margin, worst corner | ≥ 0 | 17.6 % (ss) | sign-off run f16032f, `line` |
-| band overlap | ≥ 10 % | 88.0 % (ff) | sign-off run f16032f, `line` |
-| largest line step under mismatch, 30 seeds a corner | ≤ 1.5 LSB | 1.2216 LSB (tt) | signoff sim b4261fb (branch cost-line), `line_mm` |
-| smallest line step (monotonic) | ≥ 0 | 0.7688 LSB (tt) | signoff sim b4261fb (branch cost-line), `line_mm` |
-| band-0 cell step, ss (R6) | ≤ 20 ps | 18.0 ps | sign-off run f16032f, `dcdl_cell` |
-| band 3 at code 24, ff (R7) | ≥ 905 ps | 1106 ps (line), 1137 ps (cell) | sign-off run f16032f, `line`, `dcdl_cell` |
-| tracking glitches, 2 GHz ss (R9) | 0 | 0 extra, 0 missing edges | sign-off run f16032f, `glitch` |
-| TCTRL: retune's fall to step 1 (T3) | 2 to 3 cycles | 2.15 to 2.45 at tt, ss, ff | branch tctrl c2ab903, `tctrl` |
-| logic testbench | 0 failures | 0 of 221977 checks | signoff sim 65f33cd, `logic_tb` |
-| model agreement, ripple, jitter, bring-up, flow | | not built | `signoff/pending` |
+| lock, tt (transistors) | ≤ 30 cycles | 26.19 (1.0 GHz), 26.39 (2.0 GHz); 0.979 and 1.008 periods | CI 8e38930, `loop` |
+| lock, ss (transistors) | ≤ 30 cycles | 26.20 (1.0 GHz), 26.41 (2.0 GHz); 1.001 and 0.982 periods | CI 8e38930, `loop` |
+| lock, ff (transistors) | ≤ 30 cycles | 26.18 (1.0 GHz), 26.37 (2.0 GHz); 1.004 and 0.987 periods | CI 8e38930, `loop` |
+| static phase error, ss | ≤ 6 % | 0.12 % (1.0 GHz), 2.15 % (2.0 GHz) | CI 8e38930, `loop` |
+| power, tt 2 GHz | ≤ 1000 µW | 191.0 µW | CI 8e38930, `loop` |
+| model against transistors after a 10 % phase step, every corner | ≤ 20 % | 1.57 to 5.22 % (worst tt 1.0 GHz); eight decisions equal at all six points; worst of R12's sweep of the step within an LSB 6.9 to 11.5 % | CI 8e38930, `loop` |
+| S5: tracking released 3 codes high / low, model against transistors (ss 2 GHz) | ≤ 20 % | 1.68 % (R + 3 = 23), 1.09 % (R − 3 = 17), of the 3-LSB offset (54.0 ps) | CI 8e38930, `s5` |
+| tracking dither, pk-pk (stretch) | ≤ 2 % of T | 3.67 % (ss 2.0 GHz) to 5.54 % (tt 2.0 GHz), one LSB: the fine interpolating stage's gap | CI 8e38930, `loop` |
+| supply ripple, 20 mV pp at 10 MHz, ss 2 GHz | ≤ 5 % of T | 3.02 % (15.09 ps; 0.752 ps/mV) | CI 8e38930, `ripple` |
+| S2: spine pulses through an announced retune, ss 1 GHz | ≥ 45 % of T, ≥ 90 % of vdd | 41.61 % (a low pulse in tracking: **pending**), 101.77 % | CI 8e38930, `s2` |
+| OBUF output duty, 2 GHz | 48 to 52 % | 52.13 (tt), 52.93 (ss), 51.69 (ff): **pending** | CI 8e38930, `obuf` |
+| loop cost (R13), with the model's table | ≤ 125 M device evaluations a run | tt 157.3 / 103.0 M, ss 156.3 / 107.7 M, ff 182.9 / 132.9 M at 1.0 / 2.0 GHz: **pending** (out of reach at 1.0 GHz: docs/failures/loop_cost_trtol.md) | CI 8e38930 |
+| whole run's cost (T1) | ≤ 1,000 M | 1,848.6 M, of which the loop 840 M, s5 261 M, s2 97 M: **pending** | CI 8e38930 (every bench's count summed); docs/cost.md bench by bench |
+| relock after an announced frequency step (model), worst of 110 grid pairs | ≤ 30 cycles | 26.85 (tt), 26.88 (ss), 26.84 (ff) | CI 8e38930, `model` |
+| logic against the model (cocotb), 155 cases a corner | 0 failures | 1 at tt and ff (an unannounced step during the SAR locks at 0.49 periods; three attempts, docs/failures/logic_r1_sar_step.md): **pending**; 0 at ss | CI 8e38930, `logic` |
+| cocotb relock, 110 pairs; model within 1 cycle (R3) | ≤ 30; ≤ 1 | 26.48; 0.30 to 0.35 | CI 8e38930, `logic` |
+| noise run, 1,000 acquisitions at 1 ps rms (S4) | 0 late, 0 false errors | 0, 0 | CI 8e38930, `logic` |
+| range cover margin, worst corner | ≥ 0 | 17.5 % (ss) | CI 8e38930, `line` |
+| band overlap | ≥ 10 % | 88.0 % (ff) | CI 8e38930, `line` |
+| largest line step under mismatch, 30 seeds a corner | ≤ 1.5 LSB | 1.2216 LSB (tt) | CI 8e38930, `line_mm` |
+| smallest line step (monotonic) | ≥ 0 | 0.7688 LSB (tt) | CI 8e38930, `line_mm` |
+| band-0 cell step, ss (R6) | ≤ 20 ps | 18.0 ps (21.1 ps at doubled wire loads) | CI 8e38930, `dcdl_cell` |
+| OBUF retimed gate, narrowest pulse, ss (R2) | ≥ 45 % of T | 54.4 %, 101.8 % of vdd | CI 8e38930, `oe_runt` |
+| logic testbench | 0 failures | 0 of 221999 checks | CI 8e38930, `logic_tb` |
+| jitter, bring-up, flow | | not built | `signoff/pending` |
 
 Block budgets, corner by corner, are in the datasheet (`docs/datasheet.md`), with the design
 review's findings and their runs in `docs/review.md`.

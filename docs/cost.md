@@ -83,30 +83,40 @@ three times the bench's largest.
 
 ### The total
 
-| part | M evaluations | of which measured here |
-|---|---|---|
-| loop, six runs (tt, ss, ff at 1.0 and 2.0 GHz) | 794 | 794 (the six runs named above) |
-| line_mm, three corners | 202 | 202 |
-| tctrl, six runs | 101 | 101 |
-| line, glitch, dcdl_cell | 112 | 112 |
-| model, three corners | 57 | 57 |
-| logic, three corners (the tables; cocotb runs no ngspice) | 50 | 50 (ff in CI 878e187) |
-| oe_runt, ss | 41 | 41 |
-| startup, replica, obuf, smp, rx, three corners each | 67 | 67 |
-| loop_behav, logic_tb | 0 | 0 |
-| **whole run** | **1,424** | limit 1,000; CI 878e187 counted 1,422.8 M, every bench's `device_evals_m` summed |
+Counted by CI 8e38930 (`.ci/run` on a clean clone of 8e38930, 2026-12-21): every bench's
+`device_evals_m` summed over its points. The benches added by the issue of the model agreement
+(the loop's tables, s5, s2, ripple) have their sections below.
 
-**The whole run does not fit 1,000 M.** At 12 us an evaluation it is about 4.7 hours of one core,
-2.4 hours of two: over CI's 120 minutes on a two-core machine. Counted the same way, it was about
-2,360 M at 51245c2 (tctrl about 370 M and oe_runt 225.55 M there, not the 168 M and 200 M the
+| part | M evaluations (CI 8e38930) |
+|---|---|
+| loop, six runs (tt, ss, ff at 1.0 and 2.0 GHz): the transistor runs and the tracked band's table | 840.0 (the tables 45.6) |
+| s5, ss 2.0 GHz (one whole-loop run, 196 cycles, and its tables) | 261.2 |
+| line_mm, three corners | 202.1 |
+| tctrl, six runs | 100.9 |
+| s2, ss 1.0 GHz (one whole-loop run) | 97.0 |
+| line, glitch, dcdl_cell | 112.1 |
+| model, three corners | 56.9 |
+| logic, three corners (the tables; cocotb runs no ngspice) | 50.6 |
+| oe_runt, ss | 40.8 |
+| ripple, ss | 20.6 |
+| startup, replica, obuf, smp, rx, three corners each | 66.5 |
+| loop_behav, logic_tb | 0 |
+| **whole run** | **1,848.6** (limit 1,000) |
+
+Before this issue's benches (CI 878e187): 1,422.8 M.
+
+**The whole run does not fit 1,000 M.** At 12 us an evaluation it is about 6.2 hours of one core,
+3.1 hours of two: over CI's 120 minutes on a two-core machine (CI 8e38930 took 4,238 s of spec on
+8 cores, shared with the doubled-wire-load run). Before this issue's benches it was 1,422.8 M, and
+about 2,360 M at 51245c2 (tctrl about 370 M and oe_runt 225.55 M there, not the 168 M and 200 M the
 earlier table gave). What each cut gave, every judged figure held (sections below): oe_runt and
 tctrl to a fifth and a quarter, replica, smp and startup to a third or less, line to a half,
 glitch, line_mm and the model's tables by a quarter to a third, the loop by a fifth (its charge
-floor at tt and ff). The loop's six runs alone are 794 M: the loop tracks with an edge always in
+floor at tt and ff). The loop's six transistor runs alone are 794 M (840 M with the model's tables): the loop tracks with an edge always in
 the line, at 2.2 to 2.6 M evaluations a simulated ns at the settings that hold its figures, over an
 85-cycle window that the specification's measurements need, so its 1.0 GHz runs cannot come under
 125 M (docs/failures/loop_cost_trtol.md, "chgtol"), and the rest of the run would have to fit in
-about 200 M. Levers not taken, each a decision for the project: fewer loop points than six (the
+about 160 M, s5 (261 M) and s2 (97 M) included. Levers not taken, each a decision for the project: fewer loop points than six (the
 rows ask for tt, ss and ff at both frequencies), a looser test in the loop that moves its figures,
 or a CI machine with more cores.
 

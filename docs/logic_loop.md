@@ -386,6 +386,8 @@ branch's base: `build/signoff/boodle/spec/loop/C_fin_ghz_F/loop.dat`) by `loopde
 commit 4bea686, read with `common.read_wrdata`, the Stimulus rebuilt from fin_ghz and vdd. No new
 loop run. The other figures of `measure()` on those waveforms (lock_cycles, lock_periods,
 phase_error_pct, power_uw, track_failures, lock code and band) are the ones CI printed.
+CI 8e38930, whose loop bench prints these figures itself, gave the same dither at all six points
+(3.67, 3.85, 4.30, 4.28, 4.51 and 5.54 % of T; `dither_stretch` in its spec/values.csv).
 
 | corner, fin | lock (band, code) | skew at the two codes, ps | dither_pkpk_ps | dither_pkpk_pct | period_jump_ps | period_jump_pct | phase_error_pct | stretch 2 % |
 |---|---|---|---|---|---|---|---|---|
