@@ -249,9 +249,10 @@ def pct(m, bar):
 
 def norm_where(where):
     """A point's key: `sim --at band=1` writes band=1.0 where the row's at = {band = 1} gives
-    band=1; numbers compare as numbers."""
+    band=1; numbers compare as numbers, and the `at` names in any order (signoff writes them
+    sorted by name, ripple_mhz before ripple_mvpp, where the row's `at` may list them otherwise)."""
     parts = where.split()
-    out = [parts[0]]
+    out = []
     for p in parts[1:]:
         k, _, v = p.partition("=")
         try:
@@ -259,7 +260,7 @@ def norm_where(where):
         except ValueError:
             pass
         out.append(f"{k}={v}")
-    return " ".join(out)
+    return " ".join([parts[0]] + sorted(out))
 
 
 def side(run, row, corner_names, partial):
