@@ -49,3 +49,21 @@ the meaning of a row, which is the lead's decision (reported):
 **Runs.** `signoff sim signoff/boodle.toml s2 --corner ss --at fin_ghz=1.0 -j 1 --out build/sim_s2a`,
 the bench of 92c8b71 (branch s2), 2026-12-21 17:05, 97.05 M evaluations, 1112 s; the same with
 `--at retune_cycle=33.4 --out build/sim_s2b`, the bench of 0874d06, 17:32, 101.29 M, 1120 s.
+
+**Fix trials (not taken).** Two scratch runs of the s2 bench on 8e38930's tree with cells changed
+in the worktree only, `signoff sim signoff/boodle.toml s2 --corner ss --at fin_ghz=1.0 -j 1`,
+2026-12-21 20:22 to 20:40:
+
+| trial | change | min_pulse_pct | narrowest high | clk_out's narrowest | M evaluations |
+|---|---|---|---|---|---|
+| 4 | the spine stand-in's three pre-drivers at 8 P fins (were 4), as their 8 N fins | 44.25 (missed) | 51.90 % | 44.59 % | 97.46 |
+| 5 | trial 4, and OBUF and the replica's OBUF copy sized as in 956ffb3 (gate 8 P / 20+28 N, clear path 6 fins, a 1-fin tie; failure note obuf_duty_skew, attempt 3) | **45.22** (met by 0.22 % of T) | 50.91 % | 45.52 % | 96.49 |
+
+Both runs relocked in 26.15 cycles from the pin's fall with no tracking failure, the gate shut and
+reopened whole, and every high pulse reached 102.9 % of vdd. Trial 4 bears out the estimate above
+(44.6 %); trial 5 meets the row by a margin smaller than one ps in 1,000. Trial 5 was not taken:
+its OBUF sizing made the model bench's line runs at ff abort (pending `model_ff_step_fragile`), the
+balanced spine stand-in moves the replica's match (its spine copy) and the loop's phase error,
+which were not rerun, and it was found after this issue's sign-off run. It is the way out to try
+first, together with the model's ff step control.
+
