@@ -78,24 +78,21 @@ writes `wire_loads.md`: every row, locked and project, with its limit, its worst
 point at 1x and at 2x, from the two runs' spec/values.csv and report.json (each run's wire load
 read from its decks' headers), and `benches/plot_tuning.py` draws `plots/tuning_wire2x.png`.
 
-The whole 2x run has not been made; `wire_loads.md` now holds the rows of the benches and corners
-run at 2x with `signoff sim ... -D wire=2` (named there), beside CI run 2f992f8 at 1x. Rows missed
-at 2x so far, each with a failure note (cause, and what a fix costs):
+The whole 2x run: `signoff run signoff/boodle.toml -D wire=2 -j 8` on a clean clone of 8e38930
+(2026-12-21, SIGNOFF FAIL, spec 88 of 100 items in 4,123 s on 8 cores), against CI 8e38930 at 1x;
+`wire_loads.md` holds every row at every corner from those two runs. Every locked row that is
+measured holds at 2x: static_phase_error at ss 4.04 % of T at 2.0 GHz (2.149 % at 1x; most of the
+rise is the replica's), power at tt 2.0 GHz 201.2 uW (191.0), lock_cycles 26.43 at worst,
+model_agreement 5.54 % at worst, relock_cycles 26.89, line_step 1.21 LSB, range_cover 17.4 % of T,
+supply_ripple 2.91 % of T. Three project rows met at 1x miss at 2x, each with a failure note
+(cause, and what a fix costs); the rows missed at 1x (obuf_duty, s2_min_pulse, r13_loop_cost,
+tctrl_retune, the stretch dither) miss at 2x as well:
 
 | row | 1x worst | 2x worst | bar | note |
 |---|---|---|---|---|
 | line_lsb0 (project) | 17.96 ps, ss | 21.09 ps, ss | <= 20 | failures/wire2x_line_lsb0.md |
 | r6_cell_lsb0 (project) | 18.02 ps, ss | 21.12 ps, ss | <= 20 | failures/wire2x_line_lsb0.md |
 | replica_tracking (project) | 0.156 %, ss | 2.377 %, ss | <= 2 | failures/wire2x_replica_tracking.md |
-
-The locked rows hold at 2x where they were run: static_phase_error at ss 4.04 % of T at 2.0 GHz
-and 1.42 % at 1.0 GHz (2.149 and 0.125 % at 1x; most of the rise is the replica's), power at tt,
-2.0 GHz 201.2 uW (191.0), lock_cycles 26.21 to 26.43 and lock_periods 0.988 to 1.001 (ss at both
-frequencies, tt at 2.0 GHz), relock_cycles 26.89 or less (model, every corner), line_step 1.21 LSB and
-line_monotonic 0.77 LSB at worst (line_mm, every corner), range_cover 17.4 % of T and band_overlap 88.8 % or more
-(line, every corner). Not run at 2x here (the whole run covers them): oe_runt (R2's rows; the bench
-runs two ngspice at once, over this work's share of the machine), the loop at ff and at tt,
-1.0 GHz, and logic (cocotb on the 2x tables).
 
 For the variant to run at all, transient ends set at 1x now follow the wire load (the line and
 dcdl_cell benches' caps, the code-0 run of the model's tables that the model and logic benches
@@ -106,10 +103,10 @@ written against CI run 2f992f8's header equal that run's; the obuf bench at ss r
 
 ![tuning curves at 1x and 2x wire loads](plots/tuning_wire2x.png)
 
-`plots/tuning_wire2x.png`: 1x from CI run 2f992f8, 2x from signoff sim 6ecbbfb, line, tt, ss and
-ff, `-D wire=2`. At 2x the bands' reach grows (band 3 at code 24: 1166 ps at ff against 1106), the
-2 GHz lock at ss stays in band 0 (code 16 against 20) and 1 GHz at ff in band 3 (code 18 against
-19); range_cover holds at 17.4 % of T (ss) or more.
+`plots/tuning_wire2x.png`: 1x from CI 8e38930, 2x from the whole 2x run of 8e38930 (`line`, tt, ss
+and ff). At 2x the bands' reach grows (band 3 at code 24: 1166 ps at ff against 1106), the
+2 GHz lock at ss stays in band 0 (tracking codes 16/17 against 20/21) and 1 GHz at ff in band 3
+(19/20 against 20/21; `loop` in the two runs); range_cover holds at 17.4 % of T (ss) or more.
 
 ## Not in this datasheet yet
 
