@@ -82,6 +82,7 @@ is the one CI prints.
 | band-0 cell step, ss (R6) | ≤ 20 ps | 18.0 ps (21.1 ps at doubled wire loads) | CI 8e38930, `dcdl_cell` |
 | OBUF retimed gate, narrowest pulse, ss (R2) | ≥ 45 % of T | 54.4 %, 101.8 % of vdd | CI 8e38930, `oe_runt` |
 | logic testbench | 0 failures | 0 of 221999 checks | CI 8e38930, `logic_tb` |
+| every row at doubled wire loads (`make wire2x`) | the rows' own | every measured locked row holds (static phase error 4.04 % at ss 2 GHz); line_lsb0, r6_cell_lsb0 and replica_tracking (project rows) miss at ss: **pending** `wire2x_misses` | signoff run 8e38930 `-D wire=2` against CI 8e38930 (docs/wire_loads.md) |
 | jitter, bring-up, flow | | not built | `signoff/pending` |
 
 Block budgets, corner by corner, are in the datasheet (`docs/datasheet.md`), with the design
