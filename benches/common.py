@@ -400,3 +400,18 @@ def main(body):
     print(f"ngspice_runs = {LEDGER.runs}")
     print(f"# ngspice seconds {LEDGER.seconds:.1f} over {LEDGER.runs} runs; "
           f"wall time {time.time() - t0:.1f} s")
+
+
+def save_plot(fig, out, run_file, who, dpi=90, max_kb=150):
+    """The plot scripts' common ending: the run's file named at the foot (relative to the project
+    when inside it), the figure saved to OUT, its size printed, and the script stopped when the PNG
+    is over MAX_KB (the project commits only small plots)."""
+    rel = os.path.relpath(run_file, ROOT) if run_file.startswith(ROOT) else run_file
+    fig.text(0.01, 0.005, f"run: {rel}", fontsize=7, color="0.3")
+    fig.tight_layout(rect=(0, 0.015, 1, 1))
+    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
+    fig.savefig(out, dpi=dpi)
+    kb = os.path.getsize(out) / 1024
+    print(f"{out}: {kb:.0f} kB")
+    if kb > max_kb:
+        sys.exit(f"{who}: the plot is over {max_kb} kB")

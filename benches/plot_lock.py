@@ -16,7 +16,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import numpy as np  # noqa: E402
 
 import loopdeck  # noqa: E402
-from common import ROOT, BenchError, read_wrdata  # noqa: E402
+from common import ROOT, BenchError, save_plot, read_wrdata  # noqa: E402
 
 
 def main():
@@ -102,15 +102,7 @@ def main():
                    f"phase error {res['phase_error_pct']:.2f} % of T, "
                    f"track_failures {res['track_failures']}")
     fig.suptitle(f"BOODLE lock transient: {a.what}\n{summary}", fontsize=10)
-    rel = os.path.relpath(a.run, ROOT) if a.run.startswith(ROOT) else a.run
-    fig.text(0.01, 0.005, f"run: {rel}/{a.name}.dat", fontsize=7, color="0.3")
-    fig.tight_layout(rect=(0, 0.015, 1, 1))
-    os.makedirs(os.path.dirname(a.out), exist_ok=True)
-    fig.savefig(a.out, dpi=90)
-    kb = os.path.getsize(a.out) / 1024
-    print(f"{a.out}: {kb:.0f} kB")
-    if kb > 150:
-        sys.exit("plot_lock: the plot is over 150 kB")
+    save_plot(fig, a.out, f"{a.run}/{a.name}.dat", "plot_lock")
 
 
 if __name__ == "__main__":

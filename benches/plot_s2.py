@@ -20,7 +20,7 @@ import numpy as np  # noqa: E402
 
 import loopdeck  # noqa: E402
 import s2  # noqa: E402
-from common import ROOT, BenchError, crossings, read_wrdata  # noqa: E402
+from common import ROOT, BenchError, save_plot, crossings, read_wrdata  # noqa: E402
 
 
 def main():
@@ -103,15 +103,7 @@ def main():
         ax.grid(alpha=0.3)
     fig.suptitle(f"BOODLE, an announced retune (retune_pin {s2.RETUNE_HOLD} cycles): {a.what}\n"
                  f"relock {res['relock_cycles']:.2f} cycles from retune's fall", fontsize=10)
-    rel = os.path.relpath(a.run, ROOT) if a.run.startswith(ROOT) else a.run
-    fig.text(0.01, 0.005, f"run: {rel}/s2.dat", fontsize=7, color="0.3")
-    fig.tight_layout(rect=(0, 0.015, 1, 1))
-    os.makedirs(os.path.dirname(a.out), exist_ok=True)
-    fig.savefig(a.out, dpi=90)
-    kb = os.path.getsize(a.out) / 1024
-    print(f"{a.out}: {kb:.0f} kB")
-    if kb > 150:
-        sys.exit("plot_s2: the plot is over 150 kB")
+    save_plot(fig, a.out, f"{a.run}/s2.dat", "plot_s2")
 
 
 if __name__ == "__main__":

@@ -137,6 +137,18 @@ def has_subckt(corner, name):
 
 # ---------------------------------------------------------------- 1. the line
 
+TABLE_CELLS = ("dcdl_cell", "obuf", "spine", "replica", "rx", "tctrl", "smp")
+
+
+def checked_ledger(c, why):
+    """A Ledger for corner C's runs, after checking that every cell the tables measure is in its
+    netlist (WHY says what needs them)."""
+    for cell in TABLE_CELLS:
+        if not has_subckt(c, cell):
+            raise BenchError(f"{cell} is not in this bench's cells ($SIGNOFF_NETLIST): {why}")
+    return Ledger(c)
+
+
 def pwl_step(name, node, v0, v1, t, vdd):
     """A level ramping up with the supply to V0, then stepping to V1 at T (edge EDGE)."""
     a = v0 * vdd
@@ -466,11 +478,7 @@ def measure(corner, vdd=None, bands=None, aperture_from=None):
       device_evals, runs
     """
     c = at_supply(corner, vdd)
-    for cell in ("dcdl_cell", "obuf", "spine", "replica", "rx", "tctrl", "smp"):
-        if not has_subckt(c, cell):
-            raise BenchError(f"{cell} is not in this bench's cells ($SIGNOFF_NETLIST): the model's "
-                             "tables are measured on every block")
-    led = Ledger(c)
+    led = checked_ledger(c, "the model's tables are measured on every block")
     saved = common.run_ngspice
     common.run_ngspice = led.run          # smp.aperture_run calls common.run_ngspice
     try:
@@ -563,11 +571,7 @@ def lock_search(corner, period_ps):
     early), and each one's margin in tab["search_margins_ps"]."""
     from model import blocks
     c = corner
-    for cell in ("dcdl_cell", "obuf", "spine", "replica", "rx", "tctrl", "smp"):
-        if not has_subckt(c, cell):
-            raise BenchError(f"{cell} is not in this bench's cells ($SIGNOFF_NETLIST): the lock "
-                             "search measures the line, the replica and the input path")
-    led = Ledger(c)
+    led = checked_ledger(c, "the lock search measures the line, the replica and the input path")
     saved = common.run_ngspice
     common.run_ngspice = led.run          # smp.aperture_run calls common.run_ngspice
     lines = [None] * NBAND
