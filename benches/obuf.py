@@ -254,22 +254,18 @@ wrdata {data} v(in) v(out) v(sout) v(clr) i(vob)
     if t_clr > CLR_PS * 1e-12:
         print(f"# gate: out fell {t_clr * 1e12:.1f} ps after oe_clr (limit {CLR_PS} ps)")
         ok = False
-    # while oe_clr is high, out must stay low after it fell: once its fall has passed 10 % of vdd,
-    # it may not come back above it. (This read "above 10 % at any time from CLR_PS on", which the
-    # cut pulse's own falling tail broke at doubled wire loads: 13 % of vdd 60.4 ps after oe_clr at
-    # ss, falling; docs/failures/wire2x_obuf_gate.md.) A fall that never reaches 10 % fails.
+    # while oe_clr is high, out must stay low after it fell: under 10 % of vdd from CLR_PS after
+    # oe_clr's rise until oe_clr falls (a fall that never gets there fails too). The time out
+    # first reaches 10 % is printed beside it (at doubled wire loads, ss, the cut pulse's tail is
+    # still at 13 % of vdd 60.4 ps after oe_clr: docs/failures/wire2x_obuf_gate.md).
     t_end = low(24, 0.3)
-    m = (t > c_r[0]) & (t < t_end)
-    below = np.nonzero(m & (vout < 0.1 * vdd))[0]
-    if not len(below):
-        print("# gate: out never fell below 10 % of vdd while oe_clr was high")
+    below = np.nonzero((t > c_r[0]) & (t < t_end) & (vout < 0.1 * vdd))[0]
+    if len(below):
+        print(f"# gate: out below 10 % of vdd {(t[below[0]] - c_r[0]) * 1e12:.1f} ps after oe_clr")
+    m = (t > c_r[0] + CLR_PS * 1e-12) & (t < t_end)
+    if np.any(vout[m] > 0.1 * vdd):
+        print("# gate: out above 10 % of vdd while oe_clr was high, CLR_PS or more after it")
         ok = False
-    else:
-        t_low = t[below[0]]
-        print(f"# gate: out below 10 % of vdd {(t_low - c_r[0]) * 1e12:.1f} ps after oe_clr")
-        if np.any(vout[(t > t_low) & (t < t_end)] > 0.1 * vdd):
-            print("# gate: out rose while oe_clr was high")
-            ok = False
 
     figure("obuf_delay_ps", np.mean(d_r) * 1e12)
     figure("obuf_delay_fall_ps", np.mean(d_f) * 1e12)

@@ -84,7 +84,7 @@ The whole 2x run: `signoff run signoff/boodle.toml -D wire=2 -j 8` on a clean cl
 measured holds at 2x: static_phase_error at ss 4.04 % of T at 2.0 GHz (2.149 % at 1x; most of the
 rise is the replica's), power at tt 2.0 GHz 201.2 uW (191.0), lock_cycles 26.43 at worst,
 model_agreement 5.54 % at worst, relock_cycles 26.89, line_step 1.21 LSB, range_cover 17.4 % of T,
-supply_ripple 2.91 % of T. Three project rows met at 1x miss at 2x, each with a failure note
+supply_ripple 2.91 % of T. Three project rows met at 1x miss at 2x in that run, and a fourth (obuf_gate) under the restored check, each with a failure note
 (cause, and what a fix costs); the rows missed at 1x (obuf_duty, s2_min_pulse, r13_loop_cost,
 tctrl_retune, the stretch dither) miss at 2x as well:
 
@@ -93,6 +93,7 @@ tctrl_retune, the stretch dither) miss at 2x as well:
 | line_lsb0 (project) | 17.96 ps, ss | 21.09 ps, ss | <= 20 | failures/wire2x_line_lsb0.md |
 | r6_cell_lsb0 (project) | 18.02 ps, ss | 21.12 ps, ss | <= 20 | failures/wire2x_line_lsb0.md |
 | replica_tracking (project) | 0.156 %, ss | 2.377 %, ss | <= 2 | failures/wire2x_replica_tracking.md |
+| obuf_gate (project) | 1, ss (out under 10 % of vdd 60.0 ps after oe_clr) | **0**, ss (63.2 ps, against 60) | >= 1 | failures/wire2x_obuf_gate.md: `wire_loads.md` shows it met at 2x, from a check that had been eased and is restored; the 2x figure here is signoff sim of the restored check, obuf, ss, `-D wire=2` |
 
 For the variant to run at all, transient ends set at 1x now follow the wire load (the line and
 dcdl_cell benches' caps, the code-0 run of the model's tables that the model and logic benches
