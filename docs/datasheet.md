@@ -93,7 +93,7 @@ tctrl_retune, the stretch dither) miss at 2x as well:
 | line_lsb0 (project) | 17.96 ps, ss | 21.09 ps, ss | <= 20 | failures/wire2x_line_lsb0.md |
 | r6_cell_lsb0 (project) | 18.02 ps, ss | 21.12 ps, ss | <= 20 | failures/wire2x_line_lsb0.md |
 | replica_tracking (project) | 0.156 %, ss | 2.377 %, ss | <= 2 | failures/wire2x_replica_tracking.md |
-| obuf_gate (project) | 1, ss (out under 10 % of vdd 60.0 ps after oe_clr) | **0**, ss (63.2 ps, against 60) | >= 1 | failures/wire2x_obuf_gate.md: `wire_loads.md` shows it met at 2x, from a check that had been eased and is restored; the 2x figure here is signoff sim of the restored check, obuf, ss, `-D wire=2` |
+| obuf_gate (project) | 1, ss (out under 10 % of vdd 60.0 ps after oe_clr) | **0**, ss (63.2 ps, against 60) | >= 1 | failures/wire2x_obuf_gate.md: `wire_loads.md` shows it met at 2x, from a check that had been eased and is restored; the 2x figure here is signoff sim f24eb5a, obuf, ss, `-D wire=2` |
 
 For the variant to run at all, transient ends set at 1x now follow the wire load (the line and
 dcdl_cell benches' caps, the code-0 run of the model's tables that the model and logic benches

@@ -28,7 +28,7 @@ vdd it may not come back") no longer bounded when out must be under 10 %: a tail
 60 ps after oe_clr, or one that took 200 ps, passed. That loosened an assertion of the row
 obuf_gate, so benches/obuf.py is back to the original bound (under 10 % of vdd from CLR_PS, 60 ps,
 after oe_clr's rise until oe_clr falls) and only prints the time out first reaches 10 %. With it
-(signoff sim, the tree after 30dd2e9 with this change, obuf, ss, 2.0 GHz): at 1x obuf_gate_ok 1,
+(signoff sim f24eb5a, obuf, ss, 2.0 GHz): at 1x obuf_gate_ok 1,
 out under 10 % 60.0 ps after oe_clr (no margin to the 60 ps bound), every other figure as in CI
 8e38930; at 2x (`-D wire=2`) obuf_gate_ok 0, 63.2 ps: **obuf_gate misses at doubled wire loads at
 ss**. The 2x table (docs/wire_loads.md, from the whole 2x run of 8e38930) was made with the eased
