@@ -2,6 +2,8 @@
 #   make setup      Python packages and xschem's folder (sim and test run it first)
 #   make netlists   xschem leaf cells -> build/cells/*.spice (what signoff simulates)
 #   make rtl        the logic compiled for ngspice's d_cosim (Icarus) -> build/rtl/boodle_ctrl.vvp
+#   make sw         the C++ bring-up code -> build/sw/libboodle_bringup.so (SWDIR to move it)
+#   make regs       sw/boodle_regs.h from the register description sw/boodle_regs.toml
 #   make sim        the main job: the whole loop on transistors at the typical corner, 1 GHz
 #   make test       everything CI runs
 #   make wire2x     every bench at every corner with every wire load doubled (-D wire=2), then the
@@ -15,9 +17,9 @@ CELLS_SCH := $(wildcard cells/*.sch)
 CELLS_SPICE := $(patsubst cells/%.sch,build/cells/%.spice,$(CELLS_SCH))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all setup netlists rtl sim test wire2x wire-table clean
+.PHONY: all setup netlists rtl sw regs sim test wire2x wire-table clean
 
-all: netlists rtl
+all: netlists rtl sw
 
 # Set-up on a fresh machine: the Python packages the benches and plots import, and the folder
 # xschem needs in HOME.
@@ -39,6 +41,23 @@ rtl: build/rtl/boodle_ctrl.vvp
 build/rtl/boodle_ctrl.vvp: $(RTL)
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ -s boodle_ctrl $(RTL)
+
+# The bring-up code: C++17, position independent, for ctypes. sw/boodle_regs.h is generated from
+# sw/boodle_regs.toml by `make regs` and committed; tests/unit checks that it is current.
+SWDIR ?= build/sw
+CXX ?= g++
+CXXFLAGS ?= -std=c++17 -O2 -fPIC -Wall -Wextra
+SW_SRC := sw/boodle_bringup.cpp
+SW_HDR := sw/boodle_bringup.h sw/boodle_regs.h
+
+sw: $(SWDIR)/libboodle_bringup.so
+
+$(SWDIR)/libboodle_bringup.so: $(SW_SRC) $(SW_HDR)
+	@mkdir -p $(SWDIR)
+	$(CXX) $(CXXFLAGS) -shared -o $@ $(SW_SRC)
+
+regs:
+	$(PYTHON) sw/gen_regs.py
 
 sim: setup netlists rtl
 	signoff sim $(CONFIG) loop --corner tt --at fin_ghz=1.0
