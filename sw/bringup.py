@@ -66,6 +66,7 @@ class Bringup:
         self.lib = ctypes.CDLL(library)
         self._declare()
         self.error = None
+        self.message = "ok"
         self.calls = []            # (callback, args) in order
         self._py = dict(read=read, write=write, wait=wait, set_freq=set_freq)
         self.bus = CBus(
@@ -125,6 +126,7 @@ class Bringup:
         self.error = None
         fn = getattr(self.lib, name)
         rc = fn(ctypes.byref(self.bus), *args) if bus else fn(*args)
+        self.message = self.lib.boodle_last_error().decode()
         if self.error is not None:
             e, self.error = self.error, None
             raise BringupError(f"{name}: a callback raised {type(e).__name__}: {e}") from e
@@ -165,12 +167,12 @@ class Bringup:
         return self.lib.boodle_result_name(rc).decode()
 
     def last_error(self):
-        return self.lib.boodle_last_error().decode()
+        """The message of this binding's last call (the C side keeps one a thread)."""
+        return self.message
 
     def freq_khz(self, freq, pclk_khz=100000):
         return self.lib.boodle_freq_khz(freq, pclk_khz)
 
     def call_null_bus(self, name, *args):
         """NAME called with a NULL bus (a bad argument)."""
-        fn = getattr(self.lib, name)
-        return fn(None, *args)
+        return self._call(name, None, *args, bus=False)

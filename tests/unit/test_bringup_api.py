@@ -207,8 +207,10 @@ def test_null_bus_and_null_outputs(library):
     dev = device(library, soc)
     assert dev.call_null_bus("boodle_init", 0, 2) == E_ARG
     assert "no bus" in dev.last_error()
-    assert dev.lib.boodle_read_reg(bringup.ctypes.byref(dev.bus), CTRL, None) == E_ARG
-    assert dev.lib.boodle_read_status(bringup.ctypes.byref(dev.bus), None) == E_ARG
+    assert dev._call("boodle_read_reg", CTRL, None) == E_ARG
+    assert "no value to fill" in dev.last_error()
+    assert dev._call("boodle_read_status", None) == E_ARG
+    assert "no status to fill" in dev.last_error()
     assert soc.log == []
 
 
