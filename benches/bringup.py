@@ -1,5 +1,5 @@
 # ==================================================================================================
-# bringup.py: the C++ bring-up code against the logic and the model
+# bringup.py: C++ bring-up code against the logic and model
 # ==================================================================================================
 import glob
 import json
@@ -77,7 +77,7 @@ def body(corner):
     missing = [n for n in expected if n not in seen]
     for r in rows:
         figs = ", ".join(f"{k} {v}" for k, v in r["figures"].items())
-        print(f"# {'pass' if r['ok'] else 'MISS'} {r['name']}: {figs}")
+        print(f"# case {r['name']} ({'pass' if r['ok'] else 'missed'}): {figs}")
     for r in rows:
         if not r["ok"]:
             print(f"# MISS {r['name']}: {'; '.join(r['why'])}")

@@ -236,6 +236,23 @@ int boodle_retune(const boodle_bus *bus, unsigned long f_khz, unsigned max_polls
   });
 }
 
+int boodle_set_manual(const boodle_bus *bus, unsigned band, unsigned code) {
+  return guarded("boodle_set_manual", [&] {
+    check_bus(bus);
+    if (band > 3) fail(BOODLE_E_ARG, "bad argument: band %u outside 0 to 3", band);
+    if (code > 31) fail(BOODLE_E_ARG, "bad argument: code %u outside 0 to 31", code);
+    Bus b(bus);
+    unsigned ctrl = b.read(BOODLE_REG_CTRL);
+    unsigned word = (ctrl & BOODLE_CTRL_N_MASK) | (3u << BOODLE_CTRL_MODE_LSB) |
+                    (band << BOODLE_CTRL_MAN_BAND_LSB) | (code << BOODLE_CTRL_MAN_CODE_LSB);
+    b.write(BOODLE_REG_CTRL, word);
+    unsigned got = b.read(BOODLE_REG_CTRL);
+    if (got != word)
+      fail(BOODLE_E_BUS, "CTRL reads 0x%04X after writing 0x%04X", got, word);
+    return BOODLE_OK;
+  });
+}
+
 int boodle_read_status(const boodle_bus *bus, boodle_status *st) {
   return guarded("boodle_read_status", [&] {
     check_bus(bus);

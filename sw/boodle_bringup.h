@@ -66,6 +66,7 @@ int boodle_wait_lock(const boodle_bus *bus, unsigned max_polls, unsigned poll_pc
                      unsigned *polls);
 int boodle_retune(const boodle_bus *bus, unsigned long f_khz, unsigned max_polls,
                   unsigned poll_pclk, unsigned *polls);
+int boodle_set_manual(const boodle_bus *bus, unsigned band, unsigned code);
 int boodle_read_status(const boodle_bus *bus, boodle_status *st);
 int boodle_read_reg(const boodle_bus *bus, unsigned addr, unsigned *value);
 int boodle_write_reg(const boodle_bus *bus, unsigned addr, unsigned value);

@@ -24,6 +24,9 @@ class CStatus(ctypes.Structure):
                                              "lol_count", "track", "band", "code", "freq")]
 
 
+ARITHMETIC = re.compile(r"[0-9a-fA-Fx()+\-*|&~<> ]+")
+
+
 def header_constants(path=os.path.join(ROOT, "sw", "boodle_bringup.h")):
     """The integer #defines of the C interface and the register header, resolved."""
     text = open(path).read() + open(os.path.join(os.path.dirname(path), "boodle_regs.h")).read()
@@ -36,6 +39,8 @@ def header_constants(path=os.path.join(ROOT, "sw", "boodle_bringup.h")):
         expr = raw[name].replace("\\\n", " ")
         expr = re.sub(r"(?<=[0-9A-Fa-fx])u?l?\b", "", expr)
         expr = re.sub(r"\bBOODLE_\w+", lambda m: str(value(m.group(0), depth + 1)), expr)
+        if not ARITHMETIC.fullmatch(expr):
+            raise SyntaxError(expr)
         out[name] = int(eval(expr, {"__builtins__": {}}))
         return out[name]
 
@@ -82,6 +87,7 @@ class Bringup:
         for name, args in (("boodle_init", [bus_p, u, u]),
                            ("boodle_wait_lock", [bus_p, u, u, up]),
                            ("boodle_retune", [bus_p, ctypes.c_ulong, u, u, up]),
+                           ("boodle_set_manual", [bus_p, u, u]),
                            ("boodle_read_status", [bus_p, ctypes.POINTER(CStatus)]),
                            ("boodle_read_reg", [bus_p, u, up]),
                            ("boodle_write_reg", [bus_p, u, u])):
@@ -149,6 +155,9 @@ class Bringup:
                         C["BOODLE_POLL_PCLK"] if poll_pclk is None else poll_pclk,
                         ctypes.byref(polls))
         return rc, polls.value
+
+    def set_manual(self, band, code):
+        return self._call("boodle_set_manual", band, code)
 
     def read_status(self):
         st = CStatus()

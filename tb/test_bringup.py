@@ -182,6 +182,24 @@ async def case_retune(env, case, soc, row):
             await locked(env, case, soc, f"after the retune to {f}", T=1000.0 / f)
 
 
+async def case_manual(env, case, soc, row):
+    band, code = map(int, row["arg"].split("/"))
+    await env.release(float(row["f_ghz"]))
+    if await bring_up(env, case, soc, row) != 0:
+        return
+    rc = await soc.call("set_manual", band, code)
+    judge(case, soc, "set_manual", rc, "ok", key="manual_result")
+    await env.steps(40)
+    ln = env.launch_before(now_ps())
+    _, st = await soc.call("read_status")
+    if (ln[2], ln[3]) != (band, code):
+        case.miss(f"manual: the logic drives band {ln[2]} code {ln[3]}")
+    if (st["band"], st["code"], st["track"]) != (band, code, 1):
+        case.miss(f"manual: band {st['band']} code {st['code']} track {st['track']} read")
+    if await bring_up(env, case, soc, row) == 0:
+        await locked(env, case, soc, "init after manual mode")
+
+
 async def case_range(env, case, soc, row):
     await env.release(float(row["f_ghz"]))
     await ended_in_error(env, case, soc, row)
@@ -275,6 +293,7 @@ BAD_CALLS = {
     "write_reg": lambda d, a: d.write_reg(int(a, 0), 0),
     "retune": lambda d, a: d.retune(int(a))[0],
     "init_mode": lambda d, a: d.init(mode=int(a)),
+    "manual": lambda d, a: d.set_manual(*map(int, a.split("/"))),
     "wait_polls": lambda d, a: d.wait_lock(max_polls=int(a))[0],
 }
 
@@ -324,7 +343,7 @@ async def setup_bad(env, ctx):
     soc.closed = True
 
 
-CASES = {"lock": case_lock, "retune": case_retune, "range": case_range, "force": case_force,
+CASES = {"lock": case_lock, "retune": case_retune, "manual": case_manual, "range": case_range, "force": case_force,
          "verify": case_verify, "no_clock": case_no_clock, "timeout": case_timeout,
          "bad": case_bad}
 

@@ -85,6 +85,15 @@ def test_init_programs_ctrl_and_restarts(library):
     assert soc.ctrl == (24 << 9) | (1 << 4) | (1 << 2)
 
 
+def test_set_manual_keeps_n_and_drops_retune(library):
+    soc = Soc(ctrl=(24 << 9) | (5 << 4) | 2)
+    dev = device(library, soc)
+    assert dev.set_manual(3, 7) == 0
+    word = (7 << 9) | (3 << 7) | (5 << 4) | (3 << 2)
+    assert [e for e in soc.log if e[0] == "write"] == [("write", CTRL, word)]
+    assert soc.ctrl == word
+
+
 def test_wait_lock_holds_a_lock_through_the_settle_span(library):
     soc = Soc([0, 0, LOCK, 0] + [LOCK] * 100)
     dev = device(library, soc)
@@ -176,6 +185,8 @@ BAD = [
     ("retune just under 1.0 GHz", lambda d: d.retune(999999)[0], "outside"),
     ("retune just over 2.0 GHz", lambda d: d.retune(2000001)[0], "outside"),
     ("init in manual mode", lambda d: d.init(mode=3), "mode 3"),
+    ("manual band 4", lambda d: d.set_manual(4, 10), "band 4"),
+    ("manual code 32", lambda d: d.set_manual(1, 32), "code 32"),
     ("init with n = 8", lambda d: d.init(n=8), "n 8"),
     ("no polls", lambda d: d.wait_lock(max_polls=0)[0], "max_polls 0"),
     ("too few polls to settle", lambda d: d.wait_lock(max_polls=10, poll_pclk=16)[0],
