@@ -34,6 +34,10 @@ code runs in firmware and, through ctypes, in the cocotb bench `bringup`.
 4. `boodle_read_status(bus, &st)` reads STATUS, CODE and FREQ and splits the fields.
    `boodle_freq_khz(st.freq, pclk_khz)` gives the input frequency from FREQ.
 5. For a new frequency, `boodle_retune(bus, f_khz, max_polls, poll_pclk, &polls)` (section 3).
+6. For a manual band and code (bring-up of the line by hand), `boodle_set_manual(bus, band,
+   code)` writes MODE 3 with MAN_BAND and MAN_CODE, N kept, and reads CTRL back. Outside tracking
+   the logic loads them at the next `clk_sar` edge; while tracking the band loads at once and the
+   code walks one step an edge. `boodle_init` leaves manual mode and acquires again.
 
 The settle span is two monitor windows (256 `pclk` cycles each) and 64 cycles. The logic's
 acquisition locks within 30 input cycles, before its frequency monitor has judged the input: the
@@ -59,6 +63,7 @@ last call (for example `boodle_retune: bad argument: 900000 kHz outside 1000000 
 | `boodle_init(bus, mode, n)` | STATUS write; CTRL = MODE, N, MAN_BAND and MAN_CODE kept, RESTART; CTRL read back | OK, E_BUS | mode over 2 (3, manual, never locks), n over 7 |
 | `boodle_wait_lock(bus, max_polls, poll_pclk, *polls)` | counted STATUS polls (section 1) | OK, kinds, E_TIMEOUT, E_BUS | poll_pclk 0 or over 576; max_polls under the polls that span 576 cycles (37 at 16) |
 | `boodle_retune(bus, f_khz, max_polls, poll_pclk, *polls)` | the announced change (section 3), then `boodle_wait_lock` | OK, kinds, E_TIMEOUT, E_SOC, E_BUS | f_khz outside 1,000,000 to 2,000,000; no `set_freq`; the polls as above |
+| `boodle_set_manual(bus, band, code)` | CTRL = MODE 3, MAN_BAND, MAN_CODE, N kept; CTRL read back | OK, E_BUS | band over 3, code over 31 |
 | `boodle_read_status(bus, *st)` | STATUS, CODE, FREQ into `boodle_status` | OK, E_BUS | st NULL |
 | `boodle_read_reg(bus, addr, *value)` | one register | OK, E_BUS | an address that is no register; value NULL |
 | `boodle_write_reg(bus, addr, value)` | CTRL or STATUS | OK, E_BUS | no register; CODE or FREQ (read-only); value over 16 bits |
@@ -152,12 +157,13 @@ cases and listed cases that did not run), a `# MISS name: reason` line for each,
 figures, and its cost (`device_evals_m`, the table's). The protocol checks of the `logic` bench
 apply to every case (thermometer code, lock and range_err never both high, `oe` low under restart).
 
-The cases (tests/cases/bringup.csv, 22):
+The cases (tests/cases/bringup.csv, 24):
 
 | case | run | expected |
 |---|---|---|
 | lock_1p0, lock_1p5, lock_2p0 | release at the frequency, `boodle_init`, `boodle_wait_lock` | OK; the lock pin high at one period (the model's loop delay 0.5 to 1.5 periods); `boodle_read_status`: LOCK, TRACK, no kind, band and code the logic drives (code within one step), FREQ within 10 MHz of the input |
 | retune_2p0_1p2 | locked at 2.0 GHz, `boodle_retune` to 1.2 GHz, then back to 2.0 | OK both times; one `set_freq` each, made while `retune` and TCTRL's `restart` were high; lock at one period of the new frequency as above |
+| manual_1p5 | locked at 1.5 GHz, `boodle_set_manual` band 2, code 10, 40 steps, then `boodle_init` and `boodle_wait_lock` | OK; the logic drives band 2, code 10, CODE reads them, TRACK high; then locked as above |
 | range_0p9, range_2p2 | the input at 0.9 and 2.2 GHz (R4) | `too slow`, `too fast`; lock pin low, range_err high, the same kinds in STATUS |
 | band_fail_0p3 | the input at 0.3 GHz | `too slow, band search failed` |
 | band_fail_early, band_fail_late | 1.5 GHz, every decision forced early (band 3, F = 30) or late (band 0, F = −1) | `band search failed` |
@@ -165,22 +171,22 @@ The cases (tests/cases/bringup.csv, 22):
 | no_clock_release | no clock from the release (R5), then the clock at 1.5 GHz | `no clock`; then OK at one period |
 | no_clock_locked | locked at 2.0 GHz, the clock stopped, then back at 1.3 GHz | `no clock`; then OK at one period of 1.3 GHz |
 | timeout_pin_held | `retune_pin` held high, `boodle_wait_lock` with 64 polls | E_TIMEOUT after exactly 64 polls and 64 STATUS reads; OK after the pin's fall |
-| bad_* (9) | locked at 1.5 GHz: reads of 0x2 and 0x10, writes of CODE and FREQ, retune to 0.9 and 2.2 GHz, retune without `set_freq`, init in mode 3, `max_polls` 0 | E_ARG with a message naming the argument; no callback called, no simulated time passed; CTRL and STATUS the same; lock held, no restart |
+| bad_* (10) | locked at 1.5 GHz: reads of 0x2 and 0x10, writes of CODE and FREQ, retune to 0.9 and 2.2 GHz, retune without `set_freq`, init in mode 3, manual band 4, `max_polls` 0 | E_ARG with a message naming the argument; no callback called, no simulated time passed; CTRL and STATUS the same; lock held, no restart |
 
 Rows (signoff/boodle.toml): the locked row `bringup` (failures = 0 at tt), `bringup_ss` and
-`bringup_ff` (the same on those corners' tables), `bringup_tests` (at least 22 cases ran, every
+`bringup_ff` (the same on those corners' tables), `bringup_tests` (at least 24 cases ran, every
 corner).
 
 ## 7. Results
 
-Every case passes at every corner. Runs: signoff sim 83ad6bf, bringup, tt; signoff sim 83ad6bf,
-bringup, ss; signoff sim 83ad6bf, bringup, ff.
+Every case passes at every corner. Runs: signoff sim b5f1f0c, bringup, tt; signoff sim b5f1f0c,
+bringup, ss; signoff sim b5f1f0c, bringup, ff.
 
 | corner | tests | failures | lock periods at 1.0 / 1.5 / 2.0 GHz | table's device_evals_m | ngspice_runs | cocotb |
 |---|---|---|---|---|---|---|
-| tt | 22 | 0 | 1.006 / 0.987 / 0.984 | 16.63 | 16 | 13.7 s |
-| ss | 22 | 0 | 1.024 / 0.961 / 0.966 | 18.06 | 16 | 13.0 s |
-| ff | 22 | 0 | 1.031 / 0.974 / 0.971 | 15.92 | 16 | 13.3 s |
+| tt | 24 | 0 | 1.006 / 0.987 / 0.984 | 16.63 | 16 | 18.4 s |
+| ss | 24 | 0 | 1.024 / 0.961 / 0.966 | 18.06 | 16 | 17.7 s |
+| ff | 24 | 0 | 1.031 / 0.974 / 0.971 | 15.92 | 16 | 20.8 s |
 
 The results and polls are the same at the three corners:
 
@@ -188,6 +194,7 @@ The results and polls are the same at the three corners:
 |---|---|---|---|
 | lock_* | ok | 37 | 6.87 µs |
 | retune_2p0_1p2 | ok, ok | 38, 38 | |
+| manual_1p5 | ok; then ok | 37 | |
 | range_0p9 | too slow | 64 | 12.0 µs |
 | range_2p2 | too fast | 64 | 12.0 µs |
 | band_fail_0p3 | too slow, band search failed | 64 | 12.0 µs |
@@ -200,6 +207,14 @@ The results and polls are the same at the three corners:
 
 An out-of-range input takes 64 polls: the loop locks, the monitor's first judged window drops the
 lock and raises the kind, and the kind then holds for the settle span.
+
+The bench was checked against three broken builds of the code (scratch runs on the tt table of
+signoff sim 83ad6bf, the cocotb part of benches/bringup.py with another library, not part of the
+bench): `boodle_wait_lock` taking the first lock or error without the settle span missed 10
+cases (0.9 and 2.2 GHz reported as locked, 0.3 GHz as `band search failed` only, the stopped
+clock as locked, FREQ still 0 after each lock); `boodle_retune` changing the clock before raising
+RETUNE missed retune_2p0_1p2 (the clock changed with `retune` and `restart` low); `boodle_read_reg`
+without its address check missed bad_read_0x2 and bad_read_0x10.
 
 Not run: a bus that answers `pslverr` on a good access or a `set_freq` that fails, in the bench
 (the unit tests run both on a scripted bus); other `pclk` frequencies; mode 1 and 2 through
