@@ -208,9 +208,9 @@ The results and polls are the same at the three corners:
 An out-of-range input takes 64 polls: the loop locks, the monitor's first judged window drops the
 lock and raises the kind, and the kind then holds for the settle span.
 
-The bench was checked against three broken builds of the code (scratch runs on the tt table of
-signoff sim 83ad6bf, the cocotb part of benches/bringup.py with another library, not part of the
-bench): `boodle_wait_lock` taking the first lock or error without the settle span missed 10
+The bench was checked against three broken builds of the code (scratch runs of the cocotb part of
+benches/bringup.py with the cases and bench of b5f1f0c and another library, on the tt table that
+the bench's first development run measured; not part of the bench): `boodle_wait_lock` taking the first lock or error without the settle span missed 10
 cases (0.9 and 2.2 GHz reported as locked, 0.3 GHz as `band search failed` only, the stopped
 clock as locked, FREQ still 0 after each lock); `boodle_retune` changing the clock before raising
 RETUNE missed retune_2p0_1p2 (the clock changed with `retune` and `restart` low); `boodle_read_reg`

@@ -1,7 +1,7 @@
 # bring-up: every bad-argument case missed on its message
 
-**What failed.** The first run of the bench `bringup` (development run, signoff sim of the tree
-committed as 83ad6bf before this fix, tt) missed the nine bad-argument cases: each returned
+**What failed.** The first run of the bench `bringup` (development run: signoff sim, bringup, tt, on
+16008ae with the bench's first, uncommitted version; the fix is in 83ad6bf) missed the nine bad-argument cases: each returned
 BOODLE_E_ARG, but the message read afterwards was "ok".
 
 **Cause.** The C side keeps the last message in a `thread_local` string, as errno is kept. The
