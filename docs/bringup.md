@@ -46,8 +46,9 @@ two windows. At 0.9 GHz the loop locks at one period, and TOO_SLOW drops the loc
 A lock is therefore taken only once it has held through the span. A range error must hold as
 long, so that an error left from before a restart (TOO_SLOW until a clean window inside, BAND_FAIL
 until TCTRL's flush) is not reported. When the kinds change, the span starts again. The restart that
-`boodle_init` makes drops the lock for about 30 to 60 ns, less than a poll's interval, so the polls
-often do not see it; the lock reported is the one that holds through the span. At
+`boodle_init` makes drops the lock for some tens of input cycles (the one-shot, TCTRL's hold and
+flush, at most 30 cycles of acquisition), less than a poll's interval of 16 `pclk` cycles, so the
+polls often do not see it; the lock reported is the one that holds through the span. At
 `pclk` = 100 MHz with the defaults (`BOODLE_POLL_PCLK` 16, `BOODLE_MAX_POLLS` 256), a lock is
 reported after 37 polls, about 6.9 µs, and the polls cover some 4,100 `pclk` cycles of waits.
 
@@ -79,7 +80,7 @@ callbacks return 0 on success:
 | `int read(ctx, addr, *value)` | one APB read | E_BUS (the bench returns it on `pslverr`) |
 | `int write(ctx, addr, value)` | one APB write | E_BUS |
 | `int wait(ctx, pclk_cycles)` | returns after that many `pclk` cycles | E_BUS |
-| `int set_freq(ctx, f_khz)` | changes the input clock, returns once it runs at the new frequency | E_SOC (RETUNE is dropped first) |
+| `int set_freq(ctx, f_khz)` | changes the input clock, returns once it runs at the new frequency | E_SOC (RETUNE is dropped before the return) |
 
 `boodle_status` holds `status` (the word read), `lock`, `acq`, `range_err`, `kinds`, `lol_count`,
 `track`, `band`, `code` and `freq`.
@@ -117,7 +118,7 @@ failed`).
 | `BOODLE_E_TIMEOUT` | −3 | no lock within the polls | neither lock nor an error held within `max_polls` |
 | `BOODLE_E_SOC` | −4 | the SoC's clock change failed | `set_freq` returned non-zero |
 
-The line reaches one period from 0.85 to 2.2 GHz at every corner (docs/model.md, R4), so an input
+The line reaches one period from 0.85 to 2.2 GHz (docs/model.md, R4, on the ss and ff tables), so an input
 at 0.9 GHz is reported as `too slow` and one at 2.2 GHz as `too fast`, by the frequency monitor,
 not as a failed band search. A band search fails only far outside the range (0.3 GHz: `too slow,
 band search failed`) or when the decisions are wrong.
