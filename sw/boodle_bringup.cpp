@@ -67,7 +67,9 @@ const char *register_name(unsigned addr) {
 static_assert(BOODLE_KINDS == 0x1Fu << BOODLE_STATUS_TOO_SLOW_LSB,
               "the error kinds are five neighbouring STATUS bits");
 
-constexpr unsigned field(unsigned word, unsigned mask, unsigned lsb) { return (word & mask) >> lsb; }
+constexpr unsigned field(unsigned word, unsigned mask, unsigned lsb) {
+  return (word & mask) >> lsb;
+}
 
 // ------------------------------------------------------------------------------------ the bus
 class Bus {
@@ -99,8 +101,9 @@ class Bus {
 
   void set_freq(unsigned long f_khz) const {
     int rc = bus_.set_freq(bus_.ctx, f_khz);
-    if (rc != 0) fail(BOODLE_E_SOC, "the SoC's clock change to %lu kHz failed (callback returned %d)",
-                      f_khz, rc);
+    if (rc != 0)
+      fail(BOODLE_E_SOC, "the SoC's clock change to %lu kHz failed (callback returned %d)", f_khz,
+           rc);
   }
 
  private:

@@ -25,14 +25,14 @@ extern "C" {
 #define BOODLE_E_SOC       (-4)
 
 /* polling */
-#define BOODLE_POLL_PCLK   16u
-#define BOODLE_MAX_POLLS   256u
-#define BOODLE_SETTLE_PCLK (2u * BOODLE_MONITOR_WINDOW_PCLK + 64u)
+#define BOODLE_POLL_PCLK        16u
+#define BOODLE_MAX_POLLS        256u
+#define BOODLE_SETTLE_PCLK      (2u * BOODLE_MONITOR_WINDOW_PCLK + 64u)
 #define BOODLE_RETUNE_HOLD_PCLK 2u
 
 /* input range of boodle_retune */
-#define BOODLE_F_MIN_KHZ   1000000ul
-#define BOODLE_F_MAX_KHZ   2000000ul
+#define BOODLE_F_MIN_KHZ        1000000ul
+#define BOODLE_F_MAX_KHZ        2000000ul
 
 /* the SoC's callbacks: 0 on success */
 typedef int (*boodle_read_fn)(void *ctx, unsigned addr, unsigned *value);

@@ -8,7 +8,8 @@ import re
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LIBRARY = os.path.join(ROOT, "build", "sw", "libboodle_bringup.so")
 
-READ_FN = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_uint, ctypes.POINTER(ctypes.c_uint))
+READ_FN = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_uint,
+                           ctypes.POINTER(ctypes.c_uint))
 WRITE_FN = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_uint, ctypes.c_uint)
 WAIT_FN = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_uint)
 SET_FREQ_FN = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_ulong)
@@ -141,18 +142,19 @@ class Bringup:
     def init(self, mode=0, n=2):
         return self._call("boodle_init", mode, n)
 
+    @staticmethod
+    def _polls(max_polls, poll_pclk):
+        return (C["BOODLE_MAX_POLLS"] if max_polls is None else max_polls,
+                C["BOODLE_POLL_PCLK"] if poll_pclk is None else poll_pclk)
+
     def wait_lock(self, max_polls=None, poll_pclk=None):
         polls = ctypes.c_uint(0)
-        rc = self._call("boodle_wait_lock", C["BOODLE_MAX_POLLS"] if max_polls is None else max_polls,
-                        C["BOODLE_POLL_PCLK"] if poll_pclk is None else poll_pclk,
-                        ctypes.byref(polls))
+        rc = self._call("boodle_wait_lock", *self._polls(max_polls, poll_pclk), ctypes.byref(polls))
         return rc, polls.value
 
     def retune(self, f_khz, max_polls=None, poll_pclk=None):
         polls = ctypes.c_uint(0)
-        rc = self._call("boodle_retune", f_khz,
-                        C["BOODLE_MAX_POLLS"] if max_polls is None else max_polls,
-                        C["BOODLE_POLL_PCLK"] if poll_pclk is None else poll_pclk,
+        rc = self._call("boodle_retune", f_khz, *self._polls(max_polls, poll_pclk),
                         ctypes.byref(polls))
         return rc, polls.value
 

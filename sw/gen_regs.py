@@ -79,7 +79,20 @@ def render(desc):
                     f"#define {p}_WIDTH {f['width']}",
                     f"#define {p}_MASK 0x{mask(f):04X}u"]
     out += ["", "#endif", ""]
-    return "\n".join(out)
+    return "\n".join(align(out))
+
+
+def align(lines):
+    """The values of the plain #defines in one column."""
+    plain = [ln.split() for ln in lines if ln.startswith("#define ") and "(" not in ln.split()[1]]
+    width = max(len(p[1]) for p in plain if len(p) == 3)
+    out = []
+    for ln in lines:
+        p = ln.split()
+        if ln.startswith("#define ") and len(p) == 3 and "(" not in p[1]:
+            ln = f"#define {p[1]:<{width}} {p[2]}"
+        out.append(ln)
+    return out
 
 
 def main():

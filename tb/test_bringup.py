@@ -12,7 +12,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "sw"))
 import bringup  # noqa: E402
 from loopenv import PCLK_PS, CaseError, now_ps  # noqa: E402
-from test_logic import A_CODE, A_CTRL, A_STATUS, ST_LOCK, run_group  # noqa: E402
+from test_logic import A_CTRL, A_STATUS, ST_LOCK, run_group  # noqa: E402
 
 LIBRARY = os.environ.get("BOODLE_BRINGUP_LIB", bringup.LIBRARY)
 C = bringup.C
@@ -339,13 +339,12 @@ async def setup_bad(env, ctx):
     st = await env.read(A_STATUS)
     if not st & ST_LOCK:
         raise CaseError(f"STATUS 0x{st:04x} after the lock")
-    await env.read(A_CODE)
     soc.closed = True
 
 
-CASES = {"lock": case_lock, "retune": case_retune, "manual": case_manual, "range": case_range, "force": case_force,
-         "verify": case_verify, "no_clock": case_no_clock, "timeout": case_timeout,
-         "bad": case_bad}
+CASES = {"lock": case_lock, "retune": case_retune, "manual": case_manual, "range": case_range,
+         "force": case_force, "verify": case_verify, "no_clock": case_no_clock,
+         "timeout": case_timeout, "bad": case_bad}
 
 
 async def body_bringup(env, case, row, ctx):
