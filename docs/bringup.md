@@ -180,14 +180,14 @@ corner).
 
 ## 7. Results
 
-Every case passes at every corner. Runs: signoff sim b5f1f0c, bringup, tt; signoff sim b5f1f0c,
-bringup, ss; signoff sim b5f1f0c, bringup, ff.
+Every case passes at every corner. Runs: signoff sim 389c78f, bringup, tt; signoff sim 389c78f,
+bringup, ss; signoff sim 389c78f, bringup, ff.
 
 | corner | tests | failures | lock periods at 1.0 / 1.5 / 2.0 GHz | table's device_evals_m | ngspice_runs | cocotb |
 |---|---|---|---|---|---|---|
-| tt | 24 | 0 | 1.006 / 0.987 / 0.984 | 16.63 | 16 | 18.4 s |
-| ss | 24 | 0 | 1.024 / 0.961 / 0.966 | 18.06 | 16 | 17.7 s |
-| ff | 24 | 0 | 1.031 / 0.974 / 0.971 | 15.92 | 16 | 20.8 s |
+| tt | 24 | 0 | 1.006 / 0.987 / 0.984 | 16.63 | 16 | 20.3 s |
+| ss | 24 | 0 | 1.024 / 0.961 / 0.966 | 18.06 | 16 | 20.3 s |
+| ff | 24 | 0 | 1.031 / 0.974 / 0.971 | 15.92 | 16 | 14.4 s |
 
 The results and polls are the same at the three corners:
 

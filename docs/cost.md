@@ -74,7 +74,7 @@ three times the bench's largest.
 | logic | ss | 18.01 (the tables) | 15 | 3.6 min (+1.5 min of cocotb) | 16 | signoff sim 14:12 (b7f4d9f) |
 | logic | tt | 16.40 (the tables) | 15 | 3.3 min (+1.1 min of cocotb) | | signoff sim, branch integ after the merges (e3b4c3d and the cost branches), 14:31 |
 | logic | ff | 15.68 (the tables) | 15 | 3.1 min | | CI 878e187 (`.ci/run` on a clean clone of 878e187) |
-| bringup | tt / ss / ff | 16.63 / 18.06 / 15.92 (the tables) | 16 each | 3.6 min at ss (+21 s of cocotb) | 12 | signoff sim b5f1f0c, bringup, each corner (section below) |
+| bringup | tt / ss / ff | 16.63 / 18.06 / 15.92 (the tables) | 16 each | 3.6 min at ss (+21 s of cocotb) | 12 | signoff sim 389c78f, bringup, each corner (section below) |
 | loop | tt, 1.0 GHz | 149.24 | 1 | 30 min | 105 | signoff sim, branch loop-c3 (51245c2 with the loop's chgtol at 3e-16: the deck of tt and ff now), 13:50 |
 | loop | tt, 2.0 GHz | 95.53 | 1 | 19 min | | signoff sim, branch loop-c3, 14:10 |
 | loop | ss, 1.0 GHz | 148.7 | 1 | 30 min | | signoff sim 73adc50 (the merged design; chgtol 1e-16 as now at ss) |
@@ -791,9 +791,9 @@ results, so each measures its own.
 
 | corner | M evaluations | ngspice runs | ngspice s | cocotb s | run |
 |---|---|---|---|---|---|
-| tt | 16.634 | 16 | 76.9 | 18.4 | signoff sim b5f1f0c, bringup, tt |
-| ss | 18.059 | 16 | 102.5 | 17.7 | signoff sim b5f1f0c, bringup, ss |
-| ff | 15.921 | 16 | 93.8 | 20.8 | signoff sim b5f1f0c, bringup, ff |
+| tt | 16.634 | 16 | 97.9 | 20.3 | signoff sim 389c78f, bringup, tt |
+| ss | 18.059 | 16 | 89.5 | 20.3 | signoff sim 389c78f, bringup, ss |
+| ff | 15.921 | 16 | 73.4 | 14.4 | signoff sim 389c78f, bringup, ff |
 
-The three corners add 50.6 M to the whole run (the same counts at 83ad6bf, 22 cases). `minutes` =
+The three corners add 50.6 M to the whole run (the same counts at 83ad6bf with 22 cases and at b5f1f0c). `minutes` =
 12: 18.06 M at 12 us is 3.6 minutes, and 21 s of cocotb, three times that rounded up.
