@@ -795,5 +795,6 @@ results, so each measures its own.
 | ss | 18.059 | 16 | 89.5 | 20.3 | signoff sim 389c78f, bringup, ss |
 | ff | 15.921 | 16 | 73.4 | 14.4 | signoff sim 389c78f, bringup, ff |
 
-The three corners add 50.6 M to the whole run (the same counts at 83ad6bf with 22 cases and at b5f1f0c). `minutes` =
-12: 18.06 M at 12 us is 3.6 minutes, and 21 s of cocotb, three times that rounded up.
+The three corners add 50.6 M to the whole run (the same counts at 83ad6bf, with 22 cases, and at
+b5f1f0c). `minutes` = 12: 18.06 M at 12 us is 3.6 minutes, and 21 s of cocotb, three times that
+rounded up.
