@@ -5,6 +5,7 @@
 #   make sw         the C++ bring-up code -> build/sw/libboodle_bringup.so (SWDIR to move it)
 #   make regs       sw/boodle_regs.h from the register description sw/boodle_regs.toml
 #   make sim        the main job: the whole loop on transistors at the typical corner, 1 GHz
+#   make unit       the short tests of the project's own measurements and code (pytest, tests/unit)
 #   make test       everything CI runs
 #   make wire2x     every bench at every corner with every wire load doubled (-D wire=2), then the
 #                   datasheet's table of every margin at 1x and 2x (docs/wire_loads.md); not CI
@@ -17,7 +18,7 @@ CELLS_SCH := $(wildcard cells/*.sch)
 CELLS_SPICE := $(patsubst cells/%.sch,build/cells/%.spice,$(CELLS_SCH))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all setup netlists rtl sw regs sim test wire2x wire-table clean
+.PHONY: all setup netlists rtl sw regs unit sim test wire2x wire-table clean
 
 all: netlists rtl sw
 
@@ -64,7 +65,10 @@ sim: setup netlists rtl
 
 # Every bench at every corner, judged by signoff: SIGNOFF OPEN (exit 0) when all that fails is on
 # signoff/pending, SIGNOFF FAIL (exit 1) otherwise. Only SIGNOFF PASS is signed off.
-test: setup netlists rtl
+unit: setup
+	$(PYTHON) -m pytest -q tests/unit
+
+test: setup netlists rtl unit
 	signoff validate $(CONFIG)
 	signoff run $(CONFIG)
 
