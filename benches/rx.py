@@ -13,6 +13,8 @@ Figures, at `fin_ghz` (2.0 if unset), measured over four cycles once the start-u
   rx_power_uw       RX's supply power
   rx_duty_pct       ck high time in % of the period (vdd/2 crossings)
   rx_pad_load_ff    RX's input charge over a rising edge divided by vdd: its loading of the pad
+  ck_load_ff        the stand-in's charge over a rising ck edge divided by vdd (the replica bench's
+                    tctrl_ck_load_ff, measured the same way on TCTRL itself, is what it stands in for)
 """
 import os
 
@@ -20,9 +22,10 @@ import numpy as np
 
 from common import BenchError, crossings, figure, main, read_wrdata, run_ngspice
 
-# TCTRL's ck input, as gate fins (P plus N) hung on ck. Until TCTRL is final this is the estimate
-# below; the replica bench measures RX with TCTRL itself on ck.
-TCTRL_CK_FINS = 40
+# TCTRL's ck input, as gate fins (P plus N) hung on ck: 60 fins take 3.49 / 3.11 / 4.09 fF over a
+# rising ck edge (ck_load_ff, tt / ss / ff), where the replica bench measures TCTRL itself at 3.45 /
+# 3.12 / 3.98 fF (tctrl_ck_load_ff); the former 40 fins took 2.33 / 2.07 / 2.72 fF.
+TCTRL_CK_FINS = 60
 SRC_EDGE_PS = 15.0      # the ideal source's 0-100 % edge
 CYCLES = 8              # simulated input cycles; the last four are measured
 
@@ -89,17 +92,18 @@ Vb vb 0 {{vdd}}
 {pad_network("src", "pad")}
 Vpin pad padin 0
 Xrx padin ck vrx 0 rx
-{ck_load("ck", "vb")}
+Vckl ck ckld 0
+{ck_load("ckld", "vb")}
 .option method=trap gminsteps=0
 .tran 1p {tstop:.6g}
 .control
 run
-wrdata {data} v(src) v(ck) i(vrx) i(vpin)
+wrdata {data} v(src) v(ck) i(vrx) i(vpin) i(vckl)
 .endc
 .end
 """
     run_ngspice(corner, "rx", deck)
-    w = read_wrdata(data, ["src", "ck", "irx", "ipin"])
+    w = read_wrdata(data, ["src", "ck", "irx", "ipin", "ickl"])
     t, vsrc = w["src"]
     _, vck = w["ck"]
     h = vdd / 2
@@ -122,12 +126,18 @@ wrdata {data} v(src) v(ck) i(vrx) i(vpin)
     qa, qb = s_r[0] - 0.1 * T, s_r[0] + 0.4 * T
     m = (t >= qa) & (t <= qb)
     q = np.trapezoid(w["ipin"][1][m], t[m])
+    # the ck load stand-in: its charge over a rising ck edge over vdd, as the replica bench
+    # measures TCTRL's own ck input
+    ca = c_r[c_r > t0][0]
+    m = (t >= ca - 0.1 * T) & (t <= ca + 0.4 * T)
+    q_ck = np.trapezoid(w["ickl"][1][m], t[m])
     figure("rx_delay_ps", np.mean(d_r) * 1e12)
     figure("rx_delay_fall_ps", np.mean(d_f) * 1e12)
     figure("rx_slew_ps", max(tr_, tf_) * 1e12)
     figure("rx_power_uw", p_rx * 1e6)
     figure("rx_duty_pct", np.mean(highs) / T * 100)
     figure("rx_pad_load_ff", q / vdd * 1e15)
+    figure("ck_load_ff", q_ck / vdd * 1e15)
     print(f"# fin {fin} GHz; ck rise {tr_ * 1e12:.2f} ps, fall {tf_ * 1e12:.2f} ps (20-80 %); "
           f"TCTRL ck load stand-in {TCTRL_CK_FINS} gate fins")
 
