@@ -20,7 +20,7 @@ STOP_NS = 1000.0       # ck held high
 STOP_SETTLE = 2        # cycles after the stop simulated at the bench's step control
 META_STEPS = 11        # halvings of the 40 ps interval (20 fs)
 STOP_TMAX_PS = 100.0   # largest step while nothing is clocked
-STOP_SEG = 100e-9      # the stop's segments
+STOP_SEG = 25e-9       # the stop's segments (one that aborts is run again at 10 ps steps)
 
 
 # ---- cycle reference ----
