@@ -762,6 +762,30 @@ steps the test sets, took fewer (2 to 12 %), and the loop weighs most. Estimate 
 are the 1x ones, three times the 1x estimate or more: the largest ratio measured (line_mm, 1.18: 18 minutes of its 46 at 12 us) stays inside
 them.
 
+## tctrl_mm and tctrl_cases (benches/tctrl_mm.py, benches/tctrl_cases.py; branch tctrl)
+
+Both benches run at ss only (their rows' corner), 2.0 GHz, with the tctrl bench's step control
+(chgtol 1e-16, trtol 1, at most 10 ps a step).
+
+| bench | point | M evaluations | ngspice runs | CI wall | minutes | run |
+|---|---|---|---|---|---|---|
+| tctrl_mm | ss, 2.0 GHz | 43.78 | 31 | 8.8 min | 27 | signoff sim 19bbb01 |
+| tctrl_cases | ss, 2.0 GHz | 25.33 | 61 | 5.1 min | 21 | signoff sim 0d08f77 |
+| tctrl_cases | tt / ff, 2.0 GHz (not signoff run's points) | 32.23 / 33.66 | 63 / 62 | | | signoff sim 0d08f77 |
+| rx | tt / ss / ff, 2.0 GHz (60-fin stand-in) | 0.0555 / 0.0563 / 0.0551 | 1 each | 1 s | 5 | signoff sim b33fb84 |
+
+- tctrl_mm: 31 runs of 7.75 cycles (the nominal cell and 30 samples), about 1.41 M each: reset
+  released at the first falling ck, the release flush, one acquisition and one tracking step,
+  each of which gives a decision edge. The acquisition step alone (4.75 cycles) would cost about
+  40 % less; the two steps differ by at most 0.034 ps in a sample, but the row judges both.
+- tctrl_cases: short 25 cycles, held_release 16, refall 37, the metastable case one run to the
+  save point (5.25 cycles), 13 bisection runs of 0.7 cycle and a last run of 11 cycles, the clock
+  stop 10 cycles before it, 40 segments of the stop (about 2000 iterations each 100 ns at 100 ps
+  steps) and the return twice (8 and 14 cycles after the stop's last cycle). A stop segment that
+  aborts at 100 ps steps is run again at 10 ps (about 5,000 iterations for 25 ns); its aborted run
+  is counted too. At ff one segment did (33.66 M), at tt two (32.23 M), at ss none.
+- Together they add 69.1 M to the whole run's count (T1).
+
 ## Not done
 
 - Every count is measured. CI 878e187 (the merge, clean clone, empty HOME) measured every bench

@@ -224,15 +224,126 @@ restart, early and rst_dff edge within 0.93 ps of 51245c2's.
   point at ff does not solve. A deck of the whole IP that holds TCTRL and SMP needs the same.
 - The loads are the IP's as built when these runs were made (dcdl_cell: 2 + 2 fins of clk_edge per
   cell; ldrv: 4-fin P and 2-fin N per bit on rst_dcdl, plus its 4 + 4-fin pass gate).
-- Mismatch (15 mV 1-sigma `delvtrand` on every device, seeded) was run only as scratch decks at
-  ss, 2 GHz, outside the signoff benches: the decision edge minus clk_edge over 12 TCTRL samples
-  in tracking, mean +0.82 ps, sigma 0.68 ps, worst +1.97 ps (mean + 3 sigma = 2.9 ps against the
-  3 ps match and the 0.6 % of T in the static phase-error budget); SMP's aperture over 16
-  samples, mean -1.02 ps, sigma 0.52 ps, worst -1.92 ps (1 % of T = 5 ps in that budget). Neither
-  bench loops over seeds yet.
-- Not measured: the noise of TCTRL's clock path for the jitter bench. Not in the tctrl bench: a
-  retune of two cycles or less (one flush), a retune held across rstn's release (the reset's F
-  then stays held until the level falls), a retune that falls and rises again within a held
-  flush (ST starts H1 again), and a metastable sample in rt1 or rt2. The mismatch figures above
-  were run on the TCTRL before the held flush; the change rewired the clk_edge enable, which is
-  steady across every launch, and did not touch the launch or decision-edge paths.
+- Mismatch: TCTRL's decision-edge matching has its own bench, tctrl_mm (section "Decision-edge
+  matching under mismatch"). SMP's aperture under mismatch was run only as scratch decks at ss,
+  2 GHz: 16 samples, mean -1.02 ps, sigma 0.52 ps, worst -1.92 ps (1 % of T = 5 ps in the static
+  phase-error budget); the smp bench does not loop over seeds.
+- Not measured: the noise of TCTRL's clock path for the jitter bench. The retune cases that the
+  tctrl bench leaves out, and a stopped clock, are in the tctrl_cases bench (section "Retune cases
+  and a stopped clock").
+
+## Decision-edge matching under mismatch
+
+The tctrl_mm bench (`benches/tctrl_mm.py`) runs TCTRL 31 times: the nominal cell (sample 0) and 30
+samples, each with `delvtrand` on every one of its 226 devices, drawn from a normal of the corner's
+`vt_sigma_mv` (15 mV) by numpy's default generator seeded 1000 × seed + sample (seed 1 unless
+SIGNOFF_SEED is set). Each run uses the tctrl bench's ck, loads and step control and lasts 7.75
+cycles. rstn is released at the first falling ck, the release flush follows in cycle 2, then one
+acquisition step and one tracking step (track is raised 0.35 T after the first step's clk_sar). In
+each step the figure is the decision edge's delay (sample_range falling after the rising ck of C2)
+minus the delay of the launch it judges (clk_edge rising at C1). The row's figure is
+max(|mu + 3 sigma|, |mu - 3 sigma|) over the 30 samples, in the worse of the two steps.
+
+The table gives the run `signoff sim signoff/boodle.toml tctrl_mm --corner ss` (commit 19bbb01,
+2.0 GHz).
+
+| figure (tctrl_mm, ss) | acquisition step | tracking step | budget |
+|---|---|---|---|
+| nominal (sample 0) | +0.79 ps | +0.77 ps | |
+| mean over 30 samples | +0.752 ps | +0.753 ps | |
+| sigma | 0.520 ps | 0.515 ps | |
+| max(\|mu ± 3 sigma\|) (`sr_mm_3sigma_ps`: the acquisition step) | 2.31 ps | 2.30 ps | <= 3 ps |
+| samples, range | -0.10 to +2.03 ps | -0.09 to +2.00 ps | 30 samples |
+
+The two steps differ by at most 0.034 ps in any sample: the launch and the decision edge take the
+same devices in both modes, and only the static enable of the clk_edge gate differs. The earlier
+hand count (12 samples, tracking, before the held flush) gave mean +0.82 ps and sigma 0.68 ps
+(2.9 ps). The cost is 43.8 M evaluations in 31 runs, so the rows run at ss only: ss has the
+slowest edges and the largest nominal match of the three corners (tctrl bench: +0.75 ps against
++0.25 at tt and -0.15 at ff). The measurement functions have unit tests
+(`python3 -m pytest tests/unit`).
+
+## Retune cases and a stopped clock
+
+The tctrl_cases bench (`benches/tctrl_cases.py`) checks each case edge by edge with the tctrl
+bench's protocol checker. The reference is a cycle model of TCTRL's next-state equations, with
+rstn, retune and track as the flops take them at each rising ck, so that each case's plan follows
+from its stimulus. Cases (acquisition unless named):
+
+| case | stimulus | cycles the reference gives |
+|---|---|---|
+| short | a 2-cycle level rising in C2; a 1-cycle level rising in C1 of the step 1 after it | one F each |
+| held_release | retune high from cycle 1 of reset to 3 cycles after the release flush | RST, then F held 6 cycles, C1 |
+| refall | a level that falls and rises again one cycle later (inside the held flush); one that rises again two cycles after its fall (in the last flush) | F held, H1 H2 again; F, C1, H1 H2 F F |
+| meta | a 3.5-cycle level whose rise is bisected (11 halvings of ±20 ps, 20 fs) onto rt1's sampling edge, the rising ck of a C2 | checked against both outcomes, the fewer errors counted |
+| clock stop | tracking; ck stopped high at C2's rising ck for 1 us; the logic's one-shot from the second clk_sar after the return to the flush's clk_sar, track lowered 0.35 T after it | from the first clk_sar after the return: its state (C3, or F with restart high), then step, H1 H2, three F, steps 1 and 2 |
+
+Two behaviours are part of the reference that the tctrl bench does not exercise. A new rise read in
+a held F starts H1 again (ST and rt2 are never high together), and H1 after an F launches clk_edge
+in its high half, because the flush's clk_sar enables the clk_edge gate in the low half before it,
+as a C3's does. The clock-stop run is chained by node voltages (ngspice `wrnodev`, taken as `.ic`
+by the next run). The first run goes from reset to two cycles into the stop. The stop itself is run
+in 25 ns segments at steps of up to 100 ps, and a segment that aborts is run again at the tctrl
+bench's 10 ps: a dynamic node drifting over a gate's threshold starts a regeneration from rest,
+and a 100 ps step into it fails Newton. Two runs of the return follow, one without the one-shot
+(to find the second clk_sar edge) and one with it.
+
+Runs: `signoff sim signoff/boodle.toml tctrl_cases --corner C` (commit 0d08f77, 2.0 GHz).
+
+| figure (tctrl_cases) | tt | ss | ff | row |
+|---|---|---|---|---|
+| short_errors, held_release_errors, refall_errors, meta_errors | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 | |
+| retune_case_errors | 0 | 0 | 0 | tctrl_retune_cases, 0 at ss |
+| clock_stop_errors | 0 | 0 | 0 | tctrl_clock_stop, 0 at ss |
+| metastable sample: rise after ck, outcome, rt1 at vdd/2 after ck | +2.646 ps, at the C2, 52.8 ps | +2.334 ps, a cycle later, 34.4 ps | +2.646 ps, at the C2, 41.4 ps | |
+| state after the stop (first clk_sar after the return, in cycle 2) | F, restart high | C3 | F, restart high | |
+| outputs at the end of the stop | clk_edge, rst_dff, clk_sar, restart high | smp_en 0.44 V, the rest at their rails | clk_edge, rst_dff, clk_sar, restart high | |
+| stop segments run again at 10 ps | 2 of 40 | none | 1 of 40 | |
+| device_evals_m, ngspice_runs | 32.23, 63 | 25.33, 61 | 33.66, 62 | |
+
+While ck is stopped high the dynamic masters drift, and the outputs follow them. At ss, 125 C
+smp_en stands at 0.44 V at the end of the stop. At tt and ff the state has become F by then, with
+restart and rst_dff high. After the return TCTRL reaches C3 or F within two cycles in every run,
+and from the first clk_sar on every edge is where the reference puts it. The restart's flush lasts
+the one-shot's three cycles with one clk_sar rise, and steps 1 and 2 are clean. No output shows a
+runt after it first reaches a rail following the return. smp_en's fall from the 0.44 V it was left
+at is not counted as a runt, since that check starts at each output's first rail. The first ss run,
+on this bench before that rule (between 19bbb01 and 6d144b8, not committed), counted it as one
+(clock_stop_errors 1). A mid-rail smp_en makes no SMP clock edge by itself: SMP's gated clock is
+NAND(fb, latch), and fb stops with the line.
+
+## The retune row (pending)
+
+Row tctrl_retune (the bench's first retune, a 3-cycle level, reaches step 1 in at most 5 cycles)
+stays at 5.45 cycles. Attempts 2 and 3 (docs/failures/tctrl_retune_row_held.md) ended the hold on
+the first synchroniser flop. Each met the row at 4.45 cycles but broke design review T3's rows
+(tctrl_retune_release_min 1.15 against 2, tctrl_held_flush and tctrl_protocol), so the cell is
+unchanged. The note shows why no change of TCTRL can meet both rows for a 3-cycle level that rises
+and falls 0.45 T before a rising ck. The rise to step 1 is the level's 3 cycles plus the fall to
+step 1, and the latter is at least 2.45 under tctrl_retune_release_min. Reading rt2 for the
+rising-edge detect (pending find tctrl_st_rt1) would add a cycle before the first flush (4.45
+against tctrl_retune_to_flush's 4). The metastable case above measures what reading rt1 costs: rt1
+settled 34 to 53 ps after ck for a rise within 20 fs of its flip point, against the half period
+before the next-state masters read ST.
+
+## RX's ck load stand-in
+
+The rx bench hangs an inverter on ck in place of TCTRL's clock input. It now has 60 gate fins (it
+had 40), and the bench prints its charge over a rising ck edge as `ck_load_ff`, measured the way
+the replica bench measures TCTRL itself (`tctrl_ck_load_ff`). Runs are `signoff sim
+signoff/boodle.toml rx --corner C` (2.0 GHz). The before column is 40 fins (commit d4133c6, with
+the charge printed from the working tree before b33fb84); the after column is b33fb84.
+
+| figure (rx) | tt before / after | ss before / after | ff before / after |
+|---|---|---|---|
+| ck_load_ff (stand-in) | 2.33 / 3.49 | 2.07 / 3.11 | 2.72 / 4.09 |
+| replica bench's tctrl_ck_load_ff (ss, ff: as the pending find rx_ck_load gave them) | 3.445 (signoff sim 0d08f77, replica, tt) | 3.12 | 3.98 |
+| rx_delay_ps (row: <= 25) | 12.15 / 13.11 | 14.94 / 16.25 | 10.08 / 10.88 |
+| rx_delay_fall_ps | 12.81 / 13.71 | 16.05 / 17.20 | 10.59 / 11.36 |
+| rx_slew_ps (row: <= 20) | 5.26 / 6.76 | 7.27 / 9.32 | 4.11 / 5.26 |
+| rx_power_uw (row: <= 60) | 4.69 / 5.85 | 4.00 / 4.92 | 5.88 / 7.39 |
+| rx_duty_pct (row: 48 to 52) | 50.13 / 50.12 | 50.22 / 50.19 | 50.10 / 50.10 |
+| rx_pad_load_ff | 0.465 / 0.465 | 0.415 / 0.415 | 0.545 / 0.545 |
+
+Every rx row still holds. docs/rx_obuf.md's rx section still gives the former stand-in (40 fins,
+2.3 fF) and the former figures.
