@@ -1,12 +1,7 @@
 # ------------------------------------------------------------------------------------------------
 # tctrl_cases.py: TCTRL's retune corner cases and a stopped clock
 # ------------------------------------------------------------------------------------------------
-"""Each case is TCTRL with the tctrl bench's ck, loads and step control, checked edge by edge with
-that bench's protocol checker against a cycle reference built from TCTRL's next-state equations
-with the inputs as the flops take them at each rising ck. Cases: short retunes (2 and 1 cycles),
-a retune held across rstn's release, a fall and rise again inside a held flush (twice), and ck
-stopped high for 1 us then restarted by the logic's one-shot (three runs chained at the stop by
-each run's final node voltages)."""
+"""Cases and their reference: docs/tctrl_smp.md, "Retune cases and a stopped clock"."""
 import os
 
 import numpy as np

@@ -1,11 +1,7 @@
 # ------------------------------------------------------------------------------------------------
 # tctrl_mm.py: TCTRL's decision-edge matching under seeded threshold mismatch
 # ------------------------------------------------------------------------------------------------
-"""Each sample is TCTRL with its own threshold offsets (delvtrand on every device, numpy's default
-generator seeded SIGNOFF_SEED or 1 times 1000 plus the sample, sigma vt_sigma_mv), run from reset
-through one acquisition step and one tracking step with the tctrl bench's ck, loads and step
-control. Per step, the decision edge's delay (sample_range falling after its rising ck) minus the
-delay of the launch it judges (clk_edge rising a period before). Sample 0 is the nominal cell."""
+"""Samples, steps and figures: docs/tctrl_smp.md, "Decision-edge matching under mismatch"."""
 import os
 import re
 
