@@ -5,7 +5,7 @@ run of its own (node voltages carried over by `wrnodev` and `.ic`), at steps of 
 the tctrl bench's 10 ps would cost about 50 M evaluations for the stop alone. At tt it aborted
 ("timestep too small ... xdut.cn") 221.7 ns into the stop at 1 ns and at 300 ps; with the stop
 begun one cycle earlier (C2 of the tracking step) it aborted at 198.3 ns at 100 ps, 50 ps and with
-Gear at 100 ps. In the first ss run that passed, clock_stop_errors was 1: smp_en, left at 0.44 V by
+Gear at 100 ps. In the first ss run, clock_stop_errors was 1: smp_en, left at 0.44 V by
 the stop, fell at the return past 50 % and 25 % of vdd without having crossed 75 %, which the
 tctrl bench's runt rule counts.
 
