@@ -245,7 +245,7 @@ minus the delay of the launch it judges (clk_edge rising at C1). The row's figur
 max(|mu + 3 sigma|, |mu - 3 sigma|) over the 30 samples, in the worse of the two steps.
 
 The table gives the run `signoff sim signoff/boodle.toml tctrl_mm --corner ss` (commit 19bbb01,
-2.0 GHz).
+2.0 GHz; rerun at db07cb9 with the rows, every figure the same: both rows met).
 
 | figure (tctrl_mm, ss) | acquisition step | tracking step | budget |
 |---|---|---|---|
@@ -288,7 +288,8 @@ bench's 10 ps: a dynamic node drifting over a gate's threshold starts a regenera
 and a 100 ps step into it fails Newton. Two runs of the return follow, one without the one-shot
 (to find the second clk_sar edge) and one with it.
 
-Runs: `signoff sim signoff/boodle.toml tctrl_cases --corner C` (commit 0d08f77, 2.0 GHz).
+Runs: `signoff sim signoff/boodle.toml tctrl_cases --corner C` (commit 0d08f77, 2.0 GHz; ss rerun at
+db07cb9, every figure the same: both rows met).
 
 | figure (tctrl_cases) | tt | ss | ff | row |
 |---|---|---|---|---|
