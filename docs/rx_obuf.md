@@ -15,8 +15,9 @@ Conditions common to the benches:
   cells they fall back on a transistor stand-in of the cell's pass path at band 0 and say so on a
   `#` line; the figures in the tables below were first measured that way, and the sign-off run
   (README's results) measures them through the real cells.
-- **Loads**: `ck` carries TCTRL (replica bench) or a stand-in inverter of 40 gate fins (rx bench;
-  TCTRL measured 2.4 fF at tt, replica bench: `tctrl_ck_load_ff`, 40 fins are 2.3 fF);
+- **Loads**: `ck` carries TCTRL (replica bench) or a stand-in inverter of 60 gate fins (rx bench,
+  printed as `ck_load_ff`: 3.49 / 3.11 / 4.09 fF at tt / ss / ff, against TCTRL's own 3.45 / 3.12 /
+  3.98 fF in the replica bench's `tctrl_ck_load_ff`; the 40-fin stand-in before b33fb84 gave 2.3 fF);
   `sample_range` and `fb` carry stand-ins of SMP's inputs (4-fin inverters); `out` carries
   `{20e-15*c_spread}` and the spine stand-in.
 - **Start-up**: `.option method=trap rshunt=1e9 gminsteps=0` in the obuf and oe_runt decks, and
@@ -29,21 +30,24 @@ Conditions common to the benches:
 ## rx: pad clock receiver (4 devices; ports `pad ck vdd vss`)
 
 Two inverters: input 4/4 fins (0.47 fF on the pad, 1.5 % of the 30 fF: the pad's RC grows by
-0.02 ps), output 12/12 fins into TCTRL's ck (2.4 fF, a fan-out near 4). Equal P and N fins put
+0.02 ps), output 12/12 fins into TCTRL's ck (3.1 to 4.0 fF over the corners, a fan-out near 3). Equal P and N fins put
 both switching thresholds near vdd/2 and make rise and fall delays equal, which keeps ck's duty
 cycle at 50 % (the step timing uses ck's falling edge).
 
+The table below is from the 60-fin stand-in (signoff sim b33fb84, rx, each corner, 2.0 GHz). The
+40-fin stand-in of earlier runs gave 12.15 / 14.94 / 10.08 ps of rising delay, 5.26 / 7.27 / 4.11 ps
+of slew and 4.69 / 4.00 / 5.88 uW at tt / ss / ff; the rows at 1.0 GHz and the duty and pad-load
+rows were measured with it and were not rerun.
+
 | figure (bench rx) | tt | ss | ff | budget |
 |---|---|---|---|---|
-| rx_delay_ps, source 50 % to ck 50 %, rising | 12.1 | 14.9 | 10.1 | ≤ 25 (ss) |
-| rx_delay_fall_ps | 12.8 | 16.1 | 10.6 | |
-| rx_slew_ps, 20-80 % at ck, slower edge | 5.3 | 7.3 | 4.1 | ≤ 20 |
-| rx_power_uw, 2.0 GHz | 4.7 | 4.0 | 5.9 | ≤ 60 (tt) |
-| rx_power_uw, 1.0 GHz | 2.3 | 2.0 | 2.9 | |
-| rx_duty_pct, 2.0 GHz / 1.0 GHz | 50.13 / 50.07 | 50.22 / 50.11 | 50.10 / 50.05 | near 50 |
-| rx_pad_load_ff | 0.47 | 0.41 | 0.54 | |
-
-Delays and slews are the same at 1.0 GHz (rx runs with `--at fin_ghz=1.0`).
+| rx_delay_ps, source 50 % to ck 50 %, rising | 13.11 | 16.25 | 10.88 | ≤ 25 (ss) |
+| rx_slew_ps, 20-80 % at ck, slower edge | 6.76 | 9.32 | 5.26 | ≤ 20 |
+| rx_power_uw, 2.0 GHz | 5.85 | 4.92 | 7.39 | ≤ 60 (tt) |
+| ck_load_ff, the stand-in's load | 3.49 | 3.11 | 4.09 | TCTRL's 3.45 / 3.12 / 3.98 |
+| rx_power_uw, 1.0 GHz (40 fins) | 2.3 | 2.0 | 2.9 | |
+| rx_duty_pct, 2.0 GHz / 1.0 GHz (40 fins) | 50.13 / 50.07 | 50.22 / 50.11 | 50.10 / 50.05 | 48 to 52 |
+| rx_pad_load_ff (40 fins) | 0.47 | 0.41 | 0.54 | |
 
 ## obuf: output buffer with retimed enable (52 devices; ports `in oe oe_clr out vdd vss`)
 
