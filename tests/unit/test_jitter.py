@@ -205,3 +205,20 @@ def test_a_wrong_port_count_fails():
 def test_an_unbalanced_expression_fails():
     with pytest.raises(BenchError):
         jitter.tokens("C1 a 0 {30e-15*c_spread")
+
+
+# ---- the transient's table
+
+def test_read_table_names_columns(tmp_path):
+    p = tmp_path / "w.dat"
+    p.write_text(" time v(pad) v(xl.x3.x)\n 0 0.1 0.2\n 1e-12 0.3 0.4\n")
+    w = jitter.read_table(str(p))
+    assert list(w) == ["time", "pad", "xl.x3.x"]
+    assert w["xl.x3.x"][1] == pytest.approx(0.4)
+
+
+def test_read_table_fails_on_a_short_row(tmp_path):
+    p = tmp_path / "w.dat"
+    p.write_text(" time v(pad) v(out)\n 0 0.1\n 1e-12 0.3\n")
+    with pytest.raises(BenchError):
+        jitter.read_table(str(p))

@@ -13,9 +13,9 @@ model of the loop (numpy, scipy) gives the relock after a frequency step, cocotb
 against it at each corner, and the loop bench holds the model against the transistors after a
 phase step. The supply-ripple bench, the S2 and S5 transistor runs and the doubled-wire-load
 variant (`make wire2x`, docs/wire_loads.md) are built. The loop bench's cost is over its row at
-1.0 GHz and the whole run over its count; the S2 pulse row and OBUF's duty miss; the bring-up
-code, the flow and the jitter bench are not built. Everything unmet or not built stands in
-`signoff/pending`.
+1.0 GHz and the whole run over its count; the S2 pulse row, OBUF's duty and the jitter row
+(1.712 ps against 1.0) miss; the bring-up code and the flow are not built. Everything unmet or
+not built stands in `signoff/pending`.
 
 ## Block diagram
 
@@ -83,7 +83,8 @@ is the one CI prints.
 | OBUF retimed gate, narrowest pulse, ss (R2) | ≥ 45 % of T | 54.4 %, 101.8 % of vdd | CI 8e38930, `oe_runt` |
 | logic testbench | 0 failures | 0 of 221999 checks | CI 8e38930, `logic_tb` |
 | every row at doubled wire loads (`make wire2x`) | the rows' own | every measured locked row holds (static phase error 4.04 % at ss 2 GHz); line_lsb0, r6_cell_lsb0 and replica_tracking (project rows) miss at ss: **pending** `wire2x_misses` | signoff run 8e38930 `-D wire=2` against CI 8e38930 (docs/wire_loads.md) |
-| jitter, bring-up, flow | | not built | `signoff/pending` |
+| added random jitter, ss 1 GHz (estimate from .noise and edge slopes) | ≤ 1.0 ps rms (stretch 0.5) | 1.712 ps (the line 1.698): **pending** (docs/jitter.md) | signoff sim 4bb825d, `jitter` |
+| bring-up, flow | | not built | `signoff/pending` |
 
 Block budgets, corner by corner, are in the datasheet (`docs/datasheet.md`), with the design
 review's findings and their runs in `docs/review.md`.

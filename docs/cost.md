@@ -729,6 +729,28 @@ delay's shape against the sine), and the line bench's way of finding the code (a
 without the decision edge's offset; not counted here, and at ss it gives code 20 where the loop's
 search gives F = 19: docs/line.md).
 
+## jitter (benches/jitter.py; issue 8)
+
+Not in the table and total above (which describe the tree before this bench). Counted by
+`common.run_ngspice` as every bench is; signoff run makes one point (ss, 1.0 GHz: the locked
+rows'). Run: signoff sim 4bb825d, jitter, ss, `--at fin_ghz=1.0` (`-j 1`), 2026-12-21.
+
+| part | runs | iterations x devices | M evaluations |
+|---|---|---|---|
+| lock search: path | 1 | 10705 x 234 | 2.50 |
+| lock search: SMP's aperture (bracket and nine halvings) | 10 | | 1.31 |
+| lock search: line, band 1 then band 0 (code 31, clock running) | 2 | 4065 + 2649 x 622 | 4.18 |
+| path transient (pad to OBUF, 7.6 ns at a 1 ps largest step) | 1 | 21586 x 850 | 18.35 |
+| the 51 frozen stages: op with the nodes held, op and .noise | 2 | 4 + 260 x 544 | 0.14 |
+| chain probe: transient, op, .noise | 3 | 5704 x 196, 4 + 105 x 200 | 1.14 |
+| **bench, ss, 1.0 GHz** | 19 | | **27.62** (144 s of ngspice) |
+
+CI wall at 12 us: 5.5 minutes; `minutes = 17` in signoff/boodle.toml. The whole signoff run grows
+by 27.6 M. The path transient is two thirds of it: TCTRL is released 1.75 cycles after power-up and
+the measured edge is the pad's seventh, so that the line has carried the clock for two cycles.
+Not tried: measuring the first launch after the release (4.5 cycles, about 30 % less), whose line
+has not carried an edge before.
+
 ## The doubled-wire-load variant (`make wire2x`; not CI)
 
 `make wire2x` runs the whole sign-off a second time with every wire load doubled (`signoff run

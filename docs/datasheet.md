@@ -111,5 +111,6 @@ and ff). At 2x the bands' reach grows (band 3 at code 24: 1166 ps at ff against 
 
 ## Not in this datasheet yet
 
-The phase-noise and jitter figures by source, the logic's flow, the bring-up code, the layout: none
-is built (`signoff/pending`).
+The logic's flow, the bring-up code, the layout: none is built (`signoff/pending`). The added
+random jitter (1.712 ps at ss, 1 GHz, against 1.0 ps; by block, cell and noise type, the chain
+probe, the noise-parameter note) is in `jitter.md`.

@@ -21,7 +21,7 @@ of record is the one CI makes.
 | R8 | band search at code 28 leaves 3 codes of headroom | model: lock at every grid frequency, line and replica drifted ±15 % while tracking; supply ramp 0.665 → 0.735 V over 2 µs at 1.39 GHz ss on tables at both supplies; transistors: the same ramp | `r8_drift_losses`, `r8_ramp_losses` (0) | model met: no loss of lock while drifting (codes reached 8 to 29 over the corners) or ramping (branch `model` b651192, `model`, tt, ss, ff). The transistor ramp is **not built** (pending `R8`) |
 | R9 | a decoded code glitches the clock in tracking | `glitch`: line with LDRV at 2 GHz ss, clock running, one-bit 15/16 steps swept over the cycle | `r9_extra_edges`, `r9_missing_edges` (0, at ss) | fixed in the logic (`scode` a thermometer register from flops): 0 extra, 0 missing edges (`glitch`, ss) |
 | R10 | half a period counted twice | static timing of `early` → code at the slow corner; `loop` at 2 GHz ss | `lock_cycles`, `static_phase_error` at ss, 2.0 GHz | `clk_sar` at the falling `ck` of C3 (TCTRL); the `loop` at ss 2.0 GHz locks in 26.41 cycles with 2.07 % static phase error (signoff sim d3b5906); the static timing (flow) is **not built** (pending `R10`) |
-| R11 | jitter allocation to the line is too small | `jitter` at ss 1 GHz by block and by cell; a 10-stage chain probe | `jitter` | **open, not built** (pending `R11`); the line's pass devices are 1.5 times the logic minimum, not 2 (datasheet, line section) |
+| R11 | jitter allocation to the line is too small | `jitter` at ss 1 GHz by block and by cell; a 10-stage chain probe | `jitter`, `jitter_chain_cell` | **open**: built, signoff sim 4bb825d (`signoff sim signoff/boodle.toml jitter --corner ss --at fin_ghz=1.0`): 1.712 ps, the line 1.698 ps, the chain probe 366 fs a cell against the re-derived 208 fs (docs/jitter.md); the sizing that meets 1.0 ps takes the line to 496 µW against its 250 µW, not taken (docs/failures/jitter_line_noise.md; pending `R11`, `boodle:spec:jitter`) |
 | R12 | one flipped decision fails the model agreement | `loop` at ss 2 GHz: after the transistor run the bench measures the tracked band's table (clock running) and runs the model from the transistor state at the phase step (band, code, the dither's phase); both decision sequences side by side with each margin; the step's position swept over 8 places within an LSB in the model | `model_agreement` (≤ 20 %), `r12_step_sweep` (worst of the sweep ≤ 20 %, ss 2.0 GHz) | met: model_error_pct 1.57 % at ss 2.0 GHz, sweep 1.57 to 6.88 %, the eight decisions equal (signoff sim 9a5f2e1, `loop`, ss); 5.22 % at tt 1.0 GHz (signoff sim e0273fb). At ss 2.0 GHz the upper dither code sits +0.1 to +0.3 ps from its boundary, inside SMP's -0.70 ps aperture, and the model takes the same decision. Every corner and frequency: the sign-off run (README) |
 | R13 | the benches do not fit CI's time | every bench prints its device evaluations (`device_evals_m`, `ngspice_runs`: benches/common.py); `loop` prints its cost | `r13_loop_cost` (≤ 125 M device evaluations a run, the model's table for model_error_pct included) | counted bench by bench (docs/cost.md). The loop with trtol 2, a 30 ps largest step, start-up breakpoints and chgtol 1e-16 at ss, 3e-16 at tt and ff, and the tracked band's table: tt 157.3 / 103.0 M, ss 156.3 / 107.7 M, ff 182.9 / 132.9 M at 1.0 / 2.0 GHz (CI 8e38930; the transistor runs alone 149.2 / 95.5, 148.7 / 100.9, 174.5 / 125.6 M), every judged figure held; met at tt and ss 2.0 GHz only: pending `boodle:spec:r13_loop_cost`, out of reach at 1.0 GHz with this deck (tracking costs 2.2 to 2.6 M evaluations a simulated ns over an 85-cycle window; ten attempts, failure note `loop_cost_trtol`). The other benches cut to what their rows need, figures held (docs/cost.md) |
 | R14 | SMP not reset before the first step | `startup`: TCTRL and SMP from power-up, SMP's storage forced to 0 and 1, `fb` early and late | `r14_startup_wrong` (0) | fixed: `rst_dff` high while `rstn` is low and in the release flush; 0 wrong of 4 at tt, ss, ff (`startup`) |
@@ -34,4 +34,4 @@ of record is the one CI makes.
 | T2 | `relock_cycles` judged on the unannounced step | `model`: the announced step (`retune`) for the locked row; the unannounced relock printed under its own name | `relock_cycles`; `r1_relock_unannounced` | fixed: the row reads the announced relock (26.85 cycles worst at tt); the unannounced one is `relock_unannounced_cycles` with its own row from the monitor's window (signoff sim de63c3d, `model`, tt) |
 | T3 | a `retune` level held through a frequency change leaves the loop stuck | TCTRL (transistors) holds the flush while the synchronised `retune` is high; the logic's sources as levels and one-shots; cocotb: pin and register held 200 ns across 2.0 → 1.2 GHz | `tctrl_held_flush`, `tctrl_retune_release(_min)`; `logic`; planted faults `pin_ignored`, `idle_in_retune`, `oneshot_at_restart` | fixed: `tctrl` at tt, ss, ff: 0 held-flush errors, fall to step 1 in 2.15 to 2.45 cycles (branch `tctrl` c2ab903); cocotb relock from the pin's fall 25.92 cycles (signoff sim de63c3d, `logic`, tt). The former row `tctrl_retune` (a 3-cycle retune to step 1 ≤ 5 cycles) now reads 5.45: pending `boodle:spec:tctrl_retune` |
 | T4 | tracking modes trip loss of lock | cocotb: each mode (continuous, every 2^N with N = 0, 2, 7, frozen, manual) held 10 µs; the model has modes 0, 1 and 2, and the modes group feeds the logic's own decisions to the model's tracking update, which must give the logic's code at every launch | `logic`; planted faults `lol_per_decision`, `every_2n_plus_1` | fixed: loss of lock counts once per code update and is off in frozen and manual modes; every mode case met, no restart (signoff sim de63c3d, `logic`, tt); the model's modes equal the logic's in every decision of the modes cases (signoff sim cb6a5cb, `logic`, ss) |
-| T5 | jitter integrated only to f/2 drops the white noise | `jitter` at ss 1 GHz | `jitter` | **not built** (pending `jitter`, R11; issue 8) |
+| T5 | jitter integrated only to f/2 drops the white noise | `jitter` at ss 1 GHz | `jitter` | **met**: signoff sim 4bb825d (`signoff sim signoff/boodle.toml jitter --corner ss --at fin_ghz=1.0`) integrates each stage's spectrum from 1 MHz to 1000 THz and fails when a spectrum's last decade holds 1 % of it; thermal 1.710 and flicker 0.079 ps printed apart; the same spectra cut at f/2 give 0.511 ps against 1.712 ps (docs/jitter.md) |

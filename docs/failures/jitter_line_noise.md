@@ -1,0 +1,42 @@
+# The line's noise misses the 1.0 ps jitter row; the sizing that meets it misses the line's power
+
+**What failed.** The added random jitter at ss, 1.0 GHz is 1.712 ps rms against the locked row's
+1.0 ps (and the 0.5 ps stretch): `signoff sim signoff/boodle.toml jitter --corner ss --at
+fin_ghz=1.0` at 4bb825d. The line gives 1.698 ps of it, 22 cells at the band-1 lock (F 21) of
+about 366 fs each; RX, TCTRL, OBUF and the source resistor together 0.222 ps. The project row
+`jitter_chain_cell` (the chain probe's 366 fs a cell against the 208 fs that leaves the row met)
+misses with it.
+
+**Cause.** Each line cell has two switching nodes. The AOI22 node `x` (288 fs) is pulled down
+through the din and scode_bar NMOS in series (3 + 3 fins), which give 89 % of its noise; the NOR2
+output (224 fs) rises slowly (0.0114 V/ps) into the band load, and half its noise is the band
+switch's channel behind the 1 fF of the output node. At a fixed line delay (the period less the
+replica, about 790 ps at ss, 1 GHz) a stage's timing variance over its delay goes as kT over its
+current and swing: the jitter falls only as the line's current, and so its power, rises. The
+variance must fall 3.1 times; the line's budget (row `dcdl_power`, 250 µW at tt, 2 GHz, band 1)
+allows 2.1 times its present 117 µW.
+
+**Attempts.** Scratch runs of benches/jitter.py at 4bb825d on a copy of the cells with dcdl_cell's
+fins scaled (ss, 1.0 GHz, each run with its own lock search; /tmp/jt/trial.py), and of the line's
+benches with the same scaled netlist in build/cells (`signoff sim signoff/boodle.toml BENCH`,
+2026-12-21, restored afterwards). None was taken; the cells are as they were.
+
+| trial | lock | rj_ps | line_rj_ps | chain cell | delay a cell | fs/√ps | line benches |
+|---|---|---|---|---|---|---|---|
+| cells as built (4bb825d) | band 1, F 21 | 1.712 | 1.698 | 366.0 fs | 38.28 ps | 59.2 | glitch tt band 1: line 117 µW (docs/line.md) |
+| 1: every fin x 2 | band 1, F 22 | 1.252 | 1.236 | 261.2 fs | 35.95 ps | 43.6 | see below |
+| 2: every fin x 4 | band 2, F 14 (band 1 at code 24 early by 26.9 ps) | 1.152 | 1.121 | 295.2 fs | 54.32 ps | 40.1 | not run |
+| 3: drive x 4, band switches and MOS capacitors x 4.8 (band delays as built) | band 1, F 20 | **0.970** | 0.948 | 209.5 fs | 39.52 ps | 33.3 | glitch tt band 1: **line_power_uw 495.66** (dcdl_power 250: missed); extra and missing edges 0; ldrv_power 0.87 µW |
+| 4: the static stack devices x 3 (Npe2, Nnp2, Npr) | not found: the lock search's band-1 line run stopped before its measured launch, the cells being faster than its bound allows | | | 243.1 fs | 26.38 ps | 47.3 | not run |
+
+Trial 3 meets the locked row (0.970 ps) and would leave the stretch missed; it is the only one
+that does, and its line takes 496 µW at tt, 2 GHz against the 250 µW of `dcdl_power`, so it was
+not taken. Trial 4's cells are 31 % faster, so the bands would move (band 1 could not reach the
+1 GHz lock at code 24); its chain figure says what the static devices alone give: 1.56 times less
+variance over delay, about 1.33 ps for the line at 790 ps.
+
+**Fix.** None within the line's power budget. Trial 3 gives 3.2 times less variance for 4.2 times
+the line's power; the row needs 3.0 times, about 470 µW at tt, 2 GHz. The IP's 1 mW row would
+still hold (the loop's whole supply power at tt, 2 GHz, is 191 µW today, CI 8e38930), the
+project row `dcdl_power` would not. What is left is the project's decision: the line's power
+budget against the jitter row, or a line with fewer switching stages at 1 GHz.
