@@ -121,9 +121,20 @@ ss 1.0 GHz lock (95 fs a cell under the 0.5 ps stretch). The chain gives 366 fs:
 
 ## 4. Sizing for noise
 
-The row misses on the current cells. The sizing trials (every device of the line cell scaled, the
-band load with it so that the band delays hold) and their jitter and line-bench figures are in
-`failures/jitter_line_noise.md`; the cells are left as they were (section 2's figures).
+The row misses on the current cells. Four sizing trials of the line cell are recorded with their
+jitter and line-bench figures in `failures/jitter_line_noise.md`; none was taken, and the cells are
+as section 2 measured them:
+
+| trial | rj_ps | why not taken |
+|---|---|---|
+| every fin x 2 | 1.252 | misses the row; every line row holds at tt, ss, ff (line 222 µW), but the model bench's ff line run aborts |
+| every fin x 4 | 1.152 | misses the row: the 1 GHz lock moves to band 2 |
+| drive x 4, band load x 4.8 | **0.970** | meets the row; the line takes 496 µW at tt, 2 GHz, against `dcdl_power`'s 250 µW |
+| static stack devices x 3 | (chain only: 47.3 fs/√ps against 59.2) | the cells run 31 % faster and the bands move |
+
+At a fixed line delay the timing variance falls only as the line's current rises. The row needs
+the line's variance 3 times lower, which trial 3 buys with 4.2 times the line's power; the
+stretch needs it about 14 times lower.
 
 ## 5. Cost
 
