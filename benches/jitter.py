@@ -20,7 +20,7 @@ WIRE = "{wire_ff*1e-15*c_spread}"
 # ---- integration band
 F_LO = 1e6             # the jitter band's lower end (specification)
 F_LO_10K = 1e4         # the datasheet's second figure
-F_HI = 1e15            # far past every node's bandwidth (a band switch behind a 1 fF node: 1 THz)
+F_HI = 1e15            # far past every node's bandwidth (the band switches' noise reaches 1 THz)
 PTS_DEC = 20
 TAIL_SHARE = 0.01      # the last decade holds under 1 %: a 1/f^2 tail leaves 0.1 % past F_HI
 

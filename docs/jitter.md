@@ -47,10 +47,12 @@ code found at the corner, and its noise decks are built from the transient's bia
    that block, cell or type.
 
 The integration goes well past each node's bandwidth (design review T5). At the band-1 lock the
-NOR2 outputs carry a second pole near 1 THz: the band switch's channel noise behind the 1 fF of
-the output node, whose kT/C reaches the node only through the switch. Cut short, the same spectra
-give 1.548 ps to 100 GHz and 0.511 ps to f/2 (signoff sim 4bb825d, comment lines), against 1.712 ps
-over the whole band: integrating to f/2 would read 3.3 times low.
+NOR2 outputs carry a second shelf up to about 1 THz: the band switch's channel noise, filtered
+only by the switch's resistance and the output node's own small capacitance. Cut short, the same
+spectra give 1.548 ps to 100 GHz and 0.511 ps to f/2 (signoff sim 4bb825d, comment lines), against
+1.712 ps over the whole band: integrating to f/2 would read 3.3 times low. Note that a stage held
+at one instant's bias counts its node's noise at every frequency in full, also where the noise is
+faster than the edge itself, so the figure errs high rather than low.
 
 **Noise parameters.** The kit's ASAP7 model cards carry no noise parameters, so BSIM-CMG's defaults
 (NOIA, NOIB, NOIC, EF = 1) set the flicker noise, and the flicker figures below rest on those
@@ -60,7 +62,8 @@ parameter.
 ## 2. Results
 
 All figures in this section: `signoff sim signoff/boodle.toml jitter --corner ss --at fin_ghz=1.0`
-at commit 4bb825d ("signoff sim 4bb825d"), the cells as on this branch. The lock search gave band 1,
+at commit 4bb825d ("signoff sim 4bb825d"), the cells as on this branch; the same command at
+83df6a1 printed every figure the same (rj_ps 1.71188, chain_cell_rj_fs 365.989). The lock search gave band 1,
 R 22, F 21: the rising edge enters at cell 21 and passes 22 cells; the path takes 907.3 ps from the
 pad's crossing to OBUF's output crossing.
 
@@ -88,15 +91,15 @@ By cell of the line: the entry cell 21 gives 281.6 fs (line_entry_rj_fs), each p
 368.8 fs (line_cell20_rj_fs to line_cell0_rj_fs; the worst, line_worst_pass_cell, is cell 0 at
 368.8 fs, which drives dl_out's load). In a pass cell the AOI22 node `x` falls at 0.037 V/ps with
 288 fs (thermal; the din-gated NMOS and the scode_bar NMOS of the pull-down stack give 53 % and
-36 % of its variance) and the NOR2 output rises at 0.0114 V/ps with 224 fs (the band-0 switch, on
-in band 1, 52 %; the NOR's PMOS stack 48 %). Flicker adds 14 fs and 9 fs to them.
+36 % of its variance) and the NOR2 output rises at 0.0114 V/ps with 224 fs (the weight-1 band switch,
+on in band 1, 52 %; the NOR's PMOS stack 48 %). Flicker adds 14 fs and 9 fs to them.
 
 ![jitter spectral density by source](plots/jitter_sources.png)
 
 `plots/jitter_sources.png` (benches/plot_jitter.py from the run's `jitter_density.csv`): each
 block's node noise over its stages' slopes, summed in power, before the edges' sampling folds it
 into the band of the output's phase spectrum. The line's white plateau runs to about 10 GHz, and its
-second shelf to 1 THz is the band switches' kT/C.
+second shelf to 1 THz is the band switches' noise.
 
 ## 3. The chain probe and the allocations (design review R11)
 
@@ -115,8 +118,8 @@ pass cell (signoff sim 4bb825d):
 The measured blocks other than the line add up to 0.222 ps in power, so the line's allocation
 under the 1.0 ps row is √(1.0² − 0.222²) = 0.975 ps, or 208 fs a cell over the 22 cells of the
 ss 1.0 GHz lock (95 fs a cell under the 0.5 ps stretch). The chain gives 366 fs: the line needs
-3.1 times less variance a cell. These allocations replace the architecture's plan (line 0.75, rx
-0.3, tctrl 0.2, obuf 0.2 ps), whose line share came from an estimate of 1.05 ps. The project row
+3.1 times less variance a cell. These allocations replace the architecture's plan (line 0.75 ps with
+the line sized for noise, rx 0.3, tctrl 0.2, obuf 0.2 ps). The project row
 `jitter_chain_cell` (signoff/boodle.toml) holds the chain's figure to 208 fs.
 
 ## 4. Sizing for noise
