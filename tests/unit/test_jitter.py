@@ -222,3 +222,40 @@ def test_read_table_fails_on_a_short_row(tmp_path):
     p.write_text(" time v(pad) v(out)\n 0 0.1\n 1e-12 0.3\n")
     with pytest.raises(BenchError):
         jitter.read_table(str(p))
+
+
+# ---- the sums by stage, block, cell and noise type
+
+class FakeStage:
+    def __init__(self, index, slope, cell=None):
+        self.index, self.slope, self.cell = index, slope, cell
+
+
+def test_contributions_sum_by_block_and_type():
+    f = np.logspace(4, 15, 11 * jitter.PTS_DEC + 1)
+    band = 1e15 - 1e6
+    white = np.full_like(f, 1e-20)                          # V^2/Hz
+    flick = 1e-10 / f                                       # V^2/Hz
+    s0, s1 = FakeStage(0, 0.05e12), FakeStage(1, -0.02e12, cell=3)
+    spectra = {0: (f, {"xrx.nn_in": (white, np.zeros_like(f))}),
+               1: (f, {"xl.x3.nnp1": (white + flick, flick), "xl.x3.npx": (white, np.zeros_like(f))})}
+    rows, tails = jitter.contributions([s0, s1], spectra, 1e6)
+    by_block = jitter.sums(rows, lambda r: r[2])
+    assert by_block["rx"][0] == pytest.approx(1e-20 * band / 0.05e12 ** 2, rel=1e-6)
+    assert by_block["rx"][1] == 0.0
+    assert by_block["line"][0] == pytest.approx(2e-20 * band / 0.02e12 ** 2, rel=1e-6)
+    assert by_block["line"][1] == pytest.approx(1e-10 * np.log(1e9) / 0.02e12 ** 2, rel=1e-6)
+    by_cell = jitter.sums([r for r in rows if r[2] == "line"], lambda r: r[3])
+    assert list(by_cell) == [3]
+    assert tails[0] == pytest.approx((1e15 - 1e14) / band, rel=1e-6)   # flat: the last decade holds 90 %
+
+
+def test_block_and_cell_of_a_device():
+    assert jitter.block_of("xl.x20.npx") == "line" and jitter.cell_of("xl.x20.npx") == 20
+    assert jitter.block_of("xtctrl.nn_ce") == "tctrl"
+    assert jitter.block_of("xrx.np_out") == "rx"
+    assert jitter.block_of("xob.ngn_in") == "obuf"
+    assert jitter.block_of("rs") == "source"
+    assert jitter.block_of("xsp.nn_pre1") == "load"
+    assert jitter.block_of("xc7.nnp1") == "chain" and jitter.cell_of("xc7.nnp1") == 7
+    assert jitter.cell_of("xrx.np_out") is None
