@@ -10,7 +10,7 @@ misses with it.
 **Cause.** Each line cell has two switching nodes. The AOI22 node `x` (288 fs) is pulled down
 through the din and scode_bar NMOS in series (3 + 3 fins), which give 89 % of its noise; the NOR2
 output (224 fs) rises slowly (0.0114 V/ps) into the band load, and half its noise is the band
-switch's channel behind the 1 fF of the output node. At a fixed line delay (the period less the
+switch's channel behind the output node's own small capacitance. At a fixed line delay (the period less the
 replica, about 790 ps at ss, 1 GHz) a stage's timing variance over its delay goes as kT over its
 current and swing: the jitter falls only as the line's current, and so its power, rises. The
 variance must fall 3.1 times; the line's budget (row `dcdl_power`, 250 µW at tt, 2 GHz, band 1)
@@ -23,7 +23,7 @@ benches with the same scaled netlist in build/cells (`signoff sim signoff/boodle
 
 | trial | lock | rj_ps | line_rj_ps | chain cell | delay a cell | fs/√ps | line benches |
 |---|---|---|---|---|---|---|---|
-| cells as built (4bb825d) | band 1, F 21 | 1.712 | 1.698 | 366.0 fs | 38.28 ps | 59.2 | glitch tt band 1: line 117 µW (docs/line.md) |
+| cells as built (4bb825d) | band 1, F 21 | 1.712 | 1.698 | 366.0 fs | 38.28 ps | 59.2 | glitch tt band 1: line 117 µW (docs/datasheet.md) |
 | 1: every fin x 2 | band 1, F 22 (band 1 at code 24 late by only 2.1 ps) | 1.252 | 1.236 | 261.2 fs | 35.95 ps | 43.6 | every row met at tt, ss, ff (below); model at ff aborts |
 | 2: every fin x 4 | band 2, F 14 (band 1 at code 24 early by 26.9 ps) | 1.152 | 1.121 | 295.2 fs | 54.32 ps | 40.1 | not run |
 | 3: drive x 4, band switches and MOS capacitors x 4.8 (band delays as built) | band 1, F 20 | **0.970** | 0.948 | 209.5 fs | 39.52 ps | 33.3 | glitch tt band 1: **line_power_uw 495.66** (dcdl_power 250: missed); extra and missing edges 0; ldrv_power 0.87 µW |
@@ -48,7 +48,7 @@ It was not taken: it leaves the locked row missed (1.252 ps), and the model benc
 it (`signoff sim signoff/boodle.toml model --corner ff -j 1 --out build/sim_t1_model_ff`: "mline0:
 Timestep too small; time = 6.72e-10 ... trouble with node xrep.g"), the fragility that pending's
 `model_ff_step_fragile` names for any change of the cells on dl_out. At ss the line bench's own
-search also moves the 1 GHz lock to band 2 (code 14), and the jitter bench's lock sits 2.1 ps from
+search also moves the 1 GHz lock from band 1 (code 21, docs/line.md) to band 2 (code 14), and the jitter bench's lock sits 2.1 ps from
 band 1's search limit: the band at 1 GHz, ss, would depend on a few ps of offset.
 
 Trial 3 meets the locked row (0.970 ps) and would leave the stretch missed; it is the only one
