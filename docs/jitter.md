@@ -102,7 +102,7 @@ into the band of the output's phase spectrum. The line's white plateau runs to a
 second shelf to 1 THz is the band switches' noise.
 
 At doubled wire loads (`signoff sim signoff/boodle.toml jitter --corner ss --at fin_ghz=1.0 -D
-wire=2` at 6be6361, not a CI point) the lock is band 1, F 18 (19 slower cells) and rj_ps is
+wire=2` at 40d3a67, not a CI point) the lock is band 1, F 18 (19 slower cells) and rj_ps is
 1.586 ps (the line 1.570, OBUF 0.196; chain cell 363.6 fs), 27.59 M evaluations.
 
 ## 3. The chain probe and the allocations (design review R11)
