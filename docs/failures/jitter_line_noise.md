@@ -57,6 +57,10 @@ not taken. Trial 4's cells are 31 % faster, so the bands would move (band 1 coul
 1 GHz lock at code 24); its chain figure says what the static devices alone give: 1.56 times less
 variance over delay, about 1.33 ps for the line at 790 ps.
 
+No length trial was made: the conventions draw every device at `l=20n` and size it by `nfin`
+(docs/conventions.md, "Devices and drawings"), and the flicker part that a longer gate would cut
+is 0.079 ps of the 1.712.
+
 **Fix.** None within the line's power budget. Trial 3 gives 3.2 times less variance for 4.2 times
 the line's power; the row needs 3.0 times, about 470 µW at tt, 2 GHz. The IP's 1 mW row would
 still hold (the loop's whole supply power at tt, 2 GHz, is 191 µW today, CI 8e38930), the
