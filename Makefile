@@ -4,6 +4,7 @@
 #   make rtl        the logic compiled for ngspice's d_cosim (Icarus) -> build/rtl/boodle_ctrl.vvp
 #   make sim        the main job: the whole loop on transistors at the typical corner, 1 GHz
 #   make test       everything CI runs
+#   make flow       the logic through OpenROAD's flow on ASAP7, timed and checked (bench flow; docs/flow.md)
 #   make wire2x     every bench at every corner with every wire load doubled (-D wire=2), then the
 #                   datasheet's table of every margin at 1x and 2x (docs/wire_loads.md); not CI
 SHELL := /bin/bash
@@ -15,7 +16,7 @@ CELLS_SCH := $(wildcard cells/*.sch)
 CELLS_SPICE := $(patsubst cells/%.sch,build/cells/%.spice,$(CELLS_SCH))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all setup netlists rtl sim test wire2x wire-table clean
+.PHONY: all setup netlists rtl sim test wire2x wire-table flow flow-delays clean
 
 all: netlists rtl
 
@@ -79,6 +80,21 @@ wire-table:
 	  --name1 "$(WIRE1X_RUN)" --name2 "$(WIRE2X_RUN)"
 	$(PYTHON) benches/plot_tuning.py --x1 $(WIRE1X_DIR)/spec/line --x2 $(WIRE2X_DIR)/spec/line \
 	  --caption "1x: $(WIRE1X_RUN); 2x: $(WIRE2X_RUN)" -o docs/plots/tuning_wire2x.png
+
+# The logic's flow is the flow bench (benches/flow.py); its run is named in build/flow.run.
+# flow-delays writes flow/logic_delays.json (the loop deck's logic delays) and the placement plot
+# from that run.
+FLOW_RUN_DIR ?= build/signoff/boodle.sim.flow/spec/flow/tt
+
+flow: setup
+	rm -f build/flow.run
+	signoff sim $(CONFIG) flow
+	echo "signoff sim $(HEAD_COMMIT), flow" > build/flow.run
+
+flow-delays:
+	@test -s build/flow.run -a -s $(FLOW_RUN_DIR)/sta.log || { echo "flow-delays: no flow run (make flow first)"; exit 1; }
+	$(PYTHON) flow/delays.py $(FLOW_RUN_DIR)/sta.log "$$(cat build/flow.run)"
+	$(PYTHON) flow/plot_placed.py $(FLOW_RUN_DIR) "$$(cat build/flow.run)"
 
 clean:
 	rm -rf build

@@ -54,6 +54,7 @@ Measurements (from `wrdata` waveforms, common.crossings):
                    Newton iterations x devices) are counted by common.run_ngspice and printed once
                    by common.main as the bench's device_evals_m
 """
+import json
 import os
 import re
 import shutil
@@ -80,7 +81,20 @@ TRACK_BEFORE = 11      # tracking steps before the phase step (step 9 opens OBUF
 WINDOW_STEPS = 10      # the window: the last 10 of them
 TRACK_AFTER = 8
 PHASE_STEP = 0.10      # of T
-LOGIC_DELAY = 150e-12  # the logic's outputs after clk_sar's rise (architecture's budget)
+# the logic's outputs after clk_sar's rise, by corner: the flow's timing report (flow/logic_delays.json,
+# written by `make flow-delays`; the latest of scode, band, track and oe at the matching Liberty corner)
+LOGIC_DELAYS = os.path.join(ROOT, "flow", "logic_delays.json")
+
+
+def _logic_delays():
+    try:
+        data = json.load(open(LOGIC_DELAYS))
+        return {c: float(data[c]["logic_delay_ps"]) * 1e-12 for c in ("ss", "tt", "ff")}
+    except (OSError, ValueError, KeyError, TypeError) as e:
+        raise BenchError(f"{LOGIC_DELAYS}: no logic delay by corner ({e})") from None
+
+
+LOGIC_DELAY = _logic_delays()
 LOGIC_EDGE = 15e-12    # the logic's output edges, 0 to vdd
 SRC_EDGE = 15e-12      # the ideal source's and rstn's edges
 PCLK_MHZ = 97.3        # APB clock in the retune run, asynchronous to the input
@@ -152,7 +166,7 @@ class Stimulus:
             self.k_step = None
             self.t_write = self.t0 + k_on * T
             self.t_clear = self.t_write + hold * T
-            self.t_end = self.t_clear + LOGIC_DELAY + (2 + 1 + 3 * ACQ_STEPS + track) * T
+            self.t_end = self.t_clear + max(LOGIC_DELAY.values()) + (2 + 1 + 3 * ACQ_STEPS + track) * T
             self.k_max = int(np.ceil((self.t_end - self.t0) / T)) + 2
         elif retune:
             self.k_step = None
@@ -166,7 +180,7 @@ class Stimulus:
             self.t_write = (n1 + 0.5) * self.tp               # pclk rises at (n + 0.5) tp
             self.t_clear = (n2 + 0.5) * self.tp
             # synchroniser 2, last flush 1, acquisition, 15 cycles of tracking
-            self.t_end = self.t_clear + LOGIC_DELAY + (2 + 1 + 3 * ACQ_STEPS + 15) * T
+            self.t_end = self.t_clear + max(LOGIC_DELAY.values()) + (2 + 1 + 3 * ACQ_STEPS + 15) * T
             self.k_max = int(np.ceil((self.t_end - self.t0) / T)) + 2
         else:
             self.k_c1 = STEP1_K + 3 * (ACQ_STEPS + TRACK_BEFORE)     # C1 of step 20
@@ -318,7 +332,9 @@ def build_deck(corner, fin_ghz, choice, name, netlist=None, tmax_ps=2.0, retune=
     adc = "adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)"
     # the logic's outputs: their 50 % crossing LOGIC_DELAY after clk_sar's 50 % crossing
     # (input bridge 1 ps + d_cosim delay + half the output edge)
-    cosim_delay = LOGIC_DELAY - 1e-12 - LOGIC_EDGE / 2
+    if corner.name not in LOGIC_DELAY:
+        raise BenchError(f"{LOGIC_DELAYS}: no logic delay for corner {corner.name}")
+    cosim_delay = LOGIC_DELAY[corner.name] - 1e-12 - LOGIC_EDGE / 2
     lines = [
         f"* BOODLE loop: corner {corner.name}, {fin_ghz} GHz, "
         + ", ".join(f"{b} {choice[b]}" for b in BLOCKS)

@@ -10,20 +10,23 @@
 set fin_ps       500.0   ;# input period at 2.0 GHz
 set sar_ps       1500.0  ;# clk_sar: one step of three input cycles
 set pclk_ps      10000.0 ;# APB clock, 100 MHz (specification)
-# TCTRL at ss, 2.0 GHz (tctrl bench run, read by flow/interface.py)
+# TCTRL at ss, 2.0 GHz: signoff sim d4133c6, tctrl, ss, fin_ghz=2.0, its tctrl.dat read by
+# flow/interface.py (clk_sar_after_ck_fall_ps 39.191)
 set sar_lat_max  39.2    ;# clk_sar rise after ck's fall, latest
 set sar_lat_min  38.4    ;# and earliest
 set sar_tran     19.5    ;# clk_sar rise, 10-90 %
 set rst_dly_max  52.2    ;# restart's edges after their rising ck, latest
 set rst_dly_min  41.7    ;# and earliest
 set rst_tran     28.7    ;# restart, 10-90 %, slowest
-# SMP: early valid after the decision edge (limit smp_early_valid), and the earliest change of
-# early after the falling ck of C3 (smp bench, early_hold_ps, the least of ss and ff)
+# SMP: early valid after the decision edge (the limit smp_early_valid; 47.3 ps measured at ss), the
+# earliest change of early after the falling ck of C3 (early_hold_ps, row s1_early_hold: 274.47 at
+# ss, 264.59 at ff; signoff sim d4133c6, smp, ss and ff), early's edge (ss step.dat, interface.py)
 set early_valid  100.0
 set early_hold   264.6
 set early_tran   8.0     ;# smp bench, ss, 10-90 %, slower edge
-# LDRV and the line: one scode bit's and each band bit's load (flow_loads bench), the largest of
-# tt, ss and ff for setup, the least for hold
+# LDRV and the line: one scode bit's and each band bit's load, the largest of tt, ss and ff for
+# setup, the least for hold (signoff sim 66d15e2, flow_loads, tt, ss, ff: scode 0.766 / 0.727 /
+# 0.846, b0 29.6 / 25.5 / 36.1, b1 59.1 / 50.7 / 72.1 fF)
 set scode_load_max 0.85
 set scode_load_min 0.73
 set b0_load_max    36.1
@@ -73,8 +76,11 @@ set_load -min $b0_load_min [get_ports {band[0]}]
 set_load -max $b1_load_max [get_ports {band[1]}]
 set_load -min $b1_load_min [get_ports {band[1]}]
 set_load 2.0 [get_ports {track oe oe_clr retune}]
-# oe falls with restart through one gate (the gate shuts at once): bound that path by itself
-set_max_delay 100.0 -from [get_ports restart] -to [get_ports oe]
+# oe also falls with restart through one gate (the gate shuts at once): that path gets the same
+# budget from restart's arrival; set_max_delay counts the ports' own delays (arrival from the
+# input delay, required less the output delay)
+set_max_delay [expr {0.5 * $fin_ps + $rst_dly_max + $code_budget + ($sar_ps - $code_budget)}] \
+  -from [get_ports restart] -to [get_ports oe]
 
 # ---------------------------------------------------------------- APB (pclk)
 set apb_in [get_ports {psel penable pwrite paddr[*] pwdata[*]}]
@@ -97,10 +103,11 @@ set_false_path -hold -from [get_clocks clk_sar] -to [get_clocks pclk]
 # presetn clears both domains at once and is released while TCTRL holds clk_sar low; retune_pin is
 # a level that TCTRL synchronises: both bounded from the pin, no hold
 set_input_transition 20.0 [get_ports {presetn retune_pin}]
-set_max_delay $sar_ps -from [get_ports presetn]
-set_false_path -hold -from [get_ports presetn]
-set_max_delay 100.0 -from [get_ports retune_pin] -to [get_ports retune]
-set_false_path -hold -from [get_ports retune_pin]
+set_max_delay $sar_ps -from [get_ports {presetn retune_pin}]
+set_false_path -hold -from [get_ports {presetn retune_pin}]
+# retune_pin's first synchroniser flop (the monitors' copy) is a pclk flop: the pin's arrival counts
+# from pclk's edge, so that flop's input is a timed endpoint under the bound above
+set_input_delay -clock pclk 0.0 [get_ports retune_pin]
 # retune, lock, range_err and oe_clr are levels read through synchronisers (TCTRL, the SoC) or
 # OBUF's asynchronous clear, from flops of both clocks: bounded, no hold
 set_max_delay $sar_ps -to [get_ports {retune lock range_err oe_clr}]
