@@ -28,11 +28,11 @@ def main():
                        "final_placement.webp.png")
     if not os.path.isfile(src):
         raise SystemExit(f"{src} missing")
-    fig, ax = plt.subplots(figsize=(5.2, 5.4))
+    fig, ax = plt.subplots(figsize=(4.4, 4.6))
     ax.imshow(mpimg.imread(src), interpolation="antialiased")
     ax.set_axis_off()
     ax.set_title(f"boodle_ctrl on ASAP7, placed and routed ({name})", fontsize=8)
-    cm.save_plot(fig, out, src, "plot_placed", dpi=110)
+    cm.save_plot(fig, out, src, "plot_placed", dpi=90)
 
 
 if __name__ == "__main__":
