@@ -51,7 +51,7 @@ set_timing_derate -late 1.05
 
 # ---------------------------------------------------------------- clk_sar inputs
 # early: launched at the decision edge, 1.5 input periods before clk_sar, valid early_valid later;
-# it holds until early_hold after clk_sar's rise (SMP's output latch, design review S1)
+# it holds until early_hold after the ideal clk_sar edge (SMP's output latch, design review S1)
 set_input_delay -clock clk_sar -source_latency_included \
   -max [expr {$sar_ps - 1.5 * $fin_ps + $early_valid}] [get_ports early]
 set_input_delay -clock clk_sar -source_latency_included \
@@ -97,7 +97,7 @@ set_load 5.0 [get_ports {prdata[*] pslverr lock range_err}]
 # to one clk_sar period, so a Gray count or a handshake word lands whole, and not timed for hold
 set_max_delay $sar_ps -ignore_clock_latency -from [get_clocks pclk] -to [get_clocks clk_sar]
 set_max_delay $sar_ps -ignore_clock_latency -from [get_clocks clk_sar] -to [get_clocks pclk]
-# the hold checks that the line above leaves out: a synchroniser's first flop has none to meet
+# no hold check across them: a synchroniser's first flop has none to meet
 set_false_path -hold -from [get_clocks pclk] -to [get_clocks clk_sar]
 set_false_path -hold -from [get_clocks clk_sar] -to [get_clocks pclk]
 # presetn clears both domains at once and is released while TCTRL holds clk_sar low; retune_pin is

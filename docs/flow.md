@@ -27,7 +27,7 @@ flow/sta.tcl on that run's 6_final.odb and 6_final.spef.
 
 ## Floorplan
 
-Sized from the synthesised cells: 2,322 cells and 371.3 um2 after synthesis at the slow corner
+Sized from the synthesised cells: 2,709 cells (349 of them flops) and 371.3 um2 after synthesis at the slow corner
 (synth_stat of the flow run; plain yosys maps the RTL to about 1,967 cells, 349 flops). At 40 %
 utilisation the core is 928 um2, a square of 30.5 um, with 2 um to the die's edge: the die is
 1,187.8 um2 (34.5 um square). After placement, the clock trees, timing repair (buffers, hold
@@ -117,7 +117,34 @@ the logic the IP takes about 580 uW at tt 2 GHz, inside the 1000 uW limit.
 
 ## The loop with the flow's delays
 
-LOOP_SECTION
+`make flow-delays` writes flow/logic_delays.json from the flow run's STA log (flow/delays.py; its
+first keys say that it is generated and from which run): for each loop corner the latest arrival
+of scode, band, track and oe after clk_sar at the matching Liberty corner, and their largest,
+which benches/loopdeck.py now gives every output of the co-simulated logic in place of the 150 ps
+budget: ss 256.35 ps (band; scode 225.63), tt 181.61 ps, ff 136.46 ps.
+
+The loop at ss, 2.0 GHz with them (`signoff sim signoff/boodle.toml loop --corner ss --at
+fin_ghz=2.0` on abfd3fa's tree, the fast ngspice build, 616 s) against CI 8e38930 (150 ps):
+
+| figure | flow's delays (256.35 ps) | CI 8e38930 (150 ps) | limit |
+|---|---|---|---|
+| lock_cycles | 26.62 | 26.41 | <= 30 |
+| lock_periods | 0.962 | 0.982 | 0.5 to 1.5 |
+| static phase error | 4.22 % | 2.15 % | <= 6 % |
+| tracking dither, pk-pk (stretch) | 9.49 % of T (47.5 ps) | 3.67 % | <= 2 % |
+| track_failures | 0 | | 0 |
+| model_error_pct (model_agreement) | **48.56 %** | within 1.57 to 5.22 % (all six points) | <= 20 % |
+| R12's sweep of the step, worst | **50.76 %** | 6.9 to 11.5 % (all six points) | <= 20 % |
+| power (the transistor blocks) | 129.9 uW | | |
+| device evaluations | 107.38 M (14 runs) | 107.7 M | |
+
+The loop still locks and tracks at ss 2.0 GHz, but its phase error doubles and the dither grows
+to about two and a half LSB, and the model, whose logic moves the code at once, no longer agrees
+with the transistors after the phase step: model_agreement and r12_step_sweep miss at this point
+(pending, with this run). By the figures above the code reaches the line about 39 + 256 + 40 ps
+after ck's fall, later than the next launch T/2 = 250 ps after it, which is what the code-path
+budget of design review R10 is for; the decisions of this run were not read (its folder was reused
+by the tt run below before they were).
 
 ## Run time and cost
 

@@ -20,12 +20,12 @@ of record is the one CI makes.
 | R7 | binary cap weights give equal steps, not bands | `line` at ff: band 3 at code 24 reaches 905 ps; `cover_margin_pct` at ff; `loop` at 1.0 GHz ff | `r7_cell_b3_c24`, `r7_line_b3_c24` (≥ 905 ps), `range_cover`, `lock_cycles` at ff | bands `d_0 + b·u`: `line` at ff gives 1106 ps at code 24 in band 3, cover margin 19.4 % (helper runs of `signoff sim ... line`); the `loop` at ff, 1.0 GHz locks in band 3 at code 20 (F = 19 verified), 26.18 cycles (signoff sim with the bench's chgtol ladder; the same in sign-off run c137e6d with chgtol=1e-16; failure note `loop_ff_newton`) |
 | R8 | band search at code 28 leaves 3 codes of headroom | model: lock at every grid frequency, line and replica drifted ±15 % while tracking; supply ramp 0.665 → 0.735 V over 2 µs at 1.39 GHz ss on tables at both supplies; transistors: the same ramp | `r8_drift_losses`, `r8_ramp_losses` (0) | model met: no loss of lock while drifting (codes reached 8 to 29 over the corners) or ramping (branch `model` b651192, `model`, tt, ss, ff). The transistor ramp is **not built** (pending `R8`) |
 | R9 | a decoded code glitches the clock in tracking | `glitch`: line with LDRV at 2 GHz ss, clock running, one-bit 15/16 steps swept over the cycle | `r9_extra_edges`, `r9_missing_edges` (0, at ss) | fixed in the logic (`scode` a thermometer register from flops): 0 extra, 0 missing edges (`glitch`, ss) |
-| R10 | half a period counted twice | static timing of `early` → code at the slow corner; `loop` at 2 GHz ss | `lock_cycles`, `static_phase_error` at ss, 2.0 GHz | `clk_sar` at the falling `ck` of C3 (TCTRL); the `loop` at ss 2.0 GHz locks in 26.41 cycles with 2.07 % static phase error (signoff sim d3b5906); the static timing (flow) is **not built** (pending `R10`) |
+| R10 | half a period counted twice | static timing of `early` → code at the slow corner; `loop` at 2 GHz ss | `lock_cycles`, `static_phase_error` at ss, 2.0 GHz | `clk_sar` at the falling `ck` of C3 (TCTRL); the `loop` at ss 2.0 GHz locks in 26.41 cycles with 2.07 % static phase error (signoff sim d3b5906); the static timing of `early` → code at the flow's slow corner meets with 70.96 ps (signoff sim 941fc56, `flow`; docs/flow.md); with the flow's logic delays the `loop` at ss 2.0 GHz locks in 26.62 cycles with 4.22 % static phase error (signoff sim abfd3fa); the code's own delay to its pins misses its 150 ps (pending `flow_setup`) |
 | R11 | jitter allocation to the line is too small | `jitter` at ss 1 GHz by block and by cell; a 10-stage chain probe | `jitter` | **open, not built** (pending `R11`); the line's pass devices are 1.5 times the logic minimum, not 2 (datasheet, line section) |
 | R12 | one flipped decision fails the model agreement | `loop` at ss 2 GHz: after the transistor run the bench measures the tracked band's table (clock running) and runs the model from the transistor state at the phase step (band, code, the dither's phase); both decision sequences side by side with each margin; the step's position swept over 8 places within an LSB in the model | `model_agreement` (≤ 20 %), `r12_step_sweep` (worst of the sweep ≤ 20 %, ss 2.0 GHz) | met: model_error_pct 1.57 % at ss 2.0 GHz, sweep 1.57 to 6.88 %, the eight decisions equal (signoff sim 9a5f2e1, `loop`, ss); 5.22 % at tt 1.0 GHz (signoff sim e0273fb). At ss 2.0 GHz the upper dither code sits +0.1 to +0.3 ps from its boundary, inside SMP's -0.70 ps aperture, and the model takes the same decision. Every corner and frequency: the sign-off run (README) |
 | R13 | the benches do not fit CI's time | every bench prints its device evaluations (`device_evals_m`, `ngspice_runs`: benches/common.py); `loop` prints its cost | `r13_loop_cost` (≤ 125 M device evaluations a run, the model's table for model_error_pct included) | counted bench by bench (docs/cost.md). The loop with trtol 2, a 30 ps largest step, start-up breakpoints and chgtol 1e-16 at ss, 3e-16 at tt and ff, and the tracked band's table: tt 157.3 / 103.0 M, ss 156.3 / 107.7 M, ff 182.9 / 132.9 M at 1.0 / 2.0 GHz (CI 8e38930; the transistor runs alone 149.2 / 95.5, 148.7 / 100.9, 174.5 / 125.6 M), every judged figure held; met at tt and ss 2.0 GHz only: pending `boodle:spec:r13_loop_cost`, out of reach at 1.0 GHz with this deck (tracking costs 2.2 to 2.6 M evaluations a simulated ns over an 85-cycle window; ten attempts, failure note `loop_cost_trtol`). The other benches cut to what their rows need, figures held (docs/cost.md) |
 | R14 | SMP not reset before the first step | `startup`: TCTRL and SMP from power-up, SMP's storage forced to 0 and 1, `fb` early and late | `r14_startup_wrong` (0) | fixed: `rst_dff` high while `rstn` is low and in the release flush; 0 wrong of 4 at tt, ss, ff (`startup`) |
-| S1 | the sampler is reset on the edge at which the logic captures `early` | `smp`: `early_hold_ps` from `clk_sar`'s rise | `s1_early_hold` (margin to the next C1 ≥ 0) | fixed in SMP: an output latch closed by `rst_dff` before the flop's delayed reset; `early` still holds the decision at the next C1 with 14.6 ps to spare at the worst corner (ff; 24.4 ps at the best; sign-off run f16032f, `smp`). The flow's SDC (the true minimum change time) is **not built** (pending `S1`) |
+| S1 | the sampler is reset on the edge at which the logic captures `early` | `smp`: `early_hold_ps` from `clk_sar`'s rise | `s1_early_hold` (margin to the next C1 ≥ 0) | fixed in SMP: an output latch closed by `rst_dff` before the flop's delayed reset; `early` still holds the decision at the next C1 with 14.6 ps to spare at the worst corner (ff; 24.4 ps at the best; sign-off run f16032f, `smp`). The flow's SDC holds early's true minimum change time (264.6 ps after the falling `ck` of C3, the least of ss and ff, signoff sim d4133c6, `smp`); early's hold in the routed logic at the flow's fast corner: +213.20 ps (signoff sim 941fc56, `flow`; docs/flow.md) |
 | S2 | every announced `retune` cuts a clock pulse short | the retune sequence: TCTRL holds two cycles while `oe = oe_q & ~restart` shuts OBUF through its falling-edge flops, then flushes; bench `s2`: the whole transistor loop at ss 1.0 GHz locked, `retune_pin` high 6 cycles, every spine output pulse from the retune to relock | `behav_relock_*`; `tctrl`'s `protocol_errors`; planted fault `oe_ignores_restart`; `s2_min_pulse` (≥ 45 % of T), `s2_min_high` (≥ 90 % of vdd) | the retune cuts no pulse: the gate shuts about 1 ns before the flush and reopens with whole pulses 3.3 ns after relock (26.15 cycles from the pin's fall), every high pulse 54.47 % of T or more and 101.77 % of vdd (signoff sim 92c8b71 and 0874d06, `s2`, ss). `s2_min_pulse` misses at 41.61 %: a low pulse in ordinary tracking, a dither step of one LSB (3.85 % of T) on a 54.5 % high phase (OBUF's and the spine stand-in's skewed drivers; failure note `s2_low_pulse_dither`): pending `boodle:spec:s2_min_pulse` |
 | S3 | logic-started restarts leave the gate open during trials | loss of lock, the frequency monitor and the clock's return go out as one-shots on `retune` through TCTRL's sequence | `logic_tb_failures`, `logic`; planted faults `oneshot_at_restart`, `freq_step_32pct` | fixed: every restart source goes through the retune sequence (conventions, "Restart sources"); `oe` low while `restart` is high is checked in every cocotb case (signoff sim de63c3d, `logic`) |
 | S4 | the verify step has no margin | final code F = R − 1, verified there; cocotb noise run: 1 ps rms on every decision, 1,000 seeded acquisitions | `s4_late_locks`, `s4_false_errors` (0); planted fault `final_code_r` | met: 0 late locks, 0 false range errors in 1,000 acquisitions, slowest 26.5 cycles from the pin's fall (signoff sim de63c3d, `logic`, tt); `loop` prints the verify's margin |
