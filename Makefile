@@ -81,15 +81,17 @@ wire-table:
 	$(PYTHON) benches/plot_tuning.py --x1 $(WIRE1X_DIR)/spec/line --x2 $(WIRE2X_DIR)/spec/line \
 	  --caption "1x: $(WIRE1X_RUN); 2x: $(WIRE2X_RUN)" -o docs/plots/tuning_wire2x.png
 
-# The logic's flow is the flow bench (benches/flow.py); its run is named in build/flow.run.
-# flow-delays writes flow/logic_delays.json (the loop deck's logic delays) and the placement plot
-# from that run.
+# The logic's flow is the flow bench (benches/flow.py); a run that printed its figures is named in
+# build/flow.run, and make exits with signoff's verdict. flow-delays writes flow/logic_delays.json
+# (the loop deck's logic delays) and the placement plot from that run.
 FLOW_RUN_DIR ?= build/signoff/boodle.sim.flow/spec/flow/tt
 
 flow: setup
+	@mkdir -p build
 	rm -f build/flow.run
-	signoff sim $(CONFIG) flow
-	echo "signoff sim $(HEAD_COMMIT), flow" > build/flow.run
+	set -o pipefail; signoff sim $(CONFIG) flow | tee build/flow.log; rc=$$?; \
+	  if grep -q '^flow tt: .*setup_slack_ps=' build/flow.log; then \
+	    echo "signoff sim $(HEAD_COMMIT), flow" > build/flow.run; fi; exit $$rc
 
 flow-delays:
 	@test -s build/flow.run -a -s $(FLOW_RUN_DIR)/sta.log || { echo "flow-delays: no flow run (make flow first)"; exit 1; }

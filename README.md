@@ -13,8 +13,9 @@ model of the loop (numpy, scipy) gives the relock after a frequency step, cocotb
 against it at each corner, and the loop bench holds the model against the transistors after a
 phase step. The supply-ripple bench, the S2 and S5 transistor runs and the doubled-wire-load
 variant (`make wire2x`, docs/wire_loads.md) are built. The loop bench's cost is over its row at
-1.0 GHz and the whole run over its count; the S2 pulse row and OBUF's duty miss; the bring-up
-code, the flow and the jitter bench are not built. Everything unmet or not built stands in
+1.0 GHz and the whole run over its count; the S2 pulse row and OBUF's duty miss; the logic's
+OpenROAD flow (`make flow`, docs/flow.md) misses its setup row (scode and band 256 ps after clk_sar
+against 150 at the slow corner) and its DRC row; the bring-up code and the jitter bench are not built. Everything unmet or not built stands in
 `signoff/pending`.
 
 ## Block diagram
