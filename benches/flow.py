@@ -8,6 +8,7 @@ orfs/, NUM_CORES 2), then flow/sta.tcl on the routed 6_final.odb with the flow's
 the committed SDC, at the flow's slow and fast corners (and the typical one for power and the
 loop's tt delay). Figures:
   setup_slack_ps, hold_slack_ps  worst over the slow and fast corners, with the SDC's 5 % derate
+                                 (printed apart: early's and restart's paths, design review R10, S1)
   drc_violations                 markers of the flow's KLayout deck on the routed GDS (6_drc.lyrdb)
   route_drc_violations           the detailed router's own count after its last pass
   failures                       violating endpoints (setup and hold, every corner), slew, load and
@@ -41,6 +42,8 @@ WANT = ([f"{k}_{x}_{c}_ps" for k in ("setup", "hold") for x in ("slack", "tns") 
         + [f"{g}_delay_{c}_ps" for g in ("scode", "band", "track", "oe", "oe_from_restart")
            for c in CORNERS]
         + [f"{p}_{c}_uw" for p in ("power", "leakage") for c in CORNERS]
+        + [f"{p}_{k}_slack_{c}_ps" for p in ("early", "restart")
+           for k, c in (("setup", "slow"), ("hold", "fast"))]
         + ["max_slew_violations", "max_cap_violations", "max_fanout_violations",
            "setup_violators", "hold_violators", "cells", "physical_cells", "cell_area_um2",
            "die_area_um2", "flops"])
@@ -135,6 +138,9 @@ def body(corner):
               f"clk_sar: scode {s[f'scode_delay_{c}_ps']:.1f}, band {s[f'band_delay_{c}_ps']:.1f}, "
               f"track {s[f'track_delay_{c}_ps']:.1f}, oe {s[f'oe_delay_{c}_ps']:.1f} ps; "
               f"power {s[f'power_{c}_uw']:.2f} uW (leakage {s[f'leakage_{c}_uw']:.3f})")
+    print(f"# early: setup {s['early_setup_slack_slow_ps']:.2f} ps (slow), hold "
+          f"{s['early_hold_slack_fast_ps']:.2f} ps (fast); restart: setup "
+          f"{s['restart_setup_slack_slow_ps']:.2f} ps, hold {s['restart_hold_slack_fast_ps']:.2f} ps")
     print(f"# unconstrained endpoints {s['unconstrained']}, slew/cap/fanout violations "
           f"{s['max_slew_violations']:g}/{s['max_cap_violations']:g}/{s['max_fanout_violations']:g}")
     figure("failures", fails)

@@ -31,6 +31,12 @@ foreach c {slow fast typ} {
     fig "${kind}_tns_${c}_ps" [expr {[sta::total_negative_slack_scene_cmd [sta::find_scene $c] $pd] * 1e12}]
   }
 }
+# the SMP and TCTRL inputs (design review R10: early to the code; S1: early's hold)
+foreach {port c pd kind} {early slow max setup early fast min hold restart slow max setup
+                          restart fast min hold} {
+  set path [find_timing_paths -from [get_ports $port] -corner $c -path_delay $pd]
+  fig "${port}_${kind}_slack_${c}_ps" [get_property $path slack]
+}
 puts "boodle_drv_begin"
 report_check_types -max_slew -max_capacitance -max_fanout -violators
 puts "boodle_drv_end"
@@ -75,7 +81,7 @@ foreach c {typ slow fast} {
   fig leakage_${c}_uw [expr {[lindex $pw 2] * 1e6}]
 }
 
-# cells: logic (standard cells with a timing role), taps and fillers apart; area of the logic
+# cells: LEF class CORE (tie cells, taps, fillers and decaps apart); area of those
 set n_logic 0; set n_phys 0; set a_logic 0.0
 set block [ord::get_db_block]
 foreach inst [$block getInsts] {

@@ -17,7 +17,7 @@ flow/sta.tcl on that run's 6_final.odb and 6_final.spef.
 |---|---|---|
 | PLATFORM, ASAP7_USE_VT | asap7, LVT | the kit's cells; low threshold as the transistor blocks' devices (attempt 3 of the failure note: RVT left early's path 151 ps short) |
 | SYNTH_HDL_FRONTEND | slang | the RTL is SystemVerilog |
-| ADDER_MAP_FILE | empty | adders as gates that ABC maps for speed; the platform's full-adder cells made early's path to the code 40 % longer (1,405 against 990 ps after synthesis, no wires) |
+| ADDER_MAP_FILE | empty | adders as gates that ABC maps for speed; with the platform's full-adder cells early's path to the code was 1,405 ps of cells against 992 ps (RVT, slow corner, after synthesis with no wires; scratch synthesis runs of 66d15e2's config in build/flow_try) |
 | ABC_CLOCK_PERIOD_IN_PS | 1500 | clk_sar's period; the flow's own parse of the SDC misses a period given as a Tcl variable |
 | CORNER | WC | synthesis at the slow corner |
 | CORNERS, SLOW_LIB_FILES, FAST_LIB_FILES | slow fast, $(WC_NLDM_LIB_FILES), $(BC_NLDM_LIB_FILES) | timing repaired at both corners (ASAP7 SS 0.63 V 100 C, FF 0.77 V 25 C) |
@@ -30,9 +30,9 @@ flow/sta.tcl on that run's 6_final.odb and 6_final.spef.
 Sized from the synthesised cells: 2,709 cells (349 of them flops) and 371.3 um2 after synthesis at the slow corner
 (synth_stat of the flow run; plain yosys maps the RTL to about 1,967 cells, 349 flops). At 40 %
 utilisation the core is 928 um2, a square of 30.5 um, with 2 um to the die's edge: the die is
-1,187.8 um2 (34.5 um square). After placement, the clock trees, timing repair (buffers, hold
-buffers, 349 tie cells for the flops' unused set or reset pins) the block holds 2,934 logic cells
-of 399.9 um2 and 4,972 taps and fillers. docs/plots/flow_placed.png is the placed and routed block
+1,187.8 um2 (34.5 um square). After placement, the clock trees and timing repair (buffers, hold
+buffers) the block holds 2,934 logic cells of 399.9 um2 (LEF class CORE), 349 tie cells for the
+flops' unused set or reset pins, and 4,623 taps, fillers and decaps. docs/plots/flow_placed.png is the placed and routed block
 (OpenROAD's own picture of the flow run, `make flow-delays`).
 
 ![placed block](plots/flow_placed.png)
