@@ -70,7 +70,7 @@ three times the bench's largest.
 | loop_behav | (no corner) | 0 (behavioural blocks: no N device) | 4 | 22 s (two ngspice at a time) | 5 | signoff sim 10:11 |
 | logic_tb | (no corner) | 0 | 0 | 1 s | 5 | signoff sim 09:56 |
 | flow_loads | tt / ss / ff | 3.34 / 3.49 / 3.30 | 1 each | 42 s | 5 | signoff sim 66d15e2 |
-| flow | (no corner) | 0 (OpenROAD's flow, its KLayout DRC and STA; no ngspice) | 0 | 16.0 min on 2 cores (the DRC deck 8.8 min of it) | 45 | signoff sim 941fc56 (docs/flow.md) |
+| flow | (no corner) | 0 (OpenROAD's flow, its KLayout DRC and STA; no ngspice) | 0 | 16.0 min on 2 cores (the DRC deck 9.3 min of it) | 45 | signoff sim da43d1e (make flow; docs/flow.md) |
 | model | ss (tables at 0.665 V and, for R8, band 1 and the path at 0.735 V) | 24.29 | 18 | 4.9 min (+1.7 min of the model in Python) | 20 | signoff sim 14:09 (b7f4d9f) |
 | model | tt / ff | 16.60 / 15.87 | 15 each | 3.3 / 3.2 min | | signoff sim 14:17 / 14:13 (b7f4d9f) |
 | logic | ss | 18.01 (the tables) | 15 | 3.6 min (+1.5 min of cocotb) | 16 | signoff sim 14:12 (b7f4d9f) |
@@ -109,7 +109,7 @@ Before this issue's benches (CI 878e187): 1,422.8 M.
 
 The flow's benches came after CI 8e38930 and are not in its count: flow_loads, 10.1 M over three
 corners (signoff sim 66d15e2), and flow, no evaluations but 16.0 minutes of two cores (signoff sim
-941fc56; docs/flow.md).
+da43d1e; docs/flow.md).
 
 **The whole run does not fit 1,000 M.** At 12 us an evaluation it is about 6.2 hours of one core,
 3.1 hours of two: over CI's 120 minutes on a two-core machine (CI 8e38930 took 4,238 s of spec on

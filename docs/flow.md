@@ -7,9 +7,14 @@ the flow's KLayout DRC deck on the routed GDS and `flow/sta.tcl` on the routed d
 flow's extracted parasitics, and prints the rows' figures. No file of the flow is copied into the
 repository; the bench's run folder holds the flow's work.
 
-"The flow run" below is `signoff sim signoff/boodle.toml flow` at commit 941fc56 (2026-12-21,
-2 cores, OR_SEED 1): build/signoff/boodle.sim.flow/spec/flow/tt. Its STA figures are from
-flow/sta.tcl on that run's 6_final.odb and 6_final.spef.
+"The flow run" below is `make flow` (`signoff sim signoff/boodle.toml flow`) at commit da43d1e
+(2026-12-22, 2 cores, OR_SEED 1; build/signoff/boodle.sim.flow/spec/flow/tt): every figure the same
+to the last printed digit as the first such run at 941fc56, whose flow/logic_delays.json the loop
+runs below used (the same delays). Its STA figures are flow/sta.tcl's on the run's 6_final.odb and
+6_final.spef. The bench printed: failures 152 (36 setup endpoints and 116 DRC markers),
+setup_slack_ps -107.15, hold_slack_ps 17.594, drc_violations 116, route_drc_violations 0,
+scode_delay_ps 225.63, band_delay_ps 256.35, power_uw 386.51, cells 2934, flops 349, cell_area_um2
+399.89, die_area_um2 1187.8, device_evals_m 0, ngspice_runs 0.
 
 ## Configuration (flow/config.mk)
 
@@ -33,7 +38,7 @@ utilisation the core is 928 um2, a square of 30.5 um, with 2 um to the die's edg
 1,187.8 um2 (34.5 um square). After placement, the clock trees and timing repair (buffers, hold
 buffers) the block holds 2,934 logic cells of 399.9 um2 (LEF class CORE), 349 tie cells for the
 flops' unused set or reset pins, and 4,623 taps, fillers and decaps. docs/plots/flow_placed.png is the placed and routed block
-(OpenROAD's own picture of the flow run, `make flow-delays`).
+(OpenROAD's own picture of the flow run, drawn by `make flow-delays`).
 
 ![placed block](plots/flow_placed.png)
 
@@ -79,6 +84,7 @@ the logic's pin, latest arrival):
 | setup endpoints failing | 36 (every scode and band bit, track, oe) | 0 | |
 | worst hold slack | +29.06 ps | +17.59 ps | +17.95 ps |
 | early -> code, setup (R10) | +70.96 ps (scode[8]) | | |
+| restart, setup / hold | +81.15 ps (oe) | +229.37 ps | |
 | early, hold (S1) | | +213.20 ps (dsum_q[5]) | |
 | scode after clk_sar | 225.6 ps | 112.2 ps | 158.6 ps |
 | band after clk_sar | 256.3 ps | 136.5 ps | 181.6 ps |
@@ -138,19 +144,26 @@ fin_ghz=2.0` on abfd3fa's tree, the fast ngspice build, 616 s) against CI 8e3893
 | power (the transistor blocks) | 129.9 uW | | |
 | device evaluations | 107.38 M (14 runs) | 107.7 M | |
 
+At tt 2.0 GHz with 181.61 ps (`signoff sim signoff/boodle.toml loop --corner tt --at fin_ghz=2.0`
+on abfd3fa's tree, 442 s) the loop is as before: lock 26.45 cycles and 1.008 periods (CI 8e38930:
+26.39 and 1.008), static phase error 0.64 %, dither 5.56 % of T (5.54 %), model_error_pct 3.69 %,
+R12's sweep worst 11.43 %, power 190.97 uW (191.0), no tracking failure; 102.64 M evaluations.
+The 1.0 GHz points and ff were not rerun.
+
 The loop still locks and tracks at ss 2.0 GHz, but its phase error doubles and the dither grows
 to about two and a half LSB, and the model, whose logic moves the code at once, no longer agrees
 with the transistors after the phase step: model_agreement and r12_step_sweep miss at this point
 (pending, with this run). By the figures above the code reaches the line about 39 + 256 + 40 ps
 after ck's fall, later than the next launch T/2 = 250 ps after it, which is what the code-path
 budget of design review R10 is for; the decisions of this run were not read (its folder was reused
-by the tt run below before they were).
+by the tt run before they were).
 
 ## Run time and cost
 
-The flow run took 16.0 minutes of wall time on 2 cores (NUM_CORES 2, on this machine shared with
-other work): synthesis to the routed GDS about 7 minutes (detailed routing the longest step), the
-KLayout deck 8.8 minutes, the STA under a minute. The bench runs no ngspice (device_evals_m 0,
+The flow run took 16.0 minutes of wall time (961.5 s) on 2 cores (NUM_CORES 2, on this machine
+shared with other work): synthesis to the routed GDS about 6.5 minutes (detailed routing the
+longest step), the KLayout deck 9.3 minutes, the STA under a minute. That is over the few minutes
+that CI's two cores were meant to give the bench; the deck alone takes most of it. The bench runs no ngspice (device_evals_m 0,
 ngspice_runs 0); its [[bench]] entry allows 45 minutes. The deck is the flow's own and cannot be
 cut; the bench stops at what its rows need (the routed GDS, its DRC and the STA).
 
