@@ -7,6 +7,7 @@
 #   make sim        the main job: the whole loop on transistors at the typical corner, 1 GHz
 #   make unit       the short tests of the project's own measurements and code (pytest, tests/unit)
 #   make test       everything CI runs
+#   make flow       the logic through OpenROAD's flow on ASAP7, timed and checked (bench flow; docs/flow.md)
 #   make wire2x     every bench at every corner with every wire load doubled (-D wire=2), then the
 #                   datasheet's table of every margin at 1x and 2x (docs/wire_loads.md); not CI
 SHELL := /bin/bash
@@ -18,7 +19,7 @@ CELLS_SCH := $(wildcard cells/*.sch)
 CELLS_SPICE := $(patsubst cells/%.sch,build/cells/%.spice,$(CELLS_SCH))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all setup netlists rtl sw regs unit sim test wire2x wire-table clean
+.PHONY: all setup netlists rtl sw regs unit sim test wire2x wire-table flow flow-delays clean
 
 all: netlists rtl sw
 
@@ -102,6 +103,23 @@ wire-table:
 	  --name1 "$(WIRE1X_RUN)" --name2 "$(WIRE2X_RUN)"
 	$(PYTHON) benches/plot_tuning.py --x1 $(WIRE1X_DIR)/spec/line --x2 $(WIRE2X_DIR)/spec/line \
 	  --caption "1x: $(WIRE1X_RUN); 2x: $(WIRE2X_RUN)" -o docs/plots/tuning_wire2x.png
+
+# The logic's flow is the flow bench (benches/flow.py); a run that printed its figures is named in
+# build/flow.run, and make exits with signoff's verdict. flow-delays writes flow/logic_delays.json
+# (the loop deck's logic delays) and the placement plot from that run.
+FLOW_RUN_DIR ?= build/signoff/boodle.sim.flow/spec/flow/tt
+
+flow: setup
+	@mkdir -p build
+	rm -f build/flow.run
+	set -o pipefail; signoff sim $(CONFIG) flow | tee build/flow.log; rc=$$?; \
+	  if grep -q '^flow tt: .*setup_slack_ps=' build/flow.log; then \
+	    echo "signoff sim $(HEAD_COMMIT), flow" > build/flow.run; fi; exit $$rc
+
+flow-delays:
+	@test -s build/flow.run -a -s $(FLOW_RUN_DIR)/sta.log || { echo "flow-delays: no flow run (make flow first)"; exit 1; }
+	$(PYTHON) flow/delays.py $(FLOW_RUN_DIR)/sta.log "$$(cat build/flow.run)"
+	$(PYTHON) flow/plot_placed.py $(FLOW_RUN_DIR) "$$(cat build/flow.run)"
 
 clean:
 	rm -rf build
