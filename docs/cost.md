@@ -108,9 +108,26 @@ Counted by CI 8e38930 (`.ci/run` on a clean clone of 8e38930, 2026-12-21): every
 
 Before this issue's benches (CI 878e187): 1,422.8 M.
 
-The flow's benches came after CI 8e38930 and are not in its count: flow_loads, 10.1 M over three
-corners (signoff sim 66d15e2), and flow, no evaluations but 16.0 minutes of two cores (signoff sim
-da43d1e; docs/flow.md).
+The benches that issue 8 added, counted in the release run of c81fe97 (`signoff run
+signoff/boodle.toml --release`, before the flow's merge; the other benches' counts there equal
+CI 8e38930's to the digits above, the loop's six runs 839.99 M):
+
+| part | M evaluations | run |
+|---|---|---|
+| bringup, three corners (the model's tables) | 50.6 | the release run of c81fe97 |
+| tctrl_mm, ss (31 runs) | 43.8 | the same |
+| jitter, ss 1.0 GHz | 27.6 | the same |
+| tctrl_cases, ss | 25.3 | the same |
+| flow_loads, three corners | 10.1 | signoff sim 66d15e2 |
+| flow | 0 (16.0 minutes of two cores, 9.3 of them the KLayout deck) | signoff sim da43d1e (docs/flow.md) |
+| **whole run** | **about 2,006** (the release run's 1,996.0 and flow_loads) | |
+
+**On a two-core machine with CI's ngspice.** A clean-clone `.ci/run` of d4133c6 with the stock
+build took 164 core-minutes for 1,848.6 M (kit notes), 5.3 us an evaluation. At that rate the
+whole run is about 178 core-minutes of ngspice and 23 of the flow (two cores for 7 minutes, one
+for the deck's 9.3), about 101 minutes of a two-core machine if the benches pack without a gap,
+against the 100-minute target; the loop's 1.0 GHz runs (28 to 33 minutes each at that rate) and
+s5 (23 minutes) are the longest, and the flow holds both cores while it routes.
 
 **The whole run does not fit 1,000 M.** At 12 us an evaluation it is about 6.2 hours of one core,
 3.1 hours of two: over CI's 120 minutes on a two-core machine (CI 8e38930 took 4,238 s of spec on
