@@ -4,6 +4,10 @@
 #   make rtl        the logic compiled for ngspice's d_cosim (Icarus) -> build/rtl/boodle_ctrl.vvp
 #   make sim        the main job: the whole loop on transistors at the typical corner, 1 GHz
 #   make test       everything CI runs
+#   make r1-tran    design review R1 on transistors: ss loop locked at 1.0 GHz, unannounced step to
+#                   2.0 GHz (signoff/boodle-long.toml; about 50 to 60 minutes of the fast build); not CI
+#   make r8-tran    design review R8 on transistors: ss loop locked at 1.39 GHz, the IP's supply
+#                   ramped 0.665 -> 0.735 V over 2 us (about 90 minutes of the fast build); not CI
 #   make wire2x     every bench at every corner with every wire load doubled (-D wire=2), then the
 #                   datasheet's table of every margin at 1x and 2x (docs/wire_loads.md); not CI
 SHELL := /bin/bash
@@ -15,7 +19,7 @@ CELLS_SCH := $(wildcard cells/*.sch)
 CELLS_SPICE := $(patsubst cells/%.sch,build/cells/%.spice,$(CELLS_SCH))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all setup netlists rtl sim test wire2x wire-table clean
+.PHONY: all setup netlists rtl sim test r1-tran r8-tran wire2x wire-table clean
 
 all: netlists rtl
 
@@ -42,6 +46,17 @@ build/rtl/boodle_ctrl.vvp: $(RTL)
 
 sim: setup netlists rtl
 	signoff sim $(CONFIG) loop --corner tt --at fin_ghz=1.0
+
+# The long transistor cases (docs/transistor_cases.md): signoff/boodle-long.toml includes the main
+# configuration and adds their benches, so that `signoff run signoff/boodle.toml` (make test) never
+# runs them. Each writes to a folder of its own.
+LONG_CONFIG := signoff/boodle-long.toml
+
+r1-tran: setup netlists rtl
+	signoff sim $(LONG_CONFIG) r1_tran --corner ss -j 1 --out build/sim_r1_tran
+
+r8-tran: setup netlists rtl
+	signoff sim $(LONG_CONFIG) r8_tran --corner ss -j 1 --out build/sim_r8_tran
 
 # Every bench at every corner, judged by signoff: SIGNOFF OPEN (exit 0) when all that fails is on
 # signoff/pending, SIGNOFF FAIL (exit 1) otherwise. Only SIGNOFF PASS is signed off.

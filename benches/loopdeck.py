@@ -119,6 +119,11 @@ def ensure_rtl():
 class Stimulus:
     """Times of the stimulus: source edges, release, phase step, APB write, end."""
 
+    # a bench's own stimulus (build_deck's STIM) may set these: pclk running free with this
+    # period and APB idle (pclk_free, s), and the IP's supply as a PWL source's lines (vip)
+    pclk_free = None
+    vip = None
+
     def __init__(self, fin_ghz, vdd, retune=False, ctrl=None, t_end=None, pin_retune=None):
         self.fin_ghz = fin_ghz
         self.T = T = 1e-9 / fin_ghz
@@ -278,7 +283,8 @@ def bus(prefix, n=32):
 
 
 def build_deck(corner, fin_ghz, choice, name, netlist=None, tmax_ps=2.0, retune=False, trtol=None,
-               options="", uic=False, extra=(), ctrl=None, t_end=None, pin_retune=None):
+               options="", uic=False, extra=(), ctrl=None, t_end=None, pin_retune=None, stim=None,
+               vvp=None):
     """Write the deck text. CHOICE maps each block to 'behav' or 'tx'. NETLIST holds the leaf
     cells of the 'tx' blocks ($SIGNOFF_NETLIST). TRTOL, when given, restores the transient's
     truncation-error tolerance that XSPICE otherwise forces to 1 in any deck with 'A' devices
@@ -286,13 +292,15 @@ def build_deck(corner, fin_ghz, choice, name, netlist=None, tmax_ps=2.0, retune=
     the transient from zero node voltages (the supplies and sources at their t = 0 values) instead
     of an operating point. EXTRA lines (the bench's own, e.g. a breakpoint source) go before
     `.option`. PIN_RETUNE, (k_on, hold, track) in input cycles, makes a pin retune run (Stimulus).
+    STIM, a bench's own Stimulus, replaces the one built from the arguments; VVP, the logic
+    compiled another way (e.g. another PCLK_KHZ), replaces build/rtl/boodle_ctrl.vvp.
     Returns (deck, stimulus, included files)."""
     for b in BLOCKS:
         if choice.get(b) not in ("behav", "tx"):
             raise BenchError(f"block {b}: choice {choice.get(b)!r} is neither behav nor tx")
-    vvp = local_vvp(ensure_rtl(), corner.dir, name)
-    stim = Stimulus(fin_ghz, corner.vdd, retune=retune, ctrl=ctrl, t_end=t_end,
-                    pin_retune=pin_retune)
+    vvp = local_vvp(vvp or ensure_rtl(), corner.dir, name)
+    stim = stim or Stimulus(fin_ghz, corner.vdd, retune=retune, ctrl=ctrl, t_end=t_end,
+                            pin_retune=pin_retune)
     files = [corner.header]
     if any(choice[b] == "tx" for b in BLOCKS):
         if not netlist or not os.path.exists(netlist):
@@ -328,7 +336,7 @@ def build_deck(corner, fin_ghz, choice, name, netlist=None, tmax_ps=2.0, retune=
         f".param behav_scale={scale:.6g}",
         "",
         "* supplies: the IP alone on vip; the bench's parts (spine stand-in) on vb",
-        "Vip vdd_ip 0 {vdd}",
+        *(["Vip vdd_ip 0 {vdd}"] if stim.vip is None else ["Vip vdd_ip 0", stim.vip]),
         "Vb vdd_b 0 {vdd}",
         "",
         "* the input clock: ideal source, Rs and Cpad (project conventions, \"Simulation\")",
@@ -362,6 +370,10 @@ def build_deck(corner, fin_ghz, choice, name, netlist=None, tmax_ps=2.0, retune=
         apb, wbits = stim.apb_pwl()
         for n, pwl in apb.items():
             lines += [f"V{n} {n} 0", pwl]
+    elif stim.pclk_free:
+        tp = stim.pclk_free
+        lines += [f"Vpclk pclk 0 PULSE(0 {{vdd}} {tp / 2:.6e} 20e-12 20e-12 {tp / 2 - 20e-12:.6e} "
+                  f"{tp:.6e})", "Vpsel psel 0 0", "Vpenable penable 0 0", "Vpwrite pwrite 0 0"]
     else:
         lines += ["Vpclk pclk 0 0", "Vpsel psel 0 0", "Vpenable penable 0 0", "Vpwrite pwrite 0 0"]
     apb_nets = ["pclk", "psel", "penable", "pwrite"] + [f"pwdata{b}" for b in sorted(wbits)]
@@ -432,11 +444,12 @@ def build_deck(corner, fin_ghz, choice, name, netlist=None, tmax_ps=2.0, retune=
 # The operating point's singular-matrix and gmin-stepping notes are judged by common.run_ngspice
 # (op_notes_harmless), as for every bench.
 def simulate(corner, fin_ghz, choice, name, netlist=None, tmax_ps=2.0, retune=False, trtol=None,
-             options="", uic=False, extra=(), ctrl=None, t_end=None, pin_retune=None):
+             options="", uic=False, extra=(), ctrl=None, t_end=None, pin_retune=None, stim=None,
+             vvp=None):
     """Build, run and read the loop (CTRL, T_END: a run of CTRL writes; PIN_RETUNE: a pin retune
-    run; Stimulus). Returns (waves, stim, info)."""
+    run; Stimulus; STIM, VVP: build_deck's). Returns (waves, stim, info)."""
     deck, stim, files = build_deck(corner, fin_ghz, choice, name, netlist, tmax_ps, retune, trtol,
-                                   options, uic, extra, ctrl, t_end, pin_retune)
+                                   options, uic, extra, ctrl, t_end, pin_retune, stim, vvp)
     log, secs = run_ngspice(corner, name, deck)
     m = re.search(r"Transient iterations\s*=\s*(\d+)", log)
     if not m:
