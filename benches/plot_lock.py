@@ -1,12 +1,17 @@
 """plot_lock: BOODLE's lock transient (code and band against input cycles, lock, track and oe, and
 each decision's margin) from a loop run folder, as docs/plots/lock_tt_1g.png.
 
-    python3 benches/plot_lock.py RUN_FOLDER [--name loop] [--fin 1.0] [--vdd 0.7]
+    python3 benches/plot_lock.py RUN_FOLDER [--name loop] [--fin 1.0] [--vdd 0.7] [--retune]
                                  [--what "loop bench, tt, 1.0 GHz"] [--out docs/plots/lock_tt_1g.png]
 
 RUN_FOLDER is the folder a loop run left (`signoff sim signoff/boodle.toml loop --corner tt --at
 fin_ghz=1.0` leaves build/signoff/boodle.sim.loop/spec/loop/tt_fin_ghz_1.0); it must hold NAME.dat,
-the run's `wrdata` waveforms. The caption names the run. The measurements are loopdeck's.
+the run's `wrdata` waveforms. The caption names the run. The measurements are loopdeck's, on the
+stimulus the run used: the phase-step run by default, loopdeck's register retune run (CTRL.RETUNE
+over APB, loop_behav's loop_retune_1g and loop_retune_2g) with --retune. A run whose `retune`
+output rises after lock but that is not named a retune run here (a pin retune run of the s2 bench,
+plotted by benches/plot_s2.py, or a retune run without --retune) is refused with a message, as is
+--retune on a run with no retune.
 """
 import argparse
 import os
@@ -16,7 +21,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import numpy as np  # noqa: E402
 
 import loopdeck  # noqa: E402
-from common import ROOT, BenchError, save_plot, read_wrdata  # noqa: E402
+from common import ROOT, BenchError, crossings, save_plot, read_wrdata  # noqa: E402
 
 
 def main():
@@ -25,6 +30,8 @@ def main():
     ap.add_argument("--name", default="loop")
     ap.add_argument("--fin", type=float, default=1.0)
     ap.add_argument("--vdd", type=float, default=0.7)
+    ap.add_argument("--retune", action="store_true",
+                    help="a register retune run (loopdeck.Stimulus retune=True)")
     ap.add_argument("--what", default="loop bench, tt, 1.0 GHz, every block transistors")
     ap.add_argument("--out", default=os.path.join(ROOT, "docs", "plots", "lock_tt_1g.png"))
     a = ap.parse_args()
@@ -36,7 +43,18 @@ def main():
     import matplotlib.pyplot as plt
 
     waves = read_wrdata(dat, [n for n, _ in loopdeck.VECTORS])
-    stim = loopdeck.Stimulus(a.fin, a.vdd)
+    # the run's kind from its waveforms: the logic's retune output rising after the first lock
+    half = a.vdd / 2
+    lock_r = crossings(*waves["lock"], half)
+    rt_r = crossings(*waves["retune"], half)
+    rt_after = rt_r[rt_r > lock_r[0]] if len(lock_r) else rt_r
+    if len(rt_after) and not a.retune:
+        sys.exit(f"plot_lock: {dat}: retune rises at {rt_after[0] * 1e9:.3f} ns, after lock: a "
+                 "retune run. Pass --retune for a register retune run (loopdeck, retune=True); a "
+                 "pin retune run (bench s2) is plotted by benches/plot_s2.py")
+    if a.retune and not len(rt_after):
+        sys.exit(f"plot_lock: {dat}: --retune given, but retune never rises after lock")
+    stim = loopdeck.Stimulus(a.fin, a.vdd, retune=a.retune)
     try:
         res = loopdeck.measure(waves, stim, a.vdd)
     except BenchError as e:
@@ -91,16 +109,27 @@ def main():
             ax[k].axvline(cyc(res["t_lock"]), color="k", ls=":", lw=0.8)
         if stim.k_step is not None:
             ax[k].axvline(cyc(stim.rise(stim.k_step)), color="C4", ls=":", lw=0.8)
+        if stim.retune:
+            for tx in (res["t_retune"], res["t_retune_fall"]):
+                ax[k].axvline(cyc(tx), color="C4", ls=":", lw=0.8)
     if res.get("locked"):
         ax[0].annotate(f"lock {res['lock_cycles']:.1f} cycles", (cyc(res["t_lock"]), 30),
                        fontsize=8, xytext=(4, 0), textcoords="offset points")
-    ax[0].annotate("input phase +10 % T", (cyc(stim.rise(stim.k_step)), 30), fontsize=8,
-                   xytext=(4, -12), textcoords="offset points", color="C4")
+    if stim.k_step is not None:
+        ax[0].annotate("input phase +10 % T", (cyc(stim.rise(stim.k_step)), 30), fontsize=8,
+                       xytext=(4, -12), textcoords="offset points", color="C4")
+    if stim.retune:
+        ax[0].annotate("retune high", (cyc(res["t_retune"]), 30), fontsize=8,
+                       xytext=(4, -12), textcoords="offset points", color="C4")
     summary = ""
     if res.get("locked") and "phase_error_pct" in res:
         summary = (f"lock_cycles {res['lock_cycles']:.2f}, lock_periods {res['lock_periods']:.3f}, "
                    f"phase error {res['phase_error_pct']:.2f} % of T, "
                    f"track_failures {res['track_failures']}")
+    elif stim.retune and res.get("relock_cycles") is not None:
+        summary = (f"lock_cycles {res['lock_cycles']:.2f}, relock_cycles "
+                   f"{res['relock_cycles']:.2f} from retune's fall, relock_track_failures "
+                   f"{res['relock_track_failures']}")
     fig.suptitle(f"BOODLE lock transient: {a.what}\n{summary}", fontsize=10)
     save_plot(fig, a.out, f"{a.run}/{a.name}.dat", "plot_lock")
 

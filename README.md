@@ -97,6 +97,9 @@ Both do all set-up on a fresh machine (Python packages from `requirements.txt`, 
 
 `.ci/run` installs what it uses, runs `make test`, and prints `signoff/pending`.
 
+`make r1-tran` and `make r8-tran` run the design review's two long transistor cases (R1's unannounced
+step, R8's supply ramp; signoff/boodle-long.toml, docs/transistor_cases.md), which CI does not run.
+
 ## Tools this project needs
 
 - `signoff` (the project's sign-off command, on this machine's PATH): it judges the benches' figures

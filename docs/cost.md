@@ -762,6 +762,22 @@ steps the test sets, took fewer (2 to 12 %), and the loop weighs most. Estimate 
 are the 1x ones, three times the 1x estimate or more: the largest ratio measured (line_mm, 1.18: 18 minutes of its 46 at 12 us) stays inside
 them.
 
+## The long transistor cases (r1_tran, r8_tran; signoff/boodle-long.toml, not CI)
+
+Two whole-loop runs of the design review that `signoff run signoff/boodle.toml` does not run
+(docs/transistor_cases.md); they count in no CI budget. Estimates by count, from the loop's 2.2 to
+2.6 M evaluations a simulated ns in tracking:
+
+| bench | point | simulated | est. M evaluations | minutes | est. at 12 us | run |
+|---|---|---|---|---|---|---|
+| r1_tran | ss, 1.0 -> 2.0 GHz | 1.25 us | 2,700 to 3,300 | 700 | 540 to 660 min | 3d694ca, started 22:50 UTC; not ended at this writing |
+| r8_tran | ss, 1.39 GHz | 2.07 us | 4,500 to 5,400 | 1100 | 900 to 1,080 min | 3d694ca, started 22:57 UTC; not ended at this writing |
+
+A 40 ns cut of r1_tran's deck (start, acquisition, four tracking steps; a scratch copy run by hand)
+took 58.0 M evaluations (53,213 iterations x 1,090 devices, 1.45 M a simulated ns) in 348 s: 6.0 us
+an evaluation with eight ngspice on the machine's eight cores. At that rate r1_tran takes about 4.5
+to 5.5 hours and r8_tran 7.5 to 9 hours.
+
 ## Not done
 
 - Every count is measured. CI 878e187 (the merge, clean clone, empty HOME) measured every bench

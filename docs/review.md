@@ -11,14 +11,14 @@ of record is the one CI makes.
 
 | id | finding (short) | run that shows it | rows | status |
 |---|---|---|---|---|
-| R1 | an unannounced frequency step locks at two periods | model: every ordered pair of the 0.1 GHz grid stepped unannounced while tracking; cocotb: 9 unannounced cases (steps up, down, during the SAR, inside 3 %); one ss transistor case | `r1_relock_unannounced` (≤ 10322 cycles, from the monitor's window), `r1_wrong_locks`, `r1_relock_failures`, `r1_wrong_lock_hold`; `logic` | frequency monitor built (256-pclk window, 3 % rule, docs/registers.md). Model at tt: worst unannounced relock 7093 cycles (1.9 → 1.8 GHz), no run ending at a wrong period; tracking follows an upward step onto two periods until the monitor restarts, at most 5022 cycles (signoff sim de63c3d, `model`, tt). cocotb: 8 of 9 cases met; **miss** `unannounced/r1_sar_2p0_to_1p0` at tt and ff: a 2.0 → 1.0 GHz step during the SAR locks at 0.49 periods (the single-edge verify sees only an early code; loss of lock restarts 8 steps later) (signoff sim de63c3d, `logic`, tt; pending `boodle:spec:logic`). Attempts 2 and 3 and a trial outside the specification did not fix it: the eight decisions equal a constant 1.83 to 1.92 GHz input's (docs/failures/logic_r1_sar_step.md; CI 878e187, `logic`, tt and ff: 1 of 155). Found with it and fixed: a slowing step during band search halted the logic in BAND_FAIL; F above 29 in bands 0 to 2 now retries once (docs/failures/logic_band_fail_step.md, planted fault `band_fail_no_retry`). The ss transistor case is **not built** (pending `R1`) |
+| R1 | an unannounced frequency step locks at two periods | model: every ordered pair of the 0.1 GHz grid stepped unannounced while tracking; cocotb: 9 unannounced cases (steps up, down, during the SAR, inside 3 %); one ss transistor case | `r1_relock_unannounced` (≤ 10322 cycles, from the monitor's window), `r1_wrong_locks`, `r1_relock_failures`, `r1_wrong_lock_hold`; `logic` | frequency monitor built (256-pclk window, 3 % rule, docs/registers.md). Model at tt: worst unannounced relock 7093 cycles (1.9 → 1.8 GHz), no run ending at a wrong period; tracking follows an upward step onto two periods until the monitor restarts, at most 5022 cycles (signoff sim de63c3d, `model`, tt). cocotb: 8 of 9 cases met; **miss** `unannounced/r1_sar_2p0_to_1p0` at tt and ff: a 2.0 → 1.0 GHz step during the SAR locks at 0.49 periods (the single-edge verify sees only an early code; loss of lock restarts 8 steps later) (signoff sim de63c3d, `logic`, tt; pending `boodle:spec:logic`). Attempts 2 and 3 and a trial outside the specification did not fix it: the eight decisions equal a constant 1.83 to 1.92 GHz input's (docs/failures/logic_r1_sar_step.md; CI 878e187, `logic`, tt and ff: 1 of 155). Found with it and fixed: a slowing step during band search halted the logic in BAND_FAIL; F above 29 in bands 0 to 2 now retries once (docs/failures/logic_band_fail_step.md, planted fault `band_fail_no_retry`). The ss transistor case is built: bench `r1_tran` (`make r1-tran`, signoff/boodle-long.toml; docs/transistor_cases.md), locked at 1.0 GHz, unannounced step to 2.0 GHz, pclk at 640 MHz with the logic compiled to match; its run (`signoff sim signoff/boodle-long.toml r1_tran --corner ss` at 3d694ca, started 22:50 UTC) had not ended at this report (pending `R1`) |
 | R2 | output enable gives the spine a runt pulse | `oe_runt`: OBUF and the spine stand-in, `oe` swept ±20 ps in 2 ps steps around both `dl_out` edges, opening and closing, 0.5 and 1 ns | `r2_min_pulse` (≥ 45 % of T), `r2_min_high` (≥ 90 % of vdd), `r2_runt_cases` (0), at ss | fixed in OBUF (two falling-edge retiming flops); `oe_runt` at ss: narrowest pulse 54.4 % of T, lowest peak 101.9 % of vdd, 0 of 172 cases bad (signoff sim d3b5906, `oe_runt`, ss) |
 | R3 | relock after an announced `retune` takes 30-36 cycles | model: all 110 ordered grid pairs × 8 seeded pclk write phases; cocotb: the 110 pairs in one seeded chain, CTRL.RETUNE written at random pclk phases | locked `relock_cycles` (≤ 30); `r3_relock_failures`, `r3_cocotb_relock`, `r3_model_agreement` (≤ 1 cycle); `behav_relock_*` | met: model 26.85 cycles worst (1.1 → 2.0 GHz, tt), counted from `retune`'s fall; cocotb 26.48, the model within 0.32 cycle of it (signoff sim de63c3d, `model` and `logic`, tt); ss and ff in the datasheet's model chapter. Until the merge the model held one flush cycle more than the transistor TCTRL (27.85 against 26.48: docs/model.md) |
 | R4 | out-of-range input hangs with no error | model: 0.85-0.99 and 2.01-2.2 GHz (68 inputs) and 201 inputs in range; cocotb: 0.850-0.995 and 2.005-2.150 GHz by 5 MHz and four far inputs; bring-up test at 0.9 GHz | `r4_wrong_kind`, `r4_false_errors`, `r4_bad_lock` (0); `logic` | met in the model and cocotb: right kind for every out-of-range input, no error in range, no lock at zero or two periods (signoff sim de63c3d, `model` and `logic`, tt). The line reaches 0.85 to 2.2 GHz at one period, so out-of-range inputs are reported by the frequency monitor (TOO_SLOW, TOO_FAST) after its window, not as BAND_FAIL (which cocotb reaches at 0.3 and 20 GHz). The bring-up test is **not built** (pending `R4`, issue 8) |
 | R5 | a stopped input clock freezes the status | cocotb: the input stopped 2 µs while tracking (then back at another frequency), 0.5 µs in the SAR, absent at release; bring-up test with no clock | `r5_error_pclk` (≤ 64), `r5_relock` (≤ 30); `logic` | activity monitor built (NO_CLOCK after 16 pclk cycles without a `clk_sar` edge, `oe_clr`, restart on the return): error 18.19 pclk cycles after the stop, lock 28.5 cycles after the return's restart (37.5 from the return) (signoff sim de63c3d, `logic`, tt). The bring-up test is **not built** (issue 8); TCTRL's clock-stop run is pending `tctrl_clock_stop` |
 | R6 | band-0 step planned at the inverter limit | `dcdl_cell` in band 0 at ff, tt, ss; model sweep of 1.95-2.0 GHz at ss (1 MHz); `loop` at ss | `r6_cell_lsb0` (≤ 20 ps), `line_lsb0`; `r6_phase_error` (≤ 6 %), `r6_target_margin` (≥ 0) at ss; `lock_cycles`, `static_phase_error` at ss | met: AOI22 + NOR2 cell 18.0 ps at ss (`dcdl_cell`, ss); the model sweep at ss gives 2.04 % worst phase error (1.995 GHz, band 0) and 25.9 % target margin (branch `model` b651192, `model`, ss; the merge's run is in the model chapter) |
 | R7 | binary cap weights give equal steps, not bands | `line` at ff: band 3 at code 24 reaches 905 ps; `cover_margin_pct` at ff; `loop` at 1.0 GHz ff | `r7_cell_b3_c24`, `r7_line_b3_c24` (≥ 905 ps), `range_cover`, `lock_cycles` at ff | bands `d_0 + b·u`: `line` at ff gives 1106 ps at code 24 in band 3, cover margin 19.4 % (helper runs of `signoff sim ... line`); the `loop` at ff, 1.0 GHz locks in band 3 at code 20 (F = 19 verified), 26.18 cycles (signoff sim with the bench's chgtol ladder; the same in sign-off run c137e6d with chgtol=1e-16; failure note `loop_ff_newton`) |
-| R8 | band search at code 28 leaves 3 codes of headroom | model: lock at every grid frequency, line and replica drifted ±15 % while tracking; supply ramp 0.665 → 0.735 V over 2 µs at 1.39 GHz ss on tables at both supplies; transistors: the same ramp | `r8_drift_losses`, `r8_ramp_losses` (0) | model met: no loss of lock while drifting (codes reached 8 to 29 over the corners) or ramping (branch `model` b651192, `model`, tt, ss, ff). The transistor ramp is **not built** (pending `R8`) |
+| R8 | band search at code 28 leaves 3 codes of headroom | model: lock at every grid frequency, line and replica drifted ±15 % while tracking; supply ramp 0.665 → 0.735 V over 2 µs at 1.39 GHz ss on tables at both supplies; transistors: the same ramp | `r8_drift_losses`, `r8_ramp_losses` (0) | model met: no loss of lock while drifting (codes reached 8 to 29 over the corners) or ramping (branch `model` b651192, `model`, tt, ss, ff). The transistor ramp is built: bench `r8_tran` (`make r8-tran`, signoff/boodle-long.toml; docs/transistor_cases.md); its run (`signoff sim signoff/boodle-long.toml r8_tran --corner ss` at 3d694ca, started 22:57 UTC) had not ended at this report (pending `R8`) |
 | R9 | a decoded code glitches the clock in tracking | `glitch`: line with LDRV at 2 GHz ss, clock running, one-bit 15/16 steps swept over the cycle | `r9_extra_edges`, `r9_missing_edges` (0, at ss) | fixed in the logic (`scode` a thermometer register from flops): 0 extra, 0 missing edges (`glitch`, ss) |
 | R10 | half a period counted twice | static timing of `early` → code at the slow corner; `loop` at 2 GHz ss | `lock_cycles`, `static_phase_error` at ss, 2.0 GHz | `clk_sar` at the falling `ck` of C3 (TCTRL); the `loop` at ss 2.0 GHz locks in 26.41 cycles with 2.07 % static phase error (signoff sim d3b5906); the static timing (flow) is **not built** (pending `R10`) |
 | R11 | jitter allocation to the line is too small | `jitter` at ss 1 GHz by block and by cell; a 10-stage chain probe | `jitter` | **open, not built** (pending `R11`); the line's pass devices are 1.5 times the logic minimum, not 2 (datasheet, line section) |

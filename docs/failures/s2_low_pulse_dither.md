@@ -67,3 +67,59 @@ balanced spine stand-in moves the replica's match (its spine copy) and the loop'
 which were not rerun, and it was found after this issue's sign-off run. It is the way out to try
 first, together with the model's ff step control.
 
+
+**Third attempt (recorded, not taken; branch cases).** Chosen by analysis in three scratch steps
+on 3d694ca's tree (cells changed in copies only), then one candidate through the benches:
+1. The spine stand-in alone (a scratch deck of build/cells/spine.spice with its pre-drivers' P
+   fins varied, an ideal input with 25 ps edges into 20 fF): with 4 P / 8 N fins it rises 34.4 ps
+   and falls 63.7 ps after its input at ss (27.3 / 47.5 ps at tt), 29 ps of extra high time;
+   rise and fall are equal at tt with 9 P fins (28.2 / 30.4 ps with 8, 28.7 / 26.8 ps with 10),
+   which at ss leaves 36.0 / 37.2 ps. So "balanced" is 9 P fins, not trial 4's 8.
+2. The brief's candidate, the spine at 9 P with trial 5's OBUF (956ffb3: gate 8 P / 20 + 28 N,
+   clear path 6 fins, the 1-fin gx tie) and its replica copy: `signoff sim signoff/boodle.toml
+   model --corner ff -j 1` aborted in its line run mline2 ("Timestep too small", time 2.266 ns,
+   node xl.x1.x). Trial 5's gate stays out.
+3. A lever that leaves the cells on dl_out as they are (OBUF's gate inputs 4 P / 16 N, so the
+   model's line runs see the same load): OBUF's output driver skewed against the gate's slow
+   pull-up, and the gate's en device widened to buy back the rise. `signoff sim ... obuf --corner
+   ss --at band=1` and `band=3` (2.0 GHz), spine at 9 P, OBUF's extra high time (fall less rise
+   delay, band 1) and band 3's rise (budget 30 ps):
+
+| driver P / N, en | extra high time, ps | band 3 rise, ps |
+|---|---|---|
+| 32 / 32, 16 (as built) | 22.52 | 29.03 |
+| 28 / 32, 16 | 19.97 | 29.96 |
+| 28 / 36, 16 | 18.79 | 31.07 |
+| 24 / 40, 16 | 14.64 | 33.66 |
+| 24 / 40, 24 | 16.24 | 31.53 |
+| 28 / 32, 24 | 21.50 | not run |
+| 26 / 32, 24 | 20.02 | 28.56 |
+| 25 / 33, 24 | 18.91 | 29.22 |
+| 26 / 34, 24 | 19.41 | 29.11 |
+| **24 / 34, 24** | **17.76** | **29.93** |
+| 23 / 35, 24 | 17.53 | 30.70 |
+
+   With 28 / 32, 16 (spine 9 P) the s2 bench gave 44.89 % (`signoff sim ... s2 --corner ss`,
+   94.6 M): the skew that band 3's budget allows is about 5 ps of the 23. The candidate, the one
+   of most narrowing inside the budget: spine pre-drivers 9 P / 8 N; OBUF driver 24 P / 34 N,
+   Ngn_en 24; the replica's copies at 1/4 (driver 6 / 8, gate en 6, spine pre-drivers 2 / 2).
+
+The candidate's runs (scratch copy of 3d694ca with those cells, `signoff sim signoff/boodle.toml
+BENCH --corner C -j 1`, 2026-12-21 23:27 to 23:49; oe_runt with its two runs at a time made one, which changes no figure):
+
+| bench, corner | result |
+|---|---|
+| s2, ss | `s2_min_pulse` **45.23 %** (met), min_high 103.0 % of vdd, narrowest high pulse 50.93 %, clk_out's narrowest 45.09 %, relock 26.15 cycles, no tracking failure, gate shut and reopened whole; 98.26 M |
+| model, ff | **aborted**: mcode0, "Timestep too small" at 0.743 ns, node xdrv.mid (the four line runs mline0 to mline3 ran) |
+| model, ss | every row met: relock 26.88 cycles, r6 phase error 2.42 %, r8 losses 0, 24.22 M |
+| model, tt | every row met: relock 26.85 cycles, r6 phase error 1.62 %, 16.47 M |
+| obuf, tt / ss / ff (2.0 GHz, band 0) | every row met: delay 18.46 / 27.57 / 12.81 ps, gate_ok 1, clear 33.3 / 45.0 / 25.7 ps, duty 51.47 / 51.84 / 51.26 % (`obuf_duty`, pending as a miss with the cells as built, would be met) |
+| replica, tt / ss / ff | met: replica_error_pct 0.54 / 0.77 / 0.41 % (0.158 % at ss as built: the copies round 34 and 9 fins to quarters) |
+| oe_runt, ss | met: narrowest pulse 50.76 % of T, lowest peak 103.16 % of vdd, 0 of 120 bad, 41.11 M |
+
+**Why it was not taken.** The model bench at ff aborts, in a run (mcode0, node xdrv.mid) and at
+a node that none of the changed cells' devices touch directly, with dl_out's load unchanged: the
+fragility of pending `model_ff_step_fragile` is not about the cells on dl_out, and no sizing of
+OBUF or the spine stand-in can be shown safe until the model's ff step control is fixed (the later
+issue that restores OBUF's balanced gate). The same bench on 3d694ca's cells ran at ff on this machine the same hour (scratch, relock 26.84 cycles, every row met), so the abort comes with the change. The cells stay as they were; the row stays
+pending at 41.61 % with three recorded attempts, the candidate's 45.23 % the best seen.
