@@ -56,7 +56,8 @@ relock 30.0 cycles after the restart's `retune` rise at 0.998 periods, no wrong 
 the loop's 2.2 to 2.6 M evaluations a simulated ns in tracking, about 2.7 to 3.3 G evaluations.
 A 40 ns cut of the run's own deck (start, acquisition, four tracking steps; scratch) took 58.0 M
 evaluations (1.45 M a simulated ns) in 348 s: 6.0 µs an evaluation on this machine while eight
-ngspice shared its eight cores, five times the 1.1 µs the estimate of the task took. At that rate
+ngspice shared its eight cores. That is the stock build's rate (6.1 µs on the loop bench at ss
+2.0 GHz), five times the 1.1 µs of the faster development build that the plan took: at that rate
 the run takes about 4.5 to 5.5 hours, not the hour planned.
 
 **Result.** Not yet: the run (below) had not ended when this chapter was written. The row stays
@@ -79,8 +80,8 @@ line does not follow the supply): lock at 26.3 cycles, code 14 to 15 throughout,
 `oe` high from lock to the end; the measurement runs through.
 
 **Cost (count).** 2.07 µs of loop tracking at 1.39 GHz: about 4.5 to 5.4 G evaluations. At the
-6.0 µs an evaluation measured above, about 7.5 to 9 hours; at the task's 1.1 µs it would have been
-83 to 99 minutes. The review names 2 µs and nothing was shortened.
+6.0 µs an evaluation measured above, about 7.5 to 9 hours; at the planned 1.1 µs it would have
+been 83 to 99 minutes. The review names 2 µs and nothing was shortened.
 
 **Result.** Not yet: the run (below) had not ended when this chapter was written. The row stays
 pending (`R8`) until it has. The code is expected to rise as the line speeds up with the supply;
