@@ -26,11 +26,13 @@ the relock at 2.0 GHz and TRACK_STEPS steps of tracking: the run ends TAIL_NS af
 Prints lock_cycles (the first lock), lock_periods_before (the loop delay in 1.0 GHz periods over
 the last 10 steps before the step), step_ns, restart_after_step_ns (the step to the logic's
 `retune` rising, the monitor's one-shot), lock_high_after_step_ns (how long lock stayed high
-after the step), lock_losses_before_restart, restart_by_monitor (1 when the first restart after the
+after the step), periods_before_restart (the loop delay in 2.0 GHz periods while lock stayed high:
+the wrong lock that the monitor ends), lock_losses_before_restart, restart_by_monitor (1 when the first restart after the
 step comes at a judged window's end, not from a loss of lock), relock_cycles (the restart's `retune`
 rise to lock's next rise, in 2.0 GHz cycles), relock_periods (loop delay in 2.0 GHz periods after
 the relock), wrong_locks (lock rises after the step whose loop delay is outside 0.5 to 1.5
-periods), the codes, and device_evals_m.
+periods), relocks (lock rises after the restart), the decisions around the step and the relock,
+and device_evals_m.
 """
 import os
 import subprocess
