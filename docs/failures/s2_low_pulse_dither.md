@@ -121,5 +121,5 @@ BENCH --corner C -j 1`, 2026-12-21 23:27 to 23:49; oe_runt with its two runs at 
 a node that none of the changed cells' devices touch directly, with dl_out's load unchanged: the
 fragility of pending `model_ff_step_fragile` is not about the cells on dl_out, and no sizing of
 OBUF or the spine stand-in can be shown safe until the model's ff step control is fixed (the later
-issue that restores OBUF's balanced gate). The same bench on 3d694ca's cells ran at ff on this machine the same hour (scratch, relock 26.84 cycles, every row met), so the abort comes with the change. The cells stay as they were; the row stays
+issue that restores OBUF's balanced gate). The same bench on 3d694ca's cells ran at ff on this machine the same hour (scratch, relock 26.84 cycles, every row met), so the abort comes with the change. Split (scratch, the same hour): the spine stand-in's change alone (with its replica copy) aborts `model --corner ff` in mline1 (1.05 ns, node xdrv.mid), OBUF's alone (with its copies) in mline0 (0.688 ns, node xdrv.mid): either half is enough. The cells stay as they were; the row stays
 pending at 41.61 % with three recorded attempts, the candidate's 45.23 % the best seen.
