@@ -203,7 +203,7 @@ class Ledger:
 LEDGER = Ledger()
 
 
-def _logical_lines(text):
+def logical_lines(text):
     """The deck's lines with '+' continuations joined, comments and blank lines dropped."""
     out = []
     for raw in text.splitlines():
@@ -227,7 +227,7 @@ def count_n_devices(deck, folder):
 
     def read(text):
         stack, in_ctrl = [], False
-        for ln in _logical_lines(text):
+        for ln in logical_lines(text):
             low = ln.lower()
             tok = low.split()
             if tok[0] == ".control":

@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from common import BenchError, crossings, figure, main, run_ngspice  # noqa: E402
+from common import BenchError, crossings, figure, logical_lines, main, run_ngspice  # noqa: E402
 import linelib  # noqa: E402
 from linelib import CLOCK_DRIVER, NCELL, RAMP, band_levels, dcdl_ports, level  # noqa: E402
 from model import tables  # noqa: E402
@@ -158,19 +158,6 @@ def tokens(line):
         out.append(cur)
     if depth or quote:
         raise BenchError(f"unbalanced expression in: {line}")
-    return out
-
-
-def logical_lines(text):
-    out = []
-    for raw in text.splitlines():
-        ln = raw.strip()
-        if not ln or ln[0] == "*":
-            continue
-        if ln[0] == "+" and out:
-            out[-1] += " " + ln[1:]
-        else:
-            out.append(ln)
     return out
 
 
