@@ -94,13 +94,18 @@ review's findings and their runs in `docs/review.md`.
 
 Both do all set-up on a fresh machine (Python packages from `requirements.txt`, xschem's folder):
 
-    make sim     # the main job: the whole transistor loop at the typical corner, 1.0 GHz (about 35 min)
-    make test    # what CI runs (.ci/run calls it): every bench at every corner, judged by signoff
+    make sim     # the main job: the whole transistor loop at the typical corner, 1.0 GHz
+    make test    # what CI runs (.ci/run calls it): the unit tests, then every bench at every corner, judged by signoff
 
-`.ci/run` installs what it uses, runs `make test`, and prints `signoff/pending`.
+`.ci/run` installs what it uses, runs `make test`, and prints `signoff/pending`. Other targets:
 
-`make r1-tran` and `make r8-tran` run the design review's two long transistor cases (R1's unannounced
-step, R8's supply ramp; signoff/boodle-long.toml, docs/transistor_cases.md), which CI does not run.
+| target | what it does |
+|---|---|
+| `make unit` | the short tests of the project's own measurements and the bring-up code (pytest, `tests/unit`) |
+| `make sw` | the C++ bring-up library, `build/sw/libboodle_bringup.so` (`make regs` writes its register header again) |
+| `make flow` | the logic through OpenROAD's flow on ASAP7, timed and checked (bench `flow`); `make flow-delays` writes the loop deck's logic delays from it |
+| `make r1-tran`, `make r8-tran` | design review R1's unannounced step and R8's supply ramp on the transistor loop (signoff/boodle-long.toml; hours of one core, not CI) |
+| `make wire2x` | every bench with every wire load doubled, and the datasheet's table of both (not CI) |
 
 ## Tools this project needs
 
@@ -108,13 +113,15 @@ step, R8's supply ramp; signoff/boodle-long.toml, docs/transistor_cases.md), whi
   against the specification's limits. Its last line is the verdict: only **SIGNOFF PASS** is signed
   off; SIGNOFF OPEN means every failing item stands in `signoff/pending`.
 - ngspice with the ASAP7 BSIM-CMG OSDI model under `$PDK_ROOT`, xschem, Icarus Verilog, yosys,
-  Python 3 with numpy, scipy, matplotlib and cocotb (installed from `requirements.txt`), make.
+  OpenROAD-flow-scripts at `$FLOW_HOME` with OpenROAD and KLayout, g++, make, and Python 3 with
+  numpy, scipy, matplotlib, cocotb and pytest (installed from `requirements.txt`).
 
 ## Layout
 
 `cells/` leaf schematics; `spice/` the levels above and the behavioural blocks; `rtl/` the logic;
-`model/` the edge-by-edge model; `tb/` the logic's testbenches (SystemVerilog and cocotb);
-`benches/` bench scripts; `signoff/` the configuration, the locked limits' copy and the pending
-list; `docs/` the datasheet, the review table, plots and design-failure notes (`docs/failures/`);
-`tests/cases/` the cocotb bench's inputs; `tests/faults/` planted faults (patches applied to a copy
-by `signoff`).
+`flow/` the logic's OpenROAD configuration and SDC; `sw/` the C++ bring-up code and its register
+description; `model/` the edge-by-edge model; `tb/` the logic's testbenches (SystemVerilog and
+cocotb); `benches/` bench scripts; `signoff/` the configurations, the locked limits' copy and the
+pending list; `docs/` the datasheet, the review table, plots and design-failure notes
+(`docs/failures/`); `tests/unit/` the unit tests; `tests/cases/` the cocotb benches' inputs;
+`tests/faults/` planted faults (patches applied to a copy by `signoff`).
