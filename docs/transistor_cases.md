@@ -83,8 +83,8 @@ line does not follow the supply): lock at 26.3 cycles, code 14 to 15 throughout,
 6.0 µs an evaluation measured above, about 7.5 to 9 hours; at the planned 1.1 µs it would have
 been 83 to 99 minutes. The review names 2 µs and nothing was shortened.
 
-**Result.** Not yet: the run (below) had not ended when this chapter was written. The row stays
-pending (`R8`) until it has. The code is expected to rise as the line speeds up with the supply;
+**Result.** None: the run (below) was stopped at 01:09 UTC after 2 h 10 min of one core, to free
+the machine for the clean-clone CI, and gave no figure. The row stays pending (`R8`). The code is expected to rise as the line speeds up with the supply;
 the bench prints the path and fails only when it cannot measure (no lock, no ramp's end), so
 `lock_losses`, `oe_falls`, `oe_low_ns` and `range_err_rises` are what must read 0.
 
