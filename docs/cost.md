@@ -771,7 +771,7 @@ Two whole-loop runs of the design review that `signoff run signoff/boodle.toml` 
 | bench | point | simulated | est. M evaluations | minutes | est. at 12 us | run |
 |---|---|---|---|---|---|---|
 | r1_tran | ss, 1.0 -> 2.0 GHz | 1.25 us | 2,700 to 3,300 | 700 | 540 to 660 min | 3d694ca, started 22:50 UTC; not ended at this writing |
-| r8_tran | ss, 1.39 GHz | 2.07 us | 4,500 to 5,400 | 1100 | 900 to 1,080 min | 3d694ca, started 22:57 UTC; not ended at this writing |
+| r8_tran | ss, 1.39 GHz | 2.07 us | 4,500 to 5,400 | 1100 | 900 to 1,080 min | 3d694ca, 22:57 UTC: ended by a SIGTERM after 130 minutes, no count; bd8f669, started 01:11 UTC, not ended at this writing |
 
 A 40 ns cut of r1_tran's deck (start, acquisition, four tracking steps; a scratch copy run by hand)
 took 58.0 M evaluations (53,213 iterations x 1,090 devices, 1.45 M a simulated ns) in 348 s: 6.0 us

@@ -18,7 +18,7 @@ of record is the one CI makes.
 | R5 | a stopped input clock freezes the status | cocotb: the input stopped 2 µs while tracking (then back at another frequency), 0.5 µs in the SAR, absent at release; bring-up test with no clock | `r5_error_pclk` (≤ 64), `r5_relock` (≤ 30); `logic` | activity monitor built (NO_CLOCK after 16 pclk cycles without a `clk_sar` edge, `oe_clr`, restart on the return): error 18.19 pclk cycles after the stop, lock 28.5 cycles after the return's restart (37.5 from the return) (signoff sim de63c3d, `logic`, tt). The bring-up test is **not built** (issue 8); TCTRL's clock-stop run is pending `tctrl_clock_stop` |
 | R6 | band-0 step planned at the inverter limit | `dcdl_cell` in band 0 at ff, tt, ss; model sweep of 1.95-2.0 GHz at ss (1 MHz); `loop` at ss | `r6_cell_lsb0` (≤ 20 ps), `line_lsb0`; `r6_phase_error` (≤ 6 %), `r6_target_margin` (≥ 0) at ss; `lock_cycles`, `static_phase_error` at ss | met: AOI22 + NOR2 cell 18.0 ps at ss (`dcdl_cell`, ss); the model sweep at ss gives 2.04 % worst phase error (1.995 GHz, band 0) and 25.9 % target margin (branch `model` b651192, `model`, ss; the merge's run is in the model chapter) |
 | R7 | binary cap weights give equal steps, not bands | `line` at ff: band 3 at code 24 reaches 905 ps; `cover_margin_pct` at ff; `loop` at 1.0 GHz ff | `r7_cell_b3_c24`, `r7_line_b3_c24` (≥ 905 ps), `range_cover`, `lock_cycles` at ff | bands `d_0 + b·u`: `line` at ff gives 1106 ps at code 24 in band 3, cover margin 19.4 % (helper runs of `signoff sim ... line`); the `loop` at ff, 1.0 GHz locks in band 3 at code 20 (F = 19 verified), 26.18 cycles (signoff sim with the bench's chgtol ladder; the same in sign-off run c137e6d with chgtol=1e-16; failure note `loop_ff_newton`) |
-| R8 | band search at code 28 leaves 3 codes of headroom | model: lock at every grid frequency, line and replica drifted ±15 % while tracking; supply ramp 0.665 → 0.735 V over 2 µs at 1.39 GHz ss on tables at both supplies; transistors: the same ramp | `r8_drift_losses`, `r8_ramp_losses` (0) | model met: no loss of lock while drifting (codes reached 8 to 29 over the corners) or ramping (branch `model` b651192, `model`, tt, ss, ff). The transistor ramp is built: bench `r8_tran` (`make r8-tran`, signoff/boodle-long.toml; docs/transistor_cases.md); its run (`signoff sim signoff/boodle-long.toml r8_tran --corner ss` at 3d694ca, started 22:57 UTC) had not ended at this report (pending `R8`) |
+| R8 | band search at code 28 leaves 3 codes of headroom | model: lock at every grid frequency, line and replica drifted ±15 % while tracking; supply ramp 0.665 → 0.735 V over 2 µs at 1.39 GHz ss on tables at both supplies; transistors: the same ramp | `r8_drift_losses`, `r8_ramp_losses` (0) | model met: no loss of lock while drifting (codes reached 8 to 29 over the corners) or ramping (branch `model` b651192, `model`, tt, ss, ff). The transistor ramp is built: bench `r8_tran` (`make r8-tran`, signoff/boodle-long.toml; docs/transistor_cases.md); its first run (`signoff sim signoff/boodle-long.toml r8_tran --corner ss` at 3d694ca, 22:57 UTC) ended without figures (ngspice killed by a SIGTERM after 130 minutes), the second (bd8f669, 01:11 UTC) had not ended at this report (pending `R8`) |
 | R9 | a decoded code glitches the clock in tracking | `glitch`: line with LDRV at 2 GHz ss, clock running, one-bit 15/16 steps swept over the cycle | `r9_extra_edges`, `r9_missing_edges` (0, at ss) | fixed in the logic (`scode` a thermometer register from flops): 0 extra, 0 missing edges (`glitch`, ss) |
 | R10 | half a period counted twice | static timing of `early` → code at the slow corner; `loop` at 2 GHz ss | `lock_cycles`, `static_phase_error` at ss, 2.0 GHz | `clk_sar` at the falling `ck` of C3 (TCTRL); the `loop` at ss 2.0 GHz locks in 26.41 cycles with 2.07 % static phase error (signoff sim d3b5906); the static timing (flow) is **not built** (pending `R10`) |
 | R11 | jitter allocation to the line is too small | `jitter` at ss 1 GHz by block and by cell; a 10-stage chain probe | `jitter` | **open, not built** (pending `R11`); the line's pass devices are 1.5 times the logic minimum, not 2 (datasheet, line section) |

@@ -83,8 +83,8 @@ line does not follow the supply): lock at 26.3 cycles, code 14 to 15 throughout,
 6.0 µs an evaluation measured above, about 7.5 to 9 hours; at the planned 1.1 µs it would have
 been 83 to 99 minutes. The review names 2 µs and nothing was shortened.
 
-**Result.** Not yet: the run (below) had not ended when this chapter was written. The row stays
-pending (`R8`) until it has. The code is expected to rise as the line speeds up with the supply;
+**Result.** Not yet: the first run was ended by a SIGTERM after 130 minutes (below) and the
+second had not ended when this chapter was written. The row stays pending (`R8`) until a run has. The code is expected to rise as the line speeds up with the supply;
 the bench prints the path and fails only when it cannot measure (no lock, no ramp's end), so
 `lock_losses`, `oe_falls`, `oe_low_ns` and `range_err_rises` are what must read 0.
 
@@ -93,8 +93,12 @@ the bench prints the path and fails only when it cannot measure (no lock, no ram
 | case | commit | command | started (UTC) | log and waveforms |
 |---|---|---|---|---|
 | R1 | 3d694ca | `make r1-tran` (`signoff sim signoff/boodle-long.toml r1_tran --corner ss -j 1 --out build/sim_r1_tran`) | 22:50 | build/r1_tran.make.log; build/sim_r1_tran/spec/r1_tran/ss/ (command.log, r1_tran.log) |
-| R8 | 3d694ca | `make r8-tran` (`signoff sim signoff/boodle-long.toml r8_tran --corner ss -j 1 --out build/sim_r8_tran`) | 22:57 | build/r8_tran.make.log; build/sim_r8_tran/spec/r8_tran/ss/ (command.log, r8_tran.log) |
+| R8, first | 3d694ca | `make r8-tran` (`signoff sim signoff/boodle-long.toml r8_tran --corner ss -j 1 --out build/sim_r8_tran`) | 22:57 | **ended without figures**: ngspice exited on SIGTERM (-15) at 01:08, 130 minutes in, with no fatal line in its log; the bench failed as it must. Its logs: build/r8_tran_killed_0108/ |
+| R8, second | bd8f669 (the bench and the cells as at 3d694ca) | `make r8-tran`, the same | 01:11 | build/r8_tran.make.log; build/sim_r8_tran/spec/r8_tran/ss/ |
 
-Both run one ngspice thread each in the cases worktree. The behavioural checks above were scratch
+Each runs one ngspice thread in the cases worktree. The first R8 run's SIGTERM came from none of
+this work's commands (the only process this work ended was a scratch sweep of its own, at 23:14)
+and not from the bench's time-out (`minutes = 1100`); its sender is not known. The run was started
+again unchanged. The behavioural checks above were scratch
 runs of the same benches with every block behavioural (signoff sim of a scratch configuration, not
 committed).
