@@ -93,8 +93,11 @@ the bench prints the path and fails only when it cannot measure (no lock, no ram
 | case | commit | command | started (UTC) | log and waveforms |
 |---|---|---|---|---|
 | R1 | 3d694ca | `make r1-tran` (`signoff sim signoff/boodle-long.toml r1_tran --corner ss -j 1 --out build/sim_r1_tran`) | 22:50 | build/r1_tran.make.log; build/sim_r1_tran/spec/r1_tran/ss/ (command.log, r1_tran.log) |
-| R8 | 3d694ca | `make r8-tran` (`signoff sim signoff/boodle-long.toml r8_tran --corner ss -j 1 --out build/sim_r8_tran`) | 22:57 | build/r8_tran.make.log; build/sim_r8_tran/spec/r8_tran/ss/ (command.log, r8_tran.log) |
+| R8, first | 3d694ca | `make r8-tran` (`signoff sim signoff/boodle-long.toml r8_tran --corner ss -j 1 --out build/sim_r8_tran`) | 22:57 | stopped (SIGTERM) at 01:08 after 130 minutes, no figure |
+| R8, second | bd8f669 (the bench and the cells as at 3d694ca) | `make r8-tran`, the same | 01:11 | stopped (SIGTERM) at 01:12, no figure |
 
-Both run one ngspice thread each in the cases worktree. The behavioural checks above were scratch
+Each ran one ngspice thread in the cases worktree. Both R8 runs were stopped from the integration
+of this work, to leave the machine's cores to the clean-clone CI, since the case needs 7.5 to 9
+hours of one core at the rate measured here and could not end within the session. The behavioural checks above were scratch
 runs of the same benches with every block behavioural (signoff sim of a scratch configuration, not
 committed).
