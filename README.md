@@ -7,16 +7,18 @@ transistor level on ASAP7 low-threshold FinFETs at 0.7 V ±5 % (pre-layout, pred
 controller is synthesisable SystemVerilog, co-simulated in the transistor deck through ngspice's
 d_cosim.
 
-Status: the whole loop is transistors and locks at every corner at 1.0 and 2.0 GHz; the logic has
-its register block, frequency and activity monitors and the DVFS `retune` pin; an edge-by-edge
-model of the loop (numpy, scipy) gives the relock after a frequency step, cocotb runs the logic
-against it at each corner, and the loop bench holds the model against the transistors after a
-phase step. The supply-ripple bench, the S2 and S5 transistor runs and the doubled-wire-load
-variant (`make wire2x`, docs/wire_loads.md) are built. The loop bench's cost is over its row at
-1.0 GHz and the whole run over its count; the S2 pulse row, OBUF's duty and the jitter row
-(1.712 ps against 1.0) miss; the logic's OpenROAD flow (`make flow`, docs/flow.md) misses its
-setup row (scode and band 256 ps after clk_sar against 150 at the slow corner) and its DRC row.
-Everything unmet or not built stands in `signoff/pending`.
+Status: every part of the specification's rows is built. The whole loop is transistors and
+locks at every corner at 1.0 and 2.0 GHz; the logic has its register block, frequency and activity
+monitors and the DVFS `retune` pin, and goes through OpenROAD's flow on ASAP7 (`flow/`); C++
+bring-up code (`sw/`) drives it through ctypes in cocotb; an edge-by-edge model gives the relock
+after a frequency step and is held against the transistors after a phase step; the jitter bench
+gives the added random jitter by block, cell and noise type. Missed, each on `signoff/pending`
+with its best figure and its attempts: the jitter row (1.712 ps against 1.0, the line's noise at
+its power budget), the flow's setup row (the code outputs 256 ps after `clk_sar` against 150 at
+the slow Liberty corner) and its DRC row, and with those late code outputs in the loop deck the
+model agreement at ss 2.0 GHz and S5; OBUF's duty, the S2 pulse row, TCTRL's 3-cycle retune
+row, one cocotb case, and the cost rows. The parts that the later issues build (planted circuit
+and layout faults, crossings, off-grid step control, U1 to U10) are listed there too.
 
 ## Block diagram
 
