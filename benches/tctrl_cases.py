@@ -79,7 +79,9 @@ def pwl_levels(spans, vdd, high_at_0=False):
 def deck(corner, title, sources, t_end, data, tmax_ps=TMAX_PS, ic="", save_nodes=None):
     vdd = corner.vdd
     wire = "{wire_ff*1e-15*c_spread}"
-    nodes = f"wrnodev {save_nodes}\n" if save_nodes else ""
+    # ngspice lower-cases wrnodev's argument: the file is named relative to the run folder,
+    # ngspice's working directory, so a run folder with capitals in its path still works
+    nodes = f"wrnodev {os.path.basename(save_nodes)}\n" if save_nodes else ""
     return f"""* tctrl_cases {title}: {corner.name}
 {corner.includes()}
 .subckt tc_load a vdd vss nf=2 pf=2
