@@ -52,45 +52,73 @@ and layout faults, crossings, off-grid step control, U1 to U10) are listed there
 
 ## Results
 
-Every figure below is from "CI 8e38930": `.ci/run` on a clean clone of commit 8e38930 with an empty
-HOME (2026-12-21): SIGNOFF OPEN, exit 0, every failing row on `signoff/pending`; lock passed, spec 89
-of 100 items in 4,238 s on 8 cores (shared with the doubled-wire-load run), faults 12 of 12. "signoff sim X" is
-`signoff sim signoff/boodle.toml BENCH --corner C` at commit X; docs/cost.md names the run of every
-count, and docs/wire_loads.md gives every row at 1x and at doubled wire loads. The verdict of record
-is the one CI prints.
+Every figure below is from "CI 623311c": `.ci/run` on a clean clone of commit 623311c
+(2026-12-22, CI's stock ngspice build, an empty HOME, a run folder with capitals in its path):
+spec 92 of 108 items in 2,371 s on 8 cores, faults 12 of 12, SIGNOFF FAIL from one bench error,
+`tctrl_cases` in that folder (failure note `tctrl_cases_path_case`, fixed in afd210e, whose own
+run is named below). "signoff sim X" is `signoff sim signoff/boodle.toml BENCH --corner C` at
+commit X. The verdict of record is the one CI prints.
+
+Each binding row of the specification at its worst point over the corners and frequencies it is
+judged at, with its margin (positive is met):
+
+| row | limit | worst | where | margin | status |
+|---|---|---|---|---|---|
+| lock_cycles | ≤ 30 cycles | 26.62 | ss, 2.0 GHz | 3.38 | met |
+| lock_periods | 0.5 to 1.5 periods | 0.962 | ss, 2.0 GHz | 0.46 | met |
+| static_phase_error | ≤ 6 % of T | 4.22 | ss, 2.0 GHz | 1.78 | met (0.12 % at 1.0 GHz) |
+| power | ≤ 1000 µW | 191.0 | tt, 2.0 GHz | 809 | met (the transistor blocks) |
+| model_agreement | ≤ 20 % | 48.56 | ss, 2.0 GHz | −28.56 | **missed** (3.69 to 5.09 % at the other five points) |
+| relock_cycles (model) | ≤ 30 cycles | 26.88 | ss | 3.12 | met |
+| range_cover | ≥ 0 % of T | 17.55 | ss | 17.55 | met |
+| band_overlap | ≥ 10 % | 88.02 | ff | 78.02 | met |
+| line_step | ≤ 1.5 LSB | 1.222 | tt | 0.278 | met |
+| line_monotonic | ≥ 0 LSB | 0.769 | tt | 0.769 | met |
+| mismatch_samples | ≥ 30 | 30 | every corner | 0 | met |
+| supply_ripple | ≤ 5 % of T | 3.02 | ss, 2.0 GHz | 1.98 | met |
+| jitter | ≤ 1.0 ps rms | 1.712 | ss, 1.0 GHz | −0.712 | **missed** (stretch 0.5 missed) |
+| logic | 0 failed tests | 1 | tt (1 at ff, 0 at ss) | −1 | **missed**: one listed case |
+| bringup | 0 failed tests | 0 | tt (0 at ss and ff) | 0 | met |
+| flow_setup | ≥ 0 ps | −107.15 | slow Liberty corner | −107.15 | **missed** |
+| flow_hold | ≥ 0 ps | 17.59 | fast Liberty corner | 17.59 | met |
+| flow_drc | 0 markers | 116 | the routed block | −116 | **missed** |
+
+The project's rows, the architecture's budgets and the design review's runs, at their worst point:
 
 | figure | limit | result | run |
 |---|---|---|---|
-| lock, tt (transistors) | ≤ 30 cycles | 26.19 (1.0 GHz), 26.39 (2.0 GHz); 0.979 and 1.008 periods | CI 8e38930, `loop` |
-| lock, ss (transistors) | ≤ 30 cycles | 26.20 (1.0 GHz), 26.41 (2.0 GHz); 1.001 and 0.982 periods | CI 8e38930, `loop` |
-| lock, ff (transistors) | ≤ 30 cycles | 26.18 (1.0 GHz), 26.37 (2.0 GHz); 1.004 and 0.987 periods | CI 8e38930, `loop` |
-| static phase error, ss | ≤ 6 % | 0.12 % (1.0 GHz), 2.15 % (2.0 GHz) | CI 8e38930, `loop` |
-| power, tt 2 GHz | ≤ 1000 µW | 191.0 µW | CI 8e38930, `loop` |
-| model against transistors after a 10 % phase step, every corner | ≤ 20 % | 1.57 to 5.22 % (worst tt 1.0 GHz); eight decisions equal at all six points; worst of R12's sweep of the step within an LSB 6.9 to 11.5 % | CI 8e38930, `loop` |
-| S5: tracking released 3 codes high / low, model against transistors (ss 2 GHz) | ≤ 20 % | 1.68 % (R + 3 = 23), 1.09 % (R − 3 = 17), of the 3-LSB offset (54.0 ps) | CI 8e38930, `s5` |
-| tracking dither, pk-pk (stretch) | ≤ 2 % of T | 3.67 % (ss 2.0 GHz) to 5.54 % (tt 2.0 GHz), one LSB: the fine interpolating stage's gap | CI 8e38930, `loop` |
-| supply ripple, 20 mV pp at 10 MHz, ss 2 GHz | ≤ 5 % of T | 3.02 % (15.09 ps; 0.752 ps/mV) | CI 8e38930, `ripple` |
-| S2: spine pulses through an announced retune, ss 1 GHz | ≥ 45 % of T, ≥ 90 % of vdd | 41.61 % (a low pulse in tracking: **pending**), 101.77 % | CI 8e38930, `s2` |
-| OBUF output duty, 2 GHz | 48 to 52 % | 52.13 (tt), 52.93 (ss), 51.69 (ff): **pending** | CI 8e38930, `obuf` |
-| loop cost (R13), with the model's table | ≤ 125 M device evaluations a run | tt 157.3 / 103.0 M, ss 156.3 / 107.7 M, ff 182.9 / 132.9 M at 1.0 / 2.0 GHz: **pending** (out of reach at 1.0 GHz: docs/failures/loop_cost_trtol.md) | CI 8e38930 |
-| whole run's cost (T1) | ≤ 1,000 M | 1,848.6 M, of which the loop 840 M, s5 261 M, s2 97 M: **pending** | CI 8e38930 (every bench's count summed); docs/cost.md bench by bench |
-| relock after an announced frequency step (model), worst of 110 grid pairs | ≤ 30 cycles | 26.85 (tt), 26.88 (ss), 26.84 (ff) | CI 8e38930, `model` |
-| logic against the model (cocotb), 155 cases a corner | 0 failures | 1 at tt and ff (an unannounced step during the SAR locks at 0.49 periods; three attempts, docs/failures/logic_r1_sar_step.md): **pending**; 0 at ss | CI 8e38930, `logic` |
-| cocotb relock, 110 pairs; model within 1 cycle (R3) | ≤ 30; ≤ 1 | 26.48; 0.30 to 0.35 | CI 8e38930, `logic` |
-| noise run, 1,000 acquisitions at 1 ps rms (S4) | 0 late, 0 false errors | 0, 0 | CI 8e38930, `logic` |
-| range cover margin, worst corner | ≥ 0 | 17.5 % (ss) | CI 8e38930, `line` |
-| band overlap | ≥ 10 % | 88.0 % (ff) | CI 8e38930, `line` |
-| largest line step under mismatch, 30 seeds a corner | ≤ 1.5 LSB | 1.2216 LSB (tt) | CI 8e38930, `line_mm` |
-| smallest line step (monotonic) | ≥ 0 | 0.7688 LSB (tt) | CI 8e38930, `line_mm` |
-| band-0 cell step, ss (R6) | ≤ 20 ps | 18.0 ps (21.1 ps at doubled wire loads) | CI 8e38930, `dcdl_cell` |
-| OBUF retimed gate, narrowest pulse, ss (R2) | ≥ 45 % of T | 54.4 %, 101.8 % of vdd | CI 8e38930, `oe_runt` |
-| logic testbench | 0 failures | 0 of 221999 checks | CI 8e38930, `logic_tb` |
-| every row at doubled wire loads (`make wire2x`) | the rows' own | every measured locked row holds (static phase error 4.04 % at ss 2 GHz); line_lsb0, r6_cell_lsb0 and replica_tracking (project rows) miss at ss: **pending** `wire2x_misses` | signoff run 8e38930 `-D wire=2` against CI 8e38930 (docs/wire_loads.md) |
-| added random jitter, ss 1 GHz (estimate from .noise and edge slopes) | ≤ 1.0 ps rms (stretch 0.5) | 1.712 ps (the line 1.698): **pending** (docs/jitter.md) | signoff sim 4bb825d, `jitter` |
-| bring-up, flow | | not built | `signoff/pending` |
+| lock at every corner, 1.0 / 2.0 GHz (transistors) | ≤ 30 cycles; 0.5 to 1.5 periods | tt 26.23 / 26.45, ss 26.31 / 26.62, ff 26.17 / 26.34 cycles; 0.962 to 1.008 periods | CI 623311c, `loop` |
+| model against transistors, the other five points | ≤ 20 % | 3.69 to 5.09 % | CI 623311c, `loop` |
+| R12's sweep of the step within an LSB, ss 2.0 GHz | ≤ 20 % | 50.76 %: **pending** (late code outputs) | CI 623311c, `loop` |
+| S5: tracking released 3 codes high / low, ss 2.0 GHz | ≤ 20 % | 27.50 / 69.39 %: **pending** (late code outputs) | CI 623311c, `s5` |
+| tracking dither, pk-pk (stretch) | ≤ 2 % of T | 3.90 to 5.56 %, 9.49 % at ss 2.0 GHz | CI 623311c, `loop` |
+| S2: spine pulses through an announced retune, ss 1.0 GHz | ≥ 45 % of T, ≥ 90 % of vdd | 41.64 % (**pending**), 101.8 % | CI 623311c, `s2` |
+| OBUF output duty, 2.0 GHz | 48 to 52 % | 52.93 % (ss): **pending** | CI 623311c, `obuf` |
+| R2: narrowest spine pulse with `oe` swept, ss | ≥ 45 % of T | 54.38 % | CI 623311c, `oe_runt` |
+| replica tracking | ≤ 2 % of T | 0.156 % (ss) | CI 623311c, `replica` |
+| band-0 step (R6), line and cell | ≤ 20 ps | 17.96 / 18.02 ps (ss) | CI 623311c, `line`, `dcdl_cell` |
+| R9: extra or missing edges over one-bit steps, ss | 0 | 0, 0 | CI 623311c, `glitch` |
+| the line's power, tt 2.0 GHz, band 1 | ≤ 250 µW | 117.1 µW | CI 623311c, `glitch` |
+| TCTRL: decision edge against launch, nominal / under mismatch (max \|μ ± 3σ\|, 30 samples, ss) | ≤ 3 ps | 0.81 / 2.31 ps | CI 623311c, `tctrl`, `tctrl_mm` |
+| TCTRL: ck stopped high 1 µs, retune cases (ss) | 0 errors | 0, 0 | signoff sim afd210e, `tctrl_cases`, ss |
+| TCTRL: a 3-cycle retune to step 1 | ≤ 5 cycles | 5.45: **pending** (three attempts) | CI 623311c, `tctrl` |
+| SMP aperture; early valid | ±3 ps; ≤ 100 ps | −0.73 ps; 47.3 ps (ss) | CI 623311c, `smp` |
+| relock after an announced step (model), worst of 110 grid pairs | ≤ 30 cycles | 26.88 (ss) | CI 623311c, `model` |
+| R1 (model): unannounced step to lock, worst of 110 pairs | ≤ 10322 cycles | 7279 (ss), no wrong lock | CI 623311c, `model` |
+| R4 (model): out-of-range inputs, wrong kinds / false errors | 0 | 0 / 0 | CI 623311c, `model` |
+| R8 (model): losses of lock under drift and a supply ramp | 0 | 0 | CI 623311c, `model` |
+| logic against the model (cocotb), 155 cases a corner | 0 failures | 1 at tt and ff (one listed case, three attempts), 0 at ss: **pending** | CI 623311c, `logic` |
+| S4 noise run, 1,000 acquisitions | 0 late, 0 false errors | 0, 0 | CI 623311c, `logic` |
+| bring-up code through ctypes, 24 cases a corner | 0 failures | 0 at tt, ss, ff | CI 623311c, `bringup` |
+| jitter chain probe, per line cell (R11) | ≤ 208 fs | 366.0 fs: **pending** | CI 623311c, `jitter` |
+| logic testbench | 0 failures | 0 of 221,999 checks | CI 623311c, `logic_tb` |
+| loop cost (R13) | ≤ 125 M a run | 102.6 to 182.6 M: **pending** (out of reach at 1.0 GHz) | CI 623311c |
+| whole run's cost (T1) | ≤ 1,000 M | about 2,006 M: **pending** | docs/cost.md |
+| every row at doubled wire loads (`make wire2x`) | the rows' own | line_lsb0, r6_cell_lsb0, replica_tracking and obuf_gate miss at ss: **pending** `wire2x_misses` | signoff run 8e38930 `-D wire=2` (docs/wire_loads.md) |
+| R1, R8 on transistors (`make r1-tran`, `make r8-tran`) | | built; no result (hours of one core): **pending** | docs/transistor_cases.md |
 
-Block budgets, corner by corner, are in the datasheet (`docs/datasheet.md`), with the design
-review's findings and their runs in `docs/review.md`.
+Block budgets corner by corner are in the datasheet (`docs/datasheet.md`) and its chapters, with
+the design review's findings and their runs in `docs/review.md`.
 
 ## Commands
 

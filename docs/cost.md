@@ -840,7 +840,7 @@ Two whole-loop runs of the design review that `signoff run signoff/boodle.toml` 
 
 | bench | point | simulated | est. M evaluations | minutes | est. at 12 us | run |
 |---|---|---|---|---|---|---|
-| r1_tran | ss, 1.0 -> 2.0 GHz | 1.25 us | 2,700 to 3,300 | 700 | 540 to 660 min | 3d694ca, started 22:50 UTC; not ended at this writing |
+| r1_tran | ss, 1.0 -> 2.0 GHz | 1.25 us | 2,700 to 3,300 | 700 | 540 to 660 min | 3d694ca, 22:50 UTC: ended with its session after about 2 h 20 min, no count |
 | r8_tran | ss, 1.39 GHz | 2.07 us | 4,500 to 5,400 | 1100 | 900 to 1,080 min | 3d694ca, 22:57 UTC, and bd8f669, 01:11 UTC: both stopped for the clean-clone CI, no count |
 
 A 40 ns cut of r1_tran's deck (start, acquisition, four tracking steps; a scratch copy run by hand)

@@ -11,7 +11,7 @@ of record is the one CI makes.
 
 | id | finding (short) | run that shows it | rows | status |
 |---|---|---|---|---|
-| R1 | an unannounced frequency step locks at two periods | model: every ordered pair of the 0.1 GHz grid stepped unannounced while tracking; cocotb: 9 unannounced cases (steps up, down, during the SAR, inside 3 %); one ss transistor case | `r1_relock_unannounced` (≤ 10322 cycles, from the monitor's window), `r1_wrong_locks`, `r1_relock_failures`, `r1_wrong_lock_hold`; `logic` | frequency monitor built (256-pclk window, 3 % rule, docs/registers.md). Model at tt: worst unannounced relock 7093 cycles (1.9 → 1.8 GHz), no run ending at a wrong period; tracking follows an upward step onto two periods until the monitor restarts, at most 5022 cycles (signoff sim de63c3d, `model`, tt). cocotb: 8 of 9 cases met; **miss** `unannounced/r1_sar_2p0_to_1p0` at tt and ff: a 2.0 → 1.0 GHz step during the SAR locks at 0.49 periods (the single-edge verify sees only an early code; loss of lock restarts 8 steps later) (signoff sim de63c3d, `logic`, tt; pending `boodle:spec:logic`). Attempts 2 and 3 and a trial outside the specification did not fix it: the eight decisions equal a constant 1.83 to 1.92 GHz input's (docs/failures/logic_r1_sar_step.md; CI 878e187, `logic`, tt and ff: 1 of 155). Found with it and fixed: a slowing step during band search halted the logic in BAND_FAIL; F above 29 in bands 0 to 2 now retries once (docs/failures/logic_band_fail_step.md, planted fault `band_fail_no_retry`). The ss transistor case is built: bench `r1_tran` (`make r1-tran`, signoff/boodle-long.toml; docs/transistor_cases.md), locked at 1.0 GHz, unannounced step to 2.0 GHz, pclk at 640 MHz with the logic compiled to match; its run (`signoff sim signoff/boodle-long.toml r1_tran --corner ss` at 3d694ca, started 22:50 UTC) had not ended at this report (pending `R1`) |
+| R1 | an unannounced frequency step locks at two periods | model: every ordered pair of the 0.1 GHz grid stepped unannounced while tracking; cocotb: 9 unannounced cases (steps up, down, during the SAR, inside 3 %); one ss transistor case | `r1_relock_unannounced` (≤ 10322 cycles, from the monitor's window), `r1_wrong_locks`, `r1_relock_failures`, `r1_wrong_lock_hold`; `logic` | frequency monitor built (256-pclk window, 3 % rule, docs/registers.md). Model at tt: worst unannounced relock 7093 cycles (1.9 → 1.8 GHz), no run ending at a wrong period; tracking follows an upward step onto two periods until the monitor restarts, at most 5022 cycles (signoff sim de63c3d, `model`, tt). cocotb: 8 of 9 cases met; **miss** `unannounced/r1_sar_2p0_to_1p0` at tt and ff: a 2.0 → 1.0 GHz step during the SAR locks at 0.49 periods (the single-edge verify sees only an early code; loss of lock restarts 8 steps later) (signoff sim de63c3d, `logic`, tt; pending `boodle:spec:logic`). Attempts 2 and 3 and a trial outside the specification did not fix it: the eight decisions equal a constant 1.83 to 1.92 GHz input's (docs/failures/logic_r1_sar_step.md; CI 878e187, `logic`, tt and ff: 1 of 155). Found with it and fixed: a slowing step during band search halted the logic in BAND_FAIL; F above 29 in bands 0 to 2 now retries once (docs/failures/logic_band_fail_step.md, planted fault `band_fail_no_retry`). The ss transistor case is built: bench `r1_tran` (`make r1-tran`, signoff/boodle-long.toml; docs/transistor_cases.md), locked at 1.0 GHz, unannounced step to 2.0 GHz, pclk at 640 MHz with the logic compiled to match; its run (`signoff sim signoff/boodle-long.toml r1_tran --corner ss` at 3d694ca, started 22:50 UTC) ended with its session after about 2 h 20 min of the 4.5 to 5.5 hours it needs here, with no figure (pending `R1`) |
 | R2 | output enable gives the spine a runt pulse | `oe_runt`: OBUF and the spine stand-in, `oe` swept ±20 ps in 2 ps steps around both `dl_out` edges, opening and closing, 0.5 and 1 ns | `r2_min_pulse` (≥ 45 % of T), `r2_min_high` (≥ 90 % of vdd), `r2_runt_cases` (0), at ss | fixed in OBUF (two falling-edge retiming flops); `oe_runt` at ss: narrowest pulse 54.4 % of T, lowest peak 101.9 % of vdd, 0 of 172 cases bad (signoff sim d3b5906, `oe_runt`, ss) |
 | R3 | relock after an announced `retune` takes 30-36 cycles | model: all 110 ordered grid pairs × 8 seeded pclk write phases; cocotb: the 110 pairs in one seeded chain, CTRL.RETUNE written at random pclk phases | locked `relock_cycles` (≤ 30); `r3_relock_failures`, `r3_cocotb_relock`, `r3_model_agreement` (≤ 1 cycle); `behav_relock_*` | met: model 26.85 cycles worst (1.1 → 2.0 GHz, tt), counted from `retune`'s fall; cocotb 26.48, the model within 0.32 cycle of it (signoff sim de63c3d, `model` and `logic`, tt); ss and ff in the datasheet's model chapter. Until the merge the model held one flush cycle more than the transistor TCTRL (27.85 against 26.48: docs/model.md) |
 | R4 | out-of-range input hangs with no error | model: 0.85-0.99 and 2.01-2.2 GHz (68 inputs) and 201 inputs in range; cocotb: 0.850-0.995 and 2.005-2.150 GHz by 5 MHz and four far inputs; bring-up test: the C++ code's `boodle_wait_lock` at 0.9 and 2.2 GHz, 0.3 GHz and forced decisions (a failed band search), on each corner's table | `r4_wrong_kind`, `r4_false_errors`, `r4_bad_lock` (0); `logic`; `bringup`, `bringup_ss`, `bringup_ff` | met in the model and cocotb: right kind for every out-of-range input, no error in range, no lock at zero or two periods (signoff sim de63c3d, `model` and `logic`, tt). The line reaches 0.85 to 2.2 GHz at one period, so out-of-range inputs are reported by the frequency monitor (TOO_SLOW, TOO_FAST) after its window, not as BAND_FAIL (which cocotb reaches at 0.3 and 20 GHz). Bring-up test met at tt, ss and ff (signoff sim 389c78f, `bringup`, each corner; docs/bringup.md): the code reports 0.9 GHz as "too slow" and 2.2 GHz as "too fast" (the kind the logic raises, with lock low and the kind in STATUS), not the finding's "too slow, band search failed", which it reports at 0.3 GHz; forced early or late decisions at 1.5 GHz give "band search failed" |

@@ -60,12 +60,13 @@ ngspice shared its eight cores. That is the stock build's rate (6.1 µs on the l
 2.0 GHz), five times the 1.1 µs of the faster development build that the plan took: at that rate
 the run takes about 4.5 to 5.5 hours, not the hour planned.
 
-**Result.** Not yet: the run (below) had not ended when this chapter was written. The row stays
-pending (`R1`) until it has, with its figures. Expected from the design and the behavioural
-check: lock near 26 cycles; the monitor's restart at the end of the third window, about 395 ns
-after the step, `lock` high on two periods until then; a relock about 30 cycles after the
-restart's `retune` at one period. The bench fails when there is no restart, no relock, or fewer
-than 15 launches after it, and prints `wrong_locks`.
+**Result.** None: the run (below) ended with the session of the work that started it, some
+2 h 20 min into its 4.5 to 5.5 hours, with no output past its operating point. The row stays
+pending (`R1`). Expected from the design and the behavioural check: lock near 26 cycles; the
+monitor's restart at the end of the third window, about 395 ns after the step, `lock` high on two
+periods until then; a relock about 30 cycles after the restart's `retune` at one period. The bench
+fails when there is no restart, no relock, or fewer than 15 launches after it, and prints
+`wrong_locks`.
 
 ## R8: a supply ramp at 1.39 GHz, ss
 
@@ -92,7 +93,7 @@ the bench prints the path and fails only when it cannot measure (no lock, no ram
 
 | case | commit | command | started (UTC) | log and waveforms |
 |---|---|---|---|---|
-| R1 | 3d694ca | `make r1-tran` (`signoff sim signoff/boodle-long.toml r1_tran --corner ss -j 1 --out build/sim_r1_tran`) | 22:50 | build/r1_tran.make.log; build/sim_r1_tran/spec/r1_tran/ss/ (command.log, r1_tran.log) |
+| R1 | 3d694ca | `make r1-tran` (`signoff sim signoff/boodle-long.toml r1_tran --corner ss -j 1 --out build/sim_r1_tran`) | 22:50 | ended with its session after about 2 h 20 min, no figure |
 | R8, first | 3d694ca | `make r8-tran` (`signoff sim signoff/boodle-long.toml r8_tran --corner ss -j 1 --out build/sim_r8_tran`) | 22:57 | stopped (SIGTERM) at 01:08 after 130 minutes, no figure |
 | R8, second | bd8f669 (the bench and the cells as at 3d694ca) | `make r8-tran`, the same | 01:11 | stopped (SIGTERM) at 01:12, no figure |
 
