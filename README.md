@@ -113,7 +113,7 @@ The project's rows, the architecture's budgets and the design review's runs, at 
 | jitter chain probe, per line cell (R11) | ≤ 208 fs | 366.0 fs: **pending** | CI 623311c, `jitter` |
 | logic testbench | 0 failures | 0 of 221,999 checks | CI 623311c, `logic_tb` |
 | loop cost (R13) | ≤ 125 M a run | 102.6 to 182.6 M: **pending** (out of reach at 1.0 GHz) | CI 623311c |
-| whole run's cost (T1) | ≤ 1,000 M | about 2,006 M: **pending** | docs/cost.md |
+| whole run's cost (T1) | ≤ 1,000 M | about 1,996 M, about 100 minutes of a 2-core machine with CI's ngspice: **pending** | CI 623311c; docs/cost.md |
 | every row at doubled wire loads (`make wire2x`) | the rows' own | line_lsb0, r6_cell_lsb0, replica_tracking and obuf_gate miss at ss: **pending** `wire2x_misses` | signoff run 8e38930 `-D wire=2` (docs/wire_loads.md) |
 | R1, R8 on transistors (`make r1-tran`, `make r8-tran`) | | built; no result (hours of one core): **pending** | docs/transistor_cases.md |
 

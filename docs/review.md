@@ -30,7 +30,7 @@ of record is the one CI makes.
 | S3 | logic-started restarts leave the gate open during trials | loss of lock, the frequency monitor and the clock's return go out as one-shots on `retune` through TCTRL's sequence | `logic_tb_failures`, `logic`; planted faults `oneshot_at_restart`, `freq_step_32pct` | fixed: every restart source goes through the retune sequence (conventions, "Restart sources"); `oe` low while `restart` is high is checked in every cocotb case (signoff sim de63c3d, `logic`) |
 | S4 | the verify step has no margin | final code F = R − 1, verified there; cocotb noise run: 1 ps rms on every decision, 1,000 seeded acquisitions | `s4_late_locks`, `s4_false_errors` (0); planted fault `final_code_r` | met: 0 late locks, 0 false range errors in 1,000 acquisitions, slowest 26.5 cycles from the pin's fall (signoff sim de63c3d, `logic`, tt); `loop` prints the verify's margin |
 | S5 | the phase-step test gives the loop nothing to recover from | bench `s5`, ss 2.0 GHz: the transistor loop locked, then CTRL MODE 3 with MAN_CODE = R + 3, MODE 0, 8 decisions, MODE 3 with R - 3, MODE 0, 8 decisions (one run, R from the bench's own table by the model's acquisition); the model from the transistor state at each release | `s5_start_high`, `s5_start_low` (≤ 20 % of the 3-LSB offset) | met: 1.68 % and 1.09 %, R 20 from the table and from the transistors (signoff sim e0273fb, `s5`, ss); the phase step lands inside a step (failure note `phase_step_invisible`) |
-| T1 | cost caps that cannot add up | each bench's device evaluations, listed in the datasheet; S5 and S2 as one-corner benches with their own counts | `r13_loop_cost`; each bench's `device_evals_m` | counted and listed (docs/cost.md, a run named for each count); the whole run is about 2,006 M against 1,000 M (the release run of c81fe97 and flow_loads): the loop 840 (its tables 46), s5 261, line_mm 202, tctrl 101, s2 97, line, glitch and dcdl_cell 112, model and logic 108, bringup 51, tctrl_mm 44, oe_runt 41, jitter 28, tctrl_cases 25, ripple 21, flow_loads 10, the rest 66, and the flow's 16 minutes of two cores; about 101 minutes of a two-core machine at CI's 5.3 us an evaluation (docs/cost.md, "The total"): **open**, pending `T1` and `boodle:spec:r13_loop_cost` |
+| T1 | cost caps that cannot add up | each bench's device evaluations, listed in the datasheet; S5 and S2 as one-corner benches with their own counts | `r13_loop_cost`; each bench's `device_evals_m` | counted and listed (docs/cost.md, a run named for each count); the whole run is about 1,996 M against 1,000 M (CI 623311c and tctrl_cases' own run): the loop 840 (its tables 46), s5 261, line_mm 202, tctrl 101, s2 97, line, glitch and dcdl_cell 112, model and logic 108, bringup 51, tctrl_mm 44, oe_runt 41, jitter 28, tctrl_cases 25, ripple 21, the rest 66, and the flow's 16 minutes of two cores; about 100 minutes of a two-core machine at CI's 5.3 us an evaluation (docs/cost.md, "The total"): **open**, pending `T1` and `boodle:spec:r13_loop_cost` |
 | T2 | `relock_cycles` judged on the unannounced step | `model`: the announced step (`retune`) for the locked row; the unannounced relock printed under its own name | `relock_cycles`; `r1_relock_unannounced` | fixed: the row reads the announced relock (26.85 cycles worst at tt); the unannounced one is `relock_unannounced_cycles` with its own row from the monitor's window (signoff sim de63c3d, `model`, tt) |
 | T3 | a `retune` level held through a frequency change leaves the loop stuck | TCTRL (transistors) holds the flush while the synchronised `retune` is high; the logic's sources as levels and one-shots; cocotb: pin and register held 200 ns across 2.0 → 1.2 GHz | `tctrl_held_flush`, `tctrl_retune_release(_min)`; `logic`; planted faults `pin_ignored`, `idle_in_retune`, `oneshot_at_restart` | fixed: `tctrl` at tt, ss, ff: 0 held-flush errors, fall to step 1 in 2.15 to 2.45 cycles (branch `tctrl` c2ab903); cocotb relock from the pin's fall 25.92 cycles (signoff sim de63c3d, `logic`, tt). The former row `tctrl_retune` (a 3-cycle retune to step 1 ≤ 5 cycles) now reads 5.45: pending `boodle:spec:tctrl_retune` |
 | T4 | tracking modes trip loss of lock | cocotb: each mode (continuous, every 2^N with N = 0, 2, 7, frozen, manual) held 10 µs; the model has modes 0, 1 and 2, and the modes group feeds the logic's own decisions to the model's tracking update, which must give the logic's code at every launch | `logic`; planted faults `lol_per_decision`, `every_2n_plus_1` | fixed: loss of lock counts once per code update and is off in frozen and manual modes; every mode case met, no restart (signoff sim de63c3d, `logic`, tt); the model's modes equal the logic's in every decision of the modes cases (signoff sim cb6a5cb, `logic`, ss) |
