@@ -285,6 +285,32 @@ def check(waves, exp, T, vdd, t_from):
     return errors, notes, matched
 
 
+def load_subckt(wire):
+    """The load cell of TCTRL's benches: an input of the given fins, its output on a wire's load."""
+    return f"""* load: an input of the given fins, its output on a wire's load as every other net of the deck
+* (an open output of a 1-fin load turns within a picosecond: the step in which it does failed
+* Newton at ff, docs/failures/tctrl_cost_steps.md)
+.subckt tc_load a vdd vss nf=2 pf=2
+Nn y a vss vss nmos_lvt l=20n nfin={{nf}}
+Np y a vdd vdd pmos_lvt l=20n nfin={{pf}}
+Cw_y y vss {wire}
+.ends
+"""
+
+
+def load_instances(vss):
+    """The IP's loads on TCTRL's outputs, on their own supply vdl."""
+    return f"""* the IP's loads, supplied apart so that vdd carries TCTRL's own power (charging them included)
+Xl_ce clk_edge vdl {vss} tc_load nf=64 pf=64
+Xl_rd rst_dcdl vdl {vss} tc_load nf=68 pf=132
+Xl_sr sample_range vdl {vss} tc_load nf=2 pf=2
+Xl_se smp_en vdl {vss} tc_load nf=1 pf=1
+Xl_rf rst_dff vdl {vss} tc_load nf=3 pf=3
+Xl_cs clk_sar vdl {vss} tc_load nf=2 pf=2
+Xl_rs restart vdl {vss} tc_load nf=1 pf=1
+"""
+
+
 def body(corner):
     fin = corner.param("fin_ghz", 2.0)
     T = 1e-9 / fin
@@ -306,15 +332,7 @@ def body(corner):
     ret = pwl_levels([(r["on"], r["off"]) for r in ev["retunes"]])
     deck = f"""* tctrl bench: {corner.name}, {fin} GHz
 {corner.includes()}
-* load: an input of the given fins, its output on a wire's load as every other net of the deck
-* (an open output of a 1-fin load turns within a picosecond: the step in which it does failed
-* Newton at ff, docs/failures/tctrl_cost_steps.md)
-.subckt tc_load a vdd vss nf=2 pf=2
-Nn y a vss vss nmos_lvt l=20n nfin={{nf}}
-Np y a vdd vdd pmos_lvt l=20n nfin={{pf}}
-Cw_y y vss {wire}
-.ends
-Vdd vdd 0 {vdd}
+{load_subckt(wire)}Vdd vdd 0 {vdd}
 Vdl vdl 0 {vdd}
 Vss vss 0 0
 Vck ck 0 pulse(0 {vdd} {T / 2 - e:.6e} {EDGE} {EDGE} {T / 2 - EDGE:.6e} {T:.6e})
@@ -326,15 +344,7 @@ Cw_rstn rstn 0 {wire}
 Cw_retune retune 0 {wire}
 Cw_track track 0 {wire}
 Xdut ck rstn retune track clk_edge sample_range smp_en rst_dcdl rst_dff clk_sar restart vdd vss tctrl
-* the IP's loads, supplied apart so that vdd carries TCTRL's own power (charging them included)
-Xl_ce clk_edge vdl vss tc_load nf=64 pf=64
-Xl_rd rst_dcdl vdl vss tc_load nf=68 pf=132
-Xl_sr sample_range vdl vss tc_load nf=2 pf=2
-Xl_se smp_en vdl vss tc_load nf=1 pf=1
-Xl_rf rst_dff vdl vss tc_load nf=3 pf=3
-Xl_cs clk_sar vdl vss tc_load nf=2 pf=2
-Xl_rs restart vdl vss tc_load nf=1 pf=1
-.option method=trap rshunt=1e9 chgtol={CHGTOL:g} trtol={TRTOL:g}
+{load_instances('vss')}.option method=trap rshunt=1e9 chgtol={CHGTOL:g} trtol={TRTOL:g}
 .tran 1p {t_end:.6e} 0 {TMAX_PS:g}p
 .control
 run

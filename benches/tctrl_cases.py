@@ -7,7 +7,8 @@ import os
 import numpy as np
 
 import common as cm
-from tctrl import CHGTOL, EDGE, LOGIC, OUTS, TMAX_PS, TRTOL, check, expected
+from tctrl import (CHGTOL, EDGE, LOGIC, OUTS, TMAX_PS, TRTOL, check, expected, load_instances,
+                   load_subckt)
 
 STATES = {(0, 0, 0): "C1", (0, 0, 1): "C2", (0, 1, 0): "C3",
           (1, 0, 0): "H1", (1, 0, 1): "H2", (1, 1, 0): "F"}
@@ -84,12 +85,7 @@ def deck(corner, title, sources, t_end, data, tmax_ps=TMAX_PS, ic="", save_nodes
     nodes = f"wrnodev {os.path.basename(save_nodes)}\n" if save_nodes else ""
     return f"""* tctrl_cases {title}: {corner.name}
 {corner.includes()}
-.subckt tc_load a vdd vss nf=2 pf=2
-Nn y a vss vss nmos_lvt l=20n nfin={{nf}}
-Np y a vdd vdd pmos_lvt l=20n nfin={{pf}}
-Cw_y y vss {wire}
-.ends
-Vdd vdd 0 {vdd}
+{load_subckt(wire)}Vdd vdd 0 {vdd}
 Vdl vdl 0 {vdd}
 Vss vss 0 0
 {sources}
@@ -98,14 +94,7 @@ Cw_rstn rstn 0 {wire}
 Cw_retune retune 0 {wire}
 Cw_track track 0 {wire}
 Xdut ck rstn retune track clk_edge sample_range smp_en rst_dcdl rst_dff clk_sar restart vdd vss tctrl
-Xl_ce clk_edge vdl vss tc_load nf=64 pf=64
-Xl_rd rst_dcdl vdl vss tc_load nf=68 pf=132
-Xl_sr sample_range vdl vss tc_load nf=2 pf=2
-Xl_se smp_en vdl vss tc_load nf=1 pf=1
-Xl_rf rst_dff vdl vss tc_load nf=3 pf=3
-Xl_cs clk_sar vdl vss tc_load nf=2 pf=2
-Xl_rs restart vdl vss tc_load nf=1 pf=1
-{ic}
+{load_instances('vss')}{ic}
 .option method=trap rshunt=1e9 chgtol={CHGTOL:g} trtol={TRTOL:g}
 .tran 1p {t_end:.6e} 0 {tmax_ps:g}p
 .control

@@ -8,7 +8,7 @@ import re
 import numpy as np
 
 import common as cm
-from tctrl import CHGTOL, EDGE, LOGIC, TMAX_PS, TRTOL
+from tctrl import CHGTOL, EDGE, LOGIC, TMAX_PS, TRTOL, load_instances, load_subckt
 
 SAMPLES = 30
 K_RELEASE = 0          # rstn rises at the falling ck of cycle 0 (low across one rising ck)
@@ -88,12 +88,7 @@ def deck(corner, cell_text, name, T, t_end, data):
     return f"""* tctrl_mm sample {name}: {corner.name}, {1e-9 / T:g} GHz
 {corner.includes()}
 {cell_text}
-.subckt tc_load a vdd vss nf=2 pf=2
-Nn y a vss vss nmos_lvt l=20n nfin={{nf}}
-Np y a vdd vdd pmos_lvt l=20n nfin={{pf}}
-Cw_y y vss {wire}
-.ends
-Vdd vdd 0 {vdd}
+{load_subckt(wire)}Vdd vdd 0 {vdd}
 Vdl vdl 0 {vdd}
 Vck ck 0 pulse(0 {vdd} {T / 2 - e:.6e} {EDGE} {EDGE} {T / 2 - EDGE:.6e} {T:.6e})
 Vrstn rstn 0 pwl(0 0 {t_rel - e:.6e} 0 {t_rel + e:.6e} {vdd})
@@ -104,14 +99,7 @@ Cw_rstn rstn 0 {wire}
 Cw_retune retune 0 {wire}
 Cw_track track 0 {wire}
 Xdut ck rstn retune track clk_edge sample_range smp_en rst_dcdl rst_dff clk_sar restart vdd 0 {name}
-Xl_ce clk_edge vdl 0 tc_load nf=64 pf=64
-Xl_rd rst_dcdl vdl 0 tc_load nf=68 pf=132
-Xl_sr sample_range vdl 0 tc_load nf=2 pf=2
-Xl_se smp_en vdl 0 tc_load nf=1 pf=1
-Xl_rf rst_dff vdl 0 tc_load nf=3 pf=3
-Xl_cs clk_sar vdl 0 tc_load nf=2 pf=2
-Xl_rs restart vdl 0 tc_load nf=1 pf=1
-.option method=trap rshunt=1e9 chgtol={CHGTOL:g} trtol={TRTOL:g}
+{load_instances('0')}.option method=trap rshunt=1e9 chgtol={CHGTOL:g} trtol={TRTOL:g}
 .tran 1p {t_end:.6e} 0 {TMAX_PS:g}p
 .control
 run
