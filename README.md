@@ -52,11 +52,12 @@ and layout faults, crossings, off-grid step control, U1 to U10) are listed there
 
 ## Results
 
-Every figure below is from "CI 623311c": `.ci/run` on a clean clone of commit 623311c
-(2026-12-22, CI's stock ngspice build, an empty HOME, a run folder with capitals in its path):
-spec 92 of 108 items in 2,371 s on 8 cores, faults 12 of 12, SIGNOFF FAIL from one bench error,
-`tctrl_cases` in that folder (failure note `tctrl_cases_path_case`, fixed in afd210e, whose own
-run is named below). "signoff sim X" is `signoff sim signoff/boodle.toml BENCH --corner C` at
+Every figure below is from "CI ef6fbd8": `.ci/run` on a clean clone of commit ef6fbd8
+(2026-12-22, CI's stock ngspice build, an empty HOME): SIGNOFF OPEN, exit 0, every failing row on
+`signoff/pending`; spec 94 of 108 items in 2,744 s, faults 12 of 12, 2,772 s in all on 8 cores.
+Its figures equal those of the clean-clone CI of 623311c (in a run folder with capitals in its
+path), whose one bench error, `tctrl_cases` there, is fixed in afd210e (failure note
+`tctrl_cases_path_case`). "signoff sim X" is `signoff sim signoff/boodle.toml BENCH --corner C` at
 commit X. The verdict of record is the one CI prints.
 
 Each binding row of the specification at its worst point over the corners and frequencies it is
@@ -87,33 +88,33 @@ The project's rows, the architecture's budgets and the design review's runs, at 
 
 | figure | limit | result | run |
 |---|---|---|---|
-| lock at every corner, 1.0 / 2.0 GHz (transistors) | ≤ 30 cycles; 0.5 to 1.5 periods | tt 26.23 / 26.45, ss 26.31 / 26.62, ff 26.17 / 26.34 cycles; 0.962 to 1.008 periods | CI 623311c, `loop` |
-| model against transistors, the other five points | ≤ 20 % | 3.69 to 5.09 % | CI 623311c, `loop` |
-| R12's sweep of the step within an LSB, ss 2.0 GHz | ≤ 20 % | 50.76 %: **pending** (late code outputs) | CI 623311c, `loop` |
-| S5: tracking released 3 codes high / low, ss 2.0 GHz | ≤ 20 % | 27.50 / 69.39 %: **pending** (late code outputs) | CI 623311c, `s5` |
-| tracking dither, pk-pk (stretch) | ≤ 2 % of T | 3.90 to 5.56 %, 9.49 % at ss 2.0 GHz | CI 623311c, `loop` |
-| S2: spine pulses through an announced retune, ss 1.0 GHz | ≥ 45 % of T, ≥ 90 % of vdd | 41.64 % (**pending**), 101.8 % | CI 623311c, `s2` |
-| OBUF output duty, 2.0 GHz | 48 to 52 % | 52.93 % (ss): **pending** | CI 623311c, `obuf` |
-| R2: narrowest spine pulse with `oe` swept, ss | ≥ 45 % of T | 54.38 % | CI 623311c, `oe_runt` |
-| replica tracking | ≤ 2 % of T | 0.156 % (ss) | CI 623311c, `replica` |
-| band-0 step (R6), line and cell | ≤ 20 ps | 17.96 / 18.02 ps (ss) | CI 623311c, `line`, `dcdl_cell` |
-| R9: extra or missing edges over one-bit steps, ss | 0 | 0, 0 | CI 623311c, `glitch` |
-| the line's power, tt 2.0 GHz, band 1 | ≤ 250 µW | 117.1 µW | CI 623311c, `glitch` |
-| TCTRL: decision edge against launch, nominal / under mismatch (max \|μ ± 3σ\|, 30 samples, ss) | ≤ 3 ps | 0.81 / 2.31 ps | CI 623311c, `tctrl`, `tctrl_mm` |
-| TCTRL: ck stopped high 1 µs, retune cases (ss) | 0 errors | 0, 0 | signoff sim afd210e, `tctrl_cases`, ss |
-| TCTRL: a 3-cycle retune to step 1 | ≤ 5 cycles | 5.45: **pending** (three attempts) | CI 623311c, `tctrl` |
-| SMP aperture; early valid | ±3 ps; ≤ 100 ps | −0.73 ps; 47.3 ps (ss) | CI 623311c, `smp` |
-| relock after an announced step (model), worst of 110 grid pairs | ≤ 30 cycles | 26.88 (ss) | CI 623311c, `model` |
-| R1 (model): unannounced step to lock, worst of 110 pairs | ≤ 10322 cycles | 7279 (ss), no wrong lock | CI 623311c, `model` |
-| R4 (model): out-of-range inputs, wrong kinds / false errors | 0 | 0 / 0 | CI 623311c, `model` |
-| R8 (model): losses of lock under drift and a supply ramp | 0 | 0 | CI 623311c, `model` |
-| logic against the model (cocotb), 155 cases a corner | 0 failures | 1 at tt and ff (one listed case, three attempts), 0 at ss: **pending** | CI 623311c, `logic` |
-| S4 noise run, 1,000 acquisitions | 0 late, 0 false errors | 0, 0 | CI 623311c, `logic` |
-| bring-up code through ctypes, 24 cases a corner | 0 failures | 0 at tt, ss, ff | CI 623311c, `bringup` |
-| jitter chain probe, per line cell (R11) | ≤ 208 fs | 366.0 fs: **pending** | CI 623311c, `jitter` |
-| logic testbench | 0 failures | 0 of 221,999 checks | CI 623311c, `logic_tb` |
-| loop cost (R13) | ≤ 125 M a run | 102.6 to 182.6 M: **pending** (out of reach at 1.0 GHz) | CI 623311c |
-| whole run's cost (T1) | ≤ 1,000 M | about 1,996 M, about 100 minutes of a 2-core machine with CI's ngspice: **pending** | CI 623311c; docs/cost.md |
+| lock at every corner, 1.0 / 2.0 GHz (transistors) | ≤ 30 cycles; 0.5 to 1.5 periods | tt 26.23 / 26.45, ss 26.31 / 26.62, ff 26.17 / 26.34 cycles; 0.962 to 1.008 periods | CI ef6fbd8, `loop` |
+| model against transistors, the other five points | ≤ 20 % | 3.69 to 5.09 % | CI ef6fbd8, `loop` |
+| R12's sweep of the step within an LSB, ss 2.0 GHz | ≤ 20 % | 50.76 %: **pending** (late code outputs) | CI ef6fbd8, `loop` |
+| S5: tracking released 3 codes high / low, ss 2.0 GHz | ≤ 20 % | 27.50 / 69.39 %: **pending** (late code outputs) | CI ef6fbd8, `s5` |
+| tracking dither, pk-pk (stretch) | ≤ 2 % of T | 3.90 to 5.56 %, 9.49 % at ss 2.0 GHz | CI ef6fbd8, `loop` |
+| S2: spine pulses through an announced retune, ss 1.0 GHz | ≥ 45 % of T, ≥ 90 % of vdd | 41.64 % (**pending**), 101.8 % | CI ef6fbd8, `s2` |
+| OBUF output duty, 2.0 GHz | 48 to 52 % | 52.93 % (ss): **pending** | CI ef6fbd8, `obuf` |
+| R2: narrowest spine pulse with `oe` swept, ss | ≥ 45 % of T | 54.38 % | CI ef6fbd8, `oe_runt` |
+| replica tracking | ≤ 2 % of T | 0.156 % (ss) | CI ef6fbd8, `replica` |
+| band-0 step (R6), line and cell | ≤ 20 ps | 17.96 / 18.02 ps (ss) | CI ef6fbd8, `line`, `dcdl_cell` |
+| R9: extra or missing edges over one-bit steps, ss | 0 | 0, 0 | CI ef6fbd8, `glitch` |
+| the line's power, tt 2.0 GHz, band 1 | ≤ 250 µW | 117.1 µW | CI ef6fbd8, `glitch` |
+| TCTRL: decision edge against launch, nominal / under mismatch (max \|μ ± 3σ\|, 30 samples, ss) | ≤ 3 ps | 0.81 / 2.31 ps | CI ef6fbd8, `tctrl`, `tctrl_mm` |
+| TCTRL: ck stopped high 1 µs, retune cases (ss) | 0 errors | 0, 0 | CI ef6fbd8, `tctrl_cases` |
+| TCTRL: a 3-cycle retune to step 1 | ≤ 5 cycles | 5.45: **pending** (three attempts) | CI ef6fbd8, `tctrl` |
+| SMP aperture; early valid | ±3 ps; ≤ 100 ps | −0.73 ps; 47.3 ps (ss) | CI ef6fbd8, `smp` |
+| relock after an announced step (model), worst of 110 grid pairs | ≤ 30 cycles | 26.88 (ss) | CI ef6fbd8, `model` |
+| R1 (model): unannounced step to lock, worst of 110 pairs | ≤ 10322 cycles | 7279 (ss), no wrong lock | CI ef6fbd8, `model` |
+| R4 (model): out-of-range inputs, wrong kinds / false errors | 0 | 0 / 0 | CI ef6fbd8, `model` |
+| R8 (model): losses of lock under drift and a supply ramp | 0 | 0 | CI ef6fbd8, `model` |
+| logic against the model (cocotb), 155 cases a corner | 0 failures | 1 at tt and ff (one listed case, three attempts), 0 at ss: **pending** | CI ef6fbd8, `logic` |
+| S4 noise run, 1,000 acquisitions | 0 late, 0 false errors | 0, 0 | CI ef6fbd8, `logic` |
+| bring-up code through ctypes, 24 cases a corner | 0 failures | 0 at tt, ss, ff | CI ef6fbd8, `bringup` |
+| jitter chain probe, per line cell (R11) | ≤ 208 fs | 366.0 fs: **pending** | CI ef6fbd8, `jitter` |
+| logic testbench | 0 failures | 0 of 221,999 checks | CI ef6fbd8, `logic_tb` |
+| loop cost (R13) | ≤ 125 M a run | 102.6 to 182.6 M: **pending** (out of reach at 1.0 GHz) | CI ef6fbd8 |
+| whole run's cost (T1) | ≤ 1,000 M | about 1,996 M, about 100 minutes of a 2-core machine with CI's ngspice: **pending** | CI ef6fbd8; docs/cost.md |
 | every row at doubled wire loads (`make wire2x`) | the rows' own | line_lsb0, r6_cell_lsb0, replica_tracking and obuf_gate miss at ss: **pending** `wire2x_misses` | signoff run 8e38930 `-D wire=2` (docs/wire_loads.md) |
 | R1, R8 on transistors (`make r1-tran`, `make r8-tran`) | | built; no result (hours of one core): **pending** | docs/transistor_cases.md |
 

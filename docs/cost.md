@@ -120,14 +120,13 @@ CI 8e38930's to the digits above, the loop's six runs 839.99 M):
 | tctrl_cases, ss | 25.3 | the same |
 | flow_loads, three corners (not in `signoff run`: no row reads it) | 10.1 | signoff sim 66d15e2 |
 | flow | 0 (16.0 minutes of two cores, 9.3 of them the KLayout deck) | signoff sim da43d1e (docs/flow.md) |
-| **whole run** | **about 1,996** (CI 623311c: 1,971.1 M, and tctrl_cases' 25.3 M of signoff sim afd210e, the bench that stopped there; flow_loads has no row, so `signoff run` does not run it) | |
+| **whole run** | **about 1,996** (CI ef6fbd8: 1,996.4 M; flow_loads has no row, so `signoff run` does not run it) | |
 
 **On a two-core machine with CI's ngspice.** A clean-clone `.ci/run` of d4133c6 with the stock
 build took 164 core-minutes for 1,848.6 M (kit notes), 5.3 us an evaluation. At that rate the
 whole run is about 176 core-minutes of ngspice and 23 of the flow (two cores for 7 minutes, one
 for the deck's 9.3), about 100 minutes of a two-core machine if the benches pack without a gap,
-against the 100-minute target, with no margin (CI 623311c itself took 2,394 s on 8 cores, one of
-them busy with a long transistor run); the loop's 1.0 GHz runs (28 to 33 minutes each at that rate) and
+against the 100-minute target, with no margin (CI ef6fbd8 itself took 2,772 s on 8 cores); the loop's 1.0 GHz runs (28 to 33 minutes each at that rate) and
 s5 (23 minutes) are the longest, and the flow holds both cores while it routes.
 
 **The whole run does not fit 1,000 M.** At 12 us an evaluation it is about 6.2 hours of one core,

@@ -8,12 +8,11 @@ analog blocks are ASAP7 low-threshold FinFETs at 0.7 V ±5 %, -40 to 125 °C, pr
 predictive models; the controller is SystemVerilog, co-simulated in the transistor deck, placed and
 routed by OpenROAD, and driven by C++ bring-up code.
 
-Every figure in this datasheet names its run. "CI 623311c" is `.ci/run` on a clean clone of
-commit 623311c (2026-12-22, CI's stock ngspice build, an empty HOME, a run folder with capitals in
-its path): spec 92 of 108 items in 2,371 s on 8 cores, SIGNOFF FAIL from one bench error, the
-`tctrl_cases` bench in that folder (failure note `tctrl_cases_path_case`, fixed in afd210e; its
-figures are from signoff sim afd210e). A figure is from the schematic (pre-layout transistors with
-estimated wire loads) unless it says the model or the flow.
+Every figure in this datasheet names its run. "CI ef6fbd8" is `.ci/run` on a clean clone of
+commit ef6fbd8 (2026-12-22, CI's stock ngspice build, an empty HOME): SIGNOFF OPEN, every failing
+row on `signoff/pending`, spec 94 of 108 items in 2,744 s on 8 cores. A figure is from the
+schematic (pre-layout transistors with estimated wire loads) unless it says the model or the
+flow.
 
 ## 1. Pins
 
@@ -44,7 +43,7 @@ conventions (`conventions.md`) give the step's timing in full.
 ## 3. Results
 
 The README's results table gives each binding row of the specification at its worst point, with
-its margin and its run (CI 623311c). Every row that misses stands in `signoff/pending` with its
+its margin and its run (CI ef6fbd8). Every row that misses stands in `signoff/pending` with its
 best figure and its attempts. The rows missed with the flow's late code outputs in the loop deck
 (model_agreement at ss 2.0 GHz, and the project rows r12_step_sweep, s5_start_high and
 s5_start_low) were met with the architecture's 150 ps (CI 8e38930: 1.57 to 5.22 % at all six
@@ -56,7 +55,7 @@ points); at ss, 2.0 GHz the code now reaches the line after the next launch
 
 The line reaches 1.0 to 2.0 GHz at every corner in the band that band search picks, with codes 2
 to 29 lockable. The worst cover margin is 17.55 % of T and the least band overlap
-88.02 % (CI 623311c, `line`). Band 3 at code 24 reaches 1106 ps at ff against the
+88.02 % (CI ef6fbd8, `line`). Band 3 at code 24 reaches 1106 ps at ff against the
 905 ps that 1.0 GHz needs (`r7_line_b3_c24`). `plots/tuning.png` shows delay against code, four
 bands, three corners. The line's chapter is `line.md`.
 
@@ -65,7 +64,7 @@ bands, three corners. The line's chapter is `line.md`.
 ## 5. Lock and relock
 
 The transistor loop locks at every corner at 1.0 and 2.0 GHz in 26.17 to 26.62 cycles from the
-sequencer's release, at 0.962 to 1.008 periods (CI 623311c, `loop`). The model gives the relock
+sequencer's release, at 0.962 to 1.008 periods (CI ef6fbd8, `loop`). The model gives the relock
 after an announced frequency step, worst over every pair of the 0.1 GHz grid: 26.84 to 26.88 (tt, ss, ff) cycles
 (`model`). cocotb runs the logic against the model at each corner's table (`cocotb.md`); one case,
 an unannounced 2.0 to 1.0 GHz step during the SAR, locks at half a period and is a listed miss
@@ -74,7 +73,7 @@ an unannounced 2.0 to 1.0 GHz step during the SAR, locks at half a period and is
 ## 6. Static phase error
 
 The static phase error, magnitude of the mean over the tracking dither with no trim, is
-0.12 % of T at 1.0 GHz and 4.22 % at 2.0 GHz on the slow corner (CI 623311c, `loop`),
+0.12 % of T at 1.0 GHz and 4.22 % at 2.0 GHz on the slow corner (CI ef6fbd8, `loop`),
 against 6 %. The model's sweep of 1.950 to 2.000 GHz in 1 MHz steps at ss gives 2.04 % worst
 (`model`, `r6_phase_error`). The static error worst over the whole range, under mismatch and
 against the input edge are not yet measured (pending U7, U8, U9).
@@ -83,7 +82,7 @@ against the input edge are not yet measured (pending U7, U8, U9).
 
 In continuous tracking the code dithers between R and R + 1, so the spine output's skew to the
 source moves by one LSB each step: 3.90 to 5.56 % of T pk-pk at five of the six loop points, and
-9.49 % at ss, 2.0 GHz, where the late code outputs give two and a half LSB (CI 623311c, `loop`;
+9.49 % at ss, 2.0 GHz, where the late code outputs give two and a half LSB (CI ef6fbd8, `loop`;
 stretch row `dither_stretch`, 2 %). The fine interpolating stage of the later work is for this gap
 (`logic_loop.md`, "Tracking dither").
 
@@ -91,7 +90,7 @@ stretch row `dither_stretch`, 2 %). The fine interpolating stage of the later wo
 
 The added random jitter from the pad to OBUF's output at the ss 1.0 GHz lock (band 1, code 21) is
 1.712 ps rms against the 1.0 ps row (0.5 ps stretch), 1.710 ps thermal and 0.079 ps flicker, and
-1.713 ps from 10 kHz (CI 623311c, `jitter`, the same as signoff sim 4bb825d). The line gives
+1.713 ps from 10 kHz (CI ef6fbd8, `jitter`, the same as signoff sim 4bb825d). The line gives
 1.698 ps of it (22 cells of about 366 fs), OBUF 0.191, RX 0.080, TCTRL 0.077 and the source
 resistor 0.009 ps. The figures are estimates from `.noise` at each stage's switching bias over its
 edge's slope, integrated far past each node's bandwidth; the kit's model cards carry no noise
@@ -104,33 +103,33 @@ is open (`jitter.md`, `failures/jitter_line_noise.md`).
 ## 9. Supply ripple
 
 With the code frozen at the ss 2.0 GHz lock, 20 mV pk-pk at 10 MHz on the supply moves the
-output edge by 3.02 % of T pk-pk (0.752 ps/mV), against 5 % (CI 623311c, `ripple`).
+output edge by 3.02 % of T pk-pk (0.752 ps/mV), against 5 % (CI ef6fbd8, `ripple`).
 `plots/ripple.png` shows the edge's delay against the supply.
 
 ## 10. Power
 
 The transistor blocks take 191.0 µW at tt, 2.0 GHz while tracking, the 20 fF load included
-(CI 623311c, `loop`). The logic's power from the flow at the typical Liberty corner,
+(CI ef6fbd8, `loop`). The logic's power from the flow at the typical Liberty corner,
 tracking at 2.0 GHz with the bus idle, is 386.5 µW (signoff sim da43d1e, `flow`; `flow.md`). The
 IP takes about 580 µW in all, against the 1000 µW row, which judges the transistor loop.
 The blocks' budgets at tt, 2.0 GHz:
 
 | block | budget (µW) | measured (µW) | run |
 |---|---|---|---|
-| rx | 60 | 5.85 | CI 623311c, `rx` |
-| tctrl | 80 | 23.14 | CI 623311c, `tctrl` |
-| smp | 10 | 2.37 | CI 623311c, `smp` |
-| ldrv | 20 | 0.41 | CI 623311c, `glitch`, band 1 |
-| dcdl | 250 | 117.1 | CI 623311c, `glitch`, band 1 |
-| obuf | 60 | 27.91 | CI 623311c, `obuf` |
-| replica | 60 | 17.01 | CI 623311c, `replica` |
+| rx | 60 | 5.85 | CI ef6fbd8, `rx` |
+| tctrl | 80 | 23.14 | CI ef6fbd8, `tctrl` |
+| smp | 10 | 2.37 | CI ef6fbd8, `smp` |
+| ldrv | 20 | 0.41 | CI ef6fbd8, `glitch`, band 1 |
+| dcdl | 250 | 117.1 | CI ef6fbd8, `glitch`, band 1 |
+| obuf | 60 | 27.91 | CI ef6fbd8, `obuf` |
+| replica | 60 | 17.01 | CI ef6fbd8, `replica` |
 | boodle_ctrl (flow) | none given | 386.5 | signoff sim da43d1e, `flow` |
 
 ## 11. Mismatch
 
 Seeded mismatch is `delvtrand` on every device from a normal of 15 mV, 30 samples. The largest
 line step is 1.222 LSB against 1.5 and the smallest 0.769 LSB (monotonic), worst over
-every band and corner (CI 623311c, `line_mm`). TCTRL's decision edge against the launch it
+every band and corner (CI ef6fbd8, `line_mm`). TCTRL's decision edge against the launch it
 judges is 2.31 ps as max(|μ + 3σ|, |μ − 3σ|) at ss, 2.0 GHz, against its 3 ps budget (the
 release run, `tctrl_mm`; mean 0.75 ps, σ 0.52 ps). The static phase error under mismatch is not
 yet measured (pending U7).
@@ -214,7 +213,7 @@ SoC: read, write, wait a number of `pclk` cycles, change the input clock.
 
 A bad argument returns an error before any register access. The bench `bringup` runs the code
 through ctypes against the logic under cocotb with the model answering `early`, on each corner's
-table: 24 cases, none failing at tt, ss or ff (CI 623311c). A lock is reported after 37
+table: 24 cases, none failing at tt, ss or ff (CI ef6fbd8). A lock is reported after 37
 polls (6.9 µs); an input at 0.9 GHz is reported as too slow and one at 2.2 GHz as too fast, after
 64 polls, by the frequency monitor, because the line still reaches one period there.
 

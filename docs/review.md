@@ -22,15 +22,15 @@ of record is the one CI makes.
 | R9 | a decoded code glitches the clock in tracking | `glitch`: line with LDRV at 2 GHz ss, clock running, one-bit 15/16 steps swept over the cycle | `r9_extra_edges`, `r9_missing_edges` (0, at ss) | fixed in the logic (`scode` a thermometer register from flops): 0 extra, 0 missing edges (`glitch`, ss) |
 | R10 | half a period counted twice | static timing of `early` → code at the slow corner; `loop` at 2 GHz ss | `lock_cycles`, `static_phase_error` at ss, 2.0 GHz | `clk_sar` at the falling `ck` of C3 (TCTRL); the `loop` at ss 2.0 GHz locks in 26.41 cycles with 2.07 % static phase error (signoff sim d3b5906); the static timing of `early` → code at the flow's slow corner meets with 70.96 ps (signoff sim 941fc56, `flow`; docs/flow.md); with the flow's logic delays the `loop` at ss 2.0 GHz locks in 26.62 cycles with 4.22 % static phase error (signoff sim abfd3fa); the code's own delay to its pins misses its 150 ps (pending `flow_setup`) |
 | R11 | jitter allocation to the line is too small | `jitter` at ss 1 GHz by block and by cell; a 10-stage chain probe | `jitter`, `jitter_chain_cell` | **open**: built, signoff sim 4bb825d (`signoff sim signoff/boodle.toml jitter --corner ss --at fin_ghz=1.0`): 1.712 ps, the line 1.698 ps, the chain probe 366 fs a cell against the re-derived 208 fs (docs/jitter.md); the sizing that meets 1.0 ps takes the line to 496 µW against its 250 µW, not taken (docs/failures/jitter_line_noise.md; pending `R11`, `boodle:spec:jitter`) |
-| R12 | one flipped decision fails the model agreement | `loop` at ss 2 GHz: after the transistor run the bench measures the tracked band's table (clock running) and runs the model from the transistor state at the phase step (band, code, the dither's phase); both decision sequences side by side with each margin; the step's position swept over 8 places within an LSB in the model | `model_agreement` (≤ 20 %), `r12_step_sweep` (worst of the sweep ≤ 20 %, ss 2.0 GHz) | met: model_error_pct 1.57 % at ss 2.0 GHz, sweep 1.57 to 6.88 %, the eight decisions equal (signoff sim 9a5f2e1, `loop`, ss); 5.22 % at tt 1.0 GHz (signoff sim e0273fb). At ss 2.0 GHz the upper dither code sits +0.1 to +0.3 ps from its boundary, inside SMP's -0.70 ps aperture, and the model takes the same decision. Every corner and frequency: the sign-off run (README). With the flow's logic delays in the loop deck (256 ps at ss) the ss 2.0 GHz point misses: model_error_pct 48.56 %, sweep 50.76 % (CI 623311c, `loop`; pending `boodle:spec:model_agreement`, `boodle:spec:r12_step_sweep`, cause `boodle:spec:flow_setup`); the other five points hold 3.69 to 5.09 % |
+| R12 | one flipped decision fails the model agreement | `loop` at ss 2 GHz: after the transistor run the bench measures the tracked band's table (clock running) and runs the model from the transistor state at the phase step (band, code, the dither's phase); both decision sequences side by side with each margin; the step's position swept over 8 places within an LSB in the model | `model_agreement` (≤ 20 %), `r12_step_sweep` (worst of the sweep ≤ 20 %, ss 2.0 GHz) | met: model_error_pct 1.57 % at ss 2.0 GHz, sweep 1.57 to 6.88 %, the eight decisions equal (signoff sim 9a5f2e1, `loop`, ss); 5.22 % at tt 1.0 GHz (signoff sim e0273fb). At ss 2.0 GHz the upper dither code sits +0.1 to +0.3 ps from its boundary, inside SMP's -0.70 ps aperture, and the model takes the same decision. Every corner and frequency: the sign-off run (README). With the flow's logic delays in the loop deck (256 ps at ss) the ss 2.0 GHz point misses: model_error_pct 48.56 %, sweep 50.76 % (CI ef6fbd8, `loop`; pending `boodle:spec:model_agreement`, `boodle:spec:r12_step_sweep`, cause `boodle:spec:flow_setup`); the other five points hold 3.69 to 5.09 % |
 | R13 | the benches do not fit CI's time | every bench prints its device evaluations (`device_evals_m`, `ngspice_runs`: benches/common.py); `loop` prints its cost | `r13_loop_cost` (≤ 125 M device evaluations a run, the model's table for model_error_pct included) | counted bench by bench (docs/cost.md). The loop with trtol 2, a 30 ps largest step, start-up breakpoints and chgtol 1e-16 at ss, 3e-16 at tt and ff, and the tracked band's table: tt 157.3 / 103.0 M, ss 156.3 / 107.7 M, ff 182.9 / 132.9 M at 1.0 / 2.0 GHz (CI 8e38930; the transistor runs alone 149.2 / 95.5, 148.7 / 100.9, 174.5 / 125.6 M), every judged figure held; met at tt and ss 2.0 GHz only: pending `boodle:spec:r13_loop_cost`, out of reach at 1.0 GHz with this deck (tracking costs 2.2 to 2.6 M evaluations a simulated ns over an 85-cycle window; ten attempts, failure note `loop_cost_trtol`). The other benches cut to what their rows need, figures held (docs/cost.md) |
 | R14 | SMP not reset before the first step | `startup`: TCTRL and SMP from power-up, SMP's storage forced to 0 and 1, `fb` early and late | `r14_startup_wrong` (0) | fixed: `rst_dff` high while `rstn` is low and in the release flush; 0 wrong of 4 at tt, ss, ff (`startup`) |
 | S1 | the sampler is reset on the edge at which the logic captures `early` | `smp`: `early_hold_ps` from `clk_sar`'s rise | `s1_early_hold` (margin to the next C1 ≥ 0) | fixed in SMP: an output latch closed by `rst_dff` before the flop's delayed reset; `early` still holds the decision at the next C1 with 14.6 ps to spare at the worst corner (ff; 24.4 ps at the best; sign-off run f16032f, `smp`). The flow's SDC holds early's true minimum change time (264.6 ps after the falling `ck` of C3, the least of ss and ff, signoff sim d4133c6, `smp`); early's hold in the routed logic at the flow's fast corner: +213.20 ps (signoff sim 941fc56, `flow`; docs/flow.md) |
 | S2 | every announced `retune` cuts a clock pulse short | the retune sequence: TCTRL holds two cycles while `oe = oe_q & ~restart` shuts OBUF through its falling-edge flops, then flushes; bench `s2`: the whole transistor loop at ss 1.0 GHz locked, `retune_pin` high 6 cycles, every spine output pulse from the retune to relock | `behav_relock_*`; `tctrl`'s `protocol_errors`; planted fault `oe_ignores_restart`; `s2_min_pulse` (≥ 45 % of T), `s2_min_high` (≥ 90 % of vdd) | the retune cuts no pulse: the gate shuts about 1 ns before the flush and reopens with whole pulses 3.3 ns after relock (26.15 cycles from the pin's fall), every high pulse 54.47 % of T or more and 101.77 % of vdd (signoff sim 92c8b71 and 0874d06, `s2`, ss). `s2_min_pulse` misses at 41.61 %: a low pulse in ordinary tracking, a dither step of one LSB (3.85 % of T) on a 54.5 % high phase (OBUF's and the spine stand-in's skewed drivers; failure note `s2_low_pulse_dither`): pending `boodle:spec:s2_min_pulse` |
 | S3 | logic-started restarts leave the gate open during trials | loss of lock, the frequency monitor and the clock's return go out as one-shots on `retune` through TCTRL's sequence | `logic_tb_failures`, `logic`; planted faults `oneshot_at_restart`, `freq_step_32pct` | fixed: every restart source goes through the retune sequence (conventions, "Restart sources"); `oe` low while `restart` is high is checked in every cocotb case (signoff sim de63c3d, `logic`) |
 | S4 | the verify step has no margin | final code F = R − 1, verified there; cocotb noise run: 1 ps rms on every decision, 1,000 seeded acquisitions | `s4_late_locks`, `s4_false_errors` (0); planted fault `final_code_r` | met: 0 late locks, 0 false range errors in 1,000 acquisitions, slowest 26.5 cycles from the pin's fall (signoff sim de63c3d, `logic`, tt); `loop` prints the verify's margin |
-| S5 | the phase-step test gives the loop nothing to recover from | bench `s5`, ss 2.0 GHz: the transistor loop locked, then CTRL MODE 3 with MAN_CODE = R + 3, MODE 0, 8 decisions, MODE 3 with R - 3, MODE 0, 8 decisions (one run, R from the bench's own table by the model's acquisition); the model from the transistor state at each release | `s5_start_high`, `s5_start_low` (≤ 20 % of the 3-LSB offset) | met: 1.68 % and 1.09 %, R 20 from the table and from the transistors (signoff sim e0273fb, `s5`, ss); the phase step lands inside a step (failure note `phase_step_invisible`). With the flow's logic delays in the loop deck both miss: 27.50 % and 69.39 % (CI 623311c, `s5`; pending, cause `boodle:spec:flow_setup`) |
-| T1 | cost caps that cannot add up | each bench's device evaluations, listed in the datasheet; S5 and S2 as one-corner benches with their own counts | `r13_loop_cost`; each bench's `device_evals_m` | counted and listed (docs/cost.md, a run named for each count); the whole run is about 1,996 M against 1,000 M (CI 623311c and tctrl_cases' own run): the loop 840 (its tables 46), s5 261, line_mm 202, tctrl 101, s2 97, line, glitch and dcdl_cell 112, model and logic 108, bringup 51, tctrl_mm 44, oe_runt 41, jitter 28, tctrl_cases 25, ripple 21, the rest 66, and the flow's 16 minutes of two cores; about 100 minutes of a two-core machine at CI's 5.3 us an evaluation (docs/cost.md, "The total"): **open**, pending `T1` and `boodle:spec:r13_loop_cost` |
+| S5 | the phase-step test gives the loop nothing to recover from | bench `s5`, ss 2.0 GHz: the transistor loop locked, then CTRL MODE 3 with MAN_CODE = R + 3, MODE 0, 8 decisions, MODE 3 with R - 3, MODE 0, 8 decisions (one run, R from the bench's own table by the model's acquisition); the model from the transistor state at each release | `s5_start_high`, `s5_start_low` (≤ 20 % of the 3-LSB offset) | met: 1.68 % and 1.09 %, R 20 from the table and from the transistors (signoff sim e0273fb, `s5`, ss); the phase step lands inside a step (failure note `phase_step_invisible`). With the flow's logic delays in the loop deck both miss: 27.50 % and 69.39 % (CI ef6fbd8, `s5`; pending, cause `boodle:spec:flow_setup`) |
+| T1 | cost caps that cannot add up | each bench's device evaluations, listed in the datasheet; S5 and S2 as one-corner benches with their own counts | `r13_loop_cost`; each bench's `device_evals_m` | counted and listed (docs/cost.md, a run named for each count); the whole run is about 1,996 M against 1,000 M (CI ef6fbd8): the loop 840 (its tables 46), s5 261, line_mm 202, tctrl 101, s2 97, line, glitch and dcdl_cell 112, model and logic 108, bringup 51, tctrl_mm 44, oe_runt 41, jitter 28, tctrl_cases 25, ripple 21, the rest 66, and the flow's 16 minutes of two cores; about 100 minutes of a two-core machine at CI's 5.3 us an evaluation (docs/cost.md, "The total"): **open**, pending `T1` and `boodle:spec:r13_loop_cost` |
 | T2 | `relock_cycles` judged on the unannounced step | `model`: the announced step (`retune`) for the locked row; the unannounced relock printed under its own name | `relock_cycles`; `r1_relock_unannounced` | fixed: the row reads the announced relock (26.85 cycles worst at tt); the unannounced one is `relock_unannounced_cycles` with its own row from the monitor's window (signoff sim de63c3d, `model`, tt) |
 | T3 | a `retune` level held through a frequency change leaves the loop stuck | TCTRL (transistors) holds the flush while the synchronised `retune` is high; the logic's sources as levels and one-shots; cocotb: pin and register held 200 ns across 2.0 → 1.2 GHz | `tctrl_held_flush`, `tctrl_retune_release(_min)`; `logic`; planted faults `pin_ignored`, `idle_in_retune`, `oneshot_at_restart` | fixed: `tctrl` at tt, ss, ff: 0 held-flush errors, fall to step 1 in 2.15 to 2.45 cycles (branch `tctrl` c2ab903); cocotb relock from the pin's fall 25.92 cycles (signoff sim de63c3d, `logic`, tt). The former row `tctrl_retune` (a 3-cycle retune to step 1 ≤ 5 cycles) now reads 5.45: pending `boodle:spec:tctrl_retune` |
 | T4 | tracking modes trip loss of lock | cocotb: each mode (continuous, every 2^N with N = 0, 2, 7, frozen, manual) held 10 µs; the model has modes 0, 1 and 2, and the modes group feeds the logic's own decisions to the model's tracking update, which must give the logic's code at every launch | `logic`; planted faults `lol_per_decision`, `every_2n_plus_1` | fixed: loss of lock counts once per code update and is off in frozen and manual modes; every mode case met, no restart (signoff sim de63c3d, `logic`, tt); the model's modes equal the logic's in every decision of the modes cases (signoff sim cb6a5cb, `logic`, ss) |
