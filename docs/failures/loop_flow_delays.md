@@ -16,3 +16,12 @@ lands while the launched edge is in the line. The model moves the code before th
 asynchronous reset on scode and band, or a design-review decision on the budget) would give the
 loop back its settled code. The other loop points were not rerun with the flow's delays except tt
 2.0 GHz (docs/flow.md).
+
+**A trial that did not serve.** The model in the loop bench's agreement was given the deck's logic
+delay (256.35 ps at ss, through model.loop.simulate's logic delay) in place of its 150 ps, a
+scratch change on bdb96c7's tree: `signoff sim signoff/boodle.toml loop --corner ss --at
+fin_ghz=2.0` then gave model_error_pct 57.97 % and the sweep 59.82 %, worse than 48.56 %. The
+transistors' decisions still alternate one code a step (margins -11.1 and +19.4 ps), while the
+model with a late code lags a step; the late code does not simply wait for the next launch in the
+transistors. Reverted. The other five loop points were later run by CI ef6fbd8 with the flow's
+delays: 3.69 to 5.09 %.
