@@ -7,13 +7,13 @@
 #   make sim        the main job: the whole loop on transistors at the typical corner, 1 GHz
 #   make unit       the short tests of the project's own measurements and code (pytest, tests/unit)
 #   make test       everything CI runs
-#   make flow       the logic through OpenROAD's flow on ASAP7, timed and checked (bench flow; docs/flow.md)
+#   make flow       the logic through OpenROAD's flow on ASAP7, timed and checked (bench flow; doc/flow.md)
 #   make r1-tran    design review R1 on transistors: ss loop locked at 1.0 GHz, unannounced step to
 #                   2.0 GHz (signoff/boodle-long.toml; about 50 to 60 minutes of the fast build); not CI
 #   make r8-tran    design review R8 on transistors: ss loop locked at 1.39 GHz, the IP's supply
 #                   ramped 0.665 -> 0.735 V over 2 us (about 90 minutes of the fast build); not CI
 #   make wire2x     every bench at every corner with every wire load doubled (-D wire=2), then the
-#                   datasheet's table of every margin at 1x and 2x (docs/wire_loads.md); not CI
+#                   datasheet's table of every margin at 1x and 2x (doc/wire_loads.md); not CI
 SHELL := /bin/bash
 PYTHON ?= python3
 XSCHEM ?= xschem
@@ -68,7 +68,7 @@ regs:
 sim: setup netlists rtl
 	signoff sim $(CONFIG) loop --corner tt --at fin_ghz=1.0
 
-# The long transistor cases (docs/transistor_cases.md): signoff/boodle-long.toml includes the main
+# The long transistor cases (doc/transistor_cases.md): signoff/boodle-long.toml includes the main
 # configuration and adds their benches, so that `signoff run signoff/boodle.toml` (make test) never
 # runs them. Each writes to a folder of its own.
 LONG_CONFIG := signoff/boodle-long.toml
@@ -117,7 +117,7 @@ wire-table:
 	$(PYTHON) benches/wire_table.py --x1 $(WIRE1X_DIR) --x2 $(WIRE2X_DIR) \
 	  --name1 "$(WIRE1X_RUN)" --name2 "$(WIRE2X_RUN)"
 	$(PYTHON) benches/plot_tuning.py --x1 $(WIRE1X_DIR)/spec/line --x2 $(WIRE2X_DIR)/spec/line \
-	  --caption "1x: $(WIRE1X_RUN); 2x: $(WIRE2X_RUN)" -o docs/plots/tuning_wire2x.png
+	  --caption "1x: $(WIRE1X_RUN); 2x: $(WIRE2X_RUN)" -o doc/plots/tuning_wire2x.png
 
 # The logic's flow is the flow bench (benches/flow.py); a run that printed its figures is named in
 # build/flow.run, and make exits with signoff's verdict. flow-delays writes flow/logic_delays.json

@@ -125,7 +125,7 @@ def write_spiceinit(folder):
 
     Benches that run two ngspice at once in one folder (oe_runt, loop_behav) call this from both
     threads; the file is written under another name and renamed into place, so an ngspice that
-    starts meanwhile reads the whole file, never a truncated one (docs/failures/spiceinit_race.md)."""
+    starts meanwhile reads the whole file, never a truncated one (doc/failures/spiceinit_race.md)."""
     text = f"set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nosdi {OSDI}\n"
     path = os.path.join(folder, ".spiceinit")
     tmp = f"{path}.{os.getpid()}.{threading.get_ident()}"

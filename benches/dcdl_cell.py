@@ -27,7 +27,7 @@ C_OTHER_CELLS = 23 * 0.25e-15   # clk_edge gate load of the 23 cells not in the 
 # Each band's transient stops at the first step past the falling edge's last crossing (d0's;
 # ngspice `stop`), capped at the slow corner's length (the last crossing at 1.52, 1.70, 1.88 and
 # 2.06 ns at ss, scratch run of 51245c2's bench) with 5 % and 30 ps to spare; it was 2.6 ns in
-# every band (design review R13, docs/cost.md). The steps stay 2 ps, so every figure is as before.
+# every band (design review R13, doc/cost.md). The steps stay 2 ps, so every figure is as before.
 TSTOP = [1.61e-9, 1.80e-9, 1.99e-9, 2.18e-9]
 T_FALL = T_SETTLE + 1e-9 + 15e-12       # the bench clock's falling edge (its pulse below)
 
@@ -50,7 +50,7 @@ def deck(c):
     for b in range(4):
         L += ["delete all", f"stop when v(d0) < {vdd / 2:.6g} when time > {T_FALL:.4g}"]
         # the cap doubles at doubled wire loads (-D wire=2), whose slower edges it would cut
-        # (docs/failures/wire2x_bench_windows.md); the stop still ends each band at d0's crossing
+        # (doc/failures/wire2x_bench_windows.md); the stop still ends each band at d0's crossing
         L += band_alter(b, vdd) + [f"tran 0.5p {TSTOP[b] * c.wire_factor:.4g} 0 {TMAX_LINE_ONLY} uic",
                                    f"wrdata band{b}.dat {vecs}", "destroy all"]
     L += [".endc", ".end", ""]

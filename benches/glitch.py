@@ -32,13 +32,13 @@ CODE = 15                 # code before the first step; the step moves scode[15]
 NPHASE = 8
 EDGE = 20e-12             # the logic flop's output edge
 WIRE = "{wire_ff*1e-15*c_spread}"
-# The transient's settings (design review R13: the bench's cost; docs/cost.md, glitch). Every step
+# The transient's settings (design review R13: the bench's cost; doc/cost.md, glitch). Every step
 # was 1 ps (the truncation-error test inert at the default chgtol); 2 ps aborted at ss at a clock
 # edge. chgtol below the cells' node charges makes the test act, so the steps follow the edges in
 # the line and grow where nothing moves; at 1e-16 (line_mm's) the line's delay came out 10 ps
 # longer than with 1 ps steps, at 1e-17 1.9 ps, with the same edge counts and the power within
-# 0.3 % (docs/failures/glitch_step_control.md). The supply and the static levels ramp in ten
-# pieces (docs/failures/line_mm_ramp.md).
+# 0.3 % (doc/failures/glitch_step_control.md). The supply and the static levels ramp in ten
+# pieces (doc/failures/line_mm_ramp.md).
 OPTIONS = "chgtol=1e-17"
 TMAX = "10p"
 RAMP_SEGMENTS = 10

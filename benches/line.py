@@ -38,7 +38,7 @@ from linelib import (CLOCK_DRIVER, LOCK_HI, LOCK_LO, NCELL, T_SETTLE, TMAX, Line
 
 PLAN_REPLICA = {"ff": 95e-12, "tt": 125e-12, "ss": 170e-12}
 W_PASS = 0.6e-9                          # clk_edge pulse width for the pass transient
-# Transient lengths (design review R13: the bench's cost; docs/cost.md, line). A and B keep their
+# Transient lengths (design review R13: the bench's cost; doc/cost.md, line). A and B keep their
 # fixed 1 ps steps (linelib.TMAX), so a transient costs its length. They start from the line's
 # static state with clk_edge low (uic with .ic, linelib.static_ic; the supply and the levels at
 # their values from t = 0) and launch the edge at T_EDGE, where a ramp from 0 over 100 ps and a first
@@ -51,7 +51,7 @@ TSTOP_PASS = [t - T_SETTLE + T_EDGE for t in (1.08e-9, 1.76e-9, 2.43e-9, 3.12e-9
 TSTOP_ENTRY = 0.45e-9 - T_SETTLE + T_EDGE
 # C (reset) measures no line delay: its truncation-error test acts (chgtol below the cells' node
 # charges), so its steps follow the edges and grow to TMAX_RESET where nothing moves; its supply
-# and static levels then ramp in ten pieces (docs/failures/line_mm_ramp.md).
+# and static levels then ramp in ten pieces (doc/failures/line_mm_ramp.md).
 OPTIONS_RESET = "chgtol=1e-17"
 TMAX_RESET = "20p"
 RS_RESET = 10
@@ -112,7 +112,7 @@ def deck_pass(c, has_replica):
     # without the replica); TSTOP_PASS, the slow corner's length at 1x wire loads,
     # caps it; at doubled wire loads (-D wire=2, c.wire_factor 2) the cap doubles, since the slow
     # corner's edge leaves the replica past it (ss band 0: dl_out at 863 ps, fb after the 930 ps
-    # cap; docs/failures/wire2x_bench_windows.md); the stop still ends each transient at fb
+    # cap; doc/failures/wire2x_bench_windows.md); the stop still ends each transient at fb
     last = "fb" if has_replica else "dl_out"
     for b in range(4):
         tstop = TSTOP_PASS[b] * c.wire_factor

@@ -27,12 +27,12 @@ from linelib import (CLOCK_DRIVER, NCELL, LineTable, band_levels, first_cross, l
                      static_ic)
 
 WIRE = "{wire_ff*1e-15*c_spread}"
-# The transient's settings (design review R13: the bench's cost; docs/cost.md, line_mm).
+# The transient's settings (design review R13: the bench's cost; doc/cost.md, line_mm).
 # chgtol below the cells' femtocoulomb node charges makes ngspice's truncation-error test act
-# (docs/failures/loop_ff_newton.md), so the steps follow the edge as it runs down the line and grow
+# (doc/failures/loop_ff_newton.md), so the steps follow the edge as it runs down the line and grow
 # to TMAX where nothing moves; at the default chgtol the test is inert and every step is the
 # largest one, which then has to be 2 ps (4 ps aborted at ff at a clock edge:
-# docs/failures/line_mm_ramp.md). The steps' error is common to every cell (docs/failures/
+# doc/failures/line_mm_ramp.md). The steps' error is common to every cell (doc/failures/
 # glitch_step_control.md: 3 % of a delay), so it cancels in the figures, steps over the band's LSB.
 OPTIONS = "chgtol=1e-16"
 TMAX = "20p"
@@ -40,9 +40,9 @@ TAIL = 1.15        # a pass transient ends by 1.15 times the first sample's dela
 # Every transient starts from the line's static state with the clock low (uic with .ic: every
 # cell's x, pm and pr at vdd, every dout low; the supply and the static levels at their values from
 # t = 0) where the other line benches ramp the supply up from 0 (linelib): the supply's ramp in
-# ten pieces that an acting test needs (docs/failures/line_mm_ramp.md) took 222 Newton iterations
+# ten pieces that an acting test needs (doc/failures/line_mm_ramp.md) took 222 Newton iterations
 # of a sample's 5860 at ff, eight times; this start settles within 50 ps, and the first edge comes
-# at T_EDGE (docs/cost.md, line_mm).
+# at T_EDGE (doc/cost.md, line_mm).
 T_EDGE = 150e-12
 
 

@@ -42,7 +42,7 @@ def ramp_points(v, segments=1):
 
     Each corner of a PWL is a breakpoint at which ngspice restarts with a small step; a deck whose
     truncation-error test acts (chgtol below the nodes' charges, line_mm) needs them to keep its
-    steps short while the supply comes up (docs/failures/line_mm_ramp.md)."""
+    steps short while the supply comes up (doc/failures/line_mm_ramp.md)."""
     return " ".join(f"{RAMP * i / segments:.4g} {v * i / segments:.6g}" for i in range(segments + 1))
 
 

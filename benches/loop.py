@@ -22,32 +22,32 @@ step; both decision sequences side by side; the step moved within one LSB in the
 positions, model_error_sweep_worst_pct and model_error_sweep_best_pct; model_table_evals_m.
 
 OPTIONS: rshunt=1e9 gives every node a 1 GOhm path to ground, without which the ff operating
-point has no solution (docs/failures/loop_op_ff.md; a 0.5 fF node's time constant through it is
+point has no solution (doc/failures/loop_op_ff.md; a 0.5 fF node's time constant through it is
 0.5 us, a thousand periods); xmu=0.45 damps the trapezoidal rule slightly.
 
-COST (docs/logic_loop.md, "The loop's simulation settings"; docs/cost.md). The run's cost is
+COST (doc/logic_loop.md, "The loop's simulation settings"; doc/cost.md). The run's cost is
 its Newton iterations, and those follow ngspice's truncation-error test:
   - chgtol=1e-16. The test floors each device's charge at chgtol, 1e-14 C by default, above the
     0.1-3 fC that a node of this kit holds, so with the default the test never shortens a step;
     at ff a 3 ps step then moves a node by up to 0.6 V, the Newton iterate lands where BSIM-CMG
-    returns NaN and the run aborts (docs/failures/loop_ff_newton.md). 1e-16 makes the test act.
+    returns NaN and the run aborts (doc/failures/loop_ff_newton.md). 1e-16 makes the test act.
     At tt and ff 3e-16: the floor then lies inside the range of the nodes' charges, so the test
     relaxes on the smallest nodes only; every judged figure held there (lock within 0.003 cycle,
     loop delay within 0.001 period, no tracking failure, tt's power within 0.4 uW) at 0.76 and 0.72
     of the cost. At ss it moved the static phase error, which the specification judges at ss, by
     0.42 % of T at 2.0 GHz (1.73 % against 2.15 %), so ss keeps 1e-16. 5e-16 and 1e-15 aborted at
-    tt and ff (docs/failures/loop_cost_trtol.md, "chgtol").
+    tt and ff (doc/failures/loop_cost_trtol.md, "chgtol").
   - trtol 2 (set xtrtol=2). XSPICE forces trtol to 1 in any deck with A devices, the tightest test,
     which doubled the iterations (sign-off run c137e6d: 285.8 M at ff, 1.0 GHz). Looser tests cost
     less but moved the figures (trtol 4: ss 2.0 GHz phase error 1.91 % against 2.26 %; tt 1.0 GHz
     four tracking failures at a code within 1 ps of the period), and 7 (ngspice's default) aborted
-    at ff in its first 5 ns (docs/failures/loop_cost_trtol.md).
+    at ff in its first 5 ns (doc/failures/loop_cost_trtol.md).
   - a largest step of 30 ps: the test sets the steps; the cap only bounds the quiet stretches.
   - start-up breakpoints (loopdeck.START): every 5 ps over the first 300 ps, without which tt, whose
     operating point ends in source stepping, aborted 80 ps in with trtol 3 or 4 (2 ran through
     its start without them; they stay as margin).
 A rerun after an abort is not allowed: it leaves an ngspice error in the bench's output, which
-voids the run (docs/failures/loop_rerun_void.md); an abort is an error of the bench.
+voids the run (doc/failures/loop_rerun_void.md); an abort is an error of the bench.
 """
 import os
 import sys
@@ -58,7 +58,7 @@ import agreement  # noqa: E402
 import loopdeck  # noqa: E402
 from model import tables  # noqa: E402
 
-# The transient's cost levers (see COST above; docs/logic_loop.md, "The loop's simulation settings")
+# The transient's cost levers (see COST above; doc/logic_loop.md, "The loop's simulation settings")
 TMAX_PS = 30.0     # largest step: the truncation-error test sets the steps, this only caps them
 # C, the charge floor of the truncation-error test, below or at the bottom of this kit's 0.1-3 fC
 # node charges so that the test acts (COST above): 3e-16 where every judged figure held, 1e-16 at
@@ -67,7 +67,7 @@ CHGTOL = {"tt": 3e-16, "ss": 1e-16, "ff": 3e-16}
 # trtol, which XSPICE forces to 1 in a deck with A devices, restored to 2 by ngspice's xtrtol.
 # Looser tests cost less but move the figures: with 4, ss at 2.0 GHz read 1.91 % phase error
 # against 2.26 % at trtol 1, and tt at 1.0 GHz locked a code higher, at a code whose margin
-# (about 1 ps) SMP judged against its sign four times (docs/failures/loop_cost_trtol.md); 7,
+# (about 1 ps) SMP judged against its sign four times (doc/failures/loop_cost_trtol.md); 7,
 # ngspice's default, aborted at ff in the first 5 ns and at tt 0.13 ns in.
 XTRTOL = {"tt": 2, "ss": 2, "ff": 2}
 OPTIONS = "rshunt=1e9 xmu=0.45"

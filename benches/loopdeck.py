@@ -99,7 +99,7 @@ LOGIC_EDGE = 15e-12    # the logic's output edges, 0 to vdd
 SRC_EDGE = 15e-12      # the ideal source's and rstn's edges
 PCLK_MHZ = 97.3        # APB clock in the retune run, asynchronous to the input
 RETUNE_HOLD = 200e-9   # CTRL.RETUNE held high this long in the retune run (pclk rises)
-# CTRL (docs/registers.md) with MODE 0, N 2, MAN_BAND 0, MAN_CODE 24 (the reset values) and
+# CTRL (doc/registers.md) with MODE 0, N 2, MAN_BAND 0, MAN_CODE 24 (the reset values) and
 # RETUNE (bit 1) set, then cleared
 CTRL_KEEP = (2 << 4) | (24 << 9)
 CTRL_WRITES = (CTRL_KEEP | 0x2, CTRL_KEEP)
@@ -285,7 +285,7 @@ def pwl_lines(pts):
 # Start-up breakpoints (benches loop and startup): a source on its own node whose PWL corners,
 # every 5 ps over the first 300 ps, are breakpoints, at each of which ngspice restarts with a short
 # step of order 1. At tt the loop's operating point ends in source stepping, and with trtol 3 or 4
-# the first 70-80 ps aborted without them (docs/failures/loop_cost_trtol.md).
+# the first 70-80 ps aborted without them (doc/failures/loop_cost_trtol.md).
 START_STEP_PS, START_PS = 5, 300
 START = ("Vstart start 0", pwl_lines([f"{i * START_STEP_PS}p {(i % 2) * 1e-3:g}"
                                       for i in range(START_PS // START_STEP_PS + 1)]),

@@ -3,7 +3,7 @@ frequency steps (specification, `model.relock_cycles`; design review R1, R3, R4,
 
 1. model.tables.measure(): the line (every band, the clock running), the replica, OBUF and the
    spine behind it, RX, TCTRL's launch and decision edges and SMP's aperture, through
-   $SIGNOFF_HEADER and $SIGNOFF_NETLIST at this corner (docs/model.md, "Tables").
+   $SIGNOFF_HEADER and $SIGNOFF_NETLIST at this corner (doc/model.md, "Tables").
 2. model.loop.simulate() on that table:
    relock_cycles        announced step (R3, T2): for every ordered pair of the 0.1 GHz grid from
                         1.0 to 2.0 GHz (110 pairs) and RELOCK_PHASES seeded write phases (pclk

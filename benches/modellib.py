@@ -222,7 +222,7 @@ def ramp_run(tab0, at_vdd, v0, v1, f, ramp_ps=2e6, hold_ps=0.5e6):
 
 # ---------------------------------------------------------------- tracking modes (issue 7, part 2)
 
-# The tracking modes of CTRL.MODE (docs/registers.md) that the model runs: (label, MODE, N)
+# The tracking modes of CTRL.MODE (doc/registers.md) that the model runs: (label, MODE, N)
 MODES = [("m0", L.CONTINUOUS, 2), ("m1n1", L.EVERY, 1), ("m1n2", L.EVERY, 2),
          ("m1n3", L.EVERY, 3), ("m2", L.FROZEN, 2)]
 SETTLE_STEPS = 10        # tracking steps at the lock code before a drift starts

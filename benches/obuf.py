@@ -257,7 +257,7 @@ wrdata {data} v(in) v(out) v(sout) v(clr) i(vob)
     # while oe_clr is high, out must stay low after it fell: under 10 % of vdd from CLR_PS after
     # oe_clr's rise until oe_clr falls (a fall that never gets there fails too). The time out
     # first reaches 10 % is printed beside it (at doubled wire loads, ss, the cut pulse's tail is
-    # still at 13 % of vdd 60.4 ps after oe_clr: docs/failures/wire2x_obuf_gate.md).
+    # still at 13 % of vdd 60.4 ps after oe_clr: doc/failures/wire2x_obuf_gate.md).
     t_end = low(24, 0.3)
     below = np.nonzero((t > c_r[0]) & (t < t_end) & (vout < 0.1 * vdd))[0]
     if len(below):

@@ -32,7 +32,7 @@ case at +4 ps read late where the single-case deck still read early, and the bis
 no flip). Steps: the truncation-error test acts (chgtol=1e-16, trtol 2) with a 10 ps largest
 step; with trtol 7 and 5 ps the sampled peak of a pulse fell up to 0.4 % of vdd short of the
 1-2 ps runs' (its top fell between steps), with trtol 2 it stays within 0.1 %. (A 20 ps largest
-step aborted a run: docs/failures/oe_runt_trtol.md.)
+step aborted a run: doc/failures/oe_runt_trtol.md.)
 
 Every pulse at the spine's output in a case is checked: width at vdd/2 >= 0.45 T and peak >=
 0.9 vdd. Each case must also really open (pulses after) or close (none at the end). Figures:

@@ -1,6 +1,6 @@
 """plot_agreement: the model's and the transistors' decision margins side by side after a start,
 from a bench's output (the `# model...:` lines that benches/agreement.py prints), as
-docs/plots/agreement_ss_2g.png.
+doc/plots/agreement_ss_2g.png.
 
     python3 benches/plot_agreement.py COMMAND_LOG [COMMAND_LOG ...] --what "CAPTION" --out PNG
 

@@ -2,7 +2,7 @@
 # plot_jitter.py: jitter spectral density by source, from a jitter run
 # ------------------------------------------------------------------------------------------------
 #   python3 benches/plot_jitter.py RUN_FOLDER --label "signoff sim <commit>, jitter, ss"
-#       [-o docs/plots/jitter_sources.png]
+#       [-o doc/plots/jitter_sources.png]
 import argparse
 import os
 import re
@@ -38,7 +38,7 @@ def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("folder")
     ap.add_argument("--label", required=True)
-    ap.add_argument("-o", default="docs/plots/jitter_sources.png")
+    ap.add_argument("-o", default="doc/plots/jitter_sources.png")
     a = ap.parse_args()
     import matplotlib
     matplotlib.use("Agg")

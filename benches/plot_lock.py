@@ -1,8 +1,8 @@
 """plot_lock: BOODLE's lock transient (code and band against input cycles, lock, track and oe, and
-each decision's margin) from a loop run folder, as docs/plots/lock_tt_1g.png.
+each decision's margin) from a loop run folder, as doc/plots/lock_tt_1g.png.
 
     python3 benches/plot_lock.py RUN_FOLDER [--name loop] [--fin 1.0] [--vdd 0.7] [--retune]
-                                 [--what "loop bench, tt, 1.0 GHz"] [--out docs/plots/lock_tt_1g.png]
+                                 [--what "loop bench, tt, 1.0 GHz"] [--out doc/plots/lock_tt_1g.png]
 
 RUN_FOLDER is the folder a loop run left (`signoff sim signoff/boodle.toml loop --corner tt --at
 fin_ghz=1.0` leaves build/signoff/boodle.sim.loop/spec/loop/tt_fin_ghz_1.0); it must hold NAME.dat,
@@ -33,7 +33,7 @@ def main():
     ap.add_argument("--retune", action="store_true",
                     help="a register retune run (loopdeck.Stimulus retune=True)")
     ap.add_argument("--what", default="loop bench, tt, 1.0 GHz, every block transistors")
-    ap.add_argument("--out", default=os.path.join(ROOT, "docs", "plots", "lock_tt_1g.png"))
+    ap.add_argument("--out", default=os.path.join(ROOT, "doc", "plots", "lock_tt_1g.png"))
     a = ap.parse_args()
     dat = os.path.join(a.run, a.name + ".dat")
     if not os.path.exists(dat):

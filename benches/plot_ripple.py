@@ -1,4 +1,4 @@
-"""The ripple bench's edges: delay against the ripple's phase -> docs/plots/ripple.png.
+"""The ripple bench's edges: delay against the ripple's phase -> doc/plots/ripple.png.
 
 Reads two run folders of the ripple bench (each holds command.log, the bench's printed table of
 every measured edge, and ripple.sp, whose title names the stimulus): the sine over one ripple
@@ -8,7 +8,7 @@ period before the first measured launch), point j of the stepped stimulus at j /
 caption names the two folders and the runs given with --label. A folder without its table is an
 error: the plot is never drawn from part of the data.
 
-    python3 benches/plot_ripple.py FULL_FOLDER STEPPED_FOLDER --label "..." [-o docs/plots/ripple.png]
+    python3 benches/plot_ripple.py FULL_FOLDER STEPPED_FOLDER --label "..." [-o doc/plots/ripple.png]
 """
 import argparse
 import os
@@ -53,7 +53,7 @@ def main():
     ap.add_argument("full")
     ap.add_argument("stepped")
     ap.add_argument("--label", required=True, help="the runs, e.g. 'signoff sim <commit>, ripple, ss'")
-    ap.add_argument("-o", default="docs/plots/ripple.png")
+    ap.add_argument("-o", default="doc/plots/ripple.png")
     a = ap.parse_args()
     import matplotlib
     matplotlib.use("Agg")

@@ -1,10 +1,10 @@
 """plot_s2: the spine's pulses through an announced retune (bench s2) from its run folder, as
-docs/plots/s2_retune_ss_1g.png: the code, band and the logic's retune, lock and oe over the run,
+doc/plots/s2_retune_ss_1g.png: the code, band and the logic's retune, lock and oe over the run,
 and spine_out and clk_out where the gate shuts and where it reopens, each whole spine pulse's
 width in % of T written above (high) or below (low) it, red under 45.
 
     python3 benches/plot_s2.py RUN_FOLDER [--fin 1.0] [--vdd 0.665] [--what "signoff sim ..."]
-                               [--retune-cycle K] [--out docs/plots/s2_retune_ss_1g.png]
+                               [--retune-cycle K] [--out doc/plots/s2_retune_ss_1g.png]
 
 RUN_FOLDER is the folder an s2 run left (`signoff sim signoff/boodle.toml s2 --corner ss --at
 fin_ghz=1.0 --out build/sim_TAG` leaves build/sim_TAG/spec/s2/ss_fin_ghz_1.0); it must hold
@@ -31,7 +31,7 @@ def main():
     ap.add_argument("--what", default="s2 bench, ss, 1.0 GHz, every block transistors")
     ap.add_argument("--retune-cycle", type=float, default=s2.RETUNE_K,
                     help="the run's retune_cycle (benches/s2.py)")
-    ap.add_argument("--out", default=os.path.join(ROOT, "docs", "plots", "s2_retune_ss_1g.png"))
+    ap.add_argument("--out", default=os.path.join(ROOT, "doc", "plots", "s2_retune_ss_1g.png"))
     a = ap.parse_args()
     dat = os.path.join(a.run, "s2.dat")
     if not os.path.exists(dat):

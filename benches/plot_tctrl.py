@@ -1,4 +1,4 @@
-"""TCTRL's outputs from a tctrl bench run -> docs/plots/tctrl_timing.png.
+"""TCTRL's outputs from a tctrl bench run -> doc/plots/tctrl_timing.png.
 
 Reads the run folder that `signoff sim signoff/boodle.toml tctrl --corner tt` leaves
 (build/signoff/boodle.sim.tctrl/spec/tctrl/tt_fin_ghz_2.0/tctrl.dat, 2 GHz) and draws four windows
@@ -57,7 +57,7 @@ def main():
     fig.suptitle("TCTRL transistor outputs, tctrl bench, tt, 2 GHz (cycle kinds on top; retune as "
                  "driven)", fontsize=10)
     fig.tight_layout()
-    out = os.path.join(cm.ROOT, "docs", "plots", "tctrl_timing.png")
+    out = os.path.join(cm.ROOT, "doc", "plots", "tctrl_timing.png")
     fig.savefig(out, dpi=72)
     print(f"wrote {out} ({os.path.getsize(out) // 1024} kB)")
 

@@ -1,4 +1,4 @@
-"""The line's tuning curves: delay against code, four bands, three corners -> docs/plots/tuning.png.
+"""The line's tuning curves: delay against code, four bands, three corners -> doc/plots/tuning.png.
 
 Reads the per-code tables (line_codes.csv) that the line bench leaves in its run folders, by
 default those of `signoff sim signoff/boodle.toml line --corner tt,ss,ff`:
@@ -6,15 +6,15 @@ build/signoff/boodle.sim.line/spec/line/<corner>/.  Other folders can be given a
 (one per corner, each holding line_codes.csv).  The caption names the folders read.  A missing
 table is an error: the plot is never drawn from part of the data.
 
-    python3 benches/plot_tuning.py [FOLDER ...] [-o docs/plots/tuning.png]
+    python3 benches/plot_tuning.py [FOLDER ...] [-o doc/plots/tuning.png]
 
 With --x1 and --x2 it draws the curves at 1x and at 2x wire loads side by side on one delay
-scale (docs/plots/tuning_wire2x.png): each takes the line bench's folders of one run, one per
+scale (doc/plots/tuning_wire2x.png): each takes the line bench's folders of one run, one per
 corner, or one folder holding tt/, ss/ and ff/ (a signoff run's spec/line); all three corners are
 needed on each side.
 
     python3 benches/plot_tuning.py --x1 build/signoff/boodle/spec/line \
-        --x2 build/signoff/boodle-wire2/spec/line -o docs/plots/tuning_wire2x.png
+        --x2 build/signoff/boodle-wire2/spec/line -o doc/plots/tuning_wire2x.png
 """
 import argparse
 import csv
@@ -133,7 +133,7 @@ def main():
     ap.add_argument("--x1", nargs="+", help="1x wire loads: line folders (or a run's spec/line)")
     ap.add_argument("--x2", nargs="+", help="2x wire loads: line folders (or a run's spec/line)")
     ap.add_argument("--caption", default="", help="a line naming the runs (commit, corners)")
-    ap.add_argument("-o", "--out", default=os.path.join(ROOT, "docs", "plots", "tuning.png"))
+    ap.add_argument("-o", "--out", default=os.path.join(ROOT, "doc", "plots", "tuning.png"))
     a = ap.parse_args()
     import matplotlib
     matplotlib.use("Agg")

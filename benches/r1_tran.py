@@ -2,12 +2,12 @@
 # r1_tran: an unannounced frequency step on the transistor loop
 # ==================================================================================================
 """r1_tran: the whole transistor loop at ss, locked at 1.0 GHz, the input stepped unannounced to
-2.0 GHz (design review R1, "one such case on the ss transistor deck"; docs/transistor_cases.md).
+2.0 GHz (design review R1, "one such case on the ss transistor deck"; doc/transistor_cases.md).
 
 The deck is the loop bench's (loopdeck, every block transistors, the logic co-simulated, the loop
 bench's step settings) with its own stimulus: the source runs at fin_ghz (1.0) from the start and
 at fstep_ghz (2.0) from the first rising edge after the step time, with no retune by pin or
-register; pclk runs free and APB stays idle, so that the frequency monitor (docs/registers.md,
+register; pclk runs free and APB stays idle, so that the frequency monitor (doc/registers.md,
 "Monitors") is the only thing that can see the step.
 
 pclk. The monitor's window is 256 pclk cycles, 2.56 us at the specified 100 MHz; the case needs

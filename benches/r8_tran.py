@@ -3,7 +3,7 @@
 # ==================================================================================================
 """r8_tran: the whole transistor loop at ss, locked at 1.39 GHz, the IP's supply ramped from
 0.665 to 0.735 V over 2 us (design review R8, "transistors: lock at 1.39 GHz ss, ramp vdd
-0.665 -> 0.735 V over 2 us, `oe` stays high"; docs/transistor_cases.md).
+0.665 -> 0.735 V over 2 us, `oe` stays high"; doc/transistor_cases.md).
 
 The deck is the loop bench's (loopdeck, every block transistors, the logic co-simulated, the loop
 bench's step settings) with its own stimulus: release and acquisition as in the loop bench, no

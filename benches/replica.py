@@ -20,7 +20,7 @@ with its own copy of the line's last cells and an OBUF on it (so their `in` is t
 replica sees), against the trim-00 delay of the first deck. The two decks share only ideal
 sources, so neither can change what the other measures.
 
-Runs and windows (R13, docs/cost.md). The first deck runs 9.4 periods (from 0 V, uic: failure
+Runs and windows (R13, doc/cost.md). The first deck runs 9.4 periods (from 0 V, uic: failure
 note replica_op_ff): TCTRL is released at 2.2 T and its decision edges fall at 5.33 T and 8.33 T
 (the first in acquisition, the second in tracking); every edge in 3 T to 8.4 T is measured (after
 the OBUF's gate has opened at 2.5 T: in's edge is 1 ps slower before). The trim deck releases

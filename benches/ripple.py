@@ -19,7 +19,7 @@ the IP's supply carrying a sine (specification, `ripple.delay_change_pct`).
    (clk_edge, dl_out and OBUF's out in between, each the first crossing after the one before).
    delay_change_pct = (largest - least rising delay over the ripple period) / T x 100.
 
-The stimulus (docs/line.md, "Supply ripple"): the delay follows the supply's instantaneous value,
+The stimulus (doc/line.md, "Supply ripple"): the delay follows the supply's instantaneous value,
 since an edge crosses the line in under a period (0.5 ns) while a 10 MHz sine moves by at most
 2 pi f A T = 0.3 mV in that time. So the bench holds the supply at N_PHASE points of one ripple
 period, vdd + A sin(2 pi j / N_PHASE), each for HOLD cycles (a 50 ps move between them, in the
@@ -27,7 +27,7 @@ source's low phase, ending 0.15 T before the point's launch), and measures that 
 and falling edges, whose whole flights lie on the level: 9.8 ns of transient at 2 GHz (WARM
 launches, then HOLD cycles a point) against the sine's 100 ns at 10 MHz. With `--at ripple_full=1` the bench runs the
 sine itself over one ripple period and measures every edge: the reference run that the stepped
-stimulus was held against at ss (docs/line.md).
+stimulus was held against at ss (doc/line.md).
 
 Figures:
   delay_change_pct   peak-to-peak of the rising edges' delay, % of T (the locked row)

@@ -83,7 +83,7 @@ def bench(corner):
     tstop = CYCLES * T + 0.2 * T
     data = os.path.join(corner.dir, "rx.dat")
     # No rshunt: RX and the ck load are static inverters, every node driven in every state, and
-    # the operating point solves at ff (-40 C) by source stepping (docs/failures/cell_dc_paths.md).
+    # the operating point solves at ff (-40 C) by source stepping (doc/failures/cell_dc_paths.md).
     deck = f"""* rx bench, {fin} GHz
 {corner.includes()}
 Vrx vrx 0 {{vdd}}

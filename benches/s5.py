@@ -7,7 +7,7 @@ step, chgtol, trtol, start-up breakpoints, benches/loop.py) at fin_ghz (default 
   - over APB (pclk 97.3 MHz, asynchronous; loopdeck.Stimulus's CTRL writes, each at the first
     pclk rise at or after its wanted time, two pclk cycles apart at least), CTRL:
       1. MODE 3, MAN_BAND = the band, MAN_CODE = R + 3, acting two steps after lock or later (a
-         write acts from the fifth clk_sar edge after it, docs/registers.md: in tracking the code
+         write acts from the fifth clk_sar edge after it, doc/registers.md: in tracking the code
          walks to MAN_CODE one step a clk_sar edge and holds; lock, track, oe stay; in
          acquisition it would load at once and leaving it would restart);
       2. MODE 0, WALK + 1 steps later at least (after the walk): tracking goes on from R + 3;
@@ -24,7 +24,7 @@ they differ the bench says so, and the model starts from the codes the transisto
 The releases: the first transistor step after write 2 (write 4) whose code is the held one and
 whose next step's code is not (the first decision taken in MODE 0). From each, the model runs
 from the transistor state (band, code, and no previous decision: a mode change starts a new run
-of equal decisions, docs/registers.md) for the 8 decisions, on this bench's table of the lock
+of equal decisions, doc/registers.md) for the 8 decisions, on this bench's table of the lock
 band; agreement.compare prints both sequences and the figure, in % of the start's size: the
 3-LSB offset, S = |d_line(b, c0) - d_line(b, R)| from the table (c0 the start code, R the
 transistors' lock code), the phase error the start puts into the loop as the 10 % step does in
@@ -48,7 +48,7 @@ from model import tables  # noqa: E402
 
 OFFSET = 3          # codes above and below R
 LOCK_STEP = 9       # the verify step, at whose clk_sar lock rises (loopdeck: 8 acquisition steps)
-ACT = 5             # a CTRL write acts from the fifth clk_sar edge after it (docs/registers.md)
+ACT = 5             # a CTRL write acts from the fifth clk_sar edge after it (doc/registers.md)
 WALK = OFFSET + 1   # steps of the walk to R +- 3 from the dither R / R + 1 (at most)
 CTRL_N = 2 << 4     # CTRL's N at its reset value, kept in every write
 

@@ -21,7 +21,7 @@ bench-driven net with its wire load; early drives a 1-fin logic input).
    C1, T/2 later. power_uw: the sampler's supply power over the tracking step that reads early
    (fb every cycle, as in the locked loop).
 
-Cost (design review R13, docs/cost.md). The aperture and resolution runs keep their fine steps
+Cost (design review R13, doc/cost.md). The aperture and resolution runs keep their fine steps
 (0.5 ps cap at the default chgtol): at the femtosecond distances from the flip point that tau_ps
 reads, an acting truncation-error test moved the flip point by 24 fs and tau_ps from 6.6 to 4.9 ps
 at ss. Cost is cut instead by running one sampler a run in the bisection (each run halves the
@@ -50,7 +50,7 @@ HALVINGS = 15         # 80 ps / 2^15 = 2.4 fs, the final interval of the flip po
 # The step run's step control: chgtol below the kit's 0.1-3 fC node charges makes ngspice's
 # truncation-error test act (at the default, 1e-14 C, it does not, and the 1 ps cap set every step);
 # trtol 1 and a 2 ps cap. trtol 2 cost 8 % less and moved power_uw by 0.25 % at tt; trtol 7 (the
-# default) with a 5 ps cap 36 % less and moved early_hold_ps by 0.38 ps at ss (docs/cost.md).
+# default) with a 5 ps cap 36 % less and moved early_hold_ps by 0.38 ps at ss (doc/cost.md).
 STEP_OPTIONS = "chgtol=1e-16 trtol=1"
 STEP_TMAX = "2p"
 

@@ -17,7 +17,7 @@ clk_sar edge with restart low; it must be the true one in every case.
 Figures: startup_cases (cases run), startup_wrong (cases whose first decision is wrong, or with a
 clk_sar edge before step 1 that the logic would read as a decision).
 
-Cost (design review R13, docs/cost.md). The transient ends 0.5 T after step 1's decision edge
+Cost (design review R13, doc/cost.md). The transient ends 0.5 T after step 1's decision edge
 (the falling ck of its C3) plus the logic's clock tree: the first decision counts only within
 0.3 T of that edge and is read TREE after it, so nothing later can change startup_wrong (a
 decision later than that, or none, is wrong either way). The step control is the loop bench's
@@ -48,7 +48,7 @@ OP_DEVICE_NODE = r"singular matrix:\s+check nodes? n\.\S+#(t|di)\b"
 CHGTOL = 1e-16     # C, below the kit's 0.1-3 fC node charges, so that the truncation-error test acts
 # trtol, which XSPICE forces to 1 in a deck with A devices, restored to 2 by ngspice's xtrtol at tt
 # and ss; at ff the transient aborted with 2 ("Timestep too small" 0.78 ns after the release, with
-# a 30 or 10 ps largest step and with xmu=0.45), so ff keeps 1 (docs/failures/startup_ff_trtol.md).
+# a 30 or 10 ps largest step and with xmu=0.45), so ff keeps 1 (doc/failures/startup_ff_trtol.md).
 XTRTOL = {"tt": 2, "ss": 2, "ff": 1}
 TMAX_PS = 30.0     # largest step: the test sets the steps, this only caps the quiet stretches
 # SMP's storage nodes and their values for a stored decision of 1 (complements for 0)

@@ -56,15 +56,15 @@ one's step 1; one acquisition step 1 (track raised after its clk_sar); the held 
 rising in C3 of the next step; the held one in acquisition, rising in C2 of that one's step 1; and
 step 1 after it.
 
-COST (docs/cost.md, "tctrl"; design review R13). A run costs its Newton iterations times the
+COST (doc/cost.md, "tctrl"; design review R13). A run costs its Newton iterations times the
 deck's 240 BSIM-CMG instances. Two levers, every judged figure held (before and after in
-docs/cost.md):
+doc/cost.md):
   - the steps: the truncation-error test acts (chgtol=1e-16, below the 0.1-3 fC of this kit's
     nodes; with ngspice's default 1e-14 it never acts) at trtol 1, its tightest, and no step is
     longer than 10 ps. The former bench took every step at 1 ps (1000 points a cycle at 1 GHz).
     Looser tests (trtol 1.5 to 7, chgtol 3e-16 and 1e-15) and longer caps (100 ps) aborted:
     the first step into a fast transition, grown in a quiet stretch, takes Newton where BSIM-CMG
-    returns NaN (docs/failures/tctrl_cost_steps.md). For the same reason each load inverter's
+    returns NaN (doc/failures/tctrl_cost_steps.md). For the same reason each load inverter's
     output carries a wire's load, as it does in the IP, where it was left open.
   - the sequence: 111 cycles where there were 147. Every case a row judges is kept: the release,
     acquisition's step 1 after the release flush and a step after a C3 (steps 3 to 8 repeated step
@@ -96,7 +96,7 @@ N_ACQ = 2              # acquisition steps before tracking (COST: step 2 is ever
 N_TRK = 5              # tracking steps
 LOGIC = 0.35           # the logic's outputs follow the falling ck of C3 by 0.35 T
 HELD = 20              # cycles a held retune stays high
-# Step control (COST in the docstring; docs/failures/tctrl_cost_steps.md): the truncation-error
+# Step control (COST in the docstring; doc/failures/tctrl_cost_steps.md): the truncation-error
 # test acts (chgtol below this kit's 0.1-3 fC node charges) at its tightest (trtol 1), and no step
 # is longer than 10 ps; looser tests or longer steps (100 ps) aborted (Newton's iterate lands
 # where BSIM-CMG returns NaN, "timestep too small").
@@ -289,7 +289,7 @@ def load_subckt(wire):
     """The load cell of TCTRL's benches: an input of the given fins, its output on a wire's load."""
     return f"""* load: an input of the given fins, its output on a wire's load as every other net of the deck
 * (an open output of a 1-fin load turns within a picosecond: the step in which it does failed
-* Newton at ff, docs/failures/tctrl_cost_steps.md)
+* Newton at ff, doc/failures/tctrl_cost_steps.md)
 .subckt tc_load a vdd vss nf=2 pf=2
 Nn y a vss vss nmos_lvt l=20n nfin={{nf}}
 Np y a vdd vdd pmos_lvt l=20n nfin={{pf}}

@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------------------------
 # tctrl_cases.py: TCTRL's retune corner cases and a stopped clock
 # ------------------------------------------------------------------------------------------------
-"""Cases and their reference: docs/tctrl_smp.md, "Retune cases and a stopped clock"."""
+"""Cases and their reference: doc/tctrl_smp.md, "Retune cases and a stopped clock"."""
 import os
 
 import numpy as np
@@ -22,7 +22,7 @@ STOP_SEG = 25e-9       # the stop's segments (one that aborts is run again at 10
 # ---- cycle reference ----
 
 def next_state(s, st, rt2, run):
-    """TCTRL's R_D, a_D, b_D (docs/tctrl_smp.md, "State")."""
+    """TCTRL's R_D, a_D, b_D (doc/tctrl_smp.md, "State")."""
     r, a, b = s
     return (int(not run or st or (r and (not a or rt2))),
             int(not run or (not st and not a and b) or (r and a and rt2)),

@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------------------------
 # tctrl_mm.py: TCTRL's decision-edge matching under seeded threshold mismatch
 # ------------------------------------------------------------------------------------------------
-"""Samples, steps and figures: docs/tctrl_smp.md, "Decision-edge matching under mismatch"."""
+"""Samples, steps and figures: doc/tctrl_smp.md, "Decision-edge matching under mismatch"."""
 import os
 import re
 

@@ -1,4 +1,4 @@
-"""Every row's margin at 1x and at 2x wire loads -> docs/wire_loads.md (a generated file).
+"""Every row's margin at 1x and at 2x wire loads -> doc/wire_loads.md (a generated file).
 
 The two runs are signoff's output folders: the sign-off configuration (wire = "1") and its variant
 with every net's wire load doubled (`signoff run signoff/boodle.toml -D wire=2`, `make wire2x`).
@@ -37,7 +37,7 @@ import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = os.path.join(ROOT, "signoff", "boodle.toml")
-OUT = os.path.join(ROOT, "docs", "wire_loads.md")
+OUT = os.path.join(ROOT, "doc", "wire_loads.md")
 BASE_FF = 0.15  # every corner of the specification sets wire_ff = 0.15 fF
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 

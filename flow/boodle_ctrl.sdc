@@ -4,7 +4,7 @@
 # Units: ps and fF (ASAP7's Liberty). Times count from the ideal clk_sar edge, the falling ck of C3
 # (architecture, "Operation"); TCTRL's delay to clk_sar is its source latency, so every port delay
 # below is given with -source_latency_included and counts from ck. Each number's source run is
-# listed in docs/flow.md, "Interface".
+# listed in doc/flow.md, "Interface".
 
 # ---------------------------------------------------------------- figures of the transistor blocks
 set fin_ps       500.0   ;# input period at 2.0 GHz

@@ -26,7 +26,7 @@ export FAST_LIB_FILES  = $(BC_NLDM_LIB_FILES)
 export HOLD_SLACK_MARGIN  = 10
 export SETUP_SLACK_MARGIN = 5
 
-# floorplan: from the synthesised cell area (docs/flow.md, "Floorplan"): 371 um2 of cells at 40 %
+# floorplan: from the synthesised cell area (doc/flow.md, "Floorplan"): 371 um2 of cells at 40 %
 export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN      = 2

@@ -2,7 +2,7 @@
 # flow/plot_placed.py: the placed logic, from the flow's own picture
 # ==================================================================================================
 """The routed block's placement (OpenROAD's headless screenshot, reports/.../final_placement) ->
-docs/plots/flow_placed.png, with the run named at the foot.
+doc/plots/flow_placed.png, with the run named at the foot.
 Usage: python3 flow/plot_placed.py RUN_FOLDER "RUN NAME" [OUT]
        (RUN_FOLDER: the flow bench's, e.g. build/signoff/boodle.sim.flow/spec/flow/tt)
 """
@@ -22,7 +22,7 @@ def main():
     if len(sys.argv) not in (3, 4):
         raise SystemExit(__doc__)
     run, name = sys.argv[1], sys.argv[2]
-    out = sys.argv[3] if len(sys.argv) == 4 else os.path.join(cm.ROOT, "docs", "plots",
+    out = sys.argv[3] if len(sys.argv) == 4 else os.path.join(cm.ROOT, "doc", "plots",
                                                                "flow_placed.png")
     src = os.path.join(run, "orfs", "reports", "asap7", "boodle_ctrl", "base",
                        "final_placement.webp.png")

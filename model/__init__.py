@@ -1,4 +1,4 @@
-"""BOODLE's edge-by-edge model (docs/model.md).
+"""BOODLE's edge-by-edge model (doc/model.md).
 
     from model import tables, blocks
     tab = tables.measure(corner)            # ngspice at the bench's corner: the delay tables

@@ -4,7 +4,7 @@ equations (model.blocks).
 The input is a source whose period follows a schedule; every rising source edge n gives ck's
 rising edge ck[n] = src[n] + d_rx and its falling edge ck[n] + T[n]/2 (T[n] = src[n+1] - src[n]).
 Each input cycle n has TCTRL's state S[n] (project conventions, "Timing of a step"; TCTRL's
-datasheet, docs/tctrl_smp.md):
+datasheet, doc/tctrl_smp.md):
 
     C1 -> C2 -> C3 -> C1 ...                    a step, three cycles
     rt1[n] = retune(ck[n]),  rt2[n] = rt1[n-1]  the two-flop synchroniser
@@ -34,7 +34,7 @@ Per cycle:
 
 The logic's outputs (band, code, lock, track) change t_logic after clk_sar.
 
-Tracking by CTRL.MODE (docs/registers.md; rtl/boodle_ctrl.sv), N stored as max(N, 1), with each
+Tracking by CTRL.MODE (doc/registers.md; rtl/boodle_ctrl.sv), N stored as max(N, 1), with each
 decision d = +1 early, -1 late, and an update u (+1 up, -1 down, 0 none):
     MODE 0 (continuous)     u = d, at every decision
     MODE 1 (every 2^N)      s = d[1] + ... + d[2^N] over a window of 2^N decisions; at its last
@@ -46,7 +46,7 @@ decision d = +1 early, -1 late, and an update u (+1 up, -1 down, 0 none):
 pin | CTRL.RETUNE | oneshot; the one-shot (loss of lock, the frequency monitor) is high from one
 rising clk_sar to the next (conventions, "Restart sources").
 
-pclk-domain monitors (docs/registers.md, "Monitors"), pclk at f_pclk with a given phase:
+pclk-domain monitors (doc/registers.md, "Monitors"), pclk at f_pclk with a given phase:
   FREQ = clk_sar rising edges in each window of 256 pclk cycles (judged 2 pclk cycles after the
   window's end, after the synchroniser); a window that overlaps retune high is not judged.
   FREQ < 849: TOO_SLOW, FREQ > 1711: TOO_FAST (range_err, lock low, the logic halts).
@@ -66,7 +66,7 @@ N_EQUAL = 8         # loss of lock: 8 equal tracking decisions in a row
 WINDOW = 256        # pclk cycles a frequency-monitor window
 SYNC_PCLK = 2       # the count's synchroniser (pclk flops)
 RESTART_PCT = 3.0   # the monitor's restart threshold
-SLOW_COUNT, FAST_COUNT = 849, 1711   # 0.995 and 2.005 GHz at 100 MHz (docs/registers.md)
+SLOW_COUNT, FAST_COUNT = 849, 1711   # 0.995 and 2.005 GHz at 100 MHz (doc/registers.md)
 IDLE_PCLK = 16      # activity monitor
 KINDS = ("TOO_SLOW", "TOO_FAST", "BAND_FAIL", "VERIFY_FAIL", "NO_CLOCK")
 CONTINUOUS, EVERY, FROZEN = 0, 1, 2   # CTRL.MODE while tracking (3, manual, not modelled)
@@ -95,7 +95,7 @@ def source_edges(schedule, t_end):
 def phase_step_schedule(f_ghz, t_edge, frac):
     """A source at F_GHZ whose period that starts at the edge T_EDGE (ps, an edge of the
     unstepped source) is longer by FRAC: every later edge moves FRAC T later (the loop bench's
-    phase step of 10 % of T; it must lengthen a C1, docs/failures/phase_step_invisible.md)."""
+    phase step of 10 % of T; it must lengthen a C1, doc/failures/phase_step_invisible.md)."""
     return [(0.0, f_ghz), (t_edge - 1.0, f_ghz / (1.0 + frac)), (t_edge + 1.0, f_ghz)]
 
 

@@ -35,7 +35,7 @@ delays in ps. Nothing is cached: every bench that needs a table measures it.
    edge (fb earlier than decision + aperture: early).
 
 The line and path runs take Newton's tolerances NEWTON (looser than ngspice's defaults; the
-largest step, which sets the line's delays, is unchanged: docs/model.md, "Cost").
+largest step, which sets the line's delays, is unchanged: doc/model.md, "Cost").
 
 Derived: offset = decide - launch + aperture (the decision edge less the launch edge, both from
 ck, plus the aperture), so that SMP reads early when line + replica < T + offset.
@@ -71,18 +71,18 @@ T_BAND = [0.5e-9, 0.7e-9, 0.85e-9, 1.0e-9]
 # switch fails the run (no crossing), never a silent value.
 D31_MAX = [0.8e-9, 1.6e-9, 2.3e-9, 3.0e-9]
 D31_SCALE = {"ss": 1.0, "tt": 0.8, "ff": 0.65}
-TMAX = "2p"          # largest step (1 ps and 2 ps compared in docs/model.md)
+TMAX = "2p"          # largest step (1 ps and 2 ps compared in doc/model.md)
 EDGE = 20e-12        # code sources' edges
 FB_LOAD_FINS = 4     # SMP's fb input stand-in (benches/replica.py)
-PATH_GHZ = 2.0       # TCTRL's run (its delays agree at 1 and 2 GHz: docs/tctrl_smp.md)
+PATH_GHZ = 2.0       # TCTRL's run (its delays agree at 1 and 2 GHz: doc/tctrl_smp.md)
 # The path run's window: from the cycle after reset's release (3 T) to the tracking step's second
 # launch and decision edge (8.33 T at ss, the latest corner); the run ends 0.15 T after the window
-# (ten cycles before: the same edges but the last launch and clk_sar, docs/model.md)
+# (ten cycles before: the same edges but the last launch and clk_sar, doc/model.md)
 PATH_WINDOW = (3.0, 8.45)
 PATH_END = 8.6
 PATH_STEP = "1p"     # the run's step (2 ps aborted at ff: failure note model_tables_step)
 # Newton's tolerances of the line and path runs (ngspice's defaults: reltol 1e-3, abstol 1e-12 A,
-# vntol 1e-6 V): 12 % fewer iterations, every delay within 0.04 ps of the defaults' (docs/model.md)
+# vntol 1e-6 V): 12 % fewer iterations, every delay within 0.04 ps of the defaults' (doc/model.md)
 NEWTON = "reltol=2e-3 abstol=1e-9 vntol=1e-5"
 APERTURE_SPAN = 40e-12      # SMP's flip point is searched in +-40 ps of the decision edge
 APERTURE_HALVINGS = 9       # 80 ps / 2^9: the flip point within an interval of 0.156 ps
@@ -276,7 +276,7 @@ def code0_plan(bands, wire=1):
     edges of dl_out after oe_clr), as in the line runs, where the code-0 launch was the third or
     a later one. WIRE, the run's wire-load factor (Corner.wire_factor), stretches the measured
     launches' high time, tail and end: at doubled wire loads fb at ss, band 3 came after C0_MEASURE
-    (docs/failures/wire2x_bench_windows.md); at 1x the plan is as before."""
+    (doc/failures/wire2x_bench_windows.md); at 1x the plan is as before."""
     out, t = [], T_SETTLE
     for j in range(C0_WARM):
         out.append((bands[0], t, C0_WARM_HIGH, False))
@@ -460,7 +460,7 @@ def measure(corner, vdd=None, bands=None, aperture_from=None):
     BANDS (default all four) limits the line runs to those bands; the others' entries are NaN
     (R8's second supply needs only the band that the loop tracks in). APERTURE_FROM, a table,
     lends its SMP aperture instead of measuring it again (R8's second supply: the aperture is an
-    offset under 1 ps at every corner, docs/model.md).
+    offset under 1 ps at every corner, doc/model.md).
 
     Returns a dict of numpy arrays and floats, delays in ps:
       corner, vdd, temp

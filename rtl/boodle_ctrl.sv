@@ -2,7 +2,7 @@
 // modes, lock and loss of lock, range errors and their kinds, the restart sources, an APB register
 // block, and the pclk-domain frequency and activity monitors.
 //
-// Two clock domains (project conventions, "Timing of a step"; docs/registers.md is the contract):
+// Two clock domains (project conventions, "Timing of a step"; doc/registers.md is the contract):
 //   clk_sar  one rising edge a step (three input cycles), from TCTRL, at the falling ck of C3.
 //            At each rising clk_sar the logic takes `early` (1: line plus replica under one period,
 //            the code must grow) and `restart` (TCTRL's flush cycle: band search starts anew).

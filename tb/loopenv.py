@@ -36,7 +36,7 @@ from cocotb.triggers import Event, First, ReadOnly, Timer
 
 C1, C2, C3, H1, H2, F = range(6)
 STATE_NAMES = ("C1", "C2", "C3", "H1", "H2", "F")
-PCLK_PS = 10000          # 100 MHz (docs/registers.md: PCLK_KHZ = 100000)
+PCLK_PS = 10000          # 100 MHz (doc/registers.md: PCLK_KHZ = 100000)
 
 
 def now_ps():

@@ -30,7 +30,7 @@ TABLE = os.environ.get("BOODLE_LOGIC_TABLE", "")
 RESULTS = os.environ.get("BOODLE_LOGIC_RESULTS", "")
 SEED = int(os.environ.get("BOODLE_LOGIC_SEED", "1"))
 
-# ---------------------------------------------------------------- the register map (docs/registers.md)
+# ---------------------------------------------------------------- the register map (doc/registers.md)
 A_CTRL, A_STATUS, A_CODE, A_FREQ = 0x0, 0x4, 0x8, 0xC
 CTRL_RESTART, CTRL_RETUNE = 1 << 0, 1 << 1
 CTRL_RESET = (2 << 4) | (24 << 9)          # N = 2, MAN_CODE = 24

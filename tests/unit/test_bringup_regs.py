@@ -12,7 +12,7 @@ sys.path.insert(0, os.path.join(ROOT, "sw"))
 import gen_regs  # noqa: E402
 
 RTL = open(os.path.join(ROOT, "rtl", "boodle_ctrl.sv")).read()
-DOC = open(os.path.join(ROOT, "docs", "registers.md")).read()
+DOC = open(os.path.join(ROOT, "doc", "registers.md")).read()
 DESC = gen_regs.load()
 REGS = DESC["register"]
 FIELDS = [(r, f) for r in REGS for f in r["fields"]]
@@ -177,7 +177,7 @@ def test_monitor_window():
 
 # ---------------------------------------------------------------- the datasheet
 def doc_rows():
-    """(register, bits, access, reset, text) of docs/registers.md's register table."""
+    """(register, bits, access, reset, text) of doc/registers.md's register table."""
     rows, reg = [], None
     for line in DOC.split("## Registers", 1)[1].splitlines():
         cells = [c.strip() for c in line.strip().strip("|").split("|")]
@@ -193,7 +193,7 @@ def doc_rows():
 def test_field_in_the_datasheet(reg, f):
     lo, hi = f["lsb"], f["lsb"] + f["width"] - 1
     rows = [r for r in doc_rows() if r[0] == reg["name"] and r[1] <= lo and hi <= r[2]]
-    assert len(rows) == 1, f"{reg['name']} bits {hi}:{lo} in docs/registers.md"
+    assert len(rows) == 1, f"{reg['name']} bits {hi}:{lo} in doc/registers.md"
     _, rlo, rhi, access, reset, text = rows[0]
     if (rlo, rhi) == (lo, hi):
         assert int(reset) == f["reset"]

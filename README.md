@@ -114,12 +114,12 @@ The project's rows, the architecture's budgets and the design review's runs, at 
 | jitter chain probe, per line cell (R11) | ≤ 208 fs | 366.0 fs: **pending** | CI ef6fbd8, `jitter` |
 | logic testbench | 0 failures | 0 of 221,999 checks | CI ef6fbd8, `logic_tb` |
 | loop cost (R13) | ≤ 125 M a run | 102.6 to 182.6 M: **pending** (out of reach at 1.0 GHz) | CI ef6fbd8 |
-| whole run's cost (T1) | ≤ 1,000 M | about 1,996 M, about 100 minutes of a 2-core machine with CI's ngspice: **pending** | CI ef6fbd8; docs/cost.md |
-| every row at doubled wire loads (`make wire2x`) | the rows' own | line_lsb0, r6_cell_lsb0, replica_tracking and obuf_gate miss at ss: **pending** `wire2x_misses` | signoff run 8e38930 `-D wire=2` (docs/wire_loads.md) |
-| R1, R8 on transistors (`make r1-tran`, `make r8-tran`) | | built; no result (hours of one core): **pending** | docs/transistor_cases.md |
+| whole run's cost (T1) | ≤ 1,000 M | about 1,996 M, about 100 minutes of a 2-core machine with CI's ngspice: **pending** | CI ef6fbd8; doc/cost.md |
+| every row at doubled wire loads (`make wire2x`) | the rows' own | line_lsb0, r6_cell_lsb0, replica_tracking and obuf_gate miss at ss: **pending** `wire2x_misses` | signoff run 8e38930 `-D wire=2` (doc/wire_loads.md) |
+| R1, R8 on transistors (`make r1-tran`, `make r8-tran`) | | built; no result (hours of one core): **pending** | doc/transistor_cases.md |
 
-Block budgets corner by corner are in the datasheet (`docs/datasheet.md`) and its chapters, with
-the design review's findings and their runs in `docs/review.md`.
+Block budgets corner by corner are in the datasheet (`doc/datasheet.md`) and its chapters, with
+the design review's findings and their runs in `doc/review.md`.
 
 ## Commands
 
@@ -153,6 +153,6 @@ Both do all set-up on a fresh machine (Python packages from `requirements.txt`, 
 `flow/` the logic's OpenROAD configuration and SDC; `sw/` the C++ bring-up code and its register
 description; `model/` the edge-by-edge model; `tb/` the logic's testbenches (SystemVerilog and
 cocotb); `benches/` bench scripts; `signoff/` the configurations, the locked limits' copy and the
-pending list; `docs/` the datasheet, the review table, plots and design-failure notes
-(`docs/failures/`); `tests/unit/` the unit tests; `tests/cases/` the cocotb benches' inputs;
+pending list; `doc/` the datasheet, the review table, plots and design-failure notes
+(`doc/failures/`); `tests/unit/` the unit tests; `tests/cases/` the cocotb benches' inputs;
 `tests/faults/` planted faults (patches applied to a copy by `signoff`).
