@@ -231,7 +231,7 @@ C {lab_pin.sym} 1060 1010 0 1 {name=l_1060_1010 lab=s2}
 C {lab_pin.sym} 1020 980 0 0 {name=l_1020_980 lab=c}
 C {lab_pin.sym} 1060 950 0 1 {name=l_1060_950 lab=mb2}
 C {lab_pin.sym} 1060 980 0 1 {name=l_1060_980 lab=vdd}
-C {devices/pfet.sym} 1300 980 0 0 {name=Nqa_2 model=pmos_lvt l=20n nfin=2 why="slave NOR(s, oe_clr): oe_clr forces q low at once; drives the gate's en (20 fins), has half a period to rise"}
+C {devices/pfet.sym} 1300 980 0 0 {name=Nqa_2 model=pmos_lvt l=20n nfin=2 why="slave NOR(s, oe_clr): oe_clr forces q low at once; drives the gate's en (32 fins), has half a period to rise"}
 C {lab_pin.sym} 1320 1010 0 1 {name=l_1320_1010 lab=pq2}
 C {lab_pin.sym} 1280 980 0 0 {name=l_1280_980 lab=s2}
 C {lab_pin.sym} 1320 950 0 1 {name=l_1320_950 lab=vdd}
@@ -241,12 +241,12 @@ C {lab_pin.sym} 20 1150 0 1 {name=l_20_1150 lab=en}
 C {lab_pin.sym} -20 1120 0 0 {name=l_-20_1120 lab=oe_clr}
 C {lab_pin.sym} 20 1090 0 1 {name=l_20_1090 lab=pq2}
 C {lab_pin.sym} 20 1120 0 1 {name=l_20_1120 lab=vdd}
-C {devices/nfet.sym} 260 1120 0 0 {name=Nqc_2 model=nmos_lvt l=20n nfin=4 why="slave NOR pull-down: pulls en low, driving the gate's 20 fins"}
+C {devices/nfet.sym} 260 1120 0 0 {name=Nqc_2 model=nmos_lvt l=20n nfin=4 why="slave NOR pull-down: pulls en low, driving the gate's 32 fins"}
 C {lab_pin.sym} 280 1090 0 1 {name=l_280_1090 lab=en}
 C {lab_pin.sym} 240 1120 0 0 {name=l_240_1120 lab=s2}
 C {lab_pin.sym} 280 1150 0 1 {name=l_280_1150 lab=vss}
 C {lab_pin.sym} 280 1120 0 1 {name=l_280_1120 lab=vss}
-C {devices/nfet.sym} 520 1120 0 0 {name=Nqd_2 model=nmos_lvt l=20n nfin=4 why="slave NOR, clear pull-down: oe_clr shuts the gate within 60 ps at ss"}
+C {devices/nfet.sym} 520 1120 0 0 {name=Nqd_2 model=nmos_lvt l=20n nfin=6 why="slave NOR, clear pull-down: oe_clr shuts the gate within 60 ps at ss; 6 fins for en's 32 fins of gate (out 39 ps after oe_clr at ss)"}
 C {lab_pin.sym} 540 1090 0 1 {name=l_540_1090 lab=en}
 C {lab_pin.sym} 500 1120 0 0 {name=l_500_1120 lab=oe_clr}
 C {lab_pin.sym} 540 1150 0 1 {name=l_540_1150 lab=vss}
@@ -298,26 +298,31 @@ C {lab_pin.sym} 520 1430 0 0 {name=l_520_1430 lab=vss}
 C {capa.sym} 780 1400 0 0 {name=Cw_gn2 m=1 value=\{wire_ff*1e-15*c_spread\}}
 C {lab_pin.sym} 780 1370 0 0 {name=l_780_1370 lab=gn2}
 C {lab_pin.sym} 780 1430 0 0 {name=l_780_1430 lab=vss}
-C {devices/pfet.sym} 1040 1400 0 0 {name=Nga_in model=pmos_lvt l=20n nfin=4 why="gate NAND(in, en) pull-up (out's falling edge): 4 fins, skewed weak so the gate switches low on a slow rising in"}
+C {devices/pfet.sym} 1040 1400 0 0 {name=Nga_in model=pmos_lvt l=20n nfin=8 why="gate NAND(in, en) pull-up (out's falling edge): 8 fins, so out's fall delay nearly matches its rise (out duty 51.4 % at ss, 2 GHz, band 0; 52.9 % with the 4/16/16 gate)"}
 C {lab_pin.sym} 1060 1430 0 1 {name=l_1060_1430 lab=g}
 C {lab_pin.sym} 1020 1400 0 0 {name=l_1020_1400 lab=in}
 C {lab_pin.sym} 1060 1370 0 1 {name=l_1060_1370 lab=vdd}
 C {lab_pin.sym} 1060 1400 0 1 {name=l_1060_1400 lab=vdd}
-C {devices/pfet.sym} 1300 1400 0 0 {name=Nga_en model=pmos_lvt l=20n nfin=4 why="gate NAND, en half of the pull-up; holds g high while the gate is shut"}
+C {devices/pfet.sym} 1300 1400 0 0 {name=Nga_en model=pmos_lvt l=20n nfin=6 why="gate NAND, en half of the pull-up; holds g high while the gate is shut, and lifts g at oe_clr against the 28-fin en device as en falls (6 fins: out below 10 % of vdd 60 ps after oe_clr at ss)"}
 C {lab_pin.sym} 1320 1430 0 1 {name=l_1320_1430 lab=g}
 C {lab_pin.sym} 1280 1400 0 0 {name=l_1280_1400 lab=en}
 C {lab_pin.sym} 1320 1370 0 1 {name=l_1320_1370 lab=vdd}
 C {lab_pin.sym} 1320 1400 0 1 {name=l_1320_1400 lab=vdd}
-C {devices/nfet.sym} 0 1540 0 0 {name=Ngn_in model=nmos_lvt l=20n nfin=16 why="gate NAND, in next to the output: 16-fin 2-stack for the aligned rising edge (<= 30 ps at ss from a weak dl_out)"}
+C {devices/nfet.sym} 0 1540 0 0 {name=Ngn_in model=nmos_lvt l=20n nfin=20 why="gate NAND, in next to the output: 20-fin 2-stack keeps the threshold low against the 8-fin pull-up, for the aligned rising edge from a weak dl_out (23.4 ps at ss, band 0; 27.0 ps in band 3, the slowest dl_out edge)"}
 C {lab_pin.sym} 20 1510 0 1 {name=l_20_1510 lab=g}
 C {lab_pin.sym} -20 1540 0 0 {name=l_-20_1540 lab=in}
 C {lab_pin.sym} 20 1570 0 1 {name=l_20_1570 lab=gx}
 C {lab_pin.sym} 20 1540 0 1 {name=l_20_1540 lab=vss}
-C {devices/nfet.sym} 260 1540 0 0 {name=Ngn_en model=nmos_lvt l=20n nfin=16 why="gate NAND, en at the bottom of the stack (steady while in switches)"}
+C {devices/nfet.sym} 260 1540 0 0 {name=Ngn_en model=nmos_lvt l=20n nfin=28 why="gate NAND, en at the bottom of the stack (steady while in switches): 28 fins lower the stack's resistance at no cost on dl_out"}
 C {lab_pin.sym} 280 1510 0 1 {name=l_280_1510 lab=gx}
 C {lab_pin.sym} 240 1540 0 0 {name=l_240_1540 lab=en}
 C {lab_pin.sym} 280 1570 0 1 {name=l_280_1570 lab=vss}
 C {lab_pin.sym} 280 1540 0 1 {name=l_280_1540 lab=vss}
+C {devices/pfet.sym} 1560 1540 0 0 {name=Ntgx model=pmos_lvt l=20n nfin=1 why="tie: holds gx at vdd while the gate is shut, so that gx never floats between an off en device and a passing in device; off while en is high; minimum"}
+C {lab_pin.sym} 1580 1570 0 1 {name=l_1580_1570 lab=gx}
+C {lab_pin.sym} 1540 1540 0 0 {name=l_1540_1540 lab=en}
+C {lab_pin.sym} 1580 1510 0 1 {name=l_1580_1510 lab=vdd}
+C {lab_pin.sym} 1580 1540 0 1 {name=l_1580_1540 lab=vdd}
 C {devices/pfet.sym} 520 1540 0 0 {name=Np_drv model=pmos_lvt l=20n nfin=32 why="driver into 20 fF plus the spine: fan-out about 6 from 64 fins; equal P/N for equal edges"}
 C {lab_pin.sym} 540 1570 0 1 {name=l_540_1570 lab=out}
 C {lab_pin.sym} 500 1540 0 0 {name=l_500_1540 lab=g}

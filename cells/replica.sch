@@ -15,7 +15,7 @@ C {ipin.sym} -350 40 0 0 {name=p2 lab=trim[1:0]}
 C {opin.sym} -350 80 0 0 {name=p3 lab=fb}
 C {iopin.sym} -350 120 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -350 160 0 0 {name=p5 lab=vss}
-C {devices/pfet.sym} 0 0 0 0 {name=Np_g_in model=pmos_lvt l=20n nfin=1 why="OBUF gate copy at 1/4 (4 -> 1 fin): sees dl_out's edge as OBUF does"}
+C {devices/pfet.sym} 0 0 0 0 {name=Np_g_in model=pmos_lvt l=20n nfin=2 why="OBUF gate copy at 1/4 (8 -> 2 fins): sees dl_out's edge as OBUF does"}
 C {lab_pin.sym} 20 30 0 1 {name=l_20_30 lab=g}
 C {lab_pin.sym} -20 0 0 0 {name=l_-20_0 lab=in}
 C {lab_pin.sym} 20 -30 0 1 {name=l_20_-30 lab=vdd}
@@ -25,12 +25,12 @@ C {lab_pin.sym} 280 30 0 1 {name=l_280_30 lab=g}
 C {lab_pin.sym} 240 0 0 0 {name=l_240_0 lab=vdd}
 C {lab_pin.sym} 280 -30 0 1 {name=l_280_-30 lab=vdd}
 C {lab_pin.sym} 280 0 0 1 {name=l_280_0 lab=vdd}
-C {devices/nfet.sym} 520 0 0 0 {name=Nn_g_in model=nmos_lvt l=20n nfin=4 why="OBUF gate copy at 1/4 (16 -> 4 fins), in next to the output as in OBUF"}
+C {devices/nfet.sym} 520 0 0 0 {name=Nn_g_in model=nmos_lvt l=20n nfin=5 why="OBUF gate copy at 1/4 (20 -> 5 fins), in next to the output as in OBUF"}
 C {lab_pin.sym} 540 -30 0 1 {name=l_540_-30 lab=g}
 C {lab_pin.sym} 500 0 0 0 {name=l_500_0 lab=in}
 C {lab_pin.sym} 540 30 0 1 {name=l_540_30 lab=gx}
 C {lab_pin.sym} 540 0 0 1 {name=l_540_0 lab=vss}
-C {devices/nfet.sym} 780 0 0 0 {name=Nn_g_en model=nmos_lvt l=20n nfin=4 why="OBUF gate copy, enable device on (tied to vdd)"}
+C {devices/nfet.sym} 780 0 0 0 {name=Nn_g_en model=nmos_lvt l=20n nfin=7 why="OBUF gate copy at 1/4 (28 -> 7 fins), enable device on (tied to vdd)"}
 C {lab_pin.sym} 800 -30 0 1 {name=l_800_-30 lab=gx}
 C {lab_pin.sym} 760 0 0 0 {name=l_760_0 lab=vdd}
 C {lab_pin.sym} 800 30 0 1 {name=l_800_30 lab=vss}
