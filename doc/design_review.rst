@@ -1,0 +1,405 @@
+===========================
+BOODLE design review record
+===========================
+
+The table below holds every finding of the design review, with its fix and the run that covers it.
+R1 to R14 come from "BOODLE design review of the plan", S1 to S5 from the issue "Cases from a second
+review of the plan", T1 to T5 from its section "Second reading (turn 2)", and U1 to U10 and V1 to V5
+from its section "Third reading (turn 3)". A run is a bench of ``signoff/boodle.toml`` and the rows
+that judge its figures. Each figure names the run that made it, and the sign-off run of record is
+the one CI makes. An open finding stands in ``signoff/pending`` under the key given in its status,
+with its reason and its attempts. U1 to U6 are built by the issue "The logic's restart sources,
+monitors and bring-up order made safe", U7 to U9 by the issue "Static phase error and dither as a
+user meets them", and U10 by the issue "Close the corners and the verification".
+
+A finding is **critical** when the clock at the root is wrong: a lock at a wrong period or phase, a
+runt or a double pulse, or a loop that is stuck. It is **major** when the clock is lost to a
+restart that was not needed, a status or an error is wrong or missing, a locked row misses or is
+judged on the wrong case, or a sign-off run does not fit or cannot run. It is **minor** when a
+margin or a budget is short while the rows are met, or the datasheet states less than the runs show.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 7 22 35 12
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+     - status
+   * - R1
+     - An unannounced step (1.0 GHz to 1.9-2.0 GHz at ss, no ``retune``) locks at two periods; a
+       step during the SAR locks 0.6 T off.
+     - critical
+     - A frequency monitor (256-pclk window, 3 % rule; doc/registers.md) and a single-edge verify
+       before ``lock``. A 2.0 to 1.0 GHz step during the SAR has no fix: its eight decisions equal
+       those of a constant 1.83 to 1.92 GHz input (doc/failures/logic_r1_sar_step.md). U6 bounds
+       it. Found with it and fixed: a slowing step in band search halted in BAND_FAIL (planted
+       fault ``band_fail_no_retry``).
+     - ``model``, every ordered grid pair stepped while tracking (rows ``r1_relock_unannounced``,
+       ``r1_wrong_locks``, ``r1_relock_failures``, ``r1_wrong_lock_hold``): worst relock 7093
+       cycles, no run ending at a wrong period (signoff sim de63c3d, ``model``, tt). cocotb, 9
+       unannounced cases: 8 met, ``unannounced/r1_sar_2p0_to_1p0`` locks at 0.49 periods (signoff
+       sim de63c3d, ``logic``, tt; CI 878e187, ``logic``, tt and ff: 1 of 155). ``r1_tran`` at ss
+       (``make r1-tran``): its run at 3d694ca ended after about 2 h 20 min with no figure.
+     - open: ``R1``, ``boodle:spec:logic``, ``boodle:spec:logic_ff``
+   * - R2
+     - ``oe`` and ``dl_out`` cross inside the range at ss, the gate's latch goes metastable, and
+       the spine gets a runt.
+     - critical
+     - OBUF retimes ``oe`` with two flops on the falling edge of ``dl_out``; ``oe_clr`` shuts the
+       gate on a restart.
+     - ``oe_runt``, ``oe`` swept ±20 ps in 2 ps steps around both ``dl_out`` edges (rows
+       ``r2_min_pulse``, ``r2_min_high``, ``r2_runt_cases``): narrowest pulse 54.4 % of T, lowest
+       peak 101.9 % of vdd, 0 of 172 cases bad (signoff sim d3b5906, ``oe_runt``, ss).
+     - closed
+   * - R3
+     - Relock after an announced ``retune`` takes 30-36 cycles (the pclk crossing adds 6-9).
+     - major
+     - ``retune`` synchronised at the input rate inside TCTRL, a one-cycle flush, band search at
+       once.
+     - ``model``, 110 ordered grid pairs × 8 pclk write phases, and cocotb, the 110 pairs with
+       CTRL.RETUNE at random pclk phases (rows ``relock_cycles``, ``r3_relock_failures``,
+       ``r3_cocotb_relock``, ``r3_model_agreement``): model 26.85 cycles worst (1.1 to 2.0 GHz),
+       cocotb 26.48, within 0.32 cycle (signoff sim de63c3d, ``model`` and ``logic``, tt).
+     - closed
+   * - R4
+     - An input out of range (0.91 GHz at ff) hangs with no error, and a failed band search cannot
+       be reported.
+     - major
+     - ``range_err`` with an error kind. The line reaches 0.85 to 2.2 GHz, so the frequency
+       monitor reports TOO_SLOW or TOO_FAST, and BAND_FAIL reports a failed band search.
+     - ``model``, 68 inputs out of range and 201 in range, and cocotb, 0.850-0.995 and
+       2.005-2.150 GHz by 5 MHz (rows ``r4_wrong_kind``, ``r4_false_errors``, ``r4_bad_lock``):
+       met (signoff sim de63c3d, ``model`` and ``logic``, tt). Bring-up code at 0.9, 2.2 and
+       0.3 GHz and with forced decisions: met (signoff sim 389c78f, ``bringup``, each corner).
+     - closed
+   * - R5
+     - A stopped input clock freezes the status: ``lock`` stays 1 and ``oe`` open.
+     - major
+     - A pclk-domain activity monitor: NO_CLOCK after 16 pclk cycles without a ``clk_sar`` edge,
+       ``oe_clr``, a restart on the return.
+     - cocotb, the input stopped 2 µs in tracking, 0.5 µs in the SAR and absent at release (rows
+       ``r5_error_pclk``, ``r5_relock``): error 18.19 pclk cycles after the stop, lock 28.5 cycles
+       after the return's restart (signoff sim de63c3d, ``logic``, tt). Bring-up code: "no clock",
+       then lock (signoff sim 389c78f, ``bringup``, each corner). TCTRL's clock stop (row
+       ``tctrl_clock_stop``): 0 errors (signoff sim 0d08f77, ``tctrl_cases``, ss;
+       doc/tctrl_smp.md).
+     - closed
+   * - R6
+     - The band-0 step is planned at the inverter limit (26-31 ps at ss), and the static error with
+       every term reaches 6.2-6.7 % against 6 %.
+     - major
+     - An AOI22 and NOR2 cell, with the bands planned again from the measured cell.
+     - ``dcdl_cell`` (rows ``r6_cell_lsb0``, ``line_lsb0``): 18.0 ps at ss (``dcdl_cell``, ss).
+       ``model`` sweep of 1.95-2.0 GHz at ss (rows ``r6_phase_error``, ``r6_target_margin``):
+       2.04 % worst phase error, 25.9 % target margin (branch ``model`` b651192, ``model``, ss).
+     - closed
+   * - R7
+     - Binary cap weights give equal steps: band 3 reaches 832 ps at ff, and 1.0-1.14 GHz never
+       locks there.
+     - major
+     - Bands planned as ``d_0 + b·u``, with the unit sized from band 3 at ff.
+     - ``line`` at ff (rows ``r7_cell_b3_c24``, ``r7_line_b3_c24``, ``range_cover``): 1106 ps at
+       code 24 in band 3, cover margin 19.4 % (helper runs of ``signoff sim ... line``). ``loop`` at
+       1.0 GHz ff: band 3, code 20, 26.18 cycles (signoff sim with the bench's chgtol ladder;
+       sign-off run c137e6d with chgtol=1e-16).
+     - closed
+   * - R8
+     - Band search at code 28 leaves 3 codes of headroom, so warming or a supply rise takes the
+       code to 31 and loses lock.
+     - major
+     - Band search tests code 24 (lock codes about 13 to 24).
+     - ``model``, line and replica drifted ±15 % and a supply ramp of 0.665 to 0.735 V at 1.39 GHz
+       ss (rows ``r8_drift_losses``, ``r8_ramp_losses``): no loss of lock, codes 8 to 29 (branch
+       ``model`` b651192, ``model``, tt, ss, ff). ``r8_tran`` at ss (``make r8-tran``, 7.5 to 9
+       hours of one core): its runs at 3d694ca and bd8f669 were stopped with no figure.
+     - open: ``R8``
+   * - R9
+     - A binary code decoded to the thermometer passes through other codes at 15/16, and
+       ``clk_out`` gets a double pulse.
+     - critical
+     - ``scode`` and ``band`` straight from flops (a thermometer register).
+     - ``glitch``, one-bit 15/16 steps over the cycle at 2 GHz (rows ``r9_extra_edges``,
+       ``r9_missing_edges``): 0 extra, 0 missing (``glitch``, ss).
+     - closed
+   * - R10
+     - ``early`` must reach the code in the untimed T/2 before ``clk_sar``, and at 2 GHz ss every
+       decision can read late.
+     - critical
+     - ``clk_sar`` at the falling ``ck`` of C3 (1.5 T for ``early``), and the SDC holds
+       ``early``'s input delay. The code's own delay to its pins has no fix yet
+       (doc/failures/flow_code_output_delay.md).
+     - ``loop`` at ss 2.0 GHz (rows ``lock_cycles``, ``static_phase_error``): 26.41 cycles,
+       2.07 % (signoff sim d3b5906). Static timing of ``early`` to the code at the slow corner:
+       70.96 ps of slack (signoff sim 941fc56, ``flow``). With the flow's logic delays: 26.62
+       cycles, 4.22 % (signoff sim abfd3fa), and the code misses its 150 ps.
+     - open: ``boodle:spec:flow_setup``
+   * - R11
+     - The line gets too little of the jitter allocation (88 stages at 1 GHz ss): about 1.13 ps in
+       all against 1.0 ps.
+     - major
+     - None taken: the sizing that meets 1.0 ps takes the line to 496 µW against its 250 µW
+       (doc/failures/jitter_line_noise.md).
+     - ``jitter`` at ss 1 GHz by block and by cell, with a 10-stage chain probe (rows ``jitter``,
+       ``jitter_chain_cell``): 1.712 ps, the line 1.698 ps, 366 fs a cell against 208 fs (signoff
+       sim 4bb825d, ``signoff sim signoff/boodle.toml jitter --corner ss --at fin_ghz=1.0``).
+     - open: ``R11``, ``boodle:spec:jitter``, ``boodle:spec:jitter_chain_cell``
+   * - R12
+     - One flipped decision near a code boundary fails the model agreement.
+     - major
+     - The table is measured with the clock running, the model starts from the transistor state at
+       the step, and the rms is taken over 8 decisions. With the flow's logic delays the code
+       reaches the line after the next launch, which has no fix of its own (cause
+       ``boodle:spec:flow_setup``).
+     - ``loop`` at ss 2.0 GHz (rows ``model_agreement``, ``r12_step_sweep``): 1.57 %, sweep 1.57 to
+       6.88 % (signoff sim 9a5f2e1, ``loop``, ss); 5.22 % at tt 1.0 GHz (signoff sim e0273fb).
+       With the flow's logic delays: 48.56 %, sweep 50.76 %, the other five points 3.69 to 5.09 %
+       (CI ef6fbd8, ``loop``).
+     - open: ``boodle:spec:model_agreement``, ``boodle:spec:r12_step_sweep``
+   * - R13
+     - The benches do not fit CI's 120 minutes.
+     - major
+     - Two transients a band, an 84-cycle loop, and each bench cut to what its rows need
+       (doc/cost.md). The loop at 1.0 GHz is out of reach with this deck (ten attempts,
+       doc/failures/loop_cost_trtol.md).
+     - Every bench prints ``device_evals_m``. Row ``r13_loop_cost`` (125 M a run): tt 157.3 / 103.0
+       M, ss 156.3 / 107.7 M, ff 182.9 / 132.9 M at 1.0 / 2.0 GHz, met at tt and ss 2.0 GHz only
+       (CI 8e38930).
+     - open: ``boodle:spec:r13_loop_cost``
+   * - R14
+     - SMP is not reset before the first step, so the first band decision can read its power-up
+       state (6.9 % phase error at ss).
+     - major
+     - ``rst_dff`` is high while ``rstn`` is low and in the release flush.
+     - ``startup``, SMP's storage forced to 0 and 1, ``fb`` early and late (row
+       ``r14_startup_wrong``): 0 wrong of 4 at tt, ss, ff (``startup``).
+     - closed
+   * - S1
+     - SMP is reset on the edge at which the logic captures ``early``.
+     - critical
+     - An output latch in SMP, closed by ``rst_dff`` before the flop's delayed reset. The SDC holds
+       ``early``'s minimum change time.
+     - ``smp`` (row ``s1_early_hold``): ``early`` holds to the next C1 with 14.6 ps to spare at ff
+       (sign-off run f16032f, ``smp``). Minimum change time 264.6 ps (signoff sim d4133c6,
+       ``smp``). Hold in the routed logic at the fast corner: +213.20 ps (signoff sim 941fc56,
+       ``flow``).
+     - closed
+   * - S2
+     - Every announced ``retune`` cuts a clock pulse short.
+     - critical
+     - The retune sequence: TCTRL holds two cycles while ``oe = oe_q & ~restart`` shuts OBUF, then
+       flushes. The ``s2_min_pulse`` miss is a low pulse in ordinary tracking (a one-LSB dither
+       step on a 54.5 % high phase). No sizing can be taken before the model's ff step control is
+       fixed (doc/failures/s2_low_pulse_dither.md).
+     - ``s2``, the transistor loop at ss 1.0 GHz with ``retune_pin`` high 6 cycles (rows
+       ``s2_min_pulse``, ``s2_min_high``; planted fault ``oe_ignores_restart``): the retune cuts no
+       pulse, every high pulse 54.47 % of T or more and 101.77 % of vdd, relock 26.15 cycles; the
+       narrowest pulse is 41.61 % (signoff sim 92c8b71 and 0874d06, ``s2``, ss).
+     - open: ``boodle:spec:s2_min_pulse``, ``s2_cases``
+   * - S3
+     - Restarts that the logic starts leave the gate open during trials.
+     - critical
+     - Every restart source (loss of lock, the frequency monitor, the clock's return) goes out as a
+       one-shot through TCTRL's retune sequence.
+     - cocotb, ``oe`` low while ``restart`` is high checked in every case (rows
+       ``logic_tb_failures``, ``logic``; planted faults ``oneshot_at_restart``,
+       ``freq_step_32pct``): met (signoff sim de63c3d, ``logic``).
+     - closed
+   * - S4
+     - The verify step has no margin.
+     - major
+     - The final code is F = R − 1 and is verified there.
+     - cocotb noise run, 1 ps rms on every decision, 1,000 seeded acquisitions (rows
+       ``s4_late_locks``, ``s4_false_errors``; planted fault ``final_code_r``): 0 late locks, 0
+       false errors, slowest 26.5 cycles (signoff sim de63c3d, ``logic``, tt).
+     - closed
+   * - S5
+     - The phase-step test gives the loop nothing to recover from.
+     - major
+     - Bench ``s5``: the locked loop is set to R + 3 and R − 3 through MODE 3 and released to
+       MODE 0 for 8 decisions each, against the model. With the flow's logic delays it has no fix
+       of its own (cause ``boodle:spec:flow_setup``).
+     - ``s5`` at ss 2.0 GHz (rows ``s5_start_high``, ``s5_start_low``): 1.68 % and 1.09 % (signoff
+       sim e0273fb, ``s5``, ss). With the flow's logic delays: 27.50 % and 69.39 % (CI ef6fbd8,
+       ``s5``).
+     - open: ``boodle:spec:s5_start_high``, ``boodle:spec:s5_start_low``
+   * - T1
+     - Cost caps that cannot add up: six loop runs at 125 M exceed a 700 M cap for the whole run.
+     - major
+     - Each loop run at most 125 M, the whole run at most 1,000 M, and S2 and S5 as one-corner
+       benches. Not met, because the loop alone nearly fills 1,000 M and cannot come down at
+       1.0 GHz.
+     - Each bench's ``device_evals_m`` (doc/cost.md, "The total"): about 1,996 M in all, about 100
+       minutes of a two-core machine at CI's 5.3 µs an evaluation (CI ef6fbd8).
+     - open: ``T1``, ``boodle:spec:r13_loop_cost``
+   * - T2
+     - ``relock_cycles`` judged on the unannounced step fails by construction, since the monitor's
+       window is hundreds of cycles.
+     - major
+     - The row reads the announced relock. The unannounced one is ``relock_unannounced_cycles``,
+       with its own row.
+     - ``model`` (rows ``relock_cycles``, ``r1_relock_unannounced``): 26.85 cycles worst (signoff
+       sim de63c3d, ``model``, tt).
+     - closed
+   * - T3
+     - A ``retune`` level held through a frequency change leaves the loop stuck.
+     - critical
+     - TCTRL holds the flush while the synchronised ``retune`` is high and starts at its fall, and
+       each restart source gives its own edge. The former row ``tctrl_retune`` now reads 5.45
+       cycles against 5, and no TCTRL meets it with ``tctrl_retune_release_min``
+       (doc/failures/tctrl_retune_row_held.md).
+     - ``tctrl`` (rows ``tctrl_held_flush``, ``tctrl_retune_release``,
+       ``tctrl_retune_release_min``): 0 held-flush errors, 2.15 to 2.45 cycles to step 1 (branch
+       ``tctrl`` c2ab903, tt, ss, ff). cocotb, the pin held 200 ns across 2.0 to 1.2 GHz (planted
+       faults ``pin_ignored``, ``idle_in_retune``, ``oneshot_at_restart``): relock 25.92 cycles from
+       the fall (signoff sim de63c3d, ``logic``, tt).
+     - open: ``boodle:spec:tctrl_retune``
+   * - T4
+     - In the frozen, manual and 2^N modes every decision is equal, and loss of lock restarts the
+       loop over and over.
+     - critical
+     - Loss of lock counts once per code update and is off in the frozen and manual modes.
+     - cocotb, each mode held 10 µs (planted faults ``lol_per_decision``, ``every_2n_plus_1``): no
+       restart (signoff sim de63c3d, ``logic``, tt). The model's modes equal the logic's decisions
+       (signoff sim cb6a5cb, ``logic``, ss).
+     - closed
+   * - T5
+     - Jitter integrated only to f/2 drops the white noise and reads 4.5 to 7 times low.
+     - major
+     - Each spectrum is integrated well past its bandwidth, with thermal and flicker printed apart.
+     - ``jitter`` at ss 1 GHz, 1 MHz to 1000 THz, failing when the last decade holds 1 %: thermal
+       1.710 ps, flicker 0.079 ps, and 0.511 ps when cut at f/2 (signoff sim 4bb825d,
+       ``signoff sim signoff/boodle.toml jitter --corner ss --at fin_ghz=1.0``).
+     - closed
+   * - U1
+     - A 3-cycle ``retune_pin`` pulse is caught by the 100 MHz pclk about 30 % of the time. When it
+       is missed, the next window restarts a loop that had relocked, and the gate shuts for about
+       30 cycles.
+     - major
+     - Every restart that TCTRL takes toggles a ``clk_sar`` flop, whose synchronised edge is a
+       restart source in the pclk domain.
+     - cocotb: pin pulses of 2 to 12 input cycles across 1.0 to 1.5 GHz after three locked
+       windows, with no restart and no loss-of-lock count over three windows after the relock. No
+       run yet.
+     - open: ``U1``, built by a later issue
+   * - U2
+     - The input stops 4 to 19 pclk cycles before a window ends, and the window latches TOO_SLOW.
+       ``lock`` stays low after the return, and the first window in range restarts the loop.
+     - major
+     - A window with any pclk cycle without a ``clk_sar`` edge is not judged, and a restart clears
+       TOO_SLOW and TOO_FAST.
+     - cocotb: the stop at every pclk offset from 2 to 20 before a window's end, at 1.0 and
+       1.05 GHz, with lock within 30 cycles and no second restart. No run yet.
+     - open: ``U2``, built by a later issue
+   * - U3
+     - A MODE 3 band change in tracking (band 3 to 0 at ff 1.0 GHz) sends about 110 ps (11 % of T)
+       to the spine with ``lock`` and ``oe`` high.
+     - critical
+     - A new MAN_BAND loads in order: ``oe`` low with the code frozen for a whole step, ``track``
+       low for one acquisition step with ``rst_dcdl`` holding the line empty, then ``track``, then
+       ``oe``.
+     - cocotb: ``band`` changes only after ``oe`` has been low a whole step. The transistor glitch
+       bench (line, LDRV, OBUF, spine stand-in) at ff 1.0 GHz band 3 to 0 and at ss 2.0 GHz, with
+       no spine pulse under 45 % of T or 90 % of vdd. No run yet.
+     - open: ``U3``, built by a later issue
+   * - U4
+     - ``presetn`` rising more than 16 pclk cycles before the input clock costs a second
+       acquisition, and lock comes 36.5 cycles after the release.
+     - major
+     - A restart that TCTRL reports after the count at which NO_CLOCK latched serves the clock's
+       return.
+     - cocotb: ``presetn`` 0.2, 1 and 5 µs and 130 to 200 ns (2 ns steps) before the clock, at 1.0
+       and 2.0 GHz, with lock within 30 cycles of the release. No run yet.
+     - open: ``U4``, built by a later issue
+   * - U5
+     - The model halts, restarts and takes its reference where the logic does not (the cases of U1,
+       U2 and U4), and ``r3_model_agreement`` compares only the two worst relocks.
+     - major
+     - The model follows the logic in each place, and the agreement is taken pair by pair.
+     - ``model`` and ``logic``: the 110 pairs compared one by one, and every U1, U2 and U4 case run
+       in both. No run yet.
+     - open: ``U5``, built by a later issue
+   * - U6
+     - An unannounced 2.0 to 1.0 GHz step during the SAR raises ``lock`` at 0.46 to 0.49 periods
+       until loss of lock 24 cycles later.
+     - critical
+     - The input contract holds the frequency from release to lock unless ``retune`` announces a
+       change. In MODE 0, loss of lock acts on four equal updates just after lock, so a wrong lock
+       ends 9 cycles after it rises. MODE 1 keeps eight.
+     - ``model`` over every ordered grid pair and step position in acquisition (wrong locks counted,
+       the longest wrong hold a row); S4's noise run with each lock held 12 steps (0 losses); a
+       MODE 1 drift case at N = 7. The cocotb case ``unannounced/r1_sar_2p0_to_1p0`` stays a listed
+       miss. No run yet.
+     - open: ``U6``, built by a later issue; ``boodle:spec:logic``
+   * - U7
+     - Static phase error is judged on nominal devices, while 15 mV mismatch draws moved the lock
+       point by up to 1.5 % of T at ss 2.0 GHz.
+     - major
+     - Each seeded draw's block delays go into the model's table slots, and the row is
+       ``max(|μ + 3σ|, |μ − 3σ|)`` of the signed error.
+     - ``static_mm`` at ss, at both range ends and the range's worst frequency. No run yet.
+     - open: ``U7``, built by a later issue
+   * - U8
+     - The budget takes LSB/2 at 2.0 GHz only. Mid-range at ss the loop tracks in band 1 near code
+       10, where an LSB is 6.8 % of T and the static error reaches 3.8 %.
+     - minor
+     - The datasheet gives the static error and the dither worst over the whole range. The fine
+       interpolating stage is the fix.
+     - ``model`` sweep in 1 MHz steps at every corner, and ``loop`` at each corner's worst
+       frequency (``make worst``). No run yet.
+     - open: ``U8``, built by a later issue; ``dither_stretch``
+   * - U9
+     - The replica's RX copy does not see the pad's edge rate: a 60 ps edge moves the static error
+       by 1.6 to 2.0 % of T at 2.0 GHz against a 0.3 % plan.
+     - minor
+     - The datasheet states the static error against the edge rate, and RX's input stage is sized
+       for at most 1 % of T per 50 ps.
+     - ``loop`` at ss and tt 2.0 GHz with 15, 30 and 60 ps edges (``make edges``). No run yet.
+     - open: ``U9``, built by a later issue
+   * - U10
+     - The step control has no margin at ff: the loop aborts off the grid, and the model's ff line
+       runs abort on small OBUF changes, so the balanced OBUF was reverted.
+     - major
+     - Step control with margin at every corner, and OBUF's balanced gate restored.
+     - ``loop`` at five off-grid frequencies a corner (``make offgrid``) with no abort, and row
+       ``obuf_duty``.
+     - open: in work (U10); ``boodle:spec:obuf_duty``, ``model_ff_step_fragile``
+   * - V1
+     - U3's flush as first planned: OBUF shuts only two falling ``dl_out`` edges after ``oe``, and
+       the acquisition step's C1 launch reaches ``dl_out`` 95 ps before ``rst_dcdl`` cuts it, so a
+       runt passes.
+     - critical
+     - The order in U3, with the gate shut a whole step before ``track`` drops.
+     - U3's transistor glitch run. No run yet.
+     - open: ``U3``, built by a later issue
+   * - V2
+     - The loop's 1.0 GHz runs cost 149 to 175 M before the ff step-control change, so a 150 M cap
+       a bench and 100 minutes on 2 cores leave no room for the new benches.
+     - major
+     - The loop stays out of the per-bench cap, the 2-core target is set from the new benches'
+       counts, and TCTRL's mismatch draws run in one bench (``tctrl_mm``).
+     - Each bench's ``device_evals_m`` (doc/cost.md), as T1.
+     - open: ``T1``, ``boodle:spec:r13_loop_cost``
+   * - V3
+     - U7 as first planned adds a launch-to-decision skew, which cancels at lock, and takes mean +
+       3σ of a signed error.
+     - major
+     - U7's table slots a draw and ``max(|μ ± 3σ|)``.
+     - U7's ``static_mm``. No run yet.
+     - open: ``U7``, built by a later issue
+   * - V4
+     - U6's four-equal rule trips at a true lock in MODE 1 (N = 7, ss 1.0 GHz, R8's drift) and never
+       acts in S4's run.
+     - major
+     - The short rule in MODE 0 only, S4 with each lock held 12 steps, and a MODE 1 drift case.
+     - U6's cases. No run yet.
+     - open: ``U6``, built by a later issue
+   * - V5
+     - ``presetn`` 130-160 ns before the clock at 1.0 GHz: NO_CLOCK fires with ``clk_sar``
+       running, and lock is dropped and reacquired about 60 cycles after the release.
+     - major
+     - Any restart reported after NO_CLOCK's latched count serves the return.
+     - U4's cocotb cases at 130-200 ns gaps. No run yet.
+     - open: ``U4``, built by a later issue

@@ -119,7 +119,7 @@ The project's rows, the architecture's budgets and the design review's runs, at 
 | R1, R8 on transistors (`make r1-tran`, `make r8-tran`) | | built; no result (hours of one core): **pending** | doc/transistor_cases.md |
 
 Block budgets corner by corner are in the datasheet (`doc/datasheet.md`) and its chapters, with
-the design review's findings and their runs in `doc/review.md`.
+the design review's findings, their severities and their runs in `doc/design_review.rst`.
 
 ## Commands
 
@@ -153,6 +153,6 @@ Both do all set-up on a fresh machine (Python packages from `requirements.txt`, 
 `flow/` the logic's OpenROAD configuration and SDC; `sw/` the C++ bring-up code and its register
 description; `model/` the edge-by-edge model; `tb/` the logic's testbenches (SystemVerilog and
 cocotb); `benches/` bench scripts; `signoff/` the configurations, the locked limits' copy and the
-pending list; `doc/` the datasheet, the review table, plots and design-failure notes
+pending list; `doc/` the datasheet, the design review record, plots and design-failure notes
 (`doc/failures/`); `tests/unit/` the unit tests; `tests/cases/` the cocotb benches' inputs;
 `tests/faults/` planted faults (patches applied to a copy by `signoff`).

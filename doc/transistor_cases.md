@@ -3,7 +3,7 @@
 Two whole-loop transistor runs that the design review asks for and that do not fit CI: the
 unannounced frequency step of R1 ("one such case on the ss transistor deck") and the supply ramp
 of R8 ("transistors: lock at 1.39 GHz ss, ramp vdd 0.665 → 0.735 V over 2 µs, `oe` stays high").
-The model and cocotb cases of both findings are in the main run (doc/review.md).
+The model and cocotb cases of both findings are in the main run (doc/design_review.rst).
 
 ## How they run
 
