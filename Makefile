@@ -14,6 +14,8 @@
 #                   ramped 0.665 -> 0.735 V over 2 us (about 90 minutes of the fast build); not CI
 #   make wire2x     every bench at every corner with every wire load doubled (-D wire=2), then the
 #                   datasheet's table of every margin at 1x and 2x (doc/wire_loads.md); not CI
+#   make crossings  each block's shortest bench at the corners' crossings A to D, the loop at A and B,
+#                   then the datasheet's section 18 table (benches/crossings.py); not CI
 SHELL := /bin/bash
 PYTHON ?= python3
 XSCHEM ?= xschem
@@ -23,7 +25,7 @@ CELLS_SCH := $(wildcard cells/*.sch)
 CELLS_SPICE := $(patsubst cells/%.sch,build/cells/%.spice,$(CELLS_SCH))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all setup netlists rtl sw regs unit sim test r1-tran r8-tran wire2x wire-table flow flow-delays clean
+.PHONY: all setup netlists rtl sw regs unit sim test r1-tran r8-tran wire2x wire-table crossings crossings-table flow flow-delays clean
 
 all: netlists rtl sw
 
@@ -118,6 +120,21 @@ wire-table:
 	  --name1 "$(WIRE1X_RUN)" --name2 "$(WIRE2X_RUN)"
 	$(PYTHON) benches/plot_tuning.py --x1 $(WIRE1X_DIR)/spec/line --x2 $(WIRE2X_DIR)/spec/line \
 	  --caption "1x: $(WIRE1X_RUN); 2x: $(WIRE2X_RUN)" -o doc/plots/tuning_wire2x.png
+
+# The crossings (specification, "Verification"): one signoff sim a bench and crossing, each in its
+# own folder under $(CROSSINGS_DIR), up to $(CROSSINGS_J) at once with one ngspice thread each; then
+# benches/crossings.py writes doc/datasheet.md's section 18 table from them. The table step fails
+# on a run that crashed, a missing figure or verdict, or an unread line; a missed row is the
+# table's to show. crossings-table writes the table again from the runs already made.
+CROSSINGS_DIR ?= build/crossings
+CROSSINGS_J ?= 2
+
+crossings: setup netlists rtl
+	$(PYTHON) benches/crossings.py run --dir $(CROSSINGS_DIR) -j $(CROSSINGS_J)
+	$(MAKE) crossings-table
+
+crossings-table:
+	$(PYTHON) benches/crossings.py table --dir $(CROSSINGS_DIR)
 
 # The logic's flow is the flow bench (benches/flow.py); a run that printed its figures is named in
 # build/flow.run, and make exits with signoff's verdict. flow-delays writes flow/logic_delays.json
