@@ -1,30 +1,6 @@
-"""The crossing runs: each block's shortest bench at the corners' crossings -> doc/datasheet.md, section 18.
-
-The specification ("Verification") asks for each block's shortest bench once, outside CI, at the
-crossings that the ranges allow. Each crossing is a corner of signoff/boodle.limits.toml with
-temp, vdd and both spreads set by `signoff sim --at`:
-
-  A  ss devices at -40 C, 0.665 V, r_spread = c_spread = 1.15
-  B  ff devices at 125 C, 0.665 V, r_spread = c_spread = 0.85
-  C  ss devices at 125 C, 0.665 V, r_spread = c_spread = 0.85
-  D  ff devices at -40 C, 0.735 V, r_spread = c_spread = 1.15
-
-`run` makes one `signoff sim` a bench and crossing, each in its own folder under --dir (the loop at
-A and B only, at both of its rows' frequencies), up to -j at once, each with one ngspice thread;
-it keeps each run's printed output (NAME.log), exit code (NAME.rc) and command (NAME.cmd), and the
-commit of the tree (run.txt).
-
-`table` reads the figures from each run's spec/values.csv, judges them against the limits of
-signoff/boodle.toml and the locked file it includes, checks each against the verdict signoff
-printed ("row NAME, met|missed ..."), checks that every deck header of the run carries the
-crossing's model file, .temp, vdd and both spreads, and writes the table between the datasheet's
-markers. It fails (non-zero, the datasheet untouched) on a run that crashed or aborted, a missing
-figure, a row with no printed verdict, a verdict that disagrees with the limits, or a line it
-cannot read.
-
-    python3 benches/crossings.py run --dir build/crossings -j 2
-    python3 benches/crossings.py table --dir build/crossings
-"""
+# ------------------------------------------------------------------------------------------------
+# crossings.py: the crossing runs and the datasheet's section 18 table
+# ------------------------------------------------------------------------------------------------
 import argparse
 import concurrent.futures
 import csv
@@ -39,7 +15,7 @@ import tomllib
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = "signoff/boodle.toml"
 
-# crossing -> (signoff corner, overrides, what it is)
+# crossing: signoff corner, overrides, description
 CROSSINGS = {
     "A": ("ss", {"temp": -40, "vdd": 0.665, "r_spread": 1.15, "c_spread": 1.15},
           "ss devices at -40 C, 0.665 V, spreads 1.15"),
@@ -351,7 +327,19 @@ def limit_text(row):
     return f">= {num(lo)}" if lo is not None else f"<= {num(hi)}"
 
 
-def build(d, rows, run_name, runs=None):
+def pending_rows(path):
+    """Rows that signoff/pending lists (keys boodle:spec:ROW)."""
+    if not os.path.exists(path):
+        raise TableError(f"{path} missing")
+    out = set()
+    for line in open(path).read().splitlines():
+        m = re.match(r"^boodle:spec:([\w.+-]+)\s", line)
+        if m:
+            out.add(m.group(1))
+    return out
+
+
+def build(d, rows, run_name, runs=None, pending=frozenset()):
     """The table's text (between the markers) and the misses, over RUNS (default: every job)."""
     out, misses, costs = [], [], []
     total_rows = 0
@@ -366,8 +354,14 @@ def build(d, rows, run_name, runs=None):
                "signoff printed for the row agrees with it. Margin: distance to the nearer bar, "
                "positive inside, in the figure's unit and in % of the bar. Each run's deck "
                "headers carry the crossing's model file, `.temp`, `vdd`, `r_spread` and "
-               "`c_spread`. Every row is judged at each crossing, also a row whose own corners "
-               "are fewer (its corners are named beside it).")
+               "`c_spread`, and every deck of the run includes its point's header. Every row of "
+               "each bench is judged at each crossing, also a row whose own corners are fewer "
+               "(its corners are named beside it). The loop's deck takes the logic's output "
+               "delays and its behavioural scale by the corner's name (flow/logic_delays.json, "
+               "benches/loopdeck.py), so at A it has the slow Liberty corner's and at B the fast "
+               "one's. The generator writes nothing, and fails, on a run that crashed or did not "
+               "finish, a missing figure, a row with no printed verdict, a verdict that disagrees "
+               "with the limits, or a line of a log or values.csv that it cannot read.")
     out.append("")
     for x, (corner, over, what) in CROSSINGS.items():
         if x not in by_x:
@@ -384,13 +378,15 @@ def build(d, rows, run_name, runs=None):
                     kind += f", its corners {'/'.join(r['corners'])}"
                 mt = num(m) + (f" ({100.0 * m / abs(bar):+.1f} %)" if bar else "")
                 vt = "met" if verdict == "met" else "**missed**"
+                if verdict == "missed" and r["name"] in pending:
+                    vt += " (listed)"
                 out.append(f"| {bench} | `{r['name']}` | {kind} | {point or '-'} | {num(v)} {unit} "
                            f"| {limit_text(r)} | {mt} | {vt} | signoff sim {run_name}, {bench}, "
                            f"crossing {x} |")
                 total_rows += 1
                 if verdict == "missed":
                     misses.append((x, bench, r["name"], point, num(v), unit, limit_text(r),
-                                   bool(r.get("stretch"))))
+                                   bool(r.get("stretch")), r["name"] in pending))
         out.append("")
     out.append("Cost of each run (device evaluations, the benches' device_evals_m summed over "
                "the run's points):")
@@ -406,7 +402,9 @@ def build(d, rows, run_name, runs=None):
         out.append(f"{len(misses)} of {total_rows} figures miss: "
                    + "; ".join(f"{b} `{n}` at {x}{' (' + p + ')' if p else ''}, {v} {u} against "
                                f"{lim}{' (stretch)' if s else ''}"
-                               for x, b, n, p, v, u, lim, s in misses) + ".")
+                               for x, b, n, p, v, u, lim, s, _ in misses) + ". "
+                   + "Listed: the row is on signoff/pending (boodle:spec:ROW) for its miss at the "
+                     "specification's corners.")
     else:
         out.append(f"All {total_rows} figures meet their limits.")
     return "\n".join(out), misses
@@ -436,7 +434,7 @@ def do_table(a):
             run_name = open(p).read().strip()
             if not run_name:
                 raise TableError(f"{p} is empty")
-        text, _ = build(d, rows, run_name)
+        text, _ = build(d, rows, run_name, pending=pending_rows(a.pending))
         write_between(a.out, text)
     except TableError as e:
         print(f"crossings: {e}", file=sys.stderr)
@@ -446,7 +444,7 @@ def do_table(a):
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap = argparse.ArgumentParser(description="the crossing runs and their table")
     sub = ap.add_subparsers(dest="what", required=True)
     r = sub.add_parser("run", help="run every bench at every crossing")
     r.add_argument("--dir", default=os.path.join("build", "crossings"))
@@ -456,6 +454,7 @@ def main():
     t.add_argument("--dir", default=os.path.join("build", "crossings"))
     t.add_argument("--config", default=os.path.join(ROOT, CONFIG))
     t.add_argument("--name", help="the runs' commit (default: run.txt of --dir)")
+    t.add_argument("--pending", default=os.path.join(ROOT, "signoff", "pending"))
     t.add_argument("-o", "--out", default=DATASHEET)
     a = ap.parse_args()
     sys.exit(do_run(a) if a.what == "run" else do_table(a))

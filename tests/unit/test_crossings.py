@@ -111,10 +111,12 @@ def test_missed_row_and_table(tmp_path):
     rows = make_config(tmp_path)
     make_run(tmp_path / "runs", {"big": 9.0, "delay": 26.0, "duty": 50.0},
              {"big": "missed", "delay": "missed", "duty": "met"}, rc="1")
-    text, misses = cx.build(str(tmp_path / "runs"), rows, "abc1234", runs=[("rx_A", "rx", "A")])
+    text, misses = cx.build(str(tmp_path / "runs"), rows, "abc1234", runs=[("rx_A", "rx", "A")],
+                            pending={"delay"})
     assert [(m[2], m[4]) for m in misses] == [("big", "9"), ("delay", "26")]
     assert "| rx | `delay` | project | fin_ghz 2 | 26 ps | <= 25 | -1 (-4.0 %) | **missed** " \
-           "| signoff sim abc1234, rx, crossing A |" in text
+           "(listed) | signoff sim abc1234, rx, crossing A |" in text
+    assert "| `big` | locked | fin_ghz 2 | 9 ps | >= 10 | -1 (-10.0 %) | **missed** |" in text
     assert "its corners tt" in text
     assert "2 of 3 figures miss" in text
 
@@ -207,6 +209,14 @@ def test_unfinished_run_fails(tmp_path):
     os.remove(tmp_path / "runs" / "rx_A.rc")
     with pytest.raises(cx.TableError, match="did not finish"):
         judge(tmp_path, rows)
+
+
+def test_pending_rows(tmp_path):
+    p = tmp_path / "pending"
+    p.write_text("boodle:spec:delay  why\nboodle:spec:other.x  why\nfind_key  text\n")
+    assert cx.pending_rows(str(p)) == {"delay", "other.x"}
+    with pytest.raises(cx.TableError, match="missing"):
+        cx.pending_rows(str(tmp_path / "none"))
 
 
 def test_write_between_markers(tmp_path):
