@@ -54,14 +54,13 @@ def commit():
     return head + ("+changes" if dirty else "")
 
 
-def run_one(d, name, bench, crossing):
+def run_one(d, name, bench, crossing, tree):
     folder = os.path.join(d, name)
     cmd = command(bench, crossing, folder)
     with open(os.path.join(d, name + ".cmd"), "w") as fh:
         fh.write(" ".join(cmd) + "\n")
-    rc_path = os.path.join(d, name + ".rc")
-    if os.path.exists(rc_path):
-        os.remove(rc_path)
+    with open(os.path.join(d, name + ".commit"), "w") as fh:
+        fh.write(tree + "\n")
     with open(os.path.join(d, name + ".log"), "w") as log:
         rc = subprocess.run(cmd, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT).returncode
     with open(rc_path, "w") as fh:
@@ -72,11 +71,15 @@ def run_one(d, name, bench, crossing):
 def do_run(a):
     d = os.path.abspath(a.dir)
     os.makedirs(d, exist_ok=True)
-    with open(os.path.join(d, "run.txt"), "w") as fh:
-        fh.write(commit() + "\n")
+    tree = commit()
     todo = [j for j in jobs() if not a.only or j[0] in a.only]
+    # an interrupted run leaves no exit code, so its table fails
+    for name, _, _ in todo:
+        for ext in (".rc", ".commit"):
+            if os.path.exists(os.path.join(d, name + ext)):
+                os.remove(os.path.join(d, name + ext))
     with concurrent.futures.ThreadPoolExecutor(max_workers=a.j) as pool:
-        futs = [pool.submit(run_one, d, *j) for j in todo]
+        futs = [pool.submit(run_one, d, *j, tree) for j in todo]
         for f in concurrent.futures.as_completed(futs):
             name, rc = f.result()
             print(f"crossings: {name} exit {rc}", flush=True)
@@ -422,19 +425,25 @@ def write_between(path, text):
         fh.write(new)
 
 
+def runs_commit(d, runs=None):
+    """The one commit that every run was made on (NAME.commit)."""
+    found = {}
+    for name, _, _ in runs or jobs():
+        p = os.path.join(d, name + ".commit")
+        if not os.path.exists(p):
+            raise TableError(f"{p} missing: the run was not made")
+        found.setdefault(open(p).read().strip(), []).append(name)
+    if len(found) != 1 or "" in found:
+        raise TableError("the runs were made on different trees: "
+                         + "; ".join(f"{c or 'none'}: {', '.join(n)}" for c, n in found.items()))
+    return next(iter(found))
+
+
 def do_table(a):
     d = os.path.abspath(a.dir)
     try:
         rows = load_rows(a.config)
-        run_name = a.name
-        if not run_name:
-            p = os.path.join(d, "run.txt")
-            if not os.path.exists(p):
-                raise TableError(f"{p} missing: no runs in {d}")
-            run_name = open(p).read().strip()
-            if not run_name:
-                raise TableError(f"{p} is empty")
-        text, _ = build(d, rows, run_name, pending=pending_rows(a.pending))
+        text, _ = build(d, rows, a.name or runs_commit(d), pending=pending_rows(a.pending))
         write_between(a.out, text)
     except TableError as e:
         print(f"crossings: {e}", file=sys.stderr)
@@ -453,7 +462,7 @@ def main():
     t = sub.add_parser("table", help="write the table from the runs")
     t.add_argument("--dir", default=os.path.join("build", "crossings"))
     t.add_argument("--config", default=os.path.join(ROOT, CONFIG))
-    t.add_argument("--name", help="the runs' commit (default: run.txt of --dir)")
+    t.add_argument("--name", help="the runs' commit (default: the one in each NAME.commit)")
     t.add_argument("--pending", default=os.path.join(ROOT, "signoff", "pending"))
     t.add_argument("-o", "--out", default=DATASHEET)
     a = ap.parse_args()

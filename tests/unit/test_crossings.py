@@ -247,3 +247,15 @@ def test_worst_of_two_points_either_order(tmp_path, order):
     delay = sorted((ln[1], ln[2], ln[6]) for ln in lines if ln[0]["name"] == "delay")
     assert delay == sorted([("fin_ghz 1", order[0], "met" if order[0] < 25 else "missed"),
                             ("fin_ghz 2", order[1], "met" if order[1] < 25 else "missed")])
+
+
+def test_runs_commit(tmp_path):
+    runs = [("rx_A", "rx", "A"), ("smp_A", "smp", "A")]
+    (tmp_path / "rx_A.commit").write_text("abc1234\n")
+    with pytest.raises(cx.TableError, match="smp_A.commit missing"):
+        cx.runs_commit(str(tmp_path), runs)
+    (tmp_path / "smp_A.commit").write_text("def5678\n")
+    with pytest.raises(cx.TableError, match="different trees"):
+        cx.runs_commit(str(tmp_path), runs)
+    (tmp_path / "smp_A.commit").write_text("abc1234\n")
+    assert cx.runs_commit(str(tmp_path), runs) == "abc1234"
