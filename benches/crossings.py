@@ -365,6 +365,11 @@ def build(d, rows, run_name, runs=None, pending=frozenset()):
                "one's. The generator writes nothing, and fails, on a run that crashed or did not "
                "finish, a missing figure, a row with no printed verdict, a verdict that disagrees "
                "with the limits, or a line of a log or values.csv that it cannot read.")
+    left = [name for name, _, _ in jobs() if name not in {n for n, _, _ in runs or jobs()}]
+    if left:
+        out.append("")
+        out.append(f"**Partial**: this table holds {len(jobs()) - len(left)} of the "
+                   f"{len(jobs())} runs; not in it: {', '.join(left)}.")
     out.append("")
     for x, (corner, over, what) in CROSSINGS.items():
         if x not in by_x:
@@ -443,7 +448,11 @@ def do_table(a):
     d = os.path.abspath(a.dir)
     try:
         rows = load_rows(a.config)
-        text, _ = build(d, rows, a.name or runs_commit(d), pending=pending_rows(a.pending))
+        runs = [j for j in jobs() if not a.only or j[0] in a.only]
+        if a.only and len(runs) != len(a.only):
+            raise TableError(f"--only names runs that do not exist: {', '.join(a.only)}")
+        text, _ = build(d, rows, a.name or runs_commit(d, runs), runs=runs,
+                        pending=pending_rows(a.pending))
         write_between(a.out, text)
     except TableError as e:
         print(f"crossings: {e}", file=sys.stderr)
@@ -464,6 +473,7 @@ def main():
     t.add_argument("--config", default=os.path.join(ROOT, CONFIG))
     t.add_argument("--name", help="the runs' commit (default: the one in each NAME.commit)")
     t.add_argument("--pending", default=os.path.join(ROOT, "signoff", "pending"))
+    t.add_argument("--only", nargs="*", help="these runs only; the table says it is partial")
     t.add_argument("-o", "--out", default=DATASHEET)
     a = ap.parse_args()
     sys.exit(do_run(a) if a.what == "run" else do_table(a))

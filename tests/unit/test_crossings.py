@@ -119,6 +119,7 @@ def test_missed_row_and_table(tmp_path):
     assert "| `big` | locked | fin_ghz 2 | 9 ps | >= 10 | -1 (-10.0 %) | **missed** |" in text
     assert "its corners tt" in text
     assert "2 of 3 figures miss" in text
+    assert "**Partial**: this table holds 1 of the 30 runs; not in it: tctrl_A, " in text
 
 
 def test_verdict_disagreeing_with_limit_fails(tmp_path):
