@@ -411,8 +411,8 @@ def build(d, rows, run_name, runs=None, pending=frozenset()):
                    + "; ".join(f"{b} `{n}` at {x}{' (' + p + ')' if p else ''}, {v} {u} against "
                                f"{lim}{' (stretch)' if s else ''}"
                                for x, b, n, p, v, u, lim, s, _ in misses) + ". "
-                   + "Listed: the row is on signoff/pending (boodle:spec:ROW) for its miss at the "
-                     "specification's corners.")
+                   + "A miss marked (listed) is a row that signoff/pending holds "
+                     "(boodle:spec:ROW) for its miss at the specification's corners.")
     else:
         out.append(f"All {total_rows} figures meet their limits.")
     return "\n".join(out), misses
