@@ -48,12 +48,12 @@ C {lab_pin.sym} 1320 0 0 1 {name=l_1320_0 lab=vss}
 C {capa.sym} 0 140 0 0 {name=Co m=1 value=\{0.5e-15*c_spread+wire_ff*1e-15*c_spread\}}
 C {lab_pin.sym} 0 110 0 0 {name=l_0_110 lab=o}
 C {lab_pin.sym} 0 170 0 0 {name=l_0_170 lab=vss}
-C {devices/pfet.sym} 260 140 0 0 {name=Np_pre1 model=pmos_lvt l=20n nfin=1 why="spine repeater 1 pre-driver copy at 1/4 (4/8 -> 1/2)"}
+C {devices/pfet.sym} 260 140 0 0 {name=Np_pre1 model=pmos_lvt l=20n nfin=2 why="spine repeater 1 pre-driver copy at 1/4 (9/8 -> 2/2)"}
 C {lab_pin.sym} 280 170 0 1 {name=l_280_170 lab=a1}
 C {lab_pin.sym} 240 140 0 0 {name=l_240_140 lab=o}
 C {lab_pin.sym} 280 110 0 1 {name=l_280_110 lab=vdd}
 C {lab_pin.sym} 280 140 0 1 {name=l_280_140 lab=vdd}
-C {devices/nfet.sym} 520 140 0 0 {name=Nn_pre1 model=nmos_lvt l=20n nfin=2 why="spine repeater 1 pre-driver copy at 1/4 (4/8 -> 1/2)"}
+C {devices/nfet.sym} 520 140 0 0 {name=Nn_pre1 model=nmos_lvt l=20n nfin=2 why="spine repeater 1 pre-driver copy at 1/4 (9/8 -> 2/2)"}
 C {lab_pin.sym} 540 110 0 1 {name=l_540_110 lab=a1}
 C {lab_pin.sym} 500 140 0 0 {name=l_500_140 lab=o}
 C {lab_pin.sym} 540 170 0 1 {name=l_540_170 lab=vss}
@@ -68,12 +68,12 @@ C {lab_pin.sym} 1060 110 0 1 {name=l_1060_110 lab=b1}
 C {lab_pin.sym} 1020 140 0 0 {name=l_1020_140 lab=a1}
 C {lab_pin.sym} 1060 170 0 1 {name=l_1060_170 lab=vss}
 C {lab_pin.sym} 1060 140 0 1 {name=l_1060_140 lab=vss}
-C {devices/pfet.sym} 1300 140 0 0 {name=Np_pre2 model=pmos_lvt l=20n nfin=1 why="spine repeater 2 pre-driver copy at 1/4 (4/8 -> 1/2)"}
+C {devices/pfet.sym} 1300 140 0 0 {name=Np_pre2 model=pmos_lvt l=20n nfin=2 why="spine repeater 2 pre-driver copy at 1/4 (9/8 -> 2/2)"}
 C {lab_pin.sym} 1320 170 0 1 {name=l_1320_170 lab=a2}
 C {lab_pin.sym} 1280 140 0 0 {name=l_1280_140 lab=b1}
 C {lab_pin.sym} 1320 110 0 1 {name=l_1320_110 lab=vdd}
 C {lab_pin.sym} 1320 140 0 1 {name=l_1320_140 lab=vdd}
-C {devices/nfet.sym} 0 280 0 0 {name=Nn_pre2 model=nmos_lvt l=20n nfin=2 why="spine repeater 2 pre-driver copy at 1/4 (4/8 -> 1/2)"}
+C {devices/nfet.sym} 0 280 0 0 {name=Nn_pre2 model=nmos_lvt l=20n nfin=2 why="spine repeater 2 pre-driver copy at 1/4 (9/8 -> 2/2)"}
 C {lab_pin.sym} 20 250 0 1 {name=l_20_250 lab=a2}
 C {lab_pin.sym} -20 280 0 0 {name=l_-20_280 lab=b1}
 C {lab_pin.sym} 20 310 0 1 {name=l_20_310 lab=vss}
@@ -88,12 +88,12 @@ C {lab_pin.sym} 540 250 0 1 {name=l_540_250 lab=b2}
 C {lab_pin.sym} 500 280 0 0 {name=l_500_280 lab=a2}
 C {lab_pin.sym} 540 310 0 1 {name=l_540_310 lab=vss}
 C {lab_pin.sym} 540 280 0 1 {name=l_540_280 lab=vss}
-C {devices/pfet.sym} 780 280 0 0 {name=Np_pre3 model=pmos_lvt l=20n nfin=1 why="spine repeater 3 pre-driver copy at 1/4 (4/8 -> 1/2)"}
+C {devices/pfet.sym} 780 280 0 0 {name=Np_pre3 model=pmos_lvt l=20n nfin=2 why="spine repeater 3 pre-driver copy at 1/4 (9/8 -> 2/2)"}
 C {lab_pin.sym} 800 310 0 1 {name=l_800_310 lab=a3}
 C {lab_pin.sym} 760 280 0 0 {name=l_760_280 lab=b2}
 C {lab_pin.sym} 800 250 0 1 {name=l_800_250 lab=vdd}
 C {lab_pin.sym} 800 280 0 1 {name=l_800_280 lab=vdd}
-C {devices/nfet.sym} 1040 280 0 0 {name=Nn_pre3 model=nmos_lvt l=20n nfin=2 why="spine repeater 3 pre-driver copy at 1/4 (4/8 -> 1/2)"}
+C {devices/nfet.sym} 1040 280 0 0 {name=Nn_pre3 model=nmos_lvt l=20n nfin=2 why="spine repeater 3 pre-driver copy at 1/4 (9/8 -> 2/2)"}
 C {lab_pin.sym} 1060 250 0 1 {name=l_1060_250 lab=a3}
 C {lab_pin.sym} 1020 280 0 0 {name=l_1020_280 lab=b2}
 C {lab_pin.sym} 1060 310 0 1 {name=l_1060_310 lab=vss}

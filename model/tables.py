@@ -71,7 +71,16 @@ T_BAND = [0.5e-9, 0.7e-9, 0.85e-9, 1.0e-9]
 # switch fails the run (no crossing), never a silent value.
 D31_MAX = [0.8e-9, 1.6e-9, 2.3e-9, 3.0e-9]
 D31_SCALE = {"ss": 1.0, "tt": 0.8, "ff": 0.65}
-TMAX = "2p"          # largest step (1 ps and 2 ps compared in doc/model.md)
+TMAX = "2p"          # largest step of the line runs (1 ps and 2 ps compared in doc/model.md)
+# At ff the line runs take 1 ps: at 2 ps they aborted ("timestep too small") or not as OBUF's
+# sizes moved by a few fins; 1 ps at ff is 1.5 ps of ss's slower edges (failure note
+# model_tables_step)
+TMAX_BY_PROCESS = {"ff": "1p"}
+
+
+def line_tmax(corner):
+    """The line runs' largest step at CORNER."""
+    return TMAX_BY_PROCESS.get(corner.process, TMAX)
 EDGE = 20e-12        # code sources' edges
 FB_LOAD_FINS = 4     # SMP's fb input stand-in (benches/replica.py)
 PATH_GHZ = 2.0       # TCTRL's run (its delays agree at 1 and 2 GHz: doc/tctrl_smp.md)
@@ -200,7 +209,7 @@ def line_control(corner, t_stop, t_max, dat, vecs):
     own node: T_CLOCK), since `stop when time > x` puts a breakpoint at x, where the step
     restarts (it moved the replica delay by up to 0.17 ps at tt)."""
     return [f"stop when v(t_now) > {t_stop * 1e9:.6f} when v(fb) > {0.9 * corner.vdd:.6g}",
-            f"tran 0.5p {t_max:.6e} 0 {TMAX} uic",
+            f"tran 0.5p {t_max:.6e} 0 {line_tmax(corner)} uic",
             f"wrdata {dat} {vecs}"]
 
 
@@ -311,7 +320,7 @@ def code0_deck(corner, bands):
         [f"Vb0 b0 0 {pwl(bl[0])}", f"Vb1 b1 0 {pwl(bl[1])}"], 0)
     hi_t = t_end + 60e-12     # the transient's own end, past the stop
     L += [".control", f"stop when time > {t_end:.6e}",
-          f"tran 0.5p {hi_t:.6e} 0 {TMAX} uic",
+          f"tran 0.5p {hi_t:.6e} 0 {line_tmax(corner)} uic",
           f"wrdata {os.path.join(corner.dir, 'mcode0.dat')} v(clk_edge) v(dl_out) v(fb) v(out) v(sout)",
           ".endc", ".end", ""]
     return "\n".join(L)
