@@ -43,3 +43,42 @@ breakpoint at x, where the step restarts (the data show steps of 0.095, 0.19, 0.
 x), 0.1 ns before the measured launch left the line. The time is now read from a node of its own
 (`Bt_now t_now 0 V = time * 1e9`, no device, no breakpoint) and the stop is `v(t_now) > x`:
 band 1 at tt gave 70.854 ps, the value of a run that does not stop (scratch run, b7f4d9f).
+
+**At ff: the line runs' largest step 1 ps (design review U10; pending `model_ff_step_fragile`).**
+With OBUF's duty-balanced gate back (ec52c7c), `signoff sim signoff/boodle.toml model --corner ff
+-j 1` aborted in `mcode0` ("Timestep too small; time = 3.12e-09, timestep = 2.5e-24: trouble with
+node xl.x0.x"; the four `mline` runs ran). The step that fails is cut to 2.5e-24 s and Newton
+still does not converge: the run lands on a state from which no step goes on, and where it lands
+depends on where the 2 ps points fall, hence the chance in obuf_duty_skew.md. Scratch runs of that
+mcode0 deck (2026-12-22, /tmp/obuf/s1), one setting changed each:
+
+| setting | result |
+|---|---|
+| as built: trap, 2 ps, reltol 2e-3, abstol 1e-9, vntol 1e-5 | aborted at 3.12 ns (xl.x0.x), 6088 iterations |
+| ngspice's default Newton tolerances | aborted at 3.12 ns (xdrv.mid) |
+| itl4=40 (Newton's limit a step) | aborted at 3.12 ns, the same 6088 iterations |
+| trap damped, xmu 0.49 / 0.45 | aborted sooner: 2.445 ns / 1.108 ns (xdrv.mid); band 0's mline0 aborted at 0.686 ns with 0.45 |
+| gear, 2 ps | ran (4856 iterations), but band 0's code 31 at 334.86 ps against trap's 329.67 (2 ps) and 326.90 (1 ps): gear's damping moves the delays by 5 ps |
+| trap, 1 ps | ran |
+
+**Fix.** The line runs (`mline<b>`, `mcode0`) take a 1 ps largest step at ff, 2 ps at tt and ss
+(`tables.line_tmax`). ff's edges are about 0.65 times ss's (`D31_SCALE`), so 1 ps at ff is a finer
+step against the edges than ss's 2 ps; 2 ps at ff was the coarsest of the three. Margin, on the
+final cells (OBUF 956ffb3's gate, the spine stand-in's pre-drivers at 9 P fins): the ff table decks
+of `signoff sim ... model --corner ff` at 8c9fe2f rerun on scratch copies of its cells with OBUF's
+gate NMOS (in + en) at the sizes that aborted before, and band 0 and code 0 at 0.5 ps (/tmp/obuf/var,
+2026-12-22 04:20-04:36):
+
+| OBUF gate NMOS, step | runs | band 0 code 31 | band 3 code 31 | replica b0 | OBUF b0 / b3 | spine b0 | iterations |
+|---|---|---|---|---|---|---|---|
+| 20 + 28 (as built), 1 ps | 5 of 5 ran | 326.90 | 1417.36 | 51.15 | 11.54 / 14.21 | 21.58 | 33970 |
+| 16 + 28, 1 ps | 5 of 5 ran | 326.72 | 1417.15 | 51.06 | 12.09 / 16.05 | 21.61 | 33950 |
+| 20 + 24, 1 ps | 5 of 5 ran | 326.90 | 1417.36 | 51.15 | 11.77 / 14.69 | 21.60 | 33968 |
+| 20 + 32, 1 ps | 5 of 5 ran | 326.90 | 1417.36 | 51.15 | 11.36 / 13.86 | 21.57 | 33967 |
+| 20 + 28, 0.5 ps (mline0, mcode0) | 2 of 2 ran | 326.17 | | 50.94 | 11.51 / 14.21 | 21.50 | 23367 |
+
+Every variant runs and its figures move smoothly with OBUF's sizes (OBUF's own delay only; the line
+within 0.2 ps); 0.5 ps moves code 31 by 0.73 ps (0.2 %), the replica by 0.21 ps and OBUF and the
+spine by 0.08 ps or less, where 2 ps moved code 31 by 2.8 ps. The model bench at ff: every row met,
+24.95 M evaluations (15.87 M at 2 ps; `model_cost` 32 M), `signoff sim signoff/boodle.toml model
+--corner ff -j 1` at 8c9fe2f. tt and ss keep 2 ps, so their cost is unchanged.

@@ -47,3 +47,15 @@ not a fix, so OBUF and the replica are back at 2f992f8 and `obuf_duty` is open.
 dl_out (model_tables_step.md has the same step history); a robust step control for them at ff,
 or cells without weakly driven nodes on the line's path, must come first. Then attempt 4's
 sizing is the candidate (its figures above).
+
+**Restored (design review U10).** The model's line runs at ff now take a 1 ps largest step
+(model_tables_step.md, "At ff"): with it the ff table decks ran on this OBUF and on the three
+variants that had aborted (16 + 28, 20 + 24, 20 + 32), and at 0.5 ps the figures agree within
+0.73 ps. Attempt 4's sizing (956ffb3, restored on main at ec52c7c) stays, with the spine stand-in
+balanced for s2 (s2_low_pulse_dither.md, fourth attempt: pre-drivers 9 P / 8 N, replica copies
+2 / 2; 8c9fe2f). `signoff sim signoff/boodle.toml obuf --corner C -j 1` at 8c9fe2f (2026-12-22),
+tt / ss / ff, 2.0 GHz, band 0: every OBUF row met; obuf_delay 16.00 / 23.58 / 11.26 ps, falling
+19.58 / 27.66 / 14.32 ps, obuf_clr 27.18 / 36.73 / 20.94 ps, gate_ok 1, power 28.39 / 28.18 /
+29.14 uW, spine stand-in 27.92 / 37.77 / 21.58 ps, **out_duty_pct 51.09 / 51.38 / 50.94**
+(`obuf_duty` met at every corner); 3.97 / 4.08 / 3.97 M evaluations. `model --corner ff` at
+8c9fe2f: every row met, 24.95 M.

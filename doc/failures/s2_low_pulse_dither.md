@@ -123,3 +123,17 @@ fragility of pending `model_ff_step_fragile` is not about the cells on dl_out, a
 OBUF or the spine stand-in can be shown safe until the model's ff step control is fixed (the later
 issue that restores OBUF's balanced gate). The same bench on 3d694ca's cells ran at ff on this machine the same hour (scratch, relock 26.84 cycles, every row met), so the abort comes with the change. Split (scratch, the same hour): the spine stand-in's change alone (with its replica copy) aborts `model --corner ff` in mline1 (1.05 ns, node xdrv.mid), OBUF's alone (with its copies) in mline0 (0.688 ns, node xdrv.mid): either half is enough. The cells stay as they were; the row stays
 pending at 41.61 % with three recorded attempts, the candidate's 45.23 % the best seen.
+
+**Fourth attempt (taken).** After the model's line runs at ff took a 1 ps step (failure note
+model_tables_step, "At ff"), OBUF's duty-balanced gate back (ec52c7c: gate 8 P / 20 + 28 N, the
+clear path at 6 fins, the 1-fin gx tie; its replica copy at 1/4) and the spine stand-in balanced as
+the third attempt measured: pre-drivers 9 P / 8 N fins, the replica's copies 2 / 2 (8c9fe2f).
+`signoff sim signoff/boodle.toml s2 --corner ss --at fin_ghz=1.0 -j 1` at 8c9fe2f (2026-12-22
+04:12-04:29): `s2_min_pulse` **45.52 %** (met; a low pulse), min_high 103.03 % of vdd, narrowest
+high pulse 50.59 %, clk_out's narrowest 45.51 % (its peak 100.52 %), 11 pulses (4 before the
+flush, 7 after the relock), no runt, gate shut and reopened, shut margin 1026.2 ps, relock 26.15
+cycles from retune's fall with no tracking failure, lock 26.31 cycles; 97.39 M evaluations, 1026 s.
+The margin is 0.52 % of T (5.2 ps at 1.0 GHz): a step of the code down still takes 3.85 % of T
+off a low pulse, so the row holds only while the high phase stays within about 0.5 % of 50 %; the
+specification's duty-cycle correction and finer step (the third way out above) are what would
+widen it.
