@@ -57,40 +57,43 @@ rows were measured with it and were not rerun.
   flop 1, flop 1 to flop 2, flop 2 gives `en`. A metastable flop 1 has a full period to settle
   before flop 2 takes it; `en` moves only just after a falling edge of `in`, while `in` is low.
 - **Clear**: `oe_clr` forces both slaves' output NORs low and both masters' NANDs to "stored 0"
-  at once, asynchronously. Flop 2's output NOR has 4-fin pull-downs: it drives the gate's 20 fins.
-- **Gate and driver**: `out = in AND en` as NAND2 + inverter. The NAND is skewed (PMOS 4 fins,
-  NMOS 16 fins a device in its stack, `in` next to the output) so it switches early on dl_out's
-  slow rising edge, the edge aligned to the input; the driver is 32/32 fins into 20 fF and the
-  spine (fan-out about 6). All other devices are minimum.
+  at once, asynchronously. Flop 2's output NOR drives the gate's en devices (28 N, 6 P fins): a
+  4-fin pull-down from its data input and a 6-fin one from oe_clr, so that oe_clr shuts the gate fast.
+- **Gate and driver**: `out = in AND en` as NAND2 + inverter. The NAND's pull-ups are 8 fins
+  (in) and 6 fins (en); its NMOS stack is 20 fins (in, next to the output) over 28 (en). The
+  stack keeps the threshold low enough for dl_out's slow rising edge, the edge aligned to the
+  input, and the 8-fin pull-up makes the fall nearly as fast as the rise (duty). A 1-fin PMOS tie,
+  gated by en, holds the stack's middle node gx at vdd while the gate is shut. The driver is
+  32/32 fins into 20 fF and the spine (fan-out about 6). All other devices are minimum.
 
 | figure (bench obuf) | tt | ss | ff | budget |
 |---|---|---|---|---|
-| obuf_delay_ps, in 50 % to out 50 %, rising | 16.5 | 24.1 | 11.7 | ≤ 30 (ss) |
-| obuf_delay_fall_ps | 24.8 | 35.2 | 18.2 | |
-| obuf_power_uw, 2.0 GHz, 20 fF included | 27.9 | 27.7 | 28.6 | ≤ 60 (tt) |
-| obuf_power_uw, 1.0 GHz | 14.0 | 14.0 | 14.3 | |
+| obuf_delay_ps, in 50 % to out 50 %, rising | 16.00 | 23.58 | 11.26 | ≤ 30 (ss) |
+| obuf_delay_fall_ps | 19.58 | 27.66 | 14.32 | |
+| obuf_power_uw, 2.0 GHz, 20 fF included | 28.39 | 28.18 | 29.14 | ≤ 60 (tt) |
 | obuf_gate_ok | 1 | 1 | 1 | 1 |
-| obuf_clr_ps, oe_clr 50 % to out 50 % falling | 33.3 | 45.4 | 25.5 | ≤ 60 (the bench's "at once") |
-| out_duty_pct, 2.0 GHz (row `obuf_duty`) | 52.1 | 52.7 | 51.8 | 48 to 52: **missed** at tt and ss |
-| spine_delay_ps (the stand-in) | 26.7 | 36.0 | 20.6 | |
+| obuf_clr_ps, oe_clr 50 % to out 50 % falling | 27.18 | 36.73 | 20.94 | ≤ 60 (the bench's "at once") |
+| out_duty_pct, 2.0 GHz (row `obuf_duty`) | 51.09 | 51.38 | 50.94 | 48 to 52: met |
+| spine_delay_ps (the stand-in) | 27.92 | 37.77 | 21.58 | |
+
+`signoff sim signoff/boodle.toml obuf --corner C -j 1` at 8c9fe2f (2026-12-22; 3.97 / 4.08 /
+3.97 M evaluations). The 1.0 GHz power was not rerun with this gate.
 
 `obuf_gate_ok` runs oe through opening in `in`'s high phase, closing, opening in the low phase and
 an `oe_clr` in the middle of a pulse, and checks that out carries exactly the expected pulses
 (from the second falling edge after `oe` moves), each whole (≥ 0.45 T wide at vdd/2, peak ≥ 0.9
-vdd), and that oe_clr takes out low within 60 ps and keeps it low. With dl_out from the real last
-two line cells in band 3 (the slowest dl_out edge; a scratch run of this bench with dcdl_cell in
-its cells, ss): obuf_delay_ps 29.0, obuf_gate_ok 1. The rising edge is the one the loop aligns;
-the skew costs out about 2.7 % of duty at ss (2.0 GHz).
+vdd), and that oe_clr takes out low within 60 ps and keeps it low. In band 3 (the slowest dl_out edge,
+`--at band=3`, ss) the gate of this sizing rose 27.06 ps after in (5335cf1's gate, failure note
+obuf_duty_skew, attempt 2; 29.0 ps with the skewed gate it replaced). The rising edge is the one
+the loop aligns.
 
-**Duty (row `obuf_duty`, 48 to 52 %, every corner, 2.0 GHz; open).** Measured at OBUF's `out`,
+**Duty (row `obuf_duty`, 48 to 52 %, every corner, 2.0 GHz; met).** Measured at OBUF's `out`,
 which drives 20 fF and the spine stand-in, with `in` (dl_out) from the line's last two cells
-(band 0, code 1) fed by an ideal 15 ps source. `signoff sim signoff/boodle.toml obuf --corner C
--j 1` at 2f992f8: out_duty_pct 52.13 / 52.93 / 51.69 (tt / ss / ff), with `in` itself at 50.4 /
-50.6 / 50.3 %: OBUF adds the skew (fall delay 25.92 / 36.61 / 19.05 ps against rise 17.23 / 25.07
-/ 12.30 ps). A gate of 8 P / 20 + 28 N fins, the clear path at 6 fins and a 1-fin tie on gx
-(branch cells, 956ffb3, since reverted) gave 51.10 / 51.39 / 50.95 % with every OBUF row met, 27.1
-ps in band 3 at ss (oe_runt at ss, 0 bad of 120, run before the tie, at dedcf71), but the model bench's line runs at ff then aborted;
-the design is back at 2f992f8's gate and the row is a listed miss (doc/failures/obuf_duty_skew.md).
+(band 0, code 1) fed by an ideal 15 ps source: 51.09 / 51.38 / 50.94 % (tt / ss / ff, the runs
+above), with `in` itself at 50.4 to 50.6 %. The gate skewed for the rising edge (4 P / 16 + 16 N)
+gave 52.13 / 52.93 / 51.69 % (2f992f8); this balanced gate was first reverted because the model's
+line runs at ff aborted on it, which the 1 ps step at ff fixed (doc/failures/obuf_duty_skew.md,
+model_tables_step.md).
 
 ### Runt pulses when oe races dl_out (design review R2; bench oe_runt)
 
@@ -137,15 +140,20 @@ that misses vdd/2 counts as a runt of width 0.
 
 | figure (bench s2, ss, 1.0 GHz) | value | row |
 |---|---|---|
-| min_pulse_pct, narrowest spine pulse, high or low, % of T | **41.61** (a low pulse in tracking after the relock) | ≥ 45: **missed** |
-| min_high_pct, lowest spine high peak, % of vdd | 101.77 | ≥ 90: met |
-| min_high_width_pct / min_low_width_pct | 54.48 / 41.61 | |
+| min_pulse_pct, narrowest spine pulse, high or low, % of T | **45.52** (a low pulse) | ≥ 45: met |
+| min_high_pct, lowest spine high peak, % of vdd | 103.03 | ≥ 90: met |
+| min_high_width_pct / min_low_width_pct | 50.59 / 45.52 | |
 | pulses (high), pulses_before (to the flush's clk_sar), pulses_after (after the relock), runts | 11, 4, 7, 0 | |
 | gate_shut / gate_reopened | 1 / 1 | |
-| shut_margin_ps, the flush's clk_sar less the last spine pulse's fall | 989.8 | |
-| clk_out_min_pulse_pct / clk_out_min_high_pct | 44.57 / 100.52 | |
+| shut_margin_ps, the flush's clk_sar less the last spine pulse's fall | 1026.2 | |
+| clk_out_min_pulse_pct / clk_out_min_high_pct | 45.51 / 100.52 | |
 | relock_cycles (from retune's fall) / relock_track_failures | 26.15 / 0 | |
-| lock_cycles | 26.20 | |
+| lock_cycles | 26.31 | |
+
+`signoff sim signoff/boodle.toml s2 --corner ss --at fin_ghz=1.0 -j 1` at 8c9fe2f (2026-12-22,
+97.39 M device evaluations, 1026 s), with OBUF's balanced gate and the spine stand-in's balanced
+pre-drivers: the row is met by 0.52 % of T. The runs below are of the cells before (OBUF's skewed
+gate, the spine's pre-drivers at 4 P fins), where it missed at 41.61 %.
 
 `signoff sim signoff/boodle.toml s2 --corner ss --at fin_ghz=1.0 -j 1`, the bench of 92c8b71
 (branch s2), 2026-12-21, 97.05 M device evaluations, 1112 s; plot `doc/plots/s2_retune_ss_1g.png`
@@ -171,10 +179,11 @@ ran through and read 46.4 % as its narrowest pulse, a low one after a code step.
 
 ## spine: the clock-spine stand-in (12 devices; ports `in out vdd vss`; bench part only)
 
-Three repeaters of OBUF's driver: each a pre-driver inverter with OBUF's gate drive (4 P fins; the
-16-fin NMOS 2-stack as 8 fins) and a copy of the 32/32 driver; the last drives 5 fF
+Three repeaters of OBUF's driver: each a pre-driver inverter of 9 P / 8 N fins (rise and fall
+equal at tt; 4 P fins, OBUF's old skewed drive, widened the high phase by 2.95 % of T at ss, 1.0
+GHz: doc/failures/s2_low_pulse_dither.md) and a copy of the 32/32 driver; the last drives 5 fF
 (`{5e-15*c_spread}`, inside the cell). The 20 fF at clk_out is the bench's, at OBUF's out (the
-spine's `in`). Delay in the obuf bench: 26.7 / 36.0 / 20.6 ps (tt / ss / ff).
+spine's `in`). Delay in the obuf bench: 27.92 / 37.77 / 21.58 ps (tt / ss / ff; 8c9fe2f).
 
 ## replica (40 devices; ports `in trim[1] trim[0] fb vdd vss`)
 
@@ -187,9 +196,9 @@ ck, the spine's output lines up with the source when
 (TCTRL's `clk_edge` delay appears on both sides and cancels). The replica chains copies of those
 stages, each fed the edge its original sees in the main path:
 
-1. OBUF's gate and driver at 1/4 (NAND 1/4 fins with the enable device tied on, driver 8/8) on
+1. OBUF's gate and driver at 1/4 (NAND 2 P / 5 + 7 N fins with the enable devices tied on, driver 8/8) on
    dl_out, as OBUF is: both see the line's slow edge.
-2. The spine at 1/4 (pre-drivers 1/2, drivers 8/8) on the OBUF copy's output.
+2. The spine at 1/4 (pre-drivers 2/2, drivers 8/8) on the OBUF copy's output.
 3. The pad's R and C scaled by 40 (2 kohm x r_spread, 0.75 fF x c_spread) on the spine copy's
    output: a sharp edge, as RX has from the ideal source.
 4. RX at 1/2 (2/2, 6/6), with a dummy 5/5 inverter for the rest of TCTRL's ck load (halved).
@@ -209,22 +218,23 @@ stages, each fed the edge its original sees in the main path:
 
 | figure (bench replica) | tt | ss | ff | limit |
 |---|---|---|---|---|
-| replica_delay_ps (in to fb, trim 00) | 68.07 | 93.05 | 51.89 | |
-| main_path_ps | 68.12 | 92.27 | 52.34 | |
-| t_rx_ps / d_sr_ps / t_obuf_ps / t_spine_ps | 13.23 / 10.67 / 17.49 / 26.73 | 16.46 / 14.40 / 25.38 / 36.03 | 10.89 / 8.32 / 12.49 / 20.64 | |
-| replica minus main, ps | -0.05 | +0.78 | -0.45 | |
-| replica_error_pct (% of 500 ps) | 0.010 | 0.156 | 0.090 | ≤ 2 |
+| replica_delay_ps (in to fb, trim 00) | 67.92 | 92.91 | 51.76 | |
+| main_path_ps | 68.14 | 92.61 | 52.29 | |
+| t_rx_ps / d_sr_ps / t_obuf_ps / t_spine_ps | 13.23 / 10.67 / 16.31 / 27.93 | 16.46 / 14.40 / 23.97 / 37.78 | 10.89 / 8.32 / 11.50 / 21.58 | |
+| replica minus main, ps | -0.21 | +0.30 | -0.53 | |
+| replica_error_pct (% of 500 ps) | 0.042 | 0.061 | 0.106 | ≤ 2 |
 | replica_error_pct at 1.0 GHz (earlier run) | 0.06 | 0.02 | 0.12 | ≤ 2 |
-| replica_power_uw, 2.0 GHz / 1.0 GHz (1.0 GHz: earlier run) | 17.01 / 8.5 | 16.25 / 8.3 | 19.52 / 9.8 | ≤ 60 (tt, 2 GHz) |
-| replica_trim_p1_ps (01) | +2.15 | +3.41 | +1.42 | |
+| replica_power_uw, 2.0 GHz / 1.0 GHz (1.0 GHz: earlier run) | 16.76 / 8.5 | 15.69 / 8.3 | 19.35 / 9.8 | ≤ 60 (tt, 2 GHz) |
+| replica_trim_p1_ps (01) | +2.16 | +3.41 | +1.42 | |
 | replica_trim_m1_ps (11) | -1.18 | -2.08 | -0.65 | |
-| replica_trim_m2_ps (10) | -2.72 | -4.48 | -1.73 | |
+| replica_trim_m2_ps (10) | -2.73 | -4.48 | -1.74 | |
 | tctrl_ck_load_ff | 3.45 | 3.12 | 3.98 | |
 
-2.0 GHz: `signoff sim signoff/boodle.toml replica --corner C --at fin_ghz=2.0 -j 1`, the bench of
-26c2de2 (branch cost-oe, 2026-12-21): the main path and the trim-00 replica in a deck of 9.4
+2.0 GHz: `signoff sim signoff/boodle.toml replica --corner C -j 1` at 8c9fe2f (2026-12-22; OBUF's
+balanced gate and the spine's balanced pre-drivers, with their copies; 6.88 / 7.05 / 6.92 M
+evaluations); the bench is that of 26c2de2 (branch cost-oe, 2026-12-21): the main path and the trim-00 replica in a deck of 9.4
 periods, the trim replicas in a deck of their own (doc/cost.md, "replica"); the bench before it
-(51245c2) gave errors of 0.0150 / 0.1423 / 0.0951 % and the same powers. The 1.0 GHz figures are
+(51245c2) gave errors of 0.0150 / 0.1423 / 0.0951 % on the cells of that time, and 26c2de2 0.010 / 0.156 / 0.090 %. The 1.0 GHz figures are
 from earlier runs of the bench on the design of that time, not rerun here (no row asks for
 them); those runs gave tctrl_ck_load_ff 2.39 / 2.18 / 2.75 fF.
 
