@@ -666,6 +666,14 @@ b651192 for the table, 0.1 ps):
 | logic, ss: tests, failures, lock, retune, R1, R3, R5, S4 figures | 153, 0; lock 26.4 cycles, 0.8667-0.9616 periods; retune 26.242, T3 25.92; R1 2.047 us, 28.501; R3 26.481 / 25.953; R5 18.19 pclk, 28.5; S4 1000 / 0 / 0 | the same but lock_periods_max 0.9615 | logic, ss |
 | logic, ss: r3_model_relock / r3_model_diff_cycles | 26.83 / 0.34882 | 26.83 / 0.34884 | logic, ss |
 
+**At ff, 1 ps (design review U10).** The line runs at ff aborted at 2 ps on small changes of
+OBUF (failure note `model_tables_step`, "At ff"), so at ff they take a 1 ps largest step
+(`tables.line_tmax`); tt and ss keep 2 ps and their counts. `signoff sim signoff/boodle.toml model
+--corner C -j 1` at 8c9fe2f (2026-12-22): ff 24.95 M (the line 25421 iterations at code 31 and
+8549 at code 0, 622 devices: 21.15 M, where 2 ps took 12.13 M), tt 16.49 M, ss 24.25 M; every
+row met, `model_cost` 32 M at each corner. The other benches that measure tables at ff (loop,
+logic, bringup, s5) pay about 9 M more there; logic and bringup at ff were not rerun.
+
 ### model and loop: the tracking modes and the dither (branch modes, issue 7 part 2)
 
 - **loop**: `loopdeck.measure()` computes the dither and the period jump from the waveforms it

@@ -155,7 +155,8 @@ within 0.04 ps of the defaults', scratch runs of band 0 at ss; see "Cost" below)
    band levels move and 250 ps after the previous pulse's fall, high for T_b/2 but at most 250 ps:
    cell 0's entry delay, dl_out -> OBUF -> spine, dl_out -> fb. Code 0's falling delay is not
    measured (NaN; the loop never locks or tests at code 0). Supply ramp from 0 over 100 ps (`uic`,
-   linelib), largest step 2 ps.
+   linelib), largest step 2 ps at tt and ss, 1 ps at ff (`tables.line_tmax`: at 2 ps the ff runs
+   aborted on small changes of OBUF; failure note `model_tables_step`, "At ff").
 2. **The input path** (`mpath`): the pad source through Rs and Cpad, RX, TCTRL (benches/replica.py's
    set-up and loads) from reset into tracking at 2 GHz, 8.6 cycles, 1 ps step: d_rx, d_launch,
    d_decide, d_clk_sar (medians; doc/failures/model_launch_mean.md) over the edges from 3 T to
@@ -214,8 +215,42 @@ What changed (the figures before and after: doc/cost.md, "model and logic"):
   `model_tables_step`);
 - the aperture: bisection, one sampler a run: the same interval (-0.703 ps at ss, -0.234 at tt).
 
-The line's largest step stays 2 ps: a longer one moves its delays by ps (failure note
-`model_tables_step`). The code-31 traversals are most of what is left (11.1 M of 18.01 M at ss).
+The line's largest step stays 2 ps at tt and ss: a longer one moves its delays by ps (failure note
+`model_tables_step`). At ff it is 1 ps (below, "Largest step at ff"). The code-31 traversals are most of what is left (11.1 M of 18.01 M at ss).
+
+### Largest step at ff (design review U10)
+
+At 2 ps the ff line runs aborted ("timestep too small") or not as OBUF's sizes moved by a few
+fins: the failing step is cut to 2.5e-24 s and Newton still does not converge, so where a run
+lands decides it. Damping trap (xmu), Newton's default tolerances and more iterations a step did
+not help; gear ran but moved code 31 by 5 ps (failure note `model_tables_step`, "At ff"). The line
+runs at ff now take 1 ps (`tables.line_tmax`; tt and ss keep 2 ps). ff's edges are about 0.65
+times ss's, so ff at 1 ps is finer against its edges than ss at 2 ps. On the final cells and on
+three OBUF variants that had aborted at 2 ps, every ff table deck ran; 0.5 ps moved band 0's
+code 31 by 0.73 ps and OBUF, the spine and cell 0's entry by 0.08 ps or less (scratch runs of the
+decks of the ff run below). The ff table is the finer for it: band 0's code 31 is 326.9 ps against
+329.7 ps at 2 ps.
+
+`signoff sim signoff/boodle.toml model --corner C -j 1` at 8c9fe2f (2026-12-22; OBUF's balanced
+gate, the spine stand-in's 9 P pre-drivers), every row met:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| relock_cycles | 26.854 | 26.875 | 26.836 |
+| relock_unannounced_cycles | 7092.9 | 7278.8 | 6236.0 |
+| r1_wrong_lock_cycles | 5022 | 5028 | 3624 |
+| r6_phase_error_pct / r6_target_margin_pct | 1.274 / 67.70 | 1.869 / 26.20 | 2.107 / 36.06 |
+| failures, wrong locks, R4 and R8 losses | 0 | 0 | 0 |
+| 1.0 GHz: band, R, verify margin | 2, 20, +77.7 ps | 1, 22, +50.7 ps | 3, 20, +57.9 ps |
+| 2.0 GHz: band, R, verify margin | 1, 14, +34.3 ps | 0, 20, +33.0 ps | 1, 19, +36.2 ps |
+| OBUF b0-b3, ps / spine, ps | 16.4-19.7 / 28.3 | 24.1-27.2 / 38.0 | 11.5-14.2 / 21.6 |
+| replica b0-b3, ps | 67.6-72.0 | 92.2-97.0 | 51.1-54.5 |
+| device_evals_m (`model_cost` <= 32) | 16.49 | 24.25 | **24.95** (15.87 at 2 ps) |
+
+At ff the line runs cost 4060 + 5676 + 7106 + 8579 iterations at code 31 and 8549 at code 0 (622
+devices), 1.7 times their 2 ps counts. The benches that call `tables.measure` or
+`tables.lock_search` at ff (loop, logic, bringup, s5, ripple's and jitter's lock searches) take
+the same step there; ripple's own deck keeps `tables.TMAX`, 2 ps.
 
 ## The bench's scenarios (benches/model.py, benches/modellib.py)
 
