@@ -76,11 +76,6 @@ TMAX = "2p"          # largest step of the line runs (1 ps and 2 ps compared in 
 # sizes moved by a few fins; 1 ps at ff is 1.5 ps of ss's slower edges (failure note
 # model_tables_step)
 TMAX_BY_PROCESS = {"ff": "1p"}
-
-
-def line_tmax(corner):
-    """The line runs' largest step at CORNER."""
-    return TMAX_BY_PROCESS.get(corner.process, TMAX)
 EDGE = 20e-12        # code sources' edges
 FB_LOAD_FINS = 4     # SMP's fb input stand-in (benches/replica.py)
 PATH_GHZ = 2.0       # TCTRL's run (its delays agree at 1 and 2 GHz: doc/tctrl_smp.md)
@@ -96,6 +91,11 @@ NEWTON = "reltol=2e-3 abstol=1e-9 vntol=1e-5"
 APERTURE_SPAN = 40e-12      # SMP's flip point is searched in +-40 ps of the decision edge
 APERTURE_HALVINGS = 9       # 80 ps / 2^9: the flip point within an interval of 0.156 ps
 WIRE = "{wire_ff*1e-15*c_spread}"
+
+
+def line_tmax(corner):
+    """The line runs' largest step at CORNER."""
+    return TMAX_BY_PROCESS.get(corner.process, TMAX)
 
 
 # ---------------------------------------------------------------- running and counting

@@ -670,7 +670,7 @@ b651192 for the table, 0.1 ps):
 OBUF (failure note `model_tables_step`, "At ff"), so at ff they take a 1 ps largest step
 (`tables.line_tmax`); tt and ss keep 2 ps and their counts. `signoff sim signoff/boodle.toml model
 --corner C -j 1` at 8c9fe2f (2026-12-22): ff 24.95 M (the line 25421 iterations at code 31 and
-8549 at code 0, 622 devices: 21.15 M, where 2 ps took 12.13 M), tt 16.49 M, ss 24.25 M; every
+8549 at code 0, 623 devices: 21.16 M, where 2 ps took 12.13 M), tt 16.49 M, ss 24.25 M; every
 row met, `model_cost` 32 M at each corner. The other benches that measure tables at ff (loop,
 logic, bringup, s5) pay about 9 M more there; logic and bringup at ff were not rerun.
 
