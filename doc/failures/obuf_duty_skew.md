@@ -59,3 +59,16 @@ tt / ss / ff, 2.0 GHz, band 0: every OBUF row met; obuf_delay 16.00 / 23.58 / 11
 29.14 uW, spine stand-in 27.92 / 37.77 / 21.58 ps, **out_duty_pct 51.09 / 51.38 / 50.94**
 (`obuf_duty` met at every corner); 3.97 / 4.08 / 3.97 M evaluations. `model --corner ff` at
 8c9fe2f: every row met, 24.95 M.
+
+**The loop on the final cells** (`signoff sim signoff/boodle.toml loop --corner C --at fin_ghz=F
+-j 1` at 8c9fe2f, 2026-12-22; the loop's deck and settings are benches/loop.py's, not changed
+here): tt 1.0 GHz every row met but the two already pending (lock 26.23 cycles, phase error 2.05 %,
+model_error 5.09 %, dither_stretch 4.27 %, r13_loop_cost 159.67 M); ff 2.0 GHz the same (lock
+26.34 cycles, phase error 1.16 %, model_error 2.24 %, dither_stretch 4.27 %, r13_loop_cost
+137.22 M, of which the table 9.86 M at the 1 ps step). **ff 1.0 GHz aborted** in the transistor
+run: "Timestep too small; time = 8.28554e-09" (the loop's chgtol 3e-16 at ff, xmu 0.45, 30 ps).
+Scratch runs of that deck to 14 ns (/tmp/obuf/lscr): with the spine stand-in's old 4 P
+pre-drivers (and their replica copies) it aborts at 8.2856 ns too, so the cells of main's ec52c7c
+abort the same; with chgtol 1e-16 it runs through 14 ns (21776 iterations). The loop's step
+control at ff is the other half of design review U10 (benches/loop.py, not this branch's); by
+the rule, the abort is a failed run, not a reason to take the gate back.
