@@ -83,9 +83,9 @@ rows were measured with it and were not rerun.
 an `oe_clr` in the middle of a pulse, and checks that out carries exactly the expected pulses
 (from the second falling edge after `oe` moves), each whole (≥ 0.45 T wide at vdd/2, peak ≥ 0.9
 vdd), and that oe_clr takes out low within 60 ps and keeps it low. In band 3 (the slowest dl_out edge,
-`--at band=3`, ss) the gate of this sizing rose 27.06 ps after in (5335cf1's gate, failure note
-obuf_duty_skew, attempt 2; 29.0 ps with the skewed gate it replaced). The rising edge is the one
-the loop aligns.
+`signoff sim ... obuf --corner ss --at band=3 -j 1` at 8c9fe2f): obuf_delay_ps 27.19 (the
+architecture's 30 ps budget; 29.0 ps with the skewed gate it replaced), falling 48.92 ps, gate_ok
+1, clear 36.56 ps, out duty 49.49 %; 4.81 M evaluations. The rising edge is the one the loop aligns.
 
 **Duty (row `obuf_duty`, 48 to 52 %, every corner, 2.0 GHz; met).** Measured at OBUF's `out`,
 which drives 20 fF and the spine stand-in, with `in` (dl_out) from the line's last two cells
@@ -110,11 +110,18 @@ the spine's output must be ≥ 0.45 T wide and reach 0.9 vdd, and every case mus
 
 | figure (bench oe_runt) | tt | ss | ff | limit |
 |---|---|---|---|---|
-| min_pulse_pct (narrowest pulse, % of T) | 53.06 | 54.38 | 52.27 | ≥ 45 |
-| min_high_pct (lowest peak, % of vdd) | 102.19 | 101.81 | 102.38 | ≥ 90 |
+| min_pulse_pct (narrowest pulse, % of T) | 50.45 | 50.65 | 50.33 | ≥ 45 |
+| min_high_pct (lowest peak, % of vdd) | 104.04 | 103.15 | 104.75 | ≥ 90 |
 | oe_runt_cases / oe_runt_bad | 120 / 0 | 120 / 0 | 120 / 0 | bad = 0 |
 
-`signoff sim signoff/boodle.toml oe_runt --corner C -j 1`, the bench of 9b84caa (branch cost-oe,
+`signoff sim signoff/boodle.toml oe_runt --corner C -j 1` at 8c9fe2f (2026-12-22; OBUF's balanced
+gate and the spine's balanced pre-drivers; 45.85 / 42.04 / 51.50 M evaluations). Flip points at
+ss: oe -4.08 ps (opening) and +5.36 ps (closing) from in's falling crossing at T = 0.5 ns, -4.05
+and +5.25 ps at 1 ns (tt: -2.93 / +4.28, -3.00 / +4.05 ps; ff: -2.64 / +3.41, -2.74 / +3.22 ps).
+The narrowest pulses are now 50.3 to 50.7 % of T. The runs below are of the cells before (OBUF's
+skewed gate, the spine's 4 P pre-drivers):
+
+`signoff sim signoff/boodle.toml oe_runt --corner C -j 1` on those cells, the bench of 9b84caa (branch cost-oe,
 2026-12-21; the review's rows name ss only); the 172-case bench before it gave 54.37 / 101.87 (ss)
 and 53.05 / 102.26 (tt) at 51245c2 (ff not rerun at 51245c2; at d3b5906, on the design of that time,
 52.3 / 102.5). The flip points at ss: oe -4.58 ps (opening) and +4.17 ps (closing) from in's falling
