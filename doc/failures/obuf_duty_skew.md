@@ -72,3 +72,18 @@ pre-drivers (and their replica copies) it aborts at 8.2856 ns too, so the cells 
 abort the same; with chgtol 1e-16 it runs through 14 ns (21776 iterations). The loop's step
 control at ff is the other half of design review U10 (benches/loop.py, not this branch's); by
 the rule, the abort is a failed run, not a reason to take the gate back.
+
+**ss, 2.0 GHz on the final cells: a tracking regression (open).** The same bench at ss, 2.0 GHz
+(8c9fe2f, 111.67 M): lock 26.62 cycles at band 0, code 19; phase error 3.70 % (static_phase_error
+met), but the locked row `model_agreement` **missed** at 48.17 % (1.57 % at 9a5f2e1, before
+ec52c7c), `r12_step_sweep` 50.36 % (missed; 6.88 % before) and the dither 9.68 % of T (3.67 %
+before). The spine output's skew to the source, cycle by cycle over the window (15.4-24 ns, read
+from the run's waveforms): -17.1, -17.1, -18.6, -35.2, -35.2, +11.3, repeating every two tracking
+steps; dl_out's own high phase moves with it (47.4 to 53.4 %), so the line's edges move, not OBUF's
+or the spine's. One cycle in six comes 46 ps late (2.5 LSB), which the model (an edge in flight
+keeps its launch code) does not have. A scratch run of that deck to 24 ns with the spine stand-in's
+old 4 P pre-drivers and their old replica copies (/tmp/obuf/lscr/ss2old) gives the same pattern
+(-19.0, -19.0, -20.3, -37.0, -37.0, +9.4 ps; dl_out 47.6 to 53.4 %), 1.9 ps earlier: the spine
+change is not its cause, the cells of main's ec52c7c (OBUF's balanced gate, 28 gate fins on dl_out
+where the skewed gate had 20, and its replica copy) show it as well. Not found: the cause, and
+whether the loop deck of 9a5f2e1 on 2f992f8's OBUF still gives 1.57 % (not rerun).
