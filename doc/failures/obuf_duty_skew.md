@@ -84,6 +84,7 @@ or the spine's. One cycle in six comes 46 ps late (2.5 LSB), which the model (an
 keeps its launch code) does not have. A scratch run of that deck to 24 ns with the spine stand-in's
 old 4 P pre-drivers and their old replica copies (/tmp/obuf/lscr/ss2old) gives the same pattern
 (-19.0, -19.0, -20.3, -37.0, -37.0, +9.4 ps; dl_out 47.6 to 53.4 %), 1.9 ps earlier: the spine
-change is not its cause, the cells of main's ec52c7c (OBUF's balanced gate, 28 gate fins on dl_out
-where the skewed gate had 20, and its replica copy) show it as well. Not found: the cause, and
-whether the loop deck of 9a5f2e1 on 2f992f8's OBUF still gives 1.57 % (not rerun).
+change is not its cause, and a second one with OBUF and the replica as at 3998d11 (2f992f8's
+skewed gate; /tmp/obuf/oldob) gives it too (-17.6, -17.7, -19.0, -35.8, -35.7, +10.6 ps; dl_out
+47.7 to 53.4 %). So neither OBUF's gate nor the spine stand-in causes it; it comes with something
+else between 9a5f2e1 and this tree (the loop deck, the other cells or the logic). Not found.
