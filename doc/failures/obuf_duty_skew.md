@@ -65,7 +65,8 @@ tt / ss / ff, 2.0 GHz, band 0: every OBUF row met; obuf_delay 16.00 / 23.58 / 11
 here): tt 1.0 GHz every row met but the two already pending (lock 26.23 cycles, phase error 2.05 %,
 model_error 5.09 %, dither_stretch 4.27 %, r13_loop_cost 159.67 M); ff 2.0 GHz the same (lock
 26.34 cycles, phase error 1.16 %, model_error 2.24 %, dither_stretch 4.27 %, r13_loop_cost
-137.22 M, of which the table 9.86 M at the 1 ps step). **ff 1.0 GHz aborted** in the transistor
+137.22 M, of which the table 9.86 M at the 1 ps step). ss 1.0 GHz the same (lock 26.31 cycles, phase error
+0.10 %, model_error 3.70 %, dither_stretch 3.87 %, r13_loop_cost 158.15 M). tt 2.0 GHz not run. **ff 1.0 GHz aborted** in the transistor
 run: "Timestep too small; time = 8.28554e-09" (the loop's chgtol 3e-16 at ff, xmu 0.45, 30 ps).
 Scratch runs of that deck to 14 ns (/tmp/obuf/lscr): with the spine stand-in's old 4 P
 pre-drivers (and their replica copies) it aborts at 8.2856 ns too, so the cells of main's ec52c7c
