@@ -83,7 +83,7 @@ def body(corner):
     trtol = XTRTOL[corner.process]
     if corner.process not in CHGTOL:
         raise BenchError(f"no chgtol set for process {corner.process} (benches/loop.py, CHGTOL)")
-    chgtol = CHGTOL[corner.process]
+    chgtol = corner.param("chgtol", CHGTOL[corner.process])
     waves, stim, info = loopdeck.simulate(corner, fin, choice, "loop", netlist=corner.netlist,
                                           tmax_ps=TMAX_PS, trtol=trtol,
                                           options=f"{OPTIONS} chgtol={chgtol:g}",
