@@ -12,6 +12,9 @@
 #                   2.0 GHz (signoff/boodle-long.toml; about 50 to 60 minutes of the fast build); not CI
 #   make r8-tran    design review R8 on transistors: ss loop locked at 1.39 GHz, the IP's supply
 #                   ramped 0.665 -> 0.735 V over 2 us (about 90 minutes of the fast build); not CI
+#   make offgrid    the transistor loop at five frequencies off the 0.1 GHz grid at tt, ss and ff (15
+#                   runs, three at a time), then the datasheet's section 17 table (benches/offgrid.py;
+#                   design review U10); not CI
 #   make wire2x     every bench at every corner with every wire load doubled (-D wire=2), then the
 #                   datasheet's table of every margin at 1x and 2x (doc/wire_loads.md); not CI
 SHELL := /bin/bash
@@ -23,7 +26,7 @@ CELLS_SCH := $(wildcard cells/*.sch)
 CELLS_SPICE := $(patsubst cells/%.sch,build/cells/%.spice,$(CELLS_SCH))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all setup netlists rtl sw regs unit sim test r1-tran r8-tran wire2x wire-table flow flow-delays clean
+.PHONY: all setup netlists rtl sw regs unit sim test r1-tran r8-tran offgrid wire2x wire-table flow flow-delays clean
 
 all: netlists rtl sw
 
@@ -78,6 +81,18 @@ r1-tran: setup netlists rtl
 
 r8-tran: setup netlists rtl
 	signoff sim $(LONG_CONFIG) r8_tran --corner ss -j 1 --out build/sim_r8_tran
+
+# Design review U10: the loop's step control off the frequency grid. One signoff sim runs the 15
+# points (three at a time) into build/offgrid; run.txt names the commit that ran. A failed run fails
+# signoff sim after the others have run, and the generator then refuses the table.
+OFFGRID_FREQS := $(shell $(PYTHON) -c 'import sys; sys.path.insert(0, "benches"); import offgrid; print(",".join(f"{f:g}" for f in offgrid.FREQS))')
+
+offgrid: setup netlists rtl
+	rm -rf build/offgrid && mkdir -p build/offgrid
+	git describe --always --dirty --abbrev=7 > build/offgrid/run.txt
+	status=0; signoff sim $(CONFIG) loop --corner tt,ss,ff --at fin_ghz=$(OFFGRID_FREQS) -j 3 \
+	  --out build/offgrid/sim || status=1; \
+	$(PYTHON) benches/offgrid.py build/offgrid && exit $$status
 
 # Every bench at every corner, judged by signoff: SIGNOFF OPEN (exit 0) when all that fails is on
 # signoff/pending, SIGNOFF FAIL (exit 1) otherwise. Only SIGNOFF PASS is signed off.

@@ -60,10 +60,11 @@ from model import tables  # noqa: E402
 
 # The transient's cost levers (see COST above; doc/logic_loop.md, "The loop's simulation settings")
 TMAX_PS = 30.0     # largest step: the truncation-error test sets the steps, this only caps them
-# C, the charge floor of the truncation-error test, below or at the bottom of this kit's 0.1-3 fC
-# node charges so that the test acts (COST above): 3e-16 where every judged figure held, 1e-16 at
-# ss, where 3e-16 moved the static phase error by 0.42 % of T
-CHGTOL = {"tt": 3e-16, "ss": 1e-16, "ff": 3e-16}
+# C, the charge floor of the truncation-error test, below this kit's 0.1-3 fC node charges so
+# that the test acts on every node (COST above). 1e-16 at every corner: 3e-16 at ff aborted at
+# off-grid frequencies (design review U10; doc/failures/loop_offgrid_abort.md). `--at chgtol=C`
+# sets another value for a margin run; signoff run never sets it.
+CHGTOL = {"tt": 1e-16, "ss": 1e-16, "ff": 1e-16}
 # trtol, which XSPICE forces to 1 in a deck with A devices, restored to 2 by ngspice's xtrtol.
 # Looser tests cost less but move the figures: with 4, ss at 2.0 GHz read 1.91 % phase error
 # against 2.26 % at trtol 1, and tt at 1.0 GHz locked a code higher, at a code whose margin
