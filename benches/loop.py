@@ -27,16 +27,15 @@ point has no solution (doc/failures/loop_op_ff.md; a 0.5 fF node's time constant
 
 COST (doc/logic_loop.md, "The loop's simulation settings"; doc/cost.md). The run's cost is
 its Newton iterations, and those follow ngspice's truncation-error test:
-  - chgtol=1e-16. The test floors each device's charge at chgtol, 1e-14 C by default, above the
-    0.1-3 fC that a node of this kit holds, so with the default the test never shortens a step;
-    at ff a 3 ps step then moves a node by up to 0.6 V, the Newton iterate lands where BSIM-CMG
-    returns NaN and the run aborts (doc/failures/loop_ff_newton.md). 1e-16 makes the test act.
-    At tt and ff 3e-16: the floor then lies inside the range of the nodes' charges, so the test
-    relaxes on the smallest nodes only; every judged figure held there (lock within 0.003 cycle,
-    loop delay within 0.001 period, no tracking failure, tt's power within 0.4 uW) at 0.76 and 0.72
-    of the cost. At ss it moved the static phase error, which the specification judges at ss, by
-    0.42 % of T at 2.0 GHz (1.73 % against 2.15 %), so ss keeps 1e-16. 5e-16 and 1e-15 aborted at
-    tt and ff (doc/failures/loop_cost_trtol.md, "chgtol").
+  - chgtol=1e-16 at every corner. The test floors each device's charge at chgtol, 1e-14 C by
+    default, above the 0.1-3 fC that a node of this kit holds, so with the default the test never
+    shortens a step; at ff a 3 ps step then moves a node by up to 0.6 V, the Newton iterate lands
+    where BSIM-CMG returns NaN and the run aborts (doc/failures/loop_ff_newton.md). 1e-16 makes the
+    test act on every node. 3e-16 at tt and ff (0.76 and 0.72 of the cost) held every judged
+    figure at 1.0 and 2.0 GHz, but design review U10 found the ff loop aborting with it at about
+    half of the off-grid frequencies tried, and 5e-16 had aborted at tt and ff on the grid: 3e-16
+    was at the edge. `make offgrid` runs five off-grid frequencies a corner
+    (doc/failures/loop_offgrid_abort.md; doc/failures/loop_cost_trtol.md, "chgtol").
   - trtol 2 (set xtrtol=2). XSPICE forces trtol to 1 in any deck with A devices, the tightest test,
     which doubled the iterations (sign-off run c137e6d: 285.8 M at ff, 1.0 GHz). Looser tests cost
     less but moved the figures (trtol 4: ss 2.0 GHz phase error 1.91 % against 2.26 %; tt 1.0 GHz

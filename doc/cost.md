@@ -77,12 +77,13 @@ three times the bench's largest.
 | logic | tt | 16.40 (the tables) | 15 | 3.3 min (+1.1 min of cocotb) | | signoff sim, branch integ after the merges (e3b4c3d and the cost branches), 14:31 |
 | logic | ff | 15.68 (the tables) | 15 | 3.1 min | | CI 878e187 (`.ci/run` on a clean clone of 878e187) |
 | bringup | tt / ss / ff | 16.63 / 18.06 / 15.92 (the tables) | 16 each | 3.6 min at ss (+21 s of cocotb) | 12 | signoff sim 389c78f, bringup, each corner (section below) |
-| loop | tt, 1.0 GHz | 149.24 | 1 | 30 min | 105 | signoff sim, branch loop-c3 (51245c2 with the loop's chgtol at 3e-16: the deck of tt and ff now), 13:50 |
-| loop | tt, 2.0 GHz | 95.53 | 1 | 19 min | | signoff sim, branch loop-c3, 14:10 |
-| loop | ss, 1.0 GHz | 148.7 | 1 | 30 min | | signoff sim 73adc50 (the merged design; chgtol 1e-16 as now at ss) |
-| loop | ss, 2.0 GHz | 100.94 | 1 | 20 min | | signoff sim 51245c2, 12:34 (chgtol 1e-16 as now at ss) |
-| loop | ff, 1.0 GHz | 174.49 | 1 | 35 min | | signoff sim, branch loop-c3, 13:12 |
-| loop | ff, 2.0 GHz | 125.58 | 1 | 25 min | | signoff sim, branch loop-c3, 14:10 |
+| loop | tt, 1.0 GHz | 196.1 | 1 | 39 min | 145 | signoff sim 51245c2, 12:57 (chgtol 1e-16, as now at every corner since design review U10; section "Then the charge floor back to 1e-16" below) |
+| loop | tt, 2.0 GHz | 133.0 | 1 | 27 min | | signoff sim 51245c2 (chgtol 1e-16) |
+| loop | ss, 1.0 GHz | 148.7 | 1 | 30 min | | signoff sim 73adc50 (the merged design; chgtol 1e-16) |
+| loop | ss, 2.0 GHz | 100.94 | 1 | 20 min | | signoff sim 51245c2, 12:34 (chgtol 1e-16) |
+| loop | ff, 1.0 GHz | 229.5 | 1 | 46 min | | signoff sim 51245c2 (chgtol 1e-16) |
+| loop | ff, 2.0 GHz | 176.6 | 1 | 35 min | | chgtol 1e-16 (the chgtol table below) |
+| loop | ff, 1.133 / 1.333 / 1.533 GHz (make offgrid's points; not CI) | 205.2 / 216.0 / 189.8 (the transistor runs; the model table aborted after them) | 1 + the table | 41 / 43 / 38 min | | signoff sim 1035981, 2026-12-22 (doc/failures/loop_offgrid_abort.md) |
 
 ### The total
 
@@ -193,6 +194,27 @@ At tt 1.0 GHz every decision is the same, and code 21's margin (the code that li
 1 ps of the period) moved from -1.2 to -1.7 ps to 0.0 to -0.9 ps. At ss 2.0 GHz the static phase
 error, which the specification judges at ss, moved 0.42 % of T (0.53 % from trtol 1): over the
 0.3 % this work may move it, so ss keeps 1e-16 (benches/loop.py, CHGTOL).
+
+**Then the charge floor back to 1e-16 at tt and ff (design review U10; doc/failures/loop_offgrid_abort.md).**
+With 3e-16 the review saw the ff loop abort at about half of the off-grid frequencies it tried:
+the floor sat at the edge of abort, and a grid point that runs through says nothing of the
+frequencies between. Every corner now runs 1e-16 (benches/loop.py, CHGTOL). What the loop's runs
+cost with it (transistor run plus the tracked band's table; the table adds 6.8 to 8.4 M):
+
+| point | M evaluations, 3e-16 | M evaluations, 1e-16 | run (1e-16) |
+|---|---|---|---|
+| tt, 1.0 / 2.0 GHz | 149.2 / 95.5 | 196.1 / 133.0 | signoff sim 51245c2 (the table above) |
+| ss, 1.0 / 2.0 GHz | (1e-16 already) | 148.7 / 100.9 | signoff sim 73adc50 / 51245c2 |
+| ff, 1.0 / 2.0 GHz | 174.5 / 125.6 | 229.5 / 176.6 | the table above |
+| ff, 1.133 / 1.333 / 1.533 GHz | not run in full | 205.2 / 216.0 / 189.8 | signoff sim 1035981 (transistor runs; 2937 / 3069 / 2754 s) |
+
+The six CI points: 984.8 M of transistor runs where they were 794 M (+190.8 M, 1.24 times), about
+1,031 M with the tables; the whole run about 2,187 M where CI ef6fbd8 counted 1,996.4 M (est.: the
+grid points' counts above are from 51245c2's runs, not re-run on this tree). The longest loop run,
+ff 1.0 GHz, is about 46 minutes at 12 us an evaluation (48 with its table), so the bench's
+`minutes` is 145. `make offgrid` (not CI) runs 15 points: at these rates about 200 M at each ff
+point, 150 to 200 M at tt and 100 to 150 M at ss (est.), some 2,500 M in all, about 3.5 hours of
+three cores on this machine.
 
 ### line_mm (benches/line_mm.py, linelib.ramp_points)
 

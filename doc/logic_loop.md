@@ -331,8 +331,9 @@ and 285.8 / 230.1 M at ff (1.0 / 2.0 GHz). The settings below cut about a fifth;
 ### The loop's simulation settings (design review R13)
 
 benches/loop.py now runs the transient with ngspice's truncation-error test acting (chgtol=1e-16
-at ss, 3e-16 at tt and ff since the second cost cut: doc/cost.md, loop, "Then the charge floor")
-at trtol 2 (`set xtrtol=2`: XSPICE forces trtol to 1 in a deck with A devices), a largest step of
+at every corner: 3e-16 at tt and ff, a cost cut, aborted at off-grid frequencies at ff, design
+review U10, doc/failures/loop_offgrid_abort.md; doc/cost.md, loop, "Then the charge floor back to
+1e-16") at trtol 2 (`set xtrtol=2`: XSPICE forces trtol to 1 in a deck with A devices), a largest step of
 30 ps in place of 3 ps, and start-up breakpoints every 5 ps over the first 300 ps (a source on its
 own node). The window is unchanged: 85 input cycles, the least that lock, ten tracking steps for
 the phase error, the 10 % phase step and eight steps after it need. Attempts and why each setting
@@ -354,6 +355,15 @@ the mean phase error at that point follow ps-level differences; with trtol 4 tha
 early by 1 ps and SMP judged it both ways (four tracking failures). Cost against c137e6d: 0.81 at
 tt 1.0 GHz and ss 2.0 GHz, 0.82 at tt 2.0 GHz, 0.79 at ff 1.0 GHz; the row r13_loop_cost (125 M) is met at ss 2.0 GHz
 only. Not run with these settings: ss 1.0 GHz and ff 2.0 GHz (estimated 144 M and 182 M).
+
+**Off the frequency grid (design review U10).** A setting checked at 1.0 and 2.0 GHz only can sit
+at the edge of abort between them: where the edges fall against the steps moves with the input
+period. `make offgrid` runs the loop at five frequencies a corner off the 0.1 GHz grid (1.133 to
+1.933 GHz, benches/offgrid.py) and writes the datasheet's section 17, refusing an aborted or
+missing run. With 1e-16 the transistor loop at ff ran through at 1.133, 1.333 and 1.533 GHz
+(signoff sim 1035981): lock 26.19 to 26.26 cycles, 0.986 to 1.014 periods, no tracking failure;
+the bench still failed there on the model table's line run (model/tables.py), which aborts at ff
+in bands 2 and 3 on this tree. Not yet run in full: `make offgrid`.
 
 doc/plots/lock_tt_1g.png: the lock transient of the signoff run of 18:49 (tt, 1.0 GHz, every block
 transistors): code and band against input cycles, lock, track, oe, range_err, and each decision's
