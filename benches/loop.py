@@ -35,7 +35,9 @@ its Newton iterations, and those follow ngspice's truncation-error test:
     figure at 1.0 and 2.0 GHz, but design review U10 found the ff loop aborting with it at about
     half of the off-grid frequencies tried, and 5e-16 had aborted at tt and ff on the grid: 3e-16
     was at the edge. `make offgrid` runs five off-grid frequencies a corner
-    (doc/failures/loop_offgrid_abort.md; doc/failures/loop_cost_trtol.md, "chgtol").
+    (doc/failures/loop_offgrid_abort.md; doc/failures/loop_cost_trtol.md, "chgtol"). Counts at
+    1e-16, 1.0 / 2.0 GHz: tt 196.1 / 133.0 M, ss 148.7 / 100.9 M, ff 229.5 / 176.6 M; off the
+    grid at ff 189.8 to 216.0 M (doc/cost.md, loop).
   - trtol 2 (set xtrtol=2). XSPICE forces trtol to 1 in any deck with A devices, the tightest test,
     which doubled the iterations (sign-off run c137e6d: 285.8 M at ff, 1.0 GHz). Looser tests cost
     less but moved the figures (trtol 4: ss 2.0 GHz phase error 1.91 % against 2.26 %; tt 1.0 GHz
