@@ -78,7 +78,7 @@ three times the bench's largest.
 | logic | ff | 15.68 (the tables) | 15 | 3.1 min | | CI 878e187 (`.ci/run` on a clean clone of 878e187) |
 | bringup | tt / ss / ff | 16.63 / 18.06 / 15.92 (the tables) | 16 each | 3.6 min at ss (+21 s of cocotb) | 12 | signoff sim 389c78f, bringup, each corner (section below) |
 | loop | tt, 1.0 GHz | 196.1 | 1 | 39 min | 145 | signoff sim 51245c2, 12:57 (chgtol 1e-16, as now at every corner since design review U10; section "Then the charge floor back to 1e-16" below) |
-| loop | tt, 2.0 GHz | 133.0 | 1 | 27 min | | signoff sim 51245c2 (chgtol 1e-16) |
+| loop | tt, 2.0 GHz | 139.98 (the run and its table) | 14 | 28 min | | signoff sim 1035981, 2026-12-22 (chgtol 1e-16) |
 | loop | ss, 1.0 GHz | 148.7 | 1 | 30 min | | signoff sim 73adc50 (the merged design; chgtol 1e-16) |
 | loop | ss, 2.0 GHz | 100.94 | 1 | 20 min | | signoff sim 51245c2, 12:34 (chgtol 1e-16) |
 | loop | ff, 1.0 GHz | 229.5 | 1 | 46 min | | signoff sim 51245c2 (chgtol 1e-16) |
@@ -204,11 +204,14 @@ cost with it (transistor run plus the tracked band's table; the table adds 6.8 t
 | point | M evaluations, 3e-16 | M evaluations, 1e-16 | run (1e-16) |
 |---|---|---|---|
 | tt, 1.0 / 2.0 GHz | 149.2 / 95.5 | 196.1 / 133.0 | signoff sim 51245c2 (the table above) |
+| tt, 2.0 GHz, this tree | | 139.98 (129.7 the transistor run, 7.42 the table) | signoff sim 1035981, 2026-12-22 (1710 s) |
 | ss, 1.0 / 2.0 GHz | (1e-16 already) | 148.7 / 100.9 | signoff sim 73adc50 / 51245c2 |
 | ff, 1.0 / 2.0 GHz | 174.5 / 125.6 | 229.5 / 176.6 | the table above |
 | ff, 1.133 / 1.333 / 1.533 GHz | not run in full | 205.2 / 216.0 / 189.8 | signoff sim 1035981 (transistor runs; 2937 / 3069 / 2754 s) |
 
-The six CI points: 984.8 M of transistor runs where they were 794 M (+190.8 M, 1.24 times), about
+The row `r13_loop_cost` (125 M), met at 3e-16 at tt 2.0 GHz (95.5 M and the table) and ss
+2.0 GHz only, is now met at ss 2.0 GHz only: tt 2.0 GHz reads 139.98 M on this tree. The six CI
+points: 984.8 M of transistor runs where they were 794 M (+190.8 M, 1.24 times), about
 1,031 M with the tables; the whole run about 2,187 M where CI ef6fbd8 counted 1,996.4 M (est.: the
 grid points' counts above are from 51245c2's runs, not re-run on this tree). The longest loop run,
 ff 1.0 GHz, is about 46 minutes at 12 us an evaluation (48 with its table), so the bench's

@@ -50,12 +50,20 @@ whatever the loop deck's chgtol. It is on the pending list (model/tables.py is a
 until it is mended the loop bench fails at ff wherever the loop tracks in band 2 or 3, and `make
 offgrid` refuses its table.
 
+**The grid at tt with the fix.** `signoff sim signoff/boodle.toml loop --corner tt --at
+fin_ghz=2.0 -j 1` (1035981 with 9797e10's comments, 2026-12-22): lock 26.448 cycles (band 1,
+code 14), 1.008 periods, 0.61 % phase error, 191.9 uW, no tracking failure, model_error_pct 3.62
+(sweep worst 11.40): every row met but `dither_stretch` (5.56 % of T; a stretch row) and
+`r13_loop_cost`: 139.98 M (129.7 M the transistor run, 118,878 iterations; 7.42 M the table), over
+its 125 M where 3e-16 had met it (95.5 M and the table). At 3e-16 on 51245c2 the same point read
+26.390 cycles, 1.008 periods, 0.64 %, 191.0 uW.
+
 **Margin.** The chosen 1e-16 is a third of the value at which U10 saw aborts, and 3e-16 ran
 through at 1.0 and 2.0 GHz at every corner with every judged figure within 0.005 cycle, 0.001
 period and 0.4 uW of 1e-16 (doc/cost.md, loop, "Then the charge floor"): the figures do not move
 between 1e-16 and a three times looser floor. Not run: the off-grid ff points with a tighter
 value (5e-17), and a full run at 3e-16 at an off-grid frequency.
 
-**Not run here** (time): ff at 1.733 GHz, tt and ss off the grid, tt 1.0 GHz and ff 1.0 and
-2.0 GHz at 1e-16 on this tree (at 51245c2 with 1e-16 they met every row: doc/cost.md), and
+**Not run here** (time): ff at 1.733 GHz, ss off the grid, tt off the grid but at 1.933 GHz, tt
+1.0 GHz and ff 1.0 and 2.0 GHz at 1e-16 on this tree (at 51245c2 with 1e-16 they met every row: doc/cost.md), and
 `make offgrid` itself.
