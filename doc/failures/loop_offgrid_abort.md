@@ -58,12 +58,18 @@ code 14), 1.008 periods, 0.61 % phase error, 191.9 uW, no tracking failure, mode
 its 125 M where 3e-16 had met it (95.5 M and the table). At 3e-16 on 51245c2 the same point read
 26.390 cycles, 1.008 periods, 0.64 %, 191.0 uW.
 
+**tt off the grid with the fix.** `signoff sim signoff/boodle.toml loop --corner tt --at
+fin_ghz=1.933 -j 1` (the same tree, 2026-12-22): no abort; lock 26.433 cycles (band 1, code 14),
+0.975 periods, 2.64 % phase error, 27.7 ps (5.36 % of T) dither, 185.7 uW, no tracking failure,
+model_error_pct 2.14 (sweep worst 10.32); 143.77 M (133.5 M the transistor run, 122,347
+iterations); the same rows met and missed as at tt 2.0 GHz.
+
 **Margin.** The chosen 1e-16 is a third of the value at which U10 saw aborts, and 3e-16 ran
 through at 1.0 and 2.0 GHz at every corner with every judged figure within 0.005 cycle, 0.001
 period and 0.4 uW of 1e-16 (doc/cost.md, loop, "Then the charge floor"): the figures do not move
 between 1e-16 and a three times looser floor. Not run: the off-grid ff points with a tighter
 value (5e-17), and a full run at 3e-16 at an off-grid frequency.
 
-**Not run here** (time): ff at 1.733 GHz, ss off the grid, tt off the grid but at 1.933 GHz, tt
+**Not run here** (time): ff at 1.733 GHz, ss off the grid, tt off the grid but at 1.933 GHz, ff at 1.933 GHz (running when this was written), tt
 1.0 GHz and ff 1.0 and 2.0 GHz at 1e-16 on this tree (at 51245c2 with 1e-16 they met every row: doc/cost.md), and
 `make offgrid` itself.
