@@ -205,7 +205,7 @@ cost with it (transistor run plus the tracked band's table; the table adds 6.8 t
 |---|---|---|---|
 | tt, 1.0 / 2.0 GHz | 149.2 / 95.5 | 196.1 / 133.0 | signoff sim 51245c2 (the table above) |
 | tt, 2.0 GHz, this tree | | 139.98 (129.7 the transistor run, 7.42 the table) | signoff sim 1035981, 2026-12-22 (1710 s) |
-| tt, 1.933 GHz (off the grid) | not run | 143.77 (133.5 the transistor run, 7.42 the table) | signoff sim 1035981, 2026-12-22 (1799 s) |
+| tt, 1.933 GHz (off the grid) | not run | 143.77 (133.5 the transistor run, 7.42 the table) | signoff sim 1035981, 2026-12-22 (1794 s of ngspice) |
 | ss, 1.0 / 2.0 GHz | (1e-16 already) | 148.7 / 100.9 | signoff sim 73adc50 / 51245c2 |
 | ff, 1.0 / 2.0 GHz | 174.5 / 125.6 | 229.5 / 176.6 | the table above |
 | ff, 1.133 / 1.333 / 1.533 GHz | not run in full | 205.2 / 216.0 / 189.8 | signoff sim 1035981 (transistor runs; 2937 / 3069 / 2754 s) |
