@@ -209,6 +209,7 @@ cost with it (transistor run plus the tracked band's table; the table adds 6.8 t
 | ss, 1.0 / 2.0 GHz | (1e-16 already) | 148.7 / 100.9 | signoff sim 73adc50 / 51245c2 |
 | ff, 1.0 / 2.0 GHz | 174.5 / 125.6 | 229.5 / 176.6 | the table above |
 | ff, 1.133 / 1.333 / 1.533 GHz | not run in full | 205.2 / 216.0 / 189.8 | signoff sim 1035981 (transistor runs; 2937 / 3069 / 2754 s) |
+| ff, 1.933 GHz | not run in full | 190.30 (180.5 the transistor run, 7.31 the table) | signoff sim 1035981 (2600 s the transistor run) |
 
 The row `r13_loop_cost` (125 M), met at 3e-16 at tt 2.0 GHz (95.5 M and the table) and ss
 2.0 GHz only, is now met at ss 2.0 GHz only: tt 2.0 GHz reads 139.98 M on this tree. The six CI

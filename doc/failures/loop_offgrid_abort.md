@@ -37,11 +37,14 @@ through at each frequency run, with no abort:
 | 1.133 | 26.193 | band 3, code 17 | 0.986 | 1.36 | 44.8 / 5.08 | 242.0 | 0 | 188,117; 205.2 | 2937 s |
 | 1.333 | 26.227 | band 2, code 20 | 1.014 | 1.37 | 33.0 / 4.40 | 245.0 | 0 | 197,950; 216.0 | 3069 s |
 | 1.533 | 26.261 | band 2, code 17 | 1.014 | 1.40 | 33.1 / 5.07 | 255.5 | 0 | 173,941; 189.8 | 2754 s |
+| 1.933 | 26.331 | band 1, code 20 | 0.994 | 0.54 | 21.4 / 4.14 | 254.2 | 0 | 165,409; 180.5 | 2600 s |
 
 (M evaluations: iterations x the deck's 1091 devices.) Each bench still exited 1: after the
 transistor loop, `model_agreement` measures the tracked band's delay table (model/tables.py), and
 its line run at code 0 aborted with "Timestep too small; time = 1.13e-09 ... trouble with node
-xdrv.mid" (band 3 at 1.133 GHz, band 2 at 1.533 GHz; mcode0.log in each run folder). That run's
+xdrv.mid" (band 3 at 1.133 GHz, band 2 at 1.333 and 1.533 GHz; mcode0.log in each run folder). At 1.933 GHz
+the loop tracks in band 1, whose table ran: that bench passed whole (190.30 M, model_error_pct
+4.71, sweep worst 9.92). That run's
 step control is model/tables.py's (trap, reltol 2e-3, the default chgtol, a 2 ps largest step),
 not the loop deck's. The deck depends on the band only, not on the input frequency: run again by
 hand from the 1.133 GHz folder it aborts at the same point (1.14 ns, 14 s). ff at 1.0 GHz, which
@@ -70,6 +73,6 @@ period and 0.4 uW of 1e-16 (doc/cost.md, loop, "Then the charge floor"): the fig
 between 1e-16 and a three times looser floor. Not run: the off-grid ff points with a tighter
 value (5e-17), and a full run at 3e-16 at an off-grid frequency.
 
-**Not run here** (time): ff at 1.733 GHz, ss off the grid, tt off the grid but at 1.933 GHz, ff at 1.933 GHz (running when this was written), tt
+**Not run here** (time): ff at 1.733 GHz, ss off the grid, tt off the grid but at 1.933 GHz, tt
 1.0 GHz and ff 1.0 and 2.0 GHz at 1e-16 on this tree (at 51245c2 with 1e-16 they met every row: doc/cost.md), and
 `make offgrid` itself.
