@@ -360,8 +360,8 @@ only. Not run with these settings: ss 1.0 GHz and ff 2.0 GHz (estimated 144 M an
 at the edge of abort between them: where the edges fall against the steps moves with the input
 period. `make offgrid` runs the loop at five frequencies a corner off the 0.1 GHz grid (1.133 to
 1.933 GHz, benches/offgrid.py) and writes the datasheet's section 17, refusing an aborted or
-missing run. With 1e-16 the transistor loop at ff ran through at 1.133, 1.333 and 1.533 GHz
-(signoff sim 1035981): lock 26.19 to 26.26 cycles, 0.986 to 1.014 periods, no tracking failure;
+missing run. With 1e-16 the transistor loop at ff ran through at 1.133, 1.333, 1.533 and 1.933 GHz
+(signoff sim 1035981): lock 26.19 to 26.33 cycles, 0.986 to 1.014 periods, no tracking failure;
 the bench still failed there on the model table's line run (model/tables.py), which aborts at ff
 in bands 2 and 3 on this tree. Not yet run in full: `make offgrid`.
 
