@@ -362,7 +362,7 @@ period. `make offgrid` runs the loop at five frequencies a corner off the 0.1 GH
 1.933 GHz, benches/offgrid.py) and writes the datasheet's section 17, refusing an aborted or
 missing run. With 1e-16 the transistor loop at ff ran through at 1.133, 1.333, 1.533 and 1.933 GHz
 (signoff sim 1035981): lock 26.19 to 26.33 cycles, 0.986 to 1.014 periods, no tracking failure;
-the bench still failed there on the model table's line run (model/tables.py), which aborts at ff
+the bench still failed at the first three on the model table's line run (model/tables.py), which aborts at ff
 in bands 2 and 3 on this tree. Not yet run in full: `make offgrid`.
 
 doc/plots/lock_tt_1g.png: the lock transient of the signoff run of 18:49 (tt, 1.0 GHz, every block
