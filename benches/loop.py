@@ -27,16 +27,17 @@ point has no solution (doc/failures/loop_op_ff.md; a 0.5 fF node's time constant
 
 COST (doc/logic_loop.md, "The loop's simulation settings"; doc/cost.md). The run's cost is
 its Newton iterations, and those follow ngspice's truncation-error test:
-  - chgtol=1e-16. The test floors each device's charge at chgtol, 1e-14 C by default, above the
-    0.1-3 fC that a node of this kit holds, so with the default the test never shortens a step;
-    at ff a 3 ps step then moves a node by up to 0.6 V, the Newton iterate lands where BSIM-CMG
-    returns NaN and the run aborts (doc/failures/loop_ff_newton.md). 1e-16 makes the test act.
-    At tt and ff 3e-16: the floor then lies inside the range of the nodes' charges, so the test
-    relaxes on the smallest nodes only; every judged figure held there (lock within 0.003 cycle,
-    loop delay within 0.001 period, no tracking failure, tt's power within 0.4 uW) at 0.76 and 0.72
-    of the cost. At ss it moved the static phase error, which the specification judges at ss, by
-    0.42 % of T at 2.0 GHz (1.73 % against 2.15 %), so ss keeps 1e-16. 5e-16 and 1e-15 aborted at
-    tt and ff (doc/failures/loop_cost_trtol.md, "chgtol").
+  - chgtol=1e-16 at every corner. The test floors each device's charge at chgtol, 1e-14 C by
+    default, above the 0.1-3 fC that a node of this kit holds, so with the default the test never
+    shortens a step; at ff a 3 ps step then moves a node by up to 0.6 V, the Newton iterate lands
+    where BSIM-CMG returns NaN and the run aborts (doc/failures/loop_ff_newton.md). 1e-16 makes the
+    test act on every node. 3e-16 at tt and ff (0.76 and 0.72 of the cost) held every judged
+    figure at 1.0 and 2.0 GHz, but design review U10 found the ff loop aborting with it at about
+    half of the off-grid frequencies tried, and 5e-16 had aborted at tt and ff on the grid: 3e-16
+    was at the edge. `make offgrid` runs five off-grid frequencies a corner
+    (doc/failures/loop_offgrid_abort.md; doc/failures/loop_cost_trtol.md, "chgtol"). Counts at
+    1e-16, 1.0 / 2.0 GHz: tt 196.1 / 133.0 M, ss 148.7 / 100.9 M, ff 229.5 / 176.6 M; off the
+    grid at ff 189.8 to 216.0 M (doc/cost.md, loop).
   - trtol 2 (set xtrtol=2). XSPICE forces trtol to 1 in any deck with A devices, the tightest test,
     which doubled the iterations (sign-off run c137e6d: 285.8 M at ff, 1.0 GHz). Looser tests cost
     less but moved the figures (trtol 4: ss 2.0 GHz phase error 1.91 % against 2.26 %; tt 1.0 GHz
@@ -60,10 +61,11 @@ from model import tables  # noqa: E402
 
 # The transient's cost levers (see COST above; doc/logic_loop.md, "The loop's simulation settings")
 TMAX_PS = 30.0     # largest step: the truncation-error test sets the steps, this only caps them
-# C, the charge floor of the truncation-error test, below or at the bottom of this kit's 0.1-3 fC
-# node charges so that the test acts (COST above): 3e-16 where every judged figure held, 1e-16 at
-# ss, where 3e-16 moved the static phase error by 0.42 % of T
-CHGTOL = {"tt": 3e-16, "ss": 1e-16, "ff": 3e-16}
+# C, the charge floor of the truncation-error test, below this kit's 0.1-3 fC node charges so
+# that the test acts on every node (COST above). 1e-16 at every corner: 3e-16 at ff aborted at
+# off-grid frequencies (design review U10; doc/failures/loop_offgrid_abort.md). `--at chgtol=C`
+# sets another value for a margin run; signoff run never sets it.
+CHGTOL = {"tt": 1e-16, "ss": 1e-16, "ff": 1e-16}
 # trtol, which XSPICE forces to 1 in a deck with A devices, restored to 2 by ngspice's xtrtol.
 # Looser tests cost less but move the figures: with 4, ss at 2.0 GHz read 1.91 % phase error
 # against 2.26 % at trtol 1, and tt at 1.0 GHz locked a code higher, at a code whose margin
@@ -83,7 +85,7 @@ def body(corner):
     trtol = XTRTOL[corner.process]
     if corner.process not in CHGTOL:
         raise BenchError(f"no chgtol set for process {corner.process} (benches/loop.py, CHGTOL)")
-    chgtol = CHGTOL[corner.process]
+    chgtol = corner.param("chgtol", CHGTOL[corner.process])
     waves, stim, info = loopdeck.simulate(corner, fin, choice, "loop", netlist=corner.netlist,
                                           tmax_ps=TMAX_PS, trtol=trtol,
                                           options=f"{OPTIONS} chgtol={chgtol:g}",
