@@ -69,6 +69,7 @@ R4_SLOW = [round(0.85 + 0.005 * i, 3) for i in range(29)]       # 0.85 .. 0.99
 R4_FAST = [round(2.01 + 0.005 * i, 3) for i in range(39)]       # 2.01 .. 2.20
 R4_IN = [round(1.0 + 0.005 * i, 3) for i in range(201)]         # 1.00 .. 2.00
 R6_SWEEP = [round(1.95 + 0.001 * i, 3) for i in range(51)]      # 1.950 .. 2.000
+R6_NO_LOCK_PCT = 50.0      # an R6 input with no lock: its phase error bounded by half a period
 R8_RAMP_GHZ = 1.39
 R8_VDD = (0.665, 0.735)
 
@@ -116,8 +117,10 @@ def unannounced(corner, tab):
                 continue
             res = M.relock_unannounced(tab, f1, f2, seed_for(corner, 1, f1, f2))
             if not res["ref"]:
-                raise BenchError(f"unannounced {f1}->{f2}: the monitor latched no reference "
-                                 "before the step")
+                # never locked at f1 (no reference latched): a failed run, counted
+                fails += 1
+                print(f"# unannounced {f1}->{f2}: the monitor latched no reference before the step")
+                continue
             wrong += res["wrong"]
             restarts += res["restarts"]
             if not res["ok"]:
@@ -167,16 +170,23 @@ def range_checks(corner, tab):
 
 def static_phase(corner, tab):
     worst_e, worst_m, at_e, at_m = 0.0, np.inf, None, None
+    unlocked = []
     for f in R6_SWEEP:
         e, band, r, m = M.static_phase(tab, f)
         if not np.isfinite(e):
-            raise BenchError(f"R6 sweep: no lock with 10 tracking steps at {f} GHz")
+            # no lock: its phase is anywhere within half a period, counted as R6_NO_LOCK_PCT
+            unlocked.append(f)
+            e = R6_NO_LOCK_PCT
         if abs(e) > abs(worst_e):
             worst_e, at_e = e, (f, band, r)
         if m < worst_m:
             worst_m, at_m = m, (f, band, r)
+    at_m = at_m or (None, None, None)
     print(f"# r6: worst phase error {worst_e:+.2f} % at {at_e[0]} GHz (band {at_e[1]}, R {at_e[2]}); "
           f"worst target margin {worst_m:.2f} % at {at_m[0]} GHz (band {at_m[1]}, R {at_m[2]})")
+    if unlocked:
+        print(f"# r6: no lock with 10 tracking steps at {len(unlocked)} inputs: "
+              + ", ".join(f"{f}" for f in unlocked[:10]))
     figure("r6_phase_error_pct", abs(worst_e), "%")
     figure("r6_target_margin_pct", worst_m, "%")
 

@@ -173,7 +173,7 @@ def pwl_step(name, node, v0, v1, t, vdd):
 R_BAND = [1.0, 2.08, 3.16, 4.26]
 
 
-def line_plan(corner, b, d31_0=None):
+def line_plan(corner, b, d31_0=None, d31_est=None):
     """Times of band B's line run: period, the measured launch, the time after which the run
     stops at the measured launch's fb, and the transient's own end.
 
@@ -186,14 +186,47 @@ def line_plan(corner, b, d31_0=None):
     the data still hold the measured launch), one below it fails (no crossing). The estimate is
     band 0's measured code-31 delay D31_0 times R_BAND (within 2 %), or, for band 0 and when band 0
     was not measured, the bound D31_MAX (at or above the delay). T_MAX, the transient's end if it
-    never stops, lies past the bound and the replica."""
+    never stops, lies past the bound and the replica.
+
+    D31_EST, when given, replaces the estimate (the retry of a band slower than planned,
+    line_retry_d31); T_MAX then lies past the larger of the bound and twice the estimate."""
     T = T_BAND[b]
     bound = D31_MAX[b] * D31_SCALE.get(corner.process, 1.0)
     d31 = bound if d31_0 is None or b == 0 else R_BAND[b] * d31_0
+    if d31_est is not None:
+        d31 = d31_est
+        bound = max(bound, 2.0 * d31_est)
     t_l1 = T_SETTLE + T                          # the measured launch
     t_stop = t_l1 + d31 - 0.15 * T
     t_max = t_l1 + bound + 0.2e-9
     return T, t_l1, t_stop, t_max
+
+
+def line_retry_d31(corner, b):
+    """Band B's code-31 delay from the first launch of a run that missed its measured launch, in
+    s, or None when that launch did not reach dl_out either.
+
+    A band slower than line_plan's estimate stops its run at the first launch's fb (line_plan),
+    before the measured launch has crossed; the first launch's delay is then in the data, and the
+    band is run again with it as the estimate (measure)."""
+    path = os.path.join(corner.dir, f"mline{b}.dat")
+    if not os.path.exists(path):
+        return None
+    nodes = linelib.line_nodes("xl")
+    w = read_wrdata(path, ["clk_edge"] + nodes + ["fb"])
+    h = corner.vdd / 2
+    ce = crossings(*w["clk_edge"], h, "rise")
+    ce = ce[ce > T_SETTLE - 0.1 * T_BAND[b]]
+    if len(ce) == 0:
+        return None
+    t = ce[0]
+    for n in nodes:
+        c = crossings(*w[n], h, "rise")
+        c = c[c > t]
+        if len(c) == 0:
+            return None
+        t = c[0]
+    return float(t - ce[0])
 
 
 T_CLOCK = "Bt_now t_now 0 V = time * 1e9"   # the time in ns on a node of its own (line_control)
@@ -246,11 +279,12 @@ def _line_netlist(corner, title, ck, band_src, code):
     return L
 
 
-def line_deck(corner, b, d31_0=None):
+def line_deck(corner, b, d31_0=None, d31_est=None):
     """Band B at code 31, the clock running at T_b from T_SETTLE (the measured launch the second);
-    D31_0: band 0's code-31 delay at this corner and supply, when measured (line_plan)."""
+    D31_0: band 0's code-31 delay at this corner and supply, when measured; D31_EST: the retry's
+    estimate (line_plan)."""
     vdd = corner.vdd
-    T, t_l1, t_stop, t_max = line_plan(corner, b, d31_0)
+    T, t_l1, t_stop, t_max = line_plan(corner, b, d31_0, d31_est)
     v0, v1 = band_levels(b, vdd)
     L = _line_netlist(
         corner, f"* model tables: the line, band {b}, code 31, clock running at {1e-9 / T:.3g} GHz, "
@@ -277,29 +311,33 @@ C0_MEASURE = 0.22e-9      # the run stops this long after the last band's launch
 C0_WARM = 2               # short launches before the first measured one (OBUF's retimed enable)
 C0_WARM_HIGH = 0.1e-9
 C0_WARM_TAIL = 0.25e-9
+C0_RETRY_STRETCH = 4      # the retry's window over the plan's: a replica up to about 0.7 ns late
 
 
-def code0_plan(bands, wire=1):
+def code0_plan(bands, wire=1, stretch=1):
     """[(band, launch time, high time, measured)], and the run's end. Two short launches of the
     first band come first: OBUF passes its third pulse only (its enable is retimed by two falling
     edges of dl_out after oe_clr), as in the line runs, where the code-0 launch was the third or
     a later one. WIRE, the run's wire-load factor (Corner.wire_factor), stretches the measured
     launches' high time, tail and end: at doubled wire loads fb at ss, band 3 came after C0_MEASURE
-    (doc/failures/wire2x_bench_windows.md); at 1x the plan is as before."""
+    (doc/failures/wire2x_bench_windows.md); at 1x the plan is as before. STRETCH (the retry of a
+    run whose crossings missed the window, C0_RETRY_STRETCH) multiplies the same times, and each
+    measured launch's high time is then no longer held to its band's T_b / 2."""
     out, t = [], T_SETTLE
     for j in range(C0_WARM):
         out.append((bands[0], t, C0_WARM_HIGH, False))
         t = t + C0_WARM_HIGH + 15e-12 + C0_WARM_TAIL
+    k = wire * stretch
     for b in bands:
-        w = min(T_BAND[b] / 2 - 15e-12, C0_HIGH * wire)
+        w = C0_HIGH * k if stretch > 1 else min(T_BAND[b] / 2 - 15e-12, C0_HIGH * k)
         out.append((b, t, w, True))
-        t = t + w + 15e-12 + C0_TAIL * wire + C0_GAP
-    return out, out[-1][1] + C0_MEASURE * wire
+        t = t + w + 15e-12 + C0_TAIL * k + C0_GAP
+    return out, out[-1][1] + C0_MEASURE * k
 
 
-def code0_deck(corner, bands):
+def code0_deck(corner, bands, stretch=1):
     vdd = corner.vdd
-    plan, t_end = code0_plan(bands, corner.wire_factor)
+    plan, t_end = code0_plan(bands, corner.wire_factor, stretch)
     ck = [(0.0, 0.0)]
     bl = {0: [(0.0, 0.0)], 1: [(0.0, 0.0)]}
     prev = None
@@ -326,9 +364,9 @@ def code0_deck(corner, bands):
     return "\n".join(L)
 
 
-def code0_read(corner, bands):
+def code0_read(corner, bands, stretch=1):
     """{band: (entry0, replica behind code 0, OBUF, spine)} in s."""
-    plan, t_end = code0_plan(bands, corner.wire_factor)
+    plan, t_end = code0_plan(bands, corner.wire_factor, stretch)
     w = read_wrdata(os.path.join(corner.dir, "mcode0.dat"), ["clk_edge", "dl_out", "fb", "out", "sout"])
     h = corner.vdd / 2
     out = {}
@@ -497,13 +535,30 @@ def measure(corner, vdd=None, bands=None, aperture_from=None):
         for b in range(NBAND):
             if b in bands:
                 led.run(c, f"mline{b}", line_deck(c, b, d31_0), common.STOP_NOTE)
-                lines.append(line_read(c, b))
+                try:
+                    lines.append(line_read(c, b))
+                except BenchError as e:
+                    # slower than planned: once more with the first launch's delay (line_plan)
+                    est = line_retry_d31(c, b)
+                    if est is None:
+                        raise
+                    print(f"# table: band {b} run again, slower than planned ({e}); "
+                          f"first launch's code-31 delay {est * 1e12:.1f} ps")
+                    led.run(c, f"mline{b}r", line_deck(c, b, d31_0, est), common.STOP_NOTE)
+                    lines.append(line_read(c, b))
                 if b == 0:
                     d31_0 = lines[0]["second31"]
             else:
                 lines.append(None)
         led.run(c, "mcode0", code0_deck(c, bands), common.STOP_NOTE)
-        for b, (e0, rep0, ob, sp) in code0_read(c, bands).items():
+        try:
+            c0 = code0_read(c, bands)
+        except BenchError as e:
+            # a crossing past the plan's window: once more in a window C0_RETRY_STRETCH as long
+            print(f"# table: code 0 run again in a window {C0_RETRY_STRETCH}x as long ({e})")
+            led.run(c, "mcode0r", code0_deck(c, bands, C0_RETRY_STRETCH), common.STOP_NOTE)
+            c0 = code0_read(c, bands, C0_RETRY_STRETCH)
+        for b, (e0, rep0, ob, sp) in c0.items():
             lines[b].update({"entry0": e0, "replica_c0": rep0, "obuf": ob, "spine": sp})
         led.run(c, "mpath", path_deck(c))
         path = path_read(c)
