@@ -221,6 +221,11 @@ def modes(corner, tab):
     rows = []
     for f in (1.0, 2.0):
         g = f"{f:.0f}g"
+        band, r, F, _ = B.acquire(tab, 1000.0 / f)
+        if B.band_fail(band, F):
+            # no lock to track from: the modes' figures at F are not printed (none is a row)
+            rows.append(f"{f} GHz: no lock (band {band}, F {F}); no tracking mode measured")
+            continue
         for lab, mode, n in M.MODES:
             d = M.mode_dither(tab, f, mode, n)
             rate, runs, w = M.mode_drift_rate(tab, f, mode, n)

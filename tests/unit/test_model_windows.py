@@ -151,3 +151,14 @@ def test_unannounced_with_a_garbled_result_fails(monkeypatch):
     monkeypatch.setattr(m.M, "relock_unannounced", lambda tab, f1, f2, rng: {"ok": True})
     with pytest.raises(KeyError):
         m.unannounced(SimpleNamespace(seed=1, name="tt"), None)
+
+
+def test_modes_with_no_lock_print_no_figure(monkeypatch, capsys):
+    m = bench_model()
+    monkeypatch.setattr(m.B, "acquire", lambda tab, T: (3, None, 31, None))
+    monkeypatch.setattr(m.B, "band_fail", lambda band, F: True)
+    m.modes(SimpleNamespace(name="tt"), None)
+    out = capsys.readouterr().out
+    assert " = " not in out
+    assert "# modes: 1.0 GHz: no lock (band 3, F 31)" in out
+    assert "# modes: 2.0 GHz: no lock (band 3, F 31)" in out
