@@ -188,7 +188,11 @@ def static_phase(corner, tab):
         print(f"# r6: no lock with 10 tracking steps at {len(unlocked)} inputs: "
               + ", ".join(f"{f}" for f in unlocked[:10]))
     figure("r6_phase_error_pct", abs(worst_e), "%")
-    figure("r6_target_margin_pct", worst_m, "%")
+    if np.isfinite(worst_m):
+        figure("r6_target_margin_pct", worst_m, "%")
+    else:
+        # no input locked in a band: no margin to measure, the row's figure is not printed
+        print("# r6: no input locked, r6_target_margin_pct not measured")
 
 
 def drift(corner, tab):

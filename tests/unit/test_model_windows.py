@@ -162,3 +162,13 @@ def test_modes_with_no_lock_print_no_figure(monkeypatch, capsys):
     assert " = " not in out
     assert "# modes: 1.0 GHz: no lock (band 3, F 31)" in out
     assert "# modes: 2.0 GHz: no lock (band 3, F 31)" in out
+
+
+def test_r6_with_no_lock_at_all_prints_no_margin(monkeypatch, capsys):
+    m = bench_model()
+    monkeypatch.setattr(m.M, "static_phase", lambda tab, f: (np.nan, None, None, np.nan))
+    m.static_phase(None, None)
+    out = capsys.readouterr().out
+    assert "r6_phase_error_pct = 50 %" in out
+    assert "r6_target_margin_pct =" not in out
+    assert "r6_target_margin_pct not measured" in out
