@@ -18,7 +18,8 @@ frequency steps (specification, `model.relock_cycles`; design review R1, R3, R4,
                         loss of lock, and reacquisition); the worst.
                         relock_unannounced_wrong_locks: lock rises at a wrong period after the
                         step, runs whose tracking held lock at a wrong period, runs that end so;
-                        relock_unannounced_failures: runs that do not end locked at one period.
+                        relock_unannounced_failures: runs that do not end locked at one period
+                        or never locked at f1 (the monitor latched no reference).
                         r1_wrong_lock_cycles: the longest time lock stayed high at a wrong period
                         (until the monitor restarts), in f2 cycles.
    r4_wrong_kind, r4_false_errors, r4_bad_lock   R4: 0.85-0.99 GHz and 2.01-2.2 GHz in 5 MHz
@@ -29,7 +30,8 @@ frequency steps (specification, `model.relock_cycles`; design review R1, R3, R4,
    r6_phase_error_pct, r6_target_margin_pct   R6: 1.95 to 2.0 GHz in 1 MHz steps: the static
                         phase error, mean over 12 tracking steps after lock (blocks.phase_error_ps),
                         the worst magnitude; how far the target lies inside the lockable codes of
-                        the chosen band (blocks.target_margin_pct), the worst.
+                        the chosen band (blocks.target_margin_pct), the worst. An input with no
+                        lock counts as 50 % (R6_NO_LOCK_PCT); with none locked, no margin.
    r8_drift_losses      R8: at every grid frequency, locked, the line and replica drifting
                         1 -> 1.15 -> 0.85 -> 1 (modellib.drift_factor): losses of lock.
    r8_ramp_losses       R8, at ss only: the line (the band locked at 1.39 GHz) and TCTRL measured

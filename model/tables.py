@@ -13,11 +13,13 @@ delays in ps. Nothing is cached: every bench that needs a table measures it.
      it sits in reset). The second launch is measured (the first one after the clock has run a
      cycle): every node's rising crossing gives cell 31's entry delay and each cell's pass delay;
      dl_out -> fb gives the replica delay. The run stops once that launch's fb has risen
-     (line_plan, line_control: ngspice's `stop when`).
+     (line_plan, line_control: ngspice's `stop when`). A band slower than planned is run once
+     more (`mline<b>r`) with its first launch's delay as the estimate (line_retry_d31).
    Code 0 (`mcode0`), one run for the bands measured: the same deck with all scode high (cells 1
    to 31 in reset), two short warm-up launches (OBUF's retimed enable passes the third pulse),
    then one launch a band, the band levels moved while clk_edge is low: cell 0's entry delay (it
-   drives dl_out's load), dl_out -> OBUF's out -> the spine's output, and dl_out -> fb.
+   drives dl_out's load), dl_out -> OBUF's out -> the spine's output, and dl_out -> fb. A
+   crossing outside the window runs it once more (`mcode0r`) C0_RETRY_STRETCH times as long.
    The table, rising edges (the edge the loop aligns), and the same for falling edges from the
    first pulse's fall at code 31 (code 0's falling delay is not measured: NaN):
      line(b, 0) = entry0(b)
