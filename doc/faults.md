@@ -5,19 +5,21 @@ project, with a `[[fault]]` entry in signoff/boodle.toml naming the row that mus
 patch's first lines say that it is a deliberate test bug. The twelve faults in the logic fail
 `logic_tb_failures` (doc/logic_loop.md). This chapter covers the faults in the circuits and in the
 layout flow. The specification (Verification) asks for two circuit faults, one of which must move
-a row of the model, and one layout fault. One circuit fault and the layout fault are built. The
-circuit fault that moves a row of the model is not built (section 3).
+a row of the model, and one layout fault. All three are built. Section 3 gives the circuit fault
+that moves a row of the model and the change to the model bench that it needed.
 
 ## 1. Summary
 
-Each fault below was shown by `signoff sim` of the row's bench on a copy of commit ec52c7c with the
-patch applied (and `make netlists` for a schematic). Signoff's own `faults` check
+Each fault below was shown by `signoff sim` of the row's bench on a copy of commit ec52c7c
+(`clk_sar_driver_long`: of commit 1ba3958) with the patch applied (and `make netlists` for a
+schematic). Signoff's own `faults` check
 (`signoff run signoff/boodle.toml --only faults`) was not run, because it runs every fault,
 including a whole flow run.
 
 | fault | slip | row | with the fault | without it | cost of the rerun |
 |---|---|---|---|---|---|
 | `rx_pullup_fins` | RX's output pull-up Np_out typed with 2 fins in place of 12 | `rx_duty` (48 to 52 %) | 46.49 / 45.39 / 47.08 % at tt / ss / ff | 50.12 / 50.19 / 50.10 % | 0.06 M evaluations a corner, 0.17 M in all |
+| `clk_sar_driver_long` | TCTRL's clk_sar pull-up Np_cs typed with l=200n in place of 20n | `r3_relock_failures` (0 runs) | 304 of 880 runs at ss; 0 / 0 at tt / ff | 0 / 0 / 0 | the model bench at each corner: 16.50 / 24.25 / 24.96 M evaluations at tt / ss / ff, 65.71 M in all |
 | `code_outputs_hold` | the minimum output delay of scode, band, track and oe written as -150 ps (the code budget, negated) in place of 0 ps | `flow_hold` (at least 0 ps) | -62.57 ps | +17.59 ps | one flow run: 16.0 min of 2 cores (doc/cost.md) |
 
 ## 2. The faults that are built
@@ -46,11 +48,82 @@ setup at the slow corner (`flow_setup`, pending). If `flow_setup` is closed, the
 these outputs, and the fault must then be shown again. The patched flow run took 38 minutes of
 wall time on the shared machine, against the 16.0 minutes of doc/cost.md.
 
-## 3. The fault in a circuit that moves a row of the model (not built)
+## 3. The fault in a circuit that moves a row of the model
 
-The row `relock_cycles` is judged on the bench `model`: tables measured on transistors at the
-corner, then the model's loop. Five slips were tried on patched copies of ec52c7c, with the
-following results.
+The row `relock_cycles` and its neighbours are judged on the bench `model`: tables measured on
+transistors at the corner, then the model's loop (doc/model.md).
+
+### 3.1 The model bench judges a broken block
+
+Before this change, the slips tried (section 3.3) stopped the bench with an error, and a bench
+error is a crash, not a catch. The tables' line runs stop at a time estimated from band 0's delay
+times a fixed ratio for each band (model/tables.py, `line_plan`), so a band slower than its place
+in the order gave no crossing. The code-0 run stopped 0.22 ns after the last launch, about 40 ps
+after fb at ss in band 3, so a replica more than about 40 ps slower gave none either. The model
+runs stopped the bench when the monitor had latched no reference before an unannounced step, or
+when an R6 input did not lock.
+
+Now the bench counts these cases in their rows:
+
+- A line run that misses its measured launch is run once more (run `mlineBr`), with band B's
+  code-31 delay from the run's first launch as the estimate (`tables.line_retry_d31`); the
+  transient's end then lies past twice that delay. If the first launch never reached dl_out, or
+  the second run has no crossing, the bench stops with an error as before.
+- A code-0 run with a crossing outside its window is run once more (run `mcode0r`) with every
+  time of the plan `C0_RETRY_STRETCH` (4) times as long and each measured launch's high time no
+  longer held to T_b / 2 (`tables.code0_plan`). If that run also misses, the bench stops.
+- An unannounced step whose monitor latched no reference (the loop never locked at f1) counts in
+  `relock_unannounced_failures`.
+- An R6 input with no lock counts as a phase error of 50 % (`R6_NO_LOCK_PCT`: the phase of an
+  unlocked output lies anywhere within half a period). With no R6 input locked,
+  `r6_target_margin_pct` is not printed, and its row reads "not measured", which fails.
+- The tracking modes at an input with no lock print a note and no figure (none of them is a row).
+
+On the clean tree neither retry runs, and the figures equal those of the run at 8c9fe2f
+(doc/model.md):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| relock_cycles | 26.854 | 26.875 | 26.836 |
+| relock_unannounced_cycles | 7092.9 | 7278.8 | 6236.0 |
+| r1_wrong_lock_cycles | 5022 | 5028 | 3624 |
+| r6_phase_error_pct / r6_target_margin_pct | 1.274 / 67.70 | 1.869 / 26.20 | 2.107 / 36.06 |
+| failures, wrong locks, R4 and R8 losses | 0 | 0 | 0 |
+| device_evals_m (`model_cost` <= 32) | 16.49 | 24.25 | 24.95 |
+
+These are `signoff sim signoff/boodle.toml model --corner C -j 1` at f16e1e3 (tt), c9c73c2 (ss)
+and 1ba3958 (ff); the commits between them change only the cases with no lock. Every row of the
+model was met at each corner. tests/unit/test_model_windows.py checks the retry windows, the
+first launch's delay from a made-up run, a garbled run file, and the counts of no lock (12 tests).
+
+### 3.2 The fault: clk_sar_driver_long
+
+The PMOS that pulls TCTRL's clk_sar high, Np_cs, is typed with l=200n in place of l=20n. clk_sar
+is the logic's clock; the table's `clk_sar_ps` (falling ck to clk_sar rising) is 93.97 ps at ss,
+against 42.70 ps on the clean tree (64.32 against 31.60 ps at tt, 45.83 against 24.06 ps at ff). At ss the logic's code then comes too late for the loop above
+about 1.85 GHz: from 1.855 GHz up, each acquisition ends in BAND_FAIL in band 0.
+
+| row (bound) | with the fault, tt / ss / ff | without it, tt / ss / ff |
+|---|---|---|
+| `r3_relock_failures` (0 runs) | 0 / **304** / 0 runs | 0 / 0 / 0 |
+| `r1_relock_failures` (0 runs) | 0 / **38** / 0 runs | 0 / 0 / 0 |
+| `r4_false_errors` (0 inputs) | 0 / **30** / 0 inputs | 0 / 0 / 0 |
+| `r6_phase_error` (6 %, judged at ss) | 1.274 / **50** / 2.107 % | 1.274 / 1.869 / 2.107 % |
+| `r6_target_margin` (0 %, judged at ss) | 67.70 / not measured (no input locked) / 36.06 % | 67.70 / 26.20 / 36.06 % |
+| `r8_drift_losses` (0 losses) | 0 / **2** / 0 | 0 / 0 / 0 |
+| `relock_cycles` (30 cycles) | 26.920 / 26.929 / 26.880 | 26.854 / 26.875 / 26.836 |
+| device_evals_m | 16.50 / 24.25 / 24.96 | 16.49 / 24.25 / 24.95 |
+
+The runs with the fault are `signoff sim signoff/boodle.toml model --corner C -j 1` on a copy of
+1ba3958 with tests/faults/clk_sar_driver_long.patch applied and `make netlists`. At ss the 304
+failed announced steps are every run to 1.9 and 2.0 GHz; the R6 sweep (1.95 to 2.0 GHz) locks at
+no input; R8's drift loses lock at 1.9 and 2.0 GHz. The bench ended without an error at each corner. At tt and ff every row of the model is met
+(relock_cycles 0.07 and 0.04 cycles longer than clean). The entry names `r3_relock_failures`, the
+row of design review R3, which the slip moves at ss. Signoff's own `faults` check was not run.
+
+### 3.3 The slips tried before
+
+On patched copies of ec52c7c (before the change of section 3.1):
 
 | slip | run | result |
 |---|---|---|
@@ -60,10 +133,11 @@ following results.
 | replica's pad resistor Rpad typed 20 kOhm in place of 2 kOhm | signoff sim, model, ss | the same bench error |
 | replica's fb pull-up Np_fb typed with 1 fin in place of 4 | signoff sim, model, ss | the same bench error |
 
-A bench error is a crash, not a catch. The tables' line runs stop at a time estimated from band
-0's delay times a fixed ratio for each band (model/tables.py, `line_plan`), so a band that is
-slower than its place in the order fails to cross. The code-0 run stops 0.22 ns after the last
-launch, about 40 ps after fb at ss in band 3, so a replica more than about 40 ps slower fails too.
+With the change, the band switches swapped (signoff sim f16e1e3 with the swap, model, tt) run band
+1 again (its first launch's code-31 delay 1357.7 ps) and meet every row at tt: relock_cycles
+26.854, no failures, r6_phase_error 3.83 %, r6_target_margin 59.20 %, 18.63 M evaluations. Bands
+1 and 2 trade places, and the loop's band search still finds a band at each frequency (band 1 at
+1.0 and 2.0 GHz). The slip was not run at ss or ff. The replica slips were not run again.
 
 `relock_cycles` does not move with any table. An acquisition has a fixed length in the logic (two
 band steps, five SAR steps and the verify, each of three cycles, after the retune's synchroniser
@@ -73,6 +147,5 @@ fails again and halts. This was checked with the clean table of the model bench 
 ec52c7c, model, tt: relock_cycles 26.85, r6_phase_error 1.54 %) in Python, with no signoff run:
 `clk_sar_ps` made 40 to 160 ps later gives relock_cycles 26.89 to 26.93 with 160 to 784 of the 880
 runs failing, and the replica made 20 ps slower gives r6_phase_error 6.79 % against its 6 % bound.
-A slip that moves a row of the model must therefore move `r3_relock_failures` or `r6_phase_error`.
-For `r6_phase_error` at ss, the slip must make the replica slower by an estimated 21 to 40 ps, and no such slip
-was found in the time given. The row of the model stays pending (`fault_circuit_model`).
+The fault of section 3.2 makes `clk_sar_ps` 51 ps later at ss, and the model bench gives 304
+failures of 880 there, in that range.
