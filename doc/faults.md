@@ -92,7 +92,8 @@ On the clean tree neither retry runs, and the figures equal those of the run at 
 | device_evals_m (`model_cost` <= 32) | 16.49 | 24.25 | 24.95 |
 
 These are `signoff sim signoff/boodle.toml model --corner C -j 1` at f16e1e3 (tt), c9c73c2 (ss)
-and 1ba3958 (ff); the commits between them change only the cases with no lock. Every row of the
+and 1ba3958 (ff); the commits between them change only the cases with no lock. The tt run
+repeated at e204954 printed every figure the same. No retry ran in any of these runs. Every row of the
 model was met at each corner. tests/unit/test_model_windows.py checks the retry windows, the
 first launch's delay from a made-up run, a garbled run file, and the counts of no lock (12 tests).
 
@@ -137,7 +138,10 @@ With the change, the band switches swapped (signoff sim f16e1e3 with the swap, m
 1 again (its first launch's code-31 delay 1357.7 ps) and meet every row at tt: relock_cycles
 26.854, no failures, r6_phase_error 3.83 %, r6_target_margin 59.20 %, 18.63 M evaluations. Bands
 1 and 2 trade places, and the loop's band search still finds a band at each frequency (band 1 at
-1.0 and 2.0 GHz). The slip was not run at ss or ff. The replica slips were not run again.
+1.0 and 2.0 GHz). At ss (signoff sim e204954 with the swap, model, ss) band 1 is run again (first
+launch 1872.7 ps) and every row is met as on the clean tree (relock_cycles 26.875, r6_phase_error
+1.869 %, r6_target_margin 26.20 %); the retry raises the cost to 30.10 M evaluations against
+24.25 M. The slip was not run at ff. The replica slips were not run again.
 
 `relock_cycles` does not move with any table. An acquisition has a fixed length in the logic (two
 band steps, five SAR steps and the verify, each of three cycles, after the retune's synchroniser
