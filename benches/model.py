@@ -18,7 +18,8 @@ frequency steps (specification, `model.relock_cycles`; design review R1, R3, R4,
                         loss of lock, and reacquisition); the worst.
                         relock_unannounced_wrong_locks: lock rises at a wrong period after the
                         step, runs whose tracking held lock at a wrong period, runs that end so;
-                        relock_unannounced_failures: runs that do not end locked at one period.
+                        relock_unannounced_failures: runs that do not end locked at one period
+                        or never locked at f1 (the monitor latched no reference).
                         r1_wrong_lock_cycles: the longest time lock stayed high at a wrong period
                         (until the monitor restarts), in f2 cycles.
    r4_wrong_kind, r4_false_errors, r4_bad_lock   R4: 0.85-0.99 GHz and 2.01-2.2 GHz in 5 MHz
@@ -29,7 +30,8 @@ frequency steps (specification, `model.relock_cycles`; design review R1, R3, R4,
    r6_phase_error_pct, r6_target_margin_pct   R6: 1.95 to 2.0 GHz in 1 MHz steps: the static
                         phase error, mean over 12 tracking steps after lock (blocks.phase_error_ps),
                         the worst magnitude; how far the target lies inside the lockable codes of
-                        the chosen band (blocks.target_margin_pct), the worst.
+                        the chosen band (blocks.target_margin_pct), the worst. An input with no
+                        lock counts as 50 % (R6_NO_LOCK_PCT); with none locked, no margin.
    r8_drift_losses      R8: at every grid frequency, locked, the line and replica drifting
                         1 -> 1.15 -> 0.85 -> 1 (modellib.drift_factor): losses of lock.
    r8_ramp_losses       R8, at ss only: the line (the band locked at 1.39 GHz) and TCTRL measured
@@ -69,6 +71,7 @@ R4_SLOW = [round(0.85 + 0.005 * i, 3) for i in range(29)]       # 0.85 .. 0.99
 R4_FAST = [round(2.01 + 0.005 * i, 3) for i in range(39)]       # 2.01 .. 2.20
 R4_IN = [round(1.0 + 0.005 * i, 3) for i in range(201)]         # 1.00 .. 2.00
 R6_SWEEP = [round(1.95 + 0.001 * i, 3) for i in range(51)]      # 1.950 .. 2.000
+R6_NO_LOCK_PCT = 50.0      # an R6 input with no lock: its phase error bounded by half a period
 R8_RAMP_GHZ = 1.39
 R8_VDD = (0.665, 0.735)
 
@@ -116,8 +119,10 @@ def unannounced(corner, tab):
                 continue
             res = M.relock_unannounced(tab, f1, f2, seed_for(corner, 1, f1, f2))
             if not res["ref"]:
-                raise BenchError(f"unannounced {f1}->{f2}: the monitor latched no reference "
-                                 "before the step")
+                # never locked at f1 (no reference latched): a failed run, counted
+                fails += 1
+                print(f"# unannounced {f1}->{f2}: the monitor latched no reference before the step")
+                continue
             wrong += res["wrong"]
             restarts += res["restarts"]
             if not res["ok"]:
@@ -167,18 +172,29 @@ def range_checks(corner, tab):
 
 def static_phase(corner, tab):
     worst_e, worst_m, at_e, at_m = 0.0, np.inf, None, None
+    unlocked = []
     for f in R6_SWEEP:
         e, band, r, m = M.static_phase(tab, f)
         if not np.isfinite(e):
-            raise BenchError(f"R6 sweep: no lock with 10 tracking steps at {f} GHz")
+            # no lock: its phase is anywhere within half a period, counted as R6_NO_LOCK_PCT
+            unlocked.append(f)
+            e = R6_NO_LOCK_PCT
         if abs(e) > abs(worst_e):
             worst_e, at_e = e, (f, band, r)
         if m < worst_m:
             worst_m, at_m = m, (f, band, r)
+    at_m = at_m or (None, None, None)
     print(f"# r6: worst phase error {worst_e:+.2f} % at {at_e[0]} GHz (band {at_e[1]}, R {at_e[2]}); "
           f"worst target margin {worst_m:.2f} % at {at_m[0]} GHz (band {at_m[1]}, R {at_m[2]})")
+    if unlocked:
+        print(f"# r6: no lock with 10 tracking steps at {len(unlocked)} inputs: "
+              + ", ".join(f"{f}" for f in unlocked[:10]))
     figure("r6_phase_error_pct", abs(worst_e), "%")
-    figure("r6_target_margin_pct", worst_m, "%")
+    if np.isfinite(worst_m):
+        figure("r6_target_margin_pct", worst_m, "%")
+    else:
+        # no input locked in a band: no margin to measure, the row's figure is not printed
+        print("# r6: no input locked, r6_target_margin_pct not measured")
 
 
 def drift(corner, tab):
@@ -211,6 +227,11 @@ def modes(corner, tab):
     rows = []
     for f in (1.0, 2.0):
         g = f"{f:.0f}g"
+        band, r, F, _ = B.acquire(tab, 1000.0 / f)
+        if B.band_fail(band, F):
+            # no lock to track from: the modes' figures at F are not printed (none is a row)
+            rows.append(f"{f} GHz: no lock (band {band}, F {F}); no tracking mode measured")
+            continue
         for lab, mode, n in M.MODES:
             d = M.mode_dither(tab, f, mode, n)
             rate, runs, w = M.mode_drift_rate(tab, f, mode, n)
