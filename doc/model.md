@@ -252,6 +252,18 @@ devices), 1.7 times their 2 ps counts. The benches that call `tables.measure` or
 `tables.lock_search` at ff (loop, logic, bringup, s5, ripple's and jitter's lock searches) take
 the same step there; ripple's own deck keeps `tables.TMAX`, 2 ps.
 
+### A block slower than planned
+
+Each line run stops at the measured launch's fb, at a time planned from band 0's delay and a fixed
+ratio for each band (`line_plan`), and the code-0 run stops shortly after fb. A band or replica
+slower than that plan (a faulty cell, a crossing) is not an error: the band's run is made once
+more (`mline<b>r`) with the first launch's own code-31 delay as the estimate, and the code-0 run
+once more (`mcode0r`) with every time four times as long. Only a retry that also misses, or a first
+launch that never reaches dl_out, stops the bench. In the scenarios, an unannounced step whose
+monitor latched no reference counts as a relock failure, and an R6 input with no lock counts as
+50 % of T. On the clean tree no retry runs and every figure above is unchanged (signoff sim 1ba3958
+and e204954, model, tt, ss, ff); a retry at ss adds about 6 M (the planted fault band swap, doc/faults.md).
+
 ## The bench's scenarios (benches/model.py, benches/modellib.py)
 
 Each run starts at the release flush; pclk is 100 MHz with its phase drawn per run from numpy's
