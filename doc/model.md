@@ -261,8 +261,8 @@ more (`mline<b>r`) with the first launch's own code-31 delay as the estimate, an
 once more (`mcode0r`) with every time four times as long. Only a retry that also misses, or a first
 launch that never reaches dl_out, stops the bench. In the scenarios, an unannounced step whose
 monitor latched no reference counts as a relock failure, and an R6 input with no lock counts as
-50 % of T. On the clean tree no retry runs and every figure above is unchanged (signoff sim 1ba3958
-and e204954, model, tt, ss, ff); a retry at ss adds about 6 M (the planted fault band swap, doc/faults.md).
+50 % of T. On the clean tree no retry runs and every figure above is unchanged (signoff sim, model: tt
+at f16e1e3 and e204954, ss at c9c73c2, ff at 1ba3958); a retry at ss adds about 6 M (the planted fault band swap, doc/faults.md).
 
 ## The bench's scenarios (benches/model.py, benches/modellib.py)
 
