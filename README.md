@@ -8,17 +8,20 @@ controller is synthesisable SystemVerilog, co-simulated in the transistor deck t
 d_cosim.
 
 Status: every part of the specification's rows is built. The whole loop is transistors and
-locks at every corner at 1.0 and 2.0 GHz; the logic has its register block, frequency and activity
-monitors and the DVFS `retune` pin, and goes through OpenROAD's flow on ASAP7 (`flow/`); C++
-bring-up code (`sw/`) drives it through ctypes in cocotb; an edge-by-edge model gives the relock
-after a frequency step and is held against the transistors after a phase step; the jitter bench
-gives the added random jitter by block, cell and noise type. Missed, each on `signoff/pending`
-with its best figure and its attempts: the jitter row (1.712 ps against 1.0, the line's noise at
-its power budget), the flow's setup row (the code outputs 256 ps after `clk_sar` against 150 at
-the slow Liberty corner) and its DRC row, and with those late code outputs in the loop deck the
-model agreement at ss 2.0 GHz and S5; OBUF's duty, the S2 pulse row, TCTRL's 3-cycle retune
-row, one cocotb case, and the cost rows. The parts that the later issues build (planted circuit
-and layout faults, crossings, off-grid step control, U1 to U10) are listed there too.
+locks at every corner at 1.0 and 2.0 GHz, and at five frequencies a corner off the 0.1 GHz grid
+(`make offgrid`); each block's bench runs at the corners' crossings (`make crossings`); the logic
+has its register block, frequency and activity monitors and the DVFS `retune` pin, and goes
+through OpenROAD's flow on ASAP7 (`flow/`); C++ bring-up code (`sw/`) drives it through ctypes in
+cocotb; an edge-by-edge model gives the relock after a frequency step and is held against the
+transistors after a phase step; the jitter bench gives the added random jitter by block, cell and
+noise type. Planted faults in the logic, two circuits (one caught by the model) and the flow's
+SDC are caught by `signoff run`. Missed, each on `signoff/pending` with its best figure and its
+attempts: the jitter row (1.712 ps against 1.0, the line's noise at its power budget), the flow's
+setup row (the code outputs 256 ps after `clk_sar` against 150 at the slow Liberty corner) and
+its DRC row, and with those late code outputs in the loop deck the model agreement at ss 2.0 GHz
+and S5; TCTRL's 3-cycle retune row, one cocotb case, and the cost rows. The design review's
+findings U1 to U9, which the later issues build, are listed there too; `doc/design_review.rst`
+holds every finding with its severity.
 
 ## Block diagram
 

@@ -153,6 +153,12 @@ writes `wire_loads.md`: every row, locked and project, with its limit, its worst
 point at 1x and at 2x, from the two runs' spec/values.csv and report.json (each run's wire load
 read from its decks' headers), and `benches/plot_tuning.py` draws `plots/tuning_wire2x.png`.
 
+The figures below are from 8e38930's cells and have not been made again on this release's balanced
+OBUF, its spine stand-in and the loop's chgtol 1e-16 (pending `wire2x_table`). Of them, only OBUF
+was run at 2x on this release: `signoff sim signoff/boodle.toml obuf -D wire=2` at 5499fc1 meets
+every OBUF row at tt, ss and ff (duty 51.10 / 51.58 / 50.91 %, obuf_gate passes, the clear 38.49
+ps at ss), where the skewed gate missed obuf_gate at ss.
+
 The whole 2x run: `signoff run signoff/boodle.toml -D wire=2 -j 8` on a clean clone of 8e38930
 (2026-12-21, SIGNOFF FAIL, spec 88 of 100 items in 4,123 s on 8 cores), against CI 8e38930 at 1x;
 `wire_loads.md` holds every row at every corner from those two runs. Every locked row that is
@@ -525,10 +531,10 @@ Cost of each run (device evaluations, the benches' device_evals_m summed over th
 ## 19. Open items
 
 Every row that misses and every part not built stands in `signoff/pending` with its best figure
-and its attempts. At this release they are the rows jitter (and its stretch and chain-cell rows), flow_setup, flow_drc,
-model_agreement, r12_step_sweep, s5_start_high and s5_start_low (the flow's late code outputs),
-logic and logic_ff (one listed case), obuf_duty, s2_min_pulse, tctrl_retune and r13_loop_cost; the
+and its attempts. At this release they are the rows jitter (and its stretch and chain-cell rows),
+flow_setup, flow_drc, model_agreement, r12_step_sweep, s5_start_high and s5_start_low (the flow's
+late code outputs), logic and logic_ff (one listed case), tctrl_retune and r13_loop_cost; the
 whole run's cost (T1); the transistor runs of R1 and R8, built but without a result; the stretch
-rows dither_stretch and jitter_stretch; and the parts that the later issues build (the planted
-circuit and layout faults, the crossing runs, off-grid step control, the review record with
-severities, U1 to U10).
+rows dither_stretch and jitter_stretch; the doubled-wire-load table, not yet regenerated on this
+release's OBUF (`wire2x_table`); and the design review's findings U1 to U9, which the later issues
+build.
