@@ -190,14 +190,14 @@ margin or a budget is short while the rows are met, or the datasheet states less
      - Every announced ``retune`` cuts a clock pulse short.
      - critical
      - The retune sequence: TCTRL holds two cycles while ``oe = oe_q & ~restart`` shuts OBUF, then
-       flushes. The ``s2_min_pulse`` miss is a low pulse in ordinary tracking (a one-LSB dither
-       step on a 54.5 % high phase). No sizing can be taken before the model's ff step control is
-       fixed (doc/failures/s2_low_pulse_dither.md).
+       flushes. The narrowest pulse had been a low pulse in ordinary tracking (a one-LSB dither
+       step on a 54.5 % high phase); OBUF's balanced gate and the spine stand-in's balanced
+       pre-drivers bring it to 45.52 % (doc/failures/s2_low_pulse_dither.md).
      - ``s2``, the transistor loop at ss 1.0 GHz with ``retune_pin`` high 6 cycles (rows
        ``s2_min_pulse``, ``s2_min_high``; planted fault ``oe_ignores_restart``): the retune cuts no
-       pulse, every high pulse 54.47 % of T or more and 101.77 % of vdd, relock 26.15 cycles; the
-       narrowest pulse is 41.61 % (signoff sim 92c8b71 and 0874d06, ``s2``, ss).
-     - open: ``boodle:spec:s2_min_pulse``, ``s2_cases``
+       pulse, every high pulse 103.03 % of vdd or more, relock 26.15 cycles, the narrowest pulse
+       45.52 % of T (signoff sim 8c9fe2f, ``s2``, ss).
+     - open: ``s2_cases`` (other corners and retune paths not run)
    * - S3
      - Restarts that the logic starts leave the gate open during trials.
      - critical
@@ -363,9 +363,12 @@ margin or a budget is short while the rows are met, or the datasheet states less
        runs abort on small OBUF changes, so the balanced OBUF was reverted.
      - major
      - Step control with margin at every corner, and OBUF's balanced gate restored.
-     - ``loop`` at five off-grid frequencies a corner (``make offgrid``) with no abort, and row
-       ``obuf_duty``.
-     - open: in work (U10); ``boodle:spec:obuf_duty``, ``model_ff_step_fragile``
+     - ``loop`` at 1.133, 1.333, 1.533, 1.733 and 1.933 GHz at tt, ss and ff (``make offgrid``;
+       datasheet, section 17): OFFGRID_RUN. The loop's chgtol is 1e-16 at every corner and the
+       model tables' line runs take 1 ps at ff; every ff table deck, also on three OBUF variants
+       that had aborted at 2 ps, ran (doc/failures/loop_offgrid_abort.md, model_tables_step.md).
+       Row ``obuf_duty``: 51.09 / 51.38 / 50.94 % at tt / ss / ff (signoff sim 8c9fe2f, ``obuf``).
+     - OFFGRID_STATUS
    * - V1
      - U3's flush as first planned: OBUF shuts only two falling ``dl_out`` edges after ``oe``, and
        the acquisition step's C1 launch reaches ``dl_out`` 95 ps before ``rst_dcdl`` cuts it, so a
