@@ -56,6 +56,7 @@ def commit():
 
 def run_one(d, name, bench, crossing, tree):
     folder = os.path.join(d, name)
+    rc_path = os.path.join(d, name + ".rc")
     cmd = command(bench, crossing, folder)
     with open(os.path.join(d, name + ".cmd"), "w") as fh:
         fh.write(" ".join(cmd) + "\n")

@@ -260,3 +260,13 @@ def test_runs_commit(tmp_path):
         cx.runs_commit(str(tmp_path), runs)
     (tmp_path / "smp_A.commit").write_text("abc1234\n")
     assert cx.runs_commit(str(tmp_path), runs) == "abc1234"
+
+
+def test_run_one_writes_exit_code_and_tree(tmp_path, monkeypatch):
+    monkeypatch.setattr(cx, "command", lambda bench, crossing, folder: ["sh", "-c", "exit 1"])
+    assert cx.run_one(str(tmp_path), "rx_A", "rx", "A", "abc1234") == ("rx_A", 1)
+    assert (tmp_path / "rx_A.rc").read_text() == "1\n"
+    assert (tmp_path / "rx_A.commit").read_text() == "abc1234\n"
+    monkeypatch.setattr(cx, "command", lambda bench, crossing, folder: ["true"])
+    assert cx.run_one(str(tmp_path), "rx_B", "rx", "B", "abc1234") == ("rx_B", 0)
+    assert (tmp_path / "rx_B.rc").read_text() == "0\n"
