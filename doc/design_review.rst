@@ -364,11 +364,11 @@ margin or a budget is short while the rows are met, or the datasheet states less
      - major
      - Step control with margin at every corner, and OBUF's balanced gate restored.
      - ``loop`` at 1.133, 1.333, 1.533, 1.733 and 1.933 GHz at tt, ss and ff (``make offgrid``;
-       datasheet, section 17): OFFGRID_RUN. The loop's chgtol is 1e-16 at every corner and the
+       datasheet, section 17): all 15 runs lock (26.19 to 26.60 cycles, 0.965 to 1.019 periods) and none aborts (signoff sim 5499fc1, loop; the ff points of a second checkout of 5499fc1). The loop's chgtol is 1e-16 at every corner and the
        model tables' line runs take 1 ps at ff; every ff table deck, also on three OBUF variants
        that had aborted at 2 ps, ran (doc/failures/loop_offgrid_abort.md, model_tables_step.md).
        Row ``obuf_duty``: 51.09 / 51.38 / 50.94 % at tt / ss / ff (signoff sim 8c9fe2f, ``obuf``).
-     - OFFGRID_STATUS
+     - closed
    * - V1
      - U3's flush as first planned: OBUF shuts only two falling ``dl_out`` edges after ``oe``, and
        the acquisition step's C1 launch reaches ``dl_out`` 95 ps before ``rst_dcdl`` cuts it, so a
