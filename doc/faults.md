@@ -19,7 +19,7 @@ including a whole flow run.
 | fault | slip | row | with the fault | without it | cost of the rerun |
 |---|---|---|---|---|---|
 | `rx_pullup_fins` | RX's output pull-up Np_out typed with 2 fins in place of 12 | `rx_duty` (48 to 52 %) | 46.49 / 45.39 / 47.08 % at tt / ss / ff | 50.12 / 50.19 / 50.10 % | 0.06 M evaluations a corner, 0.17 M in all |
-| `clk_sar_driver_long` | TCTRL's clk_sar pull-up Np_cs typed with l=200n in place of 20n | `r3_relock_failures` (0 runs) | 304 of 880 runs at ss; 0 / 0 at tt / ff | 0 / 0 / 0 | the model bench at each corner: 16.50 / 24.25 / 24.96 M evaluations at tt / ss / ff, 65.71 M in all |
+| `clk_sar_driver_long` | TCTRL's clk_sar pull-up Np_cs typed with l=200n in place of 20n | `r6_phase_error` (6 %, judged at ss) | 50 % at ss (no input of the sweep locks); `r3_relock_failures` 304 of 880 runs there | 1.869 % | the model bench at ss: 24.25 M evaluations |
 | `code_outputs_hold` | the minimum output delay of scode, band, track and oe written as -150 ps (the code budget, negated) in place of 0 ps | `flow_hold` (at least 0 ps) | -62.57 ps | +17.59 ps | one flow run: 16.0 min of 2 cores (doc/cost.md) |
 
 ## 2. The faults that are built
@@ -119,8 +119,12 @@ The runs with the fault are `signoff sim signoff/boodle.toml model --corner C -j
 1ba3958 with tests/faults/clk_sar_driver_long.patch applied and `make netlists`. At ss the 304
 failed announced steps are every run to 1.9 and 2.0 GHz; the R6 sweep (1.95 to 2.0 GHz) locks at
 no input; R8's drift loses lock at 1.9 and 2.0 GHz. The bench ended without an error at each corner. At tt and ff every row of the model is met
-(relock_cycles 0.07 and 0.04 cycles longer than clean). The entry names `r3_relock_failures`, the
-row of design review R3, which the slip moves at ss. Signoff's own `faults` check was not run.
+(relock_cycles 0.07 and 0.04 cycles longer than clean). The entry names `r6_phase_error`, the
+row of design review R6, which the slip moves at ss from 1.869 to 50 % (no input of the R6 sweep
+locks). That row is judged at ss alone, so the fault's rerun is the model bench at one corner
+(24.25 M) in place of three (65.71 M), for the time of CI's faults check; `r3_relock_failures`,
+judged at every corner, moves at the same corner (304 runs). Signoff's own `faults` check was not
+run when this section was written.
 
 ### 3.3 The slips tried before
 
