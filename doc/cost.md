@@ -145,6 +145,24 @@ about 160 M, s5 (261 M) and s2 (97 M) included. Levers not taken, each a decisio
 rows ask for tt, ss and ff at both frequencies), a looser test in the loop that moves its figures,
 or a CI machine with more cores.
 
+### The order
+
+The project CI of the stop that ended with 4a031bf (issue 13's work) did not finish in CI's 7,200 s:
+its spec check had ended (its `goals` line was printed) and the faults check was still running.
+That faults check reran the flow once (code_outputs_hold) and the model bench at three corners
+(clk_sar_driver_long, whose row `r3_relock_failures` is judged at every corner). Two changes:
+
+- `clk_sar_driver_long` names `r6_phase_error`, judged at ss alone, which the slip moves from
+  1.869 to 50 % (doc/faults.md, section 3.2): its rerun is the model bench at ss, 24.25 M, in
+  place of 65.71 M at three corners.
+- The order of the rows. A clean-clone `.ci/run` of 621a5ac (FARM_NGSPICE=0, 8 cores, stopped by
+  hand after 10 minutes; the benches running were listed every 30 s) started the six loop points
+  and two model points first, then line: signoff starts a bench's points in the order of the
+  bench's first row, the locked file's rows (loop, model, line, line_mm, ripple, jitter, logic,
+  bringup, flow) before the project's, and not in the order of the `[[bench]]` entries. The rows
+  of s5 (261 M, one point), s2 (97 M), tctrl_mm (43.8 M) and tctrl_cases (25.3 M) now come first
+  among the project's rows, so that s5 starts within the first 25 points and not after about 40.
+
 ## What changed, and what the figures did
 
 ### loop (benches/loop.py)
