@@ -15,7 +15,8 @@ through OpenROAD's flow on ASAP7 (`flow/`); C++ bring-up code (`sw/`) drives it 
 cocotb; an edge-by-edge model gives the relock after a frequency step and is held against the
 transistors after a phase step; the jitter bench gives the added random jitter by block, cell and
 noise type. Planted faults in the logic, two circuits (one caught by the model) and the flow's
-SDC are caught by `signoff run`. Missed, each on `signoff/pending` with its best figure and its
+SDC are caught by `signoff run` (the SDC's by `signoff run --release` only, for CI's time: pending
+`code_outputs_hold_release`). Missed, each on `signoff/pending` with its best figure and its
 attempts: the jitter row (1.712 ps against 1.0, the line's noise at its power budget), the flow's
 setup row (the code outputs 256 ps after `clk_sar` against 150 at the slow Liberty corner) and
 its DRC row, and with those late code outputs in the loop deck the model agreement at ss 2.0 GHz

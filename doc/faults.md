@@ -20,7 +20,7 @@ including a whole flow run.
 |---|---|---|---|---|---|
 | `rx_pullup_fins` | RX's output pull-up Np_out typed with 2 fins in place of 12 | `rx_duty` (48 to 52 %) | 46.49 / 45.39 / 47.08 % at tt / ss / ff | 50.12 / 50.19 / 50.10 % | 0.06 M evaluations a corner, 0.17 M in all |
 | `clk_sar_driver_long` | TCTRL's clk_sar pull-up Np_cs typed with l=200n in place of 20n | `r6_phase_error` (6 %, judged at ss) | 50 % at ss (no input of the sweep locks); `r3_relock_failures` 304 of 880 runs there | 1.869 % | the model bench at ss: 24.25 M evaluations |
-| `code_outputs_hold` | the minimum output delay of scode, band, track and oe written as -150 ps (the code budget, negated) in place of 0 ps | `flow_hold` (at least 0 ps) | -62.57 ps | +17.59 ps | one flow run: 16.0 min of 2 cores (doc/cost.md) |
+| `code_outputs_hold` | the minimum output delay of scode, band, track and oe written as -150 ps (the code budget, negated) in place of 0 ps | `flow_hold` (at least 0 ps) | -62.57 ps | +17.59 ps | one flow run: 16.0 min of 2 cores (doc/cost.md); run by `signoff run --release` only (`release = true`; doc/cost.md, "The order") |
 
 ## 2. The faults that are built
 
