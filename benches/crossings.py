@@ -105,21 +105,15 @@ class TableError(RuntimeError):
     pass
 
 
-def included_kind(path):
-    """An included file's kind: the project's own rows read first (NAME.first.toml) or the
-    specification's locked limits (any other)."""
-    return "project" if path.endswith(".first.toml") else "locked"
-
-
 def load_rows(config):
-    """Every [[spec]] row of CONFIG and the files it includes, in file order, with its kind."""
+    """Every [[spec]] row of CONFIG and the locked file it includes, in file order, with its kind."""
     with open(config, "rb") as fh:
         top = tomllib.load(fh)
     inc = top.get("include")
     incs = [inc] if isinstance(inc, str) else list(inc or [])
     base = os.path.dirname(os.path.dirname(os.path.abspath(config)))
     rows = []
-    for path, kind in [(os.path.join(base, p), included_kind(p)) for p in incs] + [(config, "project")]:
+    for path, kind in [(os.path.join(base, p), "locked") for p in incs] + [(config, "project")]:
         with open(path, "rb") as fh:
             for s in tomllib.load(fh).get("spec", []):
                 rows.append(dict(s, kind=kind))

@@ -1,38 +1,36 @@
-"""s5: tracking started three codes high and three codes low, the model held to the transistors
+"""s5: tracking released three codes high or three codes low, the model held to the transistors
 (design review S5; the agreement of benches/agreement.py, as `loop.model_error_pct`).
 
 One transistor run of the whole loop (loopdeck's deck, the loop bench's cost settings: largest
-step, chgtol, trtol, start-up breakpoints, benches/loop.py) at fin_ghz (default 2.0):
+step, chgtol, trtol, start-up breakpoints, benches/loop.py) at fin_ghz (default 2.0), for the
+start that s5_offset gives (+3: three codes above the lock code, -3: three below; a point each,
+so that the two run side by side, doc/cost.md "The order"):
   - release, acquisition and lock at step 9 (loopdeck's stimulus, no phase step);
   - over APB (pclk 97.3 MHz, asynchronous; loopdeck.Stimulus's CTRL writes, each at the first
     pclk rise at or after its wanted time, two pclk cycles apart at least), CTRL:
-      1. MODE 3, MAN_BAND = the band, MAN_CODE = R + 3, acting two steps after lock or later (a
-         write acts from the fifth clk_sar edge after it, doc/registers.md: in tracking the code
-         walks to MAN_CODE one step a clk_sar edge and holds; lock, track, oe stay; in
+      1. MODE 3, MAN_BAND = the band, MAN_CODE = R + s5_offset, acting two steps after lock or
+         later (a write acts from the fifth clk_sar edge after it, doc/registers.md: in tracking
+         the code walks to MAN_CODE one step a clk_sar edge and holds; lock, track, oe stay; in
          acquisition it would load at once and leaving it would restart);
-      2. MODE 0, WALK + 1 steps later at least (after the walk): tracking goes on from R + 3;
-      3. MODE 3 with MAN_CODE = R - 3, 9 steps after write 2 at least (it acts after the 8
-         decisions that follow the release);
-      4. MODE 0, WALK + 1 steps after write 3 at least;
-    and the run ends 14 steps after write 4 (it acts at the fifth edge, then 8 decisions).
+      2. MODE 0, WALK + 1 steps later at least (after the walk): tracking goes on from there;
+    and the run ends ACT + 9 steps after write 2 (it acts at the fifth edge, then 8 decisions).
 R (the lock code, the SAR's result) must be known before the run: it is found on this bench's
 own table with the model's acquisition (band search at code 24, SAR, blocks.acquire's steps), the
 line measured only in the bands that the band search visits (each visit a tables.measure of that
 band, the aperture lent by the first). The transistor run's lock code is printed beside it; when
 they differ the bench says so, and the model starts from the codes the transistors held.
 
-The releases: the first transistor step after write 2 (write 4) whose code is the held one and
-whose next step's code is not (the first decision taken in MODE 0). From each, the model runs
-from the transistor state (band, code, and no previous decision: a mode change starts a new run
-of equal decisions, doc/registers.md) for the 8 decisions, on this bench's table of the lock
-band; agreement.compare prints both sequences and the figure, in % of the start's size: the
-3-LSB offset, S = |d_line(b, c0) - d_line(b, R)| from the table (c0 the start code, R the
-transistors' lock code), the phase error the start puts into the loop as the 10 % step does in
-the loop bench.
+The release: the first transistor step after write 2 whose code is the held one and whose next
+step's code is not (the first decision taken in MODE 0). From it, the model runs from the
+transistor state (band, code, and no previous decision: a mode change starts a new run of equal
+decisions, doc/registers.md) for the 8 decisions, on this bench's table of the lock band;
+agreement.compare prints both sequences and the figure, in % of the start's size: the 3-LSB
+offset, S = |d_line(b, c0) - d_line(b, R)| from the table (c0 the start code, R the transistors'
+lock code), the phase error the start puts into the loop as the 10 % step does in the loop bench.
 
-Prints model_error_pct_high, model_error_pct_low, r_model, r_transistors, start_code_high,
-start_code_low, lock_cycles, the decisions, and device_evals_m (the transistor run and the
-table's runs).
+Prints model_error_pct_high (s5_offset +3) or model_error_pct_low (-3), r_model, r_transistors,
+start_code_high or start_code_low, lock_cycles, the decisions, and device_evals_m (the transistor
+run and the table's runs).
 """
 import math
 import os
@@ -87,6 +85,10 @@ def body(corner):
     for d, what in ((XTRTOL, "trtol"), (CHGTOL, "chgtol")):
         if corner.process not in d:
             raise BenchError(f"no {what} set for process {corner.process} (benches/loop.py)")
+    offset = int(round(corner.param("s5_offset")))
+    if abs(offset) != OFFSET:
+        raise BenchError(f"s5_offset = {offset}: the bench runs +{OFFSET} or -{OFFSET}")
+    tag = "_high" if offset > 0 else "_low"
     T = 1e-9 / fin
     band, r_model, tab, evals = table_acquire(corner, T * 1e12)
     figure("r_model", r_model, "code")
@@ -101,14 +103,11 @@ def body(corner):
     # write 1 acts from the fifth clk_sar edge after it: landing after step LOCK_STEP - ACT + 2's
     # clk_sar, it acts two steps after lock or later, never in acquisition
     w1 = t_pclk(t_cs(LOCK_STEP - ACT + 2) + T)
-    # (writes 2 and 4 act WALK + 1 edges after 1 and 3 at least, after the walk)
+    # (write 2 acts WALK + 1 edges after write 1 at least, after the walk)
     w2 = max(t_pclk(w1 + (WALK + 1) * step), w1 + 2 * tp)
-    w3 = max(t_pclk(w2 + (agreement.N_DECISIONS + 1) * step), w2 + 2 * tp)
-    w4 = max(t_pclk(w3 + (WALK + 1) * step), w3 + 2 * tp)
-    t_end = w4 + (ACT + agreement.N_DECISIONS + 1) * step
-    hi, lo = r_model + OFFSET, r_model - OFFSET
-    writes = [(w1, ctrl(3, band, hi)), (w2, ctrl(0, band, hi)), (w3, ctrl(3, band, lo)),
-              (w4, ctrl(0, band, lo))]
+    t_end = w2 + (ACT + agreement.N_DECISIONS + 1) * step
+    held = r_model + offset
+    writes = [(w1, ctrl(3, band, held)), (w2, ctrl(0, band, held))]
     trtol, chgtol = XTRTOL[corner.process], CHGTOL[corner.process]
     choice = {b: "tx" for b in loopdeck.BLOCKS}
     waves, stim, info = loopdeck.simulate(corner, fin, choice, "s5", netlist=corner.netlist,
@@ -134,20 +133,20 @@ def body(corner):
     if res["verify_step"] != LOCK_STEP:
         print(f"# lock at step {res['verify_step']}, not {LOCK_STEP}")
     track = [s for s in res["decisions"] if s["n"] > res["verify_step"] and s["t_dec"] is not None]
-    for tag, held, t_w in (("_high", hi, stim.t_writes[1]), ("_low", lo, stim.t_writes[3])):
-        i0 = next((i for i in range(len(track) - 1) if track[i]["t_cs"] > t_w
-                   and track[i]["code"] == held and track[i + 1]["code"] != held), None)
-        if i0 is None:
-            raise BenchError(f"no release from code {held} after the MODE 0 write at "
-                             f"{t_w * 1e9:.3f} ns")
-        after = track[i0:i0 + agreement.N_DECISIONS]
-        tx = agreement.tx_decisions(after, waves, stim, corner.vdd)
-        c0 = after[0]["code"]
-        size = abs(B.line_delay(tab, band, c0) - B.line_delay(tab, band, r_tx))
-        figure("start_code" + tag, c0, "code")
-        print(f"# release{tag}: decision {after[0]['n']} at {after[0]['t_cs'] * 1e9:.3f} ns, code "
-              f"{c0}, the start's size |d_line({c0}) - d_line({r_tx})| = {size:.2f} ps")
-        agreement.compare(tag, tab, T * 1e12, tx, size, None, 0)
+    t_w = stim.t_writes[1]
+    i0 = next((i for i in range(len(track) - 1) if track[i]["t_cs"] > t_w
+               and track[i]["code"] == held and track[i + 1]["code"] != held), None)
+    if i0 is None:
+        raise BenchError(f"no release from code {held} after the MODE 0 write at "
+                         f"{t_w * 1e9:.3f} ns")
+    after = track[i0:i0 + agreement.N_DECISIONS]
+    tx = agreement.tx_decisions(after, waves, stim, corner.vdd)
+    c0 = after[0]["code"]
+    size = abs(B.line_delay(tab, band, c0) - B.line_delay(tab, band, r_tx))
+    figure("start_code" + tag, c0, "code")
+    print(f"# release{tag}: decision {after[0]['n']} at {after[0]['t_cs'] * 1e9:.3f} ns, code "
+          f"{c0}, the start's size |d_line({c0}) - d_line({r_tx})| = {size:.2f} ps")
+    agreement.compare(tag, tab, T * 1e12, tx, size, None, 0)
     figure("wall_s", info["wall_s"], "s")
     figure("sim_iterations", info["iterations"], "iterations")
     print(f"tmax_ps = {TMAX_PS:g}")

@@ -53,19 +53,13 @@ def die(msg):
 
 # ---------------------------------------------------------------- configuration
 
-def included_kind(path):
-    """An included file's kind: the project's own rows read first (NAME.first.toml) or the
-    specification's locked limits (any other)."""
-    return "project" if path.endswith(".first.toml") else "locked"
-
-
 def load_config(path):
-    """Rows (in file order, the included files first), corners and the wire_x files of the configuration."""
+    """Rows (in file order, locked file first), corners and the wire_x files of the configuration."""
     with open(path, "rb") as fh:
         top = tomllib.load(fh)
     inc = top.get("include")
     incs = [inc] if isinstance(inc, str) else list(inc or [])
-    files = [(os.path.join(ROOT, p), included_kind(p)) for p in incs] + [(path, "project")]
+    files = [(os.path.join(ROOT, p), "locked") for p in incs] + [(path, "project")]
     rows, corners = [], []
     for f, kind in files:
         with open(f, "rb") as fh:

@@ -270,18 +270,3 @@ def test_run_one_writes_exit_code_and_tree(tmp_path, monkeypatch):
     monkeypatch.setattr(cx, "command", lambda bench, crossing, folder: ["true"])
     assert cx.run_one(str(tmp_path), "rx_B", "rx", "B", "abc1234") == ("rx_B", 0)
     assert (tmp_path / "rx_B.rc").read_text() == "0\n"
-
-
-def test_rows_read_first_are_the_projects(tmp_path):
-    """An included NAME.first.toml holds project rows; the other included file is the locked one,
-    and the order is the include list's, then the configuration's own rows."""
-    (tmp_path / "signoff").mkdir()
-    (tmp_path / "signoff" / "locked.toml").write_text(LOCKED)
-    (tmp_path / "signoff" / "p.first.toml").write_text(
-        '[[spec]]\nname = "early"\nfigure = "s5.x"\nmax = 1\n')
-    cfg = tmp_path / "signoff" / "p.toml"
-    cfg.write_text(PROJECT.replace('include = "signoff/locked.toml"',
-                                   'include = ["signoff/p.first.toml", "signoff/locked.toml"]'))
-    rows = cx.load_rows(str(cfg))
-    assert [(r["name"], r["kind"]) for r in rows][:2] == [("early", "project"), ("big", "locked")]
-    assert rows[-1]["kind"] == "project"

@@ -167,12 +167,19 @@ running listed every 30 s; stopped by hand in its faults check) showed why:
 - The faults check then ran its faults side by side: the flow of code_outputs_hold and the model
   at ss of clk_sar_driver_long started together.
 
+A file of the project's rows included before the locked one did not move them ahead: a
+clean-clone `.ci/run` of f807a60, which had s5's rows and a flow row in such a file, started the
+six loop points and two model points first again (stopped by hand after two minutes). In a
+scratch configuration with no locked file, the first included file's rows did come first.
+
 What changed:
 
-- signoff/boodle.first.toml, included before the locked file, holds s5's two rows and a row of
-  the flow (`flow_route_drc`, the router's own count after its last pass, 0): s5 and the flow
-  start with the loop's six points. The rows of s2, tctrl_mm and tctrl_cases come first among
-  the configuration's own rows.
+- s5 runs a point for each start (`s5_offset` +3 and -3, one row each): each point is one
+  transistor run from release to lock, the MODE 3 write to R + s5_offset, the MODE 0 write after
+  the walk, and the 8 decisions that follow, about half the single run's length, so that the two
+  run side by side once the locked file's points have started. Before, one run took both starts
+  in turn (271.3 M, 3,599 s). The split runs' counts and figures are in section "s5's split" below.
+- The rows of s5, s2, tctrl_mm and tctrl_cases come first among the configuration's own rows.
 - The flow's `minutes` is 120.
 - `clk_sar_driver_long` names `r6_phase_error`, judged at ss alone, which the slip moves from
   1.869 to 50 % (doc/faults.md, section 3.2): its rerun is the model bench at ss, 24.25 M, in
