@@ -188,6 +188,25 @@ What changed:
   CI's `signoff run` does not (pending `code_outputs_hold_release`). Its whole flow would come
   after the spec check, alone at the end of the run, for 16 minutes or more.
 
+### s5's split
+
+`signoff sim signoff/boodle.toml s5 --corner ss --at fin_ghz=2.0 --at s5_offset=3,-3 -j 2` with
+the s5.py of ad2ad2c (2026-12-22, the two points side by side, nothing else on the machine for
+their first 25 minutes):
+
+| point | M evaluations | table M | transistor run wall | lock_cycles | start code | model_error_pct |
+|---|---|---|---|---|---|---|
+| s5_offset +3 | 155.33 | 13.02 | 1,914 s | 26.624 | 23 | high 27.385 % |
+| s5_offset -3 | 159.58 | 13.02 | 1,945 s | 26.621 | 17 | low 69.663 % |
+| the single run before (CI 75ff0ff, stopped in its faults check) | 271.34 | | 3,599 s beside seven runs | | | high 27.754 %, low 69.462 % |
+
+Both figures moved, by -0.37 and +0.20 points of the 3-LSB start: the low start now walks from
+the lock code, not from R + 3, and each run's APB writes put their own breakpoints into the
+transient. Both rows were missed before and are missed now, by the flow's late code outputs
+(pending `boodle:spec:s5_start_high`). Each point is over the 150 M that the issue "Static phase
+error and dither as a user meets them" asks of a bench: the lock (26.6 cycles), the walk and the
+8 decisions are in each.
+
 ## What changed, and what the figures did
 
 ### loop (benches/loop.py)
