@@ -148,6 +148,15 @@ def body(corner):
         ("s4_late_locks", by.get("s4", []), "s4_late_locks", max),
         ("s4_false_errors", by.get("s4", []), "s4_false_errors", max),
         ("s4_worst_lock_cycles", by.get("s4", []), "s4_worst_lock_cycles", max),
+        ("s4_losses_of_lock", by.get("s4", []), "s4_losses_of_lock", max),
+        ("u1_relock_worst_cycles", by.get("u1_pin_pulse", []), "relock_cycles", max),
+        ("u1_restarts_after_relock", by.get("u1_pin_pulse", []), "restarts_after_relock", max),
+        ("u2_relock_worst_cycles", by.get("u2_stop", []), "relock_cycles", max),
+        ("u2_second_restarts", by.get("u2_stop", []), "second_restarts", max),
+        ("u3_oe_low_before_band_cycles", by.get("u3_band", []), "oe_low_before_band_cycles",
+         min),
+        ("u4_lock_worst_cycles", by.get("u4_bringup", []), "lock_cycles", max),
+        ("u4_restarts_worst", by.get("u4_bringup", []), "restarts", max),
     ]
     for name, rr, key, fn in figs:
         v = worst(rr, key, fn)
@@ -160,29 +169,66 @@ def body(corner):
             print(f"# R3 worst pair {r['figures']['r3_worst_pair']} GHz")
     r3 = worst(by.get("r3", []), "r3_relock_worst_cycles", max)
     if r3 is not None:
-        m = model_r3(table)
-        figure("r3_model_relock_worst_cycles", m)
-        figure("r3_model_diff_cycles", abs(r3 - m))
+        detail = r3_detail(by.get("r3", []))
+        if detail is None:
+            print("# figure r3_model_diff_cycles: not measured (the R3 case recorded no "
+                  "r3_pair_detail)")
+        else:
+            m, diff = model_r3(table, detail)
+            figure("r3_model_relock_worst_cycles", m)
+            if diff is not None:
+                figure("r3_model_diff_cycles", diff)
 
 
-def model_r3(table):
-    """The model's worst relock after CTRL.RETUNE over the same 110 grid pairs on this table
-    (benches/modellib.relock_announced: its own TCTRL, pclk phases and write times, seeded)."""
+def r3_detail(rows):
+    """The R3 case's per-pair record [[f_from, f_to, relock_cycles, fall_phase], ...], or None."""
+    for r in rows:
+        d = r.get("r3_pair_detail", r["figures"].get("r3_pair_detail"))
+        if d:
+            return [(float(a), float(b), float(c), float(p)) for a, b, c, p in d]
+    return None
+
+
+def model_r3(table, detail):
+    """R3 pair by pair: for each pair the cocotb case ran (DETAIL: f_from, f_to, its relock in
+    cycles of f_to from the pclk edge that writes RETUNE = 0, and that edge's phase after the
+    last rising ck before it, in periods of f_to), the model's relock on this table with the
+    retune's fall at the same phase (benches/modellib.relock_at_phase). Prints the worst
+    difference and its pair and the two worst relocks; returns (the model's worst relock, the
+    worst |cocotb - model| over the pairs, or None when the record does not hold the 110 ordered
+    pairs of the grid or a pair did not relock in the model)."""
     import numpy as np
     import modellib
     with open(table, "rb") as fh:
         tab = pickle.load(fh)
-    rng = np.random.default_rng(9731)
-    vals = []
-    for a in modellib.GRID:
-        for b in modellib.GRID:
-            if a != b:
-                c, _, _, note = modellib.relock_announced(tab, a, b, rng)
-                if not np.isfinite(c):
-                    raise BenchError(f"the model's relock {a} -> {b} GHz: {note}")
-                vals.append(c)
-    print(f"# R3 model: {len(vals)} pairs, mean {np.mean(vals):.3f} cycles")
-    return max(vals)
+    want = {(a, b) for a in modellib.GRID for b in modellib.GRID if a != b}
+    seen = {(round(a, 3), round(b, 3)) for a, b, _, _ in detail}
+    ok = seen == want and len(detail) == len(want)
+    if not ok:
+        print(f"# MISS r3 pair by pair: the record holds {len(detail)} pairs, {len(seen & want)} "
+              f"of the grid's {len(want)}")
+    diffs, model = [], []
+    for a, b, c, p in detail:
+        mc, _, _, note = modellib.relock_at_phase(tab, a, b, p)
+        if not np.isfinite(mc):
+            print(f"# MISS r3 pair {a} -> {b} GHz: the model did not relock ({note})")
+            ok = False
+            continue
+        model.append((mc, a, b))
+        diffs.append((abs(c - mc), a, b, c, mc, p))
+    if not model:
+        raise BenchError("R3 pair by pair: no pair relocked in the model")
+    d = max(diffs)
+    mean = float(np.mean([x[4] - x[3] for x in diffs]))
+    print(f"# R3 pair by pair: {len(diffs)} pairs; worst |cocotb - model| {d[0]:.3f} cycles at "
+          f"{d[1]} -> {d[2]} GHz (cocotb {d[3]:.3f}, model {d[4]:.3f}, fall phase {d[5]:.3f}); "
+          f"mean model - cocotb {mean:+.3f} cycles (the model's clk_sar delay and the logic's "
+          f"{modellib.L.T_LOGIC:g} ps, which the cocotb logic has not)")
+    w_c = max(detail, key=lambda x: x[2])
+    w_m = max(model)
+    print(f"# R3 worst relocks: cocotb {w_c[2]:.3f} cycles ({w_c[0]} -> {w_c[1]} GHz), model "
+          f"{w_m[0]:.3f} cycles ({w_m[1]} -> {w_m[2]} GHz)")
+    return w_m[0], (d[0] if ok else None)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 """Bench `model`: BOODLE's blocks measured at the corner, then the edge-by-edge model over
-frequency steps (specification, `model.relock_cycles`; design review R1, R3, R4, R6, R8, T2).
+frequency steps (specification, `model.relock_cycles`; design review R1, R3, R4, R6, R8, T2, U5,
+U6).
 
 1. model.tables.measure(): the line (every band, the clock running), the replica, OBUF and the
    spine behind it, RX, TCTRL's launch and decision edges and SMP's aperture, through
@@ -48,6 +49,18 @@ frequency steps (specification, `model.relock_cycles`; design review R1, R3, R4,
                         the phase error within 6 % (modellib.mode_drift_rate; 0 for m2, which
                         tracks no drift: frozen_span_pct_Fg, the drift it holds within 6 %, the
                         nearer side). No ngspice: the corner's table only.
+   u6_wrong_first_locks, u6_wrong_lock_worst_cycles, u6_wrong_lock_runs_over_bound   U6: from
+                        release at f_a, the source steps to f_b (no retune) at the C1, C2 or C3 of
+                        each acquisition step (band search, SAR, verify; 24 positions x 110 pairs,
+                        modellib.acq_step_run): first locks whose verified code F lies outside
+                        0.5-1.5 periods of f_b; the longest span of the lock pin high with the
+                        code at a wrong period, in f_b cycles (a span still open at the run's end
+                        counts to the end, and is named); runs past 9 + T_LOGIC f_b cycles.
+   u6_mode1_drift_losses   V4: MODE 1, N = 7, 1.0 GHz, the line and replica 7.5 %/us faster from
+                        lock (R8's rate) to 85 %, held 0.5 us: losses of lock.
+   model_case_failures  the cocotb cases of tests/cases/u1_pin_pulse.csv, u2_stop.csv,
+                        u4_bringup.csv and unannounced.csv in the model (modellib.run_case), with
+                        the cocotb cases' expectations; a `# MISS group/name: why` line each.
    device_evals_m       the corner's ngspice cost (iterations x devices, every run of the tables),
                         printed by common.main (benches/common.py).
 """
@@ -59,7 +72,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from common import BenchError, figure, main  # noqa: E402
+from common import ROOT, BenchError, figure, main  # noqa: E402
 import modellib as M  # noqa: E402
 from model import blocks as B  # noqa: E402
 from model import loop as L  # noqa: E402
@@ -251,6 +264,66 @@ def modes(corner, tab):
         print("# modes: " + r)
 
 
+def u6_steps(corner, tab):
+    """U6: every ordered grid pair, the step at each cycle of each acquisition step."""
+    wrong, held, over, runs, rows = 0, [], 0, 0, []
+    for fa in M.GRID:
+        for fb in M.GRID:
+            if fa == fb:
+                continue
+            bound = M.u6_bound_cycles(fb)
+            for k, c in M.ACQ_CYCLES:
+                res = M.acq_step_run(tab, fa, fb, k, c)
+                runs += 1
+                wrong += int(res["wrong_first"])
+                held.append((res["held_cycles"], fa, fb, k, c, res["open"], res["first"]))
+                if res["held_cycles"] > bound:
+                    over += 1
+                    rows.append(f"{fa}->{fb} step {k} C{c}: lock at {res['first']:.3f} periods, "
+                                f"held {res['held_cycles']:.1f} cycles"
+                                + (" to the run's end" if res["open"] else ""))
+    worst = max(held)
+    print(f"# u6: {runs} runs (110 pairs x {len(M.ACQ_CYCLES)} step positions: steps 1-8, C1-C3); "
+          f"wrong first locks (the verified code F outside 0.5-1.5 periods of f_b) {wrong}; "
+          f"lock held at a wrong period past the bound 9 + T_LOGIC f_b in {over} runs")
+    for x in rows[:30]:
+        print("# u6 held: " + x)
+    print(f"# u6 worst: {worst[1]}->{worst[2]} GHz, step {worst[3]} C{worst[4]}, "
+          f"{worst[0]:.1f} cycles" + (" (still high at the run's end)" if worst[5] else ""))
+    figure("u6_wrong_first_locks", wrong, "runs")
+    figure("u6_wrong_lock_worst_cycles", worst[0], "cycles")
+    figure("u6_wrong_lock_runs_over_bound", over, "runs")
+
+
+def u6_mode1(corner, tab):
+    """V4: MODE 1, N = 7, 1.0 GHz, the line and replica drifting faster at R8's rate from lock."""
+    n, (lo, hi), t_lock = M.mode1_drift_losses(tab)
+    print(f"# u6 mode 1 drift: 1.0 GHz, N = 7, {M.U6_DRIFT_RATE:g} %/us faster from lock to "
+          f"{100 * (1 - M.U6_DRIFT_SPAN):g} %: codes {lo}-{hi}, losses {n}")
+    figure("u6_mode1_drift_losses", n, "losses")
+
+
+MODEL_CASE_GROUPS = ["u1_pin_pulse", "u2_stop", "u4_bringup", "unannounced"]
+
+
+def model_cases(corner, tab):
+    """The cocotb bench's U1, U2, U4 and unannounced (R1, U6) cases run in the model
+    (tests/cases/, read by tb/cases.py), each with the cocotb case's expectations."""
+    sys.path.insert(0, os.path.join(ROOT, "tb"))
+    import cases
+    n, fails = 0, 0
+    for g in MODEL_CASE_GROUPS:
+        for row in cases.read(g):
+            miss, figs = M.run_case(tab, g, row)
+            n += 1
+            if miss:
+                fails += 1
+                print(f"# MISS {g}/{row['name']}: {'; '.join(miss[:4])}")
+    print(f"# model cases: {n} of tests/cases/ ({', '.join(MODEL_CASE_GROUPS)})")
+    figure("model_cases", n, "cases")
+    figure("model_case_failures", fails, "cases")
+
+
 def body(corner):
     t0 = time.time()
     tab = tables.measure(corner)
@@ -269,6 +342,11 @@ def body(corner):
     range_checks(corner, tab)
     static_phase(corner, tab)
     drift(corner, tab)
+    t3 = time.time()
+    u6_steps(corner, tab)
+    u6_mode1(corner, tab)
+    model_cases(corner, tab)
+    print(f"# U6 and the logic's cases took {time.time() - t3:.0f} s")
     t2 = time.time()
     modes(corner, tab)
     print(f"# tracking modes took {time.time() - t2:.0f} s")

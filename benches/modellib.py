@@ -366,3 +366,317 @@ def frozen_span_pct(tab, f):
                 hi = mid
         out.append(abs(lo - 1.0) * 100.0)
     return tuple(out)
+
+
+# ---------------------------------------------------------------- R3 pair by pair (U5)
+
+def relock_at_phase(tab, f1, f2, phase):
+    """The announced step of relock_announced with the retune's fall placed: lock at F1, CTRL.RETUNE
+    written 1 at a pclk edge while tracking, the source moved to F2 1.5 pclk cycles later, RETUNE
+    written 0 at the pclk edge that lies PHASE (0..1, in periods of F2) after the last rising ck
+    before it (pclk's phase chosen so; the cocotb R3 case's `fall_phase`, ck as its TCTRL
+    emulator makes it). Returns (cycles of F2 from RETUNE's fall to lock, periods at lock, ok,
+    note)."""
+    T1, T2 = 1000.0 / f1, 1000.0 / f2
+    t_change = 27.5 * T1 + 36 * T1 + 1.5 * TP
+    src, _ = L.source_clock([(0.0, f1), (t_change, f2)], t_change + 4 * TP)
+    ck = src + B.rx_delay(tab)
+    before = ck[ck < t_change + 1.5 * TP]
+    t_fall = float(before[-1]) + phase * T2
+    t_rise = t_fall - 3 * TP
+    r = L.simulate(tab, [(0.0, f1), (t_change, f2)], t_fall + 70 * T2,
+                   retune=[(t_rise, t_fall)], pclk_phase=t_fall % TP)
+    first = lock_events(r)
+    if not first or first[0][0] > t_rise:
+        return np.nan, np.nan, False, f"no lock at {f1} GHz before the retune"
+    after = lock_events(r, t_fall)
+    if not after:
+        return np.nan, np.nan, False, "no lock after the retune"
+    t_lock, (band, f) = after[0]
+    per = periods_after(tab, r, t_lock, T2)
+    unl = [t for t, k, d in r["events"] if k in ("unlock", "range_err") and t > t_lock]
+    return ((t_lock - t_fall) / T2, per, one_period(per) and not unl,
+            f"band {band}, F {f}" + (", lost after lock" if unl else ""))
+
+
+# ---------------------------------------------------------------- U6: steps during acquisition
+
+ACQ_STEPS = 8            # band search (2), SAR (5), verify
+ACQ_CYCLES = [(k, c) for k in range(1, ACQ_STEPS + 1) for c in (1, 2, 3)]
+U6_AFTER = 60            # cycles of f_b simulated after the first lock after the step
+U6_LONG_W = 2.2          # monitor windows simulated when lock is still high at a wrong period
+
+
+def wrong_lock_spans(tab, r, T, t0):
+    """The spans [a, b) after T0 during which the lock pin is high with the logic's code at a
+    loop delay outside 0.5-1.5 periods of T, merged where they touch; b is None when the run
+    ends so."""
+    codes = r["codes"]
+    spans = []
+    for a, b in r["lock_intervals"]:
+        if b is not None and b <= t0:
+            continue
+        a = max(a, t0)
+        cur = None
+        # the code in force at a, then each change inside [a, b)
+        j = max(i for i, c in enumerate(codes) if c[0] <= a)
+        pts = [(a, codes[j][1], codes[j][2])] + [c for c in codes[j + 1:]
+                                                  if b is None or c[0] < b]
+        for k, (t, band, code) in enumerate(pts):
+            wrong = not one_period(B.loop_delay_ps(tab, band, code) / T)
+            if wrong and cur is None:
+                cur = t
+            elif not wrong and cur is not None:
+                spans.append((cur, t))
+                cur = None
+        if cur is not None:
+            spans.append((cur, b))
+    return spans
+
+
+def acq_step_run(tab, fa, fb, k, c):
+    """U6: from release at FA, the source steps to FB (no retune) at the rising edge of cycle C
+    (1, 2, 3: C1, C2, C3) of acquisition step K (1-based; the release flush is cycle 0, step K's
+    C1 cycle 3K - 2). Runs to U6_AFTER cycles of FB after the first lock after the step, or, while
+    lock stays high at a wrong period, U6_LONG_W monitor windows more. Returns a dict: first (the
+    first lock's loop delay at F over FB's period, or None), wrong_first (that lock outside
+    0.5-1.5), held_cycles (the longest span of the lock pin high at a wrong period, in FB cycles),
+    open (that span still open at the run's end)."""
+    Ta, Tb = 1000.0 / fa, 1000.0 / fb
+    t_step = (3 * k - 3 + c) * Ta - 0.5
+    sched = [(0.0, fa), (t_step, fb)]
+    t_end = t_step + 30 * Tb + 3 * (ACQ_STEPS + 2) * Tb + U6_AFTER * Tb
+    r = L.simulate(tab, sched, t_end, pclk_phase=0.37 * TP)
+    spans = wrong_lock_spans(tab, r, Tb, t_step)
+    if spans and spans[-1][1] is None:
+        t_end += U6_LONG_W * W
+        r = L.simulate(tab, sched, t_end, pclk_phase=0.37 * TP)
+        spans = wrong_lock_spans(tab, r, Tb, t_step)
+    locks = lock_events(r, t_step)
+    first = B.loop_delay_ps(tab, locks[0][1][0], locks[0][1][1]) / Tb if locks else None
+    held = max([((b if b is not None else t_end) - a) / Tb for a, b in spans], default=0.0)
+    return {"first": first, "wrong_first": first is not None and not one_period(first),
+            "held_cycles": held, "open": bool(spans and spans[-1][1] is None)}
+
+
+def u6_bound_cycles(f_ghz):
+    """The bound on a wrong lock's time high (U6): lock rises at the verify's clk_sar and falls at
+    the third tracking clk_sar after it, 9 input cycles later, each through the logic's output
+    delay (0 to T_LOGIC): 9 + T_LOGIC / T cycles."""
+    return 9.0 + L.T_LOGIC * f_ghz / 1000.0
+
+
+# ---------------------------------------------------------------- U6 / V4: MODE 1 drifting up
+
+U6_DRIFT_RATE = 7.5      # % of the delay per us: R8's 15 % over 2 us (drift_factor)
+U6_DRIFT_SPAN = 0.15
+
+
+def mode1_drift_losses(tab, f=1.0, n=7, rate_pct_us=U6_DRIFT_RATE, span=U6_DRIFT_SPAN):
+    """V4: released at F in MODE 1 with N, from the lock on the line and replica drift faster at
+    RATE_PCT_US (tables.scaled, 1 -> 1 - SPAN: the target code moves up), then hold 0.5 us; the
+    monitors run. Returns (losses of lock after the first lock (unlock or range_err), the codes
+    reached, lock time ps)."""
+    T = 1000.0 / f
+    r0 = L.simulate(tab, [(0.0, f)], 40 * T, monitors=False, mode=L.EVERY, n=n)
+    locks = lock_events(r0)
+    if not locks:
+        return 1, (None, None), None
+    t0 = locks[0][0]
+    ramp = span / (rate_pct_us / 100.0 * 1e-6)
+    cache = {}
+
+    def tabf(t):
+        x = round(1.0 - span * float(np.clip((t - t0) / ramp, 0.0, 1.0)), 5)
+        if x not in cache:
+            cache[x] = tables.scaled(tab, x)
+        return cache[x]
+    r = L.simulate(tabf, [(0.0, f)], t0 + ramp + 0.5e6, mode=L.EVERY, n=n,
+                   pclk_phase=0.37 * TP)
+    losses, span_codes, band = losses_after_lock(r, t0)
+    return losses, span_codes, lock_events(r)[0][0] if lock_events(r) else None
+
+
+# ---------------------------------------------------------------- U1, U2, U4, R1/U6: the logic's cases in the model
+
+def locked_windows_time(tab, f, n_windows, phase):
+    """The first window-judging pclk edge (pclk edge 256 w - 1) with N_WINDOWS whole windows
+    between the lock at F from release and it: (its time, the lock time)."""
+    T = 1000.0 / f
+    r = L.simulate(tab, [(0.0, f)], 40 * T, monitors=False)
+    locks = lock_events(r)
+    if not locks:
+        return None, None
+    t_lock = locks[0][0]
+    w = 1
+    while phase + (L.WINDOW * w - 1) * TP - L.WINDOW * TP * n_windows < t_lock:
+        w += 1
+    return phase + (L.WINDOW * w - 1) * TP, t_lock
+
+
+def quiet_after(r, t0, t1):
+    """What may not happen in [t0, t1) after a relock: a one-shot, a fall of lock, a
+    STATUS.LOL_COUNT increment, a monitor request, a range error, TCTRL's restart."""
+    bad = [f"{k} at {t / 1e3:.1f} ns" for t, k, d in r["events"] if t0 <= t < t1 and k in
+           ("oneshot", "unlock", "lol_count", "freq_restart", "freq_back", "range_err")]
+    bad += [f"restart at {t / 1e3:.1f} ns" for t in r["restart_rises"] if t0 <= t < t1]
+    return bad
+
+
+def relock_check(tab, r, t0, T, what, max_cycles=30):
+    """The first lock of R after T0: (misses, its time); within MAX_CYCLES of T's period, at one
+    period (the verified code F)."""
+    locks = lock_events(r, t0)
+    if not locks:
+        return [f"{what}: no lock"], None
+    t_l, (band, fc) = locks[0]
+    miss = []
+    cyc = (t_l - t0) / T
+    if cyc > max_cycles:
+        miss.append(f"{what}: lock {cyc:.2f} cycles after (limit {max_cycles})")
+    per = B.loop_delay_ps(tab, band, fc) / T
+    if not one_period(per):
+        miss.append(f"{what}: lock at {per:.3f} periods")
+    return miss, t_l
+
+
+def u1_pin_pulse(tab, f1, f2, cycles, after_pclk_ps=300.0, phase=0.37 * TP):
+    """U1 (tests/cases/u1_pin_pulse.csv): locked at F1 for three windows, retune_pin high for
+    CYCLES input cycles of F1, the source moving to F2 halfway. The pulse rises AFTER_PCLK_PS
+    after a pclk edge, so that pclk's own flops miss any pulse shorter than its period (the
+    cocotb case draws the pulse's time). Expected: relock within 30 cycles of F2 from the pin's
+    fall at one period, then over three windows no restart, no fall of lock, no LOL_COUNT, no
+    range error, locked at the end. Returns (misses, figures)."""
+    T1, T2 = 1000.0 / f1, 1000.0 / f2
+    t_w, t_lock = locked_windows_time(tab, f1, 3, phase)
+    if t_w is None:
+        return [f"no lock at {f1} GHz"], {}
+    t_rise = t_w + 10 * TP + after_pclk_ps
+    t_fall = t_rise + cycles * T1
+    t_end = t_fall + 60 * T2 + 3 * W
+    r = L.simulate(tab, [(0.0, f1), (0.5 * (t_rise + t_fall), f2)], t_end,
+                   pin=[(t_rise, t_fall)], pclk_phase=phase)
+    miss, t_re = relock_check(tab, r, t_fall, T2, "relock")
+    if t_re is None:
+        return miss, {}
+    miss += quiet_after(r, t_re + 1.0, t_end)
+    if not r["state"]["lock"]:
+        miss.append("not locked three windows after the relock")
+    return miss, {"relock_cycles": (t_re - t_fall) / T2}
+
+
+def u2_stop(tab, f, offset_pclk, stop_ns, phase=0.37 * TP):
+    """U2 (tests/cases/u2_stop.csv): locked at F for three windows, ck stops low with its last
+    falling edge at most OFFSET_PCLK pclk cycles before a window's judging edge (the last rising
+    edge half a period before that time or earlier), for STOP_NS, then returns at F. Expected:
+    range_err while stopped, the return's restart, lock within 30 cycles of it at one period, then
+    over two windows no second restart, no fall of lock, no range error (no TOO_SLOW), locked at
+    the end. Returns (misses, figures)."""
+    T = 1000.0 / f
+    t_w, t_lock = locked_windows_time(tab, f, 3, phase)
+    if t_w is None:
+        return [f"no lock at {f} GHz"], {}
+    t_stop = t_w - offset_pclk * TP - T / 2
+    t_ret = t_stop + stop_ns * 1e3
+    t_end = t_ret + 60 * T + 2 * W
+    r = L.simulate(tab, [(0.0, f), (t_stop, 0.0), (t_ret, f)], t_end, pclk_phase=phase)
+    miss = []
+    if not [1 for t, k, d in r["events"] if k == "range_err" and t_stop < t < t_ret]:
+        miss.append("no range_err while the clock was stopped")
+    rs = [t for t in r["restart_rises"] if t > t_ret]
+    if not rs:
+        return miss + ["no restart after the clock's return"], {}
+    m, t_l = relock_check(tab, r, rs[0], T, "relock after the return")
+    miss += m
+    if t_l is None:
+        return miss, {}
+    miss += quiet_after(r, t_l + 1.0, t_end)
+    if not r["state"]["lock"] or r["state"]["kinds"]:
+        miss.append(f"two windows after the relock: lock {r['state']['lock']}, kinds "
+                    f"{sorted(r['state']['kinds'])}")
+    return miss, {"relock_cycles": (t_l - rs[0]) / T}
+
+
+def u4_bringup(tab, f, gap_ns, phase=0.37 * TP):
+    """U4 (tests/cases/u4_bringup.csv): presetn and TCTRL's rstn released GAP_NS before the
+    input clock's first edge (pclk running from the release; TCTRL's rstn synchroniser takes
+    the first ck edge, so the release flush is the second cycle). Expected: lock within 30
+    cycles of the clock's first edge at one period, then over one window no fall of lock, one
+    restart only (the release flush), no LOL_COUNT and no range error. Returns (misses,
+    figures)."""
+    T = 1000.0 / f
+    t_clk = gap_ns * 1e3
+    r0 = L.simulate(tab, [(0.0, 0.0), (t_clk, f)], t_clk + 60 * T, pclk_phase=phase, rstn_sync=1)
+    m, t_l = relock_check(tab, r0, t_clk, T, "bring-up")
+    if t_l is None:
+        return m, {}
+    t_end = t_l + W + 4 * TP
+    r = L.simulate(tab, [(0.0, 0.0), (t_clk, f)], t_end, pclk_phase=phase, rstn_sync=1)
+    miss, t_l = relock_check(tab, r, t_clk, T, "bring-up")
+    miss += quiet_after(r, t_l + 1.0, t_end)
+    if len(r["restart_rises"]) != 1:
+        miss.append(f"{len(r['restart_rises'])} restarts (the release flush alone expected)")
+    return miss, {"lock_cycles": (t_l - t_clk) / T}
+
+
+def unannounced_case(tab, f1, f2, when, expect, window_us, phase=0.37 * TP):
+    """R1 and U6 (tests/cases/unannounced.csv): from release at F1, the source steps to F2 with
+    no retune (when: track, 2 windows and 0.5 us after lock; lock, 12 steps after lock; sar,
+    band, sar3: at the C2 of step 5, 2 or 3 of the first acquisition, the C1's launch made),
+    WINDOW_US more. Expected: every lock after the step at one period of F2; restart: a restart
+    within the window and lock within 30 cycles of it; follow: no restart, lock never falls;
+    locked at one period at the end. Returns (misses, figures)."""
+    T1, T2 = 1000.0 / f1, 1000.0 / f2
+    if when in ("sar", "band", "sar3"):
+        k = {"sar": 5, "band": 2, "sar3": 3}[when]
+        t_s = (3 * k - 1) * T1 - 0.5              # step k's C2: cycle 3k - 1
+    else:
+        r0 = L.simulate(tab, [(0.0, f1)], 40 * T1, monitors=False)
+        locks = lock_events(r0)
+        if not locks:
+            return [f"no lock at {f1} GHz"], {}
+        t_s = locks[0][0] + (2 * W + 500e3 if when == "track" else 36 * T1)
+        t_s = np.ceil(t_s / T1) * T1 + 0.5 * T1
+    t_end = t_s + window_us * 1e6
+    r = L.simulate(tab, [(0.0, f1), (t_s, f2)], t_end, pclk_phase=phase)
+    miss, figs = [], {}
+    for t, (band, fc) in lock_events(r, t_s):
+        per = B.loop_delay_ps(tab, band, fc) / T2
+        if not one_period(per):
+            miss.append(f"a lock at {per:.3f} periods of f_to, {(t - t_s) / 1e6:.3f} us after "
+                        f"the step")
+    rs = [t for t in r["restart_rises"] if t > t_s]
+    if expect == "restart":
+        if not rs:
+            miss.append(f"no restart within {window_us:g} us of the step")
+        else:
+            figs["detect_us"] = (rs[0] - t_s) / 1e6
+            m, t_l = relock_check(tab, r, rs[0], T2, "relock after the restart")
+            miss += m
+    elif expect == "follow":
+        if rs:
+            miss.append(f"{len(rs)} restarts after a step inside the monitor's tolerance")
+        if [1 for t, k, d in r["events"] if k == "unlock" and t > t_s]:
+            miss.append("lock fell after a step inside the monitor's tolerance")
+    if not r["state"]["lock"]:
+        miss.append(f"not locked {window_us:g} us after the step")
+    else:
+        per = periods_after(tab, r, t_end - 30 * T2, T2)
+        if not one_period(per):
+            miss.append(f"locked at {per:.3f} periods at the end")
+    return miss, figs
+
+
+def run_case(tab, group, row):
+    """One row of a case file of tests/cases/ through the model: (misses, figures)."""
+    if group == "u1_pin_pulse":
+        return u1_pin_pulse(tab, float(row["f_from"]), float(row["f_to"]),
+                            int(row["pulse_cycles"]))
+    if group == "u2_stop":
+        return u2_stop(tab, float(row["f_ghz"]), int(row["offset_pclk"]), float(row["stop_ns"]))
+    if group == "u4_bringup":
+        return u4_bringup(tab, float(row["f_ghz"]), float(row["gap_ns"]))
+    if group == "unannounced":
+        return unannounced_case(tab, float(row["f_from"]), float(row["f_to"]), row["when"],
+                                row["expect"], float(row["window_us"]))
+    raise ValueError(f"no model case for the group {group}")

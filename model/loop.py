@@ -1,70 +1,112 @@
-"""model.loop: BOODLE's loop, edge by edge, on a measured table (model.tables) and the blocks'
-equations (model.blocks).
+"""model.loop: BOODLE's loop, edge by edge, on a measured table (model.tables), the blocks'
+equations (model.blocks) and the logic's two clock domains as rtl/boodle_ctrl.sv has them.
 
-The input is a source whose period follows a schedule; every rising source edge n gives ck's
-rising edge ck[n] = src[n] + d_rx and its falling edge ck[n] + T[n]/2 (T[n] = src[n+1] - src[n]).
-Each input cycle n has TCTRL's state S[n] (project conventions, "Timing of a step"; TCTRL's
-datasheet, doc/tctrl_smp.md):
+Source and ck. The source's rising edges src[n] follow a schedule of frequencies, with stops
+(source_clock): a cycle n has the period P[n] = 1000 / f (ps) of the frequency in force at src[n],
+its next edge src[n] + P[n], or, when the clock stops before that, the first edge after the stop.
+ck rises at ck[n] = src[n] + d_rx and falls at ck[n] + P[n]/2 (a stopped clock stops low).
+
+TCTRL, one state S[n] a ck cycle (project conventions, "Timing of a step"; doc/tctrl_smp.md):
 
     C1 -> C2 -> C3 -> C1 ...                    a step, three cycles
     rt1[n] = retune(ck[n]),  rt2[n] = rt1[n-1]  the two-flop synchroniser
     S[n] = H1          when S[n-1] is C1, C2 or C3 and rt1[n-1] & !rt2[n-1]
     H1 -> H2 -> F                               hold (the line keeps running), then the flush
-    S[n] = F           when S[n-1] = F and rt2[n-1]
-                       (held while the synchronised retune is high; the cycle in which rt2
-                       falls is the last flush, as TCTRL's R_D = ... + R (!a + rt2) gives)
+    S[n] = F           when S[n-1] = F and rt2[n-1]    (held while the synchronised retune is high)
     S[n] = C1          when S[n-1] = F otherwise
+    S[0] = F                                    the release flush (TCTRL's run rises), or
+                                                S[k] with S[0..k-1] = RST (run low, rstn_sync)
 
-so a retune level that falls between ck[m-1] and ck[m] gives C1 at cycle m + 2 (rt1 low at ck[m],
-rt2 low at ck[m+1], which ends the last flush cycle). The run starts in the release flush (S[0] = F).
+so a retune level that falls between ck[m-1] and ck[m] gives C1 at cycle m + 2. restart = S in
+{H1, H2, F}.
 
 Per cycle:
   - launches: clk_edge rises at ck[n] + d_launch in C1; in every cycle of a tracking step and in
-    H1, H2 while tracking; in H1 after an acquisition C3 (its clk_sar opened the gate). The line
-    takes the code the logic set at clk_sar + t_logic + t_ldrv, if that is before the launch.
-    Each launch gives an fb edge at launch + d_loop(band, code) (blocks.fb_edge), unless rst_dcdl
-    (all of an acquisition C2, the flush) clears it while it is still in the line.
+    H1, H2 while tracking; in H1 after an acquisition C3. The line takes the code the logic set at
+    clk_sar + t_logic + t_ldrv, if that is before the launch. Each launch gives an fb edge at
+    launch + d_loop(band, code) (blocks.fb_edge), unless rst_dcdl (all of an acquisition C2, the
+    flush) clears it while it is still in the line.
   - SMP (acquisition): smp_en over [ck_C1, falling ck of C3], sample_range from the launch to the
     decision edge ck_C2 + d_decide; (tracking): smp_en from the falling ck of C1 to the falling
     ck of C2, sample_range from the falling ck of C1 (+ d_launch) to the decision edge. Every fb
-    edge while smp_en is high clocks the flop (blocks.sample); early is the last sample before
-    rst_dff (falling ck of C3), 0 when none came (the flop's reset state).
-  - clk_sar rises at the falling ck of C3 and of the first flush cycle (+ d_clk_sar); at it the
-    logic (blocks' sequence functions) takes early and restart (restart = S in H1, H2, F).
+    edge while smp_en is high clocks the flop (blocks.sample); early is the last sample, 0 when
+    none came (the flop's reset state).
+  - clk_sar rises at the falling ck of C3 and of the first flush cycle (+ d_clk_sar).
 
-The logic's outputs (band, code, lock, track) change t_logic after clk_sar.
+The clk_sar domain, at each rising clk_sar e (count c_e = e's number since reset, from 1), in the
+RTL's order of priority:
+    restart          band 1, code 24, step 1; lock, track low; BAND_FAIL, VERIFY_FAIL and the
+                     failed-verify flag cleared. Every restart toggles rtk and sets rcnt = c_e (U1).
+    take | ret_take  a pclk request (two flops, its rising edge), or the clock's return (below):
+                     the one-shot rises, lock drops, the code freezes (LOST).
+    the sequence     step 1: band = 2 if early else 0; step 2: band + 1 if early; SAR bits 4..0
+                     (blocks.sar_step); then R, F = R - 1:
+                       F = 30 in band 0, 1 or 2, no failed verify yet: a failed verify
+                         (band search again); with one already: BAND_FAIL (halt)
+                       F < 2 or F > 29 otherwise: BAND_FAIL (halt)
+                       else verify at F
+                     verify early: lock, track; the code to R = F + 1, the first update u[1];
+                     late: a failed verify (band search again), a second one VERIFY_FAIL (halt).
+                     tracking: an update u (+1, -1, 0) a decision d (+1 early, -1 late) by
+                     CTRL.MODE: MODE 0 u = d; MODE 1 u = sign(d[1] + ... + d[2^N]) at a window's
+                     last decision, 0 before (N stored as max(N, 1)); MODE 2 u = 0.
+                     A run r counts equal updates in a row (a zero-sum window restarts it), j the
+                     updates since lock (the verify's is the first). Loss of lock at an update
+                     when
+                       r = 4 and j = 4, MODE 0 only (U6: the first four updates all equal)
+                       r = 8                                    (modes 0 and 1)
+                       u = +1 at code 31, or u = -1 at code 0
+                     (lock drops, the one-shot rises, lol toggles, LOST); else code += u.
+The one-shot is high from its rising clk_sar to the next one. The logic's outputs (band, code,
+lock, track) change t_logic after the clock edge that sets them.
 
-Tracking by CTRL.MODE (doc/registers.md; rtl/boodle_ctrl.sv), N stored as max(N, 1), with each
-decision d = +1 early, -1 late, and an update u (+1 up, -1 down, 0 none):
-    MODE 0 (continuous)     u = d, at every decision
-    MODE 1 (every 2^N)      s = d[1] + ... + d[2^N] over a window of 2^N decisions; at its last
-                            decision u = sign(s) (a zero sum holds the code), else u = 0
-    MODE 2 (frozen)         u = 0: the code stays at the lock code R
-    code <- code + u; loss of lock (modes 0 and 1): the 8th equal update in a row (the verify's
-    move F -> R is the first), or an update up at code 31 or down at code 0; a zero-sum window
-    starts the run again. MODE 3 (manual) is not modelled. Its `retune` is
-pin | CTRL.RETUNE | oneshot; the one-shot (loss of lock, the frequency monitor) is high from one
-rising clk_sar to the next (conventions, "Restart sources").
+The clock's return (U4). NO_CLOCK toggles nc_tgl in pclk; nc_cnt follows the count pclk sees
+while NO_CLOCK is low, so it holds the count pclk saw as NO_CLOCK latched. Two clk_sar flops carry
+the toggle; at the edge that sees it (nc_s2 != nc_ack):
+    served   when 0 < (rcnt - nc_cnt) mod 2^16 < 2^15: a restart TCTRL took after that count
+    ret_take otherwise (the one-shot at the third clk_sar edge after the toggle; taken while
+             locked, it is a loss of lock for LOL_COUNT)
+and nc_ack takes the toggle either way. NO_CLOCK acts on the pins (lock low, range_err) from its
+latch until the toggle is taken, and not at all once served.
 
-pclk-domain monitors (doc/registers.md, "Monitors"), pclk at f_pclk with a given phase:
-  FREQ = clk_sar rising edges in each window of 256 pclk cycles (judged 2 pclk cycles after the
-  window's end, after the synchroniser); a window that overlaps retune high is not judged.
-  FREQ < 849: TOO_SLOW, FREQ > 1711: TOO_FAST (range_err, lock low, the logic halts).
-  While locked: FREQ more than 3 % away from the reference restarts acquisition (a one-shot
-  request, caught by the clk_sar domain through two clk_sar flops). The reference is the count of
-  the first whole window that starts after lock rose (a window that straddles lock or a retune
-  would hold the old frequency's edges).
-  Activity: no clk_sar edge for 16 pclk cycles (retune low): NO_CLOCK (range_err, lock low).
+The pclk domain, pclk at f_pclk with its first edge at pclk_phase, edge by edge. A clk_sar-domain
+flop X reaches pclk through flops X_s1, X_s2 (X_s3 for edges); fcnt = clk_sar edges seen through
+two flops, edge_seen = fcnt changed in the last pclk cycle. At each edge:
+    quiet     = CTRL.RETUNE | pin_s2 | rq | pend | lol_ev | rtk_ev       (restart sources)
+    window    every 256 pclk cycles: cnt = fcnt - fcnt at the last window's end; FREQ = cnt
+    clean     a window with no quiet cycle, NO_CLOCK low throughout and edge_seen in every pclk
+              cycle (U2), and not the first window
+    judged    a clean window at an edge that is itself not quiet, NO_CLOCK low, edge_seen:
+                TOO_SLOW = cnt < 849, TOO_FAST = cnt > 1711 (they mask lock and raise
+                range_err while they last; the sequencer keeps going)
+                restart request when locked with a reference and 100 |cnt - ref| > 3 ref
+                restart request when TOO_SLOW or TOO_FAST was set and cnt is back inside
+                prev = cnt (the last clean window)
+                ref = cnt if locked (lock_s2) without a reference
+    prev_ok   cleared by quiet, NO_CLOCK or a cycle without edge_seen
+    lock_s2 rises: ref = prev, held when prev_ok (a clean window ended since the last restart
+              source), else the next judged window gives it; ref is voided by !lock_s2, quiet,
+              NO_CLOCK and its own restart request
+    rtk_ev    (U1) a restart TCTRL took: a restart source (quiet); clears TOO_SLOW and TOO_FAST,
+              which then raise no request
+    NO_CLOCK  no edge_seen for 16 pclk cycles (CTRL.RETUNE and the pin hold the count at 0):
+              nc_tgl toggles, nc_cnt = fcnt; cleared when nc_ack comes back through two flops
+    requests  a four-phase handshake rq -> rq_s1, rq_s2 (clk_sar) -> ack_s1, ack_s2 (pclk); a
+              request that meets a busy handshake waits (pend)
+The pins: lock = lock_q & !mon_err, range_err = BAND_FAIL | VERIFY_FAIL | mon_err, mon_err =
+TOO_SLOW | TOO_FAST | NO_CLOCK & (nc_ack != nc_tgl).
 """
+import bisect
+
 import numpy as np
 
 from . import blocks as B
 
-T_LOGIC = 150.0     # ps, the logic's outputs after clk_sar (architecture's budget; loop benches)
+T_LOGIC = 150.0     # ps, the logic's outputs after their clock edge (architecture's budget)
 T_LDRV = 40.0       # ps, LDRV's settling (architecture's budget)
-N_EQUAL = 8         # loss of lock: 8 equal tracking decisions in a row
+N_EQUAL = 8         # loss of lock: 8 equal code updates in a row
+N_EQUAL_FIRST = 4   # MODE 0 (U6): the first four updates after lock all equal
 WINDOW = 256        # pclk cycles a frequency-monitor window
-SYNC_PCLK = 2       # the count's synchroniser (pclk flops)
 RESTART_PCT = 3.0   # the monitor's restart threshold
 SLOW_COUNT, FAST_COUNT = 849, 1711   # 0.995 and 2.005 GHz at 100 MHz (doc/registers.md)
 IDLE_PCLK = 16      # activity monitor
@@ -72,24 +114,47 @@ KINDS = ("TOO_SLOW", "TOO_FAST", "BAND_FAIL", "VERIFY_FAIL", "NO_CLOCK")
 CONTINUOUS, EVERY, FROZEN = 0, 1, 2   # CTRL.MODE while tracking (3, manual, not modelled)
 
 C1, C2, C3, H1, H2, F = "C1", "C2", "C3", "H1", "H2", "F"
+RST = "RST"          # TCTRL's run low (rstn not yet through its two ck flops)
 # logic steps
 BAND1, BAND2, SAR, VERIFY, TRACK, LOST, HALT = "BAND1", "BAND2", "SAR", "VERIFY", "TRACK", "LOST", "HALT"
 
 
-def source_edges(schedule, t_end):
-    """Rising source edges: t[n+1] = t[n] + 1000 / f(t[n]) ps, f the schedule's frequency (GHz)
-    in force at t[n]; schedule = [(t_from_ps, f_ghz), ...] in time order, the first at 0."""
+def source_clock(schedule, t_end):
+    """Rising source edges and each cycle's period P[n] (ps). schedule = [(t_from_ps, f_ghz), ...]
+    in time order, the first at 0; f = 0 stops the clock: the cycle running at the stop ends
+    (its falling half included) and the next edge comes at the next entry's time. An edge at t
+    starts a cycle at the frequency in force at t."""
     times = [s[0] for s in schedule]
     freqs = [s[1] for s in schedule]
-    out = [0.0]
+    edges, periods = [], []
     j = 0
     t = 0.0
+    if freqs[0] == 0:
+        if len(times) < 2:
+            return np.array([]), np.array([])
+        j, t = 1, float(times[1])
     while t < t_end:
         while j + 1 < len(times) and t >= times[j + 1]:
             j += 1
-        t += 1000.0 / freqs[j]
-        out.append(t)
-    return np.array(out)
+        p = 1000.0 / freqs[j]
+        edges.append(t)
+        periods.append(p)
+        t += p
+        # a stop before the next edge: the next edge is the clock's return
+        k = j + 1
+        while k < len(times) and times[k] <= t and freqs[k] != 0:
+            k += 1
+        if k < len(times) and times[k] <= t and freqs[k] == 0:
+            if k + 1 >= len(times):
+                break
+            t = max(t, float(times[k + 1]))
+            j = k + 1
+    return np.array(edges), np.array(periods)
+
+
+def source_edges(schedule, t_end):
+    """The rising source edges of source_clock (ps)."""
+    return source_clock(schedule, t_end)[0]
 
 
 def phase_step_schedule(f_ghz, t_edge, frac):
@@ -107,61 +172,229 @@ def intervals_at(intervals, t):
     return False
 
 
+class Pclk:
+    """The pclk domain of rtl/boodle_ctrl.sv, one rising pclk edge at a time (the module's text).
+    `cs` is the clk_sar domain's state (a dict of its flops); the edges are processed in time
+    order before every clk_sar edge, so that `cs` holds the value each pclk flop samples."""
+
+    def __init__(self, tp, phase, ctrl_retune, pin, ev, outputs):
+        self.tp, self.phase = tp, phase
+        self.ctrl_retune, self.pin = ctrl_retune, pin
+        self.ev, self.outputs = ev, outputs
+        self.k = 0                    # the next edge's number (0: the first after presetn)
+        z = 0
+        self.r = {"wcnt": 0, "wbase": 0, "freq": 0, "clean": False, "prev_ok": False, "prev": 0,
+                  "ref_ok": False, "ref": 0, "lock_was": False, "slow": False, "fast": False,
+                  "nocl": False, "nc_tgl": False, "nc_cnt": 0, "idle": 0, "rq": False,
+                  "pend": False, "nocl_was": False,
+                  # synchronisers (reset 0)
+                  "lock_s1": False, "lock_s2": False, "lolt_s1": z, "lolt_s2": z, "lolt_s3": z,
+                  "rtk_s1": z, "rtk_s2": z, "rtk_s3": z, "ack_s1": False, "ack_s2": False,
+                  "nca_s1": False, "nca_s2": False, "pin_s1": False, "pin_s2": False,
+                  "fg_s1": 0, "fg_s2": 0, "fg_s3": 0}
+
+    def edge_time(self, k):
+        return self.phase + k * self.tp
+
+    def advance(self, t, cs):
+        """Every pclk edge before T."""
+        while self.edge_time(self.k) < t:
+            self.edge(self.edge_time(self.k), cs)
+            self.k += 1
+
+    def edge(self, t, cs):
+        r = self.r
+        ev = self.ev
+        rtn = intervals_at(self.ctrl_retune, t - 1e-6)   # CTRL.RETUNE as written before t
+        lol_ev = r["lolt_s2"] != r["lolt_s3"]
+        rtk_ev = r["rtk_s2"] != r["rtk_s3"]
+        fcnt = r["fg_s2"]
+        edge_seen = r["fg_s2"] != r["fg_s3"]
+        quiet = rtn or r["pin_s2"] or r["rq"] or r["pend"] or lol_ev or rtk_ev
+        win_end = r["wcnt"] == WINDOW - 1
+        cnt = (fcnt - r["wbase"]) & 0xFFFF
+        in_win = SLOW_COUNT <= cnt <= FAST_COUNT
+        judge = win_end and r["clean"] and not quiet and not r["nocl"] and edge_seen
+        lock_s2 = r["lock_s2"]
+        req_step = (judge and lock_s2 and r["ref_ok"]
+                    and 100 * abs(cnt - r["ref"]) > RESTART_PCT * r["ref"])
+        req_win = judge and (r["slow"] or r["fast"]) and in_win
+        req_new = req_step or req_win
+        rq_busy = r["rq"] or r["ack_s2"]
+        n = dict(r)
+        n["wcnt"] = (r["wcnt"] + 1) % WINDOW
+        n["lock_was"] = lock_s2
+        if win_end:
+            n["wbase"], n["freq"], n["clean"] = fcnt, cnt, True
+            ev.append((t, "freq", cnt))
+            if judge:
+                n["slow"], n["fast"] = cnt < SLOW_COUNT, cnt > FAST_COUNT
+                n["prev"], n["prev_ok"] = cnt, True
+                if lock_s2 and not r["ref_ok"]:
+                    n["ref"], n["ref_ok"] = cnt, True
+        if quiet or r["nocl"] or not edge_seen:
+            n["clean"], n["prev_ok"] = False, False
+        if rtk_ev:
+            n["slow"], n["fast"] = False, False
+        if lock_s2 and not r["lock_was"]:
+            n["ref"], n["ref_ok"] = r["prev"], r["prev_ok"]
+        if not lock_s2 or req_step or quiet or r["nocl"]:
+            n["ref_ok"] = False
+        if edge_seen or rtn or r["pin_s2"]:
+            n["idle"] = 0
+        elif r["idle"] != IDLE_PCLK:
+            n["idle"] = r["idle"] + 1
+        if (not r["nocl"] and r["idle"] == IDLE_PCLK - 1 and not edge_seen and not rtn
+                and not r["pin_s2"]):
+            n["nocl"], n["nc_tgl"] = True, not r["nc_tgl"]
+        if not r["nocl"]:
+            n["nc_cnt"] = fcnt          # steady from the cycle before NO_CLOCK rises
+        if r["nocl"] and r["nca_s2"] == r["nc_tgl"]:
+            n["nocl"] = False
+        if r["rq"] and r["ack_s2"]:
+            n["rq"] = False
+        elif not rq_busy and (r["pend"] or req_new):
+            n["rq"] = True
+        if not rq_busy:
+            n["pend"] = False
+        if req_new and rq_busy:
+            n["pend"] = True
+        n["nocl_was"] = r["nocl"]
+        # the synchronisers sample the clk_sar domain's flops as they stand at t
+        n["lock_s1"], n["lock_s2"] = cs["lock"], r["lock_s1"]
+        n["lolt_s1"], n["lolt_s2"], n["lolt_s3"] = cs["lol_tgl"], r["lolt_s1"], r["lolt_s2"]
+        n["rtk_s1"], n["rtk_s2"], n["rtk_s3"] = cs["rtk_tgl"], r["rtk_s1"], r["rtk_s2"]
+        n["ack_s1"], n["ack_s2"] = cs["rq_s2"], r["ack_s1"]
+        n["nca_s1"], n["nca_s2"] = cs["nc_ack"], r["nca_s1"]
+        n["pin_s1"], n["pin_s2"] = intervals_at(self.pin, t), r["pin_s1"]
+        n["fg_s1"], n["fg_s2"], n["fg_s3"] = cs["fbin"], r["fg_s1"], r["fg_s2"]
+        # what happened at this edge
+        if judge:
+            ev.append((t, "judged", cnt))
+        if req_step:
+            ev.append((t, "freq_restart", (cnt, r["ref"])))
+        if req_win:
+            ev.append((t, "freq_back", cnt))
+        if rtk_ev:
+            ev.append((t, "rtk_ev", None))
+        if n["ref_ok"] and not r["ref_ok"]:
+            ev.append((t, "freq_ref", n["ref"]))
+        # STATUS.LOL_COUNT's increments: a loss of lock (the clock's return taken while locked
+        # is one, toggled in the clk_sar domain), the 3 % rule
+        if lol_ev or req_step:
+            ev.append((t, "lol_count", None))
+        for kind, key in (("TOO_SLOW", "slow"), ("TOO_FAST", "fast"), ("NO_CLOCK", "nocl")):
+            if n[key] and not r[key]:
+                if key == "nocl" and 0 < ((cs["rcnt"] - n["nc_cnt"]) & 0xFFFF) < 0x8000:
+                    ev.append((t, "no_clock_served", n["nc_cnt"]))   # never reaches the pins
+                else:
+                    ev.append((t + T_LOGIC, "range_err", kind))
+        if n["nc_tgl"] != r["nc_tgl"]:
+            ev.append((t, "no_clock", n["nc_cnt"]))
+        self.r = n
+        self.outputs(t + T_LOGIC)
+
+    def mon_err(self, nc_ack, rcnt=0):
+        """The monitors' errors at the pins: TOO_SLOW, TOO_FAST, and NO_CLOCK until the clk_sar
+        domain takes the return, unless a restart after NO_CLOCK's count has served it (U4)."""
+        r = self.r
+        gap = (rcnt - r["nc_cnt"]) & 0xFFFF
+        served = 0 < gap < 0x8000
+        return bool(r["slow"] or r["fast"] or
+                    (r["nocl"] and (nc_ack != r["nc_tgl"]) and not served))
+
+    def kinds(self):
+        r = self.r
+        return {k for k, key in (("TOO_SLOW", "slow"), ("TOO_FAST", "fast"), ("NO_CLOCK", "nocl"))
+                if r[key]}
+
+
 def simulate(tab, schedule, t_end, retune=(), pclk_mhz=100.0, pclk_phase=0.0, noise_ps=0.0,
-             rng=None, monitors=True, stop=None, start=None, mode=CONTINUOUS, n=2):
+             rng=None, monitors=True, stop=None, start=None, mode=CONTINUOUS, n=2, pin=(),
+             rstn_sync=0):
     """Run the loop from the release flush to T_END (ps), or, with START = (band, code[, last,
-    run]), from a lock: tracking at that code from C1 of the first cycle, lock and track high (a
-    transistor run's state at a phase step, for `loop.model_error_pct`; the monitor then takes its
-    reference from the first whole window). LAST and RUN are the dither's phase: the last code
-    update (True up, i.e. an early decision in MODE 0; False down; None for none since a mode
-    change) and how many equal ones ended with it (the count of loss of lock); without them the
-    run starts a new run of updates.
+    run[, since]]), from a lock: tracking at that code from C1 of the first cycle, lock and track
+    high (a transistor run's state at a phase step, for `loop.model_error_pct`). LAST and RUN are
+    the dither's phase: the last code update (True up, False down, None for none) and how many
+    equal ones ended with it; SINCE the updates since lock (4 or more: past U6's first four, the
+    default).
 
     tab: a table (dict), or a function of time returning one (R8's drift and supply ramp).
-    schedule: the source's frequency schedule (source_edges). retune: the pin's and CTRL.RETUNE's
-    high intervals [(rise, fall)] in ps. stop(ev): a function of the event list that ends the run
-    early when true (checked after each clk_sar). MODE, N: CTRL.MODE (0, 1 or 2) and N in force
-    throughout (written before the release; N = 0 is stored as 1, as the register does).
+    schedule: the source's frequency schedule (source_clock; f = 0 stops the clock). retune:
+    CTRL.RETUNE's high intervals [(rise, fall)] in ps (written at pclk edges). pin: retune_pin's
+    high intervals. pclk's edges at pclk_phase + k / pclk_mhz, k = 0, 1, ... (presetn released
+    at 0; TCTRL's release flush is the source's first cycle, or, with RSTN_SYNC = k, cycle k:
+    rstn released before the clock, its synchroniser holds run low for k cycles). stop(ev): a function of the event
+    list that ends the run early when true (checked after each clk_sar). MODE, N: CTRL.MODE (0, 1
+    or 2) and N in force throughout (N = 0 is stored as 1, as the register does). monitors=False
+    leaves out the pclk domain (no monitor, no request, no NO_CLOCK).
 
-    Returns a dict: events [(t, kind, data)], decisions [(t, step, band, code, early, margin)],
-    lock intervals, and the final state."""
+    Returns a dict: events [(t, kind, data)] in time order, decisions [(t, step, band, code, early,
+    margin, T1, lock pin after the edge)], lock intervals [(rise, fall or None)] of the pin, codes
+    [(t, band, code)] the logic's outputs as they change, restart_rises [ck rising edges at which
+    TCTRL's restart rises], and the final state."""
     tabf = tab if callable(tab) else (lambda t, _tab=tab: _tab)
-    src = source_edges(schedule, t_end + 5000.0)
+    src, per = source_clock(schedule, t_end + 5000.0)
     tp = 1e6 / pclk_mhz
     ev = []
     decisions = []
 
-    # ---- logic state
+    # ---- clk_sar-domain state
     if mode not in (CONTINUOUS, EVERY, FROZEN):
         raise ValueError(f"tracking mode {mode}: the model has modes 0, 1 and 2")
     if not 0 <= n <= 7:
         raise ValueError(f"N = {n}: CTRL.N has 3 bits")
     lg = {"step": BAND1, "band": 1, "code": B.BAND_CODE, "bit": 4, "lock": False, "track": False,
-          "err": False, "kinds": set(), "vfail": 0, "run": 0, "last": None, "r": 0,
-          "mode": mode, "window": 2 ** max(n, 1), "dcnt": 0, "dsum": 0}
+          "bfail": False, "vfail2": False, "vfail": False, "run": 0, "last": None, "since": 0,
+          "r": 0, "mode": mode, "window": 2 ** max(n, 1), "dcnt": 0, "dsum": 0}
+    cs = {"lock": False, "lol_tgl": 0, "rtk_tgl": 0, "rcnt": 0, "fbin": 0, "rq_s1": False,
+          "rq_s2": False, "rq_s3": False, "nc_s1": False, "nc_s2": False, "nc_ack": False}
     pend = None                  # (t_effective, band, code): the logic's new code on its way
     line_band, line_code = 1, B.BAND_CODE
+    codes = [(-1e18, 1, B.BAND_CODE)]   # the logic's band and code outputs: (t, band, code)
     track_out = [(-1e18, False)]  # the logic's track output: (t, value)
     if start is not None:
         line_band, line_code = int(start[0]), int(start[1])
         last = start[2] if len(start) > 2 else None
         run = int(start[3]) if len(start) > 3 else (0 if last is None else 1)
+        since = int(start[4]) if len(start) > 4 else N_EQUAL_FIRST
         lg.update(step=TRACK, band=line_band, code=line_code, lock=True, track=True, last=last,
-                  run=run)
+                  run=run, since=since)
+        cs["lock"] = True
         track_out = [(-1e18, True)]
+        codes = [(-1e18, line_band, line_code)]
+    restart_rises = []            # ck rises at which TCTRL's restart rises (H1, or the release F)
     oneshots = []                 # [(rise, fall)] of the logic's one-shot on retune
     oneshot_from = None           # rise of a pending one-shot (falls at the next clk_sar)
-    mon_req = []                  # clk_sar-domain synchroniser of the monitor's restart request
-    lock_intervals = []
-    lock_since = 0.0 if start is not None else None
 
-    # ---- monitors
-    clk_sar_edges = []
-    mon = {"next_w": 1, "ref": None, "lock_t": 0.0 if start is not None else None,
-           "last_edge": 0.0}
+    # ---- the pins lock and range_err (lock = lock_q & !mon_err)
+    pins = {"lock_q": lg["lock"], "mon_err": False, "lock": lg["lock"]}
+    lock_intervals = []
+    lock_since = [0.0 if start is not None else None]
+
+    def pin_update(t):
+        v = pins["lock_q"] and not pins["mon_err"]
+        if v and not pins["lock"]:
+            lock_since[0] = t
+            ev.append((t, "lock", (lg["band"], lg["code"] - (1 if lg.get("_just_locked") else 0))))
+        elif not v and pins["lock"]:
+            lock_intervals.append((lock_since[0], t))
+            ev.append((t, "unlock", lg.get("_why", "monitor")))
+        pins["lock"] = v
+
+    pc = None
+    if monitors:
+        def outputs(t):
+            m = pc.mon_err(cs["nc_ack"], cs["rcnt"])
+            if m != pins["mon_err"]:
+                pins["mon_err"] = m
+                lg["_why"] = "monitor error"
+                lg["_just_locked"] = False
+                pin_update(t)
+        pc = Pclk(tp, pclk_phase, list(retune), list(pin), ev, outputs)
 
     def retune_at(t):
-        return intervals_at(retune, t) or intervals_at(oneshots, t) or (
+        return intervals_at(retune, t) or intervals_at(pin, t) or intervals_at(oneshots, t) or (
             oneshot_from is not None and t >= oneshot_from)
 
     def track_at(t):
@@ -173,82 +406,33 @@ def simulate(tab, schedule, t_end, retune=(), pclk_mhz=100.0, pclk_phase=0.0, no
                 break
         return v
 
-    def set_lock(t, value, why):
-        nonlocal lock_since
-        if value and not lg["lock"]:
-            lock_since = t
-            ev.append((t, "lock", why))
-        elif not value and lg["lock"]:
-            lock_intervals.append((lock_since, t))
-            ev.append((t, "unlock", why))
-        lg["lock"] = value
-
     def set_track(t, value):
         if track_out[-1][1] != value:
             track_out.append((t, value))
         lg["track"] = value
 
-    def range_error(t, kind):
-        lg["err"] = True
-        lg["kinds"].add(kind)
-        set_lock(t, False, kind)
-        set_track(t, False)
-        lg["step"] = HALT
-        ev.append((t, "range_err", kind))
-
-    def monitor_until(t_now):
-        """Judge every window whose result is available by T_NOW."""
-        while True:
-            w = mon["next_w"]
-            w_end = pclk_phase + w * WINDOW * tp
-            t_judge = w_end + SYNC_PCLK * tp
-            if t_judge > t_now:
-                return
-            w_start = w_end - WINDOW * tp
-            mon["next_w"] += 1
-            # retune high anywhere in the window: no judgement (and no reference)
-            rt_in = any(a < w_end and b > w_start for a, b in list(retune) + oneshots) or (
-                oneshot_from is not None and oneshot_from < w_end)
-            count = sum(1 for e in clk_sar_edges if w_start < e <= w_end)
-            ev.append((t_judge, "freq", count))
-            if rt_in:
-                continue
-            if count < SLOW_COUNT and "TOO_SLOW" not in lg["kinds"]:
-                range_error(t_judge, "TOO_SLOW")
-            elif count > FAST_COUNT and "TOO_FAST" not in lg["kinds"]:
-                range_error(t_judge, "TOO_FAST")
-            if lg["lock"]:
-                if mon["ref"] is None:
-                    if mon["lock_t"] is not None and w_start >= mon["lock_t"]:
-                        mon["ref"] = count
-                        ev.append((t_judge, "freq_ref", count))
-                elif abs(count - mon["ref"]) > RESTART_PCT / 100.0 * mon["ref"]:
-                    ev.append((t_judge, "freq_restart", (count, mon["ref"])))
-                    mon_req.append([t_judge, 0])
-                    mon["ref"] = None
-            # activity: gaps between clk_sar edges inside the window
-            es = [e for e in clk_sar_edges if w_start < e <= w_end]
-            if len(es) == 0 or max(np.diff([w_start] + es + [w_end])) > IDLE_PCLK * tp:
-                if "NO_CLOCK" not in lg["kinds"]:
-                    range_error(t_judge, "NO_CLOCK")
-
     # ---- TCTRL
-    S = [F] if start is None else [C1]
-    rt1 = [False]
-    rt2 = [False, False]
+    st = None                # TCTRL's state this cycle
+    rt1 = rt2 = False        # its retune synchroniser
+    srcl, perl = src.tolist(), per.tolist()
     fbs = []                 # pending fb edges: [t_exit_line, t_fb]
     step = None              # the running step: dict
-    n = 0
-    while n + 2 < len(src):
-        ck = src[n] + B.rx_delay(tabf(src[n]))
-        T = src[n + 1] - src[n]
-        ck_next = src[n + 1] + B.rx_delay(tabf(src[n + 1]))
+    cyc = {}                 # this step's cycles: ck and falling ck
+    i = 0
+    while i + 1 < len(srcl):
+        ck = srcl[i] + B.rx_delay(tabf(srcl[i]))
+        T = perl[i]
         if ck > t_end:
             break
         tb = tabf(ck)
-        if n > 0:
-            prev = S[-1]
-            a1, a2 = rt1[-1], rt2[-1]
+        fall = ck + T / 2
+        if i <= rstn_sync:
+            # TCTRL's rstn synchroniser (run low: no launch, no clk_sar), then the release flush
+            prev = st
+            st = C1 if start is not None else (F if i == rstn_sync else RST)
+        else:
+            prev = st
+            a1, a2 = rt1, rt2
             if prev in (C1, C2, C3):
                 st = H1 if (a1 and not a2) else {C1: C2, C2: C3, C3: C1}[prev]
             elif prev == H1:
@@ -257,14 +441,14 @@ def simulate(tab, schedule, t_end, retune=(), pclk_mhz=100.0, pclk_phase=0.0, no
                 st = F
             else:
                 st = F if a2 else C1
-            S.append(st)
-            r_now = retune_at(ck)
-            rt2.append(rt1[-1])
-            rt1.append(r_now)
-        st = S[-1]
-        prev = S[-2] if len(S) > 1 else F
+            rt2, rt1 = rt1, retune_at(ck)
+        if st in (H1, H2, F) and prev not in (H1, H2, F):
+            restart_rises.append(ck)
         if st == C1:
-            step = {"ck1": ck, "T1": T, "track": track_at(ck), "fb": []}
+            step = {"track": track_at(ck)}
+            cyc = {C1: (ck, fall, T)}
+        elif st in (C2, C3):
+            cyc[st] = (ck, fall, T)
         trk = step is not None and step["track"]
         # ---- launches
         do_launch = (st == C1 or (st in (C2, C3) and trk) or (st in (H1, H2) and trk)
@@ -277,27 +461,28 @@ def simulate(tab, schedule, t_end, retune=(), pclk_mhz=100.0, pclk_phase=0.0, no
             d_line = B.line_delay(tb, line_band, line_code)
             fbs.append([tl + d_line, tl + d_line + B.replica_delay(tb, line_band)])
         # ---- rst_dcdl: an acquisition C2 and the flush clear edges still in the line
-        if (st == C2 and not trk) or st == F:
+        if (st == C2 and not trk) or st in (F, RST):
             t_rst = ck + B.launch(tb, 0.0)
             fbs = [e for e in fbs if e[0] <= t_rst]
-        fbs = [e for e in fbs if e[1] > ck - 3 * T]
+        if len(fbs) > 6:
+            fbs = [e for e in fbs if e[1] > ck - 3 * T]
         # ---- the step's decision at C3's falling ck; clk_sar
         t_cs = None
         first_flush = st == F and prev != F
         if st == C3 or first_flush:
-            t_cs = ck + T / 2 + float(tb["clk_sar_ps"])
+            t_cs = fall + float(tb["clk_sar_ps"])
         is_early = False
         margin = float("nan")
-        if st == C3 and step is not None:
-            ck1, T1 = step["ck1"], step["T1"]
-            ck2 = ck1 + T1
-            T2 = src[n] - src[n - 1] if n >= 1 else T1
+        T1 = float("nan")
+        if st == C3 and step is not None and C1 in cyc and C2 in cyc:
+            ck1, fall1, T1 = cyc[C1]
+            ck2, fall2, _ = cyc[C2]
             t_dec = B.decision_edge(tb, ck2)
             if trk:
-                en0, en1 = ck1 + T1 / 2, ck2 + T2 / 2
-                t_open = ck1 + T1 / 2 + float(tb["launch_ps"])
+                en0, en1 = fall1, fall2
+                t_open = fall1 + float(tb["launch_ps"])
             else:
-                en0, en1 = ck1, ck + T / 2
+                en0, en1 = ck1, fall
                 t_open = ck1 + float(tb["launch_ps"])
             sampled = [e[1] for e in fbs if en0 <= e[1] < en1]
             if sampled:
@@ -306,59 +491,111 @@ def simulate(tab, schedule, t_end, retune=(), pclk_mhz=100.0, pclk_phase=0.0, no
             if noise_ps and sampled:
                 is_early = bool(margin + noise_ps * rng.standard_normal() > 0)
         if t_cs is not None:
-            clk_sar_edges.append(t_cs)
             restart = st in (H1, H2, F)
+            if pc is not None:
+                pc.advance(t_cs, cs)
             # the one-shot falls at this clk_sar
             if oneshot_from is not None and t_cs > oneshot_from:
                 oneshots.append((oneshot_from, t_cs + T_LOGIC))
                 oneshot_from = None
-            # the monitor's request, two clk_sar flops
-            fire = False
-            if mon_req:
-                if t_cs > mon_req[0][0]:
-                    mon_req[0][1] += 1
-                    if mon_req[0][1] >= 2:
-                        mon_req.pop(0)
-                        fire = True
+            # the crossings from pclk, as they stand before this edge
+            take = cs["rq_s2"] and not cs["rq_s3"]
+            ret_seen = cs["nc_s2"] != cs["nc_ack"]
+            served = False
+            if ret_seen:
+                gap = (cs["rcnt"] - pc.r["nc_cnt"]) & 0xFFFF
+                served = 0 < gap < 0x8000
+            ret_take = ret_seen and not served
             t_out = t_cs + T_LOGIC
-            new = logic_step(lg, is_early, restart, t_out, ev, set_lock, set_track)
+            count = cs["fbin"] + 1
+            if ret_seen and not restart:
+                ev.append((t_out, "return_served" if served else "return_take", count))
+            # the sequencer
+            lg["_prev_step"] = lg["step"]
+            lg["_just_locked"] = False
+            fire = None
+            new = None
+            if restart:
+                new = logic_restart(lg, t_out, ev, set_track)
+            elif take or ret_take:
+                fire = "monitor" if take else "return"
+                if ret_take and lg["lock"]:
+                    cs["lol_tgl"] ^= 1       # the return taken while locked: a loss of lock
+                lg["lock"] = False
+                lg["step"] = LOST
+                lg["_why"] = fire
+            else:
+                new = logic_step(lg, is_early, t_out, ev, set_track)
+                if lg.get("_lol"):
+                    fire = "lol"
             if new is not None:
                 pend = (t_out + T_LDRV, new[0], new[1])
+                if (new[0], new[1]) != codes[-1][1:]:
+                    codes.append((t_out, new[0], new[1]))
+            # the clk_sar flops
+            if restart:
+                cs["rtk_tgl"] ^= 1
+                cs["rcnt"] = count
+            if lg.pop("_lol", False):
+                cs["lol_tgl"] ^= 1
+            cs["fbin"] = count & 0xFFFF
+            rq = pc.r["rq"] if pc is not None else False
+            cs["rq_s3"], cs["rq_s2"], cs["rq_s1"] = cs["rq_s2"], cs["rq_s1"], rq
+            nct = pc.r["nc_tgl"] if pc is not None else False
+            cs["nc_ack"], cs["nc_s2"], cs["nc_s1"] = cs["nc_s2"], cs["nc_s1"], nct
+            cs["lock"] = lg["lock"]
+            if fire and oneshot_from is None:
+                oneshot_from = t_out
+                ev.append((t_out, "oneshot", fire))
+            # the pins
+            if lg["lock"] != pins["lock_q"]:
+                pins["lock_q"] = lg["lock"]
+                pin_update(t_out)
+            if pc is not None:
+                m = pc.mon_err(cs["nc_ack"], cs["rcnt"])
+                if m != pins["mon_err"]:
+                    pins["mon_err"] = m
+                    lg["_why"] = "NO_CLOCK returned"
+                    pin_update(t_out)
             if st == C3 and not restart:
-                decisions.append((t_cs, lg.get("_prev_step"), line_band, line_code, is_early,
-                                  margin, T1, lg["lock"]))
-            if lg.pop("_lol", False) or fire:
-                if oneshot_from is None:
-                    oneshot_from = t_out
-                    ev.append((t_out, "oneshot", "lol" if not fire else "monitor"))
-            if lg["lock"] and mon["lock_t"] is None:
-                mon["lock_t"] = t_out
-            if not lg["lock"]:
-                mon["lock_t"] = None
-                mon["ref"] = None
-            if monitors:
-                monitor_until(t_cs)
+                decisions.append([t_cs, lg.get("_prev_step"), line_band, line_code, is_early,
+                                  margin, T1, pins["lock"]])
             if stop is not None and stop(ev):
                 break
-        n += 1
-    if lg["lock"]:
-        lock_intervals.append((lock_since, None))
-    return {"events": ev, "decisions": decisions, "lock_intervals": lock_intervals,
-            "state": lg, "src": src, "clk_sar": clk_sar_edges}
+        i += 1
+    if pc is not None:
+        pc.advance(t_end, cs)
+    if pins["lock"]:
+        lock_intervals.append((lock_since[0], None))
+    ev.sort(key=lambda e: e[0])
+    kinds = set()
+    if lg["bfail"]:
+        kinds.add("BAND_FAIL")
+    if lg["vfail2"]:
+        kinds.add("VERIFY_FAIL")
+    if pc is not None:
+        kinds |= pc.kinds()
+    state = dict(lg)
+    state.update(lock=pins["lock"], lock_q=lg["lock"], kinds=kinds,
+                 err=bool(lg["bfail"] or lg["vfail2"] or pins["mon_err"]))
+    return {"events": ev, "decisions": [tuple(d) for d in decisions],
+            "lock_intervals": lock_intervals, "state": state, "src": src, "codes": codes,
+            "restart_rises": restart_rises}
 
 
-def logic_step(lg, is_early, restart, t, ev, set_lock, set_track):
-    """The logic at one rising clk_sar (conventions, "The logic's sequence"). Returns the new
-    (band, code) for the line, or None when it does not change."""
-    lg["_prev_step"] = lg["step"]
-    if restart:
-        before = (lg["band"], lg["code"])
-        lg.update(step=BAND1, band=1, code=B.BAND_CODE, bit=4, vfail=0, run=0, last=None,
-                  err=False)
-        lg["kinds"] -= {"BAND_FAIL", "VERIFY_FAIL"}
-        set_lock(t, False, "restart")
-        set_track(t, False)
-        return (1, B.BAND_CODE) if before != (1, B.BAND_CODE) else (1, B.BAND_CODE)
+def logic_restart(lg, t, ev, set_track):
+    """The logic at a rising clk_sar with TCTRL's restart: band search from step 1."""
+    lg.update(step=BAND1, band=1, code=B.BAND_CODE, bit=4, vfail=False, bfail=False,
+              vfail2=False, run=0, lock=False)
+    lg["_why"] = "restart"
+    set_track(t, False)
+    return 1, B.BAND_CODE
+
+
+def logic_step(lg, is_early, t, ev, set_track):
+    """The logic's sequence at one rising clk_sar without restart or one-shot (conventions, "The
+    logic's sequence"; rtl/boodle_ctrl.sv). Returns the new (band, code) for the line, or None
+    when it does not change."""
     s = lg["step"]
     if s == BAND1:
         lg["band"] = B.band_step1(is_early)
@@ -376,10 +613,15 @@ def logic_step(lg, is_early, restart, t, ev, set_lock, set_track):
             return lg["band"], lg["code"]
         lg["r"] = lg["code"]
         f = B.final_code(lg["code"])
+        if f > B.CODE_HI and lg["band"] != B.NBAND - 1 and not lg["vfail"]:
+            # F = 30 in band 0-2: the input moved during acquisition; a failed verify
+            lg["vfail"] = True
+            ev.append((t, "retry_f30", (lg["band"], f)))
+            lg.update(step=BAND1, band=1, code=B.BAND_CODE, bit=4)
+            return lg["band"], lg["code"]
         if B.band_fail(lg["band"], f):
             lg["code"] = max(f, 0)
-            lg["err"] = True
-            lg["kinds"].add("BAND_FAIL")
+            lg["bfail"] = True
             lg["step"] = HALT
             ev.append((t, "range_err", ("BAND_FAIL", lg["band"], f)))
             return lg["band"], lg["code"]
@@ -387,20 +629,20 @@ def logic_step(lg, is_early, restart, t, ev, set_lock, set_track):
         return lg["band"], lg["code"]
     if s == VERIFY:
         if is_early:
-            # the verify's move F -> R is the first update of a run (in every mode), and a new
+            # the verify's move F -> R is the first update after lock (every mode), and a new
             # MODE 1 window starts
             lg["code"] = B.track_step(lg["code"], True)
-            lg["step"], lg["run"], lg["last"], lg["dcnt"], lg["dsum"] = TRACK, 1, True, 0, 0
-            set_lock(t, True, (lg["band"], lg["code"] - 1))
+            lg.update(step=TRACK, run=1, last=True, since=1, dcnt=0, dsum=0, lock=True,
+                      vfail=False)
+            lg["_just_locked"] = True
             set_track(t, True)
             return lg["band"], lg["code"]
-        lg["vfail"] += 1
-        if lg["vfail"] >= 2:
-            lg["err"] = True
-            lg["kinds"].add("VERIFY_FAIL")
+        if lg["vfail"]:
+            lg["vfail2"] = True
             lg["step"] = HALT
             ev.append((t, "range_err", ("VERIFY_FAIL", lg["band"], lg["code"])))
             return None
+        lg["vfail"] = True
         ev.append((t, "verify_fail", (lg["band"], lg["code"])))
         lg.update(step=BAND1, band=1, code=B.BAND_CODE, bit=4)
         return lg["band"], lg["code"]
@@ -409,14 +651,19 @@ def logic_step(lg, is_early, restart, t, ev, set_lock, set_track):
         if u == 0:
             return None
         up = u > 0
-        lg["run"] = lg["run"] + 1 if (lg["run"] and lg["last"] == up) else 1
-        lg["last"] = up
+        run = lg["run"] + 1 if (lg["run"] and lg["last"] == up) else 1
+        since = min(lg["since"] + 1, N_EQUAL_FIRST)
         push_out = (up and lg["code"] == B.NCELL - 1) or (not up and lg["code"] == 0)
-        if lg["run"] >= N_EQUAL or push_out:
-            set_lock(t, False, "lol: " + ("code at the end" if push_out else "8 equal"))
+        first_four = (lg["mode"] == CONTINUOUS and lg["since"] == N_EQUAL_FIRST - 1
+                      and run == N_EQUAL_FIRST)
+        if run >= N_EQUAL or first_four or push_out:
+            lg["lock"] = False
             lg["step"] = LOST
             lg["_lol"] = True
+            lg["_why"] = "lol: " + ("code at the end" if push_out else
+                                    "4 equal after lock" if first_four else "8 equal")
             return None
+        lg["run"], lg["last"], lg["since"] = run, up, since
         lg["code"] = B.track_step(lg["code"], up)
         return lg["band"], lg["code"]
     return None          # LOST, HALT: wait for a restart

@@ -12,7 +12,8 @@
 // (the code and band in Gray code); the configuration (MODE, N, MAN_BAND, MAN_CODE) into clk_sar by
 // two flops and a third that it must equal (a CTRL write lands whole); restart requests from pclk
 // by a four-phase handshake (requests that meet a busy handshake are merged, never lost); NO_CLOCK
-// and loss-of-lock events by toggles; clk_sar's edge count into pclk as a Gray counter.
+// (with the count pclk saw as it latched), loss-of-lock events and each restart TCTRL took by
+// toggles; clk_sar's edge count into pclk as a Gray counter.
 //
 // The sequence at each rising clk_sar (project conventions, "The logic's sequence"):
 //   step 1      band 1 at code 24 (set under reset): early -> band 2, else band 0
@@ -27,34 +28,58 @@
 //               at step 1; a second failed verify is range_err of kind VERIFY_FAIL (halt).
 //   tracking    by CTRL.MODE: 0 early: code + 1, late: code - 1, each decision; 1 once every 2^N
 //               decisions, by the sign of their sum (a zero sum holds the code); 2 frozen at the
-//               lock code; 3 manual: band MAN_BAND at once, the code walks to MAN_CODE one step a
-//               clk_sar edge and holds. Loss of lock (8 equal code updates in a row, or the code at
-//               31 pushed up or at 0 pushed down) counts code updates only: modes 0 and 1 (T4).
+//               lock code; 3 manual: the code walks to MAN_CODE one step a clk_sar edge with the
+//               gate open and holds. Loss of lock counts code updates only: modes 0 and 1 (T4):
+//               8 equal updates in a row, or the code at 31 pushed up or at 0 pushed down; in
+//               MODE 0 also the 4th update after lock when it equals the three before it (the
+//               verify's move the first, U6), so a wrong lock ends at the third tracking clk_sar
+//               after the verify, 9 input cycles after lock rises. MODE 1 keeps 8.
+//   band change MODE 3 with a MAN_BAND other than the band in use, while tracking or in manual
+//               (U3): at e0 oe falls and the code freezes (to e3); OBUF's falling-edge flops shut
+//               the gate within that whole tracking step; at e1 track falls and the band loads
+//               (the next step is an acquisition step: rst_dcdl empties the line); at e2 track
+//               rises, the gate still shut; at e3 oe rises. lock is not changed by it. Otherwise
+//               the band changes only in acquisition (oe low) and at a restart.
 //   manual      MODE 3 outside tracking (bring-up): at the next clk_sar the logic loads MAN_BAND
 //               and MAN_CODE at once (the line is idle in acquisition) and raises track and oe,
 //               with lock low. Leaving MODE 3 from there restarts acquisition (a one-shot).
 //   restart     a one-shot (below) drops lock and oe at the edge where it rises, freezes the code,
 //               and waits; TCTRL's flush brings `restart`, at which band search starts again.
+//               Every clk_sar edge with `restart` high toggles a report to pclk and stores the
+//               edge count (fbin_q + 1) at which it came (U1, U4).
 // `scode` and `band` leave straight from flops: scode is a 32-bit thermometer register
 // (scode[i] = 1 for i >= code), so exactly one bit changes a tracking step (design review R9).
 //
-// Restart sources (conventions, "Restart sources"; design review T3):
+// Restart sources (conventions, "Restart sources"; design review T3, U1, U4):
 //   retune = retune_pin | CTRL.RETUNE | oneshot. The pin and the register bit are levels. `oneshot`
 //   is a clk_sar flop, high from the rising clk_sar at which a one-shot source is taken to the
 //   next one: loss of lock, leaving manual mode unlocked, the clock's return after NO_CLOCK, and
 //   the pclk sources (a CTRL.RESTART write, the frequency monitor). A source met at an edge with
-//   `restart` high is served by that restart and raises nothing.
+//   `restart` high is served by that restart and raises nothing. The clock's return is served
+//   too, with no one-shot, when TCTRL's last restart came at a later clk_sar count than the one
+//   pclk saw as NO_CLOCK latched (16-bit wrap-around compare; U4: presetn released before the
+//   clock starts, the release flush is that restart). The return taken while the sequencer is
+//   locked is a loss of lock (LOL_COUNT, counted at the return). Every restart TCTRL takes
+//   reaches pclk (three flops, its edge `rtk_ev`) as a restart source of the monitors (U1), so a
+//   retune_pin pulse shorter than a pclk period is never missed there.
 //
 // Monitors (pclk domain; they judge nothing while a restart source is active):
-//   frequency   FREQ = clk_sar edges in the last window of 256 pclk cycles. While locked, a window
-//               more than 3 % from the reference count latched at lock restarts acquisition (R1,
-//               S3). A count below the 0.995 GHz point is TOO_SLOW, above the 2.005 GHz point
-//               TOO_FAST: range_err of that kind and lock low while it lasts; a count back inside
-//               restarts acquisition.
+//   frequency   FREQ = clk_sar edges in the last window of 256 pclk cycles. A window is judged
+//               only when no restart source (the pin, CTRL.RETUNE, a request, a loss of lock, a
+//               restart TCTRL took) was seen in it, NO_CLOCK stayed low and every pclk cycle saw
+//               a clk_sar edge (U2: a clock stopping inside the window leaves it unjudged). While
+//               locked, a window more than 3 % from the reference count latched at lock restarts
+//               acquisition (R1, S3). A count below the 0.995 GHz point is TOO_SLOW, above the
+//               2.005 GHz point TOO_FAST: range_err of that kind and lock low while it lasts; a
+//               count back inside restarts acquisition. A restart TCTRL took clears TOO_SLOW and
+//               TOO_FAST and raises no such restart (U2).
 //   activity    no clk_sar edge for 16 pclk cycles: NO_CLOCK, lock low, range_err and oe_clr high
-//               at once; the second clk_sar edge after the clock returns takes a one-shot restart
-//               (R5), which drops lock and oe: from that edge NO_CLOCK leaves the pins, and the
-//               STATUS bit clears once pclk sees it.
+//               at once; pclk keeps the count it saw then (nc_cnt_q follows the count while
+//               NO_CLOCK is low, so the served comparison is steady). The second or third
+//               clk_sar edge after the clock returns (two flops) takes a one-shot restart (R5),
+//               which drops lock and oe, unless a later restart served the return (above).
+//               NO_CLOCK acts on the pins until the edge that takes the return, and not at all
+//               once it is served; the STATUS bit clears once pclk sees the return acknowledged.
 `timescale 1ns / 1ps
 
 module boodle_ctrl #(
@@ -95,7 +120,10 @@ module boodle_ctrl #(
                          S_TRACK  = 4'd9,   // tracking, by MODE
                          S_LOST   = 4'd10,  // a one-shot is out: code frozen, wait for restart
                          S_HALT   = 4'd11,  // range error: wait for a restart
-                         S_MAN    = 4'd12;  // manual mode entered outside tracking (bring-up)
+                         S_MAN    = 4'd12,  // manual mode entered outside tracking (bring-up)
+                         S_MB_OFF = 4'd13,  // manual band change: gate shut, code frozen (a step)
+                         S_MB_LD  = 4'd14,  // manual band change: an acquisition step loads it
+                         S_MB_ON  = 4'd15;  // manual band change: tracking, gate still shut
 
   localparam logic [1:0] M_CONT = 2'd0, M_EVERY = 2'd1, M_FROZEN = 2'd2, M_MANUAL = 2'd3;
   localparam logic [4:0] CODE_BAND = 5'd24;  // band search code (design review R8)
@@ -165,8 +193,11 @@ module boodle_ctrl #(
   // toggle and take a one-shot restart (R5); nc_ack_q returns the toggle to pclk, which then
   // clears NO_CLOCK.
   logic nc_tgl_q;                  // pclk
+  logic [15:0] nc_cnt_q;           // pclk: the clk_sar count pclk saw, held while NO_CLOCK
   logic nc_s1, nc_s2, nc_ack_q;    // clk_sar
-  logic ret_take;
+  logic ret_seen, ret_served, ret_take;
+  logic [15:0] rcnt_q;             // clk_sar: the edge count at the last restart TCTRL took
+  logic [15:0] rcnt_gap;
 
   always_ff @(posedge clk_sar or negedge presetn) begin
     if (!presetn) begin
@@ -179,7 +210,28 @@ module boodle_ctrl #(
       nc_ack_q <= nc_s2;
     end
   end
-  assign ret_take = nc_s2 ^ nc_ack_q;
+  // A restart that TCTRL took at a later count than the one pclk saw as NO_CLOCK latched has
+  // served the clock's return (U4: presetn released before the clock starts, NO_CLOCK latched
+  // while the first clk_sar edges were still in pclk's synchroniser); otherwise the return takes
+  // a one-shot restart when the toggle has crossed. nc_cnt_q stopped following the count a pclk
+  // cycle before NO_CLOCK rose and rcnt_q moves only at restarts, so the comparison is steady
+  // while NO_CLOCK waits for the clk_sar domain.
+  assign ret_seen   = nc_s2 ^ nc_ack_q;
+  assign rcnt_gap   = rcnt_q - nc_cnt_q;
+  assign ret_served = !rcnt_gap[15] && (rcnt_gap != 16'd0);
+  assign ret_take   = ret_seen & ~ret_served;
+
+  // ---------------------------------------------------------------- the frequency counter
+  logic [15:0] fbin_q, fgray_q;  // clk_sar edges since reset, and their Gray code
+  always_ff @(posedge clk_sar or negedge presetn) begin
+    if (!presetn) begin
+      fbin_q  <= 16'd0;
+      fgray_q <= 16'd0;
+    end else begin
+      fbin_q  <= fbin_q + 16'd1;
+      fgray_q <= (fbin_q + 16'd1) ^ ((fbin_q + 16'd1) >> 1);
+    end
+  end
 
   // ---------------------------------------------------------------- the sequencer
   logic [3:0]  step_q, step_d;
@@ -193,6 +245,9 @@ module boodle_ctrl #(
   logic        lol_tgl_q, lol_tgl_d; // toggles at each loss of lock (counted in pclk)
   logic        last_q, last_d;       // direction of the last code update (1: up)
   logic [2:0]  run_q, run_d;         // equal code updates in a row, 0 (none yet) .. 7
+  logic [2:0]  nupd_q, nupd_d;       // code updates since lock, the verify's move first (sat. 4)
+  logic        mb_man_q, mb_man_d;   // the band change returns to S_MAN (else S_TRACK)
+  logic        rtk_tgl_q;            // toggles at each restart TCTRL takes (U1)
   logic [6:0]  dcnt_q, dcnt_d;       // MODE 1: decisions in the current window
   logic signed [8:0] dsum_q, dsum_d; // MODE 1: their sum, early +1, late -1
   logic [1:0]  mode_last_q;          // the mode at the last edge (a change clears the run)
@@ -248,8 +303,12 @@ module boodle_ctrl #(
       upd    = (dsum_now != 9'sd0);
       upd_up = (dsum_now > 9'sd0);
     end
+    // MODE 0 right after lock (U6): the fourth update equal to the three before it, when they
+    // are the first four after lock, loses lock; later, and in MODE 1, the eighth
     upd_lol = upd && ((upd_up && code_q == 5'd31) || (!upd_up && code_q == 5'd0) ||
-                      (run_q == 3'd7 && upd_up == last_q));
+                      (run_q == 3'd7 && upd_up == last_q) ||
+                      (mode_c == M_CONT && nupd_q == 3'd3 && run_q == 3'd3 &&
+                       upd_up == last_q));
   end
 
   always_comb begin
@@ -266,6 +325,8 @@ module boodle_ctrl #(
     lol_tgl_d  = lol_tgl_q;
     last_d     = last_q;
     run_d      = run_q;
+    nupd_d     = nupd_q;
+    mb_man_d   = mb_man_q;
     dcnt_d     = 7'd0;
     dsum_d     = 9'sd0;
     shift_up   = 1'b0;
@@ -290,6 +351,7 @@ module boodle_ctrl #(
       lock_d    = 1'b0;
       oe_d      = 1'b0;
       step_d    = S_LOST;
+      if (ret_take && lock_q) lol_tgl_d = ~lol_tgl_q;  // NO_CLOCK while locked: a loss of lock
     end else begin
       case (step_q)
         S_BAND1, S_BAND2, S_SAR4, S_SAR3, S_SAR2, S_SAR1, S_SAR0, S_VERIFY, S_HALT: begin
@@ -332,6 +394,7 @@ module boodle_ctrl #(
                   shift_up = 1'b1;  // the verify's early decision is the first move: F + 1 = R
                   last_d   = 1'b1;
                   run_d    = 3'd1;
+                  nupd_d   = 3'd1;
                   step_d   = S_TRACK;
                 end else if (vfail_q) begin
                   vfail2_d = 1'b1;
@@ -364,15 +427,41 @@ module boodle_ctrl #(
             oneshot_d = 1'b1;
             oe_d      = 1'b0;
             step_d    = S_LOST;
+          end else if (man_band_c != band_q) begin
+            oe_d     = 1'b0;     // a new band: the gate shuts first (U3)
+            mb_man_d = 1'b1;
+            step_d   = S_MB_OFF;
           end else begin
-            band_d     = man_band_c;
             shift_up   = man_code_c > code_q;
             shift_down = man_code_c < code_q;
           end
         end
+        // A new MAN_BAND while the line runs (U3): the gate shuts for a whole step with the code
+        // frozen (OBUF's falling-edge flops close it), one acquisition step loads the band and
+        // MAN_CODE while rst_dcdl empties the line, a tracking step follows with the gate still
+        // shut, then oe.
+        S_MB_OFF: begin
+          band_d  = man_band_c;  // band and code load whole: the line is emptied in this step
+          code_d  = man_code_c;
+          track_d = 1'b0;
+          run_d   = 3'd0;
+          step_d  = S_MB_LD;
+        end
+        S_MB_LD: begin
+          track_d = 1'b1;
+          step_d  = S_MB_ON;
+        end
+        S_MB_ON: begin
+          oe_d   = 1'b1;
+          step_d = mb_man_q ? S_MAN : S_TRACK;
+        end
         S_TRACK: begin
-          if (mode_c == M_MANUAL) begin
-            band_d     = man_band_c;
+          if (mode_c == M_MANUAL && man_band_c != band_q) begin
+            oe_d     = 1'b0;     // a new band: the gate shuts first (U3)
+            mb_man_d = 1'b0;
+            run_d    = 3'd0;
+            step_d   = S_MB_OFF;
+          end else if (mode_c == M_MANUAL) begin
             shift_up   = man_code_c > code_q;
             shift_down = man_code_c < code_q;
             run_d      = 3'd0;
@@ -395,6 +484,7 @@ module boodle_ctrl #(
               shift_down = !upd_up;
               run_d      = (run_q != 3'd0 && upd_up == last_q) ? run_q + 3'd1 : 3'd1;
               last_d     = upd_up;
+              if (nupd_q != 3'd4) nupd_d = nupd_q + 3'd1;
             end else if (mode_c == M_EVERY && dcnt_q >= win_last) begin
               run_d = 3'd0;  // a zero sum: the loop sits centred, the run starts again
             end
@@ -422,6 +512,10 @@ module boodle_ctrl #(
       lol_tgl_q   <= 1'b0;
       last_q      <= 1'b0;
       run_q       <= 3'd0;
+      nupd_q      <= 3'd0;
+      mb_man_q    <= 1'b0;
+      rtk_tgl_q   <= 1'b0;
+      rcnt_q      <= 16'd0;
       dcnt_q      <= 7'd0;
       dsum_q      <= 9'sd0;
       mode_last_q <= M_CONT;
@@ -441,6 +535,14 @@ module boodle_ctrl #(
       lol_tgl_q   <= lol_tgl_d;
       last_q      <= last_d;
       run_q       <= run_d;
+      nupd_q      <= nupd_d;
+      mb_man_q    <= mb_man_d;
+      // every restart TCTRL takes is reported to pclk (U1); its count serves a pending clock's
+      // return (U4)
+      if (restart) begin
+        rtk_tgl_q <= ~rtk_tgl_q;
+        rcnt_q    <= fbin_q + 16'd1;
+      end
       dcnt_q      <= dcnt_d;
       dsum_q      <= dsum_d;
       mode_last_q <= mode_c;
@@ -453,23 +555,12 @@ module boodle_ctrl #(
     end
   end
 
-  // ---------------------------------------------------------------- the frequency counter
-  logic [15:0] fbin_q, fgray_q;  // clk_sar edges since reset, and their Gray code
-  always_ff @(posedge clk_sar or negedge presetn) begin
-    if (!presetn) begin
-      fbin_q  <= 16'd0;
-      fgray_q <= 16'd0;
-    end else begin
-      fbin_q  <= fbin_q + 16'd1;
-      fgray_q <= (fbin_q + 16'd1) ^ ((fbin_q + 16'd1) >> 1);
-    end
-  end
-
   // ================================================================ pclk domain
   // ---------------------------------------------------------------- synchronisers
   logic        lock_s1, lock_s2, trk_s1, trk_s2, acq_s1, acq_s2;
   logic        bf_s1, bf_s2, vf_s1, vf_s2, lolt_s1, lolt_s2, lolt_s3, ack_s1, ack_s2;
   logic        nca_s1, nca_s2;
+  logic        rtk_s1, rtk_s2, rtk_s3;   // TCTRL's restarts (U1)
   logic        pin_s1, pin_s2;
   logic [6:0]  cg_s1, cg_s2;     // Gray {band, code}
   logic [15:0] fg_s1, fg_s2, fg_s3;
@@ -482,6 +573,7 @@ module boodle_ctrl #(
       {lock_s1, lock_s2, trk_s1, trk_s2, acq_s1, acq_s2} <= '0;
       {bf_s1, bf_s2, vf_s1, vf_s2, lolt_s1, lolt_s2, lolt_s3, ack_s1, ack_s2} <= '0;
       {nca_s1, nca_s2} <= '0;
+      {rtk_s1, rtk_s2, rtk_s3} <= '0;
       {pin_s1, pin_s2} <= '0;
       cg_s1 <= {2'd1, CODE_BAND ^ (CODE_BAND >> 1)};
       cg_s2 <= {2'd1, CODE_BAND ^ (CODE_BAND >> 1)};
@@ -497,6 +589,7 @@ module boodle_ctrl #(
       lolt_s1 <= lol_tgl_q; lolt_s2 <= lolt_s1; lolt_s3 <= lolt_s2;
       ack_s1  <= rq_s2;     ack_s2  <= ack_s1;
       nca_s1  <= nc_ack_q;  nca_s2  <= nca_s1;
+      rtk_s1  <= rtk_tgl_q; rtk_s2  <= rtk_s1;  rtk_s3 <= rtk_s2;
       pin_s1  <= retune_pin; pin_s2 <= pin_s1;
       cg_s1   <= gray_q;    cg_s2   <= cg_s1;
       fg_s1   <= fgray_q;   fg_s2   <= fg_s1;   fg_s3 <= fg_s2;
@@ -509,9 +602,11 @@ module boodle_ctrl #(
   endfunction
 
   logic        lol_ev;      // a loss of lock in the clk_sar domain
+  logic        rtk_ev;      // a restart that TCTRL took (U1)
   logic [15:0] fcnt_now;    // clk_sar edges since reset, as pclk sees them
   logic        edge_seen;   // at least one clk_sar edge since the last pclk cycle
   assign lol_ev    = lolt_s2 ^ lolt_s3;
+  assign rtk_ev    = rtk_s2 ^ rtk_s3;
   assign fcnt_now  = gray2bin(fg_s2);
   assign edge_seen = fg_s2 != fg_s3;
 
@@ -577,7 +672,7 @@ module boodle_ctrl #(
   logic [15:0] dev;            // |cnt - ref|
   logic        in_win;
 
-  assign quiet   = ctl_rtn_q | pin_s2 | rq_q | pend_q | lol_ev;
+  assign quiet   = ctl_rtn_q | pin_s2 | rq_q | pend_q | lol_ev | rtk_ev;
   assign win_end = (wcnt_q == 8'd255);
   assign cnt     = fcnt_now - wbase_q;
   assign dev     = (cnt > ref_q) ? cnt - ref_q : ref_q - cnt;
@@ -585,7 +680,7 @@ module boodle_ctrl #(
 
   // the judgements of a clean window, taken while nothing else is active
   logic judge;
-  assign judge = win_end && clean_q && !quiet && !nocl_q;
+  assign judge = win_end && clean_q && !quiet && !nocl_q && edge_seen;
   // 3 %: 100 |cnt - ref| > 3 ref (100 = 64 + 32 + 4), while locked and holding a reference
   logic [22:0] dev100, ref3;
   assign dev100   = ({7'd0, dev} << 6) + ({7'd0, dev} << 5) + ({7'd0, dev} << 2);
@@ -611,6 +706,7 @@ module boodle_ctrl #(
       fast_q     <= 1'b0;
       nocl_q     <= 1'b0;
       nc_tgl_q   <= 1'b0;
+      nc_cnt_q   <= 16'd0;
       idle_q     <= 5'd0;
       rq_q       <= 1'b0;
       pend_q     <= 1'b0;
@@ -633,9 +729,16 @@ module boodle_ctrl #(
           end
         end
       end
-      if (quiet || nocl_q) begin
+      // a restart source, NO_CLOCK, or a pclk cycle with no clk_sar edge (a clock stopping
+      // inside the window, U2): the window is not judged
+      if (quiet || nocl_q || !edge_seen) begin
         clean_q   <= 1'b0;
         prev_ok_q <= 1'b0;
+      end
+      // a restart that TCTRL took ends a range error of the monitor's without a restart (U2)
+      if (rtk_ev) begin
+        slow_q <= 1'b0;
+        fast_q <= 1'b0;
       end
       // the reference: at lock, the last clean window when one ended since the last restart
       // source, else the next clean window. A restart source voids it (at 2 GHz a loss of lock
@@ -652,6 +755,7 @@ module boodle_ctrl #(
         nocl_q   <= 1'b1;
         nc_tgl_q <= ~nc_tgl_q;
       end
+      if (!nocl_q) nc_cnt_q <= fcnt_now;  // steady from the cycle before NO_CLOCK rises
       // the clk_sar domain took the return (lock and oe are low): NO_CLOCK clears
       if (nocl_q && nca_s2 == nc_tgl_q) nocl_q <= 1'b0;
       // restart requests: four-phase handshake; new requests wait while it is busy
@@ -664,18 +768,14 @@ module boodle_ctrl #(
 
   // ---------------------------------------------------------------- STATUS
   logic [3:0] lolc_q;        // LOL_COUNT
-  logic       lol_any;       // a loss of lock: the sequencer's, the 3 % rule's, or NO_CLOCK locked
-  logic       nocl_rise;
-  logic       nocl_was_q;
-  assign nocl_rise = nocl_q & ~nocl_was_q;
-  assign lol_any   = lol_ev | req_step | (nocl_rise & lock_s2);
+  logic       lol_any;       // a loss of lock: the sequencer's (its own, and the clock's return
+                             // taken while locked) or the 3 % rule's
+  assign lol_any = lol_ev | req_step;
 
   always_ff @(posedge pclk or negedge presetn) begin
     if (!presetn) begin
-      lolc_q     <= 4'd0;
-      nocl_was_q <= 1'b0;
+      lolc_q <= 4'd0;
     end else begin
-      nocl_was_q <= nocl_q;
       if (wr && paddr == A_STATUS) lolc_q <= 4'd0;
       else if (lol_any && lolc_q != 4'd15) lolc_q <= lolc_q + 4'd1;
     end
@@ -690,7 +790,7 @@ module boodle_ctrl #(
   // follows nc_tgl_q): at that edge lock and oe drop and the one-shot restarts, so the relock
   // needs no wait for pclk. Both flops change rarely and in turn: the comparison does not glitch
   // while lock is high.
-  assign nocl_live = nocl_q & (nc_ack_q ^ nc_tgl_q);
+  assign nocl_live = nocl_q & (nc_ack_q ^ nc_tgl_q) & ~ret_served;
   assign mon_err   = nocl_live | slow_q | fast_q;
   // Gray to binary for {band, code}
   assign cb_p = {cg_s2[6], cg_s2[6] ^ cg_s2[5],

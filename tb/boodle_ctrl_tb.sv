@@ -15,7 +15,8 @@
 //                               the monitor; a count back inside the window restarts
 //   3 verify                    one failed verify reacquires, two are VERIFY_FAIL; a step from 2.0
 //                               to 1.0 GHz after band search (R = 31 in band 0) reacquires
-//   4 loss of lock              8 equal decisions, the code pushed past 31 and 0; LOL_COUNT
+//   4 loss of lock              4 equal updates right after lock in MODE 0 (U6), 8 later, the
+//                               code pushed past 31 and 0; LOL_COUNT
 //   5 restart sources           CTRL.RESTART one-shot, CTRL.RETUNE level: oe with restart, the
 //                               held flush
 //   6 registers                 reset values, fields, N = 0, reserved bits, writes to read-only and
@@ -30,6 +31,9 @@
 //  10 T3                        no source held high masks another (levels with levels, a one-shot
 //                               taken at the flush edge, one-shot widths, a long held pin)
 //  11 T4                        each tracking mode held 10 us: no restart, LOL_COUNT 0
+//  12 third reading             U1: a 3 ns pin pulse between pclk edges, no restart after the
+//                               relock; U2: the clock stopped 5 pclk cycles before a window's end,
+//                               no TOO_SLOW and no second restart; U3 and U6 in parts 7 and 4
 // Ends with "N passed, M failed" and the figures "checks = N", "failures = M"; exits non-zero on
 // any failure. Every wait is bounded: a stuck loop fails its checks and the bench goes on.
 `timescale 1ns / 1ps
@@ -199,8 +203,9 @@ module boodle_ctrl_tb;
   always @(lock or range_err) #0.001 check(!(lock && range_err),
                                           "lock and range_err exclude each other");
   always @(oe_clr or presetn or dut.nocl_q or dut.nc_ack_q or dut.nc_tgl_q)
-    #0.001 check(oe_clr == (!presetn || (dut.nocl_q && dut.nc_ack_q != dut.nc_tgl_q)),
-                 "oe_clr = reset or NO_CLOCK");
+    #0.001 check(oe_clr == (!presetn || (dut.nocl_q && dut.nc_ack_q != dut.nc_tgl_q &&
+                                         !dut.ret_served)),
+                 "oe_clr = reset or NO_CLOCK not served by a later restart");
   // prdata and pslverr are quiet outside accesses
   always @(posedge pclk) begin
     #0.05;
@@ -519,9 +524,9 @@ module boodle_ctrl_tb;
     force_early = 1;
     n = 0;
     while (lock && n < 20) begin wait_cs(1); n++; end
-    check(!lock && retune, "8 equal decisions: lock falls and retune rises");
-    check(n == 7, $sformatf("lock lost at the 7th tracking decision after the verify (got %0d)",
-                            n));
+    check(!lock && retune, "4 equal updates right after lock: lock falls and retune rises");
+    check(n == 3, $sformatf({"MODE 0 right after lock: lock lost at the 3rd tracking decision ",
+                             "after the verify, the 4th equal update (got %0d)"}, n));
     check(!oe, "oe falls with the loss of lock");
     force_early = -1;
     cs0 = n_cs;
@@ -534,6 +539,17 @@ module boodle_ctrl_tb;
     wr(A_STATUS, 16'hFFFF);
     rd(A_STATUS, v);
     check(v[11:8] == 0 && v[0], $sformatf("a write to STATUS clears LOL_COUNT only (%h)", v));
+    // after the first four updates: eight equal updates in a row (U6 keeps eight there)
+    lock_at_f(1.0, "loss of lock, later");
+    wait_cs(8);
+    for (k = 0; k < 4 && dut.last_q; k++) wait_cs(1);  // the last update down: a new run
+    force_early = 1;
+    n = 0;
+    while (lock && n < 20) begin wait_cs(1); n++; end
+    check(!lock && n == 8, $sformatf(
+          "after the first four updates: lock lost at the 8th equal update (got %0d)", n));
+    force_early = -1;
+    expect_relock("loss of lock, later");
 
     // the code pushed past 31 and past 0: a slow drift followed by a jump outward
     lock_at_f(1.02, "push past 31");
@@ -731,8 +747,20 @@ module boodle_ctrl_tb;
     lock_at_f(1.0, "MODE 3 band");
     c0 = code_of(scode);
     wr(A_CTRL, ctrl(3, 2, 3, c0));
-    wait_cs(6);
-    check(band == 3 && code_of(scode) == c0, "MODE 3: MAN_BAND loads, the code holds");
+    // U3: oe falls with the code frozen for a whole step, then track falls for one step while
+    // the band loads, then track, then oe; lock stays
+    for (k = 0; k < 12 && oe; k++) wait_cs(1);
+    r0 = code_of(scode);
+    check(!oe && band != 3 && track && lock, "MODE 3 band: oe falls first, band held, lock stays");
+    wait_cs(1);
+    check(!oe && band == 3 && !track && lock && code_of(scode) == c0,
+          "MODE 3 band: a step later band and MAN_CODE load with track low");
+    wait_cs(1);
+    check(!oe && band == 3 && track && lock && code_of(scode) == c0,
+          "MODE 3 band: then track rises, oe still low");
+    wait_cs(1);
+    check(oe && band == 3 && track && lock && code_of(scode) == c0,
+          "MODE 3 band: then oe rises, band and code held");
     wr(A_CTRL, CTRL_RESET);
     wait_ns(300.0);
 
@@ -826,8 +854,8 @@ module boodle_ctrl_tb;
     $display("# NO_CLOCK %0d pclk cycles after the clock stopped", n_pclk - k);
     check(!lock && range_err && oe_clr, "NO_CLOCK: lock low, range_err and oe_clr high at once");
     rd(A_STATUS, v);
-    check(v[7] && v[2] && !v[0] && v[11:8] == 1, $sformatf(
-          "STATUS %h: NO_CLOCK, range_err, a loss of lock", v));
+    check(v[7] && v[2] && !v[0] && v[11:8] == 0, $sformatf(
+          "STATUS %h: NO_CLOCK, range_err; the loss of lock is counted at the return", v));
     wait_ns(2000.0);
     check(dut.nocl_q && !lock, "NO_CLOCK holds while the clock is stopped");
     rs0 = n_restarts;
@@ -840,6 +868,8 @@ module boodle_ctrl_tb;
           $sformatf("clock back at 1.8 GHz: one restart, relock at the 8th clk_sar (%0d)",
                     lock_at));
     $display("# clock back at 1.8 GHz: lock %.1f cycles after its first edge", cycles(t, t0, 1.8));
+    rd(A_STATUS, v);
+    check(v[11:8] == 1, $sformatf("STATUS %h: the return taken while locked is a loss of lock", v));
     wait_ns(200.0);
     check(!dut.nocl_q && !oe_clr && !range_err && lock, "NO_CLOCK clears after the restart");
     // bring-up with no clock
@@ -934,6 +964,48 @@ module boodle_ctrl_tb;
     wr(A_CTRL, CTRL_RESET);
     wait_cs(20);
     check(lock, "T4: back to MODE 0, locked");
+
+    // ================================================================ 12. third reading
+    // U1: retune_pin high for 3 ns between two pclk edges across 1.0 -> 1.5 GHz, after three
+    // locked windows: one restart and a relock, then no restart and LOL_COUNT 0 over three windows
+    lock_at_f(1.0, "U1");
+    wait_ns(7800.0);
+    wr(A_STATUS, 16'h0);
+    rs0 = n_restarts;
+    @(posedge pclk);
+    #2 retune_pin = 1;
+    #1.5 period_ps = 1000.0 / 1.5;
+    #1.5 retune_pin = 0;
+    for (k = 0; k < 100 && n_restarts == rs0; k++) #1;
+    check(n_restarts == rs0 + 1, "U1: a 3 ns pin pulse restarts the loop");
+    wait_lock(200.0, t);
+    check(t > 0, "U1: relock at 1.5 GHz");
+    rs0 = n_restarts;
+    wait_ns(7800.0);
+    rd(A_STATUS, v);
+    check(lock && n_restarts == rs0 && v[11:8] == 0, $sformatf(
+          "U1: no restart and LOL_COUNT 0 over three windows after the relock (%0d, %0d)",
+          n_restarts - rs0, v[11:8]));
+    // U2: the clock stops 5 pclk cycles before a window's end: that window is not judged, so no
+    // TOO_SLOW; the return's restart, a relock, then no second restart over two windows
+    lock_at_f(1.0, "U2");
+    wait_ns(7800.0);
+    while (dut.wcnt_q != 8'd250) @(posedge pclk);
+    ck_on = 0;
+    wait_ns(1000.0);
+    rd(A_STATUS, v);
+    check(v[7] && !v[3], $sformatf("U2: NO_CLOCK and no TOO_SLOW while stopped (STATUS %h)", v));
+    rs0 = n_restarts;
+    ck_on = 1;
+    for (k = 0; k < 200 && !lock; k++) #1;
+    check(lock && n_restarts == rs0 + 1, "U2: the return's restart and a relock");
+    rs0 = n_restarts;
+    wait_ns(5200.0);
+    rd(A_STATUS, v);
+    check(lock && n_restarts == rs0 && v[2:0] == 3'b001, $sformatf(
+          "U2: no second restart, locked, no range error over two windows (STATUS %h)", v));
+    // U4 (presetn released before the clock) needs TCTRL's release flush, which this bench's
+    // TCTRL (the behavioural block's equations) does not make: the cocotb cases u4_bringup test it
 
     $display("boodle_ctrl_tb: %0d passed, %0d failed", passed, failed);
     $display("checks = %0d", passed + failed);

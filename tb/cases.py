@@ -9,7 +9,7 @@ CASES = os.path.join(ROOT, "tests", "cases")
 
 # group name: the file it reads (the order in which the tests run)
 GROUPS = ["lock", "registers", "apb", "retune", "loss_of_lock", "modes", "manual", "unannounced",
-          "clock_stop", "range", "r3", "s4"]
+          "clock_stop", "range", "r3", "s4", "u1_pin_pulse", "u2_stop", "u3_band", "u4_bringup"]
 
 
 def read(group):

@@ -107,6 +107,8 @@ class Tctrl:
         self.holds = []            # (t of H1, interrupted state, step, phase)
         self.c1_times = []         # t of each C1 of step 1
         self.sar_rises = []        # t of each rising clk_sar
+        self.falls = []            # t of each falling ck
+        self.rises = []            # t of each rising ck
 
     # ---------------------------------------------------------------- the running clock
     async def run(self):
@@ -145,6 +147,7 @@ class Tctrl:
     def _rise(self, t, T):
         dut = self.dut
         self.t_rise = t
+        self.rises.append(t)
         s = self.state
         run_old = self.rs2
         st = self.rt1 and not self.rt2
@@ -209,6 +212,7 @@ class Tctrl:
             self.dut.early.value = v
 
     def _fall(self):
+        self.falls.append(now_ps())
         if self.restart and self.dut.oe.value == 1:
             self.errors.append(f"oe high while restart is high at {now_ps():.0f} ps")
         v = int(bool(self.rs2) and self.state in (C3, F))

@@ -80,7 +80,7 @@ class Env:
         self.apb = Apb(dut, t0)
         self.tc = Tctrl(dut, self.tab, blocks)
         cocotb.start_soon(self.tc.run())
-        self.w = Watch(dut, ["lock", "range_err", "retune", "oe", "oe_clr", "track"])
+        self.w = Watch(dut, ["lock", "range_err", "retune", "oe", "oe_clr", "track", "band"])
         self.tasks = []
 
     @property
@@ -92,7 +92,8 @@ class Env:
         self.tasks.append(t)
         return t
 
-    async def release(self, f_ghz, clock_stopped=False, land_step=None, land_word=None):
+    async def release(self, f_ghz, clock_stopped=False, land_step=None, land_word=None,
+                      power_up=False):
         """Reset both domains, then release presetn and TCTRL's rstn together.
 
         ck is stopped during the reset and restarted at a chosen phase: random, or (LAND_STEP)
@@ -101,7 +102,9 @@ class Env:
         CTRL write of that word lands on that edge: the write's set-up phase then starts before
         the step, so presetn is released up to 20 ns (two pclk cycles) before rstn, far inside
         the activity monitor's 16 pclk cycles. The write's task is left in self.land_task. With
-        CLOCK_STOPPED the clock stays stopped after the release. Returns rstn's release time."""
+        CLOCK_STOPPED the clock stays stopped after the release. With POWER_UP TCTRL's flops are
+        at 0 as after power-up (rs1, rs2 low: the state F), so its release flush comes with the
+        clock's first edges. Returns rstn's release time."""
         tc, dut = self.tc, self.dut
         dut.retune_pin.value = 0
         tc.force = None
@@ -114,6 +117,9 @@ class Env:
             while not tc.stopped:
                 await Timer(100, "ps")
         await Timer(3 * PCLK_PS + int(self.rng.integers(0, PCLK_PS)), "ps")
+        if power_up:
+            tc.rs1 = tc.rs2 = tc.rt1 = tc.rt2 = 0
+            tc.state = 5   # F
         tc.clear_logs()
         self.w.clear()
         tc.errors.clear()
@@ -261,9 +267,31 @@ async def run_group(dut, group, body, timeout_us, setup=None):
             case.miss("lock and range_err both high at " + ", ".join(
                 f"{t:.0f} ps" for t in env.w.excl[:3]))
             env.w.excl.clear()
+        bad = band_while_open(env)
+        if bad:
+            case.miss("band changed with oe low under 2.4 cycles at " + ", ".join(bad[:3]))
         if case.why and os.environ.get("BOODLE_LOGIC_TRACE"):
             trace(env, case)
         record(case)
+
+
+def band_while_open(env):
+    """Band changes at which `oe` had not been low over two falling ck edges (U3): OBUF's
+    retiming flops shut the gate on the second falling edge after `oe` falls, so the band loads
+    only behind a shut gate: in U3's sequence a whole tracking step after `oe` falls, at a restart
+    2.5 cycles after it (the hold's two cycles and the flush's first half). The logs start at a
+    reset, with oe low."""
+    out = []
+    oe_log = env.w.log["oe"]
+    for t, _ in env.w.log["band"]:
+        before = [(u, v) for u, v in oe_log if u < t]
+        if before and before[-1][1] != 0:
+            out.append(f"{t:.0f} ps (oe high)")
+        elif before:
+            n = sum(1 for u in env.tc.falls if before[-1][0] < u < t)
+            if n < 2:
+                out.append(f"{t:.0f} ps (oe low over {n} falling ck edges)")
+    return out
 
 
 def trace(env, case):
@@ -797,6 +825,7 @@ async def body_r3(env, case, row, ctx):
     t0 = await env.release(grid[pairs[0][0]])
     await env.check_lock(case, t0, 30, "first lock")
     worst, worst_pair, total, done = 0.0, None, 0.0, 0
+    detail = []
     for a, b in pairs:
         fa, fb = grid[a], grid[b]
         await env.steps(int(rng.integers(4, 12)))
@@ -812,6 +841,10 @@ async def body_r3(env, case, row, ctx):
             break
         cyc = (t_lock - t_down) / (1000.0 / fb)
         per = env.periods_at(t_lock)
+        # the phase of the write's edge after the last rising ck before it, in periods of f_to,
+        # so that the model can run the same pair at the same phase (benches/logic.py)
+        rise = max(u for u in tc.rises if u <= t_down)
+        detail.append([fa, fb, round(cyc, 4), round((t_down - rise) / (1000.0 / fb), 4)])
         if cyc > maxc:
             case.miss(f"{fa} -> {fb} GHz: relock after {cyc:.2f} cycles")
         if not 0.5 <= per <= 1.5:
@@ -821,6 +854,7 @@ async def body_r3(env, case, row, ctx):
         if cyc > worst:
             worst, worst_pair = cyc, (fa, fb)
     case.fig("r3_pairs", done)
+    case.fig("r3_pair_detail", detail)
     case.fig("r3_relock_worst_cycles", round(worst, 3))
     case.fig("r3_relock_mean_cycles", round(total / max(done, 1), 3))
     case.fig("r3_worst_pair", f"{worst_pair[0]}->{worst_pair[1]}" if worst_pair else "none")
@@ -842,7 +876,7 @@ async def body_s4(env, case, row, ctx):
     tc.noise_ps = noise
     tc.rng = np.random.default_rng(seed + 1)
     await env.check_lock(case, t0, 30, "first lock")
-    late, false_err, worst = 0, 0, 0.0
+    late, false_err, losses, worst = 0, 0, 0, 0.0
     for i in range(n):
         f = float(frng.uniform(lo, hi))
         dut.retune_pin.value = 1
@@ -869,8 +903,19 @@ async def body_s4(env, case, row, ctx):
             cocotb.log.info(f"S4 acquisition {i} at {f:.4f} GHz: lock after {cyc:.2f} cycles")
         if locks:
             worst = max(worst, (locks[0] - t_fall) / T)
-        await Timer(int(float(frng.uniform(1, 6)) * T), "ps")
+            # each lock held 12 steps or more before the next retune (U6, V4): MODE 0's four
+            # equal updates after lock must not fire at a true lock under the noise
+            await env.steps(12)
+            await Timer(int(float(frng.uniform(1, 6)) * T), "ps")
+            fell = env.w.falls("lock", after=locks[0])
+            if fell:
+                losses += 1
+                cocotb.log.info(f"S4 acquisition {i} at {f:.4f} GHz: lock fell after "
+                                f"{(fell[0] - locks[0]) / T:.2f} cycles")
+        else:
+            await Timer(int(float(frng.uniform(1, 6)) * T), "ps")
     case.fig("s4_acquisitions", n)
+    case.fig("s4_losses_of_lock", losses)
     case.fig("s4_late_locks", late)
     case.fig("s4_false_errors", false_err)
     case.fig("s4_worst_lock_cycles", round(worst, 3) if math.isfinite(worst) else 9999)
@@ -878,8 +923,194 @@ async def body_s4(env, case, row, ctx):
         case.miss(f"{late} late locks of {n}")
     if false_err:
         case.miss(f"{false_err} false range errors of {n}")
+    if losses:
+        case.miss(f"{losses} losses of lock of {n}")
 
 
 @cocotb.test()
 async def s4(dut):
     await run_group(dut, "s4", body_s4, 5000)
+
+
+# ---------------------------------------------------------------- U1: a short retune_pin pulse
+THREE_WINDOWS = 3 * 256 * PCLK_PS
+
+
+async def body_u1(env, case, row, ctx):
+    """Locked for three windows at f_from, retune_pin high for pulse_cycles input cycles of
+    f_from while the source moves to f_to (halfway): a relock within 30 cycles of the pin's fall,
+    then no restart, no fall of lock and LOL_COUNT 0 over three windows."""
+    tc, dut = env.tc, env.dut
+    f1, f2, k = float(row["f_from"]), float(row["f_to"]), int(row["pulse_cycles"])
+    T1, T2 = 1000.0 / f1, 1000.0 / f2
+    t0 = await env.release(f1)
+    _, _, t_lock = await env.check_lock(case, t0, 30, "first lock")
+    await until_ps(t_lock + THREE_WINDOWS + float(env.rng.uniform(0, 256 * PCLK_PS)))
+    t_r = now_ps()
+    dut.retune_pin.value = 1
+    await until_ps(t_r + k * T1 / 2)
+    tc.period = T2
+    await until_ps(t_r + k * T1)
+    dut.retune_pin.value = 0
+    t_fall = now_ps()
+    cyc, per, t_relock = await env.check_lock(case, t_fall, 30, "relock", T=T2)
+    case.fig("relock_cycles", round(cyc, 3))
+    await until_ps(t_relock + THREE_WINDOWS)
+    n_rs = len([t for t in tc.restart_rises if t > t_relock])
+    case.fig("restarts_after_relock", n_rs)
+    if n_rs:
+        case.miss(f"{n_rs} restarts in the three windows after the relock")
+    if env.w.falls("lock", after=t_relock):
+        case.miss("lock fell in the three windows after the relock")
+    st = await env.read(A_STATUS)
+    if lol_count(st):
+        case.miss(f"LOL_COUNT reads {lol_count(st)}")
+    if not st & ST_LOCK or st & ST_RANGE:
+        case.miss(f"STATUS 0x{st:04x} three windows after the relock")
+
+
+@cocotb.test()
+async def u1_pin_pulse(dut):
+    await run_group(dut, "u1_pin_pulse", body_u1, 40)
+
+
+# ---------------------------------------------------------------- U2: the clock stops near a window's end
+async def window_end_after(env, t_min):
+    """The first rising pclk edge after T_MIN that ends a monitor window (wcnt_q 255 -> 0)."""
+    apb = env.apb
+    e = apb.next_rise(now_ps() + 1)
+    await until_ps(e + PCLK_PS / 2)
+    w = int(env.dut.wcnt_q.value)
+    end = e + (255 - w + 1) * PCLK_PS
+    while end <= t_min:
+        end += 256 * PCLK_PS
+    return end
+
+
+async def body_u2(env, case, row, ctx):
+    """Locked for three windows at f_ghz, ck stops low with its last fall about offset_pclk pclk
+    cycles before a window's end, for stop_ns, and returns at f_ghz: the return's one restart,
+    lock within 30 cycles of it, then no second restart, no fall of lock and no TOO_SLOW over two
+    windows."""
+    tc = env.tc
+    f, k, stop = float(row["f_ghz"]), int(row["offset_pclk"]), float(row["stop_ns"]) * 1000
+    T = 1000.0 / f
+    t0 = await env.release(f)
+    _, _, t_lock = await env.check_lock(case, t0, 30, "first lock")
+    await until_ps(t_lock + THREE_WINDOWS)
+    end = await window_end_after(env, now_ps() + (k + 4) * PCLK_PS + 2 * T)
+    # stop() keeps ck low from the next rising edge: called a cycle before the target
+    await until_ps(end - k * PCLK_PS - T)
+    tc.stop()
+    while not tc.stopped:
+        await Timer(10, "ps")
+    t_stop = now_ps() - T / 2
+    case.fig("stop_before_end_pclk", round((end - t_stop) / PCLK_PS, 2))
+    await until_ps(t_stop + stop)
+    if not env.w.rises("range_err", after=t_stop):
+        case.miss("no range_err while the clock was stopped")
+    t_ret = now_ps()
+    tc.resume(T)
+    r = []
+    t_end = t_ret + 200 * T
+    while not r and now_ps() < t_end:
+        await Timer(int(T), "ps")
+        r = [t for t in tc.restart_rises if t > t_ret]
+    if not r:
+        raise CaseError("no restart after the clock's return")
+    cyc, per, t_relock = await env.check_lock(case, r[0], 30, "relock after the return")
+    case.fig("relock_cycles", round(cyc, 3))
+    await until_ps(t_relock + 2 * 256 * PCLK_PS + 4 * PCLK_PS)
+    n_rs = len([t for t in tc.restart_rises if t > r[0]])
+    case.fig("second_restarts", n_rs)
+    if n_rs:
+        case.miss(f"{n_rs} restarts after the return's")
+    if env.w.falls("lock", after=t_relock):
+        case.miss("lock fell after the relock")
+    st = await env.read(A_STATUS)
+    if st & (1 << KIND_BITS["too_slow"]) or st & ST_RANGE or not st & ST_LOCK:
+        case.miss(f"STATUS 0x{st:04x} two windows after the relock")
+
+
+@cocotb.test()
+async def u2_stop(dut):
+    await run_group(dut, "u2_stop", body_u2, 40)
+
+
+# ---------------------------------------------------------------- U3: a manual band change while tracking
+async def body_u3(env, case, row, ctx):
+    """Locked at f_ghz, MODE 3 with MAN_BAND man_band and MAN_CODE the code in use: oe falls, the
+    band loads a step later with track low for one step, track then oe rise; lock stays, no
+    restart, and the band never changes with the gate open (checked in every case)."""
+    tc = env.tc
+    f, mb = float(row["f_ghz"]), int(row["man_band"])
+    t0 = await env.release(f)
+    await env.check_lock(case, t0, 30, "first lock")
+    await env.steps(5)
+    ln = env.launch_before(now_ps())
+    if ln[2] == mb:
+        raise CaseError(f"the loop locked in band {mb}: the case asks for a change")
+    t_w = await env.write(A_CTRL, ctrl_word(mode=3, man_band=mb, man_code=ln[3]))
+    await env.steps(20)
+    bands = [(t, v) for t, v in env.w.log["band"] if t > t_w]
+    if [v for _, v in bands] != [mb]:
+        case.miss(f"band changes after the write: {[v for _, v in bands]}, expected [{mb}]")
+    else:
+        tb = bands[0][0]
+        oe_f = [t for t in env.w.falls("oe", after=t_w) if t < tb]
+        oe_r = [t for t in env.w.rises("oe", after=tb)]
+        tr_f = [t for t in env.w.falls("track", after=t_w)]
+        tr_r = [t for t in env.w.rises("track", after=tb)]
+        if not oe_f or not oe_r or not tr_f or not tr_r:
+            case.miss(f"oe falls {len(oe_f)}, rises {len(oe_r)}; track falls {len(tr_f)}, "
+                      f"rises {len(tr_r)}")
+        else:
+            case.fig("oe_low_before_band_cycles", round((tb - oe_f[-1]) / env.T, 3))
+            case.fig("track_low_cycles", round((tr_r[0] - tr_f[0]) / env.T, 3))
+            case.fig("oe_low_cycles", round((oe_r[0] - oe_f[-1]) / env.T, 3))
+            if tr_f[0] < tb - 0.1 * env.T or (tr_r[0] - tr_f[0]) < 2.9 * env.T:
+                case.miss("track did not fall with the band load for a whole step")
+            if oe_r[0] < tr_r[0] + 2.9 * env.T:
+                case.miss("oe rose less than a step after track")
+    if env.w.falls("lock", after=t_w):
+        case.miss("lock fell")
+    if [t for t in tc.restart_rises if t > t_w]:
+        case.miss("a restart")
+
+
+@cocotb.test()
+async def u3_band(dut):
+    await run_group(dut, "u3_band", body_u3, 10)
+
+
+# ---------------------------------------------------------------- U4: presetn before the clock
+async def body_u4(env, case, row, ctx):
+    """presetn (and TCTRL's rstn) released gap_ns before the input clock's first edge, TCTRL's
+    flops at 0 as after power-up: lock within 30 cycles of the clock's first edge, then over one
+    window no fall of lock, no second restart, oe_clr low, LOL_COUNT 0 and no range error."""
+    tc = env.tc
+    f, gap = float(row["f_ghz"]), float(row["gap_ns"]) * 1000
+    T = 1000.0 / f
+    t_rel = await env.release(f, clock_stopped=True, power_up=True)
+    await until_ps(t_rel + gap)
+    t_clk = now_ps()
+    tc.resume(T)
+    cyc, per, t_lock = await env.check_lock(case, t_clk, 30, "bring-up")
+    case.fig("lock_cycles", round(cyc, 3))
+    await until_ps(t_lock + 256 * PCLK_PS + 4 * PCLK_PS)
+    n_rs = len([t for t in tc.restart_rises if t > t_clk])
+    case.fig("restarts", n_rs)
+    if n_rs != 1:
+        case.miss(f"{n_rs} restarts after the clock started (the release flush alone expected)")
+    if env.w.falls("lock", after=t_lock):
+        case.miss("lock fell after it rose")
+    if env.w.rises("oe_clr", after=t_lock):
+        case.miss("oe_clr rose after lock")
+    st = await env.read(A_STATUS)
+    if lol_count(st) or st & ST_RANGE or not st & ST_LOCK:
+        case.miss(f"STATUS 0x{st:04x} a window after lock")
+
+
+@cocotb.test()
+async def u4_bringup(dut):
+    await run_group(dut, "u4_bringup", body_u4, 20)

@@ -104,30 +104,65 @@ bench's TCTRL end the flush one cycle sooner, and the model now follows them.) T
   smp_en is high clocks the flop (`blocks.sample`); early is the last such sample, 0 when none came.
   So a loop delay near two periods reads the previous cycle's launch, as the transistors would.
 - **The logic at each rising clk_sar** (falling ck of C3 and of the first flush cycle, + d_clk_sar),
-  conventions, "The logic's sequence": restart (S in H1, H2, F) returns to band 1, code 24; band
-  search, SAR, F = R - 1, BAND_FAIL when F is outside 2-29 (the logic halts until a restart), the
-  verify at F (early: lock, track, the code to R; late: acquisition again, the second failure is
-  VERIFY_FAIL), tracking by CTRL.MODE (below), loss of lock on the 8th equal code update in a
-  row (the verify's move F -> R is the first) or an update up at 31 or down at 0.
+  as rtl/boodle_ctrl.sv in its order of priority (issue 14, design review U5): TCTRL's restart
+  (S in H1, H2, F; the release flush included) returns to band 1, code 24 and toggles the restart
+  report to pclk with the edge's count (U1); else a pclk request (its two flops' rising edge) or
+  the clock's return takes the one-shot (lock drops, the code freezes); else the sequence: band
+  search, SAR, F = R - 1; F = 30 in band 0, 1 or 2 counts as a failed verify (band search again,
+  a second failure BAND_FAIL); F outside 2-29 otherwise BAND_FAIL (halt); the verify at F (early:
+  lock, track, the code to R; late: acquisition again, the second failure VERIFY_FAIL);
+  tracking by CTRL.MODE (below). Loss of lock: in MODE 0 the fourth update after lock equal to
+  the three before it (the verify's move F -> R the first, U6); in modes 0 and 1 the eighth
+  equal update in a row; an update up at 31 or down at 0.
 - **Tracking modes** (`loop.track_update`, as rtl/boodle_ctrl.sv; doc/registers.md), each
   decision d = +1 early, -1 late, giving an update u: MODE 0, u = d at every decision; MODE 1,
   u = sign(d[1] + ... + d[2^N]) at the last decision of each window of 2^N (N stored as max(N, 1)),
   0 otherwise, a zero sum holding the code and starting the run of equal updates again; MODE 2,
   u = 0 (frozen at R; no loss of lock). The mode is in force for the whole run (`simulate(...,
-  mode, n)`); a change while tracking and MODE 3 are not modelled.
-- **Restart sources.** retune = pin | CTRL.RETUNE | one-shot; the one-shot (loss of lock, the
-  monitor) is high from one rising clk_sar to the next (the flush's, once TCTRL's hold has begun).
-- **Monitors** (doc/registers.md, pclk 100 MHz at a seeded phase): FREQ = clk_sar rising edges in
-  each window of 256 pclk cycles, judged 2 pclk cycles after the window; a window that overlaps
-  retune high is not judged. FREQ < 849: TOO_SLOW, > 1711: TOO_FAST (range_err, lock low, the logic
-  halts). While locked, FREQ more than 3 % from the reference requests a restart, which two clk_sar
-  flops catch before the one-shot. Activity: no clk_sar edge for 16 pclk cycles: NO_CLOCK.
+  mode, n)`); a change while tracking and MODE 3 are not modelled. `simulate(..., start=(band,
+  code, last, run, since))` starts from a lock; SINCE, the updates since lock, defaults to 4
+  (past U6's first four).
+- **Restart sources.** retune = pin | CTRL.RETUNE | one-shot; the one-shot (loss of lock, a pclk
+  request, the clock's return) is high from one rising clk_sar to the next.
+- **The pclk domain** (`loop.Pclk`, doc/registers.md, "Monitors"), one pclk edge at a time, its
+  flops as the RTL's: clk_sar's edge count through two flops, windows of 256 pclk cycles ending at
+  pclk edge 256 w - 1. A window is judged when no restart source was seen in it (CTRL.RETUNE, the
+  pin through two flops, a request, a loss of lock, a restart TCTRL took: U1), NO_CLOCK stayed low,
+  every pclk cycle saw a clk_sar edge (U2) and it is not the first. A judged window sets TOO_SLOW
+  (< 849) or TOO_FAST (> 1711), which mask `lock` and raise `range_err` while they last (the
+  sequencer keeps tracking), requests a restart when it is back inside after one outside, and
+  while locked requests a restart at more than 3 % from the reference. The reference, taken as
+  the synchronised lock rises: the last judged window when one ended since the last restart
+  source, else the next one. A restart TCTRL took clears TOO_SLOW and TOO_FAST with no request
+  (U2). NO_CLOCK (no edge for 16 pclk cycles) stores the count pclk saw; at the clk_sar edge
+  where its toggle has crossed (two flops) the return is served when TCTRL's last restart came at
+  a later count (U4), else the one-shot is taken there. `lock` = lock_q and not (TOO_SLOW or
+  TOO_FAST or NO_CLOCK not yet taken by the clk_sar domain); every output t_logic after its
+  clock's edge.
+- **The clock** (`loop.source_clock`): a schedule entry of 0 GHz stops ck low after the running
+  cycle; the next entry's time is its return. `simulate(..., rstn_sync=1)` holds TCTRL's run low
+  for the first cycle (rstn released before the clock: its synchroniser), `pin=` gives
+  retune_pin's intervals beside CTRL.RETUNE's (`retune=`).
 
-Choices where the documents are silent (the logic should match them, or the model follows the
-logic): the monitor's **reference is the first whole window that starts after lock rose** (the
-register map says the count is "latched anew at each lock"; the window just before lock holds the
-old frequency's edges or a held flush, and would restart a loop that just relocked); the monitor's
-request crosses into the clk_sar domain through two flops; BAND_FAIL is checked in every band.
+### The model against the logic (issue 14, design review U5, U6)
+
+Scratch runs on the tables of `signoff sim ... logic` at /work/runs/base_logic_{tt,ss,ff}
+(driver /work/runs/model_dev/driver.py; not a signoff run of the bench):
+- the cases of tests/cases/u1_pin_pulse.csv, u2_stop.csv, u4_bringup.csv and unannounced.csv,
+  run with the rules as they stood before U1, U2 and U4 (a scratch copy of the model), miss as
+  the design review says: U1 pulses of 2-9 cycles (the old reference restarts the relocked loop),
+  U2 stops 4-18 pclk before a window's end (TOO_SLOW, then a second restart), U4 lock 36.7 cycles
+  after the release (the return's one-shot); with the new rules they pass, but for U4 at 2.0 GHz
+  with the clock starting 134-142 ns after presetn: NO_CLOCK latches about 12 ns after the clock
+  started (its synchroniser has not yet shown pclk an edge), after or just before lock, so lock
+  falls (or rises late, 31.9 cycles) until the toggle reaches the clk_sar domain;
+- U6: a wrong lock is not always over at the fourth update: at 0.465 periods (2.0 -> 1.0 GHz
+  after the SAR's last decision) the verify reads early but tracking reads late (the fb edge
+  comes before the tracking window opens at the falling ck of C1), so the updates go up, down,
+  down, ... and lock falls at the eighth: 24 cycles; at 1.5-1.6 periods (a step just after the
+  verify's decision, 1.0 -> 1.7 GHz) the first tracking step sees no fb edge (late), 27 cycles;
+  at 1.65-1.85 periods (1.0 -> 1.8-2.0 GHz) the loop settles at two periods and the monitor,
+  whose reference comes from the first window at f_b, never restarts it.
 
 ## Tables: how they are measured
 

@@ -22,7 +22,8 @@ range_err pslverr`.
 - `range_err`: BAND_FAIL, VERIFY_FAIL, TOO_SLOW, TOO_FAST or NO_CLOCK. `lock` and `range_err`
   never hold together.
 - `oe` = the `oe` register and not `restart`; `oe_clr` = reset or NO_CLOCK (until the `clk_sar`
-  edge that takes the clock's return, at which `oe` and `lock` drop).
+  edge that takes the clock's return, at which `oe` and `lock` drop; not at all once a restart
+  after NO_CLOCK's count has served the return, design review U4).
 - `pslverr`: high in the access phase (`psel` and `penable`) of an access to an unmapped address or
   a write to a read-only register (CODE, FREQ); such an access changes nothing and reads 0.
   `prdata` is 0 outside read accesses.
@@ -67,19 +68,28 @@ doc/logic_loop.md, gives the reasons):
 - MODE 1: decisions are summed (early +1, late −1) over a window of 2^N; at its end the code moves
   by one in the sum's direction, and a zero sum holds it. MODE 2: the code stays where it is (at
   lock: the lock code R); MODE 2 chosen while tracking freezes the current code, with no jump.
-  MODE 3 while tracking: MAN_BAND loads at once, the code walks to MAN_CODE one step a `clk_sar`
-  edge (one `scode` bit a step) and holds; `lock`, `track`, `oe` stay; back to MODE 0 or 1,
+  MODE 3 while tracking: the code walks to MAN_CODE one step a `clk_sar` edge (one `scode` bit a
+  step) and holds, with `lock`, `track` and `oe` kept. A MAN_BAND other than the band in use loads
+  behind a shut gate (design review U3): at one `clk_sar` `oe` falls and the code freezes for a
+  whole step (OBUF's falling-edge flops shut the gate); at the next `track` falls for one
+  acquisition step, in which MAN_BAND and MAN_CODE load together while `rst_dcdl` empties the
+  line; then `track` rises for a step with the gate still shut; then `oe` rises. `lock` is not
+  changed by it; the same order applies in manual mode entered outside tracking. Back to MODE 0 or 1,
   tracking goes on from there (push runs). MODE 3 outside tracking (acquiring or halted on a range
   error): at the next `clk_sar` the manual band and code load at once (the line is idle), `track`
   and `oe` rise, `lock` stays low; leaving MODE 3 from there restarts acquisition. A mode change
   while tracking starts a new window and a new run of equal updates.
 - Loss of lock (modes 0 and 1 only): 8 equal code updates in a row (the verify's move counts as the
-  first), or an update up at code 31 or down at code 0. In MODE 1 an update is a window's move; a
-  zero sum starts the run again. No loss of lock in modes 2 and 3 (design review T4).
+  first), or an update up at code 31 or down at code 0. In MODE 0, when the first four updates after
+  lock (the verify's move first) are all equal, lock is lost at the fourth (design review U6: at a
+  true lock the code R reads early and R + 1 may flip under noise, but R + 2 reads late). In MODE 1
+  an update is a window's move (eight always: a window's move can follow drift four times in a
+  row); a zero sum starts the run again. No loss of lock in modes 2 and 3 (design review T4).
 - ACQ is high from reset or restart to lock or a range error (also after a failed verify, and
   after F = 30 in band 0, 1 or 2, which reacquires as a failed verify does).
 - LOL_COUNT counts the sequencer's losses of lock, the frequency monitor's restarts while locked
-  (an unannounced step), and NO_CLOCK while locked.
+  (an unannounced step), and the clock's return after NO_CLOCK when it is taken while locked
+  (counted at the return, in the `clk_sar` domain).
 - CODE's band is Gray-coded too (band 1 → 2 changes one bit); band and code move together only in
   acquisition and manual loads, where a read may mix old and new.
 
@@ -89,8 +99,12 @@ doc/logic_loop.md, gives the reasons):
   two flops and, every 256 `pclk` cycles, takes the difference as FREQ. At 100 MHz, 1.0 GHz reads
   853.3 and 2.0 GHz 1706.7 on average, ±2 counts from quantisation and synchronisation. FREQ is
   written at every window's end; the monitor judges only a **clean** window: one that is not the
-  first after reset and during which no restart source was seen (`retune_pin` through two `pclk`
-  flops, CTRL.RETUNE, a one-shot request of its own, a loss of lock) and NO_CLOCK was low.
+  first after reset, during which no restart source was seen (`retune_pin` through two `pclk`
+  flops, CTRL.RETUNE, a one-shot request of its own, a loss of lock, and every restart that TCTRL
+  took: a `clk_sar` flop toggles at each `clk_sar` edge with `restart` high and reaches `pclk`
+  through two flops, so a `retune_pin` pulse shorter than a `pclk` period is never missed, design
+  review U1), NO_CLOCK was low, and every `pclk` cycle saw a `clk_sar` edge (a clock stopping
+  inside the window leaves it unjudged, design review U2).
 - While locked, a clean window whose count differs from the reference by more than 3 %
   (100 · |count − ref| > 3 · ref) restarts acquisition (a one-shot, design review R1, S3). The
   reference, taken as `lock` rises: the last clean window, when one ended since the last restart
@@ -98,10 +112,16 @@ doc/logic_loop.md, gives the reasons):
   rise (so an announced change is never judged against the old frequency).
 - A clean window's count below the 0.995 GHz point (849) is TOO_SLOW, above the 2.005 GHz point
   (1711) TOO_FAST: `range_err` with that kind and `lock` low while it lasts (the sequencer may
-  still track). A clean window back inside after one outside restarts acquisition (a one-shot).
+  still track). A clean window back inside after one outside restarts acquisition (a one-shot). A
+  restart that TCTRL takes clears TOO_SLOW and TOO_FAST and raises no such restart (U2).
 - **Activity monitor.** No `clk_sar` edge for 16 `pclk` cycles (the counter is held while
   `retune_pin` or CTRL.RETUNE is high: a held flush stops `clk_sar`): `lock` falls, NO_CLOCK and
   `range_err` rise, `oe_clr` shuts OBUF's gate at once; with the synchroniser, 20 `pclk` cycles
   after the last edge. When edges return, the second `clk_sar`
   edge takes a one-shot restart (design review R5), dropping `lock` and `oe`; from that edge
-  NO_CLOCK leaves the pins, and the STATUS bit clears two to three `pclk` cycles later.
+  NO_CLOCK leaves the pins, and the STATUS bit clears two to three `pclk` cycles later. A restart
+  that TCTRL took at a later `clk_sar` count than the one `pclk` saw as NO_CLOCK latched serves the
+  return instead (design review U4): `presetn` released before the input clock runs, the ordinary
+  bring-up order, latches NO_CLOCK, and the release flush that follows the clock's first edges is
+  that restart, so no second acquisition follows and NO_CLOCK never reaches the pins; with the
+  synchroniser NO_CLOCK can latch 20 to 30 ns after the clock started (V5).
