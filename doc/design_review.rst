@@ -8,7 +8,7 @@ review of the plan", T1 to T5 from its section "Second reading (turn 2)", and U1
 from its section "Third reading (turn 3)". A run is a bench of ``signoff/boodle.toml`` and the rows
 that judge its figures. Each figure names the run that made it, and the sign-off run of record is
 the one CI makes. An open finding stands in ``signoff/pending`` under the key given in its status,
-with its reason and its attempts. U1 to U6 are built by the issue "The logic's restart sources,
+with its reason and its attempts. U1 to U6 were built by the issue "The logic's restart sources,
 monitors and bring-up order made safe", U7 to U9 by the issue "Static phase error and dither as a
 user meets them", and U10 by the issue "Close the corners and the verification".
 
@@ -280,47 +280,65 @@ margin or a budget is short while the rows are met, or the datasheet states less
      - major
      - Every restart that TCTRL takes toggles a ``clk_sar`` flop, whose synchronised edge is a
        restart source in the pclk domain.
-     - cocotb: pin pulses of 2 to 12 input cycles across 1.0 to 1.5 GHz after three locked
-       windows, with no restart and no loss-of-lock count over three windows after the relock. No
-       run yet.
-     - open: ``U1``, built by a later issue
+     - cocotb ``u1_pin_pulse``: pin pulses of 2 to 12 input cycles across 1.0 to 1.5 GHz after
+       three locked windows: relock in 26.49 cycles at worst, no restart and LOL_COUNT 0 over three
+       windows after it (row ``u1_restarts_after_relock``: 0; signoff sim b8aeeef, ``logic``, tt).
+       ``logic_tb`` part 12: a 3 ns pulse between two pclk edges. Planted fault
+       ``u1_restart_unreported`` (the report left out of the monitor's restart sources) fails
+       ``logic_tb_failures``.
+     - closed
    * - U2
      - The input stops 4 to 19 pclk cycles before a window ends, and the window latches TOO_SLOW.
        ``lock`` stays low after the return, and the first window in range restarts the loop.
      - major
      - A window with any pclk cycle without a ``clk_sar`` edge is not judged, and a restart clears
        TOO_SLOW and TOO_FAST.
-     - cocotb: the stop at every pclk offset from 2 to 20 before a window's end, at 1.0 and
-       1.05 GHz, with lock within 30 cycles and no second restart. No run yet.
-     - open: ``U2``, built by a later issue
+     - cocotb ``u2_stop``: the stop at every pclk offset from 2 to 20 before a window's end, at
+       1.0 and 1.05 GHz (38 cases): lock 28.5 cycles at worst after the return's restart, no second
+       restart, no TOO_SLOW (rows ``u2_relock``, ``u2_second_restarts``; signoff sim b8aeeef,
+       ``logic``, tt). ``logic_tb`` part 12: the stop 5 pclk cycles before a window's end. Planted
+       fault ``u2_judge_stopping`` fails ``logic_tb_failures``.
+     - closed
    * - U3
      - A MODE 3 band change in tracking (band 3 to 0 at ff 1.0 GHz) sends about 110 ps (11 % of T)
        to the spine with ``lock`` and ``oe`` high.
      - critical
      - A new MAN_BAND loads in order: ``oe`` low with the code frozen for a whole step, ``track``
-       low for one acquisition step with ``rst_dcdl`` holding the line empty, then ``track``, then
-       ``oe``.
-     - cocotb: ``band`` changes only after ``oe`` has been low a whole step. The transistor glitch
-       bench (line, LDRV, OBUF, spine stand-in) at ff 1.0 GHz band 3 to 0 and at ss 2.0 GHz, with
-       no spine pulse under 45 % of T or 90 % of vdd. No run yet.
-     - open: ``U3``, built by a later issue
+       low for one acquisition step in which MAN_BAND and MAN_CODE load while ``rst_dcdl`` holds
+       the line empty, then ``track``, then ``oe``.
+     - cocotb: in every case of every group ``band`` changes only after ``oe`` has been low over
+       two falling ``ck`` edges; ``u3_band`` (4 cases): ``oe`` low 3.0 cycles before the band
+       changes (row ``u3_oe_low_before_band``; signoff sim b8aeeef, ``logic``, tt). ``logic_tb``
+       part 7 checks the order edge by edge; planted fault ``u3_band_at_once`` fails
+       ``logic_tb_failures``. The transistor run ``glitch_band``: U3_GLITCH_RESULT
+     - U3_GLITCH_STATUS
    * - U4
      - ``presetn`` rising more than 16 pclk cycles before the input clock costs a second
        acquisition, and lock comes 36.5 cycles after the release.
      - major
      - A restart that TCTRL reports after the count at which NO_CLOCK latched serves the clock's
        return.
-     - cocotb: ``presetn`` 0.2, 1 and 5 µs and 130 to 200 ns (2 ns steps) before the clock, at 1.0
-       and 2.0 GHz, with lock within 30 cycles of the release. No run yet.
-     - open: ``U4``, built by a later issue
+     - cocotb ``u4_bringup``: ``presetn`` 1 and 5 µs and 130 to 200 ns (2 ns steps) before the
+       clock, at 1.0 and 2.0 GHz (76 cases), TCTRL's flops at 0 as after power-up: lock 25.5
+       cycles after the clock's first edge, one restart (the release flush), no fall of lock, no
+       ``oe_clr`` after lock, LOL_COUNT 0 (rows ``u4_bringup_lock``, ``u4_bringup_restarts``;
+       signoff sim b8aeeef, ``logic``, tt). NO_CLOCK never reaches the pins once served, so the
+       2.0 GHz gaps of 134 to 144 ns, where NO_CLOCK latches after lock has risen, keep ``lock``
+       (they dropped it while the pins waited for the clk_sar domain). Planted fault
+       ``u4_return_not_served`` fails ``u4_bringup_restarts``.
+     - closed
    * - U5
      - The model halts, restarts and takes its reference where the logic does not (the cases of U1,
        U2 and U4), and ``r3_model_agreement`` compares only the two worst relocks.
      - major
      - The model follows the logic in each place, and the agreement is taken pair by pair.
-     - ``model`` and ``logic``: the 110 pairs compared one by one, and every U1, U2 and U4 case run
-       in both. No run yet.
-     - open: ``U5``, built by a later issue
+     - ``model`` follows the logic flop for flop in the pclk domain (doc/model.md). ``logic``: the
+       110 pairs compared one by one, worst difference 0.364 cycles (row ``r3_model_agreement``;
+       signoff sim b8aeeef, ``logic``, tt). ``model``: the U1, U2, U4 and unannounced cases
+       (136) run in the model, 2 miss (row ``model_logic_cases``: the listed
+       ``r1_sar_2p0_to_1p0`` and ``r1_early_1p0_to_2p0``, a two-period lock the model shows and
+       cocotb's emulator does not; signoff sim b8aeeef, ``model``, tt).
+     - open: ``boodle:spec:model_logic_cases``
    * - U6
      - An unannounced 2.0 to 1.0 GHz step during the SAR raises ``lock`` at 0.46 to 0.49 periods
        until loss of lock 24 cycles later.
@@ -328,11 +346,15 @@ margin or a budget is short while the rows are met, or the datasheet states less
      - The input contract holds the frequency from release to lock unless ``retune`` announces a
        change. In MODE 0, loss of lock acts on four equal updates just after lock, so a wrong lock
        ends 9 cycles after it rises. MODE 1 keeps eight.
-     - ``model`` over every ordered grid pair and step position in acquisition (wrong locks counted,
-       the longest wrong hold a row); S4's noise run with each lock held 12 steps (0 losses); a
-       MODE 1 drift case at N = 7. The cocotb case ``unannounced/r1_sar_2p0_to_1p0`` stays a listed
-       miss. No run yet.
-     - open: ``U6``, built by a later issue; ``boodle:spec:logic``
+     - ``model`` over every ordered grid pair and step position in acquisition (2,640 runs a
+       corner): 50 wrong first locks at tt, and lock held past the rule's 9.3 cycles in 21 runs, to
+       the run's end where a step after the verify's decision settles at two periods (row
+       ``u6_wrong_lock_hold`` missed; signoff sim b8aeeef, ``model``, tt). S4's noise run with each
+       lock held 12 steps: 0 late locks, 0 false errors, 0 losses (row ``s4_losses_of_lock``); the
+       MODE 1 drift case at N = 7: 0 losses (row ``u6_mode1_drift``). The cocotb case
+       ``unannounced/r1_sar_2p0_to_1p0`` stays a listed miss; its wrong lock now ends 9.0 cycles
+       after it rises. Planted fault ``u6_lol_eight_only`` fails ``logic_tb_failures``.
+     - open: ``boodle:spec:u6_wrong_lock_hold``, ``boodle:spec:logic``
    * - U7
      - Static phase error is judged on nominal devices, while 15 mV mismatch draws moved the lock
        point by up to 1.5 % of T at ss 2.0 GHz.
@@ -397,12 +419,14 @@ margin or a budget is short while the rows are met, or the datasheet states less
        acts in S4's run.
      - major
      - The short rule in MODE 0 only, S4 with each lock held 12 steps, and a MODE 1 drift case.
-     - U6's cases. No run yet.
-     - open: ``U6``, built by a later issue
+     - S4 with each lock held 12 steps: 0 losses; the MODE 1 drift case: 0 losses (signoff sim
+       b8aeeef, ``logic`` and ``model``, tt).
+     - closed
    * - V5
      - ``presetn`` 130-160 ns before the clock at 1.0 GHz: NO_CLOCK fires with ``clk_sar``
        running, and lock is dropped and reacquired about 60 cycles after the release.
      - major
      - Any restart reported after NO_CLOCK's latched count serves the return.
-     - U4's cocotb cases at 130-200 ns gaps. No run yet.
-     - open: ``U4``, built by a later issue
+     - U4's cocotb cases at 130-200 ns gaps, 1.0 and 2.0 GHz: every case passes (signoff sim
+       b8aeeef, ``logic``, tt).
+     - closed

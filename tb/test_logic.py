@@ -269,7 +269,8 @@ async def run_group(dut, group, body, timeout_us, setup=None):
             env.w.excl.clear()
         bad = band_while_open(env)
         if bad:
-            case.miss("band changed with oe low under 2.4 cycles at " + ", ".join(bad[:3]))
+            case.miss("band changed with oe low over fewer than two falling ck edges at " +
+                      ", ".join(bad[:3]))
         if case.why and os.environ.get("BOODLE_LOGIC_TRACE"):
             trace(env, case)
         record(case)

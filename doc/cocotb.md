@@ -24,10 +24,17 @@ monitors against the contracts of the project conventions ("Timing of a step", "
 
 Rows (signoff/boodle.toml): the locked row `logic` (logic.failures = 0 at tt); `logic_ss`,
 `logic_ff` (the same at ss and ff, so that every corner's table counts); `logic_tests` (at least
-153 cases ran; 155 are listed); `s4_late_locks`, `s4_false_errors` (0); `r3_cocotb_relock` (≤ 30
-cycles); `r3_model_agreement` (the cocotb and model worsts over the 110 pairs within 1 cycle,
-design review R3); `r5_error_pclk` (≤ 64 pclk cycles); `r5_relock` (≤ 30 cycles). The bench
-also prints the table's cost (`table_device_evals_m`) and cocotb's run time (`cocotb_s`).
+284 cases ran; 284 are listed); `s4_late_locks`, `s4_false_errors` (0); `r3_cocotb_relock` (≤ 30
+cycles); `r3_model_agreement` (pair by pair: each of the 110 pairs' cocotb relock against the
+model's run of the same pair with RETUNE's fall at the cocotb pair's phase after `ck`, the worst
+difference within 1 cycle; design review R3 and U5); `r5_error_pclk` (≤ 64 pclk cycles); `r5_relock` (≤ 30 cycles, from the first
+restart that TCTRL takes after the clock's return: the return's one-shot, or the release flush
+when `presetn` was released with the clock stopped). Issue 14 (design review U1 to U6) adds, at tt
+(the same cases run at ss and ff, where `logic_ss` and `logic_ff` count every miss):
+`s4_losses_of_lock` (0), `u1_restarts_after_relock` (0), `u2_second_restarts` (0), `u2_relock`
+(≤ 30 cycles), `u3_oe_low_before_band` (≥ 2.9 cycles), `u4_bringup_lock` (≤ 30 cycles) and
+`u4_bringup_restarts` (≤ 1). The bench also prints the table's cost (`table_device_evals_m`) and
+cocotb's run time (`cocotb_s`).
 
 ## The loop around the logic (tb/loopenv.py)
 
@@ -49,7 +56,8 @@ describe it:
 - release: ck is stopped while presetn and rstn are low, restarted at a chosen phase, and rstn and
   presetn rise together at a random point of the third cycle; rs1 takes rstn at the next edge,
   the cycle in which run rises is the release flush (one clk_sar with restart high), C1 of step
-  1 follows.
+  1 follows. The U4 cases release with the clock stopped and TCTRL's flops at 0 as after power-up
+  (rs1, rs2 low, the state F): the release flush then comes with the clock's first edges.
 
 **SMP**: `early` is 0 from the rising ck of C1 (rst_dff falls, the sampler's reset shows); the
 decision on the edge launched in that C1, for the band and code that the logic drives at the
@@ -64,11 +72,16 @@ and the phase between them is set by each case's release). **APB**: set-up and a
 driven at falling pclk edges, no wait states, `prdata` and `pslverr` read 200 ps before the
 rising edge that ends the access phase; a write can be aimed at a given rising pclk edge.
 
-**Watchers**: every change of lock, range_err, retune, oe, oe_clr, track with its time. Checked in
-every case: scode a thermometer code at every launch, no unknown output at a launch, lock and
-range_err never both high (judged once a time step has settled), oe low whenever restart is high.
+**Watchers**: every change of lock, range_err, retune, oe, oe_clr, track and band with its time,
+and TCTRL's rising and falling ck edges. Checked in every case: scode a thermometer code at every
+launch, no unknown output at a launch, lock and range_err never both high (judged once a time step
+has settled), oe low whenever restart is high, and (design review U3) the band changes only with
+oe low over two falling ck edges or more: OBUF's retiming flops shut the gate on the second
+falling edge after oe falls, so a band never loads behind an open gate. In U3's sequence the band
+loads a whole tracking step after oe falls; at a restart 2.5 cycles after it (TCTRL's two hold
+cycles and the flush's first half).
 
-## The cases (tests/cases/, 155)
+## The cases (tests/cases/, 284)
 
 | group | cases | what is run | expected |
 |---|---|---|---|
@@ -83,7 +96,11 @@ range_err never both high (judged once a time step has settled), oe low whenever
 | clock_stop | 4 | R5: ck stopped 2 µs while tracking (then at another frequency), 0.5 µs during the SAR, and absent at the release for 2 µs | range_err, NO_CLOCK, oe_clr, lock low within 64 pclk cycles; after the return a restart and a lock within 30 cycles of it at one period, NO_CLOCK and oe_clr cleared |
 | range | 64 | R4: 0.850 to 0.995 and 2.005 to 2.150 GHz by 5 MHz; 0.5, 3.0, 0.3 and 20 GHz | lock or range_err by cycle 30, never both; within 8 µs range_err with TOO_SLOW or TOO_FAST (and BAND_FAIL at 0.3 and 20 GHz, beyond every corner's line), lock low; 0.995 and 2.005 GHz (within the monitor's 2 counts of its limits) may lock at one period instead |
 | r3 | 1 | R3: all 110 ordered pairs of the 1.0 to 2.0 GHz grid by 0.1 in one chain (a seeded Euler walk), CTRL.RETUNE written 1 and 0 at random pclk phases, the frequency changed between | relock from the pclk edge that writes RETUNE = 0 within 30 cycles of the new frequency, at one period |
-| s4 | 1 | S4: 1,000 acquisitions at seeded uniform frequencies from 1.0 to 2.0 GHz, each started by retune_pin held three cycles across the change, 1 ps rms Gaussian noise on every decision's margin | no late lock (over 30 cycles from the pin's fall), no range error |
+| s4 | 1 | S4: 1,000 acquisitions at seeded uniform frequencies from 1.0 to 2.0 GHz, each started by retune_pin held three cycles across the change, 1 ps rms Gaussian noise on every decision's margin; each lock held 12 steps or more (then 1 to 6 cycles) before the next retune, so that MODE 0's four equal updates after lock (U6) get to act | no late lock (over 30 cycles from the pin's fall), no range error, no loss of lock (figure `s4_losses_of_lock`: locks that fell before the next retune) |
+| u1_pin_pulse | 11 | U1: locked at 1.0 GHz for three monitor windows, retune_pin high 2 to 12 input cycles of 1.0 GHz (one case each) while the source moves to 1.5 GHz at the pulse's middle | a relock within 30 cycles of 1.5 GHz from the pin's fall; then over three windows no restart, no fall of lock, LOL_COUNT 0, STATUS locked with no range error |
+| u2_stop | 38 | U2: locked at 1.0 or 1.05 GHz for three windows, the input stopped low with its last falling edge 2 to 20 pclk cycles (one case each) before a window's end, for 1 µs, then back at the same frequency | range_err while stopped; the return's restart and lock within 30 cycles of it; then over two windows no second restart, no fall of lock, STATUS locked with no TOO_SLOW |
+| u3_band | 4 | U3: locked at 1.0, 2.0, 1.4 and 1.6 GHz, then MODE 3 with MAN_BAND another band (0 or 3) and MAN_CODE the code in use | oe falls; the band loads a whole step later with track low for one step; track rises, oe a step after it; lock stays, no restart |
+| u4_bringup | 76 | U4: presetn and TCTRL's rstn released 130 to 200 ns by 2 ns, 1 µs and 5 µs before the input clock's first edge, at 1.0 and 2.0 GHz, TCTRL's flops at 0 as after power-up | lock within 30 cycles of the clock's first edge; then over one window no fall of lock, one restart only (the release flush), oe_clr low, LOL_COUNT 0, no range error |
 
 Where the contracts leave a choice, the bench does this:
 
@@ -96,6 +113,10 @@ Where the contracts leave a choice, the bench does this:
   monitors), in input cycles of the new frequency.
 - The R5 relock is counted from TCTRL's first restart after the first rise of `retune` after the
   clock's return; the bench also prints the cycles from the return itself to lock.
+- The U1 relock is counted from the pin's fall, the U2 relock from TCTRL's first restart after the
+  clock's return, the U4 lock from the clock's first edge, in input cycles; U3's figure is the
+  input cycles from oe's last fall before the band's change to that change, fewest over the cases
+  (`u3_oe_low_before_band_cycles`).
 
 ## Figures by corner
 
@@ -156,6 +177,29 @@ driver of the modes group alone on the ss table of CI run 2f992f8), it missed at
 and `t4_mode1_n2`, where the group's older check (at most one move every 2^N decisions) lets a
 slower logic pass. tt and ff not run.
 
+### Runs of the working tree (issue 14, design review U1 to U6)
+
+A cocotb run of the working tree on the tables of signoff sim 9fce7c3 logic, at tt, ss and ff: the
+logic, tb/ and tests/cases/ of issue 14 in the working tree (since committed in b8aeeef), one run
+a corner on the table that signoff sim 9fce7c3, `logic`, measured at that corner. Not a signoff
+run.
+
+- 284 cases ran at each corner. Failures: 1 at tt and 1 at ff (`unannounced/r1_sar_2p0_to_1p0`,
+  the listed miss below), 0 at ss. No case of `u1_pin_pulse`, `u2_stop`, `u3_band`, `u4_bringup`
+  or `s4` missed, and no case missed the new standing check (the band changes only with oe low
+  over two falling ck edges).
+- U4: lock from the clock's first edge, worst of the 76 cases: 25.5 cycles at every corner (row
+  `u4_bringup_lock` ≤ 30).
+- U1: relock from the pin's fall, worst: 26.492 cycles.
+- U2: relock from the return's restart, worst: 28.5 cycles (row `u2_relock` ≤ 30).
+- U3: oe low before the band changes: 3.0 cycles (row `u3_oe_low_before_band` ≥ 2.9).
+- S4: 0 late locks, 0 false range errors, 0 losses of lock (rows `s4_late_locks`,
+  `s4_false_errors`, `s4_losses_of_lock`).
+- `logic_tb` on the same tree: 0 failures.
+- Pending a signoff run of the committed tree: every other figure of the table above on this tree
+  (lock after release, the relocks, R3 and its model agreement, R5, FREQ, the tables' cost and
+  cocotb's run time).
+
 ### Known misses (cases that stay in)
 
 - `unannounced/r1_sar_2p0_to_1p0` (tt, ff): the input steps from 2.0 to 1.0 GHz with no retune at
@@ -176,6 +220,13 @@ slower logic pass. tt and ff not run.
   misses S4 (7 late locks, 1 false range error of 1,000; signoff sim 8915a1c, tt). The same eight
   decisions come out at any constant frequency from 1.826 to 1.922 GHz on the tt table, so no rule
   on the decisions alone can reject this lock. Still missed at 68bfb94 (tt 0.492, ff 0.464 periods).
+  Design review U6 keeps the single-edge verify and shortens such a wrong lock instead: in MODE 0
+  the fourth update after lock, equal to the three before it, loses lock, so a wrong lock whose
+  first three tracking decisions read early, as the verify did, ends at the third tracking
+  `clk_sar` after the verify, 9 input cycles after `lock` rises (doc/logic_loop.md; doc/model.md
+  gives wrong locks whose tracking decisions turn late after the verify, and last longer). The input contract (the frequency holds still from
+  release to lock unless `retune` announces the change) and the bound are the datasheet's. Still
+  missed, at tt and ff, in the working tree's runs above; the case stays in.
 - `r3_model_agreement` (every corner): the model's TCTRL (model/loop.py) ends a held flush one
   cycle later than the transistor TCTRL of branch `tctrl` (c2ab903) and than this bench's: the
   model takes step 1's C1 at cycle m + 3 after a fall between ck[m-1] and ck[m], the transistor

@@ -79,9 +79,17 @@ from `ck` (≤ 20 ps at ss); `clk_edge` and the falling edge of `sample_range` h
   to the next (three input cycles in a running step; when TCTRL's hold has begun, up to the flush's
   `clk_sar` edge, at which the logic also sees `restart`), which TCTRL's synchroniser always
   catches; so no source can hold `retune` high for another, and a level held high only delays the
-  start to its own fall.
-- `oe_clr` clears OBUF's flops at once, for reset and `no_clock` only. While `retune` is high the
-  monitors judge nothing (an announced change may stop or move the clock).
+  start to its own fall. The clock's return raises no one-shot when a restart that TCTRL took after
+  the count at which `no_clock` latched has served it (design review U4: `presetn` released before
+  the input clock runs, the release flush is that restart). Every restart that TCTRL takes is
+  reported to the `pclk` domain (design review U1), where it is a restart source of the monitors
+  like the levels, so a `retune_pin` pulse shorter than a `pclk` period is never missed there.
+- `oe_clr` clears OBUF's flops at once, for reset and `no_clock` only: until the `clk_sar` edge
+  that takes the clock's return, and not at all once a restart has served it (U4). The clock's
+  return taken while locked counts as a loss of lock (LOL_COUNT) at the return. While `retune` is
+  high, or a restart that TCTRL took is reported, the monitors judge nothing (an announced change
+  may stop or move the clock); nor do they judge a window in which a `pclk` cycle saw no `clk_sar`
+  edge (design review U2: a clock stopping inside the window).
 
 ## The logic's sequence (at each rising `clk_sar`)
 
@@ -99,7 +107,12 @@ from `ck` (≤ 20 ps at ss); `clk_edge` and the falling edge of `sample_range` h
    steps and codes is unchanged.
 9. Tracking: early: code + 1, late: code − 1; `scode` is a 32-bit thermometer register
    (`scode[i] = 1` for i ≥ code) shifted by one bit a step. Code k enters at cell k and passes k + 1
-   cells.
+   cells. Loss of lock (modes 0 and 1): 8 equal code updates in a row, or the code at 31 pushed up
+   or at 0 pushed down; in MODE 0 also the fourth update after lock when it equals the three before
+   it (the verify's move the first; design review U6). Only the code moves with the output gate
+   open: the band changes in acquisition (`oe` low), at a restart, and in MODE 3 behind a shut gate
+   (`oe` low a whole step, then one acquisition step that loads the band while `rst_dcdl` empties
+   the line, then `track`, then `oe`; design review U3, doc/registers.md).
 
 ## Simulation
 

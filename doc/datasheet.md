@@ -509,7 +509,30 @@ Cost of each run (device evaluations, the benches' device_evals_m summed over th
 4 of 156 figures miss: tctrl `tctrl_retune` at A (fin_ghz 2), 5.45 cycles against <= 5; tctrl `tctrl_retune` at B (fin_ghz 2), 5.45 cycles against <= 5; tctrl `tctrl_retune` at C (fin_ghz 2), 5.45 cycles against <= 5; tctrl `tctrl_retune` at D (fin_ghz 2), 5.45 cycles against <= 5. A miss marked (listed) is a row that signoff/pending holds (boodle:spec:ROW) for its miss at the specification's corners.
 <!-- end crossings table -->
 
-## 19. Open items
+## 19. Input clock
+
+The input contract (architecture, "Errors and restarts"): from the sequencer's release to lock the
+input frequency holds still, or the change is announced by `retune` (CTRL.RETUNE or `retune_pin`,
+which may be as short as two input cycles: every restart that TCTRL takes is reported to the
+monitor, design review U1). `presetn` may be released before the input clock runs: the release
+flush that follows the clock's first edges serves NO_CLOCK's return, so lock comes 25.5 cycles
+after the clock's first edge at 1.0 and 2.0 GHz for gaps of 0.13 to 5 µs (cocotb, 76 cases, every
+corner's table; rows `u4_bringup_lock` and `u4_bringup_restarts`, signoff sim b8aeeef, logic, tt).
+The table below gives how long `lock` can stay high at a wrong period after an unannounced step,
+from the model's runs on each corner's table (signoff sim b8aeeef, model, tt; ss and ff from the
+same bench's code on the tables of signoff sim 9fce7c3, logic).
+
+| unannounced step | longest `lock` high at a wrong period | what ends it |
+|---|---|---|
+| during band search or the SAR, with the decisions of a wrong constant input | 9 cycles in cocotb (`unannounced/r1_sar_2p0_to_1p0`, 2.0 to 1.0 GHz); 24 to 27 cycles in the model, whose tracking window sees the first decisions alternate | loss of lock: in MODE 0 four equal updates right after lock (U6), else eight |
+| after the verify's decision, 1.0 to 1.2 GHz up to 1.8 to 2.0 GHz | no bound: the loop settles at two periods and the monitor's reference is taken at the new frequency (21 / 23 / 29 of 2,640 runs at tt / ss / ff past 9.3 cycles) | nothing but a restart (`retune`, CTRL.RESTART); pending `boodle:spec:u6_wrong_lock_hold` |
+| while tracking, once the monitor holds its reference (one clean window after lock) | 4,962 / 4,965 / 3,561 cycles at tt / ss / ff (`r1_wrong_lock_hold`, model, 14 runs at a wrong period) | the frequency monitor's 3 % rule: a restart at the end of the window after the step |
+
+A step of 3 % or less while tracking is followed by tracking alone. The IP therefore needs every
+frequency change announced by `retune`; the unannounced cases above are what a missed
+announcement costs, not a mode of use.
+
+## 20. Open items
 
 Every row that misses and every part not built stands in `signoff/pending` with its best figure
 and its attempts. At this release they are the rows jitter (and its stretch and chain-cell rows),

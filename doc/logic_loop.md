@@ -19,7 +19,8 @@ Crossings: status bits into `pclk` by two flops each, the code and band in Gray 
 configuration (MODE, N, MAN_BAND, MAN_CODE) into `clk_sar` by two flops and a third that must
 agree with the second (a CTRL write lands whole and acts from the fifth `clk_sar` edge); restart
 requests from `pclk` by a four-phase handshake whose requests merge while it is busy; NO_CLOCK
-and loss-of-lock events by toggles; `clk_sar`'s edge count as a 16-bit Gray counter.
+(with the count `pclk` saw as it latched), loss-of-lock events and each restart that TCTRL took
+(design review U1) by toggles; `clk_sar`'s edge count as a 16-bit Gray counter.
 
 ### Sequence (at each rising clk_sar)
 
@@ -32,9 +33,13 @@ and loss-of-lock events by toggles; `clk_sar`'s edge count as a 16-bit Gray coun
 | after 7 | | R = SAR result, F = R − 1. F above 29 in band 0, 1 or 2 (the input slowed during acquisition): back to step 1 once, as a failed verify; otherwise F outside 2 to 29 (R = 0 or 1 included), or a second such end: `range_err`, kind BAND_FAIL; the logic halts (doc/conventions.md, step 8; doc/failures/logic_band_fail_step.md) |
 | 8 (verify) | one edge at F | early: `lock`, `track`, `oe` rise, code F + 1 = R. Late: back to step 1; a second failed verify: `range_err`, kind VERIFY_FAIL |
 | tracking | by MODE | 0: ±1 each decision; 1: ±1 once every 2^N decisions by the sign of their sum; 2: frozen; 3: manual (below) |
-| loss of lock | | modes 0 and 1: 8 equal code updates in a row, or an update up at code 31 or down at code 0: `lock` and `oe` fall, the code freezes, the one-shot rises |
-| one-shot from pclk | | a CTRL.RESTART write or a monitor's restart, taken at this edge: `lock` and `oe` fall, the code freezes, the one-shot rises |
-| restart | (TCTRL's flush cycle) | band 1, code 24, step 1; `lock`, `track`, `oe`, `range_err` (its sequencer kinds) low |
+| loss of lock | | modes 0 and 1: 8 equal code updates in a row, or an update up at code 31 or down at code 0; in MODE 0 also the fourth update after lock when it equals the three before it (the verify's move the first, design review U6): `lock` and `oe` fall, the code freezes, the one-shot rises |
+| manual band change, e0 | tracking (or manual), gate open | MODE 3 with MAN_BAND other than the band in use (U3): `oe` falls, the code freezes |
+| e1 | the frozen code; OBUF's falling-edge flops shut the gate | the new band loads, `track` falls |
+| e2 | an acquisition step: one C1 launch, `rst_dcdl` high all of C2 (the line emptied); gate shut | `track` rises |
+| e3 | a tracking step at the frozen code, gate shut | `oe` rises; back to tracking (or manual); `lock` unchanged throughout |
+| one-shot from pclk, or the clock's return | | a CTRL.RESTART write or a monitor's restart, or NO_CLOCK's toggle (two flops) not served by a later restart (U4), taken at this edge: `lock` and `oe` fall, the code freezes, the one-shot rises; the return taken while locked is a loss of lock (LOL_COUNT) |
+| restart | (TCTRL's flush cycle) | band 1, code 24, step 1; `lock`, `track`, `oe`, `range_err` (its sequencer kinds) low; the restart report to `pclk` toggles and the edge count at this edge is stored (U1, U4) |
 
 Lock comes at the eighth `clk_sar` after release or after the restart edge: 2.5 cycles of
 sequencer (rstn released at a falling ck edge, the benches' choice) + 7 × 3 + 2.5 cycles + the
@@ -46,15 +51,35 @@ logic's 150 ps: 26.19 cycles at 1.0 GHz, 26.38 at 2.0 GHz (loop_behav, below).
 holds the flush while its synchronised `retune` is high and starts band search one cycle after
 its fall. `oneshot` is a `clk_sar` flop, high from the rising edge at which a source is taken to
 the next rising edge. Sources: a loss of lock; leaving MODE 3 without a verified lock; the clock's
-return after NO_CLOCK; the `pclk` requests (a CTRL.RESTART write, the frequency monitor's 3 %
-rule, a count back inside the window). A one-shot that rises in a running step is followed by no
-ordinary `clk_sar` edge: TCTRL's synchroniser takes it before C2 ends and suppresses C3, so its next
-edge is the flush's, at which the logic sees `restart` and the one-shot falls (4 input cycles;
-longer only while a level holds the flush). A source met at an edge with `restart` high is
+return after NO_CLOCK (unless a later restart served it, below); the `pclk` requests (a
+CTRL.RESTART write, the frequency monitor's 3 % rule, a count back inside the window). A one-shot
+that rises in a running step is followed by no ordinary `clk_sar` edge: TCTRL's synchroniser
+takes it before C2 ends and suppresses C3, so its next edge is the flush's, at which the logic
+sees `restart` and the one-shot falls (4 input cycles; longer only while a level holds the
+flush). A source met at an edge with `restart` high is
 served by that restart and raises nothing: otherwise a one-shot raised at the only `clk_sar` edge
 of a held flush would stay high after the levels fall and hold the loop flushed for ever (the
 planted fault `oneshot_at_restart`). So no source held high masks another, and a level held high
 only delays acquisition to its own fall.
+
+Every restart that TCTRL takes is reported to `pclk` (design review U1): at each rising `clk_sar`
+with `restart` high a `clk_sar` flop (`rtk_tgl_q`) toggles and `rcnt_q` takes that edge's count
+(`fbin_q + 1`). `pclk` synchronises the toggle with three flops; its edge `rtk_ev` is a restart
+source of the monitors, like the pin and CTRL.RETUNE: it voids the window in progress, the last
+clean window and the reference. Before, a `retune_pin` pulse shorter than a `pclk` period could
+pass between two `pclk` edges: the loop relocked at the new frequency against the old reference,
+and the next window restarted it.
+
+The clock's return is served by a restart (design review U4, V5): as NO_CLOCK latches, `pclk`
+stores the count it saw then (`nc_cnt_q`, which follows the count while NO_CLOCK is low, so the
+comparison is steady while NO_CLOCK waits). When the toggle reaches the `clk_sar` domain (two
+flops), the return raises nothing if TCTRL's last restart came at a later count (`rcnt_q −
+nc_cnt_q` above 0 and below 2^15, a 16-bit wrap-around compare); otherwise it takes the one-shot
+as before, at the second or third `clk_sar` edge after the return. With `presetn` released before
+the input clock runs (the ordinary bring-up order) NO_CLOCK latches, and the release flush that
+the clock's first edges bring is that later restart: one acquisition only. NO_CLOCK can also latch
+20 to 30 ns after the clock has started, while its first `clk_sar` edges are still in `pclk`'s
+synchroniser; the count `pclk` saw is then older than the flush, and the return is served too.
 
 Relock from a level's fall (measured at the `retune` node): the first rising `ck` after the fall
 (a phase φ of 0 to 1 cycle) clears the synchroniser's first flop, the next its second; the last
@@ -70,19 +95,40 @@ logic's 150 ps: 25.5 cycles + φ + 150 ps, 25.65 to 26.65 cycles at 1.0 GHz, 25.
   and a zero sum holds it. Locked on the dither R / R + 1 the code moves every 2^N decisions.
 - **2, frozen**: no move. Chosen before lock, the code stays at the lock code R; chosen while
   tracking, it stays where it is (no jump back, so one `scode` bit at most ever moves a step).
-- **3, manual**: while tracking, MAN_BAND loads at once and the code walks to MAN_CODE one step
-  a `clk_sar` edge, then holds; `lock`, `track` and `oe` stay. Released to mode 0 or 1, tracking
+- **3, manual**: while tracking, the code walks to MAN_CODE one step a `clk_sar` edge with the
+  gate open, then holds; `lock`, `track` and `oe` stay. A MAN_BAND other than the band in use loads
+  behind a shut gate (design review U3, V1; the rows e0 to e3 of the sequence): `oe` falls and the
+  code freezes for a whole tracking step, so OBUF's falling-edge flops have shut the gate; then
+  `track` falls for one acquisition step in which the band loads while `rst_dcdl` empties the
+  line; `track` rises for a step with the gate still shut; then `oe` rises and the code walks on.
+  `lock` is not changed by it. Loaded at once, a band change switched the cells with a pulse
+  inside the line, and a runt reached the spine with `lock` and `oe` high (U3); dropping `oe` and
+  `track` at the same edge still let the acquisition step's single C1 launch through the gate,
+  which shuts only after two falling `dl_out` edges (V1). Released to mode 0 or 1, tracking
   goes on from that code: the push runs of design review S5 start tracking 3 codes high or low this
   way. Outside tracking (acquiring, or halted on a range error: bring-up) the next `clk_sar` loads
   MAN_BAND and MAN_CODE at once (the line is idle in acquisition), raises `track` and `oe` and
-  leaves `lock` low; leaving mode 3 from there restarts acquisition through the one-shot (the line
-  carries the clock: switching `track` off without TCTRL's flush could judge an old edge).
+  leaves `lock` low; a later MAN_BAND change there goes through the same four edges; leaving mode 3
+  from there restarts acquisition through the one-shot (the line carries the clock: switching
+  `track` off without TCTRL's flush could judge an old edge). Otherwise the band changes only in
+  acquisition (`oe` low) and at a restart.
 - **Loss of lock counts code updates**: a decision in mode 0, a window's move in mode 1 (a zero sum
   starts the run again), none in modes 2 and 3. Eight equal updates in a row (the verify's move
   counts as the first), or an update up at 31 or down at 0, lose lock. A mode change while tracking
   starts a new window and a new run. In modes 2 and 3 every decision can be equal for ever (frozen
   at R: always early); counted as decisions, they would restart the loop every 8 steps, which is
   the failing case of T4 (planted fault `lol_per_decision`).
+- **MODE 0 right after lock: four** (design review U6, V4). When the first four updates after lock
+  (the verify's move F → R the first) are all equal, lock is lost at the fourth; after them, eight
+  as above. At a true lock R reads early and R + 1 may flip under noise, but R + 2 reads late by an
+  LSB, so four equal updates do not come at a true lock. A wrong lock after an unannounced step
+  during acquisition whose first three tracking decisions read early, as the verify did, ends at
+  the third tracking `clk_sar` after the verify edge, 9 input cycles after `lock` rises (the model
+  finds wrong locks whose tracking decisions turn late after the verify, and last longer:
+  doc/model.md). MODE 1 keeps eight: a window's move can follow drift four times in a row (in
+  MODE 1, N = 7 at ss 1.0 GHz with R8's drift the verify, R, R + 1, R + 2 are four equal updates
+  at a true lock). The input contract (the frequency holds still from release to lock unless `retune`
+  announces the change) and the bound are the datasheet's; the single-edge verify stays.
 
 ### Monitors: the arithmetic
 
@@ -98,17 +144,25 @@ logic's 150 ps: 25.5 cycles + φ + 150 ps, 25.65 to 26.65 cycles at 1.0 GHz, 25.
   1.0 GHz 3 % is 25.6 counts, against ±2 of quantisation: a 2 % change (17 counts) never restarts,
   a 4 % one (34) always does. Detection takes up to two windows after the step (5.1 µs); design
   review T2 keeps this out of the announced relock row.
-- **Clean windows**: only windows during which no restart source was seen and NO_CLOCK was low
-  are judged (the first after reset neither); the reference at lock is the last clean window when
-  one ended since the last restart source, else the first clean window after lock. An announced
-  change (its level sources make the windows around it unclean) is so never judged against the old
-  frequency, and a step during acquisition (no restart source) is.
+- **Clean windows**: only windows during which no restart source was seen (the pin through two
+  flops, CTRL.RETUNE, a request of the monitor's own, a loss of lock, and a restart that TCTRL took:
+  `rtk_ev`, U1), NO_CLOCK was low and every `pclk` cycle saw a `clk_sar` edge (`edge_seen`, U2) are
+  judged (the first after reset neither). The last rule is for a clock that stops near a window's
+  end: NO_CLOCK rises only 16 `pclk` cycles after the stop, so a window ending 4 to 19 `pclk`
+  cycles after it was judged short of edges and latched TOO_SLOW; after the clock's return `lock`
+  stayed low while the output ran, and the first window in range restarted the loop (U2). The
+  reference at lock is the last clean window when one ended since the last restart source, else
+  the first clean window after lock. An announced change (its level sources make the windows
+  around it unclean) is so never judged against the old frequency, and a step during acquisition
+  (no restart source) is.
 - **Activity**: 16 `pclk` cycles (160 ns) without a change of the synchronised counter; the flags
   rise 20 `pclk` cycles after the last `clk_sar` edge (16 of count, two synchroniser flops, the
   compare with the last sample, the flag's flop; 20 in the testbench).
   The count is held while `retune_pin` (two flops) or CTRL.RETUNE is high: a held flush stops
-  `clk_sar`. When the clock returns, the second `clk_sar` edge takes NO_CLOCK's toggle (two flops)
-  and a one-shot restart; relock at the eighth `clk_sar` after the restart edge.
+  `clk_sar`. When the clock returns, the second or third `clk_sar` edge takes NO_CLOCK's toggle
+  (two flops) and a one-shot restart; relock at the eighth `clk_sar` after the restart edge. A
+  restart that TCTRL took after the count at which NO_CLOCK latched serves the return instead, with
+  no one-shot (U4, "Restart sources" above).
 
 ### Decisions taken where the project conventions are silent
 
@@ -128,11 +182,20 @@ logic's 150 ps: 25.5 cycles + φ + 150 ps, 25.65 to 26.65 cycles at 1.0 GHz, 25.
 - **TOO_SLOW / TOO_FAST are live**: set and cleared by each clean window; they hold `lock` low
   while set (the sequencer may track on) and a clean window back in range restarts acquisition,
   so a part halted at an out-of-range frequency relocks when the input comes back without software.
+  A restart that TCTRL took (`rtk_ev`) clears both and raises no such restart (U2): the restart
+  starts acquisition anyway, and the next clean window sets them again if the input is still out
+  of range.
 - **NO_CLOCK leaves the pins at the `clk_sar` edge that takes the clock's return** (not when `pclk`
   sees it, three `pclk` cycles later): lock then comes at the eighth `clk_sar` after the restart
-  edge (doc/failures/logic_noclock_lock_mask.md).
-- **LOL_COUNT** counts the sequencer's losses of lock, the 3 % rule's restarts while locked and
-  NO_CLOCK while locked; an announced change (levels) and CTRL.RESTART are not losses.
+  edge (doc/failures/logic_noclock_lock_mask.md). It acts on the pins (`lock` low, `range_err`,
+  `oe_clr`) only until that edge, and not at all once a later restart has served the return (U4);
+  the STATUS bit still clears only when the toggle's acknowledge reaches `pclk`.
+- **LOL_COUNT** counts the sequencer's losses of lock (its own, and the clock's return taken while
+  the sequencer was locked) and the 3 % rule's restarts while locked; an announced change (levels),
+  CTRL.RESTART and a return served by a restart are not losses. The return is counted at the
+  return, in the `clk_sar` domain (through the loss-of-lock toggle), no longer at NO_CLOCK's rise:
+  while the clock is stopped LOL_COUNT reads 0, and a bring-up whose NO_CLOCK the release flush
+  serves counts nothing.
 - **`scode` and `band` come straight from flops**; `scode` is a 32-bit thermometer register
   (`scode[i] = 1` for i ≥ code): one bit changes a tracking step, and manual walks one bit a step.
   A binary copy of the code drives the sequencing and a Gray copy of band and code the CODE
@@ -147,26 +210,42 @@ logic's 150 ps: 25.5 cycles + φ + 150 ps, 25.65 to 26.65 cycles at 1.0 GHz, 25.
   at the decision edge); `pclk` at 100 MHz, asynchronous; an APB master. Parts: lock over 1.0 to 2.0
   GHz every 0.05 GHz (band, R, the dither, STATUS, CODE); range errors at 0.5 and 7 GHz (BAND_FAIL
   with TOO_SLOW / TOO_FAST, restart when the count comes back); verify once and twice; loss of lock
-  by 8 equal decisions and by the code pushed past 31 and 0, LOL_COUNT; CTRL.RESTART and CTRL.RETUNE
-  (oe with restart, no `clk_sar` edge while held, relock from the fall); registers (reset values,
-  fields, N = 0, reserved bits, all 16 addresses read and the read-only and unmapped ones written:
-  `pslverr`, reads 0, nothing changes; LOL_COUNT saturating at 15 and cleared by a write); modes
+  in MODE 0 by four equal updates right after lock (lost at the third tracking decision after the
+  verify, U6), by eight equal updates after the first four, and by the code pushed past 31 and 0,
+  LOL_COUNT; CTRL.RESTART and CTRL.RETUNE (oe with restart, no `clk_sar` edge while held, relock
+  from the fall); registers (reset values, fields, N = 0, reserved bits, all 16 addresses read and
+  the read-only and unmapped ones written: `pslverr`, reads 0, nothing changes; LOL_COUNT
+  saturating at 15 and cleared by a write); modes
   (MODE 1 moves every 4, 2 and 128 decisions for N = 2, 0, 7, and loses lock after 8 equal updates:
   29 decisions, code 21 → 28, from the middle of a window; MODE 2 holds over 60 steps of a drifting
-  line; MODE 3 push runs 3 codes high and low, released, back to R and alternating; MAN_BAND;
-  bring-up from a halt and from MODE 3 with RESTART); monitors (FREQ at 1.0, 1.5, 2.0 GHz within ±2;
-  locked at 0.9 and 2.1 GHz with `lock` low on TOO_SLOW / TOO_FAST; a 4 % and a 5 % unannounced step
-  restart once, 2 % does not; the clock stopped 2 µs: NO_CLOCK 20 `pclk` cycles after (checked: 16
-  to 64), back at 1.8 GHz relock at the eighth `clk_sar` after the restart; bring-up with no clock);
+  line; MODE 3 push runs 3 codes high and low, released, back to R and alternating; MAN_BAND while
+  tracking in U3's order: `oe` falls with the band held and `lock` kept, a step later the band loads
+  with `track` low and the code frozen, then `track` rises with `oe` still low, then `oe`, then the
+  code walks to MAN_CODE; bring-up from a halt and from MODE 3 with RESTART); monitors (FREQ at
+  1.0, 1.5, 2.0 GHz within ±2; locked at 0.9 and 2.1 GHz with `lock` low on TOO_SLOW / TOO_FAST; a
+  4 % and a 5 % unannounced step restart once, 2 % does not; the clock stopped 2 µs: NO_CLOCK 20
+  `pclk` cycles after (checked: 16 to 64) with LOL_COUNT 0, back at 1.8 GHz relock at the eighth
+  `clk_sar` after the restart and LOL_COUNT 1 (the return taken while locked); bring-up with no
+  clock);
   `retune_pin` held 200 ns across 2.0 → 1.2 and 1.2 → 2.0 GHz (relock from the fall, no monitor
   restart after); T3 (levels inside levels, a CTRL.RESTART taken at the held flush's edge, the pin
   held 2 µs); T4 (MODE 1 with N = 2 and 7, MODE 2, MODE 3 at R ± 3, each held 10 µs: no restart,
-  LOL_COUNT 0).
+  LOL_COUNT 0); the third reading (part 12): U1, `retune_pin` high 3 ns between two `pclk` edges
+  across 1.0 → 1.5 GHz after three locked windows: one restart and a relock, then no restart and
+  LOL_COUNT 0 over three windows; U2, the clock stopped 5 `pclk` cycles before a window's end:
+  NO_CLOCK with no TOO_SLOW, the return's restart and a relock, then no second restart and no range
+  error over two windows. U4 (`presetn` released before the clock) needs TCTRL's release flush,
+  which this testbench's TCTRL (the behavioural block's equations) does not make: only the cocotb
+  group `u4_bringup` tests it (doc/cocotb.md). `oe_clr` is checked at every change against reset or
+  NO_CLOCK not yet taken and not served by a later restart.
   Result (`signoff sim signoff/boodle.toml logic_tb --corner tt`, branch logic commit ff0ae15):
   checks = 221977, failures = 0. Relock from a level's fall in the testbench: 25.56 cycles
   (CTRL.RETUNE, 1.8 GHz), 25.74 (pin, 1.2 GHz), 25.90 (pin, 2.0 GHz), 26.48 (pin held 2 µs,
   1.5 GHz); from the clock's first edge after a 2 µs stop to lock at 1.8 GHz: 37.3 cycles (two
   `clk_sar` edges to take the return, the one-shot's restart, 26 cycles of acquisition).
+  On the working tree of issue 14 (U1 to U6, since committed in b8aeeef) a run of `logic_tb`: 0
+  failures; the count of checks and the relock figures above are pending a signoff run of that
+  tree.
 - Planted faults (tests/faults/, each a `[[fault]]` failing `spec:logic_tb_failures`): the four
   of the first cut (`final_code_r`, `lol_seven`, `verify_no_move`, `oe_ignores_restart`) and
   `ro_write_no_err` (registers), `every_2n_plus_1` (modes), `idle_in_retune` and
@@ -176,12 +255,47 @@ logic's 150 ps: 25.5 cycles + φ + 150 ps, 25.65 to 26.65 cycles at 1.0 GHz, 25.
   `ro_write_no_err` 2, `oneshot_at_restart` 3, `freq_step_32pct` 4, `oe_ignores_restart` 7,
   `idle_in_retune` 17, `pin_ignored` 19, `final_code_r` 21, `verify_no_move` 42,
   `every_2n_plus_1` 85, `lol_per_decision` 168); signoff's own `faults` check was not run here.
+  Issue 14 adds five (tests/faults/, b8aeeef): `u1_restart_unreported` (TCTRL's restarts no
+  source of the monitor), `u2_judge_stopping` (a window with a `pclk` cycle without a `clk_sar`
+  edge judged), `u3_band_at_once` (MAN_BAND loaded at once with the gate open) and
+  `u6_lol_eight_only` (eight equal updates in MODE 0 right after lock too), each failing
+  `spec:logic_tb_failures`; `u4_return_not_served` (the return always takes the one-shot) fails
+  the cocotb row `u4_bringup_restarts`, since `logic_tb` cannot test U4. Their runs are pending.
 - `yosys -p "read_slang rtl/boodle_ctrl.sv; synth -top boodle_ctrl; stat"` (commit 57993f5, whose
   RTL is that of ff0ae15): no error, no warning from the reader; ABC prints its usual note "The
   network is combinational" (the first cut printed it too); 1967 cells, of which 349 flops (the
   first cut: 524 cells, 86 flops; the monitors' counters, synchronisers and comparators are most of
   the growth). `verilator --lint-only -Wall`: two notes (pwdata[15:14] unused, the constant M_FROZEN
   unused).
+
+### The third reading (issue 14, design review U1 to U6)
+
+The design review's third reading (doc/design_review.rst, U1 to U6 and V1 to V5) found six faults
+where the logic, the model or the tests stood; V1, V4 and V5 corrected the plan of U3, U6 and U4
+before it was built. What the logic now does, where it is tested, and what the working tree gave:
+
+| id | the case | the logic now | tested by |
+|---|---|---|---|
+| U1 | a `retune_pin` pulse shorter than a `pclk` period, missed by `pclk`: the relocked loop judged against the old reference and restarted | every restart TCTRL takes toggles `rtk_tgl_q`; its edge in `pclk` (`rtk_ev`, three flops) is a restart source of the monitors | cocotb `u1_pin_pulse`; `logic_tb` part 12 |
+| U2 | a clock stopping 4 to 19 `pclk` cycles before a window's end: the window judged short, TOO_SLOW latched, a second restart after the return | a window with a `pclk` cycle that saw no `clk_sar` edge is not judged; `rtk_ev` clears TOO_SLOW and TOO_FAST with no "count back inside" restart | cocotb `u2_stop`; `logic_tb` part 12 |
+| U3 | MODE 3 with a new MAN_BAND while tracking: a runt on the clock root with `lock` and `oe` high | the band loads behind a shut gate, over four `clk_sar` edges (sequence rows e0 to e3); V1: the gate shuts a whole step before `track` drops | cocotb `u3_band` and, in every case, the band's changes against `oe`; `logic_tb` part 7; the transistor glitch bench `glitch_band` (doc/u3_band_change.md) |
+| U4 | `presetn` released before the clock: NO_CLOCK's one-shot restarted the acquisition that the release flush had begun; V5: NO_CLOCK can latch 20 to 30 ns after the clock started | a restart after the count `pclk` saw as NO_CLOCK latched serves the return: no one-shot, no loss of lock, NO_CLOCK off the pins | cocotb `u4_bringup` only (the Icarus testbench's TCTRL makes no release flush) |
+| U5 | the model left the logic where U1, U2 and U4 sit | the model follows the logic (doc/model.md) | the benches `model` and `logic` |
+| U6 | an unannounced step during acquisition can raise `lock` at a wrong phase | MODE 0: the fourth update after lock, equal to the three before it, loses lock (V4: MODE 0 only) | `logic_tb` part 4; cocotb S4 (each lock held 12 steps or more, losses of lock counted) |
+
+Run: the cocotb bench `logic` on the working tree of issue 14 (since committed in b8aeeef; not a
+signoff run), one run a corner on the tables of `signoff sim ... logic` at 9fce7c3 (tt, ss, ff).
+All 284 cases ran at each corner; 1 miss at tt and at ff (`unannounced/r1_sar_2p0_to_1p0`, the
+listed miss, doc/cocotb.md), none at ss, so no case of the four new groups missed. Figures: U4
+lock 25.5 cycles from the clock's first edge, worst, at every corner; U1 relock from the pin's
+fall 26.492 cycles worst; U2 relock from the return's restart 28.5 cycles worst; U3 `oe` low 3.0
+cycles before the band changes; S4 0 late locks, 0 false range errors, 0 losses of lock.
+`logic_tb` on the same tree: 0 failures. A signoff run of the committed tree, and the planted
+faults' runs, are pending.
+
+U6 shortens a wrong lock, it does not prevent it: `unannounced/r1_sar_2p0_to_1p0` still raises
+`lock` at under half a period and stays a listed miss (design review U6: the input contract holds
+the frequency still from release to lock unless `retune` announces a change).
 
 ### Not built here
 
