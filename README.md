@@ -20,9 +20,9 @@ SDC are caught by `signoff run` (the SDC's by `signoff run --release` only, for 
 attempts: the jitter row (1.712 ps against 1.0, the line's noise at its power budget), the flow's
 setup row (the code outputs 256 ps after `clk_sar` against 150 at the slow Liberty corner) and
 its DRC row, and with those late code outputs in the loop deck the model agreement at ss 2.0 GHz
-and S5; TCTRL's 3-cycle retune row, one cocotb case, and the cost rows. The design review's
-findings U1 to U9, which the later issues build, are listed there too; `doc/design_review.rst`
-holds every finding with its severity.
+and S5; TCTRL's 3-cycle retune row, one cocotb case, U6's wrong-lock bound and the model's two
+unannounced cases, and the cost rows. The design review's findings U7 to U9, which the last issue
+builds, are listed there too; `doc/design_review.rst` holds every finding with its severity.
 
 ## Block diagram
 
@@ -112,11 +112,13 @@ The project's rows, the architecture's budgets and the design review's runs, at 
 | R1 (model): unannounced step to lock, worst of 110 pairs | ≤ 10322 cycles | 7279 (ss), no wrong lock | CI ef6fbd8, `model` |
 | R4 (model): out-of-range inputs, wrong kinds / false errors | 0 | 0 / 0 | CI ef6fbd8, `model` |
 | R8 (model): losses of lock under drift and a supply ramp | 0 | 0 | CI ef6fbd8, `model` |
-| logic against the model (cocotb), 155 cases a corner | 0 failures | 1 at tt and ff (one listed case, three attempts), 0 at ss: **pending** | CI ef6fbd8, `logic` |
-| S4 noise run, 1,000 acquisitions | 0 late, 0 false errors | 0, 0 | CI ef6fbd8, `logic` |
+| logic against the model (cocotb), 284 cases a corner | 0 failures | 1 at tt and ff (one listed case, three attempts), 0 at ss: **pending** | signoff sim b8aeeef, `logic` |
+| S4 noise run, 1,000 acquisitions, each lock held 12 steps | 0 late, 0 false errors, 0 losses | 0, 0, 0 | signoff sim b8aeeef, `logic` |
+| U1 to U4 (cocotb): short pin pulses, a clock stopping near a window's end, a manual band change, `presetn` before the clock | 0 restarts after the relock; lock ≤ 30 cycles; oe low a step before the band | 0; 28.5 and 25.5 cycles; 3.0 cycles | signoff sim b8aeeef, `logic` |
+| U6 (model): lock high at a wrong period after an unannounced step during acquisition, 2,640 runs | ≤ 9.3 cycles | to the run's end (11,383) in the runs whose step lands after the verify's decision: **pending** | signoff sim b8aeeef, `model` |
 | bring-up code through ctypes, 24 cases a corner | 0 failures | 0 at tt, ss, ff | CI ef6fbd8, `bringup` |
 | jitter chain probe, per line cell (R11) | ≤ 208 fs | 366.0 fs: **pending** | CI ef6fbd8, `jitter` |
-| logic testbench | 0 failures | 0 of 221,999 checks | CI ef6fbd8, `logic_tb` |
+| logic testbench | 0 failures | 0 of 254,044 checks | logic_tb of b8aeeef's working tree (Icarus) |
 | loop cost (R13) | ≤ 125 M a run | 102.6 to 182.6 M: **pending** (out of reach at 1.0 GHz) | CI ef6fbd8 |
 | whole run's cost (T1) | ≤ 1,000 M | about 1,996 M, about 100 minutes of a 2-core machine with CI's ngspice: **pending** | CI ef6fbd8; doc/cost.md |
 | every row at doubled wire loads (`make wire2x`) | the rows' own | line_lsb0, r6_cell_lsb0, replica_tracking and obuf_gate miss at ss: **pending** `wire2x_misses` | signoff run 8e38930 `-D wire=2` (doc/wire_loads.md) |

@@ -519,8 +519,7 @@ flush that follows the clock's first edges serves NO_CLOCK's return, so lock com
 after the clock's first edge at 1.0 and 2.0 GHz for gaps of 0.13 to 5 µs (cocotb, 76 cases, every
 corner's table; rows `u4_bringup_lock` and `u4_bringup_restarts`, signoff sim b8aeeef, logic, tt).
 The table below gives how long `lock` can stay high at a wrong period after an unannounced step,
-from the model's runs on each corner's table (signoff sim b8aeeef, model, tt; ss and ff from the
-same bench's code on the tables of signoff sim 9fce7c3, logic).
+from the model's runs on each corner's table (signoff sim b8aeeef, model, tt, ss and ff).
 
 | unannounced step | longest `lock` high at a wrong period | what ends it |
 |---|---|---|
