@@ -310,8 +310,15 @@ margin or a budget is short while the rows are met, or the datasheet states less
        two falling ``ck`` edges; ``u3_band`` (4 cases): ``oe`` low 3.0 cycles before the band
        changes (row ``u3_oe_low_before_band``; signoff sim b8aeeef, ``logic``, tt). ``logic_tb``
        part 7 checks the order edge by edge; planted fault ``u3_band_at_once`` fails
-       ``logic_tb_failures``. The transistor run ``glitch_band``: U3_GLITCH_RESULT
-     - U3_GLITCH_STATUS
+       ``logic_tb_failures``. The transistor run ``glitch_band``
+       (the IP's analog blocks, TCTRL's own ``clk_edge``, ``rst_dcdl`` and ``clk_sar``, the
+       logic's outputs as sources): ff 1.0 GHz band 3 to 0, 46.30 % of T and 103.71 % of vdd;
+       ss 2.0 GHz band 0 to 1 with MAN_CODE 9, 45.57 % and 102.47 %; no runt at the spine (rows
+       ``u3_min_pulse``, ``u3_min_height``; signoff sim of b8aeeef's working tree,
+       ``glitch_band``, ff and ss; doc/u3_band_change.md). The first ss run, with the code kept
+       at 21 in band 1 (about two periods), missed at 42.31 %: MAN_CODE now loads with the band
+       (doc/failures/u3_band_code_frozen.md).
+     - closed
    * - U4
      - ``presetn`` rising more than 16 pclk cycles before the input clock costs a second
        acquisition, and lock comes 36.5 cycles after the release.
@@ -397,8 +404,9 @@ margin or a budget is short while the rows are met, or the datasheet states less
        runt passes.
      - critical
      - The order in U3, with the gate shut a whole step before ``track`` drops.
-     - U3's transistor glitch run. No run yet.
-     - open: ``U3``, built by a later issue
+     - U3's transistor glitch run ``glitch_band``: the gate shut 1120.5 ps (ff) and 813.4 ps (ss)
+       before the band bits move, no runt at the spine (see U3).
+     - closed
    * - V2
      - The loop's 1.0 GHz runs cost 149 to 175 M before the ff step-control change, so a 150 M cap
        a bench and 100 minutes on 2 cores leave no room for the new benches.

@@ -531,13 +531,31 @@ A step of 3 % or less while tracking is followed by tracking alone. The IP there
 frequency change announced by `retune`; the unannounced cases above are what a missed
 announcement costs, not a mode of use.
 
-## 20. Open items
+## 20. Manual band change
+
+In MODE 3 a new MAN_BAND loads behind a shut gate, with MAN_CODE, in the order of design review U3
+(`registers.md`). The transistor run of that order (`glitch_band`, the IP's analog blocks with
+TCTRL's own timing and the logic's outputs as sources, judged at the spine) meets both rows:
+
+| point | narrowest spine pulse (≥ 45 % of T) | lowest pulse height (≥ 90 % of vdd) | runts |
+|---|---|---|---|
+| ff, 1.0 GHz, band 3 to 0 at code 21 | 46.30 % | 103.71 % | 0 |
+| ss, 2.0 GHz, band 0 to 1, MAN_CODE 9 | 45.57 % | 102.47 % | 0 |
+
+(signoff sim of b8aeeef's working tree, `glitch_band`, ff and ss; `u3_band_change.md`). A MAN_CODE
+whose line delay is near two periods narrows the clock whatever the order: band 1 at code 21 at
+ss 2.0 GHz gives 42.31 % (`failures/u3_band_code_frozen.md`); the safe band and code region is
+not mapped.
+
+## 21. Open items
 
 Every row that misses and every part not built stands in `signoff/pending` with its best figure
 and its attempts. At this release they are the rows jitter (and its stretch and chain-cell rows),
 flow_setup, flow_drc, model_agreement, r12_step_sweep, s5_start_high and s5_start_low (the flow's
-late code outputs), logic and logic_ff (one listed case), tctrl_retune and r13_loop_cost; the
+late code outputs), logic and logic_ff (one listed case), U6's wrong-lock bound
+(u6_wrong_lock_hold) and the model's two unannounced cases (model_logic_cases), tctrl_retune and
+r13_loop_cost; the
 whole run's cost (T1); the transistor runs of R1 and R8, built but without a result; the stretch
 rows dither_stretch and jitter_stretch; the doubled-wire-load table, not yet regenerated on this
-release's OBUF (`wire2x_table`); and the design review's findings U1 to U9, which the later issues
-build.
+release's OBUF (`wire2x_table`); and the design review's findings U7 to U9, which the last issue
+builds.
