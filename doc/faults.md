@@ -2,9 +2,10 @@
 
 A planted fault is a patch in tests/faults/ that signoff applies (`patch -p1`) to a copy of the
 project, with a `[[fault]]` entry in signoff/boodle.toml naming the row that must then fail. Each
-patch's first lines say that it is a deliberate test bug. The twelve faults in the logic fail
-`logic_tb_failures` (doc/logic_loop.md). This chapter covers the faults in the circuits and in the
-layout flow. The specification (Verification) asks for two circuit faults, one of which must move
+patch's first lines say that it is a deliberate test bug. The seventeen faults in the logic fail
+`logic_tb_failures` (doc/logic_loop.md), except `u4_return_not_served`, which fails the cocotb row
+`u4_bringup_restarts` (logic_tb's TCTRL makes no release flush). This chapter covers the faults
+in the circuits and in the layout flow. The specification (Verification) asks for two circuit faults, one of which must move
 a row of the model, and one layout fault. All three are built. Section 3 gives the circuit fault
 that moves a row of the model and the change to the model bench that it needed.
 
