@@ -59,6 +59,9 @@ builds, are listed there too; `doc/design_review.rst` holds every finding with i
 Every figure below is from "CI ef6fbd8": `.ci/run` on a clean clone of commit ef6fbd8
 (2026-12-22, CI's stock ngspice build, an empty HOME): SIGNOFF OPEN, exit 0, every failing row on
 `signoff/pending`; spec 94 of 108 items in 2,744 s, faults 12 of 12, 2,772 s in all on 8 cores.
+The rows added since, by issue 14 (the logic's U1 to U6, `glitch_band`), name their own runs; the
+clean-clone `.ci/run` of 626e011 (stock build, empty HOME, 8 cores) gave SIGNOFF OPEN, exit 0,
+spec 106 of 120 items in 2,020 s, faults 19 of 19 in 237 s, 37.7 minutes in all.
 Its figures equal those of the clean-clone CI of 623311c (in a run folder with capitals in its
 path), whose one bench error, `tctrl_cases` there, is fixed in afd210e (failure note
 `tctrl_cases_path_case`). "signoff sim X" is `signoff sim signoff/boodle.toml BENCH --corner C` at
