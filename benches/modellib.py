@@ -52,6 +52,12 @@ def relock_announced(tab, f1, f2, rng):
     t_end = t_fall + 70 * T2
     r = L.simulate(tab, [(0.0, f1), (t_change, f2)], t_end, retune=[(t_rise, t_fall)],
                    pclk_phase=phase)
+    return relock_result(tab, r, f1, T2, t_rise, t_fall)
+
+
+def relock_result(tab, r, f1, T2, t_rise, t_fall):
+    """A retune run's relock: (cycles of T2 from RETUNE's fall to lock, periods at lock, ok,
+    note), ok when the lock is at one period and holds to the run's end."""
     before = lock_events(r)
     if not before or before[0][0] > t_rise:
         return np.nan, np.nan, False, f"no lock at {f1} GHz before the retune"
@@ -386,17 +392,7 @@ def relock_at_phase(tab, f1, f2, phase):
     t_rise = t_fall - 3 * TP
     r = L.simulate(tab, [(0.0, f1), (t_change, f2)], t_fall + 70 * T2,
                    retune=[(t_rise, t_fall)], pclk_phase=t_fall % TP)
-    first = lock_events(r)
-    if not first or first[0][0] > t_rise:
-        return np.nan, np.nan, False, f"no lock at {f1} GHz before the retune"
-    after = lock_events(r, t_fall)
-    if not after:
-        return np.nan, np.nan, False, "no lock after the retune"
-    t_lock, (band, f) = after[0]
-    per = periods_after(tab, r, t_lock, T2)
-    unl = [t for t, k, d in r["events"] if k in ("unlock", "range_err") and t > t_lock]
-    return ((t_lock - t_fall) / T2, per, one_period(per) and not unl,
-            f"band {band}, F {f}" + (", lost after lock" if unl else ""))
+    return relock_result(tab, r, f1, T2, t_rise, t_fall)
 
 
 # ---------------------------------------------------------------- U6: steps during acquisition
