@@ -1,28 +1,6 @@
-"""agreement: the edge-by-edge model (model/loop.py) against a transistor loop run, from the
-transistor state at a start (specification `loop.model_error_pct`; design review R12; the S5
-bench). One function set, used by benches/loop.py (the 10 % phase step) and benches/s5.py (the
-releases three codes high and low).
-
-The phase-error trajectory. For each decision after the start, the phase error that the loop
-itself judges: the decision's margin, the decision edge (sample_range's fall, from ck of C2) less
-the fb edge that SMP judged (the edge launched in the step's C1), in ps; > 0 is early. The
-transistor run's margins are loopdeck.measure's; the model's are model.loop.simulate's margin
-less SMP's aperture (the model's margin is taken against decision + aperture, the flip point;
-the transistors' against the decision edge alone), so both are the same quantity. The output's
-phase error is printed beside it (the spine output's rising edge caused by the step's C1 launch
-less the source's rising edge of C2, which it is aligned to; in the model d_out(b, k) - T1 with
-T1 the C1 period), as information: the output's phase follows the code alone, and the margin
-carries the decision.
-
-    model_error_pct = 100 * sqrt(mean_i (m_tx[i] - m_model[i])^2) / S,   i = 1 .. 8
-
-S the start's size in ps (the loop bench: the phase step, 10 % of T; S5: the 3-LSB offset).
-
-The model's start (simulate's START): the transistor run's band and code in C1 of the first
-decision's step, and the dither's phase, i.e. the last tracking decision before it and how many
-equal ones ended with it (None and 0 after a manual hold: a mode change starts a new run). The
-model's source starts at that C1's source edge; it runs the same stimulus from there.
-"""
+# ==================================================================================================
+# benches/agreement.py: the model against a transistor loop run
+# ==================================================================================================
 import os
 import sys
 

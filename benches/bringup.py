@@ -1,5 +1,5 @@
 # ==================================================================================================
-# bringup.py: C++ bring-up code against the logic and model
+# benches/bringup.py: C++ bring-up code against the logic and model
 # ==================================================================================================
 import glob
 import json

@@ -1,13 +1,6 @@
-"""Shared plumbing for BOODLE's command benches.
-
-A bench is started by signoff (``signoff sim`` or ``signoff run``) in the project's root with the
-corner in the environment (SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_TEMP, SIGNOFF_<PARAM>), the
-corner's header ($SIGNOFF_HEADER: models, .temp, .param lines) and the netlists of the cells the
-bench lists ($SIGNOFF_NETLIST).  It writes its decks and logs in $SIGNOFF_DIR, runs ngspice there,
-one thread a run, and prints figures as ``name = number``.  Any simulation that fails, any log
-line that shows an error, and any figure that cannot be measured makes the bench exit non-zero:
-a check that cannot run is never a pass.
-"""
+# ==================================================================================================
+# benches/common.py: shared plumbing of the command benches
+# ==================================================================================================
 import os
 import re
 import subprocess

@@ -1,18 +1,6 @@
-"""dcdl_cell bench: the line cell's pass and entry delays in each band (design review R6, R7).
-
-A chain of nine cells as in the line (cell 8 the entry, cells 7..0 passing, one more cell as the
-load of cell 0), clk_edge from the bench's clock driver carrying the gate load of the 23 cells that
-are not in the chain; each transient starts with the supply ramping up (uic).  One pulse; each
-cell's dout crossings (vdd/2) give the pass delay din -> dout of cells 6..2 (inside the chain, so
-the input slews are the line's own), for the rising and the falling edge, and the entry delay
-clk_edge -> dout of cell 8.  The four bands run in one
-ngspice session (alter of the band sources).
-
-Figures: d_pass_b<n>_ps (mean of rise and fall), d_entry_b<n>_ps (mean), lsb0_ps (band-0 step:
-the band-0 pass delay), line_b3_c24_ps (entry + 24 passes in band 3, from the cell figures),
-ratio_b<n>_b0 (band n's pass delay over band 0's), unit_ps (the band step u), and per edge
-d_pass_b<n>_rise_ps / _fall_ps for the rise/fall balance.
-"""
+# ==================================================================================================
+# benches/dcdl_cell.py: the line cell's pass and entry delays
+# ==================================================================================================
 import os
 
 import numpy as np

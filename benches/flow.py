@@ -1,26 +1,6 @@
 # ==================================================================================================
 # benches/flow.py: the logic through OpenROAD's flow on ASAP7
 # ==================================================================================================
-"""Bench `flow`: boodle_ctrl through OpenROAD-flow-scripts on ASAP7, routed, timed and checked.
-
-In the run folder: `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk finish drc` (WORK_HOME
-orfs/, NUM_CORES 2), then flow/sta.tcl on the routed 6_final.odb with the flow's extracted SPEF and
-the committed SDC, at the flow's slow and fast corners (and the typical one for power and the
-loop's tt delay). Figures:
-  setup_slack_ps, hold_slack_ps  worst over the slow and fast corners, with the SDC's 5 % derate
-                                 (printed apart: early's and restart's paths, design review R10, S1)
-  drc_violations                 markers of the flow's KLayout deck on the routed GDS (6_drc.lyrdb)
-  route_drc_violations           the detailed router's own count after its last pass
-  failures                       violating endpoints (setup and hold, every corner), slew, load and
-                                 fanout violations, unconstrained endpoints and both DRC counts
-  scode_delay_ps, band_delay_ps  latest output after clk_sar at the logic's pin, slow corner
-  power_uw                       the logic's power at the typical corner (clocks at their rates,
-                                 other inputs 0.1 toggles a cycle)
-  cells, flops, cell_area_um2, die_area_um2
-A failing flow step, a missing report or an unparsed figure is the bench's failure (non-zero exit),
-never a zero. No transistor corner bears on it (the configuration says no_corners); its rows sit at
-tt. The STA log (sta.log) is what `make flow-delays` reads for flow/logic_delays.json.
-"""
 import os
 import re
 import subprocess

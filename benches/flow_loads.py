@@ -1,14 +1,6 @@
 # ==================================================================================================
 # benches/flow_loads.py: the logic's code and band output loads
 # ==================================================================================================
-"""Bench `flow_loads`: the loads that scode and band put on the logic's drivers (flow/boodle_ctrl.sdc).
-
-One LDRV and the 32-cell line at code 16 (scode[i] = 1 for i >= 16), rst_dcdl low, clk_edge low.
-scode[16], b0 and b1 each rise once from an ideal source (20 ps edge) on a net with the wire load
-every net of the benches carries. The charge each source gives over its edge and settling, over
-vdd, is the load: scode_load_ff (one bit: LDRV's gates and the cell's entry gate), b0_load_ff and
-b1_load_ff (the 32 cells' switched capacitors; design review pending item band_bit_drive).
-"""
 import os
 
 from common import BenchError, figure, main, run_ngspice

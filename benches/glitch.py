@@ -1,25 +1,6 @@
-"""glitch bench: a tracking step through the running line (design review R9).
-
-The line with LDRV in band 0 (the 2 GHz band at ss; SIGNOFF_BAND picks another), clk_edge running
-at FIN (2 GHz unless SIGNOFF_FIN_GHZ says otherwise) from the bench's clock driver, rst_dcdl low,
-as in tracking.  The code steps between 15 and 16 by one scode bit (scode[15]), as the logic's
-thermometer register makes it: the bit comes from a bench source with a flop's 20 ps edge, and
-LDRV derives scode_bar[15] and rcode[16] from it with its own delays.  The transient starts with
-the supply ramping up (uic, linelib).  Sixteen steps in one transient, two input cycles apart:
-eight 15 -> 16 steps (scode[15] falls) and eight 16 -> 15 steps (scode[15] rises), each set at
-eight phases across the input cycle (0, T/8, ... 7T/8 after the bench clock's rising edge), so the
-bit and the LDRV outputs change at every point of the cycle.
-
-Each input cycle n owns the window [t_n + D - T/2, t_n + D + T/2) at dl_out, where t_n is
-clk_edge's rising crossing and D the line's delay over the first two cycles.  The bench counts
-dl_out's rising crossings in each window: extra_edges is the worst count beyond one, missing_edges
-the count of windows with none; both over the whole sweep.  The architecture lands the code while
-ck is low (conventions, "Timing of a step"): the _low figures count only the steps whose bit
-changes in clk_edge's low half-cycle; hazard_phases is a bitmask over the eight phases where a
-15 -> 16 step gave an extra or a missing edge (bit k: phase k/8).  Also the high and low pulse
-widths at dl_out in the reference cycles and the narrowest after any step (step_pulse_loss_ps:
-how much a step shortened a pulse), and the supply power of the line and of LDRV over the run.
-"""
+# ==================================================================================================
+# benches/glitch.py: a tracking step through the running line
+# ==================================================================================================
 import os
 
 import numpy as np

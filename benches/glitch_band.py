@@ -1,76 +1,6 @@
-"""glitch_band: a manual band change while tracking, judged at the spine (design review U3 and V1).
-
-The IP's analog blocks on transistors (spice/boodle_core.spice: RX, TCTRL, SMP, LDRV, the line,
-OBUF and the replica, the loop bench's cells), 20 fF and the spine stand-in at clk_out, the input
-clock as in the loop deck (ideal source, Rs and Cpad). The logic is not in the deck: its outputs
-(scode, band, track, oe, oe_clr, retune) are sources with a flop's 20 ps edges, each change placed
-LOGIC_DELAY after the clk_sar edge that makes it (the loop deck's logic delay at the corner,
-flow/logic_delays.json through benches/loopdeck.py), with clk_sar taken from TCTRL's transistors:
-clk_edge, rst_dcdl and clk_sar are TCTRL's own. The loop is open (no decision is read).
-
-The sequence (the logic's new rule U3, issue 14), TCTRL's steps counted from the release (step n's
-C1 is input cycle 4 + 3 (n - 1), clk_sar(n) rises at the falling ck of its C3):
-  release flush ... oe and track high from the start (oe_clr high until the release, so that
-      OBUF's flops start cleared): step 1 is a tracking step, OBUF's gate opens after two falling
-      dl_out edges; the old band, code R (the lock code at the corner's frequency);
-  clk_sar(1)  the dither's move: code R -> R + 1 (one scode bit, tracking);
-  clk_sar(2)  e0: oe falls, the code frozen: step 3 is a whole tracking step (launches in C1, C2
-              and C3) in which OBUF's falling-edge flops shut the gate;
-  clk_sar(3)  e1: band bits to the new band and the code to MAN_CODE, together (a whole
-              thermometer change landing with the band bits), track falls: step 4 is an
-              acquisition step (one C1 launch, rst_dcdl high over all of C2, which empties the
-              line);
-  clk_sar(4)  e2: track rises: step 5 is a tracking step in the new band, the gate still shut;
-  clk_sar(5)  e3: oe rises: the gate opens after two falling dl_out edges;
-  steps 6 and 7 track in the new band; the run ends 1.3 cycles into step 8.
-The code is frozen at R + 1 from e0 to e1 and at MAN_CODE from e1 on: the logic loads MAN_CODE with
-MAN_BAND at e1 (rtl/boodle_ctrl.sv, S_MB_OFF), so nothing walks after e3 (a code walk is a
-tracking step of one bit, the glitch bench's case).
-
-The points (the corner's own defaults; `--at fin_ghz=F,band_from=A,band_to=B,code=R,code_to=M`
-sets others; code_to must be given with another frequency or new band at ss):
-  ff: 1.0 GHz, band 3 -> 0, R = 20, MAN_CODE = R + 1 = 21  (design review U3's failing case; the
-      loop locks there in band 3 at code 20 and tracks 20/21: doc/logic_loop.md, doc/datasheet.md;
-      a band change at the same code). The line shortens.
-  ss: 2.0 GHz, band 0 -> 1, R = 20, MAN_CODE = 9  (the loop locks in band 0 at code 20 and tracks
-      20/21; code 9 is band 1's code whose line + replica is nearest one period at ss 2.0 GHz:
-      489.0 ps, code 10 527.2 ps, from model.tables' line run of band 1 at ss, line_deck and
-      line_read, doc/u3_band_change.md). The line's delay stays near 0.78 T (391 ps in band 0
-      at code 21 and in band 1 at code 9). The pulses in the line when the band bits and the
-      code move are cut and rst_dcdl empties the line in the acquisition step's C2 (V1's case
-      for its single C1 launch), which the shut gate must hold back. With the code kept at 21
-      (the first run of this bench) band 1 is 1.7 T and narrows the high phase to 42 % of T at
-      the spine (doc/failures/u3_band_code_frozen.md).
-
-Measured (crossings at vdd/2; every whole pulse of the run, both edges inside it, s2's rules):
-  u3_min_pulse_pct      the narrowest high or low pulse at spine_out, % of T (>= 45 wanted);
-                        a high excursion above 0.1 vdd that never reaches vdd/2 is a runt of width
-                        0, so is a low one below 0.9 vdd
-  u3_min_high_width_pct, u3_min_low_width_pct   the same for high and for low pulses
-  u3_min_height_pct     the lowest pulse height at spine_out, % of vdd (>= 90 wanted): a high
-                        pulse's peak, a low pulse's depth (vdd less its trough)
-  u3_pulses             high pulses at spine_out judged; u3_pulses_before (rising before the band
-                        bits move), u3_pulses_after (after oe's rise at e3)
-  u3_runts              runts at spine_out (0 wanted)
-  u3_gate_shut          1 when OBUF's gate (its retimed enable, en) is low from before the band
-                        bits move until oe rises at e3, and clk_out carries no excursion above
-                        0.1 vdd in that time; u3_shut_margin_ps: the band bits' move less en's fall
-  u3_gate_reopened      1 when two or more whole high pulses reach the spine after e3 (the bench
-                        fails with fewer: the reopening is not shown)
-  u3_line_delay_old_ps, u3_line_delay_new_ps   the line's delay in each band: the first launch
-                        into an empty line (step 1's C1, step 5's C1) to dl_out's next rise
-  u3_dl_out_min_pulse_pct, u3_dl_out_runts   the narrowest high pulse at dl_out (runts at 0) and
-                        dl_out's runts from the band bits' move to oe's rise: what the shut gate
-                        held back (not judged)
-  clk_out_min_pulse_pct, clk_out_min_height_pct  the same figures at OBUF's output (printed)
-  u3_clk_sar_error_ps   the worst distance of a clk_sar edge from where the sources were placed
-                        for it (the bench fails above CLK_SAR_TOL)
-The bench fails when TCTRL does not run the steps as planned: launches per step 3 3 3 1 3 3 3
-(step 4 the acquisition step), rst_dcdl high in step 4's C2 and low in the C2 of every other step.
-
-The step control is the loop bench's (benches/loop.py: TMAX_PS, CHGTOL, the trtol of XTRTOL, here
-as the .option since the deck has no XSPICE device, OPTIONS, loopdeck.START), taken from there.
-"""
+# ==================================================================================================
+# benches/glitch_band.py: a manual band change while tracking, at the spine
+# ==================================================================================================
 import os
 import sys
 
@@ -108,7 +38,7 @@ VECTORS = [("src", "v(src)"), ("ck", "v(xcore.ck)"), ("clk_edge", "v(xcore.clk_e
 
 def code_vectors(plan):
     """The scode bits that move (the code's checks), written apart in glitch_band_code.dat so that
-    glitch_band.dat keeps VECTORS' columns (benches/plot_u3.py reads it with them)."""
+    glitch_band.dat keeps VECTORS' columns (plots/u3.py reads it with them)."""
     return [(f"s{i}", f"v(s{i})") for i in sorted(plan.code_bits())]
 
 

@@ -1,32 +1,6 @@
-"""line bench: the 32-cell line with LDRV and the replica, every band (architecture, "Benches").
-
-Three ngspice sessions at the corner signoff gives.  A and B start from the line's static state
-(uic with .ic, the supply at its value) and launch their edge at T_EDGE; C starts with the supply
-ramping up (uic, linelib) and launches its first edge at T_SETTLE.
-
-A. Pass delays, with LDRV and the replica: code 31 (scode[31] high, the rest low; LDRV forms
-   scode_bar and rcode), one clk_edge pulse from the bench's clock driver, every cell's dout
-   crossing (vdd/2) gives every cell's pass delay for the rising edge; dl_out -> fb of the
-   replica gives the replica delay.  Four bands, one transient each, each ending once the rising
-   edge has left the replica (TSTOP_PASS).
-B. Entry delays, the line's ports driven directly: every scode high, scode_bar and rcode low,
-   so every cell enters at once; clk_edge -> each cell's dout is that cell's entry delay.  Four
-   bands, one short transient each.
-C. Reset: band 3, code 31, one 1 GHz launch (clk_edge high for T/2); rst_dcdl high over the next
-   cycle as in C2, while the edges are in the line.  rst_clears = 1 when every cell's dout is low
-   within the cycle and dl_out stays low after the release; LDRV's settling after rst_dcdl and
-   after one scode bit (scode[15] up, then down) is measured too.
-
-The table: delay(k, b) = entry(k, b) + pass(k-1, b) + ... + pass(0, b), from rising edges (the edge
-that the loop aligns and the only one the rows judge; the falling edge is not measured here: the
-cell bench, dcdl_cell, gives both edges of a cell).  The specification's figures
-(`cover_margin_pct`, `band_overlap_pct`) come from linelib's band search and SAR on this table,
-with the target T - t_replica of each band.  The run folder keeps line_table.csv (per cell) and
-line_codes.csv (per code) for the tuning plot.
-
-Until the replica's netlist is in $SIGNOFF_NETLIST, the plan's replica delays (95, 125, 170 ps at
-ff, tt, ss) stand in and `replica_measured = 0` is printed.
-"""
+# ==================================================================================================
+# benches/line.py: the 32-cell line with LDRV and the replica
+# ==================================================================================================
 import os
 
 import numpy as np

@@ -1,21 +1,6 @@
-"""line_mm bench: the line's steps under threshold mismatch (architecture, "Benches").
-
-Each sample is the 32-cell line with its own threshold offsets: the bench writes 32 copies of the
-dcdl_cell subcircuit from $SIGNOFF_NETLIST, each N device line with `delvtrand` drawn from a
-seeded normal of sigma vt_sigma_mv (numpy's default generator, seed = SIGNOFF_SEED or 1, plus the
-sample number), and a line (spice/dcdl.spice with cell i on copy i).  Per band two transients, as
-in the line bench but with the line's ports driven directly (LDRV only holds static levels here
-and carries no delay): code 31 with each cell's dout crossing giving every cell's pass delay, and
-every scode high with rcode low giving every cell's entry delay.  Rising edges (the edge the loop
-aligns).  delay(k, b) = entry(k) + pass(k-1) + ... + pass(0); a step is delay(k+1) - delay(k),
-k = 0 .. 30; a band's LSB is its mean step (delay(31) - delay(0)) / 31.
-
-Sample 0 has no mismatch: it sets each transient's length (1.15 times its line delay) and prints
-the nominal steps.  Figures: max_step_lsb and min_step_lsb (worst over every band, step and
-sample), samples (mismatch samples run; 30 unless SIGNOFF_MM_SAMPLES says more), the worst
-sample and band, the steps' spread, and the time per transient.  The run folder keeps every
-step of every sample and band (line_mm_steps.csv).
-"""
+# ==================================================================================================
+# benches/line_mm.py: the line's steps under threshold mismatch
+# ==================================================================================================
 import os
 import re
 import time

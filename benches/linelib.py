@@ -1,9 +1,6 @@
-"""Pieces shared by the delay line's benches (dcdl_cell, line, glitch, line_mm).
-
-The bench-only clock driver, static levels and band sources that ramp up with the supply, the
-line's port lists, first crossings, and the delay table of the line with the logic's band search
-and SAR run on it (the specification's `line.cover_margin_pct` and `line.band_overlap_pct`).
-"""
+# ==================================================================================================
+# benches/linelib.py: pieces shared by the delay line's benches
+# ==================================================================================================
 import numpy as np
 
 from common import BenchError, crossings

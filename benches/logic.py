@@ -1,18 +1,6 @@
-"""logic: the logic (rtl/) under cocotb and Icarus against the model, at this corner's table.
-
-1. model.tables.measure(corner) measures this corner's delay table with ngspice on the leaf cells
-   that signoff gives the bench ($SIGNOFF_NETLIST); benches share no results, so the table is
-   measured here, and left in $SIGNOFF_DIR/table.pkl for the tests.
-2. cocotb (cocotb_tools.runner, Icarus) builds rtl/*.sv in $SIGNOFF_DIR/cocotb_build and runs
-   tb/test_logic.py: one cocotb test a case group of tests/cases/, TCTRL and SMP emulated in
-   Python (tb/loopenv.py), each decision the model's on the table. Each case writes one JSON line
-   to $SIGNOFF_DIR/logic_results.jsonl; the simulator's log is $SIGNOFF_DIR/cocotb.log.
-3. Prints `tests` (cases that ran), `failures` (cases that missed, plus cases of tests/cases/ that
-   never reported), a `# MISS name: reason` line for each, and the figures of the lock, retune,
-   R1, R3, R5 and S4 cases.
-Exits non-zero when the table cannot be measured, when the logic does not build, or when no case
-ran. Seeds are fixed (SIGNOFF_SEED when signoff gives one, else 1).
-"""
+# ==================================================================================================
+# benches/logic.py: the logic under cocotb against the model
+# ==================================================================================================
 import glob
 import json
 import os

@@ -1,10 +1,6 @@
-"""logic_tb: the logic's own self-checking testbench (tb/boodle_ctrl_tb.sv) under Icarus.
-
-Compiles rtl/*.sv with the testbench into the run folder, runs it, and passes on its two figures,
-`checks` (checks run) and `failures` (checks failed).  A compile error, a crash, or output without
-both figures makes the bench exit non-zero: a run that says nothing is not a pass.  No transistor
-corner bears on it (the configuration says no_corners).
-"""
+# ==================================================================================================
+# benches/logic_tb.py: the logic's self-checking testbench under Icarus
+# ==================================================================================================
 import glob
 import os
 import re

@@ -1,55 +1,6 @@
-"""loop: the whole loop on transistors, the logic co-simulated (specification rows lock_cycles,
-lock_periods, static_phase_error, power; design review R13 for its run time).
-
-Every analog block is transistors: the leaf cells in $SIGNOFF_NETLIST (rx, tctrl, smp, ldrv,
-dcdl_cell, obuf, replica, spine) and the 32-cell line in spice/dcdl.spice, wired by
-spice/boodle_core.spice; the bench fails when any of them is missing. The stimulus and every
-measurement are loopdeck's (release, acquisition, 11 tracking steps, a phase step of 10 % of T,
-8 more steps: 85 input cycles at fin_ghz, default 1.0), the least the specification's
-measurements need.
-
-Prints lock_cycles (only when the loop locks; the bench fails when it never does), lock_periods,
-phase_error_pct, power_uw, track_failures, each decision's margin, wall_s, sim_iterations
-(transient), devices, the settings below, and, through common.main, device_evals_m (all the run's
-Newton iterations x the deck's 1082 BSIM-CMG instances / 1e6, and the model table's runs: design
-review R13's count, row r13_loop_cost) and ngspice_runs.
-
-Then model_error_pct (specification; design review R12; benches/agreement.py): this corner's
-table measured with the clock running (model/tables.py, the band the loop tracks in), the model
-started from the transistor state at the phase step (band, code, the dither's phase), the same
-stimulus, the rms over the 8 decisions after the step of the margins' difference in % of the
-step; both decision sequences side by side; the step moved within one LSB in the model in 8
-positions, model_error_sweep_worst_pct and model_error_sweep_best_pct; model_table_evals_m.
-
-OPTIONS: rshunt=1e9 gives every node a 1 GOhm path to ground, without which the ff operating
-point has no solution (doc/failures/loop_op_ff.md; a 0.5 fF node's time constant through it is
-0.5 us, a thousand periods); xmu=0.45 damps the trapezoidal rule slightly.
-
-COST (doc/logic_loop.md, "The loop's simulation settings"; doc/cost.md). The run's cost is
-its Newton iterations, and those follow ngspice's truncation-error test:
-  - chgtol=1e-16 at every corner. The test floors each device's charge at chgtol, 1e-14 C by
-    default, above the 0.1-3 fC that a node of this kit holds, so with the default the test never
-    shortens a step; at ff a 3 ps step then moves a node by up to 0.6 V, the Newton iterate lands
-    where BSIM-CMG returns NaN and the run aborts (doc/failures/loop_ff_newton.md). 1e-16 makes the
-    test act on every node. 3e-16 at tt and ff (0.76 and 0.72 of the cost) held every judged
-    figure at 1.0 and 2.0 GHz, but design review U10 found the ff loop aborting with it at about
-    half of the off-grid frequencies tried, and 5e-16 had aborted at tt and ff on the grid: 3e-16
-    was at the edge. `make offgrid` runs five off-grid frequencies a corner
-    (doc/failures/loop_offgrid_abort.md; doc/failures/loop_cost_trtol.md, "chgtol"). Counts at
-    1e-16, 1.0 / 2.0 GHz: tt 196.1 / 133.0 M, ss 148.7 / 100.9 M, ff 229.5 / 176.6 M; off the
-    grid at ff 189.8 to 216.0 M (doc/cost.md, loop).
-  - trtol 2 (set xtrtol=2). XSPICE forces trtol to 1 in any deck with A devices, the tightest test,
-    which doubled the iterations (sign-off run c137e6d: 285.8 M at ff, 1.0 GHz). Looser tests cost
-    less but moved the figures (trtol 4: ss 2.0 GHz phase error 1.91 % against 2.26 %; tt 1.0 GHz
-    four tracking failures at a code within 1 ps of the period), and 7 (ngspice's default) aborted
-    at ff in its first 5 ns (doc/failures/loop_cost_trtol.md).
-  - a largest step of 30 ps: the test sets the steps; the cap only bounds the quiet stretches.
-  - start-up breakpoints (loopdeck.START): every 5 ps over the first 300 ps, without which tt, whose
-    operating point ends in source stepping, aborted 80 ps in with trtol 3 or 4 (2 ran through
-    its start without them; they stay as margin).
-A rerun after an abort is not allowed: it leaves an ngspice error in the bench's output, which
-voids the run (doc/failures/loop_rerun_void.md); an abort is an error of the bench.
-"""
+# ==================================================================================================
+# benches/loop.py: the whole loop on transistors, logic co-simulated
+# ==================================================================================================
 import os
 import sys
 

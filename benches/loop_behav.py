@@ -1,16 +1,6 @@
-"""loop_behav: the whole loop with every analog block behavioural (spice/behav/) and the logic
-co-simulated: the fast bench of the logic's timing and the protocol.
-
-Runs (each one ngspice transient, about 85 input cycles):
-  1.0 and 2.0 GHz: release, acquisition, 11 tracking steps, a phase step of 10 % of T, 8 more steps;
-     prints lock_cycles, lock_periods, phase_error_pct, power_uw (0: behavioural blocks draw no
-     supply current), track_failures and every decision's margin, suffixed _1g and _2g;
-  1.0 and 2.0 GHz retune runs: CTRL.RETUNE written 1 over APB while tracking and 0 about 200 ns
-     later; relock_cycles, counted from the fall of the logic's retune output to lock's rise,
-     suffixed _retune_1g and _retune_2g.
-The behavioural delays are the architecture's plan at tt (no transistor corner bears on this bench).
-Fails when a run never locks or a figure cannot be measured.
-"""
+# ==================================================================================================
+# benches/loop_behav.py: the whole loop on behavioural analog blocks
+# ==================================================================================================
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor

@@ -1,59 +1,6 @@
-"""The loop deck of BOODLE and its measurements, shared by the benches loop_behav and loop.
-
-build_deck() writes the whole loop for a corner and an input frequency: the IP (spice/boodle_core.spice)
-with each analog block either behavioural (spice/behav/NAME.spice) or transistors (the leaf cells in
-$SIGNOFF_NETLIST, the line in spice/dcdl.spice), the logic co-simulated by ngspice's d_cosim (Icarus,
-build/rtl/boodle_ctrl.vvp), the pad source through Rs and Cpad, the spine stand-in at clk_out with
-20 fF, and a separate supply for the bench's parts so that the IP's power is measured alone.
-
-Stimulus (input cycles k counted from the first source edge, t0 = T/4):
-  - rstn rises at the source's falling edge 1.5 cycles in: TCTRL's two-flop sequencer samples it at
-    the rising ck of cycles 2 and 3, and C1 of step 1 starts at cycle 4 (release to C1: 2.5 cycles);
-  - acquisition, 8 steps (2 band, 5 SAR, verify); lock at step 8's clk_sar;
-  - 11 tracking steps (steps 9 to 19: the first one opens OBUF's retimed gate, the other 10 are the
-    window of the phase error, the loop delay and the power);
-  - the source's rising and falling edges from cycle 62 on (C2 of step 20) move 10 % of T later:
-    step 20's decision edge (sample_range's fall, made from ck at the start of C2) moves with them
-    while the edge launched in its C1 does not. The loop compares its own delay with one input
-    period, so a phase step elsewhere in a step (between a decision and the next launch) would not
-    reach it at all: this placement is the one the loop can see;
-  - 8 more tracking steps (20 to 27): 85 cycles in all.
-  A retune run instead announces a frequency change by the register, as the project conventions'
-  restart sources say: over APB (pclk 97.3 MHz, asynchronous) it writes CTRL.RETUNE = 1 during
-  tracking and CTRL.RETUNE = 0 about 200 ns later (both writes keep CTRL's other fields at their
-  reset values), and runs on until the loop has relocked and tracked five more steps. A pin retune
-  run (pin_retune=(k_on, hold, track), bench s2) announces it by the logic's retune_pin instead: the
-  pin rises at t0 + k_on T, stays high `hold` input cycles, and the run goes on until the relock and
-  `track` cycles of tracking; pclk and APB stay still. Otherwise the logic's retune_pin is tied low;
-  its pslverr output is left on a digital node of its own.
-
-Measurements (from `wrdata` waveforms, common.crossings):
-  lock_cycles      rstn's rise to lock's rise, in input cycles
-  relock_cycles    (retune runs) the fall of the logic's `retune` output to lock's next rise, in
-                   input cycles: the loop is held flushed while retune is high and acquires from
-                   its fall (the phase to TCTRL's next ck edge, 0 to 1 cycle, + its second
-                   synchroniser flop 1 + the last flush cycle 1 + 23.5 cycles + the logic's delay)
-  lock_periods     each launch edge at clk_edge to the fb edge that it causes (the n-th clk_edge rise
-                   after lock and the n-th fb rise after it: the line is empty when tracking starts,
-                   since rst_dcdl cleared it in the verify step's C2), mean over the 10 window steps,
-                   in periods
-  phase_error_pct  magnitude of the mean, over the 30 source rising edges of the window, of the time
-                   from the ideal source's rising crossing to the spine output's rising crossing one
-                   period later, in % of T
-  dither_pkpk_ps   the tracking dither: max - min of that skew over the same 30 cycles (tracking,
-  (and _pct)       before the phase step), in ps and in % of T
-  period_jump_ps   the spine output's period P[k] = T + e[k+1] - e[k] over the window (e the skew
-  (and _pct)       per cycle; the source's period is T there): the largest |P[k+1] - P[k]|, in ps
-                   and in % of T
-  power_uw         the IP's supply power averaged over the window
-  track_failures   tracking decisions before the phase step equal to the one before them (the verify
-                   step's decision, which moves the code from F to R, is not counted)
-  decisions        each step: early as the logic took it at clk_sar, and the margin, decision edge
-                   (sample_range's fall) less the fb edge that SMP judged, in ps
-  sim_iterations   ngspice's transient iterations (rusage); the run's device evaluations (all its
-                   Newton iterations x devices) are counted by common.run_ngspice and printed once
-                   by common.main as the bench's device_evals_m
-"""
+# ==================================================================================================
+# benches/loopdeck.py: the loop deck and its measurements
+# ==================================================================================================
 import json
 import os
 import re

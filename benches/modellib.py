@@ -1,10 +1,6 @@
-"""The `model` bench's scenarios: each runs model.loop on a measured table and returns what it saw.
-
-Every scenario starts at the release flush (model.loop.simulate) with a seeded numpy Generator
-for the pclk phase, the register writes and the frequency change; times in ps, frequencies in GHz.
-A lock "at one period" has its loop delay (line plus replica at the lock code, over the period)
-between 0.5 and 1.5 (specification, `loop.lock_periods`).
-"""
+# ==================================================================================================
+# benches/modellib.py: the model bench's scenarios
+# ==================================================================================================
 import os
 import sys
 

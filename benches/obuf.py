@@ -1,32 +1,6 @@
-"""Bench `obuf`: the output buffer with its retimed enable, into 20 fF and the spine stand-in.
-
-`in` is driven the way the line drives it: an ideal source (15 ps edges) through the line's last
-two cells (dcdl_cell, band `band`, 0 if unset; the bench fails without them, see Line). `oe` and `oe_clr` come from ideal
-sources with 15 ps edges (the logic's bridges). OBUF has its own supply; the 20 fF at `out`
-({20e-15*c_spread}) is charged from it, so its power includes the load. The spine stand-in hangs
-on `out` on the bench's supply.
-
-The scenario (T the period; in's k-th pulse is the one the source starts at k T; a short first run
-finds how late in's edges come, and every event below is placed inside in's phases):
-  oe_clr high until the low phase after pulse 1 (reset), oe low;
-  oe rises 40 % into pulse 4  -> retimed at the falling edges of pulses 4 and 5: out from pulse 6;
-  oe falls 40 % into pulse 12 -> out ends with pulse 13;
-  oe rises in the low phase after pulse 16 -> out from pulse 19;
-  oe_clr rises in the middle of pulse 22: out must fall at once and stay low;
-  oe_clr falls in the low phase after pulse 24, oe still high -> out from pulse 27; the run ends
-  after pulse 28.
-Figures:
-  obuf_delay_ps       in 50 % rising to out 50 % rising, steady state (cycles 8 to 11)
-  obuf_delay_fall_ps  the same for falling edges
-  obuf_power_uw       OBUF's supply power over cycles 8 to 11 (oe high), the 20 fF included
-  obuf_gate_ok        1 when out carries exactly the expected pulses, each whole (width at vdd/2
-                      >= 0.45 T and a peak >= 0.9 vdd, the limits of design review R2), nothing
-                      between them, and oe_clr takes out low within CLR_PS and keeps it low;
-                      else 0
-  obuf_clr_ps         oe_clr 50 % rising to out 50 % falling
-  spine_delay_ps      out 50 % rising to the spine's output 50 % rising
-  out_duty_pct        duty of out in the steady state
-"""
+# ==================================================================================================
+# benches/obuf.py: the output buffer with its retimed enable
+# ==================================================================================================
 import os
 
 import numpy as np

@@ -1,46 +1,6 @@
-"""Bench `oe_runt` (design review R2): no runt pulse at the spine when `oe` races `dl_out`.
-
-OBUF and the spine stand-in, at the corner given (the review names ss), `in` driven as in the
-obuf bench (the line's last two cells), each case an OBUF with its own line drive. `oe` moves
-within -20 to +20 ps of each edge of `in`: the falling edge (the one OBUF's retiming flops sample:
-the real race) and the rising edge (the one an un-retimed gate would race), opening (oe rising)
-and closing (oe falling), at T = 0.5 ns and 1 ns. The race is at cycle K_RACE = 2 (oe_clr
-releases the flops at 0.3 T, so they hold oe = 1 a whole period before a closing race, as in
-steady operation; in's edges are measured in cycle 1 by a short run).
-
-Which cases the rows need. A runt could only come from the first flop: far from its decision
-point it takes `oe` cleanly one way or the other, `en` then moves a whole period later, just
-after a falling edge of `in`, and the case is a plain open or close whose pulses are those of
-every other such case (the same `in`, the same `en` edge, one cycle earlier or later). The
-narrowest pulse and the lowest peak can only differ near the flip point, where the first flop is
-slow to resolve. So, for each period and direction:
-  - coarse cases: `oe` every 4 ps from -20 to +20 ps around in's falling edge (11 cases) and at
-    -20, 0 and +20 ps around its rising edge (3 cases: 230 ps or more from any sampling edge,
-    plain cases that show the retimed gate ignores the race an un-retimed one would lose); the
-    falling cases also bracket the flip point to 4 ps (exactly one change from "taken at the race
-    edge" to "taken a cycle later" along the offsets, else the bench fails);
-  - a bisection in that bracket, 16 halvings (4 ps / 2^16 = 6.1e-17 s), each step a whole case:
-    a sweep that closes in on the flip point, whose last case lies within 6.1e-17 s of it (the
-    metastable case).
-That is 30 cases a period and direction, 120 in all (the earlier sweep: 43 a deck, 2 ps apart,
-and a bisection whose runs were not cases: 172, about 226 M evaluations at ss).
-
-Each case is an OBUF with its own line drive in a deck of its own, so that the bracket, the
-bisection and the metastable case are all found in the same deck and steps (with the step
-control below a flip point moves by a few 0.1 ps from deck to deck; in one 16-case deck a coarse
-case at +4 ps read late where the single-case deck still read early, and the bisection then found
-no flip). Steps: the truncation-error test acts (chgtol=1e-16, trtol 2) with a 10 ps largest
-step; with trtol 7 and 5 ps the sampled peak of a pulse fell up to 0.4 % of vdd short of the
-1-2 ps runs' (its top fell between steps), with trtol 2 it stays within 0.1 %. (A 20 ps largest
-step aborted a run: doc/failures/oe_runt_trtol.md.)
-
-Every pulse at the spine's output in a case is checked: width at vdd/2 >= 0.45 T and peak >=
-0.9 vdd. Each case must also really open (pulses after) or close (none at the end). Figures:
-  min_pulse_pct   narrowest pulse at the spine output, in % of T (>= 45 wanted)
-  min_high_pct    lowest pulse peak, in % of vdd (>= 90 wanted)
-  oe_runt_cases   cases run (120)
-  oe_runt_bad     cases with a runt or a gate that did not open or close (0 wanted)
-"""
+# ==================================================================================================
+# benches/oe_runt.py: no runt pulse when oe races dl_out
+# ==================================================================================================
 import os
 from concurrent.futures import ThreadPoolExecutor
 

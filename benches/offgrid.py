@@ -1,22 +1,7 @@
-"""offgrid: the loop off the 0.1 GHz grid -> doc/datasheet.md, section 17 (a generated table).
-
-FREQS: five frequencies, fixed before any run and never tuned for: the centres of the five equal
-sub-bands of 1.0-2.0 GHz (1.1, 1.3, 1.5, 1.7, 1.9 GHz), each moved up by a third of the grid step
-and rounded to 1 MHz, so that each lies 33 MHz from its nearest grid point. The same five at
-every corner.
-
-`make offgrid` runs `signoff sim signoff/boodle.toml loop --corner tt,ss,ff --at fin_ghz=<FREQS>
--j 3 --out build/offgrid/sim`, records the commit it ran (build/offgrid/run.txt, `git describe
---always --dirty`), then this generator. For each corner and frequency it reads the bench's output,
-sim/spec/loop/<corner>_fin_ghz_<f>/command.log, where every line is a comment (#), a figure
-(`name = number [unit]`) or the bench's error; and writes the table between the markers
-`<!-- begin offgrid table ...-->` and `<!-- end offgrid table -->` of doc/datasheet.md, and only
-there. It exits non-zero, writing nothing, on a missing run or figure, an aborted run (the bench's
-error, or an ngspice abort in its log), or a line it cannot parse: a zero or a blank never stands
-for a figure.
-
-    python3 benches/offgrid.py build/offgrid [--doc doc/datasheet.md]
-"""
+# ==================================================================================================
+# benches/offgrid.py: the loop off the 0.1 GHz grid
+# ==================================================================================================
+"""The loop off the 0.1 GHz grid."""
 import argparse
 import os
 import re

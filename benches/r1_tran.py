@@ -1,39 +1,6 @@
 # ==================================================================================================
-# r1_tran: an unannounced frequency step on the transistor loop
+# benches/r1_tran.py: an unannounced frequency step on the transistor loop
 # ==================================================================================================
-"""r1_tran: the whole transistor loop at ss, locked at 1.0 GHz, the input stepped unannounced to
-2.0 GHz (design review R1, "one such case on the ss transistor deck"; doc/transistor_cases.md).
-
-The deck is the loop bench's (loopdeck, every block transistors, the logic co-simulated, the loop
-bench's step settings) with its own stimulus: the source runs at fin_ghz (1.0) from the start and
-at fstep_ghz (2.0) from the first rising edge after the step time, with no retune by pin or
-register; pclk runs free and APB stays idle, so that the frequency monitor (doc/registers.md,
-"Monitors") is the only thing that can see the step.
-
-pclk. The monitor's window is 256 pclk cycles, 2.56 us at the specified 100 MHz; the case needs
-three windows (the first after reset is never judged, the second is the reference, the third
-holds the step), 7.7 us of transistor loop, about 18 G device evaluations. So the logic is
-compiled here with PCLK_KHZ = 640000 and pclk driven at 640 MHz: the window is 400 ns, 1.0 GHz
-reads 133.3 counts (the window's limits follow from PCLK_KHZ: TOO_SLOW under 132, TOO_FAST over
-268), and the +-2 counts of quantisation are 1.5 % of the count, inside the 3 % rule (4.0
-counts). Nothing else in the logic depends on pclk's rate (the activity monitor's 16 cycles
-become 25 ns, above clk_sar's 3 ns period at 1.0 GHz).
-
-Timeline: presetn's release, lock near 30 ns, window 0 (unjudged) ends near 401 ns, window 1 (the
-reference) near 801 ns, the step STEP_AFTER_NS after it, window 2 near 1201 ns; then the restart,
-the relock at 2.0 GHz and TRACK_STEPS steps of tracking: the run ends TAIL_NS after window 2.
-
-Prints lock_cycles (the first lock), lock_periods_before (the loop delay in 1.0 GHz periods over
-the last 10 steps before the step), step_ns, restart_after_step_ns (the step to the logic's
-`retune` rising, the monitor's one-shot), lock_high_after_step_ns (how long lock stayed high
-after the step), periods_before_restart (the loop delay in 2.0 GHz periods while lock stayed high:
-the wrong lock that the monitor ends), lock_losses_before_restart, restart_by_monitor (1 when the first restart after the
-step comes at a judged window's end, not from a loss of lock), relock_cycles (the restart's `retune`
-rise to lock's next rise, in 2.0 GHz cycles), relock_periods (loop delay in 2.0 GHz periods after
-the relock), wrong_locks (lock rises after the step whose loop delay is outside 0.5 to 1.5
-periods), relocks (lock rises after the restart), the decisions around the step and the relock,
-and device_evals_m.
-"""
 import os
 import subprocess
 import sys

@@ -1,25 +1,6 @@
 # ==================================================================================================
-# r8_tran: a supply ramp under the locked transistor loop
+# benches/r8_tran.py: a supply ramp under the locked transistor loop
 # ==================================================================================================
-"""r8_tran: the whole transistor loop at ss, locked at 1.39 GHz, the IP's supply ramped from
-0.665 to 0.735 V over 2 us (design review R8, "transistors: lock at 1.39 GHz ss, ramp vdd
-0.665 -> 0.735 V over 2 us, `oe` stays high"; doc/transistor_cases.md).
-
-The deck is the loop bench's (loopdeck, every block transistors, the logic co-simulated, the loop
-bench's step settings) with its own stimulus: release and acquisition as in the loop bench, no
-phase step; the IP's supply (Vip) holds the corner's vdd until RAMP_STEP steps of tracking after
-lock, then rises linearly by RAMP_V over RAMP_US and holds for TAIL_STEPS steps. The source, the
-logic's levels and the spine stand-in stay on the corner's vdd (the ramp is the IP's own supply);
-pclk and APB stay still, as in the loop bench.
-
-Prints lock_cycles, lock_code, ramp_start_ns, ramp_end_ns, the code's path (each 100 ns: vdd,
-lowest and highest code), code_before (mean code over the 10 steps before the ramp), code_after
-(over the last 10 steps), code_min, code_max, lock_losses (lock falling after the first lock),
-oe_falls (oe falling after its first rise), oe_low_ns (oe low after its first rise, in ns),
-range_err_rises, restarts (TCTRL's restart high at a clk_sar edge after lock), skew_before_ps and
-skew_after_ps (the spine output's mean skew to the ideal source over 30 cycles before the ramp and
-at the end), and device_evals_m.
-"""
 import os
 import sys
 

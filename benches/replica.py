@@ -1,43 +1,6 @@
-"""Bench `replica`: the replica's delay against the main path it stands for.
-
-The loop locks where the line plus the replica make one period from `clk_edge` to the decision
-edge (`sample_range` falling, d_sr after ck's rising edge), so the spine's output lines up with the
-ideal source when
-
-    replica delay = t_rx + t_obuf + t_spine + d_sr
-
-(TCTRL's clk_edge delay cancels). The main path is measured on the real blocks here:
-  t_rx     ideal pad source (15 ps edges) through Rs and Cpad to RX's ck, 50 % to 50 % rising;
-           ck carries TCTRL itself;
-  d_sr     ck rising to sample_range falling, TCTRL running with rstn released and track high
-           (every decision edge of the run, mean; TCTRL's outputs carry stand-ins of their loads);
-  t_obuf   `in` rising to `out` rising, OBUF open, 20 fF at out, `in` from the line's last two cells as
-           in the obuf bench, which also carries the replica (both hang on dl_out);
-  t_spine  out rising to the spine stand-in's output rising.
-The replica at trim 00 (the reset value) hangs on the same `in`; fb carries a stand-in of SMP's
-fb input. The trim steps come from a second, short deck: replicas at trim 01, 10 and 11, each
-with its own copy of the line's last cells and an OBUF on it (so their `in` is the one the trim-00
-replica sees), against the trim-00 delay of the first deck. The two decks share only ideal
-sources, so neither can change what the other measures.
-
-Runs and windows (R13, doc/cost.md). The first deck runs 9.4 periods (from 0 V, uic: failure
-note replica_op_ff): TCTRL is released at 2.2 T and its decision edges fall at 5.33 T and 8.33 T
-(the first in acquisition, the second in tracking); every edge in 3 T to 8.4 T is measured (after
-the OBUF's gate has opened at 2.5 T: in's edge is 1 ps slower before). The trim deck releases
-its OBUFs at 0.3 T, so they open at 1.5 T, and measures in's rising edge at 2.21 T, 2.7 periods in
-all. Cycle to cycle the delays repeat to 0.005 ps once the gate is open, so one edge a copy
-gives the step. Before (17 periods, the trims in the one deck, every edge from 3 T to 16 T):
-20.3 M evaluations at ss; d_sr was then the mean of four decision edges (one in acquisition,
-three in tracking, 0.25 ps apart at ss), now of two.
-
-The bench fails when its cells do not hold `tctrl` or `dcdl_cell`: d_sr is measured on TCTRL
-itself and `in` comes from the line's own last cells.
-
-Figures (fin_ghz, 2.0 if unset; the error is in % of T at 2 GHz, 500 ps, whatever the fin):
-  replica_delay_ps, main_path_ps, replica_error_pct (magnitude), t_rx_ps, d_sr_ps, t_obuf_ps,
-  t_spine_ps, replica_power_uw (its own supply), replica_trim_p1_ps, replica_trim_m1_ps,
-  replica_trim_m2_ps (delay change at trim 01, 11, 10 against 00)
-"""
+# ==================================================================================================
+# benches/replica.py: the replica's delay against the main path
+# ==================================================================================================
 import os
 
 import numpy as np

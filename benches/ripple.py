@@ -1,44 +1,6 @@
-"""Bench `ripple`: the line with LDRV, OBUF and the spine stand-in at the code the loop locks to,
-the IP's supply carrying a sine (specification, `ripple.delay_change_pct`).
-
-1. The lock code. model/tables.lock_search: the model's band search and SAR (model.blocks.acquire)
-   at fin_ghz on this corner's own measurement (the input path, SMP's aperture, and the line's
-   code-31 run with the clock running in each band the search reads, no other). Band, R and
-   F = R - 1 are printed with each decision's margin; the line is frozen at F, the code the loop
-   holds after acquisition (tracking then dithers F / F + 1 / ...; the figure is a delay change at
-   one code, which the dither does not enter).
-2. The ripple run. The line (spice/dcdl.spice) with LDRV, the code held by static levels on
-   scode[31:0] (the logic's flops) and rst_dcdl low, the band on b0 / b1; the bench's clock
-   driver (TCTRL's clk_edge driver stand-in) running the clock at fin_ghz from an ideal source
-   with 15 ps edges, as in tracking; OBUF open (oe high, oe_clr pulsed before the first launch),
-   20 fF on its output and the spine stand-in behind it. The IP's supply (line, LDRV, OBUF and the
-   clock driver) is vdd plus the ripple, a source of its own in series with the clean supply; the
-   spine stand-in and every stimulus level sit on the clean supply. Each net carries wire_ff from
-   the header.
-   Delay of an edge: the source's crossing of vdd/2 to the spine output's crossing of vdd/2
-   (clk_edge, dl_out and OBUF's out in between, each the first crossing after the one before).
-   delay_change_pct = (largest - least rising delay over the ripple period) / T x 100.
-
-The stimulus (doc/line.md, "Supply ripple"): the delay follows the supply's instantaneous value,
-since an edge crosses the line in under a period (0.5 ns) while a 10 MHz sine moves by at most
-2 pi f A T = 0.3 mV in that time. So the bench holds the supply at N_PHASE points of one ripple
-period, vdd + A sin(2 pi j / N_PHASE), each for HOLD cycles (a 50 ps move between them, in the
-source's low phase, ending 0.15 T before the point's launch), and measures that launch's rising
-and falling edges, whose whole flights lie on the level: 9.8 ns of transient at 2 GHz (WARM
-launches, then HOLD cycles a point) against the sine's 100 ns at 10 MHz. With `--at ripple_full=1` the bench runs the
-sine itself over one ripple period and measures every edge: the reference run that the stepped
-stimulus was held against at ss (doc/line.md).
-
-Figures:
-  delay_change_pct   peak-to-peak of the rising edges' delay, % of T (the locked row)
-  delay_change_ps    the same in ps
-  delay_ps           mean rising delay, source to the spine's output
-  sens_ps_per_mv     the rising delay's slope against the supply's deviation (least squares over
-                     the edges measured; negative: the delay falls as the supply rises)
-  line_sens_ps_per_mv, obuf_sens_ps_per_mv   the same for clk_edge -> dl_out and dl_out -> out
-  fall_change_pct    peak-to-peak of the falling edges' delay, % of T (not judged)
-  lock_band, lock_code (F), lock_r (R)
-"""
+# ==================================================================================================
+# benches/ripple.py: delay change under a supply ripple
+# ==================================================================================================
 import os
 import sys
 

@@ -1,21 +1,6 @@
-"""Bench `rx`: the pad clock receiver.
-
-The pad is driven the way the specification drives it: an ideal source (0 to vdd, 15 ps linear
-edges, 50 % duty) through {50*r_spread} ohm, with {30e-15*c_spread} F at the pad. `ck` carries a
-stand-in of TCTRL's clock input (an inverter with TCTRL's ck gate fins, on the bench's supply), so
-RX drives the load it will see in the loop. RX has its own supply: its power is measured alone
-(charging the ck load is RX's power; the stand-in's own switching is not).
-
-Figures, at `fin_ghz` (2.0 if unset), measured over four cycles once the start-up has settled:
-  rx_delay_ps       source 50 % rising crossing to ck 50 % rising crossing
-  rx_delay_fall_ps  the same for the falling edges
-  rx_slew_ps        20-80 % at ck, the slower of rise and fall
-  rx_power_uw       RX's supply power
-  rx_duty_pct       ck high time in % of the period (vdd/2 crossings)
-  rx_pad_load_ff    RX's input charge over a rising edge divided by vdd: its loading of the pad
-  ck_load_ff        the stand-in's charge over a rising ck edge divided by vdd (the replica bench's
-                    tctrl_ck_load_ff, measured the same way on TCTRL itself, is what it stands in for)
-"""
+# ==================================================================================================
+# benches/rx.py: the pad clock receiver
+# ==================================================================================================
 import os
 
 import numpy as np

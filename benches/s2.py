@@ -1,45 +1,6 @@
-"""s2: the spine's pulses through an announced retune, the whole loop on transistors (design review
-S2 and R2: no pulse at the spine's output under 45 % of T wide or under 90 % of vdd high while the
-gate shuts for a retune and reopens at relock).
-
-The deck is the loop bench's (benches/loopdeck.py, every block transistors, the cells of the loop
-bench) with its cost settings (benches/loop.py: TMAX_PS, CHGTOL and XTRTOL of the corner, OPTIONS,
-loopdeck.START), taken from there, not copied. The stimulus is loopdeck's pin retune run at
-fin_ghz (default 1.0): release, acquisition and lock as in the loop bench, then the logic's
-`retune_pin` rises RETUNE_K input cycles after t0 (0.4 T into C1 of step 10, the second tracking
-step: step 9's first tracking cycles have opened OBUF's gate and the spine carries pulses) and stays
-high RETUNE_HOLD cycles; the run ends TRACK_CYCLES after the latest relock (three tracking steps:
-the first one reopens the gate, two more carry whole pulses). `--at retune_cycle=K` moves the pin's
-rise to t0 + K T (K = 33.4, 0.4 T into C3 of step 10, lets step 10 decide and move the code before
-TCTRL's hold); the rows take the default.
-
-Why a 6-cycle hold shows what a 200 ns hold does: TCTRL reads `retune` through two ck flops; on the
-synchronised rise it raises `restart` (the logic's `oe` falls with it) and runs two hold cycles
-(H1, H2) in which OBUF's falling-edge flops shut the gate, then flushes; the flush is held while
-the synchronised `retune` stays high and ends one cycle after the first flop reads its fall
-(project conventions, "retune"). 6 cycles cover the synchroniser (2), H1 and H2 and at least one
-held flush cycle besides the last: everything at the gate happens before the held flush, and a
-longer hold only adds more held flush cycles, with the line reset and the gate shut (no pulse).
-The pin is taken, not CTRL.RETUNE over APB, since a register level lasts at least one pclk period
-(10.3 input cycles at 1 GHz) and both reach TCTRL as the same logic output, `retune`.
-
-Measured on spine_out (the stand-in's output, the rows) and clk_out (OBUF's output, printed) over
-[the pin's rise - T, the run's end], every whole pulse (both its edges inside the run):
-  - a high pulse is an interval above vdd/2 (its width) and its peak; an excursion above 0.1 vdd
-    that never reaches vdd/2 is a high runt of width 0 with its peak;
-  - a low pulse is an interval below vdd/2 (its width) and its trough; an excursion below 0.9 vdd
-    that never reaches vdd/2 is a low runt of width 0.
-Prints min_pulse_pct (the narrowest high or low pulse, % of T), min_high_pct (the lowest high
-peak, % of vdd), the narrowest high and low pulses, pulses (high pulses judged), pulses_before
-(those judged that rise before the flush's clk_sar edge), pulses_after (after the relock),
-gate_shut (1: no spine pulse rises from the flush's clk_sar edge, where the logic sends the code to
-band search's start, to the relock), gate_reopened (1: at least two whole high pulses after the
-relock), shut_margin_ps (that clk_sar edge less the last spine pulse's fall before it), the same
-min_pulse_pct and min_high_pct for clk_out (clk_out_...), each pulse on a `#` line, and the loop
-figures of loopdeck.report (lock_cycles, relock_cycles, relock_track_failures, each decision, the
-run's counts); common.main prints device_evals_m. Fails when the loop does not lock, does not
-relock, or no pulse can be judged.
-"""
+# ==================================================================================================
+# benches/s2.py: the spine's pulses through an announced retune
+# ==================================================================================================
 import os
 import sys
 

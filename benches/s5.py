@@ -1,37 +1,6 @@
-"""s5: tracking released three codes high or three codes low, the model held to the transistors
-(design review S5; the agreement of benches/agreement.py, as `loop.model_error_pct`).
-
-One transistor run of the whole loop (loopdeck's deck, the loop bench's cost settings: largest
-step, chgtol, trtol, start-up breakpoints, benches/loop.py) at fin_ghz (default 2.0), for the
-start that s5_offset gives (+3: three codes above the lock code, -3: three below; a point each,
-so that the two run side by side, doc/cost.md "The order"):
-  - release, acquisition and lock at step 9 (loopdeck's stimulus, no phase step);
-  - over APB (pclk 97.3 MHz, asynchronous; loopdeck.Stimulus's CTRL writes, each at the first
-    pclk rise at or after its wanted time, two pclk cycles apart at least), CTRL:
-      1. MODE 3, MAN_BAND = the band, MAN_CODE = R + s5_offset, acting two steps after lock or
-         later (a write acts from the fifth clk_sar edge after it, doc/registers.md: in tracking
-         the code walks to MAN_CODE one step a clk_sar edge and holds; lock, track, oe stay; in
-         acquisition it would load at once and leaving it would restart);
-      2. MODE 0, WALK + 1 steps later at least (after the walk): tracking goes on from there;
-    and the run ends ACT + 9 steps after write 2 (it acts at the fifth edge, then 8 decisions).
-R (the lock code, the SAR's result) must be known before the run: it is found on this bench's
-own table with the model's acquisition (band search at code 24, SAR, blocks.acquire's steps), the
-line measured only in the bands that the band search visits (each visit a tables.measure of that
-band, the aperture lent by the first). The transistor run's lock code is printed beside it; when
-they differ the bench says so, and the model starts from the codes the transistors held.
-
-The release: the first transistor step after write 2 whose code is the held one and whose next
-step's code is not (the first decision taken in MODE 0). From it, the model runs from the
-transistor state (band, code, and no previous decision: a mode change starts a new run of equal
-decisions, doc/registers.md) for the 8 decisions, on this bench's table of the lock band;
-agreement.compare prints both sequences and the figure, in % of the start's size: the 3-LSB
-offset, S = |d_line(b, c0) - d_line(b, R)| from the table (c0 the start code, R the transistors'
-lock code), the phase error the start puts into the loop as the 10 % step does in the loop bench.
-
-Prints model_error_pct_high (s5_offset +3) or model_error_pct_low (-3), r_model, r_transistors,
-start_code_high or start_code_low, lock_cycles, the decisions, and device_evals_m (the transistor
-run and the table's runs).
-"""
+# ==================================================================================================
+# benches/s5.py: tracking released off its code, model against transistors
+# ==================================================================================================
 import math
 import os
 import sys

@@ -1,39 +1,6 @@
-"""smp bench: the sampler alone, at the corner given (ideal sources, 15 ps edges, every
-bench-driven net with its wire load; early drives a 1-fin logic input).
-
-1. Aperture offset: sample_range falls at t0 (the decision edge), fb rises at t0 + s. The skew s
-   at which the stored decision flips from early to late is found by bisection: one run with two
-   samplers at s = -40 and +40 ps (early and late, or the bench fails), then 15 halvings of one
-   sampler a run (each sampler has its own fb and sample_range sources), to an interval of
-   80 ps / 2^15 = 2.4 fs: aperture_ps, its middle. 0 means the sampler judges fb against the
-   decision edge exactly; budget |aperture| <= 3 ps at ss.
-2. Resolution: fb at the flip point less d (d = 20 ps down to 1 fs, the early side): early's rise
-   from the decision edge. early_valid_ps is taken at d = 1 ps (budget 100 ps at ss),
-   early_valid_20ps_ps at d = 20 ps; tau_ps is the slope of that delay against -ln d from 1 fs to
-   100 fs (the flop's regeneration time constant).
-3. One step at fin_ghz (default 2.0), t = 0 at the rising ck of C1, the table's windows: rst_dff
-   [-T/2, 0] and [5T/2, 3T], smp_en [0, 5T/2] (acquisition) or [T/2, 3T/2] (tracking),
-   sample_range [0, T] or [T/2, T]; fb 20 ps before or after the decision edge T, and in tracking
-   a fb pulse every cycle (the windows must reject the others). early must take the true value
-   within 100 ps of the decision edge and hold it, with no other crossing, until the next C1
-   (rst_dff's fall at 3T): early_errors counts the cases where it does not. early_hold_ps: from
-   clk_sar's rise (the falling ck of C3, 5T/2) to early leaving its value; it must reach the next
-   C1, T/2 later. power_uw: the sampler's supply power over the tracking step that reads early
-   (fb every cycle, as in the locked loop).
-
-Cost (design review R13, doc/cost.md). The aperture and resolution runs keep their fine steps
-(0.5 ps cap at the default chgtol): at the femtosecond distances from the flip point that tau_ps
-reads, an acting truncation-error test moved the flip point by 24 fs and tau_ps from 6.6 to 4.9 ps
-at ss. Cost is cut instead by running one sampler a run in the bisection (each run halves the
-interval: 17 sampler-runs where five runs of nine took 45, to the same 2.4 fs), by ending each
-aperture run 150 ps after the decision edge (450 ps before; the slowest decision, 1 fs from the
-flip point at ss, settles 87 ps after it) and the resolution run 200 ps after it (500 before), and
-by an acting test in the one-step run (STEP_OPTIONS). The metastable window (meta_window_fs, the
-skew span about the flip point in which early has not settled 100 ps after the decision edge) is
-no longer measured: no row judges it, it is not in the specification, at 0.9 fs it lay within the
-2.4 fs interval that locates the flip point itself, and its runs (three of nine samplers at ss,
-5.1 M of the 14.4 M evaluations) were a third of the bench's cost.
-"""
+# ==================================================================================================
+# benches/smp.py: the sampler alone
+# ==================================================================================================
 import os
 import sys
 

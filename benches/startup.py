@@ -1,34 +1,6 @@
-"""startup bench (design review R14): TCTRL and SMP together from power-up, at the corner given.
-
-Four cases: the loop early or late, times SMP's storage at power-up 0 or 1. SMP's storage nodes
-(clock-gate latch, flop master and slave, output latch, early) start in the power-up state
-(.ic with uic: the transient starts from these values and every other node at 0 V with the
-supply on, as at power-up; the bistable loops keep their state, nodes driven at power-up follow
-their drivers); TCTRL's own flops start wherever power-up takes them. rstn is low from t = 0
-and is released at the falling ck edge of cycle 5 (ck: ideal source, fin_ghz, default 2.0, 15 ps
-edges). fb is an ideal delayed copy of clk_edge (taken at vdd/2, delayed, rebuilt with 15 ps edges):
-0.7 T (the loop under one period: early) or 1.3 T (late). Loads as the IP connects TCTRL's
-outputs (32 line entries on clk_edge, LDRV on rst_dcdl, a bridge input on clk_sar and restart).
-
-The logic takes early and restart at each rising clk_sar (after its clock tree, 40 ps). After
-the release TCTRL gives one flush cycle with a clk_sar edge and restart high (the logic starts
-band search and ignores early), then step 1. The first decision read is early at the first
-clk_sar edge with restart low; it must be the true one in every case.
-Figures: startup_cases (cases run), startup_wrong (cases whose first decision is wrong, or with a
-clk_sar edge before step 1 that the logic would read as a decision).
-
-Cost (design review R13, doc/cost.md). The transient ends 0.5 T after step 1's decision edge
-(the falling ck of its C3) plus the logic's clock tree: the first decision counts only within
-0.3 T of that edge and is read TREE after it, so nothing later can change startup_wrong (a
-decision later than that, or none, is wrong either way). The step control is the loop bench's
-(benches/loop.py, which simulates the same TCTRL and SMP): chgtol=1e-16 so that ngspice's
-truncation-error test acts (at the default, 1e-14 C, it does not, and the 1 ps cap set the
-steps); trtol 2 at tt and ss through `set xtrtol` (XSPICE forces 1 in a deck with A devices),
-1 at ff, where 2 aborted; a 30 ps largest step; breakpoints every 5 ps over the first 300 ps of
-the power-up. The four cases keep a TCTRL each, so that every SMP loads and kicks back on its own
-TCTRL's nets as in the IP (SMP's power-up state moves rst_dff's first edge by 1.5 ps; one TCTRL
-for the four cases would cost 40 % of this deck, and was not taken for that reason).
-"""
+# ==================================================================================================
+# benches/startup.py: TCTRL and SMP together from power-up
+# ==================================================================================================
 import os
 import sys
 

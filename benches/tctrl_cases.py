@@ -1,7 +1,6 @@
-# ------------------------------------------------------------------------------------------------
-# tctrl_cases.py: TCTRL's retune corner cases and a stopped clock
-# ------------------------------------------------------------------------------------------------
-"""Cases and their reference: doc/tctrl_smp.md, "Retune cases and a stopped clock"."""
+# ==================================================================================================
+# benches/tctrl_cases.py: TCTRL's retune corner cases and a stopped clock
+# ==================================================================================================
 import os
 
 import numpy as np

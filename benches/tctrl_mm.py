@@ -1,7 +1,6 @@
-# ------------------------------------------------------------------------------------------------
-# tctrl_mm.py: TCTRL's decision-edge matching under seeded threshold mismatch
-# ------------------------------------------------------------------------------------------------
-"""Samples, steps and figures: doc/tctrl_smp.md, "Decision-edge matching under mismatch"."""
+# ==================================================================================================
+# benches/tctrl_mm.py: TCTRL's decision-edge matching under seeded mismatch
+# ==================================================================================================
 import os
 import re
 

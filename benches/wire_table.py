@@ -1,28 +1,6 @@
-"""Every row's margin at 1x and at 2x wire loads -> doc/wire_loads.md (a generated file).
-
-The two runs are signoff's output folders: the sign-off configuration (wire = "1") and its variant
-with every net's wire load doubled (`signoff run signoff/boodle.toml -D wire=2`, `make wire2x`).
-From each it reads spec/values.csv (row, where, value, unit, netlist) and report.json (each row's
-status, and why a row gave no value); the limits come from signoff/boodle.toml and the locked file
-it includes.  For every row, locked and project, it writes the limit, the worst figure at 1x and at
-2x, the point where each is worst (corner and `at` values), and the margin: distance to the bar in
-the figure's unit and in % of the bar.
-
-Each run's wire load is read from its own decks' headers (spec/BENCH/POINT/header.spice: the
-corner's `.param wire_ff` and the spice/wire_xN.spice it includes), never assumed: every header of
-the 1x run must give 0.15 fF and every header of the 2x run 0.3 fF, and the cells' netlists of the
-two runs (netlists/*.schematic.spice) must be equal.  The generator stops with an error on a line
-of values.csv it cannot read, a row of the configuration missing from a run without a reason in
-report.json, a missing corner or point, a value at a point the row does not hold at, a unit that
-differs from the row's, or a corner whose wire_ff is not 0.15 fF.  After writing the table it exits
-non-zero if a row measured at 1x gave no value at 2x (a check that could not run is never a pass).
-
-With --partial, the 2x side may be the folders of some `signoff sim ... -D wire=2` runs (no
-report.json): rows they do not cover are marked "not run" and the file says the 2x set is partial.
-
-    python3 benches/wire_table.py --x1 build/signoff/boodle --x2 build/signoff/boodle-wire2 \\
-        --name1 "signoff run abc1234, wire=1" --name2 "signoff run abc1234, -D wire=2"
-"""
+# ==================================================================================================
+# benches/wire_table.py: every row's margin at 1x and 2x wire loads
+# ==================================================================================================
 import argparse
 import csv
 import glob
@@ -406,7 +384,7 @@ def build(rows, corner_names, r1, r2, name1, name2, partial):
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap = argparse.ArgumentParser(description="every row's margin at 1x and at 2x wire loads")
     ap.add_argument("--x1", nargs="+", default=[os.path.join("build", "signoff", "boodle")])
     ap.add_argument("--x2", nargs="+", default=[os.path.join("build", "signoff", "boodle-wire2")])
     ap.add_argument("--name1", required=True, help="the 1x run, as 'signoff run COMMIT, ...'")

@@ -1,14 +1,6 @@
 # ==================================================================================================
-# flow/delays.py: the logic's output delays from a flow run, for the loop deck
+# flow/delays.py: the logic's output delays from a flow run
 # ==================================================================================================
-"""Writes flow/logic_delays.json from the STA log of a flow bench run (make flow-delays).
-
-For each loop corner (ss, tt, ff: the flow's slow, typical and fast Liberty corners) the latest
-arrival of scode, band, track and oe after clk_sar's rise at the logic's pin, with the SDC's 5 %
-late derate, and their largest, logic_delay_ps, which benches/loopdeck.py gives every output of the
-co-simulated logic. The file's first keys say that it is generated and from which run.
-Usage: python3 flow/delays.py STA_LOG "RUN NAME" [OUT]
-"""
 import json
 import os
 import re
@@ -22,7 +14,7 @@ OUTS = ("scode", "band", "track", "oe")
 
 def main():
     if len(sys.argv) not in (3, 4):
-        raise SystemExit(__doc__)
+        raise SystemExit('usage: python3 flow/delays.py STA_LOG "RUN NAME" [OUT]')
     log, run = sys.argv[1], sys.argv[2]
     out = sys.argv[3] if len(sys.argv) == 4 else os.path.join(
         os.path.dirname(os.path.abspath(__file__)), "logic_delays.json")

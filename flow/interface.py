@@ -1,16 +1,6 @@
 # ==================================================================================================
 # flow/interface.py: the SDC's TCTRL and SMP edges from bench runs
 # ==================================================================================================
-"""The SDC's TCTRL and SMP figures from the waveforms their bench runs leave.
-
-TCTRL (tctrl.dat): clk_sar's rise after ck's fall (least, most) and its 10-90 % times (the
-Liberty's slew thresholds); restart's edges after the rising ck before them and their 10-90 %
-times; after the power-up state settles (ck 3). SMP (step.dat): early's 10-90 % times.
-Usage: python3 flow/interface.py TCTRL_RUN SMP_RUN
-       signoff sim signoff/boodle.toml tctrl --corner ss --at fin_ghz=2.0 leaves TCTRL_RUN =
-       build/signoff/boodle.sim.tctrl/spec/tctrl/ss_fin_ghz_2.0; signoff sim ... smp --corner ss
-       leaves SMP_RUN = build/signoff/boodle.sim.smp/spec/smp/ss
-"""
 import os
 import sys
 
@@ -44,7 +34,7 @@ def after(x, refs):
 
 def main():
     if len(sys.argv) != 3:
-        raise SystemExit(__doc__)
+        raise SystemExit("usage: python3 flow/interface.py TCTRL_RUN SMP_RUN")
     run, smp_run = sys.argv[1], sys.argv[2]
     w = cm.read_wrdata(os.path.join(run, "tctrl.dat"), ["ck"] + tctrl.OUTS + ["idd"])
     t, ck = w["ck"]

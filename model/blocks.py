@@ -1,9 +1,6 @@
-"""model.blocks: one function a block of BOODLE, each the equation it computes.
-
-Times are in ps. `tab` is a table from model.tables.measure(): every delay below is read from it
-(measured at the table's corner and supply), never assumed. t = 0 of a step is the rising `ck`
-edge that starts its C1 (project conventions, "Timing of a step").
-"""
+# ==================================================================================================
+# model/blocks.py: one function a block, each its equation
+# ==================================================================================================
 import numpy as np
 
 NCELL = 32

@@ -1,51 +1,6 @@
-"""model.tables: the delay tables of BOODLE's blocks, measured with ngspice at one corner.
-
-`measure(corner, vdd=None)` runs three kinds of transient through the corner's $SIGNOFF_HEADER
-and $SIGNOFF_NETLIST (benches/common.run_ngspice, in corner.dir) and returns a plain dict of
-delays in ps. Nothing is cached: every bench that needs a table measures it.
-
-1. The line, one run a band (`mline<b>`): the 32-cell line (spice/dcdl.spice) with the clock
-   running at a period T_b of that band's lock range, driven by linelib's clock driver; the code
-   held by sources on scode, scode_bar and rcode at the levels LDRV makes from them (LDRV is static
-   while the code holds); on dl_out the loop's own loads, OBUF (open, 20 fF, the spine stand-in
-   behind it) and the replica (trim 00) with a stand-in of SMP's fb input.
-     Code 31: every cell passes, cell 31 enters with din = 0 as any entry cell does (the cell above
-     it sits in reset). The second launch is measured (the first one after the clock has run a
-     cycle): every node's rising crossing gives cell 31's entry delay and each cell's pass delay;
-     dl_out -> fb gives the replica delay. The run stops once that launch's fb has risen
-     (line_plan, line_control: ngspice's `stop when`). A band slower than planned is run once
-     more (`mline<b>r`) with its first launch's delay as the estimate (line_retry_d31).
-   Code 0 (`mcode0`), one run for the bands measured: the same deck with all scode high (cells 1
-   to 31 in reset), two short warm-up launches (OBUF's retimed enable passes the third pulse),
-   then one launch a band, the band levels moved while clk_edge is low: cell 0's entry delay (it
-   drives dl_out's load), dl_out -> OBUF's out -> the spine's output, and dl_out -> fb. A
-   crossing outside the window runs it once more (`mcode0r`) C0_RETRY_STRETCH times as long.
-   The table, rising edges (the edge the loop aligns), and the same for falling edges from the
-   first pulse's fall at code 31 (code 0's falling delay is not measured: NaN):
-     line(b, 0) = entry0(b)
-     line(b, k) = entry(b) + pass(b, k-1) + ... + pass(b, 0),   k = 1 .. 31
-   (every entry cell but cell 0 sees the same din, neighbours and load as cell 31).
-2. The input path (`mpath`): the pad source through Rs and Cpad, RX, and TCTRL running from reset
-   through acquisition into tracking at 2 GHz (benches/replica.py's TCTRL set-up and loads), 8.6
-   cycles at a 1 ps step, the edges from 3 T to 8.45 T:
-     rx      source rising crossing -> ck rising crossing
-     launch  ck rising -> clk_edge rising (every launch, median)
-     decide  ck rising -> sample_range falling (every decision edge, median)
-     clk_sar ck falling -> clk_sar rising (median)
-3. SMP's aperture (`maperture_ends`, `maperture<n>`): benches/smp.py's find_flip, a bracket run
-   at +-40 ps and nine halvings, one sampler a run: the flip point of fb against the decision
-   edge (fb earlier than decision + aperture: early).
-
-The line and path runs take Newton's tolerances NEWTON (looser than ngspice's defaults; the
-largest step, which sets the line's delays, is unchanged: doc/model.md, "Cost").
-
-Derived: offset = decide - launch + aperture (the decision edge less the launch edge, both from
-ck, plus the aperture), so that SMP reads early when line + replica < T + offset.
-
-Cost: every run's device evaluations as benches/common.run_ngspice counts them (its NAME.cost:
-iterations, the operating point's included, times the flattened N devices of the deck);
-tab["device_evals"] is the sum, tab["runs"] the list (name, iterations, devices, seconds).
-"""
+# ==================================================================================================
+# model/tables.py: the blocks' delay tables, measured with ngspice
+# ==================================================================================================
 import copy
 import os
 import re

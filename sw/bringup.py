@@ -1,5 +1,5 @@
 # ==================================================================================================
-# bringup.py: ctypes binding of the C++ bring-up code
+# sw/bringup.py: ctypes binding of the C++ bring-up code
 # ==================================================================================================
 import ctypes
 import os

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==================================================================================================
-# gen_regs.py: sw/boodle_regs.h from sw/boodle_regs.toml
+# sw/gen_regs.py: sw/boodle_regs.h from sw/boodle_regs.toml
 # ==================================================================================================
 import argparse
 import os

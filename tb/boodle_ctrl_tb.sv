@@ -1,41 +1,6 @@
-// Self-checking testbench of boodle_ctrl (Icarus):
-//   iverilog -g2012 -o build/rtl/boodle_ctrl_tb.vvp -s boodle_ctrl_tb rtl/boodle_ctrl.sv \
-//     tb/boodle_ctrl_tb.sv && vvp -n build/rtl/boodle_ctrl_tb.vvp
-// (the bench logic_tb runs it: signoff sim signoff/boodle.toml logic_tb --corner tt)
-// Around the logic: an input clock `ck` of a chosen period (it can stop); TCTRL as the behavioural
-// block's equations (spice/behav/tctrl.spice: rstn and retune synchronisers, the divide-by-3 ring,
-// two hold cycles, the flush held while the synchronised retune is high and one last flush cycle
-// after its fall), which makes clk_sar (f/3) and restart; a line model that answers each decision
-// edge: early = (code + 1) * d[band] * drift + replica < T, with the plan's per-cell delays at tt;
-// pclk at 100 MHz, asynchronous to ck; an APB master.
-// Parts:
-//   1 lock over the range       band search, SAR, F = R - 1, verify, lock at the 8th clk_sar, the
-//                               dither R / R + 1, one scode bit a step, STATUS and CODE
-//   2 range errors              BAND_FAIL at 0.5 and 7 GHz (halt), with TOO_SLOW / TOO_FAST from
-//                               the monitor; a count back inside the window restarts
-//   3 verify                    one failed verify reacquires, two are VERIFY_FAIL; a step from 2.0
-//                               to 1.0 GHz after band search (R = 31 in band 0) reacquires
-//   4 loss of lock              4 equal updates right after lock in MODE 0 (U6), 8 later, the
-//                               code pushed past 31 and 0; LOL_COUNT
-//   5 restart sources           CTRL.RESTART one-shot, CTRL.RETUNE level: oe with restart, the
-//                               held flush
-//   6 registers                 reset values, fields, N = 0, reserved bits, writes to read-only and
-//                               unmapped addresses (pslverr, reads 0, nothing changes), LOL_COUNT
-//                               cleared by a write and saturating at 15
-//   7 modes                     MODE 1 (a move every 2^N decisions), MODE 2 (frozen), MODE 3
-//                               (manual: push runs 3 codes off then released; bring-up from a
-//                               halt and from a restart)
-//   8 monitors                  FREQ at 1.0 / 1.5 / 2.0 GHz; lock low while out of the window; the
-//                               3 % rule (R1, S3) and no restart at 2 %; the stopped clock (R5)
-//   9 pin retune                retune_pin held 200 ns across 2.0 -> 1.2 GHz: relock from the fall
-//  10 T3                        no source held high masks another (levels with levels, a one-shot
-//                               taken at the flush edge, one-shot widths, a long held pin)
-//  11 T4                        each tracking mode held 10 us: no restart, LOL_COUNT 0
-//  12 third reading             U1: a 3 ns pin pulse between pclk edges, no restart after the
-//                               relock; U2: the clock stopped 5 pclk cycles before a window's end,
-//                               no TOO_SLOW and no second restart; U3 and U6 in parts 7 and 4
-// Ends with "N passed, M failed" and the figures "checks = N", "failures = M"; exits non-zero on
-// any failure. Every wait is bounded: a stuck loop fails its checks and the bench goes on.
+// =================================================================================================
+// tb/boodle_ctrl_tb.sv: self-checking testbench of boodle_ctrl
+// =================================================================================================
 `timescale 1ns / 1ps
 
 module boodle_ctrl_tb;
@@ -147,8 +112,7 @@ module boodle_ctrl_tb;
     return (code + 1) * d_cell[b] * drift + replica_ps < period_ps;
   endfunction
 
-  // the decision edge: the rising ck that ends C1 (sample_range's fall); the line state is the
-  // one the logic set at the last clk_sar
+  // decision edge
   int n_dec = 0;
   logic last_dec;
   always @(posedge ck) begin
@@ -179,9 +143,9 @@ module boodle_ctrl_tb;
   always @(posedge lock) #0.1 lock_at = since_restart;
 
   // ------------------------------------------------------------------ standing checks
-  // oe falls with restart at once (second review, case 2)
+  // oe with restart
   always @(posedge restart) #0.01 check(!oe, "oe falls with restart at once");
-  // at the flush's clk_sar edge the logic returns to band search's start
+  // restart edge
   logic [31:0] scode_prev;
   logic        trk_prev = 0;
   always @(posedge clk_sar) begin
@@ -198,15 +162,14 @@ module boodle_ctrl_tb;
       check(!lock && !track && !oe && band == 1 && code_of(scode) == 24,
             "restart edge: band search from band 1, code 24, lock, track and oe low");
   end
-  // lock and range_err exclude each other; oe_clr is reset or NO_CLOCK (until the clk_sar domain
-  // takes the clock's return); judged 1 ps after any of them moves
+  // lock, range_err, oe_clr
   always @(lock or range_err) #0.001 check(!(lock && range_err),
                                           "lock and range_err exclude each other");
   always @(oe_clr or presetn or dut.nocl_q or dut.nc_ack_q or dut.nc_tgl_q)
     #0.001 check(oe_clr == (!presetn || (dut.nocl_q && dut.nc_ack_q != dut.nc_tgl_q &&
                                          !dut.ret_served)),
                  "oe_clr = reset or NO_CLOCK not served by a later restart");
-  // prdata and pslverr are quiet outside accesses
+  // quiet bus
   always @(posedge pclk) begin
     #0.05;
     if (!psel) check(prdata == 16'h0 && !pslverr, "prdata and pslverr low outside accesses");
@@ -501,9 +464,7 @@ module boodle_ctrl_tb;
     acquire(n);
     check(lock && n == 8, "locks after one failed verify");
 
-    // a step during acquisition (R1): band search at 2.0 GHz ends in band 0 (code 24 late there),
-    // the SAR at 1.0 GHz finds every code early (R = 31); no one frequency gives both, so band
-    // search starts again instead of a BAND_FAIL halt, and the loop locks at 1.0 GHz
+    // 2.0 -> 1.0 GHz after band search: search again, no halt
     reset_dut(2.0);
     for (k = 0; k < 6 && dut.step_q != 4'd3; k++) wait_cs(1);
     check(dut.step_q == 4'd3 && band == 0, $sformatf(
@@ -539,7 +500,7 @@ module boodle_ctrl_tb;
     wr(A_STATUS, 16'hFFFF);
     rd(A_STATUS, v);
     check(v[11:8] == 0 && v[0], $sformatf("a write to STATUS clears LOL_COUNT only (%h)", v));
-    // after the first four updates: eight equal updates in a row (U6 keeps eight there)
+    // eight equal updates later
     lock_at_f(1.0, "loss of lock, later");
     wait_cs(8);
     for (k = 0; k < 4 && dut.last_q; k++) wait_cs(1);  // the last update down: a new run
@@ -680,7 +641,7 @@ module boodle_ctrl_tb;
     check(n_gaps >= 1, "MODE 1, N 7: code updates");
     for (int i = 0; i < n_gaps; i++)
       check(gaps[i] == 128, $sformatf("MODE 1, N 7: a move every 128 decisions (%0d)", gaps[i]));
-    // MODE 1 loses lock on 8 equal updates (T4): at least 7 windows of 4, not 7 decisions
+    // MODE 1 loss of lock
     wr(A_CTRL, ctrl(1, 2));
     wait_cs(8);
     c0 = code_of(scode);
@@ -747,8 +708,6 @@ module boodle_ctrl_tb;
     lock_at_f(1.0, "MODE 3 band");
     c0 = code_of(scode);
     wr(A_CTRL, ctrl(3, 2, 3, c0));
-    // U3: oe falls with the code frozen for a whole step, then track falls for one step while
-    // the band loads, then track, then oe; lock stays
     for (k = 0; k < 12 && oe; k++) wait_cs(1);
     r0 = code_of(scode);
     check(!oe && band != 3 && track && lock, "MODE 3 band: oe falls first, band held, lock stays");
@@ -840,8 +799,7 @@ module boodle_ctrl_tb;
     wait_ns(8000.0);
     check(n_restarts == rs0 + 1 && lock, "a 5 % step down restarts");
 
-    // the stopped clock (R5): NO_CLOCK within 16 to 64 pclk cycles, lock low, oe_clr high;
-    // back at another frequency: restart and relock, NO_CLOCK clears
+    // stopped clock
     lock_at_f(1.5, "stopped clock");
     wr(A_STATUS, 16'h0);
     wait_cs(3);
@@ -892,7 +850,7 @@ module boodle_ctrl_tb;
     lock_at_f(1.2, "pin");
     level_retune(0, 200.0, 2.0, "retune_pin 1.2 -> 2.0 GHz");
 
-    // ================================================================ 10. T3
+    // ================================================================ 10. sources held together
     // levels over levels: the pin held, CTRL.RETUNE up and down inside it; then the reverse
     lock_at_f(1.5, "T3");
     rs0 = n_restarts;
@@ -947,7 +905,7 @@ module boodle_ctrl_tb;
     lock_at_f(1.5, "T3 long pin");
     level_retune(0, 2000.0, 1.5, "retune_pin held 2 us");
 
-    // ================================================================ 11. T4
+    // ================================================================ 11. modes held
     lock_at_f(1.0, "T4 MODE 1");
     wr(A_STATUS, 16'h0);
     wr(A_CTRL, ctrl(1, 2));
@@ -965,9 +923,8 @@ module boodle_ctrl_tb;
     wait_cs(20);
     check(lock, "T4: back to MODE 0, locked");
 
-    // ================================================================ 12. third reading
-    // U1: retune_pin high for 3 ns between two pclk edges across 1.0 -> 1.5 GHz, after three
-    // locked windows: one restart and a relock, then no restart and LOL_COUNT 0 over three windows
+    // ================================================================ 12. short pulse, stopped clock
+    // pin pulse between pclk edges
     lock_at_f(1.0, "U1");
     wait_ns(7800.0);
     wr(A_STATUS, 16'h0);
@@ -986,8 +943,7 @@ module boodle_ctrl_tb;
     check(lock && n_restarts == rs0 && v[11:8] == 0, $sformatf(
           "U1: no restart and LOL_COUNT 0 over three windows after the relock (%0d, %0d)",
           n_restarts - rs0, v[11:8]));
-    // U2: the clock stops 5 pclk cycles before a window's end: that window is not judged, so no
-    // TOO_SLOW; the return's restart, a relock, then no second restart over two windows
+    // clock stopped near a window's end
     lock_at_f(1.0, "U2");
     wait_ns(7800.0);
     while (dut.wcnt_q != 8'd250) @(posedge pclk);
@@ -1004,8 +960,7 @@ module boodle_ctrl_tb;
     rd(A_STATUS, v);
     check(lock && n_restarts == rs0 && v[2:0] == 3'b001, $sformatf(
           "U2: no second restart, locked, no range error over two windows (STATUS %h)", v));
-    // U4 (presetn released before the clock) needs TCTRL's release flush, which this bench's
-    // TCTRL (the behavioural block's equations) does not make: the cocotb cases u4_bringup test it
+    // presetn before the clock: TCTRL here makes no release flush, cocotb tests it
 
     $display("boodle_ctrl_tb: %0d passed, %0d failed", passed, failed);
     $display("checks = %0d", passed + failed);

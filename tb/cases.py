@@ -1,6 +1,6 @@
-"""The cases of the cocotb bench, read from tests/cases/ (one CSV file a group; `#` lines are
-comments). Shared by the tests (tb/test_logic.py) and the bench (benches/logic.py), which counts a
-case that did not report as failed."""
+# ==================================================================================================
+# tb/cases.py: the cocotb bench's cases from tests/cases
+# ==================================================================================================
 import csv
 import os
 

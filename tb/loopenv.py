@@ -1,32 +1,6 @@
-"""The loop around boodle_ctrl for the cocotb bench: TCTRL and SMP as the logic sees them, the
-model's line answering each decision, pclk and an APB master.
-
-TCTRL (project conventions, "Timing of a step", and the TCTRL datasheet) is emulated cycle by
-cycle of the input clock `ck` (period T, changeable at any rising edge, stoppable low):
-
-  flops on the rising ck   rs1, rs2: rstn synchroniser (run = rs2)
-                           rt1, rt2: the logic's `retune` output, two flops
-  state                    C1 C2 C3 (the /3 counter), H1 H2 (hold), F (flush; held while run is low)
-  next state               run low                 -> F
-                           C1..C3, rt1 & !rt2      -> H1       (the synchronised rising edge)
-                           C1 -> C2 -> C3 -> C1
-                           H1 -> H2 -> F
-                           F, rt2 high             -> F        (flush held while retune is high)
-                           F, rt2 low              -> C1       (the last flush cycle has ended)
-  restart                  run & state in {H1, H2, F}, from the rising ck
-  clk_sar                  a latch open while ck is low: run & state in {C3, F}, so it rises at the
-                           falling ck of C3 and of the first F cycle, and falls at the falling ck of
-                           the next cycle that is neither (one rising edge through a held flush)
-
-So a retune rise is acted on 1 to 2 cycles later (H1), and from a fall of retune C1 of step 1
-starts 2 to 3 rising edges later: the synchroniser, then one flush cycle with rt2 low.
-
-SMP: `early` is reset (0) from the rising ck that starts C1; the decision on the edge launched at
-that C1 is put on `early` at the next rising ck (C2), when the state goes on to C2 (a hold from C1
-resets the sampler before its decision). The logic takes it at the rising clk_sar. The decision is
-the model's: blocks.early(table, T, band, code) for the band and code the logic drives at the
-launch, with a Gaussian of noise_ps rms on the margin when a case asks for it.
-"""
+# ==================================================================================================
+# tb/loopenv.py: the loop around the logic for cocotb
+# ==================================================================================================
 import math
 
 import cocotb

@@ -1,5 +1,5 @@
 # ==================================================================================================
-# test_bringup.py: the C++ bring-up code driving the logic through ctypes
+# tb/test_bringup.py: the C++ bring-up code driving the logic
 # ==================================================================================================
 import os
 import sys

@@ -1,12 +1,6 @@
-"""cocotb tests of boodle_ctrl (rtl/) against the model, one test a case group of tests/cases/.
-
-The loop around the logic is tb/loopenv.py: TCTRL and SMP emulated cycle by cycle, each decision
-the model's (model.blocks.early) on this corner's table, which benches/logic.py measured and left
-in BOODLE_LOGIC_TABLE (a pickle of the dict that model.tables.measure returned). Each case appends
-one JSON line to BOODLE_LOGIC_RESULTS: its group, name, pass or the reasons it missed, and its
-figures. A case that raises, times out or leaves a protocol fault (scode not a thermometer code,
-lock and range_err both high, oe high while restart is high, an unknown output) is a miss.
-"""
+# ==================================================================================================
+# tb/test_logic.py: cocotb tests of the logic against the model
+# ==================================================================================================
 import json
 import math
 import os

@@ -1,5 +1,5 @@
 # ==================================================================================================
-# test_bringup_api.py: the C interface through ctypes on a scripted bus
+# tests/unit/test_bringup_api.py: the C interface on a scripted bus
 # ==================================================================================================
 import os
 import subprocess

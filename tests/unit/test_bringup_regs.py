@@ -1,5 +1,5 @@
 # ==================================================================================================
-# test_bringup_regs.py: the register description against the header, RTL and datasheet
+# tests/unit/test_bringup_regs.py: register description against header, RTL and datasheet
 # ==================================================================================================
 import os
 import re

@@ -1,23 +1,11 @@
-"""plot_lock: BOODLE's lock transient (code and band against input cycles, lock, track and oe, and
-each decision's margin) from a loop run folder, as doc/plots/lock_tt_1g.png.
-
-    python3 benches/plot_lock.py RUN_FOLDER [--name loop] [--fin 1.0] [--vdd 0.7] [--retune]
-                                 [--what "loop bench, tt, 1.0 GHz"] [--out doc/plots/lock_tt_1g.png]
-
-RUN_FOLDER is the folder a loop run left (`signoff sim signoff/boodle.toml loop --corner tt --at
-fin_ghz=1.0` leaves build/signoff/boodle.sim.loop/spec/loop/tt_fin_ghz_1.0); it must hold NAME.dat,
-the run's `wrdata` waveforms. The caption names the run. The measurements are loopdeck's, on the
-stimulus the run used: the phase-step run by default, loopdeck's register retune run (CTRL.RETUNE
-over APB, loop_behav's loop_retune_1g and loop_retune_2g) with --retune. A run whose `retune`
-output rises after lock but that is not named a retune run here (a pin retune run of the s2 bench,
-plotted by benches/plot_s2.py, or a retune run without --retune) is refused with a message, as is
---retune on a run with no retune.
-"""
+# ==================================================================================================
+# plots/lock.py: the lock transient of a loop run
+# ==================================================================================================
 import argparse
 import os
 import sys
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
 import numpy as np  # noqa: E402
 
 import loopdeck  # noqa: E402
@@ -25,7 +13,7 @@ from common import ROOT, BenchError, crossings, save_plot, read_wrdata  # noqa: 
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap = argparse.ArgumentParser(description="BOODLE's lock transient from a loop run folder")
     ap.add_argument("run")
     ap.add_argument("--name", default="loop")
     ap.add_argument("--fin", type=float, default=1.0)

@@ -1,13 +1,6 @@
-"""plot_agreement: the model's and the transistors' decision margins side by side after a start,
-from a bench's output (the `# model...:` lines that benches/agreement.py prints), as
-doc/plots/agreement_ss_2g.png.
-
-    python3 benches/plot_agreement.py COMMAND_LOG [COMMAND_LOG ...] --what "CAPTION" --out PNG
-
-Each COMMAND_LOG is a bench's printed output (signoff leaves it as command.log in the run
-folder); every table it holds (one for the loop bench, two for S5) is a panel. The caption names
-the run.
-"""
+# ==================================================================================================
+# plots/agreement.py: model and transistor decision margins after a start
+# ==================================================================================================
 import argparse
 import re
 import sys
@@ -32,7 +25,7 @@ def read(path):
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap = argparse.ArgumentParser(description="the model's and the transistors' decision margins after a start")
     ap.add_argument("logs", nargs="+")
     ap.add_argument("--what", required=True)
     ap.add_argument("--out", required=True)

@@ -1,8 +1,6 @@
-# ------------------------------------------------------------------------------------------------
-# plot_jitter.py: jitter spectral density by source, from a jitter run
-# ------------------------------------------------------------------------------------------------
-#   python3 benches/plot_jitter.py RUN_FOLDER --label "signoff sim <commit>, jitter, ss"
-#       [-o doc/plots/jitter_sources.png]
+# ==================================================================================================
+# plots/jitter.py: jitter spectral density by source
+# ==================================================================================================
 import argparse
 import os
 import re
@@ -10,7 +8,7 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
 
 NAMES = {"source": "source resistor", "rx": "RX", "tctrl": "TCTRL", "line": "line",
          "obuf": "OBUF", "load": "loads"}

@@ -1,11 +1,6 @@
 # ==================================================================================================
-# flow/plot_placed.py: the placed logic, from the flow's own picture
+# plots/placed.py: the placed logic, from the flow's own picture
 # ==================================================================================================
-"""The routed block's placement (OpenROAD's headless screenshot, reports/.../final_placement) ->
-doc/plots/flow_placed.png, with the run named at the foot.
-Usage: python3 flow/plot_placed.py RUN_FOLDER "RUN NAME" [OUT]
-       (RUN_FOLDER: the flow bench's, e.g. build/signoff/boodle.sim.flow/spec/flow/tt)
-"""
 import os
 import sys
 
@@ -20,7 +15,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 def main():
     if len(sys.argv) not in (3, 4):
-        raise SystemExit(__doc__)
+        raise SystemExit('usage: python3 plots/placed.py RUN_FOLDER "RUN NAME" [OUT]')
     run, name = sys.argv[1], sys.argv[2]
     out = sys.argv[3] if len(sys.argv) == 4 else os.path.join(cm.ROOT, "doc", "plots",
                                                                "flow_placed.png")

@@ -1,16 +1,10 @@
-"""TCTRL's outputs from a tctrl bench run -> doc/plots/tctrl_timing.png.
-
-Reads the run folder that `signoff sim signoff/boodle.toml tctrl --corner tt` leaves
-(build/signoff/boodle.sim.tctrl/spec/tctrl/tt_fin_ghz_2.0/tctrl.dat, 2 GHz) and draws four windows
-of it: the release and acquisition steps 1-2, tracking into the short retune (3 cycles: H1 H2 and
-two flush cycles), the retune held 20 cycles in tracking and the one held 20 cycles in acquisition
-(the flush held while the synchronised retune is high, then one last flush and step 1).
-Usage: python3 benches/plot_tctrl.py [run folder]
-"""
+# ==================================================================================================
+# plots/tctrl.py: TCTRL's outputs from a tctrl run
+# ==================================================================================================
 import os
 import sys
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
 import common as cm  # noqa: E402
 import tctrl  # noqa: E402
 

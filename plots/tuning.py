@@ -1,21 +1,6 @@
-"""The line's tuning curves: delay against code, four bands, three corners -> doc/plots/tuning.png.
-
-Reads the per-code tables (line_codes.csv) that the line bench leaves in its run folders, by
-default those of `signoff sim signoff/boodle.toml line --corner tt,ss,ff`:
-build/signoff/boodle.sim.line/spec/line/<corner>/.  Other folders can be given as arguments
-(one per corner, each holding line_codes.csv).  The caption names the folders read.  A missing
-table is an error: the plot is never drawn from part of the data.
-
-    python3 benches/plot_tuning.py [FOLDER ...] [-o doc/plots/tuning.png]
-
-With --x1 and --x2 it draws the curves at 1x and at 2x wire loads side by side on one delay
-scale (doc/plots/tuning_wire2x.png): each takes the line bench's folders of one run, one per
-corner, or one folder holding tt/, ss/ and ff/ (a signoff run's spec/line); all three corners are
-needed on each side.
-
-    python3 benches/plot_tuning.py --x1 build/signoff/boodle/spec/line \
-        --x2 build/signoff/boodle-wire2/spec/line -o doc/plots/tuning_wire2x.png
-"""
+# ==================================================================================================
+# plots/tuning.py: the line's delay against code
+# ==================================================================================================
 import argparse
 import csv
 import os
@@ -72,7 +57,7 @@ def wire_of(folder):
     h = os.path.join(folder, "header.spice")
     if not os.path.exists(h):
         sys.exit(f"plot_tuning: no {h}: the run's wire load cannot be read")
-    sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+    sys.path.insert(0, os.path.join(ROOT, "benches"))
     from wire_table import header_wire_ff
     return header_wire_ff(h)
 
@@ -128,7 +113,7 @@ def side_by_side(a, plt):
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap = argparse.ArgumentParser(description="the line's tuning curves: delay against code, four bands, three corners")
     ap.add_argument("folders", nargs="*", default=DEFAULT)
     ap.add_argument("--x1", nargs="+", help="1x wire loads: line folders (or a run's spec/line)")
     ap.add_argument("--x2", nargs="+", help="2x wire loads: line folders (or a run's spec/line)")

@@ -1,21 +1,11 @@
-"""plot_s2: the spine's pulses through an announced retune (bench s2) from its run folder, as
-doc/plots/s2_retune_ss_1g.png: the code, band and the logic's retune, lock and oe over the run,
-and spine_out and clk_out where the gate shuts and where it reopens, each whole spine pulse's
-width in % of T written above (high) or below (low) it, red under 45.
-
-    python3 benches/plot_s2.py RUN_FOLDER [--fin 1.0] [--vdd 0.665] [--what "signoff sim ..."]
-                               [--retune-cycle K] [--out doc/plots/s2_retune_ss_1g.png]
-
-RUN_FOLDER is the folder an s2 run left (`signoff sim signoff/boodle.toml s2 --corner ss --at
-fin_ghz=1.0 --out build/sim_TAG` leaves build/sim_TAG/spec/s2/ss_fin_ghz_1.0); it must hold
-s2.dat. The stimulus is rebuilt from benches/s2.py's constants and the measurements are s2's and
-loopdeck's, so the plot shows what the bench judged.
-"""
+# ==================================================================================================
+# plots/s2.py: the spine's pulses through an announced retune
+# ==================================================================================================
 import argparse
 import os
 import sys
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
 import numpy as np  # noqa: E402
 
 import loopdeck  # noqa: E402
@@ -24,7 +14,7 @@ from common import ROOT, BenchError, save_plot, crossings, read_wrdata  # noqa: 
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap = argparse.ArgumentParser(description="the spine's pulses through an announced retune (bench s2)")
     ap.add_argument("run")
     ap.add_argument("--fin", type=float, default=1.0)
     ap.add_argument("--vdd", type=float, default=0.665)

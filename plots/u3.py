@@ -1,20 +1,11 @@
-"""plot_u3: a manual band change while tracking (bench glitch_band, design review U3) from its run
-folder: the logic's oe, track and band bits, OBUF's retimed enable, dl_out and the spine's output
-over the run, each whole spine pulse's width in % of T written above (high) or below (low) it, red
-under 45.
-
-    python3 benches/plot_u3.py RUN_FOLDER --fin 2.0 [--vdd 0.665] [--what "signoff sim ..."]
-                               [--out doc/plots/u3_band_change_ss_2g.png]
-
-RUN_FOLDER is the folder a glitch_band run left (`signoff sim CONFIG glitch_band --corner ss --out
-DIR` leaves DIR/spec/glitch_band/ss); it must hold glitch_band.dat. The pulses are the bench's
-(s2.pulses), so the plot shows what the bench judged.
-"""
+# ==================================================================================================
+# plots/u3.py: a manual band change while tracking
+# ==================================================================================================
 import argparse
 import os
 import sys
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
 import numpy as np  # noqa: E402
 
 import glitch_band  # noqa: E402
@@ -23,7 +14,7 @@ from s2 import pulses  # noqa: E402
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap = argparse.ArgumentParser(description="a manual band change while tracking (bench glitch_band)")
     ap.add_argument("run")
     ap.add_argument("--fin", type=float, required=True)
     ap.add_argument("--vdd", type=float, default=0.665)

@@ -1,19 +1,11 @@
-"""plot_relock: two frequency steps on the edge-by-edge model, as doc/plots/relock_ss.png.
-
-    python3 doc/plots/plot_relock.py TABLE_JSON [--what "model bench, ss, ..."] [--out PNG]
-
-TABLE_JSON is the table a `model` run wrote (`signoff sim signoff/boodle.toml model --corner ss`
-leaves build/signoff/boodle.sim.model/spec/model/ss/model_table.json). Left: an announced step
-(CTRL.RETUNE held over the change, 1.0 -> 2.0 GHz, pclk 100 MHz): band and code against input
-cycles from retune's fall, and lock. Right: the unannounced step 1.0 -> 2.0 GHz (design review R1):
-the code tracks to the second harmonic with lock held until the frequency monitor's window ends,
-then the restart and one-period lock; loop delay in periods. The caption names the run.
-"""
+# ==================================================================================================
+# plots/relock.py: two frequency steps on the model
+# ==================================================================================================
 import argparse
 import os
 import sys
 
-ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 import matplotlib  # noqa: E402
 matplotlib.use("Agg")
@@ -26,7 +18,7 @@ from model import tables  # noqa: E402
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap = argparse.ArgumentParser(description="two frequency steps on the edge-by-edge model")
     ap.add_argument("table")
     ap.add_argument("--what", default="")
     ap.add_argument("--out", default=os.path.join(ROOT, "doc", "plots", "relock_ss.png"))

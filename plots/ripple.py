@@ -1,15 +1,6 @@
-"""The ripple bench's edges: delay against the ripple's phase -> doc/plots/ripple.png.
-
-Reads two run folders of the ripple bench (each holds command.log, the bench's printed table of
-every measured edge, and ripple.sp, whose title names the stimulus): the sine over one ripple
-period (`--at ripple_full=1`) and the stepped stimulus the bench keeps. Each edge's phase comes
-from the stimulus: launch i of the sine at (i + 1/2) T f of the period (the sine starts half a
-period before the first measured launch), point j of the stepped stimulus at j / 8 of it. The
-caption names the two folders and the runs given with --label. A folder without its table is an
-error: the plot is never drawn from part of the data.
-
-    python3 benches/plot_ripple.py FULL_FOLDER STEPPED_FOLDER --label "..." [-o doc/plots/ripple.png]
-"""
+# ==================================================================================================
+# plots/ripple.py: delay against the supply ripple's phase
+# ==================================================================================================
 import argparse
 import os
 import re

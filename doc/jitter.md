@@ -96,7 +96,7 @@ on in band 1, 52 %; the NOR's PMOS stack 48 %). Flicker adds 14 fs and 9 fs to t
 
 ![jitter spectral density by source](plots/jitter_sources.png)
 
-`plots/jitter_sources.png` (benches/plot_jitter.py from the run's `jitter_density.csv`): each
+`plots/jitter_sources.png` (plots/jitter.py from the run's `jitter_density.csv`): each
 block's node noise over its stages' slopes, summed in power, before the edges' sampling folds it
 into the band of the output's phase spectrum. The line's white plateau runs to about 10 GHz, and its
 second shelf to 1 THz is the band switches' noise.

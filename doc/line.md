@@ -111,7 +111,7 @@ plan's replica delays (95/125/170 ps) were not used: the replica was measured in
 
 ![tuning curves](plots/tuning.png)
 
-`doc/plots/tuning.png`: `python3 benches/plot_tuning.py` from the three run folders above.
+`doc/plots/tuning.png`: `python3 plots/tuning.py` from the three run folders above.
 
 ## Tracking step (glitch bench)
 
@@ -210,7 +210,7 @@ were run once at ss (`--at ripple_full=1` runs the sine over one period, 200 edg
 
 ![supply ripple](plots/ripple.png)
 
-`doc/plots/ripple.png`: `python3 benches/plot_ripple.py` on the two run folders of the table.
+`doc/plots/ripple.png`: `python3 plots/ripple.py` on the two run folders of the table.
 The two agree within 0.0093 % of T (0.047 ps), inside the 0.1 % the stepped stimulus was held to.
 What the stepped stimulus leaves out is a term in the supply's slope: in the sine run the delay
 near a zero crossing lies about 0.1 ps (at most 0.15) below a quadratic fit of delay against

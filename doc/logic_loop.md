@@ -638,7 +638,7 @@ aperture is −0.70 ps; model −0.6 ps, late): the case R12 names; it held.
 
 doc/plots/agreement_ss_2g.png: both margin sequences after the phase step (signoff sim 9a5f2e1,
 loop, ss, 2.0 GHz); doc/plots/agreement_s5_ss_2g.png: the same after the two S5 releases
-(signoff sim e0273fb, s5, ss, 2.0 GHz). Both made by benches/plot_agreement.py from the run's
+(signoff sim e0273fb, s5, ss, 2.0 GHz). Both made by plots/agreement.py from the run's
 printed output.
 
 **S5 (benches/s5.py, ss, 2.0 GHz; rows `s5_start_high`, `s5_start_low`, ≤ 20 %).** One

@@ -425,7 +425,7 @@ Reading the figures:
 
 ![relock on the model, ss table](plots/relock_ss.png)
 
-`doc/plots/relock_ss.png`: `python3 doc/plots/plot_relock.py
+`doc/plots/relock_ss.png`: `python3 plots/relock.py
 build/signoff/model_ss/spec/model/ss/model_table.json --what ...` from the ss run above; left, an announced
 1.0 -> 2.0 GHz step; right, the unannounced 1.0 -> 2.0 GHz step held at two periods until the
 monitor restarts.

@@ -164,7 +164,7 @@ gate, the spine's pre-drivers at 4 P fins), where it missed at 41.61 %.
 
 `signoff sim signoff/boodle.toml s2 --corner ss --at fin_ghz=1.0 -j 1`, the bench of 92c8b71
 (branch s2), 2026-12-21, 97.05 M device evaluations, 1112 s; plot `doc/plots/s2_retune_ss_1g.png`
-(benches/plot_s2.py from the same run). A second phase, the pin's rise 0.4 T into C3 of step 10
+(plots/s2.py from the same run). A second phase, the pin's rise 0.4 T into C3 of step 10
 (`--at retune_cycle=33.4`, the bench of 0874d06, 101.29 M, 1120 s): step 10 decides late and the
 code steps down just before TCTRL's hold, and the low pulse before the moved edge, 41.61 % of T,
 now lies between the pin's rise and the shut; the rest as above (min_high_pct 101.85, narrowest

@@ -159,7 +159,7 @@ The whole loop on transistors with this TCTRL, `signoff sim signoff/boodle.toml 
 1.008, phase_error_pct 0.69, power_uw 190.5, track_failures 0; device_evals_m 162.8 (R13's row,
 125, is on the pending list), wall 2143 s.
 
-The plot tctrl_timing.png (doc/plots, `python3 benches/plot_tctrl.py RUN_FOLDER`) shows the
+The plot tctrl_timing.png (doc/plots, `python3 plots/tctrl.py RUN_FOLDER`) shows the
 outputs of the tt, 2 GHz run (signoff sim, branch cost-tctrl at 3b59a8e, 2026-12-21 14:10):
 release and acquisition, tracking into a 3-cycle retune (and the next retune's rise in its step
 1), and the retunes held 20 cycles in tracking and in acquisition.

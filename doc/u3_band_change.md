@@ -110,7 +110,7 @@ delay near two periods) and the fix are in doc/failures/u3_band_code_frozen.md, 
 sim_ss_b2, sim_ss_b1_c8). sim_ff's figures equal sim2_ff's (the same deck but for the code's
 vectors).
 
-`plots/u3_band_change_ss_2g.png` (benches/plot_u3.py on the ss run, sim2_ss) shows the band
+`plots/u3_band_change_ss_2g.png` (plots/u3.py on the ss run, sim2_ss) shows the band
 change at ss, 2.0 GHz: `oe`, `track`, the band bits, `dl_out` and the spine.
 
 ![U3 band change, ss 2.0 GHz](plots/u3_band_change_ss_2g.png)
