@@ -1,24 +1,6 @@
-# BOODLE: build, simulate and test.
-#   make setup      Python packages and xschem's folder (sim and test run it first)
-#   make netlists   xschem leaf cells -> build/cells/*.spice (what signoff simulates)
-#   make rtl        the logic compiled for ngspice's d_cosim (Icarus) -> build/rtl/boodle_ctrl.vvp
-#   make sw         the C++ bring-up code -> build/sw/libboodle_bringup.so (SWDIR to move it)
-#   make regs       sw/boodle_regs.h from the register description sw/boodle_regs.toml
-#   make sim        the main job: the whole loop on transistors at the typical corner, 1 GHz
-#   make unit       the short tests of the project's own measurements and code (pytest, tests/unit)
-#   make test       everything CI runs
-#   make flow       the logic through OpenROAD's flow on ASAP7, timed and checked (bench flow; doc/flow.md)
-#   make r1-tran    design review R1 on transistors: ss loop locked at 1.0 GHz, unannounced step to
-#                   2.0 GHz (signoff/boodle-long.toml; about 50 to 60 minutes of the fast build); not CI
-#   make r8-tran    design review R8 on transistors: ss loop locked at 1.39 GHz, the IP's supply
-#                   ramped 0.665 -> 0.735 V over 2 us (about 90 minutes of the fast build); not CI
-#   make offgrid    the transistor loop at five frequencies off the 0.1 GHz grid at tt, ss and ff (15
-#                   runs, three at a time), then the datasheet's section 17 table (benches/offgrid.py;
-#                   design review U10); not CI
-#   make wire2x     every bench at every corner with every wire load doubled (-D wire=2), then the
-#                   datasheet's table of every margin at 1x and 2x (doc/wire_loads.md); not CI
-#   make crossings  each block's shortest bench at the corners' crossings A to D, the loop at A and B,
-#                   then the datasheet's section 18 table (benches/crossings.py); not CI
+# ==================================================================================================
+# Makefile: BOODLE's build, benches and sign-off
+# ==================================================================================================
 SHELL := /bin/bash
 PYTHON ?= python3
 XSCHEM ?= xschem

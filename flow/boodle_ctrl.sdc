@@ -1,39 +1,32 @@
 # ==================================================================================================
-# flow/boodle_ctrl.sdc: the logic's interface to TCTRL, SMP, LDRV and the APB bus
+# flow/boodle_ctrl.sdc: the logic's interface to TCTRL, SMP, LDRV and APB
 # ==================================================================================================
-# Units: ps and fF (ASAP7's Liberty). Times count from the ideal clk_sar edge, the falling ck of C3
-# (architecture, "Operation"); TCTRL's delay to clk_sar is its source latency, so every port delay
-# below is given with -source_latency_included and counts from ck. Each number's source run is
-# listed in doc/flow.md, "Interface".
+# Units are ps and fF. TCTRL's delay to clk_sar is the clock's source latency, so the port delays
+# are given with -source_latency_included and count from the falling ck of C3.
 
 # ---------------------------------------------------------------- figures of the transistor blocks
 set fin_ps       500.0   ;# input period at 2.0 GHz
 set sar_ps       1500.0  ;# clk_sar: one step of three input cycles
 set pclk_ps      10000.0 ;# APB clock, 100 MHz (specification)
-# TCTRL at ss, 2.0 GHz: signoff sim d4133c6, tctrl, ss, fin_ghz=2.0, its tctrl.dat read by
-# flow/interface.py (clk_sar_after_ck_fall_ps 39.191)
+# TCTRL at ss, 2.0 GHz
 set sar_lat_max  39.2    ;# clk_sar rise after ck's fall, latest
 set sar_lat_min  38.4    ;# and earliest
 set sar_tran     19.5    ;# clk_sar rise, 10-90 %
 set rst_dly_max  52.2    ;# restart's edges after their rising ck, latest
 set rst_dly_min  41.7    ;# and earliest
 set rst_tran     28.7    ;# restart, 10-90 %, slowest
-# SMP: early valid after the decision edge (the limit smp_early_valid; 47.3 ps measured at ss), the
-# earliest change of early after the falling ck of C3 (early_hold_ps, row s1_early_hold: 274.47 at
-# ss, 264.59 at ff; signoff sim d4133c6, smp, ss and ff), early's edge (ss step.dat, interface.py)
-set early_valid  100.0
-set early_hold   264.6
+# SMP
+set early_valid  100.0   ;# after the decision edge, the row's limit
+set early_hold   264.6   ;# earliest change after the falling ck of C3
 set early_tran   8.0     ;# smp bench, ss, 10-90 %, slower edge
-# LDRV and the line: one scode bit's and each band bit's load, the largest of tt, ss and ff for
-# setup, the least for hold (signoff sim 66d15e2, flow_loads, tt, ss, ff: scode 0.766 / 0.727 /
-# 0.846, b0 29.6 / 25.5 / 36.1, b1 59.1 / 50.7 / 72.1 fF)
+# LDRV and line loads, largest and least of tt, ss and ff
 set scode_load_max 0.85
 set scode_load_min 0.73
 set b0_load_max    36.1
 set b0_load_min    25.5
 set b1_load_max    72.1
 set b1_load_min    50.7
-# the code-path budget (architecture): scode and band valid 150 ps after clk_sar at the logic
+# code-path budget after clk_sar
 set code_budget  150.0
 
 # ---------------------------------------------------------------- clocks
@@ -45,19 +38,18 @@ set_input_transition $sar_tran [get_ports clk_sar]
 create_clock -name pclk -period $pclk_ps [get_ports pclk]
 set_input_transition 20.0 [get_ports pclk]
 
-# 5 % derate, early and late, on cells and nets (specification, Verification)
+# 5 % derate
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # ---------------------------------------------------------------- clk_sar inputs
-# early: launched at the decision edge, 1.5 input periods before clk_sar, valid early_valid later;
-# it holds until early_hold after the ideal clk_sar edge (SMP's output latch, design review S1)
+# early: launched 1.5 input periods before clk_sar, held by SMP's output latch
 set_input_delay -clock clk_sar -source_latency_included \
   -max [expr {$sar_ps - 1.5 * $fin_ps + $early_valid}] [get_ports early]
 set_input_delay -clock clk_sar -source_latency_included \
   -min $early_hold [get_ports early]
 set_input_transition $early_tran [get_ports early]
-# restart: changes only at the rising ck half an input period after a clk_sar edge
+# restart: changes at the rising ck after clk_sar
 set_input_delay -clock clk_sar -source_latency_included \
   -max [expr {0.5 * $fin_ps + $rst_dly_max}] [get_ports restart]
 set_input_delay -clock clk_sar -source_latency_included \
@@ -65,7 +57,7 @@ set_input_delay -clock clk_sar -source_latency_included \
 set_input_transition $rst_tran [get_ports restart]
 
 # ---------------------------------------------------------------- clk_sar outputs to the IP
-# scode, band, track, oe: valid code_budget after clk_sar at the logic's pin
+# scode, band, track, oe
 set ip_outs [get_ports {scode[*] band[*] track oe}]
 set_output_delay -clock clk_sar -max [expr {$sar_ps - $code_budget}] $ip_outs
 set_output_delay -clock clk_sar -min 0.0 $ip_outs
@@ -92,12 +84,11 @@ set_output_delay -clock pclk -min 0.0 [get_ports {prdata[*] pslverr}]
 set_load 5.0 [get_ports {prdata[*] pslverr lock range_err}]
 
 # ---------------------------------------------------------------- crossings and asynchronous pins
-# clk_sar and pclk are asynchronous; every path between them ends on a synchroniser (configuration,
-# restart handshake, NO_CLOCK and loss-of-lock toggles, the Gray counter, status and code): bounded
-# to one clk_sar period, so a Gray count or a handshake word lands whole, and not timed for hold
+# Every path between the asynchronous clocks ends on a synchroniser. Each is bounded to one clk_sar
+# period so that a Gray count or a handshake word lands whole.
 set_max_delay $sar_ps -ignore_clock_latency -from [get_clocks pclk] -to [get_clocks clk_sar]
 set_max_delay $sar_ps -ignore_clock_latency -from [get_clocks clk_sar] -to [get_clocks pclk]
-# no hold check across them: a synchroniser's first flop has none to meet
+# no hold across them
 set_false_path -hold -from [get_clocks pclk] -to [get_clocks clk_sar]
 set_false_path -hold -from [get_clocks clk_sar] -to [get_clocks pclk]
 # presetn clears both domains at once and is released while TCTRL holds clk_sar low; retune_pin is

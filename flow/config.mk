@@ -1,24 +1,22 @@
 # ==================================================================================================
 # flow/config.mk: OpenROAD-flow-scripts on ASAP7 for boodle_ctrl
 # ==================================================================================================
-# make -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk (Makefile: make flow)
 FLOW_DIR := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
 
 export DESIGN_NAME     = boodle_ctrl
 export DESIGN_NICKNAME = boodle_ctrl
 export PLATFORM        = asap7
-# low-threshold cells, as the transistor blocks' devices
+# low-threshold cells
 export ASAP7_USE_VT    = LVT
 export VERILOG_FILES   = $(FLOW_DIR)../rtl/boodle_ctrl.sv
 export SDC_FILE        = $(FLOW_DIR)boodle_ctrl.sdc
 export SYNTH_HDL_FRONTEND = slang
-# adders as gates that ABC maps for speed (the platform's full-adder cells made early's path to the
-# code 40 % longer); ABC's target is clk_sar's period (the SDC's period is a Tcl variable, which
-# the flow's own parse misses)
+# Adders are left as gates for ABC, because the platform's full-adder cells made early's path to
+# the code 40 % longer. ABC's period is given here: the flow's parse misses the SDC's Tcl variable.
 export ADDER_MAP_FILE =
 export ABC_CLOCK_PERIOD_IN_PS = 1500
 
-# synthesis at the slow corner; timing repaired at slow and fast
+# synthesis slow, repair slow and fast
 export CORNER          = WC
 export CORNERS         = slow fast
 export SLOW_LIB_FILES  = $(WC_NLDM_LIB_FILES)
@@ -26,7 +24,7 @@ export FAST_LIB_FILES  = $(BC_NLDM_LIB_FILES)
 export HOLD_SLACK_MARGIN  = 10
 export SETUP_SLACK_MARGIN = 5
 
-# floorplan: from the synthesised cell area (doc/flow.md, "Floorplan"): 371 um2 of cells at 40 %
+# floorplan
 export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN      = 2

@@ -1,14 +1,11 @@
 # ==================================================================================================
 # flow/sta.tcl: the routed logic's timing, power and size, for benches/flow.py
 # ==================================================================================================
-# Run in the flow's environment (make -f $FLOW_HOME/Makefile DESIGN_CONFIG=... run
-# RUN_SCRIPT=flow/sta.tcl BOODLE_ODB=... BOODLE_SPEF=... BOODLE_SDC=flow/boodle_ctrl.sdc).
-# Every figure is printed as "boodle NAME VALUE"; a missing one is the bench's failure.
 
 proc fig {name value} { puts [format "boodle %s %.6g" $name $value] }
 
 source $::env(PLATFORM_DIR)/liberty_suppressions.tcl
-# the flow's slow and fast corners, and the typical one for power and the loop's tt delay
+# slow, fast and typical corners
 define_corners slow fast typ
 foreach f $::env(SLOW_LIB_FILES) { read_liberty -corner slow $f }
 foreach f $::env(FAST_LIB_FILES) { read_liberty -corner fast $f }
@@ -18,12 +15,12 @@ read_sdc $::env(BOODLE_SDC)
 read_spef $::env(BOODLE_SPEF)
 set_propagated_clock [all_clocks]
 
-# check_setup: unconstrained endpoints and the like
+# unconstrained endpoints
 puts "boodle_check_setup_begin"
 check_setup -verbose
 puts "boodle_check_setup_end"
 
-# worst slack and violating endpoints of each kind at each corner (the SDC's 5 % derate applies)
+# worst slack by corner
 foreach c {slow fast typ} {
   foreach {kind pd} {setup max hold min} {
     # these two return seconds
@@ -31,7 +28,7 @@ foreach c {slow fast typ} {
     fig "${kind}_tns_${c}_ps" [expr {[sta::total_negative_slack_scene_cmd [sta::find_scene $c] $pd] * 1e12}]
   }
 }
-# the SMP and TCTRL inputs (design review R10: early to the code; S1: early's hold)
+# SMP and TCTRL inputs
 foreach {port c pd kind} {early slow max setup early fast min hold restart slow max setup
                           restart fast min hold} {
   set path [find_timing_paths -from [get_ports $port] -corner $c -path_delay $pd]
@@ -46,8 +43,7 @@ fig max_fanout_violations [sta::max_fanout_violation_count]
 fig setup_violators [sta::endpoint_violation_count max]
 fig hold_violators [sta::endpoint_violation_count min]
 
-# scode, band, track and oe: latest arrival after clk_sar at the logic's pin (arrival less the SDC's
-# source latency, its variable sar_lat_max)
+# code outputs after clk_sar, source latency removed
 foreach c {slow fast typ} {
   foreach grp {scode band track oe} {
     set worst -1e9
@@ -60,28 +56,27 @@ foreach c {slow fast typ} {
     }
     fig "${grp}_delay_${c}_ps" [expr {$worst - $::sar_lat_max}]
   }
-  # oe also falls with restart through one gate: its delay from the restart pin
+  # oe from restart
   set path [find_timing_paths -from [get_ports restart] -to [get_ports oe] -corner $c -path_delay max]
   set pts [get_property $path points]
   fig "oe_from_restart_delay_${c}_ps" [expr {[get_property [lindex $pts end] arrival] \
                                         - [get_property [lindex $pts 0] arrival]}]
 }
 
-# power in tracking with the APB bus idle: both clocks running, early toggling on half of
-# clk_sar's edges, every other input still; each flop's and gate's activity propagated
+# power while tracking, bus idle
 set_power_activity -input -activity 0
 set_power_activity -input_ports early -activity 0.5 -clock clk_sar
 puts "boodle_power_begin"
 report_power -corner typ
 puts "boodle_power_end"
-# design_power: internal, switching, leakage and total of the whole design first (W)
+# design_power: internal, switching, leakage, total (W)
 foreach c {typ slow fast} {
   set pw [sta::design_power [sta::find_scene $c]]
   fig power_${c}_uw [expr {[lindex $pw 3] * 1e6}]
   fig leakage_${c}_uw [expr {[lindex $pw 2] * 1e6}]
 }
 
-# cells: LEF class CORE (tie cells, taps, fillers and decaps apart); area of those
+# logic cells and area
 set n_logic 0; set n_phys 0; set a_logic 0.0
 set block [ord::get_db_block]
 foreach inst [$block getInsts] {

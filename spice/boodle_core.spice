@@ -1,28 +1,8 @@
-* boodle_core: BOODLE's IP, every analog block wired (architecture, "Block diagram" and
-* "Blocks, ports and first-cut budgets"). The logic (boodle_ctrl, SystemVerilog) stays outside: the
-* bench co-simulates it and drives scode, band, track, oe, oe_clr and retune, and reads clk_sar,
-* restart and early. The spine stand-in and the 20 fF at clk_out are the bench's.
-*
-* Ports:
-*   pad              the input clock after the package (the bench: ideal source, Rs, Cpad)
-*   clk_out          OBUF's output, the spine's input
-*   rstn             the sequencer's reset (TCTRL synchronises its release)
-*   clk_sar restart early                  to the logic
-*   scode[31..0] band1 band0 track oe oe_clr retune   from the logic
-*   fb dl_out        the replica's output and the line's output, for the benches' measurements
-*   vdd_ip vss_ip    the IP's supply (the bench measures the IP's power on it alone). Not named
-*                    vdd: ngspice-45 reads a node beyond the 100th of an X line (the line's
-*                    Xdcdl has 102) that matches a parameter name (the header's .param vdd) as
-*                    that parameter, which leaves the line on a floating supply.
-*
-* Nets: ck (RX -> TCTRL), clk_edge (TCTRL -> line), sample_range, smp_en, rst_dff (TCTRL -> SMP),
-* rst_dcdl (TCTRL -> LDRV), rcode31..0 and scode_bar31..0 (LDRV -> line), dl_out (line -> OBUF,
-* replica), fb (replica -> SMP).
-* Wire loads: every block carries the wire load of the nets it drives (project conventions, "Loads
-* and spreads"), so this level adds none; the nets that enter from outside (pad, rstn and the
-* logic's outputs) are loaded by the bench.
-* The replica's trim is tied to 00, its reset value (no trim in any loop figure).
-* The line's band inputs: b0 = band0 (weight 1), b1 = band1 (weight 2).
+* ==================================================================================================
+* spice/boodle_core.spice: BOODLE's IP, every analog block wired
+* ==================================================================================================
+* Supply named vdd_ip, not vdd: ngspice-45 reads a node past the 100th on an X line that matches a
+* parameter name as that parameter, and the line's X line has 102 nodes.
 .subckt boodle_core pad clk_out rstn clk_sar restart early scode31 scode30 scode29 scode28
 + scode27 scode26 scode25 scode24 scode23 scode22 scode21 scode20 scode19
 + scode18 scode17 scode16 scode15 scode14 scode13 scode12 scode11 scode10
@@ -58,5 +38,6 @@ Xdcdl clk_edge scode31 scode30 scode29 scode28 scode27 scode26 scode25 scode24
 + rcode9 rcode8 rcode7 rcode6 rcode5 rcode4 rcode3 rcode2 rcode1 rcode0
 + band0 band1 dl_out vdd_ip vss_ip dcdl
 Xobuf dl_out oe oe_clr clk_out vdd_ip vss_ip obuf
+* replica trim tied to 00
 Xreplica dl_out vss_ip vss_ip fb vdd_ip vss_ip replica
 .ends boodle_core

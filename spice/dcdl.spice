@@ -1,20 +1,8 @@
-* dcdl: BOODLE's resettable delay line, 32 cells (hand-written SPICE).
-*
-* Cell i is dcdl_cell (an xschem leaf): x = NOR(clk_edge*scode[i], din*scode_bar[i]),
-* dout = NOR(x, rcode[i]), band load on dout from b0 (weight 1) and b1 (weight 2).
-* Cell 31 has din = 0 (vss); cell i's din is cell i+1's dout (net d<i+1>); cell 0's dout is dl_out.
-* With the thermometer code scode[i] = 1 for i >= k the clock enters at cell k and passes
-* cells k-1 .. 0: delay(k) = entry(k) + pass(k-1) + ... + pass(0). LDRV forms
-* rcode = {scode[30:0], 0} | rst_dcdl and scode_bar = ~(scode | rst_dcdl), so cells above k sit in
-* reset and rst_dcdl clears every cell. Each cell carries the wire load of the nets it drives
-* (d<i>, dl_out included); the inputs are loaded by their drivers.
-*
-* Ports (architecture, "Blocks, ports and first-cut budgets"; buses MSB first, supplies last).
-* Instantiate with a supply net that is not named like a parameter: this subcircuit has 102 ports,
-* and ngspice-45's numparam turns a node beyond the 100th on an X line that matches a parameter
-* name (the corner header's `.param vdd`) into the expression {vdd}, which leaves every cell on a
-* floating supply node.  The benches connect `vdd_line`, tied to vdd by a 0 V source (which also
-* reads the line's supply current).  Failure note: "The line's supply port read as a parameter".
+* ==================================================================================================
+* spice/dcdl.spice: resettable delay line of 32 cells
+* ==================================================================================================
+* Instantiate with a supply net not named like a parameter (the benches use vdd_line): ngspice-45
+* reads a node past the 100th on an X line that matches a parameter name as that parameter.
 .subckt dcdl clk_edge
 + scode[31] scode[30] scode[29] scode[28] scode[27] scode[26] scode[25] scode[24] scode[23]
 + scode[22] scode[21] scode[20] scode[19] scode[18] scode[17] scode[16] scode[15] scode[14]
@@ -30,6 +18,7 @@
 + rcode[13] rcode[12] rcode[11] rcode[10] rcode[9] rcode[8] rcode[7] rcode[6] rcode[5] rcode[4]
 + rcode[3] rcode[2] rcode[1] rcode[0]
 + b0 b1 dl_out vdd vss
+* cell 31 to cell 0
 X31 clk_edge vss scode[31] scode_bar[31] rcode[31] b0 b1 d31 vdd vss dcdl_cell
 X30 clk_edge d31 scode[30] scode_bar[30] rcode[30] b0 b1 d30 vdd vss dcdl_cell
 X29 clk_edge d30 scode[29] scode_bar[29] rcode[29] b0 b1 d29 vdd vss dcdl_cell

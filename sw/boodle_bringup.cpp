@@ -1,5 +1,5 @@
 // =================================================================================================
-// boodle_bringup.cpp: BOODLE bring-up over the SoC's APB callbacks
+// sw/boodle_bringup.cpp: BOODLE bring-up over the SoC's APB callbacks
 // =================================================================================================
 #include "boodle_bringup.h"
 

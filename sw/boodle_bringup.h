@@ -1,5 +1,5 @@
 /* =================================================================================================
- * boodle_bringup.h: C interface of BOODLE's bring-up code
+ * sw/boodle_bringup.h: C interface of BOODLE's bring-up code
  * ============================================================================================== */
 #ifndef BOODLE_BRINGUP_H
 #define BOODLE_BRINGUP_H

@@ -923,7 +923,7 @@ module boodle_ctrl_tb;
     wait_cs(20);
     check(lock, "T4: back to MODE 0, locked");
 
-    // ================================================================ 12. short pulse, stopped clock
+    // ============================================================ 12. short pulse, stopped clock
     // pin pulse between pclk edges
     lock_at_f(1.0, "U1");
     wait_ns(7800.0);
