@@ -36,6 +36,17 @@ when `presetn` was released with the clock stopped). Issue 14 (design review U1 
 `u4_bringup_restarts` (≤ 1). The bench also prints the table's cost (`table_device_evals_m`) and
 cocotb's run time (`cocotb_s`).
 
+The tests find the table through `BOODLE_LOGIC_TABLE` (the pickle of the dict that
+`model.tables.measure` returned) and append their results to `BOODLE_LOGIC_RESULTS`, one JSON line a
+case with its group, name, pass or the reasons it missed, and its figures. A case that raises, times
+out or leaves a protocol fault (below, "Watchers") is a miss. tb/cases.py reads the CSV files for
+both the tests and the bench.
+
+The bench `logic_tb` runs the logic's own self-checking testbench (tb/boodle_ctrl_tb.sv) under
+Icarus. It compiles rtl/*.sv with the testbench into the run folder, runs it and passes on its two
+figures, `checks` and `failures`. A compile error, a crash, or output without both figures makes the
+bench exit non-zero. No transistor corner bears on it (the configuration says `no_corners`).
+
 ## The loop around the logic (tb/loopenv.py)
 
 **TCTRL**, cycle by cycle of the input clock `ck` (period T, changed at a rising edge, stopped

@@ -30,6 +30,18 @@ leave to the implementation.
   output load and the 30 fF pad included).
 - Mismatch (`line_mm`): a bench adds `delvtrand` to every `N` device line of the netlist it was given,
   drawn from a seeded normal of `vt_sigma_mv`. Schematics carry no mismatch.
+- Doubled wire loads (`make wire2x`, `signoff run signoff/boodle.toml -D wire=2`): the header
+  includes spice/wire_x2.spice after the corner's parameters, which sets `wire_ff` to 0.3 fF. A
+  corner with a `wire_ff` other than 0.15 fF would not be doubled by it, so such a run stops.
+  `benches/wire_table.py --x1 RUN --x2 RUN --name1 NAME --name2 NAME` writes doc/wire_loads.md from
+  both runs' `spec/values.csv` and `report.json`, with the limits from signoff/boodle.toml and the
+  locked file it includes. It reads each run's wire load from its own decks' headers and requires
+  the cells' netlists of the two runs to be equal. It stops on a line of values.csv it cannot read,
+  a row missing from a run without a reason, a missing corner or point, a value at a point the row
+  does not hold at, a unit that differs from the row's, or a corner whose `wire_ff` is not 0.15 fF,
+  and exits non-zero after writing when a row measured at 1x gave no value at 2x. With `--partial`
+  the 2x side may be the folders of some `signoff sim ... -D wire=2` runs, and rows they do not
+  cover are marked "not run".
 
 ## Timing of a step
 
@@ -120,6 +132,11 @@ from `ck` (≤ 20 ps at ss); `clk_edge` and the falling edge of `sample_range` h
   `signoff sim signoff/boodle.toml BENCH --corner tt` while designing and by `signoff run` in CI.
   They include `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, work in `$SIGNOFF_DIR`, run ngspice one thread a
   run, read the log (ngspice aborts with exit code 0) and exit non-zero on any failure.
+- signoff starts a bench in the project's root with the corner in the environment
+  (`SIGNOFF_CORNER`, `SIGNOFF_VDD`, `SIGNOFF_TEMP`, `SIGNOFF_<PARAM>`), the corner's header
+  (models, `.temp`, `.param` lines) and the netlists of the cells the bench lists. A bench prints
+  its figures as `name = number`, and any failed simulation, error line in a log or figure that
+  cannot be measured makes it exit non-zero.
 - `.option method=trap`; the largest time step is set per bench (50 steps a cycle at least for
   frequency, 200 for jitter).
 - A pad is driven from an ideal source through `{50*r_spread}` Ω with `{30e-15*c_spread}` F at the pad.

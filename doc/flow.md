@@ -16,6 +16,18 @@ setup_slack_ps -107.15, hold_slack_ps 17.594, drc_violations 116, route_drc_viol
 scode_delay_ps 225.63, band_delay_ps 256.35, power_uw 386.51, cells 2934, flops 349, cell_area_um2
 399.89, die_area_um2 1187.8, device_evals_m 0, ngspice_runs 0.
 
+The bench runs `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk finish drc` in its run
+folder (WORK_HOME `orfs/`, NUM_CORES 2), then flow/sta.tcl at the flow's slow and fast corners, and
+at the typical one for power and the loop's tt delay. `setup_slack_ps` and `hold_slack_ps` are the
+worst over the slow and fast corners, with early's and restart's paths printed apart (design
+review R10, S1). `drc_violations` counts the markers of the KLayout deck (`6_drc.lyrdb`) and
+`route_drc_violations` the detailed router's count after its last pass. `failures` sums violating
+endpoints, slew, load and fanout violations, unconstrained endpoints and both DRC counts.
+`scode_delay_ps` and `band_delay_ps` are the latest outputs after clk_sar at the slow corner, and
+`power_uw` is taken at the typical corner with the clocks at their rates and other inputs at 0.1
+toggles a cycle. A failing flow step, a missing report or an unparsed figure fails the bench. No
+transistor corner bears on it (the configuration says `no_corners`), so its rows sit at tt.
+
 ## Configuration (flow/config.mk)
 
 | setting | value | why |
@@ -38,7 +50,7 @@ utilisation the core is 928 um2, a square of 30.5 um, with 2 um to the die's edg
 1,187.8 um2 (34.5 um square). After placement, the clock trees and timing repair (buffers, hold
 buffers) the block holds 2,934 logic cells of 399.9 um2 (LEF class CORE), 349 tie cells for the
 flops' unused set or reset pins, and 4,623 taps, fillers and decaps. doc/plots/flow_placed.png is the placed and routed block
-(OpenROAD's own picture of the flow run, drawn by `make flow-delays`).
+(OpenROAD's own picture of the flow run, drawn by plots/placed.py from `make flow-delays`).
 
 ![placed block](plots/flow_placed.png)
 
@@ -72,6 +84,16 @@ nets (`set_timing_derate`). Transitions are 10-90 %, the Liberty's thresholds.
 The band loads are the flow_loads bench's measurement, not the 30 and 60 fF of the pending item
 band_bit_drive: 25.5 to 36.1 and 50.7 to 72.1 fF over the corners (the gates' capacitance rises at
 ff, -40 C).
+
+The flow_loads bench holds one LDRV and the 32-cell line at code 16 with rst_dcdl and clk_edge low.
+scode[16], b0 and b1 each rise once from an ideal source with a 20 ps edge on a net with the usual
+wire load, and the charge each source gives over its edge and settling, over vdd, is the load
+(`scode_load_ff`, `b0_load_ff`, `b1_load_ff`). flow/interface.py reads the SDC's TCTRL and SMP
+figures from the runs' waveforms after the power-up state settles (from ck 3): clk_sar's rise
+after ck's fall and its 10-90 % times, restart's edges after the rising ck before them, and early's
+10-90 % times from the smp run's `step.dat` (`python3 flow/interface.py TCTRL_RUN SMP_RUN`, the
+folders that `signoff sim signoff/boodle.toml tctrl --corner ss --at fin_ghz=2.0` and `smp --corner
+ss` leave).
 
 ## Results
 
@@ -128,6 +150,8 @@ first keys say that it is generated and from which run): for each loop corner th
 of scode, band, track and oe after clk_sar at the matching Liberty corner, and their largest,
 which benches/loopdeck.py now gives every output of the co-simulated logic in place of the 150 ps
 budget: ss 256.35 ps (band; scode 225.63), tt 181.61 ps, ff 136.46 ps.
+The delays are taken with the SDC's 5 % late derate
+(`python3 flow/delays.py STA_LOG "RUN NAME" [OUT]`).
 
 The loop at ss, 2.0 GHz with them (`signoff sim signoff/boodle.toml loop --corner ss --at
 fin_ghz=2.0` on abfd3fa's tree, the fast ngspice build, 616 s) against CI 8e38930 (150 ps):

@@ -76,6 +76,14 @@ reaches 905 ps at code 24 with margin: 1137 ps from the cell figures, met. Rise 
 at most 2.8 ps a cell (ff, band 3). The slow-to-fast ratio is 1.79 (band 0) to 1.73 (band 3).
 Bands step by u = 20.3 ps at ss (20.5, 20.3, 20.2): d_b = d_0 + b u within 1 %.
 
+The chain is nine cells as in the line: cell 8 enters, cells 7 to 0 pass and one more cell loads
+cell 0. The clock driver carries the gate load of the 23 cells that are not in the chain, and each
+transient starts with the supply ramping up (`uic`). Pass delays are taken on cells 6 to 2, so that
+their input slews are the line's own. The four bands run in one ngspice session (`alter` of the
+band sources). The bench prints `d_pass_b<n>_ps` and `d_entry_b<n>_ps` (means of rise and fall),
+`d_pass_b<n>_rise_ps` and `_fall_ps`, `lsb0_ps` (the band-0 pass delay), `line_b3_c24_ps` (entry
+plus 24 passes in band 3), `ratio_b<n>_b0` and `unit_ps` (the band step u).
+
 ## Line figures (line bench)
 
 LDRV, the 32-cell line and the replica (trim 00) at every band; pass delays from one pulse at code
@@ -84,6 +92,20 @@ LDRV, the 32-cell line and the replica (trim 00) at every band; pass delays from
 `signoff sim signoff/boodle.toml line --corner tt,ss,ff`. Reruns of the bench as it is now
 (signoff sim ef95836, 2026-12-21) give the figures below within 0.012 % of T and 0.08 ps, LDRV's
 settling within 0.34 ps (doc/cost.md, line).
+
+The bench runs three ngspice sessions. The pass run (A) holds code 31 with LDRV forming scode_bar
+and rcode, sends one clk_edge pulse, and ends each band's transient once the rising edge has left
+the replica. The entry run (B) drives every scode high with scode_bar and rcode low, so every cell
+enters at once. A and B start from the line's static state (`uic` with `.ic`). The reset run (C)
+starts with the supply ramping up and launches one 1 GHz edge in band 3 at code 31, then holds
+rst_dcdl high over the next cycle as in C2: `rst_clears` is 1 when every cell's dout is low within
+the cycle and dl_out stays low after the release. LDRV's settling after rst_dcdl and after one
+scode bit (scode[15] up, then down) is measured in the same run. The table is
+delay(k, b) = entry(k, b) + pass(k-1, b) + ... + pass(0, b), and `cover_margin_pct` and
+`band_overlap_pct` come from linelib's band search and SAR on it, with the target T - t_replica of
+each band. The run folder keeps `line_table.csv` (per cell) and `line_codes.csv` (per code) for the
+tuning plot. Without the replica in `$SIGNOFF_NETLIST` the plan's replica delays (95, 125 and
+170 ps at ff, tt and ss) stand in and `replica_measured = 0` is printed.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
@@ -119,6 +141,14 @@ The line with LDRV, clk_edge running at 2 GHz, rst_dcdl low; the code steps betw
 scode[15] alone (a bench source with a 20 ps edge; LDRV makes scode_bar[15] and rcode[16]); 16
 steps in one transient, eight each way, at eight phases across the cycle. dl_out's rising edges
 are counted in each input cycle's window.
+
+Each input cycle n owns the window [t_n + D - T/2, t_n + D + T/2) at dl_out, with t_n clk_edge's
+rising crossing and D the line's delay over the first two cycles. `extra_edges` is the worst count
+beyond one and `missing_edges` the count of windows with none. The `_low` figures count only the
+steps whose bit changes in clk_edge's low half-cycle, where the architecture lands the code.
+`hazard_phases` is a bitmask over the eight phases where a 15 -> 16 step gave an extra or a missing
+edge (bit k for phase k/8). `SIGNOFF_BAND` and `SIGNOFF_FIN_GHZ` pick another band and input
+frequency.
 
 | figure | ss, band 0 | tt, band 1 (`--at band=1`) | limit |
 |---|---|---|---|
@@ -166,6 +196,14 @@ step above 0), met (0.77). The plan's estimate was a step sigma of 4 % of an LSB
 1.2 LSB; measured 5.3-5.7 % and 1.20-1.21. A run is 31 samples x 8 transients: 6 to 8 minutes a
 corner on one core now (27-37 minutes with 2 ps steps and a ramp from 0 each transient).
 
+The bench writes 32 copies of the dcdl_cell subcircuit from `$SIGNOFF_NETLIST`, each device line
+with its own `delvtrand`, and a line with cell i on copy i. A band's LSB is its mean step
+(delay(31) - delay(0)) / 31. Sample 0 runs each transient 1.15 times its line delay and prints the
+nominal steps. The bench prints `max_step_lsb` and `min_step_lsb` (worst over every band, step and
+sample), `samples` (30 unless `SIGNOFF_MM_SAMPLES` says more), the worst sample and band, the
+steps' spread and the time per transient. The run folder keeps every step of every sample and band
+in `line_mm_steps.csv`.
+
 ## Supply ripple (ripple bench)
 
 The specification's `ripple.delay_change_pct` (locked row `supply_ripple`: at most 5 % of T at ss,
@@ -185,6 +223,10 @@ The specification's `ripple.delay_change_pct` (locked row `supply_ripple`: at mo
    the clean supply (an ideal source: no supply impedance, no decoupling). Every net carries
    `wire_ff` from the header; ripple_mvpp, ripple_mhz and fin_ghz come from the row's `at`.
    An edge's delay is the source's vdd/2 crossing to the spine output's vdd/2 crossing.
+
+   The line is frozen at F because tracking then dithers F / F + 1, and the figure is a delay
+   change at one code, which the dither does not enter. `delay_change_pct` is (largest - least
+   rising delay over the ripple period) / T x 100.
 
 **The stimulus.** One ripple period is 200 input cycles, and the run with the sine over a whole
 period costs 132.7 M evaluations (171844 Newton iterations of 772 devices). An edge crosses the
@@ -219,6 +261,10 @@ edges); it vanishes at the sine's extremes, where the peak-to-peak is set.
 
 **Figures** (rising edges, source to the spine's output; the line, clk_edge to dl_out; OBUF,
 dl_out to out; the slopes are least-squares fits over the 8 points):
+`sens_ps_per_mv` is negative when the delay falls as the supply rises; `fall_change_pct` is the
+falling edges' peak-to-peak and is not judged; `lock_band`, `lock_code` (F) and `lock_r` (R) name
+the lock.
+
 
 | figure | ss | ss, wire_ff = 0.3 (doubled wire loads) | limit |
 |---|---|---|---|

@@ -362,9 +362,51 @@ cycles after the relock; the decks of every other run are unchanged by it (compa
 Stimulus: rstn released at the source's falling edge 1.5 cycles in; acquisition (steps 1-8);
 11 tracking steps (9-19; step 9 opens OBUF's gate, 10-19 are the window); the source edges move
 10 % of T later from C2 of step 20 on (doc/failures/phase_step_invisible.md); 8 more steps
-(20-27); 85 input cycles. Measurements as the specification defines them (see the module's
-docstring); each decision is printed as `# decision N: early=E margin=M ps` (decision edge less the
+(20-27); 85 input cycles. Measurements as the specification defines them (below); each decision is printed as `# decision N: early=E margin=M ps` (decision edge less the
 fb edge SMP judged).
+
+`build_deck()` writes the whole loop for a corner and an input frequency, each analog block either
+behavioural (`spice/behav/NAME.spice`) or transistors (the leaf cells in `$SIGNOFF_NETLIST` and the
+line in `spice/dcdl.spice`). The input cycles k are counted from the first source edge at
+t0 = T/4. TCTRL's two-flop sequencer samples rstn at the rising ck of cycles 2 and 3, so C1 of
+step 1 starts at cycle 4, 2.5 cycles after the release. The phase step is placed in C2 of step 20
+because the loop compares its own delay with one input period: step 20's decision edge moves with
+the source while the edge launched in its C1 does not, and a step between a decision and the next
+launch would not reach the loop at all.
+
+The measurements are taken from the `wrdata` waveforms (`common.crossings`):
+
+| figure | what |
+|---|---|
+| `lock_cycles` | rstn's rise to lock's rise, in input cycles |
+| `relock_cycles` | retune runs: the fall of the logic's `retune` output to lock's next rise, in input cycles (the phase to TCTRL's next ck edge, its second synchroniser flop, the last flush cycle, 23.5 cycles and the logic's delay) |
+| `lock_periods` | each launch at clk_edge to the fb edge it causes (the n-th clk_edge rise after lock against the n-th fb rise, the line being empty since rst_dcdl cleared it in the verify step's C2), mean over the 10 window steps, in periods |
+| `phase_error_pct` | magnitude of the mean, over the window's 30 source rising edges, of the time from the ideal source's rising crossing to the spine output's rising crossing one period later, in % of T |
+| `dither_pkpk_ps`, `dither_pkpk_pct` | max - min of that skew over the same 30 cycles, in ps and in % of T |
+| `period_jump_ps`, `period_jump_pct` | the largest \|P[k+1] - P[k]\| of the spine output's period P[k] = T + e[k+1] - e[k] over the window (e the skew per cycle) |
+| `power_uw` | the IP's supply power averaged over the window |
+| `track_failures` | tracking decisions before the phase step equal to the one before them (the verify step's decision, which moves the code from F to R, is not counted) |
+| `# decision N` | early as the logic took it at clk_sar, and the margin |
+| `sim_iterations` | ngspice's transient iterations (`rusage`); the device evaluations are printed once by `common.main` as `device_evals_m` |
+
+**loop_behav** runs four transients of about 85 input cycles on the architecture's planned tt
+delays (no transistor corner bears on it): the phase-step run at 1.0 and 2.0 GHz (figures suffixed
+`_1g` and `_2g`, `power_uw` 0 because behavioural blocks draw no supply current) and the register
+retune run at both (`relock_cycles_retune_1g`, `_2g`). It fails when a run never locks or a figure
+cannot be measured.
+
+**loop** is the same stimulus on transistors, wired by `spice/boodle_core.spice`, and fails when
+any leaf cell is missing from `$SIGNOFF_NETLIST` or the loop never locks. Besides loopdeck's
+figures it prints `wall_s`, `devices`, its settings and, through `common.main`, `device_evals_m`
+(every Newton iteration of the run times the deck's 1082 BSIM-CMG instances, plus the model
+table's runs: row `r13_loop_cost`) and `ngspice_runs`. It then prints `model_error_pct` (below,
+"The model against the transistors"): the table measured at the corner with the clock running,
+the model started from the transistor state at the phase step, and the rms over the 8 decisions
+after the step of the margins' difference in % of the step; the step moved within one LSB in 8
+positions gives `model_error_sweep_worst_pct` and `model_error_sweep_best_pct`, and the table's
+cost is `model_table_evals_m`. `rshunt=1e9` gives every node a 1 GΩ path to ground, without which
+the ff operating point has no solution (a 0.5 fF node's time constant through it is 0.5 us), and
+`xmu=0.45` damps the trapezoidal rule slightly.
 
 ### loop_behav results (every block behavioural, tt plan delays)
 
@@ -453,6 +495,14 @@ own node). The window is unchanged: 85 input cycles, the least that lock, ten tr
 the phase error, the 10 % phase step and eight steps after it need. Attempts and why each setting
 is where it is: doc/failures/loop_cost_trtol.md; cost of every bench: doc/cost.md.
 
+The charge floor matters because ngspice's truncation-error test floors each device's charge at
+chgtol, 1e-14 C by default, above the 0.1-3 fC that a node of this kit holds. With the default the
+test never shortens a step, and at ff a 3 ps step then moves a node by up to 0.6 V and the Newton
+iterate lands where BSIM-CMG returns NaN (doc/failures/loop_ff_newton.md). The start-up breakpoints
+stay as margin: tt, whose operating point ends in source stepping, aborted 80 ps in without them at
+trtol 3 or 4. A rerun after an abort is not allowed, because it leaves an ngspice error in the
+bench's output (doc/failures/loop_rerun_void.md): an abort is an error of the bench.
+
 | corner, fin | run | lock_cycles | lock at | lock_periods | phase_error_pct | power_uw | track_failures | M evaluations | wall |
 |---|---|---|---|---|---|---|---|---|---|
 | tt, 1.0 GHz | signoff sim, branch cost at f8ae80a, 09:09 | 26.19 | band 2, code 20 | 0.980 | 2.10 | 153.5 | 0 | 194.9 | 2079 s |
@@ -478,6 +528,17 @@ missing run. With 1e-16 the transistor loop at ff ran through at 1.133, 1.333, 1
 (signoff sim 1035981): lock 26.19 to 26.33 cycles, 0.986 to 1.014 periods, no tracking failure;
 the bench still failed at the first three on the model table's line run (model/tables.py), which aborts at ff
 in bands 2 and 3 on this tree. Not yet run in full: `make offgrid`.
+
+The five frequencies were fixed before any run and never tuned for: the centres of the five equal
+sub-bands of 1.0-2.0 GHz, each moved up by a third of the grid step and rounded to 1 MHz, so that
+each lies 33 MHz from its nearest grid point. The same five run at every corner. `make offgrid`
+runs `signoff sim signoff/boodle.toml loop --corner tt,ss,ff --at fin_ghz=<FREQS> -j 3 --out
+build/offgrid/sim`, records the commit it ran in `build/offgrid/run.txt` and then runs
+`python3 benches/offgrid.py build/offgrid [--doc doc/datasheet.md]`. The generator reads each run's
+`command.log`, where every line is a comment, a figure (`name = number [unit]`) or the bench's
+error, and writes the table between the markers `<!-- begin offgrid table ...-->` and
+`<!-- end offgrid table -->` only. It writes nothing and exits non-zero on a missing run or figure,
+an aborted run, or a line it cannot parse.
 
 doc/plots/lock_tt_1g.png: the lock transient of the signoff run of 18:49 (tt, 1.0 GHz, every block
 transistors): code and band against input cycles, lock, track, oe, range_err, and each decision's
@@ -668,3 +729,12 @@ the tables of bands 1 and 0), 2868 s on the shared machine. The run cannot be mu
 pclk 100 MHz: four writes two pclk cycles apart take 61.7 ns, the acquisition 15 ns and the last
 release's fifth edge and 8 decisions 20 ns; the manual holds (13 steps where 5 would do) are
 that spacing.
+
+The bench now runs each start as a point of its own (`s5_offset` +3 or −3), so that the two run side
+by side (doc/cost.md, "The order"). Each run writes MODE 3 with MAN_CODE = R + s5_offset, then
+MODE 0 at least WALK + 1 steps later, and ends ACT + 9 steps after the second write (it acts at the
+fifth edge, then 8 decisions follow). The transistor run's lock code is printed beside the
+table's R, and when they differ the bench says so and the model starts from the codes the
+transistors held. The bench prints `model_error_pct_high` (+3) or `model_error_pct_low` (−3),
+`r_model`, `r_transistors`, `start_code_high` or `start_code_low`, `lock_cycles`, the decisions,
+and `device_evals_m` (the transistor run and the table's runs).

@@ -144,6 +144,50 @@ bench's TCTRL end the flush one cycle sooner, and the model now follows them.) T
   for the first cycle (rstn released before the clock: its synchroniser), `pin=` gives
   retune_pin's intervals beside CTRL.RETUNE's (`retune=`).
 
+### The state in model/loop.py's names
+
+A cycle n has the period P[n] = 1000 / f (ps) of the frequency in force at src[n]. Its next edge
+is src[n] + P[n], or the first edge after a stop when the clock stops before that. A stopped clock
+stops low. When TCTRL's run is held low by the reset synchroniser (`rstn_sync`), the cycles before
+it rises are in a state RST and the release flush follows them.
+
+The clk_sar domain counts its edges from reset (c_e, from 1). Every restart toggles `rtk` and sets
+`rcnt = c_e`. A run r counts equal updates in a row (a zero-sum window of MODE 1 restarts it) and
+j the updates since lock, the verify's being the first. Loss of lock toggles `lol`, and the logic
+enters LOST.
+
+The clock's return (U4) is carried as follows. NO_CLOCK toggles `nc_tgl` in pclk, and `nc_cnt`
+follows the count pclk sees while NO_CLOCK is low, so it holds the count at the latch. Two clk_sar
+flops carry the toggle. At the edge that sees it (`nc_s2 != nc_ack`) the return is served when
+0 < (rcnt - nc_cnt) mod 2^16 < 2^15 (a restart TCTRL took after that count), and taken otherwise
+(`ret_take`: the one-shot at the third clk_sar edge after the toggle, counted as a loss of lock
+when locked). `nc_ack` takes the toggle either way. NO_CLOCK acts on the pins from its latch until
+the toggle is taken, and not at all once served.
+
+The pclk domain runs edge by edge, pclk's first edge at `pclk_phase`. A clk_sar flop X reaches
+pclk through X_s1 and X_s2 (X_s3 for edges). `fcnt` is the clk_sar edge count through two flops,
+and `edge_seen` says it changed in the last pclk cycle. At each pclk edge:
+
+    quiet     = CTRL.RETUNE | pin_s2 | rq | pend | lol_ev | rtk_ev      restart sources
+    window    every 256 pclk cycles: cnt = fcnt - fcnt at the last window's end; FREQ = cnt
+    clean     no quiet cycle, NO_CLOCK low throughout, edge_seen in every cycle, not the first
+    judged    a clean window at an edge that is not quiet, NO_CLOCK low, edge_seen:
+                TOO_SLOW = cnt < 849, TOO_FAST = cnt > 1711
+                request when locked with a reference and 100 |cnt - ref| > 3 ref
+                request when TOO_SLOW or TOO_FAST was set and cnt is back inside
+                prev = cnt; ref = cnt if locked (lock_s2) without a reference
+    prev_ok   cleared by quiet, NO_CLOCK or a cycle without edge_seen
+    lock_s2   rising: ref = prev when prev_ok, else the next judged window; ref is voided by
+              !lock_s2, quiet, NO_CLOCK and its own restart request
+    rtk_ev    a restart TCTRL took (U1): clears TOO_SLOW and TOO_FAST with no request
+    NO_CLOCK  no edge_seen for 16 pclk cycles (CTRL.RETUNE and the pin hold the count at 0):
+              nc_tgl toggles, nc_cnt = fcnt; cleared when nc_ack returns through two flops
+    requests  a four-phase handshake rq -> rq_s1, rq_s2 (clk_sar) -> ack_s1, ack_s2 (pclk); a
+              request that meets a busy handshake waits (pend)
+
+The pins are lock = lock_q & !mon_err and range_err = BAND_FAIL | VERIFY_FAIL | mon_err, with
+mon_err = TOO_SLOW | TOO_FAST | NO_CLOCK & (nc_ack != nc_tgl).
+
 ### The model against the logic (issue 14, design review U5, U6)
 
 Scratch runs on the tables of `signoff sim ... logic` at /work/runs/base_logic_{tt,ss,ff}
@@ -331,6 +375,35 @@ loop delay at the lock code over the period lies in 0.5-1.5.
   2 us, held 0.5 us, back over 2 us; the table at each instant from `tables.supply_interpolator`
   over the 0.665 V table and one measured at 0.735 V for the locked band and TCTRL (SMP's aperture
   lent from 0.665 V: -0.70 ps at ss, under 1 ps at every corner).
+
+### The bench's printed figures
+
+The bench measures the tables at its corner (above, "Tables") and runs the scenarios on them. It
+prints the following figures.
+
+| figure | what |
+|---|---|
+| `relock_cycles` | announced step, 110 pairs x 8 write phases: input cycles of f2 from retune's fall to lock, the worst |
+| `relock_failures` | runs with no lock, a lock outside 0.5-1.5 periods, or a loss of lock after it |
+| `relock_unannounced_cycles` | unannounced step, 110 pairs: cycles of f2 from the step to the last lock, the worst |
+| `relock_unannounced_wrong_locks` | lock rising at a wrong period after the step, tracking that held lock at a wrong period, or a run that ends so |
+| `relock_unannounced_failures` | runs that do not end locked at one period, or that never locked at f1 (the monitor latched no reference) |
+| `r1_wrong_lock_cycles` | the longest time lock stayed high at a wrong period, in f2 cycles |
+| `r4_wrong_kind`, `r4_false_errors`, `r4_bad_lock` | inputs out of range that do not end in range_err of their kind (`modellib.r4_judge`); inputs in range that raise range_err; lock at a wrong period in either sweep |
+| `r6_phase_error_pct`, `r6_target_margin_pct` | the worst static phase error from 1.95 to 2.0 GHz (an input with no lock counts as 50 %); the least margin of the target inside the chosen band's lockable codes (none when no input locked) |
+| `r8_drift_losses`, `r8_ramp_losses` | losses of lock under the drift and, at ss only, under the supply ramp |
+| `dither_pct_MODE_Fg`, `drift_pct_us_MODE_Fg`, `frozen_span_pct_Fg` | the tracking modes at 1.0 and 2.0 GHz; MODE is m0, m1n1, m1n2, m1n3 or m2 |
+| `u6_wrong_first_locks`, `u6_wrong_lock_worst_cycles`, `u6_wrong_lock_runs_over_bound` | U6, below |
+| `u6_mode1_drift_losses` | V4: MODE 1, N = 7, 1.0 GHz, the line and replica 7.5 %/us faster from lock to 85 %, held 0.5 us: losses of lock |
+| `model_case_failures` | the cocotb cases of u1_pin_pulse.csv, u2_stop.csv, u4_bringup.csv and unannounced.csv run in the model (`modellib.run_case`) with the cases' expectations, with a `# MISS group/name: why` line each |
+| `device_evals_m` | the corner's ngspice cost over every run of the tables, printed by `common.main` |
+
+For U6 the source starts at f_a and steps to f_b with no retune at the C1, C2 or C3 of each
+acquisition step (band search, SAR and verify, 24 positions for each of the 110 pairs,
+`modellib.acq_step_run`). The bench counts first locks whose verified code lies outside 0.5-1.5
+periods of f_b, the longest span of lock high with the code at a wrong period in f_b cycles (a span
+still open at the run's end counts to the end and is named), and runs past 9 + T_LOGIC cycles of
+f_b.
 
 ## Figures
 

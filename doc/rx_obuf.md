@@ -49,6 +49,13 @@ rows were measured with it and were not rerun.
 | rx_duty_pct, 2.0 GHz / 1.0 GHz (40 fins) | 50.13 / 50.07 | 50.22 / 50.11 | 50.10 / 50.05 | 48 to 52 |
 | rx_pad_load_ff (40 fins) | 0.47 | 0.41 | 0.54 | |
 
+The figures are measured over four cycles once the start-up has settled. `rx_delay_fall_ps` is the
+same as `rx_delay_ps` for falling edges, `rx_duty_pct` is ck's high time at vdd/2 in % of the
+period, and `rx_pad_load_ff` is RX's input charge over a rising edge divided by vdd. `ck_load_ff` is
+the stand-in's charge over a rising ck edge divided by vdd, measured as the replica bench measures
+`tctrl_ck_load_ff` on TCTRL itself. The stand-in sits on the bench's supply, so RX's power holds
+the charge into the ck load but not the stand-in's own switching.
+
 ## obuf: output buffer with retimed enable (52 devices; ports `in oe oe_clr out vdd vss`)
 
 - **Retiming**: two static master-slave flops (transmission-gate latches with clocked-inverter
@@ -82,7 +89,13 @@ rows were measured with it and were not rerun.
 `obuf_gate_ok` runs oe through opening in `in`'s high phase, closing, opening in the low phase and
 an `oe_clr` in the middle of a pulse, and checks that out carries exactly the expected pulses
 (from the second falling edge after `oe` moves), each whole (≥ 0.45 T wide at vdd/2, peak ≥ 0.9
-vdd), and that oe_clr takes out low within 60 ps and keeps it low. In band 3 (the slowest dl_out edge,
+vdd), and that oe_clr takes out low within 60 ps and keeps it low. A short first run finds how late
+in's edges come, and every event is placed inside in's phases (in's k-th pulse is the one the
+source starts at k T). oe_clr is high until the low phase after pulse 1. oe rises 40 % into pulse 4
+(out from pulse 6), falls 40 % into pulse 12 (out ends with pulse 13) and rises in the low phase
+after pulse 16 (out from pulse 19). oe_clr rises in the middle of pulse 22 and falls in the low
+phase after pulse 24 with oe still high (out from pulse 27), and the run ends after pulse 28. The
+steady-state figures are taken over cycles 8 to 11. In band 3 (the slowest dl_out edge,
 `signoff sim ... obuf --corner ss --at band=3 -j 1` at 8c9fe2f): obuf_delay_ps 27.19 (the
 architecture's 30 ps budget; 29.0 ps with the skewed gate it replaced), falling 48.92 ps, gate_ok
 1, clear 36.56 ps, out duty 49.49 %; 4.81 M evaluations. The rising edge is the one the loop aligns.
@@ -105,8 +118,20 @@ ps around the rising edge (3), and, in the 4 ps bracket in which flop 1's decisi
 bisection of 16 halvings whose every step is a case, the last within 6.1e-17 s of the flip (the
 metastable case): 30 cases a period and direction, 120 in all. Far from the flip point a case is
 a plain open or close with the pulses of every other one, so the sweep is fine only where the
-first flop is slow to resolve (the bench's docstring; doc/cost.md, "oe_runt"). Every pulse at
+first flop is slow to resolve (doc/cost.md, "oe_runt"). Every pulse at
 the spine's output must be ≥ 0.45 T wide and reach 0.9 vdd, and every case must open or close.
+
+A runt could only come from the first flop. Far from its decision point it takes `oe` cleanly one
+way or the other, `en` then moves a whole period later just after a falling edge of `in`, and the
+pulses are those of any other open or close. The coarse falling-edge cases must bracket the flip
+point with exactly one change from "taken at the race edge" to "taken a cycle later", or the bench
+fails. Each case has a deck of its own so that the bracket, the bisection and the metastable case
+are found in the same deck and steps: in one 16-case deck a coarse case at +4 ps read late where the
+single-case deck read early, and the bisection found no flip. The truncation-error test acts
+(chgtol 1e-16, trtol 2, a 10 ps largest step), because with trtol 7 and 5 ps a pulse's sampled peak
+fell up to 0.4 % of vdd short of the 1-2 ps runs' (doc/failures/oe_runt_trtol.md). The bench
+prints `min_pulse_pct`, `min_high_pct`, `oe_runt_cases` and `oe_runt_bad` (cases with a runt or a
+gate that did not open or close).
 
 | figure (bench oe_runt) | tt | ss | ff | limit |
 |---|---|---|---|---|
@@ -140,10 +165,28 @@ ss, 1.0 GHz: release, acquisition and lock, then `retune_pin` high for 6 input c
 into C1 of step 10 (the second tracking step), relock, and three tracking steps. Six cycles show
 what a 200 ns hold does: TCTRL's synchroniser (2), the two hold cycles in which OBUF's flops shut
 the gate, and held flush cycles with the line reset and the gate shut; a longer level adds only
-held flush cycles (benches/s2.py's docstring). Every whole pulse at `spine_out` from one period
+held flush cycles (below). Every whole pulse at `spine_out` from one period
 before the pin's rise to the run's end (and at `clk_out`, printed) is measured: each high and low
 pulse's width at vdd/2 and each high pulse's peak; an excursion past 0.1 vdd (or under 0.9 vdd)
 that misses vdd/2 counts as a runt of width 0.
+
+A 6-cycle hold shows what a 200 ns hold does. TCTRL reads `retune` through two ck flops, raises
+`restart` on the synchronised rise (the logic's `oe` falls with it) and runs H1 and H2, in which
+OBUF's falling-edge flops shut the gate. The flush is held while the synchronised `retune` stays
+high and ends one cycle after the first flop reads its fall. Six cycles cover the synchroniser,
+H1, H2 and at least one held flush cycle besides the last, so everything at the gate happens before
+the held flush. The pin is used rather than CTRL.RETUNE, because a register level lasts at least
+one pclk period (10.3 input cycles at 1 GHz) and both reach TCTRL as the same logic output. The
+deck takes the loop bench's cost settings from benches/loop.py (`TMAX_PS`, `CHGTOL`, `XTRTOL`,
+`OPTIONS`, `loopdeck.START`) rather than copying them. Step 9 has opened OBUF's gate, so the spine
+carries pulses when the pin rises, and the run ends three tracking steps after the latest relock.
+`--at retune_cycle=K` moves the pin's rise to t0 + K T; the rows take the default.
+
+Besides the table's figures the bench prints each pulse on a `#` line and the loop figures of
+`loopdeck.report`. `gate_shut` is 1 when no spine pulse rises from the flush's clk_sar edge (where
+the logic sends the code to band search's start) to the relock, and `gate_reopened` is 1 when at
+least two whole high pulses follow the relock. The bench fails when the loop does not lock or
+relock, or when no pulse can be judged.
 
 | figure (bench s2, ss, 1.0 GHz) | value | row |
 |---|---|---|
@@ -244,6 +287,18 @@ periods, the trim replicas in a deck of their own (doc/cost.md, "replica"); the 
 (51245c2) gave errors of 0.0150 / 0.1423 / 0.0951 % on the cells of that time, and 26c2de2 0.010 / 0.156 / 0.090 %. The 1.0 GHz figures are
 from earlier runs of the bench on the design of that time, not rerun here (no row asks for
 them); those runs gave tctrl_ck_load_ff 2.39 / 2.18 / 2.75 fF.
+
+The main path is measured on the real blocks: t_rx with ck loaded by TCTRL itself, d_sr as the mean
+over the run's decision edges with TCTRL released and track high, t_obuf with `in` from the line's
+last two cells, and t_spine from `out` to the stand-in's output. The trim-00 replica hangs on the
+same `in`, and fb carries a stand-in of SMP's fb input. The trim deck gives each of the replicas at
+trim 01, 10 and 11 its own copy of the line's last cells and an OBUF, so that their `in` is the one
+the trim-00 replica sees. The two decks share only ideal sources. The first deck runs 9.4 periods
+from 0 V (`uic`, failure note `replica_op_ff`): TCTRL is released at 2.2 T, its decision edges fall
+at 5.33 T (acquisition) and 8.33 T (tracking), and every edge from 3 T to 8.4 T is measured, after
+OBUF's gate has opened at 2.5 T. The trim deck opens its OBUFs at 1.5 T and measures in's rising
+edge at 2.21 T, because once the gate is open the delays repeat to 0.005 ps from cycle to cycle.
+The bench fails when its cells lack `tctrl` or `dcdl_cell`.
 
 With dl_out from the real last two line cells in band 3 (slowest dl_out edge; scratch run of the
 replica bench with dcdl_cell in its cells, ss): replica 97.8 ps, main 96.5 ps, error +1.35 ps

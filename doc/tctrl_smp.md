@@ -146,6 +146,24 @@ one clk_sar rise in each flush. retune_to_step1_cycles is the first 3-cycle leve
 4.45 before the hold (one flush), 5.45 now (failure note "tctrl: the retune row missed once the
 flush was held").
 
+The bench's reference is a per-cycle model of the conventions with the cycle kinds RST (rstn held
+low), RF (the release cycle), C1, C2 and C3 of a step (track as taken at the step's rising ck of
+C1), H1, H2 and F. Each output has a value for the high and the low half of every cycle, and each
+change must show as one crossing of vdd/2 within a window after the ck edge that causes it. A
+crossing with no expected change, a missing crossing, a crossing outside its window or a runt
+(crossings of 25 % and 75 % of vdd that do not pair with those at 50 %) counts in
+`protocol_errors`. The stimulus is ideal sources with 15 ps edges: ck at `fin_ghz` starting low,
+rstn released at a falling ck after 5.5 cycles, and track raised 0.35 T after the clk_sar of
+acquisition step 2 and lowered after the flush's clk_sar of a restart, as the logic does.
+`sr_match_ps` is the decision-edge delay of sample_range less the clk_edge delay of the launch it
+judges (worst magnitude, `sr_match_signed_ps` its sign). `held_flush_errors` counts, for each
+retune, flush cycles other than the plan's, clk_sar rises in the flush other than one, any output
+off its level (above 10 % or below 90 % of vdd) 0.45 T into each half of every F, and the protocol
+errors between the first F and step 1's launch. `retune_to_step1_cycles` has no row, because the
+conventions count relock from retune's fall. Each load inverter's output carries a wire's load,
+as in the IP, because an open output let the first step into a fast transition take Newton where
+BSIM-CMG returns NaN (doc/failures/tctrl_cost_steps.md).
+
 Per-edge delays after their ck edge at ss, 2 GHz (tctrl bench log): clk_edge rise 13.5 ps, fall
 17.4 ps; sample_range fall 14.2 ps, rise 18 to 72 ps; smp_en 21 to 71 ps; rst_dcdl 62 to 98 ps;
 rst_dff 13 to 38 ps; clk_sar 36 to 39 ps; restart 42 to 52 ps. With doubled wire loads the
@@ -205,6 +223,21 @@ ff, except early_hold_ps (within 0.07 ps) and power_uw (within 0.3 %)
 (`signoff sim signoff/boodle.toml smp --corner C` at 51245c2 and df1b7f4: tt -0.26001 ps,
 34.174 ps, 268.56 ps, 2.3661 uW; ss -0.72632 ps, 47.274 ps, 274.47 ps, 2.2802 uW).
 
+The bench drives ideal sources with 15 ps edges, and early drives a 1-fin logic input. The
+aperture search starts with one run of two samplers at -40 and +40 ps, which must read early and
+late, then halves the interval 15 times with one sampler a run. The resolution run puts fb at the
+flip point less d (20 ps down to 1 fs): `early_valid_ps` is early's rise from the decision edge at
+d = 1 ps, `early_valid_20ps_ps` at 20 ps, and `tau_ps` the slope of that delay against -ln d from
+1 fs to 100 fs. The aperture and resolution runs keep their fine steps (a 0.5 ps cap at the
+default chgtol), because an acting truncation-error test moved the flip point by 24 fs and tau_ps
+from 6.6 to 4.9 ps at ss. The one-step run takes the table's windows at `fin_ghz` (t = 0 at the
+rising ck of C1): rst_dff over [-T/2, 0] and [5T/2, 3T], smp_en over [0, 5T/2] in acquisition or
+[T/2, 3T/2] in tracking, and sample_range over [0, T] or [T/2, T]. fb comes 20 ps before or after
+the decision edge, and in tracking a fb pulse comes every cycle, which the windows must reject.
+`early_errors` counts cases where early does not take the true value within 100 ps of the decision
+edge and hold it with no other crossing until rst_dff falls at 3T. `early_hold_ps` runs from
+clk_sar's rise at 5T/2 to early leaving its value and must reach the next C1.
+
 ## Start-up (design review R14)
 
 startup bench, TCTRL and SMP from power-up with rstn low (uic: every node at 0 V with the supply
@@ -216,6 +249,16 @@ Since df1b7f4 (doc/cost.md, "startup") the transient ends just past step 1's dec
 takes the loop bench's step control (trtol 1 at ff, where 2 aborted): startup_wrong = 0 of 4 at
 tt, ss and ff (`signoff sim signoff/boodle.toml startup --corner C` at df1b7f4), every clk_sar,
 restart, early and rst_dff edge within 0.93 ps of 51245c2's.
+
+SMP's storage nodes (clock-gate latch, master, slave, output latch and early) start in the
+power-up state through `.ic`, and TCTRL's own flops start wherever power-up takes them. rstn is
+released at the falling ck of cycle 5. The logic takes early and restart at each rising clk_sar
+after its 40 ps clock tree, and the first decision read is early at the first clk_sar edge with
+restart low. `startup_wrong` counts cases whose first decision is wrong or that give a clk_sar edge
+before step 1 which the logic would read as a decision. The transient ends 0.5 T after step 1's
+decision edge plus the clock tree, because nothing later can change `startup_wrong`. Each case
+keeps a TCTRL of its own, so that every SMP loads its own TCTRL's nets as in the IP (SMP's
+power-up state moves rst_dff's first edge by 1.5 ps).
 
 ## Benches and their limits
 

@@ -60,6 +60,21 @@ code=R,code_to=M` runs another; at ss code_to must be given with another frequen
   band bits and 12 scode bits move together, 63 ps after the input's rise of step 4's C1 (V1's
   case: the acquisition step's single launch, then `rst_dcdl`).
 
+The bench prints the following figures. `u3_min_pulse_pct`, `u3_min_high_width_pct` and
+`u3_min_low_width_pct` are the narrowest pulses at `spine_out` in % of T, and `u3_min_height_pct`
+the lowest height in % of vdd. `u3_pulses` counts the high pulses judged, `u3_pulses_before` those
+rising before the band bits move and `u3_pulses_after` those after oe's rise at e3; `u3_runts`
+counts runts. `u3_gate_shut` is 1 when OBUF's retimed enable is low from before the band bits move
+until e3 and `clk_out` carries no excursion above 0.1 vdd in that time, and `u3_shut_margin_ps` is
+the band bits' move less en's fall. `u3_gate_reopened` is 1 with two or more whole high pulses after
+e3. `u3_line_delay_old_ps` and `u3_line_delay_new_ps` are the first launch into an empty line
+(step 1's and step 5's C1) to dl_out's next rise. `u3_dl_out_min_pulse_pct` and `u3_dl_out_runts`
+show what the shut gate held back and are not judged, and `clk_out_min_pulse_pct` and
+`clk_out_min_height_pct` are printed for OBUF's output. `u3_clk_sar_error_ps` is the worst distance
+of a clk_sar edge from its planned place. The step control is the loop bench's, with trtol set as an
+`.option` because the deck has no XSPICE device. `glitch_band.dat` keeps the columns of `VECTORS`,
+which plots/u3.py reads.
+
 ## Results
 
 `signoff sim /work/runs/u3/boodle_u3.toml glitch_band --corner C -j 1 --out /work/runs/u3/sim2_C`
