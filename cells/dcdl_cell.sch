@@ -4,10 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {dcdl_cell: one cell of the resettable delay line (AOI22 + NOR2, the architecture's two AND and two NOR gates).} -40 -520 0 0 0.3 0.3 {}
-T {x = NOR(clk_edge*scode, din*scode_bar) as one AOI22;  dout = NOR(x, rcode);  band load on dout: b0 weight 1, b1 weight 2.} -40 -490 0 0 0.25 0.25 {}
-T {Pass path (din -> x -> dout): two stages. Entry devices (clk_edge) are minimum: used once a line. 16 devices.} -40 -465 0 0 0.25 0.25 {}
-T {Band load: NMOS switch (gate b) from dout to m, NMOS gate capacitor on m; 1 Gohm bleed parks m at vss where dout idles.} -40 -440 0 0 0.25 0.25 {}
+T {cells/dcdl_cell.sch: one cell of the resettable delay line} -40 -520 0 0 0.3 0.3 {}
 C {ipin.sym} -40 -380 0 0 {name=p1 lab=clk_edge}
 C {ipin.sym} 90 -380 0 0 {name=p2 lab=din}
 C {ipin.sym} 220 -380 0 0 {name=p3 lab=scode}
@@ -18,7 +15,7 @@ C {ipin.sym} 740 -380 0 0 {name=p7 lab=b1}
 C {opin.sym} 870 -380 0 0 {name=p8 lab=dout}
 C {iopin.sym} 1000 -380 0 0 {name=p9 lab=vdd}
 C {iopin.sym} 1130 -380 0 0 {name=p10 lab=vss}
-C {devices/pfet.sym} 0 -200 0 0 {name=Npe1 model=pmos_lvt l=20n nfin=2 why="entry pull-up with Npp2: minimum, small beside Npe2 so a running clock barely moves a pass cell"}
+C {devices/pfet.sym} 0 -200 0 0 {name=Npe1 model=pmos_lvt l=20n nfin=2 why="entry pull-up: minimum, so a running clock barely moves a pass cell"}
 N 20 -230 20 -250 {lab=vdd}
 C {lab_pin.sym} 20 -250 0 1 {name=l1 sig_type=std_logic lab=vdd}
 N 20 -170 20 -150 {lab=pm}
@@ -36,7 +33,7 @@ N 200 -200 180 -200 {lab=scode}
 C {lab_pin.sym} 180 -200 0 0 {name=l7 sig_type=std_logic lab=scode}
 N 240 -200 260 -200 {lab=vdd}
 C {lab_pin.sym} 260 -200 0 1 {name=l8 sig_type=std_logic lab=vdd}
-C {devices/pfet.sym} 0 -60 0 0 {name=Npp1 model=pmos_lvt l=20n nfin=3 why="pass pull-up: x rises on a falling edge; 1.5x the logic minimum (noise, R11) and slow enough for band 0"}
+C {devices/pfet.sym} 0 -60 0 0 {name=Npp1 model=pmos_lvt l=20n nfin=3 why="pass pull-up: 1.5x the logic minimum for noise, slow enough for band 0"}
 N 20 -90 20 -110 {lab=pm}
 C {lab_pin.sym} 20 -110 0 1 {name=l9 sig_type=std_logic lab=pm}
 N 20 -30 20 -10 {lab=x}
@@ -54,7 +51,7 @@ N 200 -60 180 -60 {lab=scode_bar}
 C {lab_pin.sym} 180 -60 0 0 {name=l15 sig_type=std_logic lab=scode_bar}
 N 240 -60 260 -60 {lab=vdd}
 C {lab_pin.sym} 260 -60 0 1 {name=l16 sig_type=std_logic lab=vdd}
-C {devices/nfet.sym} 0 100 0 0 {name=Nnp1 model=nmos_lvt l=20n nfin=3 why="pass pull-down: x falls on a rising edge; with the band switches sets band 0 at 18 ps (ss): LSB <= 20 ps"}
+C {devices/nfet.sym} 0 100 0 0 {name=Nnp1 model=nmos_lvt l=20n nfin=3 why="pass pull-down: with the band switches, band 0 at 18 ps at ss (LSB <= 20 ps)"}
 N 20 70 20 50 {lab=x}
 C {lab_pin.sym} 20 50 0 1 {name=l17 sig_type=std_logic lab=x}
 N 20 130 20 150 {lab=np}
@@ -126,7 +123,7 @@ N 720 100 700 100 {lab=rcode}
 C {lab_pin.sym} 700 100 0 0 {name=l47 sig_type=std_logic lab=rcode}
 N 760 100 780 100 {lab=vss}
 C {lab_pin.sym} 780 100 0 1 {name=l48 sig_type=std_logic lab=vss}
-C {devices/nfet.sym} 1000 -60 0 0 {name=Ns1 model=nmos_lvt l=20n nfin=20 why="band switch, weight 1: about 1/5 of its capacitor; its open drain is part of band 0's load (2 GHz at ss in band 0)"}
+C {devices/nfet.sym} 1000 -60 0 0 {name=Ns1 model=nmos_lvt l=20n nfin=20 why="band switch, weight 1: 1/5 of its capacitor; its open drain is part of band 0's load"}
 N 1020 -90 1020 -110 {lab=m1}
 C {lab_pin.sym} 1020 -110 0 1 {name=l49 sig_type=std_logic lab=m1}
 N 1020 -30 1020 -10 {lab=dout}
@@ -135,7 +132,7 @@ N 980 -60 960 -60 {lab=b0}
 C {lab_pin.sym} 960 -60 0 0 {name=l51 sig_type=std_logic lab=b0}
 N 1020 -60 1040 -60 {lab=vss}
 C {lab_pin.sym} 1040 -60 0 1 {name=l52 sig_type=std_logic lab=vss}
-C {devices/nfet.sym} 1000 100 0 0 {name=Nc1 model=nmos_lvt l=20n nfin=92 why="band capacitor, weight 1 (gate on m1): u = 20 ps a cell at ss, 12 at ff: band 1 reaches 1 GHz at ss, band 3 at ff"}
+C {devices/nfet.sym} 1000 100 0 0 {name=Nc1 model=nmos_lvt l=20n nfin=92 why="band capacitor, weight 1: 20 ps a cell at ss, so band 1 reaches 1 GHz at ss"}
 N 1020 70 1020 50 {lab=vss}
 C {lab_pin.sym} 1020 50 0 1 {name=l53 sig_type=std_logic lab=vss}
 N 1020 130 1020 150 {lab=vss}

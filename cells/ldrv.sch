@@ -4,10 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {ldrv: reset gating of the line's code, 32 bits (vector instances: one device a bit).} -40 -520 0 0 0.3 0.3 {}
-T {scode_bar = ~(scode | {32{rst_dcdl}}): a NOR2 a bit.   rcode = {scode[30:0], 0} | {32{rst_dcdl}}:} -40 -490 0 0 0.25 0.25 {}
-T {rcode[i] = ~scode_bar[i-1] for i >= 1 (an inverter a bit); rcode[0] = rst_dcdl through an always-on} -40 -465 0 0 0.25 0.25 {}
-T {transmission gate (its own net at two devices; an inverter pair would exceed 6 devices a bit). 192 devices.} -40 -440 0 0 0.25 0.25 {}
+T {cells/ldrv.sch: reset gating of the line's code} -40 -520 0 0 0.3 0.3 {}
 C {ipin.sym} -40 -380 0 0 {name=p1 lab=scode[31:0]}
 C {ipin.sym} 130 -380 0 0 {name=p2 lab=rst_dcdl}
 C {opin.sym} 300 -380 0 0 {name=p3 lab=rcode[31:0]}

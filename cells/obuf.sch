@@ -4,10 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {obuf: output buffer with retimed enable} -400 -400 0 0 0.4 0.4 {}
-T {obuf: oe retimed by two static master-slave flops clocked on the falling edge of in (dl_out),} -400 -360 0 0 0.22 0.22 {}
-T {cleared at once by oe_clr; glitch-free gate NAND(in, en) (en moves only while in is low);} -400 -338 0 0 0.22 0.22 {}
-T {driver into the 20 fF clk_out load and the spine.} -400 -316 0 0 0.22 0.22 {}
+T {cells/obuf.sch: output buffer with retimed enable} -400 -400 0 0 0.4 0.4 {}
 C {ipin.sym} -350 0 0 0 {name=p1 lab=in}
 C {ipin.sym} -350 40 0 0 {name=p2 lab=oe}
 C {ipin.sym} -350 80 0 0 {name=p3 lab=oe_clr}
@@ -231,7 +228,7 @@ C {lab_pin.sym} 1060 1010 0 1 {name=l_1060_1010 lab=s2}
 C {lab_pin.sym} 1020 980 0 0 {name=l_1020_980 lab=c}
 C {lab_pin.sym} 1060 950 0 1 {name=l_1060_950 lab=mb2}
 C {lab_pin.sym} 1060 980 0 1 {name=l_1060_980 lab=vdd}
-C {devices/pfet.sym} 1300 980 0 0 {name=Nqa_2 model=pmos_lvt l=20n nfin=2 why="slave NOR(s, oe_clr): oe_clr forces q low at once; drives the gate's en (32 fins), has half a period to rise"}
+C {devices/pfet.sym} 1300 980 0 0 {name=Nqa_2 model=pmos_lvt l=20n nfin=2 why="slave NOR pull-up: drives en's 32 fins, half a period to rise"}
 C {lab_pin.sym} 1320 1010 0 1 {name=l_1320_1010 lab=pq2}
 C {lab_pin.sym} 1280 980 0 0 {name=l_1280_980 lab=s2}
 C {lab_pin.sym} 1320 950 0 1 {name=l_1320_950 lab=vdd}
@@ -246,7 +243,7 @@ C {lab_pin.sym} 280 1090 0 1 {name=l_280_1090 lab=en}
 C {lab_pin.sym} 240 1120 0 0 {name=l_240_1120 lab=s2}
 C {lab_pin.sym} 280 1150 0 1 {name=l_280_1150 lab=vss}
 C {lab_pin.sym} 280 1120 0 1 {name=l_280_1120 lab=vss}
-C {devices/nfet.sym} 520 1120 0 0 {name=Nqd_2 model=nmos_lvt l=20n nfin=6 why="slave NOR, clear pull-down: oe_clr shuts the gate within 60 ps at ss; 6 fins for en's 32 fins of gate (out 39 ps after oe_clr at ss)"}
+C {devices/nfet.sym} 520 1120 0 0 {name=Nqd_2 model=nmos_lvt l=20n nfin=6 why="slave NOR, clear pull-down: 6 fins shut the gate within 60 ps of oe_clr at ss"}
 C {lab_pin.sym} 540 1090 0 1 {name=l_540_1090 lab=en}
 C {lab_pin.sym} 500 1120 0 0 {name=l_500_1120 lab=oe_clr}
 C {lab_pin.sym} 540 1150 0 1 {name=l_540_1150 lab=vss}
@@ -298,27 +295,27 @@ C {lab_pin.sym} 520 1430 0 0 {name=l_520_1430 lab=vss}
 C {capa.sym} 780 1400 0 0 {name=Cw_gn2 m=1 value=\{wire_ff*1e-15*c_spread\}}
 C {lab_pin.sym} 780 1370 0 0 {name=l_780_1370 lab=gn2}
 C {lab_pin.sym} 780 1430 0 0 {name=l_780_1430 lab=vss}
-C {devices/pfet.sym} 1040 1400 0 0 {name=Nga_in model=pmos_lvt l=20n nfin=8 why="gate NAND(in, en) pull-up (out's falling edge): 8 fins, so out's fall delay nearly matches its rise (out duty 51.4 % at ss, 2 GHz, band 0; 52.9 % with the 4/16/16 gate)"}
+C {devices/pfet.sym} 1040 1400 0 0 {name=Nga_in model=pmos_lvt l=20n nfin=8 why="gate NAND pull-up: 8 fins, so out's fall nearly matches its rise (duty within 48 to 52 %)"}
 C {lab_pin.sym} 1060 1430 0 1 {name=l_1060_1430 lab=g}
 C {lab_pin.sym} 1020 1400 0 0 {name=l_1020_1400 lab=in}
 C {lab_pin.sym} 1060 1370 0 1 {name=l_1060_1370 lab=vdd}
 C {lab_pin.sym} 1060 1400 0 1 {name=l_1060_1400 lab=vdd}
-C {devices/pfet.sym} 1300 1400 0 0 {name=Nga_en model=pmos_lvt l=20n nfin=6 why="gate NAND, en half of the pull-up; holds g high while the gate is shut, and lifts g at oe_clr against the 28-fin en device as en falls (6 fins: out below 10 % of vdd 60 ps after oe_clr at ss)"}
+C {devices/pfet.sym} 1300 1400 0 0 {name=Nga_en model=pmos_lvt l=20n nfin=6 why="gate NAND, en pull-up: 6 fins lift g at oe_clr against the 28-fin en device"}
 C {lab_pin.sym} 1320 1430 0 1 {name=l_1320_1430 lab=g}
 C {lab_pin.sym} 1280 1400 0 0 {name=l_1280_1400 lab=en}
 C {lab_pin.sym} 1320 1370 0 1 {name=l_1320_1370 lab=vdd}
 C {lab_pin.sym} 1320 1400 0 1 {name=l_1320_1400 lab=vdd}
-C {devices/nfet.sym} 0 1540 0 0 {name=Ngn_in model=nmos_lvt l=20n nfin=20 why="gate NAND, in next to the output: 20-fin 2-stack keeps the threshold low against the 8-fin pull-up, for the aligned rising edge from a weak dl_out (23.4 ps at ss, band 0; 27.0 ps in band 3, the slowest dl_out edge)"}
+C {devices/nfet.sym} 0 1540 0 0 {name=Ngn_in model=nmos_lvt l=20n nfin=20 why="gate NAND, in next to the output: 20 fins keep the threshold low for dl_out's slow rising edge"}
 C {lab_pin.sym} 20 1510 0 1 {name=l_20_1510 lab=g}
 C {lab_pin.sym} -20 1540 0 0 {name=l_-20_1540 lab=in}
 C {lab_pin.sym} 20 1570 0 1 {name=l_20_1570 lab=gx}
 C {lab_pin.sym} 20 1540 0 1 {name=l_20_1540 lab=vss}
-C {devices/nfet.sym} 260 1540 0 0 {name=Ngn_en model=nmos_lvt l=20n nfin=28 why="gate NAND, en at the bottom of the stack (steady while in switches): 28 fins lower the stack's resistance at no cost on dl_out"}
+C {devices/nfet.sym} 260 1540 0 0 {name=Ngn_en model=nmos_lvt l=20n nfin=28 why="gate NAND, en at the foot: 28 fins lower the stack at no cost on dl_out"}
 C {lab_pin.sym} 280 1510 0 1 {name=l_280_1510 lab=gx}
 C {lab_pin.sym} 240 1540 0 0 {name=l_240_1540 lab=en}
 C {lab_pin.sym} 280 1570 0 1 {name=l_280_1570 lab=vss}
 C {lab_pin.sym} 280 1540 0 1 {name=l_280_1540 lab=vss}
-C {devices/pfet.sym} 1560 1540 0 0 {name=Ntgx model=pmos_lvt l=20n nfin=1 why="tie: holds gx at vdd while the gate is shut, so that gx never floats between an off en device and a passing in device; off while en is high; minimum"}
+C {devices/pfet.sym} 1560 1540 0 0 {name=Ntgx model=pmos_lvt l=20n nfin=1 why="tie: keeps gx from floating while the gate is shut; minimum"}
 C {lab_pin.sym} 1580 1570 0 1 {name=l_1580_1570 lab=gx}
 C {lab_pin.sym} 1540 1540 0 0 {name=l_1540_1540 lab=en}
 C {lab_pin.sym} 1580 1510 0 1 {name=l_1580_1510 lab=vdd}

@@ -4,11 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {smp: BOODLE sampler. fb gated by smp_en through a latch-based clock gate (latch transparent while fb is low);} -400 -600 0 0 0.35 0.35 {}
-T {a master-slave flop stores sample_range at the rising gated fb (the master's N gate closes one NAND after fb: aperture ~0);} -400 -560 0 0 0.35 0.35 {}
-T {its reset comes from rst_dff through three inverters and the keeper NANDs, so the output latch (transparent while} -400 -520 0 0 0.35 0.35 {}
-T {rst_dff is low) has closed first: early holds the decision from rst_dff's rise (falling ck of C3) to its fall (next C1).} -400 -480 0 0 0.35 0.35 {}
-T {Every net carries its wire load (Cw_*). Devices: 52 transistors.} -400 -440 0 0 0.35 0.35 {}
+T {cells/smp.sch: sampler of the replica's edge} -400 -600 0 0 0.35 0.35 {}
 C {ipin.sym} -400 -200 0 0 {name=p1 lab=fb}
 C {ipin.sym} -400 -160 0 0 {name=p2 lab=smp_en}
 C {ipin.sym} -400 -120 0 0 {name=p3 lab=sample_range}
@@ -66,22 +62,22 @@ C {lab_pin.sym} 280 230 0 1 {name=l280_230 lab=gl1}
 C {lab_pin.sym} 240 200 0 0 {name=l240_200 lab=fbb}
 C {lab_pin.sym} 280 170 0 1 {name=l280_170 lab=glf}
 C {lab_pin.sym} 280 200 0 1 {name=l280_200 lab=vdd}
-C {devices/nfet.sym} 520 200 0 0 {name=Nn_gcb_fb_1 model=nmos_lvt l=20n nfin=2 why="gated fb, inverted (fb next to the output): closes the master one gate after fb; 2 fins drive the flop gates"}
+C {devices/nfet.sym} 520 200 0 0 {name=Nn_gcb_fb_1 model=nmos_lvt l=20n nfin=2 why="gated fb, inverted: closes the master one gate after fb; 2 fins for the flop gates"}
 C {lab_pin.sym} 540 170 0 1 {name=l540_170 lab=gclkb}
 C {lab_pin.sym} 500 200 0 0 {name=l500_200 lab=fb}
 C {lab_pin.sym} 540 230 0 1 {name=l540_230 lab=gcb_n1_0}
 C {lab_pin.sym} 540 200 0 1 {name=l540_200 lab=vss}
-C {devices/nfet.sym} 780 200 0 0 {name=Nn_gcb_gl1_2 model=nmos_lvt l=20n nfin=2 why="gated fb, inverted (fb next to the output): closes the master one gate after fb; 2 fins drive the flop gates"}
+C {devices/nfet.sym} 780 200 0 0 {name=Nn_gcb_gl1_2 model=nmos_lvt l=20n nfin=2 why="gated fb, inverted: closes the master one gate after fb; 2 fins for the flop gates"}
 C {lab_pin.sym} 800 170 0 1 {name=l800_170 lab=gcb_n1_0}
 C {lab_pin.sym} 760 200 0 0 {name=l760_200 lab=gl1}
 C {lab_pin.sym} 800 230 0 1 {name=l800_230 lab=vss}
 C {lab_pin.sym} 800 200 0 1 {name=l800_200 lab=vss}
-C {devices/pfet.sym} 1040 200 0 0 {name=Np_gcb_fb_3 model=pmos_lvt l=20n nfin=2 why="gated fb, inverted (fb next to the output): closes the master one gate after fb; 2 fins drive the flop gates"}
+C {devices/pfet.sym} 1040 200 0 0 {name=Np_gcb_fb_3 model=pmos_lvt l=20n nfin=2 why="gated fb, inverted: closes the master one gate after fb; 2 fins for the flop gates"}
 C {lab_pin.sym} 1060 230 0 1 {name=l1060_230 lab=gclkb}
 C {lab_pin.sym} 1020 200 0 0 {name=l1020_200 lab=fb}
 C {lab_pin.sym} 1060 170 0 1 {name=l1060_170 lab=vdd}
 C {lab_pin.sym} 1060 200 0 1 {name=l1060_200 lab=vdd}
-C {devices/pfet.sym} 1300 200 0 0 {name=Np_gcb_gl1_4 model=pmos_lvt l=20n nfin=2 why="gated fb, inverted (fb next to the output): closes the master one gate after fb; 2 fins drive the flop gates"}
+C {devices/pfet.sym} 1300 200 0 0 {name=Np_gcb_gl1_4 model=pmos_lvt l=20n nfin=2 why="gated fb, inverted: closes the master one gate after fb; 2 fins for the flop gates"}
 C {lab_pin.sym} 1320 230 0 1 {name=l1320_230 lab=gclkb}
 C {lab_pin.sym} 1280 200 0 0 {name=l1280_200 lab=gl1}
 C {lab_pin.sym} 1320 170 0 1 {name=l1320_170 lab=vdd}
@@ -126,32 +122,32 @@ C {lab_pin.sym} 1320 430 0 1 {name=l1320_430 lab=rb3}
 C {lab_pin.sym} 1280 400 0 0 {name=l1280_400 lab=r2}
 C {lab_pin.sym} 1320 370 0 1 {name=l1320_370 lab=vdd}
 C {lab_pin.sym} 1320 400 0 1 {name=l1320_400 lab=vdd}
-C {devices/nfet.sym} 1560 400 0 0 {name=Ntn_fm model=nmos_lvt l=20n nfin=2 why="master gate: N 2 fins passes the falling decision edge and closes one NAND after fb (aperture ~0 at every corner); P 1 fin"}
+C {devices/nfet.sym} 1560 400 0 0 {name=Ntn_fm model=nmos_lvt l=20n nfin=2 why="master gate: N 2 fins, P 1, closing one NAND after fb for an aperture near 0"}
 C {lab_pin.sym} 1580 370 0 1 {name=l1580_370 lab=m1}
 C {lab_pin.sym} 1540 400 0 0 {name=l1540_400 lab=gclkb}
 C {lab_pin.sym} 1580 430 0 1 {name=l1580_430 lab=sample_range}
 C {lab_pin.sym} 1580 400 0 1 {name=l1580_400 lab=vss}
-C {devices/pfet.sym} 1820 400 0 0 {name=Ntp_fm model=pmos_lvt l=20n nfin=1 why="master gate: N 2 fins passes the falling decision edge and closes one NAND after fb (aperture ~0 at every corner); P 1 fin"}
+C {devices/pfet.sym} 1820 400 0 0 {name=Ntp_fm model=pmos_lvt l=20n nfin=1 why="master gate: N 2 fins, P 1, closing one NAND after fb for an aperture near 0"}
 C {lab_pin.sym} 1840 430 0 1 {name=l1840_430 lab=m1}
 C {lab_pin.sym} 1800 400 0 0 {name=l1800_400 lab=gclk}
 C {lab_pin.sym} 1840 370 0 1 {name=l1840_370 lab=sample_range}
 C {lab_pin.sym} 1840 400 0 1 {name=l1840_400 lab=vdd}
-C {devices/nfet.sym} 0 600 0 0 {name=Nn_fmn_m1_6 model=nmos_lvt l=20n nfin=2 why="master NAND: m2 = !m1, forced high in reset; 2 fins: the regenerative loop, device capacitance over wire (tau)"}
+C {devices/nfet.sym} 0 600 0 0 {name=Nn_fmn_m1_6 model=nmos_lvt l=20n nfin=2 why="master NAND: 2 fins, so device capacitance outweighs wire in the regenerative loop"}
 C {lab_pin.sym} 20 570 0 1 {name=l20_570 lab=m2}
 C {lab_pin.sym} -20 600 0 0 {name=l-20_600 lab=m1}
 C {lab_pin.sym} 20 630 0 1 {name=l20_630 lab=fmn_n1_5}
 C {lab_pin.sym} 20 600 0 1 {name=l20_600 lab=vss}
-C {devices/nfet.sym} 260 600 0 0 {name=Nn_fmn_rb3_7 model=nmos_lvt l=20n nfin=2 why="master NAND: m2 = !m1, forced high in reset; 2 fins: the regenerative loop, device capacitance over wire (tau)"}
+C {devices/nfet.sym} 260 600 0 0 {name=Nn_fmn_rb3_7 model=nmos_lvt l=20n nfin=2 why="master NAND: 2 fins, so device capacitance outweighs wire in the regenerative loop"}
 C {lab_pin.sym} 280 570 0 1 {name=l280_570 lab=fmn_n1_5}
 C {lab_pin.sym} 240 600 0 0 {name=l240_600 lab=rb3}
 C {lab_pin.sym} 280 630 0 1 {name=l280_630 lab=vss}
 C {lab_pin.sym} 280 600 0 1 {name=l280_600 lab=vss}
-C {devices/pfet.sym} 520 600 0 0 {name=Np_fmn_m1_8 model=pmos_lvt l=20n nfin=2 why="master NAND: m2 = !m1, forced high in reset; 2 fins: the regenerative loop, device capacitance over wire (tau)"}
+C {devices/pfet.sym} 520 600 0 0 {name=Np_fmn_m1_8 model=pmos_lvt l=20n nfin=2 why="master NAND: 2 fins, so device capacitance outweighs wire in the regenerative loop"}
 C {lab_pin.sym} 540 630 0 1 {name=l540_630 lab=m2}
 C {lab_pin.sym} 500 600 0 0 {name=l500_600 lab=m1}
 C {lab_pin.sym} 540 570 0 1 {name=l540_570 lab=vdd}
 C {lab_pin.sym} 540 600 0 1 {name=l540_600 lab=vdd}
-C {devices/pfet.sym} 780 600 0 0 {name=Np_fmn_rb3_9 model=pmos_lvt l=20n nfin=2 why="master NAND: m2 = !m1, forced high in reset; 2 fins: the regenerative loop, device capacitance over wire (tau)"}
+C {devices/pfet.sym} 780 600 0 0 {name=Np_fmn_rb3_9 model=pmos_lvt l=20n nfin=2 why="master NAND: 2 fins, so device capacitance outweighs wire in the regenerative loop"}
 C {lab_pin.sym} 800 630 0 1 {name=l800_630 lab=m2}
 C {lab_pin.sym} 760 600 0 0 {name=l760_600 lab=rb3}
 C {lab_pin.sym} 800 570 0 1 {name=l800_570 lab=vdd}

@@ -4,14 +4,12 @@ K {}
 V {}
 S {}
 E {}
-T {spine: stand-in of the clock spine} -400 -400 0 0 0.4 0.4 {}
-T {spine (bench stand-in of the clock spine): three repeaters of OBUF's driver, the last into 5 fF;} -400 -360 0 0 0.22 0.22 {}
-T {the bench puts the 20 fF clk_out load at in.} -400 -338 0 0 0.22 0.22 {}
+T {cells/spine.sch: bench stand-in of the clock spine} -400 -400 0 0 0.4 0.4 {}
 C {ipin.sym} -350 0 0 0 {name=p1 lab=in}
 C {opin.sym} -350 40 0 0 {name=p2 lab=out}
 C {iopin.sym} -350 80 0 0 {name=p3 lab=vdd}
 C {iopin.sym} -350 120 0 0 {name=p4 lab=vss}
-C {devices/pfet.sym} 0 0 0 0 {name=Np_pre1 model=pmos_lvt l=20n nfin=9 why="repeater 1 pre-driver: 9 P fins against 8 N, rise and fall equal at tt (failure note s2_low_pulse_dither)"}
+C {devices/pfet.sym} 0 0 0 0 {name=Np_pre1 model=pmos_lvt l=20n nfin=9 why="repeater 1 pre-driver: 9 P fins against 8 N for equal rise and fall at tt"}
 C {lab_pin.sym} 20 30 0 1 {name=l_20_30 lab=a1}
 C {lab_pin.sym} -20 0 0 0 {name=l_-20_0 lab=in}
 C {lab_pin.sym} 20 -30 0 1 {name=l_20_-30 lab=vdd}
@@ -31,7 +29,7 @@ C {lab_pin.sym} 800 -30 0 1 {name=l_800_-30 lab=b1}
 C {lab_pin.sym} 760 0 0 0 {name=l_760_0 lab=a1}
 C {lab_pin.sym} 800 30 0 1 {name=l_800_30 lab=vss}
 C {lab_pin.sym} 800 0 0 1 {name=l_800_0 lab=vss}
-C {devices/pfet.sym} 1040 0 0 0 {name=Np_pre2 model=pmos_lvt l=20n nfin=9 why="repeater 2 pre-driver: 9 P fins against 8 N, rise and fall equal at tt (failure note s2_low_pulse_dither)"}
+C {devices/pfet.sym} 1040 0 0 0 {name=Np_pre2 model=pmos_lvt l=20n nfin=9 why="repeater 2 pre-driver: 9 P fins against 8 N for equal rise and fall at tt"}
 C {lab_pin.sym} 1060 30 0 1 {name=l_1060_30 lab=a2}
 C {lab_pin.sym} 1020 0 0 0 {name=l_1020_0 lab=b1}
 C {lab_pin.sym} 1060 -30 0 1 {name=l_1060_-30 lab=vdd}
@@ -51,7 +49,7 @@ C {lab_pin.sym} 280 110 0 1 {name=l_280_110 lab=b2}
 C {lab_pin.sym} 240 140 0 0 {name=l_240_140 lab=a2}
 C {lab_pin.sym} 280 170 0 1 {name=l_280_170 lab=vss}
 C {lab_pin.sym} 280 140 0 1 {name=l_280_140 lab=vss}
-C {devices/pfet.sym} 520 140 0 0 {name=Np_pre3 model=pmos_lvt l=20n nfin=9 why="repeater 3 pre-driver: 9 P fins against 8 N, rise and fall equal at tt (failure note s2_low_pulse_dither)"}
+C {devices/pfet.sym} 520 140 0 0 {name=Np_pre3 model=pmos_lvt l=20n nfin=9 why="repeater 3 pre-driver: 9 P fins against 8 N for equal rise and fall at tt"}
 C {lab_pin.sym} 540 170 0 1 {name=l_540_170 lab=a3}
 C {lab_pin.sym} 500 140 0 0 {name=l_500_140 lab=b2}
 C {lab_pin.sym} 540 110 0 1 {name=l_540_110 lab=vdd}
