@@ -9,15 +9,15 @@ predictive models; the controller is SystemVerilog, co-simulated in the transist
 routed by OpenROAD, and driven by C++ bring-up code.
 
 Every figure in this datasheet names its run. "CI ef6fbd8" is `.ci/run` on a clean clone of
-commit ef6fbd8 (2026-12-22, CI's stock ngspice build, an empty HOME): SIGNOFF OPEN, every failing
-row on `signoff/pending`, spec 94 of 108 items in 2,744 s on 8 cores. A figure is from the
-schematic (pre-layout transistors with estimated wire loads) unless it says the model or the
-flow.
+commit ef6fbd8 with CI's stock ngspice build and an empty HOME (2026-12-22). It ended SIGNOFF OPEN
+with every failing row on `signoff/pending`, and met 94 of 108 specification items in 2,744 s on
+8 cores. A figure is from the schematic (pre-layout transistors with estimated wire loads) unless
+it says the model or the flow.
 
 ## 1. Pins
 
-The analog part (`spice/boodle_core.spice`) has these pins; the logic (`rtl/boodle_ctrl.sv`) adds
-its APB port, the DVFS pin and the status outputs (section 13).
+The logic (`rtl/boodle_ctrl.sv`) has its own APB port, DVFS pin and status outputs (section 13).
+The analog part (`spice/boodle_core.spice`) has the pins in the table below.
 
 | pin | direction | function |
 |---|---|---|
@@ -28,6 +28,12 @@ its APB port, the DVFS pin and the status outputs (section 13).
 | `scode[31:0]`, `band[1:0]`, `track`, `oe`, `oe_clr`, `retune` | in | from the logic |
 | `fb`, `dl_out` | out | the replica's and the line's outputs (probes) |
 | `vdd_ip`, `vss_ip` | supply | the IP's supply |
+
+Inside the core, RX drives `ck` to TCTRL. TCTRL launches `clk_edge` into the line, drives
+`sample_range`, `smp_en` and `rst_dff` to SMP and `rst_dcdl` to LDRV. LDRV gives the line
+`rcode` and `scode_bar`, the line's output `dl_out` feeds OBUF and the replica, and the replica's
+`fb` returns to SMP. The replica's trim is tied to its reset value 00, so no loop figure includes
+a trim.
 
 ## 2. Operation
 
@@ -43,13 +49,14 @@ conventions (`conventions.md`) give the step's timing in full.
 ## 3. Results
 
 The README's results table gives each binding row of the specification at its worst point, with
-its margin and its run (CI ef6fbd8). Every row that misses stands in `signoff/pending` with its
-best figure and its attempts. The rows missed with the flow's late code outputs in the loop deck
-(model_agreement at ss 2.0 GHz, and the project rows r12_step_sweep, s5_start_high and
-s5_start_low) were met with the architecture's 150 ps (CI 8e38930: 1.57 to 5.22 % at all six
-points); at ss, 2.0 GHz the code now reaches the line after the next launch
-(`failures/loop_flow_delays.md`). The chapters hold each block's figures by corner, and
-`design_review.rst` gives each design-review finding with its severity, its fix and its run.
+its margin and its run (CI ef6fbd8). The specification's limits are in
+`signoff/boodle.limits.toml`, which `signoff/boodle.toml` includes and `signoff run` compares with
+its lock. Every row that misses stands in `signoff/pending` with its best figure and its attempts.
+Four rows miss with the flow's late code outputs in the loop deck (section 15): model_agreement at
+ss 2.0 GHz and the project rows r12_step_sweep, s5_start_high and s5_start_low. They were met with
+the architecture's 150 ps (CI 8e38930: 1.57 to 5.22 % at all six points;
+`failures/loop_flow_delays.md`). The chapters hold each block's figures by corner (section 16),
+and `design_review.rst` gives each design-review finding with its severity, its fix and its run.
 
 ## 4. Frequency range and band plan
 
@@ -65,10 +72,10 @@ bands, three corners. The line's chapter is `line.md`.
 
 The transistor loop locks at every corner at 1.0 and 2.0 GHz in 26.17 to 26.62 cycles from the
 sequencer's release, at 0.962 to 1.008 periods (CI ef6fbd8, `loop`). The model gives the relock
-after an announced frequency step, worst over every pair of the 0.1 GHz grid: 26.84 to 26.88 (tt, ss, ff) cycles
-(`model`). cocotb runs the logic against the model at each corner's table (`cocotb.md`); one case,
-an unannounced 2.0 to 1.0 GHz step during the SAR, locks at half a period and is a listed miss
-(`failures/logic_r1_sar_step.md`). `plots/lock_tt_1g.png` is the lock transient at tt, 1.0 GHz.
+after an announced frequency step as 26.84 to 26.88 cycles (tt, ss, ff), worst over every pair of
+the 0.1 GHz grid (`model`). cocotb runs the logic against the model at each corner's table
+(`cocotb.md`). One case, an unannounced 2.0 to 1.0 GHz step during the SAR, locks at half a period
+and is a listed miss (`failures/logic_r1_sar_step.md`). `plots/lock_tt_1g.png` is the lock transient at tt, 1.0 GHz.
 
 ## 6. Static phase error
 
@@ -112,7 +119,7 @@ The transistor blocks take 191.0 µW at tt, 2.0 GHz while tracking, the 20 fF lo
 (CI ef6fbd8, `loop`). The logic's power from the flow at the typical Liberty corner,
 tracking at 2.0 GHz with the bus idle, is 386.5 µW (signoff sim da43d1e, `flow`; `flow.md`). The
 IP takes about 580 µW in all, against the 1000 µW row, which judges the transistor loop.
-The blocks' budgets at tt, 2.0 GHz:
+The table gives each block's budget and its measured power at tt, 2.0 GHz.
 
 | block | budget (µW) | measured (µW) | run |
 |---|---|---|---|
@@ -136,38 +143,21 @@ yet measured (pending U7).
 
 ## 12. Doubled wire loads
 
-Every net carries `wire_ff*1e-15*c_spread` of wire (conventions.md); all three corners of the
+Every net carries `wire_ff*1e-15*c_spread` of wire (conventions.md), and the three corners of the
 specification set `wire_ff` = 0.15 fF. The variant `signoff run signoff/boodle.toml -D wire=2`
-runs every bench at every corner with every wire load doubled, the limits unchanged:
-signoff/boodle.toml's `[vars] wire = "1"` and `[spice] include = ["spice/wire_x$wire.spice"]` put
-spice/wire_x2.spice (`.param wire_ff=0.3`) into each deck's header after the corner's
-`.param wire_ff=0.15`, and the later `.param` wins. A bench whose corner sets another `wire_ff`
-stops (benches/common.py, `wire_factor`). A 2x rx run at ss gives the same figures as
-`--at wire_ff=0.3` (rx_delay_ps 15.977 both, 14.942 at 1x). The configuration's name is unchanged:
-CI (`make test`) runs the 1x sign-off into build/signoff/boodle as before, and the pending list's
-`boodle:` keys cover the variant.
+runs every bench at every corner with every wire load doubled and the limits unchanged.
 
-`make wire2x WIRE1X_RUN="signoff run COMMIT, ..."` runs the variant into its own folder
-(build/signoff/boodle-wire2, beside the 1x run of `make test`), then `benches/wire_table.py`
-writes `wire_loads.md`: every row, locked and project, with its limit, its worst figure, margin and
-point at 1x and at 2x, from the two runs' spec/values.csv and report.json (each run's wire load
-read from its decks' headers), and `benches/plot_tuning.py` draws `plots/tuning_wire2x.png`.
+The whole 2x run is `signoff run signoff/boodle.toml -D wire=2 -j 8` on a clean clone of 8e38930
+(2026-12-21). It ended SIGNOFF FAIL with 88 of 100 specification items in 4,123 s on 8 cores and
+is set against CI 8e38930 at 1x. `wire_loads.md` holds every row at every corner from those two
+runs. Every locked row that is measured holds at 2x: static_phase_error at ss 4.04 % of T at
+2.0 GHz (2.149 % at 1x, most of the rise being the replica's), power at tt 2.0 GHz 201.2 uW
+(191.0), lock_cycles 26.43 at worst, model_agreement 5.54 % at worst, relock_cycles 26.89,
+line_step 1.21 LSB, range_cover 17.4 % of T and supply_ripple 2.91 % of T. The rows missed at 1x
+(obuf_duty, s2_min_pulse, r13_loop_cost, tctrl_retune and the stretch dither) miss at 2x as well.
 
-The figures below are from 8e38930's cells and have not been made again on this release's balanced
-OBUF, its spine stand-in and the loop's chgtol 1e-16 (pending `wire2x_table`). Of them, only OBUF
-was run at 2x on this release: `signoff sim signoff/boodle.toml obuf -D wire=2` at 5499fc1 meets
-every OBUF row at tt, ss and ff (duty 51.10 / 51.58 / 50.91 %, obuf_gate passes, the clear 38.49
-ps at ss), where the skewed gate missed obuf_gate at ss.
-
-The whole 2x run: `signoff run signoff/boodle.toml -D wire=2 -j 8` on a clean clone of 8e38930
-(2026-12-21, SIGNOFF FAIL, spec 88 of 100 items in 4,123 s on 8 cores), against CI 8e38930 at 1x;
-`wire_loads.md` holds every row at every corner from those two runs. Every locked row that is
-measured holds at 2x: static_phase_error at ss 4.04 % of T at 2.0 GHz (2.149 % at 1x; most of the
-rise is the replica's), power at tt 2.0 GHz 201.2 uW (191.0), lock_cycles 26.43 at worst,
-model_agreement 5.54 % at worst, relock_cycles 26.89, line_step 1.21 LSB, range_cover 17.4 % of T,
-supply_ripple 2.91 % of T. Three project rows met at 1x miss at 2x in that run, and a fourth (obuf_gate) under the restored check, each with a failure note
-(cause, and what a fix costs); the rows missed at 1x (obuf_duty, s2_min_pulse, r13_loop_cost,
-tctrl_retune, the stretch dither) miss at 2x as well:
+The table lists the project rows met at 1x that miss at 2x: three in that run, and obuf_gate under
+the restored check. Each has a failure note with its cause and the cost of a fix.
 
 | row | 1x worst | 2x worst | bar | note |
 |---|---|---|---|---|
@@ -176,23 +166,44 @@ tctrl_retune, the stretch dither) miss at 2x as well:
 | replica_tracking (project) | 0.156 %, ss | 2.377 %, ss | <= 2 | failures/wire2x_replica_tracking.md |
 | obuf_gate (project) | 1, ss (out under 10 % of vdd 60.0 ps after oe_clr) | **0**, ss (63.2 ps, against 60) | >= 1 | failures/wire2x_obuf_gate.md: `wire_loads.md` shows it met at 2x, from a check that had been eased and is restored; the 2x figure here is signoff sim f24eb5a, obuf, ss, `-D wire=2` |
 
-For the variant to run at all, transient ends set at 1x now follow the wire load (the line and
-dcdl_cell benches' caps, the code-0 run of the model's tables that the model and logic benches
-share: failures/wire2x_bench_windows.md), and one check was mended: obuf_gate, which read 0 at 2x until the obuf bench's
-"stays low" check stopped reading the cleared pulse's falling tail as a rise
-(failures/wire2x_obuf_gate.md). At 1x the decks are as before (the line and dcdl_cell decks
-written against CI run 2f992f8's header equal that run's; the obuf bench at ss reads CI's figures).
-
-The benches added since (jitter, bringup, flow, tctrl_mm, tctrl_cases) and the flow's logic
-delays in the loop deck are not in that table: the 2x run was not repeated. The jitter bench alone
-was run at 2x (1.586 ps at F 18, signoff sim 40d3a67, `-D wire=2`).
+At 2x the bands' reach grows (band 3 at code 24: 1166 ps at ff against 1106). The 2 GHz lock at
+ss stays in band 0 (tracking codes 16/17 against 20/21) and 1 GHz at ff in band 3 (19/20 against
+20/21; `loop` in the two runs), and range_cover holds at 17.4 % of T (ss) or more.
+`plots/tuning_wire2x.png` draws 1x from CI 8e38930 and 2x from the whole 2x run of 8e38930
+(`line`, tt, ss and ff).
 
 ![tuning curves at 1x and 2x wire loads](plots/tuning_wire2x.png)
 
-`plots/tuning_wire2x.png`: 1x from CI 8e38930, 2x from the whole 2x run of 8e38930 (`line`, tt, ss
-and ff). At 2x the bands' reach grows (band 3 at code 24: 1166 ps at ff against 1106), the
-2 GHz lock at ss stays in band 0 (tracking codes 16/17 against 20/21) and 1 GHz at ff in band 3
-(19/20 against 20/21; `loop` in the two runs); range_cover holds at 17.4 % of T (ss) or more.
+These figures are from 8e38930's cells and have not been made again on this release's balanced
+OBUF, its spine stand-in and the loop's chgtol 1e-16 (pending `wire2x_table`). Of the blocks,
+only OBUF was run at 2x on this release. `signoff sim signoff/boodle.toml obuf -D wire=2` at
+5499fc1 meets every OBUF row at tt, ss and ff (duty 51.10 / 51.58 / 50.91 %, obuf_gate passes, the
+clear 38.49 ps at ss), where the skewed gate missed obuf_gate at ss. The benches added since
+(jitter, bringup, flow, tctrl_mm, tctrl_cases) and the flow's logic delays in the loop deck are
+not in the table, because the 2x run was not repeated. The jitter bench alone was run at 2x
+(1.586 ps at F 18, signoff sim 40d3a67, `-D wire=2`).
+
+signoff/boodle.toml's `[vars] wire = "1"` and `[spice] include = ["spice/wire_x$wire.spice"]`
+put spice/wire_x2.spice (`.param wire_ff=0.3`) into each deck's header after the corner's
+`.param wire_ff=0.15`, and the later `.param` wins. A bench whose corner sets another `wire_ff`
+stops (benches/common.py, `wire_factor`). A 2x rx run at ss gives the same figures as
+`--at wire_ff=0.3` (rx_delay_ps 15.977 both, 14.942 at 1x). The configuration's name is
+unchanged, so CI (`make test`) runs the 1x sign-off into build/signoff/boodle as before, and the
+pending list's `boodle:` keys cover the variant.
+
+`make wire2x WIRE1X_RUN="signoff run COMMIT, ..."` runs the variant into build/signoff/boodle-wire2,
+beside the 1x run of `make test`. `benches/wire_table.py` then writes `wire_loads.md` from the two
+runs' spec/values.csv and report.json, with each run's wire load read from its decks' headers. It
+gives every row, locked and project, with its limit, its worst figure, margin and point at 1x and
+at 2x. `plots/tuning.py` draws `plots/tuning_wire2x.png`.
+
+For the variant to run at all, transient ends set at 1x follow the wire load (the line and
+dcdl_cell benches' caps, and the code-0 run of the model's tables that the model and logic benches
+share: failures/wire2x_bench_windows.md). The obuf bench's "stays low" check read the cleared
+pulse's falling tail as a rise, so obuf_gate read 0 at 2x until it was mended
+(failures/wire2x_obuf_gate.md). At 1x the decks are as before. The line and dcdl_cell decks
+written against CI run 2f992f8's header equal that run's, and the obuf bench at ss reads CI's
+figures.
 
 ## 13. Register map and the logic's pins
 
@@ -228,14 +239,17 @@ polls (6.9 µs); an input at 0.9 GHz is reported as too slow and one at 2.2 GHz 
 OpenROAD-flow-scripts takes `boodle_ctrl` to a routed block on ASAP7 (`flow.md`): 2,934 cells
 (349 flops) on a 34.5 µm square die. The worst setup slack is −107.15 ps at the slow Liberty
 corner with the 5 % derate, because `scode` and `band` arrive 225.6 and 256.3 ps after `clk_sar`
-against the 150 ps budget; hold is met with 17.59 ps; the flow's KLayout deck gives 116 markers
-(signoff sim da43d1e, `flow`). The loop deck takes these delays by corner (`flow/logic_delays.json`).
-At ss, 2.0 GHz the code then reaches the line after the next launch: the loop locks and tracks,
+against the 150 ps budget. Hold is met with 17.59 ps, and the flow's KLayout deck gives 116
+markers (signoff sim da43d1e, `flow`). The loop deck takes these delays by corner
+(`flow/logic_delays.json`).
+At ss, 2.0 GHz the code then reaches the line after the next launch. The loop locks and tracks,
 but its static error, dither and the model agreement grow (section 3).
 
 ![placed block](plots/flow_placed.png)
 
 ## 16. Chapters
+
+Each chapter below holds the design and the figures of the blocks and benches beside it.
 
 | chapter | blocks | benches |
 |---|---|---|
@@ -258,8 +272,8 @@ but its static error, dither and the model agreement grow (section 3).
 ## 17. Off the frequency grid
 
 `make offgrid` runs the transistor loop at five frequencies a corner off the 0.1 GHz grid and
-writes this table (generated by `benches/offgrid.py`; not CI). The ff points ran in a second checkout of
-the same commit, because the machine was shared with the clean-clone CI.
+writes this table (generated by `benches/offgrid.py`; not CI). The ff points ran in a second
+checkout of the same commit, because the machine was shared with the clean-clone CI.
 
 <!-- begin offgrid table (generated by benches/offgrid.py: do not edit by hand) -->
 Run: signoff sim 5499fc1, loop. Every run locked and none aborted (an aborted or missing run stops the generator). Frequencies: the centres of five equal sub-bands of 1.0-2.0 GHz moved up by a third of the 0.1 GHz grid step (benches/offgrid.py, FREQS).
@@ -534,28 +548,32 @@ announcement costs, not a mode of use.
 ## 20. Manual band change
 
 In MODE 3 a new MAN_BAND loads behind a shut gate, with MAN_CODE, in the order of design review U3
-(`registers.md`). The transistor run of that order (`glitch_band`, the IP's analog blocks with
-TCTRL's own timing and the logic's outputs as sources, judged at the spine) meets both rows:
+(`registers.md`). The transistor run of that order drives the IP's analog blocks with TCTRL's own
+timing and the logic's outputs as sources and is judged at the spine (signoff sim of b8aeeef's
+working tree, `glitch_band`, ff and ss; `u3_band_change.md`). It meets both rows at the two points
+in the table.
 
 | point | narrowest spine pulse (≥ 45 % of T) | lowest pulse height (≥ 90 % of vdd) | runts |
 |---|---|---|---|
 | ff, 1.0 GHz, band 3 to 0 at code 21 | 46.30 % | 103.71 % | 0 |
 | ss, 2.0 GHz, band 0 to 1, MAN_CODE 9 | 45.57 % | 102.47 % | 0 |
 
-(signoff sim of b8aeeef's working tree, `glitch_band`, ff and ss; `u3_band_change.md`). A MAN_CODE
-whose line delay is near two periods narrows the clock whatever the order: band 1 at code 21 at
-ss 2.0 GHz gives 42.31 % (`failures/u3_band_code_frozen.md`); the safe band and code region is
-not mapped.
+A MAN_CODE whose line delay is near two periods narrows the clock whatever the order. Band 1 at
+code 21 at ss 2.0 GHz gives 42.31 % (`failures/u3_band_code_frozen.md`), and the safe band and
+code region is not mapped.
 
 ## 21. Open items
 
 Every row that misses and every part not built stands in `signoff/pending` with its best figure
-and its attempts. At this release they are the rows jitter (and its stretch and chain-cell rows),
-flow_setup, flow_drc, model_agreement, r12_step_sweep, s5_start_high and s5_start_low (the flow's
-late code outputs), logic and logic_ff (one listed case), U6's wrong-lock bound
-(u6_wrong_lock_hold) and the model's two unannounced cases (model_logic_cases), tctrl_retune and
-r13_loop_cost; the
-whole run's cost (T1); the transistor runs of R1 and R8, built but without a result; the stretch
-rows dither_stretch and jitter_stretch; the doubled-wire-load table, not yet regenerated on this
-release's OBUF (`wire2x_table`); and the design review's findings U7 to U9, which the last issue
-builds.
+and its attempts. At this release they are:
+
+- the rows jitter (with its stretch and chain-cell rows), flow_setup and flow_drc;
+- model_agreement, r12_step_sweep, s5_start_high and s5_start_low (the flow's late code outputs);
+- logic and logic_ff (one listed case), U6's wrong-lock bound (u6_wrong_lock_hold) and the
+  model's two unannounced cases (model_logic_cases);
+- tctrl_retune, r13_loop_cost and the whole run's cost (T1);
+- the transistor runs of R1 and R8, built but without a result;
+- the stretch rows dither_stretch and jitter_stretch;
+- the doubled-wire-load table, not yet made again on this release's OBUF (`wire2x_table`);
+- the design review's findings U7 to U9 (static error over the range, under mismatch and against
+  the input edge).
