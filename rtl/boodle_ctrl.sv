@@ -194,7 +194,7 @@ module boodle_ctrl #(
   assign f_out   = final_f[5] || (final_f[4:0] < CODE_MIN) || (final_f[4:0] > CODE_MAX);
   assign f_code  = final_f[5] ? 5'd0 : final_f[4:0];
 
-  // F above 29 below band 3: the input slowed during acquisition
+  // F above 29 in bands 0 to 2: the input slowed during acquisition
   logic       f_hi_step;
   assign f_hi_step = !final_f[5] && (final_f[4:0] > CODE_MAX) && (band_q != 2'd3);
 
