@@ -61,10 +61,10 @@ and `design_review.rst` gives each design-review finding with its severity, its 
 ## 4. Frequency range and band plan
 
 The line reaches 1.0 to 2.0 GHz at every corner in the band that band search picks, with codes 2
-to 29 lockable. The worst cover margin is 17.55 % of T and the least band overlap
-88.02 % (CI ef6fbd8, `line`). Band 3 at code 24 reaches 1106 ps at ff against the
-905 ps that 1.0 GHz needs (`r7_line_b3_c24`). `plots/tuning.png` shows delay against code, four
-bands, three corners. The line's chapter is `line.md`.
+to 29 lockable. The worst cover margin is 17.55 % of T and the least band overlap 88.02 %
+(CI ef6fbd8, `line`). Band 3 at code 24 reaches 1106 ps at ff against the 905 ps that 1.0 GHz
+needs (`r7_line_b3_c24`). `plots/tuning.png` shows the delay against the code in the four bands at
+three corners, and the line's chapter is `line.md`.
 
 ![tuning curves](plots/tuning.png)
 
@@ -100,7 +100,7 @@ The added random jitter from the pad to OBUF's output at the ss 1.0 GHz lock (ba
 1.713 ps from 10 kHz (CI ef6fbd8, `jitter`, the same as signoff sim 4bb825d). The line gives
 1.698 ps of it (22 cells of about 366 fs), OBUF 0.191, RX 0.080, TCTRL 0.077 and the source
 resistor 0.009 ps. The figures are estimates from `.noise` at each stage's switching bias over its
-edge's slope, integrated far past each node's bandwidth; the kit's model cards carry no noise
+edge's slope, integrated far past each node's bandwidth. The kit's model cards carry no noise
 parameters, so BSIM-CMG's defaults set the flicker part. A line sized to meet the row (drive ×4,
 band load ×4.8: 0.970 ps) takes 496 µW at tt 2 GHz against the line's 250 µW budget, so the row
 is open (`jitter.md`, `failures/jitter_line_noise.md`).
@@ -225,14 +225,14 @@ SoC: read, write, wait a number of `pclk` cycles, change the input clock.
    windows and 64 cycles).
 3. `boodle_retune(bus, f_khz, ...)` raises CTRL.RETUNE, calls the SoC's clock change, drops
    RETUNE and waits for lock.
-4. `boodle_read_status` reads STATUS, CODE and FREQ; the error kinds are reported by name: too
-   slow, too fast, band search failed, verify failed twice, no clock.
+4. `boodle_read_status` reads STATUS, CODE and FREQ and names the error kinds (too slow, too
+   fast, band search failed, verify failed twice, no clock).
 
 A bad argument returns an error before any register access. The bench `bringup` runs the code
 through ctypes against the logic under cocotb with the model answering `early`, on each corner's
-table: 24 cases, none failing at tt, ss or ff (CI ef6fbd8). A lock is reported after 37
-polls (6.9 µs); an input at 0.9 GHz is reported as too slow and one at 2.2 GHz as too fast, after
-64 polls, by the frequency monitor, because the line still reaches one period there.
+table. None of its 24 cases fails at tt, ss or ff (CI ef6fbd8). A lock is reported after 37 polls
+(6.9 µs). An input at 0.9 GHz is reported as too slow and one at 2.2 GHz as too fast after 64
+polls, by the frequency monitor, because the line still reaches one period there.
 
 ## 15. The logic's flow
 
