@@ -30,7 +30,7 @@ module boodle_ctrl_tb;
   localparam logic [15:0] CTRL_RESET = 16'h3020;  // N 2, MAN_CODE 24
   localparam logic [3:0]  A_CTRL = 4'h0, A_STATUS = 4'h4, A_CODE = 4'h8, A_FREQ = 4'hC;
 
-  // CTRL with MODE, N, MAN_BAND, MAN_CODE, RETUNE, RESTART
+  // CTRL word
   function automatic logic [15:0] ctrl(input int mode, input int n = 2, input int mband = 0,
                                        input int mcode = 24, input bit rtn = 0, input bit rst = 0);
     return 16'((mcode << 9) | (mband << 7) | (n << 4) | (mode << 2) | (rtn << 1) | rst);
@@ -208,7 +208,7 @@ module boodle_ctrl_tb;
     check(!e, $sformatf("read of %h: no pslverr", a));
   endtask
 
-  // input cycles from t0 to t at f_ghz; -1 when t < 0 (the awaited event never came)
+  // input cycles, -1 when t < 0
   function automatic real cycles(input real t, input real t0, input real f_ghz);
     return t > 0 ? (t - t0) * f_ghz : -1.0;
   endfunction
@@ -222,7 +222,7 @@ module boodle_ctrl_tb;
     for (int i = 0; i < k * 400 && n_cs < target; i++) #0.1;
     #0.2;
   endtask
-  // wait for lock's rise (the pin); returns the time or -1
+  // lock's rise, or -1
   task automatic wait_lock(input real max_ns, output real t);
     real t0 = $realtime;
     t = -1;
@@ -253,7 +253,7 @@ module boodle_ctrl_tb;
     #0.1 check(oe_clr == 0, "oe_clr low after reset");
   endtask
 
-  // run until lock or range_err; returns the clk_sar edges taken
+  // acquire
   task automatic acquire(output int n);
     n = 0;
     while (!lock && !range_err && n < 40) begin
@@ -262,7 +262,7 @@ module boodle_ctrl_tb;
     end
   endtask
 
-  // the expected result of band search and SAR on the model: band, R (-1: no early code)
+  // expected band and R (-1: none)
   task automatic expected(output int b, output int r);
     b = 0;
     while (b < 3 && model_early(24, b)) b++;
@@ -288,7 +288,7 @@ module boodle_ctrl_tb;
     check(code_of(scode) == r, $sformatf("%.2f GHz: code R = %0d after the verify (got %0d)",
                                         f_ghz, r, code_of(scode)));
     check(track && oe, "track and oe high at lock");
-    // tracking: the decisions alternate, the code dithers R / R + 1
+    // dither R / R + 1
     for (int i = 0; i < 12; i++) begin
       wait_cs(1);
       decs[i] = dut.last_q;
@@ -316,7 +316,7 @@ module boodle_ctrl_tb;
                                    n));
   endtask
 
-  // the relock after a restart: at the 8th clk_sar after the restart edge, within max_ns
+  // relock after a restart
   task automatic expect_relock(input string what, input real max_ns = 200.0);
     real t;
     wait_lock(max_ns, t);
@@ -325,8 +325,7 @@ module boodle_ctrl_tb;
                          lock_at));
   endtask
 
-  // a level restart source held for hold_ns, with the input moved to f2 in the middle; checks
-  // the held flush and the relock counted from the level's fall
+  // level source held, input moved
   task automatic level_retune(input int src, input real hold_ns, input real f2, input string what);
     int cs0, rs0, ost0;
     real t0, t;
@@ -365,7 +364,7 @@ module boodle_ctrl_tb;
              cycles(t, t0, 1000.0 / period_ps), 1000.0 / period_ps);
   endtask
 
-  // steps between code changes over k steps (in the current mode): gaps[0 .. n_gaps - 1]
+  // steps between code changes
   int gaps[64];
   int n_gaps;
   task automatic change_gaps(input int k);
@@ -387,7 +386,7 @@ module boodle_ctrl_tb;
     end
   endtask
 
-  // hold a mode for us microseconds: no restart, no loss of lock, lock stays
+  // mode held quiet
   task automatic hold_quiet(input real us, input string what);
     int rs0, ost0;
     logic [15:0] st;
@@ -438,7 +437,7 @@ module boodle_ctrl_tb;
     wait_ns(5400.0);
     rd(A_STATUS, v);
     check(v[2] && v[4] && v[5] && !v[3], $sformatf("STATUS %h: too fast, band search failed", v));
-    // back inside the window: the monitor restarts acquisition
+    // back inside the window
     rs0 = n_restarts;
     period_ps = 1000.0 / 1.5;
     wait_lock(8000.0, t);
@@ -464,7 +463,7 @@ module boodle_ctrl_tb;
     acquire(n);
     check(lock && n == 8, "locks after one failed verify");
 
-    // 2.0 -> 1.0 GHz after band search: search again, no halt
+    // 2.0 -> 1.0 GHz after band search
     reset_dut(2.0);
     for (k = 0; k < 6 && dut.step_q != 4'd3; k++) wait_cs(1);
     check(dut.step_q == 4'd3 && band == 0, $sformatf(
@@ -512,7 +511,7 @@ module boodle_ctrl_tb;
     force_early = -1;
     expect_relock("loss of lock, later");
 
-    // the code pushed past 31 and past 0: a slow drift followed by a jump outward
+    // code pushed past 31 and 0
     lock_at_f(1.02, "push past 31");
     r0 = code_of(scode);
     while (drift > 0.70) begin
@@ -545,7 +544,7 @@ module boodle_ctrl_tb;
           code_of(scode), n));
 
     // ================================================================ 5. register restart sources
-    // CTRL.RESTART: a one-shot, from one clk_sar edge to the next (the flush's)
+    // CTRL.RESTART
     lock_at_f(1.5, "CTRL.RESTART");
     ost0 = n_oneshots;
     rs0 = n_restarts;
@@ -556,11 +555,11 @@ module boodle_ctrl_tb;
     check(n_oneshots == ost0 + 1, "CTRL.RESTART: one one-shot");
     expect_relock("CTRL.RESTART");
     check(n_restarts == rs0 + 1, "CTRL.RESTART: one restart");
-    // CTRL.RETUNE: a level, held 1 us with the input moving 1.5 -> 1.8 GHz
+    // CTRL.RETUNE
     level_retune(1, 1000.0, 1.8, "CTRL.RETUNE");
 
     // ================================================================ 6. registers
-    // reset values, read while the pin holds the monitors (TCTRL held: no clk_sar)
+    // reset values
     reset_dut(1.0, 1);
     retune_pin = 1;
     rd(A_CTRL, v);
@@ -571,7 +570,7 @@ module boodle_ctrl_tb;
     check(v == 16'h0038, $sformatf("CODE resets to band 1, code 24 (%h)", v));
     rd(A_FREQ, v);
     check(v == 16'h0000, $sformatf("FREQ resets to 0 (%h)", v));
-    // CTRL's fields read back; RESTART and the reserved bits read 0; N = 0 reads 1
+    // CTRL fields
     wr(A_CTRL, 16'hFFFE);
     rd(A_CTRL, v);
     check(v == 16'h3FFE, $sformatf("CTRL: every field read back, reserved 0 (%h)", v));
@@ -579,7 +578,7 @@ module boodle_ctrl_tb;
     rd(A_CTRL, v);
     check(v == ctrl(1, 1, 2, 7), $sformatf("CTRL: N = 0 reads 1 (%h)", v));
     wr(A_CTRL, CTRL_RESET);
-    // writes to read-only and unmapped addresses: pslverr, nothing changes; reads 0
+    // read-only and unmapped writes
     ost0 = n_oneshots;
     for (int i = 0; i < 16; i++) begin
       a = i[3:0];
@@ -657,7 +656,7 @@ module boodle_ctrl_tb;
     expect_relock("MODE 1 loss of lock");
     wr(A_CTRL, CTRL_RESET);
 
-    // MODE 2: frozen at the lock code, with the line drifting
+    // MODE 2 with drift
     lock_at_f(1.0, "MODE 2");
     wr(A_CTRL, ctrl(2));
     wait_cs(4);
@@ -677,7 +676,7 @@ module boodle_ctrl_tb;
     check(lock && (code_of(scode) == c0 || code_of(scode) == c0 - 1 ||
                    code_of(scode) == c0 + 1), "MODE 0 again: tracking resumes");
 
-    // MODE 3: push runs, tracking started 3 codes high and 3 codes low, then released
+    // MODE 3 push runs
     for (int dir = -1; dir <= 1; dir += 2) begin
       lock_at_f(1.0, "MODE 3 push");
       r0 = code_of(scode);
@@ -723,7 +722,7 @@ module boodle_ctrl_tb;
     wr(A_CTRL, CTRL_RESET);
     wait_ns(300.0);
 
-    // bring-up: MODE 3 from a halt (range error): the code loads at once, track and oe rise
+    // bring-up: MODE 3 from a halt
     reset_dut(0.5);
     acquire(n);
     check(range_err && dut.bfail_q, "bring-up: BAND_FAIL at 0.5 GHz");
@@ -760,7 +759,7 @@ module boodle_ctrl_tb;
             $sformatf("FREQ at %.1f GHz: %0d (%.1f)", f, v, f * 1e9 / 3 * 2.56e-6));
       check(lock, "no restart while the frequency stands still");
     end
-    // locked, but out of the window: lock low, range_err with TOO_SLOW / TOO_FAST
+    // locked out of the window
     lock_at_f(0.9, "0.9 GHz");
     check(lock, "0.9 GHz: the line locks (band 2)");
     wait_ns(5400.0);
@@ -777,7 +776,7 @@ module boodle_ctrl_tb;
     rd(A_STATUS, v);
     check(v[2] && v[4] && !v[0], $sformatf("STATUS %h: TOO_FAST", v));
 
-    // the 3 % rule: an unannounced step of 4 % restarts, one of 2 % does not
+    // 3 % rule
     lock_at_f(1.5, "3 % rule");
     wr(A_STATUS, 16'h0);
     wait_ns(5400.0);    // the reference: the first clean window after lock
@@ -851,7 +850,7 @@ module boodle_ctrl_tb;
     level_retune(0, 200.0, 2.0, "retune_pin 1.2 -> 2.0 GHz");
 
     // ================================================================ 10. sources held together
-    // levels over levels: the pin held, CTRL.RETUNE up and down inside it; then the reverse
+    // levels inside levels
     lock_at_f(1.5, "T3");
     rs0 = n_restarts;
     retune_pin = 1;
@@ -879,13 +878,13 @@ module boodle_ctrl_tb;
     wr(A_CTRL, CTRL_RESET);
     wait_lock(200.0, t);
     check(t > 0 && n_restarts == rs0 + 1, "T3: relock after CTRL.RETUNE's fall, one restart");
-    // a one-shot source that meets the held flush's clk_sar edge is served by that restart
+    // one-shot at the flush edge
     lock_at_f(1.5, "T3 one-shot");
     rs0 = n_restarts;
     c0 = n_take_rs;
     wr(A_CTRL, ctrl(0, 2, 0, 24, 0, 1));
-    // the pin rises just after the clk_sar edge at which the request's second synchroniser
-    // flop rises: the next clk_sar edge, the flush's, takes it with restart high
+    // The pin rises just after the request's second synchroniser flop, so that the flush's
+    // clk_sar edge takes the request with restart high.
     k = 0;
     while (!dut.rq_s2 && k < 1000) begin #0.05; k++; end
     #0.05 retune_pin = 1;
@@ -901,7 +900,7 @@ module boodle_ctrl_tb;
     wait_ns(200.0);
     check(lock && n_restarts == rs0 + 1, $sformatf("T3: one restart served both (%0d)",
                                                    n_restarts - rs0));
-    // the pin held 2 us at 1.5 GHz (the clock runs, clk_sar does not): no NO_CLOCK
+    // long pin hold, no NO_CLOCK
     lock_at_f(1.5, "T3 long pin");
     level_retune(0, 2000.0, 1.5, "retune_pin held 2 us");
 
