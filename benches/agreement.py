@@ -12,7 +12,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from model import blocks as B  # noqa: E402
 from model import loop as L  # noqa: E402
 
-N_DECISIONS = 8          # the specification's 8 decisions after the step
+N_DECISIONS = 8          # decisions after the step
 
 
 def tx_phase_errors(steps, waves, stim, vdd):
@@ -49,10 +49,8 @@ def dither_phase(track, i0):
 
 
 def model_run(tab, period_ps, start, n=N_DECISIONS, step_ps=0.0):
-    """The model from START (band, code, last, run) at the source edge of a C1, at a constant
-    period, the C1 period STEP_PS longer (every later source edge that much later: the loop
-    bench's phase step). Returns n decisions: dicts early, code, band, margin_ps (decision edge
-    less the fb edge, the aperture taken out), pe_ps (d_out - T1)."""
+    """The model's N decisions from START (band, code, last, run) at a C1's source edge.
+    Each is a dict of early, code, band, margin_ps (aperture taken out) and pe_ps."""
     f = 1000.0 / period_ps
     sched = [(0.0, 1000.0 / (period_ps + step_ps)), (1.0, f)] if step_ps else [(0.0, f)]
     r = L.simulate(tab, sched, (3 * n + 2) * period_ps + step_ps, monitors=False, start=start)
@@ -83,11 +81,8 @@ def lsb_ps(tab, band, code):
 
 
 def compare(tag, tab, period_ps, tx, size_ps, last, run, step_ps=0.0, sweep=0, out=print):
-    """Run the model from the transistors' first decision's state, print both sequences side by
-    side and `model_error_pct<tag>`; with SWEEP > 0, also the step moved within one LSB at the
-    start code in SWEEP positions, (j / SWEEP - 1/2) LSB, j = 0 .. SWEEP-1 (R12), and their worst
-    and best. TX: the transistors' N_DECISIONS decisions (dicts early, code, band, margin_ps,
-    pe_ps). Returns the figure."""
+    """Print the model's and the transistors' decisions and model_error_pct<TAG>; return it.
+    With SWEEP > 0 the step is also moved within one LSB in SWEEP positions (R12)."""
     if len(tx) < N_DECISIONS:
         raise BenchError(f"{tag or 'loop'}: {len(tx)} transistor decisions after the start, "
                          f"expected {N_DECISIONS}")

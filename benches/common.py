@@ -34,10 +34,8 @@ def fail(msg):
     sys.exit(1)
 
 
-# The doubled-wire-load variant (signoff run signoff/boodle.toml -D wire=2): the header includes
-# spice/wire_xN.spice after the corner's parameters, and wire_x2.spice sets wire_ff to 0.3 fF, twice
-# the 0.15 fF that every corner of the specification sets. A corner with another wire_ff would not
-# be doubled by it, so such a run stops here.
+# Doubled wire loads: spice/wire_x2.spice sets wire_ff to 0.3 fF, twice 0.15 fF. A corner with
+# another wire_ff would not be doubled by it, so such a run stops here.
 WIRE_BASE_FF = 0.15
 WIRE_INCLUDE = re.compile(r'^\s*\.include\s+"?([^"\s]*wire_x(\d+)\.spice)"?', re.IGNORECASE | re.MULTILINE)
 
@@ -115,10 +113,7 @@ class Corner:
 
 def write_spiceinit(folder):
     """One thread a run, the kit's BSIM-CMG model, no model-check chatter.
-
-    Benches that run two ngspice at once in one folder (oe_runt, loop_behav) call this from both
-    threads; the file is written under another name and renamed into place, so an ngspice that
-    starts meanwhile reads the whole file, never a truncated one (doc/failures/spiceinit_race.md)."""
+    Written and renamed into place, so a concurrent ngspice never reads it truncated."""
     text = f"set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nosdi {OSDI}\n"
     path = os.path.join(folder, ".spiceinit")
     tmp = f"{path}.{os.getpid()}.{threading.get_ident()}"
@@ -163,15 +158,11 @@ def first_fatal(text, allowed=()):
     return None
 
 
-# ---- the cost of a run, as a count (design review R13) ----
-# A device evaluation is one Newton iteration of one BSIM-CMG instance (the kit's N devices).
-# ngspice counts its Newton iterations from the start of a session and clears the count at
-# `reset` (and only there: further `tran` commands, `alter` and `destroy all` keep adding to it),
-# so run_ngspice writes `rusage totiter` before each `reset` and before `.endc`, each followed by a
-# mark, and a run's iterations are the sum of the readings before the reset marks plus the last
-# reading before the end mark. Every Newton iteration evaluates every device once (ngspice
-# loads the whole matrix each iteration), so evaluations = iterations x N instances of the
-# flattened deck (count_n_devices). A run whose log has no reading is a bench error, never 0.
+# ---- run cost as a count ----
+# Evaluations = Newton iterations x the deck's N instances. ngspice clears its iteration count only
+# at `reset` (`tran`, `alter` and `destroy all` keep adding), so run_ngspice reads `rusage totiter`
+# before each `reset` and before `.endc`, each followed by a mark, and sums the readings. A run
+# whose log has no reading is a bench error, never 0.
 COST_MARK = "boodle_cost_mark"
 _TOTITER = re.compile(r"^\s*Total iterations\s*=\s*(\d+)", re.MULTILINE)
 _MARK = re.compile(r"^\s*" + COST_MARK + r" (reset|end)\s*$", re.MULTILINE)
@@ -211,10 +202,8 @@ def logical_lines(text):
 
 
 def count_n_devices(deck, folder):
-    """N instances (the kit's BSIM-CMG devices) of DECK once every subcircuit is flattened.
-
-    Follows .include/.inc files (relative to FOLDER when not absolute); skips .control blocks.
-    Raises BenchError for an instance of a subcircuit that is not defined."""
+    """N instances of DECK once every subcircuit is flattened (.include followed).
+    Raises BenchError for an instance of an undefined subcircuit."""
     subckts, top = {}, {"n": 0, "x": []}
     seen = set()
 
@@ -314,12 +303,8 @@ def iterations_from_log(text):
 
 
 def run_ngspice(corner, name, deck, allowed=()):
-    """Write DECK as NAME.sp in the run folder, run ngspice in batch mode, return the log text.
-
-    Raises BenchError when ngspice exits non-zero or the log holds a fatal line, unless the line
-    matches one of the regular expressions in ALLOWED (measures a search expects to fail) or is an
-    operating-point note that op_notes_harmless() clears, and when the log holds no iteration count.
-    The run's device evaluations go to LEDGER, which common.main prints. Returns (log, seconds)."""
+    """Run DECK as NAME.sp in batch mode, add its cost to LEDGER; return (log, seconds).
+    Raises BenchError on a failed run or a fatal log line that ALLOWED does not clear."""
     folder = corner.dir
     write_spiceinit(folder)
     sp = os.path.join(folder, name + ".sp")
@@ -396,9 +381,7 @@ def main(body):
 
 
 def save_plot(fig, out, run_file, who, dpi=90, max_kb=150):
-    """The plot scripts' common ending: the run's file named at the foot (relative to the project
-    when inside it), the figure saved to OUT, its size printed, and the script stopped when the PNG
-    is over MAX_KB (the project commits only small plots)."""
+    """Save a plot with its source named at the foot; stop when it exceeds MAX_KB."""
     rel = os.path.relpath(run_file, ROOT) if run_file.startswith(ROOT) else run_file
     fig.text(0.01, 0.005, f"run: {rel}", fontsize=7, color="0.3")
     fig.tight_layout(rect=(0, 0.015, 1, 1))

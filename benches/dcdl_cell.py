@@ -12,10 +12,7 @@ from linelib import (CLOCK_DRIVER, T_SETTLE, TMAX_LINE_ONLY, band_alter, band_so
 NCHAIN = 9             # cells 8 (entry) .. 0 (pass), plus one load cell
 MEASURE = range(2, 7)  # cells whose pass delay is taken (away from both ends)
 C_OTHER_CELLS = 23 * 0.25e-15   # clk_edge gate load of the 23 cells not in the chain
-# Each band's transient stops at the first step past the falling edge's last crossing (d0's;
-# ngspice `stop`), capped at the slow corner's length (the last crossing at 1.52, 1.70, 1.88 and
-# 2.06 ns at ss, scratch run of 51245c2's bench) with 5 % and 30 ps to spare; it was 2.6 ns in
-# every band (design review R13, doc/cost.md). The steps stay 2 ps, so every figure is as before.
+# per-band cap: ss's last crossing plus 5 % and 30 ps
 TSTOP = [1.61e-9, 1.80e-9, 1.99e-9, 2.18e-9]
 T_FALL = T_SETTLE + 1e-9 + 15e-12       # the bench clock's falling edge (its pulse below)
 

@@ -13,13 +13,9 @@ CODE = 15                 # code before the first step; the step moves scode[15]
 NPHASE = 8
 EDGE = 20e-12             # the logic flop's output edge
 WIRE = "{wire_ff*1e-15*c_spread}"
-# The transient's settings (design review R13: the bench's cost; doc/cost.md, glitch). Every step
-# was 1 ps (the truncation-error test inert at the default chgtol); 2 ps aborted at ss at a clock
-# edge. chgtol below the cells' node charges makes the test act, so the steps follow the edges in
-# the line and grow where nothing moves; at 1e-16 (line_mm's) the line's delay came out 10 ps
-# longer than with 1 ps steps, at 1e-17 1.9 ps, with the same edge counts and the power within
-# 0.3 % (doc/failures/glitch_step_control.md). The supply and the static levels ramp in ten
-# pieces (doc/failures/line_mm_ramp.md).
+# Step control: chgtol below the cells' node charges makes the truncation-error test act. 1e-16
+# lengthened the line's delay by 10 ps against 1 ps steps, 1e-17 by 1.9 ps
+# (doc/failures/glitch_step_control.md).
 OPTIONS = "chgtol=1e-17"
 TMAX = "10p"
 RAMP_SEGMENTS = 10
@@ -54,7 +50,7 @@ def deck(c, T, ev, ncyc, band):
         pts += [f"{t0 + EDGE:.6g}", f"{lvl}"]
     L = [f"* glitch bench, corner {c.name}", c.includes("spice/dcdl.spice"), CLOCK_DRIVER,
          level("dd", "vdd", v, RAMP_SEGMENTS), "Vss vss 0 0",
-         "Vdl vdd_line vdd 0",            # the line's supply (spice/dcdl.spice: no parameter name)
+         "Vdl vdd_line vdd 0",            # the line's supply, named apart from vdd
          "Vdr vdd_ldrv vdd 0",            # LDRV's supply, for its power
          "Vrst rst 0 0", f"Cwrst rst vss {WIRE}"]
     L += band_sources(v, band=band, segments=RAMP_SEGMENTS)

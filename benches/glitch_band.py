@@ -12,15 +12,11 @@ import loop  # noqa: E402  (the loop bench's step control)
 import loopdeck  # noqa: E402  (the logic's delay, the input's source, START)
 from s2 import pulses as spine_pulses  # noqa: E402  (s2's pulses and runts)
 
-# the design review's points, by process: (fin_ghz, band_from, band_to, lock code R, MAN_CODE)
-# and MAN_CODE (None: R + 1, the same code); ss's 9: band 1's code whose line + replica is nearest
-# 500 ps at ss (model.tables' band-1 line run: 489.0 ps; code 10: 527.2 ps)
+# default points: (fin_ghz, band_from, band_to, R, MAN_CODE), MAN_CODE None for R + 1
 POINTS = {"ff": (1.0, 3, 0, 20, None), "ss": (2.0, 0, 1, 20, 9)}
 EDGE = 20e-12             # the logic's flop edges (0 to vdd)
-# clk_sar's rising 50 % crossing after the source's falling 50 % crossing (RX and TCTRL; the source
-# through Rs and Cpad): measured by this bench's runs (signoff sim, see doc/u3_band_change.md);
-# each run checks its own edges against it (CLK_SAR_TOL)
-D_CLK_SAR = {"ff": 33.8e-12, "ss": 56.5e-12, "tt": 44.0e-12}   # tt: RX + TCTRL datasheets
+# source fall to clk_sar rise, checked by each run within CLK_SAR_TOL
+D_CLK_SAR = {"ff": 33.8e-12, "ss": 56.5e-12, "tt": 44.0e-12}
 CLK_SAR_TOL = 5e-12
 STEP1_K = loopdeck.STEP1_K      # C1 of step 1, input cycle 4 (release at cycle 1.5)
 E0_STEP = 2               # clk_sar of step 2 is e0; e1, e2, e3 follow at steps 3, 4, 5

@@ -18,8 +18,8 @@ from rx import pad_network, pad_source  # noqa: E402
 WIRE = "{wire_ff*1e-15*c_spread}"
 
 # ---- integration band
-F_LO = 1e6             # the jitter band's lower end (specification)
-F_LO_10K = 1e4         # the datasheet's second figure
+F_LO = 1e6             # the jitter band's lower end
+F_LO_10K = 1e4         # the second figure's lower end
 F_HI = 1e15            # far past every node's bandwidth (the band switches' noise reaches 1 THz)
 PTS_DEC = 20
 TAIL_SHARE = 0.01      # the last decade holds under 1 %: a 1/f^2 tail leaves 0.1 % past F_HI
@@ -40,10 +40,7 @@ OP_TOL = 2e-3          # a stage's frozen bias must sit within 2 mV of the trans
 # ================================================================ measurement
 
 def integrate_psd(f, s, f_lo, f_hi):
-    """Integral of S over [F_LO, F_HI] (S a power density on rising frequencies F).
-
-    Each interval is a power law through its two end points, exact for white and 1/f^n segments;
-    an interval with a zero end is a straight line."""
+    """Integral of S over [F_LO, F_HI], each interval a power law through its end points."""
     f = np.asarray(f, float)
     s = np.asarray(s, float)
     if f.ndim != 1 or f.shape != s.shape or len(f) < 2:
@@ -207,9 +204,7 @@ class Device:
 
 
 def flatten(lines, subckts, prefix="", portmap=None):
-    """Devices of LINES (N, R, C, X) with nodes named as ngspice names them (instance.node).
-
-    Returns (devices, driven): DRIVEN, the nodes that the top level's V sources hold."""
+    """Devices of LINES with ngspice's node names, and the nodes held by top-level V sources."""
     portmap = portmap or {}
     devs, driven = [], set()
 
@@ -623,7 +618,7 @@ def measure(c, name, deck_lines, stage_list, nodes_extra, t_first, tstart, tstop
     if bad:
         raise BenchError("the spectra do not fall off before the band's end: " + ", ".join(
             f"{k} {v:.2%}" for k, v in bad.items()))
-    # the same spectra cut short, for comparison only (design review T5)
+    # the same spectra cut short, for comparison only
     for f_hi, what in ((1e11, "100 GHz"), (c.param("fin_ghz") * 0.5e9, "f/2")):
         cut, _ = contributions(stages, spectra, F_LO, f_hi)
         print(f"# {name}: integrated from 1 MHz to {what} only, "

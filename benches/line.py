@@ -12,20 +12,14 @@ from linelib import (CLOCK_DRIVER, LOCK_HI, LOCK_LO, NCELL, T_SETTLE, TMAX, Line
 
 PLAN_REPLICA = {"ff": 95e-12, "tt": 125e-12, "ss": 170e-12}
 W_PASS = 0.6e-9                          # clk_edge pulse width for the pass transient
-# Transient lengths (design review R13: the bench's cost; doc/cost.md, line). A and B keep their
-# fixed 1 ps steps (linelib.TMAX), so a transient costs its length. They start from the line's
-# static state with clk_edge low (uic with .ic, linelib.static_ic; the supply and the levels at
-# their values from t = 0) and launch the edge at T_EDGE, where a ramp from 0 over 100 ps and a first
-# edge at 300 ps (linelib.T_SETTLE) took 300 of the 1 ps steps a transient. A's transient in band
-# b ends once the slow corner's rising edge at code 31 has left the replica (fb 0.70, 1.35, 1.99
-# and 2.64 ns after the launch at ss, signoff sim 51245c2) with 5 % and 30 ps to spare; B's once
-# every cell has entered (the last dout 0.10 ns after the launch at ss, band 3).
+# Transient lengths: A and B keep fixed 1 ps steps, so a transient costs its length. Both start
+# from the static state and launch at T_EDGE. A ends once ss's code-31 edge has left the replica,
+# plus 5 % and 30 ps; B once every cell has entered.
 T_EDGE = 150e-12
 TSTOP_PASS = [t - T_SETTLE + T_EDGE for t in (1.08e-9, 1.76e-9, 2.43e-9, 3.12e-9)]
 TSTOP_ENTRY = 0.45e-9 - T_SETTLE + T_EDGE
-# C (reset) measures no line delay: its truncation-error test acts (chgtol below the cells' node
-# charges), so its steps follow the edges and grow to TMAX_RESET where nothing moves; its supply
-# and static levels then ramp in ten pieces (doc/failures/line_mm_ramp.md).
+# C (reset) measures no delay, so its truncation-error test acts; an acting test needs the supply
+# to ramp in ten pieces (doc/failures/line_mm_ramp.md).
 OPTIONS_RESET = "chgtol=1e-17"
 TMAX_RESET = "20p"
 RS_RESET = 10
@@ -40,7 +34,7 @@ def header(c, has_replica, title, rs=1, static=False):
         sup = [level("dd", "vdd", c.vdd, rs)] + band_sources(c.vdd, segments=rs)
     L = [f"* line bench, {title}, corner {c.name}", c.includes("spice/dcdl.spice"), CLOCK_DRIVER,
          "Vss vss 0 0",
-         # the line's supply under a name that is no parameter (spice/dcdl.spice, its header)
+         # the line's supply, named apart from the vdd parameter
          "Vdl vdd_line vdd 0"] + sup
     if has_replica:
         L += ["Vtrim1 trim1 0 0", "Vtrim0 trim0 0 0",
@@ -82,11 +76,8 @@ def deck_pass(c, has_replica):
     if has_replica:
         vecs += " v(fb)"
     L += static_ic(c.vdd, True) + [".option method=trap", ".control"]
-    # each transient stops at the first step past its last measured crossing (fb's, or dl_out's
-    # without the replica); TSTOP_PASS, the slow corner's length at 1x wire loads,
-    # caps it; at doubled wire loads (-D wire=2, c.wire_factor 2) the cap doubles, since the slow
-    # corner's edge leaves the replica past it (ss band 0: dl_out at 863 ps, fb after the 930 ps
-    # cap; doc/failures/wire2x_bench_windows.md); the stop still ends each transient at fb
+    # Stop past the last measured crossing. The cap doubles at doubled wire loads, whose slow
+    # edges would leave the replica past it (doc/failures/wire2x_bench_windows.md).
     last = "fb" if has_replica else "dl_out"
     for b in range(4):
         tstop = TSTOP_PASS[b] * c.wire_factor

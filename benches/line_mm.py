@@ -12,22 +12,13 @@ from linelib import (CLOCK_DRIVER, NCELL, LineTable, band_levels, first_cross, l
                      static_ic)
 
 WIRE = "{wire_ff*1e-15*c_spread}"
-# The transient's settings (design review R13: the bench's cost; doc/cost.md, line_mm).
-# chgtol below the cells' femtocoulomb node charges makes ngspice's truncation-error test act
-# (doc/failures/loop_ff_newton.md), so the steps follow the edge as it runs down the line and grow
-# to TMAX where nothing moves; at the default chgtol the test is inert and every step is the
-# largest one, which then has to be 2 ps (4 ps aborted at ff at a clock edge:
-# doc/failures/line_mm_ramp.md). The steps' error is common to every cell (doc/failures/
-# glitch_step_control.md: 3 % of a delay), so it cancels in the figures, steps over the band's LSB.
+# Step control: chgtol below the cells' node charges makes the truncation-error test act. Its
+# error is common to every cell, so it cancels in steps over the band's LSB.
 OPTIONS = "chgtol=1e-16"
 TMAX = "20p"
 TAIL = 1.15        # a pass transient ends by 1.15 times the first sample's delay at code 31
-# Every transient starts from the line's static state with the clock low (uic with .ic: every
-# cell's x, pm and pr at vdd, every dout low; the supply and the static levels at their values from
-# t = 0) where the other line benches ramp the supply up from 0 (linelib): the supply's ramp in
-# ten pieces that an acting test needs (doc/failures/line_mm_ramp.md) took 222 Newton iterations
-# of a sample's 5860 at ff, eight times; this start settles within 50 ps, and the first edge comes
-# at T_EDGE (doc/cost.md, line_mm).
+# Start from the static state with the clock low (uic with .ic), not from a supply ramp: a ramp
+# that an acting test accepts costs eight times as many iterations, and this start settles in 50 ps.
 T_EDGE = 150e-12
 
 

@@ -6,8 +6,8 @@ import numpy as np
 from common import BenchError, crossings
 
 NCELL = 32
-LOCK_LO, LOCK_HI = 2, 29          # lockable codes (architecture, "Operation")
-BAND_CODE = 24                    # band search tests code 24 (design review R8)
+LOCK_LO, LOCK_HI = 2, 29          # lockable codes
+BAND_CODE = 24                    # band search tests code 24
 
 # Bench stand-in for TCTRL's clk_edge driver: two inverters, the second sized for the 32 cells'
 # clock load (about 0.25 fF a cell).  Each net carries its wire load.
@@ -23,11 +23,8 @@ Cw2 out vss {wire_ff*1e-15*c_spread}
 """
 
 
-# Every transient of the line's benches starts with the supply ramping from 0 (uic, no operating
-# point): ngspice's operating point on these BSIM-CMG circuits needs gmin stepping from zero, and
-# the MOS capacitors (source and drain tied: the line's band load, the replica's trim) then show
-# singular internal nodes (#t, #di) on the way; a power-up has nothing to step, and every node,
-# the other cells' included, settles by itself before the first stimulus edge at T_SETTLE.
+# Transients start with the supply ramping from 0 (uic). An operating point needs gmin stepping,
+# on which the MOS capacitors show singular internal nodes; a power-up has nothing to step.
 RAMP = 100e-12        # supply and static levels ramp from 0 over this time
 T_SETTLE = 300e-12    # first stimulus edge
 TMAX = "1p"           # largest time step (with the replica in the deck, 2 ps aborted at ff)
@@ -35,11 +32,8 @@ TMAX_LINE_ONLY = "2p" # for decks of line cells alone: 1 ps and 2 ps agree withi
 
 
 def ramp_points(v, segments=1):
-    """The PWL points of a level ramping from 0 to V over RAMP, in SEGMENTS straight pieces.
-
-    Each corner of a PWL is a breakpoint at which ngspice restarts with a small step; a deck whose
-    truncation-error test acts (chgtol below the nodes' charges, line_mm) needs them to keep its
-    steps short while the supply comes up (doc/failures/line_mm_ramp.md)."""
+    """PWL points of a level ramping from 0 to V over RAMP in SEGMENTS pieces.
+    An acting truncation-error test needs the breakpoints (doc/failures/line_mm_ramp.md)."""
     return " ".join(f"{RAMP * i / segments:.4g} {v * i / segments:.6g}" for i in range(segments + 1))
 
 
@@ -88,10 +82,7 @@ def band_levels(band, vdd):
 
 
 def static_ic(vdd, ldrv=False):
-    """.ic lines of the line's static state with clk_edge low (instances xdrv, the bench's clock
-    driver, and xl, the line): every cell's x, pm and pr at vdd, every dout low; with LDRV at code
-    31, its outputs scode_bar[30:0] (sb) high and the rest, and every rcode (rc), low. A transient
-    that starts here (uic) needs no supply ramp."""
+    """.ic lines of the line's static state with clk_edge low (LDRV at code 31)."""
     ic = ["v(clk_edge)=0", f"v(xdrv.mid)={vdd}", "v(dl_out)=0"]
     for i in range(NCELL):
         ic += [f"v(xl.x{i}.x)={vdd}", f"v(xl.x{i}.pm)={vdd}", f"v(xl.x{i}.pr)={vdd}"]
@@ -112,11 +103,8 @@ def first_cross(t, v, level, edge, after=0.0, name="node"):
 
 
 class LineTable:
-    """Per-cell pass and entry delays of the 32-cell line in each band (seconds).
-
-    pass_[b][i]: cell i's pass delay (din -> dout); entry[b][i]: clk_edge -> dout of cell i as
-    the entry cell.  delay(k, b) = entry[b][k] + sum(pass_[b][0:k]).
-    """
+    """Per-cell pass and entry delays of the line in each band (seconds).
+    delay(k, b) = entry[b][k] + sum(pass_[b][0:k])."""
 
     def __init__(self, pass_, entry):
         self.pass_ = {b: np.asarray(v, float) for b, v in pass_.items()}
@@ -135,10 +123,7 @@ class LineTable:
 
 
 def acquire(table, T, t_rep):
-    """The logic's band search and SAR on the table (conventions, "The logic's sequence").
-
-    `early` means line delay + replica delay < T (t_rep[b]: the replica delay measured behind the
-    line in band b).  Returns (band, R, F): R the SAR result (largest early code), F = R - 1."""
+    """Band search and SAR on the table, early when line + replica < T; (band, R, F)."""
     early = lambda k, b: table.delay(k, b) + t_rep[b] < T
     band = 2 if early(BAND_CODE, 1) else 0
     if early(BAND_CODE, band):
@@ -152,11 +137,7 @@ def acquire(table, T, t_rep):
 
 
 def cover(table, t_rep, f_lo=1.0e9, f_hi=2.0e9, step=0.02e9):
-    """Specification's `line.cover_margin_pct`: for every frequency on the grid the band search and
-    SAR run on the table; the margin is how far the target T - t_replica lies inside the lockable
-    codes 2 to 29 of the chosen band, in % of T; the worst.  Also returns the rows
-    (f, target, band, F, margin) and the count of frequencies whose final code F lies outside
-    2 to 29 (which the logic reports as range_err)."""
+    """line.cover_margin_pct over the grid, with the rows and the count of F outside 2-29."""
     rows = []
     worst = np.inf
     out = 0

@@ -178,13 +178,8 @@ def r3_detail(rows):
 
 
 def model_r3(table, detail):
-    """R3 pair by pair: for each pair the cocotb case ran (DETAIL: f_from, f_to, its relock in
-    cycles of f_to from the pclk edge that writes RETUNE = 0, and that edge's phase after the
-    last rising ck before it, in periods of f_to), the model's relock on this table with the
-    retune's fall at the same phase (benches/modellib.relock_at_phase). Prints the worst
-    difference and its pair and the two worst relocks; returns (the model's worst relock, the
-    worst |cocotb - model| over the pairs, or None when the record does not hold the 110 ordered
-    pairs of the grid or a pair did not relock in the model)."""
+    """R3 pair by pair: the model's relock at each cocotb pair's phase, against the cocotb's.
+    Returns (the model's worst relock, the worst difference), or None on an incomplete record."""
     import numpy as np
     import modellib
     with open(table, "rb") as fh:

@@ -21,9 +21,7 @@ def has_subckt(corner, name):
 
 
 class Line:
-    """How `in` (dl_out) is driven: through the line's last two cells (dcdl_cell, code 1), as the
-    line drives it. The bench fails when its cells do not hold dcdl_cell: a stand-in would drift
-    from the cell as the cell is re-sized."""
+    """How `in` (dl_out) is driven: through the line's last two cells at code 1."""
     band = 0
 
     @classmethod
@@ -228,10 +226,7 @@ wrdata {data} v(in) v(out) v(sout) v(clr) i(vob)
     if t_clr > CLR_PS * 1e-12:
         print(f"# gate: out fell {t_clr * 1e12:.1f} ps after oe_clr (limit {CLR_PS} ps)")
         ok = False
-    # while oe_clr is high, out must stay low after it fell: under 10 % of vdd from CLR_PS after
-    # oe_clr's rise until oe_clr falls (a fall that never gets there fails too). The time out
-    # first reaches 10 % is printed beside it (at doubled wire loads, ss, the cut pulse's tail is
-    # still at 13 % of vdd 60.4 ps after oe_clr: doc/failures/wire2x_obuf_gate.md).
+    # out held low while oe_clr is high
     t_end = low(24, 0.3)
     below = np.nonzero((t > c_r[0]) & (t < t_end) & (vout < 0.1 * vdd))[0]
     if len(below):

@@ -12,7 +12,7 @@ from common import ROOT, BenchError, crossings, figure, main  # noqa: E402
 import loopdeck  # noqa: E402
 from loop import CHGTOL, OPTIONS, TMAX_PS, XTRTOL  # noqa: E402
 
-PCLK_KHZ = 640000       # pclk of this case (the specification's is 100 MHz; see above)
+PCLK_KHZ = 640000       # pclk of this case: a 400 ns monitor window
 WINDOW = 256            # pclk cycles a monitor window (rtl/boodle_ctrl.sv)
 STEP_AFTER_NS = 5.0     # the step this long after window 1's end
 TAIL_NS = 50.0          # window 2's end to the run's end: restart, relock, tracking

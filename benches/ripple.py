@@ -24,10 +24,8 @@ WARM = 3                    # launches before the first measured one (OBUF passe
 
 
 def plan(corner, full):
-    """(ripple source's waveform, measured launches [(index, supply deviation in V, falling edge
-    measured too)], t_end).
-
-    Launch k is the source's rising edge at T_SETTLE + k T (k = 0, 1, ...)."""
+    """(source waveform, measured launches [(k, supply deviation, fall measured)], t_end).
+    Launch k is the source's rising edge at T_SETTLE + k T."""
     T = 1e-9 / corner.param("fin_ghz")
     A = corner.param("ripple_mvpp") * 1e-3 / 2
     f = corner.param("ripple_mhz") * 1e6
@@ -70,7 +68,7 @@ def deck(corner, band, code, full):
          level("cl", "vcl", vdd),
          level("dc", "vdc", vdd),
          f"Vrip vdd vdc {wave}",
-         # the line's supply under a name that is no parameter (spice/dcdl.spice, its header)
+         # the line's supply, named apart from the vdd parameter
          "Vdl vdd_line vdd 0",
          level("b0", "b0", v0), level("b1", "b1", v1),
          f"Cwb0 b0 vss {WIRE}", f"Cwb1 b1 vss {WIRE}",

@@ -12,7 +12,7 @@ import loop  # noqa: E402  (the loop bench's cost settings)
 import loopdeck  # noqa: E402
 
 RETUNE_K = 4 + 3 * 9 + 0.4   # the pin's rise: 0.4 T into C1 of step 10 (second tracking step)
-RETUNE_HOLD = 6              # cycles the pin stays high (see above)
+RETUNE_HOLD = 6              # cycles the pin stays high
 TRACK_CYCLES = 9             # tracking after the latest relock: three steps
 LOW_RUNT, HIGH_RUNT = 0.1, 0.9   # of vdd: an excursion past this that misses vdd/2 is a runt
 

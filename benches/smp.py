@@ -14,10 +14,7 @@ T0 = 200e-12          # the decision edge in the aperture runs
 T_RST = 80e-12        # rst_dff falls here in the aperture runs (the flop starts reset)
 VALID = 100e-12       # early's budget after the decision edge
 HALVINGS = 15         # 80 ps / 2^15 = 2.4 fs, the final interval of the flip point
-# The step run's step control: chgtol below the kit's 0.1-3 fC node charges makes ngspice's
-# truncation-error test act (at the default, 1e-14 C, it does not, and the 1 ps cap set every step);
-# trtol 1 and a 2 ps cap. trtol 2 cost 8 % less and moved power_uw by 0.25 % at tt; trtol 7 (the
-# default) with a 5 ps cap 36 % less and moved early_hold_ps by 0.38 ps at ss (doc/cost.md).
+# step run: acting truncation-error test, trtol 1, 2 ps cap
 STEP_OPTIONS = "chgtol=1e-16 trtol=1"
 STEP_TMAX = "2p"
 
@@ -60,9 +57,7 @@ def aperture_run(corner, skews, tag, t_end=T0 + 150e-12):
 
 
 def find_flip(corner, halvings=HALVINGS, tag="aperture", span=40e-12):
-    """The skew at which the decision flips, as the interval (lo, hi) it lies in: a bracket run
-    at -SPAN and +SPAN (early and late, or the bench fails), then HALVINGS runs of one sampler at
-    the middle of the interval left. model/tables.py takes SMP's aperture with this search too."""
+    """The interval (lo, hi) holding the skew at which the decision flips."""
     lo, hi = -span, span
     r = aperture_run(corner, [lo, hi], f"{tag}_ends")
     if not r[0]["early"] or r[1]["early"]:

@@ -16,11 +16,10 @@ TREE = 40e-12
 # Without an operating point (uic), ngspice may still warn of the kit's BSIM-CMG internal nodes
 # (thermal #t, drain #di) at the first step; any failure of a solution stays fatal (common.FATAL).
 OP_DEVICE_NODE = r"singular matrix:\s+check nodes? n\.\S+#(t|di)\b"
-# The transient's step control (see Cost above)
-CHGTOL = 1e-16     # C, below the kit's 0.1-3 fC node charges, so that the truncation-error test acts
-# trtol, which XSPICE forces to 1 in a deck with A devices, restored to 2 by ngspice's xtrtol at tt
-# and ss; at ff the transient aborted with 2 ("Timestep too small" 0.78 ns after the release, with
-# a 30 or 10 ps largest step and with xmu=0.45), so ff keeps 1 (doc/failures/startup_ff_trtol.md).
+# step control
+CHGTOL = 1e-16     # C, below the kit's node charges, so that the truncation-error test acts
+# XSPICE forces trtol 1 in a deck with A devices; xtrtol restores 2, except at ff, where 2 aborted
+# (doc/failures/startup_ff_trtol.md)
 XTRTOL = {"tt": 2, "ss": 2, "ff": 1}
 TMAX_PS = 30.0     # largest step: the test sets the steps, this only caps the quiet stretches
 # SMP's storage nodes and their values for a stored decision of 1 (complements for 0)

@@ -11,34 +11,26 @@ import common as cm  # noqa: E402
 
 EDGE = 15e-12
 OUTS = ["clk_edge", "sample_range", "smp_en", "rst_dcdl", "rst_dff", "clk_sar", "restart"]
-# window after the causing ck edge, in ps: (earliest, latest)
-# (sample_range's rise waits for the state flops: it only has to precede the earliest fb edge,
-# launch + line at code 0 + replica >= 120 ps at ff; its fall, the decision edge, is held to
-# clk_edge's window)
+# edge windows after ck, ps (earliest, latest)
+# sample_range's rise waits for the state flops and need only precede the earliest fb edge (120 ps
+# at ff), so its window is wide; its fall, the decision edge, keeps clk_edge's window.
 WINDOW = {"clk_edge": (0, 25), "sample_range": (0, 100), "smp_en": (0, 100), "rst_dcdl": (0, 130),
           "rst_dff": (0, 60), "clk_sar": (0, 60), "restart": (0, 100)}
 WINDOW_DECISION = (0, 25)
 K_RELEASE = 5          # rstn rises at the falling ck of cycle 5
-N_ACQ = 2              # acquisition steps before tracking (COST: step 2 is every later one)
+N_ACQ = 2              # acquisition steps before tracking (step 2 stands for every later one)
 N_TRK = 5              # tracking steps
 LOGIC = 0.35           # the logic's outputs follow the falling ck of C3 by 0.35 T
 HELD = 20              # cycles a held retune stays high
-# Step control (COST in the docstring; doc/failures/tctrl_cost_steps.md): the truncation-error
-# test acts (chgtol below this kit's 0.1-3 fC node charges) at its tightest (trtol 1), and no step
-# is longer than 10 ps; looser tests or longer steps (100 ps) aborted (Newton's iterate lands
-# where BSIM-CMG returns NaN, "timestep too small").
+# Step control: the truncation-error test acts at its tightest, steps at most 10 ps. Looser tests
+# or 100 ps steps abort where BSIM-CMG returns NaN (doc/failures/tctrl_cost_steps.md).
 TMAX_PS = 10.0
 CHGTOL = 1e-16
 TRTOL = 1
 
 
 def plan(T):
-    """Cycle kinds, step modes and stimulus times. Cycle k starts at the rising ck t(k) = T/2 + kT.
-
-    A retune is a level from `on` to `off`. rt1 takes it at the first rising ck after `on` (the last
-    normal cycle); H1 and H2 follow; F (the flush) starts the cycle after H2 and lasts while rt2 is
-    high: rt2 reads retune two rising ck edges late, so the last flush is the cycle that starts
-    at the second rising ck after `off` (at least the one F of the rise). C1 of step 1 follows."""
+    """Cycle kinds, step modes and stimulus times; cycle k starts at t(k) = T/2 + kT."""
     t = lambda k: T / 2 + k * T
     kinds, mode = {}, {}
     ev = {"retunes": [], "track": []}
@@ -326,9 +318,7 @@ wrdata {os.path.join(corner.dir, 'tctrl.dat')} v(ck) {' '.join('v(' + o + ')' fo
         raise cm.BenchError("too few points for the power average")
     p_uw = -np.trapezoid(idd[sel], ti[sel]) / (ti[sel][-1] - ti[sel][0]) * vdd * 1e6
 
-    # each retune: its rise to the first flush cycle (the first rst_dcdl rise after restart's),
-    # its fall to step 1 (the first clk_edge launch after it), the flush cycles seen (first F to
-    # restart's fall) and the one clk_sar rise of its flush
+    # each retune: rise to flush, fall to step 1, flush cycles
     restart_r = cm.crossings(*w["restart"], vdd / 2, "rise")
     restart_f = cm.crossings(*w["restart"], vdd / 2, "fall")
     rd_r = cm.crossings(*w["rst_dcdl"], vdd / 2, "rise")

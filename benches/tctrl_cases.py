@@ -29,9 +29,8 @@ def next_state(s, st, rt2, run):
 
 
 def reference(rstn, retune, track, n, s0=(1, 1, 0), hist=(0, 0, 0, 0)):
-    """Cycle kinds and modes from the inputs taken at rising ck 0 .. n-1 (each a list of 0/1).
-
-    hist = (rs1, rs2, rt1, rt2) before cycle 0. Returns (kinds, mode) keyed by cycle."""
+    """Cycle kinds and modes from the inputs taken at rising ck 0 .. n-1.
+    hist = (rs1, rs2, rt1, rt2) before cycle 0."""
     rs1, rs2, rt1, rt2 = hist
     s, kinds, mode = s0, {}, {}
     for k in range(n):
@@ -163,12 +162,7 @@ def case_refall(corner, T):
 
 
 def case_clock_stop(corner, T):
-    """Tracking, ck stopped high at a rising ck for 1 us, then the logic's one-shot restart from
-    the second clk_sar edge after the return to the flush's, track lowered after that clk_sar.
-
-    Run A: reset to the stop + STOP_SETTLE cycles; run B: the rest of the stop at a long largest
-    step; runs C and D: the return from B's node voltages, C without the one-shot (it finds the
-    second clk_sar edge), D with it (checked)."""
+    """ck stopped high for 1 us while tracking, then the one-shot restart."""
     vdd, h = corner.vdd, corner.vdd / 2
     t = lambda k, p: T / 2 + k * T + p * T
     k_stop = 8                                    # C2 of the first tracking step (from 7)
@@ -325,12 +319,7 @@ def case_clock_stop(corner, T):
 
 
 def case_meta(corner, T):
-    """A 3.5-cycle level whose rise is bisected onto rt1's sampling edge (the rising ck of a C2 in
-    acquisition), then run through the restart and checked against both outcomes.
-
-    One run from reset to the low half of C1 (its node voltages saved); from there, short runs to
-    the end of the next high half find the flip point of rt1 (MUX_STEPS halvings), and a last run
-    at the final interval's middle goes on to step 1."""
+    """A retune rise bisected onto rt1's sampling edge, checked against both outcomes."""
     vdd, h = corner.vdd, corner.vdd / 2
     t = lambda k, p: T / 2 + k * T + p * T
     rstn = [(t(1, 0.5), None)]

@@ -16,7 +16,7 @@ import tomllib
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = os.path.join(ROOT, "signoff", "boodle.toml")
 OUT = os.path.join(ROOT, "doc", "wire_loads.md")
-BASE_FF = 0.15  # every corner of the specification sets wire_ff = 0.15 fF
+BASE_FF = 0.15  # wire_ff of every corner
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 
 
@@ -226,9 +226,7 @@ def pct(m, bar):
 
 
 def norm_where(where):
-    """A point's key: `sim --at band=1` writes band=1.0 where the row's at = {band = 1} gives
-    band=1; numbers compare as numbers, and the `at` names in any order (signoff writes them
-    sorted by name, ripple_mhz before ripple_mvpp, where the row's `at` may list them otherwise)."""
+    """A point's key: numbers compared as numbers, `at` names in any order."""
     parts = where.split()
     out = []
     for p in parts[1:]:

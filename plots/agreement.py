@@ -25,7 +25,8 @@ def read(path):
 
 
 def main():
-    ap = argparse.ArgumentParser(description="the model's and the transistors' decision margins after a start")
+    ap = argparse.ArgumentParser(
+        description="the model's and the transistors' decision margins after a start")
     ap.add_argument("logs", nargs="+")
     ap.add_argument("--what", required=True)
     ap.add_argument("--out", required=True)

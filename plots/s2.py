@@ -14,7 +14,8 @@ from common import ROOT, BenchError, save_plot, crossings, read_wrdata  # noqa: 
 
 
 def main():
-    ap = argparse.ArgumentParser(description="the spine's pulses through an announced retune (bench s2)")
+    ap = argparse.ArgumentParser(
+        description="the spine's pulses through an announced retune (bench s2)")
     ap.add_argument("run")
     ap.add_argument("--fin", type=float, default=1.0)
     ap.add_argument("--vdd", type=float, default=0.665)

@@ -113,7 +113,8 @@ def side_by_side(a, plt):
 
 
 def main():
-    ap = argparse.ArgumentParser(description="the line's tuning curves: delay against code, four bands, three corners")
+    ap = argparse.ArgumentParser(
+        description="the line's delay against code, four bands, three corners")
     ap.add_argument("folders", nargs="*", default=DEFAULT)
     ap.add_argument("--x1", nargs="+", help="1x wire loads: line folders (or a run's spec/line)")
     ap.add_argument("--x2", nargs="+", help="2x wire loads: line folders (or a run's spec/line)")

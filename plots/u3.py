@@ -14,7 +14,8 @@ from s2 import pulses  # noqa: E402
 
 
 def main():
-    ap = argparse.ArgumentParser(description="a manual band change while tracking (bench glitch_band)")
+    ap = argparse.ArgumentParser(
+        description="a manual band change while tracking (bench glitch_band)")
     ap.add_argument("run")
     ap.add_argument("--fin", type=float, required=True)
     ap.add_argument("--vdd", type=float, default=0.665)

@@ -63,10 +63,8 @@ class BringupError(RuntimeError):
 
 
 class Bringup:
-    """The C interface over Python callbacks: read(addr) -> (value, ok), write(addr, value) -> ok,
-    wait(pclk_cycles), set_freq(f_khz) -> ok. A callback that raises makes the C call fail with a
-    bus error; the exception is re-raised when the call returns. Missing callbacks are passed as
-    NULL."""
+    """The C interface over Python callbacks read, write, wait and set_freq.
+    A callback that raises fails the C call with a bus error and is re-raised after it."""
 
     def __init__(self, read=None, write=None, wait=None, set_freq=None, library=LIBRARY):
         self.lib = ctypes.CDLL(library)

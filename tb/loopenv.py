@@ -10,7 +10,7 @@ from cocotb.triggers import Event, First, ReadOnly, Timer
 
 C1, C2, C3, H1, H2, F = range(6)
 STATE_NAMES = ("C1", "C2", "C3", "H1", "H2", "F")
-PCLK_PS = 10000          # 100 MHz (doc/registers.md: PCLK_KHZ = 100000)
+PCLK_PS = 10000          # 100 MHz (PCLK_KHZ = 100000)
 
 
 def now_ps():
@@ -272,9 +272,7 @@ class Watch:
 
 
 class Apb:
-    """APB master in the pclk domain: setup and access phases driven at falling pclk edges, no
-    wait states; prdata and pslverr read late in the access phase. pclk runs from T0 with rising
-    edges at T0 + n * PCLK_PS."""
+    """APB master driven at falling pclk edges, no wait states; pclk rises at T0 + n PCLK_PS."""
 
     def __init__(self, dut, t0):
         self.dut = dut

@@ -24,7 +24,7 @@ TABLE = os.environ.get("BOODLE_LOGIC_TABLE", "")
 RESULTS = os.environ.get("BOODLE_LOGIC_RESULTS", "")
 SEED = int(os.environ.get("BOODLE_LOGIC_SEED", "1"))
 
-# ---------------------------------------------------------------- the register map (doc/registers.md)
+# ---------------------------------------------------------------- the register map
 A_CTRL, A_STATUS, A_CODE, A_FREQ = 0x0, 0x4, 0x8, 0xC
 CTRL_RESTART, CTRL_RETUNE = 1 << 0, 1 << 1
 CTRL_RESET = (2 << 4) | (24 << 9)          # N = 2, MAN_CODE = 24
@@ -88,17 +88,8 @@ class Env:
 
     async def release(self, f_ghz, clock_stopped=False, land_step=None, land_word=None,
                       power_up=False):
-        """Reset both domains, then release presetn and TCTRL's rstn together.
-
-        ck is stopped during the reset and restarted at a chosen phase: random, or (LAND_STEP)
-        such that a rising pclk edge falls inside acquisition step LAND_STEP (1-based: its C1, at
-        0.2 to 0.8 T; 0: the release flush's first half, before its clk_sar). With LAND_WORD, a
-        CTRL write of that word lands on that edge: the write's set-up phase then starts before
-        the step, so presetn is released up to 20 ns (two pclk cycles) before rstn, far inside
-        the activity monitor's 16 pclk cycles. The write's task is left in self.land_task. With
-        CLOCK_STOPPED the clock stays stopped after the release. With POWER_UP TCTRL's flops are
-        at 0 as after power-up (rs1, rs2 low: the state F), so its release flush comes with the
-        clock's first edges. Returns rstn's release time."""
+        """Reset both domains, release presetn and rstn together; return rstn's release time.
+        LAND_STEP, LAND_WORD, CLOCK_STOPPED and POWER_UP: doc/cocotb.md, the release."""
         tc, dut = self.tc, self.dut
         dut.retune_pin.value = 0
         tc.force = None
@@ -271,11 +262,7 @@ async def run_group(dut, group, body, timeout_us, setup=None):
 
 
 def band_while_open(env):
-    """Band changes at which `oe` had not been low over two falling ck edges (U3): OBUF's
-    retiming flops shut the gate on the second falling edge after `oe` falls, so the band loads
-    only behind a shut gate: in U3's sequence a whole tracking step after `oe` falls, at a restart
-    2.5 cycles after it (the hold's two cycles and the flush's first half). The logs start at a
-    reset, with oe low."""
+    """Band changes at which `oe` had not been low over two falling ck edges (U3)."""
     out = []
     oe_log = env.w.log["oe"]
     for t, _ in env.w.log["band"]:
@@ -571,9 +558,7 @@ async def body_modes(env, case, row, ctx):
 
 
 def model_agrees(case, mode, n, lns):
-    """The model's tracking (model.loop.track_update) fed the logic's own decisions gives the
-    logic's code at every launch: from the first launch (modes 0 and 2), or, in mode 1, from the
-    first move (the decision on that launch opens a new window)."""
+    """The model's tracking fed the logic's own decisions gives the logic's code."""
     codes = [(x[2], x[3]) for x in lns]
     start = 0
     if mode == mloop.EVERY:
@@ -932,9 +917,7 @@ THREE_WINDOWS = 3 * 256 * PCLK_PS
 
 
 async def body_u1(env, case, row, ctx):
-    """Locked for three windows at f_from, retune_pin high for pulse_cycles input cycles of
-    f_from while the source moves to f_to (halfway): a relock within 30 cycles of the pin's fall,
-    then no restart, no fall of lock and LOL_COUNT 0 over three windows."""
+    """U1: a short retune_pin pulse while the source moves."""
     tc, dut = env.tc, env.dut
     f1, f2, k = float(row["f_from"]), float(row["f_to"]), int(row["pulse_cycles"])
     T1, T2 = 1000.0 / f1, 1000.0 / f2
@@ -983,10 +966,7 @@ async def window_end_after(env, t_min):
 
 
 async def body_u2(env, case, row, ctx):
-    """Locked for three windows at f_ghz, ck stops low with its last fall about offset_pclk pclk
-    cycles before a window's end, for stop_ns, and returns at f_ghz: the return's one restart,
-    lock within 30 cycles of it, then no second restart, no fall of lock and no TOO_SLOW over two
-    windows."""
+    """U2: the clock stops near a monitor window's end and returns."""
     tc = env.tc
     f, k, stop = float(row["f_ghz"]), int(row["offset_pclk"]), float(row["stop_ns"]) * 1000
     T = 1000.0 / f
@@ -1034,9 +1014,7 @@ async def u2_stop(dut):
 
 # ---------------------------------------------------------------- U3: a manual band change while tracking
 async def body_u3(env, case, row, ctx):
-    """Locked at f_ghz, MODE 3 with MAN_BAND man_band and MAN_CODE the code in use: oe falls, the
-    band loads a step later with track low for one step, track then oe rise; lock stays, no
-    restart, and the band never changes with the gate open (checked in every case)."""
+    """U3: a manual band change while tracking."""
     tc = env.tc
     f, mb = float(row["f_ghz"]), int(row["man_band"])
     t0 = await env.release(f)
@@ -1080,9 +1058,7 @@ async def u3_band(dut):
 
 # ---------------------------------------------------------------- U4: presetn before the clock
 async def body_u4(env, case, row, ctx):
-    """presetn (and TCTRL's rstn) released gap_ns before the input clock's first edge, TCTRL's
-    flops at 0 as after power-up: lock within 30 cycles of the clock's first edge, then over one
-    window no fall of lock, no second restart, oe_clr low, LOL_COUNT 0 and no range error."""
+    """U4: presetn released before the input clock's first edge."""
     tc = env.tc
     f, gap = float(row["f_ghz"]), float(row["gap_ns"]) * 1000
     T = 1000.0 / f

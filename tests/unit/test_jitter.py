@@ -27,7 +27,7 @@ def test_lorentzian_integrates_to_pi_over_two_times_its_corner():
     s = s0 / (1 + (F / fc) ** 2)
     want = s0 * fc * (np.arctan(1e13 / fc) - np.arctan(1e6 / fc))
     assert jitter.integrate_psd(F, s, 1e6, 1e13) == pytest.approx(want, rel=2e-3)
-    # integrating only to f/2 keeps a few per cent (design review T5)
+    # integrating only to f/2 keeps a few per cent
     assert jitter.integrate_psd(F, s, 1e6, 5e8) / want == pytest.approx(5e8 / (fc * np.pi / 2), rel=2e-2)
 
 

@@ -69,6 +69,12 @@ describe it:
   the cycle in which run rises is the release flush (one clk_sar with restart high), C1 of step
   1 follows. The U4 cases release with the clock stopped and TCTRL's flops at 0 as after power-up
   (rs1, rs2 low, the state F): the release flush then comes with the clock's first edges.
+- landing a write: with LAND_STEP the clock restarts at a phase such that a rising pclk edge falls
+  inside acquisition step LAND_STEP (in its C1 at 0.2 to 0.8 T; 0 for the release flush's first
+  half), and with LAND_WORD a CTRL write of that word lands on that edge. The write's set-up phase
+  then starts before the step, so presetn is released up to two pclk cycles before rstn, well
+  inside the activity monitor's 16 pclk cycles. CLOCK_STOPPED keeps the clock stopped after the
+  release, and POWER_UP starts TCTRL's flops at 0 as in the U4 cases.
 
 **SMP**: `early` is 0 from the rising ck of C1 (rst_dff falls, the sampler's reset shows); the
 decision on the edge launched in that C1, for the band and code that the logic drives at the

@@ -359,11 +359,11 @@ The pin retune run (`pin_retune=(k_on, hold, track)`, bench `s2`, doc/rx_obuf.md
 `retune_pin` instead, held `hold` input cycles from t0 + k_on T, pclk still, and ends `track`
 cycles after the relock; the decks of every other run are unchanged by it (compared line for line).
 
-Stimulus: rstn released at the source's falling edge 1.5 cycles in; acquisition (steps 1-8);
-11 tracking steps (9-19; step 9 opens OBUF's gate, 10-19 are the window); the source edges move
-10 % of T later from C2 of step 20 on (doc/failures/phase_step_invisible.md); 8 more steps
-(20-27); 85 input cycles. Measurements as the specification defines them (below); each decision is printed as `# decision N: early=E margin=M ps` (decision edge less the
-fb edge SMP judged).
+Stimulus: rstn released at the source's falling edge 1.5 cycles in; acquisition (steps 1-8); 11
+tracking steps (9-19; step 9 opens OBUF's gate, 10-19 are the window); the source edges move 10 % of
+T later from C2 of step 20 on (doc/failures/phase_step_invisible.md); 8 more steps (20-27); 85 input
+cycles. Measurements as the specification defines them (below); each decision is printed as `#
+decision N: early=E margin=M ps` (decision edge less the fb edge SMP judged).
 
 `build_deck()` writes the whole loop for a corner and an input frequency, each analog block either
 behavioural (`spice/behav/NAME.spice`) or transistors (the leaf cells in `$SIGNOFF_NETLIST` and the

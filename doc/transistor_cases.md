@@ -27,20 +27,20 @@ supply as a PWL source). `r1_tran` also hands over the logic compiled with anoth
 
 The benches' printed figures are as follows. `r1_tran` prints `lock_cycles` (the first lock),
 `lock_periods_before` (the loop delay in 1.0 GHz periods over the last 10 steps before the step),
-`step_ns`, `restart_after_step_ns` (the step to the logic's `retune` rising), `lock_high_after_step_ns`,
-`periods_before_restart` (the loop delay in 2.0 GHz periods while lock stayed high),
-`lock_losses_before_restart`, `restart_by_monitor` (1 when the first restart after the step comes
-at a judged window's end, not from a loss of lock), `relock_cycles` (the restart's `retune` rise to
-lock's next rise, in 2.0 GHz cycles), `relock_periods`, `wrong_locks` (lock rises after the step
-whose loop delay lies outside 0.5 to 1.5 periods), `relocks`, the decisions around the step and
-the relock, and `device_evals_m`. `r8_tran` prints `lock_cycles`, `lock_code`, `ramp_start_ns`,
-`ramp_end_ns`, the code's path each 100 ns (vdd, lowest and highest code), `code_before` and
-`code_after` (mean code over the 10 steps before the ramp and over the last 10), `code_min`,
-`code_max`, `lock_losses`, `oe_falls`, `oe_low_ns`, `range_err_rises`, `restarts` (TCTRL's restart
-high at a clk_sar edge after lock), `skew_before_ps` and `skew_after_ps` (the spine output's mean
-skew to the ideal source over 30 cycles before the ramp and at the end), and `device_evals_m`. In
-`r8_tran` the source, the logic's levels and the spine stand-in stay on the corner's vdd, because
-the ramp is the IP's own supply.
+`step_ns`, `restart_after_step_ns` (the step to the logic's `retune` rising),
+`lock_high_after_step_ns`, `periods_before_restart` (the loop delay in 2.0 GHz periods while lock
+stayed high), `lock_losses_before_restart`, `restart_by_monitor` (1 when the first restart after the
+step comes at a judged window's end, not from a loss of lock), `relock_cycles` (the restart's
+`retune` rise to lock's next rise, in 2.0 GHz cycles), `relock_periods`, `wrong_locks` (lock rises
+after the step whose loop delay lies outside 0.5 to 1.5 periods), `relocks`, the decisions around
+the step and the relock, and `device_evals_m`. `r8_tran` prints `lock_cycles`, `lock_code`,
+`ramp_start_ns`, `ramp_end_ns`, the code's path each 100 ns (vdd, lowest and highest code),
+`code_before` and `code_after` (mean code over the 10 steps before the ramp and over the last 10),
+`code_min`, `code_max`, `lock_losses`, `oe_falls`, `oe_low_ns`, `range_err_rises`, `restarts`
+(TCTRL's restart high at a clk_sar edge after lock), `skew_before_ps` and `skew_after_ps` (the spine
+output's mean skew to the ideal source over 30 cycles before the ramp and at the end), and
+`device_evals_m`. In `r8_tran` the source, the logic's levels and the spine stand-in stay on the
+corner's vdd, because the ramp is the IP's own supply.
 
 ## R1: an unannounced step, 1.0 → 2.0 GHz at ss
 
