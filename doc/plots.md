@@ -1,9 +1,9 @@
 # BOODLE: the plot scripts
 
 The scripts in `plots/` draw the PNG files of `doc/plots/` from the folders that bench runs leave.
-Each reads only what a run wrote, refuses a missing or incomplete input with a message rather than
-drawing part of the data, and names the run in the figure's caption or foot. They import the
-benches' own measurement functions, so a plot shows what the bench judged.
+Each reads only what a run wrote, stops on a missing or incomplete input rather than drawing part
+of the data, and names the run in the figure's caption or foot. The scripts that read waveforms
+measure them with the benches' own functions, so the plot shows what the bench judged.
 
 | script | output | input |
 |---|---|---|

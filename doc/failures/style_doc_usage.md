@@ -1,7 +1,8 @@
 # style pass: usage texts held in module docstrings
 
 **What failed.** Cutting every module docstring to the ruled banner left `__doc__` as None in the
-scripts that print it. `flow/delays.py`, `flow/interface.py` and `flow/plot_placed.py` raise
+scripts that print it. `flow/delays.py`, `flow/interface.py` and `flow/plot_placed.py` (now
+`plots/placed.py`) raise
 `SystemExit(__doc__)` on a wrong argument count, which with None exits 0 and prints nothing: a
 wrong call would have looked like a run that passed. Six plot scripts, `benches/wire_table.py` and
 `benches/offgrid.py` take argparse's description from `__doc__.split(...)` and would have stopped
