@@ -1,9 +1,11 @@
 # BOODLE: the plot scripts
 
 The scripts in `plots/` draw the PNG files of `doc/plots/` from the folders that bench runs leave.
-Each reads only what a run wrote, stops on a missing or incomplete input rather than drawing part
-of the data, and names the run in the figure's caption or foot. The scripts that read waveforms
-measure them with the benches' own functions, so the plot shows what the bench judged.
+Each reads only what a run wrote and stops on a missing or incomplete input rather than drawing part
+of the data. The run is named in the caption or at the foot (given with `--what` or `--label`, or
+the file read), except in plots/tctrl.py, whose title names only the bench, corner and frequency,
+and plots/relock.py, whose `--what` is optional. The scripts that read waveforms measure them with
+the benches' own functions, so the plot shows what the bench judged.
 
 | script | output | input |
 |---|---|---|
