@@ -122,10 +122,8 @@ def write_spiceinit(folder):
     os.replace(tmp, path)
 
 
-# Notes of the operating point's homotopy (gmin and source stepping): the kit's BSIM-CMG devices
-# that carry no current at DC (a MOS capacitor's internal drain and thermal nodes) make the matrix
-# singular until gmin stepping adds its conductances. They are harmless when the stepping that
-# follows completes and they come before the transient starts; anywhere else they void the run.
+# Operating-point notes: a MOS capacitor's internal nodes make the matrix singular until gmin
+# stepping adds its conductances. Harmless before the transient when the stepping completes.
 OP_NOTE = re.compile(r"singular matrix|gmin stepping failed", re.IGNORECASE)
 TRAN_START = "Initial Transient Solution"
 
@@ -139,8 +137,7 @@ def op_notes_harmless(text):
     return not steps or steps[-1].lower() == "completed"
 
 
-# ngspice's note when a `stop when` ends a transient: benches that stop a run past its last
-# measured crossing pass this to run_ngspice's ALLOWED
+# a `stop when` ending a transient
 STOP_NOTE = (r"^\s*doAnalyses: pause requested\s*$",)
 
 
@@ -372,8 +369,7 @@ def main(body):
         body(corner)
     except BenchError as e:
         fail(str(e))
-    # the bench's cost: every ngspice run it made (device evaluations; 0 runs for a bench that
-    # runs no ngspice, such as logic_tb)
+    # the bench's cost
     print(f"device_evals_m = {LEDGER.evals / 1e6:.6g}")
     print(f"ngspice_runs = {LEDGER.runs}")
     print(f"# ngspice seconds {LEDGER.seconds:.1f} over {LEDGER.runs} runs; "

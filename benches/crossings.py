@@ -94,7 +94,7 @@ BEGIN = "<!-- begin crossings table"
 END = "<!-- end crossings table -->"
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 MODEL = {"ss": "7nm_SS.pm", "ff": "7nm_FF.pm", "tt": "7nm_TT.pm"}
-# the printed lines of `signoff sim`: a run's figures, a row's verdict, the closing line
+# `signoff sim` output lines
 SUMMARY = re.compile(r"^(\w+) (\w+(?: [\w.]+=[^\s:]+)*)( mismatch)?: (.*)$")
 VERDICT = re.compile(r"^row ([\w.+-]+), (met|missed|not measured)( on the schematic)?: (.*)$")
 CLOSING = re.compile(r"^Not a sign-off\. ")

@@ -9,19 +9,19 @@ from common import STOP_NOTE, BenchError, figure, main, read_wrdata, run_ngspice
 from linelib import (CLOCK_DRIVER, T_SETTLE, TMAX_LINE_ONLY, band_alter, band_sources,
                      first_cross, level)
 
-NCHAIN = 9             # cells 8 (entry) .. 0 (pass), plus one load cell
-MEASURE = range(2, 7)  # cells whose pass delay is taken (away from both ends)
-C_OTHER_CELLS = 23 * 0.25e-15   # clk_edge gate load of the 23 cells not in the chain
+NCHAIN = 9             # entry, passes, one load
+MEASURE = range(2, 7)  # measured pass cells
+C_OTHER_CELLS = 23 * 0.25e-15   # the other 23 cells' clk_edge load
 # per-band cap: ss's last crossing plus 5 % and 30 ps
 TSTOP = [1.61e-9, 1.80e-9, 1.99e-9, 2.18e-9]
-T_FALL = T_SETTLE + 1e-9 + 15e-12       # the bench clock's falling edge (its pulse below)
+T_FALL = T_SETTLE + 1e-9 + 15e-12       # bench clock's fall
 
 
 def deck(c):
     vdd = c.vdd
     L = [f"* dcdl_cell bench, corner {c.name}", c.includes(), CLOCK_DRIVER,
          level("dd", "vdd", vdd), "Vss vss 0 0", level("hi", "hi", vdd)] + band_sources(vdd) + [
-         # the bench's clock: 1 ns high, edges of 15 ps before the driver
+         # bench clock, 1 ns high
          f"Vck ck 0 pulse(0 {vdd} {T_SETTLE:.4g} 15p 15p 1n 4n)",
          "Xdrv ck clk_edge vdd vss bench_ckdrv",
          f"Cck clk_edge vss {C_OTHER_CELLS:.4g}"]

@@ -7,7 +7,7 @@ from common import BenchError, figure, main, run_ngspice
 from linelib import NCELL, dcdl_ports, ldrv_ports
 
 BIT = 16
-EDGES = {"sc16": 100e-12, "b0": 400e-12, "b1": 700e-12}   # each rise, then 300 ps to settle
+EDGES = {"sc16": 100e-12, "b0": 400e-12, "b1": 700e-12}   # rises, 300 ps apart
 SETTLE = 300e-12
 
 
@@ -36,7 +36,7 @@ def body(corner):
             q[k[5:]] = float(v)
     if set(q) != set(EDGES):
         raise BenchError(f"charges read for {sorted(q)}, expected {sorted(EDGES)}")
-    # the source's current is negative while it charges the net
+    # charging current is negative
     figure("scode_load_ff", -q["sc16"] / corner.vdd * 1e15)
     figure("b0_load_ff", -q["b0"] / corner.vdd * 1e15)
     figure("b1_load_ff", -q["b1"] / corner.vdd * 1e15)

@@ -9,9 +9,9 @@ from common import BenchError, crossings, figure, main, read_wrdata, run_ngspice
 from linelib import (CLOCK_DRIVER, NCELL, T_SETTLE, band_sources, dcdl_ports, ldrv_ports, level,
                      ramp_points)
 
-CODE = 15                 # code before the first step; the step moves scode[15]
+CODE = 15                 # code before the first step
 NPHASE = 8
-EDGE = 20e-12             # the logic flop's output edge
+EDGE = 20e-12             # logic flop edge
 WIRE = "{wire_ff*1e-15*c_spread}"
 # Step control: chgtol below the cells' node charges makes the truncation-error test act. 1e-16
 # lengthened the line's delay by 10 ps against 1 ps steps, 1e-17 by 1.9 ps
@@ -19,17 +19,17 @@ WIRE = "{wire_ff*1e-15*c_spread}"
 OPTIONS = "chgtol=1e-17"
 TMAX = "10p"
 RAMP_SEGMENTS = 10
-POWER_CYCLES = 33         # the power's window: from the second reference cycle on
+POWER_CYCLES = 33         # power window
 
 
 def schedule(T):
     """Step events: (time, rising scode[15]?, phase index); 2 reference cycles, then 16 steps."""
-    t_ck0 = T_SETTLE          # the bench clock's first rising edge at the source
+    t_ck0 = T_SETTLE          # first clock rise
     ev = []
     for j in range(2 * NPHASE):
-        up = j % 2 == 1       # even j: 15 -> 16 (scode[15] falls); odd j: 16 -> 15 (rises)
+        up = j % 2 == 1       # odd j: 16 -> 15
         ph = (j // 2) % NPHASE
-        n = 2 + 2 * j         # input cycle in which the step happens
+        n = 2 + 2 * j         # the step's input cycle
         ev.append((t_ck0 + n * T + ph * T / NPHASE, up, ph, n))
     # the last step's second window ends D + T/2 after its clk_edge rise (D the line's delay, under
     # a cycle at 2 GHz in bands 0 and 1): one cycle after the last step's cycle, and one more
@@ -39,8 +39,7 @@ def schedule(T):
 
 def deck(c, T, ev, ncyc, band):
     v = c.vdd
-    # scode[15]: high at code 15 (ramping up with the supply); PWL through the schedule (times at
-    # the 50 % point of the edge)
+    # scode[15] through the schedule
     pts = ramp_points(v, RAMP_SEGMENTS).split()
     lvl = v
     for t, up, _, _ in ev:
@@ -51,7 +50,7 @@ def deck(c, T, ev, ncyc, band):
     L = [f"* glitch bench, corner {c.name}", c.includes("spice/dcdl.spice"), CLOCK_DRIVER,
          level("dd", "vdd", v, RAMP_SEGMENTS), "Vss vss 0 0",
          "Vdl vdd_line vdd 0",            # the line's supply, named apart from vdd
-         "Vdr vdd_ldrv vdd 0",            # LDRV's supply, for its power
+         "Vdr vdd_ldrv vdd 0",            # LDRV's supply
          "Vrst rst 0 0", f"Cwrst rst vss {WIRE}"]
     L += band_sources(v, band=band, segments=RAMP_SEGMENTS)
     for i in range(NCELL):
@@ -92,7 +91,7 @@ def body(c):
     rise = crossings(t_out, vo, half, "rise")
     fall = crossings(t_out, vo, half, "fall")
     rise, fall = rise[rise > T_SETTLE / 2], fall[fall > T_SETTLE / 2]
-    # the line's delay from the two reference cycles
+    # line delay, reference cycles
     ref = [r - t_ck[n] for n in (0, 1) for r in rise if t_ck[n] < r < t_ck[n] + T]
     if len(ref) != 2:
         raise BenchError(f"reference cycles: {len(ref)} output edges, expected 2")
@@ -106,7 +105,7 @@ def body(c):
     counts = np.array(counts)
     extra = int(np.max(np.maximum(counts - 1, 0)))
     missing = int(np.sum(counts == 0))
-    # per step: the windows of its own cycle and the next one
+    # each step's two windows
     low_extra, low_missing, hazard = 0, 0, 0
     t_sc = np.sort(np.concatenate([crossings(*w["sc15"], half, "rise"),
                                    crossings(*w["sc15"], half, "fall")]))
@@ -114,7 +113,7 @@ def body(c):
     if len(t_sc) != len(ev):
         raise BenchError(f"scode[15]: {len(t_sc)} steps seen, {len(ev)} scheduled")
     for (t_ev, up, ph, n), ts in zip(ev, t_sc):
-        # the cycle whose clk_edge rise precedes the bit's crossing, and its phase there
+        # the bit's cycle and phase
         k = int(np.searchsorted(t_ck, ts) - 1)
         frac = (ts - t_ck[k]) / T
         if k + 2 > len(counts):
@@ -123,7 +122,7 @@ def body(c):
         cyc = counts[k:k + 2]
         e = int(np.max(np.maximum(cyc - 1, 0)))
         m = int(np.sum(cyc == 0))
-        low = frac >= 0.5          # the bit changes while clk_edge is low
+        low = frac >= 0.5          # bit moves while clk_edge is low
         if low:
             low_extra = max(low_extra, e)
             low_missing += m
@@ -131,7 +130,7 @@ def body(c):
             hazard |= 1 << ph
         print(f"# step {'16->15' if up else '15->16'} at {frac:.3f} T after clk_edge rose: "
               f"edges in its two windows {[int(x) for x in cyc]}")
-    # pulse widths at dl_out: the reference cycles' and the narrowest after a step
+    # dl_out pulse widths
     ev_all = np.sort(np.concatenate([rise, fall]))
     rset = set(rise.tolist())
     widths = [(a, b - a, a in rset) for a, b in zip(ev_all[:-1], ev_all[1:])]

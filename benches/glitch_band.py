@@ -12,18 +12,18 @@ import loop  # noqa: E402  (the loop bench's step control)
 import loopdeck  # noqa: E402  (the logic's delay, the input's source, START)
 from s2 import pulses as spine_pulses  # noqa: E402  (s2's pulses and runts)
 
-# default points: (fin_ghz, band_from, band_to, R, MAN_CODE), MAN_CODE None for R + 1
+# default points, MAN_CODE None for R + 1
 POINTS = {"ff": (1.0, 3, 0, 20, None), "ss": (2.0, 0, 1, 20, 9)}
-EDGE = 20e-12             # the logic's flop edges (0 to vdd)
+EDGE = 20e-12             # logic flop edges
 # source fall to clk_sar rise, checked by each run within CLK_SAR_TOL
 D_CLK_SAR = {"ff": 33.8e-12, "ss": 56.5e-12, "tt": 44.0e-12}
 CLK_SAR_TOL = 5e-12
-STEP1_K = loopdeck.STEP1_K      # C1 of step 1, input cycle 4 (release at cycle 1.5)
-E0_STEP = 2               # clk_sar of step 2 is e0; e1, e2, e3 follow at steps 3, 4, 5
-TRACK_AFTER = 2           # tracking steps after e3's step (6 and 7)
-END_CYCLES = 1.3          # into the step after them
+STEP1_K = loopdeck.STEP1_K      # C1 of step 1
+E0_STEP = 2               # e0 at step 2's clk_sar
+TRACK_AFTER = 2           # tracking steps after e3's
+END_CYCLES = 1.3          # into the next step
 WIRE = "{wire_ff*1e-15*c_spread}"
-LOW_RUNT = 0.1            # clk_out's excursions above this (of vdd) count while the gate is shut
+LOW_RUNT = 0.1            # clk_out leak while shut, of vdd
 
 VECTORS = [("src", "v(src)"), ("ck", "v(xcore.ck)"), ("clk_edge", "v(xcore.clk_edge)"),
            ("rst_dcdl", "v(xcore.rst_dcdl)"), ("clk_sar", "v(clk_sar)"), ("dl_out", "v(dl_out)"),
@@ -47,7 +47,7 @@ class Plan:
         self.band_a = int(corner.param("band_from", p[1]))
         self.band_b = int(corner.param("band_to", p[2]))
         self.code = int(corner.param("code", p[3]))
-        # MAN_CODE: the point's own only at the point's frequency and new band
+        # the point's MAN_CODE only at its frequency and band
         own = p[4]
         if own is not None and (self.fin != p[0] or self.band_b != p[2]):
             own = None
@@ -69,16 +69,16 @@ class Plan:
         self.vdd = corner.vdd
         self.t_logic = loopdeck.LOGIC_DELAY[corner.process]
         self.d_cs = D_CLK_SAR[corner.process]
-        self.t0 = 0.25 * T                           # the source's first rise (loopdeck's)
+        self.t0 = 0.25 * T                           # first source rise
         self.t_release = self.t0 + 1.5 * T
         self.n_steps = E0_STEP + 3 + TRACK_AFTER       # steps 1 .. 7
         self.t_end = self.rise(self.c1(self.n_steps + 1)) + END_CYCLES * T
         self.k_max = int(np.ceil((self.t_end - self.t0) / T)) + 1
-        # the clk_sar edges that move something, and their changes
+        # clk_sar edges that move something
         self.e = {name: self.clk_sar(E0_STEP + i) for i, name in enumerate(("e0", "e1", "e2", "e3"))}
         self.t_dither = self.clk_sar(1) + self.t_logic
         self.t_oe_fall = self.e["e0"] + self.t_logic
-        self.t_band = self.e["e1"] + self.t_logic        # the band bits and the code (MAN_CODE)
+        self.t_band = self.e["e1"] + self.t_logic        # band bits and MAN_CODE
         self.t_track_fall = self.e["e1"] + self.t_logic
         self.t_track_rise = self.e["e2"] + self.t_logic
         self.t_oe_rise = self.e["e3"] + self.t_logic
@@ -171,7 +171,7 @@ def deck(corner, plan):
          f"Cw_clk_sar clk_sar 0 {WIRE}", f"Cw_restart restart 0 {WIRE}",
          f"Cw_early early 0 {WIRE}",
          "* the logic's outputs: sources with a flop's edges"]
-    # the code: R, R + 1 at the dither (scode[R] falls), MAN_CODE at e1 with the band bits
+    # code: R, R + 1, then MAN_CODE at e1
     for i in range(31, -1, -1):
         L += logic_source(f"s{i}", f"s{i}", plan.level(i, plan.code), plan.code_moves(i), v)
     a, b = plan.band_a, plan.band_b
@@ -204,7 +204,7 @@ def check_steps(w, plan, half):
     ck = crossings(*w["ck"], half, "rise")
     cs = crossings(*w["clk_sar"], half, "rise")
     ce = crossings(*w["clk_edge"], half, "rise")
-    # step n's C1: the ck rise nearest the planned one
+    # each step's C1
     c1 = []
     for n in range(1, plan.n_steps + 1):
         want = plan.rise(plan.c1(n))
@@ -212,7 +212,7 @@ def check_steps(w, plan, half):
         if len(near) != 1:
             raise BenchError(f"step {n}: no rising ck near {want * 1e9:.3f} ns")
         c1.append(near[0])
-    # clk_sar: the release flush's and steps 1 .. n_steps'
+    # clk_sar edges
     err = 0.0
     for n in range(0, plan.n_steps + 1):
         want = plan.clk_sar(n)
@@ -288,14 +288,13 @@ def body(corner):
         print(f"# {k}: clk_sar at {t * 1e9:.4f} ns, the logic's change at "
               f"{(t + plan.t_logic) * 1e9:.4f} ns")
     c1, err = check_steps(w, plan, half)
-    # the band bits moved where planned (both sources; a check of the deck)
+    # band bits where planned
     for bit, n in ((0, "b0"), (1, "b1")):
         if (plan.band_a ^ plan.band_b) >> bit & 1:
             tb = crossings(*w[n], half, "both")
             if len(tb) != 1 or abs(tb[0] - plan.t_band) > 2e-12:
                 raise BenchError(f"{n} does not move once at {plan.t_band * 1e9:.4f} ns")
-    # the code moved where planned: the dither's bit once at clk_sar(1), the bits of the change to
-    # MAN_CODE once at e1 with the band bits, no other bit (a check of the deck)
+    # code bits where planned, no other
     moved = plan.code_bits()
     for i, ts in sorted(moved.items()):
         tb = crossings(*w[f"s{i}"], half, "both")
@@ -306,7 +305,7 @@ def body(corner):
     print(f"# the code: scode[{plan.code}] at {plan.t_dither * 1e9:.4f} ns (the dither), "
           f"{len(at_e1)} bits at {plan.t_band * 1e9:.4f} ns (to MAN_CODE {plan.code_to}: "
           f"{at_e1}), no other move")
-    # the gate: en low from before the band bits move until oe rises, nothing at clk_out
+    # gate shut through the change
     en_f = crossings(*w["en"], half, "fall")
     en_f = en_f[(en_f > plan.t_oe_fall) & (en_f < plan.t_band)]
     en_r = crossings(*w["en"], half, "rise")
@@ -324,7 +323,7 @@ def body(corner):
           + (f"{en_open[0] * 1e9:.4f} ns" if len(en_open) else "never"))
     print(f"# clk_out's highest level from the band's move to oe's rise: "
           f"{co_peak / vdd * 100:.2f} % of vdd")
-    # dl_out: what the shut gate held back
+    # dl_out behind the shut gate
     dh, _ = spine_pulses(*w["dl_out"], vdd, plan.t_band)
     held = [p for p in dh if plan.t_band <= p["start"] <= plan.t_oe_rise]
     for p in held:
@@ -333,8 +332,7 @@ def body(corner):
               f"{p['ext'] / vdd * 100:.1f} % of vdd")
     if not held:
         raise BenchError("dl_out: no pulse between the band's move and oe's rise")
-    # the line's delay in each band: the first launch into an empty line (step 1's C1 after the
-    # release flush, step 5's C1 after the acquisition step's reset) to dl_out's next rise
+    # line delay in each band, from an empty line
     ce = crossings(*w["clk_edge"], half, "rise")
     dr = crossings(*w["dl_out"], half, "rise")
     delays = []

@@ -18,23 +18,23 @@ from rx import pad_network, pad_source  # noqa: E402
 WIRE = "{wire_ff*1e-15*c_spread}"
 
 # ---- integration band
-F_LO = 1e6             # the jitter band's lower end
-F_LO_10K = 1e4         # the second figure's lower end
-F_HI = 1e15            # far past every node's bandwidth (the band switches' noise reaches 1 THz)
+F_LO = 1e6             # jitter band's lower end
+F_LO_10K = 1e4         # second figure's lower end
+F_HI = 1e15            # past every node's bandwidth
 PTS_DEC = 20
-TAIL_SHARE = 0.01      # the last decade holds under 1 %: a 1/f^2 tail leaves 0.1 % past F_HI
+TAIL_SHARE = 0.01      # last decade's largest share
 
 # ---- transients
-TMAX = 1e-12           # largest step: the slope is read from the waveform
-SLOPE_H = 0.25e-12     # half-width of the slope's central difference
-PRE = 20e-12           # a stage may cross this much before the stage that drives it
-REL_CYCLES = 1.75      # rstn low from power-up (TCTRL: one rising ck is enough)
-LAUNCH = 6             # the pad edge measured (from 0): clk_edge runs from edge 4 (release 1.75 T)
-CHAIN_CELLS = 10       # the probe's measured cells
-CHAIN_GUARD = 2        # driven entry cell and loading cell around them
+TMAX = 1e-12           # slopes read from the waveform
+SLOPE_H = 0.25e-12     # slope difference half-width
+PRE = 20e-12           # a stage may lead its driver
+REL_CYCLES = 1.75      # rstn low from power-up
+LAUNCH = 6             # measured pad edge
+CHAIN_CELLS = 10       # probe's measured cells
+CHAIN_GUARD = 2        # entry and load cells
 FB_LOAD_FINS = 4       # SMP's fb input stand-in
 SR_LOAD_FINS = 4       # SMP's sample_range input stand-in
-OP_TOL = 2e-3          # a stage's frozen bias must sit within 2 mV of the transient's
+OP_TOL = 2e-3          # frozen bias tolerance, V
 
 
 # ================================================================ measurement
@@ -346,7 +346,7 @@ def chain_netlist(c, band, T):
          "Xdrv ck clk_edge vdd 0 bench_ckdrv",
          level("b0", "b0", v0), level("b1", "b1", v1), f"Cwb0 b0 0 {WIRE}", f"Cwb1 b1 0 {WIRE}",
          level("hi", "hi", vdd)]
-    # cell n-1 enters, cells n-2 .. 1 pass, cell 0 is the load (din from cell 1, its output free)
+    # entry, passes, load cell
     for i in range(n - 1, -1, -1):
         din = "0" if i == n - 1 else f"c{i + 1}"
         sc, sb = ("hi", "0") if i == n - 1 else ("0", "hi")
@@ -618,7 +618,7 @@ def measure(c, name, deck_lines, stage_list, nodes_extra, t_first, tstart, tstop
     if bad:
         raise BenchError("the spectra do not fall off before the band's end: " + ", ".join(
             f"{k} {v:.2%}" for k, v in bad.items()))
-    # the same spectra cut short, for comparison only
+    # spectra cut short, not judged
     for f_hi, what in ((1e11, "100 GHz"), (c.param("fin_ghz") * 0.5e9, "f/2")):
         cut, _ = contributions(stages, spectra, F_LO, f_hi)
         print(f"# {name}: integrated from 1 MHz to {what} only, "
@@ -641,7 +641,7 @@ def body(c):
     figure("lock_code", F)
 
     # ---- the path
-    launch = 0.5 * T + LAUNCH * T          # the pad source's rising edge of the measured launch
+    launch = 0.5 * T + LAUNCH * T          # measured pad edge
     line_est = tab["line_ps"][band][F] / ps
     tstart = launch - 0.1 * T
     tstop = launch + 0.1e-9 + line_est + 0.15e-9
@@ -680,7 +680,7 @@ def body(c):
 
     # ---- the chain probe
     n = CHAIN_CELLS + CHAIN_GUARD
-    t0 = linelib.T_SETTLE + T                  # the second launch
+    t0 = linelib.T_SETTLE + T                  # second launch
     per_cell_ps = tab["pass_ps"][band][1:NCELL - 1].mean() / ps
     cst, cspec, crows, _ = measure(
         c, "jchain", chain_netlist(c, band, T), chain_stages(), ["clk_edge"],

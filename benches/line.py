@@ -11,7 +11,7 @@ from linelib import (CLOCK_DRIVER, LOCK_HI, LOCK_LO, NCELL, T_SETTLE, TMAX, Line
                      line_nodes, overlap, static_ic)
 
 PLAN_REPLICA = {"ff": 95e-12, "tt": 125e-12, "ss": 170e-12}
-W_PASS = 0.6e-9                          # clk_edge pulse width for the pass transient
+W_PASS = 0.6e-9                          # pass run's clk_edge pulse
 # Transient lengths: A and B keep fixed 1 ps steps, so a transient costs its length. Both start
 # from the static state and launch at T_EDGE. A ends once ss's code-31 edge has left the replica,
 # plus 5 % and 30 ps; B once every cell has entered.
@@ -104,7 +104,7 @@ def deck_entry(c, has_replica):
     return "\n".join(L)
 
 
-# Reset transient timing (1 GHz acquisition step): launch at T_SETTLE for T/2, rst over one cycle.
+# reset run timing, 1 GHz
 T_RST = 1.0e-9
 T_LAUNCH = T_SETTLE
 T_RST_ON = T_LAUNCH + T_RST
@@ -150,7 +150,7 @@ def measure_pass(c, has_replica):
         w = read_wrdata(os.path.join(c.dir, f"pass{b}.dat"), names)
         t0 = first_cross(*w["clk_edge"], half, "rise", after=T_EDGE / 2, name="clk_edge")
         t = node_times(w, line_nodes("xl"), half, "rise", t0, f"pass band {b}")  # cell 31 .. 0
-        # cell i's pass delay: dout(i) - dout(i+1), i = 30 .. 0; cell 31 has no pass here
+        # pass delays, cells 30 .. 0
         p = np.zeros(NCELL)
         for j in range(1, NCELL):
             i = NCELL - 1 - j
@@ -171,7 +171,7 @@ def measure_entry(c):
         w = read_wrdata(os.path.join(c.dir, f"entry{b}.dat"), names)
         t0 = first_cross(*w["clk_edge"], half, "rise", after=T_EDGE / 2, name="clk_edge")
         t = node_times(w, line_nodes("xl"), half, "rise", t0, f"entry band {b}")
-        out["rise"][b] = (t - t0)[::-1]        # index = cell number
+        out["rise"][b] = (t - t0)[::-1]        # by cell number
     return out
 
 
@@ -186,7 +186,7 @@ def measure_reset(c):
     t_rst_up = first_cross(*w["rst"], half, "rise", name="rst_dcdl")
     t_rst_dn = first_cross(*w["rst"], half, "fall", after=t_rst_up, name="rst_dcdl")
     t_launch = first_cross(*w["clk_edge"], half, "rise", after=T_SETTLE / 2, name="clk_edge")
-    # the line must carry the edge when rst_dcdl rises: dl_out has not risen yet
+    # edge still in the line at rst_dcdl
     t, vo = w["dl_out"]
     if np.any(vo[(t > t_launch) & (t < t_rst_up)] > half):
         raise BenchError("reset test: the launched edge left the line before rst_dcdl rose; "
@@ -198,7 +198,7 @@ def measure_reset(c):
             carried += 1
     if carried == 0:
         raise BenchError("reset test: no cell carried the edge before rst_dcdl")
-    # clearing: every dout below 10 % of vdd, and the last time any is above it
+    # clearing time
     t_clear = t_rst_up
     for n in lnodes:
         t, vn = w[n]
@@ -207,7 +207,7 @@ def measure_reset(c):
         if len(above):
             t_clear = max(t_clear, float(above[-1]))
     cleared = t_clear < t_rst_up + T_RST
-    # after the release, until the scode step, nothing may come out
+    # nothing out after the release
     t, vo = w["dl_out"]
     quiet = not np.any(vo[(t > t_rst_up) & (t < T_SC_UP)] > half)
     stayed_low = all(not np.any(w[n][1][(w[n][0] > t_clear) & (w[n][0] < T_SC_UP)] > half)
@@ -216,7 +216,7 @@ def measure_reset(c):
     def settle(sig, level, edge, t_from):
         return first_cross(*w[sig], level, edge, after=t_from, name=sig) - t_from
 
-    # rst_dcdl up: scode_bar[0..30] fall, rcode[0..31] rise; down: the reverse (code 31)
+    # LDRV settling
     up = max([settle(f"sb{i}", lo, "fall", t_rst_up) for i in range(NCELL - 1)]
              + [settle(f"rc{i}", hi, "rise", t_rst_up) for i in range(NCELL)])
     dn = max([settle(f"sb{i}", hi, "rise", t_rst_dn) for i in range(NCELL - 1)]
@@ -264,7 +264,7 @@ def body(c):
         if c.name not in PLAN_REPLICA:
             raise BenchError(f"no replica netlist and no plan replica delay for corner {c.name}")
         rep = {b: PLAN_REPLICA[c.name] for b in range(4)}
-    # cell 31 never passes (din = 0): its pass entry only pads the table
+    # cell 31's pass entry pads the table
     for b in range(4):
         pas["rise"][b][NCELL - 1] = 0.0
     tab_r = LineTable(pas["rise"], ent["rise"])

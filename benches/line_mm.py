@@ -16,7 +16,7 @@ WIRE = "{wire_ff*1e-15*c_spread}"
 # error is common to every cell, so it cancels in steps over the band's LSB.
 OPTIONS = "chgtol=1e-16"
 TMAX = "20p"
-TAIL = 1.15        # a pass transient ends by 1.15 times the first sample's delay at code 31
+TAIL = 1.15        # pass run length over the delay
 # Start from the static state with the clock low (uic with .ic), not from a supply ramp: a ramp
 # that an acting test accepts costs eight times as many iterations, and this start settles in 50 ps.
 T_EDGE = 150e-12
@@ -62,10 +62,10 @@ def deck(c, body, kind, tstops, sample):
          "Vdl vdd_line vdd 0", "Vb0 b0 0 0", "Vb1 b1 0 0",
          f"Cwb0 b0 vss {WIRE}", f"Cwb1 b1 vss {WIRE}", f"Vhi hi 0 {v}"]
     if kind == "pass":
-        sc = ["hi"] + ["vss"] * (NCELL - 1)            # code 31: cell 31 enters, the rest pass
+        sc = ["hi"] + ["vss"] * (NCELL - 1)            # code 31
         sb = ["vss"] + ["hi"] * (NCELL - 1)
     else:
-        sc = ["hi"] * NCELL                            # every cell enters at once
+        sc = ["hi"] * NCELL                            # every cell enters
         sb = ["vss"] * NCELL
     rc = ["vss"] * NCELL
     L += [f"Vck ck 0 pulse(0 {v} {T_EDGE:.4g} 15p 15p 5n 10n)",
@@ -78,8 +78,7 @@ def deck(c, body, kind, tstops, sample):
     for b in range(4):
         v0, v1 = band_levels(b, v)
         if kind == "pass":
-            # the transient stops at the first step past dl_out's crossing, its last measured one
-            # (tstops, from the nominal line, cap it)
+            # stop past dl_out's crossing
             L += ["delete all", f"stop when v(dl_out) > {v / 2:.6g} when time > {T_EDGE:.4g}"]
         L += [f"alter @vb0[dc] = {v0}", f"alter @vb1[dc] = {v1}",
               f"tran 0.5p {tstops[b]:.4g} 0 {TMAX} uic",
@@ -112,8 +111,7 @@ def body(c):
     seed0 = int(c.seed) if c.seed else 1
     sigma_v = c.vt_sigma_mv * 1e-3
     cell = cell_subckt(open(c.netlist).read())
-    # sample 0: a band's pass transient over 2.4 times (band 0) to 1.8 times its delay at code 31
-    # at ss (1.5 times ff's, 326 to 1413 ps), which it measures for the samples after it
+    # sample 0 sets the lengths
     tstop_pass = [T_EDGE + t for t in (1.2e-9, 2.0e-9, 2.8e-9, 3.9e-9)]
     tstop_entry = [T_EDGE + 0.35e-9] * 4
     worst = (-np.inf, None)

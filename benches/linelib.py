@@ -9,8 +9,7 @@ NCELL = 32
 LOCK_LO, LOCK_HI = 2, 29          # lockable codes
 BAND_CODE = 24                    # band search tests code 24
 
-# Bench stand-in for TCTRL's clk_edge driver: two inverters, the second sized for the 32 cells'
-# clock load (about 0.25 fF a cell).  Each net carries its wire load.
+# bench stand-in for TCTRL's clk_edge driver
 CLOCK_DRIVER = """
 .subckt bench_ckdrv in out vdd vss
 Nd1n mid in vss vss nmos_lvt l=20n nfin=4
@@ -25,10 +24,10 @@ Cw2 out vss {wire_ff*1e-15*c_spread}
 
 # Transients start with the supply ramping from 0 (uic). An operating point needs gmin stepping,
 # on which the MOS capacitors show singular internal nodes; a power-up has nothing to step.
-RAMP = 100e-12        # supply and static levels ramp from 0 over this time
+RAMP = 100e-12        # supply ramp
 T_SETTLE = 300e-12    # first stimulus edge
-TMAX = "1p"           # largest time step (with the replica in the deck, 2 ps aborted at ff)
-TMAX_LINE_ONLY = "2p" # for decks of line cells alone: 1 ps and 2 ps agree within 0.03 ps a cell
+TMAX = "1p"           # 2 ps aborted at ff with the replica
+TMAX_LINE_ONLY = "2p" # line cells alone
 
 
 def ramp_points(v, segments=1):

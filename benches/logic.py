@@ -86,7 +86,7 @@ def body(corner):
     except BenchError:
         raise
     except Exception as e:
-        # the simulator crashed: what reported stands, the rest counts as not run
+        # simulator crash: the rest not run
         print(f"# cocotb run ended with {type(e).__name__}: {e}")
         for line in crash_lines(os.path.join(corner.dir, "cocotb.log")):
             print("# cocotb.log: " + line)

@@ -24,7 +24,7 @@ def body(corner):
     c = TT(corner)
     runs = [(1.0, "_1g", False), (2.0, "_2g", False), (1.0, "_retune_1g", True),
             (2.0, "_retune_2g", True)]
-    # one ngspice run at a time (the logic's share of the machine), one thread each
+    # one ngspice run at a time
     with ThreadPoolExecutor(max_workers=1) as pool:
         futures = [pool.submit(loopdeck.simulate, c, fin, BEHAV, "loop" + sfx, tmax_ps=2.0,
                                retune=rt) for fin, sfx, rt in runs]

@@ -8,7 +8,7 @@ import numpy as np
 from common import BenchError, crossings, figure, main, read_wrdata, run_ngspice
 
 SRC_EDGE_PS = 15.0
-CLR_PS = 60.0           # oe_clr shuts the gate "at once": out below vdd/2 within this
+CLR_PS = 60.0           # "at once" for oe_clr
 WIRE = "{wire_ff*1e-15*c_spread}"
 
 
@@ -46,7 +46,7 @@ Xlc0{tag} 0 ld1{tag} 0 {supply} 0 lb0{tag} lb1{tag} {node} {supply} 0 dcdl_cell"
 def in_source(name, node, T, delay=0.0):
     """Ideal source for the line cells' input: rising at k T + delay (in follows it)."""
     tr = SRC_EDGE_PS * 1e-12
-    # the two cells invert twice (AOI22, NOR2), so the source has in's polarity
+    # two inversions: the source has in's polarity
     return (f"{name} {node} 0 pulse(0 {{vdd}} {delay:.6g} {tr:.6g} {tr:.6g} "
             f"{T / 2 - tr:.6g} {T:.6g})")
 
@@ -77,7 +77,7 @@ def pulses(t, v, vdd, t_from=0.0, t_to=None):
     for s in starts:
         e = [x for x in ends if x > s]
         if not e:
-            continue            # cut by the end of the run
+            continue            # cut by the run's end
         e = e[0]
         if t[s] < t_from or t[s] > t_to:
             continue
@@ -131,10 +131,10 @@ def bench(corner):
     e_r, e_f = in_edges(corner, T)
     hi_w = T / 2 + e_f - e_r                     # in's high time
 
-    def high(k, frac):                           # a time FRAC into in's k-th high phase
+    def high(k, frac):                           # into in's k-th high phase
         return k * T + e_r + frac * hi_w
 
-    def low(k, frac):                            # a time FRAC into the low phase after it
+    def low(k, frac):                            # into the low phase after it
         return k * T + e_r + hi_w + frac * (T - hi_w)
     oe = pwl("Voe", "oe", [(0, 0), (high(4, 0.4), 1), (high(12, 0.4), 0), (low(16, 0.5), 1)])
     clr = pwl("Vclr", "clr", [(0, 1), (low(1, 0.5), 0), (high(22, 0.5), 1), (low(24, 0.3), 0)])
@@ -191,7 +191,7 @@ wrdata {data} v(in) v(out) v(sout) v(clr) i(vob)
     p_ob = -np.trapezoid(w["iob"][1][m], t[m]) / (tb - ta) * vdd
     highs = delay(o_r, o_f, lo, hi)
 
-    # --- the gate: expected pulses, whole, and nothing else ---
+    # --- the gate ---
     ok = True
     in_width = np.median([p[1] for p in pulses(t, vin, vdd)])
     got = pulses(t, vout, vdd)
@@ -199,7 +199,7 @@ wrdata {data} v(in) v(out) v(sout) v(clr) i(vob)
     cut_k = 22
     seen = []
     for start, width, peak in got:
-        before = in_r[in_r < start + 0.1 * T]        # the in pulse it belongs to
+        before = in_r[in_r < start + 0.1 * T]        # its in pulse
         k = int(np.floor((before[-1] - e_r) / T + 0.5)) if len(before) else -1
         if k == cut_k:
             continue

@@ -9,14 +9,14 @@ import numpy as np
 from common import BenchError, figure, main, read_wrdata, run_ngspice
 from obuf import WIRE, Line, in_edges, in_source, line_out, pulses, pwl
 
-FALL_OFFSETS_PS = list(range(-20, 21, 4))   # coarse, around in's falling edge (brackets the flip)
-RISE_OFFSETS_PS = [-20, 0, 20]              # around in's rising edge: 230 ps or more from a sample
+FALL_OFFSETS_PS = list(range(-20, 21, 4))   # coarse, around in's fall
+RISE_OFFSETS_PS = [-20, 0, 20]              # around in's rise
 PERIODS_NS = [0.5, 1.0]
 BISECT_STEPS = 16          # 4 ps / 2^16 = 6.1e-17 s
-TMAX = 10e-12              # largest step; the truncation-error test acts (chgtol=1e-16, trtol 2)
-PARALLEL = 2               # ngspice runs at once (the machine share allows two)
-K_RACE = 2                 # the race is at cycle 2 (rise 2 T, fall 2.5 T)
-CLR_FALL = 0.3             # oe_clr falls at 0.3 T: the flops take oe from in's first falling edge
+TMAX = 10e-12              # largest step, acting test
+PARALLEL = 2               # ngspice runs at once
+K_RACE = 2                 # race cycle
+CLR_FALL = 0.3             # oe_clr's fall, T
 
 
 def instance(tag, oe_points, T):

@@ -13,10 +13,10 @@ import loopdeck  # noqa: E402
 from loop import CHGTOL, OPTIONS, TMAX_PS, XTRTOL  # noqa: E402
 
 PCLK_KHZ = 640000       # pclk of this case: a 400 ns monitor window
-WINDOW = 256            # pclk cycles a monitor window (rtl/boodle_ctrl.sv)
-STEP_AFTER_NS = 5.0     # the step this long after window 1's end
-TAIL_NS = 50.0          # window 2's end to the run's end: restart, relock, tracking
-TRACK_STEPS = 5         # tracking steps after the relock whose loop delay is measured
+WINDOW = 256            # monitor window, pclk cycles
+STEP_AFTER_NS = 5.0     # step after window 1
+TAIL_NS = 50.0          # after window 2
+TRACK_STEPS = 5         # measured steps after relock
 
 
 class StepStimulus(loopdeck.Stimulus):
@@ -25,7 +25,7 @@ class StepStimulus(loopdeck.Stimulus):
 
     def __init__(self, fin_ghz, fstep_ghz, vdd):
         super().__init__(fin_ghz, vdd)
-        self.k_step = None              # no phase step: measure() stops after the first lock
+        self.k_step = None              # no phase step
         self.tp = self.pclk_free = 1.0 / (PCLK_KHZ * 1e3)
         self.T2 = 1e-9 / fstep_ghz
         # pclk rises at (m + 0.5) tp; the first after presetn's release is m0; window w ends at
@@ -33,7 +33,7 @@ class StepStimulus(loopdeck.Stimulus):
         m0 = int(np.ceil(self.t_release / self.tp - 0.5))
         self.t_win = [(m0 + WINDOW * (w + 1) - 1 + 0.5) * self.tp for w in range(3)]
         t_want = self.t_win[1] + STEP_AFTER_NS * 1e-9
-        self.k_f = int(np.ceil((t_want - self.t0) / self.T))     # first cycle at the new period
+        self.k_f = int(np.ceil((t_want - self.t0) / self.T))     # first new-period cycle
         self.t_step = self.t0 + self.k_f * self.T
         self.t_end = self.t_win[2] + TAIL_NS * 1e-9
         self.k_max = self.k_f + int(np.ceil((self.t_end - self.t_step) / self.T2)) + 2
@@ -114,14 +114,14 @@ def body(corner):
         raise BenchError("lock fell before the step")
     if len(rt_r[rt_r < ts]):
         raise BenchError("retune rose before the step")
-    # the loop delay before the step: the last 10 steps' launches
+    # loop delay before the step
     d0 = loop_delays(ce_r, fb_r, res["t_lock"], ts - 30 * stim.T, ts - stim.T) / stim.T
     if len(d0) < 20 or d0.max() - d0.min() > 0.5:
         raise BenchError(f"loop delay before the step: {len(d0)} launches, spread "
                          f"{np.ptp(d0) if len(d0) else 0:.2f} periods")
     figure("lock_periods_before", float(d0.mean()), "periods")
     figure("step_ns", ts * 1e9, "ns")
-    # the restart: the logic's retune output rising after the step (the one-shot)
+    # restart after the step
     after = rt_r[rt_r > ts]
     if len(after) == 0:
         raise BenchError("no restart after the step (retune never rose)")
@@ -137,14 +137,14 @@ def body(corner):
     # window 2's end is the monitor's
     by_mon = stim.t_win[2] <= t_rs <= stim.t_win[2] + 12 * stim.tp
     figure("restart_by_monitor", int(by_mon), "")
-    # periods at the new frequency while lock was still high (the wrong lock's loop delay)
+    # wrong lock's loop delay
     dw = loop_delays(ce_r, fb_r, res["t_lock"], ts + 3 * stim.T2, min(lf[0], t_rs)) / stim.T2
     if len(dw) == 0:
         raise BenchError("no launch matched between the step and the restart")
     print(f"# loop delay at {fstep:g} GHz with lock still high (before the restart): "
           f"{dw.min():.3f} to {dw.max():.3f} periods, {len(dw)} launches")
     figure("periods_before_restart", float(dw.mean()), "periods")
-    # the relock
+    # relock
     rl = lock_r[lock_r > t_rs]
     if len(rl) == 0:
         raise BenchError(f"no relock after the restart at {t_rs * 1e9:.3f} ns")
@@ -172,7 +172,7 @@ def body(corner):
     figure("relock_periods", float(periods.mean()), "periods")
     figure("wrong_locks", wrong, "locks")
     figure("relocks", len(rl), "locks")
-    # the decisions: acquisition, around the step, and from 8 steps before the restart on
+    # printed decisions
     for s in res["decisions"]:
         if s["n"] <= res["verify_step"] or ts - 6 * stim.T < s["t_cs"] < ts + 18 * stim.T2 \
                 or s["t_cs"] > t_rs - 24 * stim.T2:

@@ -13,9 +13,9 @@ from loop import CHGTOL, OPTIONS, TMAX_PS, XTRTOL  # noqa: E402
 
 RAMP_V = 0.070          # 0.665 -> 0.735 V at ss
 RAMP_US = 2.0
-RAMP_STEP = 12          # tracking steps before the ramp (the last 10: the skew before it)
-TAIL_STEPS = 10         # steps after the ramp's end
-PATH_NS = 100.0         # the code's path is printed in slices of this length
+RAMP_STEP = 12          # tracking steps before the ramp
+TAIL_STEPS = 10         # steps after the ramp
+PATH_NS = 100.0         # code path slices
 
 
 class RampStimulus(loopdeck.Stimulus):
@@ -24,8 +24,8 @@ class RampStimulus(loopdeck.Stimulus):
     def __init__(self, fin_ghz, vdd):
         super().__init__(fin_ghz, vdd)
         T = self.T
-        self.k_step = None              # no phase step: measure() stops after the first lock
-        lock_k = loopdeck.STEP1_K + 3 * loopdeck.ACQ_STEPS       # C1 of the first tracking step
+        self.k_step = None              # no phase step
+        lock_k = loopdeck.STEP1_K + 3 * loopdeck.ACQ_STEPS       # first tracking C1
         self.t_ramp0 = self.t0 + (lock_k + 3 * RAMP_STEP) * T
         self.t_ramp1 = self.t_ramp0 + RAMP_US * 1e-6
         self.t_end = self.t_ramp1 + 3 * TAIL_STEPS * T
@@ -88,7 +88,7 @@ def body(corner):
     if not steps or steps[-1]["t_cs"] < stim.t_ramp1:
         raise BenchError("the run ended before the ramp did")
     vip = lambda t: float(np.interp(t, [stim.t_ramp0, stim.t_ramp1], [vdd, stim.v1]))
-    # the code's path
+    # code path
     t = steps[0]["t_cs"]
     while t < steps[-1]["t_cs"]:
         sl = [s for s in steps if t <= s["t_cs"] < t + PATH_NS * 1e-9]

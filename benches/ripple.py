@@ -15,12 +15,12 @@ from model import tables  # noqa: E402
 
 WIRE = "{wire_ff*1e-15*c_spread}"
 SRC_EDGE = 15e-12
-TMAX = tables.TMAX          # 2 ps, the model's line runs' largest step
-N_PHASE = 8                 # points of the ripple period (sine phases 0, 45, .. 315 degrees)
-HOLD = 2                    # cycles a point is held; its first launch is measured
-STEP_EDGE = 50e-12          # the supply's move between points
-STEP_LEAD = 0.15            # the move ends this many periods before the point's launch
-WARM = 3                    # launches before the first measured one (OBUF passes the third)
+TMAX = tables.TMAX          # the model's line step
+N_PHASE = 8                 # points of the ripple period
+HOLD = 2                    # cycles a point
+STEP_EDGE = 50e-12          # supply move between points
+STEP_LEAD = 0.15            # move's end before the launch, T
+WARM = 3                    # OBUF passes the third launch
 
 
 def plan(corner, full):
@@ -31,8 +31,8 @@ def plan(corner, full):
     f = corner.param("ripple_mhz") * 1e6
     launch = lambda k: T_SETTLE + k * T
     if full:
-        t0 = launch(WARM) - T / 2                     # the sine starts in the low phase before
-        n = int(round(1 / (f * T)))                   # launches over one ripple period
+        t0 = launch(WARM) - T / 2                     # sine start, low phase
+        n = int(round(1 / (f * T)))                   # launches a ripple period
         meas = [(WARM + i, A * np.sin(2 * np.pi * f * (launch(WARM + i) - t0)), True)
                 for i in range(n) if launch(WARM + i) < t0 + 1 / f]
         wave = f"sin(0 {A:.6g} {f:.6g} {t0:.6e} 0 0)"
@@ -41,7 +41,7 @@ def plan(corner, full):
     for j in range(N_PHASE):
         v = A * np.sin(2 * np.pi * j / N_PHASE)
         k0 = WARM + HOLD * j
-        ts = launch(k0) - STEP_LEAD * T - STEP_EDGE   # the move, in the low phase before k0
+        ts = launch(k0) - STEP_LEAD * T - STEP_EDGE   # move in the low phase
         if j:
             pts += [(ts, pts[-1][1]), (ts + STEP_EDGE, v)]
         # launch k0's rising edge flies on the level while its delay is under
@@ -49,7 +49,7 @@ def plan(corner, full):
         # - STEP_EDGE: 1.85 T and 1.35 T less 50 ps (edge_delays checks the supply over each flight)
         meas.append((k0, v, True))
     wave = "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in pts) + ")"
-    # the run ends past the last launch's falling edge at the spine's output
+    # end past the last fall at the spine
     return wave, meas, launch(meas[-1][0]) + 2 * T
 
 
@@ -64,7 +64,7 @@ def deck(corner, band, code, full):
          f"corner {corner.name}",
          corner.includes("spice/dcdl.spice"), CLOCK_DRIVER,
          "Vss vss 0 0",
-         # the clean supply (stimulus levels, the spine stand-in) and the IP's: clean plus ripple
+         # clean supply and the IP's rippled one
          level("cl", "vcl", vdd),
          level("dc", "vdc", vdd),
          f"Vrip vdd vdc {wave}",
@@ -73,14 +73,14 @@ def deck(corner, band, code, full):
          level("b0", "b0", v0), level("b1", "b1", v1),
          f"Cwb0 b0 vss {WIRE}", f"Cwb1 b1 vss {WIRE}",
          level("rst", "rst", 0.0), f"Cwrst rst vss {WIRE}"]
-    for i in range(NCELL):                            # scode[i] = 1 for i >= code, held
+    for i in range(NCELL):                            # held code
         L += [level(f"sc{i}", f"sc{i}", vdd if i >= code else 0.0), f"Cwsc{i} sc{i} vss {WIRE}"]
     L += [f"Vck ck 0 pulse(0 {vdd:.6g} {T_SETTLE:.4g} {SRC_EDGE:.4g} {SRC_EDGE:.4g} "
           f"{T / 2 - SRC_EDGE:.6g} {T:.6g})",
           "Xdrv ck clk_edge vdd vss bench_ckdrv",
           f"Xldrv {ldrv_ports()} vdd vss ldrv",
           f"Xl clk_edge {dcdl_ports('sc', 'sb', 'rc')} b0 b1 dl_out vdd_line vss dcdl",
-          # OBUF open: oe high; oe_clr clears its retiming flops until before the first launch
+          # OBUF open, flops cleared first
           f"Voe oe 0 pwl(0 0 {RAMP:.4g} {vdd:.6g})",
           f"Vclr clr 0 pwl(0 0 {RAMP:.4g} {vdd:.6g} {T_SETTLE - 0.1e-9:.4g} {vdd:.6g} "
           f"{T_SETTLE - 0.08e-9:.4g} 0)",
@@ -142,7 +142,7 @@ def body(c):
     fin = c.param("fin_ghz")
     T = 1e-9 / fin
     full = c.param("ripple_full", 0.0) > 0
-    # 1. the lock code at this corner
+    # 1. lock code
     band, r, F, dec, tab = tables.lock_search(c, T * 1e12)
     print(f"# lock search at {fin:g} GHz, corner {c.name}, vdd {c.vdd:.4g} V (model.blocks.acquire "
           f"on this bench's tables; bands measured {tab['bands']}, offset {tab['offset_ps']:.2f} ps)")
@@ -156,7 +156,7 @@ def body(c):
     figure("lock_band", band)
     figure("lock_code", F)
     figure("lock_r", r)
-    # 2. the ripple run
+    # 2. ripple run
     text, meas = deck(c, band, F, full)
     run_ngspice(c, "ripple", text)
     ps = 1e12

@@ -11,10 +11,10 @@ from common import BenchError, crossings, figure, main  # noqa: E402
 import loop  # noqa: E402  (the loop bench's cost settings)
 import loopdeck  # noqa: E402
 
-RETUNE_K = 4 + 3 * 9 + 0.4   # the pin's rise: 0.4 T into C1 of step 10 (second tracking step)
+RETUNE_K = 4 + 3 * 9 + 0.4   # 0.4 T into step 10's C1
 RETUNE_HOLD = 6              # cycles the pin stays high
-TRACK_CYCLES = 9             # tracking after the latest relock: three steps
-LOW_RUNT, HIGH_RUNT = 0.1, 0.9   # of vdd: an excursion past this that misses vdd/2 is a runt
+TRACK_CYCLES = 9             # three steps after the relock
+LOW_RUNT, HIGH_RUNT = 0.1, 0.9   # runt thresholds, of vdd
 
 
 def _intervals(t, v, level, above):
@@ -24,7 +24,7 @@ def _intervals(t, v, level, above):
     edges = np.nonzero(inside[1:] != inside[:-1])[0]
     out = []
     if inside[0]:
-        edges = edges[1:]                # the first interval starts with the run: not whole
+        edges = edges[1:]                # first interval not whole
     for a, b in zip(edges[0::2], edges[1::2]):
         ta = t[a] + (level - v[a]) / (v[a + 1] - v[a]) * (t[a + 1] - t[a])
         tb = t[b] + (level - v[b]) / (v[b + 1] - v[b]) * (t[b + 1] - t[b])
@@ -104,8 +104,7 @@ def body(corner):
           f"({RETUNE_HOLD} cycles); run ends at {stim.t_end * 1e9:.3f} ns")
     loopdeck.report(res, info, stim)
     T, half = stim.T, corner.vdd / 2
-    # the flush's clk_sar edge: the first one after the retune with restart high (the logic sends
-    # the code to band search's start there); the relock: lock's first rise after retune's fall
+    # the flush's clk_sar edge and the relock
     flush = [s["t_cs"] for s in res["decisions"] if s["restart"] and s["t_cs"] > res["t_retune"]]
     if not flush:
         raise BenchError("no clk_sar edge with restart high after the retune: no flush seen")

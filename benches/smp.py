@@ -10,10 +10,10 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import common as cm  # noqa: E402
 
 EDGE = 15e-12
-T0 = 200e-12          # the decision edge in the aperture runs
-T_RST = 80e-12        # rst_dff falls here in the aperture runs (the flop starts reset)
-VALID = 100e-12       # early's budget after the decision edge
-HALVINGS = 15         # 80 ps / 2^15 = 2.4 fs, the final interval of the flip point
+T0 = 200e-12          # aperture runs' decision edge
+T_RST = 80e-12        # aperture runs' rst_dff fall
+VALID = 100e-12       # early's budget
+HALVINGS = 15         # to 2.4 fs
 # step run: acting truncation-error test, trtol 1, 2 ps cap
 STEP_OPTIONS = "chgtol=1e-16 trtol=1"
 STEP_TMAX = "2p"
@@ -75,7 +75,7 @@ def find_flip(corner, halvings=HALVINGS, tag="aperture", span=40e-12):
 def step_run(corner, T):
     """Four steps (acquisition and tracking, early and late): early against the truth."""
     vdd, e, wire = corner.vdd, EDGE / 2, "{wire_ff*1e-15*c_spread}"
-    ts = T                        # t = 0 of the step sits at T (a cycle of settling first)
+    ts = T                        # a settling cycle first
 
     def pwl(pts):
         out = []
@@ -83,7 +83,7 @@ def step_run(corner, T):
             out += [f"{a - e:.9e} {x0}", f"{a + e:.9e} {x1}"]
         return "pwl(" + " ".join(out) + ")"
     L = deck_head(corner, f"one step at {1e-9 / T:.3g} GHz")
-    # rst_dff: high until the step starts (low half of the previous C3), then [5T/2, 3T]
+    # rst_dff
     L += [f"Vrst rst 0 pwl(0 {vdd} {ts - e:.9e} {vdd} {ts + e:.9e} 0 "
           f"{ts + 2.5 * T - e:.9e} 0 {ts + 2.5 * T + e:.9e} {vdd} {ts + 3 * T - e:.9e} {vdd} "
           f"{ts + 3 * T + e:.9e} 0)", f"Cw_rst rst 0 {wire}"]
@@ -113,7 +113,7 @@ def step_run(corner, T):
           + " " + " ".join(f"i(Vdd{i})" for i in range(len(cases))), ".endc", ".end"]
     cm.run_ngspice(corner, "step", "\n".join(L) + "\n")
     w = cm.read_wrdata(dat, [f"e{i}" for i in range(len(cases))] + [f"i{i}" for i in range(len(cases))])
-    # power: the tracking step that reads early (fb every cycle), over the step's three cycles
+    # tracking step power
     ti, ii = w[f"i{cases.index(('trk', 1))}"]
     sel = (ti >= ts) & (ti <= ts + 3 * T)
     power = -np.trapezoid(ii[sel], ti[sel]) / (ti[sel][-1] - ti[sel][0]) * vdd * 1e6

@@ -21,8 +21,8 @@ CHGTOL = 1e-16     # C, below the kit's node charges, so that the truncation-err
 # XSPICE forces trtol 1 in a deck with A devices; xtrtol restores 2, except at ff, where 2 aborted
 # (doc/failures/startup_ff_trtol.md)
 XTRTOL = {"tt": 2, "ss": 2, "ff": 1}
-TMAX_PS = 30.0     # largest step: the test sets the steps, this only caps the quiet stretches
-# SMP's storage nodes and their values for a stored decision of 1 (complements for 0)
+TMAX_PS = 30.0     # caps only quiet stretches
+# SMP's storage nodes for a stored 1
 SMP_STATE1 = {"gl1": 1, "gl2": 0, "glf": 1, "m1": 1, "m2": 0, "mf": 1, "s1": 0, "q": 1, "sf": 0,
               "o1": 1, "o2": 0, "olf": 1, "early": 1}
 
@@ -36,9 +36,9 @@ def body(corner):
     vdd, e, wire = corner.vdd, EDGE / 2, "{wire_ff*1e-15*c_spread}"
     t = lambda k: T / 2 + k * T
     t_rel = t(K_RELEASE) + T / 2
-    k_step1 = K_RELEASE + 3                   # release flush (3 cycles), then step 1
-    t_dec = t(k_step1 + 2) + T / 2            # step 1's decision read: the falling ck of its C3
-    t_end = t_dec + 0.5 * T + TREE            # past the last edge that can count (0.3 T) and its read
+    k_step1 = K_RELEASE + 3                   # step 1
+    t_dec = t(k_step1 + 2) + T / 2            # step 1's decision read
+    t_end = t_dec + 0.5 * T + TREE            # past the last counted edge
     cases = [(truth, st) for truth in (1, 0) for st in (0, 1)]
     L = [f"* startup bench: {corner.name}, {fin} GHz", corner.includes(),
          ".subckt st_load a vdd vss nf=2 pf=2", "Nn y a vss vss nmos_lvt l=20n nfin={nf}",
@@ -88,7 +88,7 @@ def body(corner):
     for i, (truth, st) in enumerate(cases):
         tt, cs = w[f"cs{i}"]
         ups = cm.crossings(tt, cs, vdd / 2, "rise")
-        ups = ups[ups > t(3)]                       # the state flops have settled
+        ups = ups[ups > t(3)]                       # state flops settled
         e0 = w[f"early{i}"][1][0] > vdd / 2
         rf = w[f"rf{i}"]
         rf_up = cm.crossings(*rf, vdd / 2, "rise")
@@ -106,7 +106,7 @@ def body(corner):
             why = "no clk_sar edge with restart low"
         else:
             u, ea = first[0]
-            # the first decision must be step 1's, at the falling ck of its C3
+            # first decision at step 1's C3
             if abs(u - t_dec) > 0.3 * T:
                 ok = False
                 why = f"first clk_sar with restart low at {u * 1e9:.3f} ns, not step 1's C3"

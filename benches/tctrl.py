@@ -17,11 +17,11 @@ OUTS = ["clk_edge", "sample_range", "smp_en", "rst_dcdl", "rst_dff", "clk_sar", 
 WINDOW = {"clk_edge": (0, 25), "sample_range": (0, 100), "smp_en": (0, 100), "rst_dcdl": (0, 130),
           "rst_dff": (0, 60), "clk_sar": (0, 60), "restart": (0, 100)}
 WINDOW_DECISION = (0, 25)
-K_RELEASE = 5          # rstn rises at the falling ck of cycle 5
+K_RELEASE = 5          # rstn's rise, falling ck
 N_ACQ = 2              # acquisition steps before tracking (step 2 stands for every later one)
 N_TRK = 5              # tracking steps
-LOGIC = 0.35           # the logic's outputs follow the falling ck of C3 by 0.35 T
-HELD = 20              # cycles a held retune stays high
+LOGIC = 0.35           # logic delay after C3's fall, T
+HELD = 20              # held retune, cycles
 # Step control: the truncation-error test acts at its tightest, steps at most 10 ps. Looser tests
 # or 100 ps steps abort where BSIM-CMG returns NaN (doc/failures/tctrl_cost_steps.md).
 TMAX_PS = 10.0
@@ -36,7 +36,7 @@ def plan(T):
     ev = {"retunes": [], "track": []}
     for k in range(0, K_RELEASE + 2):
         kinds[k] = "RST"
-    kinds[K_RELEASE + 2] = "RF"            # rs1 takes rstn at K+1, rs2 at K+2: the release flush
+    kinds[K_RELEASE + 2] = "RF"            # after rs1 and rs2
     k = K_RELEASE + 3                     # C1 of step 1
 
     def step(k, m):
@@ -50,14 +50,14 @@ def plan(T):
         on = t(k + j) + phase * T
         off = on + length * T
         take = k + j + 1                      # first rising ck after on
-        for i in range(k, take + 1):          # normal cycles up to the last one
+        for i in range(k, take + 1):          # normal cycles
             kinds[i], mode[i] = ("C1", "C2", "C3")[(i - k) % 3], m
         kinds[take + 1], mode[take + 1] = "H1", m
         kinds[take + 2], mode[take + 2] = "H2", m
         m_off = take + 1
-        while t(m_off) < off:                 # first rising ck that reads retune low (rt1)
+        while t(m_off) < off:                 # rt1 reads retune low
             m_off += 1
-        last = max(take + 3, m_off + 1)       # rt2 low from m_off + 1: that cycle is the last F
+        last = max(take + 3, m_off + 1)       # last F: rt2 low
         for i in range(take + 3, last + 1):
             kinds[i], mode[i] = "F", m
         ev["retunes"].append({"name": name, "on": on, "off": off, "h1": take + 1,
@@ -67,31 +67,29 @@ def plan(T):
     # release, N_ACQ acquisition steps, tracking
     for _ in range(N_ACQ):
         k = step(k, "acq")
-    trk_on = t(k - 1) + T / 2 + LOGIC * T             # after the clk_sar of the last step
+    trk_on = t(k - 1) + T / 2 + LOGIC * T             # after the last clk_sar
     k0 = k
     for _ in range(N_TRK):
         k = step(k, "trk")
-    ev["trk_steps"] = (k0, k)                          # cycles of the tracking steps (power)
-    # retune 1: tracking, rises inside C3 of a step, 3 cycles (the last normal cycle is a C1)
+    ev["trk_steps"] = (k0, k)                          # power window
+    # retune 1: tracking, in C3, 3 cycles
     k = retune(k - 3, "trk", 2, 3, 0.55, "short, tracking, in C3")
     ev["track"].append((trk_on, t(ev["retunes"][-1]["f0"]) + T / 2 + LOGIC * T))
-    # retune 2: acquisition, rises inside C1, taken at C2 (a C2 with rst_dcdl high is the last)
+    # retune 2: acquisition, in C1
     k = retune(k, "acq", 0, 3, 0.55, "short, acquisition, in C1")
-    # retune 3: acquisition, rises inside C2, taken at C3 (whose clk_sar launches H1)
+    # retune 3: acquisition, in C2
     k = retune(k, "acq", 1, 3, 0.55, "short, acquisition, in C2")
-    # retune 4: the logic's one-shot, from the clk_sar of a C3 (+ its delay) to the flush's;
-    # it rises in C3 of the step 1 that follows retune 3
+    # retune 4: the one-shot, C3's clk_sar to the flush's
     k = retune(k, "acq", 2, 4, 0.5 + LOGIC, "one-shot, acquisition, from C3's clk_sar")
-    # step 1 in acquisition, then tracking again (the bench raises track after its clk_sar)
+    # acquisition step 1, then tracking
     k = step(k, "acq")
     trk_on = t(k - 1) + T / 2 + LOGIC * T
-    # retune 5: tracking, held HELD cycles, rises inside C3 of the first tracking step
+    # retune 5: tracking, held, in C3
     k = retune(k, "trk", 2, HELD, 0.55, f"held {HELD}, tracking, in C3")
     ev["track"].append((trk_on, t(ev["retunes"][-1]["f0"]) + T / 2 + LOGIC * T))
-    # retune 6: acquisition, held HELD cycles, rises inside C2 of retune 5's step 1 (C3's clk_sar
-    # launches H1)
+    # retune 6: acquisition, held, in C2
     k = retune(k, "acq", 1, HELD, 0.55, f"held {HELD}, acquisition, in C2")
-    # step 1 after retune 6, whose three cycles are checked
+    # checked step 1
     k = step(k, "acq")
     kinds[k] = "END"
     ev["n_cycles"] = k
@@ -112,7 +110,7 @@ def expected(kinds, mode, ev, T):
         nxt = kinds.get(k + 1, "END")
         trk = track_at(t(k))
         acq = m == "acq"
-        pre_h1 = nxt == "H1"          # the restart is known in this cycle's low half
+        pre_h1 = nxt == "H1"          # restart known in the low half
         v = {}
         v["clk_edge"] = (1 if c == "C1" or (c in ("C2", "C3", "H2") and trk)
                          or (c == "H1" and (trk or prev == "C3")) else 0, 0)
@@ -128,7 +126,7 @@ def expected(kinds, mode, ev, T):
         v["smp_en"] = se
         if c == "C2" and acq:
             rd = (1, 0 if pre_h1 else 1)
-        elif c == "F" and nxt == "F":          # a held flush: the next cycle is a flush too
+        elif c == "F" and nxt == "F":          # held flush
             rd = (1, 1)
         elif c in ("F", "RF"):
             rd = (1, 0)
@@ -193,7 +191,7 @@ def check(waves, exp, T, vdd, t_from):
             if not used[i] and x < t_end:
                 errors += 1
                 notes.append((x, f"{o}: unexpected {p} at {x * 1e9:.4f} ns"))
-        # runts: crossings at 25 % and 75 % must pair with those at 50 %
+        # runts: unpaired 25 % and 75 % crossings
         sel = tv >= t_from
         n50 = len(cm.crossings(tv[sel], v[sel], vdd / 2, "both"))
         for f in (0.25, 0.75):
@@ -276,12 +274,12 @@ wrdata {os.path.join(corner.dir, 'tctrl.dat')} v(ck) {' '.join('v(' + o + ')' fo
     w = cm.read_wrdata(os.path.join(corner.dir, "tctrl.dat"), names)
     tck = lambda k: T / 2 + k * T
     exp = expected(kinds, mode, ev, T)
-    t_from = tck(3)                      # power-up state settled: rs1, rs2, state flops
+    t_from = tck(3)                      # power-up state settled
     errors, notes, matched = check(w, exp, T, vdd, t_from)
     for _, x in notes[:40]:
         print("# protocol: " + x)
 
-    # clk_edge launches and decision edges, measured from the simulated ck crossings
+    # launches and decision edges
     ckr = cm.crossings(*w["ck"], vdd / 2, "rise")
     ckf = cm.crossings(*w["ck"], vdd / 2, "fall")
 
@@ -294,7 +292,7 @@ wrdata {os.path.join(corner.dir, 'tctrl.dat')} v(ck) {' '.join('v(' + o + ')' fo
     if not ce:
         raise cm.BenchError("no clk_edge launch matched")
     ce_delay = max(d for _, d in ce)
-    # decision edges: sample_range falls at the rising ck of C2 (or of H1 after a C1)
+    # decision edges: C2's rising ck, or H1's after a C1
     dec = [(x, x - ck_before(x, ckr)) for x, tc, p in matched["sample_range"]
            if p == "fall" and abs(tc - ck_before(x, ckr)) < 0.1 * T]
     if not dec:
@@ -310,7 +308,7 @@ wrdata {os.path.join(corner.dir, 'tctrl.dat')} v(ck) {' '.join('v(' + o + ')' fo
     if not cs:
         raise cm.BenchError("no clk_sar edge matched")
 
-    # power over the tracking steps
+    # tracking power
     k0, k1 = ev["trk_steps"]
     ti, idd = w["idd"]
     sel = (ti >= tck(k0)) & (ti <= tck(k1))
@@ -347,7 +345,7 @@ wrdata {os.path.join(corner.dir, 'tctrl.dat')} v(ck) {' '.join('v(' + o + ')' fo
             held_err += 1
         if r["f1"] == r["f0"]:
             continue
-        # a held flush: every output at its level at the end of each half cycle, first F to last
+        # held flush: every output at its level
         for k in range(r["f0"], r["f1"] + 1):
             for half in (0, 1):
                 ts = tck(k) + (0.45 + 0.5 * half) * T

@@ -12,10 +12,10 @@ from tctrl import (CHGTOL, EDGE, LOGIC, OUTS, TMAX_PS, TRTOL, check, expected, l
 STATES = {(0, 0, 0): "C1", (0, 0, 1): "C2", (0, 1, 0): "C3",
           (1, 0, 0): "H1", (1, 0, 1): "H2", (1, 1, 0): "F"}
 STOP_NS = 1000.0       # ck held high
-STOP_SETTLE = 2        # cycles after the stop simulated at the bench's step control
-META_STEPS = 11        # halvings of the 40 ps interval (20 fs)
-STOP_TMAX_PS = 100.0   # largest step while nothing is clocked
-STOP_SEG = 25e-9       # the stop's segments (one that aborts is run again at 10 ps steps)
+STOP_SETTLE = 2        # cycles after the stop, fine steps
+META_STEPS = 11        # halvings of 40 ps
+STOP_TMAX_PS = 100.0   # largest step while stopped
+STOP_SEG = 25e-9       # stop segment length
 
 
 # ---- cycle reference ----
@@ -108,7 +108,7 @@ def ck_source(vdd, T, t_first_rise=None, high_until=None):
     e = EDGE / 2
     if high_until is None:
         return f"Vck ck 0 pulse(0 {vdd} {T / 2 - e:.6e} {EDGE} {EDGE} {T / 2 - EDGE:.6e} {T:.6e})"
-    # high until high_until (a falling ck of the grid), then the grid's pulses
+    # high until high_until, then the grid
     return (f"Vck ck 0 pulse({vdd} 0 {high_until - e:.6e} {EDGE} {EDGE} {T / 2 - EDGE:.6e} "
             f"{T:.6e})")
 
@@ -165,7 +165,7 @@ def case_clock_stop(corner, T):
     """ck stopped high for 1 us while tracking, then the one-shot restart."""
     vdd, h = corner.vdd, corner.vdd / 2
     t = lambda k, p: T / 2 + k * T + p * T
-    k_stop = 8                                    # C2 of the first tracking step (from 7)
+    k_stop = 8                                    # C2 of the first tracking step
     rstn = [(t(1, 0.5), None)]
     track = [(t(6, 0.5 + LOGIC), None)]
     n_a = k_stop + STOP_SETTLE
@@ -184,7 +184,7 @@ def case_clock_stop(corner, T):
     data_a = os.path.join(corner.dir, "stop_a.dat")
     cm.run_ngspice(corner, "stop_a", deck(corner, "stop A", src_a, t_a, data_a,
                                           save_nodes=nodes_a))
-    # the cycles before the stop, checked as a case of their own
+    # cycles before the stop
     kinds, mode = reference(sampled(rstn, k_stop, T), [0] * k_stop, sampled(track, k_stop, T),
                             k_stop)
     kinds[k_stop] = "END"
@@ -198,9 +198,8 @@ def case_clock_stop(corner, T):
     for _, x in notes_a[:12]:
         print(f"#   {x}")
 
-    # B: the rest of the stop, ck high, from A's node voltages, in segments each saved for the
-    # next; a segment that aborts at the long step (a node the drift tips over regenerates from a
-    # slow start) is run again at the bench's own largest step
+    # B: the rest of the stop in segments. A segment that aborts at the long step (a drifting node
+    # regenerates from a slow start) is run again at the bench's own largest step.
     stop_left = STOP_NS * 1e-9 - (t_a - t(k_stop, 0)) - T
     n_seg = int(np.ceil(stop_left / STOP_SEG))
     src_b = "\n".join([f"Vck ck 0 {vdd}", f"Vrstn rstn 0 {vdd}", "Vret retune 0 0",
@@ -228,7 +227,7 @@ def case_clock_stop(corner, T):
                                                        ic=ic_lines(nodes_b), save_nodes=nxt))
         nodes_b = nxt
 
-    # C and D: the return. ck falls at T (the grid's falling ck of cycle 0) and rises at 1.5 T
+    # C and D: the return
     n_c = 9
     ck_c = ck_source(vdd, T, high_until=T)
     c_src = lambda ret, trk: "\n".join([ck_c, f"Vrstn rstn 0 {vdd}",
@@ -248,7 +247,7 @@ def case_clock_stop(corner, T):
             errors += 1
             print(f"# clock stop: clk_sar rises at {x * 1e9:.4f} ns, not within 60 ps of a falling ck")
             continue
-        ks.append(int(round((f[-1] - T) / T)))     # the cycle whose falling ck it follows
+        ks.append(int(round((f[-1] - T) / T)))     # its cycle
     if len(ks) < 2 or ks[0] > 3:
         errors += 1
         print(f"# clock stop: clk_sar edges after the return in cycles {ks}: the restart is not taken")
@@ -309,7 +308,7 @@ def case_clock_stop(corner, T):
           + " ".join(kinds[k] for k in range(k1, n_d)))
     for _, x in notes_d[:12]:
         print(f"#   {x}")
-    # the flush and step 1
+    # flush and step 1
     fl = [k for k in range(kc, n_d) if kinds[k] == "F"]
     s1 = [k for k in range(kc, n_d) if kinds[k] == "C1" and kinds[k - 1] == "F"]
     if len(fl) != 3 or not s1:
@@ -323,7 +322,7 @@ def case_meta(corner, T):
     vdd, h = corner.vdd, corner.vdd / 2
     t = lambda k, p: T / 2 + k * T + p * T
     rstn = [(t(1, 0.5), None)]
-    t_save = t(4, 0.75)                           # low half of C1 (cycles 3 RF, 4 C1, 5 C2)
+    t_save = t(4, 0.75)                           # low half of C1
     nodes = os.path.join(corner.dir, "meta0.ic")
     src0 = "\n".join([ck_source(vdd, T), f"Vrstn rstn 0 {pwl_levels(rstn, vdd)}",
                       "Vret retune 0 0", "Vtrk track 0 0"])

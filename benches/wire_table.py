@@ -159,7 +159,7 @@ class Run:
                 raise TableError(f"{rpath}: no spec check (run without spec?)")
             for it in spec.get("items", []):
                 self.items[it["name"]] = it
-            # stretch rows gate nothing and have no item: signoff names an unmeasured one in a note
+            # stretch rows have no item
             for note in spec.get("notes", []):
                 m = re.match(r"stretch row (\S+), (not measured.*)", note)
                 if m:

@@ -52,7 +52,7 @@ def main():
             tr = [tr for _, tr in e]
             print(f"{name} {kind}: {len(e)} edges, {min(d) * 1e12:.1f} to {max(d) * 1e12:.1f} ps "
                   f"after {label}; 10-90 % {min(tr) * 1e12:.1f} to {max(tr) * 1e12:.1f} ps")
-    # SMP's step run: early of each case (the first half of the columns; the rest are currents)
+    # early of each case, first half of the columns
     data = np.loadtxt(os.path.join(smp_run, "step.dat"), ndmin=2)
     n = data.shape[1] // 4
     for kind in ("rise", "fall"):

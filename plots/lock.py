@@ -31,7 +31,7 @@ def main():
     import matplotlib.pyplot as plt
 
     waves = read_wrdata(dat, [n for n, _ in loopdeck.VECTORS])
-    # the run's kind from its waveforms: the logic's retune output rising after the first lock
+    # run kind: retune rising after lock
     half = a.vdd / 2
     lock_r = crossings(*waves["lock"], half)
     rt_r = crossings(*waves["retune"], half)

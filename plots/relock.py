@@ -27,7 +27,7 @@ def main():
     f1, f2 = 1.0, 2.0
     T2 = 1000.0 / f2
     tp = 1e4
-    # announced: RETUNE written at pclk edges, the source changes while it is high
+    # announced step
     t_rise = 7 * tp + 3000.0
     t_fall = t_rise + 4 * tp
     r = L.simulate(tab, [(0.0, f1), (t_rise + 2 * tp, f2)], t_fall + 60 * T2,

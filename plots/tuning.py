@@ -85,8 +85,7 @@ def side_by_side(a, plt):
                 ks = sorted(table[b])
                 ax.plot(ks, [table[b][k] for k in ks], styles[corner], color=colours[b], lw=1.2,
                         label=f"band {b}" if corner == "tt" else None)
-        # the targets T - t_replica at the range ends: band 0's replica at ss for 2 GHz (the
-        # slowest line must still reach it), band 3's at ff for 1 GHz
+        # range-end targets: 2 GHz on ss band 0, 1 GHz on ff band 3
         reps = {c: rep for c, _, rep in data}
         for f, c, b in ((2.0, "ss", 0), (1.0, "ff", 3)):
             y = 1000.0 / f - reps[c][b]
@@ -141,7 +140,7 @@ def main():
             ks = sorted(table[b])
             ax.plot(ks, [table[b][k] for k in ks], styles.get(corner, "-"), color=colours[b],
                     lw=1.3, label=f"band {b}" if corner == "tt" else None)
-    # the targets T - t_replica at the range ends, on the typical corner's band-0 replica delay
+    # range-end targets at tt
     for corner, table, rep in data:
         if corner == "tt":
             for f in (1.0, 2.0):

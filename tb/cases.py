@@ -7,7 +7,7 @@ import os
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
 
-# group name: the file it reads (the order in which the tests run)
+# group files in run order
 GROUPS = ["lock", "registers", "apb", "retune", "loss_of_lock", "modes", "manual", "unannounced",
           "clock_stop", "range", "r3", "s4", "u1_pin_pulse", "u2_stop", "u3_band", "u4_bringup"]
 

@@ -55,7 +55,7 @@ class Tctrl:
         self.dut = dut
         self.tab = tab
         self.blocks = blocks
-        self.period = 1000.0       # ps; read at each rising ck
+        self.period = 1000.0       # ps
         self.rstn = 0
         self.rs1 = self.rs2 = self.rt1 = self.rt2 = 0
         self.state = F
@@ -64,25 +64,25 @@ class Tctrl:
         self.early = 0
         self.noise_ps = 0.0
         self.rng = None
-        self.force = None          # None: the model decides; 0 or 1: every decision forced
-        self.step = 0              # acquisition step (1-based) since the last flush
-        self.t_rise = 0.0          # time of the latest rising ck
+        self.force = None          # forced decision, or None
+        self.step = 0              # acquisition step since the flush
+        self.t_rise = 0.0          # latest rising ck
         self.launch = None
         self.stop_req = False
         self.stopped = False
         self._resume = Event()
         self.c1_event = Event()
-        self.errors = []           # protocol faults seen at the logic's outputs
+        self.errors = []           # protocol faults
         self.clear_logs()
 
     def clear_logs(self):
         self.launches = []         # (t, step, band, code, T, early or None)
         self.restart_rises = []    # t
         self.holds = []            # (t of H1, interrupted state, step, phase)
-        self.c1_times = []         # t of each C1 of step 1
-        self.sar_rises = []        # t of each rising clk_sar
-        self.falls = []            # t of each falling ck
-        self.rises = []            # t of each rising ck
+        self.c1_times = []         # step 1's C1 times
+        self.sar_rises = []        # clk_sar rises
+        self.falls = []            # ck falls
+        self.rises = []            # ck rises
 
     # ---------------------------------------------------------------- the running clock
     async def run(self):
@@ -140,7 +140,7 @@ class Tctrl:
         else:
             nxt = F if self.rt2 else C1
         retune = self._read_int(dut.retune, "retune")
-        retune = 1 if retune is None else retune  # an unknown retune is taken as a request
+        retune = 1 if retune is None else retune  # unknown taken as a request
         self.rs2, self.rs1 = self.rs1, self.rstn
         self.rt2, self.rt1 = self.rt1, retune
         self.state = nxt
@@ -227,7 +227,7 @@ class Watch:
         self.dut = dut
         self.log = {n: [] for n in names}
         self.events = {n: Event() for n in names}
-        self.excl = []             # times at which lock and range_err were both high
+        self.excl = []             # lock and range_err both high
         self.tasks = [cocotb.start_soon(self._watch(n)) for n in names]
 
     async def _watch(self, name):

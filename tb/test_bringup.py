@@ -18,7 +18,7 @@ LIBRARY = os.environ.get("BOODLE_BRINGUP_LIB", bringup.LIBRARY)
 C = bringup.C
 KINDS = {"too_slow": "TOO_SLOW", "too_fast": "TOO_FAST", "band_fail": "BAND_FAIL",
          "verify_fail": "VERIFY_FAIL", "no_clock": "NO_CLOCK"}
-S_VERIFY = 8     # the logic's step_q in the verify step
+S_VERIFY = 8     # step_q in verify
 
 
 # ---------------------------------------------------------------- the SoC around the code

@@ -114,8 +114,7 @@ class Env:
         if land_step is None:
             s = now + 1000 + float(self.rng.uniform(0, T))
         else:
-            # the clock's first edge at s; rstn low at s, s + T, s + 2T; rs1 at s + 3T, run and
-            # the release flush at s + 4T, C1 of step 1 at s + 5T, step k at s + 5T + 3T (k - 1)
+            # step k's C1 at s + 5T + 3T (k - 1)
             if land_step == 0:
                 start, u = 4 * T, float(self.rng.uniform(0.1, 0.4))
             else:
@@ -222,7 +221,7 @@ async def run_group(dut, group, body, timeout_us, setup=None):
     if setup is not None:
         try:
             await with_timeout(cocotb.start_soon(setup(env, ctx)), timeout_us, "us")
-        except Exception as e:  # the group's set-up failed: every case of it fails
+        except Exception as e:  # set-up failed: every case fails
             setup_error = f"group set-up: {type(e).__name__}: {e}"
     for row in rows:
         case = Case(group, row["name"])
@@ -488,7 +487,7 @@ async def body_lol(env, case, row, ctx):
     case.fig("forced_decisions", n)
     if n > 9:
         case.miss(f"lock fell after {n} forced decisions (limit 9)")
-    await Timer(10 * PCLK_PS, "ps")     # the loss-of-lock toggle's crossing into pclk
+    await Timer(10 * PCLK_PS, "ps")     # toggle's crossing into pclk
     st = await env.read(A_STATUS)
     if lol_count(st) != 1:
         case.miss(f"LOL_COUNT reads {lol_count(st)}, expected 1")
@@ -535,7 +534,7 @@ async def body_modes(env, case, row, ctx):
     st = await env.read(A_STATUS)
     if lol_count(st):
         case.miss(f"LOL_COUNT reads {lol_count(st)}")
-    # launches from eight steps after the write (CTRL crosses into clk_sar by three flops)
+    # launches from eight steps after the write
     lns = [x for x in tc.launches if x[0] > t_w + 24 * env.T]
     case.fig("decisions", len(lns))
     bad = [x for x in lns if not 0.5 <= tc.loop_periods(x[2], x[3], x[4]) <= 1.5]
@@ -624,8 +623,7 @@ async def body_unannounced(env, case, row, ctx):
     expect, window = row["expect"], float(row["window_us"]) * 1e6
     t0 = await env.release(f1)
     if row["when"] == "track":
-        # locked long enough for the monitor to hold its reference: the first clean window
-        # after lock (the window open at the release is not judged), so two windows and more
+        # locked until the monitor holds its reference
         _, _, t_lock = await env.check_lock(case, t0, 30, "first lock")
         await until_ps(t_lock + 2 * 256 * PCLK_PS + 500e3)
     elif row["when"] == "lock":
@@ -696,7 +694,7 @@ async def body_clock_stop(env, case, row, ctx):
         tc.stop()
         while not tc.stopped:
             await Timer(10, "ps")
-        t_stop = now_ps() - tc.period / 2      # ck's last (falling) edge
+        t_stop = now_ps() - tc.period / 2      # ck's last edge
     await until_ps(t_stop + stop)
     err = env.w.rises("range_err", after=t_stop)
     if not err:
@@ -821,8 +819,7 @@ async def body_r3(env, case, row, ctx):
             break
         cyc = (t_lock - t_down) / (1000.0 / fb)
         per = env.periods_at(t_lock)
-        # the phase of the write's edge after the last rising ck before it, in periods of f_to,
-        # so that the model can run the same pair at the same phase (benches/logic.py)
+        # the write's phase after ck, for the model
         rise = max(u for u in tc.rises if u <= t_down)
         detail.append([fa, fb, round(cyc, 4), round((t_down - rise) / (1000.0 / fb), 4)])
         if cyc > maxc:
@@ -876,7 +873,7 @@ async def body_s4(env, case, row, ctx):
         if env.w.rises("range_err", after=t_fall):
             false_err += 1
             cocotb.log.info(f"S4 acquisition {i} at {f:.4f} GHz: range_err")
-            # a range error holds until a restart: the next acquisition starts one
+            # a range error holds until a restart
         if not locks or (locks[0] - t_fall) / T > maxc:
             late += 1
             cyc = (locks[0] - t_fall) / T if locks else float("inf")

@@ -99,7 +99,7 @@ def test_wait_lock_holds_a_lock_through_the_settle_span(library):
     dev = device(library, soc)
     rc, polls = dev.wait_lock(poll_pclk=16)
     assert rc == 0, dev.last_error()
-    # the lock of the third poll broke at the fourth; the fifth starts the span that stands
+    # the span from the fifth poll stands
     assert polls == 4 + settle_polls(16)
     assert soc.pclk == (polls - 1) * 16
 
