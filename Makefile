@@ -116,7 +116,7 @@ wire-table:
 	@test -n "$(WIRE1X_RUN)" -a -n "$(WIRE2X_RUN)" || { echo "wire-table: name both runs (WIRE1X_RUN, WIRE2X_RUN)"; exit 1; }
 	$(PYTHON) benches/wire_table.py --x1 $(WIRE1X_DIR) --x2 $(WIRE2X_DIR) \
 	  --name1 "$(WIRE1X_RUN)" --name2 "$(WIRE2X_RUN)"
-	$(PYTHON) benches/plot_tuning.py --x1 $(WIRE1X_DIR)/spec/line --x2 $(WIRE2X_DIR)/spec/line \
+	$(PYTHON) plots/tuning.py --x1 $(WIRE1X_DIR)/spec/line --x2 $(WIRE2X_DIR)/spec/line \
 	  --caption "1x: $(WIRE1X_RUN); 2x: $(WIRE2X_RUN)" -o doc/plots/tuning_wire2x.png
 
 # The crossings (specification, "Verification"): one signoff sim a bench and crossing, each in its
@@ -149,7 +149,7 @@ flow: setup
 flow-delays:
 	@test -s build/flow.run -a -s $(FLOW_RUN_DIR)/sta.log || { echo "flow-delays: no flow run (make flow first)"; exit 1; }
 	$(PYTHON) flow/delays.py $(FLOW_RUN_DIR)/sta.log "$$(cat build/flow.run)"
-	$(PYTHON) flow/plot_placed.py $(FLOW_RUN_DIR) "$$(cat build/flow.run)"
+	$(PYTHON) plots/placed.py $(FLOW_RUN_DIR) "$$(cat build/flow.run)"
 
 clean:
 	rm -rf build
