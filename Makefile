@@ -171,3 +171,26 @@ flow-delays:
 
 clean:
 	rm -rf build
+
+# Design review U8: at each corner the model bench (its sweep of 1.000-2.000 GHz in 1 MHz steps)
+# names the frequency of the worst static error, and the transistor loop runs there, both in
+# $(WORST_DIR)/CORNER (run.txt names the commit); benches/worst_table.py then writes
+# $(WORST_DIR)/table.md. Rows missed in either run leave signoff's exit non-zero and are in its
+# log; a run that failed or did not lock stands in the table as such and fails make. Corners run
+# one after another (make -j 2 worst: two at once); not CI.
+WORST_DIR ?= build/worst
+WORST_CORNERS := tt ss ff
+
+.PHONY: worst $(addprefix worst-,$(WORST_CORNERS))
+
+worst: $(addprefix worst-,$(WORST_CORNERS))
+	$(PYTHON) benches/worst_table.py table $(WORST_DIR)
+
+$(addprefix worst-,$(WORST_CORNERS)): worst-%: setup netlists rtl
+	rm -rf $(WORST_DIR)/$* && mkdir -p $(WORST_DIR)/$*
+	git describe --always --dirty --abbrev=7 > $(WORST_DIR)/$*/run.txt
+	signoff sim $(CONFIG) model --corner $* -j 1 --out $(WORST_DIR)/$*/model \
+	  > $(WORST_DIR)/$*/model.txt 2>&1; echo "worst $*: signoff sim model exit $$?"
+	f=$$($(PYTHON) benches/worst_table.py freq $(WORST_DIR) $*) || exit 0; \
+	  signoff sim $(CONFIG) loop --corner $* --at fin_ghz=$$f -j 1 --out $(WORST_DIR)/$*/sim \
+	  > $(WORST_DIR)/$*/loop.txt 2>&1; echo "worst $*: signoff sim loop at $$f GHz exit $$?"

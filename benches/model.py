@@ -85,6 +85,8 @@ R4_FAST = [round(2.01 + 0.005 * i, 3) for i in range(39)]       # 2.01 .. 2.20
 R4_IN = [round(1.0 + 0.005 * i, 3) for i in range(201)]         # 1.00 .. 2.00
 R6_SWEEP = [round(1.95 + 0.001 * i, 3) for i in range(51)]      # 1.950 .. 2.000
 R6_NO_LOCK_PCT = 50.0      # an R6 input with no lock: its phase error bounded by half a period
+U8_SWEEP = [round(1.0 + 0.001 * i, 3) for i in range(1001)]     # 1.000 .. 2.000
+U8_SHOW = 5                # worst inputs listed of each
 R8_RAMP_GHZ = 1.39
 R8_VDD = (0.665, 0.735)
 
@@ -208,6 +210,41 @@ def static_phase(corner, tab):
     else:
         # no input locked in a band: no margin to measure, the row's figure is not printed
         print("# r6: no input locked, r6_target_margin_pct not measured")
+
+
+def range_worst(corner, tab):
+    """U8: the static error and the one-LSB dither over 1.000-2.000 GHz, the worst of each."""
+    t0 = time.time()
+    pts, unlocked = [], []
+    for f in U8_SWEEP:
+        e, d, band, r, codes = M.static_dither(tab, f)
+        if not np.isfinite(e):
+            # no lock: counted as R6 counts it, for the error and the dither alike
+            unlocked.append(f)
+            e = d = R6_NO_LOCK_PCT
+        pts.append((f, e, d, band, r, sorted(set(codes))))
+    if unlocked:
+        print(f"# u8: no lock with 10 tracking steps at {len(unlocked)} inputs, each counted "
+              f"{R6_NO_LOCK_PCT:g} %: " + ", ".join(f"{f}" for f in unlocked))
+    for key, lab, col in (("static", "|static error|", 1), ("dither", "dither pk-pk", 2)):
+        ranked = sorted(pts, key=lambda p: -abs(p[col]))
+        for f, e, d, band, r, codes in ranked[:U8_SHOW]:
+            print(f"# u8 {lab} worst: {f:.3f} GHz, band {band}, R {r}, codes {codes}: error "
+                  f"{e:+.2f} %, dither {d:.2f} % of T")
+        f, e, d, band, r, codes = ranked[0]
+        figure(f"u8_{key}_worst_pct", abs(ranked[0][col]), "%")
+        figure(f"u8_{key}_worst_ghz", f, "GHz")
+        if band is not None:
+            figure(f"u8_{key}_worst_band", band, "band")
+            figure(f"u8_{key}_worst_code", r, "code")
+        if key == "static":
+            figure("u8_static_worst_signed_pct", e, "%")
+            figure("u8_static_worst_dither_pct", d, "%")
+    for f in (1.0, 2.0):
+        p = pts[U8_SWEEP.index(f)]
+        print(f"# u8 range end {f:.3f} GHz: band {p[3]}, R {p[4]}, codes {p[5]}: error "
+              f"{p[1]:+.2f} %, dither {p[2]:.2f} % of T")
+    print(f"# u8 sweep: {len(U8_SWEEP)} inputs in {time.time() - t0:.1f} s")
 
 
 def drift(corner, tab):
@@ -341,6 +378,7 @@ def body(corner):
     unannounced(corner, tab)
     range_checks(corner, tab)
     static_phase(corner, tab)
+    range_worst(corner, tab)
     drift(corner, tab)
     t3 = time.time()
     u6_steps(corner, tab)

@@ -144,21 +144,41 @@ def r4_judge(f, kinds, bf, locked, bad):
 
 # ---------------------------------------------------------------- static phase error (R6)
 
-def static_phase(tab, f, steps=12):
-    """From release at F: lock, then STEPS tracking steps. Returns (phase error %, band, R,
-    target margin %): the mean over the tracking steps of the spine output's crossing less the
-    source's one period later (blocks.phase_error_ps at each step's code), in % of T."""
+def track_after_lock(tab, f, steps=12):
+    """From release at F: lock, then STEPS tracking steps. Returns (band, R, codes): the first
+    lock's band and R (F + 1) and each tracking step's code after it; (None, None, []) with no
+    lock."""
     T = 1000.0 / f
     r = L.simulate(tab, [(0.0, f)], (27 + 3 * steps) * T + 2 * T, monitors=False)
     locks = lock_events(r)
     if not locks:
-        return np.nan, None, None, np.nan
+        return None, None, []
     t_lock, (band, F) = locks[0]
     codes = [k for t, s, b, k, e, m, T1, lk in r["decisions"] if t > t_lock and s == L.TRACK]
+    return band, F + 1, codes
+
+
+def static_dither(tab, f, steps=12):
+    """U8: (phase error %, dither %, band, R, codes) at F from track_after_lock: the mean over the
+    tracking steps of blocks.phase_error_ps at each step's code, and max - min of it over the
+    codes visited, in % of T; both NaN with no lock or fewer than 10 tracking steps."""
+    T = 1000.0 / f
+    band, r, codes = track_after_lock(tab, f, steps)
     if len(codes) < 10:
-        return np.nan, band, F + 1, np.nan
-    err = np.mean([B.phase_error_ps(tab, T, band, k) for k in codes]) / T * 100.0
-    return float(err), band, F + 1, B.target_margin_pct(tab, T, band)
+        return np.nan, np.nan, band, r, codes
+    e = {k: B.phase_error_ps(tab, T, band, k) for k in set(codes)}
+    err = float(np.mean([e[k] for k in codes])) / T * 100.0
+    return err, (max(e.values()) - min(e.values())) / T * 100.0, band, r, codes
+
+
+def static_phase(tab, f, steps=12):
+    """R6, from release at F: lock, then STEPS tracking steps. Returns (phase error %, band, R,
+    target margin %): the mean over the tracking steps of the spine output's crossing less the
+    source's one period later (blocks.phase_error_ps at each step's code), in % of T."""
+    err, _, band, r, _ = static_dither(tab, f, steps)
+    if not np.isfinite(err):
+        return np.nan, band, r, np.nan
+    return err, band, r, B.target_margin_pct(tab, 1000.0 / f, band)
 
 
 # ---------------------------------------------------------------- drift and supply ramp (R8)
