@@ -13,6 +13,7 @@ CORNERS = ("tt", "ss", "ff")
 MODEL = ("u8_static_worst_ghz", "u8_static_worst_signed_pct", "u8_static_worst_band",
          "u8_static_worst_code", "u8_static_worst_dither_pct")
 LOCK = re.compile(r"^# lock at step \d+: code (\d+), band (\d+)$", re.MULTILINE)
+MEAN = re.compile(r"^# phase error: mean (\S+) ps", re.MULTILINE)
 
 
 def model_dir(out, corner):
@@ -47,15 +48,18 @@ def loop_cells(out, corner, f):
     except offgrid.OffgridError as e:
         why = "no lock" if "never locked" in str(e) else "failed"
         return [why, why, f"{why}: {e}"], True
-    m = LOCK.search(open(os.path.join(folder, "command.log")).read())
+    text = open(os.path.join(folder, "command.log")).read()
+    m, e = LOCK.search(text), MEAN.search(text)
     where = f", band {m.group(2)}, code {m.group(1)}" if m else ""
-    return [f"{g['phase_error_pct']:.2f}", f"{g['dither_pkpk_pct']:.2f}",
+    signed = f" ({float(e.group(1)) * f / 10:+.2f})" if e else ""
+    return [f"{g['phase_error_pct']:.2f}{signed}", f"{g['dither_pkpk_pct']:.2f}",
             f"{g['lock_cycles']:.3f} cycles, {g['lock_periods']:.3f} periods{where}"], False
 
 
 def table(out):
-    rows = ["| corner | f (GHz) | model error (% of T) / band / code | model dither (% of T) | "
-            "loop phase_error_pct (% of T) | loop dither pk-pk (% of T) | loop lock | run |",
+    rows = ["| corner | f (GHz) | model error (% of T) / band / R | model dither (% of T) | "
+            "loop phase_error_pct (signed mean) (% of T) | loop dither pk-pk (% of T) | "
+            "loop lock | run |",
             "|---|---|---|---|---|---|---|---|"]
     bad = 0
     for c in CORNERS:
@@ -63,7 +67,8 @@ def table(out):
             name = offgrid.run_name(os.path.join(out, c)).replace(", loop", ", model and loop")
             m = model_figures(out, c)
         except offgrid.OffgridError as e:
-            rows.append(f"| {c} | - | model run failed: {e} | - | not run | not run | not run | - |")
+            rows.append(f"| {c} | - | model run failed: {e} | - | not run | not run | not run "
+                        "| - |")
             bad += 1
             continue
         f = m["u8_static_worst_ghz"]
@@ -71,7 +76,8 @@ def table(out):
         bad += failed
         rows.append(f"| {c} | {f:.3f} | {m['u8_static_worst_signed_pct']:+.2f} / "
                     f"{m['u8_static_worst_band']:.0f} / {m['u8_static_worst_code']:.0f} | "
-                    f"{m['u8_static_worst_dither_pct']:.2f} | " + " | ".join(cells) + f" | {name} |")
+                    f"{m['u8_static_worst_dither_pct']:.2f} | " + " | ".join(cells)
+                    + f" | {name} |")
     return "\n".join(rows), bad
 
 
@@ -96,7 +102,8 @@ def main(argv=None):
         fh.write(body + "\n")
     print(body)
     if bad:
-        print(f"worst_table: {bad} corner(s) failed or did not lock (in the table)", file=sys.stderr)
+        print(f"worst_table: {bad} corner(s) failed or did not lock (in the table)",
+              file=sys.stderr)
     return 1 if bad else 0
 
 
