@@ -51,7 +51,8 @@ every corner; the composition stays open in `signoff/pending` (U8).
 
 **Also seen at the worst frequencies** (`make worst`, signoff sim 7c2c550, loop). At ff,
 1.624 GHz the transistor loop's tracking visits codes 15, 16 and 17 of band 2: one decision does
-not alternate (`loop_tracks` missed, 1 decision) and the dither is two LSBs, 10.67 % of T; the
-target lies about 1 ps inside code 16, and SMP judges code 16 late at +0.9 ps of margin. Its
-static error there is 1.77 %. At all three points `model_agreement` misses (51.81 / 84.75 / 37.09 %
-at tt / ss / ff), as at ss 2.0 GHz with the flow's late code outputs. Neither is fixed here.
+not alternate (`loop_tracks` missed, 1 decision) and the dither is two LSBs, 10.67 % of T. The
+target lies about 1 ps from code 16, which SMP judges late at a margin of +0.9 ps (loopdeck's
+margin, without SMP's aperture; pending `decision_flag_aperture`). Its static error there is
+1.77 %. At all three points `model_agreement` misses (51.81 / 84.75 / 37.09 % at tt / ss / ff),
+as at ss 2.0 GHz with the flow's late code outputs. Neither is fixed here.
