@@ -10,8 +10,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import offgrid  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
-MODEL = ("u8_static_worst_ghz", "u8_static_worst_signed_pct", "u8_static_worst_band",
-         "u8_static_worst_code", "u8_static_worst_dither_pct")
+MODEL = ("u8_static_worst_ghz", "u8_static_worst_signed_pct", "u8_static_worst_dither_pct")
+WHERE = ("u8_static_worst_band", "u8_static_worst_code")     # not printed for an input with no lock
 LOCK = re.compile(r"^# lock at step \d+: code (\d+), band (\d+)$", re.MULTILINE)
 MEAN = re.compile(r"^# phase error: mean (\S+) ps", re.MULTILINE)
 
@@ -32,7 +32,7 @@ def model_figures(out, corner):
         if s.startswith("bench error:"):
             raise offgrid.OffgridError(f"{log}: the run failed: {s}")
         m = offgrid.FIGURE.match(s)
-        if m and m.group(1) in MODEL:
+        if m and m.group(1) in MODEL + WHERE:
             figs[m.group(1)] = float(m.group(2))
     missing = [k for k in MODEL if k not in figs]
     if missing:
@@ -74,8 +74,9 @@ def table(out):
         f = m["u8_static_worst_ghz"]
         cells, failed = loop_cells(out, c, f)
         bad += failed
-        rows.append(f"| {c} | {f:.3f} | {m['u8_static_worst_signed_pct']:+.2f} / "
-                    f"{m['u8_static_worst_band']:.0f} / {m['u8_static_worst_code']:.0f} | "
+        where = (" / ".join(f"{m[k]:.0f}" for k in WHERE) if all(k in m for k in WHERE)
+                 else "no lock in the model")
+        rows.append(f"| {c} | {f:.3f} | {m['u8_static_worst_signed_pct']:+.2f} / {where} | "
                     f"{m['u8_static_worst_dither_pct']:.2f} | " + " | ".join(cells)
                     + f" | {name} |")
     return "\n".join(rows), bad
