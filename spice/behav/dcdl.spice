@@ -1,21 +1,11 @@
-* dcdl (behavioural): the 32-cell resettable line, cell by cell.
-* Ports as the hand-written transistor line: clk_edge scode[31] .. scode[0]
-* scode_bar[31] .. scode_bar[0] rcode[31] .. rcode[0] b0 b1 dl_out vdd vss.
-* Each cell i follows the cell equations (architecture, "The DCDL cell"):
-*   e = clk_edge & scode[i]   p = din & scode_bar[i]   x = ~(e | p)   dout = ~(x | rcode[i])
-* cell 31's din = 0, cell i's din = cell i+1's dout, cell 0's dout = dl_out: code k enters at
-* cell k and passes k + 1 cells, unused cells sit in reset, rst_dcdl (through LDRV) clears all.
-* Band delay d_b = d_0 + b * u per cell, both edges, on the entry and the pass path alike:
-* d_0 = 15.1 ps, u = 12.33 ps at tt (the plan's ff and ss tables scaled by the inverter-chain
-* probe: 15.1 / 27.4 / 39.7 / 52.1 ps), scaled by behav_scale (ss: 19 / 35 / 50 / 66 ps).
-* Gates 1 ps each (AND, NOR, NOR, then the band multiplexer's AND and OR): the band buffer
-* carries d_b - 5 ps. A band change moves the delay of edges already in the line (bands
-* change only in acquisition, while the line is empty).
-* The supply ports are named vdd_l, vss_l: they are the 101st and 102nd, and ngspice-45 reads a
-* port beyond the 100th that matches a parameter name (.param vdd) as that parameter.
+* ==================================================================================================
+* spice/behav/dcdl.spice: behavioural delay line of 32 resettable cells
+* ==================================================================================================
+* The supplies are named vdd_l and vss_l because ngspice-45 reads a port past the 100th
+* that matches a parameter name (.param vdd) as that parameter.
 .subckt dcdl ce s31 s30 s29 s28 s27 s26 s25 s24 s23 s22 s21 s20 s19 s18 s17 s16 s15 s14 s13 s12 s11 s10 s9 s8 s7 s6 s5 s4 s3 s2 s1 s0 sb31 sb30 sb29 sb28 sb27 sb26 sb25 sb24 sb23 sb22 sb21 sb20 sb19 sb18 sb17 sb16 sb15 sb14 sb13 sb12 sb11 sb10 sb9 sb8 sb7 sb6 sb5 sb4 sb3 sb2 sb1 sb0 r31 r30 r29 r28 r27 r26 r25 r24 r23 r22 r21 r20 r19 r18 r17 r16 r15 r14 r13 r12 r11 r10 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0 b0 b1 dl_out vdd_l vss_l
 
-* one cell, digital ports: clk_edge din scode scode_bar rcode, band selects, dout
+* one cell
 .subckt dcdl_bcell ce din s sb r sel0 sel1 sel2 sel3 dout
 Ae [ce s] e bc_and
 Ap [din sb] p bc_and
@@ -40,11 +30,12 @@ Ao [m0 m1 m2 m3] dout bc_or
 .ends dcdl_bcell
 
 Ain [ce s31 s30 s29 s28 s27 s26 s25 s24 s23 s22 s21 s20 s19 s18 s17 s16 s15 s14 s13 s12 s11 s10 s9 s8 s7 s6 s5 s4 s3 s2 s1 s0 sb31 sb30 sb29 sb28 sb27 sb26 sb25 sb24 sb23 sb22 sb21 sb20 sb19 sb18 sb17 sb16 sb15 sb14 sb13 sb12 sb11 sb10 sb9 sb8 sb7 sb6 sb5 sb4 sb3 sb2 sb1 sb0 r31 r30 r29 r28 r27 r26 r25 r24 r23 r22 r21 r20 r19 r18 r17 r16 r15 r14 r13 r12 r11 r10 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0 b0 b1 vss_l] [d_ce d_s31 d_s30 d_s29 d_s28 d_s27 d_s26 d_s25 d_s24 d_s23 d_s22 d_s21 d_s20 d_s19 d_s18 d_s17 d_s16 d_s15 d_s14 d_s13 d_s12 d_s11 d_s10 d_s9 d_s8 d_s7 d_s6 d_s5 d_s4 d_s3 d_s2 d_s1 d_s0 d_sb31 d_sb30 d_sb29 d_sb28 d_sb27 d_sb26 d_sb25 d_sb24 d_sb23 d_sb22 d_sb21 d_sb20 d_sb19 d_sb18 d_sb17 d_sb16 d_sb15 d_sb14 d_sb13 d_sb12 d_sb11 d_sb10 d_sb9 d_sb8 d_sb7 d_sb6 d_sb5 d_sb4 d_sb3 d_sb2 d_sb1 d_sb0 d_r31 d_r30 d_r29 d_r28 d_r27 d_r26 d_r25 d_r24 d_r23 d_r22 d_r21 d_r20 d_r19 d_r18 d_r17 d_r16 d_r15 d_r14 d_r13 d_r12 d_r11 d_r10 d_r9 d_r8 d_r7 d_r6 d_r5 d_r4 d_r3 d_r2 d_r1 d_r0 d_b0 d_b1 d_zero] dl_in
-* band decode (static while the line carries edges)
+* band decode
 Asel0 [~d_b1 ~d_b0] d_sel0 dl_and
 Asel1 [~d_b1 d_b0] d_sel1 dl_and
 Asel2 [d_b1 ~d_b0] d_sel2 dl_and
 Asel3 [d_b1 d_b0] d_sel3 dl_and
+* cell 31 to cell 0
 X31 d_ce d_zero d_s31 d_sb31 d_r31 d_sel0 d_sel1 d_sel2 d_sel3 d_o31 dcdl_bcell
 X30 d_ce d_o31 d_s30 d_sb30 d_r30 d_sel0 d_sel1 d_sel2 d_sel3 d_o30 dcdl_bcell
 X29 d_ce d_o30 d_s29 d_sb29 d_r29 d_sel0 d_sel1 d_sel2 d_sel3 d_o29 dcdl_bcell
@@ -77,6 +68,7 @@ X3 d_ce d_o4 d_s3 d_sb3 d_r3 d_sel0 d_sel1 d_sel2 d_sel3 d_o3 dcdl_bcell
 X2 d_ce d_o3 d_s2 d_sb2 d_r2 d_sel0 d_sel1 d_sel2 d_sel3 d_o2 dcdl_bcell
 X1 d_ce d_o2 d_s1 d_sb1 d_r1 d_sel0 d_sel1 d_sel2 d_sel3 d_o1 dcdl_bcell
 X0 d_ce d_o1 d_s0 d_sb0 d_r0 d_sel0 d_sel1 d_sel2 d_sel3 d_o0 dcdl_bcell
+* output
 Aout [d_o0] [dl_out] dl_dac
 Cw_out dl_out vss_l {wire_ff*1e-15*c_spread}
 .model dl_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)

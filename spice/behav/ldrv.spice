@@ -1,10 +1,6 @@
-* ldrv (behavioural): reset gating of the code, per cell.
-* Ports as the transistor block: scode[31] .. scode[0] rst_dcdl rcode[31] .. rcode[0]
-* scode_bar[31] .. scode_bar[0] vdd vss.
-*   rcode[i]     = scode[i-1] | rst_dcdl   (i >= 1),  rcode[0] = rst_dcdl
-*   scode_bar[i] = ~(scode[i] | rst_dcdl)
-* (architecture, "The DCDL cell"). Every output settles 20 ps (tt, budget 40 ps) after its
-* inputs' 50 % crossing: bridge 1 ps + gate + half of the 5 ps edge; scaled by behav_scale.
+* ==================================================================================================
+* spice/behav/ldrv.spice: behavioural line driver, reset gating of the code
+* ==================================================================================================
 .subckt ldrv s31 s30 s29 s28 s27 s26 s25 s24 s23 s22 s21 s20 s19 s18 s17 s16 s15 s14 s13 s12 s11 s10 s9 s8 s7 s6 s5 s4 s3 s2 s1 s0 rst r31 r30 r29 r28 r27 r26 r25 r24 r23 r22 r21 r20 r19 r18 r17 r16 r15 r14 r13 r12 r11 r10 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0 sb31 sb30 sb29 sb28 sb27 sb26 sb25 sb24 sb23 sb22 sb21 sb20 sb19 sb18 sb17 sb16 sb15 sb14 sb13 sb12 sb11 sb10 sb9 sb8 sb7 sb6 sb5 sb4 sb3 sb2 sb1 sb0 vdd vss
 Ain [s31 s30 s29 s28 s27 s26 s25 s24 s23 s22 s21 s20 s19 s18 s17 s16 s15 s14 s13 s12 s11 s10 s9 s8 s7 s6 s5 s4 s3 s2 s1 s0 rst] [d_s31 d_s30 d_s29 d_s28 d_s27 d_s26 d_s25 d_s24 d_s23 d_s22 d_s21 d_s20 d_s19 d_s18 d_s17 d_s16 d_s15 d_s14 d_s13 d_s12 d_s11 d_s10 d_s9 d_s8 d_s7 d_s6 d_s5 d_s4 d_s3 d_s2 d_s1 d_s0 d_rst] ld_in
 Asb31 [d_s31 d_rst] d_sb31 ld_nor

@@ -1,7 +1,6 @@
-* obuf (behavioural): oe retimed by two flops on the falling edge of `in` (oe_clr clears both at
-* once), a gate that opens only while `in` is low, a driver.
-* Ports as the transistor block: in oe oe_clr out vdd vss.
-* Delay in 50 % to out 50 %: 25 ps at tt (architecture), scaled by behav_scale.
+* ==================================================================================================
+* spice/behav/obuf.spice: behavioural output buffer with retimed enable
+* ==================================================================================================
 .subckt obuf in oe oe_clr out vdd vss
 Ain [in oe oe_clr] [d_in d_oe d_clr] ob_in
 Ainv d_in d_inb ob_inv
@@ -11,7 +10,7 @@ Ag [d_in d_q2] d_g ob_and
 Adly d_g d_out ob_dly
 Aout [d_out] [out] ob_out
 Cw_out out vss {wire_ff*1e-15*c_spread}
-* bridge 1 ps + AND 1 ps + buffer + half edge 2.5 ps
+* models
 .model ob_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
 .model ob_inv d_inverter(rise_delay=1e-12 fall_delay=1e-12)
 .model ob_ff d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12 ic=0)

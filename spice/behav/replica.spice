@@ -1,11 +1,9 @@
-* replica (behavioural): copies RX + OBUF gate and driver + spine + TCTRL's sample_range path.
-* Ports as the transistor block: in trim[1] trim[0] fb vdd vss.
-* Delay in 50 % to fb 50 %: 125 ps at tt (architecture, "Delay plan": 95 / 125 / 170 ps at
-* ff / tt / ss), scaled by behav_scale; trim adds 3 ps a step (trim = 2*trim[1] + trim[0];
-* reset value 00, the value every bench uses).
+* ==================================================================================================
+* spice/behav/replica.spice: behavioural replica of the clock path
+* ==================================================================================================
 .subckt replica in t1 t0 fb vdd vss
 Ain [in t1 t0] [d_in d_t1 d_t0] rp_in
-* four delayed copies and a trim multiplexer
+* four delays, trim multiplexer
 Ad0 d_in d_y0 rp_d0
 Ad1 d_in d_y1 rp_d1
 Ad2 d_in d_y2 rp_d2
@@ -21,7 +19,7 @@ Am3 [d_y3 d_s3] d_m3 rp_and
 Ao [d_m0 d_m1 d_m2 d_m3] d_fb rp_or
 Aout [d_fb] [fb] rp_out
 Cw_fb fb vss {wire_ff*1e-15*c_spread}
-* bridge 1 ps + buffer + AND 1 ps + OR 1 ps + half edge 2.5 ps
+* models
 .model rp_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
 .model rp_d0 d_buffer(rise_delay={125e-12*behav_scale-5.5e-12} fall_delay={125e-12*behav_scale-5.5e-12})
 .model rp_d1 d_buffer(rise_delay={128e-12*behav_scale-5.5e-12} fall_delay={128e-12*behav_scale-5.5e-12})

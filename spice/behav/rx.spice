@@ -1,9 +1,6 @@
-* rx (behavioural): restores the pad clock to rail edges.
-* Ports as the transistor block: pad ck vdd vss.
-* Delay from the pad's 50 % crossing to ck's 50 % crossing: 20 ps at tt (architecture, "Delay
-* plan"), scaled by behav_scale (tt 1, ss 1.27, ff 0.73, from the inverter-chain probe).
-* Bridge in (1 ps) + buffer + half of the 5 ps output edge = 20 ps x behav_scale.
-* The deck defines the global parameters vdd, wire_ff, c_spread and behav_scale.
+* ==================================================================================================
+* spice/behav/rx.spice: behavioural input receiver
+* ==================================================================================================
 .subckt rx pad ck vdd vss
 Ain [pad] [d_pad] rx_in
 Adly d_pad d_ck rx_dly

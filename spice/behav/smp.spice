@@ -1,11 +1,6 @@
-* smp (behavioural): gated-clock sampler with reset and an output latch.
-* Ports as the transistor block: fb smp_en sample_range rst_dff early vdd vss.
-*   en_l   = latch(smp_en), transparent while fb is low     (latch-based clock gate)
-*   gclk   = fb & en_l
-*   q      = sample_range at the rising gclk; reset by rst_dff after a 20 ps reset-path delay
-*   early  = latch(q), transparent while rst_dff is low      (holds the decision over C3)
-* early follows the decision 30 ps after the fb edge (tt; budget 100 ps), scaled by behav_scale.
-* The sampler is ideal: no aperture offset, no metastability.
+* ==================================================================================================
+* spice/behav/smp.spice: behavioural gated-clock sampler with output latch
+* ==================================================================================================
 .subckt smp fb smp_en sample_range rst_dff early vdd vss
 Ain [fb smp_en sample_range rst_dff] [d_fb d_en d_sr d_rst] sm_in
 Afbn d_fb d_fbn sm_inv

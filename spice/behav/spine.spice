@@ -1,7 +1,6 @@
-* spine (behavioural): the stand-in for the clock spine, three repeaters of OBUF's driver.
-* Ports as the transistor stand-in: in out vdd vss.
-* Delay in 50 % to out 50 %: 65 ps at tt, so that replica = rx + tctrl + obuf + spine
-* (125 = 20 + 15 + 25 + 65 ps, the architecture's delay plan), scaled by behav_scale.
+* ==================================================================================================
+* spice/behav/spine.spice: behavioural stand-in for the clock spine
+* ==================================================================================================
 .subckt spine in out vdd vss
 Ain [in] [d_in] sp_in
 Adly d_in d_out sp_dly

@@ -1,42 +1,11 @@
-* tctrl (behavioural): the timing controller, as the project conventions' table "Timing of a step"
-* and their start-up and retune paragraphs define it.
-* Ports as the transistor block: ck rstn retune track clk_edge sample_range smp_en rst_dcdl
-* rst_dff clk_sar restart vdd vss.
-*
-* Flops on the rising ck (all cleared while rstn is low):
-*   s1, s2      rstn synchroniser (the sequencer): s1 <= 1, s2 <= s1
-*   r1, r2      retune synchroniser; r3 <= r2 finds its rising edge: rise = r2 & ~r3, high for
-*               the first hold cycle
-*   h2, fl      the restart sequence: h2 <= rise (second hold cycle), fl <= h2 | fl & r2 (the
-*               flush, held while the synchronised retune r2 is high, design review T3, and one
-*               last cycle after its fall); the line keeps running over both hold cycles
-*   started     first C1 seen: started <= started | s2
-*   p1, p2, p3  the step's cycles C1, C2, C3: p1 <= go1, p2 <= p1 & ~rise, p3 <= p2 & ~rise,
-*               go1 = s2 & ~rise & ~h2 & (p3 | fl & ~r2 | ~started): C1 follows the last flush
-*               cycle
-*   trk         track, taken at the rising ck of C1; cleared entering the second hold cycle:
-*               trk <= go1 ? track : trk & ~rise
-* Flops on the falling ck: q1n <= p1 ([T/2, 3T/2]), q3n <= p3 & ~rise | fl (no clk_sar edge in
-* the hold cycles, one in the flush: clk_sar stays high through a held flush), cen <= p3 & ~rise |
-* fl & ~r2 | s2 & ~started (clk_edge's gate for C1: after a C3 or the last flush cycle, and also
-* before the first C1, where no clk_sar edge may come; low through a held flush), trkn <= trk.
-* Outputs (t = 0 at the rising ck of C1):
-*   clk_edge     = ck & (cen | trkn)          acquisition [0, T/2], tracking every high phase
-*   sample_range = p1 & (~trk | q1n)          [0, T] / [T/2, T]; falls at T (the decision edge)
-*   smp_en       = trk ? q1n : p1 | p2 | p3 & ~q3n             [T/2, 3T/2] / [0, 5T/2]
-*   rst_dcdl     = ~started | fl | p2 & ~trk                   C2 in acquisition, the flush
-*   rst_dff      = ~started | fl | p3 & q3n                    [5T/2, 3T], the flush
-*   clk_sar      = q3n                                         rises 5T/2, falls 7T/2
-*   restart      = rise | h2 | fl             from the synchronised retune's rise to the
-*                                             end of the last flush cycle
-* Every output's 50 % crossing follows its ck edge by 15 ps at tt (architecture: rx 20, tctrl
-* 15 ps), scaled by behav_scale; the output buffers balance the gate depths (1 ps a gate or flop,
-* bridge 1 ps, half edge 2.5 ps) so that clk_edge's rise and sample_range's fall match exactly.
+* ==================================================================================================
+* spice/behav/tctrl.spice: behavioural timing controller
+* ==================================================================================================
 .subckt tctrl ck rstn retune track clk_edge sample_range smp_en rst_dcdl rst_dff clk_sar restart vdd vss
 Ain [ck rstn retune track] [d_ck d_rstn d_retune d_track] tc_in
 Ainv_ck d_ck d_ckn tc_inv
 Ainv_rst d_rstn d_rst tc_inv
-* rising-edge flops (data clk set reset out nout)
+* rising-edge flops
 As1 d_rstn d_ck null d_rst d_s1 null tc_ff
 As2 d_s1 d_ck null d_rst d_s2 d_s2n tc_ff
 Ar1 d_retune d_ck null d_rst d_r1 null tc_ff
@@ -86,7 +55,7 @@ Ard [d_startedn d_fl d_rd_a] d_rd tc_or
 Arf_a [d_p3 d_q3n] d_rf_a tc_and
 Arf [d_startedn d_fl d_rf_a] d_rf tc_or
 Ars [d_rise d_h2 d_fl] d_rs tc_or
-* output delays: 15 ps x behav_scale from ck, less bridge 1 ps, half edge 2.5 ps and the gates
+* output delays
 Adce d_ce d_ce_o tc_d1
 Adsr d_sr d_sr_o tc_d2
 Adse d_se d_se_o tc_d3
@@ -107,7 +76,7 @@ Cw_rs restart vss {wire_ff*1e-15*c_spread}
 .model tc_and d_and(rise_delay=1e-12 fall_delay=1e-12)
 .model tc_or d_or(rise_delay=1e-12 fall_delay=1e-12)
 .model tc_ff d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12 ic=0)
-* depth 1 (clk_edge: the AND), 2 (flop + gate), 3 (flop + two gates)
+* output buffers by gate depth
 .model tc_d1 d_buffer(rise_delay={15e-12*behav_scale-4.5e-12} fall_delay={15e-12*behav_scale-4.5e-12})
 .model tc_d2 d_buffer(rise_delay={15e-12*behav_scale-5.5e-12} fall_delay={15e-12*behav_scale-5.5e-12})
 .model tc_d3 d_buffer(rise_delay={15e-12*behav_scale-6.5e-12} fall_delay={15e-12*behav_scale-6.5e-12})

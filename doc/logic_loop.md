@@ -307,26 +307,159 @@ the frequency still from release to lock unless `retune` announces a change).
 
 ## Behavioural blocks (spice/behav/)
 
-One subcircuit each, with the transistor block's name and ports, built from XSPICE digital
-primitives with every delay set (gates and flops 1 ps) between `adc_bridge` inputs (threshold
-vdd/2) and `dac_bridge` outputs (0 to vdd, 5 ps edges). Delays are the architecture's plan at tt,
-scaled by `behav_scale` (1 at tt, 4.7/3.7 at ss, 2.7/3.7 at ff, the inverter-chain probe), 50 % to
-50 %:
+Each block has one subcircuit with the transistor block's name and ports, built from XSPICE digital
+primitives between `adc_bridge` inputs (threshold vdd/2, 1 ps) and `dac_bridge` outputs (0 to vdd, 5
+ps edges). Gates carry 1 ps. Each block's delay sits in one `d_buffer`, set to the architecture's
+planned delay times `behav_scale` less the bridge, the gates on the path and half the output edge,
+so that the block's delay from input 50 % to output 50 % is the plan's figure times `behav_scale`.
+`behav_scale` follows the architecture's inverter-chain probe (2.7, 3.7 and 4.7 ps a stage at ff, tt
+and ss): 1 at tt, 4.7/3.7 at ss and 2.7/3.7 at ff. The deck defines the global parameters `vdd`,
+`wire_ff`, `c_spread` and `behav_scale`. Every output carries the wire load
+`wire_ff*1e-15*c_spread`.
+
+The next table lists each block's model and its delay at tt.
 
 | block | model | delay at tt |
 |---|---|---|
 | rx | buffer | 20 ps |
-| tctrl | the conventions' step table: rstn and retune synchronisers, ÷3 ring, falling-edge gates; two hold cycles, the flush held while the synchronised retune is high and one last flush cycle after its fall (design review T3) | 15 ps from ck, `clk_edge` rise and `sample_range` fall matched exactly |
-| smp | latch clock gate on fb, flop with a 20 ps reset-path delay, output latch closed by rst_dff | early 30 ps after fb |
-| ldrv | the rcode and scode_bar equations | 20 ps |
+| tctrl | the conventions' step table: rstn and retune synchronisers, ÷3 ring, falling-edge gates; two hold cycles, the flush held while the synchronised retune is high and one last flush cycle after its fall (design review T3) | 15 ps from ck for clk_edge, 1 to 3 ps more for the other outputs (below) |
+| smp | latch clock gate on fb, flop with a 20 ps reset-path delay, output latch closed by rst_dff | early 38.5 ps after fb (below, budget 100 ps) |
+| ldrv | the rcode and scode_bar equations | 20 ps (budget 40 ps) |
 | dcdl | 32 cells by the cell equations (entry at k, k + 1 cells, reset by rcode), band delay d_b = 15.1 + 12.33 b ps | d_b a cell, entry and pass alike |
 | obuf | two falling-edge flops retime oe (cleared by oe_clr), AND gate, driver | 25 ps |
 | replica | buffer, trim 3 ps a step | 125 ps at trim 00 |
 | spine | buffer, 5 fF | 65 ps (so that replica = rx + tctrl + obuf + spine) |
 
-They draw no supply current: power from a behavioural run is 0 by construction. The SMP is ideal
-(no aperture offset, no metastability). ngspice runs one Icarus instance a run, which the logic
-takes; hence no d_cosim in these blocks.
+The planned delays scale with `behav_scale` as the next table gives them (computed from the decks'
+parameters, in ps):
+
+| block | ff | tt | ss |
+|---|---|---|---|
+| rx | 14.59 | 20.00 | 25.41 |
+| tctrl, each output from its ck edge | 10.95 | 15.00 | 19.05 |
+| smp, early's buffer (fb to early adds 8.5 ps) | 21.89 | 30.00 | 38.11 |
+| smp, reset path (not scaled) | 20.00 | 20.00 | 20.00 |
+| ldrv | 14.59 | 20.00 | 25.41 |
+| dcdl, a cell at band 0 | 11.02 | 15.10 | 19.18 |
+| dcdl, a cell at band 1 | 20.02 | 27.43 | 34.84 |
+| dcdl, a cell at band 2 | 29.01 | 39.76 | 50.51 |
+| dcdl, a cell at band 3 | 38.01 | 52.09 | 66.17 |
+| obuf | 18.24 | 25.00 | 31.76 |
+| replica at trim 00 | 91.22 | 125.00 | 158.78 |
+| replica, a trim step | 2.19 | 3.00 | 3.81 |
+| spine | 47.43 | 65.00 | 82.57 |
+
+The replica's scaled delay at ff and ss (91.22 and 158.78 ps) is not the architecture's delay plan
+for those corners (95 and 170 ps). loop_behav runs at tt only.
+
+The behavioural blocks draw no supply current: power from a behavioural run is 0 by construction.
+The SMP is ideal (no aperture offset, no metastability). ngspice runs one Icarus instance a run,
+which the logic takes; hence no d_cosim in these blocks.
+
+### Equations
+
+**rx** restores the pad clock to rail edges.
+
+**ldrv** gates the code with the line's reset, one gate an output:
+
+    rcode[i]     = scode[i-1] | rst_dcdl     (i >= 1)
+    rcode[0]     = rst_dcdl
+    scode_bar[i] = ~(scode[i] | rst_dcdl)
+
+**dcdl** follows the cell equations (architecture, "The DCDL cell") in each cell i:
+
+    e    = clk_edge & scode[i]
+    p    = din & scode_bar[i]
+    x    = ~(e | p)
+    dout = ~(x | rcode[i])
+
+Cell 31's din is 0, cell i's din is cell i+1's dout and cell 0's dout is dl_out. Code k enters at
+cell k and passes k + 1 cells. Unused cells sit in reset, and rst_dcdl (through LDRV) clears every
+cell. The band delay d_b applies to both edges, on the entry and the pass path alike. A cell's four
+1 ps gates (AND, NOR, NOR, then the band multiplexer's AND and OR) leave d_b - 5 ps to its band
+buffer. b0 and b1 are decoded once for the line and are static while the line carries edges. A band
+change moves the delay of edges already in the line. This does not arise in the loop, because bands
+change only in acquisition, while the line is empty.
+
+**obuf** retimes oe by two flops on the falling edge of `in`. oe_clr clears both at once. The gate
+(`in & q2`) opens only while `in` is low, and a driver follows it.
+
+**replica** copies RX, OBUF's gate and driver, the spine and TCTRL's sample_range path. The trim
+(trim = 2 trim[1] + trim[0]) selects one of four delayed copies. Its reset value is 00, which the
+core ties and every bench uses.
+
+**smp** is a gated-clock sampler with reset and an output latch:
+
+    en_l  = latch(smp_en), transparent while fb is low      latch-based clock gate
+    gclk  = fb & en_l
+    q     = sample_range at the rising gclk                  reset 20 ps after rst_dff rises
+    early = latch(q), transparent while rst_dff is low       holds the decision over C3
+
+**spine** is three repeaters of OBUF's driver with 5 fF × `c_spread` at its output. Its 65 ps make
+replica = rx + tctrl + obuf + spine (125 = 20 + 15 + 25 + 65 ps, the architecture's delay plan).
+
+**tctrl** models the project conventions' table "Timing of a step" and their start-up and retune
+paragraphs. Its flops on the rising ck are all cleared while rstn is low:
+
+    s1, s2      rstn synchroniser (the sequencer)   s1 <= 1, s2 <= s1
+    r1, r2, r3  retune synchroniser                  rise = r2 & ~r3, high in the first hold cycle
+    h2          second hold cycle                    h2 <= rise
+    fl          flush                                fl <= h2 | fl & r2
+    started     first C1 seen                        started <= started | s2
+    p1, p2, p3  the step's cycles C1, C2, C3         p1 <= go1, p2 <= p1 & ~rise, p3 <= p2 & ~rise
+    go1         C1 next                              s2 & ~rise & ~h2 & (p3 | fl & ~r2 | ~started)
+    trk         track, taken at C1's rising ck       trk <= go1 ? track : trk & ~rise
+
+The flush is held while the synchronised retune r2 is high (design review T3) and lasts one more
+cycle after its fall, and C1 follows the last flush cycle. The line keeps running over both hold
+cycles. trk is cleared entering the second hold cycle. The flops on the falling ck are:
+
+    q1n   <= p1                                         [T/2, 3T/2]
+    q3n   <= p3 & ~rise | fl
+    cen   <= p3 & ~rise | fl & ~r2 | s2 & ~started      clk_edge's gate for C1
+    trkn  <= trk
+
+q3n gives no clk_sar edge in the hold cycles and one in the flush, and clk_sar stays high through a
+held flush. cen opens clk_edge for C1 after a C3 or the last flush cycle, and before the first C1,
+where no clk_sar edge can come. It is low through a held flush. The outputs, with t = 0 at the
+rising ck of C1 (acquisition / tracking where they differ):
+
+    clk_edge     = ck & (cen | trkn)                      [0, T/2] / every high phase
+    sample_range = p1 & (~trk | q1n)                      [0, T] / [T/2, T], falls at T
+    smp_en       = trk ? q1n : p1 | p2 | p3 & ~q3n        [0, 5T/2] / [T/2, 3T/2]
+    rst_dcdl     = ~started | fl | p2 & ~trk              C2 in acquisition, the flush
+    rst_dff      = ~started | fl | p3 & q3n               [5T/2, 3T], the flush
+    clk_sar      = q3n                                    rises at 5T/2, falls at 7T/2
+    restart      = rise | h2 | fl                         synchronised retune's rise to the end
+                                                          of the last flush cycle
+
+Each output's buffer is set for 15 ps × `behav_scale` from its ck edge, less the bridge, half the
+edge and 1 ps for each gate or flop on its path (output buffers by depth: one gate, flop and gate,
+flop and two gates).
+
+### Flop and latch delays
+
+An XSPICE `d_dff` adds its `clk_delay` and its `rise_delay` or `fall_delay`, and a `d_dlatch`
+likewise, so each flop and latch in these blocks takes 2 ps where the buffers allow 1 ps (ngspice -b
+on a probe deck of one flop, one latch and one gate behind one bridge: 3.5, 3.5 and 2.5 ps from the
+clock's crossing to the outputs'). In TCTRL, only clk_edge (ck through one gate) keeps its 15 ps.
+The other outputs pass a flop and come 1 to 3 ps later, and sample_range falls 1 ps after clk_edge
+rises. In SMP, early follows fb by 38.5 ps at tt (bridge, AND, flop, latch, 30 ps buffer and half
+the edge). The next table gives the crossings measured in loop_behav's runs (signoff sim
+signoff/boodle.toml loop_behav --corner tt at 113f74d, waveforms of the run loop_1g unless named).
+They include about 0.5 ps of time-step interpolation.
+
+| path | measured at tt |
+|---|---|
+| ck rise to clk_edge rise | 15.43 to 15.50 ps |
+| ck rise to sample_range fall | 16.43 to 16.50 ps |
+| ck fall to sample_range rise (tracking) | 18.50 ps |
+| ck fall to clk_sar rise and fall | 16.50 ps |
+| ck rise to restart rise and fall (run loop_retune_1g) | 17.50 and 16.50 ps |
+| fb rise to early rise | 39.00 ps |
+| dl_out rise to fb rise (replica, trim 00) | 125.02 to 126.66 ps |
+| dl_out rise to clk_out rise (obuf) | 25.50 to 26.66 ps |
+| clk_out rise to spine output rise | 65.67 to 65.68 ps |
 
 ## The IP's top: spice/boodle_core.spice
 
