@@ -70,8 +70,23 @@ $(SWDIR)/libboodle_bringup.so: $(SW_SRC) $(SW_HDR)
 regs:
 	$(PYTHON) sw/gen_regs.py
 
+# The main job: signoff sim prints the bench's figures and every row met or missed (pending and
+# stretch rows miss here too); make exits on the bench's own output: 0 when the loop ran and locked,
+# 1 when the bench failed or never locked. Then the lock plot into the run's folder.
+SIM_OUT ?= build/signoff/boodle.sim.loop
+SIM_RUN := $(SIM_OUT)/spec/loop/tt_fin_ghz_1.0
+
 sim: setup netlists rtl
-	signoff sim $(CONFIG) loop --corner tt --at fin_ghz=1.0
+	rm -f $(SIM_RUN)/command.log
+	signoff sim $(CONFIG) loop --corner tt --at fin_ghz=1.0 --out $(SIM_OUT); \
+	  echo "sim: signoff sim exit $$? (its rows above; the job's exit is the bench's lock below)"
+	@grep -q '^device_evals_m = ' $(SIM_RUN)/command.log 2>/dev/null \
+	  || { echo "sim: the loop bench failed ($(SIM_RUN)/command.log)"; \
+	       grep -h '^bench error' $(SIM_RUN)/command.log 2>/dev/null; exit 1; }
+	@grep '^lock_cycles = ' $(SIM_RUN)/command.log \
+	  || { echo "sim: the loop never locked ($(SIM_RUN)/command.log)"; exit 1; }
+	$(PYTHON) benches/plot_lock.py $(SIM_RUN) --out $(SIM_OUT)/lock_tt_1g.png \
+	  --what "make sim ($(HEAD_COMMIT)): loop bench, tt, 1.0 GHz, every block transistors"
 
 # The long transistor cases (doc/transistor_cases.md): signoff/boodle-long.toml includes the main
 # configuration and adds their benches, so that `signoff run signoff/boodle.toml` (make test) never
