@@ -37,6 +37,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import common  # noqa: E402
 from common import BenchError, figure, main  # noqa: E402
 import agreement  # noqa: E402
 import loopdeck  # noqa: E402
@@ -58,24 +59,59 @@ def ctrl(mode, band, code):
 
 def table_acquire(corner, period_ps):
     """The model's acquisition on this bench's table: band search at code 24, SAR, R (blocks'
-    sequence). A band's line is measured when the band search first reads it. Returns (band, R,
-    the table of that band, the tables' device evaluations)."""
-    tabs = {}
+    sequence). The path and SMP's aperture are measured once; a band's line when the band search
+    first reads it; code 0 for the lock band alone (the search reads codes 1 to 31). Each run is
+    the deck tables.measure makes for that band. Returns (band, R, the table of that band, the
+    tables' device evaluations)."""
+    c = corner
+    led = tables.checked_ledger(c, "the S5 bench's table is measured on every block")
+    saved = common.run_ngspice
+    common.run_ngspice = led.run          # smp.aperture_run calls common.run_ngspice
+    lines = [None] * tables.NBAND
+    none = {"entry0": float("nan"), "replica_c0": float("nan"), "obuf": float("nan"),
+            "spine": float("nan")}
+    try:
+        led.run(c, "mpath", tables.path_deck(c))
+        path = tables.path_read(c)
+        ap = tables.aperture(c)
 
-    def tab(b):
-        if b not in tabs:
-            first = next(iter(tabs.values()), None)
-            tabs[b] = tables.measure(corner, bands=[b], aperture_from=first)
-        return tabs[b]
+        def tab(b):
+            if lines[b] is None:
+                led.run(c, f"mline{b}", tables.line_deck(c, b), common.STOP_NOTE)
+                try:
+                    lines[b] = dict(tables.line_read(c, b), **none)
+                except BenchError as e:
+                    est = tables.line_retry_d31(c, b)
+                    if est is None:
+                        raise
+                    print(f"# table: band {b} run again, slower than planned ({e}); "
+                          f"first launch's code-31 delay {est * 1e12:.1f} ps")
+                    led.run(c, f"mline{b}r", tables.line_deck(c, b, None, est), common.STOP_NOTE)
+                    lines[b] = dict(tables.line_read(c, b), **none)
+            only = [lines[k] if k == b else None for k in range(tables.NBAND)]
+            return tables.assemble(c, [b], only, path, ap, True, led)
 
-    def early(b, k):
-        return B.early(tab(b), period_ps, b, k)
-    band = B.band_step1(early(1, B.BAND_CODE))
-    band = B.band_step2(band, early(band, B.BAND_CODE))
-    code = 16
-    for bit in range(4, -1, -1):
-        code = B.sar_step(code, bit, early(band, code))
-    return band, code, tab(band), sum(t["device_evals"] for t in tabs.values())
+        def early(b, k):
+            return B.early(tab(b), period_ps, b, k)
+        band = B.band_step1(early(1, B.BAND_CODE))
+        band = B.band_step2(band, early(band, B.BAND_CODE))
+        code = 16
+        for bit in range(4, -1, -1):
+            code = B.sar_step(code, bit, early(band, code))
+        led.run(c, "mcode0", tables.code0_deck(c, [band]), common.STOP_NOTE)
+        try:
+            c0 = tables.code0_read(c, [band])
+        except BenchError as e:
+            print(f"# table: code 0 run again in a window {tables.C0_RETRY_STRETCH}x as long ({e})")
+            led.run(c, "mcode0r", tables.code0_deck(c, [band], tables.C0_RETRY_STRETCH),
+                    common.STOP_NOTE)
+            c0 = tables.code0_read(c, [band], tables.C0_RETRY_STRETCH)
+        e0, rep0, ob, sp = c0[band]
+        lines[band].update({"entry0": e0, "replica_c0": rep0, "obuf": ob, "spine": sp})
+        final = tab(band)
+    finally:
+        common.run_ngspice = saved
+    return band, code, final, led.evals()
 
 
 def body(corner):
@@ -105,7 +141,11 @@ def body(corner):
     w1 = t_pclk(t_cs(LOCK_STEP - ACT + 2) + T)
     # (write 2 acts WALK + 1 edges after write 1 at least, after the walk)
     w2 = max(t_pclk(w1 + (WALK + 1) * step), w1 + 2 * tp)
-    t_end = w2 + (ACT + agreement.N_DECISIONS + 1) * step
+    # the run ends T/2 after the falling source edge that clk_sar of the last of the 8 decisions
+    # follows (edge ACT + 8 after write 2; clk_sar of decision n follows the edge at t_sar(n))
+    t_sar = lambda n: 0.25 * T + (loopdeck.STEP1_K + 3 * (n - 1) - 0.5) * T
+    n1 = next(n for n in range(1, 10000) if t_sar(n) >= w2)
+    t_end = t_sar(n1 + ACT + agreement.N_DECISIONS - 1) + T / 2
     held = r_model + offset
     writes = [(w1, ctrl(3, band, held)), (w2, ctrl(0, band, held))]
     trtol, chgtol = XTRTOL[corner.process], CHGTOL[corner.process]
