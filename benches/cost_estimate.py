@@ -64,15 +64,17 @@ def row_order(config):
     return order, benches
 
 
-def schedule(jobs, slots, flow_s):
+def schedule(jobs, slots, flow_s, flow_one_s=0.0):
     """list scheduling in the given order: each job on the slot that frees first; the flow holds
-    every slot for FLOW_S from the time all are free. Returns the end time and each job's start."""
+    every slot for FLOW_S from the time all are free, then one slot for FLOW_ONE_S. Returns the
+    end time and each job's start."""
     free = [0.0] * slots
     starts = []
     for j in jobs:
         if j["bench"] == "flow":
             t = max(free)
             free = [t + flow_s] * slots
+            free[0] += flow_one_s
         else:
             i = min(range(slots), key=lambda k: free[k])
             t = free[i]
@@ -96,6 +98,8 @@ def main():
                     help="stock ngspice, measured with SLOTS runs at once")
     ap.add_argument("--slots", type=int, default=2)
     ap.add_argument("--flow-min", type=float, default=16.0, help="the flow alone on the slots")
+    ap.add_argument("--flow-one-min", type=float, default=9.3,
+                    help="of --flow-min, the part on one core (the KLayout deck), for the variant")
     ap.add_argument("--config", default=os.path.join(ROOT, "signoff", "boodle.toml"))
     ap.add_argument("--replace", action="append", default=[], metavar="BENCH/POINT=M",
                     help="another count for a point (a cut measured elsewhere)")
@@ -140,6 +144,16 @@ def main():
     ftot = sum(p["evals_m"] for p in faults)
     print(f"spec: {tot:.1f} M evaluations ({loop:.1f} M the loop's points, {tot - loop:.1f} M "
           f"the rest); faults: {ftot:.1f} M")
+    by = {}
+    for p in spec:
+        b = by.setdefault(p["bench"], [0, 0.0, 0.0])
+        b[0] += 1
+        b[1] += p["evals_m"]
+        b[2] += p["slot_s"] if p["bench"] != "flow" else a.slots * a.flow_min * 60
+    print("| bench | points | M evaluations | 2-core slot time (min) |")
+    print("|---|---|---|---|")
+    for name, (n, m, t) in sorted(by.items(), key=lambda kv: -kv[1][1]):
+        print(f"| {name} | {n} | {m:.1f} | {t / 60:.1f} |")
     over = [f"{p['bench']}/{p['point']} {p['evals_m']:.1f}" for p in spec
             if p["bench"] != "loop" and p["evals_m"] > 150]
     print("points other than the loop's over 150 M: " + (", ".join(over) or "none"))
@@ -159,9 +173,17 @@ def main():
     longest = sorted(spec, key=lambda p: -p["slot_s"] if p["bench"] != "flow" else -flow_s)
     end_lpt, _ = schedule(longest, a.slots, flow_s)
     busy = sum(p["slot_s"] for p in spec if p["bench"] != "flow") + a.slots * flow_s
+    ng = sum(p["slot_s"] - p["py_s"] for p in spec if p["bench"] != "flow")
+    py = sum(p["py_s"] for p in spec if p["bench"] != "flow")
+    print(f"spec slot time: ngspice {ng / 60:.1f} min, Python and cocotb {py / 60:.1f} min, the "
+          f"flow {a.slots} x {a.flow_min:g} min")
     print(f"spec on {a.slots} slots in signoff's start order: {end_spec / 60:.1f} min "
           f"(slot time {busy / 60 / a.slots:.1f} min a slot, no gap); longest first: "
           f"{end_lpt / 60:.1f} min")
+    one = min(a.flow_one_min, a.flow_min) * 60
+    end_split, _ = schedule(spec, a.slots, flow_s - one, one)
+    print(f"variant, the flow on every slot for {(flow_s - one) / 60:.1f} min, then on one for "
+          f"{one / 60:.1f}: spec {end_split / 60:.1f} min")
     print(f"faults on {a.slots} slots: {end_faults / 60:.1f} min")
     print(f"estimate of signoff run on {a.slots} cores: {(end_spec + end_faults) / 60:.1f} min")
 

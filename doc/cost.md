@@ -205,7 +205,136 @@ the lock code, not from R + 3, and each run's APB writes put their own breakpoin
 transient. Both rows were missed before and are missed now, by the flow's late code outputs
 (pending `boodle:spec:s5_start_high`). Each point is over the 150 M that the issue "Static phase
 error and dither as a user meets them" asks of a bench: the lock (26.6 cycles), the walk and the
-8 decisions are in each.
+8 decisions are in each. Both are under it since the cut of section "The 2-core estimate"
+(145.09 and 149.25 M, every figure the same).
+
+## The 2-core estimate with CI's ngspice (issue 15, part 5)
+
+"CI 3833841" is the last clean-clone `.ci/run` (clean clone of 3833841, FARM_NGSPICE=0, 8 cores,
+38.2 minutes; its output folder build/signoff/boodle and its console log). `benches/cost_estimate.py
+RUN --us-per-eval U` reads such a folder: each point's count and Python time from its
+command.log, its start and end from its files' times, the start order, and the estimate.
+
+### The counts of CI 3833841
+
+The spec check counted 2,395.7 M evaluations: the loop's six points 1,048.9 M, the rest
+1,346.9 M; the faults check 40.9 M. The table below is by bench, with s5 at the counts of its cut
+(next section); slot time is one core's time at 5.62 us an evaluation with the bench's Python and
+cocotb time (cost_estimate on CI 3833841 with s5's two counts replaced,
+/work/runs/cost/estimate_s5cut_5.62.txt).
+
+| bench | points | M evaluations | 2-core slot time (min) |
+|---|---|---|---|
+| loop | 6 | 1,048.9 | 98.3 |
+| s5 (cut; CI 3833841: 314.9) | 2 | 294.3 | 27.6 |
+| line_mm | 3 | 202.1 | 19.0 |
+| glitch_band | 2 | 110.5 | 10.4 |
+| tctrl | 6 | 100.8 | 9.5 |
+| s2 | 1 | 97.4 | 9.1 |
+| model | 3 | 65.7 | 8.7 |
+| logic | 3 | 59.5 | 13.6 (8.1 of it Python and cocotb) |
+| bringup | 3 | 59.5 | 6.4 |
+| glitch | 2 | 55.8 | 5.2 |
+| line | 3 | 50.2 | 4.7 |
+| tctrl_mm | 1 | 43.8 | 4.1 |
+| oe_runt | 1 | 42.0 | 3.9 |
+| jitter, tctrl_cases, startup, replica, ripple | 9 | 117.1 | 11.1 |
+| obuf, smp, dcdl_cell, rx | 12 | 27.6 | 2.5 |
+| flow | 1 | 0 | 32.0 (both cores, 16.0 min) |
+| loop_behav, logic_tb | 2 | 0 | 1.2 |
+
+No point but the loop's is over 150 M since the s5 cut (s5's were 155.33 and 159.58 M).
+
+### The order
+
+CI 3833841's points started in this order of benches (first point of each, from the points'
+files): loop model line line_mm ripple jitter logic bringup flow s5 s2 glitch_band tctrl_mm
+tctrl_cases rx obuf oe_runt replica dcdl_cell glitch loop_behav logic_tb tctrl smp startup. That is
+the order of the first row that needs each bench, the locked file's rows first, to the bench; the
+`[[bench]]` entries' order (dcdl_cell line line_mm glitch rx tctrl ...) is not used. So reordering
+the `[[bench]]` entries moves nothing (section "The order" above found the same on 75ff0ff). On two
+slots the order hardly matters: in signoff's order the spec check ends 0.9 minutes after the slots'
+total time over two (134.6 against 133.7 minutes); longest first would end at 140.9, because the
+flow then waits for both slots early.
+
+### Seconds an evaluation, two stock runs at once
+
+Two stock runs side by side (FARM_NGSPICE=0, `-j 1` each, their own folders under
+/work/runs/cost, 2026-12-22 from 21:59:57 UTC), on this 8-core machine with 2 to 4 ngspice runs of
+other work beside them (load 6 to 8): `make sim` (the loop, tt, 1.0 GHz) and `signoff sim s5
+--corner ss --at fin_ghz=2.0 --at s5_offset=-3` (s5 as at 3833841). Then the cut s5 at both
+offsets, side by side the same way (22:37 UTC).
+
+| run | M evaluations | wall (s) | us an evaluation | CI 3833841 (8 at once) |
+|---|---|---|---|---|
+| loop, tt, 1.0 GHz (`make sim`) | 207.625 | 1,109.8 | 5.35 | 1,248.2 s, 6.01 us |
+| s5, ss, -3 (3833841) | 159.578 | 897.1 | 5.62 | 1,062.4 s, 6.66 us |
+| s5, ss, +3 (cut, af9343c) | 145.094 | 773.9 | 5.33 | |
+| s5, ss, -3 (cut, af9343c) | 149.253 | 797.2 | 5.34 | |
+
+The estimate takes 5.62 us, the largest of the four; the other three give 5.33 to 5.35 us. Every
+printed figure of the stock runs equals CI 3833841's (s5 at -3 before the cut: the whole log but
+its seconds) and, for the cut s5, the fast build's. The fast build on the cut s5 points (side by
+side, 22:22 UTC) gave 5.01 and 5.15 us: on this machine the stock build is not five times
+slower.
+
+### The estimate
+
+cost_estimate list-schedules the spec check's points in signoff's start order onto two slots at
+5.62 us an evaluation, adds each point's Python and cocotb time (its log's wall time less its
+ngspice seconds; a behavioural bench's ngspice seconds as CI measured them), gives the flow both
+slots for 16.0 minutes (alone on 2 cores, doc/flow.md), and schedules the faults check's points
+after it the same way.
+
+| counts | spec check | faults check | whole `signoff run` on 2 cores |
+|---|---|---|---|
+| CI 3833841 | 135.6 min | 4.6 min | **140.2 min** |
+| CI 3833841, s5 cut (145.09 / 149.25 M) | 134.6 min | 4.6 min | **139.2 min** |
+| the same at 5.35 us | 129.4 min | 4.5 min | 133.9 min |
+| the same at 5.62 us, the flow's KLayout deck (9.3 of its 16 min) on one core | 130.1 min | 4.6 min | 134.7 min |
+
+Of the spec check's 267.3 slot-minutes, ngspice is 223.5 (the loop's six points 98.3), Python
+and cocotb 11.8, the flow 32.0. The target is 100 minutes: the estimate misses it by about 39
+minutes, 78 slot-minutes, some 840 M evaluations at 5.62 us. u7's static_mm (at most 150 M) in
+place of tctrl_mm (43.8 M) would add up to 5.0 minutes.
+
+### Levers and attempts (no judged figure moved, no row gone)
+
+1. **s5, taken.** Each point measured its table as two `tables.measure` calls, band 1 (the band
+   search's first read) and band 0 (the lock band), so the path ran twice and band 1 had a code-0
+   run that no decision reads (the search reads codes 1 to 31). Now the path and SMP's aperture
+   run once, each band's line when the band search first reads it, and code 0 for the lock band
+   alone: 13.02 to 9.25 M, the band-0 table's decks the same byte for byte. And the run ends T/2
+   after the source edge that clk_sar of the 8th decision after the release follows (54.63 ns,
+   was 56.97: one spare step and decision 37, which no figure reads). `signoff sim
+   signoff/boodle.toml s5 --corner ss --at fin_ghz=2.0 --at s5_offset=3` and `=-3`, fast build
+   (af9343c's s5.py,
+   /work/runs/cost/s5cut_fast_3 and _-3): 145.09 and 149.25 M (155.33 and 159.58 in CI 3833841),
+   122,984 and 126,047 transient iterations (was 130,443 and 134,336); every printed line the same
+   as CI 3833841's but the costs and decision 37: lock_cycles 26.6238 / 26.6208, r_model 20,
+   r_transistors 19, start codes 23 / 17, model_error_pct_high 27.3854 %, model_error_pct_low
+   69.663 %. The same two points with CI's stock build (/work/runs/cost/s5cut_stock_3 and _-3)
+   printed the same lines to the digit. Whole run: 20.6 M less, 1.0 minute.
+2. **The order, no change.** Computed above: signoff's order is within 0.9 minutes of the slots'
+   total over two; no order of the points can take more than that off.
+3. **What is left of the rest, measured against the gap.** After attempt 1 the points other than
+   the loop's are 1,326.3 M. To reach 100 minutes they would have to come to about 490 M, 63 %
+   less each, with the loop's six points as they are. The largest candidates and why each was not
+   taken:
+   - model, logic and bringup each measure the same table at each corner (16.49 / 18.01 / 24.95 M
+     at tt / ss / ff in all three, CI 3833841): sharing one would save 119 M, 5.6 minutes, but
+     benches share no results (the issue's rule for static_mm, and model/tables.py's "nothing is
+     cached").
+   - s5's first CTRL write lands at the first pclk rise after its wanted time (15.42 ns, pclk
+     97.3 MHz from t = 0), and write 2 two pclk cycles later, then 13 steps: a pclk phase that put
+     write 1 about 4 ns earlier would take some 7 % off each point (est. from the points' 2.5 M a
+     simulated ns), but it moves the APB timing and with it the figures.
+   - line_mm (202.1 M), tctrl (100.8 M over six points), glitch and line were cut before (sections
+     below): their further steps moved a figure or aborted (failure notes line_mm_one_transient,
+     tctrl_cost_steps, glitch_step_control); their points are their rows' corners and frequencies.
+   - s2 (97.4 M) ends three tracking steps after its relock (seven whole pulses after the gate
+     reopens, section "s2"); ending sooner would judge fewer pulses. Not tried.
+   The best figure is 139.2 minutes (134.7 with the flow's deck on one core, 133.9 at 5.35 us).
 
 ## What changed, and what the figures did
 
