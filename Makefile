@@ -67,7 +67,7 @@ sim: setup netlists rtl
 	       grep -h '^bench error' $(SIM_RUN)/command.log 2>/dev/null; exit 1; }
 	@grep '^lock_cycles = ' $(SIM_RUN)/command.log \
 	  || { echo "sim: the loop never locked ($(SIM_RUN)/command.log)"; exit 1; }
-	$(PYTHON) benches/plot_lock.py $(SIM_RUN) --out $(SIM_OUT)/lock_tt_1g.png \
+	$(PYTHON) plots/lock.py $(SIM_RUN) --out $(SIM_OUT)/lock_tt_1g.png \
 	  --what "make sim ($(HEAD_COMMIT)): loop bench, tt, 1.0 GHz, every block transistors"
 
 # The long transistor cases (doc/transistor_cases.md): signoff/boodle-long.toml includes the main
