@@ -1,6 +1,6 @@
-# ------------------------------------------------------------------------------------------------
-# test_tctrl_mm.py: the tctrl_mm bench's measurement functions
-# ------------------------------------------------------------------------------------------------
+# ==============================================================================================
+# tests/unit/test_static_mm.py: the static_mm bench's measurement functions
+# ==============================================================================================
 import os
 import sys
 
@@ -9,7 +9,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "..", "benches"))
 import common as cm  # noqa: E402
-import tctrl_mm as mm  # noqa: E402
+import static_mm as mm  # noqa: E402
 
 T = 500e-12
 CK = np.array([250e-12 + k * T for k in range(8)])
@@ -77,12 +77,25 @@ def test_worst_kind_empty_fails():
         mm.worst_kind({})
 
 
-def test_mismatched_draws_every_device():
+def test_with_delvt_every_device():
     cell = (".subckt tctrl a b vdd vss\nNn1 a b vss vss nmos_lvt l=20n nfin=1\n"
             "Np1 a b vdd vdd pmos_lvt l=20n nfin=1\nCw a vss 1f\n.ends")
-    text, n = mm.mismatched(cell, "tctrl_m1", np.random.default_rng(1), 0.015)
-    assert n == 2
+    text = mm.with_delvt(cell, "tctrl", "tctrl_m1", [0.01, -0.02])
     assert text.count("delvtrand=") == 2
+    assert "delvtrand=-0.02" in text
     assert text.startswith(".subckt tctrl_m1 ")
-    again, _ = mm.mismatched(cell, "tctrl_m1", np.random.default_rng(1), 0.015)
-    assert again == text
+    assert text.endswith(".ends tctrl_m1")
+    assert mm.with_delvt(cell, "tctrl", "tctrl_m0", None).count("delvtrand") == 0
+    with pytest.raises(cm.BenchError):
+        mm.with_delvt(cell, "tctrl", "tctrl_m1", [0.01])
+
+
+def test_draw_values_tctrl_first():
+    # TCTRL's values: one normal a device line from the draw's generator, as tctrl_mm drew them
+    cells = {c: ".subckt %s a vss\nNn1 a a vss vss nmos_lvt l=20n nfin=1\n"
+                "Nn2 a a vss vss nmos_lvt l=20n nfin=1\n.ends" % c for c in mm.MEASURED}
+    v = mm.draw_values(cells, 1, 0, 0.015)
+    rng = np.random.default_rng(1001)
+    assert list(v["tctrl"]) == pytest.approx([rng.normal(0.0, 0.015) for _ in range(2)])
+    assert len(v["replica"]) == 2
+    assert mm.draw_values(cells, 1, 0, 0.015)["smp"] == pytest.approx(v["smp"])
