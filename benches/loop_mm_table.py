@@ -37,6 +37,33 @@ def read_log(path):
     return figs, extra
 
 
+def loop_runs(loop_dirs):
+    """{(draw, line drawn): (figures, extra)} of every loop_mm run under LOOP_DIRS"""
+    runs = {}
+    for d in loop_dirs:
+        for path in glob.glob(os.path.join(d, "spec", "loop_mm", "ss_fin_ghz_2.0_*", "command.log")):
+            figs, ex = read_log(path)
+            if "mm_draw" not in figs:
+                raise TableError(f"{path}: no mm_draw")
+            key = (int(figs["mm_draw"]), bool(figs.get("mm_line", 1)))
+            if key in runs:
+                raise TableError(f"draw {key[0]}: two runs")
+            runs[key] = (figs, ex)
+    return runs
+
+
+def cell(run):
+    if run is None:
+        return "not run", None
+    figs, ex = run
+    need = ("phase_error_signed_pct", "dither_pkpk_pct")
+    if any(n not in figs for n in need) or "lock" not in ex:
+        raise TableError("a loop_mm run lacks a figure")
+    e = figs["phase_error_signed_pct"]
+    return (f"{e:+.2f} % (band {ex['lock'][0]}, code {ex['lock'][1]}, dither "
+            f"{figs['dither_pkpk_pct']:.1f} %)"), e
+
+
 def table(static_dir, loop_dirs):
     logs = glob.glob(os.path.join(static_dir, "spec", "static_mm", "ss_fin_ghz_2.0", "command.log"))
     if len(logs) != 1:
@@ -48,25 +75,21 @@ def table(static_dir, loop_dirs):
     with open(os.path.join(os.path.dirname(logs[0]), "static_mm_draws.csv")) as fh:
         for r in csv.DictReader(fh):
             rows[int(r["draw"])] = r
-    out = ["| draw | model: band, R | model error, signed | loop: band, code at lock | "
-           "loop phase_error_pct, signed | loop - model | loop dither pk-pk |",
-           "|---|---|---|---|---|---|---|"]
+    runs = loop_runs(loop_dirs)
+    nom_text, nom = cell(runs.get((-1, False)) or runs.get((-1, True)))
+    out = ["| draw | model: error (band, R) | model less nominal | loop, line drawn | "
+           "loop, line nominal | loop (line nominal) less nominal |",
+           "|---|---|---|---|---|---|",
+           f"| nominal | {sx['nominal_2p0']:+.2f} % | | | {nom_text} | |"]
     for k in DRAWS:
-        found = [p for d in loop_dirs for p in glob.glob(os.path.join(
-            d, "spec", "loop_mm", f"ss_fin_ghz_2.0_mm_draw_{k}.0", "command.log"))]
-        if len(found) != 1:
-            raise TableError(f"draw {k}: {len(found)} loop_mm runs found")
-        figs, ex = read_log(found[0])
-        need = ("phase_error_signed_pct", "phase_error_pct", "dither_pkpk_pct")
-        if any(n not in figs for n in need) or "lock" not in ex or k not in rows:
-            raise TableError(f"draw {k}: a figure is missing")
+        if k not in rows or (k, True) not in runs:
+            raise TableError(f"draw {k}: no static_mm row or no loop_mm run with the line drawn")
         m = float(rows[k]["err_2p0_pct"])
-        lp = figs["phase_error_signed_pct"]
-        out.append(f"| {k} | {rows[k]['band_2p0']}, {rows[k]['r_2p0']} | {m:+.2f} % | "
-                   f"{ex['lock'][0]}, {ex['lock'][1]} | {lp:+.2f} % | {lp - m:+.2f} % | "
-                   f"{figs['dither_pkpk_pct']:.2f} % |")
-    out.append("")
-    out.append(f"Model error on the nominal table at 2.0 GHz: {sx['nominal_2p0']:+.2f} %.")
+        drawn, _ = cell(runs[(k, True)])
+        flat, e = cell(runs.get((k, False)))
+        delta = f"{e - nom:+.2f} %" if e is not None and nom is not None else ""
+        out.append(f"| {k} | {m:+.2f} % ({rows[k]['band_2p0']}, {rows[k]['r_2p0']}) | "
+                   f"{m - sx['nominal_2p0']:+.2f} % | {drawn} | {flat} | {delta} |")
     return "\n".join(out)
 
 
