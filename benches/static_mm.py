@@ -22,7 +22,6 @@ K_RELEASE = 0          # rstn rises at the falling ck of cycle 0 (low across one
 KINDS = ("acquisition", "tracking")
 # the blocks drawn, in drawing order (TCTRL first: its values are the former tctrl_mm bench's)
 MEASURED = ("tctrl", "rx", "smp", "obuf", "spine", "replica")
-MODEL_GHZ = (1.0, 2.0)
 NO_LOCK_PCT = 50.0     # a draw the model does not lock: its phase anywhere within half a period
 RX_CYCLES = 4          # RX deck: the last two source rises measured
 AP_SPAN = 6e-12        # SMP: flip searched in +-6 ps of the table's aperture
