@@ -174,7 +174,8 @@ clean:
 
 # Design review U7: the transistor loop at ss 2.0 GHz under static_mm's draws 0 to 3 (the line's
 # cells drawn by agauss), beside the model's error with each draw's table slots; run.txt names the
-# commit that ran, table.md the composition check (benches/loop_mm_table.py); not CI
+# commit that ran, table.md the composition check (benches/loop_mm_table.py); not CI. A missed
+# static_mm row does not fail the target (the table refuses a static_mm run that gave no figures)
 LOOP_MM_DIR ?= build/loop_mm
 LOOP_MM_J ?= 2
 
@@ -182,8 +183,8 @@ LOOP_MM_J ?= 2
 loop_mm: setup netlists rtl
 	rm -rf $(LOOP_MM_DIR) && mkdir -p $(LOOP_MM_DIR)
 	git describe --always --dirty --abbrev=7 > $(LOOP_MM_DIR)/run.txt
-	status=0; signoff sim $(CONFIG) static_mm --corner ss -j 1 --out $(LOOP_MM_DIR)/static || status=1; \
-	signoff sim $(LONG_CONFIG) loop_mm --corner ss --at fin_ghz=2.0 --at mm_draw=0,1,2,3 \
+	signoff sim $(CONFIG) static_mm --corner ss -j 1 --out $(LOOP_MM_DIR)/static || true; \
+	status=0; signoff sim $(LONG_CONFIG) loop_mm --corner ss --at fin_ghz=2.0 --at mm_draw=0,1,2,3 \
 	  -j $(LOOP_MM_J) --out $(LOOP_MM_DIR)/sim || status=1; \
 	$(PYTHON) benches/loop_mm_table.py $(LOOP_MM_DIR)/static $(LOOP_MM_DIR)/sim \
 	  --out $(LOOP_MM_DIR)/table.md && exit $$status

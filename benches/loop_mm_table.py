@@ -72,7 +72,10 @@ def table(static_dir, loop_dirs):
     if "nominal_2p0" not in sx:
         raise TableError(f"{logs[0]}: no nominal model error at 2.0 GHz")
     rows = {}
-    with open(os.path.join(os.path.dirname(logs[0]), "static_mm_draws.csv")) as fh:
+    draws_csv = os.path.join(os.path.dirname(logs[0]), "static_mm_draws.csv")
+    if not os.path.exists(draws_csv):
+        raise TableError(f"{draws_csv}: missing")
+    with open(draws_csv) as fh:
         for r in csv.DictReader(fh):
             rows[int(r["draw"])] = r
     runs = loop_runs(loop_dirs)
