@@ -191,3 +191,20 @@ $(addprefix worst-,$(WORST_CORNERS)): worst-%: setup netlists rtl
 	f=$$($(PYTHON) benches/worst_table.py freq $(WORST_DIR) $*) || exit 0; \
 	  signoff sim $(CONFIG) loop --corner $* --at fin_ghz=$$f -j 1 --out $(WORST_DIR)/$*/sim \
 	  > $(WORST_DIR)/$*/loop.txt 2>&1; echo "worst $*: signoff sim loop at $$f GHz exit $$?"
+
+# Design review U7: the transistor loop at ss 2.0 GHz under static_mm's draws 0 to 3 (the line's
+# cells drawn by agauss), beside the model's error with each draw's table slots; run.txt names the
+# commit that ran, table.md the composition check (benches/loop_mm_table.py); not CI. A missed
+# static_mm row does not fail the target (the table refuses a static_mm run that gave no figures)
+LOOP_MM_DIR ?= build/loop_mm
+LOOP_MM_J ?= 2
+
+.PHONY: loop_mm
+loop_mm: setup netlists rtl
+	rm -rf $(LOOP_MM_DIR) && mkdir -p $(LOOP_MM_DIR)
+	git describe --always --dirty --abbrev=7 > $(LOOP_MM_DIR)/run.txt
+	signoff sim $(CONFIG) static_mm --corner ss -j 1 --out $(LOOP_MM_DIR)/static || true; \
+	status=0; signoff sim $(LONG_CONFIG) loop_mm --corner ss --at fin_ghz=2.0 --at mm_draw=0,1,2,3 \
+	  -j $(LOOP_MM_J) --out $(LOOP_MM_DIR)/sim || status=1; \
+	$(PYTHON) benches/loop_mm_table.py $(LOOP_MM_DIR)/static $(LOOP_MM_DIR)/sim \
+	  --out $(LOOP_MM_DIR)/table.md && exit $$status
