@@ -178,15 +178,14 @@ def static_phase(tab, f, steps=12):
 
 
 def worst_over_range(tab, lo=1.0, hi=2.0, step=0.001):
-    """Static phase error and one-LSB dither, line(b, R + 1) - line(b, R), over LO..HI GHz:
-    ((signed error %, f, band, R), (dither %, f, band, R)), each the largest magnitude"""
+    """Static error and dither (static_dither) worst over LO..HI GHz: ((signed error %, f, band,
+    R), (dither %, f, band, R)), each the largest magnitude; an input with no lock raises."""
     worst_e, worst_d = (0.0, None, None, None), (0.0, None, None, None)
     for i in range(int(round((hi - lo) / step)) + 1):
         f = round(lo + i * step, 6)
-        e, band, r, _ = static_phase(tab, f)
-        if not np.isfinite(e) or r is None or r + 1 >= B.NCELL:
+        e, d, band, r, _ = static_dither(tab, f)
+        if not np.isfinite(e):
             raise ValueError(f"worst_over_range: no lock at {f} GHz")
-        d = (B.line_delay(tab, band, r + 1) - B.line_delay(tab, band, r)) * f / 10.0
         if abs(e) > abs(worst_e[0]):
             worst_e = (e, f, band, r)
         if d > worst_d[0]:
