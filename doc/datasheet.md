@@ -80,10 +80,48 @@ and is a listed miss (`failures/logic_r1_sar_step.md`). `plots/lock_tt_1g.png` i
 ## 6. Static phase error
 
 The static phase error, magnitude of the mean over the tracking dither with no trim, is
-0.12 % of T at 1.0 GHz and 4.22 % at 2.0 GHz on the slow corner (CI ef6fbd8, `loop`),
-against 6 %. The model's sweep of 1.950 to 2.000 GHz in 1 MHz steps at ss gives 2.04 % worst
-(`model`, `r6_phase_error`). The static error worst over the whole range, under mismatch and
-against the input edge are not yet measured (pending U7, U8, U9).
+0.10 % of T at 1.0 GHz and 3.70 % at 2.0 GHz on the slow corner (clean-clone CI of 626e011,
+`loop`), against 6 %. The model's sweep of 1.950 to 2.000 GHz in 1 MHz steps at ss gives 1.87 %
+worst (signoff sim 7c2c550, `model`, `r6_phase_error`).
+
+Over the whole range the error is worst mid-range, not at the ends. Band search takes the coarser
+band wherever the finer one needs a code above 24, and right after such a switch the loop tracks
+at a low code, where half an LSB is up to 3.4 % of T (`failures/u8_static_range.md`). The model
+bench sweeps 1.000 to 2.000 GHz in 1 MHz steps at each corner on its own tables (rows
+`u8_static_worst`, 6 %, and `u8_dither_worst`); every input locked. The table below gives the
+worst over the range beside the range ends, in % of T (signed mean; model: signoff sim 7c2c550,
+`model`; transistors at the range ends: the clean-clone CI of 626e011, `loop`).
+
+| corner | model, worst over the range (f, band, R) | model, 1.0 GHz (band, R) | model, 2.0 GHz (band, R) | transistors, 1.0 / 2.0 GHz (magnitude) |
+|---|---|---|---|---|
+| tt | −2.81 (1.258 GHz, band 2, R 15) | −1.60 (2, 20) | +1.27 (1, 14) | 1.99 / 0.89 |
+| ss | −3.76 (1.767 GHz, band 1, R 10) | +0.45 (1, 22) | −1.33 (0, 20) | 0.10 / 3.70 |
+| ff | −2.73 (1.624 GHz, band 2, R 15) | +0.72 (3, 20) | −0.85 (1, 19) | 0.49 / 1.12 |
+
+`make worst` runs the transistor loop at each corner's worst frequency from the model's sweep and
+writes the next table (runs: `make -j 2 worst` at 7c2c550, signoff sim 7c2c550, `model` and
+`loop`, fast build; table by `benches/worst_table.py`). The loop's error is the magnitude over its
+window, with the signed mean beside it; its lock code is the verify's R.
+
+| corner | f (GHz) | model error (% of T) / band / R | model dither (% of T) | loop phase_error_pct (signed mean) (% of T) | loop dither pk-pk (% of T) | loop lock | run |
+|---|---|---|---|---|---|---|---|
+| tt | 1.258 | -2.81 / 2 / 15 | 5.32 | 2.32 (+2.32) | 5.31 | 26.282 cycles, 1.024 periods, band 2, code 16 | signoff sim 7c2c550, model and loop |
+| ss | 1.767 | -3.76 / 1 / 10 | 6.77 | 3.85 (-3.85) | 7.71 | 26.548 cycles, 0.965 periods, band 1, code 10 | signoff sim 7c2c550, model and loop |
+| ff | 1.624 | -2.73 / 2 / 15 | 5.32 | 1.77 (-1.77) | 10.67 | 26.277 cycles, 0.982 periods, band 2, code 16 | signoff sim 7c2c550, model and loop |
+
+Every run locked. On transistors the worst over the range is 3.85 % of T at ss, 1.767 GHz (band 1,
+code 10), against 3.70 % at the 2.0 GHz end (CI 626e011). At ff, 1.624 GHz, one
+tracking decision does not alternate (`loop_tracks`, 1) and the dither spans two LSBs. At tt
+the transistors lock a code above the model's R (band 2, code 16 against R 15), so the error
+changes sign.
+
+Under seeded mismatch (section 11) the error at the range's worst frequency is 10.43 % of T as
+max(|μ ± 3σ|) at ss, 1.767 GHz, because the draws lock on either side of a band-1 code boundary
+there, against 3.48 % at 2.0 GHz and 1.13 % at 1.0 GHz (signoff sim 9073196, `static_mm`). The
+error against the input edge is in section 19. Three attempts on the model (band search's probe
+code 25, a geometric band plan, both) did not bring the worst over the range with these terms
+under 6 % and none was taken (`failures/u8_static_range.md`, `failures/u7_static_mismatch.md`).
+The fix is the fine interpolating stage of the later work (pending U8 and `static_mm_worst`).
 
 ## 7. Tracking dither
 
@@ -92,6 +130,22 @@ source moves by one LSB each step: 3.90 to 5.56 % of T pk-pk at five of the six 
 9.49 % at ss, 2.0 GHz, where the late code outputs give two and a half LSB (CI ef6fbd8, `loop`;
 stretch row `dither_stretch`, 2 %). The fine interpolating stage of the later work is for this gap
 (`logic_loop.md`, "Tracking dither").
+
+Over the whole range the one-LSB dither (the model's max − min of the phase error over the codes
+tracking visits, 1.000 to 2.000 GHz in 1 MHz steps; stretch row `u8_dither_worst`, 2 %) is worst
+where the loop tracks a coarse band at a low code. The table below gives it beside the range ends
+and beside the transistor loop, in % of T pk-pk (model: signoff sim 7c2c550, `model`; transistors
+at the range ends: CI 626e011, `loop`; at the worst static-error frequency: `make worst` above).
+
+| corner | model, worst over the range (f, band, R) | model, 1.0 / 2.0 GHz | transistors, 1.0 / 2.0 GHz | transistors at the static-error worst (f) |
+|---|---|---|---|---|
+| tt | 5.53 (2.000 GHz, band 1, R 14) | 4.23 / 5.53 | 4.26 / 5.56 | 5.31 (1.258 GHz) |
+| ss | 6.87 (1.795 GHz, band 1, R 10) | 3.82 / 3.60 | 3.87 / 9.68 | 7.71 (1.767 GHz) |
+| ff | 5.54 (1.690 GHz, band 2, R 15) | 4.42 / 4.25 | 4.46 / 4.25 | 10.67 (1.624 GHz, two LSBs) |
+
+The model counts one LSB; the transistor loop adds what the late code outputs give at ss, 2.0 GHz
+(9.68 % in CI 626e011, 9.49 % in CI ef6fbd8) and a two-LSB dither at ff, 1.624 GHz
+(10.67 %, `failures/u8_static_range.md`).
 
 ## 8. Added random jitter
 
@@ -134,12 +188,99 @@ The table gives each block's budget and its measured power at tt, 2.0 GHz.
 
 ## 11. Mismatch
 
-Seeded mismatch is `delvtrand` on every device from a normal of 15 mV, 30 samples. The largest
-line step is 1.222 LSB against 1.5 and the smallest 0.769 LSB (monotonic), worst over
-every band and corner (CI ef6fbd8, `line_mm`). TCTRL's decision edge against the launch it
-judges is 2.31 ps as max(|μ + 3σ|, |μ − 3σ|) at ss, 2.0 GHz, against its 3 ps budget (the
-release run, `tctrl_mm`; mean 0.75 ps, σ 0.52 ps). The static phase error under mismatch is not
-yet measured (pending U7).
+Seeded mismatch is `delvtrand` on every device from a normal of 15 mV (`vt_sigma_mv`), 30 draws
+with fixed seeds. The largest line step is 1.222 LSB against 1.5 and the smallest 0.769 LSB
+(monotonic), worst over every band and corner (CI ef6fbd8, `line_mm`).
+
+The bench `static_mm` (ss only, signoff sim 9073196, static_mm, ss) measures the static phase error
+under mismatch. Each draw puts `delvtrand` on all 387 devices of RX, TCTRL, SMP, OBUF, the spine and
+the replica. Short decks measure each draw's block delays:
+
+- TCTRL alone from an ideal `ck`, one run a draw;
+- RX, and OBUF with the spine and the replica behind one ideal `dl_out` edge for each band, with
+  every draw in one deck;
+- SMP's flip point by six halvings of ±6 ps, one sampler a run.
+
+Each delay enters the model's own table slot (`rx_ps`, `launch_ps`, `decide_ps`, `aperture_ps`,
+`obuf_ps`, `spine_ps`, `replica_ps`). The slot's value is the nominal table's value plus the draw's
+change from the nominal instance of the same deck. The offset comes from the slots as the model
+derives it (decision edge − launch + aperture): no skew is added, and the launch delay cancels at
+lock. The line stays nominal in the model (its mismatch is `line_mm`'s). The model runs each draw
+at 1.0 GHz, at 2.0 GHz, and at the range's worst frequency on the nominal table. A 1 MHz sweep of
+1.000 to 2.000 GHz (`modellib.worst_over_range`) puts that frequency at 1.767 GHz: −3.76 %, band 1,
+R = 10. The same sweep gives the worst one-LSB dither as 6.87 % at 1.795 GHz.
+
+The three rows are max(|μ + 3σ|, |μ − 3σ|) of the signed error over the 30 draws, against 6 % of T
+(signoff sim 9073196, static_mm, ss):
+
+| row | frequency | nominal table | μ | σ | max(\|μ ± 3σ\|) | |
+|---|---|---|---|---|---|---|
+| `static_mm_1p0` | 1.000 GHz | +0.45 % | +0.50 % | 0.21 % | 1.13 % | met |
+| `static_mm_2p0` | 2.000 GHz | −1.33 % | −1.17 % | 0.77 % | 3.48 % | met |
+| `static_mm_worst` | 1.767 GHz | −3.76 % | +0.15 % | 3.43 % | 10.43 % | missed (pending) |
+
+The worst frequency is where the target lies on a code boundary of band 1, whose step is 38.3 ps
+(6.8 % of T). Every draw then locks at R = 10 (13 draws, −2.8 to −4.1 %) or at R = 11 (17 draws,
++2.6 to +3.9 %), so the figure is about 3 LSB / 2 whatever the mismatch's size. Three design
+attempts were tried in the model: sizing, band search's probe code, and a finer band plan
+(doc/failures/u7_static_mismatch.md). None meets the row over the whole range at every corner. A
+step of about 4 % of T or less is what meets it: the fine interpolating stage.
+
+The next figure shows the 30 draws' signed errors at the three frequencies, with their mean and
+mean ± 3σ (doc/plots/static_mm.png, signoff sim 9073196, static_mm, ss; plots/static_mm.py):
+
+![static_mm](plots/static_mm.png)
+
+The next table gives the σ of each slot's change over the 30 draws, in ps, for the bands locked at
+2.0 GHz (band 0) and at 1.0 GHz and the worst frequency (band 1) (same run):
+
+| slot | RX | launch (cancels) | decision edge | aperture | OBUF | spine | replica | target shift |
+|---|---|---|---|---|---|---|---|---|
+| band 0 | 0.52 | 0.46 | 0.38 | 0.47 | 0.99 | 1.07 | 1.59 | 2.38 |
+| band 1 | 0.52 | 0.46 | 0.38 | 0.47 | 1.59 | 1.08 | 2.18 | 3.07 |
+
+The target shift is rx + decision edge + aperture + OBUF + spine − replica. Its mean is +0.27 ps in
+band 0 and +0.54 ps in band 1.
+
+TCTRL's draws also give `sr_match_mismatch`: the decision edge against the launch it judges, 2.31 ps
+as max(|μ + 3σ|, |μ − 3σ|) against its 3 ps budget (mean 0.75 ps, σ 0.52 ps, the acquisition step).
+These are the former `tctrl_mm` runs, with the same seeds and decks, and the figure is unchanged.
+The bench counts 105.5 M device evaluations at ss (18.0 M for the nominal tables, 43.8 M for TCTRL,
+0.9 M for RX, 18.2 M for SMP, and 24.7 M for OBUF, the spine and the replica). It ran in 9.0 minutes
+with the development build (signoff sim 9073196, one core).
+
+`make loop_mm` runs the transistor loop at ss, 2.0 GHz, under `static_mm`'s draws 0 to 3: the same
+values on RX, TCTRL, SMP, OBUF, the spine and the replica. It also draws the line's cells
+(`dcdl_cell`, `ldrv`) per instance with `agauss`, seeded by the draw. `signoff sim
+signoff/boodle-long.toml loop_mm --corner ss --at fin_ghz=2.0 --at mm_draw=-1,0,1,2,3 --at mm_line=0`
+runs every cell nominal (-1), and the four draws with the line's cells nominal. The next table
+compares the transistor loop with the model's error on each draw's table slots, signed, in % of T
+(model and "line drawn": `make loop_mm` at 8b04029; "line nominal"
+and the nominal run: signoff sim a63c4b5, loop_mm, ss, 2.0 GHz; the table by
+benches/loop_mm_table.py over both):
+
+| draw | model: error (band, R) | model less nominal | loop, line drawn | loop, line nominal | loop (line nominal) less nominal |
+|---|---|---|---|---|---|
+| nominal | −1.33 % | | | −3.70 % (band 0, code 19, dither 9.7 %) | |
+| 0 | −1.34 % (0, 20) | −0.01 % | −3.66 % (band 0, code 19, dither 10.1 %) | −3.75 % (band 0, code 19, dither 9.7 %) | −0.05 % |
+| 1 | −0.47 % (0, 20) | +0.85 % | −6.39 % (band 0, code 18, dither 9.6 %) | −2.91 % (band 0, code 19, dither 9.5 %) | +0.80 % |
+| 2 | −1.17 % (0, 20) | +0.16 % | −2.88 % (band 0, code 19, dither 9.8 %) | −3.52 % (band 0, code 19, dither 9.6 %) | +0.18 % |
+| 3 | −1.26 % (0, 20) | +0.07 % | −2.93 % (band 0, code 19, dither 9.5 %) | −3.68 % (band 0, code 19, dither 9.6 %) | +0.03 % |
+
+The composition holds for the blocks that `static_mm` draws. With the line nominal, each draw moves
+the transistor loop's error from nominal within 0.05 % of T of the model's move (−0.05 against
+−0.01, +0.80 against +0.85, +0.18 against +0.16, and +0.03 against +0.07).
+
+Two terms lie outside the model's rows:
+
+- The model and the transistor loop differ by 2.4 % of T on nominal devices at ss, 2.0 GHz (−1.33
+  against −3.70 %). There the logic's late code outputs give the 9.7 % dither of section 7, which
+  the model's tracking does not carry.
+- The line's own mismatch moves the error by −3.48 to +0.75 % of T across the four draws (line drawn less line nominal). In draw 1
+  the loop locks a code lower (18 against 19) and reads −6.39 %, beyond 6 %. SMP judges code 19
+  late at a +1.6 to +2.2 ps margin there, and the line's step from 18 to 19 sets how far that
+  moves the output. `static_mm` leaves the line nominal, as its brief sets, so its rows do not
+  include this term.
 
 ## 12. Doubled wire loads
 
@@ -562,7 +703,58 @@ A MAN_CODE whose line delay is near two periods narrows the clock whatever the o
 code 21 at ss 2.0 GHz gives 42.31 % (`failures/u3_band_code_frozen.md`), and the safe band and
 code region is not mapped.
 
-## 21. Open items
+## 21. Cost of the sign-off run
+
+The table gives each bench's device evaluations (BSIM-CMG Newton iterations times instances, summed
+over its points) in the clean-clone CI of 3833841 (`.ci/run` on a clean clone, CI's stock ngspice,
+8 cores), with s5 at its cut counts (signoff sim af9343c, s5, ss, 2.0 GHz, s5_offset +3 and -3:
+145.09 and 149.25 M, every figure as in that CI), and each bench's time on one core of a 2-core
+machine at 5.62 us an evaluation with its Python and cocotb time.
+
+| bench | points | M evaluations | one core (min) |
+|---|---|---|---|
+| loop | 6 | 1,048.9 | 98.3 |
+| s5 | 2 | 294.3 | 27.6 |
+| line_mm | 3 | 202.1 | 19.0 |
+| glitch_band | 2 | 110.5 | 10.4 |
+| tctrl | 6 | 100.8 | 9.5 |
+| s2 | 1 | 97.4 | 9.1 |
+| model | 3 | 65.7 | 8.7 |
+| logic | 3 | 59.5 | 13.6 |
+| bringup | 3 | 59.5 | 6.4 |
+| glitch | 2 | 55.8 | 5.2 |
+| line | 3 | 50.2 | 4.7 |
+| static_mm (in place of tctrl_mm's 43.8 M; signoff sim 9073196) | 1 | 105.5 | 9.9 |
+| oe_runt | 1 | 42.0 | 3.9 |
+| jitter | 1 | 27.6 | 2.7 |
+| tctrl_cases | 1 | 25.3 | 2.4 |
+| startup | 3 | 22.6 | 2.1 |
+| replica | 3 | 20.9 | 2.0 |
+| ripple | 1 | 20.7 | 1.9 |
+| obuf | 3 | 12.0 | 1.1 |
+| smp | 3 | 10.8 | 1.0 |
+| dcdl_cell | 3 | 4.6 | 0.4 |
+| rx | 3 | 0.2 | 0.0 |
+| flow (OpenROAD, KLayout, STA) | 1 | 0 | 16.0 on both cores |
+| loop_behav, logic_tb | 2 | 0 | 1.2 |
+| **spec check** | 60 | **2,375.1** | |
+| faults check (19 planted faults) | 21 | 40.9 | |
+
+The whole run on two cores and on CI's eight, with CI's stock ngspice:
+
+| figure | value | run |
+|---|---|---|
+| seconds an evaluation, two stock runs at once | 5.35 us (loop, tt, 1.0 GHz), 5.62 us (s5, ss, -3) | `FARM_NGSPICE=0 make sim` beside `FARM_NGSPICE=0 signoff sim s5` (3833841, 8-core machine with other work on it) |
+| `signoff run` on 2 cores, estimated | 139.2 min (spec 134.6, faults 4.6) against the 100-minute target, about 142 min with static_mm's net 61.7 M: **pending** (T1) | benches/cost_estimate.py on CI 3833841's output, s5's cut counts, 5.62 us |
+| the same at 5.35 us | 133.9 min | the same |
+| `.ci/run` on 8 cores, measured | 38.2 min (spec 2,075 s, faults 214 s), SIGNOFF OPEN, exit 0 | clean-clone CI of 3833841, FARM_NGSPICE=0 |
+| one loop run (the longest point), 8 cores | 1,421 s, 241.7 M (ff, 1.0 GHz) | the same |
+
+The estimate schedules the points in signoff's start order (the order of the first row that needs
+each, the locked file's rows first) onto two cores, gives the flow both cores for its 16 minutes,
+and adds each bench's Python and cocotb time from its log (doc/cost.md, "The 2-core estimate").
+
+## 22. Open items
 
 Every row that misses and every part not built stands in `signoff/pending` with its best figure
 and its attempts. At this release they are:
