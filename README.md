@@ -100,6 +100,9 @@ The project's rows, the architecture's budgets and the design review's runs, at 
 | R12's sweep of the step within an LSB, ss 2.0 GHz | ≤ 20 % | 50.76 %: **pending** (late code outputs) | CI ef6fbd8, `loop` |
 | S5: tracking released 3 codes high / low, ss 2.0 GHz | ≤ 20 % | 27.50 / 69.39 %: **pending** (late code outputs) | CI ef6fbd8, `s5` |
 | tracking dither, pk-pk (stretch) | ≤ 2 % of T | 3.90 to 5.56 %, 9.49 % at ss 2.0 GHz | CI ef6fbd8, `loop` |
+| static phase error, worst over 1.0-2.0 GHz (model, 1 MHz steps; transistors at that frequency) | ≤ 6 % of T | model 2.81 / 3.76 / 2.73 % at tt 1.258 / ss 1.767 / ff 1.624 GHz; transistors there 2.32 / 3.85 / 1.77 %; range ends on transistors 0.10 to 1.99 % (3.70 % at ss, 2.0 GHz); with U7's and U9's terms 7.35 %: **pending** U8 | signoff sim 7c2c550, `model`; make worst at 7c2c550 (`loop`); range ends: the clean-clone CI of 626e011 |
+| tracking dither pk-pk, worst over 1.0-2.0 GHz (stretch; model, 1 MHz steps) | ≤ 2 % of T | model 5.53 / 6.87 / 5.54 % at tt 2.000 / ss 1.795 / ff 1.690 GHz; transistors at the static-error worst 5.31 / 7.71 / 10.67 %; range ends on transistors 3.87 to 5.56 % (9.68 % at ss, 2.0 GHz) | signoff sim 7c2c550, `model`; make worst at 7c2c550 (`loop`); range ends: the clean-clone CI of 626e011 |
+| static phase error under mismatch (U7; model with each of 30 draws' block delays, max \|μ ± 3σ\|, ss) | ≤ 6 % of T | 1.13 % at 1.0 GHz, 3.48 % at 2.0 GHz, 10.43 % at 1.767 GHz (the draws lock either side of a band-1 code): **pending** `static_mm_worst` | signoff sim 9073196, `static_mm` |
 | S2: spine pulses through an announced retune, ss 1.0 GHz | ≥ 45 % of T, ≥ 90 % of vdd | 41.64 % (**pending**), 101.8 % | CI ef6fbd8, `s2` |
 | OBUF output duty, 2.0 GHz | 48 to 52 % | 52.93 % (ss): **pending** | CI ef6fbd8, `obuf` |
 | R2: narrowest spine pulse with `oe` swept, ss | ≥ 45 % of T | 54.38 % | CI ef6fbd8, `oe_runt` |
@@ -107,7 +110,7 @@ The project's rows, the architecture's budgets and the design review's runs, at 
 | band-0 step (R6), line and cell | ≤ 20 ps | 17.96 / 18.02 ps (ss) | CI ef6fbd8, `line`, `dcdl_cell` |
 | R9: extra or missing edges over one-bit steps, ss | 0 | 0, 0 | CI ef6fbd8, `glitch` |
 | the line's power, tt 2.0 GHz, band 1 | ≤ 250 µW | 117.1 µW | CI ef6fbd8, `glitch` |
-| TCTRL: decision edge against launch, nominal / under mismatch (max \|μ ± 3σ\|, 30 samples, ss) | ≤ 3 ps | 0.81 / 2.31 ps | CI ef6fbd8, `tctrl`, `tctrl_mm` |
+| TCTRL: decision edge against launch, nominal / under mismatch (max \|μ ± 3σ\|, 30 samples, ss) | ≤ 3 ps | 0.81 / 2.31 ps | CI ef6fbd8, `tctrl`; signoff sim 9073196, `static_mm` (the same runs as `tctrl_mm` before) |
 | TCTRL: ck stopped high 1 µs, retune cases (ss) | 0 errors | 0, 0 | CI ef6fbd8, `tctrl_cases` |
 | TCTRL: a 3-cycle retune to step 1 | ≤ 5 cycles | 5.45: **pending** (three attempts) | CI ef6fbd8, `tctrl` |
 | SMP aperture; early valid | ±3 ps; ≤ 100 ps | −0.73 ps; 47.3 ps (ss) | CI ef6fbd8, `smp` |
@@ -123,7 +126,7 @@ The project's rows, the architecture's budgets and the design review's runs, at 
 | jitter chain probe, per line cell (R11) | ≤ 208 fs | 366.0 fs: **pending** | CI ef6fbd8, `jitter` |
 | logic testbench | 0 failures | 0 of 254,044 checks | logic_tb of b8aeeef's working tree (Icarus) |
 | loop cost (R13) | ≤ 125 M a run | 102.6 to 182.6 M: **pending** (out of reach at 1.0 GHz) | CI ef6fbd8 |
-| whole run's cost (T1) | ≤ 1,000 M | about 1,996 M, about 100 minutes of a 2-core machine with CI's ngspice: **pending** | CI ef6fbd8; doc/cost.md |
+| whole run's cost (T1) | ≤ 1,000 M; ≤ 100 minutes of a 2-core machine with CI's ngspice | 2,375 M with s5's cut (the loop 1,049 M), about 142 minutes with static_mm: **pending** | CI 3833841's output through benches/cost_estimate.py; datasheet section 21 |
 | every row at doubled wire loads (`make wire2x`) | the rows' own | line_lsb0, r6_cell_lsb0, replica_tracking and obuf_gate miss at ss: **pending** `wire2x_misses` | signoff run 8e38930 `-D wire=2` (doc/wire_loads.md) |
 | R1, R8 on transistors (`make r1-tran`, `make r8-tran`) | | built; no result (hours of one core): **pending** | doc/transistor_cases.md |
 
@@ -137,6 +140,13 @@ Both do all set-up on a fresh machine (Python packages from `requirements.txt`, 
     make sim     # the main job: the whole transistor loop at the typical corner, 1.0 GHz
     make test    # what CI runs (.ci/run calls it): the unit tests, then every bench at every corner, judged by signoff
 
+`make sim` prints every row of the loop at tt, 1.0 GHz as met or missed (pending and stretch rows
+miss there too), exits 0 when the loop ran and locked and non-zero when the bench failed or never
+locked, and draws the lock plot into build/signoff/boodle.sim.loop/lock_tt_1g.png; with CI's
+stock ngspice it takes about 19 minutes (`FARM_NGSPICE=0 make sim` of 3833841 with the sim target of
+d418f17: 1,114 s, the loop's 207.6 M evaluations in 1,110 s, on an 8-core machine beside one other
+stock run).
+
 `.ci/run` installs what it uses, runs `make test`, and prints `signoff/pending`. Other targets:
 
 | target | what it does |
@@ -146,6 +156,12 @@ Both do all set-up on a fresh machine (Python packages from `requirements.txt`, 
 | `make flow` | the logic through OpenROAD's flow on ASAP7, timed and checked (bench `flow`); `make flow-delays` writes the loop deck's logic delays from it |
 | `make r1-tran`, `make r8-tran` | design review R1's unannounced step and R8's supply ramp on the transistor loop (signoff/boodle-long.toml; hours of one core, not CI) |
 | `make wire2x` | every bench with every wire load doubled, and the datasheet's table of both (not CI) |
+| `make netlists`, `make rtl` | the leaf cells' netlists from xschem; the logic compiled for ngspice's d_cosim (both run by `make sim` and `make test`) |
+| `make offgrid` | the transistor loop at five frequencies off the 0.1 GHz grid at each corner, and the datasheet's section 17 table (not CI) |
+| `make crossings` | each block's bench at the corners' crossings, the loop at two of them, and the datasheet's section 18 table (not CI) |
+| `make worst` | the transistor loop at each corner's worst static-error frequency from the model's 1 MHz sweep, and its table (datasheet section 6; not CI) |
+| `make loop_mm` | the transistor loop at ss 2.0 GHz under four of `static_mm`'s seeded draws, and the composition table (datasheet section 11; not CI) |
+| `make edges` | the transistor loop at ss and tt 2.0 GHz with 15, 30 and 60 ps input edges, and its table (datasheet section 19; not CI) |
 
 ## Tools this project needs
 
@@ -161,7 +177,7 @@ Both do all set-up on a fresh machine (Python packages from `requirements.txt`, 
 `cells/` leaf schematics; `spice/` the levels above and the behavioural blocks; `rtl/` the logic;
 `flow/` the logic's OpenROAD configuration and SDC; `sw/` the C++ bring-up code and its register
 description; `model/` the edge-by-edge model; `tb/` the logic's testbenches (SystemVerilog and
-cocotb); `benches/` bench scripts; `signoff/` the configurations, the locked limits' copy and the
+cocotb); `benches/` bench scripts; `plots/` the plot scripts (doc/plots.md); `signoff/` the configurations, the locked limits' copy and the
 pending list; `doc/` the datasheet, the design review record, plots and design-failure notes
 (`doc/failures/`); `tests/unit/` the unit tests; `tests/cases/` the cocotb benches' inputs;
 `tests/faults/` planted faults (patches applied to a copy by `signoff`).
