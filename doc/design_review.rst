@@ -231,8 +231,9 @@ margin or a budget is short while the rows are met, or the datasheet states less
      - Each loop run at most 125 M, the whole run at most 1,000 M, and S2 and S5 as one-corner
        benches. Not met, because the loop alone nearly fills 1,000 M and cannot come down at
        1.0 GHz.
-     - Each bench's ``device_evals_m`` (doc/cost.md, "The total"): about 1,996 M in all, about 100
-       minutes of a two-core machine at CI's 5.3 µs an evaluation (CI ef6fbd8).
+     - Each bench's ``device_evals_m`` (datasheet, section 21): 2,375 M in the spec check with
+       s5's cut, about 142 minutes of a two-core machine at 5.62 µs an evaluation with static_mm
+       (benches/cost_estimate.py on the clean-clone CI of 3833841).
      - open: ``T1``, ``boodle:spec:r13_loop_cost``
    * - T2
      - ``relock_cycles`` judged on the unannounced step fails by construction, since the monitor's
@@ -368,17 +369,24 @@ margin or a budget is short while the rows are met, or the datasheet states less
      - major
      - Each seeded draw's block delays go into the model's table slots, and the row is
        ``max(|μ + 3σ|, |μ − 3σ|)`` of the signed error.
-     - ``static_mm`` at ss, at both range ends and the range's worst frequency. No run yet.
-     - open: ``U7``, built by a later issue
+     - ``static_mm`` at ss (30 draws on RX, TCTRL, SMP, OBUF, the spine and the replica):
+       1.13 % at 1.0 GHz, 3.48 % at 2.0 GHz, 10.43 % at 1.767 GHz, where the draws lock either
+       side of a band-1 code boundary (signoff sim 9073196, ``static_mm``). ``make loop_mm``: with
+       the line nominal each draw moves the transistor loop within 0.05 % of T of the model's move
+       (datasheet, section 11).
+     - open: ``boodle:spec:static_mm_worst`` (three attempts, doc/failures/u7_static_mismatch.md)
    * - U8
      - The budget takes LSB/2 at 2.0 GHz only. Mid-range at ss the loop tracks in band 1 near code
        10, where an LSB is 6.8 % of T and the static error reaches 3.8 %.
      - minor
      - The datasheet gives the static error and the dither worst over the whole range. The fine
        interpolating stage is the fix.
-     - ``model`` sweep in 1 MHz steps at every corner, and ``loop`` at each corner's worst
-       frequency (``make worst``). No run yet.
-     - open: ``U8``, built by a later issue; ``dither_stretch``
+     - ``model`` sweep in 1 MHz steps at every corner (rows ``u8_static_worst``,
+       ``u8_dither_worst``): 2.81 / 3.76 / 2.73 % of T at tt 1.258 / ss 1.767 / ff 1.624 GHz
+       (signoff sim 7c2c550, ``model``); ``loop`` there: 2.32 / 3.85 / 1.77 % (``make worst`` at
+       7c2c550; datasheet, section 6). With U7's and U9's terms the worst passes 6 %.
+     - open: ``u8_with_terms``, ``u8_dither_worst``, ``dither_stretch`` (three attempts,
+       doc/failures/u8_static_range.md)
    * - U9
      - The replica's RX copy does not see the pad's edge rate: a 60 ps edge moves the static error
        by 1.6 to 2.0 % of T at 2.0 GHz against a 0.3 % plan.
@@ -412,7 +420,7 @@ margin or a budget is short while the rows are met, or the datasheet states less
        a bench and 100 minutes on 2 cores leave no room for the new benches.
      - major
      - The loop stays out of the per-bench cap, the 2-core target is set from the new benches'
-       counts, and TCTRL's mismatch draws run in one bench (``tctrl_mm``).
+       counts, and TCTRL's mismatch draws run in one bench (``static_mm``, which took in ``tctrl_mm``).
      - Each bench's ``device_evals_m`` (doc/cost.md), as T1.
      - open: ``T1``, ``boodle:spec:r13_loop_cost``
    * - V3
@@ -420,8 +428,9 @@ margin or a budget is short while the rows are met, or the datasheet states less
        3σ of a signed error.
      - major
      - U7's table slots a draw and ``max(|μ ± 3σ|)``.
-     - U7's ``static_mm``. No run yet.
-     - open: ``U7``, built by a later issue
+     - U7's ``static_mm`` derives each draw's offset from its table slots, with the launch
+       cancelling, and its rows take ``max(|μ ± 3σ|)`` (signoff sim 9073196, ``static_mm``).
+     - closed
    * - V4
      - U6's four-equal rule trips at a true lock in MODE 1 (N = 7, ss 1.0 GHz, R8's drift) and never
        acts in S4's run.
