@@ -395,7 +395,7 @@ Each chapter below holds the design and the figures of the blocks and benches be
 | chapter | blocks | benches |
 |---|---|---|
 | The delay line (`line.md`) | `dcdl_cell`, `dcdl`, `ldrv` | `dcdl_cell`, `line`, `line_mm`, `glitch`, `ripple` |
-| The timing controller and the sampler (`tctrl_smp.md`) | `tctrl`, `smp` | `tctrl`, `tctrl_mm`, `tctrl_cases`, `smp`, `startup` |
+| The timing controller and the sampler (`tctrl_smp.md`) | `tctrl`, `smp` | `tctrl`, `static_mm`, `tctrl_cases`, `smp`, `startup` |
 | The receiver, the output buffer, the replica and the spine stand-in (`rx_obuf.md`) | `rx`, `obuf`, `replica`, `spine` | `rx`, `obuf`, `oe_runt`, `replica`, `s2` |
 | The logic, the behavioural blocks, the IP's netlist and the loop benches (`logic_loop.md`) | `boodle_ctrl`, `boodle_core` | `logic_tb`, `loop_behav`, `loop`, `s5` |
 | The register map and the logic's pins (`registers.md`) | `boodle_ctrl` | `logic_tb`, `logic` |

@@ -267,7 +267,7 @@ power-up state moves rst_dff's first edge by 1.5 ps).
   point at ff does not solve. A deck of the whole IP that holds TCTRL and SMP needs the same.
 - The loads are the IP's as built when these runs were made (dcdl_cell: 2 + 2 fins of clk_edge per
   cell; ldrv: 4-fin P and 2-fin N per bit on rst_dcdl, plus its 4 + 4-fin pass gate).
-- Mismatch: TCTRL's decision-edge matching has its own bench, tctrl_mm (section "Decision-edge
+- Mismatch: TCTRL's decision-edge matching is measured in the static_mm bench (section "Decision-edge
   matching under mismatch"). SMP's aperture under mismatch was run only as scratch decks at ss,
   2 GHz: 16 samples, mean -1.02 ps, sigma 0.52 ps, worst -1.92 ps (1 % of T = 5 ps in the static
   phase-error budget); the smp bench does not loop over seeds.
@@ -277,7 +277,7 @@ power-up state moves rst_dff's first edge by 1.5 ps).
 
 ## Decision-edge matching under mismatch
 
-The tctrl_mm bench (`benches/tctrl_mm.py`) runs TCTRL 31 times: the nominal cell (sample 0) and 30
+The static_mm bench (`benches/static_mm.py`; until 9073196 the tctrl_mm bench) runs TCTRL 31 times: the nominal cell (sample 0) and 30
 samples, each with `delvtrand` on every one of its 226 devices, drawn from a normal of the corner's
 `vt_sigma_mv` (15 mV) by numpy's default generator seeded 1000 × seed + sample (seed 1 unless
 SIGNOFF_SEED is set). Each run uses the tctrl bench's ck, loads and step control and lasts 7.75
@@ -288,7 +288,8 @@ minus the delay of the launch it judges (clk_edge rising at C1). The row's figur
 max(|mu + 3 sigma|, |mu - 3 sigma|) over the 30 samples, in the worse of the two steps.
 
 The table gives the run `signoff sim signoff/boodle.toml tctrl_mm --corner ss` (commit 19bbb01,
-2.0 GHz; rerun at db07cb9 with the rows, every figure the same: both rows met).
+2.0 GHz; rerun at db07cb9 with the rows, every figure the same: both rows met). static_mm gives
+the same figure from the same decks and seeds (2.313 ps, signoff sim 9073196, static_mm, ss).
 
 | figure (tctrl_mm, ss) | acquisition step | tracking step | budget |
 |---|---|---|---|
