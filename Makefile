@@ -171,3 +171,26 @@ flow-delays:
 
 clean:
 	rm -rf build
+
+# Design review U9: the loop at ss and tt, 2.0 GHz, with 15, 30 and 60 ps input edges (20-80 % at
+# the pad, `--at src_edge_ps`), each in its own folder under $(EDGES_DIR), $(EDGES_J) at a time;
+# then benches/edges_table.py writes $(EDGES_DIR)/table.md and fails on a run that failed.
+# edges-table writes the table again from the runs already made.
+EDGES_DIR ?= build/edges
+EDGES_J ?= 2
+EDGES_CORNERS := ss tt
+EDGES_PS := 15 30 60
+
+.PHONY: edges edges-table
+
+edges: setup netlists rtl
+	rm -rf $(EDGES_DIR) && mkdir -p $(EDGES_DIR)
+	echo "signoff sim $(HEAD_COMMIT), loop, 2.0 GHz" > $(EDGES_DIR)/run.txt
+	for c in $(EDGES_CORNERS); do for e in $(EDGES_PS); do echo $$c $$e; done; done | \
+	  xargs -P $(EDGES_J) -n 2 sh -c 'signoff sim $(CONFIG) loop --corner $$0 --at fin_ghz=2.0 \
+	    --at src_edge_ps=$$1 -j 1 --out $(EDGES_DIR)/$$0_$$1 > $(EDGES_DIR)/$$0_$$1.log 2>&1; \
+	    echo "edges $$0 $$1 ps: signoff exit $$?"'
+	$(MAKE) edges-table
+
+edges-table:
+	$(PYTHON) benches/edges_table.py $(EDGES_DIR)

@@ -53,8 +53,10 @@ voids the run (doc/failures/loop_rerun_void.md); an abort is an error of the ben
 import os
 import sys
 
+import numpy as np
+
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from common import BenchError, figure, main  # noqa: E402
+from common import BenchError, crossings, figure, main  # noqa: E402
 import agreement  # noqa: E402
 import loopdeck  # noqa: E402
 from model import tables  # noqa: E402
@@ -86,16 +88,51 @@ def body(corner):
     if corner.process not in CHGTOL:
         raise BenchError(f"no chgtol set for process {corner.process} (benches/loop.py, CHGTOL)")
     chgtol = corner.param("chgtol", CHGTOL[corner.process])
+    stim = input_edge(corner, fin)
     waves, stim, info = loopdeck.simulate(corner, fin, choice, "loop", netlist=corner.netlist,
                                           tmax_ps=TMAX_PS, trtol=trtol,
                                           options=f"{OPTIONS} chgtol={chgtol:g}",
-                                          extra=loopdeck.START)
+                                          extra=loopdeck.START, stim=stim)
     res = loopdeck.measure(waves, stim, corner.vdd)
     print(f"tmax_ps = {TMAX_PS:g}")
     print(f"chgtol_c = {chgtol:g}")
     print(f"xtrtol = {trtol:g}")
+    print(f"src_ramp_ps = {stim.src_edge * 1e12:.4g}")
     loopdeck.report(res, info, stim)
+    pad_edges(waves, res, corner.vdd)
     model_agreement(corner, waves, stim, res)
+
+
+def input_edge(corner, fin):
+    """The stimulus; `--at src_edge_ps=E` sets the pad's 20-80 % edge (default: loopdeck.SRC_EDGE
+    at the source, 0-100 %)."""
+    stim = loopdeck.Stimulus(fin, corner.vdd)
+    edge = corner.param("src_edge_ps", 0.0)
+    if edge:
+        tau = loopdeck.PAD_R * corner.r_spread * (loopdeck.PAD_C + corner.wire_ff * 1e-15) \
+            * corner.c_spread
+        stim.src_edge = loopdeck.source_ramp(edge * 1e-12, tau)
+        if stim.src_edge > stim.T / 4:
+            raise BenchError(f"a {stim.src_edge * 1e12:.1f} ps source ramp leaves no flat top "
+                             f"at {fin} GHz")
+    return stim
+
+
+def pad_edges(waves, res, vdd):
+    """pad_edge_ps / pad_edge_fall_ps: 20-80 % at the pad (RX's input), mean over the window."""
+    w0, w1 = res["window"][:2]
+    t, v = waves["pad"]
+    out = {}
+    for edge, a, b in (("rise", 0.2, 0.8), ("fall", 0.8, 0.2)):
+        ta = crossings(t, v, a * vdd, edge)
+        tb = crossings(t, v, b * vdd, edge)
+        ta = ta[(ta >= w0) & (ta < w1)]
+        d = [tb[tb > x][0] - x for x in ta if len(tb[tb > x])]
+        if len(d) < 10:
+            raise BenchError(f"pad: {len(d)} {edge} edges measured in the window")
+        out[edge] = float(np.mean(d))
+    figure("pad_edge_ps", out["rise"] * 1e12, "ps")
+    figure("pad_edge_fall_ps", out["fall"] * 1e12, "ps")
 
 
 def model_agreement(corner, waves, stim, res):

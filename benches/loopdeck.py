@@ -96,7 +96,36 @@ def _logic_delays():
 
 LOGIC_DELAY = _logic_delays()
 LOGIC_EDGE = 15e-12    # the logic's output edges, 0 to vdd
-SRC_EDGE = 15e-12      # the ideal source's and rstn's edges
+SRC_EDGE = 15e-12      # the ideal source's and rstn's edges (0-100 %, linear)
+PAD_R, PAD_C = 50.0, 30e-15    # Rs and Cpad at r_spread = c_spread = 1 (build_deck's pad)
+
+
+def pad_edge(ramp, tau):
+    """20-80 % time at the pad of a linear 0-100 % source ramp RAMP through the pad's RC TAU."""
+    def v(t):
+        if t <= ramp:
+            return (t - tau * (1 - np.exp(-t / tau))) / ramp
+        return 1 - tau * (1 - np.exp(-ramp / tau)) / ramp * np.exp(-(t - ramp) / tau)
+
+    def cross(level):
+        lo, hi = 0.0, ramp + 40 * tau
+        for _ in range(200):
+            mid = (lo + hi) / 2
+            lo, hi = (mid, hi) if v(mid) < level else (lo, mid)
+        return (lo + hi) / 2
+    return cross(0.8) - cross(0.2)
+
+
+def source_ramp(edge, tau):
+    """The source's 0-100 % ramp that gives EDGE (20-80 %) at the pad through TAU."""
+    if edge <= pad_edge(1e-15, tau) * 1.001:
+        raise BenchError(f"a {edge * 1e12:.2f} ps pad edge is faster than the pad's RC allows "
+                         f"({pad_edge(1e-15, tau) * 1e12:.2f} ps)")
+    lo, hi = 1e-15, 10 * edge
+    for _ in range(200):
+        mid = (lo + hi) / 2
+        lo, hi = (mid, hi) if pad_edge(mid, tau) < edge else (lo, mid)
+    return (lo + hi) / 2
 PCLK_MHZ = 97.3        # APB clock in the retune run, asynchronous to the input
 RETUNE_HOLD = 200e-9   # CTRL.RETUNE held high this long in the retune run (pclk rises)
 # CTRL (doc/registers.md) with MODE 0, N 2, MAN_BAND 0, MAN_CODE 24 (the reset values) and
@@ -111,7 +140,7 @@ VECTORS = [  # name, ngspice vector
     ("lock", "v(lock)"), ("range_err", "v(range_err)"), ("retune", "v(retune)"),
     ("track", "v(track)"), ("oe", "v(oe)"), ("clk_out", "v(clk_out)"),
     ("spine_out", "v(spine_out)"), ("rstn", "v(rstn)"), ("code", "v(code)"), ("band", "v(band)"),
-    ("i_ip", "vip#branch"),
+    ("i_ip", "vip#branch"), ("pad", "v(pad)"),
 ]
 
 
@@ -137,6 +166,7 @@ class Stimulus:
     # period and APB idle (pclk_free, s), and the IP's supply as a PWL source's lines (vip)
     pclk_free = None
     vip = None
+    src_edge = SRC_EDGE    # the source's 0-100 % ramp (loop: source_ramp of src_edge_ps)
 
     def __init__(self, fin_ghz, vdd, retune=False, ctrl=None, t_end=None, pin_retune=None):
         self.fin_ghz = fin_ghz
@@ -203,7 +233,7 @@ class Stimulus:
         return self.rise(self.k_c1) - self.T / 4 if self.k_step is not None else None
 
     def source_pwl(self):
-        v, e, pts = self.vdd, SRC_EDGE / 2, ["0 0"]
+        v, e, pts = self.vdd, self.src_edge / 2, ["0 0"]
         for k in range(self.k_max):
             tr = self.rise(k)
             tf = tr + self.T / 2
