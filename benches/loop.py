@@ -63,6 +63,9 @@ from model import tables  # noqa: E402
 
 # The transient's cost levers (see COST above; doc/logic_loop.md, "The loop's simulation settings")
 TMAX_PS = 30.0     # largest step: the truncation-error test sets the steps, this only caps them
+# largest step with `--at src_edge_ps`: at 30 ps a 60 ps edge aborted at tt and ss (a 15 ps step
+# across the pad's falling edge; doc/failures/u9_input_edge.md); 10 ps ran through at tt
+TMAX_EDGE_PS = 5.0
 # C, the charge floor of the truncation-error test, below this kit's 0.1-3 fC node charges so
 # that the test acts on every node (COST above). 1e-16 at every corner: 3e-16 at ff aborted at
 # off-grid frequencies (design review U10; doc/failures/loop_offgrid_abort.md). `--at chgtol=C`
@@ -89,12 +92,13 @@ def body(corner):
         raise BenchError(f"no chgtol set for process {corner.process} (benches/loop.py, CHGTOL)")
     chgtol = corner.param("chgtol", CHGTOL[corner.process])
     stim = input_edge(corner, fin)
+    tmax = TMAX_EDGE_PS if corner.param("src_edge_ps", 0.0) else TMAX_PS
     waves, stim, info = loopdeck.simulate(corner, fin, choice, "loop", netlist=corner.netlist,
-                                          tmax_ps=TMAX_PS, trtol=trtol,
+                                          tmax_ps=tmax, trtol=trtol,
                                           options=f"{OPTIONS} chgtol={chgtol:g}",
                                           extra=loopdeck.START, stim=stim)
     res = loopdeck.measure(waves, stim, corner.vdd)
-    print(f"tmax_ps = {TMAX_PS:g}")
+    print(f"tmax_ps = {tmax:g}")
     print(f"chgtol_c = {chgtol:g}")
     print(f"xtrtol = {trtol:g}")
     print(f"src_ramp_ps = {stim.src_edge * 1e12:.4g}")
