@@ -60,8 +60,8 @@ def table(out):
             moves.append(f"- {c}: the move from 15 to 60 ps is not measured (a run failed).")
     run = open(os.path.join(out, "run.txt")).read().strip() if \
         os.path.exists(os.path.join(out, "run.txt")) else "run not recorded"
-    text = "\n".join([f"Run: {run}; {FIN_GHZ:g} GHz, input edges given as 20-80 % at the pad "
-                      "(RX's input).", "", *rows, "", *moves, ""])
+    text = "\n".join([f"Run: {run}; input edges given as 20-80 % at the pad (RX's input).", "",
+                      *rows, "", *moves, ""])
     return text, failed
 
 

@@ -114,10 +114,10 @@ C {lab_pin.sym} 260 450 0 0 {name=l_260_450 lab=vss}
 C {res.sym} 520 420 0 0 {name=Rpad m=1 value=\{2000*r_spread\}}
 C {lab_pin.sym} 520 390 0 0 {name=l_520_390 lab=so}
 C {lab_pin.sym} 520 450 0 0 {name=l_520_450 lab=padr}
-C {capa.sym} 780 420 0 0 {name=Cpad m=1 value=\{0.25e-15*c_spread+wire_ff*1e-15*c_spread\} why="pad C copy 0.25 fF, not 30 fF / 40: the RX copy's 6 / 10 fins add 0.7 fF; replica within -1.1 to +0.4 ps of the main path"}
+C {capa.sym} 780 420 0 0 {name=Cpad m=1 value=\{0.25e-15*c_spread+wire_ff*1e-15*c_spread\} why="pad C copy 0.25 fF, not 30 fF / 40: the RX copy's 8 / 10 fins add 0.8 fF; replica within -0.6 to +0.6 ps of the main path"}
 C {lab_pin.sym} 780 390 0 0 {name=l_780_390 lab=padr}
 C {lab_pin.sym} 780 450 0 0 {name=l_780_450 lab=vss}
-C {devices/pfet.sym} 1040 420 0 0 {name=Np_rx1 model=pmos_lvt l=20n nfin=6 why="RX input stage copy at 1/2 (12 -> 6)"}
+C {devices/pfet.sym} 1040 420 0 0 {name=Np_rx1 model=pmos_lvt l=20n nfin=8 why="RX input stage copy at 1/2 (16 -> 8)"}
 C {lab_pin.sym} 1060 450 0 1 {name=l_1060_450 lab=rn1}
 C {lab_pin.sym} 1020 420 0 0 {name=l_1020_420 lab=padr}
 C {lab_pin.sym} 1060 390 0 1 {name=l_1060_390 lab=vdd}
