@@ -44,7 +44,8 @@ def table(out):
                 g, s = read_point(out, c, e)
             except OffgridError as err:
                 failed += 1
-                rows.append(f"| {c} | {e} / - | - | failed | - | - | - | - |")
+                state = "failed" if os.path.isdir(os.path.join(out, f"{c}_{e}")) else "not run"
+                rows.append(f"| {c} | {e} / - | - | {state} | - | - | - | - |")
                 print(f"edges: {c} {e} ps failed: {err}", file=sys.stderr)
                 continue
             signed[e] = s
@@ -57,7 +58,8 @@ def table(out):
             moves.append(f"- {c}: the signed error moves by {d:+.2f} % of T from 15 to 60 ps, "
                          f"{verdict} the {LIMIT_PCT:g} % of design review U9.")
         else:
-            moves.append(f"- {c}: the move from 15 to 60 ps is not measured (a run failed).")
+            moves.append(f"- {c}: the move from 15 to 60 ps is not measured (a run failed or was "
+                         "not run).")
     run = open(os.path.join(out, "run.txt")).read().strip() if \
         os.path.exists(os.path.join(out, "run.txt")) else "run not recorded"
     text = "\n".join([f"Run: {run}; input edges given as 20-80 % at the pad (RX's input).", "",
@@ -74,7 +76,8 @@ def main(argv):
         fh.write(text)
     print(text)
     if failed:
-        print(f"edges: {failed} of {len(CORNERS) * len(EDGES)} runs failed", file=sys.stderr)
+        print(f"edges: {failed} of {len(CORNERS) * len(EDGES)} runs failed or not run",
+              file=sys.stderr)
         return 1
     return 0
 
