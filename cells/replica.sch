@@ -4,12 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {replica: the delay of RX, OBUF, spine and sample_range's gate} -400 -400 0 0 0.4 0.4 {}
-T {replica: dl_out -> OBUF gate and driver copy (1/4) -> spine copy (1/4) -> pad R and C copy -> RX copy (1/2)} -400 -360 0 0 0.22 0.22 {}
-T {-> copy of TCTRL's ck-to-sample_range path (INV, NOR2, NOR2) -> inverter -> fb. Each copy sees the edge its original sees in the main path.} -400 -338 0 0 0.22 0.22 {}
-T {Delay = t_rx + t_obuf + t_spine + d_sr at reset trim 00. trim[1:0] in two's complement: 01 +1 step, 11 -1, 10 -2.} -400 -316 0 0 0.22 0.22 {}
-T {Co = 0.5 fF (not 20 fF / 4) and Cso = 0.35 fF pay for the output inverter and the 1/4 copies' wire loads;} -400 -294 0 0 0.22 0.22 {}
-T {Ct0 0.45 fF (+1) and Ct1 1.4 fF (-2) on fb, each plate bled to vss by 1 Gohm x r_spread.} -400 -272 0 0 0.22 0.22 {}
+T {cells/replica.sch: the delay of RX, OBUF, spine and decision edge} -400 -400 0 0 0.4 0.4 {}
 C {ipin.sym} -350 0 0 0 {name=p1 lab=in}
 C {ipin.sym} -350 40 0 0 {name=p2 lab=trim[1:0]}
 C {opin.sym} -350 80 0 0 {name=p3 lab=fb}

@@ -4,17 +4,17 @@ K {}
 V {}
 S {}
 E {}
-T {rx: pad clock receiver (two inverters)} -400 -400 0 0 0.4 0.4 {}
+T {cells/rx.sch: pad clock receiver} -400 -400 0 0 0.4 0.4 {}
 C {ipin.sym} -350 0 0 0 {name=p1 lab=pad}
 C {opin.sym} -350 40 0 0 {name=p2 lab=ck}
 C {iopin.sym} -350 80 0 0 {name=p3 lab=vdd}
 C {iopin.sym} -350 120 0 0 {name=p4 lab=vss}
-C {devices/pfet.sym} 0 0 0 0 {name=Np_in model=pmos_lvt l=20n nfin=16 why="input stage 16 P / 20 N: a 60 ps pad edge moves the rising delay by 2.4 ps at ss, not 8 (U9), and ck's duty by 0.9 %, not 1.6 % as 12 / 20 did; 2.1 fF on the 30 fF pad"}
+C {devices/pfet.sym} 0 0 0 0 {name=Np_in model=pmos_lvt l=20n nfin=16 why="input stage: a 60 ps pad edge moves the rising delay 2.4 ps at ss and ck's duty 0.9 %; 2.1 fF on the 30 fF pad"}
 C {lab_pin.sym} 20 30 0 1 {name=l_20_30 lab=n1}
 C {lab_pin.sym} -20 0 0 0 {name=l_-20_0 lab=pad}
 C {lab_pin.sym} 20 -30 0 1 {name=l_20_-30 lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=l_20_0 lab=vdd}
-C {devices/nfet.sym} 260 0 0 0 {name=Nn_in model=nmos_lvt l=20n nfin=20 why="input stage 16 P / 20 N: a 60 ps pad edge moves the rising delay by 2.4 ps at ss, not 8 (U9), and ck's duty by 0.9 %, not 1.6 % as 12 / 20 did; 2.1 fF on the 30 fF pad"}
+C {devices/nfet.sym} 260 0 0 0 {name=Nn_in model=nmos_lvt l=20n nfin=20 why="input stage: a 60 ps pad edge moves the rising delay 2.4 ps at ss and ck's duty 0.9 %; 2.1 fF on the 30 fF pad"}
 C {lab_pin.sym} 280 -30 0 1 {name=l_280_-30 lab=n1}
 C {lab_pin.sym} 240 0 0 0 {name=l_240_0 lab=pad}
 C {lab_pin.sym} 280 30 0 1 {name=l_280_30 lab=vss}

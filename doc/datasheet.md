@@ -686,6 +686,39 @@ A step of 3 % or less while tracking is followed by tracking alone. The IP there
 frequency change announced by `retune`; the unannounced cases above are what a missed
 announcement costs, not a mode of use.
 
+### Static phase error against the input edge
+
+The loop bench takes the input edge as `--at src_edge_ps=E`, 20-80 % at the pad (RX's input).
+The ideal source then ramps 0-100 % in the time that gives E through Rs and Cpad, and the bench
+prints the pad's measured 20-80 % edge as `pad_edge_ps`. Without the parameter the source keeps
+its 15 ps 0-100 % ramp, which is 9.27 ps (20-80 %) at the pad at ss and 9.17 ps at tt (signoff
+sim 4447d6d, loop, ss 2.0 GHz and tt 1.0 GHz). Runs with the parameter take a 5 ps largest step,
+because at 30 ps the 60 ps edges aborted (`failures/u9_input_edge.md`). `make edges` runs the six
+points of the table below.
+
+The table below gives the signed static error at 2.0 GHz: spine output less the ideal source,
+mean over the tracking window, in % of T (signoff sim 4447d6d, loop, ss and tt, 2.0 GHz, each
+point a run of its own with `--at src_edge_ps`).
+
+| corner | 15 ps | 60 ps | move, 15 to 60 ps |
+|---|---|---|---|
+| tt | +0.08 % | +0.45 % | +0.37 % of T |
+| ss | -4.63 % | -4.08 % | +0.54 % of T |
+
+The dither is the same at both edges: 5.56 and 5.54 % of T at tt, 9.67 and 9.87 % at ss. The 30 ps points
+were not run on these cells. On the cells before (RX input stage 4 P / 4 N) the error moved by
++0.73 % at ss and +0.58 % at tt from 15 to 30 ps (make edges, signoff sim 6df61ee, loop, 2.0 GHz).
+From 15 to 60 ps at ss it moved by +1.63 % (the 60 ps point with a 5 ps largest step, run by hand
+on the same deck). RX's input stage is now 16 P / 20 N fins.
+
+An RX input stage of 12 P / 20 N moved the error by only +0.19 % (tt, 15 to 60 ps; signoff sim
+8420011), but it widened ck's high phase at slow edges (52 % at 60 ps, ss). At ss with a 60 ps
+edge that loop then lost lock after locking: ck's falling edge times clk_sar, and the logic's late
+code outputs at ss (pending `flow_setup`) reach the line while a launched edge is in flight.
+
+The IP needs an input edge of 60 ps or faster (20-80 % at the pad): over 15 to 60 ps the static
+error moves by at most 0.54 % of T at 2.0 GHz (ss). Slower edges were not run.
+
 ## 20. Manual band change
 
 In MODE 3 a new MAN_BAND loads behind a shut gate, with MAN_CODE, in the order of design review U3

@@ -29,8 +29,9 @@ Conditions common to the benches:
 
 ## rx: pad clock receiver (4 devices; ports `pad ck vdd vss`)
 
-Two inverters: input 4/4 fins (0.47 fF on the pad, 1.5 % of the 30 fF: the pad's RC grows by
-0.02 ps), output 12/12 fins into TCTRL's ck (3.1 to 4.0 fF over the corners, a fan-out near 3). Equal P and N fins put
+Two inverters: input 16 P / 20 N fins (2.1 fF on the 30 fF pad), sized so that a slow pad edge
+moves the rising delay little (2.4 ps at ss from a 15 to a 60 ps 20-80 % edge, design review U9;
+4/4 fins moved it 8 ps, doc/failures/u9_input_edge.md), output 12/12 fins into TCTRL's ck (3.1 to 4.0 fF over the corners, a fan-out near 3). Equal P and N fins put
 both switching thresholds near vdd/2 and make rise and fall delays equal, which keeps ck's duty
 cycle at 50 % (the step timing uses ck's falling edge).
 
@@ -249,9 +250,10 @@ stages, each fed the edge its original sees in the main path:
 1. OBUF's gate and driver at 1/4 (NAND 2 P / 5 + 7 N fins with the enable devices tied on, driver 8/8) on
    dl_out, as OBUF is: both see the line's slow edge.
 2. The spine at 1/4 (pre-drivers 2/2, drivers 8/8) on the OBUF copy's output.
-3. The pad's R and C scaled by 40 (2 kohm x r_spread, 0.75 fF x c_spread) on the spine copy's
-   output: a sharp edge, as RX has from the ideal source.
-4. RX at 1/2 (2/2, 6/6), with a dummy 5/5 inverter for the rest of TCTRL's ck load (halved).
+3. The pad's R and C scaled by 40 (2 kohm x r_spread, 0.25 fF x c_spread; the RX copy's input
+   adds 0.8 fF) on the spine copy's output: a sharp edge, as RX has from a fast source.
+4. RX at 1/2 (input 8 P / 10 N, output 6/6), with a dummy 5/5 inverter for the rest of TCTRL's ck
+   load (halved).
 5. TCTRL's path from ck to sample_range's falling edge, copied from cells/tctrl.sch at full size:
    ckc = INV(ck) 3/3, z = NOR2(ckc, hs) (NMOS 2, PMOS stack 6), sample_range = NOR2(z, c1bs)
    (NMOS 4, PMOS stack 6), with hs and c1bs held low.
