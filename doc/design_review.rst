@@ -393,8 +393,13 @@ margin or a budget is short while the rows are met, or the datasheet states less
      - minor
      - The datasheet states the static error against the edge rate, and RX's input stage is sized
        for at most 1 % of T per 50 ps.
-     - ``loop`` at ss and tt 2.0 GHz with 15, 30 and 60 ps edges (``make edges``). No run yet.
-     - open: ``U9``, built by a later issue
+     - ``loop`` at ss and tt 2.0 GHz with 15, 30 and 60 ps edges (``make edges``; datasheet,
+       section 19). RX's input stage is now 16 P / 20 N fins and the replica's RX copy 8 / 10: from
+       15 to 60 ps the error moves +0.54 % of T at ss and +0.37 % at tt (signoff sim 4447d6d,
+       ``loop``, 2.0 GHz), against +1.63 % at ss with the 4 / 4 stage
+       (doc/failures/u9_input_edge.md). The change moves the static error at ss 2.0 GHz to 4.80 %
+       (met) and puts ``model_agreement`` at tt 1.0 GHz at 40.03 % (pending, as at ss 2.0 GHz).
+     - closed; ``boodle:spec:model_agreement``
    * - U10
      - The step control has no margin at ff: the loop aborts off the grid, and the model's ff line
        runs abort on small OBUF changes, so the balanced OBUF was reverted.
