@@ -23,7 +23,7 @@ def read_log(path):
         raise TableError(f"{path}: missing")
     figs, extra = {}, {}
     for ln in open(path):
-        if ln.startswith("bench error") or "timestep too small" in ln:
+        if ln.startswith("bench error") or "timestep too small" in ln.lower():
             raise TableError(f"{path}: {ln.strip()}")
         m = FIGURE.match(ln)
         if m:

@@ -73,7 +73,7 @@ def table(out):
             continue
         f = m["u8_static_worst_ghz"]
         cells, failed = loop_cells(out, c, f)
-        bad += failed
+        bad += failed or not all(k in m for k in WHERE)
         where = (" / ".join(f"{m[k]:.0f}" for k in WHERE) if all(k in m for k in WHERE)
                  else "no lock in the model")
         rows.append(f"| {c} | {f:.3f} | {m['u8_static_worst_signed_pct']:+.2f} / {where} | "
