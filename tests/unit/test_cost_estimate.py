@@ -104,7 +104,8 @@ def test_schedule_flow_holds_every_slot():
 def test_points_known_answer(tmp_path):
     run, _ = make_run(tmp_path)
     pts = ce.points(os.path.join(run, "spec"), "spec")
-    assert [(p["bench"], p["point"]) for p in pts] == [("flow", "tt"), ("line", "tt"), ("loop", "tt")]
+    assert [(p["bench"], p["point"]) for p in pts] == [("flow", "tt"), ("line", "tt"),
+                                                       ("loop", "tt")]
     loop = pts[2]
     assert (loop["evals_m"], loop["ngspice_s"], loop["bench_wall_s"]) == (100.0, 300.0, 340.0)
     assert (loop["start"], loop["end"]) == (T0 + 10.0, T0 + 350.0)

@@ -10,7 +10,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import loop_mm_table as lt  # noqa: E402
 
 # static_mm at ss, 2.0 GHz: its '#' line of the nominal error and its draws' file
-STATIC = """# draw 0: rx -0.61, launch -0.46; error 1p0 +0.502 % (band 1, R 22), 2p0 -1.337 % (band 0, R 20)
+STATIC = """# draw 0: rx -0.61; error 1p0 +0.502 % (band 1, R 22), 2p0 -1.337 % (band 0, R 20)
 # 1p0 (1.000 GHz): nominal +0.453 %, mean +0.496 %, sigma 0.212 %, worst draw +0.989 %
 # 2p0 (2.000 GHz): nominal -1.326 %, mean -1.168 %, sigma 0.772 %, worst draw +2.491 %
 static_mm_2p0_pct = 3.48348 %

@@ -23,7 +23,8 @@ U8_NAMES = {"u8_static_worst_pct", "u8_static_worst_ghz", "u8_static_worst_band"
 
 def bench_model():
     """benches/model.py under another name (the package model/ holds the name `model`)."""
-    spec = importlib.util.spec_from_file_location("bench_model", os.path.join(ROOT, "benches", "model.py"))
+    spec = importlib.util.spec_from_file_location("bench_model",
+                                                  os.path.join(ROOT, "benches", "model.py"))
     mod = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(mod)
     return mod

@@ -11,7 +11,7 @@ import offgrid  # noqa: E402
 import worst_table as wt  # noqa: E402
 
 # the model's U8 figures, as benches/model.py prints them (ss)
-MODEL = """# u8 |static error| worst: 1.767 GHz, band 1, R 10, codes [9, 10]: error -3.76 %, dither 6.77 % of T
+MODEL = """# u8 |static error| worst: 1.767 GHz, band 1, R 10, codes [9, 10]: error -3.76 %
 u8_static_worst_pct = 3.759 %
 u8_static_worst_ghz = 1.767 GHz
 u8_static_worst_band = 1 band
@@ -23,23 +23,16 @@ u8_dither_worst_ghz = 1.795 GHz
 device_evals_m = 24.2517
 # ngspice seconds 104.7 over 19 runs; wall time 155.0 s
 """
-# a loop run, as benches/loopdeck.py prints it
-LOOP = """tmax_ps = 30
-# decision 11: early=0 margin=-12.3 ps  code=10 band=1 track
-# lock at step 9: code 10, band 1
-lock_cycles = 26.548 cycles
-# window: steps 11 to 20, 15.405 to 30.405 ns
-lock_periods = 0.96512 periods
-phase_error_pct = 3.853 %
-# phase error: mean -21.79 ps, peak-to-peak 43.6 ps over the window
-dither_pkpk_ps = 43.6 ps
-dither_pkpk_pct = 7.706 %
-power_uw = 130.4 uW
-track_failures = 0 decisions
-chgtol_c = 1e-16
-device_evals_m = 104.8
-# ngspice seconds 576.1 over 1 runs; wall time 576.3 s
-"""
+# a loop run, as benches/loopdeck.py prints it: its '#' lines, then its figures
+LOOP_FIGS = {"tmax_ps": "30", "lock_cycles": "26.548 cycles", "lock_periods": "0.96512 periods",
+             "phase_error_pct": "3.853 %", "dither_pkpk_ps": "43.6 ps",
+             "dither_pkpk_pct": "7.706 %", "power_uw": "130.4 uW", "track_failures": "0 decisions",
+             "chgtol_c": "1e-16", "device_evals_m": "104.8"}
+LOOP = ("# decision 11: early=0 margin=-12.3 ps  code=10 band=1 track\n"
+        "# lock at step 9: code 10, band 1\n"
+        "# phase error: mean -21.79 ps, peak-to-peak 43.6 ps over the window\n"
+        + "".join(f"{k} = {v}\n" for k, v in LOOP_FIGS.items())
+        + "# ngspice seconds 576.1 over 1 runs; wall time 576.3 s\n")
 NO_LOCK = "# decision 2: early=0 margin=none ps  code=24 band=1 acq\n" \
           "bench error: the loop never locked (run 1.767)\n"
 SS_ROW = ("| ss | 1.767 | -3.76 / 1 / 10 | 6.77 | 3.85 (-3.85) | 7.71 | 26.548 cycles, 0.965 "
