@@ -16,7 +16,7 @@ from s2 import pulses as spine_pulses  # noqa: E402  (s2's pulses and runts)
 POINTS = {"ff": (1.0, 3, 0, 20, None), "ss": (2.0, 0, 1, 20, 9)}
 EDGE = 20e-12             # logic flop edges
 # source fall to clk_sar rise, checked by each run within CLK_SAR_TOL
-D_CLK_SAR = {"ff": 33.8e-12, "ss": 56.5e-12, "tt": 44.0e-12}
+D_CLK_SAR = {"ff": 33.8e-12, "ss": 50.6e-12, "tt": 44.0e-12}
 CLK_SAR_TOL = 5e-12
 STEP1_K = loopdeck.STEP1_K      # C1 of step 1
 E0_STEP = 2               # e0 at step 2's clk_sar

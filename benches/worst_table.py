@@ -50,8 +50,10 @@ def loop_cells(out, corner, f):
         return [why, why, f"{why}: {e}"], True
     text = open(os.path.join(folder, "command.log")).read()
     m, e = LOCK.search(text), MEAN.search(text)
-    where = f", band {m.group(2)}, code {m.group(1)}" if m else ""
-    signed = f" ({float(e.group(1)) * f / 10:+.2f})" if e else ""
+    if not (m and e):
+        return ["failed"] * 2 + [f"failed: {folder}: no lock or mean line"], True
+    where = f", band {m.group(2)}, code {m.group(1)}"
+    signed = f" ({float(e.group(1)) * f / 10:+.2f})"
     return [f"{g['phase_error_pct']:.2f}{signed}", f"{g['dither_pkpk_pct']:.2f}",
             f"{g['lock_cycles']:.3f} cycles, {g['lock_periods']:.3f} periods{where}"], False
 
