@@ -60,7 +60,7 @@ def main():
                  "from 1 MHz", fontsize=9)
     ax.grid(alpha=0.3, which="both", lw=0.4)
     ax.legend(fontsize=7, loc="upper right")
-    save_plot(fig, a.o, os.path.join(a.folder, "jitter_density.csv"), "plot_jitter")
+    save_plot(fig, a.o, os.path.join(a.folder, "jitter_density.csv"), "plots/jitter.py")
     fig.text(0.55, 0.005, a.label, fontsize=7, color="0.3")
     fig.savefig(a.o, dpi=90)
 

@@ -119,7 +119,7 @@ def main():
                    f"{res['relock_cycles']:.2f} from retune's fall, relock_track_failures "
                    f"{res['relock_track_failures']}")
     fig.suptitle(f"BOODLE lock transient: {a.what}\n{summary}", fontsize=10)
-    save_plot(fig, a.out, f"{a.run}/{a.name}.dat", "plot_lock")
+    save_plot(fig, a.out, f"{a.run}/{a.name}.dat", "plots/lock.py")
 
 
 if __name__ == "__main__":

@@ -27,7 +27,7 @@ def main():
     ax.imshow(mpimg.imread(src), interpolation="antialiased")
     ax.set_axis_off()
     ax.set_title(f"boodle_ctrl on ASAP7, placed and routed ({name})", fontsize=8)
-    cm.save_plot(fig, out, src, "plot_placed", dpi=90)
+    cm.save_plot(fig, out, src, "plots/placed.py", dpi=90)
 
 
 if __name__ == "__main__":

@@ -10,7 +10,8 @@ import numpy as np  # noqa: E402
 
 import loopdeck  # noqa: E402
 import s2  # noqa: E402
-from common import ROOT, BenchError, save_plot, crossings, read_wrdata  # noqa: E402
+import plotlib  # noqa: E402
+from common import ROOT, BenchError, save_plot, crossings  # noqa: E402
 
 
 def main():
@@ -24,22 +25,16 @@ def main():
                     help="the run's retune_cycle (benches/s2.py)")
     ap.add_argument("--out", default=os.path.join(ROOT, "doc", "plots", "s2_retune_ss_1g.png"))
     a = ap.parse_args()
-    dat = os.path.join(a.run, "s2.dat")
-    if not os.path.exists(dat):
-        sys.exit(f"plot_s2: {dat} missing: run the s2 bench first")
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    waves = read_wrdata(dat, [n for n, _ in loopdeck.VECTORS])
+    waves = plotlib.run_waves(a.run, "s2.dat", "s2", "plots/s2.py", [n for n, _ in loopdeck.VECTORS])
+    plt = plotlib.pyplot()
     stim = loopdeck.Stimulus(a.fin, a.vdd, pin_retune=(a.retune_cycle, s2.RETUNE_HOLD,
                                                        s2.TRACK_CYCLES))
     try:
         res = loopdeck.measure(waves, stim, a.vdd)
     except BenchError as e:
-        sys.exit(f"plot_s2: {e}")
+        sys.exit(f"plots/s2.py: {e}")
     if not res.get("locked") or res.get("relock_cycles") is None:
-        sys.exit("plot_s2: the run did not lock and relock")
+        sys.exit("plots/s2.py: the run did not lock and relock")
     T, half = stim.T, a.vdd / 2
     flush = [s["t_cs"] for s in res["decisions"] if s["restart"] and s["t_cs"] > res["t_retune"]]
     lock_r = crossings(*waves["lock"], half, "rise")
@@ -94,7 +89,7 @@ def main():
         ax.grid(alpha=0.3)
     fig.suptitle(f"BOODLE, an announced retune (retune_pin {s2.RETUNE_HOLD} cycles): {a.what}\n"
                  f"relock {res['relock_cycles']:.2f} cycles from retune's fall", fontsize=10)
-    save_plot(fig, a.out, f"{a.run}/s2.dat", "plot_s2")
+    save_plot(fig, a.out, f"{a.run}/s2.dat", "plots/s2.py")
 
 
 if __name__ == "__main__":

@@ -9,7 +9,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import numpy as np  # noqa: E402
 
 import glitch_band  # noqa: E402
-from common import ROOT, crossings, read_wrdata, save_plot  # noqa: E402
+import plotlib  # noqa: E402
+from common import ROOT, crossings, save_plot  # noqa: E402
 from s2 import pulses  # noqa: E402
 
 
@@ -22,14 +23,8 @@ def main():
     ap.add_argument("--what", default="glitch_band")
     ap.add_argument("--out", default=os.path.join(ROOT, "doc", "plots", "u3_band_change.png"))
     a = ap.parse_args()
-    dat = os.path.join(a.run, "glitch_band.dat")
-    if not os.path.exists(dat):
-        sys.exit(f"plot_u3: {dat} missing: run the glitch_band bench first")
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    w = read_wrdata(dat, [n for n, _ in glitch_band.VECTORS])
+    w = plotlib.run_waves(a.run, "glitch_band.dat", "glitch_band", "plots/u3.py", [n for n, _ in glitch_band.VECTORS])
+    plt = plotlib.pyplot()
     T, v, half = 1e-9 / a.fin, a.vdd, a.vdd / 2
     ns = lambda t: np.asarray(t) * 1e9
     fig, ax = plt.subplots(2, 1, figsize=(9, 5.6), sharex=True,
@@ -61,7 +56,7 @@ def main():
     ax[1].set_yticklabels(["0", "vdd", "0", "vdd"])
     ax[1].set_xlabel("ns")
     ax[1].legend(loc="upper left", fontsize=7, ncol=2)
-    save_plot(fig, a.out, dat, "plot_u3")
+    save_plot(fig, a.out, os.path.join(a.run, "glitch_band.dat"), "plots/u3.py")
 
 
 if __name__ == "__main__":
