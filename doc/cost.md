@@ -522,7 +522,7 @@ of A (pass) and B (entry), whose delays the rows judge to 1 ps and 0.2 % of T. C
   1e-17, 20 ps largest step, the supply ramped in ten pieces), where every step was 1 ps.
 
 The figures `b3_c24_fall_ps` and `lsb0_fall_ps` and the falling columns of line_table.csv and
-line_codes.csv are gone (plot_tuning reads `delay_rise` only). An acting test was not tried for A
+line_codes.csv are gone (plots/tuning.py reads `delay_rise` only). An acting test was not tried for A
 and B: on the glitch bench's line, at line_mm's chgtol, it lengthened the line's delay by 3 %
 (doc/failures/glitch_step_control.md). A's cost follows the corner's delays (fixed steps).
 
@@ -602,7 +602,7 @@ default chgtol, under which the truncation-error test never acts) cost 79.8 / 44
 The table's former 168 M (tt 35.7 / 19.9, ss 36.4 M) was measured on the bench before the held
 flush (three retunes, fewer cycles; doc/failures/tctrl_retune_row_held.md) and no longer held.
 
-**What changed** (the bench's docstring, COST; plan()):
+**What changed** (the bench's COST and plan(); doc/tctrl_smp.md, "Timing"):
 - The steps: chgtol=1e-16 (below the 0.1-3 fC of this kit's nodes, so the test acts), trtol 1
   (the tightest test), at most 10 ps a step. Looser tests aborted (trtol 2 and 7, chgtol 3e-16
   and 1e-15), and so did a 100 ps cap at trtol 1 (ss 1.0 GHz ran at 12.5 M, ff 2.0 GHz aborted at
@@ -667,7 +667,7 @@ estimated, 1130 s of wall with two ngspice at a time. Most of it was the 4 sweep
 4128 devices, T/500 steps: 40 to 43 M each) and the 84 bisection runs (0.7 M each), which were not
 cases themselves.
 
-Which cases the rows need (argued in the bench's docstring): far from the first flop's decision
+Which cases the rows need (doc/rx_obuf.md, "Runt pulses when oe races dl_out"): far from the first flop's decision
 point a case is a plain open or close with the pulses of every other such case, so only the
 neighbourhood of the flip point can give a narrower or lower pulse. Kept: both periods, both
 directions, `oe` within ±20 ps of both edges of `in`, the metastable case. Changed:
@@ -713,7 +713,7 @@ case runs in that deck.
 
 Kept: the main path and the trim-00 replica on the real blocks in one deck, fixed 1 ps steps, uic
 (an acting test moved the replica's delay by up to 0.66 ps: doc/failures/replica_step_control.md).
-Changed (argued in the bench's docstring):
+Changed (doc/rx_obuf.md, the replica section):
 
 - the replicas at trim 01, 10 and 11, each with its own copy of the line's last cells and an OBUF,
   went to a deck of their own, 2.7 periods long (their OBUFs released at 0.3 T, in's rising edge

@@ -14,7 +14,7 @@ fall's tail, not a rise.
 
 **Fix.** benches/obuf.py: once out's fall has passed 10 % of vdd, it may not come back above it
 until oe_clr falls; a fall that never reaches 10 % fails. "Shuts at once" stays the vdd/2 crossing
-within CLR_PS, as the bench's docstring says. The bench prints the time to 10 % as a comment. The
+within CLR_PS, as doc/rx_obuf.md says (the obuf section). The bench prints the time to 10 % as a comment. The
 check starts where out first reaches 10 %, so where that comes before CLR_PS it starts earlier
 than before.
 
