@@ -81,7 +81,8 @@ and is a listed miss (`failures/logic_r1_sar_step.md`). `plots/lock_tt_1g.png` i
 
 The static phase error, magnitude of the mean over the tracking dither with no trim, is
 0.10 % of T at 1.0 GHz and 3.70 % at 2.0 GHz on the slow corner (clean-clone CI of 626e011,
-`loop`), against 6 %. The model's sweep of 1.950 to 2.000 GHz in 1 MHz steps at ss gives 1.87 %
+`loop`), against 6 %; with RX's input stage resized for the input edge (section 19) it is 4.80 %
+at ss 2.0 GHz (signoff sim 4447d6d, `loop`). The model's sweep of 1.950 to 2.000 GHz in 1 MHz steps at ss gives 1.87 %
 worst (signoff sim 7c2c550, `model`, `r6_phase_error`).
 
 Over the whole range the error is worst mid-range, not at the ends. Band search takes the coarser
@@ -696,20 +697,23 @@ sim 4447d6d, loop, ss 2.0 GHz and tt 1.0 GHz). Runs with the parameter take a 5 
 because at 30 ps the 60 ps edges aborted (`failures/u9_input_edge.md`). `make edges` runs the six
 points of the table below.
 
-The table below gives the signed static error at 2.0 GHz: spine output less the ideal source,
-mean over the tracking window, in % of T (signoff sim 4447d6d, loop, ss and tt, 2.0 GHz, each
-point a run of its own with `--at src_edge_ps`).
+The table below gives the signed static error at 2.0 GHz, spine output less the ideal source, mean
+over the tracking window, in % of T (`make edges`: signoff sim 4447d6d, `loop`, 15 and 60 ps;
+signoff sim f214165, `loop`, 30 ps, on the same cells; table by `benches/edges_table.py`).
 
-| corner | 15 ps | 60 ps | move, 15 to 60 ps |
-|---|---|---|---|
-| tt | +0.08 % | +0.45 % | +0.37 % of T |
-| ss | -4.63 % | -4.08 % | +0.54 % of T |
+| corner | edge at the pad, 20-80 % (ps) | signed error (% of T) | dither pk-pk (% of T) | lock (cycles) |
+|---|---|---|---|---|
+| ss | 15.09 | −4.63 | 9.67 | 26.62 |
+| ss | 30.03 | −4.38 | 9.74 | 26.62 |
+| ss | 60.01 | −4.08 | 9.87 | 26.62 |
+| tt | 15.05 | +0.08 | 5.56 | 26.44 |
+| tt | 30.02 | +0.25 | 5.56 | 26.45 |
+| tt | 60.01 | +0.45 | 5.54 | 26.45 |
 
-The dither is the same at both edges: 5.56 and 5.54 % of T at tt, 9.67 and 9.87 % at ss. The 30 ps points
-were not run on these cells. On the cells before (RX input stage 4 P / 4 N) the error moved by
-+0.73 % at ss and +0.58 % at tt from 15 to 30 ps (make edges, signoff sim 6df61ee, loop, 2.0 GHz).
-From 15 to 60 ps at ss it moved by +1.63 % (the 60 ps point with a 5 ps largest step, run by hand
-on the same deck). RX's input stage is now 16 P / 20 N fins.
+From 15 to 60 ps the error moves by +0.54 % of T at ss and +0.37 % at tt. On the cells before
+(RX input stage 4 P / 4 N) it moved by +0.73 % at ss and +0.58 % at tt from 15 to 30 ps (make
+edges, signoff sim 6df61ee, loop, 2.0 GHz), and by +1.63 % at ss from 15 to 60 ps (the 60 ps point
+with a 5 ps largest step, run on the same deck). RX's input stage is now 16 P / 20 N fins.
 
 An RX input stage of 12 P / 20 N moved the error by only +0.19 % (tt, 15 to 60 ps; signoff sim
 8420011), but it widened ck's high phase at slow edges (52 % at 60 ps, ss). At ss with a 60 ps
