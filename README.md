@@ -21,8 +21,11 @@ attempts: the jitter row (1.712 ps against 1.0, the line's noise at its power bu
 setup row (the code outputs 256 ps after `clk_sar` against 150 at the slow Liberty corner) and
 its DRC row, and with those late code outputs in the loop deck the model agreement at ss 2.0 GHz
 and S5; TCTRL's 3-cycle retune row, one cocotb case, U6's wrong-lock bound and the model's two
-unannounced cases, and the cost rows. The design review's findings U7 to U9, which the last issue
-builds, are listed there too; `doc/design_review.rst` holds every finding with its severity.
+unannounced cases, the cost rows and the 2-core time of the sign-off run (about 142 minutes against
+100). The static error is also given worst over the range (the model's 1 MHz sweep and `make
+worst`), under seeded mismatch (`static_mm`, whose row at the range's worst frequency misses at
+10.43 %) and against the input edge (`make edges`: RX's input stage was resized, 0.54 % of T from
+15 to 60 ps); `doc/design_review.rst` holds every finding with its severity.
 
 ## Block diagram
 
