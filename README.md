@@ -21,7 +21,7 @@ attempts: the jitter row (1.712 ps against 1.0, the line's noise at its power bu
 setup row (the code outputs 256 ps after `clk_sar` against 150 at the slow Liberty corner) and
 its DRC row, and with those late code outputs in the loop deck the model agreement at ss 2.0 GHz
 and S5; TCTRL's 3-cycle retune row, one cocotb case, U6's wrong-lock bound and the model's two
-unannounced cases, the cost rows and the 2-core time of the sign-off run (about 142 minutes against
+unannounced cases, the cost rows and the 2-core time of the sign-off run (143.2 minutes against
 100). The static error is also given worst over the range (the model's 1 MHz sweep and `make
 worst`), under seeded mismatch (`static_mm`, whose row at the range's worst frequency misses at
 10.43 %) and against the input edge (`make edges`: RX's input stage was resized, 0.54 % of T from
@@ -64,7 +64,10 @@ Every figure below is from "CI ef6fbd8": `.ci/run` on a clean clone of commit ef
 `signoff/pending`; spec 94 of 108 items in 2,744 s, faults 12 of 12, 2,772 s in all on 8 cores.
 The rows added since, by issue 14 (the logic's U1 to U6, `glitch_band`), name their own runs; the
 clean-clone `.ci/run` of 626e011 (stock build, empty HOME, 8 cores) gave SIGNOFF OPEN, exit 0,
-spec 106 of 120 items in 2,020 s, faults 19 of 19 in 237 s, 37.7 minutes in all.
+spec 106 of 120 items in 2,020 s, faults 19 of 19 in 237 s, 37.7 minutes in all. The clean-clone `.ci/run` of b3c2c56 (this
+release: U7 to U9, RX's input stage resized for the input edge) gave SIGNOFF OPEN, exit 0, spec 109
+of 124 items in 1,945 s, faults 19 of 19 in 229 s, 36.4 minutes in all; where its figures differ
+from the table below, the datasheet names both.
 Its figures equal those of the clean-clone CI of 623311c (in a run folder with capitals in its
 path), whose one bench error, `tctrl_cases` there, is fixed in afd210e (failure note
 `tctrl_cases_path_case`). "signoff sim X" is `signoff sim signoff/boodle.toml BENCH --corner C` at
@@ -77,7 +80,7 @@ judged at, with its margin (positive is met):
 |---|---|---|---|---|---|
 | lock_cycles | ≤ 30 cycles | 26.62 | ss, 2.0 GHz | 3.38 | met |
 | lock_periods | 0.5 to 1.5 periods | 0.962 | ss, 2.0 GHz | 0.46 | met |
-| static_phase_error | ≤ 6 % of T | 4.22 | ss, 2.0 GHz | 1.78 | met (0.12 % at 1.0 GHz) |
+| static_phase_error | ≤ 6 % of T | 4.80 | ss, 2.0 GHz | 1.20 | met (0.45 % at 1.0 GHz; CI b3c2c56, on the resized RX) |
 | power | ≤ 1000 µW | 191.0 | tt, 2.0 GHz | 809 | met (the transistor blocks) |
 | model_agreement | ≤ 20 % | 48.56 | ss, 2.0 GHz | −28.56 | **missed** (3.69 to 5.09 % at the other five points) |
 | relock_cycles (model) | ≤ 30 cycles | 26.88 | ss | 3.12 | met |
@@ -129,7 +132,7 @@ The project's rows, the architecture's budgets and the design review's runs, at 
 | jitter chain probe, per line cell (R11) | ≤ 208 fs | 366.0 fs: **pending** | CI ef6fbd8, `jitter` |
 | logic testbench | 0 failures | 0 of 254,044 checks | logic_tb of b8aeeef's working tree (Icarus) |
 | loop cost (R13) | ≤ 125 M a run | 102.6 to 182.6 M: **pending** (out of reach at 1.0 GHz) | CI ef6fbd8 |
-| whole run's cost (T1) | ≤ 1,000 M; ≤ 100 minutes of a 2-core machine with CI's ngspice | 2,375 M with s5's cut (the loop 1,049 M), about 142 minutes with static_mm: **pending** | CI 3833841's output through benches/cost_estimate.py; datasheet section 21 |
+| whole run's cost (T1) | ≤ 1,000 M; ≤ 100 minutes of a 2-core machine with CI's ngspice | 2,375 M with s5's cut (the loop 1,049 M), 143.2 minutes: **pending** | CI b3c2c56's output through benches/cost_estimate.py; datasheet section 21 |
 | every row at doubled wire loads (`make wire2x`) | the rows' own | line_lsb0, r6_cell_lsb0, replica_tracking and obuf_gate miss at ss: **pending** `wire2x_misses` | signoff run 8e38930 `-D wire=2` (doc/wire_loads.md) |
 | R1, R8 on transistors (`make r1-tran`, `make r8-tran`) | | built; no result (hours of one core): **pending** | doc/transistor_cases.md |
 

@@ -82,7 +82,8 @@ and is a listed miss (`failures/logic_r1_sar_step.md`). `plots/lock_tt_1g.png` i
 The static phase error, magnitude of the mean over the tracking dither with no trim, is
 0.10 % of T at 1.0 GHz and 3.70 % at 2.0 GHz on the slow corner (clean-clone CI of 626e011,
 `loop`), against 6 %; with RX's input stage resized for the input edge (section 19) it is 4.80 %
-at ss 2.0 GHz (signoff sim 4447d6d, `loop`). The model's sweep of 1.950 to 2.000 GHz in 1 MHz steps at ss gives 1.87 %
+at ss 2.0 GHz (signoff sim 4447d6d, `loop`; 4.80 % and 0.45 % at 1.0 GHz in the clean-clone CI of
+b3c2c56). The model's sweep of 1.950 to 2.000 GHz in 1 MHz steps at ss gives 1.87 %
 worst (signoff sim 7c2c550, `model`, `r6_phase_error`).
 
 Over the whole range the error is worst mid-range, not at the ends. Band search takes the coarser
@@ -219,6 +220,9 @@ The three rows are max(|μ + 3σ|, |μ − 3σ|) of the signed error over the 30
 | `static_mm_1p0` | 1.000 GHz | +0.45 % | +0.50 % | 0.21 % | 1.13 % | met |
 | `static_mm_2p0` | 2.000 GHz | −1.33 % | −1.17 % | 0.77 % | 3.48 % | met |
 | `static_mm_worst` | 1.767 GHz | −3.76 % | +0.15 % | 3.43 % | 10.43 % | missed (pending) |
+
+On U9's resized RX (section 19) the three rows are 0.66 %, 3.27 % and 10.56 % (the clean-clone CI
+of b3c2c56, `static_mm`, ss), and the model bench's `u8_static_worst` at ss is 3.64 % at 1.787 GHz.
 
 The worst frequency is where the target lies on a code boundary of band 1, whose step is 38.3 ps
 (6.8 % of T). Every draw then locks at R = 10 (13 draws, −2.8 to −4.1 %) or at R = 11 (17 draws,
@@ -785,6 +789,8 @@ The whole run on two cores and on CI's eight, with CI's stock ngspice:
 | `signoff run` on 2 cores, estimated | 139.2 min (spec 134.6, faults 4.6) against the 100-minute target, about 142 min with static_mm's net 61.7 M: **pending** (T1) | benches/cost_estimate.py on CI 3833841's output, s5's cut counts, 5.62 us |
 | the same at 5.35 us | 133.9 min | the same |
 | `.ci/run` on 8 cores, measured | 38.2 min (spec 2,075 s, faults 214 s), SIGNOFF OPEN, exit 0 | clean-clone CI of 3833841, FARM_NGSPICE=0 |
+| `.ci/run` on 8 cores, measured, this release | 36.4 min (spec 1,945 s, faults 229 s), SIGNOFF OPEN, exit 0 | clean-clone CI of b3c2c56, FARM_NGSPICE=0, empty HOME |
+| `signoff run` on 2 cores, estimated, this release | 143.2 min at 5.62 us (137.4 at 5.35 us) against 100: **pending** (T1); s5's points 149.07 / 152.64 M on U9's RX, the second over 150 M | benches/cost_estimate.py on the output of the clean-clone CI of b3c2c56 |
 | one loop run (the longest point), 8 cores | 1,421 s, 241.7 M (ff, 1.0 GHz) | the same |
 
 The estimate schedules the points in signoff's start order (the order of the first row that needs
