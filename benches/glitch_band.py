@@ -155,7 +155,7 @@ def deck(corner, plan):
          "Vip vdd_ip 0 {vdd}", "Vb vdd_b 0 {vdd}",
          "* the input clock: ideal source, Rs and Cpad (the loop deck's)",
          "Vsrc src 0", source_pwl(plan),
-         "Rs src pad {50*r_spread}", "Cpad pad 0 {30e-15*c_spread}",
+         *loopdeck.PAD_LINES,
          f"Cw_src src 0 {WIRE}", f"Cw_pad pad 0 {WIRE}",
          "* the sequencer's release (TCTRL's rstn)",
          "Vrstn rstn 0", loopdeck.Stimulus(plan.fin, v).rstn_pwl(),

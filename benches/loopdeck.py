@@ -45,6 +45,7 @@ LOGIC_DELAY = _logic_delays()
 LOGIC_EDGE = 15e-12    # the logic's output edges, 0 to vdd
 SRC_EDGE = 15e-12      # the ideal source's and rstn's edges (0-100 %, linear)
 PAD_R, PAD_C = 50.0, 30e-15    # Rs and Cpad at r_spread = c_spread = 1 (build_deck's pad)
+PAD_LINES = (f"Rs src pad {{{PAD_R:g}*r_spread}}", f"Cpad pad 0 {{{PAD_C * 1e15:g}e-15*c_spread}}")
 
 
 def pad_edge(ramp, tau):
@@ -334,8 +335,7 @@ def build_deck(corner, fin_ghz, choice, name, netlist=None, tmax_ps=2.0, retune=
         "",
         "* the input clock: ideal source, Rs and Cpad (project conventions, \"Simulation\")",
         "Vsrc src 0", stim.source_pwl(),
-        "Rs src pad {50*r_spread}",
-        "Cpad pad 0 {30e-15*c_spread}",
+        *PAD_LINES,
         f"Cw_src src 0 {wire}",
         f"Cw_pad pad 0 {wire}",
         "* the sequencer's release (TCTRL's rstn) and the logic's presetn (the same release)",

@@ -356,7 +356,7 @@ def draw_table(nom, d):
         t[k] = nom[k] + d[k]
     for k in ("obuf_ps", "spine_ps", "replica_ps"):
         t[k] = np.asarray(nom[k], float) + d[k]
-    t["offset_ps"] = t["decide_ps"] - t["launch_ps"] + t["aperture_ps"]
+    t["offset_ps"] = tables.offset_ps(t)
     return t
 
 

@@ -573,8 +573,13 @@ def assemble(c, bands, lines, path, ap, aperture_measured, led):
         "t_band_ps": np.array(T_BAND) * ps,
         "device_evals": led.evals(), "runs": list(led.runs),
     }
-    tab["offset_ps"] = tab["decide_ps"] - tab["launch_ps"] + tab["aperture_ps"]
+    tab["offset_ps"] = offset_ps(tab)
     return tab
+
+
+def offset_ps(tab):
+    """decide - launch + aperture: the launch cancels at lock"""
+    return tab["decide_ps"] - tab["launch_ps"] + tab["aperture_ps"]
 
 
 def lock_search(corner, period_ps):
