@@ -83,7 +83,7 @@ judged at, with its margin (positive is met):
 | static_phase_error | ≤ 6 % of T | 4.80 | ss, 2.0 GHz | 1.20 | met (0.45 % at 1.0 GHz; CI b3c2c56, on the resized RX) |
 | power | ≤ 1000 µW | 191.0 | tt, 2.0 GHz | 809 | met (the transistor blocks) |
 | model_agreement | ≤ 20 % | 48.56 | ss, 2.0 GHz | −28.56 | **missed** (3.69 to 5.09 % at the other five points) |
-| relock_cycles (model) | ≤ 30 cycles | 26.88 | ss | 3.12 | met |
+| relock_cycles (model) | ≤ 30 cycles | 26.88 | ss | 3.12 | met with the logic's outputs at the 150 ps budget. With the routed logic's delays at ss, announced steps to 2.0 GHz relock at a wrong code in the model (see flow_setup) |
 | range_cover | ≥ 0 % of T | 17.55 | ss | 17.55 | met |
 | band_overlap | ≥ 10 % | 88.02 | ff | 78.02 | met |
 | line_step | ≤ 1.5 LSB | 1.222 | tt | 0.278 | met |

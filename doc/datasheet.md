@@ -72,8 +72,10 @@ three corners, and the line's chapter is `line.md`.
 
 The transistor loop locks at every corner at 1.0 and 2.0 GHz in 26.17 to 26.62 cycles from the
 sequencer's release, at 0.962 to 1.008 periods (CI ef6fbd8, `loop`). The model gives the relock
-after an announced frequency step as 26.84 to 26.88 cycles (tt, ss, ff), worst over every pair of
-the 0.1 GHz grid (`model`). cocotb runs the logic against the model at each corner's table
+after an announced frequency step as 26.84 to 26.88 cycles (tt, ss, ff) with the logic's outputs
+at the architecture's 150 ps, worst over every pair of the 0.1 GHz grid (`model`); with the
+routed logic's delays at ss, announced steps to 2.0 GHz relock at a wrong code in the model.
+cocotb runs the logic against the model at each corner's table
 (`cocotb.md`). One case, an unannounced 2.0 to 1.0 GHz step during the SAR, locks at half a period
 and is a listed miss (`failures/logic_r1_sar_step.md`). `plots/lock_tt_1g.png` is the lock transient at tt, 1.0 GHz.
 
